@@ -1,0 +1,49 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/adpll.toml
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.sp)
+RTL := $(filter-out rtl/cosim/%,$(wildcard rtl/*.sv))
+BEHAVIOURAL := $(wildcard benches/behavioural/*.v benches/behavioural/*.sv)
+
+.PHONY: all netlists rtl sim test unit signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists rtl
+
+# XSCHEM LEAF CELLS
+netlists: $(NETLISTS)
+
+build/netlist/%.sp: xschem/%.sch xschem/xschemrc $(wildcard xschem/asap7/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) -N $(@F) $< > $@.log 2>&1
+	@grep -q '^\.subckt $*\b' $@ || { cat $@.log; echo "xschem gave no subckt $* in $@"; exit 1; }
+
+# LOGIC FOR D_COSIM
+rtl: build/rtl/adpll_cosim.vvp build/rtl/loop_cosim.vvp
+
+build/rtl/adpll_cosim.vvp: $(RTL) rtl/cosim/adpll_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s adpll_cosim $^
+
+build/rtl/loop_cosim.vvp: $(RTL) rtl/cosim/adpll_cosim.sv $(BEHAVIOURAL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s loop_cosim $^
+
+# MAIN JOB: THE LOOP AT TYPICAL
+sim: all
+	signoff sim $(CONFIG) loop --corner tt
+
+# WHOLE CHECK
+unit: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@echo "signoff/pending:"; cat signoff/pending
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+dco frequency at one band and fine code
+.include header.sp
+.include cells.sp
+.include spice/dco.sp
+
+.param band_code=45 fine_code=122
+.param tsettle=3n tstop=16n
+.csparam vhalf={vdd/2} tsettle={tsettle}
+
+* SUPPLIES
+VDD VDD 0 {vdd}
+VLOAD VDDL 0 {vdd}
+VEN EN 0 PWL(0 0 100p 0 115p {vdd})
+
+* CODES
+VB0 BAND0 0 {vdd*(floor(band_code/1)-2*floor(band_code/2))}
+VB1 BAND1 0 {vdd*(floor(band_code/2)-2*floor(band_code/4))}
+VB2 BAND2 0 {vdd*(floor(band_code/4)-2*floor(band_code/8))}
+VB3 BAND3 0 {vdd*(floor(band_code/8)-2*floor(band_code/16))}
+VB4 BAND4 0 {vdd*(floor(band_code/16)-2*floor(band_code/32))}
+VB5 BAND5 0 {vdd*(floor(band_code/32)-2*floor(band_code/64))}
+VF0 FINE0 0 {vdd*(floor(fine_code/1)-2*floor(fine_code/2))}
+VF1 FINE1 0 {vdd*(floor(fine_code/2)-2*floor(fine_code/4))}
+VF2 FINE2 0 {vdd*(floor(fine_code/4)-2*floor(fine_code/8))}
+VF3 FINE3 0 {vdd*(floor(fine_code/8)-2*floor(fine_code/16))}
+VF4 FINE4 0 {vdd*(floor(fine_code/16)-2*floor(fine_code/32))}
+VF5 FINE5 0 {vdd*(floor(fine_code/32)-2*floor(fine_code/64))}
+VF6 FINE6 0 {vdd*(floor(fine_code/64)-2*floor(fine_code/128))}
+VF7 FINE7 0 {vdd*(floor(fine_code/128)-2*floor(fine_code/256))}
+
+* OSCILLATOR AND BUFFER
+XBIAS VDD 0 EN VBP bias
+XDCO VDD 0 VBP EN BAND0 BAND1 BAND2 BAND3 BAND4 BAND5
++ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 OUTP OUTN dco
+XBUF VDD 0 EN OUTP OUTN CLKOUT DIVCLK clkbuf
+
+* LOADS
+CCLK CLKOUT 0 {20f*cscale}
+NLP DIVB DIVCLK VDDL VDDL pmos_lvt l=20n nfin=2 m=1 $ divider input, on its own supply
+NLN DIVB DIVCLK 0 0 nmos_lvt l=20n nfin=2 m=1
+CDIV DIVB 0 {0.15f*wire*cscale}
+
+.options method=trap
+.tran 1p {tstop} 0 1p
+
+.control
+let t_first = -1
+let t_last = -1
+let i_avg = 0
+run
+meas tran t_first when v(clkout)=$&vhalf rise=1 td=$&tsettle
+meas tran t_last when v(clkout)=$&vhalf rise=21 td=$&tsettle
+* A failed measure leaves the sentinel in place, so a stopped ring is caught here.
+if t_last <= t_first
+  echo dco_freq: no 20 CLKOUT cycles after tsettle
+  quit 1
+end
+meas tran i_avg avg i(vdd) from=t_first to=t_last
+let freq_hz = 20/(t_last - t_first)
+let supply_ma = -1000*i_avg
+echo freq_hz = $&freq_hz
+echo supply_ma = $&supply_ma
+quit 0
+.endc
+.end

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults that they could show. The plan was then fixed. A second reading of the plan and the specification, with nothing simulated, added the cases C1 to C6.
+
+Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose covering part is not built yet names that part, and its item stays in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Kp = 2^-3 and Ki = 2^-8 give a -3 dB bandwidth of 7.8 MHz at one cycle of latency and 10.9 MHz at +10% gain. The planned 5 MHz was Kp·fref/2π, the crossover.
+     - Binding row missed
+     - Nominal gear Kp = 3/32, Ki = 2^-10 (4.9 MHz at one cycle, 5.6 MHz at two, 0.7 dB). Bandwidth is read from the sampled closed-loop transfer.
+     - ``pi_filter`` gains in ``rtl/pi_filter.sv``. The ``bandwidth`` and ``peaking`` rows and the model's test of the transfer at one and two cycles of latency come with the model (pending).
+   * - R2
+     - The acquisition gear (Kp × 4, Ki × 16) puts a pole near the unit circle at two cycles of latency and covered the whole 200 ns lock run. From a wake error of 10.5 UI the integrator winds up and slips cycles.
+     - Binding row missed
+     - Acquisition gear Kp = 3/16, Ki = 2^-8 for 32 cycles only, integrator clamped at the fine-bank ends, and the preset lock run starts in the nominal gear.
+     - ``lock_typical`` (loop bench, nominal gear). The ``relock`` row and the logic-bench case that wakes 10 UI off come with the model and the logic bench (pending).
+   * - R3
+     - On N = 22.2 FB moves -180 to +145 ps about REF while P changed at REF plus a clock-to-Q, so some FB edges took the old P and one modulus was dropped.
+     - Binding row missed
+     - The logic launches P on the falling edge of REF, and the divider loads P into its own register on FB.
+     - ``lock_count``: the loop bench compares the first ten divider counts on transistors with the commanded moduli.
+   * - R4
+     - On a falling ring node the 3/4 VDD comparator trips first, so FL counts down in time. One table entry then serves a rising and a falling visit with errors up to ±3 fine LSB.
+     - Binding row missed
+     - The fine value is FL on rising positions and 3 - FL on falling ones, from the position's parity, in the code and in the zone index.
+     - The decode test with a falling-node case (``tests/test_tdc_decode.py``). The ``tdc_inl`` row comes with the converter bench (pending).
+   * - R5
+     - Each conversion costs its window plus 1.5 ns of readout, so sweeping 52 zone edges a seed takes 12 to 100 minutes.
+     - CI time
+     - The converter bench composes the transfer from one free-running ring transient a seed, checked by twenty real conversions and validated once by a full sweep outside CI.
+     - Converter bench and its composition tests (pending).
+   * - R6
+     - 16 ring periods of 26 stages at 10 ps exceed a 4 ns gain window, so a 4-bit counter wraps. At ss, REF-to-FB windows during band search overran the readout.
+     - Calibration fails
+     - CNT[4:0] with a saturating OVF, windows that pair FB with the nearer REF and stop at 2 ns, and whole FB cycles counted in a Gray-coded FBCNT.
+     - The converter's OVF and 2 ns cap in ``spice/tdc.sp``. The gain-window count at ff -40 °C and the band search at ss from a 40% error come with the converter bench and the logic bench (pending).
+   * - R7
+     - Holding the table's slope at zero removes real nonlinearity, since the table repeats every half ring period. One stage 30% slow leaves 0.10 to 0.12 coarse step.
+     - Binding row degraded
+     - Only the entries' mean is held at zero. The gain LMS is frozen while the foreground fill runs.
+     - ``tests/test_logic.py`` (mean held while one entry learns). The ``tdc_inl`` and ``spur`` rows and the slow-stage case come later (pending).
+   * - R8
+     - Each switch net carries 0.15 fF that does not scale with the bit's weight, so a band step across a binary carry lands 8 to 13% off its neighbours' learnt step.
+     - Binding row missed
+     - Every band step within ±8 bands of the channel is learnt at cold start and refined in lock, and the model keeps each step as measured.
+     - The oscillator's bank bits each carry their own wire load. Band-step learning, the ``ramp_phase`` row and the per-band fit come with band search and the model (pending).
+   * - R9
+     - A converter of kit flip-flops, a divider of 390 devices and a fine bank of unit copies push the loop to 42 to 76 minutes a corner.
+     - CI time
+     - Bank bits and wide devices are single instances with ``nfin`` or ``m``, samplers and counters are lean, and the two-run form serves where the loop passes 30 minutes a corner.
+     - The loop bench's device count and CPU time, recorded in the README.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The converter's ring starts afresh in each window and SIGN is applied to the measured length, so a start-up loss of a few picoseconds becomes a step of twice that at zero phase. A fractional channel that locks with FB on REF crosses zero every few cycles.
+     - Binding row missed
+     - The loop locks FB at a fixed offset of about 300 ps after REF (the phase target), so windows in lock run about 120 to 480 ps and never change sign. The INL must be composed from a gated ring start over that range.
+     - The lock offset is a preset of the loop bench. The converter bench's gated composition is pending with that bench.
+   * - C2
+     - In the loop, the filter moves the oscillator to null a converter error within about 1/Kp cycles, so a zone's mean reading keeps only a small part of its error, and background LMS learns from the same nulled error.
+     - Binding row missed
+     - Each zone's error must add back the phase that the loop's own code changes produced (summed code times the measured fine step) before it is averaged.
+     - Not built. Pending as ``subzone_loop_phase``.
+   * - C3
+     - With the loop open at wake, FB can arrive just before REF while the Gray counter still shows the old count, so FBCNT and the converter disagree by one FB cycle (3.1% of a 32-cycle check).
+     - Relock fails
+     - FBCNT is sampled on both REF edges, the sample farther from FB is used, and SIGN settles the whole count. The model carries the counter delay and sweeps FB phase.
+     - Band search and wake are not built. Pending as ``band_search``.
+   * - C4
+     - A target near a half-integer ratio (N = 17.5) is about 125 MHz from the nearest near-integer fill channel, beyond the fine bank's reach, so the fill runs on an unlocked loop.
+     - Calibration fails
+     - Band and fine codes are preset from the measured steps for the fill channel and again for the target, and the fill waits for settled phase. The logic bench adds N = 17.5.
+     - The cold-start sequencer is not built. Pending as ``sequencer``.
+   * - C5
+     - On an integer channel the readings sit in one or two zones, and background LMS writes the integrator's long-term error sign into them while the loop nulls the changed reading.
+     - Binding row missed
+     - The table and gain LMS are frozen unless the residue sweeps the zones. After a retune from a frozen state the table is refreshed before LOCK.
+     - The freeze is in ``rtl/subzone_table.sv`` with its test in ``tests/test_logic.py``. The refresh after a retune is pending with the sequencer.
+   * - C6
+     - When FB leads, the window closes on the REF edge itself and the samplers change tens of picoseconds later, so the logic can read a mixture of old and new words on that edge.
+     - Wrong code
+     - The converter registers all its outputs together when a conversion completes and holds them until the next one completes. The earliest change after REF is stated and becomes the flow's minimum input delay.
+     - The output register in ``spice/tdc.sp``. The flow constraint is pending with the flow.

@@ -1,0 +1,63 @@
+// MASH 1-1 modulus sequencer for the multi-modulus divider.
+module mash11 (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic [4:0]         n_int,
+  input  logic [19:0]        n_frac,
+  input  logic [4:0]         n_int_reset,
+  output logic [3:0]         p,           // modulus minus 16
+  output logic signed [21:0] residue      // UI, 20 fraction bits
+);
+
+  logic [19:0]        first_acc, second_acc;
+  logic               second_carry_q;
+  logic [4:0]         modulus;
+  logic signed [21:0] residue_now, residue_delay;
+
+  // ACCUMULATORS
+  logic [20:0]       first_sum, second_sum;
+  logic              first_carry, second_carry;
+  logic signed [2:0] swing;
+
+  assign first_sum    = {1'b0, first_acc} + {1'b0, n_frac};
+  assign first_carry  = first_sum[20];
+  assign second_sum   = {1'b0, second_acc} + {1'b0, first_sum[19:0]};
+  assign second_carry = second_sum[20];
+  assign swing        = $signed({2'b00, first_carry}) + $signed({2'b00, second_carry})
+                      - $signed({2'b00, second_carry_q});
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      first_acc      <= '0;
+      second_acc     <= '0;
+      second_carry_q <= 1'b0;
+      modulus        <= n_int_reset;
+    end else begin
+      first_acc      <= first_sum[19:0];
+      second_acc     <= second_sum[19:0];
+      second_carry_q <= second_carry;
+      modulus        <= n_int + 5'(swing);
+    end
+
+  // MODULUS LAUNCH
+  // P changes on the falling edge so that it is stable for 2 ns either side of the FB edge that loads it.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) p <= 4'(n_int_reset - 5'd16);
+    else        p <= 4'(modulus - 5'd16);
+
+  // PHASE RESIDUE
+  // The running sum of modulus minus N.f equals the second carry minus the first accumulator. The
+  // modulus computed at edge m is loaded by FB one cycle later and moves FB from the next cycle on,
+  // so the sum up to m disturbs the window opened at edge m+2 and is presented from edge m+2.
+  assign residue_now = $signed({1'b0, second_carry_q, 20'd0}) - $signed({2'b00, first_acc});
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      residue_delay <= '0;
+      residue       <= '0;
+    end else begin
+      residue_delay <= residue_now;
+      residue       <= residue_delay;
+    end
+
+endmodule
