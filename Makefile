@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.sp)
 RTL := $(filter-out rtl/cosim/%,$(wildcard rtl/*.sv))
 BEHAVIOURAL := $(wildcard benches/behavioural/*.v benches/behavioural/*.sv)
 
-.PHONY: all netlists rtl sim test unit signoff clean
+.PHONY: all netlists rtl sim test unit signoff plots clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -34,6 +34,11 @@ build/rtl/loop_cosim.vvp: $(RTL) rtl/cosim/adpll_cosim.sv $(BEHAVIOURAL)
 # MAIN JOB: THE LOOP AT TYPICAL
 sim: all
 	signoff sim $(CONFIG) loop --corner tt
+
+# LOCK TRANSIENT PLOT OF THE LAST `make sim`
+plots:
+	$(PYTHON) benches/plot_lock.py build/signoff/adpll.sim.loop/spec/loop/tt doc/lock_tt.png \
+	  --title "Loop bench at tt, every block as transistors (make sim)"
 
 # WHOLE CHECK
 unit: all

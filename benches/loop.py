@@ -19,10 +19,15 @@ N_TARGET = 22.2
 TARGET_PS = 300.0       # lock offset of FB after REF
 PRESET_ERROR_PS = 30.0  # FB starts this much later than the lock offset
 RUN_NS = 200.0
-SETTLE_NS = 24.0        # open loop before release, for the ring and bias to settle
-MAX_STEP_PS = 2.0       # over 50 steps an oscillator cycle at 6.5 GHz
+SETTLE_NS = 10.0        # open loop before release, for the ring and bias to settle
+BUFFER = "HB1xp67_ASAP7_75t_L"   # kit buffer from logic to block
+LOAD = "INVxp33_ASAP7_75t_L"     # kit input that a block output drives into the logic
+MAX_STEP_PS = 3.5       # 51 steps an oscillator cycle at 5.55 GHz
 LOCK_CYCLES = 32
 COUNT_CYCLES = 10
+PROBE_ATTEMPTS = 3
+BAND_GUESS = 44          # 5.55 GHz at tt
+BAND_STEP_GUESS = 0.024  # relative step a band near 5.5 GHz
 
 LOGIC_IN = (["ref", "rst_n", "sign", "ovf"] + [f"cnt{bit}" for bit in range(5)]
             + [f"ph{bit}" for bit in range(13)] + [f"fl{bit}" for bit in range(3)] + ["fb", "divclk"])
@@ -65,9 +70,11 @@ def ngspice(run, deck_text, name):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
+    # The Icarus shim reports a sub-step "time reversal" when ngspice rejects a step after an input event.
+    # It waits for ngspice to catch up and goes on; read_log() checks that no REF edge was taken twice.
     bad = [line for line in text.splitlines()
-           if re.search(r"\berror\b|aborted|timestep too small|singular matrix|simulation interrupted", line, re.I)
-           and "no error" not in line.lower()]
+           if re.search(r"^\s*error|\berror:|aborted|timestep too small|simulation interrupted|fatal", line, re.I)
+           and "time reversal" not in line]
     if result.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed (exit {result.returncode}): {bad[:3]}; see {log}")
     values = {}
@@ -97,23 +104,22 @@ def figure(values, name, deck):
 # BLOCK MEASUREMENTS FOR THE PRESETS
 
 def oscillator_frequency(run, band, fine):
-    values = ngspice(run, deck_from("dco_freq.sp", {"band_code": band, "fine_code": fine}), f"dco_b{band}_f{fine}")
+    deck = deck_from("dco_freq.sp", {"band_code": band, "fine_code": fine, "tstop": "9n"})
+    values = ngspice(run, deck, f"dco_b{band}_f{fine}")
     return figure(values, "freq_hz", "dco_freq.sp")
 
 
 def oscillator_codes(run, target_hz):
     """Band whose mid fine code lies nearest the target, then the fine step and fine code on it."""
-    low, high = 0, 63
+    band = BAND_GUESS
     frequencies = {}
-    for _ in range(7):
-        if low > high:
-            break
-        band = (low + high) // 2
+    for _ in range(6):
         frequencies[band] = oscillator_frequency(run, band, 128)
-        if frequencies[band] < target_hz:
-            low = band + 1
-        else:
-            high = band - 1
+        error = math.log(target_hz / frequencies[band]) / math.log(1 + BAND_STEP_GUESS)
+        step = max(-8, min(8, round(error)))
+        if step == 0 or band + step in frequencies or not 0 <= band + step <= 63:
+            break
+        band += step
     band = min(frequencies, key=lambda code: abs(frequencies[code] - target_hz))
     upper = oscillator_frequency(run, band, 192)
     lower = oscillator_frequency(run, band, 64)
@@ -126,6 +132,40 @@ def oscillator_codes(run, target_hz):
     return band, fine, fine_step, frequencies[band], frequencies
 
 
+def oscillator_state(run, band, fine):
+    """Node voltages of bias, oscillator and buffer held disabled, as the loop's initial conditions.
+
+    The loop starts from zero volts because its latches have no unique operating point, but the
+    banks' switched nodes leak only slowly, and from zero they tune the ring 3% high for hundreds
+    of nanoseconds. So those blocks start from their own disabled operating point.
+    """
+    text = deck_from("dco_freq.sp", {"band_code": band, "fine_code": fine})
+    text = re.sub(r"(?m)^\.tran.*$", "", text)
+    text = re.sub(r"(?ms)^\.control.*?^\.endc\s*$", "", text)
+    text = re.sub(r"(?m)^\.end\s*$", "", text) + ".control\nop\nprint all\n.endc\n.end\n"
+    deck = run / "dco_state.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True, text=True)
+    (run / "dco_state.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError("the oscillator's operating point failed; see dco_state.log")
+    renamed = {"xbias.": "xbias.", "xdco.": "xdco.", "xbuf.": "xclkbuf."}
+    state = {}
+    for line in result.stdout.splitlines():
+        found = re.match(r"\s*(?:v\()?([\w.]+)\)?\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if not found:
+            continue
+        name, value = found.group(1).lower(), float(found.group(2))
+        for prefix, loop_prefix in renamed.items():
+            if name.startswith(prefix):
+                state[loop_prefix + name[len(prefix):]] = value
+        if name in ("vbp", "outp", "outn", "clkout", "divclk"):
+            state[name] = value
+    if len(state) < 20 or "vbp" not in state:
+        raise BenchError(f"the oscillator's operating point gave {len(state)} nodes")
+    return state
+
+
 def converter_stage(run):
     values = ngspice(run, deck_from("tdc_window.sp", {"window_ps": 300}), "tdc_window")
     return figure(values, "stage_ps", "tdc_window.sp")
@@ -133,8 +173,11 @@ def converter_stage(run):
 
 # LOOP DECK
 
-def loop_deck(vdd, ref_delay_ps, stop_ns, vvp, release_ns, behavioural=()):
-    """The closed loop, every block as transistors unless named in behavioural."""
+def loop_deck(vdd, ref_delay_ps, stop_ns, vvp, release_ns, state, behavioural=(), converter=True):
+    """The closed loop, every block as transistors unless named in behavioural.
+
+    Without the converter the loop stays open, which is all that the probe of FB's phase needs.
+    """
     high, low = 0.6 * vdd, 0.4 * vdd
     drives = LOGIC_OUT[:22]
     lines = [
@@ -143,10 +186,13 @@ def loop_deck(vdd, ref_delay_ps, stop_ns, vvp, release_ns, behavioural=()):
         ".include cells.sp",
     ]
     lines += [f".include spice/{block}.sp" for block in ("dco", "mmd", "tdc") if block not in behavioural]
+    if not converter:
+        behavioural = tuple(behavioural) + ("tdc",)
     lines += [
         "",
         "* SUPPLY AND REFERENCE",
-        "VDD vdd 0 {vdd}",
+        "* latches and rings have no unique operating point, so the supply ramps from zero",
+        "VDD vdd 0 PWL(0 0 50p {vdd})",
         "VSS vss 0 0",
         f"VREF ref_source 0 PULSE(0 {{vdd}} {ref_delay_ps:.3f}p 20p 20p 1980p 4n)",
         "RREF ref_source ref_pad 200",
@@ -163,7 +209,7 @@ def loop_deck(vdd, ref_delay_ps, stop_ns, vvp, release_ns, behavioural=()):
         lines.append("ACONV [" + " ".join("0" for _ in CONVERTER_OUT) + "] ["
                      + " ".join(f"d_{name.lower()}" for name in CONVERTER_OUT) + "] logic_in")
     else:
-        lines.append("ACONV [" + " ".join(f"conv_{name.lower()}" for name in CONVERTER_OUT) + "] ["
+        lines.append("ACONV [" + " ".join(CONVERTER_OUT) + "] ["
                      + " ".join(f"d_{name.lower()}" for name in CONVERTER_OUT) + "] logic_in")
     fb_sense = "fb" if "tdc" in behavioural and "mmd" not in behavioural else "0"
     clock_sense = "divclk" if "mmd" in behavioural and "dco" not in behavioural else "0"
@@ -177,15 +223,16 @@ def loop_deck(vdd, ref_delay_ps, stop_ns, vvp, release_ns, behavioural=()):
         "",
         "* KIT BUFFERS BETWEEN LOGIC AND BLOCKS",
     ]
-    lines += [f"XB_{name} vss vdd drive_{name} {name.upper()} BUFx2_ASAP7_75t_L" for name in drives]
+    lines += [f"XB_{name} vss vdd drive_{name} {name.upper()} {BUFFER}" for name in drives]
     if "tdc" not in behavioural:
-        lines += [f"XB_{name.lower()} vss vdd {name} conv_{name.lower()} BUFx2_ASAP7_75t_L" for name in CONVERTER_OUT]
+        # each converter output drives a kit cell input, as the logic's own input would
+        lines += [f"XL_{name.lower()} vss vdd {name} load_{name.lower()} {LOAD}" for name in CONVERTER_OUT]
     lines += ["", "* ANALOG BLOCKS", "XBIAS vdd vss BIAS_EN vbp bias"]
     if "dco" in behavioural:
         lines += [
             "ADCO [q_model_clk] [drive_model_clk] logic_out",
-            "XB_model_clk vss vdd drive_model_clk clkout BUFx2_ASAP7_75t_L",
-            "XB_divclk vss vdd clkout divclk BUFx2_ASAP7_75t_L",
+            f"XB_model_clk vss vdd drive_model_clk clkout {BUFFER}",
+            f"XB_divclk vss vdd clkout divclk {BUFFER}",
         ]
     else:
         lines += [
@@ -197,14 +244,14 @@ def loop_deck(vdd, ref_delay_ps, stop_ns, vvp, release_ns, behavioural=()):
     if "mmd" in behavioural:
         lines += [
             "AMMD [q_model_fb] [drive_model_fb] logic_out",
-            "XB_model_fb vss vdd drive_model_fb fb BUFx2_ASAP7_75t_L",
+            f"XB_model_fb vss vdd drive_model_fb fb {BUFFER}",
         ]
     else:
         lines.append("XMMD vdd vss divclk " + " ".join(f"P{bit}" for bit in range(4)) + " fb "
                      + " ".join(f"fbcnt{bit}" for bit in range(8)) + " mmd")
-        lines += [f"XB_fbcnt{bit} vss vdd fbcnt{bit} fbcnt_load{bit} BUFx2_ASAP7_75t_L" for bit in range(8)]
-    if "tdc" in behavioural:
-        lines.append("XB_fb_load vss vdd fb fb_load BUFx2_ASAP7_75t_L")
+        lines += [f"XB_fbcnt{bit} vss vdd fbcnt{bit} fbcnt_load{bit} {LOAD}" for bit in range(8)]
+    if "tdc" in behavioural or not converter:
+        lines.append(f"XL_fb vss vdd fb fb_load {LOAD}")
     else:
         lines.append("XTDC vdd vss vbp TDC_EN TDC_MODE ref fb " + " ".join(CONVERTER_OUT) + " tdc")
     lines += ["", "* WIRE LOAD OF THE LEVEL ABOVE"]
@@ -217,7 +264,9 @@ def loop_deck(vdd, ref_delay_ps, stop_ns, vvp, release_ns, behavioural=()):
     lines += [
         "",
         ".options method=trap klu",
-        f".tran 1p {stop_ns:.3f}n 0 {MAX_STEP_PS}p",
+        "* bias, oscillator and buffer start from their disabled operating point, the rest from zero",
+        ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(state.items())),
+        f".tran 1p {stop_ns:.3f}n 0 {MAX_STEP_PS}p uic",
         ".control",
         "save v(clkout) v(fb) v(ref)",
         "run",
@@ -249,6 +298,10 @@ def read_log(path):
             raise BenchError(f"logic.log:{number}: unparsed line {line!r}") from error
     if not cycles or not launches:
         raise BenchError("logic log is empty")
+    for times in ([cycle[0] for cycle in cycles], [launch[0] for launch in launches]):
+        for earlier, later in zip(times, times[1:]):
+            if abs((later - earlier) * FREF_HZ - 1) > 0.02:
+                raise BenchError(f"logic.log: REF edges {earlier * 1e9:.4f} and {later * 1e9:.4f} ns are not one period apart")
     return cycles, launches
 
 
@@ -338,22 +391,42 @@ def main():
     print(f"preset_fine = {fine}")
     print(f"fine_step_mhz = {fine_step / 1e6:.4f}")
     print(f"converter_stage_ps = {stage_ps:.3f}")
-    presets.write_presets(run / "presets.txt", band=band, fine=fine, tdc_gain=period_ps / fine_lsb_ps,
-                          fine_step_hz=fine_step, fref_hz=FREF_HZ, n_ratio=N_TARGET,
-                          phase_target=TARGET_PS / fine_lsb_ps)
     flags = [int(name in behavioural) for name in ("dco", "mmd", "tdc")]
     (run / "blocks.txt").write_text(" ".join(map(str, flags)) + "\n")
-    (run / "models.txt").write_text(f"{center_hz + (fine - 128) * fine_step:.6e} 0.015 {fine_step:.6e} {band} {fine}\n")
     vvp = ROOT / "build" / "rtl" / "loop_cosim.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is not built")
 
-    # PROBE: WHERE FB SITS BEFORE THE LOOP ACTS
+    # PROBE: OPEN-LOOP FREQUENCY AND WHERE FB SITS BEFORE THE LOOP ACTS
+    # The fine preset is corrected once from the probe, because the ring's loads in the loop
+    # differ from its own deck.
     probe_ref_ps = 2000.0
     probe_release_ns = SETTLE_NS + 3.0
-    probe = loop_deck(vdd, probe_ref_ps, probe_release_ns + 12, vvp, probe_release_ns, behavioural)
-    ngspice(run, probe, "loop_probe")
-    waves = measure.read_wrdata(run / "waves.txt", ["clkout", "fb", "ref"])
+    for attempt in range(PROBE_ATTEMPTS):
+        state = {} if "dco" in behavioural else oscillator_state(run, band, fine)
+        presets.write_presets(run / "presets.txt", band=band, fine=fine, tdc_gain=period_ps / fine_lsb_ps,
+                              fine_step_hz=fine_step, fref_hz=FREF_HZ, n_ratio=N_TARGET,
+                              phase_target=TARGET_PS / fine_lsb_ps)
+        (run / "models.txt").write_text(f"{center_hz + (fine - 128) * fine_step:.6e} 0.015 {fine_step:.6e} {band} {fine}\n")
+        probe = loop_deck(vdd, probe_ref_ps, probe_release_ns + 12, vvp, probe_release_ns, state, behavioural,
+                          converter=False)
+        ngspice(run, probe, "loop_probe")
+        waves = measure.read_wrdata(run / "waves.txt", ["clkout", "fb", "ref"])
+        clock_edges = measure.crossings(*waves["clkout"], vdd / 2)
+        settled = [edge for edge in clock_edges if (SETTLE_NS - 5) * 1e-9 <= edge <= SETTLE_NS * 1e-9]
+        if len(settled) < 10:
+            raise BenchError("the oscillator is not running before release")
+        open_loop_hz = (len(settled) - 1) / (settled[-1] - settled[0])
+        correction = round((target_hz - open_loop_hz) / fine_step)
+        if correction == 0:
+            break
+        fine += correction
+        if not 0 <= fine <= 255:
+            raise BenchError(f"the open-loop frequency needs fine code {fine}")
+    else:
+        raise BenchError(f"the open-loop frequency is still {correction} fine codes off")
+    print(f"open_loop_error_mhz = {(open_loop_hz - target_hz) / 1e6:.3f}")
+    print(f"preset_fine_loop = {fine}")
     ref_edges = measure.crossings(*waves["ref"], vdd / 2)
     fb_edges = measure.crossings(*waves["fb"], vdd / 2)
     cycles, _ = read_log(run / "logic.log")
@@ -367,7 +440,7 @@ def main():
     # CLOSED LOOP
     release_ns = probe_release_ns + shift_ps / 1e3
     stop_ns = release_ns + RUN_NS
-    deck = loop_deck(vdd, probe_ref_ps + shift_ps, stop_ns, vvp, release_ns, behavioural)
+    deck = loop_deck(vdd, probe_ref_ps + shift_ps, stop_ns, vvp, release_ns, state, behavioural)
     ngspice(run, deck, "loop")
     waves = measure.read_wrdata(run / "waves.txt", ["clkout", "fb", "ref"])
     clock_edges = measure.crossings(*waves["clkout"], vdd / 2)

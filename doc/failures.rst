@@ -1,4 +1,53 @@
 Design failures
 ===============
 
-Each note gives the symptom, its cause, the fix and the run that showed it.
+Each note gives the symptom, its cause, the fix and the run that showed it. Runs named ``dco_freq``, ``tdc_window`` and ``mmd_count`` are the block decks in ``benches/decks/`` at tt unless a corner is named. Runs named ``loop`` are the loop bench.
+
+Oscillator, bias and buffer
+---------------------------
+
+- **Ring did not oscillate.** In the first ring the cross-coupled latch of each stage was as strong as its main inverter, so every stage latched. The latch was halved. Run: first ring deck at tt.
+- **Bands missed at ss -40 °C and ff 105 °C.** The first bias (a PMOS diode on an NMOS diode, VBP near 0.3 V) starved the ring hardest where it was already slowest, because VBP rose when cold. The top band reached only 5.44 GHz at ss -40 °C and the bottom band 4.50 GHz at ff 105 °C. Run: ``dco_freq`` at ss -40 °C and ff 105 °C.
+- **Bands missed at ss 105 °C and ff -40 °C.** The second bias (a PMOS diode on a triode NMOS, VBP near 0.1 V) fixed the process direction, but the barely starved ring then ran about 20% faster at -40 °C than at 105 °C, and the ideal capacitors follow the 10% spread. The top band reached 5.51 GHz at ss 105 °C and the bottom band 4.98 GHz at ff -40 °C. The bias now has an NMOS diode in series with a narrow enable switch, so VBP rises when cold, and the band bank is wider. Run: ``dco_freq`` at ss and ff.
+- **The frequency deck failed at ss on band 0.** The ring runs at 1.65 GHz there, and 20 cycles did not fit in a 13 ns run. The deck now stops at 16 ns by default. Run: ``dco_freq`` at ss, BAND 0, FINE 0.
+- **The band step and tuning range differ from the plan.** Every design point tried spread about ±35% over the corners, so the ring covers 2.6 to 10.3 GHz at tt with a band step near 2.4% at 5.5 GHz, and the fine bank spans about 1.7 band steps with an LSB of 0.89 MHz. The plan's 1.5% band step and 3-step fine range are not met. These figures, and the corner figures above, were taken before the bias had settled (see the loop notes below) and must be measured again by the bands bench. Run: ``dco_freq`` at tt, BAND 44 to 46.
+
+Divider
+-------
+
+- **Operating point failed with "timestep too small".** The chain has no reset, so its dynamic nodes and flip-flops have no unique DC solution. The transient starts from 0 V with ``uic``, and the first FB period is not judged. Run: first ``mmd_count`` at tt, P = 6.
+- **Every modulus came out as 31 and FBCNT never moved.** The first P register and counter used ratioed latches with always-on keepers of 40 nm length, which still carry 68 to 81% of the current of a 20 nm device, so the keeper beat the clocked stack and the latch never wrote. Static master-slave flip-flops with clocked feedback replaced them. Run: second ``mmd_count`` at tt, P = 6.
+- **The deck stopped at 7.7 ns at 10 GHz and ngspice exited 0.** The time step collided with the corners of the CLKIN pulse. ``minbreak`` is set, and the deck exits 1 when the run stops short. Run: ``mmd_count`` at 10 GHz.
+- **The divider takes 341 devices.** The P register (64) and the Gray counter (128) are static master-slave stages, which is 43% of the 800 devices planned for the whole loop. Run: device count of ``spice/mmd.sp``.
+
+Converter
+---------
+
+- **Ring nodes swung only 0.22 to 0.7 V.** The hold node ``H`` and the head node ``h`` were one net, because SPICE ignores case. Renamed. Run: first ring deck.
+- **Operating point failed at VBP with "timestep too small".** The latches and the ring have no unique DC state. The deck starts with ``uic`` and holds EN low for 0.2 ns. Run: ``tdc_window``.
+- **Held node drifted from 0.13 to 0.34 V after the window closed.** A 0.5 fF hold capacitor shared charge with a selector bus of about 1.7 fF. Hold is now 4 fF with a stronger ring, and the bus is parked at the digitizer threshold while tracking. Run: ``tdc_window``, 300 ps.
+- **A 550 ps window read 290 ps.** A keeper on the digitizer of node 12 added enough hysteresis that the counter missed a period. The keeper was removed, and the counter and PH12 share one digitizer. Run: ``tdc_window``, 400 and 550 ps.
+- **FB-first windows showed node 0 flipped while node 12 had not risen.** The NAND stage reacts before node 12's digitizer switches. The decode reads this state as position 25 with fine 3. Run: ``tdc_window``, -300 ps.
+- **Outputs came 1.45 ns after the window closed.** The readout timer capacitor was 25 fF. At 12 fF the outputs are latched 0.70 ns after the close. Run: ``tdc_window``, 300 ps.
+- **Open: the fine bits read FL = 001 in every conversion.** The samplers share the 1/2 threshold with the middle comparator, so at most one comparator level can change within a stage, and charge sharing with the parked bus holds a rising node above 1/4 for most of the stage. The converter resolves one stage (10.4 ps), not a quarter stage. The fine node must be sampled about half a stage after PH, or each node needs its own comparators. Run: ``tdc_window``, 300 to 312 ps in 3 ps steps.
+- **Open: FB-first windows read about 30 ps short.** FB passes the MODE multiplexer and REF does not. A matching multiplexer on REF would fix it. In lock the windows are REF-first. Run: ``tdc_window``, -300 ps.
+- **Open: MODE high sets OVF wrongly.** A dynamic node in the sixth counter stage leaks over the 6 ns since its reset. Holding the reset while idle, or a keeper on each counter stage, would fix it. Run: ``tdc_window`` with MODE high.
+
+Logic and its entry into ngspice
+--------------------------------
+
+- **ngspice hung at full CPU with a 38-bit output port.** The Icarus shim of d_cosim carries 32 bits a port. The wrapper declares two output ports. Run: cosim probe decks.
+- **Bits came out reversed.** The shim maps the first node of an XSPICE list to the top bit of the port, so every list runs from the top bit down. Run: ``cosim_smoke``.
+- **Each REF edge clocked the logic twice.** An adc_bridge reports an unknown level between its thresholds, and both 0 to X and X to 1 are Verilog rising edges. REF and RST_N count as high only when known to be 1. Run: ``cosim_smoke``.
+- **A missing presets file printed FATAL and ngspice still exited 0.** The loop bench reads its logs for errors. Run: ``cosim_smoke`` without ``presets.txt``.
+
+Loop
+----
+
+- **The behavioural oscillator never ran.** ``$isunknown`` on the codes did not work inside the free-running loop in Icarus 13, so the ring waited forever. The test is now a reduction XOR against X. Run: behavioural loop in Icarus.
+- **"Time reversal in Icarus Shim VPI" in the behavioural loop in ngspice.** The behavioural oscillator, divider and converter schedule their own delays, and d_cosim cannot take back Verilog time when ngspice rejects a time step. The behavioural loop was closed in Icarus alone, where it settled from a capped 2 ns first window, and the ngspice loop runs the transistor blocks with a logic wrapper that schedules nothing of its own. Run: ``loop --behavioural dco,mmd,tdc``.
+- **One kit buffer with its extracted parasitics took a minute for 20 ns.** Its operating point took 615,000 iterations with the default sparse solver. With KLU it takes 809. The loop deck uses KLU. Run: kit buffer deck at tt.
+- **The loop's operating point failed with "timestep too small".** The converter's latches and the divider's dynamic nodes have no unique DC state. The loop starts from zero volts (``uic``) with the supply ramped over 50 ps. Run: ``loop`` at tt.
+- **The loop railed at FINE 0 with a phase error growing by about 40 fine LSB a cycle.** The ring ran at 5.68 GHz in the loop against 5.55 GHz in its own deck at the same codes. The bias node carries 1 pF and settles over about 10 ns, and the oscillator's deck enabled the bias together with the ring and measured from 3 ns, while VBP was still falling from 0.30 V to 0.24 V. Every tuning figure of that deck was taken on an unsettled bias. The deck now enables the bias first, as the start-up sequence does, and BAND 45 FINE 122 reads 5.69 GHz. Runs: ``loop`` at tt (first release), ``dco_freq`` at BAND 43 and 45 with the bias enabled first.
+- **Started from zero volts, the loop's oscillator first ran 3% fast.** The bank switches' floating nodes leak back only slowly. Bias, oscillator and buffer now start from their own operating point with the bias enabled and the ring held off, computed by the bench at the preset codes, and the bench corrects the fine preset from the open-loop frequency of its probe run. Runs: ``dco_freq`` with and without ``uic``, ``loop`` probe at tt.
+- **Open: the loop at ff stops within 4 ns with "timestep too small".** ngspice reports a singular matrix at a thermal node of the first divider cell and at a node of a kit buffer's parasitic network, at -40 °C. Gear integration or a charge tolerance 100 times tighter passes, the latter at five times the CPU time. The ff corner is not closed. Run: ``loop`` probe at ff, 6 ns variants.

@@ -10,6 +10,8 @@ dco frequency at one band and fine code
 * SUPPLIES
 VDD VDD 0 {vdd}
 VLOAD VDDL 0 {vdd}
+* The bias is enabled first, as in the start-up sequence, so its 1 pF node is settled when the ring starts.
+VENB ENB 0 {vdd}
 VEN EN 0 PWL(0 0 100p 0 115p {vdd})
 
 * CODES
@@ -29,7 +31,7 @@ VF6 FINE6 0 {vdd*(floor(fine_code/64)-2*floor(fine_code/128))}
 VF7 FINE7 0 {vdd*(floor(fine_code/128)-2*floor(fine_code/256))}
 
 * OSCILLATOR AND BUFFER
-XBIAS VDD 0 EN VBP bias
+XBIAS VDD 0 ENB VBP bias
 XDCO VDD 0 VBP EN BAND0 BAND1 BAND2 BAND3 BAND4 BAND5
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 OUTP OUTN dco
 XBUF VDD 0 EN OUTP OUTN CLKOUT DIVCLK clkbuf

@@ -18,11 +18,41 @@ This is a fractional-N all-digital PLL that serves as the general clock generato
 
 ## Results
 
-Figures come from the runs named beside them. "Transistors" means every analog block at transistor level in ngspice with the logic in the loop through d_cosim.
+Every figure below names the run that made it and says where it comes from. "Transistors" means every analog block at transistor level in ngspice, with the logic in the loop through d_cosim. "Schematic" means one block at transistor level in its own deck. Nothing here is from an extracted layout, because nothing analog is drawn.
+
+### Closed loop
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| lock_typical: rms phase error, last 32 reference cycles, N = 22.2, tt | at most 10 ps | pending | transistors | `make sim` |
+| lock_typical: rms phase error over the last 32 REF cycles, N = 22.2, tt | at most 10 ps | LOOP_PHASE | transistors | `make sim` (loop bench at tt) |
+| lock_count: divider counts against commanded moduli, first 10 cycles, tt | 0 | LOOP_COUNT | transistors | same run |
+| lock_sign: correction sign after the 30 ps preset error, tt | 1 | LOOP_SIGN | transistors | same run |
+
+The same run gives these figures, which no row judges:
+
+| Figure | Value |
+|---|---|
+| Preset band and fine code (measured on the oscillator's own deck) | LOOP_CODES |
+| Fine step at the preset band | LOOP_STEP |
+| Converter stage delay (coarse step) | LOOP_STAGE |
+| Phase error of the first reading against the lock offset | LOOP_PRESET |
+| Transistors in the loop netlist | LOOP_DEVICES |
+| CPU time of the whole bench (block decks, probe and 200 ns loop) | LOOP_CPU |
+
+The lock transient of that run is plotted in `doc/lock_tt.png`, made by `benches/plot_lock.py` from the run's folder.
+
+### Blocks at tt
+
+These come from the block decks in `benches/decks/` at tt, run once each while the blocks were designed. They are not rows of the specification.
+
+| Block | Figure | Value | Deck |
+|---|---|---|---|
+| tdc | Stage delay (coarse step) | 10.4 ps | `tdc_window.sp` |
+| tdc | Output valid after the window closes | 0.70 ns | `tdc_window.sp`, 300 ps |
+| mmd | Modulus check over P = 0 to 15 at 5.55 GHz | 0 errors | `mmd_count.sp` |
+| mmd | CLKIN to FB delay | 23 ps | `mmd_count.sp` |
+
+The oscillator's tuning figures from its first deck were taken before the bias had settled and are withdrawn (doc/failures.rst). The loop bench measures the band, fine step and fine code it needs on the settled bias, above. The converter's fine comparators do not yet split a stage (doc/failures.rst). Both are listed in `signoff/pending` through the rows that they hold back.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
