@@ -19,13 +19,13 @@ N_TARGET = 22.2
 TARGET_PS = 300.0       # lock offset of FB after REF
 PRESET_ERROR_PS = 30.0  # FB starts this much later than the lock offset
 RUN_NS = 200.0
-SETTLE_NS = 10.0        # open loop before release, for the ring and bias to settle
+SETTLE_NS = 12.0        # open loop before release; the frequency is read over the last two REF cycles
 BUFFER = "HB1xp67_ASAP7_75t_L"   # kit buffer from logic to block
 LOAD = "INVxp33_ASAP7_75t_L"     # kit input that a block output drives into the logic
 MAX_STEP_PS = 3.5       # 51 steps an oscillator cycle at 5.55 GHz
 LOCK_CYCLES = 32
 COUNT_CYCLES = 10
-PROBE_ATTEMPTS = 3
+PROBE_ATTEMPTS = 4
 BAND_GUESS = 44          # 5.55 GHz at tt
 BAND_STEP_GUESS = 0.024  # relative step a band near 5.5 GHz
 
@@ -398,33 +398,36 @@ def main():
         raise BenchError(f"{vvp} is not built")
 
     # PROBE: OPEN-LOOP FREQUENCY AND WHERE FB SITS BEFORE THE LOOP ACTS
-    # The fine preset is corrected once from the probe, because the ring's loads in the loop
-    # differ from its own deck.
+    # The probe is the loop itself, converter included, held in reset: the converter's ring kicks the
+    # shared bias node, so the ring's own deck does not give the fine code to the accuracy that the
+    # loop needs. A short probe corrects the fine preset, and a full one places the preset error.
     probe_ref_ps = 2000.0
     probe_release_ns = SETTLE_NS + 3.0
+    full = False
     for attempt in range(PROBE_ATTEMPTS):
         state = {} if "dco" in behavioural else oscillator_state(run, band, fine)
         presets.write_presets(run / "presets.txt", band=band, fine=fine, tdc_gain=period_ps / fine_lsb_ps,
                               fine_step_hz=fine_step, fref_hz=FREF_HZ, n_ratio=N_TARGET,
                               phase_target=TARGET_PS / fine_lsb_ps)
         (run / "models.txt").write_text(f"{center_hz + (fine - 128) * fine_step:.6e} 0.015 {fine_step:.6e} {band} {fine}\n")
-        probe = loop_deck(vdd, probe_ref_ps, probe_release_ns + 12, vvp, probe_release_ns, state, behavioural,
-                          converter=False)
+        stop_ns = probe_release_ns + 12 if full else SETTLE_NS
+        probe = loop_deck(vdd, probe_ref_ps, stop_ns, vvp, probe_release_ns, state, behavioural)
         ngspice(run, probe, "loop_probe")
         waves = measure.read_wrdata(run / "waves.txt", ["clkout", "fb", "ref"])
         clock_edges = measure.crossings(*waves["clkout"], vdd / 2)
-        settled = [edge for edge in clock_edges if (SETTLE_NS - 5) * 1e-9 <= edge <= SETTLE_NS * 1e-9]
+        settled = [edge for edge in clock_edges if (SETTLE_NS - 8) * 1e-9 <= edge <= SETTLE_NS * 1e-9]
         if len(settled) < 10:
             raise BenchError("the oscillator is not running before release")
         open_loop_hz = (len(settled) - 1) / (settled[-1] - settled[0])
         correction = round((target_hz - open_loop_hz) / fine_step)
-        if correction == 0:
+        if correction == 0 and full:
             break
+        full = correction == 0
         fine += correction
         if not 0 <= fine <= 255:
             raise BenchError(f"the open-loop frequency needs fine code {fine}")
     else:
-        raise BenchError(f"the open-loop frequency is still {correction} fine codes off")
+        raise BenchError(f"the open-loop frequency did not settle within {PROBE_ATTEMPTS} probes")
     print(f"open_loop_error_mhz = {(open_loop_hz - target_hz) / 1e6:.3f}")
     print(f"preset_fine_loop = {fine}")
     ref_edges = measure.crossings(*waves["ref"], vdd / 2)
