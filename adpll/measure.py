@@ -1,5 +1,3 @@
-"""Loop figures from simulated waveforms: edge times, phase error, divider counts, correction sign."""
-
 import math
 
 

@@ -410,7 +410,7 @@ def main():
                               fine_step_hz=fine_step, fref_hz=FREF_HZ, n_ratio=N_TARGET,
                               phase_target=TARGET_PS / fine_lsb_ps)
         (run / "models.txt").write_text(f"{center_hz + (fine - 128) * fine_step:.6e} 0.015 {fine_step:.6e} {band} {fine}\n")
-        stop_ns = probe_release_ns + 12 if full else SETTLE_NS
+        stop_ns = probe_release_ns + 16 if full else SETTLE_NS
         probe = loop_deck(vdd, probe_ref_ps, stop_ns, vvp, probe_release_ns, state, behavioural)
         ngspice(run, probe, "loop_probe")
         waves = measure.read_wrdata(run / "waves.txt", ["clkout", "fb", "ref"])

@@ -50,4 +50,6 @@ Loop
 - **The loop's operating point failed with "timestep too small".** The converter's latches and the divider's dynamic nodes have no unique DC state. The loop starts from zero volts (``uic``) with the supply ramped over 50 ps. Run: ``loop`` at tt.
 - **The loop railed at FINE 0 with a phase error growing by about 40 fine LSB a cycle.** The ring ran at 5.68 GHz in the loop against 5.55 GHz in its own deck at the same codes. The bias node carries 1 pF and settles over about 10 ns, and the oscillator's deck enabled the bias together with the ring and measured from 3 ns, while VBP was still falling from 0.30 V to 0.24 V. Every tuning figure of that deck was taken on an unsettled bias. The deck now enables the bias first, as the start-up sequence does, and BAND 45 FINE 122 reads 5.69 GHz. Runs: ``loop`` at tt (first release), ``dco_freq`` at BAND 43 and 45 with the bias enabled first.
 - **Started from zero volts, the loop's oscillator first ran 3% fast.** The bank switches' floating nodes leak back only slowly. Bias, oscillator and buffer now start from their own operating point with the bias enabled and the ring held off, computed by the bench at the preset codes, and the bench corrects the fine preset from the open-loop frequency of its probe run. Runs: ``dco_freq`` with and without ``uic``, ``loop`` probe at tt.
+- **At tt the loop held a phase error of -14 fine LSB (-36 ps) five fine codes below its preset.** The probe that corrected the fine preset ran without the converter, and in the loop the ring needed about 4.6 MHz less than the probe had measured. The converter's ring heads share VBP with the oscillator, and its conversions probably kick that node. At Ki = 2^-10 the integrator removes such an offset over about 100 cycles, longer than the 50-cycle run. The probe now runs the whole loop, converter included, held in reset, and reads the frequency over two whole REF cycles. Run: ``loop`` at tt, fourth release.
+- **At ss the first cycles read windows of several nanoseconds and the fine code railed at 255.** The ss presets needed FINE 243 of 255, and the converter's stage is 15.4 ps there, so its count caps at 2.8 ns. The ss corner is not closed. Run: ``loop`` at ss, scratch.
 - **Open: the loop at ff stops within 4 ns with "timestep too small".** ngspice reports a singular matrix at a thermal node of the first divider cell and at a node of a kit buffer's parasitic network, at -40 °C. Gear integration or a charge tolerance 100 times tighter passes, the latter at five times the CPU time. The ff corner is not closed. Run: ``loop`` probe at ff, 6 ns variants.
