@@ -31,6 +31,8 @@ Converter
 - **Outputs came 1.45 ns after the window closed.** The readout timer capacitor was 25 fF. At 12 fF the outputs are latched 0.70 ns after the close. Run: ``tdc_window``, 300 ps.
 - **Open: the fine bits read FL = 001 in every conversion.** The samplers share the 1/2 threshold with the middle comparator, so at most one comparator level can change within a stage, and charge sharing with the parked bus holds a rising node above 1/4 for most of the stage. The converter resolves one stage (10.4 ps), not a quarter stage. The fine node must be sampled about half a stage after PH, or each node needs its own comparators. Run: ``tdc_window``, 300 to 312 ps in 3 ps steps.
 - **Open: FB-first windows read about 30 ps short.** FB passes the MODE multiplexer and REF does not. A matching multiplexer on REF would fix it. In lock the windows are REF-first. Run: ``tdc_window``, -300 ps.
+- **Open: in lock the loop settles about 6 fine codes (5.5 MHz) below the fine preset that its probe measured open-loop, and holds about -15 to -22 fine LSB of phase error, which the integrator removes over about 100 cycles.** The probe runs the same circuit with the converter and the same numerics, so the cause lies in what changes when the loop closes (the modulus dither, the fine code's own switching, or the window length). It costs little in the figure, because a static phase offset is not phase error against the ideal clock at its best phase. Run: ``loop`` at tt in CI.
+- **Open: in the loop, about one reading in seven jumps by 50 to 65 fine LSB and returns the next cycle.** That is about half a ring period (52 LSB). In lock the windows run about 120 to 480 ps and cross the counter's increment at one ring period (270 ps), so the count and the sampled phase probably disagree there. Each jump kicks the fine code by about 20 codes for one cycle. Run: ``loop`` at tt in CI.
 - **Open: MODE high sets OVF wrongly.** A dynamic node in the sixth counter stage leaks over the 6 ns since its reset. Holding the reset while idle, or a keeper on each counter stage, would fix it. Run: ``tdc_window`` with MODE high.
 
 Logic and its entry into ngspice
@@ -51,5 +53,6 @@ Loop
 - **The loop railed at FINE 0 with a phase error growing by about 40 fine LSB a cycle.** The ring ran at 5.68 GHz in the loop against 5.55 GHz in its own deck at the same codes. The bias node carries 1 pF and settles over about 10 ns, and the oscillator's deck enabled the bias together with the ring and measured from 3 ns, while VBP was still falling from 0.30 V to 0.24 V. Every tuning figure of that deck was taken on an unsettled bias. The deck now enables the bias first, as the start-up sequence does, and BAND 45 FINE 122 reads 5.69 GHz. Runs: ``loop`` at tt (first release), ``dco_freq`` at BAND 43 and 45 with the bias enabled first.
 - **Started from zero volts, the loop's oscillator first ran 3% fast.** The bank switches' floating nodes leak back only slowly. Bias, oscillator and buffer now start from their own operating point with the bias enabled and the ring held off, computed by the bench at the preset codes, and the bench corrects the fine preset from the open-loop frequency of its probe run. Runs: ``dco_freq`` with and without ``uic``, ``loop`` probe at tt.
 - **At tt the loop held a phase error of -14 fine LSB (-36 ps) five fine codes below its preset.** The probe that corrected the fine preset ran without the converter, and in the loop the ring needed about 4.6 MHz less than the probe had measured. The converter's ring heads share VBP with the oscillator, and its conversions probably kick that node. At Ki = 2^-10 the integrator removes such an offset over about 100 cycles, longer than the 50-cycle run. The probe now runs the whole loop, converter included, held in reset, and reads the frequency over two whole REF cycles. Run: ``loop`` at tt, fourth release.
-- **At ss the first cycles read windows of several nanoseconds and the fine code railed at 255.** The ss presets needed FINE 243 of 255, and the converter's stage is 15.4 ps there, so its count caps at 2.8 ns. The ss corner is not closed. Run: ``loop`` at ss, scratch.
+- **The ring's frequency moves with the simulator's time step.** The oscillator's deck at BAND 45 FINE 122 gave 5.5497, 5.5481 and 5.5435 GHz with a largest step of 1, 2 and 3.5 ps, about 7 fine codes between the ends. The converter's bursts shorten the steps of the whole loop, so a probe without them misreads the loop's frequency. The loop's probe includes the converter. A scratch loop with a 2 ps largest step settled the same way as with 3.5 ps (about -15 fine LSB held by the proportional path), so the step does not explain the closed-loop offset below. Run: ``dco_freq`` at three largest steps, scratch ``loop`` at tt with a 2 ps step.
+- **Open: at ss about one reading in four saturates (700 to 1,800 fine LSB) and throws the fine code to 255 for one cycle.** The ss presets needed FINE 245 of 255, and the converter's stage is 15.4 ps there. The loop still met 5.16 ps, with no count error. Runs: ``loop`` at ss, scratch and in CI.
 - **Open: the loop at ff stops within 4 ns with "timestep too small".** ngspice reports a singular matrix at a thermal node of the first divider cell and at a node of a kit buffer's parasitic network, at -40 °C. Gear integration or a charge tolerance 100 times tighter passes, the latter at five times the CPU time. The ff corner is not closed. Run: ``loop`` probe at ff, 6 ns variants.

@@ -24,22 +24,24 @@ Every figure below names the run that made it and says where it comes from. "Tra
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| lock_typical: rms phase error over the last 32 REF cycles, N = 22.2, tt | at most 10 ps | LOOP_PHASE | transistors | `make sim` (loop bench at tt) |
-| lock_count: divider counts against commanded moduli, first 10 cycles, tt | 0 | LOOP_COUNT | transistors | same run |
-| lock_sign: correction sign after the 30 ps preset error, tt | 1 | LOOP_SIGN | transistors | same run |
+| lock_typical: rms phase error over the last 32 REF cycles, N = 22.2, tt | at most 10 ps | 9.66 ps | transistors | loop bench at tt in `make test`, commit 0970162 |
+| lock_count: divider counts against commanded moduli, first 10 cycles, tt | 0 | 0 | transistors | same run |
+| lock_sign: correction sign after the 30 ps preset error, tt | 1 | 1 | transistors | same run |
 
-The same run gives these figures, which no row judges:
+The same bench at ss (0.665 V, 105 °C) gave 5.16 ps, 0 count errors and a correction sign of 1 in that run. At ff (-40 °C) it stops in its probe with "timestep too small", so `lock_corners`, `lock_count` and `lock_sign` stay in `signoff/pending`.
+
+The tt run gives these figures, which no row judges:
 
 | Figure | Value |
 |---|---|
-| Preset band and fine code (measured on the oscillator's own deck) | LOOP_CODES |
-| Fine step at the preset band | LOOP_STEP |
-| Converter stage delay (coarse step) | LOOP_STAGE |
-| Phase error of the first reading against the lock offset | LOOP_PRESET |
-| Transistors in the loop netlist | LOOP_DEVICES |
-| CPU time of the whole bench (block decks, probe and 200 ns loop) | LOOP_CPU |
+| Preset band and fine code (measured on the oscillator's own deck) | BAND 44, FINE 124 from the oscillator's deck, FINE 129 after the probe (0.21 MHz open-loop error left) |
+| Fine step at the preset band | 0.919 MHz |
+| Converter stage delay (coarse step) | 10.40 ps |
+| Phase error of the first reading against the lock offset | 29.9 ps (aimed at 30 ps) |
+| Transistors in the loop netlist | 1061 |
+| CPU time of the whole bench (block decks, probe and 200 ns loop) | 61 CPU-minutes |
 
-The lock transient of that run is plotted in `doc/lock_tt.png`, made by `benches/plot_lock.py` from the run's folder.
+The margin on `lock_typical` is 0.34 ps. About one converter reading in seven jumps by half a ring period and kicks the fine code for a cycle, and the closed loop settles about 6 fine codes below the preset that its probe measured (doc/failures.rst). The lock transient of that run is plotted in `doc/lock_tt.png`, made by `benches/plot_lock.py` (`make plots`) from the run's folder.
 
 ### Blocks at tt
 
@@ -63,7 +65,7 @@ make sim     # the closed loop at tt, printing its figures
 make test    # the whole check: netlists, RTL, unit tests and signoff run
 ```
 
-Both commands build what they need from source. The project needs ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off tool that judges every row against the specification's limits in `signoff/adpll.limits.toml`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/adpll.toml` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+Both commands build what they need from source. The loop bench takes about an hour of CPU at each corner, and `make test` runs the three corners in parallel. The project needs ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off tool that judges every row against the specification's limits in `signoff/adpll.limits.toml`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/adpll.toml` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Layout
 
