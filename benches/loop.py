@@ -173,11 +173,8 @@ def converter_stage(run):
 
 # LOOP DECK
 
-def loop_deck(vdd, ref_delay_ps, stop_ns, vvp, release_ns, state, behavioural=(), converter=True):
-    """The closed loop, every block as transistors unless named in behavioural.
-
-    Without the converter the loop stays open, which is all that the probe of FB's phase needs.
-    """
+def loop_deck(vdd, ref_delay_ps, stop_ns, vvp, release_ns, state, behavioural=()):
+    """The closed loop, every block as transistors unless named in behavioural."""
     high, low = 0.6 * vdd, 0.4 * vdd
     drives = LOGIC_OUT[:22]
     lines = [
@@ -186,8 +183,6 @@ def loop_deck(vdd, ref_delay_ps, stop_ns, vvp, release_ns, state, behavioural=()
         ".include cells.sp",
     ]
     lines += [f".include spice/{block}.sp" for block in ("dco", "mmd", "tdc") if block not in behavioural]
-    if not converter:
-        behavioural = tuple(behavioural) + ("tdc",)
     lines += [
         "",
         "* SUPPLY AND REFERENCE",
@@ -250,7 +245,7 @@ def loop_deck(vdd, ref_delay_ps, stop_ns, vvp, release_ns, state, behavioural=()
         lines.append("XMMD vdd vss divclk " + " ".join(f"P{bit}" for bit in range(4)) + " fb "
                      + " ".join(f"fbcnt{bit}" for bit in range(8)) + " mmd")
         lines += [f"XB_fbcnt{bit} vss vdd fbcnt{bit} fbcnt_load{bit} {LOAD}" for bit in range(8)]
-    if "tdc" in behavioural or not converter:
+    if "tdc" in behavioural:
         lines.append(f"XL_fb vss vdd fb fb_load {LOAD}")
     else:
         lines.append("XTDC vdd vss vbp TDC_EN TDC_MODE ref fb " + " ".join(CONVERTER_OUT) + " tdc")
