@@ -79,7 +79,7 @@ def ngspice(run, deck_text, name):
         raise BenchError(f"{name}: ngspice failed (exit {result.returncode}): {bad[:3]}; see {log}")
     values = {}
     for line in result.stdout.splitlines():
-        found = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        found = re.match(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
         if found:
             values[found.group(1).lower()] = float(found.group(2))
     return values
@@ -133,29 +133,19 @@ def oscillator_codes(run, target_hz):
 
 
 def oscillator_state(run, band, fine):
-    """Node voltages of bias, oscillator and buffer held disabled, as the loop's initial conditions.
+    """Node voltages of bias, oscillator and buffer, bias enabled and ring held off, as initial conditions.
 
-    The loop starts from zero volts because its latches have no unique operating point, but the
-    banks' switched nodes leak only slowly, and from zero they tune the ring 3% high for hundreds
-    of nanoseconds. So those blocks start from their own disabled operating point.
+    The loop starts from zero volts because its latches have no unique operating point. Started that
+    way, the bias node and the banks' switched nodes settle slowly and tune the ring several percent
+    high, so these blocks start from their own operating point instead.
     """
     text = deck_from("dco_freq.sp", {"band_code": band, "fine_code": fine})
     text = re.sub(r"(?m)^\.tran.*$", "", text)
     text = re.sub(r"(?ms)^\.control.*?^\.endc\s*$", "", text)
     text = re.sub(r"(?m)^\.end\s*$", "", text) + ".control\nop\nprint all\n.endc\n.end\n"
-    deck = run / "dco_state.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True, text=True)
-    (run / "dco_state.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError("the oscillator's operating point failed; see dco_state.log")
     renamed = {"xbias.": "xbias.", "xdco.": "xdco.", "xbuf.": "xclkbuf."}
     state = {}
-    for line in result.stdout.splitlines():
-        found = re.match(r"\s*(?:v\()?([\w.]+)\)?\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if not found:
-            continue
-        name, value = found.group(1).lower(), float(found.group(2))
+    for name, value in ngspice(run, text, "dco_state").items():
         for prefix, loop_prefix in renamed.items():
             if name.startswith(prefix):
                 state[loop_prefix + name[len(prefix):]] = value
@@ -393,9 +383,10 @@ def main():
         raise BenchError(f"{vvp} is not built")
 
     # PROBE: OPEN-LOOP FREQUENCY AND WHERE FB SITS BEFORE THE LOOP ACTS
-    # The probe is the loop itself, converter included, held in reset: the converter's ring kicks the
-    # shared bias node, so the ring's own deck does not give the fine code to the accuracy that the
-    # loop needs. A short probe corrects the fine preset, and a full one places the preset error.
+    # The probe is the loop itself, converter included, held in reset. The ring's own deck does not
+    # give the fine code to the accuracy that the loop needs, because the ring's frequency moves with
+    # the time steps that the converter's bursts impose. A short probe corrects the fine preset, and a
+    # full one places the preset error.
     probe_ref_ps = 2000.0
     probe_release_ns = SETTLE_NS + 3.0
     full = False
