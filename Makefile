@@ -7,10 +7,15 @@ NETLISTS := $(CELLS:%=build/netlist/%.sp)
 RTL := $(filter-out rtl/cosim/%,$(wildcard rtl/*.sv))
 BEHAVIOURAL := $(wildcard benches/behavioural/*.v benches/behavioural/*.sv)
 
-.PHONY: all netlists rtl sim test unit signoff plots clean
+.PHONY: all deps netlists rtl sim test unit signoff plots clean
 .DELETE_ON_ERROR:
 
-all: netlists rtl
+all: deps netlists rtl
+
+# PYTHON PACKAGES
+# NumPy, SciPy and cocotb come from PyPI where they are missing, so both README commands set up a new machine.
+deps:
+	@$(PYTHON) -c 'import numpy, scipy, cocotb, matplotlib, pytest' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 # XSCHEM LEAF CELLS
 netlists: $(NETLISTS)

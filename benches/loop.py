@@ -4,7 +4,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,8 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from adpll import measure, presets  # noqa: E402
+from adpll.ngspice import BenchError, deck_from, figure, prepare  # noqa: E402
+from adpll.ngspice import run_deck as ngspice  # noqa: E402
 
 FREF_HZ = 250e6
 FRACTION_BITS = 20
@@ -37,68 +38,9 @@ LOGIC_OUT = ([f"band{bit}" for bit in range(6)] + [f"fine{bit}" for bit in range
 CONVERTER_OUT = ["SIGN", "OVF"] + [f"CNT{bit}" for bit in range(5)] + [f"PH{bit}" for bit in range(13)] + [f"FL{bit}" for bit in range(3)]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def n_exact():
     fraction = round((N_TARGET - int(N_TARGET)) * 2**FRACTION_BITS)
     return int(N_TARGET) + fraction / 2**FRACTION_BITS
-
-
-# RUN FOLDER
-
-def prepare(run):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("PDK_ROOT is not set")
-    (run / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n"
-        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-    for name, target in (("header.sp", os.environ["SIGNOFF_HEADER"]), ("cells.sp", os.environ["SIGNOFF_NETLIST"]),
-                         ("spice", ROOT / "spice")):
-        link = run / name
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(target)
-
-
-def ngspice(run, deck_text, name):
-    deck = run / f"{name}.sp"
-    deck.write_text(deck_text)
-    log = run / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    text = result.stdout + result.stderr
-    # The Icarus shim reports a sub-step "time reversal" when ngspice rejects a step after an input event.
-    # It waits for ngspice to catch up and goes on; read_log() checks that no REF edge was taken twice.
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*error|\berror:|aborted|timestep too small|simulation interrupted|fatal", line, re.I)
-           and "time reversal" not in line]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}): {bad[:3]}; see {log}")
-    values = {}
-    for line in result.stdout.splitlines():
-        found = re.match(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if found:
-            values[found.group(1).lower()] = float(found.group(2))
-    return values
-
-
-def deck_from(template, params):
-    text = (ROOT / "benches" / "decks" / template).read_text()
-    for key, value in params.items():
-        pattern = re.compile(rf"(\b{key}\s*=\s*)[^\s}}]+")
-        if not pattern.search(text):
-            raise BenchError(f"{template} has no parameter {key}")
-        text = pattern.sub(lambda match: match.group(1) + str(value), text, count=1)
-    return text
-
-
-def figure(values, name, deck):
-    if name not in values or not math.isfinite(values[name]):
-        raise BenchError(f"{deck} printed no {name}")
-    return values[name]
 
 
 # BLOCK MEASUREMENTS FOR THE PRESETS
