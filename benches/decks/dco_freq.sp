@@ -4,7 +4,7 @@ dco frequency at one band and fine code
 .include spice/dco.sp
 
 .param band_code=45 fine_code=122
-.param tsettle=3n tstop=16n
+.param tsettle=3n tstop=16n max_step=1p
 .csparam vhalf={vdd/2} tsettle={tsettle}
 
 * SUPPLIES
@@ -31,7 +31,7 @@ VF6 FINE6 0 {vdd*(floor(fine_code/64)-2*floor(fine_code/128))}
 VF7 FINE7 0 {vdd*(floor(fine_code/128)-2*floor(fine_code/256))}
 
 * OSCILLATOR AND BUFFER
-XBIAS VDD 0 ENB VBP bias
+XBIAS VDD 0 ENB VBP VBT bias
 XDCO VDD 0 VBP EN BAND0 BAND1 BAND2 BAND3 BAND4 BAND5
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 OUTP OUTN dco
 XBUF VDD 0 EN OUTP OUTN CLKOUT DIVCLK clkbuf
@@ -41,9 +41,11 @@ CCLK CLKOUT 0 {20f*cscale}
 NLP DIVB DIVCLK VDDL VDDL pmos_lvt l=20n nfin=2 m=1 $ divider input, on its own supply
 NLN DIVB DIVCLK 0 0 nmos_lvt l=20n nfin=2 m=1
 CDIV DIVB 0 {0.15f*wire*cscale}
+NVBT VDDL VBT VDDL VDDL pmos_lvt l=20n nfin=216 m=1 $ gates of the converter's 13 ring heads, comparator and timer sources
+CVBT VBT 0 {0.15f*wire*cscale}
 
 .options method=trap
-.tran 1p {tstop} 0 1p
+.tran 1p {tstop} 0 {max_step}
 
 .control
 let t_first = -1
