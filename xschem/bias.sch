@@ -28,18 +28,18 @@ C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=EN}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=VREF}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VDD}
-C {asap7/pfet.sym} 800 0 0 0 {name=N5 model=pmos_lvt l=40n nfin=4 m=1}
-T {VBP branch, a copy of the reference stack whose NMOS follows VREF} 840 -70 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 800 0 0 0 {name=N5 model=pmos_lvt l=40n nfin=16 m=1}
+T {VBP branch, the reference stack four times wider so that VBP recovers within 2 ns from the kick of the ring head starting} 840 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=VBP}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VDD}
-C {asap7/nfet.sym} 1000 0 0 0 {name=N6 model=nmos_lvt l=40n nfin=256 m=1}
+C {asap7/nfet.sym} 1000 0 0 0 {name=N6 model=nmos_lvt l=40n nfin=1024 m=1}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=VBP}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=VREF}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=TAILP}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=VSS}
-C {asap7/nfet.sym} 1200 0 0 0 {name=N7 model=nmos_lvt l=40n nfin=8 m=1}
+C {asap7/nfet.sym} 1200 0 0 0 {name=N7 model=nmos_lvt l=40n nfin=32 m=1}
 C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=TAILP}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=EN}
 C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=VSS}
