@@ -40,10 +40,16 @@ build/rtl/loop_cosim.vvp: $(RTL) rtl/cosim/adpll_cosim.sv $(BEHAVIOURAL)
 sim: all
 	signoff sim $(CONFIG) loop --corner tt
 
-# LOCK TRANSIENT PLOT OF THE LAST `make sim`
+# LOCK TRANSIENT PLOT OF THE LAST `make sim`, TUNING CURVES OF THE BANDS BENCH AT TT
 plots:
 	$(PYTHON) benches/plot_lock.py build/signoff/adpll.sim.loop/spec/loop/tt doc/lock_tt.png \
 	  --title "Loop bench at tt, every block as transistors (make sim)"
+	$(MAKE) doc/tuning_tt.png
+
+doc/tuning_tt.png: benches/plot_tuning.py
+	signoff sim $(CONFIG) bands --corner tt --out build/signoff/bands.tt
+	$(PYTHON) benches/plot_tuning.py build/signoff/bands.tt/spec/bands/tt_temp_-40 build/signoff/bands.tt/spec/bands/tt_temp_105 \
+	  --output $@ --title "Bands bench at tt, -40 and 105 C, oscillator schematic (signoff sim bands --corner tt)"
 
 # WHOLE CHECK
 unit: all

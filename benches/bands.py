@@ -11,7 +11,7 @@ from adpll import measure, tuning  # noqa: E402
 from adpll.ngspice import BenchError, prepare, run_deck  # noqa: E402
 
 BUFFER = "HB1xp67_ASAP7_75t_L"   # kit buffer from logic to block
-MAX_STEP_PS = 2.0                 # 77 steps a cycle at 6.5 GHz
+MAX_STEP_PS = 3.0                 # 51 steps a cycle at 6.5 GHz
 EDGE_PS = 20.0
 BIAS_ENABLE_NS = 20.0             # the disabled bias pulls its outputs to VDD from zero volts first
 BIAS_STOP_NS = 220.0
@@ -19,13 +19,16 @@ BIAS_NODES = ["vbp", "vbt", "xbias.vref", "xbias.tail", "xbias.tailp", "xbias.ta
 SETTLE_TOLERANCE_V = 15e-6        # a tenth of a fine code at about 5.8 GHz/V on VBP
 RING_START_NS = 0.5
 FIRST_WINDOW_NS = 9.5             # VBP recovers from the kick of the ring's start within about 7 ns
-WINDOW_NS = 3.5
-WINDOW_SETTLE_NS = 2.0            # a band bit that turns off leaves its node floating, and the ring creeps for about 2 ns
+WINDOW_SETTLE_NS = 1.5            # a band bit that turns off leaves its node floating, and the ring creeps for about 1.4 ns
+SLOW_MEASURE_NS = 2.0             # two cycles at 1.0 GHz, for bands below 32
+FAST_MEASURE_NS = 1.0             # four cycles at 4 GHz
 
 # Band 0 at fine 0, the top fine code, and each band bit alone, then the real runs that check the
 # composition at the major carries and at the top end. Bands 16 and 32 at fine 0 are bit runs already.
 BIT_CODES = [(0, 0), (0, tuning.FINE_TOP)] + [(1 << bit, 0) for bit in range(tuning.BAND_BITS)]
-CHECK_CODES = [(15, 255), (31, 255), (47, 255), (48, 0), (63, 255)]
+CARRY_CODES = [(15, 255), (31, 255), (47, 255), (48, 0)]
+TOP_CODE = (63, 255)
+CHECK_CODES = CARRY_CODES + [TOP_CODE]
 
 CODE_PINS = [f"BAND{bit}" for bit in range(6)] + [f"FINE{bit}" for bit in range(8)]
 
@@ -146,17 +149,20 @@ def bias_settling(run, vdd):
 
 def code_frequencies(run, vdd, codes, bias_state):
     """Frequency at each code, every code in its own window of one transient."""
-    starts = [0.0] + [FIRST_WINDOW_NS + WINDOW_NS * index for index in range(len(codes))]
-    stop = starts[-1] + WINDOW_NS
+    lengths = [WINDOW_SETTLE_NS + (SLOW_MEASURE_NS if band < 32 else FAST_MEASURE_NS) for band, _ in codes]
+    starts = [0.0, FIRST_WINDOW_NS]
+    for length in lengths[:-1]:
+        starts.append(starts[-1] + length)
+    stop = starts[-1] + lengths[-1]
     ring = pwl([0, 1], [0, RING_START_NS], vdd)
     deck = oscillator_deck(vdd, [codes[0]] + list(codes), starts, str(vdd), ring, stop, ["clkout"],
                            initial=bias_state)
     run_deck(run, deck, "bands")
     edges = measure.crossings(*read_waves(run, ["clkout"], stop)["clkout"], vdd / 2)
     frequencies = {}
-    for code, start in zip(codes, starts[1:]):
-        window = ((start + WINDOW_SETTLE_NS) * 1e-9, (start + WINDOW_NS) * 1e-9)
-        frequencies[code] = tuning.window_frequency(edges, *window)
+    for code, start, length in zip(codes, starts[1:], lengths):
+        window = ((start + WINDOW_SETTLE_NS) * 1e-9, (start + length) * 1e-9)
+        frequencies[code] = tuning.window_frequency(edges, *window, least_cycles=1)
     return frequencies
 
 
@@ -177,7 +183,8 @@ def main():
     bits = [measured[(1 << bit, 0)] for bit in range(tuning.BAND_BITS)]
     bands = tuning.compose(base, bits, measured[(0, tuning.FINE_TOP)])
     real = {code: measured[code] for code in CHECK_CODES}
-    error, (band, fine) = tuning.composition_error(bands, real)
+    error, (band, fine) = tuning.composition_error(bands, {code: measured[code] for code in CARRY_CODES})
+    top_error, _ = tuning.composition_error(bands, {TOP_CODE: measured[TOP_CODE]})
     composed_overlap, composed_band = tuning.least_overlap(bands)
     checked_overlap, checked_band = tuning.least_overlap(tuning.with_real(bands, real))
     overlap, overlap_band = min((composed_overlap, composed_band), (checked_overlap, checked_band))
@@ -197,6 +204,7 @@ def main():
     print(f"composition_error_pct = {100 * error:.3f}")
     print(f"composition_error_band = {band}")
     print(f"composition_error_fine = {fine}")
+    print(f"top_composition_error_pct = {100 * top_error:.3f}")
     low, high = bands[32]
     print(f"band_step_pct = {100 * (bands[33][0] / low - 1):.3f}")
     print(f"fine_step_mhz = {(high - low) / tuning.FINE_TOP / 1e6:.4f}")

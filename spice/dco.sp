@@ -58,6 +58,6 @@ XB2 BANDD0 BANDD1 BANDD2 BANDD3 BANDD4 BANDD5 S2P S2N VDD VSS dco_band
 XB3 BANDD0 BANDD1 BANDD2 BANDD3 BANDD4 BANDD5 OUTP OUTN VDD VSS dco_band
 
 * FINE BANK
-* The bank sits on one stage only, so an LSB of 8 fins stays under 1 MHz.
+* The bank sits on one stage only, so an LSB of 14 fins stays near 1.5 MHz.
 XF FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 OUTP OUTN VSS dco_fine
 .ends

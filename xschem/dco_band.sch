@@ -65,11 +65,11 @@ C {lab_pin.sym} 1020 170 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 980 200 0 0 {name=l46 lab=BAND5}
 C {lab_pin.sym} 1020 230 0 0 {name=l47 lab=SN5}
 C {lab_pin.sym} 1020 200 0 0 {name=l48 lab=VDD}
-C {capa.sym} 0 500 0 0 {name=C1 value="\{9.5f*cscale\}" m=1}
+C {capa.sym} 0 500 0 0 {name=C1 value="\{10.5f*cscale\}" m=1}
 C {lab_pin.sym} 0 470 0 0 {name=l49 lab=P}
 C {lab_pin.sym} 0 530 0 0 {name=l50 lab=SP0}
-T {band unit, about 2.4 pct a band at 5.5 GHz over three stages} 20 540 0 0 0.2 0.2 {}
-C {capa.sym} 120 500 0 0 {name=C2 value="\{9.5f*cscale\}" m=1}
+T {band unit, sized so that band 0 reaches below 4.05 GHz at ff -40 C} 20 540 0 0 0.2 0.2 {}
+C {capa.sym} 120 500 0 0 {name=C2 value="\{10.5f*cscale\}" m=1}
 C {lab_pin.sym} 120 470 0 0 {name=l51 lab=N}
 C {lab_pin.sym} 120 530 0 0 {name=l52 lab=SN0}
 C {capa.sym} 240 500 0 0 {name=C3 value="\{0.15f*wire*cscale\}" m=1}
@@ -78,10 +78,10 @@ C {lab_pin.sym} 240 530 0 0 {name=l54 lab=VSS}
 C {capa.sym} 360 500 0 0 {name=C4 value="\{0.15f*wire*cscale\}" m=1}
 C {lab_pin.sym} 360 470 0 0 {name=l55 lab=SN0}
 C {lab_pin.sym} 360 530 0 0 {name=l56 lab=VSS}
-C {capa.sym} 480 500 0 0 {name=C5 value="\{19f*cscale\}" m=1}
+C {capa.sym} 480 500 0 0 {name=C5 value="\{21f*cscale\}" m=1}
 C {lab_pin.sym} 480 470 0 0 {name=l57 lab=P}
 C {lab_pin.sym} 480 530 0 0 {name=l58 lab=SP1}
-C {capa.sym} 600 500 0 0 {name=C6 value="\{19f*cscale\}" m=1}
+C {capa.sym} 600 500 0 0 {name=C6 value="\{21f*cscale\}" m=1}
 C {lab_pin.sym} 600 470 0 0 {name=l59 lab=N}
 C {lab_pin.sym} 600 530 0 0 {name=l60 lab=SN1}
 C {capa.sym} 720 500 0 0 {name=C7 value="\{0.15f*wire*cscale\}" m=1}
@@ -90,10 +90,10 @@ C {lab_pin.sym} 720 530 0 0 {name=l62 lab=VSS}
 C {capa.sym} 840 500 0 0 {name=C8 value="\{0.15f*wire*cscale\}" m=1}
 C {lab_pin.sym} 840 470 0 0 {name=l63 lab=SN1}
 C {lab_pin.sym} 840 530 0 0 {name=l64 lab=VSS}
-C {capa.sym} 0 650 0 0 {name=C9 value="\{38f*cscale\}" m=1}
+C {capa.sym} 0 650 0 0 {name=C9 value="\{42f*cscale\}" m=1}
 C {lab_pin.sym} 0 620 0 0 {name=l65 lab=P}
 C {lab_pin.sym} 0 680 0 0 {name=l66 lab=SP2}
-C {capa.sym} 120 650 0 0 {name=C10 value="\{38f*cscale\}" m=1}
+C {capa.sym} 120 650 0 0 {name=C10 value="\{42f*cscale\}" m=1}
 C {lab_pin.sym} 120 620 0 0 {name=l67 lab=N}
 C {lab_pin.sym} 120 680 0 0 {name=l68 lab=SN2}
 C {capa.sym} 240 650 0 0 {name=C11 value="\{0.15f*wire*cscale\}" m=1}
@@ -102,10 +102,10 @@ C {lab_pin.sym} 240 680 0 0 {name=l70 lab=VSS}
 C {capa.sym} 360 650 0 0 {name=C12 value="\{0.15f*wire*cscale\}" m=1}
 C {lab_pin.sym} 360 620 0 0 {name=l71 lab=SN2}
 C {lab_pin.sym} 360 680 0 0 {name=l72 lab=VSS}
-C {capa.sym} 480 650 0 0 {name=C13 value="\{76f*cscale\}" m=1}
+C {capa.sym} 480 650 0 0 {name=C13 value="\{84f*cscale\}" m=1}
 C {lab_pin.sym} 480 620 0 0 {name=l73 lab=P}
 C {lab_pin.sym} 480 680 0 0 {name=l74 lab=SP3}
-C {capa.sym} 600 650 0 0 {name=C14 value="\{76f*cscale\}" m=1}
+C {capa.sym} 600 650 0 0 {name=C14 value="\{84f*cscale\}" m=1}
 C {lab_pin.sym} 600 620 0 0 {name=l75 lab=N}
 C {lab_pin.sym} 600 680 0 0 {name=l76 lab=SN3}
 C {capa.sym} 720 650 0 0 {name=C15 value="\{0.15f*wire*cscale\}" m=1}
@@ -114,10 +114,10 @@ C {lab_pin.sym} 720 680 0 0 {name=l78 lab=VSS}
 C {capa.sym} 840 650 0 0 {name=C16 value="\{0.15f*wire*cscale\}" m=1}
 C {lab_pin.sym} 840 620 0 0 {name=l79 lab=SN3}
 C {lab_pin.sym} 840 680 0 0 {name=l80 lab=VSS}
-C {capa.sym} 0 800 0 0 {name=C17 value="\{152f*cscale\}" m=1}
+C {capa.sym} 0 800 0 0 {name=C17 value="\{168f*cscale\}" m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l81 lab=P}
 C {lab_pin.sym} 0 830 0 0 {name=l82 lab=SP4}
-C {capa.sym} 120 800 0 0 {name=C18 value="\{152f*cscale\}" m=1}
+C {capa.sym} 120 800 0 0 {name=C18 value="\{168f*cscale\}" m=1}
 C {lab_pin.sym} 120 770 0 0 {name=l83 lab=N}
 C {lab_pin.sym} 120 830 0 0 {name=l84 lab=SN4}
 C {capa.sym} 240 800 0 0 {name=C19 value="\{0.15f*wire*cscale\}" m=1}
@@ -126,10 +126,10 @@ C {lab_pin.sym} 240 830 0 0 {name=l86 lab=VSS}
 C {capa.sym} 360 800 0 0 {name=C20 value="\{0.15f*wire*cscale\}" m=1}
 C {lab_pin.sym} 360 770 0 0 {name=l87 lab=SN4}
 C {lab_pin.sym} 360 830 0 0 {name=l88 lab=VSS}
-C {capa.sym} 480 800 0 0 {name=C21 value="\{304f*cscale\}" m=1}
+C {capa.sym} 480 800 0 0 {name=C21 value="\{336f*cscale\}" m=1}
 C {lab_pin.sym} 480 770 0 0 {name=l89 lab=P}
 C {lab_pin.sym} 480 830 0 0 {name=l90 lab=SP5}
-C {capa.sym} 600 800 0 0 {name=C22 value="\{304f*cscale\}" m=1}
+C {capa.sym} 600 800 0 0 {name=C22 value="\{336f*cscale\}" m=1}
 C {lab_pin.sym} 600 770 0 0 {name=l91 lab=N}
 C {lab_pin.sym} 600 830 0 0 {name=l92 lab=SN5}
 C {capa.sym} 720 800 0 0 {name=C23 value="\{0.15f*wire*cscale\}" m=1}
