@@ -91,3 +91,21 @@ def composition_error(bands, real):
         if error > worst:
             worst, code = error, (band, fine)
     return worst, code
+
+
+# CODES FOR A FREQUENCY
+
+def codes_for(bands, target_hz):
+    """Band whose fine range holds the target nearest its middle in period, and the fine code on it."""
+    inside = [band for band, (low, high) in enumerate(bands) if low <= target_hz <= high]
+    if not inside:
+        raise TuningError(f"no band reaches {target_hz / 1e9:.4f} GHz")
+
+    def distance(band):
+        low, high = bands[band]
+        return abs(1 / target_hz - (1 / low + 1 / high) / 2)
+
+    band = min(inside, key=distance)
+    low, high = bands[band]
+    share = (1 / low - 1 / target_hz) / (1 / low - 1 / high)
+    return band, round(share * FINE_TOP)

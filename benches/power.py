@@ -25,19 +25,6 @@ CONVERTER_OUT = (["SIGN", "OVF"] + [f"CNT{bit}" for bit in range(5)] + [f"PH{bit
 BLOCKS = ["dco", "clkbuf", "mmd", "tdc", "bias"]
 
 
-def codes_for(frequencies, target_hz):
-    """Band whose fine range holds the target nearest its middle, and the fine code on it."""
-    composed = tuning.compose(frequencies[(0, 0)], [frequencies[(1 << bit, 0)] for bit in range(tuning.BAND_BITS)],
-                              frequencies[(0, tuning.FINE_TOP)])
-    inside = [band for band, (low, high) in enumerate(composed) if low <= target_hz <= high]
-    if not inside:
-        raise BenchError(f"no band reaches {target_hz / 1e9:.3f} GHz")
-    band = min(inside, key=lambda code: abs(1 / target_hz - (1 / composed[code][0] + 1 / composed[code][1]) / 2))
-    low, high = composed[band]
-    share = (1 / low - 1 / target_hz) / (1 / low - 1 / high)
-    return band, round(share * tuning.FINE_TOP)
-
-
 def power_deck(vdd, band, fine, bias_state):
     levels = {f"BAND{bit}": band >> bit & 1 for bit in range(6)}
     levels.update({f"FINE{bit}": fine >> bit & 1 for bit in range(8)})
@@ -118,7 +105,9 @@ def main():
     # CODES FOR 6.5 GHZ
     _settle, bias_state = bands.bias_settling(run, vdd)
     frequencies = bands.code_frequencies(run, vdd, bands.BIT_CODES, bias_state)
-    band, fine = codes_for(frequencies, TARGET_HZ)
+    composed = tuning.compose(frequencies[(0, 0)], [frequencies[(1 << bit, 0)] for bit in range(tuning.BAND_BITS)],
+                              frequencies[(0, tuning.FINE_TOP)])
+    band, fine = tuning.codes_for(composed, TARGET_HZ)
     print(f"band = {band}")
     print(f"fine = {fine}")
 

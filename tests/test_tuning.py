@@ -136,3 +136,25 @@ def test_check_at_a_middle_fine_code_fails():
     bands = tuning.compose(*single_bit_runs())
     with pytest.raises(tuning.TuningError):
         tuning.composition_error(bands, {(15, 128): 3e9})
+
+
+# CODES FOR A FREQUENCY
+
+def test_codes_for_picks_the_band_centred_on_the_target():
+    bands = [(1.00e9, 1.10e9), (1.05e9, 1.16e9), (1.12e9, 1.22e9)]
+    band, fine = tuning.codes_for(bands, 1.10e9)
+    assert band == 1
+    share = (1 / 1.05e9 - 1 / 1.10e9) / (1 / 1.05e9 - 1 / 1.16e9)
+    assert fine == round(share * 255)
+
+
+def test_codes_for_gives_the_band_ends():
+    bands = tuning.compose(*single_bit_runs())
+    assert tuning.codes_for(bands[:1], bands[0][0]) == (0, 0)
+    assert tuning.codes_for(bands[:1], bands[0][1]) == (0, 255)
+
+
+def test_codes_for_a_frequency_out_of_range_fails():
+    bands = [(1.00e9, 1.10e9), (1.05e9, 1.16e9)]
+    with pytest.raises(tuning.TuningError):
+        tuning.codes_for(bands, 1.2e9)
