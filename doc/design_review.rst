@@ -105,3 +105,73 @@ Second reading
      - Wrong code
      - The converter registers all its outputs together when a conversion completes and holds them until the next one completes. The earliest change after REF is stated and becomes the flow's minimum input delay.
      - The output register in ``spice/tdc.sp``. The flow constraint is pending with the flow.
+
+First loop and second revision
+------------------------------
+
+The first transistor loop was read as a loop is read at review: its netlists, its lock waveform at tt, its logs at ss and ff, and a short profile of its tt deck. That gave L1 to L6. A reading of the revised plan against the specification, with small calculations, gave V1 to V5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - FL read 001 in every conversion at tt. With levels at 1/4, 1/2 and 3/4 VDD the selected node sits on one side of the samplers' threshold, and its held charge meets a bus parked at that threshold, so the converter resolves a whole stage.
+     - Binding row missed
+     - The comparator levels follow the selected node's swing over one stage delay, and the comparators read a held value that neither shares charge nor moves.
+     - ``tdc.zone_min_share`` at every seed (``tdc`` bench), and ``tdc.fl_missing`` from 52 real windows at each temperature (V5).
+   * - L2
+     - In lock about one reading in seven jumped by half a ring period near the counter's increment and kicked FINE by about 20 codes for a cycle.
+     - Binding row missed
+     - The count and the sampled phase agree at every phase, the counter's own increment included.
+     - ``tdc.order_errors`` from twenty real windows a seed across the increment (``tdc`` bench), ``make tdc-sweep`` over every stage, and ``lock_typical``.
+   * - L3
+     - The converter's ring heads shared VBP with the oscillator, and each burst moved the ring by about 5 MHz, which the loop bench corrected with open-loop probes.
+     - Spur, lock
+     - The bias has a second branch, VBT, with its own filter capacitor, for the converter alone.
+     - ``loop.open_loop_error_codes`` within ±1 fine code with no probe run (``loop`` bench at tt).
+   * - L4
+     - The filter input held about -20 fine LSB at the end of the 200 ns run, because a preset frequency error decays with the slow pole (0.988, about 85 cycles).
+     - Binding row missed
+     - See V3.
+     - ``loop.held_error_lsb`` for each of the last two 16-cycle halves (``loop`` bench at tt).
+   * - L5
+     - At ss about one reading in four saturated (700 to 1,800 fine LSB) and threw FINE to 255 for a cycle.
+     - Binding row missed
+     - Found with L1 and L2 in the converter.
+     - ``loop.saturated_readings`` = 0 at every corner where the transistor loop runs.
+   * - L6
+     - With MODE high a dynamic node of the sixth counter stage leaked over the 6 ns since its reset and set OVF. FB passed the MODE multiplexer and REF did not, so FB-first windows read 30 ps short.
+     - Calibration fails
+     - A static or held counter stage, and matched REF and FB paths.
+     - The MODE-high count with OVF low and the FB-first against REF-first difference at every corner and both temperature ends (``tdc_gain`` bench).
+   * - V1
+     - On 22 + 2^-10 a MASH 1-1 spreads FB over 1.94 oscillator periods with a triangular density. Read as zone widths, that puts 0.47 coarse step of INL into a perfect converter and gives a converter gain 1.4 to 1.9 times true.
+     - Calibration fails
+     - The MASH runs its first stage alone during the fill, so FB ramps once across one period with an even density, and each entry is weighted by its visits when the wrap is folded.
+     - The logic-bench case that fills on a converter with known zone widths and recovers them and the gain, and ``tdc_inl``.
+   * - V2
+     - Each fine code of reference error adds 0.67 ps a cycle, 686 ps over a 1,024-cycle sweep, so the loop's phase added back from an integer code grows into a ramp.
+     - Calibration fails
+     - The summed code is referred to its mean over whole sweeps, measured on one sweep and used on the next.
+     - The same logic-bench fill case, run with the loop closed and a preset frequency error.
+   * - V3
+     - A preset one fine code fast holds 7.1 ps that decays over 85 cycles, so a single 32-cycle mean can pass while the error still swings through zero. Sending tt to the two-run form would leave ``lock_typical`` without an all-transistor run.
+     - Binding row missed, CI time
+     - The fine code and the integrator's fraction are preset to a quarter code from the oscillator's own deck run with the loop's largest step, the run lasts 45 cycles after release, each of the last two 16-cycle halves is judged, and tt stays on transistors.
+     - ``lock_typical`` and ``loop.held_error_lsb`` at tt, and the loop bench's CPU time in the README.
+   * - V4
+     - Real conversions over every stage for five seeds and two temperatures are 1,040 conversions, 87 to 139 CPU-minutes.
+     - CI time
+     - Twenty conversions a seed across the counter's increment, one 52-window transient at each temperature on the nominal devices, and the full sweep as a make target with its record kept.
+     - The ``tdc`` bench's CPU time in the README, and ``make tdc-sweep``.
+   * - V5
+     - A composition from level crossings of a free-running ring and a check that asks only for monotonic readings both pass a converter that resolves a whole stage.
+     - Wrong code
+     - The real conversions also require every FL value in every stage, and the comparators read a held, buffered or frozen node.
+     - ``tdc.fl_missing`` from 52 real windows at each temperature.
