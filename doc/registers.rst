@@ -133,9 +133,9 @@ The sub-zone table must be written with entries that sum to zero. Its background
 Loop timing
 -----------
 
-The reading of the window opened at REF edge n is decoded, corrected and filtered in the following cycle, and the fine code it sets leaves its register on edge n+1. The converter outputs are valid about 1.8 ns after edge n, so the path from the converter pins to the fine register must close in about 2.2 ns at the slow corner.
+The loop has two cycles of latency. The converter word of the window paired with REF edge n is registered on edge n+1, decoded, corrected and filtered in the following cycle, and the fine code it sets leaves its register on edge n+2. The converter outputs settle at most about 2.7 ns after edge n and are held until the next conversion, so the word register has about 1.3 ns of setup margin and the logic path from the word register to the fine register has a whole REF cycle. A one-cycle path from the converter pins to the fine register would need about 3.5 ns at the slow Liberty corner. The first edge after reset only loads the word, and the filter first acts on the second.
 
-P is launched on the falling edge of REF. The modulus computed at rising edge m is loaded by FB one cycle later and first moves the FB edge paired with edge m+2. The MASH residue, the running sum of modulus minus N.f in UI with 20 fraction bits, is therefore delayed by two cycles. The sum up to edge n-2 is presented from edge n to edge n+1, the cycle in which the reading of window n is processed.
+P is launched on the falling edge of REF. The modulus computed at rising edge m is loaded by FB one cycle later and first moves the FB edge paired with edge m+2. The MASH residue, the running sum of modulus minus N.f in UI with 20 fraction bits, is therefore delayed by two cycles. The sum up to edge n-2 is presented from edge n, and it is registered on edge n+1 together with the converter word of window n.
 
 The filter works on the phase error e in fine LSB (corrected reading minus PHASE_TARGET) and m = e × NORM. The fine code is FINE + Kp·m + integral, and the integral steps by Ki·m and is clamped so that FINE plus integral stays within 0 to 255.
 
@@ -190,7 +190,7 @@ The model card names the compiled file relative to the working folder of ngspice
    * - dout[37:22]
      - Phase error entering the filter, two's complement in fine LSB, for observation only
 
-The wrapper reads ``presets.txt`` from the working folder of ngspice when the simulation starts. Each line is a register name and a decimal value, with N_FRAC given whole (20 bits) and the table as TABLE0 to TABLE51. ``adpll.presets.write_presets`` writes this file from the loop presets in physical units. The values become the register reset values, and a clock pulse under reset loads them at 2 ps, so the outputs carry the presets for the whole reset. A missing or unreadable file stops the logic with a ``FATAL`` line in the ngspice log while ngspice itself still exits with 0, so a bench must look for that line.
+The wrapper reads ``presets.txt`` from the working folder of ngspice when the simulation starts. Each line is a register name and a decimal value, with N_FRAC given whole (20 bits) and the table as TABLE0 to TABLE51. INTEGRAL presets the filter's integral, a signed value in 2^-24 fine code (a quarter code is 4194304), so that a run can start with the integral's fraction already in place. ``adpll.presets.write_presets`` writes this file from the loop presets in physical units. The values become the register reset values, and a clock pulse under reset loads them at 2 ps, so the outputs carry the presets for the whole reset. A missing or unreadable file stops the logic with a ``FATAL`` line in the ngspice log while ngspice itself still exits with 0, so a bench must look for that line.
 
 We met four properties of d_cosim with Icarus that a bench deck has to respect:
 

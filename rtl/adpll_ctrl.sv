@@ -7,7 +7,8 @@ module adpll_ctrl #(
   parameter logic [19:0] N_FRAC_RESET = 20'd209715,  // N = 22.2
   parameter logic [15:0] GAIN_RESET   = 16'd16640,   // 65 fine LSB per UI
   parameter logic [15:0] NORM_RESET   = 16'd5251,    // 0.75 MHz fine step
-  parameter logic [14:0] TARGET_RESET = 15'd872      // 109 fine LSB
+  parameter logic [14:0] TARGET_RESET = 15'd872,     // 109 fine LSB
+  parameter logic [39:0] INTEGRAL_RESET = '0         // 2^-24 fine code
 ) (
   input  logic               ref_clk,
   input  logic               rst_n,
@@ -50,6 +51,7 @@ module adpll_ctrl #(
   logic [15:0]      gain_reset;
   logic [15:0]      norm_reset;
   logic [14:0]      target_reset;
+  logic [39:0]      integral_reset;
   logic [51:0][7:0] table_reset;
 
   assign ctrl_reset   = CTRL_RESET;
@@ -59,8 +61,9 @@ module adpll_ctrl #(
   assign n_frac_reset = N_FRAC_RESET;
   assign gain_reset   = GAIN_RESET;
   assign norm_reset   = NORM_RESET;
-  assign target_reset = TARGET_RESET;
-  assign table_reset  = '0;
+  assign target_reset   = TARGET_RESET;
+  assign integral_reset = INTEGRAL_RESET;
+  assign table_reset    = '0;
 
   // REGISTERS
   logic        close, gain_freeze, table_freeze;
@@ -115,19 +118,45 @@ module adpll_ctrl #(
     .sweeping         (sweeping)
   );
 
-  // CONVERTER READING
-  // The reading of the window opened at REF edge n is decoded and filtered in the cycle after it,
-  // and the fine code that it sets leaves its register on edge n+1.
+  // CONVERTER WORD
+  // The word of the window paired with REF edge n is registered on edge n+1 together with the
+  // residue that belongs to it, decoded and filtered in that cycle, and the fine code that it sets
+  // leaves its register on edge n+2. The first edge after reset only loads the word.
+  logic               word_sign, word_ovf, word_valid;
+  logic [4:0]         word_cnt;
+  logic [12:0]        word_ph;
+  logic [2:0]         word_fl;
+  logic signed [21:0] residue, word_residue;
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      word_sign    <= 1'b0;
+      word_ovf     <= 1'b0;
+      word_cnt     <= '0;
+      word_ph      <= 13'h1555;     // ring at rest, code 0
+      word_fl      <= 3'b111;
+      word_residue <= '0;
+      word_valid   <= 1'b0;
+    end else begin
+      word_sign    <= tdc_sign;
+      word_ovf     <= tdc_ovf;
+      word_cnt     <= tdc_cnt;
+      word_ph      <= tdc_ph;
+      word_fl      <= tdc_fl;
+      word_residue <= residue;
+      word_valid   <= 1'b1;
+    end
+
   logic signed [12:0] code;
   logic [5:0]         zone;
   logic               saturated;
 
   tdc_decode decode (
-    .sign      (tdc_sign),
-    .ovf       (tdc_ovf),
-    .cnt       (tdc_cnt),
-    .ph        (tdc_ph),
-    .fl        (tdc_fl),
+    .sign      (word_sign),
+    .ovf       (word_ovf),
+    .cnt       (word_cnt),
+    .ph        (word_ph),
+    .fl        (word_fl),
     .code      (code),
     .zone      (zone),
     .saturated (saturated)
@@ -138,7 +167,7 @@ module adpll_ctrl #(
   logic error_positive, error_negative;
 
   assign run      = close && !tdc_mode;
-  assign learn_ok = run && !acquisition && !saturated;
+  assign learn_ok = run && word_valid && !acquisition && !saturated;
 
   // SUB-ZONE TABLE
   logic signed [7:0] correction;
@@ -161,7 +190,6 @@ module adpll_ctrl #(
   );
 
   // MASH AND RESIDUE CANCELLATION
-  logic signed [21:0] residue;
   logic signed [17:0] corrected;
 
   mash11 mash (
@@ -182,7 +210,7 @@ module adpll_ctrl #(
     .gain_preset    (gain_preset),
     .code           (code),
     .correction     (correction),
-    .residue        (residue),
+    .residue        (word_residue),
     .corrected      (corrected),
     .learn          (learn_ok && !gain_freeze),
     .error_positive (error_positive),
@@ -195,7 +223,9 @@ module adpll_ctrl #(
     .clk            (ref_clk),
     .rst_n          (reset_n),
     .fine_reset     (fine_reset),
+    .integral_reset (integral_reset),
     .run            (run),
+    .hold           (!word_valid),
     .corrected      (corrected),
     .target         (target),
     .norm           (norm),

@@ -3,7 +3,9 @@ module pi_filter (
   input  logic               clk,
   input  logic               rst_n,
   input  logic [7:0]         fine_reset,
+  input  logic [39:0]        integral_reset,   // 2^-24 fine code
   input  logic               run,              // loop closed
+  input  logic               hold,             // no valid reading this cycle
   input  logic signed [17:0] corrected,        // fine LSB, 4 fraction bits
   input  logic [14:0]        target,           // fine LSB, 3 fraction bits
   input  logic [15:0]        norm,             // fine codes per fine LSB, 10 fraction bits
@@ -82,17 +84,17 @@ module pi_filter (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      integral    <= '0;
+      integral    <= integral_reset;
       fine        <= fine_reset;
       phase_error <= '0;
     end else begin
       phase_error <= 16'((error + 19'sd8) >>> 4);
-      if (run) begin
-        integral <= integral_next;
-        fine     <= fine_next;
-      end else begin
+      if (!run) begin
         integral <= '0;
         fine     <= fine_preset;
+      end else if (!hold) begin
+        integral <= integral_next;
+        fine     <= fine_next;
       end
     end
 

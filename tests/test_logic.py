@@ -193,8 +193,9 @@ def test_top_reset_latency_and_registers(tmp_path):
     assert (values["reset_band"], values["reset_fine"], values["reset_p"]) == (32, 128, 6)
     assert values["reset_enables"] == 1101
     assert values["settled_fine"] == 128
-    assert values["latency_before"] == 128
-    assert values["latency_after"] == filter_step(0, 20 * 16, 5251, 128, False)[1]
+    assert values["settled_error"] == 0
+    assert values["latency_one"] == 128
+    assert values["latency_two"] == filter_step(0, 20 * 16, 5251, 128, False)[1]
     assert values["latency_error"] == 20
     assert values["band_written"] == values["band_read"] == 17
     assert values["table5_read"] == -3
@@ -248,10 +249,29 @@ def test_cosim_smoke_deck(tmp_path):
     match = re.search(r"^fine_code = (\d+)\s*$", log, re.MULTILINE)
     assert match, log[-3000:]
 
-    # Reset is released at 10 ns, so the edges at 21, 25, 29, 33 and 37 ns update the filter.
+    # Reset is released at 10 ns. The edge at 21 ns loads the converter word, and those at 25, 29, 33
+    # and 37 ns update the filter.
     error = converter_code(tmp_path, decode) * 16 - 2 * 872
-    expected = filter_run([error] * 5, 5251, 128)[-1][0]
+    expected = filter_run([error] * 4, 5251, 128)[-1][0]
     assert int(match[1]) == expected
+
+
+def test_cosim_integral_preset(tmp_path):
+    # Three quarters of a code below FINE 124 rounds to 123 once the filter acts, and zero error keeps it there.
+    (tmp_path / "presets.txt").write_text("CTRL 57\nBAND 44\nFINE 124\nN_INT 22\nN_FRAC 0\nTDC_GAIN 16640\n"
+                                          "NORM 4096\nPHASE_TARGET 0\nINTEGRAL -12582912\n")
+    sources = [TB / "tb_cosim_presets.sv", RTL / "cosim" / "adpll_cosim.sv", decode_source(tmp_path)]
+    values = figures(simulate(tmp_path, "tb_cosim_presets", sources + [RTL / name for name in LOOP_SOURCES]))
+    assert values["reset_integral"] == values["hold_integral"] == values["first_integral"] == -12582912
+    assert (values["reset_fine"], values["hold_fine"], values["first_fine"]) == (124, 124, 123)
+    assert values["reset_gear"] == values["first_gear"] == 0
+
+
+def test_cosim_rejects_unknown_preset(tmp_path):
+    (tmp_path / "presets.txt").write_text("CTRL 57\nINTEGRATOR 5\n")
+    sources = [TB / "tb_cosim_presets.sv", RTL / "cosim" / "adpll_cosim.sv", decode_source(tmp_path)]
+    with pytest.raises(subprocess.CalledProcessError):
+        simulate(tmp_path, "tb_cosim_presets", sources + [RTL / name for name in LOOP_SOURCES])
 
 
 # PRESETS

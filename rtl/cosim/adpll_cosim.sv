@@ -12,7 +12,8 @@ module adpll_cosim (
 
   // PRESETS
   // Presets from presets.txt become the reset values of the registers. After they are forced,
-  // one clock pulse under reset loads them, so the outputs show them from 2 ps on.
+  // one clock pulse under reset loads them, so the outputs show them from 2 ps on. INTEGRAL is the
+  // filter's integral in 2^-24 fine code, a signed 32-bit value that is sign-extended.
   string            name, suffix;
   integer           file, status, value, index;
   logic [6:0]       ctrl_value;
@@ -23,6 +24,7 @@ module adpll_cosim (
   logic [15:0]      gain_value;
   logic [15:0]      norm_value;
   logic [14:0]      target_value;
+  logic [39:0]      integral_value;
   logic [51:0][7:0] table_value;
   logic             loaded = 1'b0;
   logic             load_pulse = 1'b0;
@@ -36,6 +38,7 @@ module adpll_cosim (
     gain_value   = logic_core.GAIN_RESET;
     norm_value   = logic_core.NORM_RESET;
     target_value = logic_core.TARGET_RESET;
+    integral_value = logic_core.INTEGRAL_RESET;
     table_value  = '0;
 
     file = $fopen("presets.txt", "r");
@@ -59,6 +62,7 @@ module adpll_cosim (
       else if (name == "TDC_GAIN")     gain_value   = 16'(value);
       else if (name == "NORM")         norm_value   = 16'(value);
       else if (name == "PHASE_TARGET") target_value = 15'(value);
+      else if (name == "INTEGRAL")     integral_value = 40'(value);
       else
         $fatal(1, "adpll_cosim: unknown preset %s", name);
     end
@@ -72,6 +76,7 @@ module adpll_cosim (
     force logic_core.gain_reset   = gain_value;
     force logic_core.norm_reset   = norm_value;
     force logic_core.target_reset = target_value;
+    force logic_core.integral_reset = integral_value;
     force logic_core.table_reset  = table_value;
 
     #1 load_pulse = 1'b1;

@@ -1,4 +1,4 @@
-// Testbench of the top: reset values, one-cycle latency and the register port.
+// Testbench of the top: reset values, two-cycle latency and the register port.
 `timescale 1ps/1ps
 module tb_adpll_ctrl;
 
@@ -13,6 +13,9 @@ module tb_adpll_ctrl;
   logic               reg_write = 1'b0;
   logic [15:0]        reg_read_data;
   logic signed [15:0] phase_error;
+  logic [4:0]         tdc_cnt;
+  logic [12:0]        tdc_ph;
+  logic [2:0]         tdc_fl;
 
   // Integer channel, so the residue stays at zero.
   adpll_ctrl #(.N_FRAC_RESET(20'd0)) dut (
@@ -20,9 +23,9 @@ module tb_adpll_ctrl;
     .rst_n          (rst_n),
     .tdc_sign       (1'b0),
     .tdc_ovf        (1'b0),
-    .tdc_cnt        (5'd0),
-    .tdc_ph         (13'd0),
-    .tdc_fl         (3'd0),
+    .tdc_cnt        (tdc_cnt),
+    .tdc_ph         (tdc_ph),
+    .tdc_fl         (tdc_fl),
     .band           (band),
     .fine           (fine),
     .p              (p),
@@ -39,12 +42,18 @@ module tb_adpll_ctrl;
 
   always #2000 ref_clk = ~ref_clk;
 
-  // The decoder is bypassed so that the reading is set directly in fine LSB.
-  initial begin
-    force dut.code      = 13'sd109;
-    force dut.zone      = 6'd10;
-    force dut.saturated = 1'b0;
-  end
+  // Converter pins for a REF-first window of the given length in fine LSB.
+  task automatic set_reading(input int code);
+    int position, fine;
+    tdc_cnt  = 5'(code / 104);
+    position = (code % 104) / 4;
+    fine     = code % 4;
+    for (int j = 0; j < 13; j++)
+      tdc_ph[j] = (position < 13 ? j >= position : j < position - 13) ^ j[0];
+    tdc_fl = 3'((1 << (position[0] ? fine : 3 - fine)) - 1);
+  endtask
+
+  initial set_reading(109);
 
   task automatic write_register(input logic [7:0] address, input logic [15:0] data);
     @(negedge ref_clk);
@@ -80,16 +89,17 @@ module tb_adpll_ctrl;
     #1000 rst_n = 1'b1;
 
     // LATENCY
-    // The reading changes just after edge n, and its fine code must appear on edge n+1.
+    // The reading changes just after edge n. Edge n+1 registers it, and its fine code must appear on edge n+2.
     repeat (6) @(posedge ref_clk);
     $display("settled_fine = %0d", fine);
-    #100 force dut.code = 13'sd129;
-    @(negedge ref_clk);
-    #1800 $display("latency_before = %0d", fine);
+    $display("settled_error = %0d", phase_error);
+    #100 set_reading(129);
     @(posedge ref_clk);
-    #100 $display("latency_after = %0d", fine);
+    #100 $display("latency_one = %0d", fine);
+    @(posedge ref_clk);
+    #100 $display("latency_two = %0d", fine);
     $display("latency_error = %0d", phase_error);
-    force dut.code = 13'sd109;
+    set_reading(109);
 
     // REGISTER PORT
     write_register(8'h01, 16'd17);

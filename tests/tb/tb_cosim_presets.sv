@@ -1,0 +1,36 @@
+// Testbench of the d_cosim wrapper's presets, run from a folder that holds presets.txt.
+`timescale 1ps/1fs
+module tb_cosim_presets;
+
+  logic [24:0] din = '0;
+  logic [15:0] dout_high;
+  logic [21:0] dout_low;
+
+  adpll_cosim wrapper (
+    .din       (din),
+    .dout_high (dout_high),
+    .dout_low  (dout_low)
+  );
+
+  always #2000 din[0] = ~din[0];
+
+  initial begin
+    // Converter at rest, code 0.
+    din[21:9]  = 13'h1555;
+    din[24:22] = 3'b111;
+    #10;
+    $display("reset_integral = %0d", $signed(wrapper.logic_core.filter.integral));
+    $display("reset_fine = %0d", dout_low[13:6]);
+    $display("reset_gear = %0d", wrapper.logic_core.filter.acquisition);
+    #9000 din[1] = 1'b1;
+    repeat (3) @(posedge din[0]);
+    #100 $display("hold_fine = %0d", dout_low[13:6]);
+    $display("hold_integral = %0d", $signed(wrapper.logic_core.filter.integral));
+    @(posedge din[0]);
+    #100 $display("first_fine = %0d", dout_low[13:6]);
+    $display("first_integral = %0d", $signed(wrapper.logic_core.filter.integral));
+    $display("first_gear = %0d", wrapper.logic_core.filter.acquisition);
+    $finish;
+  end
+
+endmodule
