@@ -17,6 +17,8 @@ module adpll_ctrl #(
   input  logic [4:0]         tdc_cnt,
   input  logic [12:0]        tdc_ph,
   input  logic [2:0]         tdc_fl,
+  input  logic [7:0]         fbcnt,             // Gray count of FB edges
+  input  logic               standby,
   output logic [5:0]         band,
   output logic [7:0]         fine,
   output logic [3:0]         p,
@@ -24,12 +26,19 @@ module adpll_ctrl #(
   output logic               tdc_mode,
   output logic               dco_en,
   output logic               bias_en,
+  output logic               lock,
+  output logic               lol,
+  output logic               cal_fail,
   input  logic [7:0]         reg_address,
   input  logic [15:0]        reg_write_data,
   input  logic               reg_write,
   output logic [15:0]        reg_read_data,
   output logic signed [15:0] phase_error        // fine LSB, observation only
 );
+
+  assign lock     = 1'b0;
+  assign lol      = 1'b0;
+  assign cal_fail = 1'b0;
 
   // RESET SYNCHRONISER
   logic [1:0] reset_sync;

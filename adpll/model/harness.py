@@ -1,0 +1,276 @@
+"""Closed-loop runs of the loop logic against the behavioural plant, with cocotb and Icarus.
+
+    records = run_scenario(scenario, workdir)
+
+The RTL (rtl/*.sv under adpll/model/harness_top.sv) runs cycle by cycle against adpll.model.plant.Plant.
+Each REF cycle the harness raises REF, reads the codes, lets the plant place the FB edges and read the
+converter, drives FBCNT for the falling edge, lowers REF, reads P, and drives the converter word and the
+FBCNT of the next rising edge. The converter word of REF edge n is therefore registered on edge n+1.
+
+Scenario keys (a dict; only `cycles` is required):
+
+    cycles        REF cycles recorded after RST_N is released
+    n_ratio       channel N.f (default 22.2). Sets the reset values of N_INT and N_FRAC and the plant's
+                  ideal clock
+    plant         keyword arguments of Plant: frequency (callable f(band, fine, temp_c) in Hz),
+                  stage_delay_ps, zone_edges_ps, divider_delay_ps, stage_temp_coefficient, jitter_ps,
+                  window_noise_ps, aperture_ps, seed, start_phase
+    temperature   [(seconds, temp_c), ...], linear between points and held beyond them (default 25 C)
+    presets       reset values by register name, as in presets.txt: CTRL, BAND, FINE, N_INT, N_FRAC,
+                  TDC_GAIN, NORM, PHASE_TARGET, INTEGRAL, TABLE0 to TABLE51
+    writes        [(cycle, address, data), ...] register writes, one a cycle, queued in order
+    pins          [(cycle, name, value), ...] for "standby" or "rst_n"
+    retune        [(cycle, n_ratio), ...] writes N and the RETUNE command, and moves the ideal clock
+    wake_fb_ps    [(cycle, ps), ...] where the first FB edge lands after the oscillator next restarts
+    reset_cycles  REF cycles with RST_N low before the recorded run (default 4)
+
+Cycle numbers count from the first REF edge after RST_N is released. The scenario is pickled for the
+simulator's process, so a frequency callable must be a module-level function or a functools.partial.
+
+Records are a dict of NumPy arrays with one entry per recorded REF cycle, sampled just after its edge:
+
+    cycle, time_s, temp_c     cycle number, REF edge time and plant temperature
+    phase_ps                  oscillator phase against the ideal fractional clock at the REF edge, in ps.
+                              Its constant part depends on the start and is not a lock error
+    window_ps                 REF-to-FB window that the converter reads at this edge (nan when none)
+    frequency_hz              oscillator frequency over the cycle
+    band, fine, p             codes set at this edge, and P launched on its falling edge
+    lock, lol, cal_fail       status outputs
+    code, zone, saturated     the converter code and zone that the logic decodes in this cycle (the word
+                              of the previous REF edge)
+    phase_error               the logic's phase error output in fine LSB
+    state                     sequencer state (-1 when the RTL has none)
+    bias_en, dco_en, tdc_en, tdc_mode, standby
+"""
+import functools
+import os
+import pickle
+from pathlib import Path
+from xml.etree import ElementTree
+
+import numpy as np
+
+import cocotb
+from cocotb.triggers import Timer
+
+from adpll.model.plant import Plant
+
+ROOT = Path(__file__).resolve().parents[2]
+TOP = "adpll_harness_top"
+RTL_ORDER = ["tdc_decode.sv", "subzone_table.sv", "qe_cancel.sv", "mash11.sv", "pi_filter.sv", "regs.sv"]
+
+ADDRESS = {"CTRL": 0x00, "BAND": 0x01, "FINE": 0x02, "N_INT": 0x03, "N_FRAC_LO": 0x04, "N_FRAC_HI": 0x05,
+           "TDC_GAIN": 0x06, "NORM": 0x07, "PHASE_TARGET": 0x08, "COMMAND": 0x0b}
+COMMAND_RETUNE = 0x2
+
+PRESET_NETS = {"CTRL": "ctrl_preset", "BAND": "band_preset", "FINE": "fine_preset", "N_INT": "n_int_preset",
+               "N_FRAC": "n_frac_preset", "TDC_GAIN": "gain_preset", "NORM": "norm_preset",
+               "PHASE_TARGET": "target_preset", "INTEGRAL": "integral_preset"}
+
+FIELDS = ["cycle", "time_s", "temp_c", "phase_ps", "window_ps", "frequency_hz", "band", "fine", "p", "lock", "lol",
+          "cal_fail", "code", "zone", "saturated", "phase_error", "state", "bias_en", "dco_en", "tdc_en",
+          "tdc_mode", "standby"]
+
+
+def rtl_sources():
+    """RTL in compile order, with the harness top last."""
+    names = [path.name for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    ordered = [name for name in RTL_ORDER if name in names]
+    ordered += [name for name in names if name not in ordered and name != "adpll_ctrl.sv"] + ["adpll_ctrl.sv"]
+    return [ROOT / "rtl" / name for name in ordered] + [Path(__file__).with_name("harness_top.sv")]
+
+
+def n_registers(n_ratio):
+    n_int = int(np.floor(n_ratio))
+    n_frac = int(round((n_ratio - n_int) * 2**20))
+    if n_frac == 2**20:
+        n_int, n_frac = n_int + 1, 0
+    if not 17 <= n_int + n_frac / 2**20 <= 26:
+        raise ValueError(f"n_ratio = {n_ratio} is outside 17.0 to 26.0")
+    return n_int, n_frac
+
+
+def piecewise_temperature(points, seconds):
+    times, temps = zip(*points)
+    return float(np.interp(seconds, times, temps))
+
+
+def check_scenario(scenario):
+    if not isinstance(scenario, dict):
+        raise TypeError("scenario must be a dict")
+    unknown = set(scenario) - {"cycles", "n_ratio", "plant", "temperature", "presets", "writes", "pins", "retune",
+                               "wake_fb_ps", "reset_cycles"}
+    if unknown:
+        raise ValueError(f"unknown scenario keys: {sorted(unknown)}")
+    cycles = scenario.get("cycles")
+    if not isinstance(cycles, int) or cycles <= 0:
+        raise ValueError("scenario needs a positive whole number of cycles")
+    n_registers(scenario.get("n_ratio", 22.2))
+    for name in scenario.get("presets", {}):
+        if name not in PRESET_NETS and not (name.startswith("TABLE") and name[5:].isdigit() and int(name[5:]) < 52):
+            raise ValueError(f"unknown preset {name}")
+    for _, name, _ in scenario.get("pins", []):
+        if name not in ("standby", "rst_n"):
+            raise ValueError(f"unknown pin {name}")
+
+
+# RUNNER
+
+def run_scenario(scenario, workdir):
+    """Runs one scenario in workdir and returns its records (see the module's docstring)."""
+    from cocotb_tools.runner import get_runner
+
+    check_scenario(scenario)
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    scenario_path = workdir / "scenario.pickle"
+    records_path = workdir / "records.npz"
+    with open(scenario_path, "wb") as handle:
+        pickle.dump(scenario, handle)
+    if records_path.exists():
+        records_path.unlink()
+
+    runner = get_runner("icarus")
+    runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_dir=workdir / "sim_build",
+                 build_args=["-g2012"], timescale=("1ps", "1ps"), log_file=workdir / "build.log")
+    python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH", "")]))
+    results = runner.test(test_module="adpll.model.harness", hdl_toplevel=TOP, build_dir=workdir / "sim_build",
+                          test_dir=workdir, results_xml=str(workdir / "results.xml"),
+                          extra_env={"ADPLL_SCENARIO": str(scenario_path), "ADPLL_RECORDS": str(records_path),
+                                     "PYTHONPATH": python_path}, log_file=workdir / "sim.log")
+    tree = ElementTree.parse(results)
+    failed = [case for case in tree.iter("testcase") if case.find("failure") is not None or case.find("error") is not None]
+    if failed or not records_path.exists():
+        raise RuntimeError(f"scenario run failed, see {workdir / 'sim.log'}")
+    with np.load(records_path) as data:
+        return {name: data[name] for name in data.files}
+
+
+# SIMULATION SIDE
+
+def _value(handle, signed=False):
+    value = handle.value
+    if len(handle) == 1:
+        return int(value)
+    return value.to_signed() if signed else value.to_unsigned()
+
+
+def _find(dut, path):
+    handle = dut
+    try:
+        for name in path.split("."):
+            handle = getattr(handle, name)
+        return handle
+    except AttributeError:
+        return None
+
+
+@cocotb.test()
+async def scenario_run(dut):
+    with open(os.environ["ADPLL_SCENARIO"], "rb") as handle:
+        scenario = pickle.load(handle)
+
+    cycles = scenario["cycles"]
+    n_ratio = scenario.get("n_ratio", 22.2)
+    plant_arguments = dict(scenario.get("plant", {}))
+    if "temperature" in scenario:
+        plant_arguments["temperature"] = functools.partial(piecewise_temperature, scenario["temperature"])
+    plant = Plant(n_ratio=n_ratio, **plant_arguments)
+
+    # PRESETS
+    await Timer(1, "ps")
+    n_int, n_frac = n_registers(n_ratio)
+    presets = {"N_INT": n_int, "N_FRAC": n_frac, **scenario.get("presets", {})}
+    table = dut.table_preset.value
+    table_bits = None
+    for name, value in presets.items():
+        if name in PRESET_NETS:
+            net = getattr(dut, PRESET_NETS[name])
+            net.value = int(value) & ((1 << len(net)) - 1)
+        else:
+            index = int(name[5:])
+            table_bits = table_bits if table_bits is not None else [0] * 52
+            table_bits[index] = int(value) & 0xFF
+    if table_bits is not None:
+        dut.table_preset.value = sum(entry << (8 * k) for k, entry in enumerate(table_bits))
+    del table
+
+    # EVENTS BY CYCLE
+    writes = sorted(scenario.get("writes", []), key=lambda item: item[0])
+    for cycle, ratio in scenario.get("retune", []):
+        integer, fraction = n_registers(ratio)
+        writes += [(cycle, ADDRESS["N_FRAC_LO"], fraction & 0xFFFF), (cycle, ADDRESS["N_FRAC_HI"], fraction >> 16),
+                   (cycle, ADDRESS["N_INT"], integer), (cycle, ADDRESS["COMMAND"], COMMAND_RETUNE)]
+    writes.sort(key=lambda item: item[0])
+    pins = sorted(scenario.get("pins", []), key=lambda item: item[0])
+    retunes = sorted(scenario.get("retune", []), key=lambda item: item[0])
+    wakes = sorted(scenario.get("wake_fb_ps", []), key=lambda item: item[0])
+    queue = []
+
+    probes = {"code": _find(dut, "core.code"), "zone": _find(dut, "core.zone"),
+              "saturated": _find(dut, "core.saturated"), "state": _find(dut, "core.sequence.state")}
+    records = {name: np.zeros(cycles) for name in FIELDS}
+    reset_cycles = scenario.get("reset_cycles", 4)
+
+    for step in range(-reset_cycles, cycles):
+        # RISING EDGE
+        dut.ref_clk.value = 1
+        await Timer(1000, "ps")
+        band, fine = _value(dut.band), _value(dut.fine)
+        dco_en, tdc_en, tdc_mode = _value(dut.dco_en), _value(dut.tdc_en), _value(dut.tdc_mode)
+        phase_ps = plant.phase_error_ps()
+        plant.begin_cycle(band, fine, dco_en)
+        word = plant.reading(tdc_en, tdc_mode)
+        dut.fbcnt.value = plant.fbcnt_fall()
+
+        if step >= 0:
+            window = plant.window_ps()
+            row = {"cycle": step, "time_s": plant.cycle * plant.tref_ps * 1e-12, "temp_c": plant.temp_c,
+                   "phase_ps": phase_ps, "window_ps": np.nan if window is None else window,
+                   "frequency_hz": plant.frequency_hz, "band": band, "fine": fine, "lock": _value(dut.lock),
+                   "lol": _value(dut.lol), "cal_fail": _value(dut.cal_fail),
+                   "phase_error": _value(dut.phase_error, signed=True), "bias_en": _value(dut.bias_en),
+                   "dco_en": dco_en, "tdc_en": tdc_en, "tdc_mode": tdc_mode, "standby": _value(dut.standby)}
+            for name, handle in probes.items():
+                row[name] = -1 if handle is None else _value(handle, signed=(name == "code"))
+            for name, value in row.items():
+                records[name][step] = value
+        await Timer(1000, "ps")
+
+        # FALLING EDGE
+        dut.ref_clk.value = 0
+        await Timer(1000, "ps")
+        p = _value(dut.p)
+        if step >= 0:
+            records["p"][step] = p
+        plant.end_cycle(p)
+        dut.tdc_sign.value = word["sign"]
+        dut.tdc_ovf.value = word["ovf"]
+        dut.tdc_cnt.value = word["cnt"]
+        dut.tdc_ph.value = word["ph"]
+        dut.tdc_fl.value = word["fl"]
+        dut.fbcnt.value = plant.fbcnt_rise()
+
+        # EVENTS FOR THE NEXT EDGE
+        upcoming = step + 1
+        if upcoming == 0:
+            dut.rst_n.value = 1
+        while pins and pins[0][0] <= upcoming:
+            _, name, value = pins.pop(0)
+            getattr(dut, name).value = int(value)
+        while retunes and retunes[0][0] <= upcoming:
+            plant.retune(retunes.pop(0)[1])
+        while wakes and wakes[0][0] <= upcoming:
+            plant.wake_fb_ps = wakes.pop(0)[1]
+        while writes and writes[0][0] <= upcoming:
+            queue.append(writes.pop(0)[1:])
+        if queue:
+            address, data = queue.pop(0)
+            dut.reg_address.value = address
+            dut.reg_write_data.value = data & 0xFFFF
+            dut.reg_write.value = 1
+        else:
+            dut.reg_write.value = 0
+        await Timer(1000, "ps")
+
+    np.savez(os.environ["ADPLL_RECORDS"], **records)

@@ -1,0 +1,91 @@
+// Bench top that lets the Python harness drive the loop logic cycle by cycle.
+`timescale 1ps/1ps
+module adpll_harness_top;
+
+  // PINS DRIVEN BY THE HARNESS
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        standby = 1'b0;
+  logic        tdc_sign = 1'b0;
+  logic        tdc_ovf = 1'b0;
+  logic [4:0]  tdc_cnt = '0;
+  logic [12:0] tdc_ph = 13'h1555;
+  logic [2:0]  tdc_fl = 3'b111;
+  logic [7:0]  fbcnt = '0;
+  logic [7:0]  reg_address = '0;
+  logic [15:0] reg_write_data = '0;
+  logic        reg_write = 1'b0;
+
+  // OUTPUTS
+  logic [5:0]         band;
+  logic [7:0]         fine;
+  logic [3:0]         p;
+  logic               tdc_en, tdc_mode, dco_en, bias_en;
+  logic               lock, lol, cal_fail;
+  logic [15:0]        reg_read_data;
+  logic signed [15:0] phase_error;
+
+  adpll_ctrl core (
+    .ref_clk        (ref_clk),
+    .rst_n          (rst_n),
+    .tdc_sign       (tdc_sign),
+    .tdc_ovf        (tdc_ovf),
+    .tdc_cnt        (tdc_cnt),
+    .tdc_ph         (tdc_ph),
+    .tdc_fl         (tdc_fl),
+    .fbcnt          (fbcnt),
+    .standby        (standby),
+    .band           (band),
+    .fine           (fine),
+    .p              (p),
+    .tdc_en         (tdc_en),
+    .tdc_mode       (tdc_mode),
+    .dco_en         (dco_en),
+    .bias_en        (bias_en),
+    .lock           (lock),
+    .lol            (lol),
+    .cal_fail       (cal_fail),
+    .reg_address    (reg_address),
+    .reg_write_data (reg_write_data),
+    .reg_write      (reg_write),
+    .reg_read_data  (reg_read_data),
+    .phase_error    (phase_error)
+  );
+
+  // PRESETS
+  // The reset values follow these nets, which the harness may overwrite before it releases RST_N.
+  logic [6:0]       ctrl_preset;
+  logic [5:0]       band_preset;
+  logic [7:0]       fine_preset;
+  logic [4:0]       n_int_preset;
+  logic [19:0]      n_frac_preset;
+  logic [15:0]      gain_preset;
+  logic [15:0]      norm_preset;
+  logic [14:0]      target_preset;
+  logic [39:0]      integral_preset;
+  logic [51:0][7:0] table_preset;
+
+  initial begin
+    ctrl_preset     = core.CTRL_RESET;
+    band_preset     = core.BAND_RESET;
+    fine_preset     = core.FINE_RESET;
+    n_int_preset    = core.N_INT_RESET;
+    n_frac_preset   = core.N_FRAC_RESET;
+    gain_preset     = core.GAIN_RESET;
+    norm_preset     = core.NORM_RESET;
+    target_preset   = core.TARGET_RESET;
+    integral_preset = core.INTEGRAL_RESET;
+    table_preset    = '0;
+    force core.ctrl_reset     = ctrl_preset;
+    force core.band_reset     = band_preset;
+    force core.fine_reset     = fine_preset;
+    force core.n_int_reset    = n_int_preset;
+    force core.n_frac_reset   = n_frac_preset;
+    force core.gain_reset     = gain_preset;
+    force core.norm_reset     = norm_preset;
+    force core.target_reset   = target_preset;
+    force core.integral_reset = integral_preset;
+    force core.table_reset    = table_preset;
+  end
+
+endmodule

@@ -1,0 +1,271 @@
+import bisect
+import math
+import random
+
+FREF_HZ = 250e6
+ZONES = 52
+STAGES = 13
+WINDOW_CAP_PS = 2000.0
+COUNT_LIMIT = 31
+ODD_NODES = 0b0_1010_1010_1010
+
+
+# OSCILLATOR CURVE
+
+def band_weight(band, parasitic=0.033):
+    """Effective band capacitance removed, in units of bit 0, with a fixed switch parasitic on every bit.
+
+    The parasitic does not scale with the bit's weight, so a carry into bit i lands (i - 1) * parasitic short
+    of a neighbour's step (about 7%, 10% and 13% into bits 3, 4 and 5).
+    """
+    weight = sum((2**bit + parasitic) for bit in range(6) if band >> bit & 1)
+    return weight * 63.0 / (63.0 + 6 * parasitic)
+
+
+def analytic_frequency(band, fine, temp_c, top_hz=10.3e9, band_ps=4.36, fine_ps=0.0297, temp_coefficient=-3.0e-4):
+    """Ring frequency in Hz from a period that is linear in the switched capacitance.
+
+    Band 63 at fine 255 gives top_hz at 25 C, and each band and fine code adds band_ps and fine_ps to the
+    period. Near 5.5 GHz that is a band step of about 2.4%, a fine LSB of about 0.9 MHz and a fine bank
+    of about 1.7 band steps, and band 0 at fine 0 reads about 2.6 GHz.
+    """
+    period_ps = 1e12 / top_hz + band_ps * (63.0 - band_weight(band)) + fine_ps * (255.0 - fine)
+    return 1e12 / period_ps * (1.0 + temp_coefficient * (temp_c - 25.0))
+
+
+def uniform_zone_edges(stage_delay_ps):
+    """Starts of the 52 sub-zones over half a ring period for an ideal converter."""
+    return [stage_delay_ps * k / 4.0 for k in range(ZONES)]
+
+
+def slow_stage_edges(stage_delay_ps, stage, factor):
+    """Zone starts for a ring with one stage slower by factor, at the same half period.
+
+    Returns the edges and the mean stage delay that goes with them.
+    """
+    delays = [factor if j == stage else 1.0 for j in range(STAGES)]
+    scale = STAGES / sum(delays)
+    edges, start = [], 0.0
+    for delay in delays:
+        for quarter in range(4):
+            edges.append((start + delay * quarter / 4.0) * scale * stage_delay_ps)
+        start += delay
+    return edges, stage_delay_ps
+
+
+def gray(value):
+    value &= 0xFF
+    return value ^ (value >> 1)
+
+
+# CONVERTER WORD
+
+def converter_word(window_ps, stage_delay_ps, zone_edges_ps, overflow=False):
+    """SIGN, OVF, CNT, PH and FL for a window in ps, positive when REF leads FB.
+
+    zone_edges_ps are the starts of the 52 sub-zones over half a ring period (13 stage delays), and
+    sub-zone k lies in stage k // 4 at fine step k % 4.
+    """
+    if len(zone_edges_ps) != ZONES or any(b <= a for a, b in zip(zone_edges_ps, zone_edges_ps[1:])):
+        raise ValueError("zone edges must be 52 increasing values")
+    if not (math.isfinite(window_ps) and stage_delay_ps > 0):
+        raise ValueError("window and stage delay must be finite, the stage delay positive")
+    half_ps = STAGES * stage_delay_ps
+    if zone_edges_ps[0] < 0 or zone_edges_ps[-1] >= half_ps:
+        raise ValueError("zone edges must lie within half a ring period")
+    sign = 1 if window_ps < 0 else 0
+    width = abs(window_ps)
+    periods = int(width // (2 * half_ps))
+    rest = width - periods * 2 * half_ps
+    second = 1 if rest >= half_ps else 0
+    rest -= second * half_ps
+    zone = max(0, bisect.bisect_right(zone_edges_ps, rest) - 1)
+    position = STAGES * second + zone // 4
+    fine = zone % 4
+    ovf = 1 if overflow or periods > COUNT_LIMIT else 0
+    count = min(periods, COUNT_LIMIT)
+
+    ph = 0
+    for node in range(STAGES):
+        if position < STAGES:
+            level = 1 if node >= position else 0
+        else:
+            level = 1 if node < position - STAGES else 0
+        ph |= (level ^ (node & 1)) << node
+    steps = fine if position & 1 else 3 - fine
+    fl = (1 << steps) - 1
+    return {"sign": sign, "ovf": ovf, "cnt": count, "ph": ph, "fl": fl, "zone": zone,
+            "code": (-1 if sign else 1) * (4 * (26 * count + position) + fine)}
+
+
+# PLANT
+
+class Plant:
+    """Oscillator, divider and converter sampled once a REF cycle.
+
+    REF edge n is at n * Tref. The oscillator runs at frequency(band, fine, temp_c) over each REF cycle
+    with the codes set at its rising edge, and its phase is kept in oscillator periods. FB edge j+1 comes
+    16 + P oscillator periods after FB edge j plus the divider delay, with P as launched on the last REF
+    fall before FB edge j. The converter pairs each REF edge with the nearest FB edge within 2 ns (MODE
+    high: REF to the next REF). The harness calls begin_cycle, reading, fbcnt_fall, end_cycle and
+    fbcnt_rise in that order once a cycle.
+    """
+
+    def __init__(self, frequency=analytic_frequency, n_ratio=22.2, fref_hz=FREF_HZ, stage_delay_ps=10.4,
+                 zone_edges_ps=None, divider_delay_ps=40.0, temperature=None, stage_temp_coefficient=1.0e-3,
+                 jitter_ps=0.0, window_noise_ps=0.0, aperture_ps=5.0, seed=1, start_phase=0.0):
+        self.frequency = frequency
+        self.n_ratio = n_ratio
+        self.tref_ps = 1e12 / fref_hz
+        self.fref_hz = fref_hz
+        self.stage_delay_ps = stage_delay_ps
+        self.zone_edges_ps = list(zone_edges_ps) if zone_edges_ps is not None else uniform_zone_edges(stage_delay_ps)
+        converter_word(0.0, stage_delay_ps, self.zone_edges_ps)
+        self.divider_delay_ps = divider_delay_ps
+        self.temperature = temperature if temperature is not None else (lambda seconds: 25.0)
+        self.stage_temp_coefficient = stage_temp_coefficient
+        self.jitter_ps = jitter_ps
+        self.window_noise_ps = window_noise_ps
+        self.aperture_ps = aperture_ps
+        self.random = random.Random(seed)
+
+        self.cycle = 0
+        self.phase = 0.0                 # oscillator periods at the current REF edge
+        self.ideal = 0.0                 # ideal fractional clock at the current REF edge
+        self.frequency_hz = 0.0
+        self.running = False
+        self.p_previous = math.floor(n_ratio) - 16
+        self.p_now = self.p_previous
+        self.fb_times = []               # FB edge times in ps, recent ones only
+        self.fb_count = 0                # FB edges before the first kept time
+        self.next_edge = math.floor(n_ratio) + start_phase
+        self.wake_fb_ps = None           # first FB after the oscillator restarts, from its REF edge
+        self.held_word = converter_word(0.0, stage_delay_ps, self.zone_edges_ps)
+        self.temp_c = self.temperature(0.0)
+
+    # TIME AND PHASE
+    def _edge_ps(self, n):
+        return n * self.tref_ps
+
+    def _crossing_ps(self, edge_index):
+        """Time at which the oscillator phase reaches edge_index within the current cycle, or None."""
+        if not self.running or self.frequency_hz <= 0:
+            return None
+        start = self._edge_ps(self.cycle)
+        offset = (edge_index - self.phase) / self.frequency_hz * 1e12
+        if offset < 0:
+            offset = 0.0
+        if offset >= self.tref_ps:
+            return None
+        return start + offset
+
+    def _next_fb_ps(self):
+        crossing = self._crossing_ps(self.next_edge)
+        return None if crossing is None else crossing + self.divider_delay_ps
+
+    def _place_edges(self, until_ps):
+        """Places FB edges earlier than until_ps, each loading the P that stands at its own time."""
+        fall = self._edge_ps(self.cycle) + self.tref_ps / 2
+        while True:
+            fb_time = self._next_fb_ps()
+            if fb_time is None or fb_time >= until_ps:
+                return
+            self.fb_times.append(fb_time)
+            self.next_edge += 16 + (self.p_previous if fb_time < fall else self.p_now)
+
+    # CYCLE STEPS
+    def begin_cycle(self, band, fine, dco_en=True):
+        """REF edge n: the codes set at this edge and the P launched on the last fall."""
+        seconds = self._edge_ps(self.cycle) * 1e-12
+        self.temp_c = self.temperature(seconds)
+        starting = bool(dco_en) and not self.running
+        self.running = bool(dco_en)
+        self.frequency_hz = self.frequency(band, fine, self.temp_c) if self.running else 0.0
+        if not (math.isfinite(self.frequency_hz) and self.frequency_hz >= 0):
+            raise ValueError(f"oscillator frequency {self.frequency_hz} at band {band} fine {fine}")
+
+        # A restarted ring and divider take an arbitrary phase against REF.
+        if starting and self.wake_fb_ps is not None:
+            self.next_edge = math.ceil(self.phase) + math.floor(self.n_ratio)
+            self.phase = self.next_edge - (self.wake_fb_ps - self.divider_delay_ps) * self.frequency_hz * 1e-12
+        fall = self._edge_ps(self.cycle) + self.tref_ps / 2
+        self._place_edges(fall)
+
+    def stage_delay_now(self):
+        return self.stage_delay_ps * (1.0 + self.stage_temp_coefficient * (self.temp_c - 25.0))
+
+    def window_ps(self):
+        """Signed REF-to-FB window of the current REF edge, or None when no FB lies within 2 ns."""
+        edge = self._edge_ps(self.cycle)
+        best = None
+        for time in reversed(self.fb_times):
+            if time < edge - WINDOW_CAP_PS:
+                break
+            if abs(time - edge) <= WINDOW_CAP_PS and (best is None or abs(time - edge) < abs(best - edge)):
+                best = time
+        return None if best is None else best - edge
+
+    def reading(self, tdc_en=True, mode=False):
+        """Converter word of the current REF edge, held when the converter is off."""
+        if not tdc_en:
+            return dict(self.held_word)
+        scale = self.stage_delay_now() / self.stage_delay_ps
+        stage = self.stage_delay_ps * scale
+        edges = [edge * scale for edge in self.zone_edges_ps]
+        if mode:
+            word = converter_word(self.tref_ps, stage, edges)
+        else:
+            window = self.window_ps()
+            if window is None:
+                word = converter_word(WINDOW_CAP_PS, stage, edges, overflow=True)
+            else:
+                if self.window_noise_ps:
+                    window += self.random.gauss(0.0, self.window_noise_ps)
+                word = converter_word(window, stage, edges)
+        self.held_word = word
+        return dict(word)
+
+    def _count_at(self, time_ps):
+        """FB edges up to time_ps. An edge within the aperture is counted or not at random."""
+        times = list(self.fb_times)
+        upcoming = self._next_fb_ps()
+        if upcoming is not None:
+            times.append(upcoming)
+        before = self.fb_count + bisect.bisect_right(times, time_ps - self.aperture_ps)
+        after = self.fb_count + bisect.bisect_right(times, time_ps + self.aperture_ps)
+        if before != after and self.random.random() < 0.5:
+            return gray(after)
+        return gray(before if before != after else after)
+
+    def fbcnt_fall(self):
+        """Gray count of FB edges sampled on the falling REF edge."""
+        return self._count_at(self._edge_ps(self.cycle) + self.tref_ps / 2)
+
+    def end_cycle(self, p):
+        """The falling edge launched p. Advances the oscillator to the next REF edge."""
+        self.p_now = int(p)
+        self._place_edges(self._edge_ps(self.cycle + 1) + self.divider_delay_ps)
+        self.p_previous = self.p_now
+        self.phase += self.frequency_hz * self.tref_ps * 1e-12
+        if self.jitter_ps and self.running:
+            self.phase += self.random.gauss(0.0, self.jitter_ps) * self.frequency_hz * 1e-12
+        self.ideal += self.n_ratio
+        self.cycle += 1
+
+        # Keep the FB edges of the last few cycles only.
+        keep = self._edge_ps(self.cycle) - 3 * self.tref_ps
+        drop = bisect.bisect_left(self.fb_times, keep)
+        if drop:
+            self.fb_count += drop
+            del self.fb_times[:drop]
+
+    def fbcnt_rise(self):
+        """Gray count of FB edges sampled on the next rising REF edge."""
+        return self._count_at(self._edge_ps(self.cycle))
+
+    def phase_error_ps(self):
+        """Oscillator phase against the ideal fractional clock at the current REF edge, in ps."""
+        return (self.phase - self.ideal) / (self.n_ratio * self.fref_hz) * 1e12
+
+    def retune(self, n_ratio):
+        self.n_ratio = n_ratio

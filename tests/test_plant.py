@@ -1,0 +1,152 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from adpll.model import plant  # noqa: E402
+from adpll.model.harness import check_scenario, run_scenario  # noqa: E402
+
+EDGES = plant.uniform_zone_edges(10.0)
+
+
+# CONVERTER WORD
+
+def test_word_known_window():
+    # 300 ps at 10 ps a stage is 30 stages: one period of 26, position 4, no fine step.
+    word = plant.converter_word(300.0, 10.0, EDGES)
+    assert (word["sign"], word["ovf"], word["cnt"], word["code"], word["zone"]) == (0, 0, 1, 120, 16)
+
+
+def test_word_fb_first_is_negative():
+    assert plant.converter_word(-47.5, 10.0, EDGES)["code"] == -19
+    assert plant.converter_word(47.5, 10.0, EDGES)["code"] == 19
+
+
+def test_word_follows_zone_edges():
+    # Zone 1 widened to 3.5 ps at the expense of zone 2.
+    stretched = EDGES[:2] + [6.0] + EDGES[3:]
+    assert plant.converter_word(4.0, 10.0, EDGES)["zone"] == 1
+    assert plant.converter_word(5.5, 10.0, stretched)["zone"] == 1
+    assert plant.converter_word(5.5, 10.0, EDGES)["zone"] == 2
+
+
+@pytest.mark.parametrize("edges", [EDGES[:51], EDGES[:10] + [EDGES[12]] + EDGES[11:12] + EDGES[12:51],
+                                   [edge + 200.0 for edge in EDGES]])
+def test_word_rejects_garbled_edges(edges):
+    with pytest.raises(ValueError):
+        plant.converter_word(100.0, 10.0, edges)
+
+
+def test_word_rejects_nan_window():
+    with pytest.raises(ValueError):
+        plant.converter_word(float("nan"), 10.0, EDGES)
+
+
+def test_words_decode_in_rtl(tmp_path):
+    windows = [0.0, 3.0, 47.5, 129.9, 131.0, 259.0, 261.0, 300.0, 1234.5, -47.5, -300.0, 1999.0]
+    words = [plant.converter_word(window, 10.0, EDGES) for window in windows]
+    lines = ["module tb_words;", "  logic s, o; logic [4:0] c; logic [12:0] p; logic [2:0] f;",
+             "  logic signed [12:0] code; logic [5:0] zone; logic saturated;",
+             "  tdc_decode d (.sign(s), .ovf(o), .cnt(c), .ph(p), .fl(f), .code(code), .zone(zone),"
+             " .saturated(saturated));", "  initial begin"]
+    for word in words:
+        lines.append(f"    s = {word['sign']}; o = {word['ovf']}; c = {word['cnt']}; p = {word['ph']}; f = {word['fl']};"
+                     " #1 $display(\"%0d %0d\", code, zone);")
+    lines += ["  end", "endmodule"]
+    bench = tmp_path / "tb_words.sv"
+    bench.write_text("\n".join(lines) + "\n")
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is not installed"
+    subprocess.run([iverilog, "-g2012", "-o", str(tmp_path / "w.vvp"), str(bench), str(ROOT / "rtl" / "tdc_decode.sv")],
+                   check=True, capture_output=True)
+    output = subprocess.run([shutil.which("vvp"), "-n", str(tmp_path / "w.vvp")], check=True, capture_output=True,
+                            text=True).stdout.split("\n")
+    decoded = [tuple(map(int, line.split())) for line in output if line.strip()]
+    assert decoded == [(word["code"], word["zone"]) for word in words]
+
+
+def test_gray_count():
+    assert [plant.gray(n) for n in range(5)] == [0, 1, 3, 2, 6]
+    assert plant.gray(256) == 0
+
+
+# OSCILLATOR AND DIVIDER
+
+def constant(hz):
+    return lambda band, fine, temp_c: hz
+
+
+def run_open(test_plant, p_values, cycles):
+    windows = []
+    for n in range(cycles):
+        test_plant.begin_cycle(0, 0)
+        windows.append(test_plant.window_ps())
+        test_plant.end_cycle(p_values[n % len(p_values)])
+    return windows
+
+
+def test_divider_period_and_load_edge():
+    # 5.5 GHz and modulus 22 give FB exactly every REF period, 40 ps late.
+    test_plant = plant.Plant(frequency=constant(5.5e9), n_ratio=22.0, divider_delay_ps=40.0)
+    windows = run_open(test_plant, [6], 6)
+    assert windows[1:] == pytest.approx([40.0] * 5, abs=1e-6)
+
+    # Modulus 23 from the first fall: every FB edge after it comes one period (181.8 ps) later.
+    test_plant = plant.Plant(frequency=constant(5.5e9), n_ratio=22.0, divider_delay_ps=40.0)
+    windows = run_open(test_plant, [7], 4)
+    assert windows[2] - windows[1] == pytest.approx(1e12 / 5.5e9, abs=1e-6)
+
+
+def test_phase_error_follows_frequency_error():
+    fast = plant.Plant(frequency=constant(5.5e9 * 1.001), n_ratio=22.0)
+    run_open(fast, [6], 10)
+    exact = plant.Plant(frequency=constant(5.5e9), n_ratio=22.0)
+    run_open(exact, [6], 10)
+    assert exact.phase_error_ps() == pytest.approx(0.0, abs=1e-9)
+    # 0.1% fast gains 4 ps a cycle.
+    assert fast.phase_error_ps() == pytest.approx(40.0, rel=1e-3)
+
+
+def test_fbcnt_counts_edges():
+    test_plant = plant.Plant(frequency=constant(5.5e9), n_ratio=22.0, divider_delay_ps=40.0)
+    counts = []
+    for _ in range(5):
+        test_plant.begin_cycle(0, 0)
+        counts.append(test_plant.fbcnt_fall())
+        test_plant.end_cycle(6)
+    assert counts == [plant.gray(n) for n in range(5)]
+
+
+def test_analytic_curve_near_channel():
+    frequency = plant.analytic_frequency
+    assert 5.3e9 < frequency(44, 128, 25.0) < 5.6e9
+    assert 0.8e6 < frequency(44, 129, 25.0) - frequency(44, 128, 25.0) < 1.0e6
+    assert 0.022 < frequency(45, 128, 25.0) / frequency(44, 128, 25.0) - 1 < 0.027
+    assert frequency(44, 128, 105.0) < frequency(44, 128, -40.0)
+    # A carry into bit 4 is shorter than its neighbours.
+    step = [frequency(band + 1, 128, 25.0) - frequency(band, 128, 25.0) for band in (14, 15, 16)]
+    assert step[1] < 0.95 * min(step[0], step[2])
+
+
+# HARNESS
+
+def test_scenario_checks():
+    for bad in [{}, {"cycles": 0}, {"cycles": 10, "n_ratio": 30.0}, {"cycles": 10, "colour": 1},
+                {"cycles": 10, "presets": {"TABLE52": 1}}, {"cycles": 10, "pins": [(3, "ref_clk", 1)]}]:
+        with pytest.raises((ValueError, TypeError)):
+            check_scenario(bad)
+
+
+def test_harness_holds_preset_lock(tmp_path):
+    presets = {"CTRL": 0x39, "BAND": 44, "FINE": 252, "TDC_GAIN": 16900, "NORM": 4800, "PHASE_TARGET": 200}
+    records = run_scenario({"cycles": 600, "n_ratio": 22.2, "presets": presets}, tmp_path)
+    assert len(records["fine"]) == 600
+    settled = records["phase_error"][400:]
+    assert np.abs(settled).max() <= 3
+    assert np.ptp(records["phase_ps"][400:]) < 10.0
