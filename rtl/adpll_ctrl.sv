@@ -1,6 +1,6 @@
 // Loop logic of the fractional-N ADPLL, clocked by REF.
 module adpll_ctrl #(
-  parameter logic [6:0]  CTRL_RESET   = 7'h39,      // closed, bias, oscillator and converter on
+  parameter logic [7:0]  CTRL_RESET   = 8'h80,      // sequencer in charge, cold start after reset
   parameter logic [5:0]  BAND_RESET   = 6'd32,
   parameter logic [7:0]  FINE_RESET   = 8'd128,
   parameter logic [4:0]  N_INT_RESET  = 5'd22,
@@ -36,13 +36,9 @@ module adpll_ctrl #(
   output logic signed [15:0] phase_error        // fine LSB, observation only
 );
 
-  assign lock     = 1'b0;
-  assign lol      = 1'b0;
-  assign cal_fail = 1'b0;
-
-  // RESET SYNCHRONISER
-  logic [1:0] reset_sync;
-  logic       reset_n;
+  // RESET AND STANDBY SYNCHRONISERS
+  logic [1:0] reset_sync, standby_sync;
+  logic       reset_n, standby_now;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
@@ -50,9 +46,15 @@ module adpll_ctrl #(
 
   assign reset_n = reset_sync[1];
 
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) standby_sync <= 2'b00;
+    else          standby_sync <= {standby_sync[0], standby};
+
+  assign standby_now = standby_sync[1];
+
   // RESET VALUES
   // Held on nets rather than used as parameters so that a bench can force its own presets.
-  logic [6:0]       ctrl_reset;
+  logic [7:0]       ctrl_reset;
   logic [5:0]       band_reset;
   logic [7:0]       fine_reset;
   logic [4:0]       n_int_reset;
@@ -75,18 +77,27 @@ module adpll_ctrl #(
   assign table_reset    = '0;
 
   // REGISTERS
+  logic        automatic_mode, command_start, command_retune;
   logic        close, gain_freeze, table_freeze;
-  logic [7:0]  fine_preset;
+  logic        reg_bias_en, reg_dco_en, reg_tdc_en, reg_tdc_mode;
+  logic [5:0]  reg_band;
+  logic [7:0]  reg_fine;
   logic [4:0]  n_int;
   logic [19:0] n_frac;
-  logic [15:0] gain_preset, norm;
-  logic        gain_load;
+  logic [15:0] gain_preset, reg_norm;
+  logic        reg_gain_load;
   logic [14:0] target;
-  logic        table_write;
-  logic [5:0]  table_index;
-  logic [7:0]  table_write_data, table_read_data;
+  logic        reg_table_write;
+  logic [5:0]  reg_table_index;
+  logic [7:0]  reg_table_data, table_read_data;
   logic [19:0] gain;
   logic        acquisition, sweeping;
+  logic        lock_raw, lock_enable, lock_clear, locked;
+  logic        sequence_cal_fail;
+  logic [2:0]  fail_cause;
+  logic [3:0]  sequence_state;
+  logic [21:0] fine_step;
+  logic [15:0] window_sum;
 
   regs registers (
     .clk              (ref_clk),
@@ -103,39 +114,50 @@ module adpll_ctrl #(
     .gain_reset       (gain_reset),
     .norm_reset       (norm_reset),
     .target_reset     (target_reset),
+    .automatic_mode   (automatic_mode),
+    .command_start    (command_start),
+    .command_retune   (command_retune),
     .close            (close),
     .gain_freeze      (gain_freeze),
     .table_freeze     (table_freeze),
-    .bias_en          (bias_en),
-    .dco_en           (dco_en),
-    .tdc_en           (tdc_en),
-    .tdc_mode         (tdc_mode),
-    .band             (band),
-    .fine_preset      (fine_preset),
+    .bias_en          (reg_bias_en),
+    .dco_en           (reg_dco_en),
+    .tdc_en           (reg_tdc_en),
+    .tdc_mode         (reg_tdc_mode),
+    .band             (reg_band),
+    .fine_preset      (reg_fine),
     .n_int            (n_int),
     .n_frac           (n_frac),
     .gain_preset      (gain_preset),
-    .gain_load        (gain_load),
-    .norm             (norm),
+    .gain_load        (reg_gain_load),
+    .norm             (reg_norm),
     .target           (target),
-    .table_write      (table_write),
-    .table_index      (table_index),
-    .table_write_data (table_write_data),
+    .table_write      (reg_table_write),
+    .table_index      (reg_table_index),
+    .table_write_data (reg_table_data),
     .table_read_data  (table_read_data),
     .gain_learnt      (gain),
     .acquisition      (acquisition),
-    .sweeping         (sweeping)
+    .sweeping         (sweeping),
+    .lock             (lock),
+    .lol              (lol),
+    .cal_fail         (cal_fail),
+    .fail_cause       (fail_cause),
+    .state            (sequence_state),
+    .fine_step        (fine_step),
+    .window_sum       (window_sum)
   );
 
   // CONVERTER WORD
   // The word of the window paired with REF edge n is registered on edge n+1 together with the
   // residue that belongs to it, decoded and filtered in that cycle, and the fine code that it sets
   // leaves its register on edge n+2. The first edge after reset only loads the word.
-  logic               word_sign, word_ovf, word_valid;
+  logic               word_sign, word_ovf, word_valid, word_carry;
   logic [4:0]         word_cnt;
   logic [12:0]        word_ph;
   logic [2:0]         word_fl;
   logic signed [21:0] residue, word_residue;
+  logic               carry;
 
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
@@ -145,6 +167,7 @@ module adpll_ctrl #(
       word_ph      <= 13'h1555;     // ring at rest, code 0
       word_fl      <= 3'b111;
       word_residue <= '0;
+      word_carry   <= 1'b0;
       word_valid   <= 1'b0;
     end else begin
       word_sign    <= tdc_sign;
@@ -153,6 +176,7 @@ module adpll_ctrl #(
       word_ph      <= tdc_ph;
       word_fl      <= tdc_fl;
       word_residue <= residue;
+      word_carry   <= carry;
       word_valid   <= 1'b1;
     end
 
@@ -171,21 +195,133 @@ module adpll_ctrl #(
     .saturated (saturated)
   );
 
-  // LOOP STATE
-  logic run, learn_ok;
-  logic error_positive, error_negative;
+  // FB COUNT
+  // FBCNT is sampled on both REF edges and handed on with the word of the same REF edge.
+  logic [7:0] fbcnt_rise, fbcnt_fall, count_rise, count_fall;
 
-  assign run      = close && !tdc_mode;
-  assign learn_ok = run && word_valid && !acquisition && !saturated;
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      fbcnt_rise <= '0;
+      count_rise <= '0;
+      count_fall <= '0;
+    end else begin
+      fbcnt_rise <= fbcnt;
+      count_rise <= fbcnt_rise;
+      count_fall <= fbcnt_fall;
+    end
+
+  always_ff @(negedge ref_clk or negedge reset_n)
+    if (!reset_n) fbcnt_fall <= '0;
+    else          fbcnt_fall <= fbcnt;
+
+  // SEQUENCER
+  logic               sequence_bias_en, sequence_dco_en, sequence_tdc_en, sequence_tdc_mode;
+  logic               sequence_run, sequence_hold, sequence_learn;
+  logic               first_only, calibrate, use_fill;
+  logic [4:0]         fill_n_int;
+  logic [5:0]         sequence_band;
+  logic [7:0]         sequence_fine;
+  logic [15:0]        sequence_norm, sequence_gain;
+  logic               sequence_gain_load, integral_load;
+  logic signed [39:0] integral_value, adjust, integral;
+  logic               fill_write;
+  logic [5:0]         fill_index;
+  logic signed [7:0]  fill_entry;
+
+  sequencer sequencing (
+    .clk            (ref_clk),
+    .rst_n          (reset_n),
+    .automatic_mode (automatic_mode),
+    .command_start  (command_start),
+    .command_retune (command_retune),
+    .standby        (standby_now),
+    .n_int          (n_int),
+    .n_frac         (n_frac),
+    .valid          (word_valid),
+    .code           (code),
+    .zone           (zone),
+    .saturated      (saturated),
+    .sign           (word_sign),
+    .count_rise     (count_rise),
+    .count_fall     (count_fall),
+    .carry          (word_carry),
+    .fine           (fine),
+    .integral       (integral),
+    .gain           (gain),
+    .lock_raw       (lock_raw),
+    .sweeping       (sweeping),
+    .bias_en        (sequence_bias_en),
+    .dco_en         (sequence_dco_en),
+    .tdc_en         (sequence_tdc_en),
+    .tdc_mode       (sequence_tdc_mode),
+    .run            (sequence_run),
+    .hold           (sequence_hold),
+    .learn          (sequence_learn),
+    .first_only     (first_only),
+    .calibrate      (calibrate),
+    .use_fill       (use_fill),
+    .fill_n_int     (fill_n_int),
+    .band           (sequence_band),
+    .fine_preset    (sequence_fine),
+    .norm           (sequence_norm),
+    .gain_load      (sequence_gain_load),
+    .gain_value     (sequence_gain),
+    .integral_load  (integral_load),
+    .integral_value (integral_value),
+    .adjust         (adjust),
+    .lock_enable    (lock_enable),
+    .lock_clear     (lock_clear),
+    .locked         (locked),
+    .cal_fail       (sequence_cal_fail),
+    .fail_cause     (fail_cause),
+    .state          (sequence_state),
+    .fine_step      (fine_step),
+    .window_sum     (window_sum),
+    .table_write    (fill_write),
+    .table_index    (fill_index),
+    .table_entry    (fill_entry)
+  );
+
+  // MODE SELECTION
+  // With AUTO set the sequencer drives the blocks and the loop, otherwise the registers do.
+  logic        run, hold, learn_ok;
+  logic [7:0]  fine_preset;
+  logic [15:0] norm;
+  logic        mash_first_only, mash_calibrate;
+  logic [4:0]  mash_n_int;
+  logic [19:0] mash_n_frac;
+
+  assign bias_en         = automatic_mode ? sequence_bias_en  : reg_bias_en;
+  assign dco_en          = automatic_mode ? sequence_dco_en   : reg_dco_en;
+  assign tdc_en          = automatic_mode ? sequence_tdc_en   : reg_tdc_en;
+  assign tdc_mode        = automatic_mode ? sequence_tdc_mode : reg_tdc_mode;
+  assign band            = automatic_mode ? sequence_band     : reg_band;
+  assign fine_preset     = automatic_mode ? sequence_fine     : reg_fine;
+  assign norm            = automatic_mode ? sequence_norm     : reg_norm;
+  assign run             = automatic_mode ? sequence_run      : close && !reg_tdc_mode;
+  assign hold            = !word_valid || (automatic_mode && sequence_hold);
+  assign learn_ok        = run && word_valid && !acquisition && !saturated && (!automatic_mode || sequence_learn);
+  assign mash_first_only = automatic_mode && first_only;
+  assign mash_calibrate  = automatic_mode && calibrate;
+  assign mash_n_int      = automatic_mode && use_fill ? fill_n_int : n_int;
+  assign mash_n_frac     = automatic_mode && use_fill ? 20'd1024 : n_frac;
 
   // SUB-ZONE TABLE
   logic signed [7:0] correction;
+  logic              error_positive, error_negative;
+  logic              table_write;
+  logic [5:0]        table_index;
+  logic [7:0]        table_data;
+
+  assign table_write = reg_table_write || fill_write;
+  assign table_index = fill_write ? fill_index : reg_table_index;
+  assign table_data  = fill_write ? fill_entry : reg_table_data;
 
   subzone_table subzones (
     .clk            (ref_clk),
     .rst_n          (reset_n),
     .entry_reset    (table_reset),
-    .valid          (run),
+    .valid          (run && word_valid),
     .zone           (zone),
     .correction     (correction),
     .learn          (learn_ok && !table_freeze),
@@ -194,7 +330,7 @@ module adpll_ctrl #(
     .sweeping       (sweeping),
     .write          (table_write),
     .index          (table_index),
-    .write_data     (table_write_data),
+    .write_data     (table_data),
     .read_data      (table_read_data)
   );
 
@@ -204,9 +340,12 @@ module adpll_ctrl #(
   mash11 mash (
     .clk         (ref_clk),
     .rst_n       (reset_n),
-    .n_int       (n_int),
-    .n_frac      (n_frac),
+    .n_int       (mash_n_int),
+    .n_frac      (mash_n_frac),
     .n_int_reset (n_int_reset),
+    .first_only  (mash_first_only),
+    .calibrate   (mash_calibrate),
+    .carry       (carry),
     .p           (p),
     .residue     (residue)
   );
@@ -215,8 +354,8 @@ module adpll_ctrl #(
     .clk            (ref_clk),
     .rst_n          (reset_n),
     .gain_reset     (gain_reset),
-    .load           (gain_load),
-    .gain_preset    (gain_preset),
+    .load           (reg_gain_load || sequence_gain_load),
+    .gain_preset    (sequence_gain_load ? sequence_gain : gain_preset),
     .code           (code),
     .correction     (correction),
     .residue        (word_residue),
@@ -234,7 +373,11 @@ module adpll_ctrl #(
     .fine_reset     (fine_reset),
     .integral_reset (integral_reset),
     .run            (run),
-    .hold           (!word_valid),
+    .hold           (hold),
+    .acquire        (1'b0),
+    .integral_load  (automatic_mode && integral_load),
+    .integral_value (integral_value),
+    .adjust         (automatic_mode ? adjust : 40'sd0),
     .corrected      (corrected),
     .target         (target),
     .norm           (norm),
@@ -243,7 +386,22 @@ module adpll_ctrl #(
     .phase_error    (phase_error),
     .error_positive (error_positive),
     .error_negative (error_negative),
-    .acquisition    (acquisition)
+    .acquisition    (acquisition),
+    .integral       (integral)
   );
+
+  // LOCK
+  lock_detect lock_detector (
+    .clk         (ref_clk),
+    .rst_n       (reset_n),
+    .enable      (automatic_mode ? lock_enable : run),
+    .clear       (lock_clear),
+    .phase_error (phase_error),
+    .lock        (lock_raw),
+    .lol         (lol)
+  );
+
+  assign lock     = automatic_mode ? locked : lock_raw;
+  assign cal_fail = sequence_cal_fail;
 
 endmodule

@@ -5,6 +5,9 @@ module mash11 (
   input  logic [4:0]         n_int,
   input  logic [19:0]        n_frac,
   input  logic [4:0]         n_int_reset,
+  input  logic               first_only,  // first stage alone, for the table fill
+  input  logic               calibrate,   // modulus 31, for frequency counts
+  output logic               carry,       // first-stage carry, presented with the residue
   output logic [3:0]         p,           // modulus minus 16
   output logic signed [21:0] residue      // UI, 20 fraction bits
 );
@@ -23,8 +26,9 @@ module mash11 (
   assign first_carry  = first_sum[20];
   assign second_sum   = {1'b0, second_acc} + {1'b0, first_sum[19:0]};
   assign second_carry = second_sum[20];
-  assign swing        = $signed({2'b00, first_carry}) + $signed({2'b00, second_carry})
-                      - $signed({2'b00, second_carry_q});
+  assign swing        = first_only ? $signed({2'b00, first_carry})
+                      : $signed({2'b00, first_carry}) + $signed({2'b00, second_carry})
+                        - $signed({2'b00, second_carry_q});
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -34,9 +38,9 @@ module mash11 (
       modulus        <= n_int_reset;
     end else begin
       first_acc      <= first_sum[19:0];
-      second_acc     <= second_sum[19:0];
-      second_carry_q <= second_carry;
-      modulus        <= n_int + 5'(swing);
+      second_acc     <= first_only ? '0 : second_sum[19:0];
+      second_carry_q <= first_only ? 1'b0 : second_carry;
+      modulus        <= calibrate ? 5'd31 : n_int + 5'(swing);
     end
 
   // MODULUS LAUNCH
@@ -49,15 +53,24 @@ module mash11 (
   // The running sum of modulus minus N.f equals the second carry minus the first accumulator. The
   // modulus computed at edge m is loaded by FB one cycle later and moves FB from the next cycle on,
   // so the sum up to m disturbs the window opened at edge m+2 and is presented from edge m+2.
+  // With the first stage alone the second accumulator and its carry stay at zero.
+  logic carry_now, carry_delay;
+
   assign residue_now = $signed({1'b0, second_carry_q, 20'd0}) - $signed({2'b00, first_acc});
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       residue_delay <= '0;
       residue       <= '0;
+      carry_now     <= 1'b0;
+      carry_delay   <= 1'b0;
+      carry         <= 1'b0;
     end else begin
       residue_delay <= residue_now;
       residue       <= residue_delay;
+      carry_now     <= first_carry;
+      carry_delay   <= carry_now;
+      carry         <= carry_delay;
     end
 
 endmodule

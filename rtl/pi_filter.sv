@@ -5,7 +5,11 @@ module pi_filter (
   input  logic [7:0]         fine_reset,
   input  logic [39:0]        integral_reset,   // 2^-24 fine code
   input  logic               run,              // loop closed
-  input  logic               hold,             // no valid reading this cycle
+  input  logic               hold,             // keep integral and fine code
+  input  logic               acquire,          // restart the acquisition gear
+  input  logic               integral_load,
+  input  logic signed [39:0] integral_value,   // 2^-24 fine code
+  input  logic signed [39:0] adjust,           // added to the integral and the output, 2^-24 fine code
   input  logic signed [17:0] corrected,        // fine LSB, 4 fraction bits
   input  logic [14:0]        target,           // fine LSB, 3 fraction bits
   input  logic [15:0]        norm,             // fine codes per fine LSB, 10 fraction bits
@@ -14,7 +18,8 @@ module pi_filter (
   output logic signed [15:0] phase_error,      // fine LSB
   output logic               error_positive,
   output logic               error_negative,
-  output logic               acquisition
+  output logic               acquisition,
+  output logic signed [39:0] integral          // 2^-24 fine code
 );
 
   localparam int ACQUISITION_CYCLES = 32;
@@ -32,7 +37,7 @@ module pi_filter (
   logic       run_q, closing;
   logic [5:0] gear_count;
 
-  assign closing     = run && !run_q;
+  assign closing     = (run && !run_q) || acquire;
   assign acquisition = closing || gear_count != '0;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -63,12 +68,12 @@ module pi_filter (
 
   // INTEGRAL
   // The integral is clamped so that preset plus integral stays on the fine bank, to avoid wind-up.
-  logic signed [39:0] integral, integral_sum, integral_next;
+  logic signed [39:0] integral_sum, integral_next;
   logic signed [39:0] integral_low, integral_high;
 
   assign integral_low  = -($signed({32'd0, fine_preset}) <<< 24);
   assign integral_high = $signed({32'd0, 8'd255 - fine_preset}) <<< 24;
-  assign integral_sum  = integral + step;
+  assign integral_sum  = integral + step + adjust;
   assign integral_next = integral_sum < integral_low  ? integral_low  :
                          integral_sum > integral_high ? integral_high : integral_sum;
 
@@ -78,7 +83,7 @@ module pi_filter (
   logic signed [45:0] total;
   logic [7:0]         fine_next;
 
-  assign total     = ($signed({38'd0, fine_preset}) <<< 24) + 46'sd8388608 + 46'(integral)
+  assign total     = ($signed({38'd0, fine_preset}) <<< 24) + 46'sd8388608 + 46'(integral) + 46'(adjust)
                    + shifted_high + shifted_middle + shifted_low;
   assign fine_next = total[45] ? 8'd0 : |total[44:32] ? 8'd255 : total[31:24];
 
@@ -89,10 +94,15 @@ module pi_filter (
       phase_error <= '0;
     end else begin
       phase_error <= 16'((error + 19'sd8) >>> 4);
-      if (!run) begin
+      if (integral_load) begin
+        integral <= integral_value;
+        fine     <= fine_preset;
+      end else if (hold) begin
+        integral <= integral;
+      end else if (!run) begin
         integral <= '0;
         fine     <= fine_preset;
-      end else if (!hold) begin
+      end else begin
         integral <= integral_next;
         fine     <= fine_next;
       end

@@ -8,7 +8,7 @@ module regs (
   output logic [15:0] read_data,
 
   // RESET VALUES
-  input  logic [6:0]  ctrl_reset,
+  input  logic [7:0]  ctrl_reset,
   input  logic [5:0]  band_reset,
   input  logic [7:0]  fine_reset,
   input  logic [4:0]  n_int_reset,
@@ -18,6 +18,9 @@ module regs (
   input  logic [14:0] target_reset,
 
   // FIELDS
+  output logic        automatic_mode,
+  output logic        command_start,
+  output logic        command_retune,
   output logic        close,
   output logic        gain_freeze,
   output logic        table_freeze,
@@ -41,7 +44,14 @@ module regs (
   input  logic [7:0]  table_read_data,
   input  logic [19:0] gain_learnt,
   input  logic        acquisition,
-  input  logic        sweeping
+  input  logic        sweeping,
+  input  logic        lock,
+  input  logic        lol,
+  input  logic        cal_fail,
+  input  logic [2:0]  fail_cause,
+  input  logic [3:0]  state,
+  input  logic [21:0] fine_step,
+  input  logic [15:0] window_sum
 );
 
   localparam logic [7:0] CTRL         = 8'h00;
@@ -55,12 +65,15 @@ module regs (
   localparam logic [7:0] PHASE_TARGET = 8'h08;
   localparam logic [7:0] STATUS       = 8'h09;
   localparam logic [7:0] GAIN_LEARNT  = 8'h0a;
+  localparam logic [7:0] COMMAND      = 8'h0b;
+  localparam logic [7:0] FINE_STEP    = 8'h0c;
+  localparam logic [7:0] GAIN_WINDOW  = 8'h0d;
   localparam logic [1:0] TABLE_PAGE   = 2'b01;    // 0x40 to 0x73
 
-  logic [6:0] ctrl;
+  logic [7:0] ctrl;
   logic       table_page;
 
-  assign {tdc_mode, tdc_en, dco_en, bias_en, table_freeze, gain_freeze, close} = ctrl;
+  assign {automatic_mode, tdc_mode, tdc_en, dco_en, bias_en, table_freeze, gain_freeze, close} = ctrl;
 
   // WRITE PORT
   always_ff @(posedge clk or negedge rst_n)
@@ -75,7 +88,7 @@ module regs (
       target      <= target_reset;
     end else if (write)
       case (address)
-        CTRL:         ctrl         <= write_data[6:0];
+        CTRL:         ctrl         <= write_data[7:0];
         BAND:         band         <= write_data[5:0];
         FINE:         fine_preset  <= write_data[7:0];
         N_INT:        n_int        <= write_data[4:0];
@@ -89,6 +102,8 @@ module regs (
 
   assign table_page       = address[7:6] == TABLE_PAGE;
   assign gain_load        = write && address == TDC_GAIN;
+  assign command_start    = write && address == COMMAND && write_data[0];
+  assign command_retune   = write && address == COMMAND && write_data[1];
   assign table_index      = address[5:0];
   assign table_write      = write && table_page;
   assign table_write_data = write_data[7:0];
@@ -103,7 +118,7 @@ module regs (
 
   always_comb
     case (address)
-      CTRL:         read_data = {9'd0, ctrl};
+      CTRL:         read_data = {8'd0, ctrl};
       BAND:         read_data = {10'd0, band};
       FINE:         read_data = {8'd0, fine_preset};
       N_INT:        read_data = {11'd0, n_int};
@@ -112,8 +127,10 @@ module regs (
       TDC_GAIN:     read_data = gain_preset;
       NORM:         read_data = norm;
       PHASE_TARGET: read_data = {1'b0, target};
-      STATUS:       read_data = {14'd0, sweeping, acquisition};
+      STATUS:       read_data = {4'd0, state, fail_cause, cal_fail, lol, lock, sweeping, acquisition};
       GAIN_LEARNT:  read_data = gain_learnt_high;
+      FINE_STEP:    read_data = fine_step[21:6];
+      GAIN_WINDOW:  read_data = window_sum;
       default:      read_data = table_page ? table_entry : 16'd0;
     endcase
 

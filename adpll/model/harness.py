@@ -41,6 +41,21 @@ Records are a dict of NumPy arrays with one entry per recorded REF cycle, sample
     phase_error               the logic's phase error output in fine LSB
     state                     sequencer state (-1 when the RTL has none)
     bias_en, dco_en, tdc_en, tdc_mode, standby
+
+and, after the last cycle, the logic's learnt state:
+
+    final_table               the 52 table entries in fine LSB
+    final_gain                converter gain in use, fine LSB per UI
+    final_window_sum          16 REF periods in fine LSB, as the gains were last computed from
+    final_fine_step           fine step from band search, Hz per fine code
+    final_norm                NORM in use, fine codes per fine LSB
+    final_integral            filter integral in fine codes
+    final_step_base           band of the first learnt band step
+    final_step_up, final_step_down   the 16 learnt band steps in fine codes
+    final_fail_cause          calibration failure cause, bit 0 no band, 1 gain out of range, 2 overflow
+    final_fill_widths         time the last fill's sweeps spent in each zone, in fine LSB at the gain before
+    final_fill_gain           converter gain from the last fill, fine LSB per UI
+    final_fill_window         lowest code of the last fill's window of 52 codes
 """
 import functools
 import os
@@ -208,7 +223,7 @@ async def scenario_run(dut):
     queue = []
 
     probes = {"code": _find(dut, "core.code"), "zone": _find(dut, "core.zone"),
-              "saturated": _find(dut, "core.saturated"), "state": _find(dut, "core.sequence.state")}
+              "saturated": _find(dut, "core.saturated"), "state": _find(dut, "core.sequencing.state")}
     records = {name: np.zeros(cycles) for name in FIELDS}
     reset_cycles = scenario.get("reset_cycles", 4)
 
@@ -273,4 +288,22 @@ async def scenario_run(dut):
             dut.reg_write.value = 0
         await Timer(1000, "ps")
 
+    # FINAL STATE
+    final = {
+        "final_table": [_value(dut.core.subzones.entry[k], signed=True) / 128.0
+                        for k in range(52)],
+        "final_gain": _value(dut.core.cancel.gain) / 4096.0,
+        "final_window_sum": _value(dut.core.sequencing.window_sum),
+        "final_fine_step": _value(dut.core.sequencing.fine_step) / 65536.0 * plant.fref_hz / 128.0,
+        "final_norm": _value(dut.core.sequencing.norm) / 1024.0,
+        "final_integral": _value(dut.core.filter.integral, signed=True) / 2.0**24,
+        "final_step_base": _value(dut.core.sequencing.search.base),
+        "final_step_up": [_value(dut.core.sequencing.search.up_steps[k]) / 4.0 for k in range(16)],
+        "final_step_down": [_value(dut.core.sequencing.search.down_steps[k]) / 4.0 for k in range(16)],
+        "final_fail_cause": _value(dut.core.sequencing.fail_cause),
+        "final_fill_widths": [_value(dut.core.sequencing.fill.widths[k], signed=True) / 2.0**22 for k in range(52)],
+        "final_fill_gain": _value(dut.core.sequencing.fill.gain_out) / 256.0,
+        "final_fill_window": _value(dut.core.sequencing.fill.window_low, signed=True),
+    }
+    records.update({name: np.asarray(value) for name, value in final.items()})
     np.savez(os.environ["ADPLL_RECORDS"], **records)

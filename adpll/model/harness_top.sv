@@ -54,7 +54,7 @@ module adpll_harness_top;
 
   // PRESETS
   // The reset values follow these nets, which the harness may overwrite before it releases RST_N.
-  logic [6:0]       ctrl_preset;
+  logic [7:0]       ctrl_preset;
   logic [5:0]       band_preset;
   logic [7:0]       fine_preset;
   logic [4:0]       n_int_preset;

@@ -16,7 +16,7 @@ module adpll_cosim (
   // filter's integral in 2^-24 fine code, a signed 32-bit value that is sign-extended.
   string            name, suffix;
   integer           file, status, value, index;
-  logic [6:0]       ctrl_value;
+  logic [7:0]       ctrl_value;
   logic [5:0]       band_value;
   logic [7:0]       fine_value;
   logic [4:0]       n_int_value;
@@ -54,7 +54,7 @@ module adpll_cosim (
         if (index < 0 || index > 51)
           $fatal(1, "adpll_cosim: no table entry %s", name);
         table_value[index] = 8'(value);
-      end else if (name == "CTRL")     ctrl_value   = 7'(value);
+      end else if (name == "CTRL")     ctrl_value   = 8'(value);
       else if (name == "BAND")         band_value   = 6'(value);
       else if (name == "FINE")         fine_value   = 8'(value);
       else if (name == "N_INT")        n_int_value  = 5'(value);

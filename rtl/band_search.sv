@@ -1,0 +1,410 @@
+// Frequency counts, band search, fine step, band steps and channel presets.
+module band_search #(
+  parameter int FINE_LOW  = 32,    // in-lock band step thresholds on the fine code
+  parameter int FINE_HIGH = 224
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               start,
+  input  logic [1:0]         command,
+  input  logic [24:0]        n_target,      // N.f, 20 fraction bits
+  input  logic [15:0]        window_sum,    // 16 REF periods in fine LSB
+  input  logic               valid,         // converter word of a REF edge this cycle
+  input  logic signed [12:0] code,
+  input  logic               saturated,
+  input  logic               sign,
+  input  logic [7:0]         count_rise,    // FBCNT at that REF edge, Gray
+  input  logic [7:0]         count_fall,    // FBCNT half a cycle later, Gray
+  input  logic [5:0]         band_now,
+  input  logic [7:0]         fine_now,
+  output logic               busy,
+  output logic               done,
+  output logic               fail,
+  output logic [5:0]         measure_band,  // codes while counting
+  output logic [7:0]         measure_fine,
+  output logic [5:0]         preset_band,
+  output logic [15:0]        preset_fine,   // 8 fraction bits
+  output logic [21:0]        delta,         // frequency of 128 fine codes over fref, 16 fraction bits
+  output logic [5:0]         base,          // band of the first learnt step
+  input  logic [3:0]         step_index,
+  output logic [9:0]         step_up,       // fine codes, 2 fraction bits
+  output logic [9:0]         step_down,
+  input  logic               refine_up,
+  input  logic               refine_down,
+  input  logic [3:0]         refine_index,
+  input  logic [9:0]         refine_value
+);
+
+  localparam logic [1:0] SEARCH = 2'd0;
+  localparam logic [1:0] PRESET = 2'd1;
+  localparam logic [1:0] CHECK  = 2'd2;
+
+  localparam int SETTLE_CYCLES = 4;
+
+  typedef enum logic [4:0] {
+    IDLE, SAR, SAR_LAST, SAR_NEXT, FINE_LOW_CODE, FINE_HIGH_CODE, STEP_LOW, STEP_HIGH, STEP_UP_DIVIDE,
+    STEP_DOWN_DIVIDE, ADJUST, ADJUST_DIVIDE, ADJUST_STEP, MEASURE_SETTLE, MEASURE_START, MEASURE_RUN,
+    MEASURE_DIVIDE, FINISH
+  } state_t;
+
+  state_t state, resume;
+
+  // DIVIDER
+  logic        divide_start, divide_busy, divide_done;
+  logic [47:0] dividend, divisor, quotient;
+
+  divider #(.WIDTH(48)) divide (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .start    (divide_start),
+    .dividend (dividend),
+    .divisor  (divisor),
+    .busy     (divide_busy),
+    .done     (divide_done),
+    .quotient (quotient)
+  );
+
+  // FB EDGE INDEX
+  // The FBCNT sample farther from the FB edge is used. Near REF it is the falling-edge sample, which
+  // already holds the paired edge. Otherwise the rising-edge sample holds it only when FB came first.
+  function automatic logic [7:0] binary(input logic [7:0] gray);
+    logic [7:0] value;
+    value[7] = gray[7];
+    for (int j = 6; j >= 0; j--) value[j] = value[j+1] ^ gray[j];
+    return value;
+  endfunction
+
+  logic [12:0] magnitude;
+  logic        near;
+  logic [7:0]  edge_index;
+
+  assign magnitude  = sign ? 13'(-code) : 13'(code);
+  assign near       = {magnitude, 6'd0} < {3'd0, window_sum};
+  assign edge_index = near ? binary(count_fall) : binary(count_rise) + {7'd0, !sign};
+
+  // MEASUREMENT STATE
+  logic [5:0]         count;
+  logic [6:0]         length, cycles;
+  logic signed [12:0] start_code;
+  logic [7:0]         start_index, periods;
+  logic signed [24:0] span;
+  logic [21:0]        ratio;                 // last measured frequency over fref, 16 fraction bits
+
+  logic [24:0] cycle_time;
+
+  assign periods    = edge_index - start_index;
+  assign cycle_time = 25'(cycles) * 25'(window_sum);
+  assign span       = $signed(cycle_time) + ((25'(code) - 25'(start_code)) <<< 4);
+
+  // SEARCH STATE
+  logic [2:0]          bit_index;
+  logic [5:0]          band_found;
+  logic [21:0]         ratio_low, ratio_found, ratio_64, ratio_low_prev, ratio_high_prev, ratio_high;
+  logic [4:0]          step_count;
+  logic [9:0]          up_steps [16];
+  logic [9:0]          down_steps [16];
+  logic [20:0]         n_ratio;
+  logic signed [22:0]  difference;
+  logic signed [18:0]  fine_target;          // 8 fraction bits
+  logic [7:0]          fine_reference;
+  logic [1:0]          adjust_count;
+  logic [3:0]          lookup;
+
+  assign n_ratio    = n_target[24:4];
+  assign difference = $signed({2'b00, n_ratio}) - $signed({1'b0, ratio});
+
+  // STEP LOOKUP
+  function automatic logic [3:0] clamp_index(input logic [5:0] band_value, input logic [5:0] first);
+    if (band_value < first) return 4'd0;
+    if (band_value - first > 6'd15) return 4'd15;
+    return 4'(band_value - first);
+  endfunction
+
+  assign step_up   = up_steps[step_index];
+  assign step_down = down_steps[step_index];
+  assign lookup    = clamp_index(preset_band, base);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state           <= IDLE;
+      resume          <= IDLE;
+      busy            <= 1'b0;
+      done            <= 1'b0;
+      fail            <= 1'b0;
+      measure_band    <= '0;
+      measure_fine    <= 8'd128;
+      preset_band     <= '0;
+      preset_fine     <= '0;
+      delta           <= '0;
+      base            <= '0;
+      count           <= '0;
+      length          <= '0;
+      cycles          <= '0;
+      start_code      <= '0;
+      start_index     <= '0;
+      ratio           <= '0;
+      bit_index       <= '0;
+      band_found      <= '0;
+      ratio_low       <= '0;
+      ratio_found     <= '0;
+      ratio_64        <= '0;
+      ratio_low_prev  <= '0;
+      ratio_high_prev <= '0;
+      ratio_high      <= '0;
+      step_count      <= '0;
+      fine_target     <= '0;
+      fine_reference  <= '0;
+      adjust_count    <= '0;
+      divide_start    <= 1'b0;
+      dividend        <= '0;
+      divisor         <= '0;
+      for (int j = 0; j < 16; j++) begin
+        up_steps[j]   <= '0;
+        down_steps[j] <= '0;
+      end
+    end else begin
+      done         <= 1'b0;
+      divide_start <= 1'b0;
+
+      if (refine_up)   up_steps[refine_index]   <= refine_value;
+      if (refine_down) down_steps[refine_index] <= refine_value;
+
+      case (state)
+        IDLE:
+          if (start) begin
+            busy <= 1'b1;
+            fail <= 1'b0;
+            case (command)
+              SEARCH: begin
+                bit_index    <= 3'd5;
+                band_found   <= '0;
+                measure_band <= 6'd32;
+                measure_fine <= 8'd128;
+                length       <= 7'd64;
+                resume       <= SAR;
+                count        <= '0;
+                state        <= MEASURE_SETTLE;
+              end
+              PRESET: begin
+                ratio          <= ratio_found;
+                preset_band    <= band_found;
+                fine_reference <= 8'd128;
+                state          <= ADJUST;
+              end
+              default: begin
+                measure_band   <= band_now;
+                measure_fine   <= fine_now;
+                preset_band    <= band_now;
+                fine_reference <= fine_now;
+                length         <= 7'd32;
+                resume         <= ADJUST;
+                count          <= '0;
+                state          <= MEASURE_SETTLE;
+              end
+            endcase
+          end
+
+        // BINARY SEARCH
+        // A band is kept when its count at mid-range is not above the channel.
+        SAR: begin
+          if (ratio <= {1'b0, n_ratio}) band_found <= measure_band;
+          if (bit_index == 3'd0) begin
+            measure_band <= ratio <= {1'b0, n_ratio} ? measure_band : band_found;
+            resume       <= SAR_LAST;
+          end else begin
+            measure_band <= (ratio <= {1'b0, n_ratio} ? measure_band : band_found) | (6'd1 << (bit_index - 3'd1));
+            bit_index    <= bit_index - 3'd1;
+            resume       <= SAR;
+          end
+          count <= '0;
+          state <= MEASURE_SETTLE;
+        end
+
+        SAR_LAST: begin
+          band_found  <= measure_band;
+          ratio_low   <= ratio;
+          ratio_found <= ratio;
+          if (measure_band != 6'd63 && ratio <= {1'b0, n_ratio}) begin
+            measure_band <= measure_band + 6'd1;
+            resume       <= SAR_NEXT;
+            count        <= '0;
+            state        <= MEASURE_SETTLE;
+          end else begin
+            measure_fine <= 8'd64;
+            resume       <= FINE_LOW_CODE;
+            count        <= '0;
+            state        <= MEASURE_SETTLE;
+          end
+        end
+
+        SAR_NEXT: begin
+          if (ratio - {1'b0, n_ratio} < {1'b0, n_ratio} - ratio_low) begin
+            band_found  <= measure_band;
+            ratio_found <= ratio;
+          end else
+            measure_band <= band_found;
+          measure_fine <= 8'd64;
+          resume       <= FINE_LOW_CODE;
+          count        <= '0;
+          state        <= MEASURE_SETTLE;
+        end
+
+        // FINE STEP
+        FINE_LOW_CODE: begin
+          ratio_64     <= ratio;
+          measure_fine <= 8'd192;
+          resume       <= FINE_HIGH_CODE;
+          count        <= '0;
+          state        <= MEASURE_SETTLE;
+        end
+
+        FINE_HIGH_CODE: begin
+          if (ratio <= ratio_64) begin
+            fail  <= 1'b1;
+            state <= FINISH;
+          end else begin
+            delta        <= ratio - ratio_64;
+            base         <= band_found < 6'd8 ? 6'd0 : band_found > 6'd55 ? 6'd47 : band_found - 6'd8;
+            measure_band <= band_found < 6'd8 ? 6'd0 : band_found > 6'd55 ? 6'd47 : band_found - 6'd8;
+            measure_fine <= 8'(FINE_LOW);
+            step_count   <= '0;
+            resume       <= STEP_LOW;
+            count        <= '0;
+            state        <= MEASURE_SETTLE;
+          end
+        end
+
+        // BAND STEPS
+        // Each band is counted at both step thresholds. The step up from band b at FINE_HIGH lands
+        // where band b+1 reaches the same frequency, and the step down from b+1 at FINE_LOW likewise.
+        STEP_LOW: begin
+          ratio_low    <= ratio;
+          measure_fine <= 8'(FINE_HIGH);
+          resume       <= STEP_HIGH;
+          count        <= '0;
+          state        <= MEASURE_SETTLE;
+        end
+
+        STEP_HIGH: begin
+          ratio_high <= ratio;
+          if (step_count == 5'd0) begin
+            ratio_low_prev  <= ratio_low;
+            ratio_high_prev <= ratio;
+            step_count      <= 5'd1;
+            measure_band    <= measure_band + 6'd1;
+            measure_fine    <= 8'(FINE_LOW);
+            resume          <= STEP_LOW;
+            count           <= '0;
+            if (measure_band == 6'd63) state <= FINISH;
+            else                       state <= MEASURE_SETTLE;
+          end else begin
+            dividend     <= 48'(768) * 48'(ratio > ratio_high_prev ? ratio - ratio_high_prev : 22'd0);
+            divisor      <= 48'(ratio > ratio_low ? ratio - ratio_low : 22'd1);
+            divide_start <= 1'b1;
+            state        <= STEP_UP_DIVIDE;
+          end
+        end
+
+        STEP_UP_DIVIDE:
+          if (divide_done) begin
+            up_steps[4'(step_count - 5'd1)] <= quotient > 48'd1023 ? 10'd1023 : 10'(quotient);
+            dividend     <= 48'(768) * 48'(ratio_low > ratio_low_prev ? ratio_low - ratio_low_prev : 22'd0);
+            divisor      <= 48'(ratio_high_prev > ratio_low_prev ? ratio_high_prev - ratio_low_prev : 22'd1);
+            divide_start <= 1'b1;
+            state        <= STEP_DOWN_DIVIDE;
+          end
+
+        STEP_DOWN_DIVIDE:
+          if (divide_done) begin
+            down_steps[4'(step_count - 5'd1)] <= quotient > 48'd1023 ? 10'd1023 : 10'(quotient);
+            ratio_low_prev  <= ratio_low;
+            ratio_high_prev <= ratio_high;
+            step_count      <= step_count + 5'd1;
+            if (step_count == 5'd16 || measure_band == 6'd63)
+              state <= FINISH;
+            else begin
+              measure_band <= measure_band + 6'd1;
+              measure_fine <= 8'(FINE_LOW);
+              resume       <= STEP_LOW;
+              count        <= '0;
+              state        <= MEASURE_SETTLE;
+            end
+          end
+
+        // CHANNEL PRESET
+        // The fine code that meets the channel from a known count, stepped by the learnt band steps
+        // until it lies between the step thresholds.
+        ADJUST: begin
+          dividend     <= 48'(difference[22] ? -difference : difference) << 15;
+          divisor      <= 48'(delta == '0 ? 22'd1 : delta);
+          divide_start <= 1'b1;
+          state        <= ADJUST_DIVIDE;
+        end
+
+        ADJUST_DIVIDE:
+          if (divide_done) begin
+            fine_target  <= difference[22]
+                          ? $signed({3'd0, fine_reference, 8'd0}) - $signed(19'(quotient > 48'd65535 ? 48'd65535 : quotient))
+                          : $signed({3'd0, fine_reference, 8'd0}) + $signed(19'(quotient > 48'd65535 ? 48'd65535 : quotient));
+            adjust_count <= '0;
+            state        <= ADJUST_STEP;
+          end
+
+        ADJUST_STEP: begin
+          if (fine_target > $signed(19'(FINE_HIGH * 256)) && preset_band != 6'd63 && adjust_count != 2'd3) begin
+            fine_target  <= fine_target - $signed({3'd0, up_steps[lookup], 6'd0});
+            preset_band  <= preset_band + 6'd1;
+            adjust_count <= adjust_count + 2'd1;
+          end else if (fine_target < $signed(19'(FINE_LOW * 256)) && preset_band != 6'd0 && adjust_count != 2'd3) begin
+            fine_target  <= fine_target + $signed({3'd0, down_steps[clamp_index(preset_band - 6'd1, base)], 6'd0});
+            preset_band  <= preset_band - 6'd1;
+            adjust_count <= adjust_count + 2'd1;
+          end else begin
+            fail        <= fine_target < 0 || fine_target > $signed(19'(255 * 256));
+            preset_fine <= fine_target < 0 ? 16'd0 : fine_target > $signed(19'(255 * 256)) ? 16'(255 * 256)
+                         : 16'(fine_target);
+            state       <= FINISH;
+          end
+        end
+
+        // ONE COUNT
+        // The codes settle for a few cycles. The count then runs from the first REF edge with an FB
+        // edge inside the window to the first such edge at least `length` cycles later.
+        MEASURE_SETTLE:
+          if (count == 6'(SETTLE_CYCLES)) state <= MEASURE_START;
+          else count <= count + 6'd1;
+
+        MEASURE_START:
+          if (valid && !saturated) begin
+            start_code  <= code;
+            start_index <= edge_index;
+            cycles      <= 7'd1;
+            state       <= MEASURE_RUN;
+          end
+
+        MEASURE_RUN:
+          if (cycles >= length && valid && !saturated) begin
+            dividend     <= (48'd31 * 48'(periods) * 48'(window_sum)) << 16;
+            divisor      <= 48'(span[24] ? 25'd1 : span);
+            divide_start <= 1'b1;
+            state        <= MEASURE_DIVIDE;
+          end else if (cycles != 7'd127)
+            cycles <= cycles + 7'd1;
+
+        MEASURE_DIVIDE:
+          if (divide_done) begin
+            ratio <= quotient > 48'h3FFFFF ? 22'h3FFFFF : 22'(quotient);
+            state <= resume;
+          end
+
+        FINISH: begin
+          busy  <= 1'b0;
+          done  <= 1'b1;
+          state <= IDLE;
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+
+endmodule

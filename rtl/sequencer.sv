@@ -1,0 +1,607 @@
+// Start-up, calibration, standby, wake and retune sequences of the loop.
+module sequencer #(
+  parameter int BIAS_CYCLES   = 25,     // 100 ns
+  parameter int SETTLE_CYCLES = 512,
+  parameter int REFINE_CYCLES = 256,
+  parameter int FINE_LOW      = 32,
+  parameter int FINE_HIGH     = 224,
+  parameter logic [15:0] WINDOW_MIN = 16'd16384,   // 16 gain windows at 15.6 ps a stage
+  parameter logic [15:0] WINDOW_MAX = 16'd40960    // 16 gain windows at 6.25 ps a stage
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               automatic_mode,
+  input  logic               command_start,
+  input  logic               command_retune,
+  input  logic               standby,
+  input  logic [4:0]         n_int,
+  input  logic [19:0]        n_frac,
+
+  // CONVERTER WORD
+  input  logic               valid,
+  input  logic signed [12:0] code,
+  input  logic [5:0]         zone,
+  input  logic               saturated,
+  input  logic               sign,
+  input  logic [7:0]         count_rise,
+  input  logic [7:0]         count_fall,
+  input  logic               carry,
+
+  // LOOP
+  input  logic [7:0]         fine,
+  input  logic signed [39:0] integral,
+  input  logic [19:0]        gain,
+  input  logic               lock_raw,
+  input  logic               sweeping,
+  output logic               bias_en,
+  output logic               dco_en,
+  output logic               tdc_en,
+  output logic               tdc_mode,
+  output logic               run,
+  output logic               hold,
+  output logic               learn,
+  output logic               first_only,
+  output logic               calibrate,
+  output logic               use_fill,
+  output logic [4:0]         fill_n_int,
+  output logic [5:0]         band,
+  output logic [7:0]         fine_preset,
+  output logic [15:0]        norm,
+  output logic               gain_load,
+  output logic [15:0]        gain_value,
+  output logic               integral_load,
+  output logic signed [39:0] integral_value,
+  output logic signed [39:0] adjust,
+  output logic               lock_enable,
+  output logic               lock_clear,
+  output logic               locked,
+  output logic               cal_fail,
+  output logic [2:0]         fail_cause,     // bit 0 no band, bit 1 gain out of range, bit 2 gain window overflow
+  output logic [3:0]         state,
+  output logic [21:0]        fine_step,
+  output logic [15:0]        window_sum,
+
+  // TABLE FILL
+  output logic               table_write,
+  output logic [5:0]         table_index,
+  output logic signed [7:0]  table_entry
+);
+
+  localparam logic [3:0] MANUAL   = 4'd0;
+  localparam logic [3:0] BIAS     = 4'd1;
+  localparam logic [3:0] OSC      = 4'd2;
+  localparam logic [3:0] WINDOW   = 4'd3;
+  localparam logic [3:0] SEARCH   = 4'd4;
+  localparam logic [3:0] PRESET   = 4'd5;
+  localparam logic [3:0] GAINS    = 4'd6;
+  localparam logic [3:0] CLOSE    = 4'd7;
+  localparam logic [3:0] SETTLE   = 4'd8;
+  localparam logic [3:0] FILL     = 4'd9;
+  localparam logic [3:0] LOCKING  = 4'd10;
+  localparam logic [3:0] RUN      = 4'd11;
+  localparam logic [3:0] STANDBY  = 4'd12;
+  localparam logic [3:0] CHECK    = 4'd14;
+  localparam logic [3:0] FAIL     = 4'd15;
+
+  typedef enum logic [2:0] {COLD_FILL, COLD_TARGET, WAKE_UP, RETUNE, REFRESH} purpose_t;
+
+  purpose_t purpose;
+
+  // CHANNELS
+  // The fill runs on the channel N + 2^-10 below the target, or 25 + 2^-10 for N = 26.
+  localparam logic [19:0] FILL_FRACTION = 20'd1024;
+
+  logic [24:0] n_target, n_fill, n_used;
+
+  assign fill_n_int = n_int > 5'd25 ? 5'd25 : n_int;
+  assign n_target   = {n_int, n_frac};
+  assign n_fill     = {fill_n_int, FILL_FRACTION};
+  assign n_used     = use_fill ? n_fill : n_target;
+
+  // BAND SEARCH
+  logic        search_start, search_busy, search_done, search_fail;
+  logic [1:0]  search_command;
+  logic [5:0]  measure_band, preset_band, step_base;
+  logic [7:0]  measure_fine;
+  logic [15:0] preset_fine;
+  logic [3:0]  step_index, refine_index;
+  logic [9:0]  step_up, step_down, refine_value;
+  logic        refine_up, refine_down;
+
+  band_search #(.FINE_LOW(FINE_LOW), .FINE_HIGH(FINE_HIGH)) search (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .start        (search_start),
+    .command      (search_command),
+    .n_target     (n_used),
+    .window_sum   (window_sum),
+    .valid        (valid && !tdc_mode),
+    .code         (code),
+    .saturated    (saturated),
+    .sign         (sign),
+    .count_rise   (count_rise),
+    .count_fall   (count_fall),
+    .band_now     (band),
+    .fine_now     (fine),
+    .busy         (search_busy),
+    .done         (search_done),
+    .fail         (search_fail),
+    .measure_band (measure_band),
+    .measure_fine (measure_fine),
+    .preset_band  (preset_band),
+    .preset_fine  (preset_fine),
+    .delta        (fine_step),
+    .base         (step_base),
+    .step_index   (step_index),
+    .step_up      (step_up),
+    .step_down    (step_down),
+    .refine_up    (refine_up),
+    .refine_down  (refine_down),
+    .refine_index (refine_index),
+    .refine_value (refine_value)
+  );
+
+  // TABLE FILL
+  logic        fill_start, fill_busy, fill_done;
+  logic [15:0] fill_gain;
+
+  subzone_fill fill (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .start     (fill_start),
+    .busy      (fill_busy),
+    .done      (fill_done),
+    .valid     (valid && run),
+    .code      (code),
+    .zone      (zone),
+    .saturated (saturated),
+    .carry     (carry),
+    .fine      (fine),
+    .gain      (gain),
+    .norm      (norm),
+    .write     (table_write),
+    .index     (table_index),
+    .entry     (table_entry),
+    .gain_out  (fill_gain)
+  );
+
+  // GAINS
+  // Converter gain (window_sum / 16) / N in fine LSB per UI and NORM = N fref / (fine step * window)
+  // for the channel in use.
+  logic        divide_start, divide_busy, divide_done;
+  logic [47:0] dividend, divisor, quotient;
+  logic        gains_second;
+
+  divider #(.WIDTH(48)) divide (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .start    (divide_start),
+    .dividend (dividend),
+    .divisor  (divisor),
+    .busy     (divide_busy),
+    .done     (divide_done),
+    .quotient (quotient)
+  );
+
+  // IN-LOCK BAND STEPS
+  logic signed [39:0] integral_code;           // fine preset plus integral, 2^-24 fine code
+  logic signed [39:0] integral_after;
+  logic [8:0]         refine_count;
+  logic               refining, refining_up, refine_capture;
+  logic signed [39:0] step_error;              // 2^-24 fine code
+  logic signed [11:0] step_error_code;         // 2 fraction bits
+  logic [9:0]         step_used;
+  logic signed [12:0] step_refined;
+
+  function automatic logic [3:0] clamp_index(input logic [5:0] band_value, input logic [5:0] first);
+    if (band_value < first) return 4'd0;
+    if (band_value - first > 6'd15) return 4'd15;
+    return 4'(band_value - first);
+  endfunction
+
+  assign integral_code   = ($signed({32'd0, fine_preset}) <<< 24) + integral;
+  assign step_error      = integral - integral_after;
+  assign step_error_code = 12'(step_error >>> 22);
+  assign step_refined    = refining_up ? $signed({3'b000, step_used}) - 13'(step_error_code >>> 1)
+                                       : $signed({3'b000, step_used}) + 13'(step_error_code >>> 1);
+
+  // COUNTERS AND FLAGS
+  logic [12:0] count;
+  logic        refresh_wait, refresh_sweeping;
+  logic [12:0] refresh_count;
+  logic [7:0]  held_fine;
+
+  always_comb begin
+    step_index = 4'd0;
+    if (state == RUN && integral_code >= ($signed(40'(FINE_HIGH)) <<< 24) && band != 6'd63)
+      step_index = clamp_index(band, step_base);
+    else if (state == RUN && integral_code <= ($signed(40'(FINE_LOW)) <<< 24) && band != 6'd0)
+      step_index = clamp_index(band - 6'd1, step_base);
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state          <= MANUAL;
+      purpose        <= COLD_FILL;
+      bias_en        <= 1'b0;
+      dco_en         <= 1'b0;
+      tdc_en         <= 1'b0;
+      tdc_mode       <= 1'b0;
+      run            <= 1'b0;
+      hold           <= 1'b0;
+      learn          <= 1'b0;
+      first_only     <= 1'b0;
+      calibrate      <= 1'b0;
+      use_fill       <= 1'b0;
+      band           <= 6'd32;
+      fine_preset    <= 8'd128;
+      norm           <= 16'd5251;
+      gain_load      <= 1'b0;
+      gain_value     <= 16'd16640;
+      integral_load  <= 1'b0;
+      integral_value <= '0;
+      adjust         <= '0;
+      lock_enable    <= 1'b0;
+      lock_clear     <= 1'b0;
+      locked         <= 1'b0;
+      cal_fail       <= 1'b0;
+      fail_cause     <= '0;
+      window_sum     <= '0;
+      search_start   <= 1'b0;
+      search_command <= '0;
+      fill_start     <= 1'b0;
+      divide_start   <= 1'b0;
+      dividend       <= '0;
+      divisor        <= '0;
+      gains_second   <= 1'b0;
+      count          <= '0;
+      refresh_wait   <= 1'b0;
+      refresh_sweeping <= 1'b0;
+      refresh_count  <= '0;
+      held_fine      <= '0;
+      integral_after <= '0;
+      refine_count   <= '0;
+      refining       <= 1'b0;
+      refining_up    <= 1'b0;
+      refine_capture <= 1'b0;
+      refine_index   <= '0;
+      refine_value   <= '0;
+      refine_up      <= 1'b0;
+      refine_down    <= 1'b0;
+      step_used      <= '0;
+    end else begin
+      search_start  <= 1'b0;
+      fill_start    <= 1'b0;
+      divide_start  <= 1'b0;
+      gain_load     <= 1'b0;
+      integral_load <= 1'b0;
+      adjust        <= '0;
+      lock_clear    <= 1'b0;
+      refine_up     <= 1'b0;
+      refine_down   <= 1'b0;
+
+      if (!automatic_mode) begin
+        state       <= MANUAL;
+        lock_enable <= 1'b0;
+        locked      <= 1'b0;
+      end else case (state)
+        MANUAL:
+          begin
+            state      <= BIAS;
+            purpose    <= COLD_FILL;
+            count      <= '0;
+            cal_fail   <= 1'b0;
+            fail_cause <= '0;
+            lock_clear <= 1'b1;
+          end
+
+        // COLD START
+        BIAS: begin
+          bias_en <= 1'b1;
+          count   <= count + 13'd1;
+          if (count == 13'(BIAS_CYCLES - 1)) begin
+            count <= '0;
+            state <= purpose == WAKE_UP ? WINDOW : OSC;
+            if (purpose == WAKE_UP) begin
+              tdc_en   <= 1'b1;
+              tdc_mode <= 1'b1;
+            end
+          end
+          if (purpose == WAKE_UP) dco_en <= 1'b1;
+        end
+
+        OSC: begin
+          dco_en <= 1'b1;
+          count  <= count + 13'd1;
+          if (count == 13'(BIAS_CYCLES - 1)) begin
+            count    <= '0;
+            tdc_en   <= 1'b1;
+            tdc_mode <= 1'b1;
+            state    <= WINDOW;
+          end
+        end
+
+        // CONVERTER GAIN WINDOWS
+        // Sixteen REF-to-REF windows after four cycles for the mode change to reach the word.
+        WINDOW: begin
+          count <= count + 13'd1;
+          if (count == 13'd3)
+            window_sum <= '0;
+          else if (count > 13'd3 && valid) begin
+            window_sum <= window_sum + 16'(code);
+            if (saturated) begin
+              fail_cause[2] <= 1'b1;
+              state         <= FAIL;
+            end else if (count == 13'd19) begin
+              tdc_mode  <= 1'b0;
+              calibrate <= 1'b1;
+              count     <= '0;
+              if (window_sum + 16'(code) < WINDOW_MIN || window_sum + 16'(code) > WINDOW_MAX) begin
+                fail_cause[1] <= 1'b1;
+                state         <= FAIL;
+              end else if (purpose == COLD_FILL) begin
+                search_command <= 2'd0;
+                search_start   <= 1'b1;
+                state          <= SEARCH;
+              end else begin
+                search_command <= 2'd2;
+                search_start   <= 1'b1;
+                state          <= CHECK;
+              end
+            end
+          end
+        end
+
+        // BAND SEARCH, FINE STEP AND BAND STEPS
+        SEARCH: begin
+          band        <= measure_band;
+          fine_preset <= measure_fine;
+          if (search_done) begin
+            if (search_fail) begin
+              fail_cause[0] <= 1'b1;
+              state         <= FAIL;
+            end else begin
+              use_fill       <= 1'b1;
+              first_only     <= 1'b1;
+              search_command <= 2'd1;
+              search_start   <= 1'b1;
+              state          <= PRESET;
+            end
+          end
+        end
+
+        // FREQUENCY CHECK AFTER A WAKE OR RETUNE
+        CHECK: begin
+          band        <= measure_band;
+          fine_preset <= measure_fine;
+          if (search_done) begin
+            if (search_fail) begin
+              fail_cause[0] <= 1'b1;
+              state         <= FAIL;
+            end else begin
+              dividend     <= {8'd0, window_sum, 24'd0};
+              divisor      <= 48'(n_used);
+              divide_start <= 1'b1;
+              gains_second <= 1'b0;
+              state        <= GAINS;
+            end
+          end
+        end
+
+        PRESET:
+          if (search_done) begin
+            if (search_fail) begin
+              fail_cause[0] <= 1'b1;
+              state         <= FAIL;
+            end else begin
+              dividend     <= {8'd0, window_sum, 24'd0};
+              divisor      <= 48'(n_used);
+              divide_start <= 1'b1;
+              gains_second <= 1'b0;
+              state        <= GAINS;
+            end
+          end
+
+        GAINS:
+          if (divide_done) begin
+            if (!gains_second) begin
+              gain_value   <= quotient > 48'hFFFF ? 16'hFFFF : 16'(quotient);
+              dividend     <= 48'(n_used) << 17;
+              divisor      <= 48'(fine_step) * 48'(window_sum);
+              divide_start <= 1'b1;
+              gains_second <= 1'b1;
+            end else begin
+              norm  <= quotient > 48'hFFFF ? 16'hFFFF : 16'(quotient);
+              state <= CLOSE;
+              count <= '0;
+            end
+          end
+
+        // CLOSE AT THE ACQUISITION GEAR
+        // One open cycle loads the preset, its fraction goes into the integral, and the close that
+        // follows starts the acquisition gear.
+        CLOSE: begin
+          count <= count + 13'd1;
+          if (count == 13'd0) begin
+            refresh_count    <= '0;
+            refresh_sweeping <= 1'b0;
+            calibrate      <= 1'b0;
+            run            <= 1'b0;
+            hold           <= 1'b0;
+            band           <= preset_band;
+            fine_preset    <= preset_fine[15:8];
+            gain_load      <= 1'b1;
+          end else if (count == 13'd1) begin
+            integral_load  <= 1'b1;
+            integral_value <= $signed({24'd0, preset_fine[7:0], 8'd0}) <<< 8;
+          end else begin
+            run   <= 1'b1;
+            count <= '0;
+            if (purpose == COLD_FILL) state <= SETTLE;
+            else begin
+              lock_enable <= 1'b1;
+              state       <= LOCKING;
+            end
+          end
+        end
+
+        // FILL ON THE NEAR-INTEGER CHANNEL
+        SETTLE: begin
+          count <= count + 13'd1;
+          if (count == 13'(SETTLE_CYCLES - 1)) begin
+            fill_start <= 1'b1;
+            state      <= FILL;
+          end
+        end
+
+        FILL:
+          if (fill_done) begin
+            // The fill's gain gives the window that the gains of every channel follow.
+            window_sum <= 16'((48'(fill_gain) * 48'(n_fill)) >> 24);
+            first_only <= 1'b0;
+            if (purpose == REFRESH) begin
+              gain_load  <= 1'b1;
+              gain_value <= fill_gain;
+            end
+            if (purpose == COLD_FILL) begin
+              purpose        <= COLD_TARGET;
+              use_fill       <= 1'b0;
+              search_command <= 2'd1;
+              search_start   <= 1'b1;
+              run            <= 1'b0;
+              state          <= PRESET;
+            end else begin
+              lock_enable <= 1'b1;
+              state       <= LOCKING;
+            end
+          end
+
+        // LOCK
+        // After a retune from a table that did not sweep, the table is refreshed first: by a fill
+        // on a 2^-10 channel, else by the background LMS over 16 sweeping windows, else not at all
+        // on a channel that never sweeps.
+        LOCKING: begin
+          learn         <= 1'b1;
+          refresh_count <= refresh_count + 13'd1;
+          if (sweeping && !refresh_sweeping) refresh_sweeping <= 1'b1;
+          if (refresh_wait && purpose == RETUNE && n_frac == FILL_FRACTION && n_int < 5'd26) begin
+            refresh_wait <= 1'b0;
+            purpose      <= REFRESH;
+            first_only   <= 1'b1;
+            learn        <= 1'b0;
+            lock_enable  <= 1'b0;
+            count        <= '0;
+            state        <= SETTLE;
+          end else if (refresh_wait && (refresh_sweeping ? refresh_count[12:10] == 3'd1 : &refresh_count))
+            refresh_wait <= 1'b0;
+          else if (lock_raw && !refresh_wait) begin
+            locked <= 1'b1;
+            state  <= RUN;
+          end
+          if (standby) begin
+            held_fine <= fine;
+            state     <= STANDBY;
+          end
+        end
+
+        RUN: begin
+          locked <= lock_raw;
+          learn  <= 1'b1;
+          // In-lock band steps at the thresholds, each refined from the integral's correction after it.
+          if (integral_code >= ($signed(40'(FINE_HIGH)) <<< 24) && band != 6'd63) begin
+            band           <= band + 6'd1;
+            adjust         <= -($signed({30'd0, step_up}) <<< 22);
+            refining       <= band >= step_base && band - step_base < 6'd16;
+            refining_up    <= 1'b1;
+            refine_index   <= step_index;
+            step_used      <= step_up;
+            refine_capture <= 1'b1;
+            refine_count   <= '0;
+          end else if (integral_code <= ($signed(40'(FINE_LOW)) <<< 24) && band != 6'd0) begin
+            band           <= band - 6'd1;
+            adjust         <= $signed({30'd0, step_down}) <<< 22;
+            refining       <= band - 6'd1 >= step_base && band - 6'd1 - step_base < 6'd16;
+            refining_up    <= 1'b0;
+            refine_index   <= step_index;
+            step_used      <= step_down;
+            refine_capture <= 1'b1;
+            refine_count   <= '0;
+          end else if (refine_capture) begin
+            integral_after <= integral;
+            refine_capture <= 1'b0;
+          end else if (refining) begin
+            refine_count <= refine_count + 9'd1;
+            if (refine_count == 9'(REFINE_CYCLES - 1)) begin
+              refining     <= 1'b0;
+              refine_value <= step_refined < 0 ? 10'd0 : step_refined > 13'sd1023 ? 10'd1023 : 10'(step_refined);
+              refine_up    <= refining_up;
+              refine_down  <= !refining_up;
+            end
+          end
+
+          if (standby) begin
+            held_fine <= fine;
+            locked    <= 1'b0;
+            state     <= STANDBY;
+          end else if (command_retune) begin
+            purpose        <= RETUNE;
+            refresh_wait   <= !sweeping;
+            locked         <= 1'b0;
+            lock_enable    <= 1'b0;
+            lock_clear     <= 1'b1;
+            learn          <= 1'b0;
+            run            <= 1'b0;
+            calibrate      <= 1'b1;
+            search_command <= 2'd2;
+            search_start   <= 1'b1;
+            state          <= CHECK;
+          end
+        end
+
+        // STANDBY AND WAKE
+        // Codes, integral, gains and table are held while the blocks are off.
+        STANDBY: begin
+          hold        <= 1'b1;
+          learn       <= 1'b0;
+          lock_enable <= 1'b0;
+          locked      <= 1'b0;
+          bias_en     <= 1'b0;
+          dco_en      <= 1'b0;
+          tdc_en      <= 1'b0;
+          fine_preset <= held_fine;
+          if (!standby) begin
+            purpose    <= WAKE_UP;
+            lock_clear <= 1'b1;
+            count      <= '0;
+            state      <= BIAS;
+          end
+        end
+
+        FAIL: begin
+          cal_fail    <= 1'b1;
+          run         <= 1'b0;
+          calibrate   <= 1'b0;
+          first_only  <= 1'b0;
+          lock_enable <= 1'b0;
+          locked      <= 1'b0;
+        end
+
+        default: state <= MANUAL;
+      endcase
+
+      if (command_start && automatic_mode) begin
+        state      <= BIAS;
+        purpose    <= COLD_FILL;
+        count      <= '0;
+        run        <= 1'b0;
+        hold       <= 1'b0;
+        cal_fail   <= 1'b0;
+        fail_cause <= '0;
+        lock_clear <= 1'b1;
+        locked     <= 1'b0;
+        use_fill   <= 1'b0;
+        first_only <= 1'b0;
+      end
+    end
+
+endmodule
