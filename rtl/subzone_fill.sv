@@ -69,7 +69,16 @@ module subzone_fill #(
   assign in_window = valid && !saturated && !carry && code >= window_low && code < window_low + 13'sd52;
 
   // ACCUMULATORS
+  // Each step is shared equally between the zones of the readings at its two ends. The loop's own
+  // dither moves a reading back and forth across a zone edge, and a step booked whole to the later
+  // reading would move time from one zone to the other on every swing.
   logic signed [27:0] widths [ZONES];
+  logic signed [27:0] half;
+  logic [5:0]         zone_before;
+  logic               before_in_window;
+
+  assign half = weight >>> 1;
+
   logic signed [33:0] total, prefix;
   logic signed [39:0] prefix_sum;
   logic [2:0]         sweep;
@@ -111,6 +120,8 @@ module subzone_fill #(
       prefix_sum   <= '0;
       sweep        <= '0;
       step         <= '0;
+      zone_before      <= '0;
+      before_in_window <= 1'b0;
       for (int k = 0; k < ZONES; k++) widths[k] <= '0;
     end else begin
       done         <= 1'b0;
@@ -118,6 +129,10 @@ module subzone_fill #(
       divide_start <= 1'b0;
       fine_delay   <= fine;
       fine_used    <= fine_delay;
+      if (valid) begin
+        zone_before      <= zone;
+        before_in_window <= in_window;
+      end
 
       case (state)
         IDLE:
@@ -177,10 +192,13 @@ module subzone_fill #(
               end
             end else begin
               fine_sum <= fine_sum + 18'(fine_used);
-              if (in_window) begin
+              if (in_window && before_in_window && zone == zone_before)
                 widths[zone] <= widths[zone] + weight;
-                total        <= total + 34'(weight);
+              else begin
+                if (in_window)        widths[zone]        <= widths[zone] + half;
+                if (before_in_window) widths[zone_before] <= widths[zone_before] + half;
               end
+              total <= total + (in_window ? 34'(half) : 34'sd0) + (before_in_window ? 34'(half) : 34'sd0);
             end
           end
 

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from adpll import presets  # noqa: E402
 
-LOOP_SOURCES = ["subzone_table.sv", "qe_cancel.sv", "mash11.sv", "pi_filter.sv", "regs.sv", "adpll_ctrl.sv"]
+LOOP_SOURCES = sorted(path.name for path in RTL.glob("*.sv") if path.name != "tdc_decode.sv")
 
 # Stands in for the converter decoder until rtl/tdc_decode.sv exists: the code is PH as a signed count.
 DECODE_STUB = """\

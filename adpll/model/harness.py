@@ -40,6 +40,7 @@ Records are a dict of NumPy arrays with one entry per recorded REF cycle, sample
                               of the previous REF edge)
     phase_error               the logic's phase error output in fine LSB
     state                     sequencer state (-1 when the RTL has none)
+    integral, gain            filter integral in fine codes and converter gain in fine LSB per UI
     bias_en, dco_en, tdc_en, tdc_mode, standby
 
 and, after the last cycle, the logic's learnt state:
@@ -56,6 +57,7 @@ and, after the last cycle, the logic's learnt state:
     final_fill_widths         time the last fill's sweeps spent in each zone, in fine LSB at the gain before
     final_fill_gain           converter gain from the last fill, fine LSB per UI
     final_fill_window         lowest code of the last fill's window of 52 codes
+    final_fill_table          the table entries in fine LSB as the last fill left them
 """
 import functools
 import os
@@ -77,6 +79,7 @@ RTL_ORDER = ["tdc_decode.sv", "subzone_table.sv", "qe_cancel.sv", "mash11.sv", "
 ADDRESS = {"CTRL": 0x00, "BAND": 0x01, "FINE": 0x02, "N_INT": 0x03, "N_FRAC_LO": 0x04, "N_FRAC_HI": 0x05,
            "TDC_GAIN": 0x06, "NORM": 0x07, "PHASE_TARGET": 0x08, "COMMAND": 0x0b}
 COMMAND_RETUNE = 0x2
+FILL_STATE = 9
 
 PRESET_NETS = {"CTRL": "ctrl_preset", "BAND": "band_preset", "FINE": "fine_preset", "N_INT": "n_int_preset",
                "N_FRAC": "n_frac_preset", "TDC_GAIN": "gain_preset", "NORM": "norm_preset",
@@ -84,7 +87,7 @@ PRESET_NETS = {"CTRL": "ctrl_preset", "BAND": "band_preset", "FINE": "fine_prese
 
 FIELDS = ["cycle", "time_s", "temp_c", "phase_ps", "window_ps", "frequency_hz", "band", "fine", "p", "lock", "lol",
           "cal_fail", "code", "zone", "saturated", "phase_error", "state", "bias_en", "dco_en", "tdc_en",
-          "tdc_mode", "standby"]
+          "tdc_mode", "standby", "integral", "gain"]
 
 
 def rtl_sources():
@@ -223,9 +226,12 @@ async def scenario_run(dut):
     queue = []
 
     probes = {"code": _find(dut, "core.code"), "zone": _find(dut, "core.zone"),
-              "saturated": _find(dut, "core.saturated"), "state": _find(dut, "core.sequencing.state")}
+              "saturated": _find(dut, "core.saturated"), "state": _find(dut, "core.sequencing.state"),
+              "integral": _find(dut, "core.filter.integral"), "gain": _find(dut, "core.cancel.gain")}
     records = {name: np.zeros(cycles) for name in FIELDS}
     reset_cycles = scenario.get("reset_cycles", 4)
+    fill_table = [0.0] * 52
+    state_before = -1
 
     for step in range(-reset_cycles, cycles):
         # RISING EDGE
@@ -247,9 +253,14 @@ async def scenario_run(dut):
                    "phase_error": _value(dut.phase_error, signed=True), "bias_en": _value(dut.bias_en),
                    "dco_en": dco_en, "tdc_en": tdc_en, "tdc_mode": tdc_mode, "standby": _value(dut.standby)}
             for name, handle in probes.items():
-                row[name] = -1 if handle is None else _value(handle, signed=(name == "code"))
+                row[name] = -1 if handle is None else _value(handle, signed=name in ("code", "integral"))
+            row["integral"] /= 2.0**24
+            row["gain"] /= 4096.0
             for name, value in row.items():
                 records[name][step] = value
+            if state_before == FILL_STATE and row["state"] != FILL_STATE:
+                fill_table = [_value(dut.core.subzones.entry[k], signed=True) / 128.0 for k in range(52)]
+            state_before = row["state"]
         await Timer(1000, "ps")
 
         # FALLING EDGE
@@ -304,6 +315,7 @@ async def scenario_run(dut):
         "final_fill_widths": [_value(dut.core.sequencing.fill.widths[k], signed=True) / 2.0**22 for k in range(52)],
         "final_fill_gain": _value(dut.core.sequencing.fill.gain_out) / 256.0,
         "final_fill_window": _value(dut.core.sequencing.fill.window_low, signed=True),
+        "final_fill_table": fill_table,
     }
     records.update({name: np.asarray(value) for name, value in final.items()})
     np.savez(os.environ["ADPLL_RECORDS"], **records)

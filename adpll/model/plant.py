@@ -8,6 +8,7 @@ STAGES = 13
 WINDOW_CAP_PS = 2000.0
 COUNT_LIMIT = 31
 ODD_NODES = 0b0_1010_1010_1010
+STAGE_TEMP_COEFFICIENT = 1.0e-3   # relative stage delay a degree
 
 
 # OSCILLATOR CURVE
@@ -33,6 +34,11 @@ def analytic_frequency(band, fine, temp_c, top_hz=10.3e9, band_ps=4.36, fine_ps=
     return 1e12 / period_ps * (1.0 + temp_coefficient * (temp_c - 25.0))
 
 
+def scaled_frequency(band, fine, temp_c, scale=1.0):
+    """The analytic curve scaled by a process factor, for slow and fast rings."""
+    return scale * analytic_frequency(band, fine, temp_c)
+
+
 def uniform_zone_edges(stage_delay_ps):
     """Starts of the 52 sub-zones over half a ring period for an ideal converter."""
     return [stage_delay_ps * k / 4.0 for k in range(ZONES)]
@@ -51,6 +57,28 @@ def slow_stage_edges(stage_delay_ps, stage, factor):
             edges.append((start + delay * quarter / 4.0) * scale * stage_delay_ps)
         start += delay
     return edges, stage_delay_ps
+
+
+def random_zone_edges(stage_delay_ps, spread, seed):
+    """Zone starts with widths drawn uniformly within +-spread of a quarter stage, scaled to 13 stages."""
+    draw = random.Random(seed)
+    widths = [1.0 + draw.uniform(-spread, spread) for _ in range(ZONES)]
+    scale = STAGES * stage_delay_ps / sum(widths)
+    edges, start = [], 0.0
+    for width in widths:
+        edges.append(start * scale)
+        start += width
+    return edges
+
+
+def zone_inl(zone_edges_ps, stage_delay_ps):
+    """Mean-free INL of each zone centre in fine LSB (a quarter stage), positive where a zone reads late."""
+    half_ps = STAGES * stage_delay_ps
+    ends = list(zone_edges_ps[1:]) + [half_ps]
+    lsb_ps = stage_delay_ps / 4.0
+    errors = [(k + 0.5) - (start + end) / 2.0 / lsb_ps for k, (start, end) in enumerate(zip(zone_edges_ps, ends))]
+    mean = sum(errors) / ZONES
+    return [error - mean for error in errors]
 
 
 def gray(value):
@@ -112,7 +140,7 @@ class Plant:
     """
 
     def __init__(self, frequency=analytic_frequency, n_ratio=22.2, fref_hz=FREF_HZ, stage_delay_ps=10.4,
-                 zone_edges_ps=None, divider_delay_ps=40.0, temperature=None, stage_temp_coefficient=1.0e-3,
+                 zone_edges_ps=None, divider_delay_ps=40.0, temperature=None, stage_temp_coefficient=STAGE_TEMP_COEFFICIENT,
                  jitter_ps=0.0, window_noise_ps=0.0, aperture_ps=5.0, seed=1, start_phase=0.0):
         self.frequency = frequency
         self.n_ratio = n_ratio
@@ -184,10 +212,13 @@ class Plant:
         if not (math.isfinite(self.frequency_hz) and self.frequency_hz >= 0):
             raise ValueError(f"oscillator frequency {self.frequency_hz} at band {band} fine {fine}")
 
-        # A restarted ring and divider take an arbitrary phase against REF.
+        # A restarted ring and divider take an arbitrary phase against REF: the first FB edge comes
+        # wake_fb_ps after this REF edge.
         if starting and self.wake_fb_ps is not None:
+            if not 0.0 <= self.wake_fb_ps < self.tref_ps + self.divider_delay_ps:
+                raise ValueError(f"wake_fb_ps = {self.wake_fb_ps} must lie within one REF period")
             self.next_edge = math.ceil(self.phase) + math.floor(self.n_ratio)
-            self.phase = self.next_edge - (self.wake_fb_ps - self.divider_delay_ps) * self.frequency_hz * 1e-12
+            self.phase = self.next_edge - max(0.0, self.wake_fb_ps - self.divider_delay_ps) * self.frequency_hz * 1e-12
         fall = self._edge_ps(self.cycle) + self.tref_ps / 2
         self._place_edges(fall)
 

@@ -18,7 +18,7 @@ module tb_adpll_ctrl;
   logic [2:0]         tdc_fl;
 
   // Integer channel, so the residue stays at zero.
-  adpll_ctrl #(.N_FRAC_RESET(20'd0)) dut (
+  adpll_ctrl #(.CTRL_RESET(8'h39), .N_FRAC_RESET(20'd0)) dut (
     .ref_clk        (ref_clk),
     .rst_n          (rst_n),
     .tdc_sign       (1'b0),

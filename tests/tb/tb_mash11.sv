@@ -15,6 +15,9 @@ module tb_mash11;
     .n_int       (n_int),
     .n_frac      (n_frac),
     .n_int_reset (n_int),
+    .first_only  (1'b0),
+    .calibrate   (1'b0),
+    .carry       (),
     .p           (p),
     .residue     (residue)
   );

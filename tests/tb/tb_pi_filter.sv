@@ -21,6 +21,10 @@ module tb_pi_filter;
     .integral_reset (40'd0),
     .run            (run),
     .hold           (1'b0),
+    .acquire        (1'b0),
+    .integral_load  (1'b0),
+    .integral_value (40'sd0),
+    .adjust         (40'sd0),
     .corrected      (corrected),
     .target         (TARGET),
     .norm           (NORM),
@@ -29,7 +33,8 @@ module tb_pi_filter;
     .phase_error    (phase_error),
     .error_positive (error_positive),
     .error_negative (error_negative),
-    .acquisition    (acquisition)
+    .acquisition    (acquisition),
+    .integral       ()
   );
 
   always #2000 clk = ~clk;

@@ -21,6 +21,9 @@ module tb_qe_cancel;
     .n_int       (5'd22),
     .n_frac      (20'd209715),
     .n_int_reset (5'd22),
+    .first_only  (1'b0),
+    .calibrate   (1'b0),
+    .carry       (),
     .p           (p),
     .residue     (residue)
   );

@@ -1,0 +1,271 @@
+import functools
+import os
+import resource
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from adpll import logic_checks as checks  # noqa: E402
+from adpll.model import plant  # noqa: E402
+from adpll.model.harness import run_scenario  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "logic_cases.toml"
+MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
+CYCLE_S = 4e-9
+
+RUN = 11
+FILL = 9
+LOCKING = 10
+FAIL = 15
+RELOCK_LIMIT = 750          # 3 us
+RMS_LIMIT_PS = 3.0
+DRIFT_LIMIT_PS = 5.0
+STEP_LIMIT_CODES = 2.5
+GAIN_LIMIT = 0.02
+FILL_GAIN_LIMIT = 0.01
+FINE_STEP_LIMIT = 0.05
+
+
+# CASE SETUP
+
+def plant_setup(options):
+    """Plant keyword arguments, the frequency curve and zone edges for a case's plant options."""
+    options = dict(options)
+    stage = float(options.pop("stage_delay_ps", 10.4))
+    arguments = {"stage_delay_ps": stage}
+    frequency = plant.analytic_frequency
+    if "scale" in options:
+        frequency = functools.partial(plant.scaled_frequency, scale=float(options.pop("scale")))
+        arguments["frequency"] = frequency
+    edges = plant.uniform_zone_edges(stage)
+    if "slow_stage" in options:
+        stage_index, factor = options.pop("slow_stage")
+        edges, _ = plant.slow_stage_edges(stage, int(stage_index), float(factor))
+    if "zone_spread" in options:
+        edges = plant.random_zone_edges(stage, float(options.pop("zone_spread")), int(options.pop("zone_seed")))
+    arguments["zone_edges_ps"] = edges
+    temperature = [(cycle * CYCLE_S, temp) for cycle, temp in options.pop("temperature", [])]
+    if options:
+        raise ValueError(f"unknown plant options {sorted(options)}")
+    return arguments, frequency, edges, temperature
+
+
+def scenario_for(case, arguments, temperature):
+    scenario = {"cycles": int(case["cycles"]), "n_ratio": float(case["n_ratio"]), "plant": arguments}
+    if temperature:
+        scenario["temperature"] = [(0.0, temperature[0][1])] + temperature
+    pins, wakes = [], []
+    for (down, up), offset in zip(case.get("standby", []), case.get("wake_fb_ps", [])):
+        pins += [(down, "standby", 1), (up, "standby", 0)]
+        wakes.append((down, float(offset)))
+    if pins:
+        scenario["pins"] = pins
+        scenario["wake_fb_ps"] = wakes
+    if "retune_cycle" in case:
+        scenario["retune"] = [(int(case["retune_cycle"]), float(case["retune_ratio"]))]
+    return scenario
+
+
+# CHECKS BY KIND
+
+def locked_checks(records, result, start, stop, prefix=""):
+    """Checks of a lock that holds from start to stop."""
+    result(prefix + "lock_held", bool(np.all(records["lock"][start:stop] > 0)), 1.0 * np.mean(records["lock"][start:stop]))
+    rms = checks.rms_phase_ps(records, start, stop)
+    result(prefix + "rms_phase", rms <= RMS_LIMIT_PS, rms)
+    drift = checks.phase_drift_ps(records, start, stop)
+    result(prefix + "frequency", abs(drift) <= DRIFT_LIMIT_PS, drift)
+
+
+def calibration_checks(records, result, case, frequency, edges, stage):
+    n_ratio = float(case["n_ratio"])
+    band = int(records["band"][-1])
+    best = checks.best_band(frequency, n_ratio)
+    result("band", abs(band - best) <= 1, band - best)
+
+    fine_step = float(records["final_fine_step"])
+    search_band = checks.best_band(frequency, n_ratio)
+    error = min(checks.relative_error(fine_step, checks.true_fine_step(frequency, search_band + offset))
+                for offset in (-1, 0, 1))
+    result("fine_step", error <= FINE_STEP_LIMIT, error)
+
+    # The converter's stage follows temperature, so each gain is judged at the temperature of its run.
+    coefficient = plant.STAGE_TEMP_COEFFICIENT
+    end_stage = checks.stage_at(stage, float(records["temp_c"][-1]), coefficient)
+    gain_error = checks.relative_error(float(records["final_gain"]), checks.true_gain(end_stage, n_ratio))
+    result("gain", gain_error <= GAIN_LIMIT, gain_error)
+    filling = np.flatnonzero(records["state"] == FILL)
+    fill_stage = checks.stage_at(stage, float(records["temp_c"][filling].mean()), coefficient) if len(filling) else stage
+    fill_ratio = min(int(n_ratio), 25) + 2**-10
+    fill_error = checks.relative_error(float(records["final_fill_gain"]), checks.true_gain(fill_stage, fill_ratio))
+    result("fill_gain", fill_error <= FILL_GAIN_LIMIT, fill_error)
+
+    base = int(records["final_step_base"])
+    count = min(16, 63 - base)
+    up, down = checks.true_steps(frequency, base, count)
+    worst = max(checks.worst_difference(records["final_step_up"][:count], up),
+                checks.worst_difference(records["final_step_down"][:count], down))
+    result("band_steps", worst <= STEP_LIMIT_CODES, worst)
+
+    table_error = checks.worst_difference(records["final_fill_table"], plant.zone_inl(edges, stage))
+    result("table", table_error <= float(case.get("table_limit", 0.25)), table_error)
+
+
+def cold_start(records, result, case, frequency, edges, stage):
+    cycles = len(records["lock"])
+    result("no_cal_fail", checks.first_cycle(records, "cal_fail") is None, records["cal_fail"].max())
+    locked = checks.first_cycle(records, "lock")
+    result("lock", locked is not None and locked <= cycles - 1000, -1 if locked is None else locked)
+    result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
+    if locked is not None:
+        locked_checks(records, result, cycles - 1000, cycles)
+    calibration_checks(records, result, case, frequency, edges, stage)
+
+
+def cal_fail(records, result, case):
+    failed = checks.first_cycle(records, "cal_fail")
+    result("cal_fail", failed is not None, -1 if failed is None else failed)
+    cause = int(records["final_fail_cause"])
+    result("cause", cause & int(case["cause"]) != 0, cause)
+    result("no_lock", checks.first_cycle(records, "lock") is None, records["lock"].max())
+    if failed is not None:
+        after = slice(failed, len(records["fine"]))
+        open_loop = bool(np.all(records["state"][after] == FAIL) and np.ptp(records["fine"][after]) == 0)
+        result("loop_open", open_loop, float(np.ptp(records["fine"][after])))
+    else:
+        result("loop_open", False, -1)
+
+
+def wake(records, result, case, stage):
+    standby = case["standby"]
+    result("no_cal_fail", checks.first_cycle(records, "cal_fail") is None, records["cal_fail"].max())
+    locked = checks.first_cycle(records, "lock")
+    result("lock_before_standby", locked is not None and locked < standby[0][0], -1 if locked is None else locked)
+    worst_error = 0.0
+    for number, (down, up) in enumerate(standby):
+        relock = checks.first_cycle(records, "lock", up)
+        limit = standby[number + 1][0] if number + 1 < len(standby) else len(records["lock"])
+        cycles = -1 if relock is None or relock > limit else relock - up
+        result(f"relock_{number}", 0 <= cycles <= RELOCK_LIMIT, cycles)
+
+        # Phase error when the loop closes after the wake, against the lock before standby.
+        closing = np.flatnonzero(records["state"][up:limit] == LOCKING)
+        if len(closing):
+            error = checks.wake_error_ui(records, down, up + int(closing[0]), float(case["n_ratio"]))
+            worst_error = max(worst_error, error)
+
+        if case.get("codes_kept"):
+            held = slice(down + 4, up)
+            kept = all(np.ptp(records[name][held]) == 0 for name in ("band", "fine", "integral", "gain"))
+            result(f"codes_kept_{number}", kept, sum(float(np.ptp(records[name][held])) for name in
+                                                       ("band", "fine", "integral", "gain")))
+            same = records["band"][down - 1] == records["band"][held.start] and \
+                records["fine"][down - 1] == records["fine"][held.start]
+            result(f"codes_entering_{number}", bool(same), float(records["fine"][held.start] - records["fine"][down - 1]))
+    if "min_wake_error_ui" in case:
+        result("wake_error", worst_error >= float(case["min_wake_error_ui"]), worst_error)
+    result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
+    end = len(records["lock"])
+    last_lock = checks.first_cycle(records, "lock", standby[-1][1])
+    if last_lock is not None and end - last_lock > 100:
+        locked_checks(records, result, last_lock + 20, end)
+    else:
+        result("lock_held", False, -1)
+
+
+def retune(records, result, case, edges, stage):
+    cycles = len(records["lock"])
+    at = int(case["retune_cycle"])
+    result("no_cal_fail", checks.first_cycle(records, "cal_fail") is None, records["cal_fail"].max())
+    locked = checks.first_cycle(records, "lock")
+    result("lock_before_retune", locked is not None and locked < at, -1 if locked is None else locked)
+    if locked is not None and locked < at:
+        locked_checks(records, result, max(locked + 20, at - 1000), at, "before_")
+    dropped = np.flatnonzero(records["lock"][at:] == 0)
+    relock = checks.first_cycle(records, "lock", at + int(dropped[0])) if len(dropped) else None
+    result("relock", relock is not None and relock <= cycles - 1000, -1 if relock is None else relock - at)
+    stop = relock if relock is not None else cycles
+    result("refresh_fill", bool(np.any(records["state"][at:stop] == FILL)), float(np.sum(records["state"][at:stop] == FILL)))
+    if relock is not None:
+        locked_checks(records, result, cycles - 1000, cycles, "after_")
+    table_error = checks.worst_difference(records["final_fill_table"], plant.zone_inl(edges, stage))
+    result("table", table_error <= 0.25, table_error)
+    result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
+
+
+# BENCH
+
+def read_misses():
+    misses = {}
+    for line in MISSES.read_text().splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        name, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise ValueError(f"listed miss {name} has no reason")
+        misses[name] = reason.strip()
+    return misses
+
+
+def main():
+    cases = tomllib.loads(CASES.read_text())["case"]
+    misses = read_misses()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
+    workdir.mkdir(parents=True, exist_ok=True)
+    outcomes = []
+
+    for case in cases:
+        arguments, frequency, edges, temperature = plant_setup(case.get("plant", {}))
+        stage = arguments["stage_delay_ps"]
+        records = run_scenario(scenario_for(case, arguments, temperature), workdir / case["name"])
+
+        def result(check, passed, value, case_name=case["name"]):
+            name = f"{case_name}.{check}"
+            if any(name == done for done, _, _ in outcomes):
+                raise ValueError(f"check {name} evaluated twice")
+            if not np.isfinite(value):
+                passed = False
+            outcomes.append((name, bool(passed), float(value)))
+
+        kind = case["kind"]
+        if kind == "cold_start":
+            cold_start(records, result, case, frequency, edges, stage)
+        elif kind == "cal_fail":
+            cal_fail(records, result, case)
+        elif kind == "wake":
+            wake(records, result, case, stage)
+        elif kind == "retune":
+            retune(records, result, case, edges, stage)
+        else:
+            raise ValueError(f"unknown case kind {kind}")
+
+    failures = 0
+    for name, passed, value in outcomes:
+        if passed:
+            verdict = "pass"
+        elif name in misses:
+            verdict = "listed miss"
+        else:
+            verdict = "FAIL"
+            failures += 1
+        print(f"check {name}: {verdict} ({value:.6g})")
+    for name in sorted(set(misses) - {name for name, passed, _ in outcomes if not passed}):
+        print(f"listed miss {name} passed or did not run: {misses[name]}")
+
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+    print(f"checks = {len(outcomes)}")
+    print(f"failures = {failures}")
+    print(f"listed_misses = {sum(1 for name, passed, _ in outcomes if not passed and name in misses)}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,94 @@
+# Cases of the logic bench (benches/logic.py). Cycles count REF cycles after reset.
+# Plant keys: scale (process factor on the analytic oscillator curve), stage_delay_ps,
+# slow_stage = [stage, factor], zone_spread with zone_seed, temperature = [[cycle, C], ...].
+
+[[case]]
+name = "cold_22_2"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+
+[[case]]
+name = "cold_17_5"
+kind = "cold_start"
+n_ratio = 17.5
+cycles = 19000
+
+[[case]]
+name = "no_band"
+kind = "cal_fail"
+n_ratio = 26.0
+cycles = 9000
+cause = 1
+plant = {scale = 0.5}
+
+[[case]]
+name = "gain_range"
+kind = "cal_fail"
+n_ratio = 22.2
+cycles = 2000
+cause = 2
+plant = {stage_delay_ps = 25.0}
+
+[[case]]
+name = "fill_known_widths"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+table_limit = 0.25
+# The ring warms by 10 C as the fill channel closes, so the loop holds a frequency error of about
+# 18 fine codes from its preset while the fill runs.
+plant = {zone_spread = 0.3, zone_seed = 5, temperature = [[7100, 25.0], [7400, 35.0]]}
+
+[[case]]
+name = "slow_stage"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+table_limit = 0.25
+plant = {slow_stage = [5, 1.3]}
+
+[[case]]
+name = "search_ss"
+kind = "cold_start"
+# Band 32, where the search starts, runs at 3.17 GHz on this slow ring, 40% below the channel.
+n_ratio = 17.78
+cycles = 19000
+plant = {scale = 0.75, stage_delay_ps = 15.4}
+
+[[case]]
+name = "wake_10ui"
+kind = "wake"
+n_ratio = 22.2
+cycles = 19000
+standby = [[17000, 17500]]
+# This start phase closes the loop about 10 UI from its lock point after the 60 C change.
+wake_fb_ps = [2250.0]
+min_wake_error_ui = 9.0
+plant = {temperature = [[17100, 25.0], [17400, 85.0]]}
+
+[[case]]
+name = "wake_phase_sweep"
+kind = "wake"
+n_ratio = 22.2
+cycles = 26800
+min_wake_error_ui = 9.0
+standby = [[17000, 17200], [18000, 18200], [19000, 19200], [20000, 20200], [21000, 21200], [22000, 22200], [23000, 23200], [24000, 24200], [25000, 25200]]
+wake_fb_ps = [0.0, 450.0, 900.0, 1350.0, 1800.0, 2250.0, 2700.0, 3150.0, 3600.0]
+
+[[case]]
+name = "standby_codes_kept"
+kind = "wake"
+n_ratio = 22.2
+cycles = 19000
+standby = [[17000, 17400]]
+wake_fb_ps = [300.0]
+codes_kept = true
+
+[[case]]
+name = "integer_retune"
+kind = "retune"
+n_ratio = 22.0
+retune_cycle = 26200
+retune_ratio = 22.0009765625
+cycles = 38000
