@@ -1,7 +1,125 @@
-Loop logic registers
-====================
+Loop logic
+==========
 
-The loop logic ``adpll_ctrl`` runs on REF. Its configuration sits behind a synchronous register port with an 8-bit address, 16-bit write data and a write strobe that is sampled on the rising edge of REF. Read data is combinational from the address. Every register is reset asynchronously by RST_N, and the reset is released on the second rising REF edge after RST_N goes high.
+The loop logic ``adpll_ctrl`` runs on REF, with an active-low asynchronous reset that is released on the second rising REF edge after RST_N goes high. It holds the converter decode, the sub-zone table, the residue cancellation, the MASH, the loop filter, lock detection, the register block and a sequencer that runs the calibrations, standby and wake. With CTRL bit 7 (AUTO) set, which is its reset value, the sequencer drives the block enables, the codes and the loop. With AUTO clear the registers drive them directly, which is how the loop bench presets a closed loop.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Use
+   * - REF_CLK, RST_N
+     - in
+     - Reference clock and asynchronous reset
+   * - TDC_SIGN, TDC_OVF, TDC_CNT[4:0], TDC_PH[12:0], TDC_FL[2:0]
+     - in
+     - Converter word, registered on the REF edge after its conversion
+   * - FBCNT[7:0]
+     - in
+     - Gray count of FB edges from the divider, sampled on both REF edges
+   * - STANDBY
+     - in
+     - Standby request, synchronised to REF
+   * - BAND[5:0], FINE[7:0]
+     - out
+     - Oscillator codes, changed on the rising REF edge
+   * - P[3:0]
+     - out
+     - Divider modulus minus 16, launched on the falling REF edge
+   * - BIAS_EN, DCO_EN, TDC_EN, TDC_MODE
+     - out
+     - Block enables and the converter's REF-to-REF mode
+   * - LOCK, LOL, CAL_FAIL
+     - out
+     - Lock, latched loss of lock, calibration failure
+   * - REG_ADDRESS[7:0], REG_WRITE_DATA[15:0], REG_WRITE, REG_READ_DATA[15:0]
+     - in, out
+     - Synchronous register port. Read data is combinational from the address
+   * - PHASE_ERROR[15:0]
+     - out
+     - Filter input in fine LSB, for observation
+
+Sequences
+---------
+
+Cold start runs after reset and after a START command. The steps are:
+
+- bias for 100 ns, then the oscillator for 100 ns;
+- the converter gain from 16 REF-to-REF windows (TDC_MODE high), summed into the gain window;
+- band search, the fine step and the band steps (below), with the divider held at modulus 31;
+- band and fine preset for the fill channel, then the loop closed at the acquisition gear and left 512 cycles to settle;
+- the table fill on that channel, whose gain replaces the gain window;
+- band and fine preset for the target channel, the converter gain and NORM for it, the loop closed at the acquisition gear;
+- LOCK, after which the background LMS of the table and the gain run.
+
+The fill channel is N + 2^-10 with N the target's integer part, or 25 + 2^-10 for N = 26. A preset puts the integer part of the fine code in the fine preset and its fraction in the integral.
+
+Standby (STANDBY high while locked) turns off the bias, the oscillator and the converter and holds the band, the fine code, the integral, the gains and the table. When STANDBY falls, the bias and oscillator run for 100 ns, the converter gain is measured again, a 32-cycle frequency check at the held codes gives the fine correction and any band steps, and the loop closes at the acquisition gear with the correction in the integral.
+
+A RETUNE command, written after the new N, runs the same frequency check and close on the new channel. If the table was not sweeping before the retune, it is refreshed before LOCK: by a fill when the new channel is N + 2^-10, by 1,024 cycles of background LMS when the new channel sweeps the zones, and not at all on a channel that never sweeps.
+
+In lock, a band step is taken when the fine preset plus the integral reaches 224 or 32. The band moves by one and the integral by the learnt step for that boundary and direction, in the same cycle. The integral's movement over the next 256 cycles refines that step by half of it.
+
+Calibration fails (CAL_FAIL set, loop left open) when no band reaches the channel, when the gain window lies outside 1,024 to 2,560 fine LSB a REF period, or when a gain window overflows. CAL_FAIL holds until the next START.
+
+LOCK is set after 64 cycles with the phase error within ±8 fine LSB. LOL is set when LOCK was set and the phase error stayed outside ±64 fine LSB for 8 cycles, and it holds until the next START, RETUNE or wake.
+
+.. list-table:: Sequencer states (STATUS[11:8])
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - State
+     - Name
+     - Meaning
+   * - 0
+     - MANUAL
+     - AUTO clear, registers in charge
+   * - 1, 2
+     - BIAS, OSC
+     - Bias and oscillator start-up, also the wake
+   * - 3
+     - WINDOW
+     - Converter gain windows
+   * - 4
+     - SEARCH
+     - Band search, fine step and band steps
+   * - 5, 6
+     - PRESET, GAINS
+     - Channel preset, converter gain and NORM
+   * - 7
+     - CLOSE
+     - Presets loaded and the loop closed
+   * - 8, 9
+     - SETTLE, FILL
+     - Settling before the fill, and the fill
+   * - 10, 11
+     - LOCKING, RUN
+     - Waiting for LOCK (and a table refresh), and locked
+   * - 12
+     - STANDBY
+     - Blocks off, codes held
+   * - 14
+     - CHECK
+     - Frequency check after a wake or retune
+   * - 15
+     - FAIL
+     - Calibration failed, loop open
+
+Calibrations
+------------
+
+Every frequency count runs with the divider at modulus 31, so an FB period is at least 3 ns up to 10.3 GHz and at most one FB edge lies within 1 ns of a REF edge. A count runs from the first REF edge whose window holds an FB edge to the first such edge at least 64 cycles later (32 for the frequency check). Whole FB periods come from FBCNT and the fraction from the two converter readings. Where the FB edge lies within 1 ns of REF the falling-edge sample of FBCNT is used, and it already counts that edge. Otherwise the rising-edge sample is used, plus one when REF came first (SIGN low).
+
+Band search is a binary search over BAND at fine code 128 that keeps a band when its frequency is not above the channel, followed by a choice between that band and the next one up. The fine step comes from counts at fine codes 64 and 192. Then every band from 8 below the chosen one to 8 above is counted at fine codes 32 and 224. The step up from band b at 224 is the number of codes below 224 at which band b+1 meets the same frequency, and the step down from b+1 at 32 likewise. Both are interpolated within the band that is entered, so each step is learnt at the code where it is applied.
+
+The converter gain in fine LSB per UI is the gain window over 16 N, and NORM is fref / (fine step × converter gain). Both are recomputed for each channel.
+
+The table fill is a code-density measurement with the loop closed. The MASH runs its first stage alone, so FB sweeps once across one oscillator period every 1,024 cycles with an even density. Only readings in a window of 52 codes centred in the sweep count, so every zone is crossed exactly once a sweep. Each reading advances its sweep by the ramp (gain / 1,024 fine LSB) plus the loop's own phase, which is the fine code's deviation from its mean over the previous sweep divided by NORM. Each advance is shared between the zones of the two readings at its ends. After one sweep that sets the window and the mean, four sweeps are accumulated. The zone widths give the entries, with their mean removed, and their sum gives the converter gain.
 
 Register map
 ------------
@@ -18,22 +136,22 @@ Register map
      - Use
    * - CTRL
      - 0x00
-     - 7
+     - 8
      - bit field, below
-     - 0x39
-     - Loop close, LMS freezes and block enables
+     - 0x80
+     - Sequencer, loop close, LMS freezes and block enables
    * - BAND
      - 0x01
      - 6
      - unsigned
      - 32
-     - Band code, passed to BAND[5:0]
+     - Band code while AUTO is clear
    * - FINE
      - 0x02
      - 8
      - unsigned
      - 128
-     - Fine preset, the fine code while the loop is open
+     - Fine preset while AUTO is clear, the fine code while the loop is open
    * - N_INT
      - 0x03
      - 5
@@ -57,37 +175,55 @@ Register map
      - 16
      - unsigned, 8 fraction bits
      - 16640
-     - Converter gain in fine LSB per oscillator period (65.0)
+     - Converter gain in fine LSB per oscillator period (65.0). Writing it reloads the learnt gain
    * - NORM
      - 0x07
      - 16
      - unsigned, 10 fraction bits
      - 5251
-     - fref / (fine step × converter gain) in fine codes per fine LSB (5.128)
+     - fref / (fine step × converter gain) in fine codes per fine LSB, while AUTO is clear
    * - PHASE_TARGET
      - 0x08
      - 15
      - unsigned, 3 fraction bits
      - 872
-     - Lock offset of FB after REF in fine LSB (109.0)
+     - Lock offset of FB after REF in fine LSB (109.0). It must exceed the converter gain, so that the fill's sweep stays REF-first
    * - STATUS
      - 0x09
-     - 2
-     - read only
+     - 12
+     - read only, below
      - 0
-     - Bit 0 acquisition gear, bit 1 readings sweeping the zones
+     - Gear, sweep, LOCK, LOL, CAL_FAIL and its cause, sequencer state
    * - GAIN_LEARNT
      - 0x0a
      - 16
      - read only, 8 fraction bits
      - 16640
      - Converter gain after the LMS refinement
+   * - COMMAND
+     - 0x0b
+     - 2
+     - write only
+     - none
+     - Bit 0 START (cold start), bit 1 RETUNE (after writing N)
+   * - FINE_STEP
+     - 0x0c
+     - 16
+     - read only, 10 fraction bits
+     - 0
+     - Frequency of 128 fine codes over fref, from band search
+   * - GAIN_WINDOW
+     - 0x0d
+     - 16
+     - read only
+     - 0
+     - 16 REF periods in fine LSB, from the gain windows or the last fill
    * - TABLE0 to TABLE51
      - 0x40 to 0x73
      - 8
      - signed, 3 fraction bits
      - 0
-     - Sub-zone entries in 1/8 fine LSB. A read returns the learnt entry.
+     - Sub-zone entries in 1/8 fine LSB. A read returns the learnt entry
 
 .. list-table:: CTRL bits
    :header-rows: 1
@@ -99,34 +235,47 @@ Register map
      - Use
    * - 0
      - CLOSE
-     - 1
-     - Loop closed. Setting it starts 32 cycles of the acquisition gear.
+     - 0
+     - Loop closed while AUTO is clear. Setting it starts 32 cycles of the acquisition gear
    * - 1
      - GAIN_FREEZE
      - 0
-     - Holds the converter gain, for example while the table fill runs
+     - Holds the converter gain
    * - 2
      - TABLE_FREEZE
      - 0
      - Holds the sub-zone table
-   * - 3
-     - BIAS_EN
-     - 1
-     - BIAS_EN output
-   * - 4
-     - DCO_EN
-     - 1
-     - DCO_EN output
-   * - 5
-     - TDC_EN
-     - 1
-     - TDC_EN output
+   * - 3 to 5
+     - BIAS_EN, DCO_EN, TDC_EN
+     - 0
+     - Block enables while AUTO is clear
    * - 6
      - TDC_MODE
      - 0
-     - TDC_MODE output. The loop is held open while it is set.
+     - TDC_MODE while AUTO is clear. The loop is held open while it is set
+   * - 7
+     - AUTO
+     - 1
+     - Sequencer in charge. Setting it from clear starts a cold start
 
-The reset values describe a chip that comes out of reset locked on N = 22.2 in the nominal gear, because the preset lock run starts there. While the loop is open (CLOSE low or TDC_MODE high) the fine code follows FINE and the integral is cleared. Writing TDC_GAIN also reloads the learnt gain. A write to a TABLE register replaces the learnt entry.
+.. list-table:: STATUS bits
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Bits
+     - Use
+   * - 0
+     - Acquisition gear
+   * - 1
+     - Readings sweeping the zones, so the table LMS may learn
+   * - 2, 3, 4
+     - LOCK, LOL, CAL_FAIL
+   * - 7:5
+     - Failure cause: bit 5 no band reaches the channel, bit 6 gain window out of range, bit 7 gain window overflow
+   * - 11:8
+     - Sequencer state
+
+While the loop is open the fine code follows the fine preset and the integral is cleared. A write to a TABLE register replaces the learnt entry.
 
 The sub-zone table must be written with entries that sum to zero. Its background LMS moves each entry in steps of 1/128 fine LSB and makes the opposite step on the entry at a rotating pointer, so the sum never changes and only the mean is pinned. The LMS learns only in the 64-cycle window after one whose readings visited at least 16 of the 52 zones, which keeps it frozen on integer and slow near-integer channels.
 
@@ -137,7 +286,7 @@ The loop has two cycles of latency. The converter word of the window paired with
 
 P is launched on the falling edge of REF. The modulus computed at rising edge m is loaded by FB one cycle later and first moves the FB edge paired with edge m+2. The MASH residue, the running sum of modulus minus N.f in UI with 20 fraction bits, is therefore delayed by two cycles. The sum up to edge n-2 is presented from edge n, and it is registered on edge n+1 together with the converter word of window n.
 
-The filter works on the phase error e in fine LSB (corrected reading minus PHASE_TARGET) and m = e × NORM. The fine code is FINE + Kp·m + integral, and the integral steps by Ki·m and is clamped so that FINE plus integral stays within 0 to 255.
+The filter works on the phase error e in fine LSB (corrected reading minus PHASE_TARGET) and m = e × NORM. The fine code is the fine preset + Kp·m + integral, and the integral steps by Ki·m and is clamped so that the preset plus the integral stays within 0 to 255.
 
 .. list-table::
    :header-rows: 1
@@ -153,14 +302,14 @@ The filter works on the phase error e in fine LSB (corrected reading minus PHASE
    * - Acquisition
      - 3/16
      - 2^-8
-     - For 32 cycles from the cycle that closes the loop
+     - For 32 cycles from the cycle that closes the loop, so after every close by the sequencer
 
 Co-simulation in ngspice
 ------------------------
 
 The bench-only wrapper ``rtl/cosim/adpll_cosim.sv`` runs the logic inside ngspice 45 through d_cosim with Icarus. It is compiled from the repository root with::
 
-    iverilog -g2012 -s adpll_cosim -o build/rtl/adpll_cosim.vvp rtl/cosim/adpll_cosim.sv rtl/tdc_decode.sv rtl/subzone_table.sv rtl/qe_cancel.sv rtl/mash11.sv rtl/pi_filter.sv rtl/regs.sv rtl/adpll_ctrl.sv
+    iverilog -g2012 -s adpll_cosim -o build/rtl/adpll_cosim.vvp rtl/cosim/adpll_cosim.sv rtl/*.sv
 
 The model card names the compiled file relative to the working folder of ngspice and sets the output delay, which otherwise is 1 ns::
 
@@ -198,5 +347,7 @@ We met four properties of d_cosim with Icarus that a bench deck has to respect:
 - The Icarus shim passes at most 32 bits a port. A wider port gives wrong bits or hangs ngspice, so the output is declared as ``dout_high`` (dout[37:22]) followed by ``dout_low`` (dout[21:0]), which the node list sees as one 38-bit vector.
 - An adc_bridge reports an unknown level while its input lies between in_low and in_high, and 0 to X is already a rising edge in Verilog. The wrapper takes REF and RST_N as high only when they are known to be high, so each REF edge clocks the logic once.
 - d_cosim, adc_bridge and dac_bridge each default to 1 ns of delay, and every bridge in a loop deck sets 1 ps.
+
+The wrapper ties FBCNT and STANDBY low and leaves LOCK, LOL and CAL_FAIL open. A preset CTRL without bit 7 (0x39 from ``adpll.presets``) keeps the sequencer out of the loop, so the loop runs closed in the nominal gear from the second REF edge after reset.
 
 ``benches/decks/cosim_smoke.sp`` is a working example. It drives REF at 250 MHz, releases RST_N at 10 ns, ties the converter to CNT = 1 with the other inputs low and prints ``fine_code`` at 40 ns.

@@ -1,0 +1,118 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from adpll import logic_checks as checks  # noqa: E402
+from adpll.model import plant  # noqa: E402
+import importlib.util  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("reset_bench", ROOT / "benches" / "reset.py")
+reset = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(reset)
+
+
+# RECORD FIGURES
+
+def records_with(**columns):
+    return {name: np.asarray(values, dtype=float) for name, values in columns.items()}
+
+
+def test_first_cycle_and_edges():
+    records = records_with(lock=[0, 0, 1, 1, 0, 1, 1])
+    assert checks.first_cycle(records, "lock") == 2
+    assert checks.first_cycle(records, "lock", 4) == 5
+    assert checks.rising_edges(records, "lock") == 2
+    assert checks.first_cycle(records_with(lock=[0, 0, 0]), "lock") is None
+
+
+def test_rms_phase_of_a_sine():
+    # A 2 ps sine has an rms of 2 / sqrt(2), whatever its offset.
+    phase = 100.0 + 2.0 * np.sin(2 * np.pi * np.arange(400) / 40)
+    assert checks.rms_phase_ps(records_with(phase_ps=phase), 0, 400) == pytest.approx(math.sqrt(2.0), rel=1e-3)
+
+
+def test_phase_drift_sign():
+    ramp = records_with(phase_ps=np.arange(100) * 0.5)
+    assert checks.phase_drift_ps(ramp, 0, 100) == pytest.approx(37.5)
+    assert checks.phase_drift_ps(records_with(phase_ps=-np.arange(100) * 0.5), 0, 100) == pytest.approx(-37.5)
+
+
+def test_worst_difference_either_order():
+    assert checks.worst_difference([1.0, 5.0, 2.0], [1.0, 2.0, 2.5]) == 3.0
+    assert checks.worst_difference([1.0, 2.0, 2.5], [1.0, 5.0, 2.0]) == 3.0
+
+
+@pytest.mark.parametrize("measured,expected", [([1.0, 2.0], [1.0]), ([], []), ([1.0, float("nan")], [1.0, 2.0])])
+def test_worst_difference_rejects_garbled(measured, expected):
+    with pytest.raises(ValueError):
+        checks.worst_difference(measured, expected)
+
+
+def test_missing_or_garbled_columns():
+    with pytest.raises(KeyError):
+        checks.first_cycle({}, "lock")
+    with pytest.raises(ValueError):
+        checks.rms_phase_ps(records_with(phase_ps=[1.0, float("nan"), 2.0]), 0, 3)
+    with pytest.raises(ValueError):
+        checks.rms_phase_ps(records_with(phase_ps=[1.0, 2.0, 3.0]), 2, 9)
+
+
+def test_true_gain_known_answer():
+    # 10 ps a stage is 2.5 ps a fine LSB, so 4 ns holds 1600 of them, 80 a period at N = 20.
+    assert checks.true_gain(10.0, 20.0) == pytest.approx(80.0)
+    assert checks.true_gain(10.0 * 1.05, 20.0) == pytest.approx(80.0 / 1.05)
+
+
+def test_true_steps_of_a_linear_curve():
+    # 1 MHz a code and 150 MHz a band give 150 codes both ways.
+    def linear(band, fine, temp_c):
+        return 5e9 + 150e6 * band + 1e6 * fine
+    up, down = checks.true_steps(linear, 10, count=2)
+    assert up == pytest.approx([150.0, 150.0], abs=1e-6)
+    assert down == pytest.approx([150.0, 150.0], abs=1e-6)
+    assert checks.true_fine_step(linear, 10) == pytest.approx(1e6)
+
+
+def test_wake_error_in_ui():
+    window = np.full(200, 300.0)
+    window[120:] = 300.0 + 9.5 * 1e12 / (22.0 * 250e6)
+    window[121] = np.nan
+    error = checks.wake_error_ui(records_with(window_ps=window), 100, 120, 22.0)
+    assert error == pytest.approx(9.5)
+
+
+def test_zone_inl_of_one_wide_zone():
+    # Zone 0 twice as wide (5 ps) and the rest squeezed. Its centre reads half an LSB early, and zone 1
+    # reads early by its own centre at (5 + 2.45 / 2) ps against 1.5 LSB of 2.5 ps.
+    stage = 10.0
+    edges = [0.0] + [5.0 + (130.0 - 5.0) * k / 51 for k in range(51)]
+    inl = plant.zone_inl(edges, stage)
+    assert abs(sum(inl)) < 1e-9
+    assert inl[0] - inl[1] == pytest.approx((0.5 - 1.0) - (1.5 - (5.0 + 125.0 / 51 / 2) / 2.5), abs=1e-9)
+    assert inl[0] > inl[1]
+
+
+# RESET TEST
+
+def test_reset_test_passes_on_the_design(tmp_path):
+    unknown, points = reset.run_case(tmp_path, 0x80)
+    assert unknown == 0
+    assert points > 400
+
+
+def test_reset_test_catches_a_register_without_reset(tmp_path):
+    folder = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", folder)
+    source = folder / "sequencer.sv"
+    text = source.read_text()
+    assert "      band           <= 6'd32;\n" in text
+    source.write_text(text.replace("      band           <= 6'd32;\n", "", 1))
+    unknown, _ = reset.run_case(tmp_path, 0x80, sorted(folder.glob("*.sv")))
+    assert unknown > 0
