@@ -29,6 +29,8 @@ STEP_LIMIT_CODES = 2.5
 GAIN_LIMIT = 0.02
 FILL_GAIN_LIMIT = 0.01
 FINE_STEP_LIMIT = 0.05
+STEP_TRANSIENT_PS = 10.0
+STEP_REFINED_CODES = 1.5
 
 
 # CASE SETUP
@@ -198,6 +200,33 @@ def retune(records, result, case, edges, stage):
     result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
 
 
+def ramp(records, result, case, frequency):
+    """In-lock band steps on a temperature ramp: the step's phase transient, its refinement and the lock."""
+    start = int(case["ramp_start"])
+    result("no_cal_fail", checks.first_cycle(records, "cal_fail") is None, records["cal_fail"].max())
+    locked = checks.first_cycle(records, "lock")
+    result("lock_before_ramp", locked is not None and locked < start, -1 if locked is None else locked)
+    band = records["band"]
+    steps = [int(k) for k in np.flatnonzero(np.diff(band[start:])) + start + 1]
+    result("band_steps_taken", len(steps) >= 1, len(steps))
+    result("lock_through_ramp", bool(np.all(records["lock"][start:] > 0)), float(np.mean(records["lock"][start:])))
+    result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
+    worst = 0.0
+    for cycle in steps:
+        phase = records["phase_ps"]
+        before = phase[cycle - 64:cycle].mean()
+        worst = max(worst, float(np.max(np.abs(phase[cycle:cycle + 128] - before))))
+    result("step_transient", bool(steps) and worst <= STEP_TRANSIENT_PS, worst if steps else -1)
+    base = int(records["final_step_base"])
+    if steps and base <= int(band[steps[0] - 1]) < base + 16:
+        index = int(band[steps[0] - 1]) - base
+        up, _ = checks.true_steps(frequency, base + index, 1)
+        error = abs(float(records["final_step_up"][index]) - up[0])
+        result("step_refined", error <= STEP_REFINED_CODES, error)
+    else:
+        result("step_refined", False, -1)
+
+
 # BENCH
 
 def read_misses():
@@ -242,6 +271,8 @@ def main():
             wake(records, result, case, stage)
         elif kind == "retune":
             retune(records, result, case, edges, stage)
+        elif kind == "ramp":
+            ramp(records, result, case, frequency)
         else:
             raise ValueError(f"unknown case kind {kind}")
 

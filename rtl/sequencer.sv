@@ -187,7 +187,8 @@ module sequencer #(
   logic signed [39:0] integral_code;           // fine preset plus integral, 2^-24 fine code
   logic signed [39:0] integral_after;
   logic [8:0]         refine_count;
-  logic               refining, refining_up, refine_capture;
+  logic               refining, refining_up;
+  logic [1:0]         step_phase;
   logic signed [39:0] step_error;              // 2^-24 fine code
   logic signed [11:0] step_error_code;         // 2 fraction bits
   logic [9:0]         step_used;
@@ -263,7 +264,7 @@ module sequencer #(
       refine_count   <= '0;
       refining       <= 1'b0;
       refining_up    <= 1'b0;
-      refine_capture <= 1'b0;
+      step_phase     <= '0;
       refine_index   <= '0;
       refine_value   <= '0;
       refine_up      <= 1'b0;
@@ -508,27 +509,29 @@ module sequencer #(
           locked <= lock_raw;
           learn  <= 1'b1;
           // In-lock band steps at the thresholds, each refined from the integral's correction after it.
-          if (integral_code >= ($signed(40'(FINE_HIGH)) <<< 24) && band != 6'd63) begin
-            band           <= band + 6'd1;
-            adjust         <= -($signed({30'd0, step_up}) <<< 22);
-            refining       <= band >= step_base && band - step_base < 6'd16;
-            refining_up    <= 1'b1;
-            refine_index   <= step_index;
-            step_used      <= step_up;
-            refine_capture <= 1'b1;
-            refine_count   <= '0;
-          end else if (integral_code <= ($signed(40'(FINE_LOW)) <<< 24) && band != 6'd0) begin
-            band           <= band - 6'd1;
-            adjust         <= $signed({30'd0, step_down}) <<< 22;
-            refining       <= band - 6'd1 >= step_base && band - 6'd1 - step_base < 6'd16;
-            refining_up    <= 1'b0;
-            refine_index   <= step_index;
-            step_used      <= step_down;
-            refine_capture <= 1'b1;
-            refine_count   <= '0;
-          end else if (refine_capture) begin
+          // The filter adds the step to the fine code one edge after it is issued, so the band moves
+          // on that same edge, and the integral is read one edge later still.
+          if (step_phase == 2'd1) begin
+            band       <= refining_up ? band + 6'd1 : band - 6'd1;
+            step_phase <= 2'd2;
+          end else if (step_phase == 2'd2) begin
             integral_after <= integral;
-            refine_capture <= 1'b0;
+            refine_count   <= '0;
+            step_phase     <= 2'd0;
+          end else if (integral_code >= ($signed(40'(FINE_HIGH)) <<< 24) && band != 6'd63) begin
+            adjust       <= -($signed({30'd0, step_up}) <<< 22);
+            refining     <= band >= step_base && band - step_base < 6'd16;
+            refining_up  <= 1'b1;
+            refine_index <= step_index;
+            step_used    <= step_up;
+            step_phase   <= 2'd1;
+          end else if (integral_code <= ($signed(40'(FINE_LOW)) <<< 24) && band != 6'd0) begin
+            adjust       <= $signed({30'd0, step_down}) <<< 22;
+            refining     <= band - 6'd1 >= step_base && band - 6'd1 - step_base < 6'd16;
+            refining_up  <= 1'b0;
+            refine_index <= step_index;
+            step_used    <= step_down;
+            step_phase   <= 2'd1;
           end else if (refining) begin
             refine_count <= refine_count + 9'd1;
             if (refine_count == 9'(REFINE_CYCLES - 1)) begin

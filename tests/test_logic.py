@@ -299,3 +299,19 @@ def test_presets_reject_out_of_range(tmp_path, field, value):
     arguments[field] = value
     with pytest.raises(ValueError):
         presets.write_presets(tmp_path / "presets.txt", **arguments)
+
+
+# DIVIDER AND LOCK DETECTION
+
+def test_divider_and_lock_detect(tmp_path):
+    values = figures(simulate(tmp_path, "tb_divider_lock",
+                              [TB / "tb_divider_lock.sv", RTL / "divider.sv", RTL / "lock_detect.sv"]))
+    assert values["quotient_small"] == 1000000 // 7
+    assert values["quotient_large"] == 0x7FFFFFFFFFFF // 3
+    assert values["quotient_zero"] == 0
+    assert values["quotient_by_zero"] == 2**48 - 1
+    assert values["lock_cycles"] == 64
+    assert (values["short_lock"], values["short_lol"]) == (1, 0)
+    assert values["loss_cycles"] == 8
+    assert values["loss_lol"] == values["held_lol"] == 1
+    assert values["cleared_lol"] == 0

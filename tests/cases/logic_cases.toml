@@ -92,3 +92,12 @@ n_ratio = 22.0
 retune_cycle = 26200
 retune_ratio = 22.0009765625
 cycles = 38000
+
+[[case]]
+name = "ramp_band_step"
+kind = "ramp"
+n_ratio = 22.2
+# 25 to 105 C over 100 us in lock, five times the specified rate, so the fine code crosses 224.
+ramp_start = 17000
+cycles = 45000
+plant = {temperature = [[17000, 25.0], [42000, 105.0]]}
