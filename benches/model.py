@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+import json
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from adpll.model import noise, oscillator, sensitivity  # noqa: E402
+from adpll.model.linear import NOMINAL, Loop, LoopError  # noqa: E402
+from adpll.model.noise import NoiseError  # noqa: E402
+from adpll.model.oscillator import OscillatorError, OscillatorFit  # noqa: E402
+from adpll.model.sensitivity import SensitivityError  # noqa: E402
+from adpll.ngspice import BenchError, deck_from, figure, prepare, run_deck  # noqa: E402
+
+FREF_HZ = 250e6
+CHANNEL_HZ = 22 * FREF_HZ                 # bandwidth, peaking, relock and ramp
+JITTER_N = 22 + 209715 / 2**20            # 22.2 on the 20-bit MASH
+FIT_TEMPS_C = (-40.0, 25.0, 105.0)
+COARSE_BANDS = (8, 24, 40, 56)
+DETAIL_FINES = (128, 0, 64, 112, 127, 144, 192, 255)
+BAND_REACH = 8
+SWEEP_STEP_PS = 2.0
+KICK_STEP_PS = 1.0
+KICKS = 24
+BIAS_POINTS = 12
+RING_NODES = 6
+TABLE_STEP = 1 / 8                        # table entries in 1/8 fine LSB
+GAIN_ERROR = 0.05                         # converter gain error left by calibration, before the logic's own is read
+
+
+# OSCILLATOR
+
+def sweep(run, points, temp_c, vdd, name):
+    """Frequencies of the listed (band, fine) codes in one transient at temp_c."""
+    (run / "codes.sp").write_text(oscillator.code_sources(points, vdd))
+    length = oscillator.sweep_length(len(points))
+    deck = deck_from("dco_sweep.sp", {"temp_c": temp_c, "tstop": f"{length * 1e9:.4f}n",
+                                       "max_step": f"{SWEEP_STEP_PS}p"})
+    run_deck(run, deck, name)
+    times, values = oscillator.read_sweep(run / "sweep.txt")
+    return oscillator.segment_frequencies(times, values, vdd / 2, len(points))
+
+
+def fit_oscillator(run, vdd, corner_temp):
+    coarse_points = [(band, oscillator.FINE_REFERENCE) for band in COARSE_BANDS]
+    coarse = dict(zip(COARSE_BANDS, sweep(run, coarse_points, corner_temp, vdd, "dco_coarse")))
+    channel = oscillator.channel_band_from(coarse, CHANNEL_HZ)
+
+    neighbours = [band for band in range(channel - BAND_REACH, channel + BAND_REACH + 1) if 0 <= band < 64 and band != channel]
+    detail_points = [(channel, fine) for fine in DETAIL_FINES] + [(band, oscillator.FINE_REFERENCE) for band in neighbours]
+    detail = sweep(run, detail_points, corner_temp, vdd, "dco_detail")
+    bands = dict(coarse)
+    fines = {}
+    for (band, fine), hz in zip(detail_points, detail):
+        if band == channel:
+            fines[fine] = hz
+        if fine == oscillator.FINE_REFERENCE:
+            bands[band] = hz
+
+    others = sorted(FIT_TEMPS_C, key=lambda temp: abs(temp - corner_temp))[1:]
+    reach = [band for band in (channel - BAND_REACH, channel - 4, channel + 4, channel + BAND_REACH) if 0 <= band < 64]
+    temp_points = [(channel, oscillator.FINE_REFERENCE), (channel, 64), (channel, 192)]
+    temp_points += [(band, oscillator.FINE_REFERENCE) for band in reach]
+    temperatures, checks = {}, {}
+    for temp in others:
+        measured = sweep(run, temp_points, temp, vdd, f"dco_temp{temp:+.0f}")
+        temperatures[temp] = {band: hz for (band, fine), hz in zip(temp_points, measured) if fine == oscillator.FINE_REFERENCE}
+        checks[temp] = {(band, fine): hz for (band, fine), hz in zip(temp_points, measured) if fine != oscillator.FINE_REFERENCE}
+    fit = OscillatorFit(corner_temp, channel, bands, fines, temperatures, checks)
+    worst = max(abs(fit.frequency(band, fine, temp) - hz) for temp, table in checks.items() for (band, fine), hz in table.items())
+    return fit, worst
+
+
+# CONVERTER
+
+def converter_stage_s(run):
+    values = run_deck(run, deck_from("tdc_window.sp", {"window_ps": 300}), "tdc_window")
+    return figure(values, "stage_ps", "tdc_window.sp") * 1e-12
+
+
+# PHASE NOISE
+
+def oscillator_noise(run, fit, vdd, temp_c, target_hz):
+    band, fine = fit.codes_for(target_hz, temp_c)
+    period = 1 / fit.frequency(band, fine, temp_c)
+    start = oscillator.SETTLE_S
+    times_of_kicks = sensitivity.kick_times(KICKS, period, start + 2.5 * period)
+    stop = times_of_kicks[-1] + (sensitivity.KICK_SPACING_PERIODS + 1) * period
+    (run / "kicks.sp").write_text(sensitivity.kick_source(times_of_kicks))
+    deck = deck_from("dco_kicks.sp", {"band_code": band, "fine_code": fine, "temp_c": temp_c,
+                                       "tstop": f"{stop * 1e9:.4f}n", "max_step": f"{KICK_STEP_PS}p"})
+    run_deck(run, deck, "dco_kicks")
+    times, nodes = sensitivity.read_kicks(run / "kicks.txt")
+    edges = sensitivity.differential_edges(times, nodes)
+    settled = edges[(edges > start) & (edges < times_of_kicks[0])]
+    if len(settled) < 2:
+        raise SensitivityError("no settled cycle before the first kick")
+    measured_period = float(np.mean(np.diff(settled)))
+    phases, shifts = sensitivity.kick_shifts(edges, times_of_kicks, measured_period)
+    coefficients = sensitivity.fourier_fit(phases, shifts / sensitivity.KICK_CHARGE_C)
+
+    bias_phases, points = sensitivity.bias_points(times, nodes, edges, BIAS_POINTS, start)
+    white, flicker = [], []
+    for index, point in enumerate(points):
+        deck = deck_from("dco_noise.sp", {"band_code": band, "fine_code": fine, "temp_c": temp_c,
+                                           "v_inp": f"{point['inp']:.5f}", "v_inn": f"{point['inn']:.5f}",
+                                           "v_outp": f"{point['outp']:.5f}", "v_outn": f"{point['outn']:.5f}",
+                                           "v_top": f"{point['top']:.5f}", "v_bot": f"{point['bot']:.5f}"})
+        run_deck(run, deck, f"dco_noise{index}")
+        level, corner = sensitivity.white_and_flicker(*sensitivity.read_noise(run / "noise.txt"))
+        white.append(level)
+        flicker.append(corner)
+    white_fit = sensitivity.fourier_fit(bias_phases, white, harmonics=(BIAS_POINTS - 1) // 2)
+    flicker_fit = sensitivity.fourier_fit(bias_phases, flicker, harmonics=(BIAS_POINTS - 1) // 2)
+    grid = (np.arange(96) + 0.5) / 96
+    result = noise.oscillator_noise(sensitivity.fourier_eval(coefficients, grid),
+                                    np.clip(sensitivity.fourier_eval(white_fit, grid), 0, None),
+                                    np.clip(sensitivity.fourier_eval(flicker_fit, grid), 0, None), RING_NODES)
+    record = {"band": band, "fine": fine, "period_s": measured_period, "phases": phases.tolist(),
+              "sensitivity_s_per_c": (shifts / sensitivity.KICK_CHARGE_C).tolist(),
+              "bias_phases": bias_phases.tolist(), "white_a2_hz": white, "flicker_a2": flicker}
+    return result, record
+
+
+# LOOP
+
+def loop_gain(fit, temp_c, target_hz):
+    """Loop gain over nominal with the fine step that the band search would calibrate at this corner."""
+    band, fine = fit.codes_for(target_hz, temp_c)
+    calibrated = fit.calibrated_fine_step(band, temp_c)
+    local = fit.local_fine_step(band, fine, temp_c)
+    if calibrated <= 0 or local <= 0:
+        raise BenchError(f"fine step is not positive on band {band} (calibrated {calibrated:.3g}, local {local:.3g} Hz)")
+    return local / calibrated, band, fine, calibrated, local
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    prepare(run)
+    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start_self = resource.getrusage(resource.RUSAGE_SELF)
+
+    # BLOCK FITS
+    fit, fit_error = fit_oscillator(run, vdd, corner_temp)
+    stage_s = converter_stage_s(run)
+    zone_widths = np.full(52, stage_s / 4)
+
+    # LINEAR LOOP
+    gain, band, fine, calibrated, local = loop_gain(fit, corner_temp, CHANNEL_HZ)
+    loop = Loop(NOMINAL, gain=gain)
+    step_percent = 100 * (fit.frequency(band + 1, oscillator.FINE_REFERENCE, corner_temp)
+                          / fit.frequency(band, oscillator.FINE_REFERENCE, corner_temp) - 1)
+    print(f"channel_band = {band}")
+    print(f"channel_fine = {fine}")
+    print(f"band_step_pct = {step_percent:.3f}")
+    print(f"fine_step_cal_mhz = {calibrated / 1e6:.4f}")
+    print(f"fine_step_local_mhz = {local / 1e6:.4f}")
+    print(f"osc_fit_error_mhz = {fit_error / 1e6:.3f}")
+    print(f"converter_stage_ps = {stage_s * 1e12:.3f}")
+    print(f"loop_gain = {gain:.4f}")
+    print(f"bandwidth_mhz = {loop.bandwidth_hz() / 1e6:.3f}")
+    print(f"peaking_db = {loop.peaking_db():.3f}")
+
+    # JITTER ON THE FRACTIONAL CHANNEL
+    if corner == "tt":
+        carrier = JITTER_N * FREF_HZ
+        free_running, record = oscillator_noise(run, fit, vdd, corner_temp, carrier)
+        jitter_band, jitter_fine = fit.codes_for(carrier, corner_temp)
+        jitter_gain = fit.local_fine_step(jitter_band, jitter_fine, corner_temp) / fit.calibrated_fine_step(jitter_band, corner_temp)
+        table_residue = TABLE_STEP * stage_s / 4 / math.sqrt(12)
+        budget, grid, densities = noise.jitter_budget(
+            free_running, Loop(NOMINAL, gain=jitter_gain), carrier, fit.local_fine_step(jitter_band, jitter_fine, corner_temp),
+            zone_widths, table_residue, GAIN_ERROR, round((JITTER_N - 22) * 2**20))
+        for name, value in budget.sources.items():
+            print(f"jitter_{name.replace(' ', '_').lower()}_ps = {value * 1e12:.4f}")
+        print(f"phase_noise_1mhz_dbc = {float(free_running.phase_noise_dbc(1e6, carrier)):.2f}")
+        print(f"jitter_ps = {budget.total * 1e12:.4f}")
+        record.update({"carrier_hz": carrier, "frequency_hz": grid.tolist(),
+                       "densities_s2_hz": {name: values.tolist() for name, values in densities.items()},
+                       "free_running_s2_hz": free_running.density(grid).tolist()})
+        (run / "phase_noise.json").write_text(json.dumps(record))
+
+    end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    end_self = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = sum(end.ru_utime + end.ru_stime - begin.ru_utime - begin.ru_stime
+              for begin, end in ((start_cpu, end_cpu), (start_self, end_self)))
+    print(f"cpu_s = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OscillatorError, SensitivityError, NoiseError, LoopError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
