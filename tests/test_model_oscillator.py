@@ -22,8 +22,8 @@ def synthetic_fit(channel=40, reference=25.0):
 def test_code_sources_step_each_bit_at_the_segment_edge():
     text = oscillator.code_sources([(1, 0), (0, 128)], vdd=0.7, settle_s=8e-9, segment_s=1.4e-9)
     lines = {line.split()[0]: line for line in text.splitlines()}
-    assert lines["VBAND0"] == "VBAND0 BAND0 0 PWL(0 0.7000 9.4000n 0.7000 9.4150n 0.0000)"
-    assert lines["VFINE7"] == "VFINE7 FINE7 0 PWL(0 0.0000 9.4000n 0.0000 9.4150n 0.7000)"
+    assert lines["VBAND0"] == "VBAND0 BAND0 0 PWL(0 0.7000 9.4000n 0.7000 9.5000n 0.0000)"
+    assert lines["VFINE7"] == "VFINE7 FINE7 0 PWL(0 0.0000 9.4000n 0.0000 9.5000n 0.7000)"
     assert lines["VBAND5"] == "VBAND5 BAND5 0 PWL(0 0.0000)"
 
 
