@@ -1,0 +1,96 @@
+import math
+
+import numpy as np
+
+from .linear import LATENCY_CYCLES, NOMINAL
+from .noise import mash_residue
+
+FREF_HZ = 250e6
+FRACTION_BITS = 20
+AGREEMENT_CYCLES = 25
+INTEGRAL_BITS = 24          # the filter's integral counts 2^-24 fine code
+
+
+class AgreementError(ValueError):
+    pass
+
+
+def _preset(presets, name, default=None):
+    value = presets.get(name, default)
+    if value is None:
+        raise AgreementError(f"preset {name} is missing")
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise AgreementError(f"preset {name} = {value!r} is not a number") from error
+    if not math.isfinite(value):
+        raise AgreementError(f"preset {name} = {value} is not finite")
+    return value
+
+
+def model_response(fit, presets, cycles=AGREEMENT_CYCLES):
+    """Per-cycle phase error in ps, as the converter reads it, after release from preset codes with a phase error.
+
+    fit has frequency(band, fine, temp_c). presets holds band, fine, fine_step_hz (as calibrated and
+    written to the logic), stage_ps (converter coarse step), n_ratio, preset_error_ps and temp_c, and
+    may hold tdc_gain (fine LSB per oscillator period as written, else the true one) and integral
+    (the filter's integral preset in 2^-24 fine code). The filter is the logic's nominal gear with
+    its rounding and clamps, two cycles of latency, and the MASH residue cancelled with tdc_gain.
+    """
+    band = int(_preset(presets, "band"))
+    fine_preset = int(_preset(presets, "fine"))
+    fine_step = _preset(presets, "fine_step_hz")
+    stage = _preset(presets, "stage_ps") * 1e-12
+    n_ratio = _preset(presets, "n_ratio")
+    error = _preset(presets, "preset_error_ps") * 1e-12
+    temp_c = _preset(presets, "temp_c")
+    integral = _preset(presets, "integral", 0.0) / 2**INTEGRAL_BITS
+    if fine_step <= 0 or stage <= 0 or not 17 <= n_ratio <= 26 or not 0 <= fine_preset <= 255:
+        raise AgreementError("fine step, stage, ratio or fine preset out of range")
+    if cycles < 1:
+        raise AgreementError("cycles must be positive")
+
+    lsb = stage / 4
+    n_int = math.floor(n_ratio)
+    n_frac = round((n_ratio - n_int) * 2**FRACTION_BITS)
+    n_exact = n_int + n_frac / 2**FRACTION_BITS
+    carrier = n_exact * FREF_HZ
+    tdc_gain = _preset(presets, "tdc_gain", 1 / (carrier * lsb))
+    norm = FREF_HZ / (fine_step * tdc_gain)
+    residue = mash_residue(n_frac, cycles + LATENCY_CYCLES + 1)
+
+    # Phase error of FB against the lock target in s, with the MASH residue taken out.
+    phase = error
+    codes = [fine_preset] * LATENCY_CYCLES
+    readings = []
+    for cycle in range(cycles):
+        period = 1 / fit.frequency(band, codes[-LATENCY_CYCLES], temp_c)
+        fb = phase + residue[cycle] * period
+        reading = math.floor(fb / lsb + 0.5)
+        corrected = reading - residue[cycle] * tdc_gain
+        readings.append(corrected * lsb * 1e12)
+
+        step = corrected * norm
+        integral = min(max(integral + NOMINAL.ki * step, -fine_preset), 255 - fine_preset)
+        total = fine_preset + integral + NOMINAL.kp * step
+        codes.append(int(min(max(math.floor(total + 0.5), 0), 255)))
+
+        phase += n_exact * period - 1 / FREF_HZ
+    return np.array(readings)
+
+
+def step_error_pct(model, transistor, cycles=AGREEMENT_CYCLES):
+    """rms difference over the first cycles as a percentage of the transistor run's own rms."""
+    arrays = []
+    for name, values in (("model", model), ("transistor", transistor)):
+        array = np.asarray(values, dtype=float)
+        if array.ndim != 1 or len(array) < cycles:
+            raise AgreementError(f"{name} response has {array.size} cycles, {cycles} are needed")
+        if not np.all(np.isfinite(array[:cycles])):
+            raise AgreementError(f"{name} response is not finite")
+        arrays.append(array[:cycles])
+    model, transistor = arrays
+    reference = math.sqrt(float(np.mean(transistor**2)))
+    if reference == 0:
+        raise AgreementError("the transistor response is zero throughout")
+    return 100 * math.sqrt(float(np.mean((model - transistor) ** 2))) / reference

@@ -1,0 +1,105 @@
+import math
+
+import numpy as np
+import pytest
+
+from adpll.model.agreement import AgreementError, model_response, step_error_pct
+from adpll.model.linear import NOMINAL
+
+FREF = 250e6
+N = 22 + 209715 / 2**20
+STEP = 0.9e6
+
+
+class LinearRing:
+    """Frequency linear in the fine code, exact at fine 128 for the channel."""
+
+    def __init__(self, step=STEP):
+        self.step = step
+
+    def frequency(self, band, fine, temp_c):
+        return N * FREF + (fine - 128) * self.step
+
+
+def presets(**changes):
+    values = {"band": 44, "fine": 128, "fine_step_hz": STEP, "stage_ps": 10.4, "n_ratio": 22.2,
+              "preset_error_ps": 30.0, "temp_c": 25.0}
+    values.update(changes)
+    return values
+
+
+# RESPONSE
+
+def test_response_holds_for_the_latency_then_corrects_by_kp():
+    response = model_response(LinearRing(), presets())
+    lsb = 10.4 / 4
+    assert response[:3] == pytest.approx([30.0] * 3, abs=lsb / 2 + 0.01)
+    # the first correction moves the phase by (Kp + Ki) of the reading, within one code held for a cycle
+    code_ps = STEP / FREF / (N * FREF) * 1e12
+    expected = response[2] - (NOMINAL.kp + NOMINAL.ki) * response[0]
+    assert response[3] == pytest.approx(expected, abs=code_ps + lsb)
+
+
+def test_response_settles_towards_zero_without_overshooting_past_half():
+    response = model_response(LinearRing(), presets(), cycles=60)
+    assert abs(response[-10:]).max() < 4.0
+    assert response.min() > -15.0
+
+
+def test_a_negative_preset_error_gives_the_mirror_response():
+    late = model_response(LinearRing(), presets(preset_error_ps=30.0))
+    early = model_response(LinearRing(), presets(preset_error_ps=-30.0))
+    assert early[:10] == pytest.approx(-late[:10], abs=10.4 / 4 + 0.01)
+
+
+def test_a_fine_step_calibrated_twice_too_large_slows_the_response():
+    true_gain = model_response(LinearRing(), presets())
+    half_gain = model_response(LinearRing(), presets(fine_step_hz=2 * STEP))
+    assert half_gain[3] > true_gain[3] + 0.8
+
+
+@pytest.mark.parametrize("name", ["band", "stage_ps", "preset_error_ps"])
+def test_missing_preset_fails(name):
+    values = presets()
+    del values[name]
+    with pytest.raises(AgreementError):
+        model_response(LinearRing(), values)
+
+
+def test_garbled_preset_fails():
+    with pytest.raises(AgreementError):
+        model_response(LinearRing(), presets(fine_step_hz="fast"))
+
+
+# MEASURE
+
+def test_step_error_of_a_ten_percent_larger_response():
+    transistor = 30 * 0.9 ** np.arange(25)
+    assert step_error_pct(1.1 * transistor, transistor) == pytest.approx(10.0)
+
+
+def test_step_error_is_relative_to_the_transistor_run():
+    transistor = 30 * 0.9 ** np.arange(25)
+    assert step_error_pct(transistor, 2 * transistor) == pytest.approx(50.0)
+    assert step_error_pct(2 * transistor, transistor) == pytest.approx(100.0)
+
+
+def test_swapped_sign_reads_two_hundred_percent():
+    transistor = 30 * 0.9 ** np.arange(25)
+    assert step_error_pct(-transistor, transistor) == pytest.approx(200.0)
+
+
+def test_only_the_first_25_cycles_count():
+    transistor = np.r_[30 * 0.9 ** np.arange(25), np.full(20, 100.0)]
+    assert step_error_pct(transistor[:25], transistor) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("model", [np.zeros(24), np.r_[np.zeros(24), math.nan]])
+def test_short_or_garbled_response_fails(model):
+    with pytest.raises(AgreementError):
+        step_error_pct(model, np.ones(25))
+
+
+def test_zero_transistor_response_fails():
+    with pytest.raises(AgreementError):
+        step_error_pct(np.ones(25), np.zeros(25))
