@@ -65,15 +65,18 @@ def fit_oscillator(run, vdd, corner_temp):
 
     others = sorted(FIT_TEMPS_C, key=lambda temp: abs(temp - corner_temp))[1:]
     reach = [band for band in (channel - BAND_REACH, channel - 4, channel + 4, channel + BAND_REACH) if 0 <= band < 64]
-    temp_points = [(channel, oscillator.FINE_REFERENCE), (channel, 64), (channel, 192)]
+    temp_points = [(channel, oscillator.FINE_REFERENCE), (channel, 64), (channel, 192), (channel, 0), (channel, 255)]
     temp_points += [(band, oscillator.FINE_REFERENCE) for band in reach]
-    temperatures, checks = {}, {}
+    temperatures, fine_temperatures, checks = {}, {}, {}
     for temp in others:
-        measured = sweep(run, temp_points, temp, vdd, f"dco_temp{temp:+.0f}")
-        temperatures[temp] = {band: hz for (band, fine), hz in zip(temp_points, measured) if fine == oscillator.FINE_REFERENCE}
-        checks[temp] = {(band, fine): hz for (band, fine), hz in zip(temp_points, measured) if fine != oscillator.FINE_REFERENCE}
-    fit = OscillatorFit(corner_temp, channel, bands, fines, temperatures, checks)
-    worst = max(abs(fit.frequency(band, fine, temp) - hz) for temp, table in checks.items() for (band, fine), hz in table.items())
+        measured = dict(zip(temp_points, sweep(run, temp_points, temp, vdd, f"dco_temp{temp:+.0f}")))
+        temperatures[temp] = {band: hz for (band, fine), hz in measured.items() if fine == oscillator.FINE_REFERENCE}
+        fine_temperatures[temp] = {fine: measured[(channel, fine)] for fine in (64, 192)}
+        checks[temp] = {fine: measured[(channel, fine)] for fine in (0, 255)}
+    fit = OscillatorFit(corner_temp, channel, bands, fines, temperatures, fine_temperatures)
+
+    # The bank's ends at the other temperatures take no part in the fit.
+    worst = max(abs(fit.frequency(channel, fine, temp) - hz) for temp, table in checks.items() for fine, hz in table.items())
     return fit, worst
 
 

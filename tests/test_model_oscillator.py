@@ -14,7 +14,8 @@ def synthetic_fit(channel=40, reference=25.0):
     bands = {band: 1 / period_of(band, 128, reference) for band in list(range(32, 49)) + [8, 24, 56]}
     fines = {fine: 1 / period_of(channel, fine, reference) for fine in (0, 64, 112, 127, 128, 144, 192, 255)}
     temperatures = {temp: {band: 1 / period_of(band, 128, temp) for band in (32, 36, 40, 44, 48)} for temp in (-40.0, 105.0)}
-    return OscillatorFit(reference, channel, bands, fines, temperatures)
+    fine_temperatures = {temp: {fine: 1 / period_of(channel, fine, temp) for fine in (64, 192)} for temp in (-40.0, 105.0)}
+    return OscillatorFit(reference, channel, bands, fines, temperatures, fine_temperatures)
 
 
 # SWEEP
@@ -75,7 +76,7 @@ def test_calibrated_fine_step_uses_codes_64_and_192():
 def test_missing_temperature_fails():
     fit = synthetic_fit()
     with pytest.raises(OscillatorError):
-        OscillatorFit(25.0, 40, fit.bands, fit.fines, {-40.0: fit.temperatures[-40.0]})
+        OscillatorFit(25.0, 40, fit.bands, fit.fines, {-40.0: fit.temperatures[-40.0]}, fit.fine_temperatures)
 
 
 def test_garbled_point_fails():
@@ -83,7 +84,7 @@ def test_garbled_point_fails():
     fines = dict(fit.fines)
     fines[64] = float("nan")
     with pytest.raises(OscillatorError):
-        OscillatorFit(25.0, 40, fit.bands, fines, fit.temperatures)
+        OscillatorFit(25.0, 40, fit.bands, fines, fit.temperatures, fit.fine_temperatures)
 
 
 def test_channel_band_from_the_coarse_line():
@@ -95,3 +96,17 @@ def test_channel_out_of_reach_fails():
     coarse = {band: 1 / period_of(band, 128, 25.0) for band in (8, 24, 40, 56)}
     with pytest.raises(OscillatorError):
         oscillator.channel_band_from(coarse, 20e9)
+
+
+def test_fine_bank_with_its_own_temperature_factor():
+    def period(band, fine, temp):
+        fine_share = 0.03e-12 * (fine - 128) * (1 + 4e-3 * (temp - 25))
+        return (200e-12 - 1.0e-12 * band + fine_share) * (1 + 1.2e-3 * (temp - 25))
+
+    bands = {band: 1 / period(band, 128, 25.0) for band in list(range(32, 49)) + [8, 56]}
+    fines = {fine: 1 / period(40, fine, 25.0) for fine in (0, 64, 128, 192, 255)}
+    temperatures = {temp: {band: 1 / period(band, 128, temp) for band in (32, 40, 48)} for temp in (-40.0, 105.0)}
+    fine_temperatures = {temp: {fine: 1 / period(40, fine, temp) for fine in (64, 192)} for temp in (-40.0, 105.0)}
+    fit = OscillatorFit(25.0, 40, bands, fines, temperatures, fine_temperatures)
+    for fine, temp in ((0, -40.0), (255, 105.0), (200, 60.0)):
+        assert fit.frequency(40, fine, temp) == pytest.approx(1 / period(40, fine, temp), rel=1e-4)

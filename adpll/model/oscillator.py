@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -88,8 +88,10 @@ class OscillatorFit:
     bands: {band: Hz at FINE_REFERENCE, reference temperature}, every band measured there.
     fines: {fine: Hz on the channel band at the reference temperature}.
     temperatures: {temp: {band: Hz at FINE_REFERENCE}}, the reference temperature excluded.
+    fine_temperatures: {temp: {fine: Hz on the channel band}}, two fine codes or more at each.
     Each band step near the channel is kept as measured, and bands between measured points are
-    interpolated in period, which is linear in the binary-weighted bank's code.
+    interpolated in period, which is linear in the binary-weighted bank's code. The fine bank's
+    varactors move with temperature on their own, so the fine increment has its own factor.
     """
 
     reference_temp_c: float
@@ -97,7 +99,7 @@ class OscillatorFit:
     bands: dict
     fines: dict
     temperatures: dict
-    checks: dict = field(default_factory=dict)
+    fine_temperatures: dict
 
     def __post_init__(self):
         for name, table in (("bands", self.bands), ("fines", self.fines)):
@@ -125,6 +127,18 @@ class OscillatorFit:
         for temp, table in self.temperatures.items():
             codes = np.array(sorted(table))
             self._scale_bands[temp] = (codes, np.array([self.bands[band] / table[band] for band in codes]))
+        if sorted(self.fine_temperatures) != sorted(self.temperatures):
+            raise OscillatorError("fine codes must be measured at the same temperatures as the bands")
+        reference_span = self._fine_increment(max(self.fines)) - self._fine_increment(min(self.fines))
+        self._fine_scales = {}
+        for temp, table in self.fine_temperatures.items():
+            if len(table) < 2 or any(not math.isfinite(hz) or hz <= 0 for hz in table.values()):
+                raise OscillatorError(f"fine codes at {temp} C are missing or bad")
+            low, high = min(table), max(table)
+            span = (1 / table[high] - 1 / table[low]) / self.scale(self.channel_band, temp)
+            self._fine_scales[temp] = span / (self._fine_increment(high) - self._fine_increment(low))
+        if reference_span == 0:
+            raise OscillatorError("the fine codes do not move the ring")
 
     def _extrapolate(self, codes, periods, code):
         if code <= codes[0]:
@@ -143,13 +157,19 @@ class OscillatorFit:
             values.append(float(np.interp(band, codes, ratios)))
         return _lagrange(self._temps, values, temp_c)
 
+    def _fine_increment(self, fine):
+        return (self._extrapolate(self._fine_codes, self._fine_periods, fine)
+                - self._extrapolate(self._fine_codes, self._fine_periods, FINE_REFERENCE))
+
+    def fine_scale(self, temp_c):
+        values = [1.0] + [self._fine_scales[temp] for temp in self._temps[1:]]
+        return _lagrange(self._temps, values, temp_c)
+
     def period(self, band, fine, temp_c):
         if not (0 <= band < 2**BAND_BITS and 0 <= fine < 2**FINE_BITS):
             raise OscillatorError(f"code band {band} fine {fine} is out of range")
         base = self._extrapolate(self._band_codes, self._band_periods, band)
-        increment = (self._extrapolate(self._fine_codes, self._fine_periods, fine)
-                     - self._extrapolate(self._fine_codes, self._fine_periods, FINE_REFERENCE))
-        return (base + increment) * self.scale(band, temp_c)
+        return (base + self._fine_increment(fine) * self.fine_scale(temp_c)) * self.scale(band, temp_c)
 
     def frequency(self, band, fine, temp_c):
         """Hz at integer codes and a temperature in C: the plant's callable."""
