@@ -58,7 +58,7 @@ def segment_frequencies(times, values, level, count, settle_s=SETTLE_S, segment_
     frequencies = []
     for index, start in enumerate(segment_starts(count, settle_s, segment_s)):
         inside = edges[(edges > start + skip_s) & (edges < start + segment_s)]
-        if len(inside) < 3:
+        if len(inside) < 2:
             raise OscillatorError(f"segment {index} has {len(inside)} rising edges; the ring is not running")
         frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
     return frequencies
