@@ -11,11 +11,13 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from adpll.model import noise, oscillator, sensitivity  # noqa: E402
+from adpll.model import noise, oscillator, scenarios, sensitivity  # noqa: E402
 from adpll.model.linear import NOMINAL, Loop, LoopError  # noqa: E402
 from adpll.model.noise import NoiseError  # noqa: E402
 from adpll.model.oscillator import OscillatorError, OscillatorFit  # noqa: E402
+from adpll.model.scenarios import ScenarioError  # noqa: E402
 from adpll.model.sensitivity import SensitivityError  # noqa: E402
+from adpll.model.spur import SpurError  # noqa: E402
 from adpll.ngspice import BenchError, deck_from, figure, prepare, run_deck  # noqa: E402
 
 FREF_HZ = 250e6
@@ -32,6 +34,7 @@ BIAS_POINTS = 12
 RING_NODES = 6
 TABLE_STEP = 1 / 8                        # table entries in 1/8 fine LSB
 GAIN_ERROR = 0.05                         # converter gain error left by calibration, before the logic's own is read
+DIVIDER_DELAY_PS = 23.0                   # CLKIN to FB at tt from mmd_count.sp; it only offsets the lock point
 
 
 # OSCILLATOR
@@ -82,8 +85,13 @@ def fit_oscillator(run, vdd, corner_temp):
 
 # CONVERTER
 
-def converter_stage_s(run):
-    values = run_deck(run, deck_from("tdc_window.sp", {"window_ps": 300}), "tdc_window")
+def converter_stage_s(run, temp_c):
+    deck = deck_from("tdc_window.sp", {"window_ps": 300})
+    # The corner's header sets its own temperature, and a later .temp line wins.
+    deck = deck.replace("\n.include cells.sp\n", f"\n.include cells.sp\n.temp {temp_c}\n", 1)
+    if f".temp {temp_c}" not in deck:
+        raise BenchError("tdc_window.sp has no cells include to place .temp after")
+    values = run_deck(run, deck, f"tdc_window{temp_c:+.0f}")
     return figure(values, "stage_ps", "tdc_window.sp") * 1e-12
 
 
@@ -154,7 +162,10 @@ def main():
 
     # BLOCK FITS
     fit, fit_error = fit_oscillator(run, vdd, corner_temp)
-    stage_s = converter_stage_s(run)
+    stage_s = converter_stage_s(run, corner_temp)
+    far_temp = max(FIT_TEMPS_C, key=lambda temp: abs(temp - corner_temp))
+    stage_far_s = converter_stage_s(run, far_temp)
+    stage_coefficient = (stage_far_s / stage_s - 1) / (far_temp - corner_temp)
     zone_widths = np.full(52, stage_s / 4)
 
     # LINEAR LOOP
@@ -169,6 +180,7 @@ def main():
     print(f"fine_step_local_mhz = {local / 1e6:.4f}")
     print(f"osc_fit_error_mhz = {fit_error / 1e6:.3f}")
     print(f"converter_stage_ps = {stage_s * 1e12:.3f}")
+    print(f"converter_stage_tc_ppm = {stage_coefficient * 1e6:.0f}")
     print(f"loop_gain = {gain:.4f}")
     print(f"bandwidth_mhz = {loop.bandwidth_hz() / 1e6:.3f}")
     print(f"peaking_db = {loop.peaking_db():.3f}")
@@ -192,6 +204,13 @@ def main():
                        "free_running_s2_hz": free_running.density(grid).tolist()})
         (run / "phase_noise.json").write_text(json.dumps(record))
 
+    # SPURS ON THE NEAR-INTEGER CHANNELS
+    (channel, level, offset), _ = scenarios.worst_spur(fit, stage_s * 1e12, corner_temp, stage_coefficient,
+                                                       DIVIDER_DELAY_PS, run / "harness")
+    print(f"spur_channel_n = {scenarios.SPUR_CHANNELS[channel]:.6f}")
+    print(f"spur_offset_mhz = {offset / 1e6:.4f}")
+    print(f"spur_dbc = {level:.2f}")
+
     end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     end_self = resource.getrusage(resource.RUSAGE_SELF)
     cpu = sum(end.ru_utime + end.ru_stime - begin.ru_utime - begin.ru_stime
@@ -202,6 +221,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OscillatorError, SensitivityError, NoiseError, LoopError, KeyError) as error:
+    except (BenchError, OscillatorError, SensitivityError, NoiseError, LoopError, SpurError, ScenarioError,
+            RuntimeError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
