@@ -199,7 +199,8 @@ def main():
             print(f"jitter_{name.replace(' ', '_').lower()}_ps = {value * 1e12:.4f}")
         print(f"phase_noise_1mhz_dbc = {float(free_running.phase_noise_dbc(1e6, carrier)):.2f}")
         print(f"jitter_ps = {budget.total * 1e12:.4f}")
-        record.update({"carrier_hz": carrier, "frequency_hz": grid.tolist(),
+        record.update({"carrier_hz": carrier, "frequency_hz": grid.tolist(), "loop_gain": jitter_gain,
+                       "gain_error": GAIN_ERROR, "n_frac": round((JITTER_N - 22) * 2**20),
                        "densities_s2_hz": {name: values.tolist() for name, values in densities.items()},
                        "free_running_s2_hz": free_running.density(grid).tolist()})
         (run / "phase_noise.json").write_text(json.dumps(record))
