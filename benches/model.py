@@ -33,7 +33,6 @@ KICKS = 24
 BIAS_POINTS = 12
 RING_NODES = 6
 TABLE_STEP = 1 / 8                        # table entries in 1/8 fine LSB
-GAIN_ERROR = 0.05                         # converter gain error left by calibration, before the logic's own is read
 DIVIDER_DELAY_PS = 23.0                   # CLKIN to FB at tt from mmd_count.sp; it only offsets the lock point
 
 
@@ -141,14 +140,10 @@ def oscillator_noise(run, fit, vdd, temp_c, target_hz):
 
 # LOOP
 
-def loop_gain(fit, temp_c, target_hz):
-    """Loop gain over nominal with the fine step that the band search would calibrate at this corner."""
-    band, fine = fit.codes_for(target_hz, temp_c)
-    calibrated = fit.calibrated_fine_step(band, temp_c)
-    local = fit.local_fine_step(band, fine, temp_c)
-    if calibrated <= 0 or local <= 0:
-        raise BenchError(f"fine step is not positive on band {band} (calibrated {calibrated:.3g}, local {local:.3g} Hz)")
-    return local / calibrated, band, fine, calibrated, local
+def band_step_percent(fit, temp_c):
+    band, _ = fit.codes_for(CHANNEL_HZ, temp_c)
+    upper = fit.frequency(min(band + 1, 63), oscillator.FINE_REFERENCE, temp_c)
+    return 100 * (upper / fit.frequency(band, oscillator.FINE_REFERENCE, temp_c) - 1)
 
 
 def main():
@@ -168,49 +163,65 @@ def main():
     stage_coefficient = (stage_far_s / stage_s - 1) / (far_temp - corner_temp)
     zone_widths = np.full(52, stage_s / 4)
 
-    # LINEAR LOOP
-    gain, band, fine, calibrated, local = loop_gain(fit, corner_temp, CHANNEL_HZ)
-    loop = Loop(NOMINAL, gain=gain)
-    step_percent = 100 * (fit.frequency(band + 1, oscillator.FINE_REFERENCE, corner_temp)
-                          / fit.frequency(band, oscillator.FINE_REFERENCE, corner_temp) - 1)
-    print(f"channel_band = {band}")
-    print(f"channel_fine = {fine}")
-    print(f"band_step_pct = {step_percent:.3f}")
-    print(f"fine_step_cal_mhz = {calibrated / 1e6:.4f}")
-    print(f"fine_step_local_mhz = {local / 1e6:.4f}")
+    print(f"channel_band_fit = {fit.channel_band}")
+    print(f"band_step_pct = {band_step_percent(fit, corner_temp):.3f}")
     print(f"osc_fit_error_mhz = {fit_error / 1e6:.3f}")
     print(f"converter_stage_ps = {stage_s * 1e12:.3f}")
     print(f"converter_stage_tc_ppm = {stage_coefficient * 1e6:.0f}")
-    print(f"loop_gain = {gain:.4f}")
+    plant = (fit, stage_s * 1e12, corner_temp, stage_coefficient, DIVIDER_DELAY_PS)
+
+    # COLD START, AND WAKES ACROSS 60 C BOTH WAYS
+    records, wakes = scenarios.relock_run(*plant, run / "harness" / "relock")
+    direction, relock, locked = scenarios.worst_relock(wakes)
+    if not locked:
+        print(f"model bench: no lock within {relock:.2f} us of the wake {direction}", file=sys.stderr)
+    for label, (value, _) in zip(("away", "back"), wakes.values()):
+        print(f"relock_{label}_us = {value:.3f}")
+    print(f"relock_us = {relock:.3f}")
+
+    # LINEAR LOOP WITH THE GAINS THAT THE LOGIC CALIBRATED
+    gains = scenarios.calibrated_gains(records, fit, stage_s * 1e12, corner_temp)
+    loop = Loop(NOMINAL, gain=gains["loop_gain"])
+    print(f"channel_band = {gains['band']}")
+    print(f"channel_fine = {gains['fine']}")
+    print(f"fine_step_cal_mhz = {float(records['final_fine_step']) / 1e6:.4f}")
+    print(f"fine_step_local_mhz = {gains['local_step_hz'] / 1e6:.4f}")
+    print(f"converter_gain_error_pct = {100 * gains['gain_error']:.2f}")
+    print(f"table_residue_ps = {gains['table_residue_ps']:.4f}")
+    print(f"loop_gain = {gains['loop_gain']:.4f}")
     print(f"bandwidth_mhz = {loop.bandwidth_hz() / 1e6:.3f}")
     print(f"peaking_db = {loop.peaking_db():.3f}")
 
-    # JITTER ON THE FRACTIONAL CHANNEL
+    # SPURS ON THE NEAR-INTEGER CHANNELS
+    (channel, level, offset), _ = scenarios.worst_spur(*plant, run / "harness")
+    print(f"spur_channel_n = {scenarios.SPUR_CHANNELS[channel]:.6f}")
+    print(f"spur_offset_mhz = {offset / 1e6:.4f}")
+    print(f"spur_dbc = {level:.2f}")
+
     if corner == "tt":
+        # JITTER ON THE FRACTIONAL CHANNEL
         carrier = JITTER_N * FREF_HZ
         free_running, record = oscillator_noise(run, fit, vdd, corner_temp, carrier)
         jitter_band, jitter_fine = fit.codes_for(carrier, corner_temp)
-        jitter_gain = fit.local_fine_step(jitter_band, jitter_fine, corner_temp) / fit.calibrated_fine_step(jitter_band, corner_temp)
-        table_residue = TABLE_STEP * stage_s / 4 / math.sqrt(12)
         budget, grid, densities = noise.jitter_budget(
-            free_running, Loop(NOMINAL, gain=jitter_gain), carrier, fit.local_fine_step(jitter_band, jitter_fine, corner_temp),
-            zone_widths, table_residue, GAIN_ERROR, round((JITTER_N - 22) * 2**20))
+            free_running, loop, carrier, fit.local_fine_step(jitter_band, jitter_fine, corner_temp),
+            zone_widths, gains["table_residue_ps"] * 1e-12, gains["gain_error"], round((JITTER_N - 22) * 2**20))
         for name, value in budget.sources.items():
             print(f"jitter_{name.replace(' ', '_').lower()}_ps = {value * 1e12:.4f}")
         print(f"phase_noise_1mhz_dbc = {float(free_running.phase_noise_dbc(1e6, carrier)):.2f}")
         print(f"jitter_ps = {budget.total * 1e12:.4f}")
-        record.update({"carrier_hz": carrier, "frequency_hz": grid.tolist(), "loop_gain": jitter_gain,
-                       "gain_error": GAIN_ERROR, "n_frac": round((JITTER_N - 22) * 2**20),
+        record.update({"carrier_hz": carrier, "frequency_hz": grid.tolist(), "loop_gain": gains["loop_gain"],
+                       "gain_error": gains["gain_error"], "n_frac": round((JITTER_N - 22) * 2**20),
                        "densities_s2_hz": {name: values.tolist() for name, values in densities.items()},
                        "free_running_s2_hz": free_running.density(grid).tolist()})
         (run / "phase_noise.json").write_text(json.dumps(record))
 
-    # SPURS ON THE NEAR-INTEGER CHANNELS
-    (channel, level, offset), _ = scenarios.worst_spur(fit, stage_s * 1e12, corner_temp, stage_coefficient,
-                                                       DIVIDER_DELAY_PS, run / "harness")
-    print(f"spur_channel_n = {scenarios.SPUR_CHANNELS[channel]:.6f}")
-    print(f"spur_offset_mhz = {offset / 1e6:.4f}")
-    print(f"spur_dbc = {level:.2f}")
+        # TEMPERATURE RAMP
+        phase, events, steps = scenarios.ramp_run(fit, stage_s * 1e12, stage_coefficient, DIVIDER_DELAY_PS,
+                                                  run / "harness" / "ramp")
+        print(f"ramp_band_steps = {steps}")
+        print(f"ramp_phase_ps = {phase:.3f}")
+        print(f"ramp_lol = {events}")
 
     end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     end_self = resource.getrusage(resource.RUSAGE_SELF)

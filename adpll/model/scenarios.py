@@ -13,6 +13,15 @@ LOCK_TARGET_PS = 300.0
 SPUR_CHANNELS = {"22+2^-12": 22 + 2**-12, "22+2^-10": 22 + 2**-10, "22+2^-8": 22 + 2**-8, "22+2^-6": 22 + 2**-6}
 SPUR_SETTLE_CYCLES = 1024
 SPUR_RECORD_CYCLES = 1 << 15     # eight periods of the slowest channel's MASH pattern
+COLD_START_CYCLES = 18000        # cold start, calibration, fill and lock, with about 1,000 cycles to spare
+CYCLE_S = 1 / FREF_HZ
+CHANNEL_N = 22.0
+WAKE_FB_PS = 2250.0              # a start phase that closes the loop about 10 UI off after a 60 C change
+STANDBY_CYCLES = 500
+RELOCK_WINDOW_CYCLES = 2500
+TEMP_RANGE_C = (-40.0, 105.0)
+RAMP_START_CYCLE = COLD_START_CYCLES + 1000
+RAMP_CYCLES = 250000             # 1 ms
 
 
 class ScenarioError(RuntimeError):
@@ -41,27 +50,152 @@ def lock_presets(fit, stage_ps, n_ratio, temp_c):
 
 
 def plant_arguments(fit, stage_ps, temp_c, coefficient, divider_delay_ps):
+    """Plant keywords: the fitted curve, uniform zones over the measured stage, and the divider delay."""
     return {"frequency": fit.frequency, "stage_delay_ps": stage_at_25(stage_ps, temp_c, coefficient),
             "stage_temp_coefficient": coefficient, "divider_delay_ps": divider_delay_ps}
 
 
 def spur_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, n_ratio, workdir):
-    """Worst tone of the settled phase on one channel, as (dBc, offset Hz)."""
-    values, _, _ = lock_presets(fit, stage_ps, n_ratio, temp_c)
-    scenario = {"cycles": SPUR_SETTLE_CYCLES + SPUR_RECORD_CYCLES, "n_ratio": n_ratio,
+    """Worst tone of the settled phase on one channel after a cold start and its fill, as (dBc, offset Hz)."""
+    start = COLD_START_CYCLES + SPUR_SETTLE_CYCLES
+    scenario = {"cycles": start + SPUR_RECORD_CYCLES, "n_ratio": n_ratio,
                 "plant": plant_arguments(fit, stage_ps, temp_c, coefficient, divider_delay_ps),
-                "temperature": [(0.0, temp_c)], "presets": values}
+                "temperature": [(0.0, temp_c)]}
     records = run_scenario(scenario, workdir)
-    phase = np.asarray(records["phase_ps"][SPUR_SETTLE_CYCLES:], dtype=float)
+    phase = np.asarray(records["phase_ps"][start:], dtype=float)
     if len(phase) != SPUR_RECORD_CYCLES:
         raise ScenarioError(f"spur run on {n_ratio} returned {len(phase)} cycles")
-    saturated = int(np.count_nonzero(records["saturated"][SPUR_SETTLE_CYCLES:] > 0))
-    if saturated:
-        raise ScenarioError(f"spur run on {n_ratio} saturated the converter {saturated} times")
+    if not np.all(records["lock"][start:] > 0):
+        raise ScenarioError(f"the loop was not locked throughout the spur record on {n_ratio}")
     return spur.worst_spur(phase, FREF_HZ, n_exact(n_ratio) * FREF_HZ)
+
+
+# MEASURES OF TIME-DOMAIN RECORDS
+
+def first_lock(lock, start, stop):
+    """First cycle in [start, stop) with LOCK high, or None."""
+    found = np.flatnonzero(np.asarray(lock[start:stop]) > 0)
+    return None if len(found) == 0 else start + int(found[0])
+
+
+def relock_us(lock, wake_cycle, stop_cycle):
+    """Time from the wake to LOCK in us. A loop that does not lock within the record reads the whole record."""
+    if not 0 <= wake_cycle < stop_cycle <= len(lock):
+        raise ScenarioError(f"wake at {wake_cycle} is outside the record")
+    locked = first_lock(lock, wake_cycle, stop_cycle)
+    cycles = stop_cycle - wake_cycle if locked is None else locked - wake_cycle
+    return cycles * CYCLE_S * 1e6, locked is not None
+
+
+def worst_relock(results):
+    """Worst of {direction: (us, locked)} as (direction, us, locked)."""
+    if not results:
+        raise ScenarioError("no wake was measured")
+    for name, (value, _) in results.items():
+        if not math.isfinite(value) or value < 0:
+            raise ScenarioError(f"wake {name} gave {value}")
+    name = max(results, key=lambda key: results[key][0])
+    return (name, *results[name])
+
+
+def ramp_phase_ps(phase_ps, reference_cycles, start, stop):
+    """Largest phase excursion over [start, stop) from the mean of the reference cycles before start."""
+    phase = np.asarray(phase_ps, dtype=float)
+    if not reference_cycles <= start < stop <= len(phase):
+        raise ScenarioError("the ramp window lies outside the record")
+    if not np.all(np.isfinite(phase[start - reference_cycles:stop])):
+        raise ScenarioError("the phase record is not finite")
+    reference = float(np.mean(phase[start - reference_cycles:start]))
+    return float(np.max(np.abs(phase[start:stop] - reference)))
+
+
+def rising_events(flag, start, stop):
+    """Rising edges of a status flag within [start, stop), counting one already high at start."""
+    values = np.asarray(flag[start:stop]) > 0
+    if len(values) == 0:
+        raise ScenarioError("empty window")
+    return int(values[0]) + int(np.count_nonzero(values[1:] & ~values[:-1]))
+
+
+# SCENARIOS WITH THE SEQUENCER
+
+def wake_temperatures(temp_c):
+    """The other end of a 60 C change from the corner's temperature, inside the range."""
+    up, down = temp_c + 60.0, temp_c - 60.0
+    return up if up <= TEMP_RANGE_C[1] else down
+
+
+def relock_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, workdir):
+    """Cold start at temp_c, then standby across a 60 C change and back, each followed by a wake.
+
+    Returns the records, the relock of each direction and the wake cycles.
+    """
+    other = wake_temperatures(temp_c)
+    first_down = COLD_START_CYCLES
+    first_up = first_down + STANDBY_CYCLES
+    second_down = first_up + RELOCK_WINDOW_CYCLES
+    second_up = second_down + STANDBY_CYCLES
+    cycles = second_up + RELOCK_WINDOW_CYCLES
+    ramp = 100
+    temperature = [(0.0, temp_c), ((first_down + 100) * CYCLE_S, temp_c), ((first_down + 100 + ramp) * CYCLE_S, other),
+                   ((second_down + 100) * CYCLE_S, other), ((second_down + 100 + ramp) * CYCLE_S, temp_c)]
+    scenario = {"cycles": cycles, "n_ratio": CHANNEL_N,
+                "plant": plant_arguments(fit, stage_ps, temp_c, coefficient, divider_delay_ps),
+                "temperature": temperature,
+                "pins": [(first_down, "standby", 1), (first_up, "standby", 0),
+                         (second_down, "standby", 1), (second_up, "standby", 0)],
+                "wake_fb_ps": [(first_down, WAKE_FB_PS), (second_down, WAKE_FB_PS)]}
+    records = run_scenario(scenario, workdir)
+    if first_lock(records["lock"], 0, first_down) is None:
+        raise ScenarioError(f"the cold start at {temp_c:.0f} C did not lock within {first_down} cycles")
+    results = {f"{temp_c:.0f}C to {other:.0f}C": relock_us(records["lock"], first_up, second_down),
+               f"{other:.0f}C to {temp_c:.0f}C": relock_us(records["lock"], second_up, cycles)}
+    return records, results
+
+
+def ramp_run(fit, stage_ps, coefficient, divider_delay_ps, workdir):
+    """Cold start at the cold end, then the whole temperature range in 1 ms. Returns phase excursion and LOL events."""
+    start, stop = RAMP_START_CYCLE, RAMP_START_CYCLE + RAMP_CYCLES
+    low, high = TEMP_RANGE_C
+    scenario = {"cycles": stop + 200, "n_ratio": CHANNEL_N,
+                "plant": plant_arguments(fit, stage_ps, low, coefficient, divider_delay_ps),
+                "temperature": [(0.0, low), (start * CYCLE_S, low), (stop * CYCLE_S, high)]}
+    records = run_scenario(scenario, workdir)
+    if first_lock(records["lock"], 0, start - 1000) is None:
+        raise ScenarioError(f"the cold start at {low:.0f} C did not lock before the ramp")
+    phase = ramp_phase_ps(records["phase_ps"], 1000, start, stop)
+    events = rising_events(records["lol"], start, stop)
+    bands = int(np.count_nonzero(np.diff(records["band"][start:stop]) != 0))
+    return phase, events, bands
 
 
 def worst_spur(fit, stage_ps, temp_c, coefficient, divider_delay_ps, workdir):
     results = {name: spur_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, ratio, workdir / f"spur{index}")
                for index, (name, ratio) in enumerate(SPUR_CHANNELS.items())}
     return spur.worst_of(results), results
+
+
+# GAINS AS THE LOGIC CALIBRATED THEM
+
+def calibrated_gains(records, fit, stage_ps, temp_c, n_ratio=CHANNEL_N):
+    """Loop gain over nominal, converter gain error and table residue, from a run's final state.
+
+    The filter scales the converter's fine LSB by NORM, so the loop gain is NORM times the true
+    converter gain (fine LSB per UI) times the true fine step near the loop's code, over fref.
+    """
+    for name in ("final_norm", "final_gain", "final_table", "band", "fine"):
+        if name not in records:
+            raise ScenarioError(f"the run's records hold no {name}")
+    band, fine = int(records["band"][-1]), int(records["fine"][-1])
+    carrier = n_exact(n_ratio) * FREF_HZ
+    true_gain = 1e12 / carrier / (stage_ps / 4)
+    local_step = fit.local_fine_step(band, fine, temp_c)
+    norm = float(records["final_norm"])
+    if not (math.isfinite(norm) and norm > 0):
+        raise ScenarioError(f"NORM = {norm} after calibration")
+    loop_gain = norm * true_gain * local_step / FREF_HZ
+    gain_error = float(records["final_gain"]) / true_gain - 1
+    table = np.asarray(records["final_table"], dtype=float)
+    table_residue_ps = float(np.sqrt(np.mean((table - table.mean()) ** 2))) * stage_ps / 4
+    return {"loop_gain": loop_gain, "gain_error": gain_error, "table_residue_ps": table_residue_ps,
+            "band": band, "fine": fine, "local_step_hz": local_step}

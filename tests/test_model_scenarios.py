@@ -1,0 +1,99 @@
+import numpy as np
+import pytest
+
+from adpll.model import scenarios
+from adpll.model.scenarios import ScenarioError
+
+
+# RELOCK
+
+def test_relock_counts_cycles_from_the_wake():
+    lock = np.zeros(3000)
+    lock[1500:] = 1
+    assert scenarios.relock_us(lock, 1000, 3000) == (pytest.approx(2.0), True)
+
+
+def test_lock_before_the_wake_does_not_count():
+    lock = np.ones(3000)
+    lock[1000:1700] = 0
+    assert scenarios.relock_us(lock, 1000, 3000)[0] == pytest.approx(2.8)
+
+
+def test_no_relock_reads_the_whole_window():
+    assert scenarios.relock_us(np.zeros(3000), 1000, 3000) == (pytest.approx(8.0), False)
+
+
+def test_wake_outside_the_record_fails():
+    with pytest.raises(ScenarioError):
+        scenarios.relock_us(np.zeros(100), 150, 200)
+
+
+@pytest.mark.parametrize("results", [{"up": (2.1, True), "down": (2.9, True)}, {"down": (2.9, True), "up": (2.1, True)}])
+def test_worst_relock_in_either_order(results):
+    assert scenarios.worst_relock(results) == ("down", 2.9, True)
+
+
+def test_garbled_relock_fails():
+    with pytest.raises(ScenarioError):
+        scenarios.worst_relock({"up": (float("nan"), True)})
+    with pytest.raises(ScenarioError):
+        scenarios.worst_relock({})
+
+
+def test_wake_temperature_stays_in_range():
+    assert scenarios.wake_temperatures(25.0) == 85.0
+    assert scenarios.wake_temperatures(105.0) == 45.0
+    assert scenarios.wake_temperatures(-40.0) == 20.0
+
+
+# RAMP
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_ramp_phase_is_the_largest_excursion_either_way(sign):
+    phase = np.full(5000, 40.0)
+    phase[3000] = 40.0 + sign * 12.0
+    phase[3500] = 40.0 - sign * 7.0
+    assert scenarios.ramp_phase_ps(phase, 1000, 2000, 5000) == pytest.approx(12.0)
+
+
+def test_ramp_phase_ignores_the_settling_before_the_ramp():
+    phase = np.full(5000, 40.0)
+    phase[:500] = 300.0
+    assert scenarios.ramp_phase_ps(phase, 1000, 2000, 5000) == pytest.approx(0.0)
+
+
+def test_ramp_window_outside_the_record_fails():
+    with pytest.raises(ScenarioError):
+        scenarios.ramp_phase_ps(np.zeros(100), 50, 60, 200)
+
+
+def test_lol_events_count_rising_edges():
+    lol = np.zeros(100)
+    lol[20:25] = 1
+    lol[60:61] = 1
+    assert scenarios.rising_events(lol, 0, 100) == 2
+    assert scenarios.rising_events(lol, 22, 100) == 2
+    assert scenarios.rising_events(lol, 30, 100) == 1
+
+
+# GAINS
+
+class LinearRing:
+    def local_fine_step(self, band, fine, temp_c):
+        return 0.9e6
+
+
+def test_loop_gain_is_unity_when_calibration_is_exact():
+    stage = 10.4
+    true_gain = 1e12 / (22 * 250e6) / (stage / 4)
+    records = {"final_norm": 250e6 / (0.9e6 * true_gain), "final_gain": true_gain * 1.03,
+               "final_table": np.r_[np.full(26, 0.25), np.full(26, -0.25)], "band": [44], "fine": [120]}
+    gains = scenarios.calibrated_gains(records, LinearRing(), stage, 25.0)
+    assert gains["loop_gain"] == pytest.approx(1.0)
+    assert gains["gain_error"] == pytest.approx(0.03)
+    assert gains["table_residue_ps"] == pytest.approx(0.25 * stage / 4)
+
+
+def test_missing_final_state_fails():
+    with pytest.raises(ScenarioError):
+        scenarios.calibrated_gains({"final_norm": 4.0}, LinearRing(), 10.4, 25.0)
