@@ -6,10 +6,13 @@
 * opening one, so no cell reads the register while it loads.
 
 * P REGISTER
-XP0 P0 FB FBN PQ0 VDD VSS mmd_dff
-XP1 P1 FB FBN PQ1 VDD VSS mmd_dff
-XP2 P2 FB FBN PQ2 VDD VSS mmd_dff
-XP3 P3 FB FBN PQ3 VDD VSS mmd_dff
+* Latches open while FB is high, which is the first CLKIN cycle of a period. The
+* logic holds P for 2 ns either side of that pulse and no cell reads PQ during it,
+* so a latch loads the same value as a flip-flop at half the devices.
+XP0 P0 FB FBN PQ0 VDD VSS mmd_latch
+XP1 P1 FB FBN PQ1 VDD VSS mmd_latch
+XP2 P2 FB FBN PQ2 VDD VSS mmd_latch
+XP3 P3 FB FBN PQ3 VDD VSS mmd_latch
 
 * 2/3 CHAIN
 * The last cell swallows once in every output period, so its MI is tied high.

@@ -4,10 +4,11 @@ mmd count of CLKIN cycles in each FB period against the loaded P
 .include spice/mmd.sp
 
 .param fclk=5.55g
-.param tstop={340/fclk}
+.param tstop={500/fclk}
 .param pdelay=1n
-.param s0=0 s1=0 s2=6 s3=6 s4=7 s5=7
-.param s6=15 s7=15 s8=3 s9=12 s10=9 s11=5
+* Every P from 0 to 15 once, each after a large jump, and two repeats.
+.param s0=0 s1=15 s2=15 s3=1 s4=14 s5=2 s6=13 s7=3 s8=12 s9=4 s10=11 s11=5
+.param s12=10 s13=6 s14=9 s15=7 s16=8 s17=8
 .func bit(x,n) {floor(x/pow(2,n)) - 2*floor(x/pow(2,n+1))}
 .csparam vhalf={vdd/2} tclk={1/fclk} t_stop={tstop}
 
@@ -34,7 +35,7 @@ CFB FB 0 {4f*cscale} $ converter input and one kit cell
 .model ring_zero d_dff(ic=0 clk_delay={pdelay} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)
 AFB [FB] [FBD] to_logic
-AR0 R11 FBD NULL NULL R0 NULL ring_one
+AR0 R17 FBD NULL NULL R0 NULL ring_one
 AR1 R0 FBD NULL NULL R1 NULL ring_zero
 AR2 R1 FBD NULL NULL R2 NULL ring_zero
 AR3 R2 FBD NULL NULL R3 NULL ring_zero
@@ -46,19 +47,33 @@ AR8 R7 FBD NULL NULL R8 NULL ring_zero
 AR9 R8 FBD NULL NULL R9 NULL ring_zero
 AR10 R9 FBD NULL NULL R10 NULL ring_zero
 AR11 R10 FBD NULL NULL R11 NULL ring_zero
-ARA [R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11] [A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11] to_analog
+AR12 R11 FBD NULL NULL R12 NULL ring_zero
+AR13 R12 FBD NULL NULL R13 NULL ring_zero
+AR14 R13 FBD NULL NULL R14 NULL ring_zero
+AR15 R14 FBD NULL NULL R15 NULL ring_zero
+AR16 R15 FBD NULL NULL R16 NULL ring_zero
+AR17 R16 FBD NULL NULL R17 NULL ring_zero
+ARA [R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17] [A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 A16 A17] to_analog
 BP0 PS0 0 V = {vdd}*(v(A0)*bit(s0,0) + v(A1)*bit(s1,0) + v(A2)*bit(s2,0) + v(A3)*bit(s3,0) +
 + v(A4)*bit(s4,0) + v(A5)*bit(s5,0) + v(A6)*bit(s6,0) + v(A7)*bit(s7,0) +
-+ v(A8)*bit(s8,0) + v(A9)*bit(s9,0) + v(A10)*bit(s10,0) + v(A11)*bit(s11,0))
++ v(A8)*bit(s8,0) + v(A9)*bit(s9,0) + v(A10)*bit(s10,0) + v(A11)*bit(s11,0) +
++ v(A12)*bit(s12,0) + v(A13)*bit(s13,0) + v(A14)*bit(s14,0) + v(A15)*bit(s15,0) +
++ v(A16)*bit(s16,0) + v(A17)*bit(s17,0))
 BP1 PS1 0 V = {vdd}*(v(A0)*bit(s0,1) + v(A1)*bit(s1,1) + v(A2)*bit(s2,1) + v(A3)*bit(s3,1) +
 + v(A4)*bit(s4,1) + v(A5)*bit(s5,1) + v(A6)*bit(s6,1) + v(A7)*bit(s7,1) +
-+ v(A8)*bit(s8,1) + v(A9)*bit(s9,1) + v(A10)*bit(s10,1) + v(A11)*bit(s11,1))
++ v(A8)*bit(s8,1) + v(A9)*bit(s9,1) + v(A10)*bit(s10,1) + v(A11)*bit(s11,1) +
++ v(A12)*bit(s12,1) + v(A13)*bit(s13,1) + v(A14)*bit(s14,1) + v(A15)*bit(s15,1) +
++ v(A16)*bit(s16,1) + v(A17)*bit(s17,1))
 BP2 PS2 0 V = {vdd}*(v(A0)*bit(s0,2) + v(A1)*bit(s1,2) + v(A2)*bit(s2,2) + v(A3)*bit(s3,2) +
 + v(A4)*bit(s4,2) + v(A5)*bit(s5,2) + v(A6)*bit(s6,2) + v(A7)*bit(s7,2) +
-+ v(A8)*bit(s8,2) + v(A9)*bit(s9,2) + v(A10)*bit(s10,2) + v(A11)*bit(s11,2))
++ v(A8)*bit(s8,2) + v(A9)*bit(s9,2) + v(A10)*bit(s10,2) + v(A11)*bit(s11,2) +
++ v(A12)*bit(s12,2) + v(A13)*bit(s13,2) + v(A14)*bit(s14,2) + v(A15)*bit(s15,2) +
++ v(A16)*bit(s16,2) + v(A17)*bit(s17,2))
 BP3 PS3 0 V = {vdd}*(v(A0)*bit(s0,3) + v(A1)*bit(s1,3) + v(A2)*bit(s2,3) + v(A3)*bit(s3,3) +
 + v(A4)*bit(s4,3) + v(A5)*bit(s5,3) + v(A6)*bit(s6,3) + v(A7)*bit(s7,3) +
-+ v(A8)*bit(s8,3) + v(A9)*bit(s9,3) + v(A10)*bit(s10,3) + v(A11)*bit(s11,3))
++ v(A8)*bit(s8,3) + v(A9)*bit(s9,3) + v(A10)*bit(s10,3) + v(A11)*bit(s11,3) +
++ v(A12)*bit(s12,3) + v(A13)*bit(s13,3) + v(A14)*bit(s14,3) + v(A15)*bit(s15,3) +
++ v(A16)*bit(s16,3) + v(A17)*bit(s17,3))
 
 * P BUFFERS
 NB01 PM0 PS0 VDD VDD pmos_lvt l=20n nfin=2 m=1
@@ -121,6 +136,7 @@ end
 * The first FB edge leaves an arbitrary start-up state, so its period is skipped.
 let count_errors = 0
 let gray_errors = 0
+let seen = vector(16)*0
 let periods = 0
 let fb_period_ps = -1
 let count_last = -1
@@ -142,6 +158,7 @@ while k < last
     let weight = 2*weight
     let i = i + 1
   end
+  let seen[$&p_loaded] = 1
   if cycles <> 16 + p_loaded
     let count_errors = count_errors + 1
     echo mmd_count: period $&k has $&cycles cycles with P = $&p_loaded
@@ -193,7 +210,9 @@ meas tran i_avg avg i(vdiv) from=$&t_from to=$&t_to
 let clkin_to_fb_ps = 1e12*delay
 let supply_ua = -1e6*i_avg
 
+let moduli_seen = 16*mean(seen)
 echo fb_periods = $&periods
+echo moduli_seen = $&moduli_seen
 echo count_errors = $&count_errors
 echo gray_errors = $&gray_errors
 echo fb_period_ps = $&fb_period_ps
