@@ -147,3 +147,24 @@ def correction_sign(errors, codes, preset_code, deadband=0):
     if judged == 0:
         raise MeasureError("no cycle to judge")
     return 1
+
+
+# PHASE RESPONSE
+
+def phase_response(readings, fb_edges, target, fine_lsb):
+    """Phase error of each reading, as the logic read it and as the waveforms show it, in seconds.
+
+    readings holds (window REF rise, fine, band, error in fine LSB). The waveform figure is the FB
+    edge nearest the window's lock point, less that point. Returns (window, read, waveform) tuples.
+    """
+    if fine_lsb <= 0:
+        raise MeasureError("fine LSB must be positive")
+    if not readings or not fb_edges:
+        raise MeasureError("no readings or no FB edges")
+    response = []
+    for window, _fine, _band, error in readings:
+        edge = min(fb_edges, key=lambda time: abs(time - window - target))
+        if abs(edge - window - target) > 1e-9:
+            raise MeasureError(f"no FB edge within 1 ns of the lock point of the window at {window * 1e9:.3f} ns")
+        response.append((window, error * fine_lsb, edge - window - target))
+    return response

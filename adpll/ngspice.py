@@ -50,7 +50,12 @@ def run_deck(run, deck_text, name):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True, text=True)
     text = result.stdout + result.stderr
     log.write_text(text)
+    # A deck that pauses on a stop condition and resumes prints one interruption for each pause.
+    pauses = text.count("condition met: stop")
     bad = [line for line in text.splitlines() if ERROR_LINE.search(line) and "time reversal" not in line]
+    interrupted = [line for line in bad if line.strip() == "run simulation interrupted"]
+    if 0 < len(interrupted) <= pauses:
+        bad = [line for line in bad if line not in interrupted]
     if result.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed (exit {result.returncode}): {bad[:3]}; see {log}")
     values = {}

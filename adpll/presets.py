@@ -43,12 +43,14 @@ def table_codes(table):
     return codes
 
 
-def register_values(band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_target, table=None):
+def register_values(band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_target, table=None, integral=0.0):
     """Register values, by preset name, for the given loop presets."""
     for name, value in (("tdc_gain", tdc_gain), ("fine_step_hz", fine_step_hz), ("fref_hz", fref_hz),
                         ("n_ratio", n_ratio), ("phase_target", phase_target)):
         if not math.isfinite(value) or value <= 0:
             raise ValueError(f"{name} = {value} must be positive")
+    if not math.isfinite(integral):
+        raise ValueError(f"integral = {integral} is not finite")
 
     n_int = math.floor(n_ratio)
     n_frac = round((n_ratio - n_int) * 2**FRACTION_BITS)
@@ -67,6 +69,7 @@ def register_values(band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_
         "TDC_GAIN": _to_register("TDC_GAIN", round(tdc_gain * 2**GAIN_FRACTION_BITS), 1, 2**16 - 1),
         "NORM": _to_register("NORM", round(norm * 2**NORM_FRACTION_BITS), 1, 2**16 - 1),
         "PHASE_TARGET": _to_register("PHASE_TARGET", round(phase_target * 2**TARGET_FRACTION_BITS), 0, 2**15 - 1),
+        "INTEGRAL": _to_register("INTEGRAL", round(integral), -2**31, 2**31 - 1),
     }
     codes = table_codes(table) if table is not None else [0] * TABLE_ZONES
     for k, code in enumerate(codes):
@@ -74,13 +77,13 @@ def register_values(band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_
     return values
 
 
-def write_presets(path, band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_target, table=None):
+def write_presets(path, band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_target, table=None, integral=0.0):
     """Write presets.txt for the d_cosim wrapper, one `name value` line each.
 
     tdc_gain is in fine LSB per oscillator period, fine_step_hz in Hz per fine code, phase_target in
-    fine LSB and table in fine LSB per zone.
+    fine LSB, table in fine LSB per zone and integral in 2^-24 fine code.
     """
-    values = register_values(band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_target, table)
+    values = register_values(band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_target, table, integral)
     with open(path, "w") as handle:
         for name, value in values.items():
             handle.write(f"{name} {value}\n")

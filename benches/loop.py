@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import math
 import os
 import re
 import resource
+import struct
 import sys
 from pathlib import Path
 
-ROOT = Path.cwd()
+ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from adpll import measure, presets  # noqa: E402
@@ -15,26 +17,42 @@ from adpll.ngspice import BenchError, deck_from, figure, prepare  # noqa: E402
 from adpll.ngspice import run_deck as ngspice  # noqa: E402
 
 FREF_HZ = 250e6
+REF_PERIOD = 1 / FREF_HZ
 FRACTION_BITS = 20
+INTEGRAL_BITS = 24      # filter integral in 2^-24 fine code
 N_TARGET = 22.2
+N_HELD = 22             # modulus while the logic is held in reset
 TARGET_PS = 300.0       # lock offset of FB after REF
 PRESET_ERROR_PS = 30.0  # FB starts this much later than the lock offset
-RUN_NS = 200.0
-SETTLE_NS = 12.0        # open loop before release; the frequency is read over the last two REF cycles
+MAX_STEP_PS = 3.5       # 51 steps an oscillator cycle at 5.55 GHz
+BAND_GUESS = 44         # 5.55 GHz at tt
+BAND_STEP_GUESS = 0.024  # relative step a band near 5.5 GHz
+SETTLE_NS = 20          # the bias filters recover from the ring's start within about 20 ns
+
+# HOLD AND RELEASE
+REF_START = 1e-9
+FREQUENCY_EDGES = (0, 2)   # open-loop frequency between these REF rises, two bursts of the converter
+HOLD_STOP = 11.5e-9        # REF is low here, so its train can be restarted
+RESTART_MARGIN = 1.5e-9    # first REF rise of the restarted train after the stop
+RELEASE_LEAD = 1e-9        # reset rises this long before that first REF rise
+START_TIME = 1e-9          # run from zero volts that gives latches and counters a state
+LATENCY = 2                # REF rises from a window to the cycle line that shows its reading
+
+# RUN AND FIGURES
+RUN_CYCLES = 45
+LOCK_CYCLES = 32
+HELD_CYCLES = 16
+COUNT_CYCLES = 10
+RESPONSE_CYCLES = 25
+SIGN_DEADBAND_LSB = 2      # a reading this small moves the code by under half a step
+
 BUFFER = "HB1xp67_ASAP7_75t_L"   # kit buffer from logic to block
 LOAD = "INVxp33_ASAP7_75t_L"     # kit input that a block output drives into the logic
-MAX_STEP_PS = 3.5       # 51 steps an oscillator cycle at 5.55 GHz
-LOCK_CYCLES = 32
-COUNT_CYCLES = 10
-PROBE_ATTEMPTS = 4
-BAND_GUESS = 44          # 5.55 GHz at tt
-BAND_STEP_GUESS = 0.024  # relative step a band near 5.5 GHz
-
 LOGIC_IN = (["ref", "rst_n", "sign", "ovf"] + [f"cnt{bit}" for bit in range(5)]
-            + [f"ph{bit}" for bit in range(13)] + [f"fl{bit}" for bit in range(3)] + ["fb", "divclk"])
+            + [f"ph{bit}" for bit in range(13)] + [f"fl{bit}" for bit in range(3)])
 LOGIC_OUT = ([f"band{bit}" for bit in range(6)] + [f"fine{bit}" for bit in range(8)] + [f"p{bit}" for bit in range(4)]
-             + ["tdc_en", "tdc_mode", "dco_en", "bias_en"] + [f"perr{bit}" for bit in range(16)]
-             + ["model_fb", "model_clk"])
+             + ["tdc_en", "tdc_mode", "dco_en", "bias_en"] + [f"perr{bit}" for bit in range(16)])
+DRIVES = LOGIC_OUT[:22]
 CONVERTER_OUT = ["SIGN", "OVF"] + [f"CNT{bit}" for bit in range(5)] + [f"PH{bit}" for bit in range(13)] + [f"FL{bit}" for bit in range(3)]
 
 
@@ -43,16 +61,41 @@ def n_exact():
     return int(N_TARGET) + fraction / 2**FRACTION_BITS
 
 
+def run_stop():
+    """Fixed end of the transient, late enough for the latest release that a plan can choose."""
+    latest_release = HOLD_STOP + RESTART_MARGIN + 1.2 * N_HELD / (FREF_HZ * n_exact()) - RELEASE_LEAD
+    return latest_release + RUN_CYCLES * REF_PERIOD + 0.1e-9
+
+
 # BLOCK MEASUREMENTS FOR THE PRESETS
 
+def oscillator_deck(params):
+    """The oscillator's deck with the loop's largest step, its codes and enables driven as in the loop.
+
+    The bank's control nets carry the ring's ripple through the varactors. Behind a kit buffer that
+    ripple tunes the ring about 8 fine codes above what ideal sources on the pins give.
+    """
+    deck = deck_from("dco_freq.sp", dict(params, max_step=f"{MAX_STEP_PS}p"))
+    pattern = re.compile(r"(?m)^V(B\d|F\d|EN|ENB) (\w+) 0 (.+)$")
+    deck, found = pattern.subn(lambda match: f"V{match[1]} {match[2]}_logic 0 {match[3]}\n"
+                              f"X{match[1]}_DRIVE 0 VDD {match[2]}_logic {match[2]} {BUFFER}", deck)
+    if found != 16:
+        raise BenchError(f"dco_freq.sp: {found} of 16 code and enable sources found")
+    return deck
+
+
 def oscillator_frequency(run, band, fine):
-    deck = deck_from("dco_freq.sp", {"band_code": band, "fine_code": fine, "tstop": "9n"})
+    deck = oscillator_deck({"band_code": band, "fine_code": fine, "tstop": "9n"})
     values = ngspice(run, deck, f"dco_b{band}_f{fine}")
     return figure(values, "freq_hz", "dco_freq.sp")
 
 
 def oscillator_codes(run, target_hz):
-    """Band whose mid fine code lies nearest the target, then the fine step and fine code on it."""
+    """Band, fine step and the fine code nearest the target, from short runs of the oscillator's deck.
+
+    The band is the one whose mid code lies nearest the target and the step is the mean over codes 64
+    to 192. A short run reads a few codes off the settled ring, which only the code's choice sees.
+    """
     band = BAND_GUESS
     frequencies = {}
     for _ in range(6):
@@ -63,39 +106,68 @@ def oscillator_codes(run, target_hz):
             break
         band += step
     band = min(frequencies, key=lambda code: abs(frequencies[code] - target_hz))
-    upper = oscillator_frequency(run, band, 192)
-    lower = oscillator_frequency(run, band, 64)
-    fine_step = (upper - lower) / 128
+    fine_step = (oscillator_frequency(run, band, 192) - oscillator_frequency(run, band, 64)) / 128
     if fine_step <= 0:
         raise BenchError(f"fine step {fine_step:.3g} Hz on band {band} is not positive")
     fine = round(128 + (target_hz - frequencies[band]) / fine_step)
     if not 16 <= fine <= 239:
         raise BenchError(f"band {band} needs fine code {fine}, too near the bank's ends")
-    return band, fine, fine_step, frequencies[band], frequencies
+    return band, fine, fine_step
+
+
+def read_raw_last(path):
+    """Last point of an ngspice binary raw file, as {vector name: value}."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise BenchError(f"no raw file: {error}") from error
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in header if line.startswith("No. Variables:")))
+        points = int(next(line.split(":")[1] for line in header if line.startswith("No. Points:")))
+        first = header.index("Variables:") + 1
+        names = [header[first + index].split()[1].lower() for index in range(count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: unreadable header") from error
+    if "complex" in " ".join(header).lower():
+        raise BenchError(f"{path} holds complex data")
+    body = data[marker + len(b"Binary:\n"):]
+    if points < 1 or len(body) != 8 * count * points:
+        raise BenchError(f"{path}: {len(body)} bytes for {points} points of {count} vectors")
+    values = struct.unpack(f"<{count}d", body[-8 * count:])
+    return dict(zip(names, values))
 
 
 def oscillator_state(run, band, fine):
-    """Node voltages of bias, oscillator and buffer, bias enabled and ring held off, as initial conditions.
+    """Frequency of the settled ring and the voltages of bias, oscillator and buffer at the run's end.
 
-    The loop starts from zero volts because its latches have no unique operating point. Started that
-    way, the bias node and the banks' switched nodes settle slowly and tune the ring several percent
-    high, so these blocks start from their own operating point instead.
+    The oscillator's deck runs long enough for the bias filters to settle after the ring starts. The
+    loop starts these blocks from that state, because started from their disabled operating point
+    their bias takes about 20 ns to recover and tunes the ring by several codes meanwhile.
     """
-    text = deck_from("dco_freq.sp", {"band_code": band, "fine_code": fine})
-    text = re.sub(r"(?m)^\.tran.*$", "", text)
-    text = re.sub(r"(?ms)^\.control.*?^\.endc\s*$", "", text)
-    text = re.sub(r"(?m)^\.end\s*$", "", text) + ".control\nop\nprint all\n.endc\n.end\n"
+    deck = oscillator_deck({"band_code": band, "fine_code": fine, "tsettle": f"{SETTLE_NS}n",
+                            "tstop": f"{SETTLE_NS + 4}n"})
+    deck, found = re.subn(r"(?m)^run\s*$", "run\nwrite dco_state.raw", deck, count=1)
+    if found != 1:
+        raise BenchError("dco_freq.sp has no run line in its control block")
+    (run / "dco_state.raw").unlink(missing_ok=True)
+    values = ngspice(run, deck, f"dco_settled_b{band}_f{fine}")
+    frequency_hz = figure(values, "freq_hz", "dco_freq.sp")
     renamed = {"xbias.": "xbias.", "xdco.": "xdco.", "xbuf.": "xclkbuf."}
     state = {}
-    for name, value in ngspice(run, text, "dco_state").items():
+    for name, value in read_raw_last(run / "dco_state.raw").items():
+        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
         for prefix, loop_prefix in renamed.items():
             if name.startswith(prefix):
                 state[loop_prefix + name[len(prefix):]] = value
-        if name in ("vbp", "outp", "outn", "clkout", "divclk"):
+        if name in ("vbp", "vbt", "outp", "outn", "clkout", "divclk"):
             state[name] = value
-    if len(state) < 20 or "vbp" not in state:
-        raise BenchError(f"the oscillator's operating point gave {len(state)} nodes")
-    return state
+    if len(state) < 20 or "vbp" not in state or "vbt" not in state:
+        raise BenchError(f"the oscillator's state has {len(state)} nodes")
+    return frequency_hz, state
 
 
 def converter_stage(run):
@@ -105,98 +177,90 @@ def converter_stage(run):
 
 # LOOP DECK
 
-def loop_deck(vdd, ref_delay_ps, stop_ns, vvp, release_ns, state, behavioural=()):
-    """The closed loop, every block as transistors unless named in behavioural."""
+def loop_deck(vdd, vvp, state, stop, start=False):
+    """The closed loop with every block as transistors, held in reset until the plan releases it.
+
+    With start set, the deck only runs from zero volts long enough for every latch and counter to
+    take a state, and writes it.
+    """
     high, low = 0.6 * vdd, 0.4 * vdd
-    drives = LOGIC_OUT[:22]
+    plan = [sys.executable, str(Path(__file__).resolve()), "--plan", "--vdd", f"{vdd}"]
     lines = [
         "* adpll closed loop",
         ".include header.sp",
         ".include cells.sp",
     ]
-    lines += [f".include spice/{block}.sp" for block in ("dco", "mmd", "tdc") if block not in behavioural]
+    lines += [f".include spice/{block}.sp" for block in ("dco", "mmd", "tdc")]
     lines += [
         "",
         "* SUPPLY AND REFERENCE",
-        "* latches and rings have no unique operating point, so the supply ramps from zero",
-        "VDD vdd 0 PWL(0 0 50p {vdd})",
+        "* The supply is on from the start, as in the settled state of bias, oscillator and buffer.",
+        "* Latches and counters have no unique operating point and start from zero.",
+        "VDD vdd 0 {vdd}",
         "VSS vss 0 0",
-        f"VREF ref_source 0 PULSE(0 {{vdd}} {ref_delay_ps:.3f}p 20p 20p 1980p 4n)",
+        f"VREF ref_source 0 PULSE(0 {{vdd}} {REF_START * 1e12:.0f}p 20p 20p 1980p 4n)",
         "RREF ref_source ref_pad 200",
         "XREFBUF vss vdd ref_pad ref BUFx4f_ASAP7_75t_L",
-        f"VRST rst_source 0 PULSE(0 {{vdd}} {release_ns:.3f}n 20p 20p 1u 2u)",
+        "* held in reset until the plan sets the release",
+        "VRST rst_source 0 PULSE(0 {vdd} 1 20p 20p 1 2)",
         "",
         "* LOGIC",
         f".model logic_in adc_bridge(in_low={low:.4f} in_high={high:.4f} rise_delay=1p fall_delay=1p)",
         f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise=15p t_fall=15p)",
         f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
         "AREF [ref rst_source] [d_ref d_rst_n] logic_in",
-    ]
-    if "tdc" in behavioural:
-        lines.append("ACONV [" + " ".join("0" for _ in CONVERTER_OUT) + "] ["
-                     + " ".join(f"d_{name.lower()}" for name in CONVERTER_OUT) + "] logic_in")
-    else:
-        lines.append("ACONV [" + " ".join(CONVERTER_OUT) + "] ["
-                     + " ".join(f"d_{name.lower()}" for name in CONVERTER_OUT) + "] logic_in")
-    fb_sense = "fb" if "tdc" in behavioural and "mmd" not in behavioural else "0"
-    clock_sense = "divclk" if "mmd" in behavioural and "dco" not in behavioural else "0"
-    lines += [
-        f"AFB [{fb_sense} {clock_sense}] [d_fb d_divclk] logic_in",
+        "ACONV [" + " ".join(CONVERTER_OUT) + "] [" + " ".join(f"d_{name.lower()}" for name in CONVERTER_OUT) + "] logic_in",
         "* the first node of a d_cosim list is the top bit of its port",
         "ALOGIC [" + " ".join(f"d_{name}" for name in reversed(LOGIC_IN)) + "] ["
         + " ".join(f"q_{name}" for name in reversed(LOGIC_OUT)) + "] logic",
-        "ADRIVE [" + " ".join(f"q_{name}" for name in drives) + "] ["
-        + " ".join(f"drive_{name}" for name in drives) + "] logic_out",
+        "ADRIVE [" + " ".join(f"q_{name}" for name in DRIVES) + "] ["
+        + " ".join(f"drive_{name}" for name in DRIVES) + "] logic_out",
         "",
-        "* KIT BUFFERS BETWEEN LOGIC AND BLOCKS",
+        "* KIT CELLS BETWEEN LOGIC AND BLOCKS",
     ]
-    lines += [f"XB_{name} vss vdd drive_{name} {name.upper()} {BUFFER}" for name in drives]
-    if "tdc" not in behavioural:
-        # each converter output drives a kit cell input, as the logic's own input would
-        lines += [f"XL_{name.lower()} vss vdd {name} load_{name.lower()} {LOAD}" for name in CONVERTER_OUT]
-    lines += ["", "* ANALOG BLOCKS", "XBIAS vdd vss BIAS_EN vbp bias"]
-    if "dco" in behavioural:
-        lines += [
-            "ADCO [q_model_clk] [drive_model_clk] logic_out",
-            f"XB_model_clk vss vdd drive_model_clk clkout {BUFFER}",
-            f"XB_divclk vss vdd clkout divclk {BUFFER}",
-        ]
-    else:
-        lines += [
-            "XDCO vdd vss vbp DCO_EN " + " ".join(f"BAND{bit}" for bit in range(6)) + " "
-            + " ".join(f"FINE{bit}" for bit in range(8)) + " outp outn dco",
-            "XCLKBUF vdd vss DCO_EN outp outn clkout divclk clkbuf",
-        ]
-    lines.append("CLOAD clkout vss {20f*cscale}")
-    if "mmd" in behavioural:
-        lines += [
-            "AMMD [q_model_fb] [drive_model_fb] logic_out",
-            f"XB_model_fb vss vdd drive_model_fb fb {BUFFER}",
-        ]
-    else:
-        lines.append("XMMD vdd vss divclk " + " ".join(f"P{bit}" for bit in range(4)) + " fb "
-                     + " ".join(f"fbcnt{bit}" for bit in range(8)) + " mmd")
-        lines += [f"XB_fbcnt{bit} vss vdd fbcnt{bit} fbcnt_load{bit} {LOAD}" for bit in range(8)]
-    if "tdc" in behavioural:
-        lines.append(f"XL_fb vss vdd fb fb_load {LOAD}")
-    else:
-        lines.append("XTDC vdd vss vbp TDC_EN TDC_MODE ref fb " + " ".join(CONVERTER_OUT) + " tdc")
-    lines += ["", "* WIRE LOAD OF THE LEVEL ABOVE"]
-    nets = ["ref", "fb", "clkout", "divclk", "vbp"] + [name.upper() for name in drives]
-    if "dco" not in behavioural:
-        nets += ["outp", "outn"]
-    if "tdc" not in behavioural:
-        nets += CONVERTER_OUT
+    lines += [f"XB_{name} vss vdd drive_{name} {name.upper()} {BUFFER}" for name in DRIVES]
+    lines += [f"XL_{name.lower()} vss vdd {name} load_{name.lower()} {LOAD}" for name in CONVERTER_OUT]
+    lines += [f"XL_fbcnt{bit} vss vdd fbcnt{bit} load_fbcnt{bit} {LOAD}" for bit in range(8)]
+    lines += [
+        "",
+        "* ANALOG BLOCKS",
+        "XBIAS vdd vss BIAS_EN vbp vbt bias",
+        "XDCO vdd vss vbp DCO_EN " + " ".join(f"BAND{bit}" for bit in range(6)) + " "
+        + " ".join(f"FINE{bit}" for bit in range(8)) + " outp outn dco",
+        "XCLKBUF vdd vss DCO_EN outp outn clkout divclk clkbuf",
+        "CLOAD clkout vss {20f*cscale}",
+        "XMMD vdd vss divclk " + " ".join(f"P{bit}" for bit in range(4)) + " fb "
+        + " ".join(f"fbcnt{bit}" for bit in range(8)) + " mmd",
+        "XTDC vdd vss vbt TDC_EN TDC_MODE ref fb " + " ".join(CONVERTER_OUT) + " tdc",
+        "",
+        "* WIRE LOAD OF THE LEVEL ABOVE",
+    ]
+    nets = ["ref", "fb", "clkout", "divclk", "vbp", "vbt", "outp", "outn"] + [name.upper() for name in DRIVES] + CONVERTER_OUT
     lines += [f"CW{index} {net} vss {{0.15f*wire*cscale}}" for index, net in enumerate(nets)]
     lines += [
         "",
         ".options method=trap klu",
-        "* bias, oscillator and buffer start from their disabled operating point, the rest from zero",
         ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(state.items())),
-        f".tran 1p {stop_ns:.3f}n 0 {MAX_STEP_PS}p uic",
+    ]
+    if start:
+        return "\n".join(lines + [
+            f".tran 1p {stop * 1e9:.3f}n 0 {MAX_STEP_PS}p uic",
+            ".control", "run", "write start.raw", ".endc", ".end"]) + "\n"
+    lines += [
+        "* Every node starts pinned, so the operating point only solves the devices' inner nodes.",
+        f".tran 1p {stop * 1e9:.3f}n 0 {MAX_STEP_PS}p",
         ".control",
         "save v(clkout) v(fb) v(ref)",
+        "* HOLD",
+        "* The loop runs held in reset with the converter converting. The plan then restarts the REF",
+        "* train at the phase that puts the preset error on the first reading, and sets the release.",
+        f"stop when time = {HOLD_STOP * 1e9:.3f}n",
         "run",
+        "wrdata hold.txt v(clkout) v(fb) v(ref)",
+        "shell " + " ".join(plan),
+        "source plan.txt",
+        "* CLOSED LOOP",
+        "resume",
         "wrdata waves.txt v(clkout) v(fb) v(ref)",
         ".endc",
         ".end",
@@ -204,8 +268,81 @@ def loop_deck(vdd, ref_delay_ps, stop_ns, vvp, release_ns, state, behavioural=()
     return "\n".join(lines) + "\n"
 
 
+def start_state(run, vdd, vvp, state):
+    """Every node of the loop at its start, for an operating point pinned to it.
+
+    Started from zero volts with uic, the devices' inner nodes jump at the first step and kick the
+    bias filters, which then take about 30 ns to recover. A short run from zero gives the latches
+    and counters a state, and bias, oscillator and buffer take theirs from the oscillator's deck.
+    """
+    (run / "start.raw").unlink(missing_ok=True)
+    ngspice(run, loop_deck(vdd, vvp, state, START_TIME, start=True), "loop_start")
+    driven = re.compile(r"(vdd|vss|ref_source|rst_source|drive_\w+)$")
+    pinned = {}
+    for name, value in read_raw_last(run / "start.raw").items():
+        if name.startswith("v(") and "#" not in name and not driven.match(name[2:-1]):
+            pinned[name[2:-1]] = value
+    pinned.update(state)
+    return pinned
+
+
+# PLAN
+
+def frequency(edges, start, stop):
+    """Mean frequency of the rising edges in [start, stop]."""
+    chosen = [edge for edge in edges if start <= edge <= stop]
+    if len(chosen) < 10:
+        raise BenchError(f"{len(chosen)} oscillator edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return (len(chosen) - 1) / (chosen[-1] - chosen[0])
+
+
+def plan_release(fb_edges, fb_period, earliest, ref_delay):
+    """Start of the restarted REF train and the release, so an FB edge lands the preset error late.
+
+    While the logic is held, FB keeps one modulus, so its edges go on at fb_period. The first
+    window that the loop reads opens on the second REF rise of the new train, ref_delay after the
+    source's own edge starts.
+    """
+    if fb_period <= 0 or not fb_edges:
+        raise BenchError("no FB period to plan from")
+    offset = REF_PERIOD + (TARGET_PS + PRESET_ERROR_PS) * 1e-12 + ref_delay
+    count = math.ceil((earliest + offset - fb_edges[-1]) / fb_period)
+    ref_start = fb_edges[-1] + count * fb_period - offset
+    return ref_start, ref_start - RELEASE_LEAD
+
+
+def write_plan(run, vdd):
+    """Plan mode, run by ngspice at the end of the hold: reads hold.txt, writes plan.txt and plan.json."""
+    waves = measure.read_wrdata(run / "hold.txt", ["clkout", "fb", "ref"])
+    ref_edges = [edge for edge in measure.crossings(*waves["ref"], vdd / 2) if edge > REF_START - REF_PERIOD / 4]
+    if len(ref_edges) <= FREQUENCY_EDGES[1]:
+        raise BenchError(f"{len(ref_edges)} REF edges in the hold")
+    ref_delay = sum(edge - REF_START - index * REF_PERIOD for index, edge in enumerate(ref_edges)) / len(ref_edges)
+    if not 0 < ref_delay < 0.2e-9:
+        raise BenchError(f"REF reaches the blocks {ref_delay * 1e12:.1f} ps after its source")
+    start, stop = ref_edges[FREQUENCY_EDGES[0]], ref_edges[FREQUENCY_EDGES[1]]
+    open_loop_hz = frequency(measure.crossings(*waves["clkout"], vdd / 2), start, stop)
+    fb_edges = [edge for edge in measure.crossings(*waves["fb"], vdd / 2) if edge >= start]
+    if len(fb_edges) < 2:
+        raise BenchError("FB does not toggle in the hold")
+    fb_period = (fb_edges[-1] - fb_edges[0]) / (len(fb_edges) - 1)
+    if abs(fb_period * open_loop_hz / N_HELD - 1) > 0.01:
+        raise BenchError(f"FB period {fb_period * 1e12:.1f} ps does not hold {N_HELD} oscillator cycles")
+    ref_start, release = plan_release(fb_edges, fb_period, HOLD_STOP + RESTART_MARGIN, ref_delay)
+    (run / "plan.txt").write_text(
+        "*ng_script\n"
+        f"alter @vref[pulse] = [ 0 {vdd} {ref_start:.6e} 2e-11 2e-11 1.98e-09 4e-09 ]\n"
+        f"alter @vrst[pulse] = [ 0 {vdd} {release:.6e} 2e-11 2e-11 1 2 ]\n")
+    plan = {"open_loop_hz": open_loop_hz, "fb_period": fb_period, "ref_delay": ref_delay,
+            "ref_start": ref_start, "release": release}
+    (run / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
+    return plan
+
+
+# LOGIC LOG
+
 def read_log(path):
-    """Cycle lines (time of the REF fall, fine, band, phase error) and modulus lines (launch time, P)."""
+    """Cycle lines (time of the REF fall, fine, band, phase error) and launch lines (launch time, P, saturated)."""
     cycles, launches = [], []
     try:
         text = Path(path).read_text()
@@ -216,24 +353,71 @@ def read_log(path):
         try:
             if fields[0] == "C" and len(fields) == 5:
                 cycles.append((float(fields[1]) * 1e-12, int(fields[2]), int(fields[3]), int(fields[4])))
-            elif fields[0] == "P" and len(fields) == 3:
+            elif fields[0] == "P" and len(fields) == 4 and fields[3] in ("0", "1"):
                 # logged on the REF rise after its launch on the fall before
-                launches.append((float(fields[1]) * 1e-12 - 0.5 / FREF_HZ, int(fields[2])))
+                launches.append((float(fields[1]) * 1e-12 - REF_PERIOD / 2, int(fields[2]), int(fields[3])))
             else:
                 raise ValueError(line)
         except (ValueError, IndexError) as error:
             raise BenchError(f"logic.log:{number}: unparsed line {line!r}") from error
     if not cycles or not launches:
         raise BenchError("logic log is empty")
+    # The REF train restarts once, so one gap may reach two periods.
     for times in ([cycle[0] for cycle in cycles], [launch[0] for launch in launches]):
         for earlier, later in zip(times, times[1:]):
-            if abs((later - earlier) * FREF_HZ - 1) > 0.02:
+            if not 0.98 <= (later - earlier) / REF_PERIOD <= 2.02:
                 raise BenchError(f"logic.log: REF edges {earlier * 1e9:.4f} and {later * 1e9:.4f} ns are not one period apart")
     return cycles, launches
 
 
+def window_edge(ref_edges, time, latency):
+    """REF rise that opened the window shown by a line logged at time, latency rises back."""
+    earlier = [edge for edge in ref_edges if edge < time - REF_PERIOD / 4]
+    if len(earlier) < latency + 1:
+        raise BenchError(f"no window {latency} REF rises before {time * 1e9:.3f} ns")
+    return earlier[-1 - latency]
+
+
+def readings(cycles, ref_edges, first_window, stop):
+    """Cycle lines, with their window's REF rise, from the first window read after release to stop."""
+    chosen = []
+    for time, fine, band, error in cycles:
+        if time > stop:
+            break
+        if time < first_window:
+            continue
+        edge = window_edge(ref_edges, time, LATENCY)
+        if edge >= first_window - REF_PERIOD / 4:
+            chosen.append((edge, fine, band, error))
+    if not chosen or abs(chosen[0][0] - first_window) > REF_PERIOD / 4:
+        raise BenchError(f"no reading of the window at {first_window * 1e9:.3f} ns")
+    return chosen
+
+
+def held_errors(lines, cycles=HELD_CYCLES):
+    """Mean phase error of each of the last two runs of cycles lines, earlier first."""
+    if len(lines) < 2 * cycles:
+        raise BenchError(f"{len(lines)} readings, {2 * cycles} needed for the held error")
+    errors = [error for _edge, _fine, _band, error in lines[-2 * cycles:]]
+    return sum(errors[:cycles]) / cycles, sum(errors[cycles:]) / cycles
+
+
+def saturated_readings(launches, first_window, stop):
+    """Converter readings of windows from first_window to stop that saturate.
+
+    A launch line at REF rise m shows the pins as the logic registers them there, the reading of the
+    window opened at rise m - 1.
+    """
+    rises = [time + REF_PERIOD / 2 for time, _p, _saturated in launches]
+    windows = [(rise - REF_PERIOD, saturated) for rise, (_time, _p, saturated) in zip(rises, launches)]
+    chosen = [saturated for window, saturated in windows if first_window - REF_PERIOD / 4 <= window <= stop]
+    if not chosen:
+        raise BenchError("no converter reading after release")
+    return sum(chosen)
+
+
 def device_count(run, deck_text):
-    """Transistors in the flattened loop, counting m on devices and subcircuit instances."""
+    """Transistors in the flattened loop, counting m, as (blocks, kit cells)."""
     bodies = {}
     current = None
     sources = [run / "cells.sp"] + [run / "spice" / f"{block}.sp" for block in ("dco", "mmd", "tdc")]
@@ -257,158 +441,158 @@ def device_count(run, deck_text):
                 return float(word[2:])
         return 1.0
 
-    def count(words_list, depth=0):
+    def count(words_list):
         total = 0.0
         for words in words_list:
             kind = words[0][0].lower()
-            if kind == "n":
+            if kind in "mn":
                 total += multiplier(words)
             elif kind == "x":
-                names = [word for word in words[1:] if "=" not in word]
-                child = names[-1].lower()
+                child = [word for word in words[1:] if "=" not in word][-1].lower()
                 if child not in bodies:
                     raise BenchError(f"no subcircuit {child}")
-                total += multiplier(words) * count(bodies[child], depth + 1)
+                total += multiplier(words) * count(bodies[child])
         return total
 
-    top = [line.split() for line in deck_text.splitlines() if line[:1] in "XN" and line.split()]
-    return int(count(top))
+    blocks = kit = 0.0
+    for line in deck_text.splitlines():
+        words = line.split()
+        if not words or words[0][:1] not in "XN":
+            continue
+        if words[0][0] == "X" and [word for word in words[1:] if "=" not in word][-1].lower().endswith("_asap7_75t_l"):
+            kit += count([words])
+        else:
+            blocks += count([words])
+    return int(blocks), int(kit)
 
 
-def first_active(cycles, release_s):
-    """Index of the first cycle line after release in which the filter used a phase error."""
-    for index, (time, _fine, _band, error) in enumerate(cycles):
-        if time > release_s and error != 0:
-            return index
-    raise BenchError("the logic never read a phase error after release")
+# MAIN
 
-
-def window_edge(ref_edges, fall_time):
-    """REF edge that opened the window whose reading a cycle line shows.
-
-    The line is logged on the REF fall after edge m, and shows the reading of the window from edge m - 1.
-    """
-    earlier = [edge for edge in ref_edges if edge < fall_time - 0.25 / FREF_HZ]
-    if len(earlier) < 2:
-        raise BenchError("no REF edge before the first active cycle")
-    return earlier[-2]
+def plan_main(arguments):
+    try:
+        write_plan(Path.cwd(), arguments.vdd)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"loop plan failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", default="", help="blocks run as behavioural models: dco, mmd, tdc")
-    arguments = parser.parse_args()
-
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner != "tt":
+        print(f"loop bench: no transistor loop at {corner}; it runs at tt alone, and the rows that "
+              "need it here stay pending", file=sys.stderr)
+        return
     vdd = float(os.environ["SIGNOFF_VDD"])
     prepare(run)
     start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # PRESETS FROM BLOCK MEASUREMENTS
-    behavioural = tuple(name for name in arguments.behavioural.split(",") if name)
     target_hz = FREF_HZ * n_exact()
-    if "dco" in behavioural:
-        band, fine, fine_step, center_hz = 32, 128, 1.0e6, target_hz
+    band, fine, fine_step = oscillator_codes(run, target_hz)
+    for _ in range(3):
+        fine_hz, state = oscillator_state(run, band, fine)
+        fine_exact = fine + (target_hz - fine_hz) / fine_step
+        if round(fine_exact) == fine:
+            break
+        fine = round(fine_exact)
     else:
-        band, fine, fine_step, center_hz, _ = oscillator_codes(run, target_hz)
-    stage_ps = 11.0 if "tdc" in behavioural else converter_stage(run)
+        raise BenchError(f"the settled fine code on band {band} did not converge near {fine_exact:.2f}")
+    stage_ps = converter_stage(run)
     fine_lsb_ps = stage_ps / 4
     period_ps = 1e12 / target_hz
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
+    print(f"preset_fine_exact = {fine_exact:.3f}")
     print(f"fine_step_mhz = {fine_step / 1e6:.4f}")
     print(f"converter_stage_ps = {stage_ps:.3f}")
-    flags = [int(name in behavioural) for name in ("dco", "mmd", "tdc")]
-    (run / "blocks.txt").write_text(" ".join(map(str, flags)) + "\n")
     vvp = ROOT / "build" / "rtl" / "loop_cosim.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is not built")
+    presets.write_presets(run / "presets.txt", band=band, fine=fine, tdc_gain=period_ps / fine_lsb_ps,
+                          fine_step_hz=fine_step, fref_hz=FREF_HZ, n_ratio=N_TARGET,
+                          phase_target=TARGET_PS / fine_lsb_ps,
+                          integral=(fine_exact - fine) * 2**INTEGRAL_BITS)
 
-    # PROBE: OPEN-LOOP FREQUENCY AND WHERE FB SITS BEFORE THE LOOP ACTS
-    # The probe is the loop itself, converter included, held in reset. The ring's own deck does not
-    # give the fine code to the accuracy that the loop needs, because the ring's frequency moves with
-    # the time steps that the converter's bursts impose. A short probe corrects the fine preset, and a
-    # full one places the preset error.
-    probe_ref_ps = 2000.0
-    probe_release_ns = SETTLE_NS + 3.0
-    full = False
-    for attempt in range(PROBE_ATTEMPTS):
-        state = {} if "dco" in behavioural else oscillator_state(run, band, fine)
-        presets.write_presets(run / "presets.txt", band=band, fine=fine, tdc_gain=period_ps / fine_lsb_ps,
-                              fine_step_hz=fine_step, fref_hz=FREF_HZ, n_ratio=N_TARGET,
-                              phase_target=TARGET_PS / fine_lsb_ps)
-        (run / "models.txt").write_text(f"{center_hz + (fine - 128) * fine_step:.6e} 0.015 {fine_step:.6e} {band} {fine}\n")
-        stop_ns = probe_release_ns + 16 if full else SETTLE_NS
-        probe = loop_deck(vdd, probe_ref_ps, stop_ns, vvp, probe_release_ns, state, behavioural)
-        ngspice(run, probe, "loop_probe")
-        waves = measure.read_wrdata(run / "waves.txt", ["clkout", "fb", "ref"])
-        clock_edges = measure.crossings(*waves["clkout"], vdd / 2)
-        settled = [edge for edge in clock_edges if (SETTLE_NS - 8) * 1e-9 <= edge <= SETTLE_NS * 1e-9]
-        if len(settled) < 10:
-            raise BenchError("the oscillator is not running before release")
-        open_loop_hz = (len(settled) - 1) / (settled[-1] - settled[0])
-        correction = round((target_hz - open_loop_hz) / fine_step)
-        if correction == 0 and full:
-            break
-        full = correction == 0
-        fine += correction
-        if not 0 <= fine <= 255:
-            raise BenchError(f"the open-loop frequency needs fine code {fine}")
-    else:
-        raise BenchError(f"the open-loop frequency did not settle within {PROBE_ATTEMPTS} probes")
-    print(f"open_loop_error_mhz = {(open_loop_hz - target_hz) / 1e6:.3f}")
-    print(f"preset_fine_loop = {fine}")
-    ref_edges = measure.crossings(*waves["ref"], vdd / 2)
-    fb_edges = measure.crossings(*waves["fb"], vdd / 2)
-    cycles, _ = read_log(run / "logic.log")
-    read_ref = window_edge(ref_edges, cycles[first_active(cycles, probe_release_ns * 1e-9)][0])
-    wanted = read_ref + (TARGET_PS + PRESET_ERROR_PS) * 1e-12
-    chosen_fb = min(fb_edges, key=lambda edge: abs(edge - wanted))
-    shift_ps = (chosen_fb - wanted) * 1e12
-    if abs(shift_ps) > 2000:
-        raise BenchError(f"no FB edge within 2 ns of the wanted window ({shift_ps:.0f} ps)")
+    levels = {f"band{bit}": band >> bit & 1 for bit in range(6)}
+    levels.update({f"fine{bit}": fine >> bit & 1 for bit in range(8)})
+    levels.update({f"p{bit}": (N_HELD - 16) >> bit & 1 for bit in range(4)})
+    levels.update({"dco_en": 1, "bias_en": 1, "tdc_en": 1, "tdc_mode": 0})
+    state.update({name: level * vdd for name, level in levels.items()})
+    state = start_state(run, vdd, vvp, state)
 
     # CLOSED LOOP
-    release_ns = probe_release_ns + shift_ps / 1e3
-    stop_ns = release_ns + RUN_NS
-    deck = loop_deck(vdd, probe_ref_ps + shift_ps, stop_ns, vvp, release_ns, state, behavioural)
+    # A plan that fails leaves this file in place, so the run stops instead of running on held.
+    (run / "plan.txt").write_text("*ng_script\necho loop plan failed, see the log above\nquit 1\n")
+    for name in ("plan.json", "hold.txt", "waves.txt", "logic.log"):
+        (run / name).unlink(missing_ok=True)
+    deck = loop_deck(vdd, vvp, state, run_stop())
     ngspice(run, deck, "loop")
+    try:
+        plan = json.loads((run / "plan.json").read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"no release plan: {error}") from error
     waves = measure.read_wrdata(run / "waves.txt", ["clkout", "fb", "ref"])
     clock_edges = measure.crossings(*waves["clkout"], vdd / 2)
     fb_edges = measure.crossings(*waves["fb"], vdd / 2)
     ref_edges = measure.crossings(*waves["ref"], vdd / 2)
     cycles, launches = read_log(run / "logic.log")
-    active = first_active(cycles, release_ns * 1e-9)
-    read_ref = window_edge(ref_edges, cycles[active][0])
-    first_fb = min(fb_edges, key=lambda edge: abs(edge - read_ref - TARGET_PS * 1e-12))
-    print(f"preset_error_ps = {(first_fb - read_ref) * 1e12 - TARGET_PS:.2f}")
+    stop = plan["release"] + RUN_CYCLES * REF_PERIOD
+    if waves["clkout"][0][-1] < stop:
+        raise BenchError(f"the run ended at {waves['clkout'][0][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
 
-    # FIGURES
-    stop = stop_ns * 1e-9
-    rms = measure.phase_error_rms(clock_edges, target_hz, stop - LOCK_CYCLES / FREF_HZ, stop)
+    # HOLD
+    print(f"open_loop_error_codes = {(plan['open_loop_hz'] - fine_hz) / fine_step:.3f}")
+
+    # FIRST READING
+    first_window = min(ref_edges, key=lambda edge: abs(edge - plan["ref_start"] - plan["ref_delay"] - REF_PERIOD))
+    first_fb = min(fb_edges, key=lambda edge: abs(edge - first_window - TARGET_PS * 1e-12))
+    print(f"preset_error_ps = {(first_fb - first_window) * 1e12 - TARGET_PS:.2f}")
+    lines = readings(cycles, ref_edges, first_window, stop)
+
+    # LOCK
+    rms = measure.phase_error_rms(clock_edges, target_hz, stop - LOCK_CYCLES * REF_PERIOD, stop)
     print(f"phase_error_ps = {rms * 1e12:.3f}")
+    for mean in held_errors(lines):
+        print(f"held_error_lsb = {mean:.3f}")
 
-    counted = [edge for edge in fb_edges if edge >= first_fb][:COUNT_CYCLES + 1]
+    # DIVIDER COUNTS
+    counted = [edge for edge in fb_edges if edge >= first_fb - 1e-12][:COUNT_CYCLES + 1]
     moduli = []
     for edge in counted[:COUNT_CYCLES]:
-        loaded = [value for time, value in launches if time < edge - 1e-9]
+        loaded = [value for time, value, _saturated in launches if time < edge - 1e-9]
         if not loaded:
             raise BenchError("no P launched before an FB edge")
         moduli.append(16 + loaded[-1])
     print(f"count_errors = {measure.count_errors(counted, clock_edges, moduli)}")
 
-    first = cycles[active:active + COUNT_CYCLES]
-    errors = [error for _time, _fine, _band, error in first]
-    codes = [code for _time, code, _band, _error in first]
-    print(f"correction_sign = {measure.correction_sign(errors, codes, fine)}")
+    # CORRECTION SIGN AND RESPONSE
+    first = lines[:COUNT_CYCLES]
+    errors = [error for _edge, _fine, _band, error in first]
+    codes = [code for _edge, code, _band, _error in first]
+    print(f"correction_sign = {measure.correction_sign(errors, codes, fine_exact, SIGN_DEADBAND_LSB)}")
+    response = measure.phase_response(lines[:RESPONSE_CYCLES], fb_edges, TARGET_PS * 1e-12, fine_lsb_ps * 1e-12)
+    (run / "response.txt").write_text("# cycle window_ns reading_ps fb_ps\n" + "".join(
+        f"{index} {window * 1e9:.4f} {reading * 1e12:.3f} {edge * 1e12:.3f}\n"
+        for index, (window, reading, edge) in enumerate(response)))
 
-    print(f"devices = {device_count(run, deck)}")
+    print(f"saturated_readings = {saturated_readings(launches, first_window, stop)}")
+    blocks, kit = device_count(run, deck)
+    print(f"devices = {blocks}")
+    print(f"kit_cell_devices = {kit}")
     end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (end_cpu.ru_utime + end_cpu.ru_stime) - (start_cpu.ru_utime + start_cpu.ru_stime)
     print(f"cpu_s = {cpu:.0f}")
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plan", action="store_true", help="write the release plan in the current folder")
+    parser.add_argument("--vdd", type=float, default=0.7)
+    arguments = parser.parse_args()
+    if arguments.plan:
+        plan_main(arguments)
+        sys.exit(0)
     try:
         main()
     except (BenchError, measure.MeasureError, KeyError) as error:

@@ -1,3 +1,4 @@
+import struct
 import sys
 from pathlib import Path
 
@@ -10,21 +11,31 @@ import loop  # noqa: E402
 PERIOD_PS = 4000.0
 
 
-def write_log(path, cycles, extra=""):
+def write_log(path, cycles, extra="", saturated=()):
     lines = []
     for index in range(cycles):
-        lines.append(f"P {2000 + index * PERIOD_PS:.3f} {6 + index % 2}")
+        lines.append(f"P {2000 + index * PERIOD_PS:.3f} {6 + index % 2} {int(index in saturated)}")
         lines.append(f"C {4000 + index * PERIOD_PS:.3f} {122 + index} 45 {10 - index}")
     path.write_text("\n".join(lines) + "\n" + extra)
 
 
+# LOGIC LOG
+
 def test_log_is_read_with_launch_times(tmp_path):
     path = tmp_path / "logic.log"
-    write_log(path, 4)
+    write_log(path, 4, saturated=(2,))
     cycles, launches = loop.read_log(path)
     assert cycles[1] == (pytest.approx(8e-9), 123, 45, 9)
     assert launches[0][0] == pytest.approx(0.0)
-    assert [value for _time, value in launches] == [6, 7, 6, 7]
+    assert [value for _time, value, _saturated in launches] == [6, 7, 6, 7]
+    assert [saturated for _time, _value, saturated in launches] == [0, 0, 1, 0]
+
+
+def test_restarted_train_is_accepted(tmp_path):
+    path = tmp_path / "logic.log"
+    path.write_text("P 2000.0 6 0\nC 4000.0 122 45 0\nP 9000.0 6 0\nC 11000.0 122 45 0\nP 13000.0 6 0\n")
+    cycles, launches = loop.read_log(path)
+    assert len(cycles) == 2 and len(launches) == 3
 
 
 def test_edge_taken_twice_fails(tmp_path):
@@ -34,7 +45,8 @@ def test_edge_taken_twice_fails(tmp_path):
         loop.read_log(path)
 
 
-@pytest.mark.parametrize("extra", ["C 16000.0 125 45\n", "X 1 2 3 4\n", "C 16000.0 125 45 seven\n"])
+@pytest.mark.parametrize("extra", ["C 16000.0 125 45\n", "X 1 2 3 4\n", "C 16000.0 125 45 seven\n",
+                                   "P 18000.0 7\n", "P 18000.0 7 2\n"])
 def test_garbled_log_fails(tmp_path, extra):
     path = tmp_path / "logic.log"
     write_log(path, 3, extra=extra)
@@ -47,15 +59,129 @@ def test_missing_log_fails(tmp_path):
         loop.read_log(tmp_path / "logic.log")
 
 
-def test_window_edge_is_the_edge_before_the_reading():
-    ref_edges = [2e-9 + index * 4e-9 for index in range(6)]
-    # a cycle line logged on the fall after the edge at 14 ns shows the window of the edge at 10 ns
-    assert loop.window_edge(ref_edges, 16e-9) == pytest.approx(10e-9)
-    assert loop.window_edge(ref_edges, 20e-9) == pytest.approx(14e-9)
+# READINGS
 
-
-def test_first_active_skips_reset_and_zero_readings():
-    cycles = [(4e-9, 122, 45, 0), (8e-9, 122, 45, 0), (12e-9, 122, 45, 0), (16e-9, 126, 45, 10)]
-    assert loop.first_active(cycles, 5e-9) == 3
+def test_window_edge_is_two_rises_back():
+    ref_edges = [2e-9 + index * 4e-9 for index in range(8)]
+    # a cycle line logged on the fall after the rise at 18 ns shows the window of the rise at 10 ns
+    assert loop.window_edge(ref_edges, 20e-9, 2) == pytest.approx(10e-9)
+    assert loop.window_edge(ref_edges, 24e-9, 2) == pytest.approx(14e-9)
+    assert loop.window_edge(ref_edges, 20e-9, 1) == pytest.approx(14e-9)
     with pytest.raises(loop.BenchError):
-        loop.first_active(cycles[:3], 5e-9)
+        loop.window_edge(ref_edges, 8e-9, 2)
+
+
+def test_readings_start_at_the_first_window():
+    ref_edges = [2e-9 + index * 4e-9 for index in range(12)]
+    cycles = [(4e-9 + index * 4e-9, 120 + index, 44, index) for index in range(11)]
+    lines = loop.readings(cycles, ref_edges, 14e-9, 41e-9)
+    # the line at 24 ns is the first two rises after the window at 14 ns
+    assert lines[0] == (pytest.approx(14e-9), 125, 44, 5)
+    assert [line[3] for line in lines] == [5, 6, 7, 8, 9]
+    with pytest.raises(loop.BenchError):
+        loop.readings(cycles, ref_edges, 60e-9, 80e-9)
+
+
+def test_held_errors_take_the_last_two_halves_in_order():
+    lines = [(index * 4e-9, 128, 44, 0) for index in range(10)]
+    lines += [(index * 4e-9, 128, 44, 4) for index in range(10, 26)]
+    lines += [(index * 4e-9, 128, 44, -2) for index in range(26, 42)]
+    assert loop.held_errors(lines) == (pytest.approx(4.0), pytest.approx(-2.0))
+    lines[-16:], lines[-32:-16] = lines[-32:-16], lines[-16:]
+    assert loop.held_errors(lines) == (pytest.approx(-2.0), pytest.approx(4.0))
+    with pytest.raises(loop.BenchError):
+        loop.held_errors(lines[:31])
+
+
+def test_saturated_readings_count_windows_after_release():
+    # launch lines at REF rise minus half a period; the rise at m shows the window of rise m - 1
+    launches = [(2e-9 + index * 4e-9 - 2e-9, 6, int(index in (1, 3, 4))) for index in range(8)]
+    assert loop.saturated_readings(launches, 10e-9, 30e-9) == 2
+    assert loop.saturated_readings(launches, 2e-9, 30e-9) == 3
+    assert loop.saturated_readings(launches, 18e-9, 30e-9) == 0
+    with pytest.raises(loop.BenchError):
+        loop.saturated_readings(launches, 60e-9, 80e-9)
+
+
+# PLAN
+
+def test_plan_puts_fb_the_preset_error_after_the_first_window():
+    fb_period = 3.964e-9
+    fb_edges = [7.1e-9 + index * fb_period for index in range(3)]
+    ref_delay = 25e-12
+    ref_start, release = loop.plan_release(fb_edges, fb_period, 18e-9, ref_delay)
+    assert ref_start >= 18e-9
+    assert release == pytest.approx(ref_start - loop.RELEASE_LEAD)
+    window = ref_start + ref_delay + loop.REF_PERIOD
+    later = [edge for edge in (fb_edges[-1] + k * fb_period for k in range(10)) if edge > window]
+    assert (later[0] - window) * 1e12 == pytest.approx(loop.TARGET_PS + loop.PRESET_ERROR_PS, abs=1e-6)
+    assert ref_start - 18e-9 < fb_period
+
+
+def test_plan_needs_a_period():
+    with pytest.raises(loop.BenchError):
+        loop.plan_release([], 4e-9, 18e-9, 0)
+    with pytest.raises(loop.BenchError):
+        loop.plan_release([1e-9], 0.0, 18e-9, 0)
+
+
+def test_frequency_counts_whole_periods():
+    edges = [1e-9 + index / 5.55e9 for index in range(100)]
+    assert loop.frequency(edges, 2e-9, 12e-9) == pytest.approx(5.55e9, rel=1e-9)
+    with pytest.raises(loop.BenchError):
+        loop.frequency(edges, 2e-9, 2.5e-9)
+
+
+def test_written_plan_reads_the_hold(tmp_path):
+    vdd = 0.7
+    period = 1 / 5.5e9
+    fb_period = loop.N_HELD * period
+    rows = []
+    step = 2e-12
+    for index in range(int(loop.HOLD_STOP / step)):
+        time = index * step
+        clock = vdd if (time % period) < period / 2 else 0.0
+        fb = vdd if (time - 1e-9) % fb_period < 150e-12 and time > 1e-9 else 0.0
+        ref_phase = time - loop.REF_START - 20e-12
+        ref = vdd if ref_phase > 0 and ref_phase % loop.REF_PERIOD < loop.REF_PERIOD / 2 else 0.0
+        rows.append(f"{time:.6e} {clock} {time:.6e} {fb} {time:.6e} {ref}\n")
+    (tmp_path / "hold.txt").write_text("".join(rows))
+    plan = loop.write_plan(tmp_path, vdd)
+    assert plan["open_loop_hz"] == pytest.approx(5.5e9, rel=1e-3)
+    assert plan["fb_period"] == pytest.approx(fb_period, rel=1e-3)
+    assert plan["ref_delay"] == pytest.approx(20e-12, abs=3e-12)
+    text = (tmp_path / "plan.txt").read_text()
+    assert text.startswith("*ng_script\n") and "@vref[pulse]" in text and "@vrst[pulse]" in text
+
+
+def test_plan_fails_on_a_missing_hold(tmp_path):
+    with pytest.raises(loop.measure.MeasureError):
+        loop.write_plan(tmp_path, 0.7)
+
+
+# RAW FILE
+
+def write_raw(path, names, rows, points=None):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    body = b"".join(struct.pack(f"<{len(row)}d", *row) for row in rows)
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+
+
+def test_raw_last_point_by_name(tmp_path):
+    path = tmp_path / "state.raw"
+    write_raw(path, ["time", "v(vbp)", "xdco.s1p"], [(0.0, 0.2, 0.7), (1e-9, 0.24, 0.1)])
+    assert loop.read_raw_last(path) == {"time": 1e-9, "v(vbp)": 0.24, "xdco.s1p": 0.1}
+
+
+def test_raw_file_that_is_short_or_missing_fails(tmp_path):
+    path = tmp_path / "state.raw"
+    write_raw(path, ["time", "v(vbp)"], [(0.0, 0.2)], points=2)
+    with pytest.raises(loop.BenchError):
+        loop.read_raw_last(path)
+    path.write_text("Title: test\nNo. Variables: 2\n")
+    with pytest.raises(loop.BenchError):
+        loop.read_raw_last(path)
+    with pytest.raises(loop.BenchError):
+        loop.read_raw_last(tmp_path / "none.raw")

@@ -152,3 +152,30 @@ def test_garbled_wrdata_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["a", "b"])
+
+
+# PHASE RESPONSE
+
+def test_phase_response_scales_readings_and_finds_fb():
+    readings = [(10e-9, 128, 44, 12), (14e-9, 130, 44, -3)]
+    fb_edges = [10.33e-9, 14.2e-9, 18.3e-9]
+    response = measure.phase_response(readings, fb_edges, 300e-12, 2.6e-12)
+    assert response[0] == (10e-9, pytest.approx(31.2e-12), pytest.approx(30e-12))
+    assert response[1] == (14e-9, pytest.approx(-7.8e-12), pytest.approx(-100e-12))
+
+
+def test_phase_response_needs_fb_near_each_window():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_response([(10e-9, 128, 44, 1)], [20e-9], 300e-12, 2.6e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_response([], [10e-9], 300e-12, 2.6e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_response([(10e-9, 128, 44, 1)], [10.3e-9], 300e-12, 0.0)
+
+
+def test_correction_sign_against_a_fractional_preset():
+    # a code of 128 is below a preset of 128.3, so it does not oppose a late FB
+    assert measure.correction_sign([12, 8, 3], [131, 130, 129], 128.3, 2) == 1
+    assert measure.correction_sign([12, 8, 3], [131, 128, 129], 128.3, 2) == -1
+    # inside the deadband the code is not judged
+    assert measure.correction_sign([12, 8, 1], [131, 130, 128], 128.3, 2) == 1

@@ -1,107 +1,56 @@
 `timescale 1ps/1fs
-// Bench-only loop top: the logic plus behavioural blocks that stand in for transistor blocks not yet in the loop.
+// Bench-only loop top: the logic inside ngspice, with a cycle log for the loop bench.
 module loop_cosim (
-  input  wire [26:0] din,
-  output wire [17:0] dout_high,
+  input  wire [24:0] din,
+  output wire [15:0] dout_high,
   output wire [21:0] dout_low
 );
 
-  // din[24:0] as the logic's own vector, din[25] FB and din[26] DIVCLK from transistor blocks.
-  // dout_low as the logic's own, dout_high the phase error with the behavioural FB and CLK above it.
-  // Icarus's shim passes at most 32 bits a port, and the first node of a list is the top bit.
-
-  // Bridged inputs pass through an unknown level, so an edge counts only when the level is known.
-  wire ref_clk = din[0] === 1'b1;
-  wire fb_in = din[25] === 1'b1;
-  wire clock_in = din[26] === 1'b1;
-
-  reg use_dco, use_mmd, use_tdc;   // 1 where the behavioural block is in the loop
-  integer file, status, flag_dco, flag_mmd, flag_tdc;
-
-  initial begin
-    flag_dco = 0;
-    flag_mmd = 0;
-    flag_tdc = 0;
-    file = $fopen("blocks.txt", "r");
-    if (file == 0) begin
-      $display("loop_cosim: no blocks.txt");
-      $finish;
-    end
-    status = $fscanf(file, "%d %d %d", flag_dco, flag_mmd, flag_tdc);
-    $fclose(file);
-    if (status != 3) begin
-      $display("loop_cosim: blocks.txt has %0d of 3 flags", status);
-      $finish;
-    end
-    use_dco = flag_dco != 0;
-    use_mmd = flag_mmd != 0;
-    use_tdc = flag_tdc != 0;
-  end
-
-  wire [37:0] logic_out;
-  wire [24:0] logic_in;
-  wire        model_clk, model_fb;
-  wire        tdc_sign, tdc_ovf;
-  wire [4:0]  tdc_cnt;
-  wire [12:0] tdc_ph;
-  wire [2:0]  tdc_fl;
-
-  // BEHAVIOURAL BLOCKS
-  dco_model u_dco (
-    .en   (logic_out[20] & use_dco),
-    .band (logic_out[5:0]),
-    .fine (logic_out[13:6]),
-    .clk  (model_clk)
-  );
-
-  wire divider_clk = use_dco ? model_clk : clock_in;
-
-  mmd_model u_mmd (
-    .clk (divider_clk),
-    .p   (logic_out[17:14]),
-    .fb  (model_fb)
-  );
-
-  wire converter_fb = use_mmd ? model_fb : fb_in;
-
-  tdc_model u_tdc (
-    .\ref    (ref_clk),
-    .fb      (converter_fb),
-    .en      (logic_out[18] & use_tdc),
-    .mode    (logic_out[19]),
-    .sign    (tdc_sign),
-    .ovf     (tdc_ovf),
-    .cnt     (tdc_cnt),
-    .ph      (tdc_ph),
-    .fl      (tdc_fl)
-  );
+  // Icarus's shim passes at most 32 bits a port, and the first node of a list is the top bit, so
+  // the high part of the output comes first.
 
   // LOGIC
-  assign logic_in = use_tdc ? {tdc_fl, tdc_ph, tdc_cnt, tdc_ovf, tdc_sign, din[1:0]} : din[24:0];
-
   adpll_cosim u_logic (
-    .din       (logic_in),
-    .dout_high (logic_out[37:22]),
-    .dout_low  (logic_out[21:0])
+    .din       (din),
+    .dout_high (dout_high),
+    .dout_low  (dout_low)
   );
 
-  assign dout_high = {model_clk, model_fb, logic_out[37:22]};
-  assign dout_low  = logic_out[21:0];
+  // CONVERTER MONITOR
+  // A decode of its own on the converter pins, so the log does not depend on the logic's hierarchy.
+  logic signed [12:0] monitor_code;
+  logic [5:0]         monitor_zone;
+  logic               monitor_saturated;
 
-  // CYCLE LOG FOR THE BENCH
+  tdc_decode monitor (
+    .sign      (din[2]),
+    .ovf       (din[3]),
+    .cnt       (din[8:4]),
+    .ph        (din[21:9]),
+    .fl        (din[24:22]),
+    .code      (monitor_code),
+    .zone      (monitor_zone),
+    .saturated (monitor_saturated)
+  );
+
+  // CYCLE LOG
+  // An adc_bridge input between its thresholds reads as X, and both 0 to X and X to 1 are edges,
+  // so REF counts only when known.
+  wire ref_clk = din[0] === 1'b1;
   integer log_file;
+
   initial log_file = $fopen("logic.log", "w");
 
   // No delays here: d_cosim cannot take back a Verilog time step that ngspice rejects later.
-  // Fine code and phase error are logged at the falling edge after they settle, P at the rising edge
-  // after its launch.
+  // Fine code and phase error are logged at the falling edge after they settle. P is logged at the
+  // rising edge after its launch, with the converter pins as the logic registers them there.
   always @(negedge ref_clk) begin
-    $fdisplay(log_file, "C %0.3f %0d %0d %0d", $realtime, logic_out[13:6], logic_out[5:0], $signed(logic_out[37:22]));
+    $fdisplay(log_file, "C %0.3f %0d %0d %0d", $realtime, dout_low[13:6], dout_low[5:0], $signed(dout_high));
     $fflush(log_file);
   end
 
   always @(posedge ref_clk) begin
-    $fdisplay(log_file, "P %0.3f %0d", $realtime, logic_out[17:14]);
+    $fdisplay(log_file, "P %0.3f %0d %0d", $realtime, dout_low[17:14], monitor_saturated || din[3] === 1'b1);
     $fflush(log_file);
   end
 
