@@ -7,7 +7,7 @@ E {}
 C {asap7/nfet.sym} 0 0 0 0 {name=NT model=nmos_lvt l=40n nfin=2 m=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=t}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VBN}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 C {asap7/nfet.sym} 200 0 0 0 {name=NI1 model=nmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=o1}
@@ -39,23 +39,22 @@ C {lab_pin.sym} 20 170 0 0 {name=l25 lab=OUT}
 C {lab_pin.sym} 20 230 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} -20 200 0 0 {name=l27 lab=o2}
 C {lab_pin.sym} 20 200 0 0 {name=l28 lab=VSS}
-C {capa.sym} 0 500 0 0 {name=C1 value="\{0.15f*wire*cscale\}" m=1}
-C {lab_pin.sym} 0 470 0 0 {name=l29 lab=t}
-C {lab_pin.sym} 0 530 0 0 {name=l30 lab=VSS}
-C {capa.sym} 120 500 0 0 {name=C2 value="\{0.15f*wire*cscale\}" m=1}
-C {lab_pin.sym} 120 470 0 0 {name=l31 lab=o1}
-C {lab_pin.sym} 120 530 0 0 {name=l32 lab=VSS}
-C {capa.sym} 240 500 0 0 {name=C3 value="\{0.15f*wire*cscale\}" m=1}
-C {lab_pin.sym} 240 470 0 0 {name=l33 lab=o2}
-C {lab_pin.sym} 240 530 0 0 {name=l34 lab=VSS}
-C {capa.sym} 360 500 0 0 {name=C4 value="\{0.15f*wire*cscale\}" m=1}
-C {lab_pin.sym} 360 470 0 0 {name=l35 lab=OUT}
-C {lab_pin.sym} 360 530 0 0 {name=l36 lab=VSS}
+C {capa.sym} 0 700 0 0 {name=C1 value="\{0.15f*wire*cscale\}" m=1}
+C {lab_pin.sym} 0 670 0 0 {name=l29 lab=t}
+C {lab_pin.sym} 0 730 0 0 {name=l30 lab=VSS}
+C {capa.sym} 120 700 0 0 {name=C2 value="\{0.15f*wire*cscale\}" m=1}
+C {lab_pin.sym} 120 670 0 0 {name=l31 lab=o1}
+C {lab_pin.sym} 120 730 0 0 {name=l32 lab=VSS}
+C {capa.sym} 240 700 0 0 {name=C3 value="\{0.15f*wire*cscale\}" m=1}
+C {lab_pin.sym} 240 670 0 0 {name=l33 lab=o2}
+C {lab_pin.sym} 240 730 0 0 {name=l34 lab=VSS}
+C {capa.sym} 360 700 0 0 {name=C4 value="\{0.15f*wire*cscale\}" m=1}
+C {lab_pin.sym} 360 670 0 0 {name=l35 lab=OUT}
+C {lab_pin.sym} 360 730 0 0 {name=l36 lab=VSS}
 C {ipin.sym} -300 -280 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=INN}
-C {ipin.sym} -300 -240 0 0 {name=p3 lab=VBN}
+C {ipin.sym} -300 -240 0 0 {name=p3 lab=VB}
 C {opin.sym} -300 -220 0 0 {name=p4 lab=OUT}
 C {iopin.sym} -300 -200 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -180 0 0 {name=p6 lab=VSS}
-T {nmos pair for the 1/2 and 3/4 references} -300 -600 0 0 0.2 0.2 {}
-T {OUT low when INP is above INN} -300 -575 0 0 0.2 0.2 {}
+T {OUT is high when INN is above INP} -300 -600 0 0 0.2 0.2 {}

@@ -7,14 +7,14 @@ E {}
 C {asap7/pfet.sym} 0 0 0 0 {name=NH model=pmos_lvt l=20n nfin=16 m=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=hd}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VBP}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VBT}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 C {asap7/pfet.sym} 200 0 0 0 {name=NP model=pmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=hd}
 C {lab_pin.sym} 220 30 0 0 {name=l6 lab=Y}
 C {lab_pin.sym} 180 0 0 0 {name=l7 lab=A}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
-C {asap7/nfet.sym} 400 0 0 0 {name=NN model=nmos_lvt l=20n nfin=8 m=1}
+C {asap7/nfet.sym} 400 0 0 0 {name=NN model=nmos_lvt l=20n nfin=5 m=1}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=Y}
 C {lab_pin.sym} 420 30 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 380 0 0 0 {name=l11 lab=A}
@@ -25,10 +25,14 @@ C {lab_pin.sym} 0 330 0 0 {name=l14 lab=VSS}
 C {capa.sym} 120 300 0 0 {name=C2 value="\{0.15f*wire*cscale\}" m=1}
 C {lab_pin.sym} 120 270 0 0 {name=l15 lab=hd}
 C {lab_pin.sym} 120 330 0 0 {name=l16 lab=VSS}
+C {capa.sym} 240 300 0 0 {name=CL value="\{0.4f*cscale\}" m=1}
+C {lab_pin.sym} 240 270 0 0 {name=l17 lab=Y}
+C {lab_pin.sym} 240 330 0 0 {name=l18 lab=VSS}
 C {ipin.sym} -300 -280 0 0 {name=p1 lab=A}
-C {ipin.sym} -300 -260 0 0 {name=p2 lab=VBP}
+C {ipin.sym} -300 -260 0 0 {name=p2 lab=VBT}
 C {opin.sym} -300 -240 0 0 {name=p3 lab=Y}
 C {iopin.sym} -300 -220 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -200 0 0 {name=p5 lab=VSS}
-T {nfin 8 into the 4 fF hold load sets about 11 ps a stage} -300 -600 0 0 0.2 0.2 {}
-T {head nfin 16 starves lightly at the bias VBP} -300 -575 0 0 0.2 0.2 {}
+T {NN at 5 fins against the starved pull-up keeps rising and falling stages alike} -300 -600 0 0 0.2 0.2 {}
+T {head nfin 16 starves lightly at the bias VBT} -300 -575 0 0 0.2 0.2 {}
+T {CL sets the stage near 10.5 ps at tt} -300 -550 0 0 0.2 0.2 {}

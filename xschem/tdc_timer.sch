@@ -7,7 +7,7 @@ E {}
 C {asap7/pfet.sym} 0 0 0 0 {name=NP1 model=pmos_lvt l=40n nfin=1 m=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=t1}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VBP}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VBT}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 C {asap7/pfet.sym} 200 0 0 0 {name=NP2 model=pmos_lvt l=40n nfin=1 m=1}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=t1}
@@ -29,9 +29,9 @@ C {capa.sym} 240 300 0 0 {name=CT value="\{12f*cscale\}" m=1}
 C {lab_pin.sym} 240 270 0 0 {name=l17 lab=TM}
 C {lab_pin.sym} 240 330 0 0 {name=l18 lab=VSS}
 C {ipin.sym} -300 -280 0 0 {name=p1 lab=CLOSEDB}
-C {ipin.sym} -300 -260 0 0 {name=p2 lab=VBP}
+C {ipin.sym} -300 -260 0 0 {name=p2 lab=VBT}
 C {opin.sym} -300 -240 0 0 {name=p3 lab=TM}
 C {iopin.sym} -300 -220 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -200 0 0 {name=p5 lab=VSS}
-T {VBP current ramps TM after the window closes} -300 -600 0 0 0.2 0.2 {}
+T {VBT current ramps TM after the window closes} -300 -600 0 0 0.2 0.2 {}
 T {the ramp sets when the outputs are captured} -300 -575 0 0 0.2 0.2 {}

@@ -8,16 +8,16 @@ tdc window conversion
 .param tref=1.5n
 .param tfb={tref+window_ps*1p}
 .param tend={max(tref,tfb)+2.5n+mode*4n}
+.param vbt_start=0.24
 
 * SUPPLY AND BIAS
-* A diode-connected pmos with a 40n sink stands in for the bias block.
-VDD VDD 0 {vdd}
-NBP VBP VBP VDD VDD pmos_lvt l=20n nfin=2
-NBN VBP VDD 0 0 nmos_lvt l=40n nfin=1
-CBP VBP 0 {0.15f*wire*cscale}
+* The supply ramps over 50 ps, as the ladder's capacitors need. VBT starts near its settled level, because its 1 pF filter takes about 10 ns from zero.
+VDD VDD 0 PWL(0 0 50p {vdd})
+XBIAS VDD 0 EN VBP VBT bias
+.ic v(vbt)={vbt_start} v(vbp)={vbt_start}
 
 * STIMULUS
-* Each source is inverted by a kit inverter, so the PULSE sources are active low.
+* Each PULSE source drives the block through an inverter of kit devices, so the sources are active low.
 VENB ENBI 0 PULSE({vdd} 0 0.2n 15p 15p 100n 200n)
 VREFB REFI 0 PULSE({vdd} 0 {tref} 15p 15p 2n 4n)
 VFBB FBI 0 PULSE({vdd} 0 {tfb} 15p 15p 2n 4n)
@@ -33,35 +33,36 @@ CREF REF 0 {0.15f*wire*cscale}
 CFB FB 0 {0.15f*wire*cscale}
 
 * CONVERTER
-X1 VDD 0 VBP EN MODE REF FB SIGN OVF CNT0 CNT1 CNT2 CNT3 CNT4
+X1 VDD 0 VBT EN MODE REF FB SIGN OVF CNT0 CNT1 CNT2 CNT3 CNT4
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11 PH12 FL0 FL1 FL2 tdc
 
 * OUTPUT LOAD
-CSIGN SIGN 0 {0.15f*wire*cscale}
-COVF OVF 0 {0.15f*wire*cscale}
-CCNT0 CNT0 0 {0.15f*wire*cscale}
-CCNT1 CNT1 0 {0.15f*wire*cscale}
-CCNT2 CNT2 0 {0.15f*wire*cscale}
-CCNT3 CNT3 0 {0.15f*wire*cscale}
-CCNT4 CNT4 0 {0.15f*wire*cscale}
-CPH0 PH0 0 {0.15f*wire*cscale}
-CPH1 PH1 0 {0.15f*wire*cscale}
-CPH2 PH2 0 {0.15f*wire*cscale}
-CPH3 PH3 0 {0.15f*wire*cscale}
-CPH4 PH4 0 {0.15f*wire*cscale}
-CPH5 PH5 0 {0.15f*wire*cscale}
-CPH6 PH6 0 {0.15f*wire*cscale}
-CPH7 PH7 0 {0.15f*wire*cscale}
-CPH8 PH8 0 {0.15f*wire*cscale}
-CPH9 PH9 0 {0.15f*wire*cscale}
-CPH10 PH10 0 {0.15f*wire*cscale}
-CPH11 PH11 0 {0.15f*wire*cscale}
-CPH12 PH12 0 {0.15f*wire*cscale}
-CFL0 FL0 0 {0.15f*wire*cscale}
-CFL1 FL1 0 {0.15f*wire*cscale}
-CFL2 FL2 0 {0.15f*wire*cscale}
+* Every output drives a kit inverter, as it drives the logic's input.
+XLSIGN 0 VDD SIGN LSIGN INVxp33_ASAP7_75t_L
+XLOVF 0 VDD OVF LOVF INVxp33_ASAP7_75t_L
+XLCNT0 0 VDD CNT0 LCNT0 INVxp33_ASAP7_75t_L
+XLCNT1 0 VDD CNT1 LCNT1 INVxp33_ASAP7_75t_L
+XLCNT2 0 VDD CNT2 LCNT2 INVxp33_ASAP7_75t_L
+XLCNT3 0 VDD CNT3 LCNT3 INVxp33_ASAP7_75t_L
+XLCNT4 0 VDD CNT4 LCNT4 INVxp33_ASAP7_75t_L
+XLPH0 0 VDD PH0 LPH0 INVxp33_ASAP7_75t_L
+XLPH1 0 VDD PH1 LPH1 INVxp33_ASAP7_75t_L
+XLPH2 0 VDD PH2 LPH2 INVxp33_ASAP7_75t_L
+XLPH3 0 VDD PH3 LPH3 INVxp33_ASAP7_75t_L
+XLPH4 0 VDD PH4 LPH4 INVxp33_ASAP7_75t_L
+XLPH5 0 VDD PH5 LPH5 INVxp33_ASAP7_75t_L
+XLPH6 0 VDD PH6 LPH6 INVxp33_ASAP7_75t_L
+XLPH7 0 VDD PH7 LPH7 INVxp33_ASAP7_75t_L
+XLPH8 0 VDD PH8 LPH8 INVxp33_ASAP7_75t_L
+XLPH9 0 VDD PH9 LPH9 INVxp33_ASAP7_75t_L
+XLPH10 0 VDD PH10 LPH10 INVxp33_ASAP7_75t_L
+XLPH11 0 VDD PH11 LPH11 INVxp33_ASAP7_75t_L
+XLPH12 0 VDD PH12 LPH12 INVxp33_ASAP7_75t_L
+XLFL0 0 VDD FL0 LFL0 INVxp33_ASAP7_75t_L
+XLFL1 0 VDD FL1 LFL1 INVxp33_ASAP7_75t_L
+XLFL2 0 VDD FL2 LFL2 INVxp33_ASAP7_75t_L
 
-.options method=trap
+.options method=trap klu
 .tran 2p {tend} uic
 
 .control
@@ -102,10 +103,10 @@ let out_fl = 1*(b_fl0 gt half) + 2*(b_fl1 gt half) + 4*(b_fl2 gt half)
 
 * STAGE DELAY
 * The front runs on to node 12 even after a short window closes, so the first half period is always there.
-meas tran topen when v(x1.w)=$&half rise=1
+meas tran topen when v(x1.w)=$&half rise=1 td=0.5n
 meas tran t0 when v(x1.n0)=$&half cross=1 td=$&topen
 meas tran t12 when v(x1.n12)=$&half cross=1 td=$&topen
-meas tran tclose when v(x1.w)=$&half fall=1
+meas tran tclose when v(x1.w)=$&half fall=1 td=$&topen
 let stage = (t12 - t0)/12
 let halves = floor((tclose - t0)/(13*stage))
 if halves ge 3
