@@ -29,7 +29,7 @@ DETAIL_FINES = (128, 0, 64, 112, 127, 144, 192, 255)
 BAND_REACH = 8
 SWEEP_STEP_PS = 2.0
 KICK_STEP_PS = 1.0
-KICKS = 24
+KICKS = 20
 BIAS_POINTS = 12
 RING_NODES = 6
 TABLE_STEP = 1 / 8                        # table entries in 1/8 fine LSB
@@ -171,7 +171,7 @@ def main():
     plant = (fit, stage_s * 1e12, corner_temp, stage_coefficient, DIVIDER_DELAY_PS)
 
     # COLD START, AND WAKES ACROSS 60 C BOTH WAYS
-    records, wakes = scenarios.relock_run(*plant, run / "harness" / "relock")
+    records, wakes = scenarios.relock_run(*plant, run / "harness")
     direction, relock, locked = scenarios.worst_relock(wakes)
     if not locked:
         print(f"model bench: no lock within {relock:.2f} us of the wake {direction}", file=sys.stderr)
@@ -218,7 +218,7 @@ def main():
 
         # TEMPERATURE RAMP
         phase, events, steps = scenarios.ramp_run(fit, stage_s * 1e12, stage_coefficient, DIVIDER_DELAY_PS,
-                                                  run / "harness" / "ramp")
+                                                  run / "harness")
         print(f"ramp_band_steps = {steps}")
         print(f"ramp_phase_ps = {phase:.3f}")
         print(f"ramp_lol = {events}")

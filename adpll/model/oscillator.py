@@ -7,7 +7,7 @@ import numpy as np
 BAND_BITS = 6
 FINE_BITS = 8
 FINE_REFERENCE = 128
-SETTLE_S = 8e-9     # the bias node's 1 pF takes about 7 ns to stop moving the ring
+SETTLE_S = 6e-9     # the ring's start-up kick on VBP settles to 0.2 MHz in about 6 ns
 SEGMENT_S = 1.4e-9
 SKIP_S = 0.4e-9     # after each code change
 EDGE_S = 100e-12    # ideal fast steps on the bank gates stall the time step

@@ -12,7 +12,7 @@ FRACTION_BITS = 20
 LOCK_TARGET_PS = 300.0
 SPUR_CHANNELS = {"22+2^-12": 22 + 2**-12, "22+2^-10": 22 + 2**-10, "22+2^-8": 22 + 2**-8, "22+2^-6": 22 + 2**-6}
 SPUR_SETTLE_CYCLES = 1024
-SPUR_RECORD_CYCLES = 1 << 15     # eight periods of the slowest channel's MASH pattern
+SPUR_RECORD_CYCLES = 1 << 14     # four periods of the slowest channel's MASH pattern
 COLD_START_CYCLES = 18000        # cold start, calibration, fill and lock, with about 1,000 cycles to spare
 CYCLE_S = 1 / FREF_HZ
 CHANNEL_N = 22.0
@@ -170,8 +170,8 @@ def ramp_run(fit, stage_ps, coefficient, divider_delay_ps, workdir):
 
 
 def worst_spur(fit, stage_ps, temp_c, coefficient, divider_delay_ps, workdir):
-    results = {name: spur_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, ratio, workdir / f"spur{index}")
-               for index, (name, ratio) in enumerate(SPUR_CHANNELS.items())}
+    results = {name: spur_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, ratio, workdir)
+               for name, ratio in SPUR_CHANNELS.items()}
     return spur.worst_of(results), results
 
 

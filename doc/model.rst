@@ -1,0 +1,48 @@
+Loop model
+==========
+
+The loop model is sampled once a reference cycle. It runs the RTL of ``adpll_ctrl`` in Icarus through cocotb against a behavioural plant (``adpll/model/plant.py``), and the plant takes its oscillator curve, converter stage delay and temperature behaviour from block simulations that the model bench (``benches/model.py``) makes at the same corner in the same run. Nothing is carried between corners or between benches.
+
+Fits at each corner
+-------------------
+
+We fit the blocks from sparse points, with one transient for each set of points:
+
+- The oscillator (``dco_sweep.sp``) steps its codes inside one transient and reads the frequency of each segment. Four coarse bands place the channel band, then every band within ±8 of it and eight fine codes on it are measured at the corner's temperature, and a few bands and fine codes at the other two of -40, 25 and 105 °C.
+- The ring's period is the band's period plus the fine bank's increment, with a temperature factor for each and a quadratic in temperature through the three points. Each band step near the channel is kept as measured, so the binary carries of the band bank stay in the model.
+- The converter's stage delay comes from ``tdc_window.sp`` at the corner's temperature and at the farthest of the three, which gives its temperature coefficient. The 52 zones are a quarter stage each.
+- The divider delay is a fixed 23 ps. In the model it only moves the lock point.
+
+The fit is checked against the fine bank's ends at the other two temperatures, which take no part in it (``osc_fit_error_mhz``).
+
+Figures
+-------
+
+Every figure of the model bench comes from the model, with the fitted inputs above. None comes from transistors in the loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is made
+   * - ``bandwidth_mhz``, ``peaking_db``
+     - |H(z)| of the sampled loop with two cycles of latency, at the loop gain that the logic's own cold start calibrated (NORM after the run, times the true converter gain and the fitted fine step near the loop's code)
+   * - ``relock_us``
+     - Cold start at the corner's temperature on 5.5 GHz, standby across a 60 °C change, wake, then standby back to the corner's temperature and wake again. Time from the wake to LOCK, worst of the two
+   * - ``spur_dbc``
+     - Cold start with its foreground fill on each near-integer channel (22 + 2^-12, 2^-10, 2^-8 and 2^-6), then 16,384 cycles of the oscillator's phase against the ideal clock. The strongest tone, summed over its Hann main lobe, worst of the four channels. The plant is noiseless, so limit cycles are not dithered away
+   * - ``ramp_phase_ps``, ``ramp_lol`` (tt)
+     - Cold start at -40 °C on 5.5 GHz, then 105 °C reached in 1 ms. The largest phase excursion from the locked phase before the ramp, and the LOL events
+   * - ``jitter_ps`` (tt)
+     - Estimate on N = 22.2 from 10 kHz to 100 MHz, root sum of the sources below
+
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from simulated sensitivities and device noise:
+
+- Oscillator. Twenty charge kicks of 5 fC into OUTP, one every four periods, walk across the cycle in one transient and give the impulse sensitivity. ``.noise`` on the last stage with its banks, opened at twelve bias points of the cycle, gives the white and flicker noise current at the output. The six nodes of the ring are taken as equal, shifted in phase. The head, the foot, the bias and the buffer are not among the sources.
+- Converter quantization, from the zone widths, at the detector.
+- Oscillator quantization, the fine code's rounding held for a cycle.
+- MASH residue after cancellation, with the converter gain error that the logic's calibration left.
+- Table residue, the rms of the table that the fill left on a converter with equal zones.
