@@ -62,9 +62,10 @@ Model
 
 Runs named ``model`` are the model bench (``benches/model.py``) under ``signoff sim`` at the corner named.
 
-- **The sweep deck stopped with "timestep too small" where several fine bits changed at once.** The code sources stepped in 15 ps, and the ideal edges on the banks' large varactor and switch gates collapsed the time step. The edges now take 100 ps, well inside the 0.4 ps skipped after each code change. Run: ``model`` at tt, ``dco_detail`` at the step from fine 112 to 127.
+- **The sweep deck stopped with "timestep too small" where several fine bits changed at once.** The code sources stepped in 15 ps, and the ideal edges on the banks' large varactor and switch gates collapsed the time step. The edges now take 100 ps, well inside the 0.4 ns skipped after each code change. Later the coarse sweep stopped the same way at every corner, at the breakpoint where BAND4 and BAND5 swap, and ``minbreak=10f`` (as in ``mmd_count.sp``) cleared it. Runs: ``model`` at tt, ``dco_detail`` at the step from fine 112 to 127, and ``dco_coarse`` at 7.4 ns at tt, ss and ff.
 - **The same code read 2.6 MHz apart at the start and at the end of one sweep.** The ring's start-up kick moved VBP, and its 1 pF node took about 7 ns to settle, so the first segment still drifted by about 1 MHz a ns. Every sweep held its first code for 8 ns before it measured. With the wider VBP branch the drift is within 0.2 MHz after 6 ns, which the sweeps now wait. Runs: 30 ns and 12 ns scratch decks at BAND 44, FINE 128, before and after the bias change.
 - **The temperature fit missed the fine codes at the other temperatures by 4.6 MHz.** The fine increment was scaled with the ring's own temperature factor, but the varactors of the fine bank move with temperature on their own. The fine increment now has its own factor, fitted from fine codes 64 and 192 at each temperature, and the bank's ends (0 and 255) are kept out of the fit as its check. Run: ``model`` at tt.
 - **The sweep failed at ss with "segment 0 has 2 rising edges".** Band 8 runs near 1.7 GHz at ss, so a 1 ns segment held one period. The coarse bands are now 16, 32, 48 and 63, and a segment needs two edges. Run: ``model`` at ss.
 - **Open: at ff the loop gain after calibration is 0.88.** The band search reads the fine step from codes 64 and 192, and at ff the loop runs at code 139 where the step is 12% smaller, because the fine bank's varactors are not linear in code. The bandwidth is still 4.8 MHz, but the plan allows the fine step 5% of the ±10% loop gain error. Run: ``model`` at ff.
 - **Open: the temperature fit misses the bank's ends by up to 12 MHz at ss.** The fine increment's temperature factor comes from codes 64 and 192 only. Relock and the ramp use codes near the middle of the bank, where the fit is exact at its points. Run: ``model`` at ss.
+- **Open: the temperature ramp loses lock at -24 °C at tt.** The fitted ring at tt drifts by about 6.5 MHz a degree (0.12% a degree, four times the analytic curve that the logic was first tried on), so the fine code reaches the top of the bank about 16 °C into the ramp. At that in-lock band step the band moved from 41 to 42 one cycle before the fine code took the learnt offset, and with the integral still at its clamp a second step to 43 followed in the next cycle. From then on the band cycles through 41, 42 and 43, LOL is raised and the phase runs away. The band step needs a hold-off of at least the loop's latency, with the band and the fine offset applied on the same edge. Run: ``model`` at tt, ramp records from cycle 46,712.

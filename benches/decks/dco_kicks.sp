@@ -46,7 +46,7 @@ CDIV DIVB 0 {0.15f*wire*cscale}
 NVBT VDDL VBT VDDL VDDL pmos_lvt l=20n nfin=216 m=1 $ converter heads on VBT
 CVBT VBT 0 {0.15f*wire*cscale}
 
-.options method=trap
+.options method=trap minbreak=10f
 .tran 1p {tstop} 0 {max_step}
 
 .control
