@@ -47,7 +47,7 @@ RESPONSE_CYCLES = 25
 SIGN_DEADBAND_LSB = 2      # a reading this small moves the code by under half a step
 
 BUFFER = "HB1xp67_ASAP7_75t_L"   # kit buffer from logic to block
-LOAD = "INVxp33_ASAP7_75t_L"     # kit input that a block output drives into the logic
+LOGIC_PIN_FF = 0.28              # input of the logic's kit cells (INVxp33, Liberty at tt)
 LOGIC_IN = (["ref", "rst_n", "sign", "ovf"] + [f"cnt{bit}" for bit in range(5)]
             + [f"ph{bit}" for bit in range(13)] + [f"fl{bit}" for bit in range(3)])
 LOGIC_OUT = ([f"band{bit}" for bit in range(6)] + [f"fine{bit}" for bit in range(8)] + [f"p{bit}" for bit in range(4)]
@@ -81,6 +81,9 @@ def oscillator_deck(params):
                               f"X{match[1]}_DRIVE 0 VDD {match[2]}_logic {match[2]} {BUFFER}", deck)
     if found != 16:
         raise BenchError(f"dco_freq.sp: {found} of 16 code and enable sources found")
+    deck, found = re.subn(r"(?m)^\.options method=trap\s*$", ".options method=trap klu", deck)
+    if found != 1:
+        raise BenchError("dco_freq.sp has no .options line for trapezoidal integration")
     return deck
 
 
@@ -93,8 +96,9 @@ def oscillator_frequency(run, band, fine):
 def oscillator_codes(run, target_hz):
     """Band, fine step and the fine code nearest the target, from short runs of the oscillator's deck.
 
-    The band is the one whose mid code lies nearest the target and the step is the mean over codes 64
-    to 192. A short run reads a few codes off the settled ring, which only the code's choice sees.
+    The band is the one whose mid code lies nearest the target, and the step is the mean over the 64
+    codes from mid-range towards the target. A short run reads the ring a few codes off its settled
+    frequency, which only the choice of code sees.
     """
     band = BAND_GUESS
     frequencies = {}
@@ -106,7 +110,8 @@ def oscillator_codes(run, target_hz):
             break
         band += step
     band = min(frequencies, key=lambda code: abs(frequencies[code] - target_hz))
-    fine_step = (oscillator_frequency(run, band, 192) - oscillator_frequency(run, band, 64)) / 128
+    side = 64 if target_hz >= frequencies[band] else -64
+    fine_step = (oscillator_frequency(run, band, 128 + side) - frequencies[band]) / side
     if fine_step <= 0:
         raise BenchError(f"fine step {fine_step:.3g} Hz on band {band} is not positive")
     fine = round(128 + (target_hz - frequencies[band]) / fine_step)
@@ -219,8 +224,12 @@ def loop_deck(vdd, vvp, state, stop, start=False):
         "* KIT CELLS BETWEEN LOGIC AND BLOCKS",
     ]
     lines += [f"XB_{name} vss vdd drive_{name} {name.upper()} {BUFFER}" for name in DRIVES]
-    lines += [f"XL_{name.lower()} vss vdd {name} load_{name.lower()} {LOAD}" for name in CONVERTER_OUT]
-    lines += [f"XL_fbcnt{bit} vss vdd fbcnt{bit} load_fbcnt{bit} {LOAD}" for bit in range(8)]
+    lines += [
+        "* The logic's input pins load the converter and FBCNT as capacitors, because a kit cell for",
+        "* each pin costs about a twentieth of the run and draws nothing from the blocks but its charge.",
+    ]
+    lines += [f"CL_{name.lower()} {name} vss {LOGIC_PIN_FF}f" for name in CONVERTER_OUT]
+    lines += [f"CL_fbcnt{bit} fbcnt{bit} vss {LOGIC_PIN_FF}f" for bit in range(8)]
     lines += [
         "",
         "* ANALOG BLOCKS",
