@@ -16,7 +16,7 @@ module adpll_cosim (
   // filter's integral in 2^-24 fine code, a signed 32-bit value that is sign-extended.
   string            name, suffix;
   integer           file, status, value, index;
-  logic [6:0]       ctrl_value;
+  logic [7:0]       ctrl_value;
   logic [5:0]       band_value;
   logic [7:0]       fine_value;
   logic [4:0]       n_int_value;
@@ -54,7 +54,7 @@ module adpll_cosim (
         if (index < 0 || index > 51)
           $fatal(1, "adpll_cosim: no table entry %s", name);
         table_value[index] = 8'(value);
-      end else if (name == "CTRL")     ctrl_value   = 7'(value);
+      end else if (name == "CTRL")     ctrl_value   = 8'(value);
       else if (name == "BAND")         band_value   = 6'(value);
       else if (name == "FINE")         fine_value   = 8'(value);
       else if (name == "N_INT")        n_int_value  = 5'(value);
@@ -109,6 +109,8 @@ module adpll_cosim (
     .tdc_cnt        (din[8:4]),
     .tdc_ph         (din[21:9]),
     .tdc_fl         (din[24:22]),
+    .fbcnt          (8'd0),
+    .standby        (1'b0),
     .band           (band),
     .fine           (fine),
     .p              (p),
@@ -116,6 +118,9 @@ module adpll_cosim (
     .tdc_mode       (tdc_mode),
     .dco_en         (dco_en),
     .bias_en        (bias_en),
+    .lock           (),
+    .lol            (),
+    .cal_fail       (),
     .reg_address    (8'd0),
     .reg_write_data (16'd0),
     .reg_write      (1'b0),

@@ -18,7 +18,7 @@ module tb_adpll_ctrl;
   logic [2:0]         tdc_fl;
 
   // Integer channel, so the residue stays at zero.
-  adpll_ctrl #(.N_FRAC_RESET(20'd0)) dut (
+  adpll_ctrl #(.CTRL_RESET(8'h39), .N_FRAC_RESET(20'd0)) dut (
     .ref_clk        (ref_clk),
     .rst_n          (rst_n),
     .tdc_sign       (1'b0),
@@ -26,6 +26,8 @@ module tb_adpll_ctrl;
     .tdc_cnt        (tdc_cnt),
     .tdc_ph         (tdc_ph),
     .tdc_fl         (tdc_fl),
+    .fbcnt          (8'd0),
+    .standby        (1'b0),
     .band           (band),
     .fine           (fine),
     .p              (p),
@@ -33,6 +35,9 @@ module tb_adpll_ctrl;
     .tdc_mode       (tdc_mode),
     .dco_en         (dco_en),
     .bias_en        (bias_en),
+    .lock           (),
+    .lol            (),
+    .cal_fail       (),
     .reg_address    (reg_address),
     .reg_write_data (reg_write_data),
     .reg_write      (reg_write),
