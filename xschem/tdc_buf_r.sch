@@ -19,7 +19,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=q1}
 C {lab_pin.sym} 420 30 0 0 {name=l10 lab=q2}
 C {lab_pin.sym} 380 0 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
-C {asap7/pfet.sym} 600 0 0 0 {name=NFB model=pmos_lvt l=20n nfin=2 m=1}
+C {asap7/pfet.sym} 600 0 0 0 {name=NFB model=pmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=q2}
 C {lab_pin.sym} 620 30 0 0 {name=l14 lab=OUT}
 C {lab_pin.sym} 580 0 0 0 {name=l15 lab=OUT}
@@ -105,6 +105,8 @@ C {opin.sym} -300 -220 0 0 {name=p4 lab=OUT}
 C {iopin.sym} -300 -200 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -180 0 0 {name=p6 lab=VSS}
 T {unity buffer: the selected sampler's NRI is the other input} -300 -600 0 0 0.2 0.2 {}
-T {NQ1 and NQ2 match the two selection switches in series with each sampler's input} -300 -575 0 0 0.2 0.2 {}
-T {X rises while a rising node is selected. Otherwise NPD pulls OUT to ground, below every rising level} -300 -550 0 0 0.2 0.2 {}
-T {NSU pulls VBR to VDD when NS carries no current} -300 -525 0 0 0.2 0.2 {}
+T {NFB at half the input's width sets OUT about 25 mV below the held node, which moves taps 1 to 3 of the ladder} -300 -575 0 0 0.2 0.2 {}
+T {onto a rising node's quarter points} -300 -550 0 0 0.2 0.2 {}
+T {NQ1 and NQ2 match the two selection switches in series with each sampler's input} -300 -525 0 0 0.2 0.2 {}
+T {X rises while a rising node is selected. Otherwise NPD pulls OUT to ground, below every rising level} -300 -500 0 0 0.2 0.2 {}
+T {NSU pulls VBR to VDD when NS carries no current} -300 -475 0 0 0.2 0.2 {}

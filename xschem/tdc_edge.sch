@@ -69,6 +69,11 @@ C {lab_pin.sym} 20 370 0 0 {name=l49 lab=QB}
 C {lab_pin.sym} 20 430 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} -20 400 0 0 {name=l51 lab=Q}
 C {lab_pin.sym} 20 400 0 0 {name=l52 lab=VSS}
+C {asap7/nfet.sym} 200 400 0 0 {name=NQA model=nmos_lvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 220 370 0 0 {name=l67 lab=A}
+C {lab_pin.sym} 220 430 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 180 400 0 0 {name=l69 lab=QUALB}
+C {lab_pin.sym} 220 400 0 0 {name=l70 lab=VSS}
 C {capa.sym} 0 700 0 0 {name=C1 value="\{0.15f*wire*cscale\}" m=1}
 C {lab_pin.sym} 0 670 0 0 {name=l53 lab=a1}
 C {lab_pin.sym} 0 730 0 0 {name=l54 lab=VSS}
@@ -101,3 +106,4 @@ C {iopin.sym} -300 -140 0 0 {name=p8 lab=VSS}
 T {A arms only while CK is low, so a clock that is high} -300 -600 0 0 0.2 0.2 {}
 T {when reset ends does not set Q} -300 -575 0 0 0.2 0.2 {}
 T {40n keeper, the set stack and reset overpower it} -300 -550 0 0 0.2 0.2 {}
+T {NQA holds A low while QUALB is high, so leakage cannot arm the flop before it is qualified} -300 -525 0 0 0.2 0.2 {}

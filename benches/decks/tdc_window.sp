@@ -11,10 +11,11 @@ tdc window conversion
 .param vbt_start=0.24
 
 * SUPPLY AND BIAS
-* The supply ramps over 50 ps, as the ladder's capacitors need. VBT starts near its settled level, because its 1 pF filter takes about 10 ns from zero.
+* The supply ramps over 50 ps, as the ladder's capacitors need. The bias is enabled throughout, as in the start-up
+* sequence, and VBT starts at its operating point (vbt_start), because its 1 pF filter takes about 10 ns from zero.
 VDD VDD 0 PWL(0 0 50p {vdd})
-XBIAS VDD 0 EN VBP VBT bias
-.ic v(vbt)={vbt_start} v(vbp)={vbt_start}
+XBIAS VDD 0 VDD VBP VBT bias
+.ic v(vbt)={vbt_start} v(vbp)={vbt_start} v(xbias.vref)={vbt_start}
 
 * STIMULUS
 * Each PULSE source drives the block through an inverter of kit devices, so the sources are active low.

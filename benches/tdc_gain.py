@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from adpll import tdc  # noqa: E402
+from adpll.ngspice import BenchError, deck_from, figure, prepare, run_deck  # noqa: E402
+
+WINDOW_PS = 300
+OUTPUTS = (["sign", "ovf", "cnt", "ph", "fl"])
+
+
+def conversion(run, name, **params):
+    values = run_deck(run, deck_from("tdc_window.sp", params), name)
+    word = {key: int(figure(values, key, "tdc_window.sp")) for key in OUTPUTS}
+    code, _ = tdc.decode(**word)
+    return word, code, figure(values, "stage_ps", "tdc_window.sp")
+
+
+def main():
+    run = prepare(Path(os.environ.get("SIGNOFF_DIR", "build/tdc_gain")))
+    values = run_deck(run, (ROOT / "benches" / "decks" / "tdc_bias.sp").read_text(), "tdc_bias")
+    vbt = figure(values, "vbt_v", "tdc_bias.sp")
+
+    # GAIN WINDOW, REF TO THE NEXT REF
+    gain, gain_code, stage = conversion(run, "tdc_mode", window_ps=WINDOW_PS, mode=1, vbt_start=vbt)
+
+    # FB FIRST AGAINST REF FIRST
+    _, ref_first, _ = conversion(run, "tdc_ref_first", window_ps=WINDOW_PS, mode=0, vbt_start=vbt)
+    fb_word, fb_first, _ = conversion(run, "tdc_fb_first", window_ps=-WINDOW_PS, mode=0, vbt_start=vbt)
+    if not fb_word["sign"]:
+        raise BenchError("an FB-first window read without SIGN")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"stage_ps = {stage:.3f}")
+    print(f"window_code = {gain_code}")
+    print(f"periods = {gain['cnt']}")
+    print(f"ovf = {gain['ovf']}")
+    print(f"ref_first_code = {ref_first}")
+    print(f"fb_first_code = {fb_first}")
+    print(f"fb_first_error_lsb = {abs(-fb_first - ref_first)}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, tdc.ConverterError) as error:
+        print(f"tdc_gain: {error}", file=sys.stderr)
+        sys.exit(1)
