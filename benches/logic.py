@@ -52,6 +52,9 @@ def plant_setup(options):
         edges = plant.random_zone_edges(stage, float(options.pop("zone_spread")), int(options.pop("zone_seed")))
     arguments["zone_edges_ps"] = edges
     temperature = [(cycle * CYCLE_S, temp) for cycle, temp in options.pop("temperature", [])]
+    for name in ("jitter_ps", "window_noise_ps", "seed"):
+        if name in options:
+            arguments[name] = options.pop(name)
     if options:
         raise ValueError(f"unknown plant options {sorted(options)}")
     return arguments, frequency, edges, temperature
@@ -244,6 +247,12 @@ def read_misses():
 
 def main():
     cases = tomllib.loads(CASES.read_text())["case"]
+    chosen = sys.argv[1:]
+    if chosen:
+        unknown = set(chosen) - {case["name"] for case in cases}
+        if unknown:
+            raise ValueError(f"no such cases: {sorted(unknown)}")
+        cases = [case for case in cases if case["name"] in chosen]
     misses = read_misses()
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
     workdir.mkdir(parents=True, exist_ok=True)

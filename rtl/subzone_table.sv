@@ -95,16 +95,14 @@ module subzone_table #(
       balance <= balance == 6'(ZONES - 1) ? 6'd0 : balance + 6'd1;
 
   // ENTRIES
-  for (genvar k = 0; k < ZONES; k++) begin : gen_entry
-    always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n)
-        entry[k] <= {entry_reset[k], {FRACTION{1'b0}}};
-      else if (write && index == 6'(k))
-        entry[k] <= {write_data, {FRACTION{1'b0}}};
-      else if (update && zone == 6'(k))
-        entry[k] <= zone_next;
-      else if (update && balance == 6'(k))
-        entry[k] <= balance_next;
-  end
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      for (int k = 0; k < ZONES; k++) entry[k] <= {entry_reset[k], {FRACTION{1'b0}}};
+    else if (write && index < 6'(ZONES))
+      entry[index] <= {write_data, {FRACTION{1'b0}}};
+    else if (update) begin
+      entry[zone]    <= zone_next;
+      entry[balance] <= balance_next;
+    end
 
 endmodule

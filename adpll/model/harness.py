@@ -3,9 +3,10 @@
     records = run_scenario(scenario, workdir)
 
 The RTL (rtl/*.sv under adpll/model/harness_top.sv) runs cycle by cycle against adpll.model.plant.Plant.
-Each REF cycle the harness raises REF, reads the codes, lets the plant place the FB edges and read the
-converter, drives FBCNT for the falling edge, lowers REF, reads P, and drives the converter word and the
-FBCNT of the next rising edge. The converter word of REF edge n is therefore registered on edge n+1.
+The bench top runs REF. Each cycle, 1 ns after the rising edge, the harness reads the codes, lets the
+plant place the FB edges and read the converter, and drives FBCNT for the falling edge. 1 ns after the
+falling edge it reads P and drives the converter word and the FBCNT of the next rising edge. The
+converter word of REF edge n is therefore registered on edge n+1.
 
 Scenario keys (a dict; only `cycles` is required):
 
@@ -39,7 +40,7 @@ Records are a dict of NumPy arrays with one entry per recorded REF cycle, sample
     code, zone, saturated     the converter code and zone that the logic decodes in this cycle (the word
                               of the previous REF edge)
     phase_error               the logic's phase error output in fine LSB
-    state                     sequencer state (-1 when the RTL has none)
+    state                     sequencer state
     integral, gain            filter integral in fine codes and converter gain in fine LSB per UI
     bias_en, dco_en, tdc_en, tdc_mode, standby
 
@@ -173,14 +174,19 @@ def _value(handle, signed=False):
     return value.to_signed() if signed else value.to_unsigned()
 
 
-def _find(dut, path):
-    handle = dut
-    try:
-        for name in path.split("."):
-            handle = getattr(handle, name)
-        return handle
-    except AttributeError:
-        return None
+# Fields of harness_top's observation bus: lowest bit, width, signed.
+BUS = {"band": (0, 6, False), "fine": (6, 8, False), "p": (14, 4, False), "bias_en": (18, 1, False),
+       "dco_en": (19, 1, False), "tdc_en": (20, 1, False), "tdc_mode": (21, 1, False), "lock": (22, 1, False),
+       "lol": (23, 1, False), "cal_fail": (24, 1, False), "phase_error": (25, 16, True), "code": (41, 13, True),
+       "zone": (54, 6, False), "saturated": (60, 1, False), "standby": (61, 1, False), "state": (62, 4, False),
+       "integral": (66, 40, True), "gain": (106, 20, False)}
+
+
+def _field(bus, low, width, signed):
+    value = (bus >> low) & ((1 << width) - 1)
+    if signed and value >> (width - 1):
+        value -= 1 << width
+    return value
 
 
 @cocotb.test()
@@ -225,56 +231,43 @@ async def scenario_run(dut):
     wakes = sorted(scenario.get("wake_fb_ps", []), key=lambda item: item[0])
     queue = []
 
-    probes = {"code": _find(dut, "core.code"), "zone": _find(dut, "core.zone"),
-              "saturated": _find(dut, "core.saturated"), "state": _find(dut, "core.sequencing.state"),
-              "integral": _find(dut, "core.filter.integral"), "gain": _find(dut, "core.cancel.gain")}
     records = {name: np.zeros(cycles) for name in FIELDS}
     reset_cycles = scenario.get("reset_cycles", 4)
     fill_table = [0.0] * 52
     state_before = -1
 
+    await Timer(2999, "ps")
     for step in range(-reset_cycles, cycles):
-        # RISING EDGE
-        dut.ref_clk.value = 1
-        await Timer(1000, "ps")
-        band, fine = _value(dut.band), _value(dut.fine)
-        dco_en, tdc_en, tdc_mode = _value(dut.dco_en), _value(dut.tdc_en), _value(dut.tdc_mode)
+        # AFTER THE RISING EDGE
+        bus = dut.observed.value.to_unsigned()
+        seen = {name: _field(bus, low, width, signed) for name, (low, width, signed) in BUS.items()}
+        band, fine, dco_en = seen["band"], seen["fine"], seen["dco_en"]
         phase_ps = plant.phase_error_ps()
         plant.begin_cycle(band, fine, dco_en)
-        word = plant.reading(tdc_en, tdc_mode)
+        word = plant.reading(seen["tdc_en"], seen["tdc_mode"])
         dut.fbcnt.value = plant.fbcnt_fall()
 
         if step >= 0:
             window = plant.window_ps()
-            row = {"cycle": step, "time_s": plant.cycle * plant.tref_ps * 1e-12, "temp_c": plant.temp_c,
-                   "phase_ps": phase_ps, "window_ps": np.nan if window is None else window,
-                   "frequency_hz": plant.frequency_hz, "band": band, "fine": fine, "lock": _value(dut.lock),
-                   "lol": _value(dut.lol), "cal_fail": _value(dut.cal_fail),
-                   "phase_error": _value(dut.phase_error, signed=True), "bias_en": _value(dut.bias_en),
-                   "dco_en": dco_en, "tdc_en": tdc_en, "tdc_mode": tdc_mode, "standby": _value(dut.standby)}
-            for name, handle in probes.items():
-                row[name] = -1 if handle is None else _value(handle, signed=name in ("code", "integral"))
-            row["integral"] /= 2.0**24
-            row["gain"] /= 4096.0
-            for name, value in row.items():
-                records[name][step] = value
-            if state_before == FILL_STATE and row["state"] != FILL_STATE:
+            seen.update({"cycle": step, "time_s": plant.cycle * plant.tref_ps * 1e-12, "temp_c": plant.temp_c,
+                         "phase_ps": phase_ps, "window_ps": np.nan if window is None else window,
+                         "frequency_hz": plant.frequency_hz, "integral": seen["integral"] / 2.0**24,
+                         "gain": seen["gain"] / 4096.0})
+            for name in FIELDS:
+                if name != "p":
+                    records[name][step] = seen[name]
+            if state_before == FILL_STATE and seen["state"] != FILL_STATE:
                 fill_table = [_value(dut.core.subzones.entry[k], signed=True) / 128.0 for k in range(52)]
-            state_before = row["state"]
-        await Timer(1000, "ps")
+            state_before = seen["state"]
+        await Timer(2000, "ps")
 
-        # FALLING EDGE
-        dut.ref_clk.value = 0
-        await Timer(1000, "ps")
+        # AFTER THE FALLING EDGE
         p = _value(dut.p)
         if step >= 0:
             records["p"][step] = p
         plant.end_cycle(p)
-        dut.tdc_sign.value = word["sign"]
-        dut.tdc_ovf.value = word["ovf"]
-        dut.tdc_cnt.value = word["cnt"]
-        dut.tdc_ph.value = word["ph"]
-        dut.tdc_fl.value = word["fl"]
+        dut.converter_word.value = (word["fl"] << 20 | word["ph"] << 7 | word["cnt"] << 2 | word["ovf"] << 1
+                                    | word["sign"])
         dut.fbcnt.value = plant.fbcnt_rise()
 
         # EVENTS FOR THE NEXT EDGE
@@ -297,7 +290,7 @@ async def scenario_run(dut):
             dut.reg_write.value = 1
         else:
             dut.reg_write.value = 0
-        await Timer(1000, "ps")
+        await Timer(2000, "ps")
 
     # FINAL STATE
     final = {

@@ -2,15 +2,26 @@
 `timescale 1ps/1ps
 module adpll_harness_top;
 
+  // REFERENCE
+  // REF rises at 2 ns and every 4 ns after. The harness acts 1 ns after each edge, so it needs two
+  // timers a cycle and never writes on an edge.
+  logic ref_clk = 1'b0;
+
+  always begin
+    #2000 ref_clk = 1'b1;
+    #2000 ref_clk = 1'b0;
+  end
+
   // PINS DRIVEN BY THE HARNESS
-  logic        ref_clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        standby = 1'b0;
-  logic        tdc_sign = 1'b0;
-  logic        tdc_ovf = 1'b0;
-  logic [4:0]  tdc_cnt = '0;
-  logic [12:0] tdc_ph = 13'h1555;
-  logic [2:0]  tdc_fl = 3'b111;
+  logic [22:0] converter_word = {3'b111, 13'h1555, 5'd0, 2'b00};   // FL, PH, CNT, OVF, SIGN
+  logic        tdc_sign, tdc_ovf;
+  logic [4:0]  tdc_cnt;
+  logic [12:0] tdc_ph;
+  logic [2:0]  tdc_fl;
+
+  assign {tdc_fl, tdc_ph, tdc_cnt, tdc_ovf, tdc_sign} = converter_word;
   logic [7:0]  fbcnt = '0;
   logic [7:0]  reg_address = '0;
   logic [15:0] reg_write_data = '0;
@@ -51,6 +62,14 @@ module adpll_harness_top;
     .reg_read_data  (reg_read_data),
     .phase_error    (phase_error)
   );
+
+  // OBSERVATION BUS
+  // One vector for the harness to read each cycle, because every handle read costs Python time.
+  logic [125:0] observed;
+
+  assign observed = {core.cancel.gain, core.filter.integral, core.sequencing.state, standby, core.saturated,
+                     core.zone, core.code, phase_error, cal_fail, lol, lock, tdc_mode, tdc_en, dco_en, bias_en, p,
+                     fine, band};
 
   // PRESETS
   // The reset values follow these nets, which the harness may overwrite before it releases RST_N.
