@@ -157,6 +157,7 @@ def main():
 
     # BLOCK FITS
     fit, fit_error = fit_oscillator(run, vdd, corner_temp)
+    (run / "oscillator_fit.json").write_text(json.dumps(fit.points()))
     stage_s = converter_stage_s(run, corner_temp)
     far_temp = max(FIT_TEMPS_C, key=lambda temp: abs(temp - corner_temp))
     stage_far_s = converter_stage_s(run, far_temp)
@@ -172,6 +173,7 @@ def main():
 
     # COLD START, AND WAKES ACROSS 60 C BOTH WAYS
     records, wakes = scenarios.relock_run(*plant, run / "harness")
+    np.savez(run / "relock_records.npz", **records)
     direction, relock, locked = scenarios.worst_relock(wakes)
     if not locked:
         print(f"model bench: no lock within {relock:.2f} us of the wake {direction}", file=sys.stderr)

@@ -110,3 +110,17 @@ def test_fine_bank_with_its_own_temperature_factor():
     fit = OscillatorFit(25.0, 40, bands, fines, temperatures, fine_temperatures)
     for fine, temp in ((0, -40.0), (255, 105.0), (200, 60.0)):
         assert fit.frequency(40, fine, temp) == pytest.approx(1 / period(40, fine, temp), rel=1e-4)
+
+
+def test_fit_survives_its_own_points():
+    import json
+    fit = synthetic_fit()
+    again = OscillatorFit.from_points(json.loads(json.dumps(fit.points())))
+    assert again.frequency(43, 77, 60.0) == pytest.approx(fit.frequency(43, 77, 60.0), rel=1e-12)
+
+
+def test_garbled_points_fail():
+    points = synthetic_fit().points()
+    del points["fines"]
+    with pytest.raises(OscillatorError):
+        OscillatorFit.from_points(points)

@@ -140,6 +140,24 @@ class OscillatorFit:
         if reference_span == 0:
             raise OscillatorError("the fine codes do not move the ring")
 
+    def points(self):
+        """The measured points, as JSON-ready lists, from which from_points rebuilds the fit."""
+        return {"reference_temp_c": self.reference_temp_c, "channel_band": self.channel_band,
+                "bands": sorted(self.bands.items()), "fines": sorted(self.fines.items()),
+                "temperatures": [[temp, sorted(table.items())] for temp, table in sorted(self.temperatures.items())],
+                "fine_temperatures": [[temp, sorted(table.items())] for temp, table in sorted(self.fine_temperatures.items())]}
+
+    @classmethod
+    def from_points(cls, points):
+        try:
+            return cls(float(points["reference_temp_c"]), int(points["channel_band"]),
+                       {int(code): float(hz) for code, hz in points["bands"]},
+                       {int(code): float(hz) for code, hz in points["fines"]},
+                       {float(temp): {int(code): float(hz) for code, hz in table} for temp, table in points["temperatures"]},
+                       {float(temp): {int(code): float(hz) for code, hz in table} for temp, table in points["fine_temperatures"]})
+        except (KeyError, TypeError, ValueError) as error:
+            raise OscillatorError(f"oscillator points are garbled: {error}") from error
+
     def _extrapolate(self, codes, periods, code):
         if code <= codes[0]:
             slope = (periods[1] - periods[0]) / (codes[1] - codes[0])
