@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from adpll import measure, presets  # noqa: E402
+from adpll.model.agreement import AgreementError, model_response, step_error_pct  # noqa: E402
 from adpll.ngspice import BenchError, deck_from, figure, prepare  # noqa: E402
 from adpll.ngspice import run_deck as ngspice  # noqa: E402
 
@@ -178,6 +179,18 @@ def oscillator_state(run, band, fine):
 def converter_stage(run):
     values = ngspice(run, deck_from("tdc_window.sp", {"window_ps": 300}), "tdc_window")
     return figure(values, "stage_ps", "tdc_window.sp")
+
+
+class LocalOscillator:
+    """The oscillator as the bench measured it: the settled frequency at one code and the fine step."""
+
+    def __init__(self, band, fine, frequency_hz, fine_step_hz):
+        self.band, self.fine, self.frequency_hz, self.fine_step_hz = band, fine, frequency_hz, fine_step_hz
+
+    def frequency(self, band, fine, temp_c):
+        if band != self.band:
+            raise BenchError(f"the bench measured band {self.band}, not {band}")
+        return self.frequency_hz + (fine - self.fine) * self.fine_step_hz
 
 
 # LOOP DECK
@@ -518,7 +531,7 @@ def main():
     vvp = ROOT / "build" / "rtl" / "loop_cosim.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is not built")
-    presets.write_presets(run / "presets.txt", band=band, fine=fine, tdc_gain=period_ps / fine_lsb_ps,
+    registers = presets.write_presets(run / "presets.txt", band=band, fine=fine, tdc_gain=period_ps / fine_lsb_ps,
                           fine_step_hz=fine_step, fref_hz=FREF_HZ, n_ratio=N_TARGET,
                           phase_target=TARGET_PS / fine_lsb_ps,
                           integral=(fine_exact - fine) * 2**INTEGRAL_BITS)
@@ -556,7 +569,8 @@ def main():
     # FIRST READING
     first_window = min(ref_edges, key=lambda edge: abs(edge - plan["ref_start"] - plan["ref_delay"] - REF_PERIOD))
     first_fb = min(fb_edges, key=lambda edge: abs(edge - first_window - TARGET_PS * 1e-12))
-    print(f"preset_error_ps = {(first_fb - first_window) * 1e12 - TARGET_PS:.2f}")
+    preset_error_ps = (first_fb - first_window) * 1e12 - TARGET_PS
+    print(f"preset_error_ps = {preset_error_ps:.2f}")
     lines = readings(cycles, ref_edges, first_window, stop)
 
     # LOCK
@@ -585,6 +599,15 @@ def main():
         f"{index} {window * 1e9:.4f} {reading * 1e12:.3f} {edge * 1e12:.3f}\n"
         for index, (window, reading, edge) in enumerate(response)))
 
+    # AGREEMENT WITH THE MODEL
+    # The model runs from the same presets and the preset error that the run shows, with the
+    # oscillator as its own deck measured it.
+    model = model_response(LocalOscillator(band, fine, fine_hz, fine_step), {
+        "band": band, "fine": fine, "fine_step_hz": fine_step, "stage_ps": stage_ps, "n_ratio": N_TARGET,
+        "preset_error_ps": preset_error_ps, "temp_c": float(os.environ["SIGNOFF_TEMP"]),
+        "tdc_gain": registers["TDC_GAIN"] / 2**presets.GAIN_FRACTION_BITS, "integral": registers["INTEGRAL"]})
+    print(f"step_error_pct = {step_error_pct(model, [reading * 1e12 for _window, reading, _edge in response]):.2f}")
+
     print(f"saturated_readings = {saturated_readings(launches, first_window, stop)}")
     blocks, kit = device_count(run, deck)
     print(f"devices = {blocks}")
@@ -604,6 +627,6 @@ if __name__ == "__main__":
         sys.exit(0)
     try:
         main()
-    except (BenchError, measure.MeasureError, KeyError) as error:
+    except (BenchError, measure.MeasureError, AgreementError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
