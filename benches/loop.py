@@ -26,8 +26,8 @@ N_HELD = 22             # modulus while the logic is held in reset
 TARGET_PS = 300.0       # lock offset of FB after REF
 PRESET_ERROR_PS = 30.0  # FB starts this much later than the lock offset
 MAX_STEP_PS = 3.5       # 51 steps an oscillator cycle at 5.55 GHz
-BAND_GUESS = 44         # 5.55 GHz at tt
-BAND_STEP_GUESS = 0.024  # relative step a band near 5.5 GHz
+BAND_GUESS = 47         # 5.55 GHz at tt
+BAND_STEP_GUESS = 0.029  # relative step a band near 5.5 GHz
 SETTLE_NS = 20          # the bias filters recover from the ring's start within about 20 ns
 
 # HOLD AND RELEASE
@@ -512,14 +512,26 @@ def main():
     # PRESETS FROM BLOCK MEASUREMENTS
     target_hz = FREF_HZ * n_exact()
     band, fine, fine_step = oscillator_codes(run, target_hz)
+    settled = {}
     for _ in range(3):
-        fine_hz, state = oscillator_state(run, band, fine)
-        fine_exact = fine + (target_hz - fine_hz) / fine_step
+        settled[fine] = oscillator_state(run, band, fine)
+        fine_exact = fine + (target_hz - settled[fine][0]) / fine_step
         if round(fine_exact) == fine:
+            break
+        neighbour = fine + (1 if fine_exact > fine else -1)
+        if neighbour in settled:
+            # The target lies between two measured codes, so the local step places it.
+            low, high = sorted((fine, neighbour))
+            local_step = settled[high][0] - settled[low][0]
+            if local_step <= 0:
+                raise BenchError(f"fine codes {low} and {high} on band {band} do not rise in frequency")
+            fine_exact = low + (target_hz - settled[low][0]) / local_step
+            fine = min((low, high), key=lambda code: abs(code - fine_exact))
             break
         fine = round(fine_exact)
     else:
         raise BenchError(f"the settled fine code on band {band} did not converge near {fine_exact:.2f}")
+    fine_hz, state = settled[fine]
     stage_ps = converter_stage(run)
     fine_lsb_ps = stage_ps / 4
     period_ps = 1e12 / target_hz
