@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from adpll import measure, presets  # noqa: E402
+from adpll.model.agreement import AgreementError, model_response, step_error_pct  # noqa: E402
 from adpll.ngspice import BenchError, deck_from, figure, prepare  # noqa: E402
 from adpll.ngspice import run_deck as ngspice  # noqa: E402
 
@@ -25,8 +26,8 @@ N_HELD = 22             # modulus while the logic is held in reset
 TARGET_PS = 300.0       # lock offset of FB after REF
 PRESET_ERROR_PS = 30.0  # FB starts this much later than the lock offset
 MAX_STEP_PS = 3.5       # 51 steps an oscillator cycle at 5.55 GHz
-BAND_GUESS = 44         # 5.55 GHz at tt
-BAND_STEP_GUESS = 0.024  # relative step a band near 5.5 GHz
+BAND_GUESS = 47         # 5.55 GHz at tt
+BAND_STEP_GUESS = 0.029  # relative step a band near 5.5 GHz
 SETTLE_NS = 20          # the bias filters recover from the ring's start within about 20 ns
 
 # HOLD AND RELEASE
@@ -178,6 +179,18 @@ def oscillator_state(run, band, fine):
 def converter_stage(run):
     values = ngspice(run, deck_from("tdc_window.sp", {"window_ps": 300}), "tdc_window")
     return figure(values, "stage_ps", "tdc_window.sp")
+
+
+class LocalOscillator:
+    """The oscillator as the bench measured it: the settled frequency at one code and the fine step."""
+
+    def __init__(self, band, fine, frequency_hz, fine_step_hz):
+        self.band, self.fine, self.frequency_hz, self.fine_step_hz = band, fine, frequency_hz, fine_step_hz
+
+    def frequency(self, band, fine, temp_c):
+        if band != self.band:
+            raise BenchError(f"the bench measured band {self.band}, not {band}")
+        return self.frequency_hz + (fine - self.fine) * self.fine_step_hz
 
 
 # LOOP DECK
@@ -499,14 +512,26 @@ def main():
     # PRESETS FROM BLOCK MEASUREMENTS
     target_hz = FREF_HZ * n_exact()
     band, fine, fine_step = oscillator_codes(run, target_hz)
+    settled = {}
     for _ in range(3):
-        fine_hz, state = oscillator_state(run, band, fine)
-        fine_exact = fine + (target_hz - fine_hz) / fine_step
+        settled[fine] = oscillator_state(run, band, fine)
+        fine_exact = fine + (target_hz - settled[fine][0]) / fine_step
         if round(fine_exact) == fine:
+            break
+        neighbour = fine + (1 if fine_exact > fine else -1)
+        if neighbour in settled:
+            # The target lies between two measured codes, so the local step places it.
+            low, high = sorted((fine, neighbour))
+            local_step = settled[high][0] - settled[low][0]
+            if local_step <= 0:
+                raise BenchError(f"fine codes {low} and {high} on band {band} do not rise in frequency")
+            fine_exact = low + (target_hz - settled[low][0]) / local_step
+            fine = min((low, high), key=lambda code: abs(code - fine_exact))
             break
         fine = round(fine_exact)
     else:
         raise BenchError(f"the settled fine code on band {band} did not converge near {fine_exact:.2f}")
+    fine_hz, state = settled[fine]
     stage_ps = converter_stage(run)
     fine_lsb_ps = stage_ps / 4
     period_ps = 1e12 / target_hz
@@ -518,7 +543,7 @@ def main():
     vvp = ROOT / "build" / "rtl" / "loop_cosim.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is not built")
-    presets.write_presets(run / "presets.txt", band=band, fine=fine, tdc_gain=period_ps / fine_lsb_ps,
+    registers = presets.write_presets(run / "presets.txt", band=band, fine=fine, tdc_gain=period_ps / fine_lsb_ps,
                           fine_step_hz=fine_step, fref_hz=FREF_HZ, n_ratio=N_TARGET,
                           phase_target=TARGET_PS / fine_lsb_ps,
                           integral=(fine_exact - fine) * 2**INTEGRAL_BITS)
@@ -556,7 +581,8 @@ def main():
     # FIRST READING
     first_window = min(ref_edges, key=lambda edge: abs(edge - plan["ref_start"] - plan["ref_delay"] - REF_PERIOD))
     first_fb = min(fb_edges, key=lambda edge: abs(edge - first_window - TARGET_PS * 1e-12))
-    print(f"preset_error_ps = {(first_fb - first_window) * 1e12 - TARGET_PS:.2f}")
+    preset_error_ps = (first_fb - first_window) * 1e12 - TARGET_PS
+    print(f"preset_error_ps = {preset_error_ps:.2f}")
     lines = readings(cycles, ref_edges, first_window, stop)
 
     # LOCK
@@ -585,6 +611,15 @@ def main():
         f"{index} {window * 1e9:.4f} {reading * 1e12:.3f} {edge * 1e12:.3f}\n"
         for index, (window, reading, edge) in enumerate(response)))
 
+    # AGREEMENT WITH THE MODEL
+    # The model runs from the same presets and the preset error that the run shows, with the
+    # oscillator as its own deck measured it.
+    model = model_response(LocalOscillator(band, fine, fine_hz, fine_step), {
+        "band": band, "fine": fine, "fine_step_hz": fine_step, "stage_ps": stage_ps, "n_ratio": N_TARGET,
+        "preset_error_ps": preset_error_ps, "temp_c": float(os.environ["SIGNOFF_TEMP"]),
+        "tdc_gain": registers["TDC_GAIN"] / 2**presets.GAIN_FRACTION_BITS, "integral": registers["INTEGRAL"]})
+    print(f"step_error_pct = {step_error_pct(model, [reading * 1e12 for _window, reading, _edge in response]):.2f}")
+
     print(f"saturated_readings = {saturated_readings(launches, first_window, stop)}")
     blocks, kit = device_count(run, deck)
     print(f"devices = {blocks}")
@@ -604,6 +639,6 @@ if __name__ == "__main__":
         sys.exit(0)
     try:
         main()
-    except (BenchError, measure.MeasureError, KeyError) as error:
+    except (BenchError, measure.MeasureError, AgreementError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
