@@ -25,7 +25,8 @@ Divider
 - **Operating point failed with "timestep too small".** The chain has no reset, so its dynamic nodes and flip-flops have no unique DC solution. The transient starts from 0 V with ``uic``, and the first FB period is not judged. Run: first ``mmd_count`` at tt, P = 6.
 - **Every modulus came out as 31 and FBCNT never moved.** The first P register and counter used ratioed latches with always-on keepers of 40 nm length, which still carry 68 to 81% of the current of a 20 nm device, so the keeper beat the clocked stack and the latch never wrote. Static master-slave flip-flops with clocked feedback replaced them. Run: second ``mmd_count`` at tt, P = 6.
 - **The deck stopped at 7.7 ns at 10 GHz and ngspice exited 0.** The time step collided with the corners of the CLKIN pulse. ``minbreak`` is set, and the deck exits 1 when the run stops short. Run: ``mmd_count`` at 10 GHz.
-- **The divider takes 341 devices.** The P register (64) and the Gray counter (128) are static master-slave stages, which is 43% of the 800 devices planned for the whole loop. Run: device count of ``spice/mmd.sp``.
+- **The divider took 341 devices.** The P register (64) and the Gray counter (128) were static master-slave stages, which was 43% of the 800 devices planned for the whole loop. The P register is now four static latches that are open while FB is high (32 devices), since P is held for 2 ns either side of that pulse and no cell reads PQ during it. The divider has 309 devices. With a sequence that visits every P from 0 to 15 after a large jump, ``mmd_count`` at 7 GHz, ss and -40 °C counted 20 FB periods with all 16 moduli seen, no count error and no Gray error. Runs: device count of ``spice/mmd.sp``, ``mmd_count`` at ss -40 °C and 7 GHz before and after the change.
+- **Open: the Gray counter takes 128 of the divider's 309 devices.** Its eight stages are static master-slave toggles, because the upper stages hold their state for up to 512 ns and a dynamic stage would leak. A counter of seven bits would still cover band search (at most 90 FB cycles in 64 reference cycles), but FBCNT[7:0] is the logic's interface, so it stays. Run: device count of ``spice/mmd.sp``.
 
 Converter
 ---------
@@ -50,6 +51,18 @@ Logic and its entry into ngspice
 - **Each REF edge clocked the logic twice.** An adc_bridge reports an unknown level between its thresholds, and both 0 to X and X to 1 are Verilog rising edges. REF and RST_N count as high only when known to be 1. Run: ``cosim_smoke``.
 - **A missing presets file printed FATAL and ngspice still exited 0.** The loop bench reads its logs for errors. Run: ``cosim_smoke`` without ``presets.txt``.
 
+Logic sequences and calibrations
+--------------------------------
+
+- **The first fill wrote every table entry at -127.** The sum of the prefix sums of the zone widths (about 2.3e10 in 2^-22 fine LSB) overflowed its 34-bit register. It is 40 bits wide now. Run: harness cold start on N = 22.2 with the behavioural plant.
+- **The fill misplaced zone edges by up to 0.23 fine LSB on a converter with zones spread by ±30%.** In lock the fine code dithers by one code, which moves the reading back and forth by about a quarter of a fine LSB each cycle. Booking each step of the sweep to the zone of the later reading moved time from one zone to its neighbour on every swing across their edge. Each step is now shared between the zones of the readings at both its ends, and the table error fell from 0.43 to 0.10 fine LSB. Run: logic bench, case ``fill_known_widths``.
+- **After the fill the background LMS moved entries of a perfect converter by up to ±0.35 fine LSB on N = 17.78.** On the noiseless plant the quantization error of a fractional channel repeats with the modulator's pattern, and the sign-sign LMS learns it. The bench judges the table as the fill left it and the lock by its phase error. Run: logic bench, case ``search_ss``.
+- **The first in-lock band step moved the phase by 73 ps.** The band moved on the edge where the step was issued, but the filter adds the step's fine offset one edge later, so the ring ran one band step fast for a whole cycle. The band now moves on the edge where the fine offset lands, and the integral that refines the step is read one edge after that. The transient fell to 6.6 ps and the refined step came within 0.1 code of the plant's. Run: harness, N = 22.2 with a ramp from 25 to 105 C over 100 us.
+- **With 1 ps rms of converter noise a four-sweep fill left 0.375 fine LSB in its worst zone.** The fill now accumulates eight sweeps, which halves the noise power in each width, and the worst zone came to 0.125 fine LSB. Run: logic bench, cases ``cold_noisy`` and ``cold_converter_noise``.
+- **Listed miss: with ring jitter of 0.1 ps rms a cycle the filled table tilts by 0.25 fine LSB.** The loop corrects the ring's own phase walk with its codes, and the fill books those code changes as phase that the loop added. At 0.01 ps a cycle, about the jitter of a ring at -85 dBc/Hz at 1 MHz, the effect stays below one table step. Run: logic bench, case ``cold_noisy``.
+- **The logic bench took 341 CPU-seconds of its 360.** Two thirds of the Icarus time went to the 52 separate processes of the table entries, which all woke on every REF edge. The entries are now written from one process, and the bench with three more cases takes about 230 CPU-seconds. Run: ``signoff sim ... logic``.
+- **The reset test found 49 unknown output bits before the first REF edge.** The testbench held RST_N low from time zero, and with no falling edge no asynchronous reset ran in simulation. RST_N now starts unknown and is driven low, as at power-up. Run: ``reset``.
+
 Loop
 ----
 
@@ -63,3 +76,17 @@ Loop
 - **The ring's frequency moves with the simulator's time step.** The oscillator's deck at BAND 45 FINE 122 gave 5.5497, 5.5481 and 5.5435 GHz with a largest step of 1, 2 and 3.5 ps, about 7 fine codes between the ends. The converter's bursts shorten the steps of the whole loop, so a probe without them misreads the loop's frequency. The loop's probe includes the converter. A scratch loop with a 2 ps largest step settled the same way as with 3.5 ps (about -15 fine LSB held by the proportional path), so the step does not explain the closed-loop offset below. Run: ``dco_freq`` at three largest steps, scratch ``loop`` at tt with a 2 ps step.
 - **Open: at ss about one reading in four saturates (700 to 1,800 fine LSB) and throws the fine code to 255 for one cycle.** The ss presets needed FINE 245 of 255, and the converter's stage is 15.4 ps there. The loop still met 5.16 ps, with no count error. Runs: ``loop`` at ss, scratch and in CI.
 - **Open: the loop at ff stops within 4 ns with "timestep too small".** ngspice reports a singular matrix at a thermal node of the first divider cell and at a node of a kit buffer's parasitic network, at -40 °C. Gear integration or a charge tolerance 100 times tighter passes, the latter at five times the CPU time. The ff corner is not closed. Run: ``loop`` probe at ff, 6 ns variants.
+
+Model
+-----
+
+Runs named ``model`` are the model bench (``benches/model.py``) under ``signoff sim`` at the corner named.
+
+- **The sweep deck stopped with "timestep too small" where several fine bits changed at once.** The code sources stepped in 15 ps, and the ideal edges on the banks' large varactor and switch gates collapsed the time step. The edges now take 100 ps, well inside the 0.4 ns skipped after each code change. Later the coarse sweep stopped the same way at every corner, at the breakpoint where BAND4 and BAND5 swap, and ``minbreak=10f`` (as in ``mmd_count.sp``) cleared it. Runs: ``model`` at tt, ``dco_detail`` at the step from fine 112 to 127, and ``dco_coarse`` at 7.4 ns at tt, ss and ff.
+- **The same code read 2.6 MHz apart at the start and at the end of one sweep.** The ring's start-up kick moved VBP, and its 1 pF node took about 7 ns to settle, so the first segment still drifted by about 1 MHz a ns. Every sweep held its first code for 8 ns before it measured. With the wider VBP branch the drift is within 0.2 MHz after 6 ns, which the sweeps now wait. Runs: 30 ns and 12 ns scratch decks at BAND 44, FINE 128, before and after the bias change.
+- **The temperature fit missed the fine codes at the other temperatures by 4.6 MHz.** The fine increment was scaled with the ring's own temperature factor, but the varactors of the fine bank move with temperature on their own. The fine increment now has its own factor, fitted from fine codes 64 and 192 at each temperature, and the bank's ends (0 and 255) are kept out of the fit as its check. Run: ``model`` at tt.
+- **The sweep failed at ss with "segment 0 has 2 rising edges".** Band 8 runs near 1.7 GHz at ss, so a 1 ns segment held one period. The coarse bands are now 16, 32, 48 and 63, and a segment needs two edges. Run: ``model`` at ss.
+- **Open: at ff the loop gain after calibration is 0.88.** The band search reads the fine step from codes 64 and 192, and at ff the loop runs at code 139 where the step is 12% smaller, because the fine bank's varactors are not linear in code. The bandwidth is still 4.8 MHz, but the plan allows the fine step 5% of the ±10% loop gain error. Run: ``model`` at ff.
+- **Open: the temperature fit misses the bank's ends by up to 12 MHz at ss.** The fine increment's temperature factor comes from codes 64 and 192 only. Relock and the ramp use codes near the middle of the bank, where the fit is exact at its points. Run: ``model`` at ss.
+- **Open: the temperature ramp loses lock at -24 °C at tt.** The fitted ring at tt drifts by about 6.5 MHz a degree (0.12% a degree, four times the analytic curve that the logic was first tried on), so the fine code reaches the top of the bank about 16 °C into the ramp. At that in-lock band step the band moved from 41 to 42 one cycle before the fine code took the learnt offset, and with the integral still at its clamp a second step to 43 followed in the next cycle. From then on the band cycles through 41, 42 and 43, LOL is raised and the phase runs away. The band step needs a hold-off of at least the loop's latency, with the band and the fine offset applied on the same edge. Run: ``model`` at tt, ramp records from cycle 46,712.
+- **Open: at ss the worst spur is -19.5 dBc at 244 kHz on 22 + 2^-10.** The converter's stage is 15.4 ps at ss, so half its ring period (13 stages, 200 ps) is longer than the oscillator's period at 5.5 GHz (182 ps). The fill sweeps FB across one oscillator period, so about five of the 52 zones are never visited, their entries are left wrong, and the fill's converter gain reads 11% high. The table that the fill leaves has an rms of 1.4 fine LSB (5.4 ps) on a converter whose zones are all equal, and it puts a tone at the fractional frequency. At tt the half ring period (135 ps) is shorter than the oscillator period and every zone is visited. Either the converter's stage must stay under 14 ps at ss, as the plan's 10 to 12 ps intends, or the fill must leave unvisited zones alone. Run: ``model`` at ss, fill records of the spur runs.

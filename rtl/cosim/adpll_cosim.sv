@@ -12,10 +12,11 @@ module adpll_cosim (
 
   // PRESETS
   // Presets from presets.txt become the reset values of the registers. After they are forced,
-  // one clock pulse under reset loads them, so the outputs show them from 2 ps on.
+  // one clock pulse under reset loads them, so the outputs show them from 2 ps on. INTEGRAL is the
+  // filter's integral in 2^-24 fine code, a signed 32-bit value that is sign-extended.
   string            name, suffix;
   integer           file, status, value, index;
-  logic [6:0]       ctrl_value;
+  logic [7:0]       ctrl_value;
   logic [5:0]       band_value;
   logic [7:0]       fine_value;
   logic [4:0]       n_int_value;
@@ -23,6 +24,7 @@ module adpll_cosim (
   logic [15:0]      gain_value;
   logic [15:0]      norm_value;
   logic [14:0]      target_value;
+  logic [39:0]      integral_value;
   logic [51:0][7:0] table_value;
   logic             loaded = 1'b0;
   logic             load_pulse = 1'b0;
@@ -36,6 +38,7 @@ module adpll_cosim (
     gain_value   = logic_core.GAIN_RESET;
     norm_value   = logic_core.NORM_RESET;
     target_value = logic_core.TARGET_RESET;
+    integral_value = logic_core.INTEGRAL_RESET;
     table_value  = '0;
 
     file = $fopen("presets.txt", "r");
@@ -51,7 +54,7 @@ module adpll_cosim (
         if (index < 0 || index > 51)
           $fatal(1, "adpll_cosim: no table entry %s", name);
         table_value[index] = 8'(value);
-      end else if (name == "CTRL")     ctrl_value   = 7'(value);
+      end else if (name == "CTRL")     ctrl_value   = 8'(value);
       else if (name == "BAND")         band_value   = 6'(value);
       else if (name == "FINE")         fine_value   = 8'(value);
       else if (name == "N_INT")        n_int_value  = 5'(value);
@@ -59,6 +62,7 @@ module adpll_cosim (
       else if (name == "TDC_GAIN")     gain_value   = 16'(value);
       else if (name == "NORM")         norm_value   = 16'(value);
       else if (name == "PHASE_TARGET") target_value = 15'(value);
+      else if (name == "INTEGRAL")     integral_value = 40'(value);
       else
         $fatal(1, "adpll_cosim: unknown preset %s", name);
     end
@@ -72,6 +76,7 @@ module adpll_cosim (
     force logic_core.gain_reset   = gain_value;
     force logic_core.norm_reset   = norm_value;
     force logic_core.target_reset = target_value;
+    force logic_core.integral_reset = integral_value;
     force logic_core.table_reset  = table_value;
 
     #1 load_pulse = 1'b1;
@@ -104,6 +109,8 @@ module adpll_cosim (
     .tdc_cnt        (din[8:4]),
     .tdc_ph         (din[21:9]),
     .tdc_fl         (din[24:22]),
+    .fbcnt          (8'd0),
+    .standby        (1'b0),
     .band           (band),
     .fine           (fine),
     .p              (p),
@@ -111,6 +118,9 @@ module adpll_cosim (
     .tdc_mode       (tdc_mode),
     .dco_en         (dco_en),
     .bias_en        (bias_en),
+    .lock           (),
+    .lol            (),
+    .cal_fail       (),
     .reg_address    (8'd0),
     .reg_write_data (16'd0),
     .reg_write      (1'b0),

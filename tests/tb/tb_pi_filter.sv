@@ -18,7 +18,13 @@ module tb_pi_filter;
     .clk            (clk),
     .rst_n          (rst_n),
     .fine_reset     (PRESET),
+    .integral_reset (40'd0),
     .run            (run),
+    .hold           (1'b0),
+    .acquire        (1'b0),
+    .integral_load  (1'b0),
+    .integral_value (40'sd0),
+    .adjust         (40'sd0),
     .corrected      (corrected),
     .target         (TARGET),
     .norm           (NORM),
@@ -27,7 +33,8 @@ module tb_pi_filter;
     .phase_error    (phase_error),
     .error_positive (error_positive),
     .error_negative (error_negative),
-    .acquisition    (acquisition)
+    .acquisition    (acquisition),
+    .integral       ()
   );
 
   always #2000 clk = ~clk;
