@@ -109,3 +109,28 @@ def codes_for(bands, target_hz):
     low, high = bands[band]
     share = (1 / low - 1 / target_hz) / (1 / low - 1 / high)
     return band, round(share * FINE_TOP)
+
+
+# MEAN OVER WHOLE CYCLES
+
+def cycle_mean(times, values, edges, start, stop):
+    """Time average of a waveform from the first to the last clock edge inside a window."""
+    inside = [edge for edge in edges if start <= edge <= stop]
+    if len(inside) < 2:
+        raise TuningError(f"fewer than two clock edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    if len(times) != len(values) or times[0] > inside[0] or times[-1] < inside[-1]:
+        raise TuningError("the waveform does not cover the window")
+    first, last = inside[0], inside[-1]
+    points = [(time, value) for time, value in zip(times, values) if first < time < last]
+    points = [(first, _at(times, values, first))] + points + [(last, _at(times, values, last))]
+    area = sum((later - earlier) * (low + high) / 2 for (earlier, low), (later, high) in zip(points, points[1:]))
+    return area / (last - first)
+
+
+def _at(times, values, when):
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            span = times[index] - times[index - 1]
+            share = 0.0 if span == 0 else (when - times[index - 1]) / span
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise TuningError(f"no sample at {when}")

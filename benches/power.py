@@ -15,8 +15,8 @@ from adpll.ngspice import BenchError, prepare, run_deck  # noqa: E402
 TARGET_HZ = 6.5e9
 FREF_HZ = 250e6
 MODULUS = 26                     # 6.5 GHz from 250 MHz
-REF_DELAY_PS = 1700.0            # places FB about 300 ps after REF once the divider runs
-STOP_NS = 12.5
+REF_DELAY_PS = 2070.0            # places FB about 300 ps after REF, as in lock
+STOP_NS = 13.5
 MEASURE_NS = (8.5, 12.5)         # one whole REF cycle, with one conversion, after VBP has recovered from the ring's start
 BUFFER = "HB1xp67_ASAP7_75t_L"
 LOAD = "INVxp33_ASAP7_75t_L"
@@ -108,6 +108,12 @@ def main():
     composed = tuning.compose(frequencies[(0, 0)], [frequencies[(1 << bit, 0)] for bit in range(tuning.BAND_BITS)],
                               frequencies[(0, tuning.FINE_TOP)])
     band, fine = tuning.codes_for(composed, TARGET_HZ)
+
+    # The composition misses by up to 0.7% near the top bands, so the chosen code is run once and
+    # the fine code moved by the composed fine step.
+    real = bands.code_frequencies(run, vdd, [(band, fine)], bias_state)[(band, fine)]
+    low, high = composed[band]
+    fine = min(tuning.FINE_TOP, max(0, fine + round((TARGET_HZ - real) / ((high - low) / tuning.FINE_TOP))))
     print(f"band = {band}")
     print(f"fine = {fine}")
 
@@ -123,11 +129,13 @@ def main():
     if len(feedback) < 2 or not references:
         raise BenchError(f"{len(feedback)} FB edges after 4 ns and {len(references)} REF edges in the measured cycle")
     window = min((edge - references[0] for edge in feedback), key=abs)
-    vbp = [value for time, value in zip(*waves["vbp"]) if start <= time <= stop]
+    # VBP averaged over whole oscillator cycles while the converter runs, against the same after it
+    converting = tuning.cycle_mean(*waves["vbp"], clock, references[0], references[0] + 1e-9)
+    idle = tuning.cycle_mean(*waves["vbp"], clock, references[0] + 2e-9, references[0] + 3e-9)
     print(f"clkout_ghz = {frequency / 1e9:.4f}")
     print(f"fb_mhz = {(len(feedback) - 1) / (feedback[-1] - feedback[0]) / 1e6:.2f}")
     print(f"window_ps = {window * 1e12:.0f}")
-    print(f"vbp_ripple_uv = {(max(vbp) - min(vbp)) * 1e6:.1f}")
+    print(f"vbp_burst_uv = {(converting - idle) * 1e6:.1f}")
     total = 0.0
     for block in BLOCKS:
         name = f"{block}_mw"

@@ -158,3 +158,26 @@ def test_codes_for_a_frequency_out_of_range_fails():
     bands = [(1.00e9, 1.10e9), (1.05e9, 1.16e9)]
     with pytest.raises(tuning.TuningError):
         tuning.codes_for(bands, 1.2e9)
+
+
+# MEAN OVER WHOLE CYCLES
+
+def test_cycle_mean_removes_the_ripple_of_whole_cycles():
+    period = 150e-12
+    times = [index * 1e-12 for index in range(3001)]
+    values = [0.24 + 1e-3 * math.sin(2 * math.pi * time / period) for time in times]
+    edges = [index * period for index in range(21)]
+    assert tuning.cycle_mean(times, values, edges, 0.2e-9, 2.8e-9) == pytest.approx(0.24, abs=1e-7)
+
+
+def test_cycle_mean_of_a_ramp_is_its_middle():
+    times = [index * 1e-12 for index in range(1001)]
+    values = [time * 1e9 for time in times]
+    edges = [100e-12, 300e-12, 700e-12]
+    assert tuning.cycle_mean(times, values, edges, 0, 1e-9) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_cycle_mean_outside_the_waveform_fails():
+    times = [index * 1e-12 for index in range(101)]
+    with pytest.raises(tuning.TuningError):
+        tuning.cycle_mean(times, [0.0] * 101, [50e-12, 150e-12], 0, 1e-9)
