@@ -134,3 +134,19 @@ def _at(times, values, when):
             share = 0.0 if span == 0 else (when - times[index - 1]) / span
             return values[index - 1] + share * (values[index] - values[index - 1])
     raise TuningError(f"no sample at {when}")
+
+
+# DUTY CYCLE
+
+def duty_cycle(rising, falling, start, stop):
+    """Share of each whole cycle inside the window spent high, averaged over the cycles."""
+    rises = [edge for edge in rising if start <= edge <= stop]
+    if len(rises) < 2:
+        raise TuningError(f"fewer than two rising edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    shares = []
+    for rise, next_rise in zip(rises, rises[1:]):
+        falls = [edge for edge in falling if rise < edge < next_rise]
+        if len(falls) != 1:
+            raise TuningError(f"{len(falls)} falling edges in the cycle from {rise * 1e9:.4f} ns")
+        shares.append((falls[0] - rise) / (next_rise - rise))
+    return sum(shares) / len(shares)

@@ -132,7 +132,9 @@ def main():
     # VBP averaged over whole oscillator cycles while the converter runs, against the same after it
     converting = tuning.cycle_mean(*waves["vbp"], clock, references[0], references[0] + 1e-9)
     idle = tuning.cycle_mean(*waves["vbp"], clock, references[0] + 2e-9, references[0] + 3e-9)
+    duty = tuning.duty_cycle(clock, measure.crossings(*waves["clkout"], vdd / 2, rising=False), start, stop)
     print(f"clkout_ghz = {frequency / 1e9:.4f}")
+    print(f"clkout_duty_pct = {100 * duty:.1f}")
     print(f"fb_mhz = {(len(feedback) - 1) / (feedback[-1] - feedback[0]) / 1e6:.2f}")
     print(f"window_ps = {window * 1e12:.0f}")
     print(f"vbp_burst_uv = {(converting - idle) * 1e6:.1f}")

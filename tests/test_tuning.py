@@ -181,3 +181,28 @@ def test_cycle_mean_outside_the_waveform_fails():
     times = [index * 1e-12 for index in range(101)]
     with pytest.raises(tuning.TuningError):
         tuning.cycle_mean(times, [0.0] * 101, [50e-12, 150e-12], 0, 1e-9)
+
+
+# DUTY CYCLE
+
+def square_edges(duty, period=154e-12, count=20):
+    rising = [index * period for index in range(count)]
+    falling = [edge + duty * period for edge in rising]
+    return rising, falling
+
+
+def test_duty_cycle_of_a_known_square_wave():
+    rising, falling = square_edges(0.4)
+    assert tuning.duty_cycle(rising, falling, 0, 3e-9) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_swapped_edges_give_the_complement():
+    rising, falling = square_edges(0.4)
+    assert tuning.duty_cycle(falling, rising, 0, 3e-9) == pytest.approx(0.6, rel=1e-9)
+
+
+def test_missing_falling_edge_fails():
+    rising, falling = square_edges(0.5)
+    del falling[5]
+    with pytest.raises(tuning.TuningError):
+        tuning.duty_cycle(rising, falling, 0, 3e-9)
