@@ -1,4 +1,3 @@
-"""Figures that the logic bench judges, computed from harness records and the plant's own curve."""
 import math
 
 import numpy as np
