@@ -12,13 +12,21 @@ Oscillator, bias and buffer
 - **The frequency deck failed at ss on band 0.** The ring runs at 1.65 GHz there, and 20 cycles did not fit in a 13 ns run. The deck now stops at 16 ns by default. Run: ``dco_freq`` at ss, BAND 0, FINE 0.
 - **The band step and tuning range differ from the plan.** Every design point tried spread about ±35% over the corners, so the ring covers 2.6 to 10.3 GHz at tt with a band step near 2.4% at 5.5 GHz, and the fine bank spans about 1.7 band steps with an LSB of 0.89 MHz. The plan's 1.5% band step and 3-step fine range are not met. These figures, and the corner figures above, were taken before the bias had settled (see the loop notes below) and must be measured again by the bands bench. Run: ``dco_freq`` at tt, BAND 44 to 46.
 
+- **The converter's bursts moved the oscillator through the shared VBP.** The converter's 13 ring heads sat on VBP, and each conversion moved the ring by about 5 MHz in the loop. The bias now has a VBT branch for the converter beside the VBP branch. Each branch copies one reference stack (PMOS diode on a wide NMOS diode and a narrow enable switch), with its NMOS gate on the reference node and its own 1 pF. VBT sits within 10 µV of the old VBP at every corner and both temperature ends. In a deck with the converter on VBT converting a 480 ps window every 4 ns and the oscillator's head on VBP, VBT dipped by 0.1 mV in each burst and VBP moved by less than 0.2 µV, which is under 2 kHz at the measured 5.8 GHz/V (a tenth of a fine code is 15 µV). Run: bias isolation deck at tt, one-off, not kept.
+- **The ring's start pulled VBP down by 4 mV.** When the ring starts, its 2,000-fin head's drain falls from VDD to about 0.62 V, and its gate-drain capacitance kicks VBP. VBP recovered with a 4.6 ns time constant, so ``dco_freq``, which measures from 3 ns, read BAND 45 FINE 122 at 5.6955 GHz against 5.6821 GHz settled (2 ps step). The VBP branch is now four times wider than the reference, and the same reading at 3 ns lies within 1 MHz of the settled frequency, which it reaches within 0.02 MHz by 7 ns. Callers of ``dco_freq`` that need a tenth of a fine code should measure from 7 ns. Run: ``dco_freq`` at tt with a 40 ns stop, before and after.
+- **A kit buffer held the top band bit's edge for about a nanosecond.** Bit 5 switches 4,608 fins of PMOS gate over the three stages. Measured 2 ns after a change to band 32, the ring was still 0.5% slow, and the composed band ends missed the real runs by up to 2.5%. Each band bit now has its own two-inverter driver in ``spice/dco.sp``, sized with the bit, and every code settles to 0.02% within 1.4 ns. Run: ``bands`` at tt, first cut.
+- **The bands bench stopped with "timestep too small".** The operating point of bias, oscillator, buffer and kit buffers failed at -40 and 105 °C, and a supply ramped from zero stopped the run at -40 °C, sometimes with no error line and exit 1 from ngspice. The smallest deck that stops is the disabled buffer alone on a ramped supply. The bench now starts from zero volts with the supply already up, sets the bias nodes from its own bias run, and fails any run whose waveform ends before its stop time. Run: ``bands`` at tt -40 °C.
+- **Attempt 1 at the bands over corners: the fine range covered only one band step at ss -40 °C.** With a 9.5 fF band unit and an 8-fin fine unit, band 31 at the top fine code ended 7.3% of a fine range below band 32 at fine 0 at ss -40 °C, and band 0 at fine 0 read 4.207 GHz at ff -40 °C, 1% under the limit. The varactors lose range as the threshold rises, so the fine span was 1.02 band steps at ss -40 °C and 2.47 at ff -40 °C, while the ring's frequency spreads 2.5 times between ss 105 °C and ff -40 °C on band 0. The band unit is now 10.5 fF and the fine unit 14 fins. Run: ``bands`` at ss -40 °C, ss 105 °C and ff -40 °C.
+- **Composition is period-additive and fails near the top band.** Band ends composed from single-bit runs by adding each bit's period step land within 0.6% of the real runs at the major carries, but read 2 to 4% high at band 63 at the top fine code (8 to 14 GHz), where the starved ring is no longer limited by its load. The top end figure is taken from its real run, and the composition error is printed for it separately (``bands.top_composition_error_pct``) and judged at the carries only. Run: ``bands`` at every corner.
+
 Divider
 -------
 
 - **Operating point failed with "timestep too small".** The chain has no reset, so its dynamic nodes and flip-flops have no unique DC solution. The transient starts from 0 V with ``uic``, and the first FB period is not judged. Run: first ``mmd_count`` at tt, P = 6.
 - **Every modulus came out as 31 and FBCNT never moved.** The first P register and counter used ratioed latches with always-on keepers of 40 nm length, which still carry 68 to 81% of the current of a 20 nm device, so the keeper beat the clocked stack and the latch never wrote. Static master-slave flip-flops with clocked feedback replaced them. Run: second ``mmd_count`` at tt, P = 6.
 - **The deck stopped at 7.7 ns at 10 GHz and ngspice exited 0.** The time step collided with the corners of the CLKIN pulse. ``minbreak`` is set, and the deck exits 1 when the run stops short. Run: ``mmd_count`` at 10 GHz.
-- **The divider takes 341 devices.** The P register (64) and the Gray counter (128) are static master-slave stages, which is 43% of the 800 devices planned for the whole loop. Run: device count of ``spice/mmd.sp``.
+- **The divider took 341 devices.** The P register (64) and the Gray counter (128) were static master-slave stages, which was 43% of the 800 devices planned for the whole loop. The P register is now four static latches that are open while FB is high (32 devices), since P is held for 2 ns either side of that pulse and no cell reads PQ during it. The divider has 309 devices. With a sequence that visits every P from 0 to 15 after a large jump, ``mmd_count`` at 7 GHz, ss and -40 °C counted 20 FB periods with all 16 moduli seen, no count error and no Gray error. Runs: device count of ``spice/mmd.sp``, ``mmd_count`` at ss -40 °C and 7 GHz before and after the change.
+- **Open: the Gray counter takes 128 of the divider's 309 devices.** Its eight stages are static master-slave toggles, because the upper stages hold their state for up to 512 ns and a dynamic stage would leak. A counter of seven bits would still cover band search (at most 90 FB cycles in 64 reference cycles), but FBCNT[7:0] is the logic's interface, so it stays. Run: device count of ``spice/mmd.sp``.
 
 Converter
 ---------
@@ -74,9 +82,11 @@ Model
 
 Runs named ``model`` are the model bench (``benches/model.py``) under ``signoff sim`` at the corner named.
 
-- **The sweep deck stopped with "timestep too small" where several fine bits changed at once.** The code sources stepped in 15 ps, and the ideal edges on the banks' large varactor and switch gates collapsed the time step. The edges now take 100 ps, well inside the 0.4 ps skipped after each code change. Run: ``model`` at tt, ``dco_detail`` at the step from fine 112 to 127.
-- **The same code read 2.6 MHz apart at the start and at the end of one sweep.** The ring's start-up kick moved VBP, and its 1 pF node took about 7 ns to settle, so the first segment still drifted by about 1 MHz a ns. Every sweep now holds its first code for 8 ns before it measures. Run: 30 ns scratch deck at BAND 44, FINE 128, -40 °C.
+- **The sweep deck stopped with "timestep too small" where several fine bits changed at once.** The code sources stepped in 15 ps, and the ideal edges on the banks' large varactor and switch gates collapsed the time step. The edges now take 100 ps, well inside the 0.4 ns skipped after each code change. Later the coarse sweep stopped the same way at every corner, at the breakpoint where BAND4 and BAND5 swap, and ``minbreak=10f`` (as in ``mmd_count.sp``) cleared it. Runs: ``model`` at tt, ``dco_detail`` at the step from fine 112 to 127, and ``dco_coarse`` at 7.4 ns at tt, ss and ff.
+- **The same code read 2.6 MHz apart at the start and at the end of one sweep.** The ring's start-up kick moved VBP, and its 1 pF node took about 7 ns to settle, so the first segment still drifted by about 1 MHz a ns. Every sweep held its first code for 8 ns before it measured. With the wider VBP branch the drift is within 0.2 MHz after 6 ns, which the sweeps now wait. Runs: 30 ns and 12 ns scratch decks at BAND 44, FINE 128, before and after the bias change.
 - **The temperature fit missed the fine codes at the other temperatures by 4.6 MHz.** The fine increment was scaled with the ring's own temperature factor, but the varactors of the fine bank move with temperature on their own. The fine increment now has its own factor, fitted from fine codes 64 and 192 at each temperature, and the bank's ends (0 and 255) are kept out of the fit as its check. Run: ``model`` at tt.
 - **The sweep failed at ss with "segment 0 has 2 rising edges".** Band 8 runs near 1.7 GHz at ss, so a 1 ns segment held one period. The coarse bands are now 16, 32, 48 and 63, and a segment needs two edges. Run: ``model`` at ss.
 - **Open: at ff the loop gain after calibration is 0.88.** The band search reads the fine step from codes 64 and 192, and at ff the loop runs at code 139 where the step is 12% smaller, because the fine bank's varactors are not linear in code. The bandwidth is still 4.8 MHz, but the plan allows the fine step 5% of the ±10% loop gain error. Run: ``model`` at ff.
 - **Open: the temperature fit misses the bank's ends by up to 12 MHz at ss.** The fine increment's temperature factor comes from codes 64 and 192 only. Relock and the ramp use codes near the middle of the bank, where the fit is exact at its points. Run: ``model`` at ss.
+- **Open: the temperature ramp loses lock at -24 °C at tt.** The fitted ring at tt drifts by about 6.5 MHz a degree (0.12% a degree, four times the analytic curve that the logic was first tried on), so the fine code reaches the top of the bank about 16 °C into the ramp. At that in-lock band step the band moved from 41 to 42 one cycle before the fine code took the learnt offset, and with the integral still at its clamp a second step to 43 followed in the next cycle. From then on the band cycles through 41, 42 and 43, LOL is raised and the phase runs away. The band step needs a hold-off of at least the loop's latency, with the band and the fine offset applied on the same edge. Run: ``model`` at tt, ramp records from cycle 46,712.
+- **Open: at ss the worst spur is -19.5 dBc at 244 kHz on 22 + 2^-10.** The converter's stage is 15.4 ps at ss, so half its ring period (13 stages, 200 ps) is longer than the oscillator's period at 5.5 GHz (182 ps). The fill sweeps FB across one oscillator period, so about five of the 52 zones are never visited, their entries are left wrong, and the fill's converter gain reads 11% high. The table that the fill leaves has an rms of 1.4 fine LSB (5.4 ps) on a converter whose zones are all equal, and it puts a tone at the fractional frequency. At tt the half ring period (135 ps) is shorter than the oscillator period and every zone is visited. Either the converter's stage must stay under 14 ps at ss, as the plan's 10 to 12 ps intends, or the fill must leave unvisited zones alone. Run: ``model`` at ss, fill records of the spur runs.

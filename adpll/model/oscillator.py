@@ -7,7 +7,7 @@ import numpy as np
 BAND_BITS = 6
 FINE_BITS = 8
 FINE_REFERENCE = 128
-SETTLE_S = 8e-9     # the bias node's 1 pF takes about 7 ns to stop moving the ring
+SETTLE_S = 6e-9     # the ring's start-up kick on VBP settles to 0.2 MHz in about 6 ns
 SEGMENT_S = 1.4e-9
 SKIP_S = 0.4e-9     # after each code change
 EDGE_S = 100e-12    # ideal fast steps on the bank gates stall the time step
@@ -139,6 +139,24 @@ class OscillatorFit:
             self._fine_scales[temp] = span / (self._fine_increment(high) - self._fine_increment(low))
         if reference_span == 0:
             raise OscillatorError("the fine codes do not move the ring")
+
+    def points(self):
+        """The measured points, as JSON-ready lists, from which from_points rebuilds the fit."""
+        return {"reference_temp_c": self.reference_temp_c, "channel_band": self.channel_band,
+                "bands": sorted(self.bands.items()), "fines": sorted(self.fines.items()),
+                "temperatures": [[temp, sorted(table.items())] for temp, table in sorted(self.temperatures.items())],
+                "fine_temperatures": [[temp, sorted(table.items())] for temp, table in sorted(self.fine_temperatures.items())]}
+
+    @classmethod
+    def from_points(cls, points):
+        try:
+            return cls(float(points["reference_temp_c"]), int(points["channel_band"]),
+                       {int(code): float(hz) for code, hz in points["bands"]},
+                       {int(code): float(hz) for code, hz in points["fines"]},
+                       {float(temp): {int(code): float(hz) for code, hz in table} for temp, table in points["temperatures"]},
+                       {float(temp): {int(code): float(hz) for code, hz in table} for temp, table in points["fine_temperatures"]})
+        except (KeyError, TypeError, ValueError) as error:
+            raise OscillatorError(f"oscillator points are garbled: {error}") from error
 
     def _extrapolate(self, codes, periods, code):
         if code <= codes[0]:
