@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -12,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from adpll import measure  # noqa: E402
-from loop import FREF_HZ, n_exact, read_log  # noqa: E402
+from loop import FREF_HZ, LATENCY, REF_PERIOD, n_exact, read_log  # noqa: E402
 
 
 def main():
@@ -26,6 +27,10 @@ def main():
     waves = measure.read_wrdata(arguments.run / "waves.txt", ["clkout", "fb", "ref"])
     edges = measure.crossings(*waves["clkout"], arguments.vdd / 2)
     cycles, _ = read_log(arguments.run / "logic.log")
+    plan = json.loads((arguments.run / "plan.json").read_text())
+    release = plan["release"] * 1e9
+    # lines between release and the first reading show the word the logic held in reset
+    first_line = (plan["ref_start"] + (LATENCY + 1.25) * REF_PERIOD) * 1e9
 
     # OSCILLATOR PHASE AGAINST THE IDEAL FRACTIONAL CLOCK
     period = 1 / (FREF_HZ * n_exact())
@@ -44,11 +49,15 @@ def main():
     axes[0].legend(loc="upper right", fontsize=8)
 
     times = [cycle[0] * 1e9 for cycle in cycles]
-    axes[1].step(times, [cycle[3] for cycle in cycles], where="post")
+    shown = [(time, cycle[3]) for time, cycle in zip(times, cycles) if not release < time < first_line]
+    axes[1].step([time for time, _error in shown], [error for _time, error in shown], where="post")
     axes[1].set_ylabel("filter input (fine LSB)")
     axes[2].step(times, [cycle[1] for cycle in cycles], where="post")
     axes[2].set_ylabel("FINE code")
     axes[2].set_xlabel("time (ns)")
+    for axis in axes:
+        axis.axvline(release, color="grey", linewidth=0.8, linestyle="--")
+    axes[1].text(release, 0, " release", fontsize=8, color="grey")
     figure.suptitle(arguments.title, fontsize=10)
     figure.tight_layout()
     figure.savefig(arguments.output, dpi=90)
