@@ -502,8 +502,9 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner != "tt":
-        print(f"loop bench: no transistor loop at {corner}; it runs at tt alone, and the rows that "
-              "need it here stay pending", file=sys.stderr)
+        print(f"loop bench: no transistor loop at {corner}. The whole-transistor loop takes about an hour "
+              "of CPU a corner and runs at tt alone; here it waits for the two-run form, so lock_corners, "
+              "lock_count, lock_sign and agreement print nothing", file=sys.stderr)
         return
     vdd = float(os.environ["SIGNOFF_VDD"])
     prepare(run)

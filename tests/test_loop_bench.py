@@ -1,4 +1,6 @@
+import os
 import struct
+import subprocess
 import sys
 from pathlib import Path
 
@@ -185,3 +187,16 @@ def test_raw_file_that_is_short_or_missing_fails(tmp_path):
         loop.read_raw_last(path)
     with pytest.raises(loop.BenchError):
         loop.read_raw_last(tmp_path / "none.raw")
+
+
+# CORNERS
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_no_transistor_loop_away_from_tt(tmp_path, corner):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER=corner, SIGNOFF_VDD="0.7")
+    result = subprocess.run([sys.executable, str(Path(loop.__file__))], env=environment, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0
+    assert result.stdout == ""
+    assert f"no transistor loop at {corner}" in result.stderr
+    assert not any(tmp_path.iterdir())
