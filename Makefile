@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.sp)
 RTL := $(filter-out rtl/cosim/%,$(wildcard rtl/*.sv))
 BEHAVIOURAL := $(wildcard benches/behavioural/*.v benches/behavioural/*.sv)
 
-.PHONY: all deps netlists rtl sim test unit signoff plots clean
+.PHONY: all deps netlists rtl sim test unit signoff plots clean tdc-sweep
 .DELETE_ON_ERROR:
 
 all: deps netlists rtl
@@ -59,3 +59,9 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# CONVERTER SWEEP OUTSIDE CI
+# A whole ring period in quarter stages on the nominal devices and on each of the five seeds, at both temperature ends.
+tdc-sweep: all
+	TDC_SWEEP=full signoff sim $(CONFIG) tdc --corner tt > build/tdc_sweep.log 2>&1; \
+	  status=$$?; $(PYTHON) benches/tdc_record.py build/tdc_sweep.log build/signoff/adpll.sim.tdc/spec/tdc doc/tdc_sweep.rst; exit $$status

@@ -85,16 +85,20 @@ DEVICE = re.compile(r"^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(nmos_lvt|pmos_l
 
 
 def read_subcircuits(text):
-    cells, name, body = {}, None, []
+    cells, name, body, header = {}, None, [], False
     for raw in text.splitlines():
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
-        if line.startswith("+") and body:
-            body[-1] += " " + line[1:].strip()
+        if line.startswith("+") and name is not None:
+            if header:
+                cells[name][0].extend(line[1:].split())
+            elif body:
+                body[-1] += " " + line[1:].strip()
             continue
         words = line.split()
-        if words[0].lower() == ".subckt":
+        header = words[0].lower() == ".subckt"
+        if header:
             name, body = words[1], []
             cells[name] = (words[2:], body)
         elif words[0].lower() == ".ends":

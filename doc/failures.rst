@@ -29,11 +29,16 @@ Converter
 - **A 550 ps window read 290 ps.** A keeper on the digitizer of node 12 added enough hysteresis that the counter missed a period. The keeper was removed, and the counter and PH12 share one digitizer. Run: ``tdc_window``, 400 and 550 ps.
 - **FB-first windows showed node 0 flipped while node 12 had not risen.** The NAND stage reacts before node 12's digitizer switches. The decode reads this state as position 25 with fine 3. Run: ``tdc_window``, -300 ps.
 - **Outputs came 1.45 ns after the window closed.** The readout timer capacitor was 25 fF. At 12 fF the outputs are latched 0.70 ns after the close. Run: ``tdc_window``, 300 ps.
-- **Open: the fine bits read FL = 001 in every conversion.** The samplers share the 1/2 threshold with the middle comparator, so at most one comparator level can change within a stage, and charge sharing with the parked bus holds a rising node above 1/4 for most of the stage. The converter resolves one stage (10.4 ps), not a quarter stage. The fine node must be sampled about half a stage after PH, or each node needs its own comparators. Run: ``tdc_window``, 300 to 312 ps in 3 ps steps.
-- **Open: FB-first windows read about 30 ps short.** FB passes the MODE multiplexer and REF does not. A matching multiplexer on REF would fix it. In lock the windows are REF-first. Run: ``tdc_window``, -300 ps.
+- **The fine bits read FL = 001 in every conversion.** The samplers shared the 1/2 threshold with the middle comparator, so at most one comparator level could change within a stage, and charge sharing with the parked bus held a rising node above 1/4 for most of the stage. Each held node now drives the input of one of two unity buffers, a PMOS-input one for rising nodes and an NMOS-input one for falling nodes, so the comparators read a copy that neither shares charge nor moves. Three comparators on each buffer compare with taps 1 to 3 and 5 to 7 of an eight-diode ladder, which lie at the quarter points of a rising and a falling node's last stage before its threshold. FL stays the number of levels the selected node is above, so the decode is unchanged. Run: ``tdc_window`` at tt, 300 to 320 ps in 1.5 ps steps (fine values 0 to 3 appear across the counter's increment).
+- **FB-first windows read about 30 ps short.** FB passed the MODE multiplexer and REF did not. REF now passes a multiplexer of its own with the same gates and loads, and the window is built from a NOR that opens it and a NAND with both stack orders that closes it, so QR and QF see the same paths. Run: ``tdc_gain`` at tt, -40 and 105 C (FB-first 300 ps within 1 fine LSB of REF-first).
+- **About one reading in seven jumped by half a ring period in the loop.** A held node 12 near its threshold gave a level between the rails, which the counter's clock and the PH12 latch could read differently. Node 12 now passes a latch that regenerates once the samplers hold and the ring gate has shut, and both the counter and PH12 take that one level. Run: ``tdc_window`` at tt, 300 to 320 ps (monotonic across the increment).
+- **The regenerating latch first read node 12 before it had settled.** Its feedback closed when the samplers opened, while the held node was still moving, and it then held the wrong level against its input. The feedback now waits four more gate delays after the ring gate. Run: ``tdc_window`` at tt, 304.5 and 312 ps.
+- **MODE high set OVF wrongly.** A dynamic node in the sixth counter stage leaked over the 6 ns since its reset. The counter stages are static master-slave toggles, held at zero until the window opens. Run: ``tdc_gain`` at tt, -40 and 105 C (14 and 15 periods, OVF low).
+- **MODE-high windows closed on their opening edge at 105 C.** The closing flop's precharge node leaked high before the flop was qualified, so the same REF edge set both flops. An NMOS now holds that node low while the flop is not qualified. Run: ``tdc_gain`` at tt, 105 C (a reading of 35 fine LSB before, 1489 after).
+- **With the ring nodes' edges spanning about three stages, a rising node and the falling node after it both sat near threshold when held.** The selection switches, gated by the digitizers' own outputs, then barely conducted and the buffers lost the selected node. The switches now sit on the buffers' tail side with full gate drive, and each sampler adds a second inverter (DBB) that drives them. Run: ``tdc_window`` at tt, 304.5 ps.
+- **Rising stages took 13 ps and falling ones 8 ps.** The ring's pull-up is starved by its head and its pull-down was not. The NMOS is now 5 fins against the head's 16, and each node carries 0.4 fF, which gives 9.5 to 12 ps a stage and 10.6 ps on average at tt. Run: ``tdc_window`` at tt, 600 ps, node crossings.
+- **A train of conversions stopped with "timestep too small" at the bias block's VREF with a largest step above 8 ps.** The deck for many conversions keeps an 8 ps largest step, which halves its run time against the 2 ps default. Run: ``tdc_window`` variants at tt.
 - **Open: in lock the loop settles about 6 fine codes (5.5 MHz) below the fine preset that its probe measured open-loop, and holds about -15 to -22 fine LSB of phase error, which the integrator removes over about 100 cycles.** The probe runs the same circuit with the converter and the same numerics, so the cause lies in what changes when the loop closes (the modulus dither, the fine code's own switching, or the window length). It costs little in the figure, because a static phase offset is not phase error against the ideal clock at its best phase. Run: ``loop`` at tt in CI.
-- **Open: in the loop, about one reading in seven jumps by 50 to 65 fine LSB and returns the next cycle.** That is about half a ring period (52 LSB). In lock the windows run about 120 to 480 ps and cross the counter's increment at one ring period (270 ps), so the count and the sampled phase probably disagree there. Each jump kicks the fine code by about 20 codes for one cycle. Run: ``loop`` at tt in CI.
-- **Open: MODE high sets OVF wrongly.** A dynamic node in the sixth counter stage leaks over the 6 ns since its reset. Holding the reset while idle, or a keeper on each counter stage, would fix it. Run: ``tdc_window`` with MODE high.
 
 Logic and its entry into ngspice
 --------------------------------

@@ -56,9 +56,9 @@ XLFL1 0 VDD FL1 LFL1 INVxp33_ASAP7_75t_L
 XLFL2 0 VDD FL2 LFL2 INVxp33_ASAP7_75t_L
 
 * NUMERICS
-* An 8 ps largest step halves the run time. Above 10 ps the bias diode fails to converge as the window opens.
-.options method=trap
-.tran 2p {tend} 0 8p uic
+* The 2 ps largest step of the window deck. With 8 ps or more the bias block's VREF fails to converge in long trains.
+.options method=trap klu
+.tran 2p {tend} uic
 
 .control
 run
