@@ -11,6 +11,7 @@ XCKFB MODE REF MODEB FB CKFB VDD VSS tdc_aoi22
 XCKF CKFB CKF VDD VSS tdc_inv
 * In MODE high the closing flop arms only after REF has opened the window.
 XQUAL MODEB QR QUALF VDD VSS tdc_nor2
+* XQUALD only loads QF as XQUAL loads QR.
 XQUALD MODEB QF QUALD VDD VSS tdc_nor2
 
 * WINDOW
@@ -26,7 +27,7 @@ XWIN OPENB CLOSED W VDD VSS tdc_nor2
 * SAMPLE CLOCK
 * The samplers track until the window closes and again after reset, so node 12 never gives the counter a false edge.
 * S falls one driver ahead of SB rising. Otherwise the NMOS half of each switch, which passes falls well, keeps a falling node
-* tracking after the rising ones have stopped, and the two swap their order.
+* tracking after the rising ones have stopped, and the two swap their order. Each driver is 12 fins for the 39 switch fins it drives.
 XSB W CLOSEDB SBN VDD VSS tdc_nor2
 XS SBN S VDD VSS tdc_drv m=4
 XSBB S SB VDD VSS tdc_drv m=4
@@ -93,7 +94,8 @@ XOVF CAP QB5 OVFN VDD VSS tdc_nor2
 
 * FLASH
 * Each held node drives a unity buffer, rising nodes the PMOS-input one and falling nodes the NMOS-input one.
-* The rising buffer's output is pulled to ground while no rising node is selected, so its comparators read 0.
+* The rising buffer's output is pulled to ground while no rising node is selected, so its comparators read 0, and the
+* falling buffer's output parks low. FLk is then set when the selected node is above its level k, as the decode reads.
 XBR VBT TR DR HR VDD VSS tdc_buf_r
 XBF VBN TF DF HF VDD VSS tdc_buf_f
 XLAD VBT L1 L2 L3 L5 L6 L7 VBN VDD VSS tdc_ladder
