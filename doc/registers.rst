@@ -53,7 +53,7 @@ Cold start runs after reset and after a START command. The steps are:
 - the converter gain from 16 REF-to-REF windows (TDC_MODE high), summed into the gain window;
 - band search, the fine step and the band steps (below), with the divider held at modulus 31;
 - band and fine preset for the fill channel, then the loop closed at the acquisition gear and left 512 cycles to settle;
-- the table fill on that channel (nine sweeps of 1,024 cycles and about 2,600 cycles of arithmetic), whose gain replaces the gain window;
+- the table fill on that channel (five sweeps of 1,024 cycles and about 2,600 cycles of arithmetic), whose gain replaces the gain window;
 - band and fine preset for the target channel, the converter gain and NORM for it, the loop closed at the acquisition gear;
 - LOCK, after which the background LMS of the table and the gain run.
 
@@ -119,7 +119,7 @@ Band search is a binary search over BAND at fine code 128 that keeps a band when
 
 The converter gain in fine LSB per UI is the gain window over 16 N, and NORM is fref / (fine step × converter gain). Both are recomputed for each channel.
 
-The table fill is a code-density measurement with the loop closed. The MASH runs its first stage alone, so FB sweeps once across one oscillator period every 1,024 cycles with an even density. Only readings in a window of 52 codes centred in the sweep count, so every zone is crossed exactly once a sweep. Each reading advances its sweep by the ramp (gain / 1,024 fine LSB) plus the loop's own phase, which is the fine code's deviation from its mean over the previous sweep divided by NORM. Each advance is shared between the zones of the two readings at its ends. After one sweep that sets the window and the mean, eight sweeps are accumulated. The zone widths give the entries, with their mean removed, and their sum gives the converter gain.
+The table fill is a code-density measurement with the loop closed. The MASH runs its first stage alone, so FB sweeps once across one oscillator period every 1,024 cycles with an even density. Only readings in a window of 52 codes centred in the sweep count, so every zone is crossed exactly once a sweep. Each reading advances its sweep by the ramp (gain / 1,024 fine LSB) plus the loop's own phase, which is the fine code's deviation from its mean over the previous sweep divided by NORM. Each advance is shared between the zones of the two readings at its ends. After one sweep that sets the window and the mean, four sweeps are accumulated. The zone widths give the entries, with their mean removed, and their sum gives the converter gain.
 
 Register map
 ------------

@@ -1,6 +1,6 @@
 // Foreground fill of the sub-zone table by code density on the near-integer channel N + 2^-10.
 module subzone_fill #(
-  parameter int SWEEPS = 8           // sweeps accumulated after the one that sets the references
+  parameter int SWEEPS = 4           // sweeps accumulated after the one that sets the references
 ) (
   input  logic               clk,
   input  logic               rst_n,

@@ -6,31 +6,31 @@
 name = "cold_22_2"
 kind = "cold_start"
 n_ratio = 22.2
-cycles = 23000
+cycles = 19000
 
 [[case]]
 name = "cold_17_5"
 kind = "cold_start"
 n_ratio = 17.5
-cycles = 23000
+cycles = 19000
 
 [[case]]
 name = "cold_26"
 kind = "cold_start"
 n_ratio = 26.0
-cycles = 23000
+cycles = 19000
 
 [[case]]
 name = "cold_17"
 kind = "cold_start"
 n_ratio = 17.0
-cycles = 23000
+cycles = 19000
 
 [[case]]
 name = "cold_noisy"
 kind = "cold_start"
 n_ratio = 22.2
-cycles = 23000
+cycles = 19000
 # Converter noise of 1 ps rms a reading and ring jitter of 0.1 ps rms a cycle, fixed seed.
 plant = {window_noise_ps = 1.0, jitter_ps = 0.1, seed = 3}
 
@@ -38,7 +38,7 @@ plant = {window_noise_ps = 1.0, jitter_ps = 0.1, seed = 3}
 name = "cold_converter_noise"
 kind = "cold_start"
 n_ratio = 22.2
-cycles = 23000
+cycles = 19000
 # Converter noise of 1 ps rms a reading and ring jitter of 0.01 ps rms a cycle, about that of a ring
 # at -85 dBc/Hz at 1 MHz, fixed seed.
 plant = {window_noise_ps = 1.0, jitter_ps = 0.01, seed = 3}
@@ -47,7 +47,7 @@ plant = {window_noise_ps = 1.0, jitter_ps = 0.01, seed = 3}
 name = "no_band"
 kind = "cal_fail"
 n_ratio = 26.0
-cycles = 13000
+cycles = 9000
 cause = 1
 plant = {scale = 0.5}
 
@@ -63,7 +63,7 @@ plant = {stage_delay_ps = 25.0}
 name = "fill_known_widths"
 kind = "cold_start"
 n_ratio = 22.2
-cycles = 23000
+cycles = 19000
 table_limit = 0.25
 # The ring warms by 10 C as the fill channel closes, so the loop holds a frequency error of about
 # 18 fine codes from its preset while the fill runs.
@@ -73,7 +73,7 @@ plant = {zone_spread = 0.3, zone_seed = 5, temperature = [[7100, 25.0], [7400, 3
 name = "slow_stage"
 kind = "cold_start"
 n_ratio = 22.2
-cycles = 23000
+cycles = 19000
 table_limit = 0.25
 plant = {slow_stage = [5, 1.3]}
 
@@ -82,35 +82,35 @@ name = "search_ss"
 kind = "cold_start"
 # Band 32, where the search starts, runs at 3.17 GHz on this slow ring, 40% below the channel.
 n_ratio = 17.78
-cycles = 23000
+cycles = 19000
 plant = {scale = 0.75, stage_delay_ps = 15.4}
 
 [[case]]
 name = "wake_10ui"
 kind = "wake"
 n_ratio = 22.2
-cycles = 23000
-standby = [[21000, 21500]]
+cycles = 19000
+standby = [[17000, 17500]]
 # This start phase closes the loop about 10 UI from its lock point after the 60 C change.
-wake_fb_ps = [1700.0]
+wake_fb_ps = [2250.0]
 min_wake_error_ui = 9.0
-plant = {temperature = [[21100, 25.0], [21400, 85.0]]}
+plant = {temperature = [[17100, 25.0], [17400, 85.0]]}
 
 [[case]]
 name = "wake_phase_sweep"
 kind = "wake"
 n_ratio = 22.2
-cycles = 30800
+cycles = 26800
 min_wake_error_ui = 9.0
-standby = [[21000, 21200], [22000, 22200], [23000, 23200], [24000, 24200], [25000, 25200], [26000, 26200], [27000, 27200], [28000, 28200], [29000, 29200]]
+standby = [[17000, 17200], [18000, 18200], [19000, 19200], [20000, 20200], [21000, 21200], [22000, 22200], [23000, 23200], [24000, 24200], [25000, 25200]]
 wake_fb_ps = [0.0, 450.0, 900.0, 1350.0, 1800.0, 2250.0, 2700.0, 3150.0, 3600.0]
 
 [[case]]
 name = "standby_codes_kept"
 kind = "wake"
 n_ratio = 22.2
-cycles = 23000
-standby = [[21000, 21400]]
+cycles = 19000
+standby = [[17000, 17400]]
 wake_fb_ps = [300.0]
 codes_kept = true
 
@@ -118,15 +118,15 @@ codes_kept = true
 name = "integer_retune"
 kind = "retune"
 n_ratio = 22.0
-retune_cycle = 30200
+retune_cycle = 26200
 retune_ratio = 22.0009765625
-cycles = 46000
+cycles = 38000
 
 [[case]]
 name = "ramp_band_step"
 kind = "ramp"
 n_ratio = 22.2
 # 25 to 105 C over 100 us in lock, five times the specified rate, so the fine code crosses 224.
-ramp_start = 21000
-cycles = 49000
-plant = {temperature = [[21000, 25.0], [46000, 105.0]]}
+ramp_start = 17000
+cycles = 45000
+plant = {temperature = [[17000, 25.0], [42000, 105.0]]}
