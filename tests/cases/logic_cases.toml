@@ -1,6 +1,7 @@
 # Cases of the logic bench (benches/logic.py). Cycles count REF cycles after reset.
 # Plant keys: scale (process factor on the analytic oscillator curve), stage_delay_ps,
-# slow_stage = [stage, factor], zone_spread with zone_seed, temperature = [[cycle, C], ...].
+# slow_stage = [stage, factor], zone_spread with zone_seed, temperature = [[cycle, C], ...], and the
+# plant's window_noise_ps, jitter_ps and seed.
 
 [[case]]
 name = "cold_22_2"
