@@ -45,7 +45,7 @@ plots:
 	$(PYTHON) benches/plot_lock.py build/signoff/adpll.sim.loop/spec/loop/tt doc/lock_tt.png \
 	  --title "Loop bench at tt, every block as transistors (make sim)"
 	$(PYTHON) benches/plot_phase_noise.py build/signoff/adpll.sim.model/spec/model/tt doc/phase_noise_tt.png \
-	  --title "Model bench at tt: estimate from ISF kicks, .noise and quantization (signoff sim ... model --corner tt)"
+	  --title "Model bench at tt: estimate from ISF kicks, .noise and quantization"
 
 # WHOLE CHECK
 unit: all

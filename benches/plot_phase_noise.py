@@ -47,13 +47,13 @@ def main():
     for name, density in record["densities_s2_hz"].items():
         axes.semilogx(grid, dbc(carrier, density), linewidth=1.0, label=f"{name}, in the loop")
     axes.semilogx(frequency[inside], dbc(carrier, mash[inside]), linewidth=0.5, alpha=0.7,
-                  label=f"MASH residue, {100 * record['gain_error']:.0f}% gain error")
+                  label=f"MASH residue, {100 * record['gain_error']:.2f}% gain error")
     total = np.sum([np.array(density) for density in record["densities_s2_hz"].values()], axis=0)
     axes.semilogx(grid, dbc(carrier, total), "k", linewidth=1.5, label="sum of smooth sources")
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-190, -70)
-    axes.set_title(arguments.title, fontsize=9)
+    axes.set_title(arguments.title, fontsize=8, wrap=True)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
