@@ -261,7 +261,8 @@ def loop_deck(vdd, vvp, state, stop, start=False):
     lines += [f"CW{index} {net} vss {{0.15f*wire*cscale}}" for index, net in enumerate(nets)]
     lines += [
         "",
-        ".options method=trap klu",
+        "* The logic's outputs set a breakpoint each, and breakpoints a few fs apart collapsed the step.",
+        ".options method=trap klu minbreak=10f",
         ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(state.items())),
     ]
     if start:
