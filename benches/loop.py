@@ -261,7 +261,8 @@ def loop_deck(vdd, vvp, state, stop, start=False):
     lines += [f"CW{index} {net} vss {{0.15f*wire*cscale}}" for index, net in enumerate(nets)]
     lines += [
         "",
-        ".options method=trap klu",
+        "* The logic's outputs set a breakpoint each, and breakpoints a few fs apart collapsed the step.",
+        ".options method=trap klu minbreak=10f",
         ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(state.items())),
     ]
     if start:
@@ -502,8 +503,9 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner != "tt":
-        print(f"loop bench: no transistor loop at {corner}; it runs at tt alone, and the rows that "
-              "need it here stay pending", file=sys.stderr)
+        print(f"loop bench: no transistor loop at {corner}. The whole-transistor loop takes about an hour "
+              "of CPU a corner and runs at tt alone; here it waits for the two-run form, so lock_corners, "
+              "lock_count, lock_sign and agreement print nothing", file=sys.stderr)
         return
     vdd = float(os.environ["SIGNOFF_VDD"])
     prepare(run)

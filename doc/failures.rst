@@ -37,11 +37,16 @@ Converter
 - **A 550 ps window read 290 ps.** A keeper on the digitizer of node 12 added enough hysteresis that the counter missed a period. The keeper was removed, and the counter and PH12 share one digitizer. Run: ``tdc_window``, 400 and 550 ps.
 - **FB-first windows showed node 0 flipped while node 12 had not risen.** The NAND stage reacts before node 12's digitizer switches. The decode reads this state as position 25 with fine 3. Run: ``tdc_window``, -300 ps.
 - **Outputs came 1.45 ns after the window closed.** The readout timer capacitor was 25 fF. At 12 fF the outputs are latched 0.70 ns after the close. Run: ``tdc_window``, 300 ps.
-- **Open: the fine bits read FL = 001 in every conversion.** The samplers share the 1/2 threshold with the middle comparator, so at most one comparator level can change within a stage, and charge sharing with the parked bus holds a rising node above 1/4 for most of the stage. The converter resolves one stage (10.4 ps), not a quarter stage. The fine node must be sampled about half a stage after PH, or each node needs its own comparators. Run: ``tdc_window``, 300 to 312 ps in 3 ps steps.
-- **Open: FB-first windows read about 30 ps short.** FB passes the MODE multiplexer and REF does not. A matching multiplexer on REF would fix it. In lock the windows are REF-first. Run: ``tdc_window``, -300 ps.
-- **Open: in lock the loop settles about 6 fine codes (5.5 MHz) below the fine preset that its probe measured open-loop, and holds about -15 to -22 fine LSB of phase error, which the integrator removes over about 100 cycles.** The probe runs the same circuit with the converter and the same numerics, so the cause lies in what changes when the loop closes (the modulus dither, the fine code's own switching, or the window length). It costs little in the figure, because a static phase offset is not phase error against the ideal clock at its best phase. Run: ``loop`` at tt in CI.
-- **Open: in the loop, about one reading in seven jumps by 50 to 65 fine LSB and returns the next cycle.** That is about half a ring period (52 LSB). In lock the windows run about 120 to 480 ps and cross the counter's increment at one ring period (270 ps), so the count and the sampled phase probably disagree there. Each jump kicks the fine code by about 20 codes for one cycle. Run: ``loop`` at tt in CI.
-- **Open: MODE high sets OVF wrongly.** A dynamic node in the sixth counter stage leaks over the 6 ns since its reset. Holding the reset while idle, or a keeper on each counter stage, would fix it. Run: ``tdc_window`` with MODE high.
+- **The fine bits read FL = 001 in every conversion.** The samplers shared the 1/2 threshold with the middle comparator, so at most one comparator level could change within a stage, and charge sharing with the parked bus held a rising node above 1/4 for most of the stage. Each held node now drives the input of one of two unity buffers, a PMOS-input one for rising nodes and an NMOS-input one for falling nodes, so the comparators read a copy that neither shares charge nor moves. Three comparators on each buffer compare with taps 1 to 3 and 5 to 7 of an eight-diode ladder, which lie at the quarter points of a rising and a falling node's last stage before its threshold. FL stays the number of levels the selected node is above, so the decode is unchanged. Run: ``tdc_window`` at tt, 300 to 320 ps in 1.5 ps steps (fine values 0 to 3 appear across the counter's increment).
+- **FB-first windows read about 30 ps short.** FB passed the MODE multiplexer and REF did not. REF now passes a multiplexer of its own with the same gates and loads, and the window is built from a NOR that opens it and a NAND with both stack orders that closes it, so QR and QF see the same paths. Run: ``tdc_gain`` at tt, -40 and 105 C (FB-first 300 ps within 1 fine LSB of REF-first).
+- **About one reading in seven jumped by half a ring period in the loop.** A held node 12 near its threshold gave a level between the rails, which the counter's clock and the PH12 latch could read differently. Node 12 now passes a latch that regenerates once the samplers hold and the ring gate has shut, and both the counter and PH12 take that one level. Run: ``tdc_window`` at tt, 300 to 320 ps (monotonic across the increment).
+- **The regenerating latch first read node 12 before it had settled.** Its feedback closed when the samplers opened, while the held node was still moving, and it then held the wrong level against its input. The feedback now waits four more gate delays after the ring gate. Run: ``tdc_window`` at tt, 304.5 and 312 ps.
+- **MODE high set OVF wrongly.** A dynamic node in the sixth counter stage leaked over the 6 ns since its reset. The counter stages are static master-slave toggles, held at zero until the window opens. Run: ``tdc_gain`` at tt, -40 and 105 C (14 and 15 periods, OVF low).
+- **MODE-high windows closed on their opening edge at 105 C.** The closing flop's precharge node leaked high before the flop was qualified, so the same REF edge set both flops. An NMOS now holds that node low while the flop is not qualified. Run: ``tdc_gain`` at tt, 105 C (a reading of 35 fine LSB before, 1489 after).
+- **With the ring nodes' edges spanning about three stages, a rising node and the falling node after it both sat near threshold when held.** The selection switches, gated by the digitizers' own outputs, then barely conducted and the buffers lost the selected node. The switches now sit on the buffers' tail side with full gate drive, and each sampler adds a second inverter (DBB) that drives them. Run: ``tdc_window`` at tt, 304.5 ps.
+- **Rising stages took 13 ps and falling ones 8 ps.** The ring's pull-up is starved by its head and its pull-down was not. The NMOS is now 5 fins against the head's 16, and each node carries 0.4 fF, which gives 9.5 to 12 ps a stage and 10.6 ps on average at tt. Run: ``tdc_window`` at tt, 600 ps, node crossings.
+- **A train of conversions stopped with "timestep too small" at the bias block's VREF with a largest step above 8 ps.** The deck for many conversions keeps an 8 ps largest step, which halves its run time against the 2 ps default. Run: ``tdc_window`` variants at tt.
+- **In lock the loop settled about 6 fine codes (5.5 MHz) below the fine preset that its probe measured open-loop, and held about -15 to -22 fine LSB of phase error.** Closed by the loop notes below. The probe and the loop both started from ``uic``, whose first step kicks the bias filters for about 30 ns, and the probe read the frequency while VBP was still recovering. Run: ``loop`` at tt in CI.
 
 Logic and its entry into ngspice
 --------------------------------
@@ -58,9 +63,8 @@ Logic sequences and calibrations
 - **The fill misplaced zone edges by up to 0.23 fine LSB on a converter with zones spread by ±30%.** In lock the fine code dithers by one code, which moves the reading back and forth by about a quarter of a fine LSB each cycle. Booking each step of the sweep to the zone of the later reading moved time from one zone to its neighbour on every swing across their edge. Each step is now shared between the zones of the readings at both its ends, and the table error fell from 0.43 to 0.10 fine LSB. Run: logic bench, case ``fill_known_widths``.
 - **After the fill the background LMS moved entries of a perfect converter by up to ±0.35 fine LSB on N = 17.78.** On the noiseless plant the quantization error of a fractional channel repeats with the modulator's pattern, and the sign-sign LMS learns it. The bench judges the table as the fill left it and the lock by its phase error. Run: logic bench, case ``search_ss``.
 - **The first in-lock band step moved the phase by 73 ps.** The band moved on the edge where the step was issued, but the filter adds the step's fine offset one edge later, so the ring ran one band step fast for a whole cycle. The band now moves on the edge where the fine offset lands, and the integral that refines the step is read one edge after that. The transient fell to 6.6 ps and the refined step came within 0.1 code of the plant's. Run: harness, N = 22.2 with a ramp from 25 to 105 C over 100 us.
-- **With 1 ps rms of converter noise a four-sweep fill left 0.375 fine LSB in its worst zone.** The fill now accumulates eight sweeps, which halves the noise power in each width, and the worst zone came to 0.125 fine LSB. Run: logic bench, cases ``cold_noisy`` and ``cold_converter_noise``.
-- **Listed miss: with ring jitter of 0.1 ps rms a cycle the filled table tilts by 0.25 fine LSB.** The loop corrects the ring's own phase walk with its codes, and the fill books those code changes as phase that the loop added. At 0.01 ps a cycle, about the jitter of a ring at -85 dBc/Hz at 1 MHz, the effect stays below one table step. Run: logic bench, case ``cold_noisy``.
-- **The logic bench took 341 CPU-seconds of its 360.** Two thirds of the Icarus time went to the 52 separate processes of the table entries, which all woke on every REF edge. The entries are now written from one process, and the bench with three more cases takes about 230 CPU-seconds. Run: ``signoff sim ... logic``.
+- **Listed misses: with ring jitter of 0.1 ps rms a cycle the fill leaves 0.375 fine LSB in its worst zone and a gain 1.01% off.** The loop corrects the ring's own phase walk with its codes, and the fill books those code changes as phase that the loop added. Eight sweeps instead of four brought the worst zone to 0.25 fine LSB, but they lengthen the cold start by about 4,100 cycles, and at 0.01 ps a cycle, about the jitter of a ring at -85 dBc/Hz at 1 MHz, four sweeps with 1 ps rms of converter noise already give 0.125 fine LSB and 0.09%. The fill stays at four sweeps. Runs: logic bench, cases ``cold_noisy`` and ``cold_converter_noise``, at four and at eight sweeps.
+- **The logic bench took 341 CPU-seconds of its 360.** Two thirds of the Icarus time went to the 52 separate processes of the table entries, which all woke on every REF edge. The entries are now written from one process, and the bench with four more cases takes about 210 CPU-seconds. Run: ``signoff sim ... logic``.
 - **The reset test found 49 unknown output bits before the first REF edge.** The testbench held RST_N low from time zero, and with no falling edge no asynchronous reset ran in simulation. RST_N now starts unknown and is driven low, as at power-up. Run: ``reset``.
 
 Loop
@@ -74,8 +78,13 @@ Loop
 - **Started from zero volts, the loop's oscillator first ran 3% fast.** The bank switches' floating nodes leak back only slowly. Bias, oscillator and buffer now start from their own operating point with the bias enabled and the ring held off, computed by the bench at the preset codes, and the bench corrects the fine preset from the open-loop frequency of its probe run. Runs: ``dco_freq`` with and without ``uic``, ``loop`` probe at tt.
 - **At tt the loop held a phase error of -14 fine LSB (-36 ps) five fine codes below its preset.** The probe that corrected the fine preset ran without the converter, and in the loop the ring needed about 4.6 MHz less than the probe had measured. The converter's ring heads share VBP with the oscillator, and its conversions probably kick that node. At Ki = 2^-10 the integrator removes such an offset over about 100 cycles, longer than the 50-cycle run. The probe now runs the whole loop, converter included, held in reset, and reads the frequency over two whole REF cycles. Run: ``loop`` at tt, fourth release.
 - **The ring's frequency moves with the simulator's time step.** The oscillator's deck at BAND 45 FINE 122 gave 5.5497, 5.5481 and 5.5435 GHz with a largest step of 1, 2 and 3.5 ps, about 7 fine codes between the ends. The converter's bursts shorten the steps of the whole loop, so a probe without them misreads the loop's frequency. The loop's probe includes the converter. A scratch loop with a 2 ps largest step settled the same way as with 3.5 ps (about -15 fine LSB held by the proportional path), so the step does not explain the closed-loop offset below. Run: ``dco_freq`` at three largest steps, scratch ``loop`` at tt with a 2 ps step.
-- **Open: at ss about one reading in four saturates (700 to 1,800 fine LSB) and throws the fine code to 255 for one cycle.** The ss presets needed FINE 245 of 255, and the converter's stage is 15.4 ps there. The loop still met 5.16 ps, with no count error. Runs: ``loop`` at ss, scratch and in CI.
-- **Open: the loop at ff stops within 4 ns with "timestep too small".** ngspice reports a singular matrix at a thermal node of the first divider cell and at a node of a kit buffer's parasitic network, at -40 °C. Gear integration or a charge tolerance 100 times tighter passes, the latter at five times the CPU time. The ff corner is not closed. Run: ``loop`` probe at ff, 6 ns variants.
+- **The probe runs are gone.** The loop bench ran up to four open-loop probes to correct its fine preset, which cost about a quarter of its CPU time. The loop now runs once. It is held in reset with the converter converting, and at 11.5 ns ngspice stops, writes the hold and calls the bench's plan, which reads the open-loop frequency over two REF cycles and the FB phase, restarts the REF train at the phase that puts FB 30 ps late on the first reading, and sets the release. The plan alters the REF and reset sources and the run resumes. Run: scratch ``loop`` at tt, 8 cycles (preset error 30.8 ps against 30).
+- **A ``uic`` start kicked the bias filters for about 30 ns.** Held in reset, the loop ran at 5.31 GHz after 1 ns and climbed to 5.536 GHz at 15 ns, and the oscillator's deck started the same way from its own settled state ran at 6.06 GHz in the first ns, fell to 5.38 GHz and was still 12 MHz low at 14 ns, with VBP at 0.277 V against 0.239 V. With ``uic`` the inner nodes of the FinFETs, which ``.ic`` cannot reach, start at 0 V and jump in the first step, and the 2,000-fin head of the ring couples that jump into the 1 pF VBP filter. The loop now starts from an operating point with every node pinned, so that only the inner nodes are solved. A 1 ns run from zero volts gives the latches and counters their state, and bias, oscillator and buffer take theirs from the last point of a 24 ns run of the oscillator's deck. VBP then stays within 0.5 mV of 0.2389 V from the start. Runs: scratch ``loop`` at tt, 3 ns scratch loops and 16 ns decks at BAND 44, FINE 133.
+- **The kit buffers on the bank codes tuned the ring about 8 fine codes high.** From the same settled state the loop ran at 5.557 GHz, against 5.5499 GHz in the oscillator's deck. The bank's control nets carry the ring's common-mode ripple through the varactors (FINE6 moved by ±50 mV and BAND5 between 0.70 and 0.74 V behind an HB1xp67), while the deck holds its pins with ideal sources. With ideal sources in the loop it ran at 5.5493 GHz, and with BUFx4f buffers at 5.5540 GHz. The loop bench now runs the oscillator's deck with its codes and enables behind the same kit buffers as the loop, and its fine step is read that way too (0.853 MHz against 0.920 MHz). The oscillator's own decks still use ideal sources on the pins, so their frequencies sit about 0.15% below the loop's. A driver or decoupling for each bank bit inside the oscillator would make its pins hold whatever drives them. Runs: 3 ns scratch loops with HB1xp67, ideal sources and BUFx4f on the bank codes.
+- **The oscillator's deck read the ring 13 fine codes fast for the loop.** Its 20 cycles start 3 ns after the ring, while VBP still recovered from the ring's start, and the loop needs the settled frequency. The bench takes the frequency for its preset from a 24 ns run of the deck measured from 20 ns, and uses short runs only to choose the band and the step. Where two adjacent codes straddle the target, the fraction is placed with their own step, because one code step can differ from the mean by 25% (1.79 against 1.45 MHz at BAND 47, FINE 173). Runs: ``dco_freq`` at BAND 44, FINE 119 in 1 ns windows (5.5627 GHz after 1 ns, 5.538 GHz after 15 ns), ``loop`` at tt.
+- **Open: the modulator reaches FB two cycles after the first reading.** After a planned +30.8 ps on the first reading, the next two read +5 ps and -36 ps. While reset is held FB divides by 22. The first modulus is computed on the first REF rise after reset, loaded by FB a cycle later and moves FB from the cycle after that, so the FB edges of the first three windows come from N = 22 while the logic's residue for them is zero, and each costs 36 ps against the fractional clock. The loop therefore sees +30 ps and then a step to about -42 ps. The model's response starts from the preset error with the modulator running, so ``loop.step_error_pct`` compares unlike starts. The filter should hold for two more cycles after reset, until the first modulus reaches FB, or the model should start with two cycles at the held modulus. Run: scratch ``loop`` at tt, 8 cycles.
+- **Open (ss): about one reading in four saturates (700 to 1,800 fine LSB) and throws the fine code to 255 for one cycle.** The ss presets needed FINE 245 of 255, and the converter's stage is 15.4 ps there. The loop still met 5.16 ps, with no count error. The transistor loop no longer runs at ss (see the CPU note below), so ``loop.saturated_readings`` is measured at tt alone. Runs: ``loop`` at ss, scratch and in CI.
+- **Open: the loop at ff stops within 4 ns with "timestep too small".** ngspice reports a singular matrix at a thermal node of the first divider cell and at a node of a kit buffer's parasitic network, at -40 °C. Gear integration or a charge tolerance 100 times tighter passes, the latter at five times the CPU time. The ff corner is not closed, and the transistor loop no longer runs there. Run: ``loop`` probe at ff, 6 ns variants.
 
 Model
 -----
@@ -90,3 +99,4 @@ Runs named ``model`` are the model bench (``benches/model.py``) under ``signoff 
 - **Open: the temperature fit misses the bank's ends by up to 12 MHz at ss.** The fine increment's temperature factor comes from codes 64 and 192 only. Relock and the ramp use codes near the middle of the bank, where the fit is exact at its points. Run: ``model`` at ss.
 - **Open: the temperature ramp loses lock at -24 °C at tt.** The fitted ring at tt drifts by about 6.5 MHz a degree (0.12% a degree, four times the analytic curve that the logic was first tried on), so the fine code reaches the top of the bank about 16 °C into the ramp. At that in-lock band step the band moved from 41 to 42 one cycle before the fine code took the learnt offset, and with the integral still at its clamp a second step to 43 followed in the next cycle. From then on the band cycles through 41, 42 and 43, LOL is raised and the phase runs away. The band step needs a hold-off of at least the loop's latency, with the band and the fine offset applied on the same edge. Run: ``model`` at tt, ramp records from cycle 46,712.
 - **Open: at ss the worst spur is -19.5 dBc at 244 kHz on 22 + 2^-10.** The converter's stage is 15.4 ps at ss, so half its ring period (13 stages, 200 ps) is longer than the oscillator's period at 5.5 GHz (182 ps). The fill sweeps FB across one oscillator period, so about five of the 52 zones are never visited, their entries are left wrong, and the fill's converter gain reads 11% high. The table that the fill leaves has an rms of 1.4 fine LSB (5.4 ps) on a converter whose zones are all equal, and it puts a tone at the fractional frequency. At tt the half ring period (135 ps) is shorter than the oscillator period and every zone is visited. Either the converter's stage must stay under 14 ps at ss, as the plan's 10 to 12 ps intends, or the fill must leave unvisited zones alone. Run: ``model`` at ss, fill records of the spur runs.
+- **Open: at ff the wake from -40 °C to 20 °C does not relock within 10 µs.** The ring wakes at band 20, fine 140 at 5.10 GHz, 7.3% below the channel. At ff a band step is only 1.44%, so about five steps are needed, but the wake's band correction moved two bands (to 22), where the fine bank tops out at 5.34 GHz. The fine code then saturates and the loop slips cycles without another band step. The wake back from 20 °C to -40 °C relocks in 2.70 µs. The wake's band correction must reach at least six bands, or the in-lock band step must also act before LOCK. Run: ``model`` at ff, relock records from cycle 18,500.
