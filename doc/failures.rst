@@ -71,4 +71,3 @@ Runs named ``model`` are the model bench (``benches/model.py``) under ``signoff 
 - **Open: the temperature ramp loses lock at -24 °C at tt.** The fitted ring at tt drifts by about 6.5 MHz a degree (0.12% a degree, four times the analytic curve that the logic was first tried on), so the fine code reaches the top of the bank about 16 °C into the ramp. At that in-lock band step the band moved from 41 to 42 one cycle before the fine code took the learnt offset, and with the integral still at its clamp a second step to 43 followed in the next cycle. From then on the band cycles through 41, 42 and 43, LOL is raised and the phase runs away. The band step needs a hold-off of at least the loop's latency, with the band and the fine offset applied on the same edge. Run: ``model`` at tt, ramp records from cycle 46,712.
 - **Open: at ss the worst spur is -19.5 dBc at 244 kHz on 22 + 2^-10.** The converter's stage is 15.4 ps at ss, so half its ring period (13 stages, 200 ps) is longer than the oscillator's period at 5.5 GHz (182 ps). The fill sweeps FB across one oscillator period, so about five of the 52 zones are never visited, their entries are left wrong, and the fill's converter gain reads 11% high. The table that the fill leaves has an rms of 1.4 fine LSB (5.4 ps) on a converter whose zones are all equal, and it puts a tone at the fractional frequency. At tt the half ring period (135 ps) is shorter than the oscillator period and every zone is visited. Either the converter's stage must stay under 14 ps at ss, as the plan's 10 to 12 ps intends, or the fill must leave unvisited zones alone. Run: ``model`` at ss, fill records of the spur runs.
 - **Open: at ff the wake from -40 °C to 20 °C does not relock within 10 µs.** The ring wakes at band 20, fine 140 at 5.10 GHz, 7.3% below the channel. At ff a band step is only 1.44%, so about five steps are needed, but the wake's band correction moved two bands (to 22), where the fine bank tops out at 5.34 GHz. The fine code then saturates and the loop slips cycles without another band step. The wake back from 20 °C to -40 °C relocks in 2.70 µs. The wake's band correction must reach at least six bands, or the in-lock band step must also act before LOCK. Run: ``model`` at ff, relock records from cycle 18,500.
-- **Planted fault: the fine bank's top bit at twice its weight.** With ``tests/faults/fine_msb_double.patch`` the band search reads 1.70 MHz a code against 0.89 MHz, and the loop at tt settles across the top bit's carry at fine 118 to 134, where the fitted step over ±8 codes gives a loop gain of 4.7 and a bandwidth of 36 MHz, so the ``bandwidth`` row fails. Run: ``model`` at tt on a patched copy, cold start and wakes only.
