@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.sp)
 RTL := $(filter-out rtl/cosim/%,$(wildcard rtl/*.sv))
 BEHAVIOURAL := $(wildcard benches/behavioural/*.v benches/behavioural/*.sv)
 
-.PHONY: all deps netlists rtl sim test unit signoff plots clean
+.PHONY: all deps netlists rtl sim test unit signoff plots clean tdc-sweep
 .DELETE_ON_ERROR:
 
 all: deps netlists rtl
@@ -40,12 +40,18 @@ build/rtl/loop_cosim.vvp: $(RTL) rtl/cosim/adpll_cosim.sv $(BEHAVIOURAL)
 sim: all
 	signoff sim $(CONFIG) loop --corner tt
 
-# LOCK TRANSIENT PLOT OF THE LAST `make sim`
+# LOCK TRANSIENT PLOT OF THE LAST `make sim`, TUNING CURVES OF THE BANDS BENCH AT TT
 plots:
 	$(PYTHON) benches/plot_lock.py build/signoff/adpll.sim.loop/spec/loop/tt doc/lock_tt.png \
 	  --title "Loop bench at tt, every block as transistors (make sim)"
 	$(PYTHON) benches/plot_phase_noise.py build/signoff/adpll.sim.model/spec/model/tt doc/phase_noise_tt.png \
 	  --title "Model bench at tt: estimate from ISF kicks, .noise and quantization"
+	$(MAKE) doc/tuning_tt.png
+
+doc/tuning_tt.png: benches/plot_tuning.py
+	signoff sim $(CONFIG) bands --corner tt --out build/signoff/bands.tt
+	$(PYTHON) benches/plot_tuning.py build/signoff/bands.tt/spec/bands/tt_temp_-40 build/signoff/bands.tt/spec/bands/tt_temp_105 \
+	  --output $@ --title "Bands bench at tt, -40 and 105 C, oscillator schematic (signoff sim bands --corner tt)"
 
 # WHOLE CHECK
 unit: all
@@ -59,3 +65,9 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# CONVERTER SWEEP OUTSIDE CI
+# A whole ring period in quarter stages on the nominal devices and on each of the five seeds, at both temperature ends.
+tdc-sweep: all
+	TDC_SWEEP=full signoff sim $(CONFIG) tdc --corner tt > build/tdc_sweep.log 2>&1; \
+	  status=$$?; $(PYTHON) benches/tdc_record.py build/tdc_sweep.log build/signoff/adpll.sim.tdc/spec/tdc doc/tdc_sweep.rst; exit $$status

@@ -29,6 +29,8 @@ STEP_LIMIT_CODES = 2.5
 GAIN_LIMIT = 0.02
 FILL_GAIN_LIMIT = 0.01
 FINE_STEP_LIMIT = 0.05
+STEP_TRANSIENT_PS = 10.0
+STEP_REFINED_CODES = 1.5
 
 
 # CASE SETUP
@@ -50,6 +52,9 @@ def plant_setup(options):
         edges = plant.random_zone_edges(stage, float(options.pop("zone_spread")), int(options.pop("zone_seed")))
     arguments["zone_edges_ps"] = edges
     temperature = [(cycle * CYCLE_S, temp) for cycle, temp in options.pop("temperature", [])]
+    for name in ("jitter_ps", "window_noise_ps", "seed"):
+        if name in options:
+            arguments[name] = options.pop(name)
     if options:
         raise ValueError(f"unknown plant options {sorted(options)}")
     return arguments, frequency, edges, temperature
@@ -198,6 +203,33 @@ def retune(records, result, case, edges, stage):
     result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
 
 
+def ramp(records, result, case, frequency):
+    """In-lock band steps on a temperature ramp: the step's phase transient, its refinement and the lock."""
+    start = int(case["ramp_start"])
+    result("no_cal_fail", checks.first_cycle(records, "cal_fail") is None, records["cal_fail"].max())
+    locked = checks.first_cycle(records, "lock")
+    result("lock_before_ramp", locked is not None and locked < start, -1 if locked is None else locked)
+    band = records["band"]
+    steps = [int(k) for k in np.flatnonzero(np.diff(band[start:])) + start + 1]
+    result("band_steps_taken", len(steps) >= 1, len(steps))
+    result("lock_through_ramp", bool(np.all(records["lock"][start:] > 0)), float(np.mean(records["lock"][start:])))
+    result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
+    worst = 0.0
+    for cycle in steps:
+        phase = records["phase_ps"]
+        before = phase[cycle - 64:cycle].mean()
+        worst = max(worst, float(np.max(np.abs(phase[cycle:cycle + 128] - before))))
+    result("step_transient", bool(steps) and worst <= STEP_TRANSIENT_PS, worst if steps else -1)
+    base = int(records["final_step_base"])
+    if steps and base <= int(band[steps[0] - 1]) < base + 16:
+        index = int(band[steps[0] - 1]) - base
+        up, _ = checks.true_steps(frequency, base + index, 1)
+        error = abs(float(records["final_step_up"][index]) - up[0])
+        result("step_refined", error <= STEP_REFINED_CODES, error)
+    else:
+        result("step_refined", False, -1)
+
+
 # BENCH
 
 def read_misses():
@@ -215,6 +247,12 @@ def read_misses():
 
 def main():
     cases = tomllib.loads(CASES.read_text())["case"]
+    chosen = sys.argv[1:]
+    if chosen:
+        unknown = set(chosen) - {case["name"] for case in cases}
+        if unknown:
+            raise ValueError(f"no such cases: {sorted(unknown)}")
+        cases = [case for case in cases if case["name"] in chosen]
     misses = read_misses()
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
     workdir.mkdir(parents=True, exist_ok=True)
@@ -242,6 +280,8 @@ def main():
             wake(records, result, case, stage)
         elif kind == "retune":
             retune(records, result, case, edges, stage)
+        elif kind == "ramp":
+            ramp(records, result, case, frequency)
         else:
             raise ValueError(f"unknown case kind {kind}")
 

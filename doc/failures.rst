@@ -10,7 +10,14 @@ Oscillator, bias and buffer
 - **Bands missed at ss -40 °C and ff 105 °C.** The first bias (a PMOS diode on an NMOS diode, VBP near 0.3 V) starved the ring hardest where it was already slowest, because VBP rose when cold. The top band reached only 5.44 GHz at ss -40 °C and the bottom band 4.50 GHz at ff 105 °C. Run: ``dco_freq`` at ss -40 °C and ff 105 °C.
 - **Bands missed at ss 105 °C and ff -40 °C.** The second bias (a PMOS diode on a triode NMOS, VBP near 0.1 V) fixed the process direction, but the barely starved ring then ran about 20% faster at -40 °C than at 105 °C, and the ideal capacitors follow the 10% spread. The top band reached 5.51 GHz at ss 105 °C and the bottom band 4.98 GHz at ff -40 °C. The bias now has an NMOS diode in series with a narrow enable switch, so VBP rises when cold, and the band bank is wider. Run: ``dco_freq`` at ss and ff.
 - **The frequency deck failed at ss on band 0.** The ring runs at 1.65 GHz there, and 20 cycles did not fit in a 13 ns run. The deck now stops at 16 ns by default. Run: ``dco_freq`` at ss, BAND 0, FINE 0.
-- **The band step and tuning range differ from the plan.** Every design point tried spread about ±35% over the corners, so the ring covers 2.6 to 10.3 GHz at tt with a band step near 2.4% at 5.5 GHz, and the fine bank spans about 1.7 band steps with an LSB of 0.89 MHz. The plan's 1.5% band step and 3-step fine range are not met. These figures, and the corner figures above, were taken before the bias had settled (see the loop notes below) and must be measured again by the bands bench. Run: ``dco_freq`` at tt, BAND 44 to 46.
+- **The band step and tuning range differ from the plan.** Every design point tried spread about ±35% over the corners, so the ring covers 2.6 to 10.3 GHz at tt with a band step near 2.4% at 5.5 GHz, and the fine bank spans about 1.7 band steps with an LSB of 0.89 MHz. The plan's 1.5% band step and 3-step fine range are not met. These figures, and the corner figures above, were taken before the bias had settled (see the loop notes below). The bands bench measures them now, and its notes follow. Run: ``dco_freq`` at tt, BAND 44 to 46.
+
+- **The converter's bursts moved the oscillator through the shared VBP.** The converter's 13 ring heads sat on VBP, and each conversion moved the ring by about 5 MHz in the loop. The bias now has a VBT branch for the converter beside the VBP branch. Each branch copies one reference stack (PMOS diode on a wide NMOS diode and a narrow enable switch), with its NMOS gate on the reference node and its own 1 pF. VBT sits within 10 µV of the old VBP at every corner and both temperature ends. In a deck with the converter on VBT converting a 480 ps window every 4 ns and the oscillator's head on VBP, VBT dipped by 0.1 mV in each burst and VBP moved by less than 0.2 µV, which is under 2 kHz at the measured 5.8 GHz/V (a tenth of a fine code is 15 µV). Run: bias isolation deck at tt, one-off, not kept.
+- **The ring's start pulled VBP down by 4 mV.** When the ring starts, its 2,000-fin head's drain falls from VDD to about 0.62 V, and its gate-drain capacitance kicks VBP. VBP recovered with a 4.6 ns time constant, so ``dco_freq``, which measures from 3 ns, read BAND 45 FINE 122 at 5.6955 GHz against 5.6821 GHz settled (2 ps step). The VBP branch is now four times wider than the reference, and the same reading at 3 ns lies within 1 MHz of the settled frequency, which it reaches within 0.02 MHz by 7 ns. Callers of ``dco_freq`` that need a tenth of a fine code should measure from 7 ns. Run: ``dco_freq`` at tt with a 40 ns stop, before and after.
+- **A kit buffer held the top band bit's edge for about a nanosecond.** Bit 5 switches 4,608 fins of PMOS gate over the three stages. Measured 2 ns after a change to band 32, the ring was still 0.5% slow, and the composed band ends missed the real runs by up to 2.5%. Each band bit now has its own two-inverter driver in ``spice/dco.sp``, sized with the bit, and every code settles to 0.02% within 1.4 ns. Run: ``bands`` at tt, first cut.
+- **The bands bench stopped with "timestep too small".** The operating point of bias, oscillator, buffer and kit buffers failed at -40 and 105 °C, and a supply ramped from zero stopped the run at -40 °C, sometimes with no error line and exit 1 from ngspice. The smallest deck that stops is the disabled buffer alone on a ramped supply. The bench now starts from zero volts with the supply already up, sets the bias nodes from its own bias run, and fails any run whose waveform ends before its stop time. Run: ``bands`` at tt -40 °C.
+- **Attempt 1 at the bands over corners: the fine range covered only one band step at ss -40 °C.** With a 9.5 fF band unit and an 8-fin fine unit, band 31 at the top fine code ended 7.3% of a fine range below band 32 at fine 0 at ss -40 °C, and band 0 at fine 0 read 4.207 GHz at ff -40 °C, 1% under the limit. The varactors lose range as the threshold rises, so the fine span was 1.02 band steps at ss -40 °C and 2.47 at ff -40 °C, while the ring's frequency spreads 2.5 times between ss 105 °C and ff -40 °C on band 0. The band unit is now 10.5 fF and the fine unit 14 fins. Run: ``bands`` at ss -40 °C, ss 105 °C and ff -40 °C.
+- **Composition is period-additive and fails near the top band.** Band ends composed from single-bit runs by adding each bit's period step land within 0.6% of the real runs at the major carries, but read 2 to 4% high at band 63 at the top fine code (8 to 14 GHz), where the starved ring is no longer limited by its load. The top end figure is taken from its real run, and the composition error is printed for it separately (``bands.top_composition_error_pct``) and judged at the carries only. Run: ``bands`` at every corner.
 
 Divider
 -------
@@ -18,7 +25,8 @@ Divider
 - **Operating point failed with "timestep too small".** The chain has no reset, so its dynamic nodes and flip-flops have no unique DC solution. The transient starts from 0 V with ``uic``, and the first FB period is not judged. Run: first ``mmd_count`` at tt, P = 6.
 - **Every modulus came out as 31 and FBCNT never moved.** The first P register and counter used ratioed latches with always-on keepers of 40 nm length, which still carry 68 to 81% of the current of a 20 nm device, so the keeper beat the clocked stack and the latch never wrote. Static master-slave flip-flops with clocked feedback replaced them. Run: second ``mmd_count`` at tt, P = 6.
 - **The deck stopped at 7.7 ns at 10 GHz and ngspice exited 0.** The time step collided with the corners of the CLKIN pulse. ``minbreak`` is set, and the deck exits 1 when the run stops short. Run: ``mmd_count`` at 10 GHz.
-- **The divider takes 341 devices.** The P register (64) and the Gray counter (128) are static master-slave stages, which is 43% of the 800 devices planned for the whole loop. Run: device count of ``spice/mmd.sp``.
+- **The divider took 341 devices.** The P register (64) and the Gray counter (128) were static master-slave stages, which was 43% of the 800 devices planned for the whole loop. The P register is now four static latches that are open while FB is high (32 devices), since P is held for 2 ns either side of that pulse and no cell reads PQ during it. The divider has 309 devices. With a sequence that visits every P from 0 to 15 after a large jump, ``mmd_count`` at 7 GHz, ss and -40 °C counted 20 FB periods with all 16 moduli seen, no count error and no Gray error. Runs: device count of ``spice/mmd.sp``, ``mmd_count`` at ss -40 °C and 7 GHz before and after the change.
+- **Open: the Gray counter takes 128 of the divider's 309 devices.** Its eight stages are static master-slave toggles, because the upper stages hold their state for up to 512 ns and a dynamic stage would leak. A counter of seven bits would still cover band search (at most 90 FB cycles in 64 reference cycles), but FBCNT[7:0] is the logic's interface, so it stays. Run: device count of ``spice/mmd.sp``.
 
 Converter
 ---------
@@ -29,11 +37,16 @@ Converter
 - **A 550 ps window read 290 ps.** A keeper on the digitizer of node 12 added enough hysteresis that the counter missed a period. The keeper was removed, and the counter and PH12 share one digitizer. Run: ``tdc_window``, 400 and 550 ps.
 - **FB-first windows showed node 0 flipped while node 12 had not risen.** The NAND stage reacts before node 12's digitizer switches. The decode reads this state as position 25 with fine 3. Run: ``tdc_window``, -300 ps.
 - **Outputs came 1.45 ns after the window closed.** The readout timer capacitor was 25 fF. At 12 fF the outputs are latched 0.70 ns after the close. Run: ``tdc_window``, 300 ps.
-- **Open: the fine bits read FL = 001 in every conversion.** The samplers share the 1/2 threshold with the middle comparator, so at most one comparator level can change within a stage, and charge sharing with the parked bus holds a rising node above 1/4 for most of the stage. The converter resolves one stage (10.4 ps), not a quarter stage. The fine node must be sampled about half a stage after PH, or each node needs its own comparators. Run: ``tdc_window``, 300 to 312 ps in 3 ps steps.
-- **Open: FB-first windows read about 30 ps short.** FB passes the MODE multiplexer and REF does not. A matching multiplexer on REF would fix it. In lock the windows are REF-first. Run: ``tdc_window``, -300 ps.
-- **Open: in lock the loop settles about 6 fine codes (5.5 MHz) below the fine preset that its probe measured open-loop, and holds about -15 to -22 fine LSB of phase error, which the integrator removes over about 100 cycles.** The probe runs the same circuit with the converter and the same numerics, so the cause lies in what changes when the loop closes (the modulus dither, the fine code's own switching, or the window length). It costs little in the figure, because a static phase offset is not phase error against the ideal clock at its best phase. Run: ``loop`` at tt in CI.
-- **Open: in the loop, about one reading in seven jumps by 50 to 65 fine LSB and returns the next cycle.** That is about half a ring period (52 LSB). In lock the windows run about 120 to 480 ps and cross the counter's increment at one ring period (270 ps), so the count and the sampled phase probably disagree there. Each jump kicks the fine code by about 20 codes for one cycle. Run: ``loop`` at tt in CI.
-- **Open: MODE high sets OVF wrongly.** A dynamic node in the sixth counter stage leaks over the 6 ns since its reset. Holding the reset while idle, or a keeper on each counter stage, would fix it. Run: ``tdc_window`` with MODE high.
+- **The fine bits read FL = 001 in every conversion.** The samplers shared the 1/2 threshold with the middle comparator, so at most one comparator level could change within a stage, and charge sharing with the parked bus held a rising node above 1/4 for most of the stage. Each held node now drives the input of one of two unity buffers, a PMOS-input one for rising nodes and an NMOS-input one for falling nodes, so the comparators read a copy that neither shares charge nor moves. Three comparators on each buffer compare with taps 1 to 3 and 5 to 7 of an eight-diode ladder, which lie at the quarter points of a rising and a falling node's last stage before its threshold. FL stays the number of levels the selected node is above, so the decode is unchanged. Run: ``tdc_window`` at tt, 300 to 320 ps in 1.5 ps steps (fine values 0 to 3 appear across the counter's increment).
+- **FB-first windows read about 30 ps short.** FB passed the MODE multiplexer and REF did not. REF now passes a multiplexer of its own with the same gates and loads, and the window is built from a NOR that opens it and a NAND with both stack orders that closes it, so QR and QF see the same paths. Run: ``tdc_gain`` at tt, -40 and 105 C (FB-first 300 ps within 1 fine LSB of REF-first).
+- **About one reading in seven jumped by half a ring period in the loop.** A held node 12 near its threshold gave a level between the rails, which the counter's clock and the PH12 latch could read differently. Node 12 now passes a latch that regenerates once the samplers hold and the ring gate has shut, and both the counter and PH12 take that one level. Run: ``tdc_window`` at tt, 300 to 320 ps (monotonic across the increment).
+- **The regenerating latch first read node 12 before it had settled.** Its feedback closed when the samplers opened, while the held node was still moving, and it then held the wrong level against its input. The feedback now waits four more gate delays after the ring gate. Run: ``tdc_window`` at tt, 304.5 and 312 ps.
+- **MODE high set OVF wrongly.** A dynamic node in the sixth counter stage leaked over the 6 ns since its reset. The counter stages are static master-slave toggles, held at zero until the window opens. Run: ``tdc_gain`` at tt, -40 and 105 C (14 and 15 periods, OVF low).
+- **MODE-high windows closed on their opening edge at 105 C.** The closing flop's precharge node leaked high before the flop was qualified, so the same REF edge set both flops. An NMOS now holds that node low while the flop is not qualified. Run: ``tdc_gain`` at tt, 105 C (a reading of 35 fine LSB before, 1489 after).
+- **With the ring nodes' edges spanning about three stages, a rising node and the falling node after it both sat near threshold when held.** The selection switches, gated by the digitizers' own outputs, then barely conducted and the buffers lost the selected node. The switches now sit on the buffers' tail side with full gate drive, and each sampler adds a second inverter (DBB) that drives them. Run: ``tdc_window`` at tt, 304.5 ps.
+- **Rising stages took 13 ps and falling ones 8 ps.** The ring's pull-up is starved by its head and its pull-down was not. The NMOS is now 5 fins against the head's 16, and each node carries 0.4 fF, which gives 9.5 to 12 ps a stage and 10.6 ps on average at tt. Run: ``tdc_window`` at tt, 600 ps, node crossings.
+- **A train of conversions stopped with "timestep too small" at the bias block's VREF with a largest step above 8 ps.** The deck for many conversions keeps an 8 ps largest step, which halves its run time against the 2 ps default. Run: ``tdc_window`` variants at tt.
+- **In lock the loop settled about 6 fine codes (5.5 MHz) below the fine preset that its probe measured open-loop, and held about -15 to -22 fine LSB of phase error.** Closed by the loop notes below. The probe and the loop both started from ``uic``, whose first step kicks the bias filters for about 30 ns, and the probe read the frequency while VBP was still recovering. Run: ``loop`` at tt in CI.
 
 Logic and its entry into ngspice
 --------------------------------
@@ -42,6 +55,17 @@ Logic and its entry into ngspice
 - **Bits came out reversed.** The shim maps the first node of an XSPICE list to the top bit of the port, so every list runs from the top bit down. Run: ``cosim_smoke``.
 - **Each REF edge clocked the logic twice.** An adc_bridge reports an unknown level between its thresholds, and both 0 to X and X to 1 are Verilog rising edges. REF and RST_N count as high only when known to be 1. Run: ``cosim_smoke``.
 - **A missing presets file printed FATAL and ngspice still exited 0.** The loop bench reads its logs for errors. Run: ``cosim_smoke`` without ``presets.txt``.
+
+Logic sequences and calibrations
+--------------------------------
+
+- **The first fill wrote every table entry at -127.** The sum of the prefix sums of the zone widths (about 2.3e10 in 2^-22 fine LSB) overflowed its 34-bit register. It is 40 bits wide now. Run: harness cold start on N = 22.2 with the behavioural plant.
+- **The fill misplaced zone edges by up to 0.23 fine LSB on a converter with zones spread by ±30%.** In lock the fine code dithers by one code, which moves the reading back and forth by about a quarter of a fine LSB each cycle. Booking each step of the sweep to the zone of the later reading moved time from one zone to its neighbour on every swing across their edge. Each step is now shared between the zones of the readings at both its ends, and the table error fell from 0.43 to 0.10 fine LSB. Run: logic bench, case ``fill_known_widths``.
+- **After the fill the background LMS moved entries of a perfect converter by up to ±0.35 fine LSB on N = 17.78.** On the noiseless plant the quantization error of a fractional channel repeats with the modulator's pattern, and the sign-sign LMS learns it. The bench judges the table as the fill left it and the lock by its phase error. Run: logic bench, case ``search_ss``.
+- **The first in-lock band step moved the phase by 73 ps.** The band moved on the edge where the step was issued, but the filter adds the step's fine offset one edge later, so the ring ran one band step fast for a whole cycle. The band now moves on the edge where the fine offset lands, and the integral that refines the step is read one edge after that. The transient fell to 6.6 ps and the refined step came within 0.1 code of the plant's. Run: harness, N = 22.2 with a ramp from 25 to 105 C over 100 us.
+- **Listed misses: with ring jitter of 0.1 ps rms a cycle the fill leaves 0.375 fine LSB in its worst zone and a gain 1.01% off.** The loop corrects the ring's own phase walk with its codes, and the fill books those code changes as phase that the loop added. Eight sweeps instead of four brought the worst zone to 0.25 fine LSB, but they lengthen the cold start by about 4,100 cycles, and at 0.01 ps a cycle, about the jitter of a ring at -85 dBc/Hz at 1 MHz, four sweeps with 1 ps rms of converter noise already give 0.125 fine LSB and 0.09%. The fill stays at four sweeps. Runs: logic bench, cases ``cold_noisy`` and ``cold_converter_noise``, at four and at eight sweeps.
+- **The logic bench took 341 CPU-seconds of its 360.** Two thirds of the Icarus time went to the 52 separate processes of the table entries, which all woke on every REF edge. The entries are now written from one process, and the bench with four more cases takes about 210 CPU-seconds. Run: ``signoff sim ... logic``.
+- **The reset test found 49 unknown output bits before the first REF edge.** The testbench held RST_N low from time zero, and with no falling edge no asynchronous reset ran in simulation. RST_N now starts unknown and is driven low, as at power-up. Run: ``reset``.
 
 Loop
 ----
@@ -54,8 +78,13 @@ Loop
 - **Started from zero volts, the loop's oscillator first ran 3% fast.** The bank switches' floating nodes leak back only slowly. Bias, oscillator and buffer now start from their own operating point with the bias enabled and the ring held off, computed by the bench at the preset codes, and the bench corrects the fine preset from the open-loop frequency of its probe run. Runs: ``dco_freq`` with and without ``uic``, ``loop`` probe at tt.
 - **At tt the loop held a phase error of -14 fine LSB (-36 ps) five fine codes below its preset.** The probe that corrected the fine preset ran without the converter, and in the loop the ring needed about 4.6 MHz less than the probe had measured. The converter's ring heads share VBP with the oscillator, and its conversions probably kick that node. At Ki = 2^-10 the integrator removes such an offset over about 100 cycles, longer than the 50-cycle run. The probe now runs the whole loop, converter included, held in reset, and reads the frequency over two whole REF cycles. Run: ``loop`` at tt, fourth release.
 - **The ring's frequency moves with the simulator's time step.** The oscillator's deck at BAND 45 FINE 122 gave 5.5497, 5.5481 and 5.5435 GHz with a largest step of 1, 2 and 3.5 ps, about 7 fine codes between the ends. The converter's bursts shorten the steps of the whole loop, so a probe without them misreads the loop's frequency. The loop's probe includes the converter. A scratch loop with a 2 ps largest step settled the same way as with 3.5 ps (about -15 fine LSB held by the proportional path), so the step does not explain the closed-loop offset below. Run: ``dco_freq`` at three largest steps, scratch ``loop`` at tt with a 2 ps step.
-- **Open: at ss about one reading in four saturates (700 to 1,800 fine LSB) and throws the fine code to 255 for one cycle.** The ss presets needed FINE 245 of 255, and the converter's stage is 15.4 ps there. The loop still met 5.16 ps, with no count error. Runs: ``loop`` at ss, scratch and in CI.
-- **Open: the loop at ff stops within 4 ns with "timestep too small".** ngspice reports a singular matrix at a thermal node of the first divider cell and at a node of a kit buffer's parasitic network, at -40 °C. Gear integration or a charge tolerance 100 times tighter passes, the latter at five times the CPU time. The ff corner is not closed. Run: ``loop`` probe at ff, 6 ns variants.
+- **The probe runs are gone.** The loop bench ran up to four open-loop probes to correct its fine preset, which cost about a quarter of its CPU time. The loop now runs once. It is held in reset with the converter converting, and at 11.5 ns ngspice stops, writes the hold and calls the bench's plan, which reads the open-loop frequency over two REF cycles and the FB phase, restarts the REF train at the phase that puts FB 30 ps late on the first reading, and sets the release. The plan alters the REF and reset sources and the run resumes. Run: scratch ``loop`` at tt, 8 cycles (preset error 30.8 ps against 30).
+- **A ``uic`` start kicked the bias filters for about 30 ns.** Held in reset, the loop ran at 5.31 GHz after 1 ns and climbed to 5.536 GHz at 15 ns, and the oscillator's deck started the same way from its own settled state ran at 6.06 GHz in the first ns, fell to 5.38 GHz and was still 12 MHz low at 14 ns, with VBP at 0.277 V against 0.239 V. With ``uic`` the inner nodes of the FinFETs, which ``.ic`` cannot reach, start at 0 V and jump in the first step, and the 2,000-fin head of the ring couples that jump into the 1 pF VBP filter. The loop now starts from an operating point with every node pinned, so that only the inner nodes are solved. A 1 ns run from zero volts gives the latches and counters their state, and bias, oscillator and buffer take theirs from the last point of a 24 ns run of the oscillator's deck. VBP then stays within 0.5 mV of 0.2389 V from the start. Runs: scratch ``loop`` at tt, 3 ns scratch loops and 16 ns decks at BAND 44, FINE 133.
+- **The kit buffers on the bank codes tuned the ring about 8 fine codes high.** From the same settled state the loop ran at 5.557 GHz, against 5.5499 GHz in the oscillator's deck. The bank's control nets carry the ring's common-mode ripple through the varactors (FINE6 moved by ±50 mV and BAND5 between 0.70 and 0.74 V behind an HB1xp67), while the deck holds its pins with ideal sources. With ideal sources in the loop it ran at 5.5493 GHz, and with BUFx4f buffers at 5.5540 GHz. The loop bench now runs the oscillator's deck with its codes and enables behind the same kit buffers as the loop, and its fine step is read that way too (0.853 MHz against 0.920 MHz). The oscillator's own decks still use ideal sources on the pins, so their frequencies sit about 0.15% below the loop's. A driver or decoupling for each bank bit inside the oscillator would make its pins hold whatever drives them. Runs: 3 ns scratch loops with HB1xp67, ideal sources and BUFx4f on the bank codes.
+- **The oscillator's deck read the ring 13 fine codes fast for the loop.** Its 20 cycles start 3 ns after the ring, while VBP still recovered from the ring's start, and the loop needs the settled frequency. The bench takes the frequency for its preset from a 24 ns run of the deck measured from 20 ns, and uses short runs only to choose the band and the step. Where two adjacent codes straddle the target, the fraction is placed with their own step, because one code step can differ from the mean by 25% (1.79 against 1.45 MHz at BAND 47, FINE 173). Runs: ``dco_freq`` at BAND 44, FINE 119 in 1 ns windows (5.5627 GHz after 1 ns, 5.538 GHz after 15 ns), ``loop`` at tt.
+- **Open: the modulator reaches FB two cycles after the first reading.** After a planned +30.8 ps on the first reading, the next two read +5 ps and -36 ps. While reset is held FB divides by 22. The first modulus is computed on the first REF rise after reset, loaded by FB a cycle later and moves FB from the cycle after that, so the FB edges of the first three windows come from N = 22 while the logic's residue for them is zero, and each costs 36 ps against the fractional clock. The loop therefore sees +30 ps and then a step to about -42 ps. The model's response starts from the preset error with the modulator running, so ``loop.step_error_pct`` compares unlike starts. The filter should hold for two more cycles after reset, until the first modulus reaches FB, or the model should start with two cycles at the held modulus. Run: scratch ``loop`` at tt, 8 cycles.
+- **Open (ss): about one reading in four saturates (700 to 1,800 fine LSB) and throws the fine code to 255 for one cycle.** The ss presets needed FINE 245 of 255, and the converter's stage is 15.4 ps there. The loop still met 5.16 ps, with no count error. The transistor loop no longer runs at ss (see the CPU note below), so ``loop.saturated_readings`` is measured at tt alone. Runs: ``loop`` at ss, scratch and in CI.
+- **Open: the loop at ff stops within 4 ns with "timestep too small".** ngspice reports a singular matrix at a thermal node of the first divider cell and at a node of a kit buffer's parasitic network, at -40 °C. Gear integration or a charge tolerance 100 times tighter passes, the latter at five times the CPU time. The ff corner is not closed, and the transistor loop no longer runs there. Run: ``loop`` probe at ff, 6 ns variants.
 
 Model
 -----

@@ -1,6 +1,7 @@
 # Cases of the logic bench (benches/logic.py). Cycles count REF cycles after reset.
 # Plant keys: scale (process factor on the analytic oscillator curve), stage_delay_ps,
-# slow_stage = [stage, factor], zone_spread with zone_seed, temperature = [[cycle, C], ...].
+# slow_stage = [stage, factor], zone_spread with zone_seed, temperature = [[cycle, C], ...], and the
+# plant's window_noise_ps, jitter_ps and seed.
 
 [[case]]
 name = "cold_22_2"
@@ -13,6 +14,35 @@ name = "cold_17_5"
 kind = "cold_start"
 n_ratio = 17.5
 cycles = 19000
+
+[[case]]
+name = "cold_26"
+kind = "cold_start"
+n_ratio = 26.0
+cycles = 19000
+
+[[case]]
+name = "cold_17"
+kind = "cold_start"
+n_ratio = 17.0
+cycles = 19000
+
+[[case]]
+name = "cold_noisy"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+# Converter noise of 1 ps rms a reading and ring jitter of 0.1 ps rms a cycle, fixed seed.
+plant = {window_noise_ps = 1.0, jitter_ps = 0.1, seed = 3}
+
+[[case]]
+name = "cold_converter_noise"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+# Converter noise of 1 ps rms a reading and ring jitter of 0.01 ps rms a cycle, about that of a ring
+# at -85 dBc/Hz at 1 MHz, fixed seed.
+plant = {window_noise_ps = 1.0, jitter_ps = 0.01, seed = 3}
 
 [[case]]
 name = "no_band"
@@ -92,3 +122,12 @@ n_ratio = 22.0
 retune_cycle = 26200
 retune_ratio = 22.0009765625
 cycles = 38000
+
+[[case]]
+name = "ramp_band_step"
+kind = "ramp"
+n_ratio = 22.2
+# 25 to 105 C over 100 us in lock, five times the specified rate, so the fine code crosses 224.
+ramp_start = 17000
+cycles = 45000
+plant = {temperature = [[17000, 25.0], [42000, 105.0]]}
