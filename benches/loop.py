@@ -542,9 +542,14 @@ def main():
     print(f"preset_fine_exact = {fine_exact:.3f}")
     print(f"fine_step_mhz = {fine_step / 1e6:.4f}")
     print(f"converter_stage_ps = {stage_ps:.3f}")
-    vvp = ROOT / "build" / "rtl" / "loop_cosim.vvp"
-    if not vvp.exists():
-        raise BenchError(f"{vvp} is not built")
+    built = ROOT / "build" / "rtl" / "loop_cosim.vvp"
+    if not built.exists():
+        raise BenchError(f"{built} is not built")
+    # ngspice lowercases the deck, so the logic is reached through a link in the run folder.
+    vvp = run / "loop_cosim.vvp"
+    vvp.unlink(missing_ok=True)
+    vvp.symlink_to(built)
+    vvp = vvp.name
     registers = presets.write_presets(run / "presets.txt", band=band, fine=fine, tdc_gain=period_ps / fine_lsb_ps,
                           fine_step_hz=fine_step, fref_hz=FREF_HZ, n_ratio=N_TARGET,
                           phase_target=TARGET_PS / fine_lsb_ps,
