@@ -15,7 +15,7 @@ from adpll.ngspice import BenchError, prepare, run_deck  # noqa: E402
 TARGET_HZ = 6.5e9
 FREF_HZ = 250e6
 MODULUS = 26                     # 6.5 GHz from 250 MHz
-REF_DELAY_PS = 2070.0            # places FB about 300 ps after REF, as in lock
+REF_DELAY_PS = 2070.0            # the divider has no reset, so FB lands where its start puts it (window_ps)
 STOP_NS = 13.5
 MEASURE_NS = (8.5, 12.5)         # one whole REF cycle, with one conversion, after VBP has recovered from the ring's start
 BUFFER = "HB1xp67_ASAP7_75t_L"
