@@ -29,7 +29,7 @@ C {lab_pin.sym} 580 0 0 0 {name=l14 lab=EN}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=VREF}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VDD}
 C {asap7/pfet.sym} 800 0 0 0 {name=N5 model=pmos_lvt l=40n nfin=16 m=1}
-T {VBP branch, the reference stack four times wider so that VBP recovers within 2 ns from the kick of the ring head starting} 840 -70 0 0 0.2 0.2 {}
+T {VBP branch, the reference stack four times wider so that VBP recovers from the ring head's start-up kick with a time constant near 1 ns} 840 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=VBP}
