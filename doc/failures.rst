@@ -12,7 +12,7 @@ Oscillator, bias and buffer
 - **The frequency deck failed at ss on band 0.** The ring runs at 1.65 GHz there, and 20 cycles did not fit in a 13 ns run. The deck now stops at 16 ns by default. Run: ``dco_freq`` at ss, BAND 0, FINE 0.
 - **The band step and tuning range differ from the plan.** Every design point tried spread about ±35% over the corners, so the ring covers 2.6 to 10.3 GHz at tt with a band step near 2.4% at 5.5 GHz, and the fine bank spans about 1.7 band steps with an LSB of 0.89 MHz. The plan's 1.5% band step and 3-step fine range are not met. These figures, and the corner figures above, were taken before the bias had settled (see the loop notes below). The bands bench measures them now, and its notes follow. Run: ``dco_freq`` at tt, BAND 44 to 46.
 - **The converter's bursts moved the oscillator through the shared VBP.** The converter's 13 ring heads sat on VBP, and each conversion moved the ring by about 5 MHz in the loop. The bias now has a VBT branch for the converter beside the VBP branch. Each branch copies one reference stack (PMOS diode on a wide NMOS diode and a narrow enable switch), with its NMOS gate on the reference node and its own 1 pF. VBT sits within 10 µV of the old VBP at every corner and both temperature ends. In a deck with the converter on VBT converting a 480 ps window every 4 ns and the oscillator's head on VBP, VBT dipped by 0.1 mV in each burst and VBP moved by less than 0.2 µV, which is under 2 kHz at the measured 5.8 GHz/V (a tenth of a fine code is 15 µV). Run: bias isolation deck at tt, one-off, not kept.
-- **The ring's start pulled VBP down by 4 mV.** When the ring starts, its 2,000-fin head's drain falls from VDD to about 0.62 V, and its gate-drain capacitance kicks VBP. VBP recovered with a 4.6 ns time constant, so ``dco_freq``, which measures from 3 ns, read BAND 45 FINE 122 at 5.6955 GHz against 5.6821 GHz settled (2 ps step). The VBP branch is now four times wider than the reference, and the same reading at 3 ns lies within 1 MHz of the settled frequency, which it reaches within 0.02 MHz by 7 ns. Callers of ``dco_freq`` that need a tenth of a fine code should measure from 7 ns. Run: ``dco_freq`` at tt with a 40 ns stop, before and after.
+- **The ring's start pulled VBP down by 4 mV.** When the ring starts, its 2,000-fin head's drain falls from VDD to about 0.62 V, and its gate-drain capacitance kicks VBP. VBP recovered with a 4.6 ns time constant, so ``dco_freq``, which measures from 3 ns, read BAND 45 FINE 122 at 5.6955 GHz against 5.6821 GHz settled (2 ps step). The VBP branch is now four times wider than the reference, and the same reading at 3 ns lies about 1 MHz above the settled frequency, which it reaches within 0.02 MHz by 7 ns. Callers of ``dco_freq`` that need a tenth of a fine code should measure from 7 ns. Run: ``dco_freq`` at tt with a 40 ns stop, before and after.
 - **A kit buffer held the top band bit's edge for about a nanosecond.** Bit 5 switches 4,608 fins of PMOS gate over the three stages. Measured 2 ns after a change to band 32, the ring was still 0.5% slow, and the composed band ends missed the real runs by up to 2.5%. Each band bit now has its own two-inverter driver in ``spice/dco.sp``, sized with the bit, and every code settles to 0.02% within 1.4 ns. Run: ``bands`` at tt, first cut.
 - **The bands bench stopped with "timestep too small".** The operating point of bias, oscillator, buffer and kit buffers failed at -40 and 105 °C, and a supply ramped from zero stopped the run at -40 °C, sometimes with no error line and exit 1 from ngspice. The smallest deck that stops is the disabled buffer alone on a ramped supply. The bench now starts from zero volts with the supply already up, sets the bias nodes from its own bias run, and fails any run whose waveform ends before its stop time. Run: ``bands`` at tt -40 °C.
 - **Attempt 1 at the bands over corners: the fine range covered only one band step at ss -40 °C.** With a 9.5 fF band unit and an 8-fin fine unit, band 31 at the top fine code ended 7.3% of a fine range below band 32 at fine 0 at ss -40 °C, and band 0 at fine 0 read 4.207 GHz at ff -40 °C, 1% under the limit. The varactors lose range as the threshold rises, so the fine span was 1.02 band steps at ss -40 °C and 2.47 at ff -40 °C, while the ring's frequency spreads 2.5 times between ss 105 °C and ff -40 °C on band 0. The band unit is now 10.5 fF and the fine unit 14 fins, and the three band rows hold in all six runs, at worst 3.787 GHz for the lowest band at ff -40 °C, 7.165 GHz for the highest at ss 105 °C and an overlap of 29.9% at ss -40 °C. The fine step grew by about 1.75 times, to about 1.4 MHz at 5.5 GHz at tt. Run: ``bands`` at ss -40 °C, ss 105 °C and ff -40 °C, then at every corner.
