@@ -30,6 +30,7 @@ GAIN_LIMIT = 0.02
 FILL_GAIN_LIMIT = 0.01
 FINE_STEP_LIMIT = 0.05
 STEP_TRANSIENT_PS = 10.0
+ROUNDING = 1e-9            # table entries are whole eighths of a fine LSB, the plant's INL is computed
 STEP_REFINED_CODES = 1.5
 
 
@@ -118,7 +119,7 @@ def calibration_checks(records, result, case, frequency, edges, stage):
     result("band_steps", worst <= STEP_LIMIT_CODES, worst)
 
     table_error = checks.worst_difference(records["final_fill_table"], plant.zone_inl(edges, stage))
-    result("table", table_error <= float(case.get("table_limit", 0.25)), table_error)
+    result("table", table_error <= float(case.get("table_limit", 0.25)) + ROUNDING, table_error)
 
 
 def cold_start(records, result, case, frequency, edges, stage):
@@ -199,7 +200,7 @@ def retune(records, result, case, edges, stage):
     if relock is not None:
         locked_checks(records, result, cycles - 1000, cycles, "after_")
     table_error = checks.worst_difference(records["final_fill_table"], plant.zone_inl(edges, stage))
-    result("table", table_error <= 0.25, table_error)
+    result("table", table_error <= 0.25 + ROUNDING, table_error)
     result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
 
 

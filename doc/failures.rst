@@ -58,7 +58,8 @@ Logic sequences and calibrations
 - **The fill misplaced zone edges by up to 0.23 fine LSB on a converter with zones spread by ±30%.** In lock the fine code dithers by one code, which moves the reading back and forth by about a quarter of a fine LSB each cycle. Booking each step of the sweep to the zone of the later reading moved time from one zone to its neighbour on every swing across their edge. Each step is now shared between the zones of the readings at both its ends, and the table error fell from 0.43 to 0.10 fine LSB. Run: logic bench, case ``fill_known_widths``.
 - **After the fill the background LMS moved entries of a perfect converter by up to ±0.35 fine LSB on N = 17.78.** On the noiseless plant the quantization error of a fractional channel repeats with the modulator's pattern, and the sign-sign LMS learns it. The bench judges the table as the fill left it and the lock by its phase error. Run: logic bench, case ``search_ss``.
 - **The first in-lock band step moved the phase by 73 ps.** The band moved on the edge where the step was issued, but the filter adds the step's fine offset one edge later, so the ring ran one band step fast for a whole cycle. The band now moves on the edge where the fine offset lands, and the integral that refines the step is read one edge after that. The transient fell to 6.6 ps and the refined step came within 0.1 code of the plant's. Run: harness, N = 22.2 with a ramp from 25 to 105 C over 100 us.
-- **Listed misses: with ring jitter of 0.1 ps rms a cycle the fill leaves 0.375 fine LSB in its worst zone and a gain 1.01% off.** The loop corrects the ring's own phase walk with its codes, and the fill books those code changes as phase that the loop added. Eight sweeps instead of four brought the worst zone to 0.25 fine LSB, but they lengthen the cold start by about 4,100 cycles, and at 0.01 ps a cycle, about the jitter of a ring at -85 dBc/Hz at 1 MHz, four sweeps with 1 ps rms of converter noise already give 0.125 fine LSB and 0.09%. The fill stays at four sweeps. Runs: logic bench, cases ``cold_noisy`` and ``cold_converter_noise``, at four and at eight sweeps.
+- **Listed misses: with ring jitter of 0.1 ps rms a cycle the fill left 0.375 fine LSB in its worst zone and a gain 1.01% off.** The loop corrects the ring's own phase walk with its codes, and the fill books those code changes as phase that the loop added. Eight sweeps instead of four brought the worst zone to 0.25 fine LSB, but they lengthen the cold start by about 4,100 cycles, and at 0.01 ps a cycle, about the jitter of a ring at -85 dBc/Hz at 1 MHz, four sweeps with 1 ps rms of converter noise gave 0.125 fine LSB and 0.09%. The fill stays at four sweeps. With the MASH preset for the fill (below) the same cases read 0.25 fine LSB, at the bench's limit, and about 0.2% in gain, so both checks of ``cold_noisy`` stay listed. Runs: logic bench, cases ``cold_noisy`` and ``cold_converter_noise``.
+- **The cold start locked up to 1,000 cycles later after small changes to the search.** The fill waited for the next sweep of the MASH, whose phase depended on everything before it, and three cases that go to standby at cycle 17,000 lost their lock before it. The MASH accumulator is now preset when the loop closes on the fill channel, so that its first sweep starts 80 cycles after the settling time, and the cold start on N = 22.2 locks at cycle 16,422. Run: logic bench, cases ``wake_10ui``, ``wake_phase_sweep``, ``standby_codes_kept`` and ``ramp_band_step``.
 - **The logic bench took 341 CPU-seconds of its 360.** Two thirds of the Icarus time went to the 52 separate processes of the table entries, which all woke on every REF edge. The entries are now written from one process, and the bench with four more cases takes about 210 CPU-seconds. Run: ``signoff sim ... logic``.
 - **The reset test found 49 unknown output bits before the first REF edge.** The testbench held RST_N low from time zero, and with no falling edge no asynchronous reset ran in simulation. RST_N now starts unknown and is driven low, as at power-up. Run: ``reset``.
 

@@ -52,7 +52,7 @@ Cold start runs after reset and after a START command. The steps are:
 - bias for 100 ns, then the oscillator for 100 ns;
 - the converter gain from 16 REF-to-REF windows (TDC_MODE high), summed into the gain window;
 - band search, the fine step and the band steps (below), with the divider held at modulus 31;
-- band and fine preset for the fill channel, then the loop closed at the acquisition gear and left 512 cycles to settle;
+- band and fine preset for the fill channel, then the loop closed at the acquisition gear and left 512 cycles to settle, with the MASH accumulator preset so that its first sweep starts just after that;
 - the table fill on that channel (five sweeps of 1,024 cycles and about 2,600 cycles of arithmetic), whose gain replaces the gain window;
 - band and fine preset for the target channel, the converter gain and NORM for it, the loop closed at the acquisition gear;
 - LOCK, after which the background LMS of the table and the gain run.

@@ -149,14 +149,15 @@ module adpll_ctrl #(
   );
 
   // CONVERTER WORD
-  // The word of the window paired with REF edge n is registered on edge n+1 together with the
-  // residue that belongs to it, decoded and filtered in that cycle, and the fine code that it sets
-  // leaves its register on edge n+2. The first edge after reset only loads the word.
+  // The word of the window paired with REF edge n is registered on edge n+1, where the residue
+  // cancellation registers the prediction that belongs to it. It is decoded and filtered in that cycle,
+  // and the fine code that it sets leaves its register on edge n+2. The first edge after reset only
+  // loads the word.
   logic               word_sign, word_ovf, word_valid, word_carry;
   logic [4:0]         word_cnt;
   logic [12:0]        word_ph;
   logic [2:0]         word_fl;
-  logic signed [21:0] residue, word_residue;
+  logic signed [21:0] residue;
   logic               carry;
 
   always_ff @(posedge ref_clk or negedge reset_n)
@@ -166,7 +167,6 @@ module adpll_ctrl #(
       word_cnt     <= '0;
       word_ph      <= 13'h1555;     // ring at rest, code 0
       word_fl      <= 3'b111;
-      word_residue <= '0;
       word_carry   <= 1'b0;
       word_valid   <= 1'b0;
     end else begin
@@ -175,7 +175,6 @@ module adpll_ctrl #(
       word_cnt     <= tdc_cnt;
       word_ph      <= tdc_ph;
       word_fl      <= tdc_fl;
-      word_residue <= residue;
       word_carry   <= carry;
       word_valid   <= 1'b1;
     end
@@ -217,7 +216,8 @@ module adpll_ctrl #(
   // SEQUENCER
   logic               sequence_bias_en, sequence_dco_en, sequence_tdc_en, sequence_tdc_mode;
   logic               sequence_run, sequence_hold, sequence_learn;
-  logic               first_only, calibrate, use_fill;
+  logic               first_only, calibrate, use_fill, mash_clear;
+  logic [19:0]        mash_start;
   logic [4:0]         fill_n_int;
   logic [5:0]         sequence_band;
   logic [7:0]         sequence_fine;
@@ -259,6 +259,8 @@ module adpll_ctrl #(
     .learn          (sequence_learn),
     .first_only     (first_only),
     .calibrate      (calibrate),
+    .mash_clear     (mash_clear),
+    .mash_start     (mash_start),
     .use_fill       (use_fill),
     .fill_n_int     (fill_n_int),
     .band           (sequence_band),
@@ -345,6 +347,8 @@ module adpll_ctrl #(
     .n_int_reset (n_int_reset),
     .first_only  (mash_first_only),
     .calibrate   (mash_calibrate),
+    .clear       (automatic_mode && mash_clear),
+    .clear_value (mash_start),
     .carry       (carry),
     .p           (p),
     .residue     (residue)
@@ -358,7 +362,7 @@ module adpll_ctrl #(
     .gain_preset    (sequence_gain_load ? sequence_gain : gain_preset),
     .code           (code),
     .correction     (correction),
-    .residue        (word_residue),
+    .residue        (residue),
     .corrected      (corrected),
     .learn          (learn_ok && !gain_freeze),
     .error_positive (error_positive),

@@ -44,7 +44,7 @@ module band_search #(
   typedef enum logic [4:0] {
     IDLE, SAR, SAR_LAST, SAR_NEXT, FINE_LOW_CODE, FINE_HIGH_CODE, STEP_LOW, STEP_HIGH, STEP_UP_DIVIDE,
     STEP_DOWN_DIVIDE, ADJUST, ADJUST_DIVIDE, ADJUST_STEP, MEASURE_SETTLE, MEASURE_START, MEASURE_RUN,
-    MEASURE_DIVIDE, FINISH
+    MEASURE_PRODUCT, MEASURE_START_DIVIDE, MEASURE_DIVIDE, FINISH
   } state_t;
 
   state_t state, resume;
@@ -85,16 +85,11 @@ module band_search #(
   // MEASUREMENT STATE
   logic [5:0]         count;
   logic [6:0]         length, cycles;
-  logic signed [12:0] start_code;
+  logic signed [12:0] start_code, end_code;
   logic [7:0]         start_index, periods;
   logic signed [24:0] span;
+  logic [23:0]        count_time;            // FB periods times the gain window
   logic [21:0]        ratio;                 // last measured frequency over fref, 16 fraction bits
-
-  logic [24:0] cycle_time;
-
-  assign periods    = edge_index - start_index;
-  assign cycle_time = 25'(cycles) * 25'(window_sum);
-  assign span       = $signed(cycle_time) + ((25'(code) - 25'(start_code)) <<< 4);
 
   // SEARCH STATE
   logic [2:0]          bit_index;
@@ -142,6 +137,10 @@ module band_search #(
       cycles          <= '0;
       start_code      <= '0;
       start_index     <= '0;
+      end_code        <= '0;
+      periods         <= '0;
+      span            <= '0;
+      count_time      <= '0;
       ratio           <= '0;
       bit_index       <= '0;
       band_found      <= '0;
@@ -384,12 +383,25 @@ module band_search #(
 
         MEASURE_RUN:
           if (cycles >= length && valid && !saturated) begin
-            dividend     <= (48'd31 * 48'(periods) * 48'(window_sum)) << 16;
-            divisor      <= 48'(span[24] ? 25'd1 : span);
-            divide_start <= 1'b1;
-            state        <= MEASURE_DIVIDE;
+            end_code <= code;
+            periods  <= edge_index - start_index;
+            state    <= MEASURE_PRODUCT;
           end else if (cycles != 7'd127)
             cycles <= cycles + 7'd1;
+
+        // The products are registered before the division so that each path holds one multiplier.
+        MEASURE_PRODUCT: begin
+          count_time <= 24'(periods) * 24'(window_sum);
+          span       <= $signed(25'(cycles) * 25'(window_sum)) + ((25'(end_code) - 25'(start_code)) <<< 4);
+          state      <= MEASURE_START_DIVIDE;
+        end
+
+        MEASURE_START_DIVIDE: begin
+          dividend     <= ((48'(count_time) << 5) - 48'(count_time)) << 16;
+          divisor      <= 48'(span[24] ? 25'd1 : span);
+          divide_start <= 1'b1;
+          state        <= MEASURE_DIVIDE;
+        end
 
         MEASURE_DIVIDE:
           if (divide_done) begin

@@ -7,6 +7,8 @@ module mash11 (
   input  logic [4:0]         n_int_reset,
   input  logic               first_only,  // first stage alone, for the table fill
   input  logic               calibrate,   // modulus 31, for frequency counts
+  input  logic               clear,       // accumulators preset, while the loop is open
+  input  logic [19:0]        clear_value, // first accumulator after a clear
   output logic               carry,       // first-stage carry, presented with the residue
   output logic [3:0]         p,           // modulus minus 16
   output logic signed [21:0] residue      // UI, 20 fraction bits
@@ -36,6 +38,11 @@ module mash11 (
       second_acc     <= '0;
       second_carry_q <= 1'b0;
       modulus        <= n_int_reset;
+    end else if (clear) begin
+      first_acc      <= clear_value;
+      second_acc     <= '0;
+      second_carry_q <= 1'b0;
+      modulus        <= n_int;
     end else begin
       first_acc      <= first_sum[19:0];
       second_acc     <= first_only ? '0 : second_sum[19:0];

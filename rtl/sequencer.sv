@@ -42,6 +42,8 @@ module sequencer #(
   output logic               learn,
   output logic               first_only,
   output logic               calibrate,
+  output logic               mash_clear,
+  output logic [19:0]        mash_start,     // first MASH accumulator after mash_clear
   output logic               use_fill,
   output logic [4:0]         fill_n_int,
   output logic [5:0]         band,
@@ -94,6 +96,10 @@ module sequencer #(
   logic [24:0] n_target, n_fill, n_used;
 
   assign fill_n_int = n_int > 5'd25 ? 5'd25 : n_int;
+
+  // The first carry on the fill channel comes 80 cycles after the settling time, once the fill has
+  // formed its reciprocal of NORM.
+  assign mash_start = 20'(32'd1048576 - 32'(SETTLE_CYCLES + 80) * 32'(FILL_FRACTION));
   assign n_target   = {n_int, n_frac};
   assign n_fill     = {fill_n_int, FILL_FRACTION};
   assign n_used     = use_fill ? n_fill : n_target;
@@ -170,7 +176,8 @@ module sequencer #(
   // for the channel in use.
   logic        divide_start, divide_busy, divide_done;
   logic [47:0] dividend, divisor, quotient;
-  logic        gains_second;
+  logic        gains_second, gains_product;
+  logic [15:0] fill_window;                    // gain window that the fill's gain gives, registered
 
   divider #(.WIDTH(48)) divide (
     .clk      (clk),
@@ -233,6 +240,7 @@ module sequencer #(
       learn          <= 1'b0;
       first_only     <= 1'b0;
       calibrate      <= 1'b0;
+      mash_clear     <= 1'b0;
       use_fill       <= 1'b0;
       band           <= 6'd32;
       fine_preset    <= 8'd128;
@@ -255,6 +263,8 @@ module sequencer #(
       dividend       <= '0;
       divisor        <= '0;
       gains_second   <= 1'b0;
+      gains_product  <= 1'b0;
+      fill_window    <= '0;
       count          <= '0;
       refresh_wait   <= 1'b0;
       refresh_sweeping <= 1'b0;
@@ -275,11 +285,13 @@ module sequencer #(
       fill_start    <= 1'b0;
       divide_start  <= 1'b0;
       gain_load     <= 1'b0;
+      mash_clear    <= 1'b0;
       integral_load <= 1'b0;
       adjust        <= '0;
       lock_clear    <= 1'b0;
       refine_up     <= 1'b0;
       refine_down   <= 1'b0;
+      fill_window   <= 16'((48'(fill_gain) * 48'(n_fill)) >> 24);
 
       if (!automatic_mode) begin
         state       <= MANUAL;
@@ -403,14 +415,18 @@ module sequencer #(
             end
           end
 
+        // The divisor of NORM is registered a cycle before its division starts.
         GAINS:
-          if (divide_done) begin
+          if (gains_product) begin
+            divide_start  <= 1'b1;
+            gains_product <= 1'b0;
+          end else if (divide_done) begin
             if (!gains_second) begin
-              gain_value   <= quotient > 48'hFFFF ? 16'hFFFF : 16'(quotient);
-              dividend     <= 48'(n_used) << 17;
-              divisor      <= 48'(fine_step) * 48'(window_sum);
-              divide_start <= 1'b1;
-              gains_second <= 1'b1;
+              gain_value    <= quotient > 48'hFFFF ? 16'hFFFF : 16'(quotient);
+              dividend      <= 48'(n_used) << 17;
+              divisor       <= 48'(fine_step) * 48'(window_sum);
+              gains_product <= 1'b1;
+              gains_second  <= 1'b1;
             end else begin
               norm  <= quotient > 48'hFFFF ? 16'hFFFF : 16'(quotient);
               state <= CLOSE;
@@ -420,7 +436,8 @@ module sequencer #(
 
         // CLOSE AT THE ACQUISITION GEAR
         // One open cycle loads the preset, its fraction goes into the integral, and the close that
-        // follows starts the acquisition gear.
+        // follows starts the acquisition gear. Before the fill the MASH accumulator is preset so that
+        // its first sweep ends just after the settling time, and the fill need not wait for it.
         CLOSE: begin
           count <= count + 13'd1;
           if (count == 13'd0) begin
@@ -432,6 +449,7 @@ module sequencer #(
             band           <= preset_band;
             fine_preset    <= preset_fine[15:8];
             gain_load      <= 1'b1;
+            mash_clear     <= purpose == COLD_FILL;
           end else if (count == 13'd1) begin
             integral_load  <= 1'b1;
             integral_value <= $signed({24'd0, preset_fine[7:0], 8'd0}) <<< 8;
@@ -458,7 +476,7 @@ module sequencer #(
         FILL:
           if (fill_done) begin
             // The fill's gain gives the window that the gains of every channel follow.
-            window_sum <= 16'((48'(fill_gain) * 48'(n_fill)) >> 24);
+            window_sum <= fill_window;
             first_only <= 1'b0;
             if (purpose == REFRESH) begin
               gain_load  <= 1'b1;

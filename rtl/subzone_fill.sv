@@ -24,7 +24,8 @@ module subzone_fill #(
   localparam int ZONES = 52;
 
   typedef enum logic [3:0] {
-    IDLE, RECIPROCAL, WAIT_SWEEP, REFERENCE, ACCUMULATE, PREFIX, ENTRY, ENTRY_DIVIDE, GAIN, GAIN_DIVIDE, FINISH
+    IDLE, RECIPROCAL, WAIT_SWEEP, REFERENCE, ACCUMULATE, PREFIX, ENTRY, ENTRY_SUM, ENTRY_START, ENTRY_DIVIDE, GAIN,
+    GAIN_DIVIDE, FINISH
   } state_t;
 
   state_t state;
@@ -53,11 +54,11 @@ module subzone_fill #(
   logic [20:0]        per_code;                // 2^32 / NORM
   logic [17:0]        fine_sum, mean;          // mean with 10 fraction bits
   logic signed [19:0] deviation;
-  logic signed [41:0] loop_step;
+  logic signed [41:0] loop_step;              // registered
   logic signed [27:0] weight;
 
-  assign deviation = $signed({2'b00, fine_used, 10'd0}) - $signed({2'b00, mean});
-  assign loop_step = $signed({1'b0, per_code}) * deviation;
+  // The product is formed a cycle ahead from the code that becomes fine_used on the next edge.
+  assign deviation = $signed({2'b00, fine_delay, 10'd0}) - $signed({2'b00, mean});
   assign weight    = 28'($signed({8'd0, gain}) + (loop_step >>> 10));
 
   // CODE WINDOW
@@ -83,17 +84,15 @@ module subzone_fill #(
   logic signed [39:0] prefix_sum;
   logic [2:0]         sweep;
   logic [5:0]         step, zone_at;
-
-  assign zone_at = 6'((32'(window_low) + 32'(step)) % ZONES);
+  logic [12:0]        zone_base;               // window_low mod 52, reduced a step a cycle
 
   // ENTRY
   // entry_i = 8 (i - 25) - (416 prefix_i + 208 width_i - 8 sum of prefixes) / total
-  logic signed [47:0] numerator;
+  logic signed [47:0] numerator, partial;     // registered
   logic signed [15:0] ideal, value;
 
-  assign numerator = 48'sd416 * 48'(prefix) + 48'sd208 * 48'(widths[zone_at]) - 48'sd8 * 48'(prefix_sum);
-  assign ideal     = 16'(32'sd8 * (32'(step) - 32'sd25));
-  assign value     = numerator[47] ? ideal + 16'(quotient) : ideal - 16'(quotient);
+  assign ideal = 16'(32'sd8 * (32'(step) - 32'sd25));
+  assign value = numerator[47] ? ideal + 16'(quotient) : ideal - 16'(quotient);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -120,6 +119,11 @@ module subzone_fill #(
       prefix_sum   <= '0;
       sweep        <= '0;
       step         <= '0;
+      zone_at      <= '0;
+      zone_base    <= '0;
+      loop_step    <= '0;
+      numerator    <= '0;
+      partial      <= '0;
       zone_before      <= '0;
       before_in_window <= 1'b0;
       for (int k = 0; k < ZONES; k++) widths[k] <= '0;
@@ -129,6 +133,8 @@ module subzone_fill #(
       divide_start <= 1'b0;
       fine_delay   <= fine;
       fine_used    <= fine_delay;
+      loop_step    <= $signed({1'b0, per_code}) * deviation;
+      if (zone_base >= 13'(ZONES)) zone_base <= zone_base - 13'(ZONES);
       if (valid) begin
         zone_before      <= zone;
         before_in_window <= in_window;
@@ -165,6 +171,7 @@ module subzone_fill #(
               mean       <= fine_sum + 18'(fine_used);
               fine_sum   <= '0;
               window_low <= 13'((14'(code_low) + 14'(code_high)) >>> 1) - 13'sd26;
+              zone_base  <= 13'((14'(code_low) + 14'(code_high)) >>> 1) - 13'sd26;
               sweep      <= '0;
               total      <= '0;
               for (int k = 0; k < ZONES; k++) widths[k] <= '0;
@@ -186,6 +193,7 @@ module subzone_fill #(
               sweep    <= sweep + 3'd1;
               if (sweep == 3'(SWEEPS - 1)) begin
                 step       <= '0;
+                zone_at    <= 6'(zone_base);
                 prefix     <= '0;
                 prefix_sum <= '0;
                 state      <= PREFIX;
@@ -206,15 +214,28 @@ module subzone_fill #(
         PREFIX: begin
           prefix_sum <= prefix_sum + 40'(prefix);
           prefix     <= prefix + 34'(widths[zone_at]);
+          zone_at    <= zone_at == 6'(ZONES - 1) ? 6'd0 : zone_at + 6'd1;
           if (step == 6'(ZONES - 1)) begin
-            step   <= '0;
-            prefix <= '0;
-            state  <= ENTRY;
+            step    <= '0;
+            zone_at <= 6'(zone_base);
+            prefix  <= '0;
+            state   <= ENTRY;
           end else
             step <= step + 6'd1;
         end
 
+        // The numerator is built over three cycles to keep each path to one adder.
         ENTRY: begin
+          partial <= 48'sd416 * 48'(prefix) + 48'sd208 * 48'(widths[zone_at]);
+          state   <= ENTRY_SUM;
+        end
+
+        ENTRY_SUM: begin
+          numerator <= partial - 48'sd8 * 48'(prefix_sum);
+          state     <= ENTRY_START;
+        end
+
+        ENTRY_START: begin
           dividend     <= 48'(numerator[47] ? -numerator : numerator) + 48'(total >>> 1);
           divisor      <= 48'(total <= 0 ? 34'sd1 : total);
           divide_start <= 1'b1;
@@ -226,7 +247,8 @@ module subzone_fill #(
             write  <= 1'b1;
             index  <= zone_at;
             entry  <= value > 16'sd127 ? 8'sd127 : value < -16'sd127 ? -8'sd127 : 8'(value);
-            prefix <= prefix + 34'(widths[zone_at]);
+            prefix  <= prefix + 34'(widths[zone_at]);
+            zone_at <= zone_at == 6'(ZONES - 1) ? 6'd0 : zone_at + 6'd1;
             if (step == 6'(ZONES - 1))
               state <= GAIN;
             else begin

@@ -17,6 +17,8 @@ module tb_mash11;
     .n_int_reset (n_int),
     .first_only  (1'b0),
     .calibrate   (1'b0),
+    .clear       (1'b0),
+    .clear_value (20'd0),
     .carry       (),
     .p           (p),
     .residue     (residue)

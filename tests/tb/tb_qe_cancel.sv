@@ -23,6 +23,8 @@ module tb_qe_cancel;
     .n_int_reset (5'd22),
     .first_only  (1'b0),
     .calibrate   (1'b0),
+    .clear       (1'b0),
+    .clear_value (20'd0),
     .carry       (),
     .p           (p),
     .residue     (residue)
@@ -54,8 +56,9 @@ module tb_qe_cancel;
   real    phase, deviation, worst;
   int     seed = 11;
 
+  // The cancellation registers the residue with the word, so the reading follows the registered residue.
   always @(negedge clk) begin
-    phase = real'(residue) / 1048576.0;
+    phase = real'(dut.residue_word) / 1048576.0;
     code  = $rtoi($floor(real'(TARGET) + TRUE_GAIN * phase + real'($urandom(seed) % 1000) / 1000.0));
   end
 
@@ -68,7 +71,7 @@ module tb_qe_cancel;
     for (int n = 0; n < 200; n++) begin
       @(posedge clk);
       #3000;
-      deviation = real'(corrected) - 16.0 * (real'(code) - real'(gain) / 4096.0 * real'(residue) / 1048576.0);
+      deviation = real'(corrected) - 16.0 * (real'(code) - real'(gain) / 4096.0 * real'(dut.residue_word) / 1048576.0);
       if (deviation < 0.0) deviation = -deviation;
       if (deviation > worst) worst = deviation;
     end
