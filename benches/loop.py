@@ -261,7 +261,8 @@ def loop_deck(vdd, vvp, state, stop, start=False):
     lines += [f"CW{index} {net} vss {{0.15f*wire*cscale}}" for index, net in enumerate(nets)]
     lines += [
         "",
-        ".options method=trap klu",
+        "* The logic's outputs set a breakpoint each, and breakpoints a few fs apart collapsed the step.",
+        ".options method=trap klu minbreak=10f",
         ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(state.items())),
     ]
     if start:
@@ -502,8 +503,9 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner != "tt":
-        print(f"loop bench: no transistor loop at {corner}; it runs at tt alone, and the rows that "
-              "need it here stay pending", file=sys.stderr)
+        print(f"loop bench: no transistor loop at {corner}. The whole-transistor loop takes about an hour "
+              "of CPU a corner and runs at tt alone; here it waits for the two-run form, so lock_corners, "
+              "lock_count, lock_sign and agreement print nothing", file=sys.stderr)
         return
     vdd = float(os.environ["SIGNOFF_VDD"])
     prepare(run)
@@ -540,9 +542,14 @@ def main():
     print(f"preset_fine_exact = {fine_exact:.3f}")
     print(f"fine_step_mhz = {fine_step / 1e6:.4f}")
     print(f"converter_stage_ps = {stage_ps:.3f}")
-    vvp = ROOT / "build" / "rtl" / "loop_cosim.vvp"
-    if not vvp.exists():
-        raise BenchError(f"{vvp} is not built")
+    built = ROOT / "build" / "rtl" / "loop_cosim.vvp"
+    if not built.exists():
+        raise BenchError(f"{built} is not built")
+    # ngspice lowercases the deck, so the logic is reached through a link in the run folder.
+    vvp = run / "loop_cosim.vvp"
+    vvp.unlink(missing_ok=True)
+    vvp.symlink_to(built)
+    vvp = vvp.name
     registers = presets.write_presets(run / "presets.txt", band=band, fine=fine, tdc_gain=period_ps / fine_lsb_ps,
                           fine_step_hz=fine_step, fref_hz=FREF_HZ, n_ratio=N_TARGET,
                           phase_target=TARGET_PS / fine_lsb_ps,

@@ -15,27 +15,14 @@ from adpll.ngspice import BenchError, prepare, run_deck  # noqa: E402
 TARGET_HZ = 6.5e9
 FREF_HZ = 250e6
 MODULUS = 26                     # 6.5 GHz from 250 MHz
-REF_DELAY_PS = 1700.0            # places FB about 300 ps after REF once the divider runs
-STOP_NS = 12.5
+REF_DELAY_PS = 2070.0            # places FB about 300 ps after REF, as in lock
+STOP_NS = 13.5
 MEASURE_NS = (8.5, 12.5)         # one whole REF cycle, with one conversion, after VBP has recovered from the ring's start
 BUFFER = "HB1xp67_ASAP7_75t_L"
 LOAD = "INVxp33_ASAP7_75t_L"
 CONVERTER_OUT = (["SIGN", "OVF"] + [f"CNT{bit}" for bit in range(5)] + [f"PH{bit}" for bit in range(13)]
                  + [f"FL{bit}" for bit in range(3)])
 BLOCKS = ["dco", "clkbuf", "mmd", "tdc", "bias"]
-
-
-def codes_for(frequencies, target_hz):
-    """Band whose fine range holds the target nearest its middle, and the fine code on it."""
-    composed = tuning.compose(frequencies[(0, 0)], [frequencies[(1 << bit, 0)] for bit in range(tuning.BAND_BITS)],
-                              frequencies[(0, tuning.FINE_TOP)])
-    inside = [band for band, (low, high) in enumerate(composed) if low <= target_hz <= high]
-    if not inside:
-        raise BenchError(f"no band reaches {target_hz / 1e9:.3f} GHz")
-    band = min(inside, key=lambda code: abs(1 / target_hz - (1 / composed[code][0] + 1 / composed[code][1]) / 2))
-    low, high = composed[band]
-    share = (1 / low - 1 / target_hz) / (1 / low - 1 / high)
-    return band, round(share * tuning.FINE_TOP)
 
 
 def power_deck(vdd, band, fine, bias_state):
@@ -118,7 +105,15 @@ def main():
     # CODES FOR 6.5 GHZ
     _settle, bias_state = bands.bias_settling(run, vdd)
     frequencies = bands.code_frequencies(run, vdd, bands.BIT_CODES, bias_state)
-    band, fine = codes_for(frequencies, TARGET_HZ)
+    composed = tuning.compose(frequencies[(0, 0)], [frequencies[(1 << bit, 0)] for bit in range(tuning.BAND_BITS)],
+                              frequencies[(0, tuning.FINE_TOP)])
+    band, fine = tuning.codes_for(composed, TARGET_HZ)
+
+    # The composition misses by up to 0.7% near the top bands, so the chosen code is run once and
+    # the fine code moved by the composed fine step.
+    real = bands.code_frequencies(run, vdd, [(band, fine)], bias_state)[(band, fine)]
+    low, high = composed[band]
+    fine = min(tuning.FINE_TOP, max(0, fine + round((TARGET_HZ - real) / ((high - low) / tuning.FINE_TOP))))
     print(f"band = {band}")
     print(f"fine = {fine}")
 
@@ -134,11 +129,15 @@ def main():
     if len(feedback) < 2 or not references:
         raise BenchError(f"{len(feedback)} FB edges after 4 ns and {len(references)} REF edges in the measured cycle")
     window = min((edge - references[0] for edge in feedback), key=abs)
-    vbp = [value for time, value in zip(*waves["vbp"]) if start <= time <= stop]
+    # VBP averaged over whole oscillator cycles while the converter runs, against the same after it
+    converting = tuning.cycle_mean(*waves["vbp"], clock, references[0], references[0] + 1e-9)
+    idle = tuning.cycle_mean(*waves["vbp"], clock, references[0] + 2e-9, references[0] + 3e-9)
+    duty = tuning.duty_cycle(clock, measure.crossings(*waves["clkout"], vdd / 2, rising=False), start, stop)
     print(f"clkout_ghz = {frequency / 1e9:.4f}")
+    print(f"clkout_duty_pct = {100 * duty:.1f}")
     print(f"fb_mhz = {(len(feedback) - 1) / (feedback[-1] - feedback[0]) / 1e6:.2f}")
     print(f"window_ps = {window * 1e12:.0f}")
-    print(f"vbp_ripple_uv = {(max(vbp) - min(vbp)) * 1e6:.1f}")
+    print(f"vbp_burst_uv = {(converting - idle) * 1e6:.1f}")
     total = 0.0
     for block in BLOCKS:
         name = f"{block}_mw"

@@ -136,3 +136,73 @@ def test_check_at_a_middle_fine_code_fails():
     bands = tuning.compose(*single_bit_runs())
     with pytest.raises(tuning.TuningError):
         tuning.composition_error(bands, {(15, 128): 3e9})
+
+
+# CODES FOR A FREQUENCY
+
+def test_codes_for_picks_the_band_centred_on_the_target():
+    bands = [(1.00e9, 1.10e9), (1.05e9, 1.16e9), (1.12e9, 1.22e9)]
+    band, fine = tuning.codes_for(bands, 1.10e9)
+    assert band == 1
+    share = (1 / 1.05e9 - 1 / 1.10e9) / (1 / 1.05e9 - 1 / 1.16e9)
+    assert fine == round(share * 255)
+
+
+def test_codes_for_gives_the_band_ends():
+    bands = tuning.compose(*single_bit_runs())
+    assert tuning.codes_for(bands[:1], bands[0][0]) == (0, 0)
+    assert tuning.codes_for(bands[:1], bands[0][1]) == (0, 255)
+
+
+def test_codes_for_a_frequency_out_of_range_fails():
+    bands = [(1.00e9, 1.10e9), (1.05e9, 1.16e9)]
+    with pytest.raises(tuning.TuningError):
+        tuning.codes_for(bands, 1.2e9)
+
+
+# MEAN OVER WHOLE CYCLES
+
+def test_cycle_mean_removes_the_ripple_of_whole_cycles():
+    period = 150e-12
+    times = [index * 1e-12 for index in range(3001)]
+    values = [0.24 + 1e-3 * math.sin(2 * math.pi * time / period) for time in times]
+    edges = [index * period for index in range(21)]
+    assert tuning.cycle_mean(times, values, edges, 0.2e-9, 2.8e-9) == pytest.approx(0.24, abs=1e-7)
+
+
+def test_cycle_mean_of_a_ramp_is_its_middle():
+    times = [index * 1e-12 for index in range(1001)]
+    values = [time * 1e9 for time in times]
+    edges = [100e-12, 300e-12, 700e-12]
+    assert tuning.cycle_mean(times, values, edges, 0, 1e-9) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_cycle_mean_outside_the_waveform_fails():
+    times = [index * 1e-12 for index in range(101)]
+    with pytest.raises(tuning.TuningError):
+        tuning.cycle_mean(times, [0.0] * 101, [50e-12, 150e-12], 0, 1e-9)
+
+
+# DUTY CYCLE
+
+def square_edges(duty, period=154e-12, count=20):
+    rising = [index * period for index in range(count)]
+    falling = [edge + duty * period for edge in rising]
+    return rising, falling
+
+
+def test_duty_cycle_of_a_known_square_wave():
+    rising, falling = square_edges(0.4)
+    assert tuning.duty_cycle(rising, falling, 0, 3e-9) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_swapped_edges_give_the_complement():
+    rising, falling = square_edges(0.4)
+    assert tuning.duty_cycle(falling, rising, 0, 3e-9) == pytest.approx(0.6, rel=1e-9)
+
+
+def test_missing_falling_edge_fails():
+    rising, falling = square_edges(0.5)
+    del falling[5]
+    with pytest.raises(tuning.TuningError):
+        tuning.duty_cycle(rising, falling, 0, 3e-9)
