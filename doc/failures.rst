@@ -97,6 +97,6 @@ Runs named ``model`` are the model bench (``benches/model.py``) under ``signoff 
 - **The sweep failed at ss with "segment 0 has 2 rising edges".** Band 8 runs near 1.7 GHz at ss, so a 1 ns segment held one period. The coarse bands are now 16, 32, 48 and 63, and a segment needs two edges. Run: ``model`` at ss.
 - **Open: at ff the loop gain after calibration is 0.88.** The band search reads the fine step from codes 64 and 192, and at ff the loop runs at code 139 where the step is 12% smaller, because the fine bank's varactors are not linear in code. The bandwidth is still 4.8 MHz, but the plan allows the fine step 5% of the ±10% loop gain error. Run: ``model`` at ff.
 - **Open: the temperature fit misses the bank's ends by up to 12 MHz at ss.** The fine increment's temperature factor comes from codes 64 and 192 only. Relock and the ramp use codes near the middle of the bank, where the fit is exact at its points. Run: ``model`` at ss.
-- **Open: the temperature ramp loses lock at -24 °C at tt.** The fitted ring at tt drifts by about 6.5 MHz a degree (0.12% a degree, four times the analytic curve that the logic was first tried on), so the fine code reaches the top of the bank about 16 °C into the ramp. At that in-lock band step the band moved from 41 to 42 one cycle before the fine code took the learnt offset, and with the integral still at its clamp a second step to 43 followed in the next cycle. From then on the band cycles through 41, 42 and 43, LOL is raised and the phase runs away. The band step needs a hold-off of at least the loop's latency, with the band and the fine offset applied on the same edge. Run: ``model`` at tt, ramp records from cycle 46,712.
-- **Open: at ss the worst spur is -19.5 dBc at 244 kHz on 22 + 2^-10.** The converter's stage is 15.4 ps at ss, so half its ring period (13 stages, 200 ps) is longer than the oscillator's period at 5.5 GHz (182 ps). The fill sweeps FB across one oscillator period, so about five of the 52 zones are never visited, their entries are left wrong, and the fill's converter gain reads 11% high. The table that the fill leaves has an rms of 1.4 fine LSB (5.4 ps) on a converter whose zones are all equal, and it puts a tone at the fractional frequency. At tt the half ring period (135 ps) is shorter than the oscillator period and every zone is visited. Either the converter's stage must stay under 14 ps at ss, as the plan's 10 to 12 ps intends, or the fill must leave unvisited zones alone. Run: ``model`` at ss, fill records of the spur runs.
-- **Open: at ff the wake from -40 °C to 20 °C does not relock within 10 µs.** The ring wakes at band 20, fine 140 at 5.10 GHz, 7.3% below the channel. At ff a band step is only 1.44%, so about five steps are needed, but the wake's band correction moved two bands (to 22), where the fine bank tops out at 5.34 GHz. The fine code then saturates and the loop slips cycles without another band step. The wake back from 20 °C to -40 °C relocks in 2.70 µs. The wake's band correction must reach at least six bands, or the in-lock band step must also act before LOCK. Run: ``model`` at ff, relock records from cycle 18,500.
+- **Open: the temperature ramp from -40 to 105 °C keeps lock at tt but reaches 128 ps of phase error.** With the first logic the in-lock band step at -24 °C stepped twice within the loop's latency (band 41 to 42 one cycle before the fine offset, then 43), the band cycled through 41 to 43 and LOL was raised. With the reworked logic and oscillator the ramp takes four band steps and raises no LOL, but each step leaves a phase excursion of 56, 74, 99 and 128 ps (at -8, 20, 52 and 91 °C). The steps were learnt at cold start at -40 °C, and the fitted ring's band step in fine codes moves with temperature, so the learnt offset is further off at each step. Each boundary is crossed once, so refining a step from the integral after it does not help within one ramp. The offset needs a temperature correction, for example scaling by the fine step measured at the last wake. Runs: ``model`` at tt before and after the merge of the reworked logic and oscillator, ramp records.
+- **Open: at ss the worst spur is -22.7 dBc at 61 kHz on 22 + 2^-12.** The converter's stage is 15.0 ps at ss, so half its ring period (13 stages, 195 ps) is longer than the oscillator's period at 5.5 GHz (182 ps). The fill sweeps FB across one oscillator period, so three or four of the 52 zones are never visited, their entries are left wrong, and the fill's converter gain reads 7.6% high (52.1 against 48.4 fine LSB a UI). The table that the fill leaves has an rms of 1.05 fine LSB (4.0 ps) on a converter whose zones are all equal, and it puts a tone at the fractional frequency. At tt the half ring period (135 ps) is shorter than the oscillator period and every zone is visited. Either the converter's stage must stay under 14 ps at ss, as the plan's 10 to 12 ps intends, or the fill must leave unvisited zones alone. Runs: ``model`` at ss before and after the converter's rework (15.4 and 15.0 ps stages, -19.5 and -22.7 dBc), fill records of the relock run.
+- **Open: at ff the wake from -40 °C to 20 °C relocks in 4.4 µs.** The ring wakes 7.3% below the channel, and at ff a band step is only 1.4 to 1.6%. With the first oscillator the wake's band correction moved two bands, the fine code railed and the loop did not lock within 10 µs. With the reworked oscillator it moves three bands to band 29, where 5.5 GHz needs fine 255, so the loop closes at the bank's end, pulls the phase in over about 800 cycles with the fine code railed, and locks only after an in-lock band step. The wake back from 20 °C to -40 °C relocks in 2.8 µs. The wake's band correction must leave the fine code inside the bank, with room for the loop to pull in. Runs: ``model`` at ff before and after the oscillator's rework, relock records from cycle 18,500.

@@ -39,7 +39,7 @@ Every figure of the model bench comes from the model, with the fitted inputs abo
 Results
 -------
 
-These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER`` at commit 5018c06 (tt and ss) and a761206 (ff, same model). The relock run's cold start at the corner's temperature sets the gains.
+These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER`` at commit 32e606f with the reworked oscillator, converter and logic. The relock run's cold start at the corner's temperature sets the gains.
 
 .. list-table::
    :header-rows: 1
@@ -49,51 +49,51 @@ These come from the model, run as ``signoff sim signoff/adpll.toml model --corne
      - ss (105 °C)
      - ff (-40 °C)
    * - Channel band and fine code at 5.5 GHz
-     - 44, 73
-     - 56, 184
-     - 21, 43
+     - 48, 43
+     - 58, 166
+     - 27, 95
    * - Band step near 5.5 GHz (%)
-     - 2.48
-     - 3.89
-     - 1.44
+     - 2.89
+     - 4.29
+     - 1.60
    * - Converter stage (ps), and its drift (ppm a degree)
-     - 10.40, 1246
-     - 15.37, 1229
-     - 7.24, 1438
+     - 10.39, 602
+     - 15.03, 385
+     - 7.35, 817
    * - Loop gain after calibration
-     - 0.977
-     - 1.030
-     - 1.008
+     - 0.994
+     - 1.033
+     - 1.011
    * - ``bandwidth_mhz``
-     - 5.46
-     - 5.84
-     - 5.68
+     - 5.58
+     - 5.86
+     - 5.70
    * - ``peaking_db``
-     - 0.75
+     - 0.74
      - 0.72
      - 0.73
    * - ``relock_us`` (away, back)
-     - 2.74 (1.50, 2.74)
-     - 2.42 (2.42, 2.20)
-     - no lock within 10 (10, 2.70)
+     - 2.76 (2.50, 2.76)
+     - 2.47 (2.47, 2.29)
+     - 4.42 (4.42, 2.80)
    * - ``spur_dbc`` (channel, offset)
-     - -36.7 (22 + 2^-12, 4.27 MHz)
-     - -19.5 (22 + 2^-10, 0.244 MHz)
-     - -43.9 (22 + 2^-12, 0.259 MHz)
+     - -37.5 (22 + 2^-12, 4.27 MHz)
+     - -22.7 (22 + 2^-12, 61 kHz)
+     - -37.0 (22 + 2^-12, 0.656 MHz)
    * - ``jitter_ps``
-     - 0.69
+     - 0.98
      -
      -
    * - ``ramp_phase_ps``, ``ramp_lol``
-     - lock lost at -24 °C
+     - 128, 0 (four band steps)
      -
      -
    * - CPU time of the bench (s)
-     - 781
-     - 350
-     - 398
+     - 749
+     - 421
+     - 487
 
-The misses at ss (spur), ff (relock) and tt (ramp) are in ``doc/failures.rst``. At tt the jitter divides as follows: oscillator 0.43 ps, fine code 0.51 ps, converter 0.19 ps, table 0.03 ps and MASH residue 0.005 ps (converter gain error -0.12%). The free-running oscillator reads -96.9 dBc/Hz at 1 MHz. The plot by source is ``doc/phase_noise_tt.png`` (``make plots`` from the tt run folder).
+The misses at ss (spur), ff (relock) and tt (ramp phase) are in ``doc/failures.rst``. At tt the jitter divides as follows: fine code 0.86 ps, oscillator 0.43 ps, converter 0.19 ps, table 0.04 ps and MASH residue 0.002 ps (converter gain error -0.04%). The free-running oscillator reads -96.9 dBc/Hz at 1 MHz. The plot by source is ``doc/phase_noise_tt.png`` (``make plots`` from the tt run folder).
 
 Jitter estimate
 ---------------
