@@ -109,4 +109,4 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 Planted fault
 -------------
 
-``tests/faults/fine_msb_double.patch`` sizes the fine bank's top bit at twice its weight, a slip in ``xschem/dco_fine.sch``. The band search then reads 1.70 MHz a code where one code moves the ring by 0.89 MHz, and at tt the loop settles across the top bit's carry (fine 118 to 134). There the fitted step over ±8 codes gives a loop gain of 4.7 and a bandwidth of 36 MHz, so the ``bandwidth`` row fails. This was run at tt on a patched copy of commit a761206, before the oscillator's rework, with the cold start and wakes only.
+``tests/faults/fine_msb_double.patch`` sizes the fine bank's top bit at twice its weight, a slip in ``xschem/dco_fine.sch``. The band search then reads the fine step across the top bit, 2.84 MHz a code at tt where one code moves the ring by about 1.5 MHz, so the normalised loop gain falls to 0.52 and the bandwidth to 2.68 MHz, and the ``bandwidth`` row fails. Where the loop settles across the top bit's carry instead, the gain there is several times nominal and the row fails high. This was run at tt on a patched copy of commit 0c215a8 plus the resized patch, with the cold start and wakes only.
