@@ -15,6 +15,7 @@ FULL = os.environ.get("TDC_SWEEP") == "full"   # make tdc-sweep: a whole ring pe
 REF_PERIOD_NS = 4.0
 SWEEP_PERIOD_NS = 1.6   # the 52-window sweep needs no full reference period between conversions
 FIRST_REF_NS = 1.5
+CHUNK = 10              # conversions a transient; longer trains stopped with "timestep too small" after 13 to 18
 OUTPUTS = (["sign", "ovf"] + [f"cnt{k}" for k in range(5)] + [f"ph{k}" for k in range(13)]
            + [f"fl{k}" for k in range(3)])
 
@@ -32,7 +33,14 @@ def pulse_train(name, edges_ns, high_ns, end_ns):
 
 
 def train(run, label, windows_ps, period_ns, converter, vbt):
-    """Readings (window, code) of one transient with a conversion every period_ns."""
+    """Readings (window, code) with a conversion every period_ns, CHUNK conversions a transient."""
+    readings = []
+    for first in range(0, len(windows_ps), CHUNK):
+        readings += chunk(run, f"{label}_{first // CHUNK}", windows_ps[first:first + CHUNK], period_ns, converter, vbt)
+    return readings
+
+
+def chunk(run, label, windows_ps, period_ns, converter, vbt):
     refs = [FIRST_REF_NS + k * period_ns for k in range(len(windows_ps))]
     fbs = [ref + window / 1000 for ref, window in zip(refs, windows_ps)]
     end = refs[-1] + period_ns

@@ -56,7 +56,7 @@ XLFL1 0 VDD FL1 LFL1 INVxp33_ASAP7_75t_L
 XLFL2 0 VDD FL2 LFL2 INVxp33_ASAP7_75t_L
 
 * NUMERICS
-* The 2 ps largest step of the window deck. With 8 ps or more the bias block's VREF fails to converge in long trains.
+* The 2 ps largest step of the window deck. At 8 ps or more the bias block's VREF fails to converge as a window opens.
 .options method=trap klu
 .tran 2p {tend} uic
 
