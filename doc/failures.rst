@@ -38,7 +38,8 @@ Converter
 - **With the ring nodes' edges spanning about three stages, a rising node and the falling node after it both sat near threshold when held.** The selection switches, gated by the digitizers' own outputs, then barely conducted and the buffers lost the selected node. The switches now sit on the buffers' tail side with full gate drive, and each sampler adds a second inverter (DBB) that drives them. Run: ``tdc_window`` at tt, 304.5 ps.
 - **Rising stages took 13 ps and falling ones 8 ps.** The ring's pull-up is starved by its head and its pull-down was not. The NMOS is now 5 fins against the head's 16, and each node carries 0.4 fF, which gives 9.5 to 12 ps a stage and 10.6 ps on average at tt. Run: ``tdc_window`` at tt, 600 ps, node crossings.
 - **Trains of conversions stopped with "timestep too small".** With an 8 ps largest step the bias block's VREF failed to converge as a window opened. With the 2 ps step the 52-window train stopped at a REF falling edge after 13 to 18 conversions, at QUALF or VREF, nodes that do not move there, while single conversions never stopped. Gear integration stopped sooner. The bench now runs at most ten conversions a transient, each from its own start, with trapezoidal integration, but ten-conversion transients also stopped at 4 to 13 ns at tt, -40 and 105 C, so the converter bench does not complete yet. Runs: ``tdc_window`` variants at tt, ``tdc`` at tt, -40 and 105 C, and the sweep below.
-- **Open: the flash leaves fine values out in real conversions.** In the first ten windows of the 52-window sweep, in quarter-stage steps at tt and -40 C, a rising stage read fine 0 throughout and the falling stage after it had no fine 0 (readings 76, 81, 82, 82, 82, 83, 83, 83, 84, 89 fine LSB at -40 C). The levels were placed from the tracked waveform, where the held nodes pass taps 5 to 7 at 0.25, 0.50 and 0.75 of a falling stage and 0.13, 0.20 and 0.28 V at the quarter points of a rising one, but the held values after the samplers close differ from the tracked ones, and the rising buffer is probably not selected for most of its stage. A doubled NS in the rising buffer did not change the readings. Runs: ``tdc_window`` at tt, 300 to 320 ps, and scratch runs of the bench's sweep at tt, -40 and 105 C.
+- **The rising half of the flash read 0 in real conversions.** A rising stage read fine 0 throughout and the falling stage after it had no fine 0 (readings 76, 81, 82, 82, 82, 83, 83, 83, 84, 89 fine LSB at -40 C in quarter-stage steps). The rising buffer's output was pulled to ground whenever its selection flag was low, but that pull-down starved the selected input, so the flag never rose. The flag now gates the rising comparators' outputs in an AND-OR-invert instead, and a 300 ps window at tt reads fine 2 and 3 in the rising stage where it read 0. Runs: scratch runs of the bench's sweep at tt, -40 and 105 C, ``tdc_window`` at tt, 299 and 302 ps.
+- **Open: every fine value in every stage is not yet shown.** The levels were placed from the tracked waveform, where the held nodes pass taps 5 to 7 at 0.25, 0.50 and 0.75 of a falling stage and 0.13, 0.20 and 0.28 V at the quarter points of a rising one, and the held values after the samplers close differ from the tracked ones. No sweep has completed since the flag was fixed. Run: none yet.
 - **Open: in lock the loop settles about 6 fine codes (5.5 MHz) below the fine preset that its probe measured open-loop, and holds about -15 to -22 fine LSB of phase error, which the integrator removes over about 100 cycles.** The probe runs the same circuit with the converter and the same numerics, so the cause lies in what changes when the loop closes (the modulus dither, the fine code's own switching, or the window length). It costs little in the figure, because a static phase offset is not phase error against the ideal clock at its best phase. Run: ``loop`` at tt in CI.
 
 Logic and its entry into ngspice

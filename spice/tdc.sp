@@ -94,9 +94,9 @@ XOVF CAP QB5 OVFN VDD VSS tdc_nor2
 
 * FLASH
 * Each held node drives a unity buffer, rising nodes the PMOS-input one and falling nodes the NMOS-input one.
-* The rising buffer's output is pulled to ground while no rising node is selected, so its comparators read 0, and the
-* falling buffer's output parks low. FLk is then set when the selected node is above its level k, as the decode reads.
-XBR VBT TR DR HR VDD VSS tdc_buf_r
+* RSEL is high while a rising node is selected and gates the rising comparators, and the falling buffer's output parks
+* low otherwise. FLk is then set when the selected node is above its level k, as the decode reads.
+XBR VBT TR DR HR RSEL VDD VSS tdc_buf_r
 XBF VBN TF DF HF VDD VSS tdc_buf_f
 XLAD VBT L1 L2 L3 L5 L6 L7 VBN VDD VSS tdc_ladder
 XKR1 L1 HR VBT R1 VDD VSS tdc_cmp_p
@@ -105,9 +105,9 @@ XKR3 L3 HR VBT R3 VDD VSS tdc_cmp_p
 XKF1 L5 HF VBN F1 VDD VSS tdc_cmp_n
 XKF2 L6 HF VBN F2 VDD VSS tdc_cmp_n
 XKF3 L7 HF VBN F3 VDD VSS tdc_cmp_n
-XFL1 R1 F1 F1B VDD VSS tdc_nor2
-XFL2 R2 F2 F2B VDD VSS tdc_nor2
-XFL3 R3 F3 F3B VDD VSS tdc_nor2
+XFL1 RSEL R1 F1 F1B VDD VSS tdc_aoi21
+XFL2 RSEL R2 F2 F2B VDD VSS tdc_aoi21
+XFL3 RSEL R3 F3 F3B VDD VSS tdc_aoi21
 
 * READOUT TIMING
 XTIM CLOSEDB VBT TM VDD VSS tdc_timer

@@ -34,7 +34,7 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=OUT}
 C {lab_pin.sym} 1020 30 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 980 0 0 0 {name=l23 lab=DR}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=VSS}
-C {asap7/nfet.sym} 0 200 0 0 {name=NS model=nmos_lvt l=40n nfin=8 m=1}
+C {asap7/nfet.sym} 0 200 0 0 {name=NS model=nmos_lvt l=40n nfin=16 m=1}
 C {lab_pin.sym} 20 170 0 0 {name=l25 lab=VBR}
 C {lab_pin.sym} 20 230 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} -20 200 0 0 {name=l27 lab=DR}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 420 170 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 420 230 0 0 {name=l34 lab=VBR}
 C {lab_pin.sym} 380 200 0 0 {name=l35 lab=VBT}
 C {lab_pin.sym} 420 200 0 0 {name=l36 lab=VDD}
-C {asap7/pfet.sym} 600 200 0 0 {name=NX model=pmos_lvt l=40n nfin=1 m=1}
+C {asap7/pfet.sym} 600 200 0 0 {name=NX model=pmos_lvt l=40n nfin=8 m=1}
 C {lab_pin.sym} 620 170 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 620 230 0 0 {name=l38 lab=X}
 C {lab_pin.sym} 580 200 0 0 {name=l39 lab=VBR}
@@ -59,54 +59,38 @@ C {lab_pin.sym} 820 170 0 0 {name=l41 lab=X}
 C {lab_pin.sym} 820 230 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 780 200 0 0 {name=l43 lab=VBT}
 C {lab_pin.sym} 820 200 0 0 {name=l44 lab=VSS}
-C {asap7/pfet.sym} 1000 200 0 0 {name=NIP model=pmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 1020 170 0 0 {name=l45 lab=VDD}
-C {lab_pin.sym} 1020 230 0 0 {name=l46 lab=XB}
-C {lab_pin.sym} 980 200 0 0 {name=l47 lab=X}
-C {lab_pin.sym} 1020 200 0 0 {name=l48 lab=VDD}
-C {asap7/nfet.sym} 0 400 0 0 {name=NIN model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 20 370 0 0 {name=l49 lab=XB}
-C {lab_pin.sym} 20 430 0 0 {name=l50 lab=VSS}
-C {lab_pin.sym} -20 400 0 0 {name=l51 lab=X}
-C {lab_pin.sym} 20 400 0 0 {name=l52 lab=VSS}
-C {asap7/nfet.sym} 200 400 0 0 {name=NPD model=nmos_lvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 220 370 0 0 {name=l53 lab=OUT}
-C {lab_pin.sym} 220 430 0 0 {name=l54 lab=VSS}
-C {lab_pin.sym} 180 400 0 0 {name=l55 lab=XB}
-C {lab_pin.sym} 220 400 0 0 {name=l56 lab=VSS}
-C {capa.sym} 0 900 0 0 {name=C1 value="\{0.15f*wire*cscale\}" m=1}
-C {lab_pin.sym} 0 870 0 0 {name=l57 lab=TR}
-C {lab_pin.sym} 0 930 0 0 {name=l58 lab=VSS}
-C {capa.sym} 120 900 0 0 {name=C2 value="\{0.15f*wire*cscale\}" m=1}
-C {lab_pin.sym} 120 870 0 0 {name=l59 lab=q1}
-C {lab_pin.sym} 120 930 0 0 {name=l60 lab=VSS}
-C {capa.sym} 240 900 0 0 {name=C3 value="\{0.15f*wire*cscale\}" m=1}
-C {lab_pin.sym} 240 870 0 0 {name=l61 lab=q2}
-C {lab_pin.sym} 240 930 0 0 {name=l62 lab=VSS}
-C {capa.sym} 360 900 0 0 {name=C4 value="\{0.15f*wire*cscale\}" m=1}
-C {lab_pin.sym} 360 870 0 0 {name=l63 lab=DR}
-C {lab_pin.sym} 360 930 0 0 {name=l64 lab=VSS}
-C {capa.sym} 480 900 0 0 {name=C5 value="\{0.15f*wire*cscale\}" m=1}
-C {lab_pin.sym} 480 870 0 0 {name=l65 lab=OUT}
-C {lab_pin.sym} 480 930 0 0 {name=l66 lab=VSS}
-C {capa.sym} 600 900 0 0 {name=C6 value="\{0.15f*wire*cscale\}" m=1}
-C {lab_pin.sym} 600 870 0 0 {name=l67 lab=VBR}
-C {lab_pin.sym} 600 930 0 0 {name=l68 lab=VSS}
-C {capa.sym} 720 900 0 0 {name=C7 value="\{0.15f*wire*cscale\}" m=1}
-C {lab_pin.sym} 720 870 0 0 {name=l69 lab=X}
-C {lab_pin.sym} 720 930 0 0 {name=l70 lab=VSS}
-C {capa.sym} 840 900 0 0 {name=C8 value="\{0.15f*wire*cscale\}" m=1}
-C {lab_pin.sym} 840 870 0 0 {name=l71 lab=XB}
-C {lab_pin.sym} 840 930 0 0 {name=l72 lab=VSS}
+C {capa.sym} 0 700 0 0 {name=C1 value="\{0.15f*wire*cscale\}" m=1}
+C {lab_pin.sym} 0 670 0 0 {name=l45 lab=TR}
+C {lab_pin.sym} 0 730 0 0 {name=l46 lab=VSS}
+C {capa.sym} 120 700 0 0 {name=C2 value="\{0.15f*wire*cscale\}" m=1}
+C {lab_pin.sym} 120 670 0 0 {name=l47 lab=q1}
+C {lab_pin.sym} 120 730 0 0 {name=l48 lab=VSS}
+C {capa.sym} 240 700 0 0 {name=C3 value="\{0.15f*wire*cscale\}" m=1}
+C {lab_pin.sym} 240 670 0 0 {name=l49 lab=q2}
+C {lab_pin.sym} 240 730 0 0 {name=l50 lab=VSS}
+C {capa.sym} 360 700 0 0 {name=C4 value="\{0.15f*wire*cscale\}" m=1}
+C {lab_pin.sym} 360 670 0 0 {name=l51 lab=DR}
+C {lab_pin.sym} 360 730 0 0 {name=l52 lab=VSS}
+C {capa.sym} 480 700 0 0 {name=C5 value="\{0.15f*wire*cscale\}" m=1}
+C {lab_pin.sym} 480 670 0 0 {name=l53 lab=OUT}
+C {lab_pin.sym} 480 730 0 0 {name=l54 lab=VSS}
+C {capa.sym} 600 700 0 0 {name=C6 value="\{0.15f*wire*cscale\}" m=1}
+C {lab_pin.sym} 600 670 0 0 {name=l55 lab=VBR}
+C {lab_pin.sym} 600 730 0 0 {name=l56 lab=VSS}
+C {capa.sym} 720 700 0 0 {name=C7 value="\{0.15f*wire*cscale\}" m=1}
+C {lab_pin.sym} 720 670 0 0 {name=l57 lab=X}
+C {lab_pin.sym} 720 730 0 0 {name=l58 lab=VSS}
 C {ipin.sym} -300 -280 0 0 {name=p1 lab=VBT}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=TR}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=DR}
 C {opin.sym} -300 -220 0 0 {name=p4 lab=OUT}
-C {iopin.sym} -300 -200 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -300 -180 0 0 {name=p6 lab=VSS}
+C {opin.sym} -300 -200 0 0 {name=p5 lab=X}
+C {iopin.sym} -300 -180 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -300 -160 0 0 {name=p7 lab=VSS}
 T {unity buffer: the selected sampler's NRI is the other input} -300 -600 0 0 0.2 0.2 {}
 T {NFB at half the input's width sets OUT about 25 mV below the held node, which moves taps 1 to 3 of the ladder} -300 -575 0 0 0.2 0.2 {}
 T {onto a rising node's quarter points} -300 -550 0 0 0.2 0.2 {}
 T {NQ1 and NQ2 match the two selection switches in series with each sampler's input} -300 -525 0 0 0.2 0.2 {}
-T {X rises while a rising node is selected. Otherwise NPD pulls OUT to ground, below every rising level} -300 -500 0 0 0.2 0.2 {}
-T {NSU pulls VBR to VDD when NS carries no current} -300 -475 0 0 0.2 0.2 {}
+T {X rises while a rising node is selected and gates the rising comparators' outputs. Pulling OUT down instead} -300 -500 0 0 0.2 0.2 {}
+T {starved the selected input and held X low} -300 -475 0 0 0.2 0.2 {}
+T {NS sinks twice the tail current against NSU, and NSU pulls VBR to VDD when NS carries none} -300 -450 0 0 0.2 0.2 {}
