@@ -44,7 +44,9 @@ Converter
 - **MODE-high windows closed on their opening edge at 105 C.** The closing flop's precharge node leaked high before the flop was qualified, so the same REF edge set both flops. An NMOS now holds that node low while the flop is not qualified. Run: ``tdc_gain`` at tt, 105 C (a reading of 35 fine LSB before, 1489 after).
 - **With the ring nodes' edges spanning about three stages, a rising node and the falling node after it both sat near threshold when held.** The selection switches, gated by the digitizers' own outputs, then barely conducted and the buffers lost the selected node. The switches now sit on the buffers' tail side with full gate drive, and each sampler adds a second inverter (DBB) that drives them. Run: ``tdc_window`` at tt, 304.5 ps.
 - **Rising stages took 13 ps and falling ones 8 ps.** The ring's pull-up is starved by its head and its pull-down was not. The NMOS is now 5 fins against the head's 16, and each node carries 0.4 fF, which gives 9.5 to 12 ps a stage and 10.6 ps on average at tt. Run: ``tdc_window`` at tt, 600 ps, node crossings.
-- **A train of conversions stopped with "timestep too small" at the bias block's VREF with a largest step above 8 ps.** The deck for many conversions keeps an 8 ps largest step, which halves its run time against the 2 ps default. Run: ``tdc_window`` variants at tt.
+- **Trains of conversions stopped with "timestep too small".** With an 8 ps largest step the bias block's VREF failed to converge as a window opened. With the 2 ps step the 52-window train stopped at a REF falling edge after 13 to 18 conversions, at QUALF or VREF, nodes that do not move there, while single conversions never stopped. Gear integration stopped sooner. The bench now runs at most ten conversions a transient, each from its own start, with trapezoidal integration, but ten-conversion transients also stopped at 4 to 13 ns at tt, -40 and 105 C, so the converter bench does not complete yet. Runs: ``tdc_window`` variants at tt, ``tdc`` at tt, -40 and 105 C, and the sweep below.
+- **The rising half of the flash read 0 in real conversions.** A rising stage read fine 0 throughout and the falling stage after it had no fine 0 (readings 76, 81, 82, 82, 82, 83, 83, 83, 84, 89 fine LSB at -40 C in quarter-stage steps). The rising buffer's output was pulled to ground whenever its selection flag was low, but that pull-down starved the selected input, so the flag never rose. The flag now gates the rising comparators' outputs in an AND-OR-invert instead, and a 300 ps window at tt reads fine 2 and 3 in the rising stage where it read 0. Runs: scratch runs of the bench's sweep at tt, -40 and 105 C, ``tdc_window`` at tt, 299 and 302 ps.
+- **Open: every fine value in every stage is not yet shown.** The levels were placed from the tracked waveform, where the held nodes pass taps 5 to 7 at 0.25, 0.50 and 0.75 of a falling stage and 0.13, 0.20 and 0.28 V at the quarter points of a rising one, and the held values after the samplers close differ from the tracked ones. No sweep has completed since the flag was fixed. Run: none yet.
 - **In lock the loop settled about 6 fine codes (5.5 MHz) below the fine preset that its probe measured open-loop, and held about -15 to -22 fine LSB of phase error.** Closed by the loop notes below. The probe and the loop both started from ``uic``, whose first step kicks the bias filters for about 30 ns, and the probe read the frequency while VBP was still recovering. Run: ``loop`` at tt in CI.
 
 Logic and its entry into ngspice
