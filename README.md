@@ -1,60 +1,103 @@
 # Fractional-N ring ADPLL on ASAP7
 
-This is a fractional-N all-digital PLL that serves as the general clock generator of a system on chip. It covers 4.25 to 6.5 GHz from a 250 MHz reference, on ASAP7 low-threshold FinFETs at 0.7 V. A three-stage differential ring is tuned by a 6-bit band bank and an 8-bit fine bank. A gated 13-stage ring converter with a three-comparator flash measures the phase of the divided clock, and a sub-zone correction table removes the converter's nonlinearity and tracks temperature in background. The divider is four 2/3 cells driven by a MASH 1-1 modulator.
+This is a fractional-N all-digital PLL that serves as the general clock generator of a system on chip. It covers 4.25 to 6.5 GHz from a 250 MHz reference, on ASAP7 low-threshold FinFETs at 0.7 V. A three-stage differential ring is tuned by a 6-bit band bank and an 8-bit fine bank. A gated 13-stage ring converter with a three-comparator flash measures the phase of the divided clock, and a sub-zone correction table removes the converter's nonlinearity and tracks temperature in background. The divider is four 2/3 cells driven by a MASH 1-1 modulator. The bias has two branches from one reference, VBP for the oscillator's head and VBT for the converter's ring, so that conversion bursts do not pull the oscillator.
 
 ```
  REF 250 MHz ─┬──────────────────────────────────────┐
               │                                      ▼
               │   ┌─────────┐ SIGN CNT PH FL ┌─────────────────────────────┐ BAND[5:0] ┌─────────┐  ┌────────┐
               └──►│   tdc   ├───────────────►│ adpll_ctrl (SystemVerilog)  ├──────────►│   dco   ├─►│ clkbuf ├─► CLKOUT
-          FB ────►│ 13-stage│                │ decode, table, QE cancel,   │ FINE[7:0] │ 3-stage │  └───┬────┘
-              ▲   │ gated   │                │ MASH 1-1, PI filter         │           │  ring   │      │ DIVCLK
-              │   └─────────┘                └──────────────┬──────────────┘           └────▲────┘      │
-              │          P[3:0] (launched on REF fall)      │            ┌──────┐           │ VBP       │
-              └──────────── mmd (4 × div23, loaded by FB) ◄─┴────────────│ bias ├───────────┘           │
-                              ▲                                          └──────┘                       │
+          FB ────►│ 13-stage│      FBCNT     │ decode, table, fill, QE     │ FINE[7:0] │ 3-stage │  └───┬────┘
+              ▲   │ gated   │                │ cancel, MASH, PI, search,   │           │  ring   │      │ DIVCLK
+              │   └────▲────┘                │ lock, sequencer, registers  │           └────▲────┘      │
+              │        │ VBT                 └──────────────┬──────────────┘                │ VBP       │
+              │        │      P[3:0] (launched on REF fall) │            ┌──────┐           │           │
+              └────────┼── mmd (4 × div23, loaded by FB) ◄──┴────────────│ bias ├───────────┘           │
+                       │      ▲                                          └──┬───┘                       │
+                       └──────┼─────────────────────────────────────────────┘                           │
                               └─────────────────────────────────────────────────────────────────────────┘
 ```
 
+The logic computes each code two reference cycles after the window that it reads: the converter word is registered on the REF edge after its conversion and filtered in the next cycle. With CTRL bit 7 (AUTO) set, its reset value, the sequencer runs the cold start (converter gain, band search, fine and band steps, foreground fill on a near-integer channel, preset for the target), standby with every code kept, wake and retune. The registers, modes and sequences are in `doc/registers.rst`, and the model in `doc/model.rst`.
+
 ## Results
 
-Every figure below names the run that made it and says where it comes from. "Transistors" means every analog block at transistor level in ngspice, with the logic in the loop through d_cosim. "Schematic" means one block at transistor level in its own deck. Nothing here is from an extracted layout, because nothing analog is drawn.
+Every figure below names the run that made it and says where it comes from. "Schematic" means one block at transistor level in its own bench. "Model" means the sampled loop model, which runs the RTL in Icarus through cocotb against a behavioural plant fitted to block simulations made in the same bench at the same corner. "Transistors" means every analog block at transistor level in ngspice with the logic in the loop through d_cosim. Nothing comes from an extracted layout, because nothing analog is drawn. Runs named `signoff sim` were made with `signoff sim signoff/adpll.toml BENCH --corner CORNER` while the blocks were designed, and the CI run of this tree judges every row again.
 
-### Closed loop
+### Bands, power and converter (schematic)
 
-| Row | Limit | Figure | Source | Run |
+| Row | Limit | Worst figure | Where | Margin | Run |
+|---|---|---|---|---|---|
+| band_low: lowest frequency | at most 4.25 GHz | 3.787 GHz | ff, -40 °C | 0.46 GHz | `bands`, every corner at -40 and 105 °C, commit bca9f4a |
+| band_high: highest frequency | at least 6.5 GHz | 7.165 GHz | ss, 105 °C | 0.67 GHz | same |
+| band_overlap: adjacent bands | at least 10% | 29.9% | ss, -40 °C | 19.9 points | same |
+| power: analog blocks at 6.5 GHz | at most 30 mW | 6.12 mW | tt | 23.9 mW | `power` at tt, commit b9daf77 |
+| tdc_inl | at most 0.25 coarse step | not measured | | | the `tdc` bench does not complete (below) |
+
+| Corner, temperature | fmin (GHz) | fmax (GHz) | Overlap (%) | Composition error at the carries (%) | Bias settling (ns) |
+|---|---|---|---|---|---|
+| tt, -40 °C | 2.526 | 10.801 | 56.8 | 0.377 | 45.3 |
+| tt, 105 °C | 2.246 | 9.301 | 61.0 | 0.565 | 48.6 |
+| ss, -40 °C | 1.622 | 7.926 | 29.9 | 0.216 | 76.4 |
+| ss, 105 °C | 1.521 | 7.165 | 41.2 | 0.534 | 74.9 |
+| ff, -40 °C | 3.787 | 13.918 | 73.6 | 0.567 | 27.1 |
+| ff, 105 °C | 3.253 | 11.654 | 74.6 | 0.747 | 30.8 |
+
+The power splits into oscillator 5.76 mW, buffer 0.11 mW, divider 0.02 mW, converter 0.10 mW and bias 0.13 mW, with CLKOUT at 6.495 GHz (BAND 53, FINE 105) and a duty cycle of 52.1%. During a conversion VBP moves by 4.3 µV, about 25 kHz of the oscillator. The tuning curves at tt are plotted in `doc/tuning_tt.png` (`make plots`, from the `bands` bench).
+
+The converter's own gates come from the `tdc_gain` bench (schematic, nominal devices) at every corner and both temperature ends, runs of the converter's final commit at tt and of commit 19ac8e4 at ss and ff:
+
+| Corner, temperature | Stage delay (ps) | MODE-high count of one REF period (fine LSB) | OVF | FB-first against REF-first (fine LSB) |
 |---|---|---|---|---|
-| lock_typical: rms phase error over the last 32 REF cycles, N = 22.2, tt | at most 10 ps | 9.66 ps | transistors | loop bench at tt in `make test`, commit 0970162 |
-| lock_count: divider counts against commanded moduli, first 10 cycles, tt | 0 | 0 | transistors | same run |
-| lock_sign: correction sign after the 30 ps preset error, tt | 1 | 1 | transistors | same run |
+| tt, -40 °C | 10.12 | 1568 | 0 | 0 |
+| tt, 105 °C | 10.68 | 1487 | 0 | 0 |
+| ss, -40 / 105 °C | 14.58 / 14.54 | 1090 / 1090 | 0 | 1 / 1 |
+| ff, -40 / 105 °C | 7.46 / 8.13 | 2131 / 1955 | 0 | 0 / 1 |
 
-The same bench at ss (0.665 V, 105 °C) gave 5.16 ps, 0 count errors and a correction sign of 1 in that run. At ff (-40 °C) it stops in its probe with "timestep too small", so `lock_corners`, `lock_count` and `lock_sign` stay in `signoff/pending`.
+The `tdc` bench, which composes the INL and runs the real conversions of `tdc.order_errors` and `tdc.fl_missing`, does not complete yet: its trains of conversions stop with "timestep too small" at a REF falling edge within 4 to 30 ns (`doc/failures.rst`). Single conversions in `tdc_window` at tt read 34, 99 and 169 fine LSB for windows of 120, 300 and 480 ps, and a 300 ps window reads fine values 2 and 3 in a rising stage after the flash's last repair. `tdc_inl`, `tdc_order` and `tdc_fl_missing` stay in `signoff/pending`.
 
-The tt run gives these figures, which no row judges:
+### Loop dynamics, jitter, spurs and drift (model)
 
-| Figure | Value |
-|---|---|
-| Preset band and fine code (measured on the oscillator's own deck) | BAND 44, FINE 124 from the oscillator's deck, FINE 129 after the probe (0.21 MHz open-loop error left) |
-| Fine step at the preset band | 0.919 MHz |
-| Converter stage delay (coarse step) | 10.40 ps |
-| Phase error of the first reading against the lock offset | 29.9 ps (aimed at 30 ps) |
-| Transistors in the loop netlist | 1061 |
-| CPU time of the whole bench (block decks, probe and 200 ns loop) | 61 CPU-minutes |
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| bandwidth | 3.5 to 7 MHz | 5.58 | 5.86 | 5.70 | `model` at each corner, commit 32e606f |
+| peaking | at most 2 dB | 0.74 | 0.72 | 0.73 | same |
+| jitter (tt), estimate | at most 5 ps | 0.98 ps | | | same |
+| spur | at most -30 dBc | -37.5 | -22.7 (missed) | -37.0 | same |
+| relock | at most 3 µs | 2.76 | 2.47 | 4.42 (missed) | same |
+| ramp_phase (tt) | at most 25 ps | 128 ps (missed) | | | same |
+| ramp_lol (tt) | 0 | 0 | | | same |
 
-The margin on `lock_typical` is 0.34 ps. About one converter reading in seven jumps by half a ring period and kicks the fine code for a cycle, and the closed loop settles about 6 fine codes below the preset that its probe measured (doc/failures.rst). The lock transient of that run is plotted in `doc/lock_tt.png`, made by `benches/plot_lock.py` (`make plots`) from the run's folder.
+Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated (0.994, 1.033 and 1.011 of nominal at tt, ss and ff). The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter: at tt the fine-code quantization gives 0.86 ps, the oscillator 0.43 ps (ISF from 20 charge kicks and `.noise` at 12 bias points, -96.9 dBc/Hz at 1 MHz free running), the converter's quantization 0.19 ps, the table residue 0.04 ps and the MASH residue after cancellation 0.002 ps. The plot by source is `doc/phase_noise_tt.png` (`make plots`). The three missed rows have causes that the model's records show (`doc/failures.rst`): at ss half the converter's ring period exceeds the oscillator period, so the fill leaves zones unvisited; at ff the wake's band correction leaves the fine code railed; and the ramp's in-lock band steps were learnt at -40 °C and drift with temperature.
 
-### Blocks at tt
+### Logic (RTL)
 
-These come from the block decks in `benches/decks/` at tt, run once each while the blocks were designed. They are not rows of the specification.
-
-| Block | Figure | Value | Deck |
+| Row | Limit | Figure | Run |
 |---|---|---|---|
-| tdc | Stage delay (coarse step) | 10.4 ps | `tdc_window.sp` |
-| tdc | Output valid after the window closes | 0.70 ns | `tdc_window.sp`, 300 ps |
-| mmd | Modulus check over P = 0 to 15 at 5.55 GHz | 0 errors | `mmd_count.sp` |
-| mmd | CLKIN to FB delay | 23 ps | `mmd_count.sp` |
+| logic_bench: failed checks off the listed misses | 0 | 0 | `logic` bench, commit f613a26 |
+| logic_checks: checks in one run | at least 50 | 168 | same |
+| logic_reset: output bits unknown after reset | 0 | 0 | `reset` bench, same commit, 916 checkpoints |
 
-The oscillator's tuning figures from its first deck were taken before the bias had settled and are withdrawn (doc/failures.rst). The loop bench measures the band, fine step and fine code it needs on the settled bias, above. The converter's fine comparators do not yet split a stage (doc/failures.rst). Both are listed in `signoff/pending` through the rows that they hold back.
+The logic bench closes the RTL around the behavioural plant in 17 cases: cold start on N = 22.2, 17.5, 26 and 17, two with ring noise, CAL_FAIL with no band reaching the channel and with the converter gain out of range, the fill on ±30% zone widths with a 10 °C step while closed, one converter stage 30% slow, band search at ss from a 40% error, a wake about 10 UI off after 60 °C, FB phase swept at wake, standby with every code kept, an integer channel for 10,000 cycles and a retune to 22 + 2^-10, and a ramp through an in-lock band step. Two checks of a noisy cold start stay listed as misses in `tests/cases/logic_misses.txt`, because they pass or fail with the noise draw. A plain map of the logic to the slow Liberty corner without resizing gives a worst register path of about 5.7 ns against the 4 ns period, and the flow is not built yet.
+
+### Closed loop on transistors
+
+The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step, releases it with a 30 ps phase error and runs 45 cycles. On the repaired converter it has not completed. Its first tt runs stopped at 36.58 ns with "timestep too small" on the fifth REF rise after the restart, with trapezoidal integration and with `minbreak`. Gear integration passes that edge but runs the held ring 6.1 fine codes above the oscillator's own deck, so it does not serve the presets (`doc/failures.rst`). `lock_typical` and the bench's own rows (`loop.open_loop_error_codes`, `loop.held_error_lsb`, `loop.saturated_readings`) therefore stay in `signoff/pending` with that reason. The first loop's figure of 9.66 ps (commit 0970162) was made on the converter that did not split a stage and is withdrawn. At ss and ff the bench runs no transistor loop and says so.
+
+The loop's blocks have 1,078 FinFETs (converter 634, divider 309, oscillator 102, buffer 21, bias 12) and 100 more in kit cells. A 4 ns profile of the held loop takes about 21 CPU-seconds a nanosecond and about 30 after release, so the 45-cycle run would take 90 to 100 CPU-minutes, over the 40 planned.
+
+### CPU time of each bench
+
+| Bench | Runs in CI | CPU a run | Source |
+|---|---|---|---|
+| `loop` | tt (ss and ff print a note) | stops at about 37 ns; 90 to 100 CPU-minutes for the whole run by profile | profile above |
+| `bands` | 3 corners × 2 temperatures | 200 to 264 s | `signoff sim` runs above |
+| `power` | tt | 622 s | same |
+| `tdc_gain` | 3 corners × 2 temperatures | 181 to 224 s | same |
+| `tdc` | tt × 2 temperatures | stops early; about an hour a run if it completed | `tdc` scratch runs |
+| `model` | 3 corners | 749 s (tt), 421 s (ss), 487 s (ff) | same |
+| `logic` | one | 205 s | same |
+| `reset` | one | under 1 s | same |
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -63,9 +106,11 @@ Rows not met yet, and parts not built yet, are listed in `signoff/pending`, whic
 ```
 make sim     # the closed loop at tt, printing its figures
 make test    # the whole check: netlists, RTL, unit tests and signoff run
+make plots   # lock transient, phase noise by source and tuning curves at tt
+make tdc-sweep   # real conversions over every stage and seed, outside CI
 ```
 
-Both commands build what they need from source. The loop bench takes about an hour of CPU at each corner, and `make test` runs the three corners in parallel. The project needs ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off tool that judges every row against the specification's limits in `signoff/adpll.limits.toml`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/adpll.toml` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+Both README commands build what they need from source and install NumPy, SciPy, cocotb, matplotlib and pytest from PyPI where they are missing. The project needs ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off tool that judges every row against the specification's limits in `signoff/adpll.limits.toml`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/adpll.toml` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Layout
 
@@ -74,7 +119,8 @@ Both commands build what they need from source. The loop bench takes about an ho
 | `xschem/` | Leaf cells (transistors and capacitors) and the ASAP7 device symbols |
 | `spice/` | Hand-written subcircuits above the leaves: `dco`, `mmd`, `tdc` |
 | `rtl/` | The logic in SystemVerilog, and its d_cosim wrapper in `rtl/cosim/` |
-| `benches/` | The loop bench, reusable block decks and bench-only behavioural models |
-| `adpll/` | Measurement code and preset conversion, with tests in `tests/` |
+| `benches/` | Command benches, block decks in `benches/decks/` and bench-only behavioural Verilog |
+| `adpll/` | Measurement code, the loop model (`adpll/model/`) and preset conversion, with tests in `tests/` |
+| `tests/` | Unit tests, logic-bench cases in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Design review, failures and registers |
+| `doc/` | Design review, failures, registers, the model and plots |
