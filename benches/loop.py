@@ -261,8 +261,7 @@ def loop_deck(vdd, vvp, state, stop, start=False):
     lines += [f"CW{index} {net} vss {{0.15f*wire*cscale}}" for index, net in enumerate(nets)]
     lines += [
         "",
-        "* The logic's outputs set a breakpoint each, and breakpoints a few fs apart collapsed the step.",
-        ".options method=trap klu minbreak=10f",
+        ".options method=trap klu",
         ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(state.items())),
     ]
     if start:
