@@ -82,7 +82,7 @@ The logic bench closes the RTL around the behavioural plant in 17 cases: cold st
 
 ### Closed loop on transistors
 
-The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step, releases it with a 30 ps phase error and runs 45 cycles. On the repaired converter it has not completed. Its first tt runs stopped at 36.58 ns with "timestep too small" on the fifth REF rise after the restart, with trapezoidal integration and with `minbreak`. Gear integration passes that edge but runs the held ring 6.1 fine codes above the oscillator's own deck, so it does not serve the presets (`doc/failures.rst`). `lock_typical` and the bench's own rows (`loop.open_loop_error_codes`, `loop.held_error_lsb`, `loop.saturated_readings`) therefore stay in `signoff/pending` with that reason. The first loop's figure of 9.66 ps (commit 0970162) was made on the converter that did not split a stage and is withdrawn. At ss and ff the bench runs no transistor loop and says so.
+The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step, releases it with a 30 ps phase error and runs 45 cycles. On the repaired converter it has not completed. Its first tt runs stopped at 36.58 ns with "timestep too small" on the fifth REF rise after the restart, with trapezoidal integration and with `minbreak`. Gear integration passes that edge but runs the held ring 6.1 fine codes above the oscillator's own deck, so it does not serve the presets (`doc/failures.rst`). `lock_typical` and the bench's own rows (`loop.open_loop_error_codes`, `loop.held_error_lsb`, `loop.saturated_readings`) therefore stay in `signoff/pending` with that reason. The first loop's figure of 9.66 ps (commit 0970162) was made on the converter that did not split a stage and is withdrawn, and `doc/lock_tt.png` still shows that first run. In the run that stopped, the held loop read -0.21 fine codes against the oscillator's own deck (preset BAND 47, FINE 174 with the fraction 0.547 in the integrator, fine step 1.449 MHz, converter stage 10.64 ps). At ss and ff the bench runs no transistor loop and says so.
 
 The loop's blocks have 1,078 FinFETs (converter 634, divider 309, oscillator 102, buffer 21, bias 12) and 100 more in kit cells. A 4 ns profile of the held loop takes about 21 CPU-seconds a nanosecond and about 30 after release, so the 45-cycle run would take 90 to 100 CPU-minutes, over the 40 planned.
 
