@@ -261,7 +261,9 @@ def loop_deck(vdd, vvp, state, stop, start=False):
     lines += [f"CW{index} {net} vss {{0.15f*wire*cscale}}" for index, net in enumerate(nets)]
     lines += [
         "",
-        ".options method=trap klu",
+        "* Breakpoints closer than 1 ps are merged. With the default the step collapsed to 4e-24 s on a REF",
+        "* rise where the sources' corners and the logic's 1 ps bridge delays land a few fs apart.",
+        ".options method=trap klu minbreak=1p",
         ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(state.items())),
     ]
     if start:
