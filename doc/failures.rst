@@ -45,6 +45,7 @@ Converter
 - **With the ring nodes' edges spanning about three stages, a rising node and the falling node after it both sat near threshold when held.** The selection switches, gated by the digitizers' own outputs, then barely conducted and the buffers lost the selected node. The switches now sit on the buffers' tail side with full gate drive, and each sampler adds a second inverter (DBB) that drives them. Run: ``tdc_window`` at tt, 304.5 ps.
 - **Rising stages took 13 ps and falling ones 8 ps.** The ring's pull-up is starved by its head and its pull-down was not. The NMOS is now 5 fins against the head's 16, and each node carries 0.4 fF, which gives 9.5 to 12 ps a stage and 10.6 ps on average at tt. Run: ``tdc_window`` at tt, 600 ps, node crossings.
 - **Trains of conversions stopped with "timestep too small".** With an 8 ps largest step the bias block's VREF failed to converge as a window opened. With the 2 ps step the 52-window train stopped at a REF falling edge after 13 to 18 conversions, at QUALF or VREF, nodes that do not move there, while single conversions never stopped. Gear integration stopped sooner. The bench now runs at most ten conversions a transient, each from its own start, with trapezoidal integration, but ten-conversion transients also stopped at 4 to 13 ns at tt, -40 and 105 C, so the converter bench does not complete yet. Runs: ``tdc_window`` variants at tt, ``tdc`` at tt, -40 and 105 C, and the sweep below.
+- **The trains' stop was a breakpoint collision, not the circuit.** A copy of the stopped 52-window train at tt, -40 C stopped at exactly 23.1 ns, on a REF edge, with the trouble reported at a different node each time (QUALF, VREF, VFBI's branch). It stopped at the same instant with 0.15 fF added on each of the converter's 120 internal nets, with ``rshunt=1e12``, and without KLU. With ``minbreak=10f`` the whole 84.7 ns train ran through in 1,176 CPU-seconds, so ``tdc_train.sp`` merges breakpoints within 10 fs. Note that the converter's hand-written level carries no wire load on its internal nets, which the specification asks for on every local net, and that must be added before its figures are final. Runs: scratch copies of the ``tdc`` bench's sweep deck at tt, -40 C.
 - **The rising half of the flash read 0 in real conversions.** A rising stage read fine 0 throughout and the falling stage after it had no fine 0 (readings 76, 81, 82, 82, 82, 83, 83, 83, 84, 89 fine LSB at -40 C in quarter-stage steps). The rising buffer's output was pulled to ground whenever its selection flag was low, but that pull-down starved the selected input, so the flag never rose. The flag now gates the rising comparators' outputs in an AND-OR-invert instead, and a 300 ps window at tt reads fine 2 and 3 in the rising stage where it read 0. Runs: scratch runs of the bench's sweep at tt, -40 and 105 C, ``tdc_window`` at tt, 299 and 302 ps.
 - **Open: every fine value in every stage is not yet shown.** The levels were placed from the tracked waveform, where the held nodes pass taps 5 to 7 at 0.25, 0.50 and 0.75 of a falling stage and 0.13, 0.20 and 0.28 V at the quarter points of a rising one, and the held values after the samplers close differ from the tracked ones. No sweep has completed since the flag was fixed. Run: none yet.
 - **In lock the loop settled about 6 fine codes (5.5 MHz) below the fine preset that its probe measured open-loop, and held about -15 to -22 fine LSB of phase error.** Closed by the loop notes below. The probe and the loop both started from ``uic``, whose first step kicks the bias filters for about 30 ns, and the probe read the frequency while VBP was still recovering. Run: ``loop`` at tt in CI.
@@ -86,6 +87,7 @@ Loop
 - **The oscillator's deck read the ring 13 fine codes fast for the loop.** Its 20 cycles start 3 ns after the ring, while VBP still recovered from the ring's start, and the loop needs the settled frequency. The bench takes the frequency for its preset from a 24 ns run of the deck measured from 20 ns, and uses short runs only to choose the band and the step. Where two adjacent codes straddle the target, the fraction is placed with their own step, because one code step can differ from the mean by 25% (1.79 against 1.45 MHz at BAND 47, FINE 173). Runs: ``dco_freq`` at BAND 44, FINE 119 in 1 ns windows (5.5627 GHz after 1 ns, 5.538 GHz after 15 ns), ``loop`` at tt.
 - **Open: the modulator reaches FB two cycles after the first reading.** After a planned +30.8 ps on the first reading, the next two read +5 ps and -36 ps. While reset is held FB divides by 22. The first modulus is computed on the first REF rise after reset, loaded by FB a cycle later and moves FB from the cycle after that, so the FB edges of the first three windows come from N = 22 while the logic's residue for them is zero, and each costs 36 ps against the fractional clock. The loop therefore sees +30 ps and then a step to about -42 ps. The model's response starts from the preset error with the modulator running, so ``loop.step_error_pct`` compares unlike starts. The filter should hold for two more cycles after reset, until the first modulus reaches FB, or the model should start with two cycles at the held modulus. Run: scratch ``loop`` at tt, 8 cycles.
 - **The loop stopped at 36.58 ns with "timestep too small".** In the first tt run on the repaired converter and the new oscillator, ngspice cut the step to 4e-24 s on the fifth REF rise after the restart and exited 0, and the bench stopped on the line in its log. The log names no node. A rerun that saved every node shows nothing leaving the rails by more than 18 mV at the stop, and the fastest nodes are the REF buffer's output rising and the divider's retiming node (``xmmd.xs.y``) falling, both at about 0.13 V a ps within 5 ps of each other, while the converter's window opens on the same edge. It is the first window of the run with FB 185 ps after REF, so the converter's regenerated node 12 or its arbiter may also be switching there. The same symptom in the model's sweep deck was cleared by ``minbreak=10f``, but a rerun with it stopped at the same time and step, so the loop deck does not set it. A run with Gear integration in both the loop and the oscillator's deck passed that edge, but held in reset its ring ran 6.1 fine codes above what the deck gave at the same codes, because Gear's damping of the ring depends on the step and the loop's steps are shorter, so Gear does not serve the presets. Runs: ``loop`` at tt, first run on the repaired converter, its rerun with ``minbreak=10f`` and a scratch rerun that saved every node to 36.58 ns, and a scratch ``loop`` at tt with Gear (BAND 48, FINE 77.2).
+- **The loop's step collapse was cleared by merging breakpoints within 1 ps.** With ``minbreak=1p`` a copy of the stopped run passed 36.58 ns and ran on to its 42 ns stop with trapezoidal integration. The logic's bridges put their breakpoints 1 ps after each REF crossing, close to the sources' own corners, and 10 fs was too short to merge them. The loop deck now sets ``minbreak=1p``, which leaves the 3.5 ps largest step in charge. Run: scratch copy of ``loop`` at tt to 42 ns.
 - **Open: the loop bench takes far more than the 40 CPU-minutes planned at tt.** The loop has 1,078 FinFETs in its blocks (converter 634, divider 309, oscillator 102, buffer 21, bias 12) and 100 in kit cells. A 4 ns profile of the held loop took 5,187 Newton iterations (about 4.5 a time point at the 3.5 ps largest step) at 15.3 ms each, 89% of it in matrix load, which is 21 CPU-seconds a ns. After release, when the fine bank's bits switch every cycle, the run took about 30 CPU-seconds a ns, so the 197 ns transient alone takes 90 to 100 CPU-minutes, and the bench sets CI's wall time. The bench lost its probes (about 55 ns of transient), its hold is 11.5 ns, the divider lost 32 devices, and the logic's 29 input cells became their 0.28 fF pin capacitance (58 FinFETs), but the converter's repair added 179 FinFETs and about 45% to the time per iteration. A leaner converter, or the two-run form at tt as well (which V3 of the design review rejected to keep ``lock_typical`` on transistors), would be needed to reach 40 minutes. Runs: 4 ns ``loop`` profiles with ``acct`` before and after the converter's repair, ``loop`` at tt.
 - **Open (ss): about one reading in four saturates (700 to 1,800 fine LSB) and throws the fine code to 255 for one cycle.** The ss presets needed FINE 245 of 255, and the converter's stage is 15.4 ps there. The loop still met 5.16 ps, with no count error. The transistor loop no longer runs at ss (see the CPU note below), so ``loop.saturated_readings`` is measured at tt alone. Runs: ``loop`` at ss, scratch and in CI.
 - **Open: the loop at ff stops within 4 ns with "timestep too small".** ngspice reports a singular matrix at a thermal node of the first divider cell and at a node of a kit buffer's parasitic network, at -40 °C. Gear integration or a charge tolerance 100 times tighter passes, the latter at five times the CPU time. The ff corner is not closed, and the transistor loop no longer runs there. Run: ``loop`` probe at ff, 6 ns variants.

@@ -57,7 +57,8 @@ XLFL2 0 VDD FL2 LFL2 INVxp33_ASAP7_75t_L
 
 * NUMERICS
 * The 2 ps largest step of the window deck. At 8 ps or more the bias block's VREF fails to converge as a window opens.
-.options method=trap klu
+* Breakpoints closer than 10 fs are merged. With the default the step collapsed to 2.5e-24 s on a REF edge.
+.options method=trap klu minbreak=10f
 .tran 2p {tend} uic
 
 .control
