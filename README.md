@@ -54,7 +54,7 @@ The converter's own gates come from the `tdc_gain` bench (schematic, nominal dev
 | ss, -40 / 105 °C | 14.58 / 14.54 | 1090 / 1090 | 0 | 1 / 1 |
 | ff, -40 / 105 °C | 7.46 / 8.13 | 2131 / 1955 | 0 | 0 / 1 |
 
-The `tdc` bench, which composes the INL and runs the real conversions of `tdc.order_errors` and `tdc.fl_missing`, does not complete yet: its trains of conversions stop with "timestep too small" at a REF falling edge within 4 to 30 ns (`doc/failures.rst`). Single conversions in `tdc_window` at tt read 34, 99 and 169 fine LSB for windows of 120, 300 and 480 ps, and a 300 ps window reads fine values 2 and 3 in a rising stage after the flash's last repair. `tdc_inl`, `tdc_order` and `tdc_fl_missing` stay in `signoff/pending`.
+The `tdc` bench, which runs the real conversions of `tdc.order_errors` and `tdc.fl_missing`, does not complete yet. Its trains of conversions stopped with "timestep too small" on a REF edge, a collision of breakpoints that merging them within 10 fs clears, and the whole bench then takes about two hours a run, over its 60-minute time-out (`doc/failures.rst`). The INL composition and the table refresh through the RTL are not built, and the converter's hand-written level still lacks the wire load of its internal nets. Single conversions in `tdc_window` at tt read 34, 99 and 169 fine LSB for windows of 120, 300 and 480 ps, and a 300 ps window reads fine values 2 and 3 in a rising stage after the flash's last repair. `tdc_inl`, `tdc_order` and `tdc_fl_missing` stay in `signoff/pending`.
 
 ### Loop dynamics, jitter, spurs and drift (model)
 
@@ -82,20 +82,20 @@ The logic bench closes the RTL around the behavioural plant in 17 cases: cold st
 
 ### Closed loop on transistors
 
-The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step, releases it with a 30 ps phase error and runs 45 cycles. On the repaired converter it has not completed. Its first tt runs stopped at 36.58 ns with "timestep too small" on the fifth REF rise after the restart, with trapezoidal integration and with `minbreak`. Gear integration passes that edge but runs the held ring 6.1 fine codes above the oscillator's own deck, so it does not serve the presets (`doc/failures.rst`). `lock_typical` and the bench's own rows (`loop.open_loop_error_codes`, `loop.held_error_lsb`, `loop.saturated_readings`) therefore stay in `signoff/pending` with that reason. The first loop's figure of 9.66 ps (commit 0970162) was made on the converter that did not split a stage and is withdrawn, and `doc/lock_tt.png` still shows that first run. In the run that stopped, the held loop read -0.21 fine codes against the oscillator's own deck (preset BAND 47, FINE 174 with the fraction 0.547 in the integrator, fine step 1.449 MHz, converter stage 10.64 ps). At ss and ff the bench runs no transistor loop and says so.
+The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step, releases it with a 30 ps phase error and runs 45 cycles. On the repaired converter it has not yet completed a run. Its first tt runs stopped at 36.58 ns with "timestep too small" on the fifth REF rise after the restart. That stop was a collision of breakpoints a few fs apart, and a copy of the run with breakpoints within 1 ps merged (`minbreak=1p`, now in the loop deck) passed it and ran to 42 ns (`doc/failures.rst`). In that run the held loop read -0.21 fine codes against the oscillator's own deck (preset BAND 47, FINE 174 with the fraction 0.547 in the integrator, fine step 1.449 MHz, converter stage 10.64 ps).
 
-The loop's blocks have 1,078 FinFETs (converter 634, divider 309, oscillator 102, buffer 21, bias 12) and 100 more in kit cells. A 4 ns profile of the held loop takes about 21 CPU-seconds a nanosecond and about 30 after release, so the 45-cycle run would take 90 to 100 CPU-minutes, over the 40 planned.
+The whole run takes about 100 CPU-minutes, because the loop's blocks have 1,078 FinFETs (converter 634, divider 309, oscillator 102, buffer 21, bias 12) and 100 more in kit cells, and a time point costs about 4.5 Newton iterations of 15 ms. A 4 ns profile of the held loop takes about 21 CPU-seconds a nanosecond and about 30 after release. The converter's repair added 45% to the time per iteration. To hold CI under 75 minutes the bench's time-out is 60 minutes, so in CI it does not complete, and `lock_typical` and the bench's own rows (`loop.open_loop_error_codes`, `loop.held_error_lsb`, `loop.saturated_readings`) stay in `signoff/pending`. `make sim` runs the same bench and is not held by CI's time. The first loop's figure of 9.66 ps (commit 0970162) was made on the converter that did not split a stage and is withdrawn, and `doc/lock_tt.png` still shows that first run. At ss and ff the bench runs no transistor loop and says so.
 
 ### CPU time of each bench
 
 | Bench | Runs in CI | CPU a run | Source |
 |---|---|---|---|
-| `loop` | tt (ss and ff print a note) | stops at about 37 ns; 90 to 100 CPU-minutes for the whole run by profile | profile above |
+| `loop` | tt (ss and ff print a note) | about 100 CPU-minutes by profile, over its 60-minute time-out; 884 s to 42 ns | profile and scratch run above |
 | `bands` | 3 corners × 2 temperatures | 200 to 264 s | `signoff sim` runs above |
 | `power` | tt | 622 s | same |
 | `tdc_gain` | 3 corners × 2 temperatures | 181 to 224 s | same |
-| `tdc` | tt × 2 temperatures | stops early; about an hour a run if it completed | `tdc` scratch runs |
-| `model` | 3 corners | 749 s (tt), 421 s (ss), 487 s (ff) | same |
+| `tdc` | tt × 2 temperatures | about two hours a run, over its 60-minute time-out; the 52-window train alone 1,176 s | scratch run of its sweep deck |
+| `model` | 3 corners | 718 s (tt), 425 s (ss), 451 s (ff) | `signoff sim` at commit fda0fa3 |
 | `logic` | one | 205 s | same |
 | `reset` | one | under 1 s | same |
 
