@@ -60,11 +60,11 @@ The `tdc` bench, which runs the real conversions of `tdc.order_errors` and `tdc.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| bandwidth | 3.5 to 7 MHz | 5.58 | 5.86 | 5.70 | `model` at each corner, commit 32e606f |
+| bandwidth | 3.5 to 7 MHz | 5.58 | 5.87 | 5.70 | `model` at each corner, commit fda0fa3 |
 | peaking | at most 2 dB | 0.74 | 0.72 | 0.73 | same |
 | jitter (tt), estimate | at most 5 ps | 0.98 ps | | | same |
-| spur | at most -30 dBc | -37.5 | -22.7 (missed) | -37.0 | same |
-| relock | at most 3 µs | 2.76 | 2.47 | 4.42 (missed) | same |
+| spur | at most -30 dBc | -37.0 | -21.0 (missed) | -36.7 | same |
+| relock | at most 3 µs | 2.68 | 2.51 | 4.76 (missed) | same |
 | ramp_phase (tt) | at most 25 ps | 128 ps (missed) | | | same |
 | ramp_lol (tt) | 0 | 0 | | | same |
 
