@@ -84,7 +84,7 @@ The logic bench closes the RTL around the behavioural plant in 17 cases: cold st
 
 The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step, releases it with a 30 ps phase error and runs 45 cycles. On the repaired converter it has not yet completed a run. Its first tt runs stopped at 36.58 ns with "timestep too small" on the fifth REF rise after the restart. That stop was a collision of breakpoints a few fs apart, and a copy of the run with breakpoints within 1 ps merged (`minbreak=1p`, now in the loop deck) passed it and ran to 42 ns (`doc/failures.rst`). In that run the held loop read -0.21 fine codes against the oscillator's own deck (preset BAND 47, FINE 174 with the fraction 0.547 in the integrator, fine step 1.449 MHz, converter stage 10.64 ps).
 
-The whole run takes about 100 CPU-minutes, because the loop's blocks have 1,078 FinFETs (converter 634, divider 309, oscillator 102, buffer 21, bias 12) and 100 more in kit cells, and a time point costs about 4.5 Newton iterations of 15 ms. A 4 ns profile of the held loop takes about 21 CPU-seconds a nanosecond and about 30 after release. The converter's repair added 45% to the time per iteration. To hold CI under 75 minutes the bench's time-out is 60 minutes, so in CI it does not complete, and `lock_typical` and the bench's own rows (`loop.open_loop_error_codes`, `loop.held_error_lsb`, `loop.saturated_readings`) stay in `signoff/pending`. `make sim` runs the same bench and is not held by CI's time. The first loop's figure of 9.66 ps (commit 0970162) was made on the converter that did not split a stage and is withdrawn, and `doc/lock_tt.png` still shows that first run. At ss and ff the bench runs no transistor loop and says so.
+The whole run takes about 100 CPU-minutes, because the loop's blocks have 1,078 FinFETs (converter 634, divider 309, oscillator 102, buffer 21, bias 12) and 100 more in kit cells, and a time point costs about 4.5 Newton iterations of 15 ms. A 4 ns profile of the held loop takes about 21 CPU-seconds a nanosecond and about 30 after release. The converter's repair added 45% to the time per iteration. To hold CI under 75 minutes the bench's time-out is 60 minutes, so in CI it does not complete, and `lock_typical` and the bench's own rows (`loop.open_loop_error_codes`, `loop.held_error_lsb`, `loop.saturated_readings`) stay in `signoff/pending`. `make sim` runs the same bench under the same time-out, so a whole run needs the bench's `minutes` raised in a scratch copy of the configuration. The first loop's figure of 9.66 ps (commit 0970162) was made on the converter that did not split a stage and is withdrawn, and `doc/lock_tt.png` still shows that first run. At ss and ff the bench runs no transistor loop and says so.
 
 ### CPU time of each bench
 
