@@ -45,14 +45,18 @@ Every figure below names the run that made it and says where it comes from. "Sch
 
 The power splits into oscillator 5.76 mW, buffer 0.11 mW, divider 0.02 mW, converter 0.10 mW and bias 0.13 mW, with CLKOUT at 6.495 GHz (BAND 53, FINE 105) and a duty cycle of 52.1%. During a conversion VBP moves by 4.3 µV, about 25 kHz of the oscillator. The tuning curves at tt are plotted in `doc/tuning_tt.png` (`make plots`, from the `bands` bench).
 
-The converter's own gates come from the `tdc_gain` bench (schematic, nominal devices) at every corner and both temperature ends, runs of the converter's final commit at tt and of commit 19ac8e4 at ss and ff:
+The converter's own gates come from the `tdc_gain` bench (schematic, nominal devices) at every corner and both temperature ends, in the clean-clone CI run of commit b6bce52:
 
-| Corner, temperature | Stage delay (ps) | MODE-high count of one REF period (fine LSB) | OVF | FB-first against REF-first (fine LSB) |
-|---|---|---|---|---|
-| tt, -40 °C | 10.12 | 1568 | 0 | 0 |
-| tt, 105 °C | 10.68 | 1487 | 0 | 0 |
-| ss, -40 / 105 °C | 14.58 / 14.54 | 1090 / 1090 | 0 | 1 / 1 |
-| ff, -40 / 105 °C | 7.46 / 8.13 | 2131 / 1955 | 0 | 0 / 1 |
+| Corner, temperature | Stage delay (ps) | MODE-high count of one REF period (fine LSB) | OVF | 300 ps window, REF-first and FB-first (fine LSB) | FB-first error (fine LSB) |
+|---|---|---|---|---|---|
+| tt, -40 °C | 10.12 | 1568 | 0 | 104, -104 | 0 |
+| tt, 105 °C | 10.68 | 1487 | 0 | 96, -96 | 0 |
+| ss, -40 °C | 14.59 | 1088 | 0 | 72, -72 | 0 |
+| ss, 105 °C | 14.55 | 1088 | 0 | 64, -70 | 6 (missed) |
+| ff, -40 °C | 7.47 | 2128 | 0 | 144, -144 | 0 |
+| ff, 105 °C | 8.13 | 1952 | 0 | 128, -135 | 7 (missed) |
+
+The gain window holds OVF low at every corner, ff -40 °C included. FB-first windows read within one fine LSB of REF-first ones at tt and at -40 °C, but 6 and 7 LSB long at ss and ff 105 °C, where the converter's earlier commit 19ac8e4 read 1. That own row (`tdc_fb_first`) stands in `signoff/pending` until the cause is found.
 
 The `tdc` bench, which runs the real conversions of `tdc.order_errors` and `tdc.fl_missing`, does not complete yet. Its trains of conversions stopped with "timestep too small" on a REF edge, a collision of breakpoints that merging them within 10 fs clears, and the whole bench then takes about two hours a run, over its 60-minute time-out (`doc/failures.rst`). The INL composition and the table refresh through the RTL are not built, and the converter's hand-written level still lacks the wire load of its internal nets. Single conversions in `tdc_window` at tt read 34, 99 and 169 fine LSB for windows of 120, 300 and 480 ps, and a 300 ps window reads fine values 2 and 3 in a rising stage after the flash's last repair. `tdc_inl`, `tdc_order` and `tdc_fl_missing` stay in `signoff/pending`.
 
