@@ -90,6 +90,10 @@ The loop bench at tt runs every block as transistors with the logic in the loop:
 
 The whole run takes about 100 CPU-minutes, because the loop's blocks have 1,078 FinFETs (converter 634, divider 309, oscillator 102, buffer 21, bias 12) and 100 more in kit cells, and a time point costs about 4.5 Newton iterations of 15 ms. A 4 ns profile of the held loop takes about 21 CPU-seconds a nanosecond and about 30 after release. The converter's repair added 45% to the time per iteration. To hold CI under 75 minutes the bench's time-out is 60 minutes, so in CI it does not complete, and `lock_typical` and the bench's own rows (`loop.open_loop_error_codes`, `loop.held_error_lsb`, `loop.saturated_readings`) stay in `signoff/pending`. `make sim` runs the same bench under the same time-out, so a whole run needs the bench's `minutes` raised in a scratch copy of the configuration. The first loop's figure of 9.66 ps (commit 0970162) was made on the converter that did not split a stage and is withdrawn, and `doc/lock_tt.png` still shows that first run. At ss and ff the bench runs no transistor loop and says so.
 
+### Planted faults
+
+Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the clean-clone CI run of commit b6bce52, `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` and `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed `logic_bench`, as they should. `fine_msb_double` (the fine bank's top bit at twice its width) moved the model's bandwidth to 2.68, 2.84 and 36.7 MHz at tt, ss and ff, but the model bench stopped at tt and ff when a later run of the same bench did not lock, and signoff takes a stopped bench for no catch. It stands in `signoff/pending`.
+
 ### CPU time of each bench
 
 | Bench | Runs in CI | CPU a run | Source |
