@@ -107,7 +107,7 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the
 | `logic` | one | 205 s | same |
 | `reset` | one | under 1 s | same |
 
-The clean-clone CI run of commit b6bce52 took about 88 minutes on 8 cores, over the 75 aimed at, because the loop and converter benches run to their 60-minute time-outs and the planted faults run after them.
+The clean-clone CI run of commit b6bce52 took about 84 minutes on 8 cores, over the 75 aimed at, because the loop and converter benches run to their 60-minute time-outs and the planted faults run after them.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
