@@ -195,10 +195,14 @@ def main():
     print(f"peaking_db = {loop.peaking_db():.3f}")
 
     # SPURS ON THE NEAR-INTEGER CHANNELS
-    (channel, level, offset), _ = scenarios.worst_spur(*plant, run / "harness")
-    print(f"spur_channel_n = {scenarios.SPUR_CHANNELS[channel]:.6f}")
-    print(f"spur_offset_mhz = {offset / 1e6:.4f}")
-    print(f"spur_dbc = {level:.2f}")
+    # A loop that does not lock leaves its row unmeasured, and so failed, while the rows above stand.
+    try:
+        (channel, level, offset), _ = scenarios.worst_spur(*plant, run / "harness")
+        print(f"spur_channel_n = {scenarios.SPUR_CHANNELS[channel]:.6f}")
+        print(f"spur_offset_mhz = {offset / 1e6:.4f}")
+        print(f"spur_dbc = {level:.2f}")
+    except scenarios.NotLocked as error:
+        print(f"model bench: {error}, so spur_dbc is not measured", file=sys.stderr)
 
     if corner == "tt":
         # JITTER ON THE FRACTIONAL CHANNEL
@@ -219,11 +223,14 @@ def main():
         (run / "phase_noise.json").write_text(json.dumps(record))
 
         # TEMPERATURE RAMP
-        phase, events, steps = scenarios.ramp_run(fit, stage_s * 1e12, stage_coefficient, DIVIDER_DELAY_PS,
-                                                  run / "harness")
-        print(f"ramp_band_steps = {steps}")
-        print(f"ramp_phase_ps = {phase:.3f}")
-        print(f"ramp_lol = {events}")
+        try:
+            phase, events, steps = scenarios.ramp_run(fit, stage_s * 1e12, stage_coefficient, DIVIDER_DELAY_PS,
+                                                      run / "harness")
+            print(f"ramp_band_steps = {steps}")
+            print(f"ramp_phase_ps = {phase:.3f}")
+            print(f"ramp_lol = {events}")
+        except scenarios.NotLocked as error:
+            print(f"model bench: {error}, so ramp_phase_ps and ramp_lol are not measured", file=sys.stderr)
 
     end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     end_self = resource.getrusage(resource.RUSAGE_SELF)

@@ -97,3 +97,22 @@ def test_loop_gain_is_unity_when_calibration_is_exact():
 def test_missing_final_state_fails():
     with pytest.raises(ScenarioError):
         scenarios.calibrated_gains({"final_norm": 4.0}, LinearRing(), 10.4, 25.0)
+
+
+def test_spur_record_out_of_lock_is_a_design_result(monkeypatch):
+    start = scenarios.COLD_START_CYCLES + scenarios.SPUR_SETTLE_CYCLES
+    cycles = start + scenarios.SPUR_RECORD_CYCLES
+    lock = np.ones(cycles)
+    lock[start + 100] = 0
+    monkeypatch.setattr(scenarios, "plant_arguments", lambda *arguments: {})
+    monkeypatch.setattr(scenarios, "run_scenario", lambda scenario, workdir: {"phase_ps": np.zeros(cycles), "lock": lock})
+    with pytest.raises(scenarios.NotLocked):
+        scenarios.spur_run(None, 10.0, 25.0, 0.0, 23.0, 22 + 2**-10, None)
+
+
+def test_short_spur_record_is_a_failed_run(monkeypatch):
+    monkeypatch.setattr(scenarios, "plant_arguments", lambda *arguments: {})
+    monkeypatch.setattr(scenarios, "run_scenario", lambda scenario, workdir: {"phase_ps": np.zeros(10), "lock": np.ones(10)})
+    with pytest.raises(ScenarioError) as caught:
+        scenarios.spur_run(None, 10.0, 25.0, 0.0, 23.0, 22 + 2**-10, None)
+    assert not isinstance(caught.value, scenarios.NotLocked)

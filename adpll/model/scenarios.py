@@ -28,6 +28,10 @@ class ScenarioError(RuntimeError):
     pass
 
 
+class NotLocked(ScenarioError):
+    """The modelled loop did not lock where a scenario needs it. A design result, not a failed run."""
+
+
 def n_exact(n_ratio):
     n_int = math.floor(n_ratio)
     return n_int + round((n_ratio - n_int) * 2**FRACTION_BITS) / 2**FRACTION_BITS
@@ -66,7 +70,7 @@ def spur_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, n_ratio, work
     if len(phase) != SPUR_RECORD_CYCLES:
         raise ScenarioError(f"spur run on {n_ratio} returned {len(phase)} cycles")
     if not np.all(records["lock"][start:] > 0):
-        raise ScenarioError(f"the loop was not locked throughout the spur record on {n_ratio}")
+        raise NotLocked(f"the loop was not locked throughout the spur record on {n_ratio}")
     return spur.worst_spur(phase, FREF_HZ, n_exact(n_ratio) * FREF_HZ)
 
 
@@ -162,7 +166,7 @@ def ramp_run(fit, stage_ps, coefficient, divider_delay_ps, workdir):
                 "temperature": [(0.0, low), (start * CYCLE_S, low), (stop * CYCLE_S, high)]}
     records = run_scenario(scenario, workdir)
     if first_lock(records["lock"], 0, start - 1000) is None:
-        raise ScenarioError(f"the cold start at {low:.0f} C did not lock before the ramp")
+        raise NotLocked(f"the cold start at {low:.0f} C did not lock before the ramp")
     phase = ramp_phase_ps(records["phase_ps"], 1000, start, stop)
     events = rising_events(records["lol"], start, stop)
     bands = int(np.count_nonzero(np.diff(records["band"][start:stop]) != 0))
