@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -82,3 +83,9 @@ def figure(values, name, deck):
     if name not in values or not math.isfinite(values[name]):
         raise BenchError(f"{deck} printed no {name}")
     return values[name]
+
+
+def cpu_seconds():
+    """User and system time of this bench and every simulation it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from adpll import measure, tuning  # noqa: E402
-from adpll.ngspice import BenchError, prepare, run_deck  # noqa: E402
+from adpll.ngspice import BenchError, cpu_seconds, prepare, run_deck  # noqa: E402
 
 BUFFER = "HB1xp67_ASAP7_75t_L"   # kit buffer from logic to block
 MAX_STEP_PS = 3.0                 # 51 steps a cycle at 6.5 GHz
@@ -170,8 +169,6 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     prepare(run)
-    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-
     settle, bias_state = bias_settling(run, vdd)
     print(f"bias_settle_ns = {settle * 1e9:.2f}")
 
@@ -209,9 +206,7 @@ def main():
     print(f"band_step_pct = {100 * (bands[33][0] / low - 1):.3f}")
     print(f"fine_step_mhz = {(high - low) / tuning.FINE_TOP / 1e6:.4f}")
 
-    end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (end_cpu.ru_utime + end_cpu.ru_stime) - (start_cpu.ru_utime + start_cpu.ru_stime)
-    print(f"cpu_s = {cpu:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 import json
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -18,7 +17,7 @@ from adpll.model.oscillator import OscillatorError, OscillatorFit  # noqa: E402
 from adpll.model.scenarios import ScenarioError  # noqa: E402
 from adpll.model.sensitivity import SensitivityError  # noqa: E402
 from adpll.model.spur import SpurError  # noqa: E402
-from adpll.ngspice import BenchError, deck_from, figure, prepare, run_deck  # noqa: E402
+from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare, run_deck  # noqa: E402
 
 FREF_HZ = 250e6
 CHANNEL_HZ = 22 * FREF_HZ                 # bandwidth, peaking, relock and ramp
@@ -152,9 +151,6 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     prepare(run)
-    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start_self = resource.getrusage(resource.RUSAGE_SELF)
-
     # BLOCK FITS
     fit, fit_error = fit_oscillator(run, vdd, corner_temp)
     (run / "oscillator_fit.json").write_text(json.dumps(fit.points()))
@@ -232,11 +228,7 @@ def main():
         except scenarios.NotLocked as error:
             print(f"model bench: {error}, so ramp_phase_ps and ramp_lol are not measured", file=sys.stderr)
 
-    end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    end_self = resource.getrusage(resource.RUSAGE_SELF)
-    cpu = sum(end.ru_utime + end.ru_stime - begin.ru_utime - begin.ru_stime
-              for begin, end in ((start_cpu, end_cpu), (start_self, end_self)))
-    print(f"cpu_s = {cpu:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

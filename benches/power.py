@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import bands  # noqa: E402
 from adpll import measure, tuning  # noqa: E402
-from adpll.ngspice import BenchError, prepare, run_deck  # noqa: E402
+from adpll.ngspice import BenchError, cpu_seconds, prepare, run_deck  # noqa: E402
 
 TARGET_HZ = 6.5e9
 FREF_HZ = 250e6
@@ -100,8 +99,6 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     prepare(run)
-    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-
     # CODES FOR 6.5 GHZ
     _settle, bias_state = bands.bias_settling(run, vdd)
     frequencies = bands.code_frequencies(run, vdd, bands.BIT_CODES, bias_state)
@@ -147,9 +144,7 @@ def main():
         total += values[name]
     print(f"analog_mw = {total:.3f}")
 
-    end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (end_cpu.ru_utime + end_cpu.ru_stime) - (start_cpu.ru_utime + start_cpu.ru_stime)
-    print(f"cpu_s = {cpu:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from adpll import measure, tdc  # noqa: E402
-from adpll.ngspice import BenchError, deck_from, figure, prepare, run_deck  # noqa: E402
+from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare, run_deck  # noqa: E402
 
 SEEDS = (1, 2, 3, 4, 5)
 FULL = os.environ.get("TDC_SWEEP") == "full"   # make tdc-sweep: a whole ring period on every seed
@@ -104,8 +103,7 @@ def main():
             print(f"seed_fl_missing = {len(tdc.missing_fine(readings))}")
     print(f"devices = {count}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

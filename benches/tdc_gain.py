@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from adpll import tdc  # noqa: E402
-from adpll.ngspice import BenchError, deck_from, figure, prepare, run_deck  # noqa: E402
+from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare, run_deck  # noqa: E402
 
 WINDOW_PS = 300
 OUTPUTS = (["sign", "ovf", "cnt", "ph", "fl"])
@@ -35,7 +34,6 @@ def main():
     if not fb_word["sign"]:
         raise BenchError("an FB-first window read without SIGN")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"stage_ps = {stage:.3f}")
     print(f"window_code = {gain_code}")
     print(f"periods = {gain['cnt']}")
@@ -43,7 +41,7 @@ def main():
     print(f"ref_first_code = {ref_first}")
     print(f"fb_first_code = {fb_first}")
     print(f"fb_first_error_lsb = {abs(-fb_first - ref_first)}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
