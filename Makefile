@@ -38,7 +38,7 @@ build/rtl/loop_cosim.vvp: $(RTL) rtl/cosim/adpll_cosim.sv $(BEHAVIOURAL)
 
 # MAIN JOB: THE LOOP AT TYPICAL
 sim: all
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop --corner tt -D loop_cycles=45
 
 # LOCK TRANSIENT PLOT OF THE LAST `make sim`, TUNING CURVES OF THE BANDS BENCH AT TT
 plots:

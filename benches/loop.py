@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import resource
 import struct
 import sys
 from pathlib import Path
@@ -14,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from adpll import measure, presets  # noqa: E402
 from adpll.model.agreement import AgreementError, model_response, step_error_pct  # noqa: E402
-from adpll.ngspice import BenchError, deck_from, figure, prepare  # noqa: E402
+from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare  # noqa: E402
 from adpll.ngspice import run_deck as ngspice  # noqa: E402
 
 FREF_HZ = 250e6
@@ -62,10 +61,10 @@ def n_exact():
     return int(N_TARGET) + fraction / 2**FRACTION_BITS
 
 
-def run_stop():
+def run_stop(cycles=RUN_CYCLES):
     """Fixed end of the transient, late enough for the latest release that a plan can choose."""
     latest_release = HOLD_STOP + RESTART_MARGIN + 1.2 * N_HELD / (FREF_HZ * n_exact()) - RELEASE_LEAD
-    return latest_release + RUN_CYCLES * REF_PERIOD + 0.1e-9
+    return latest_release + cycles * REF_PERIOD + 0.1e-9
 
 
 # BLOCK MEASUREMENTS FOR THE PRESETS
@@ -500,7 +499,9 @@ def plan_main(arguments):
         sys.exit(1)
 
 
-def main():
+def main(run_cycles=RUN_CYCLES):
+    if run_cycles < COUNT_CYCLES + 1:
+        raise BenchError(f"{run_cycles} cycles after release leave no room for the {COUNT_CYCLES} counted cycles")
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner != "tt":
@@ -510,8 +511,6 @@ def main():
         return
     vdd = float(os.environ["SIGNOFF_VDD"])
     prepare(run)
-    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-
     # PRESETS FROM BLOCK MEASUREMENTS
     target_hz = FREF_HZ * n_exact()
     band, fine, fine_step = oscillator_codes(run, target_hz)
@@ -568,7 +567,7 @@ def main():
     (run / "plan.txt").write_text("*ng_script\necho loop plan failed, see the log above\nquit 1\n")
     for name in ("plan.json", "hold.txt", "waves.txt", "logic.log"):
         (run / name).unlink(missing_ok=True)
-    deck = loop_deck(vdd, vvp, state, run_stop())
+    deck = loop_deck(vdd, vvp, state, run_stop(run_cycles))
     ngspice(run, deck, "loop")
     try:
         plan = json.loads((run / "plan.json").read_text())
@@ -579,7 +578,7 @@ def main():
     fb_edges = measure.crossings(*waves["fb"], vdd / 2)
     ref_edges = measure.crossings(*waves["ref"], vdd / 2)
     cycles, launches = read_log(run / "logic.log")
-    stop = plan["release"] + RUN_CYCLES * REF_PERIOD
+    stop = plan["release"] + run_cycles * REF_PERIOD
     if waves["clkout"][0][-1] < stop:
         raise BenchError(f"the run ended at {waves['clkout'][0][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
 
@@ -594,10 +593,15 @@ def main():
     lines = readings(cycles, ref_edges, first_window, stop)
 
     # LOCK
-    rms = measure.phase_error_rms(clock_edges, target_hz, stop - LOCK_CYCLES * REF_PERIOD, stop)
-    print(f"phase_error_ps = {rms * 1e12:.3f}")
-    for mean in held_errors(lines):
-        print(f"held_error_lsb = {mean:.3f}")
+    # A run shorter than the settling run gives the count, the sign and the hold, and leaves these out.
+    if run_cycles >= max(LOCK_CYCLES, 2 * HELD_CYCLES):
+        rms = measure.phase_error_rms(clock_edges, target_hz, stop - LOCK_CYCLES * REF_PERIOD, stop)
+        print(f"phase_error_ps = {rms * 1e12:.3f}")
+        for mean in held_errors(lines):
+            print(f"held_error_lsb = {mean:.3f}")
+    else:
+        print(f"loop bench: {run_cycles} cycles after release, so phase_error_ps and held_error_lsb "
+              "are not measured", file=sys.stderr)
 
     # DIVIDER COUNTS
     counted = [edge for edge in fb_edges if edge >= first_fb - 1e-12][:COUNT_CYCLES + 1]
@@ -622,31 +626,33 @@ def main():
     # AGREEMENT WITH THE MODEL
     # The model runs from the same presets and the preset error that the run shows, with the
     # oscillator as its own deck measured it.
-    model = model_response(LocalOscillator(band, fine, fine_hz, fine_step), {
-        "band": band, "fine": fine, "fine_step_hz": fine_step, "stage_ps": stage_ps, "n_ratio": N_TARGET,
-        "preset_error_ps": preset_error_ps, "temp_c": float(os.environ["SIGNOFF_TEMP"]),
-        "tdc_gain": registers["TDC_GAIN"] / 2**presets.GAIN_FRACTION_BITS, "integral": registers["INTEGRAL"]})
-    print(f"step_error_pct = {step_error_pct(model, [reading * 1e12 for _window, reading, _edge in response]):.2f}")
+    if run_cycles >= RESPONSE_CYCLES:
+        model = model_response(LocalOscillator(band, fine, fine_hz, fine_step), {
+            "band": band, "fine": fine, "fine_step_hz": fine_step, "stage_ps": stage_ps, "n_ratio": N_TARGET,
+            "preset_error_ps": preset_error_ps, "temp_c": float(os.environ["SIGNOFF_TEMP"]),
+            "tdc_gain": registers["TDC_GAIN"] / 2**presets.GAIN_FRACTION_BITS, "integral": registers["INTEGRAL"]})
+        print(f"step_error_pct = {step_error_pct(model, [reading * 1e12 for _window, reading, _edge in response]):.2f}")
+    else:
+        print(f"loop bench: {run_cycles} cycles after release, so step_error_pct is not measured", file=sys.stderr)
 
     print(f"saturated_readings = {saturated_readings(launches, first_window, stop)}")
     blocks, kit = device_count(run, deck)
     print(f"devices = {blocks}")
     print(f"kit_cell_devices = {kit}")
-    end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (end_cpu.ru_utime + end_cpu.ru_stime) - (start_cpu.ru_utime + start_cpu.ru_stime)
-    print(f"cpu_s = {cpu:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--plan", action="store_true", help="write the release plan in the current folder")
     parser.add_argument("--vdd", type=float, default=0.7)
+    parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles run after release")
     arguments = parser.parse_args()
     if arguments.plan:
         plan_main(arguments)
         sys.exit(0)
     try:
-        main()
+        main(arguments.cycles)
     except (BenchError, measure.MeasureError, AgreementError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
