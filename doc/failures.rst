@@ -88,6 +88,8 @@ Loop
 - **Open: the modulator reaches FB two cycles after the first reading.** After a planned +30.8 ps on the first reading, the next two read +5 ps and -36 ps. While reset is held FB divides by 22. The first modulus is computed on the first REF rise after reset, loaded by FB a cycle later and moves FB from the cycle after that, so the FB edges of the first three windows come from N = 22 while the logic's residue for them is zero, and each costs 36 ps against the fractional clock. The loop therefore sees +30 ps and then a step to about -42 ps. The model's response starts from the preset error with the modulator running, so ``loop.step_error_pct`` compares unlike starts. The filter should hold for two more cycles after reset, until the first modulus reaches FB, or the model should start with two cycles at the held modulus. Run: scratch ``loop`` at tt, 8 cycles.
 - **The loop stopped at 36.58 ns with "timestep too small".** In the first tt run on the repaired converter and the new oscillator, ngspice cut the step to 4e-24 s on the fifth REF rise after the restart and exited 0, and the bench stopped on the line in its log. The log names no node. A rerun that saved every node shows nothing leaving the rails by more than 18 mV at the stop, and the fastest nodes are the REF buffer's output rising and the divider's retiming node (``xmmd.xs.y``) falling, both at about 0.13 V a ps within 5 ps of each other, while the converter's window opens on the same edge. It is the first window of the run with FB 185 ps after REF, so the converter's regenerated node 12 or its arbiter may also be switching there. The same symptom in the model's sweep deck was cleared by ``minbreak=10f``, but a rerun with it stopped at the same time and step, so the loop deck does not set it. A run with Gear integration in both the loop and the oscillator's deck passed that edge, but held in reset its ring ran 6.1 fine codes above what the deck gave at the same codes, because Gear's damping of the ring depends on the step and the loop's steps are shorter, so Gear does not serve the presets. Runs: ``loop`` at tt, first run on the repaired converter, its rerun with ``minbreak=10f`` and a scratch rerun that saved every node to 36.58 ns, and a scratch ``loop`` at tt with Gear (BAND 48, FINE 77.2).
 - **The loop's step collapse was cleared by merging breakpoints within 1 ps.** With ``minbreak=1p`` a copy of the stopped run passed 36.58 ns and ran on to its 42 ns stop with trapezoidal integration. The logic's bridges put their breakpoints 1 ps after each REF crossing, close to the sources' own corners, and 10 fs was too short to merge them. The loop deck now sets ``minbreak=1p``, which leaves the 3.5 ps largest step in charge. Run: scratch copy of ``loop`` at tt to 42 ns.
+- **Open: the settling run meets lock_typical but does not settle to ±2 fine LSB.** The whole 45-cycle tt loop on the repaired converter ran to the end in 4,200 CPU-seconds: 7.60 ps rms over the last 32 cycles, 0 count errors, correction sign 1, no saturated reading, and the held loop -0.18 fine codes from the oscillator's own deck. The mean error of the last two 16-cycle halves was -3.38 and +3.06 fine LSB, so the error still swings through zero with the slow pole at the end of the run. Attempt 1 of 3. Run: ``signoff sim signoff/adpll.toml loop --corner tt`` at commit 8c8932a in a scratch clone with the bench's time-out raised.
+- **Open: the model's response to the preset error differs from the loop's by 136.7%.** The loop divides by the held modulus for two cycles after reset, so its first readings step from +30 ps to about -42 ps, while the model starts with the modulator running. Attempt 1 of 3. Run: the same settling run.
 - **Open: the loop bench takes far more than the 40 CPU-minutes planned at tt.** The loop has 1,078 FinFETs in its blocks (converter 634, divider 309, oscillator 102, buffer 21, bias 12) and 100 in kit cells. A 4 ns profile of the held loop took 5,187 Newton iterations (about 4.5 a time point at the 3.5 ps largest step) at 15.3 ms each, 89% of it in matrix load, which is 21 CPU-seconds a ns. After release, when the fine bank's bits switch every cycle, the run took about 30 CPU-seconds a ns, so the 197 ns transient alone takes 90 to 100 CPU-minutes, and the bench sets CI's wall time. The bench lost its probes (about 55 ns of transient), its hold is 11.5 ns, the divider lost 32 devices, and the logic's 29 input cells became their 0.28 fF pin capacitance (58 FinFETs), but the converter's repair added 179 FinFETs and about 45% to the time per iteration. A leaner converter, or the two-run form at tt as well (which V3 of the design review rejected to keep ``lock_typical`` on transistors), would be needed to reach 40 minutes. Runs: 4 ns ``loop`` profiles with ``acct`` before and after the converter's repair, ``loop`` at tt.
 - **Open (ss): about one reading in four saturates (700 to 1,800 fine LSB) and throws the fine code to 255 for one cycle.** The ss presets needed FINE 245 of 255, and the converter's stage is 15.4 ps there. The loop still met 5.16 ps, with no count error. The transistor loop no longer runs at ss (see the CPU note below), so ``loop.saturated_readings`` is measured at tt alone. Runs: ``loop`` at ss, scratch and in CI.
 - **Open: the loop at ff stops within 4 ns with "timestep too small".** ngspice reports a singular matrix at a thermal node of the first divider cell and at a node of a kit buffer's parasitic network, at -40 °C. Gear integration or a charge tolerance 100 times tighter passes, the latter at five times the CPU time. The ff corner is not closed, and the transistor loop no longer runs there. Run: ``loop`` probe at ff, 6 ns variants.

@@ -58,7 +58,7 @@ The converter's own gates come from the `tdc_gain` bench (schematic, nominal dev
 
 The gain window holds OVF low at every corner, ff -40 °C included. FB-first windows read within one fine LSB of REF-first ones at tt and at -40 °C, but 6 and 7 LSB long at ss and ff 105 °C, where the converter's earlier commit 19ac8e4 read 1. That own row (`tdc_fb_first`) stands in `signoff/pending` until the cause is found.
 
-The `tdc` bench, which runs the real conversions of `tdc.order_errors` and `tdc.fl_missing`, does not complete yet. Its trains of conversions stopped with "timestep too small" on a REF edge, a collision of breakpoints that merging them within 10 fs clears, and the whole bench then takes about two hours a run, over its 60-minute time-out (`doc/failures.rst`). The INL composition and the table refresh through the RTL are not built, and the converter's hand-written level still lacks the wire load of its internal nets. Single conversions in `tdc_window` at tt read 34, 99 and 169 fine LSB for windows of 120, 300 and 480 ps, and a 300 ps window reads fine values 2 and 3 in a rising stage after the flash's last repair. `tdc_inl`, `tdc_order` and `tdc_fl_missing` stay in `signoff/pending`.
+The `tdc` bench, which runs the real conversions of `tdc.order_errors` and `tdc.fl_missing`, does not complete yet. Its trains of conversions stopped with "timestep too small" on a REF edge, a collision of breakpoints that merging them within 10 fs clears, and the whole bench then takes about two hours a run, over its 40-minute time-out (`doc/failures.rst`). The INL composition and the table refresh through the RTL are not built, and the converter's hand-written level still lacks the wire load of its internal nets. Single conversions in `tdc_window` at tt read 34, 99 and 169 fine LSB for windows of 120, 300 and 480 ps, and a 300 ps window reads fine values 2 and 3 in a rising stage after the flash's last repair. `tdc_inl`, `tdc_order` and `tdc_fl_missing` stay in `signoff/pending`.
 
 ### Loop dynamics, jitter, spurs and drift (model)
 
@@ -86,9 +86,19 @@ The logic bench closes the RTL around the behavioural plant in 17 cases: cold st
 
 ### Closed loop on transistors
 
-The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step, releases it with a 30 ps phase error and runs 45 cycles. On the repaired converter it has not yet completed a run. Its first tt runs stopped at 36.58 ns with "timestep too small" on the fifth REF rise after the restart. That stop was a collision of breakpoints a few fs apart, and a copy of the run with breakpoints within 1 ps merged (`minbreak=1p`, now in the loop deck) passed it and ran to 42 ns (`doc/failures.rst`). In that run the held loop read -0.21 fine codes against the oscillator's own deck (preset BAND 47, FINE 174 with the fraction 0.547 in the integrator, fine step 1.449 MHz, converter stage 10.64 ps).
+The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step, and releases it with a 30 ps phase error. The settling run lasts 45 cycles after release. Its figures on the repaired converter come from `signoff sim signoff/adpll.toml loop --corner tt` at commit 8c8932a, in a scratch clone with the bench's time-out raised:
 
-The whole run takes about 100 CPU-minutes, because the loop's blocks have 1,078 FinFETs (converter 634, divider 309, oscillator 102, buffer 21, bias 12) and 100 more in kit cells, and a time point costs about 4.5 Newton iterations of 15 ms. A 4 ns profile of the held loop takes about 21 CPU-seconds a nanosecond and about 30 after release. The converter's repair added 45% to the time per iteration. To hold CI under 75 minutes the bench's time-out is 60 minutes, so in CI it does not complete, and `lock_typical` and the bench's own rows (`loop.open_loop_error_codes`, `loop.held_error_lsb`, `loop.saturated_readings`) stay in `signoff/pending`. `make sim` runs the same bench under the same time-out, so a whole run needs the bench's `minutes` raised in a scratch copy of the configuration. The first loop's figure of 9.66 ps (commit 0970162) was made on the converter that did not split a stage and is withdrawn, and `doc/lock_tt.png` still shows that first run. At ss and ff the bench runs no transistor loop and says so.
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| lock_typical: rms phase error, last 32 cycles | at most 10 ps | 7.60 ps (margin 2.4 ps) | transistors |
+| lock_count: divider counts against commanded moduli, first 10 cycles | 0 | 0 | transistors |
+| lock_sign: correction sign after the preset error | 1 | 1 | transistors |
+| loop_open_loop_error (own): held loop against the oscillator's deck | within ±1 fine code | -0.18 | transistors |
+| loop_saturated (own): saturated readings after release | 0 | 0 | transistors |
+| loop_held_error (own): mean error of the last two 16-cycle halves | within ±2 fine LSB | -3.38 and +3.06 (missed) | transistors |
+| agreement: model against the loop, first 25 cycles | at most 20% | 136.7% (missed) | model and transistors |
+
+The run took 4,200 CPU-seconds with 1,083 FinFETs in its blocks and 100 in kit cells. That is too long to share CI's 75 minutes, so CI runs the same bench for 14 cycles after release (`loop_cycles` in `signoff/adpll.toml`), which gives the count, the sign, the hold and the saturated readings, and `make sim` runs all 45. `lock_typical`, `loop_held_error` and `agreement` stay in `signoff/pending`. The held error still swings through zero with the slow pole at the end of the run. The agreement row compares unlike starts, because the loop divides by the held modulus for two cycles after reset and the model does not. The first runs on the repaired converter stopped at 36.58 ns with "timestep too small", which was a collision of breakpoints a few fs apart, cleared by `minbreak=1p` in the loop deck (`doc/failures.rst`). `doc/lock_tt.png` still shows the first loop on the converter that did not split a stage, whose 9.66 ps is withdrawn. At ss and ff the bench runs no transistor loop and says so.
 
 ### Planted faults
 
@@ -98,11 +108,11 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the
 
 | Bench | Runs in CI | CPU a run | Source |
 |---|---|---|---|
-| `loop` | tt (ss and ff print a note) | about 100 CPU-minutes by profile, over its 60-minute time-out; 884 s to 42 ns | profile and scratch run above |
+| `loop` | tt for 14 cycles (ss and ff print a note) | 4,200 s for the 45-cycle settling run | settling run above |
 | `bands` | 3 corners × 2 temperatures | 200 to 264 s | `signoff sim` runs above |
 | `power` | tt | 622 s | same |
 | `tdc_gain` | 3 corners × 2 temperatures | 181 to 224 s | same |
-| `tdc` | tt × 2 temperatures | about two hours a run, over its 60-minute time-out; the 52-window train alone 1,176 s | scratch run of its sweep deck |
+| `tdc` | tt × 2 temperatures | about two hours a run, over its 40-minute time-out; the 52-window train alone 1,176 s | scratch run of its sweep deck |
 | `model` | 3 corners | 718 s (tt), 425 s (ss), 451 s (ff) | `signoff sim` at commit fda0fa3 |
 | `logic` | one | 205 s | same |
 | `reset` | one | under 1 s | same |
