@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from adpll import measure, presets  # noqa: E402
+from adpll import measure, presets, tuning  # noqa: E402
 from adpll.model.agreement import AgreementError, model_response, step_error_pct  # noqa: E402
 from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare  # noqa: E402
 from adpll.ngspice import run_deck as ngspice  # noqa: E402
@@ -311,13 +311,6 @@ def start_state(run, vdd, vvp, state):
 
 # PLAN
 
-def frequency(edges, start, stop):
-    """Mean frequency of the rising edges in [start, stop]."""
-    chosen = [edge for edge in edges if start <= edge <= stop]
-    if len(chosen) < 10:
-        raise BenchError(f"{len(chosen)} oscillator edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-    return (len(chosen) - 1) / (chosen[-1] - chosen[0])
-
 
 def plan_release(fb_edges, fb_period, earliest, ref_delay):
     """Start of the restarted REF train and the release, so an FB edge lands the preset error late.
@@ -344,7 +337,7 @@ def write_plan(run, vdd):
     if not 0 < ref_delay < 0.2e-9:
         raise BenchError(f"REF reaches the blocks {ref_delay * 1e12:.1f} ps after its source")
     start, stop = ref_edges[FREQUENCY_EDGES[0]], ref_edges[FREQUENCY_EDGES[1]]
-    open_loop_hz = frequency(measure.crossings(*waves["clkout"], vdd / 2), start, stop)
+    open_loop_hz = tuning.window_frequency(measure.crossings(*waves["clkout"], vdd / 2), start, stop, least_cycles=9)
     fb_edges = [edge for edge in measure.crossings(*waves["fb"], vdd / 2) if edge >= start]
     if len(fb_edges) < 2:
         raise BenchError("FB does not toggle in the hold")
@@ -494,7 +487,7 @@ def device_count(run, deck_text):
 def plan_main(arguments):
     try:
         write_plan(Path.cwd(), arguments.vdd)
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, tuning.TuningError) as error:
         print(f"loop plan failed: {error}", file=sys.stderr)
         sys.exit(1)
 
@@ -653,6 +646,6 @@ if __name__ == "__main__":
         sys.exit(0)
     try:
         main(arguments.cycles)
-    except (BenchError, measure.MeasureError, AgreementError, KeyError) as error:
+    except (BenchError, measure.MeasureError, tuning.TuningError, AgreementError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -127,13 +127,6 @@ def test_plan_needs_a_period():
         loop.plan_release([1e-9], 0.0, 18e-9, 0)
 
 
-def test_frequency_counts_whole_periods():
-    edges = [1e-9 + index / 5.55e9 for index in range(100)]
-    assert loop.frequency(edges, 2e-9, 12e-9) == pytest.approx(5.55e9, rel=1e-9)
-    with pytest.raises(loop.BenchError):
-        loop.frequency(edges, 2e-9, 2.5e-9)
-
-
 def test_written_plan_reads_the_hold(tmp_path):
     vdd = 0.7
     period = 1 / 5.5e9
