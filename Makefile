@@ -5,7 +5,6 @@ CONFIG := signoff/adpll.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.sp)
 RTL := $(filter-out rtl/cosim/%,$(wildcard rtl/*.sv))
-BEHAVIOURAL := $(wildcard benches/behavioural/*.v benches/behavioural/*.sv)
 
 .PHONY: all deps netlists rtl sim test unit signoff plots clean tdc-sweep
 .DELETE_ON_ERROR:
@@ -32,7 +31,7 @@ build/rtl/adpll_cosim.vvp: $(RTL) rtl/cosim/adpll_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s adpll_cosim $^
 
-build/rtl/loop_cosim.vvp: $(RTL) rtl/cosim/adpll_cosim.sv $(BEHAVIOURAL)
+build/rtl/loop_cosim.vvp: $(RTL) rtl/cosim/adpll_cosim.sv benches/behavioural/loop_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s loop_cosim $^
 
