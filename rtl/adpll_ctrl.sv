@@ -340,18 +340,19 @@ module adpll_ctrl #(
   logic signed [17:0] corrected;
 
   mash11 mash (
-    .clk         (ref_clk),
-    .rst_n       (reset_n),
-    .n_int       (mash_n_int),
-    .n_frac      (mash_n_frac),
-    .n_int_reset (n_int_reset),
-    .first_only  (mash_first_only),
-    .calibrate   (mash_calibrate),
-    .clear       (automatic_mode && mash_clear),
-    .clear_value (mash_start),
-    .carry       (carry),
-    .p           (p),
-    .residue     (residue)
+    .clk          (ref_clk),
+    .rst_n        (reset_n),
+    .n_int        (mash_n_int),
+    .n_frac       (mash_n_frac),
+    .n_int_reset  (n_int_reset),
+    .n_frac_reset (n_frac_reset),
+    .first_only   (mash_first_only),
+    .calibrate    (mash_calibrate),
+    .clear        (automatic_mode && mash_clear),
+    .clear_value  (mash_start),
+    .carry        (carry),
+    .p            (p),
+    .residue      (residue)
   );
 
   qe_cancel cancel (

@@ -101,6 +101,7 @@ def test_residue_predicts_ideal_divider(tmp_path, n_int, n_frac):
     values = figures(simulate(tmp_path, "tb_mash11", [TB / "tb_mash11.sv", RTL / "mash11.sv"],
                               f"+n_int={n_int}", f"+n_frac={n_frac}", "+cycles=4096"))
     assert values["residue_mismatches"] == 0
+    assert values["residue_offset"] == 0
 
 
 # LOOP FILTER

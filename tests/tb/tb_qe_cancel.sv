@@ -16,18 +16,19 @@ module tb_qe_cancel;
   logic               error_positive, error_negative;
 
   mash11 mash (
-    .clk         (clk),
-    .rst_n       (rst_n),
-    .n_int       (5'd22),
-    .n_frac      (20'd209715),
-    .n_int_reset (5'd22),
-    .first_only  (1'b0),
-    .calibrate   (1'b0),
-    .clear       (1'b0),
-    .clear_value (20'd0),
-    .carry       (),
-    .p           (p),
-    .residue     (residue)
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .n_int        (5'd22),
+    .n_frac       (20'd209715),
+    .n_int_reset  (5'd22),
+    .n_frac_reset (20'd209715),
+    .first_only   (1'b0),
+    .calibrate    (1'b0),
+    .clear        (1'b0),
+    .clear_value  (20'd0),
+    .carry        (),
+    .p            (p),
+    .residue      (residue)
   );
 
   qe_cancel dut (
