@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from adpll.model.agreement import AgreementError, model_response, step_error_pct
+from adpll.model.agreement import AgreementError, model_response, reset_residue, step_error_pct
 from adpll.model.linear import NOMINAL
 
 FREF = 250e6
@@ -26,6 +26,33 @@ def presets(**changes):
               "preset_error_ps": 30.0, "temp_c": 25.0}
     values.update(changes)
     return values
+
+
+# START FROM RESET
+
+def test_reset_residue_holds_the_reset_modulus_for_two_windows():
+    residue = reset_residue(209715, 10)
+    f = 209715 / 2**20
+    assert residue[:5] == pytest.approx([0.0, -f, -2 * f, -3 * f, 1 - 4 * f])
+
+
+def test_reset_residue_steps_by_whole_periods_less_the_fraction():
+    for n_frac in (1, 209715, 3 << 18, 2**20 - 1):
+        residue = reset_residue(n_frac, 400)
+        steps = np.diff(residue) + n_frac / 2**20
+        assert steps == pytest.approx(np.round(steps), abs=1e-9)
+        # the owed period is paid back, so the residue stays within the MASH's range after the start
+        assert residue[3:].min() > -1 - 1e-9 and residue[3:].max() <= 1 + 1e-9
+
+
+def test_reset_residue_pays_a_whole_owed_period_with_the_first_modulus():
+    residue = reset_residue(3 << 18, 6)
+    assert residue[:4] == pytest.approx([0.0, -0.75, -1.5, -0.25])
+
+
+def test_reset_residue_rejects_a_fraction_out_of_range():
+    with pytest.raises(AgreementError):
+        reset_residue(2**20, 8)
 
 
 # RESPONSE
@@ -55,7 +82,7 @@ def test_a_negative_preset_error_gives_the_mirror_response():
 def test_a_fine_step_calibrated_twice_too_large_slows_the_response():
     true_gain = model_response(LinearRing(), presets())
     half_gain = model_response(LinearRing(), presets(fine_step_hz=2 * STEP))
-    assert half_gain[3] > true_gain[3] + 0.8
+    assert half_gain[4] > true_gain[4] + 0.8
 
 
 @pytest.mark.parametrize("name", ["band", "stage_ps", "preset_error_ps"])

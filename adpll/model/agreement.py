@@ -3,7 +3,6 @@ import math
 import numpy as np
 
 from .linear import LATENCY_CYCLES, NOMINAL
-from .noise import mash_residue
 
 FREF_HZ = 250e6
 FRACTION_BITS = 20
@@ -28,6 +27,28 @@ def _preset(presets, name, default=None):
     return value
 
 
+def reset_residue(n_frac, cycles, fraction_bits=FRACTION_BITS):
+    """MASH residue in UI of each window after release, as FB shows it and the logic predicts it.
+
+    The window of the REF edge that releases reset is the reference. FB keeps the modulus held in
+    reset for the next two windows, which lie f and 2f early, and the first accumulator starts from
+    2f (its whole period paid with the first modulus), so the later moduli bring FB back.
+    """
+    modulus = 1 << fraction_bits
+    if not 0 <= n_frac < modulus or int(n_frac) != n_frac:
+        raise AgreementError(f"n_frac = {n_frac} is not a {fraction_bits}-bit fraction")
+    first, owed = (2 * n_frac) % modulus, (2 * n_frac) // modulus
+    second = carry = 0
+    residue = [0.0, -n_frac / modulus]
+    while len(residue) < cycles:
+        residue.append(carry - first / modulus - owed)
+        first_sum = first + n_frac
+        second_sum = second + first_sum % modulus
+        carry = second_sum // modulus
+        first, second, owed = first_sum % modulus, second_sum % modulus, 0
+    return np.array(residue[:cycles])
+
+
 def model_response(fit, presets, cycles=AGREEMENT_CYCLES):
     """Per-cycle phase error in ps, as the converter reads it, after release from preset codes with a phase error.
 
@@ -35,7 +56,8 @@ def model_response(fit, presets, cycles=AGREEMENT_CYCLES):
     written to the logic), stage_ps (converter coarse step), n_ratio, preset_error_ps and temp_c, and
     may hold tdc_gain (fine LSB per oscillator period as written, else the true one) and integral
     (the filter's integral preset in 2^-24 fine code). The filter is the logic's nominal gear with
-    its rounding and clamps, two cycles of latency, and the MASH residue cancelled with tdc_gain.
+    its rounding and clamps, two cycles of latency, and the MASH residue from reset cancelled with
+    tdc_gain. The preset error is the one the converter reads on the first window.
     """
     band = int(_preset(presets, "band"))
     fine_preset = int(_preset(presets, "fine"))
@@ -57,7 +79,7 @@ def model_response(fit, presets, cycles=AGREEMENT_CYCLES):
     carrier = n_exact * FREF_HZ
     tdc_gain = _preset(presets, "tdc_gain", 1 / (carrier * lsb))
     norm = FREF_HZ / (fine_step * tdc_gain)
-    residue = mash_residue(n_frac, cycles + LATENCY_CYCLES + 1)
+    residue = reset_residue(n_frac, cycles + LATENCY_CYCLES + 1)
 
     # Phase error of FB against the lock target in s, with the MASH residue taken out.
     phase = error
