@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from adpll import measure, presets, tuning  # noqa: E402
+from adpll import measure, presets, tdc, tuning  # noqa: E402
 from adpll.model.agreement import AgreementError, model_response, step_error_pct  # noqa: E402
 from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare  # noqa: E402
 from adpll.ngspice import run_deck as ngspice  # noqa: E402
@@ -22,8 +22,9 @@ FRACTION_BITS = 20
 INTEGRAL_BITS = 24      # filter integral in 2^-24 fine code
 N_TARGET = 22.2
 N_HELD = 22             # modulus while the logic is held in reset
-TARGET_PS = 300.0       # lock offset of FB after REF
+TARGET_PS = 300.0       # lock offset of FB after REF, as the converter reads it
 PRESET_ERROR_PS = 30.0  # FB starts this much later than the lock offset
+CONVERTER_WINDOW_PS = 300.0
 MAX_STEP_PS = 3.5       # 51 steps an oscillator cycle at 5.55 GHz
 BAND_GUESS = 47         # 5.55 GHz at tt
 BAND_STEP_GUESS = 0.029  # relative step a band near 5.5 GHz
@@ -175,9 +176,15 @@ def oscillator_state(run, band, fine):
     return frequency_hz, state
 
 
-def converter_stage(run):
-    values = ngspice(run, deck_from("tdc_window.sp", {"window_ps": 300}), "tdc_window")
-    return figure(values, "stage_ps", "tdc_window.sp")
+def converter_window(run):
+    """Stage delay of the converter and the offset of its reading of a window between equal inverters, in ps."""
+    values = ngspice(run, deck_from("tdc_window.sp", {"window_ps": CONVERTER_WINDOW_PS}), "tdc_window")
+    stage_ps = figure(values, "stage_ps", "tdc_window.sp")
+    word = [figure(values, name, "tdc_window.sp") for name in ("sign", "ovf", "cnt", "ph", "fl")]
+    if any(bit != int(bit) for bit in word):
+        raise BenchError(f"tdc_window.sp printed a word that is not whole: {word}")
+    code, _zone = tdc.decode(*(int(bit) for bit in word))
+    return stage_ps, code * stage_ps / 4 - CONVERTER_WINDOW_PS
 
 
 class LocalOscillator:
@@ -194,14 +201,15 @@ class LocalOscillator:
 
 # LOOP DECK
 
-def loop_deck(vdd, vvp, state, stop, start=False):
+def loop_deck(vdd, vvp, state, stop, start=False, converter_offset_ps=0.0):
     """The closed loop with every block as transistors, held in reset until the plan releases it.
 
     With start set, the deck only runs from zero volts long enough for every latch and counter to
     take a state, and writes it.
     """
     high, low = 0.6 * vdd, 0.4 * vdd
-    plan = [sys.executable, str(Path(__file__).resolve()), "--plan", "--vdd", f"{vdd}"]
+    plan = [sys.executable, str(Path(__file__).resolve()), "--plan", "--vdd", f"{vdd}",
+            "--converter-offset", f"{converter_offset_ps:.3f}"]
     lines = [
         "* adpll closed loop",
         ".include header.sp",
@@ -312,22 +320,23 @@ def start_state(run, vdd, vvp, state):
 # PLAN
 
 
-def plan_release(fb_edges, fb_period, earliest, ref_delay):
+def plan_release(fb_edges, fb_period, earliest, ref_delay, converter_offset_ps=0.0):
     """Start of the restarted REF train and the release, so an FB edge lands the preset error late.
 
     While the logic is held, FB keeps one modulus, so its edges go on at fb_period. The first
     window that the loop reads opens on the second REF rise of the new train, ref_delay after the
-    source's own edge starts.
+    source's own edge starts. The converter reads every window converter_offset_ps long, so FB is
+    placed that much further from REF for the loop to read the preset error.
     """
     if fb_period <= 0 or not fb_edges:
         raise BenchError("no FB period to plan from")
-    offset = REF_PERIOD + (TARGET_PS + PRESET_ERROR_PS) * 1e-12 + ref_delay
+    offset = REF_PERIOD + (TARGET_PS + PRESET_ERROR_PS - converter_offset_ps) * 1e-12 + ref_delay
     count = math.ceil((earliest + offset - fb_edges[-1]) / fb_period)
     ref_start = fb_edges[-1] + count * fb_period - offset
     return ref_start, ref_start - RELEASE_LEAD
 
 
-def write_plan(run, vdd):
+def write_plan(run, vdd, converter_offset_ps):
     """Plan mode, run by ngspice at the end of the hold: reads hold.txt, writes plan.txt and plan.json."""
     waves = measure.read_wrdata(run / "hold.txt", ["clkout", "fb", "ref"])
     ref_edges = [edge for edge in measure.crossings(*waves["ref"], vdd / 2) if edge > REF_START - REF_PERIOD / 4]
@@ -344,13 +353,13 @@ def write_plan(run, vdd):
     fb_period = (fb_edges[-1] - fb_edges[0]) / (len(fb_edges) - 1)
     if abs(fb_period * open_loop_hz / N_HELD - 1) > 0.01:
         raise BenchError(f"FB period {fb_period * 1e12:.1f} ps does not hold {N_HELD} oscillator cycles")
-    ref_start, release = plan_release(fb_edges, fb_period, HOLD_STOP + RESTART_MARGIN, ref_delay)
+    ref_start, release = plan_release(fb_edges, fb_period, HOLD_STOP + RESTART_MARGIN, ref_delay, converter_offset_ps)
     (run / "plan.txt").write_text(
         "*ng_script\n"
         f"alter @vref[pulse] = [ 0 {vdd} {ref_start:.6e} 2e-11 2e-11 1.98e-09 4e-09 ]\n"
         f"alter @vrst[pulse] = [ 0 {vdd} {release:.6e} 2e-11 2e-11 1 2 ]\n")
     plan = {"open_loop_hz": open_loop_hz, "fb_period": fb_period, "ref_delay": ref_delay,
-            "ref_start": ref_start, "release": release}
+            "converter_offset_ps": converter_offset_ps, "ref_start": ref_start, "release": release}
     (run / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
     return plan
 
@@ -486,7 +495,7 @@ def device_count(run, deck_text):
 
 def plan_main(arguments):
     try:
-        write_plan(Path.cwd(), arguments.vdd)
+        write_plan(Path.cwd(), arguments.vdd, arguments.converter_offset)
     except (BenchError, measure.MeasureError, tuning.TuningError) as error:
         print(f"loop plan failed: {error}", file=sys.stderr)
         sys.exit(1)
@@ -527,7 +536,7 @@ def main(run_cycles=RUN_CYCLES):
     else:
         raise BenchError(f"the settled fine code on band {band} did not converge near {fine_exact:.2f}")
     fine_hz, state = settled[fine]
-    stage_ps = converter_stage(run)
+    stage_ps, converter_offset_ps = converter_window(run)
     fine_lsb_ps = stage_ps / 4
     period_ps = 1e12 / target_hz
     print(f"preset_band = {band}")
@@ -535,6 +544,7 @@ def main(run_cycles=RUN_CYCLES):
     print(f"preset_fine_exact = {fine_exact:.3f}")
     print(f"fine_step_mhz = {fine_step / 1e6:.4f}")
     print(f"converter_stage_ps = {stage_ps:.3f}")
+    print(f"converter_offset_ps = {converter_offset_ps:.2f}")
     built = ROOT / "build" / "rtl" / "loop_cosim.vvp"
     if not built.exists():
         raise BenchError(f"{built} is not built")
@@ -560,7 +570,7 @@ def main(run_cycles=RUN_CYCLES):
     (run / "plan.txt").write_text("*ng_script\necho loop plan failed, see the log above\nquit 1\n")
     for name in ("plan.json", "hold.txt", "waves.txt", "logic.log"):
         (run / name).unlink(missing_ok=True)
-    deck = loop_deck(vdd, vvp, state, run_stop(run_cycles))
+    deck = loop_deck(vdd, vvp, state, run_stop(run_cycles), converter_offset_ps=converter_offset_ps)
     ngspice(run, deck, "loop")
     try:
         plan = json.loads((run / "plan.json").read_text())
@@ -579,11 +589,13 @@ def main(run_cycles=RUN_CYCLES):
     print(f"open_loop_error_codes = {(plan['open_loop_hz'] - fine_hz) / fine_step:.3f}")
 
     # FIRST READING
+    # The preset error is the one the logic read on the first window, which is where the model starts.
     first_window = min(ref_edges, key=lambda edge: abs(edge - plan["ref_start"] - plan["ref_delay"] - REF_PERIOD))
     first_fb = min(fb_edges, key=lambda edge: abs(edge - first_window - TARGET_PS * 1e-12))
-    preset_error_ps = (first_fb - first_window) * 1e12 - TARGET_PS
-    print(f"preset_error_ps = {preset_error_ps:.2f}")
     lines = readings(cycles, ref_edges, first_window, stop)
+    preset_error_ps = lines[0][3] * fine_lsb_ps
+    print(f"preset_error_ps = {preset_error_ps:.2f}")
+    print(f"preset_fb_ps = {(first_fb - first_window) * 1e12 - TARGET_PS:.2f}")
 
     # LOCK
     # A run shorter than the settling run gives the count, the sign and the hold, and leaves these out.
@@ -639,6 +651,7 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--plan", action="store_true", help="write the release plan in the current folder")
     parser.add_argument("--vdd", type=float, default=0.7)
+    parser.add_argument("--converter-offset", type=float, default=0.0, help="converter's reading less the window, ps")
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles run after release")
     arguments = parser.parse_args()
     if arguments.plan:
@@ -646,6 +659,6 @@ if __name__ == "__main__":
         sys.exit(0)
     try:
         main(arguments.cycles)
-    except (BenchError, measure.MeasureError, tuning.TuningError, AgreementError, KeyError) as error:
+    except (BenchError, measure.MeasureError, tuning.TuningError, tdc.ConverterError, AgreementError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

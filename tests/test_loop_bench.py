@@ -120,6 +120,17 @@ def test_plan_puts_fb_the_preset_error_after_the_first_window():
     assert ref_start - 18e-9 < fb_period
 
 
+def test_plan_moves_fb_by_the_converter_offset():
+    fb_period = 3.964e-9
+    fb_edges = [7.1e-9 + index * fb_period for index in range(3)]
+    ref_delay = 25e-12
+    ref_start, _release = loop.plan_release(fb_edges, fb_period, 18e-9, ref_delay, -35.0)
+    window = ref_start + ref_delay + loop.REF_PERIOD
+    later = [edge for edge in (fb_edges[-1] + k * fb_period for k in range(10)) if edge > window]
+    # a converter that reads 35 ps short needs FB 35 ps later for the same reading
+    assert (later[0] - window) * 1e12 == pytest.approx(loop.TARGET_PS + loop.PRESET_ERROR_PS + 35.0, abs=1e-6)
+
+
 def test_plan_needs_a_period():
     with pytest.raises(loop.BenchError):
         loop.plan_release([], 4e-9, 18e-9, 0)
@@ -141,17 +152,18 @@ def test_written_plan_reads_the_hold(tmp_path):
         ref = vdd if ref_phase > 0 and ref_phase % loop.REF_PERIOD < loop.REF_PERIOD / 2 else 0.0
         rows.append(f"{time:.6e} {clock} {time:.6e} {fb} {time:.6e} {ref}\n")
     (tmp_path / "hold.txt").write_text("".join(rows))
-    plan = loop.write_plan(tmp_path, vdd)
+    plan = loop.write_plan(tmp_path, vdd, -35.0)
     assert plan["open_loop_hz"] == pytest.approx(5.5e9, rel=1e-3)
     assert plan["fb_period"] == pytest.approx(fb_period, rel=1e-3)
     assert plan["ref_delay"] == pytest.approx(20e-12, abs=3e-12)
+    assert plan["converter_offset_ps"] == -35.0
     text = (tmp_path / "plan.txt").read_text()
     assert text.startswith("*ng_script\n") and "@vref[pulse]" in text and "@vrst[pulse]" in text
 
 
 def test_plan_fails_on_a_missing_hold(tmp_path):
     with pytest.raises(loop.measure.MeasureError):
-        loop.write_plan(tmp_path, 0.7)
+        loop.write_plan(tmp_path, 0.7, 0.0)
 
 
 # RAW FILE
