@@ -286,6 +286,8 @@ The loop has two cycles of latency. The converter word of the window paired with
 
 P is launched on the falling edge of REF. The modulus computed at rising edge m is loaded by FB one cycle later and first moves the FB edge paired with edge m+2. The MASH residue, the running sum of modulus minus N.f in UI with 20 fraction bits, is therefore delayed by two cycles. The sum up to edge n-2 is presented from edge n, and it is registered on edge n+1 together with the converter word of window n.
 
+After reset FB keeps N_INT for the two windows that follow the first one the filter reads, so those windows come f and 2f of a period early. The residue pipeline resets to 0 and -f, and the MASH's first accumulator starts from 2f, with a whole period owed (f of one half or more) added to the first modulus. The residue then counts the moduli that FB really divides by from the first reading on, and the later carries bring FB back to the fractional clock.
+
 The filter works on the phase error e in fine LSB (corrected reading minus PHASE_TARGET) and m = e × NORM. The fine code is the fine preset + Kp·m + integral, and the integral steps by Ki·m and is clamped so that the preset plus the integral stays within 0 to 255.
 
 .. list-table::
