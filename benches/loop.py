@@ -502,7 +502,8 @@ def plan_main(arguments):
 
 
 def main(run_cycles=RUN_CYCLES):
-    if run_cycles < COUNT_CYCLES + 1:
+    # The first window opens a cycle after release, and the count needs the FB edge after its last period.
+    if run_cycles < COUNT_CYCLES + 2:
         raise BenchError(f"{run_cycles} cycles after release leave no room for the {COUNT_CYCLES} counted cycles")
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "")

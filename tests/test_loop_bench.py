@@ -105,6 +105,14 @@ def test_saturated_readings_count_windows_after_release():
         loop.saturated_readings(launches, 60e-9, 80e-9)
 
 
+# RUN LENGTH
+
+def test_eleven_cycles_are_too_few_for_the_count():
+    # the eleventh FB edge of the count falls after the end of an 11-cycle run
+    with pytest.raises(loop.BenchError):
+        loop.main(11)
+
+
 # PLAN
 
 def test_plan_puts_fb_the_preset_error_after_the_first_window():
