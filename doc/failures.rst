@@ -85,11 +85,14 @@ Loop
 - **A ``uic`` start kicked the bias filters for about 30 ns.** Held in reset, the loop ran at 5.31 GHz after 1 ns and climbed to 5.536 GHz at 15 ns, and the oscillator's deck started the same way from its own settled state ran at 6.06 GHz in the first ns, fell to 5.38 GHz and was still 12 MHz low at 14 ns, with VBP at 0.277 V against 0.239 V. With ``uic`` the inner nodes of the FinFETs, which ``.ic`` cannot reach, start at 0 V and jump in the first step, and the 2,000-fin head of the ring couples that jump into the 1 pF VBP filter. The loop now starts from an operating point with every node pinned, so that only the inner nodes are solved. A 1 ns run from zero volts gives the latches and counters their state, and bias, oscillator and buffer take theirs from the last point of a 24 ns run of the oscillator's deck. VBP then stays within 0.5 mV of 0.2389 V from the start. Runs: scratch ``loop`` at tt, 3 ns scratch loops and 16 ns decks at BAND 44, FINE 133.
 - **The kit buffers on the bank codes tuned the ring about 8 fine codes high.** From the same settled state the loop ran at 5.557 GHz, against 5.5499 GHz in the oscillator's deck. The bank's control nets carry the ring's common-mode ripple through the varactors (FINE6 moved by ±50 mV and BAND5 between 0.70 and 0.74 V behind an HB1xp67), while the deck holds its pins with ideal sources. With ideal sources in the loop it ran at 5.5493 GHz, and with BUFx4f buffers at 5.5540 GHz. The loop bench now runs the oscillator's deck with its codes and enables behind the same kit buffers as the loop, and its fine step is read that way too (0.853 MHz against 0.920 MHz). The oscillator's own decks still use ideal sources on the pins, so their frequencies sit about 0.15% below the loop's. A driver or decoupling for each bank bit inside the oscillator would make its pins hold whatever drives them. Runs: 3 ns scratch loops with HB1xp67, ideal sources and BUFx4f on the bank codes.
 - **The oscillator's deck read the ring 13 fine codes fast for the loop.** Its 20 cycles start 3 ns after the ring, while VBP still recovered from the ring's start, and the loop needs the settled frequency. The bench takes the frequency for its preset from a 24 ns run of the deck measured from 20 ns, and uses short runs only to choose the band and the step. Where two adjacent codes straddle the target, the fraction is placed with their own step, because one code step can differ from the mean by 25% (1.79 against 1.45 MHz at BAND 47, FINE 173). Runs: ``dco_freq`` at BAND 44, FINE 119 in 1 ns windows (5.5627 GHz after 1 ns, 5.538 GHz after 15 ns), ``loop`` at tt.
-- **Open: the modulator reaches FB two cycles after the first reading.** After a planned +30.8 ps on the first reading, the next two read +5 ps and -36 ps. While reset is held FB divides by 22. The first modulus is computed on the first REF rise after reset, loaded by FB a cycle later and moves FB from the cycle after that, so the FB edges of the first three windows come from N = 22 while the logic's residue for them is zero, and each costs 36 ps against the fractional clock. The loop therefore sees +30 ps and then a step to about -42 ps. The model's response starts from the preset error with the modulator running, so ``loop.step_error_pct`` compares unlike starts. The filter should hold for two more cycles after reset, until the first modulus reaches FB, or the model should start with two cycles at the held modulus. Run: scratch ``loop`` at tt, 8 cycles.
+- **The modulator reached FB two windows after the first reading.** After a planned +30.8 ps on the first reading, FB came 36 ps earlier on each of the next three windows. While reset is held FB divides by 22, and it keeps that modulus for the two windows after the first reading, because the first modulus is computed on the first REF rise after reset, loaded by FB a cycle later and moves FB from the cycle after that. The logic's residue for those windows was zero, so the loop read a step from -7.8 ps to about -80 ps (-49, -73, -78 and -83 ps on windows 1 to 4), and the model, which started with the modulator running, compared unlike starts. The MASH now starts from the debt that the two held periods leave. Its first accumulator resets to 2f, a whole period owed (f of one half or more) is added to the first modulus, and the residue pipeline resets to 0 and -f, so the residue follows the moduli that FB counts from the first reading on. ``tb_mash11`` checks the residue from the window that releases reset, and the model's ``reset_residue`` starts the same way. In an 11-cycle loop the first eight readings were -7.8, -15.6, -2.6, -5.2, -2.6, -7.8, 0 and 0 ps. That run took about 24 minutes and stopped before its count, because the eleventh FB edge falls after the end of an 11-cycle run, so the bench now needs at least 12 cycles. Runs: scratch ``loop`` at tt, 8 cycles, the settling run at commit 8c8932a, and ``loop`` at tt with ``loop_cycles=11`` on the logic of commit 496e7dc.
+- **The loop read the planned +30 ps preset error as -7.8 ps.** The plan placed FB 330.8 ps after REF, and the logic read 292 ps on that window. The converter reads a window between equal inverters 35.0 ps short at tt (code 102 for 300 ps in the bench's own ``tdc_window`` run), and in the loop its first reading was 38.6 ps short, so the loop locks about 35 ps later than the 300 ps target. A step of -7.8 ps is about the size of the converter's reading errors, which left little response to compare with the model. The plan now places FB later by the offset of the window run, and ``loop.preset_error_ps`` is the error that the logic read on the first window, which is where the model starts (the waveform's offset is printed as ``loop.preset_fb_ps``). Runs: the settling run at commit 8c8932a and its ``tdc_window`` deck.
 - **The loop stopped at 36.58 ns with "timestep too small".** In the first tt run on the repaired converter and the new oscillator, ngspice cut the step to 4e-24 s on the fifth REF rise after the restart and exited 0, and the bench stopped on the line in its log. The log names no node. A rerun that saved every node shows nothing leaving the rails by more than 18 mV at the stop, and the fastest nodes are the REF buffer's output rising and the divider's retiming node (``xmmd.xs.y``) falling, both at about 0.13 V a ps within 5 ps of each other, while the converter's window opens on the same edge. It is the first window of the run with FB 185 ps after REF, so the converter's regenerated node 12 or its arbiter may also be switching there. The same symptom in the model's sweep deck was cleared by ``minbreak=10f``, but a rerun with it stopped at the same time and step, so the loop deck does not set it. A run with Gear integration in both the loop and the oscillator's deck passed that edge, but held in reset its ring ran 6.1 fine codes above what the deck gave at the same codes, because Gear's damping of the ring depends on the step and the loop's steps are shorter, so Gear does not serve the presets. Runs: ``loop`` at tt, first run on the repaired converter, its rerun with ``minbreak=10f`` and a scratch rerun that saved every node to 36.58 ns, and a scratch ``loop`` at tt with Gear (BAND 48, FINE 77.2).
 - **The loop's step collapse was cleared by merging breakpoints within 1 ps.** With ``minbreak=1p`` a copy of the stopped run passed 36.58 ns and ran on to its 42 ns stop with trapezoidal integration. The logic's bridges put their breakpoints 1 ps after each REF crossing, close to the sources' own corners, and 10 fs was too short to merge them. The loop deck now sets ``minbreak=1p``, which leaves the 3.5 ps largest step in charge. Run: scratch copy of ``loop`` at tt to 42 ns.
-- **Open: the settling run meets lock_typical but does not settle to ±2 fine LSB.** The whole 45-cycle tt loop on the repaired converter ran to the end in 4,200 CPU-seconds: 7.60 ps rms over the last 32 cycles, 0 count errors, correction sign 1, no saturated reading, and the held loop -0.18 fine codes from the oscillator's own deck. The mean error of the last two 16-cycle halves was -3.38 and +3.06 fine LSB, so the error still swings through zero with the slow pole at the end of the run. Attempt 1 of 3. Run: ``signoff sim signoff/adpll.toml loop --corner tt`` at commit 8c8932a in a scratch clone with the bench's time-out raised.
-- **Open: the model's response to the preset error differs from the loop's by 136.7%.** The loop divides by the held modulus for two cycles after reset, so its first readings step from +30 ps to about -42 ps, while the model starts with the modulator running. Attempt 1 of 3. Run: the same settling run.
+- **The settling run met lock_typical but did not settle to ±2 fine LSB.** The whole 45-cycle tt loop on the repaired converter ran to the end in 4,200 CPU-seconds: 7.60 ps rms over the last 32 cycles, 0 count errors, correction sign 1, no saturated reading, and the held loop -0.18 fine codes from the oscillator's own deck. The mean error of the last two 16-cycle halves was -3.38 and +3.06 fine LSB, so the error still swings through zero with the slow pole at the end of the run. Attempt 1 of 3. Run: ``signoff sim signoff/adpll.toml loop --corner tt`` at commit 8c8932a in a scratch clone with the bench's time-out raised.
+- **The model's response to the preset error differed from the loop's by 136.7%.** The loop divides by the held modulus for two cycles after reset, so its first readings step from +30 ps to about -42 ps, while the model starts with the modulator running. Attempt 1 of 3. Run: the same settling run.
+- **The held error came from the start's kick, and with the new start it is within ±2 fine LSB.** The model, started as the old logic and divider started (residue predicted as zero for the first three windows) and from the loop's own first reading, gives -2.81 and +2.47 fine LSB over the last two 16-cycle halves, against -3.38 and +3.06 in the run. The kick moved the integral by -0.70 fine codes within 20 cycles, and at the slow pole of 0.988 about 0.60 codes of it were still there at the end. With the start fixed and the same first reading the model gives -0.08 and +0.14, and +0.36 and +0.20 with the preset 0.18 codes off as the held loop measured, so neither the preset nor the limit cycle of the quantised fine code explained the miss. The settling run on the MASH's new start, from a first reading of +33.8 ps, gave 1.75 and 0.06 fine LSB, 3.19 ps rms over the last 32 cycles, 0 count errors, correction sign 1 and no saturated reading, in 3,528 CPU-seconds. The first half still carries the slow pole's share of the planned step. Attempt 2 of 3. Runs: scratch model on ``response.txt`` of the settling run at commit 8c8932a, ``signoff sim signoff/adpll.toml loop --corner tt -D loop_cycles=45`` at commit 01061df.
+- **Open: with the starts alike, the model's response still differs from the loop's by 42.7%.** The model started as the old logic and divider did, from the loop's first reading, agrees with the recorded response of commit 8c8932a within 16.7%, so the 136.7% came from the unlike starts and the converter's offset. In the run at commit 01061df both start the same way, from +33.8 ps, and the loop's readings fall faster than the model's over cycles 1 to 4 and lie above them over most of cycles 5 to 16. The converter's reading, less the waveform's FB offset with the residue taken out, moves between -47.3 and -27.3 ps from window to window (5.5 ps rms), while the model's converter has equal quarter stages and no offset. With those per-window errors added to its readings the model agrees within 19.4%, and within 10.8% with the held loop's open-loop error as well. The model needs the converter's own zone edges (the ``model`` and ``tdc_inl`` rows in ``signoff/pending``) before it can agree. Attempt 2 of 3. Runs: the settling run at commit 01061df, scratch model on its ``response.txt``.
 - **Open: the loop bench takes far more than the 40 CPU-minutes planned at tt.** The loop has 1,078 FinFETs in its blocks (converter 634, divider 309, oscillator 102, buffer 21, bias 12) and 100 in kit cells. A 4 ns profile of the held loop took 5,187 Newton iterations (about 4.5 a time point at the 3.5 ps largest step) at 15.3 ms each, 89% of it in matrix load, which is 21 CPU-seconds a ns. After release, when the fine bank's bits switch every cycle, the run took about 30 CPU-seconds a ns, so the 197 ns transient alone takes 90 to 100 CPU-minutes, and the bench sets CI's wall time. The bench lost its probes (about 55 ns of transient), its hold is 11.5 ns, the divider lost 32 devices, and the logic's 29 input cells became their 0.28 fF pin capacitance (58 FinFETs), but the converter's repair added 179 FinFETs and about 45% to the time per iteration. A leaner converter, or the two-run form at tt as well (which V3 of the design review rejected to keep ``lock_typical`` on transistors), would be needed to reach 40 minutes. Runs: 4 ns ``loop`` profiles with ``acct`` before and after the converter's repair, ``loop`` at tt.
 - **Open (ss): about one reading in four saturates (700 to 1,800 fine LSB) and throws the fine code to 255 for one cycle.** The ss presets needed FINE 245 of 255, and the converter's stage is 15.4 ps there. The loop still met 5.16 ps, with no count error. The transistor loop no longer runs at ss (see the CPU note below), so ``loop.saturated_readings`` is measured at tt alone. Runs: ``loop`` at ss, scratch and in CI.
 - **Open: the loop at ff stops within 4 ns with "timestep too small".** ngspice reports a singular matrix at a thermal node of the first divider cell and at a node of a kit buffer's parasitic network, at -40 °C. Gear integration or a charge tolerance 100 times tighter passes, the latter at five times the CPU time. The ff corner is not closed, and the transistor loop no longer runs there. Run: ``loop`` probe at ff, 6 ns variants.

@@ -86,19 +86,19 @@ The logic bench closes the RTL around the behavioural plant in 17 cases: cold st
 
 ### Closed loop on transistors
 
-The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step, and releases it with a 30 ps phase error. The settling run lasts 45 cycles after release. Its figures on the repaired converter come from `signoff sim signoff/adpll.toml loop --corner tt` at commit 8c8932a, in a scratch clone with the bench's time-out raised:
+The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step, and releases it with a 30 ps phase error as the converter reads it. The settling run lasts 45 cycles after release. Its figures come from `signoff sim signoff/adpll.toml loop --corner tt -D loop_cycles=45` at commit 01061df, the first run with the MASH's start after reset matched to the divider:
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| lock_typical: rms phase error, last 32 cycles | at most 10 ps | 7.60 ps (margin 2.4 ps) | transistors |
+| lock_typical: rms phase error, last 32 cycles | at most 10 ps | 3.19 ps (margin 6.8 ps) | transistors |
 | lock_count: divider counts against commanded moduli, first 10 cycles | 0 | 0 | transistors |
 | lock_sign: correction sign after the preset error | 1 | 1 | transistors |
 | loop_open_loop_error (own): held loop against the oscillator's deck | within ±1 fine code | -0.18 | transistors |
 | loop_saturated (own): saturated readings after release | 0 | 0 | transistors |
-| loop_held_error (own): mean error of the last two 16-cycle halves | within ±2 fine LSB | -3.38 and +3.06 (missed) | transistors |
-| agreement: model against the loop, first 25 cycles | at most 20% | 136.7% (missed) | model and transistors |
+| loop_held_error (own): mean error of the last two 16-cycle halves | within ±2 fine LSB | +1.75 and +0.06 | transistors |
+| agreement: model against the loop, first 25 cycles | at most 20% | 42.7% (missed) | model and transistors |
 
-The run took 4,200 CPU-seconds with 1,083 FinFETs in its blocks and 100 in kit cells. That is too long to share CI's 75 minutes, so CI runs the same bench for 14 cycles after release (`loop_cycles` in `signoff/adpll.toml`), which gives the count, the sign, the hold and the saturated readings, and `make sim` runs all 45. `lock_typical`, `loop_held_error` and `agreement` stay in `signoff/pending`. The held error still swings through zero with the slow pole at the end of the run. The agreement row compares unlike starts, because the loop divides by the held modulus for two cycles after reset and the model does not. The first runs on the repaired converter stopped at 36.58 ns with "timestep too small", which was a collision of breakpoints a few fs apart, cleared by `minbreak=1p` in the loop deck (`doc/failures.rst`). `doc/lock_tt.png` still shows the first loop on the converter that did not split a stage, whose 9.66 ps is withdrawn. At ss and ff the bench runs no transistor loop and says so.
+The run took 3,528 CPU-seconds with 1,083 FinFETs in its blocks and 100 in kit cells. That is too long to share CI's 75 minutes, so CI runs the same bench for 14 cycles after release (`loop_cycles` in `signoff/adpll.toml`), which gives the count, the sign, the hold and the saturated readings, and `make sim` runs all 45. `lock_typical`, `loop_held_error` and `agreement` need 25 or 32 cycles, so they stay in `signoff/pending`. The loop read +33.8 ps on its first window, where the plan put FB 65.9 ps after the 300 ps target, because the converter reads a window 35.0 ps short at tt. Before the MASH's start was fixed, FB kept the reset modulus for two windows that the residue did not count, and the loop read a kick of about -72 ps that wound the integrator, which left -3.38 and +3.06 fine LSB held at commit 8c8932a. The agreement still misses because the converter's reading moves by 5.5 ps rms from window to window against the waveform, which the model's ideal converter lacks (`doc/failures.rst`). `doc/lock_tt.png` shows this run. At ss and ff the bench runs no transistor loop and says so.
 
 ### Planted faults
 
@@ -108,7 +108,7 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the
 
 | Bench | Runs in CI | CPU a run | Source |
 |---|---|---|---|
-| `loop` | tt for 14 cycles (ss and ff print a note) | 4,200 s for the 45-cycle settling run | settling run above |
+| `loop` | tt for 14 cycles (ss and ff print a note) | 3,528 s for the 45-cycle settling run | settling run above |
 | `bands` | 3 corners × 2 temperatures | 200 to 264 s | `signoff sim` runs above |
 | `power` | tt | 622 s | same |
 | `tdc_gain` | 3 corners × 2 temperatures | 181 to 224 s | same |
