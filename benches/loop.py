@@ -6,14 +6,16 @@ import os
 import re
 import struct
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from adpll import measure, presets, tdc, tuning  # noqa: E402
-from adpll.model.agreement import AgreementError, model_response, step_error_pct  # noqa: E402
-from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare  # noqa: E402
+from adpll.model.agreement import (AgreementError, ConverterTransfer, OffsetConverter,  # noqa: E402
+                                   model_response, step_error_pct)
+from adpll.ngspice import FIGURE_LINE, BenchError, cpu_seconds, deck_from, figure, prepare  # noqa: E402
 from adpll.ngspice import run_deck as ngspice  # noqa: E402
 
 FREF_HZ = 250e6
@@ -46,6 +48,11 @@ HELD_CYCLES = 16
 COUNT_CYCLES = 10
 RESPONSE_CYCLES = 25
 SIGN_DEADBAND_LSB = 2      # a reading this small moves the code by under half a step
+
+# CONVERTER SWEEP
+SWEEP_STEPS_PER_STAGE = 4
+SWEEP_MARGIN_STAGES = 2    # beyond the windows an ideal converter with the measured offset visits
+SWEEP_PROCESSES = 3
 
 BUFFER = "HB1xp67_ASAP7_75t_L"   # kit buffer from logic to block
 LOGIC_PIN_FF = 0.28              # input of the logic's kit cells (INVxp33, Liberty at tt)
@@ -176,15 +183,90 @@ def oscillator_state(run, band, fine):
     return frequency_hz, state
 
 
-def converter_window(run):
-    """Stage delay of the converter and the offset of its reading of a window between equal inverters, in ps."""
-    values = ngspice(run, deck_from("tdc_window.sp", {"window_ps": CONVERTER_WINDOW_PS}), "tdc_window")
-    stage_ps = figure(values, "stage_ps", "tdc_window.sp")
+def window_code(values):
+    """Decoded code in fine LSB of the word that tdc_window.sp printed."""
     word = [figure(values, name, "tdc_window.sp") for name in ("sign", "ovf", "cnt", "ph", "fl")]
     if any(bit != int(bit) for bit in word):
         raise BenchError(f"tdc_window.sp printed a word that is not whole: {word}")
     code, _zone = tdc.decode(*(int(bit) for bit in word))
-    return stage_ps, code * stage_ps / 4 - CONVERTER_WINDOW_PS
+    return code
+
+
+def converter_window(run):
+    """Stage delay of the converter and the offset of its reading of a window between equal inverters, in ps."""
+    values = ngspice(run, deck_from("tdc_window.sp", {"window_ps": CONVERTER_WINDOW_PS}), "tdc_window")
+    stage_ps = figure(values, "stage_ps", "tdc_window.sp")
+    return stage_ps, window_code(values) * stage_ps / 4 - CONVERTER_WINDOW_PS
+
+
+def sweep_windows(visited_ps, stage_ps):
+    """Windows in ps for the converter sweep, a quarter stage apart, covering the visited ones with a margin."""
+    if not visited_ps or stage_ps <= 0:
+        raise BenchError("no windows to sweep")
+    step = stage_ps / SWEEP_STEPS_PER_STAGE
+    low = min(visited_ps) - SWEEP_MARGIN_STAGES * stage_ps
+    count = math.ceil((max(visited_ps) + SWEEP_MARGIN_STAGES * stage_ps - low) / step) + 1
+    if low <= 0 or count > 200:
+        raise BenchError(f"{count} windows from {low:.1f} ps is no sweep for this converter")
+    return [round(low + index * step, 2) for index in range(count)]
+
+
+def converter_transfer(run, windows_ps):
+    """Single conversions of each window with the tdc_window deck, SWEEP_PROCESSES decks at once."""
+    def convert(window_ps):
+        deck = deck_from("tdc_window.sp", {"window_ps": f"{window_ps:.2f}"})
+        return window_code(ngspice(run, deck, f"tdc_sweep_{window_ps:.2f}"))
+
+    with ThreadPoolExecutor(max_workers=SWEEP_PROCESSES) as pool:
+        codes = list(pool.map(convert, windows_ps))
+    try:
+        return ConverterTransfer(windows_ps, codes)
+    except AgreementError as error:
+        raise BenchError(f"converter sweep: {error}") from error
+
+
+def logged_figure(path, name):
+    """Last figure printed under name in a deck's log."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"no log: {error}") from error
+    values = [float(found.group(2)) for found in map(FIGURE_LINE.match, text.splitlines())
+              if found and found.group(1).lower() == name]
+    if not values or not math.isfinite(values[-1]):
+        raise BenchError(f"{path} holds no {name}")
+    return values[-1]
+
+
+def read_registers(path):
+    """Registers of a presets file, as {name: value}."""
+    registers = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"no presets: {error}") from error
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2 or not re.fullmatch(r"-?\d+", fields[1]):
+            raise BenchError(f"{path}:{number}: unparsed line {line!r}")
+        registers[fields[0]] = int(fields[1])
+    for name in ("BAND", "FINE", "TDC_GAIN", "PHASE_TARGET", "INTEGRAL"):
+        if name not in registers:
+            raise BenchError(f"{path} has no {name}")
+    return registers
+
+
+def finished_presets(source):
+    """Band, fine, settled frequency, fine step and registers of a finished loop run, from its own files."""
+    registers = read_registers(source / "presets.txt")
+    band, fine = registers["BAND"], registers["FINE"]
+    middle = logged_figure(source / f"dco_b{band}_f128.log", "freq_hz")
+    sides = [side for side in (64, -64) if (source / f"dco_b{band}_f{128 + side}.log").exists()]
+    if len(sides) != 1:
+        raise BenchError(f"{source} holds {len(sides)} fine-step runs on band {band}")
+    fine_step = (logged_figure(source / f"dco_b{band}_f{128 + sides[0]}.log", "freq_hz") - middle) / sides[0]
+    fine_hz = logged_figure(source / f"dco_settled_b{band}_f{fine}.log", "freq_hz")
+    return band, fine, fine_hz, fine_step, registers
 
 
 class LocalOscillator:
@@ -491,6 +573,82 @@ def device_count(run, deck_text):
     return int(blocks), int(kit)
 
 
+# AGREEMENT
+
+def agreement(run, response, plan, band, fine, fine_step, stage_ps, converter_offset_ps, registers,
+              preset_error_ps, preset_fb_ps):
+    """step_error_pct of the model against the loop's response, with the converter as its own sweep reads it.
+
+    The model starts from the open-loop frequency of the hold and from the first FB edge, and reads
+    every window through the transfer of single conversions at this corner. The sweep covers the
+    windows that the same model visits with an ideal converter offset as the 300 ps window reads.
+    """
+    oscillator = LocalOscillator(band, fine, plan["open_loop_hz"], fine_step)
+    model_presets = {
+        "band": band, "fine": fine, "fine_step_hz": fine_step, "stage_ps": stage_ps, "n_ratio": N_TARGET,
+        "preset_error_ps": preset_error_ps, "preset_fb_ps": preset_fb_ps, "target_ps": TARGET_PS,
+        "target_lsb": registers["PHASE_TARGET"] / 2**presets.TARGET_FRACTION_BITS,
+        "temp_c": float(os.environ["SIGNOFF_TEMP"]),
+        "tdc_gain": registers["TDC_GAIN"] / 2**presets.GAIN_FRACTION_BITS, "integral": registers["INTEGRAL"]}
+    guide = OffsetConverter(stage_ps, converter_offset_ps)
+    model_response(oscillator, model_presets, converter=guide)
+    windows = sweep_windows(guide.windows_ps, stage_ps)
+
+    start = cpu_seconds()
+    transfer = converter_transfer(run, windows)
+    print(f"sweep_windows = {len(windows)}")
+    print(f"sweep_first_ps = {windows[0]:.2f}")
+    print(f"sweep_last_ps = {windows[-1]:.2f}")
+    print(f"sweep_cpu_s = {cpu_seconds() - start:.0f}")
+    (run / "transfer.txt").write_text("# window_ps code reading_error_ps\n" + "".join(
+        f"{window:.2f} {code:.0f} {code * stage_ps / 4 - window:.2f}\n"
+        for window, code in zip(transfer.windows_ps, transfer.codes)))
+
+    model = model_response(oscillator, model_presets, converter=transfer)
+    (run / "model.txt").write_text("# cycle model_ps loop_ps\n" + "".join(
+        f"{index} {value:.3f} {reading * 1e12:.3f}\n"
+        for index, (value, (_window, reading, _edge)) in enumerate(zip(model, response))))
+    print(f"step_error_pct = {step_error_pct(model, [reading * 1e12 for _window, reading, _edge in response]):.2f}")
+
+
+def reuse_main(run, source, run_cycles, vdd):
+    """The agreement of a finished loop run in source, from its presets, plan, waves and logic log.
+
+    Only the converter runs here, so the figure costs the sweep and not another loop transient.
+    """
+    if run_cycles < RESPONSE_CYCLES:
+        raise BenchError(f"{run_cycles} cycles after release give no agreement to recompute")
+    band, fine, fine_hz, fine_step, registers = finished_presets(source)
+    stage_ps, converter_offset_ps = converter_window(run)
+    fine_lsb_ps = stage_ps / 4
+    if registers["TDC_GAIN"] != round(1e12 / (FREF_HZ * n_exact()) / fine_lsb_ps * 2**presets.GAIN_FRACTION_BITS):
+        raise BenchError(f"{source} was run with another converter gain than this converter's")
+    try:
+        plan = json.loads((source / "plan.json").read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"no release plan: {error}") from error
+    waves = measure.read_wrdata(source / "waves.txt", ["clkout", "fb", "ref"])
+    fb_edges = measure.crossings(*waves["fb"], vdd / 2)
+    ref_edges = measure.crossings(*waves["ref"], vdd / 2)
+    cycles, _launches = read_log(source / "logic.log")
+    stop = plan["release"] + run_cycles * REF_PERIOD
+    if waves["clkout"][0][-1] < stop:
+        raise BenchError(f"the run ended at {waves['clkout'][0][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    print(f"open_loop_error_codes = {(plan['open_loop_hz'] - fine_hz) / fine_step:.3f}")
+
+    first_window = min(ref_edges, key=lambda edge: abs(edge - plan["ref_start"] - plan["ref_delay"] - REF_PERIOD))
+    first_fb = min(fb_edges, key=lambda edge: abs(edge - first_window - TARGET_PS * 1e-12))
+    lines = readings(cycles, ref_edges, first_window, stop)
+    preset_error_ps = lines[0][3] * fine_lsb_ps
+    preset_fb_ps = (first_fb - first_window) * 1e12 - TARGET_PS
+    print(f"preset_error_ps = {preset_error_ps:.2f}")
+    print(f"preset_fb_ps = {preset_fb_ps:.2f}")
+    response = measure.phase_response(lines[:RESPONSE_CYCLES], fb_edges, TARGET_PS * 1e-12, fine_lsb_ps * 1e-12)
+    agreement(run, response, plan, band, fine, fine_step, stage_ps, converter_offset_ps, registers,
+              preset_error_ps, preset_fb_ps)
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+
 # MAIN
 
 def plan_main(arguments):
@@ -501,7 +659,7 @@ def plan_main(arguments):
         sys.exit(1)
 
 
-def main(run_cycles=RUN_CYCLES):
+def main(run_cycles=RUN_CYCLES, reuse=None):
     # The first window opens a cycle after release, and the count needs the FB edge after its last period.
     if run_cycles < COUNT_CYCLES + 2:
         raise BenchError(f"{run_cycles} cycles after release leave no room for the {COUNT_CYCLES} counted cycles")
@@ -514,6 +672,9 @@ def main(run_cycles=RUN_CYCLES):
         return
     vdd = float(os.environ["SIGNOFF_VDD"])
     prepare(run)
+    if reuse:
+        return reuse_main(run, Path(reuse), run_cycles, vdd)
+
     # PRESETS FROM BLOCK MEASUREMENTS
     target_hz = FREF_HZ * n_exact()
     band, fine, fine_step = oscillator_codes(run, target_hz)
@@ -630,14 +791,9 @@ def main(run_cycles=RUN_CYCLES):
         for index, (window, reading, edge) in enumerate(response)))
 
     # AGREEMENT WITH THE MODEL
-    # The model runs from the same presets and the preset error that the run shows, with the
-    # oscillator as its own deck measured it.
     if run_cycles >= RESPONSE_CYCLES:
-        model = model_response(LocalOscillator(band, fine, fine_hz, fine_step), {
-            "band": band, "fine": fine, "fine_step_hz": fine_step, "stage_ps": stage_ps, "n_ratio": N_TARGET,
-            "preset_error_ps": preset_error_ps, "temp_c": float(os.environ["SIGNOFF_TEMP"]),
-            "tdc_gain": registers["TDC_GAIN"] / 2**presets.GAIN_FRACTION_BITS, "integral": registers["INTEGRAL"]})
-        print(f"step_error_pct = {step_error_pct(model, [reading * 1e12 for _window, reading, _edge in response]):.2f}")
+        agreement(run, response, plan, band, fine, fine_step, stage_ps, converter_offset_ps, registers,
+                  preset_error_ps, (first_fb - first_window) * 1e12 - TARGET_PS)
     else:
         print(f"loop bench: {run_cycles} cycles after release, so step_error_pct is not measured", file=sys.stderr)
 
@@ -654,12 +810,13 @@ if __name__ == "__main__":
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--converter-offset", type=float, default=0.0, help="converter's reading less the window, ps")
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles run after release")
+    parser.add_argument("--reuse", default="", help="folder of a finished loop run whose agreement is recomputed")
     arguments = parser.parse_args()
     if arguments.plan:
         plan_main(arguments)
         sys.exit(0)
     try:
-        main(arguments.cycles)
+        main(arguments.cycles, arguments.reuse)
     except (BenchError, measure.MeasureError, tuning.TuningError, tdc.ConverterError, AgreementError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

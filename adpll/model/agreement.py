@@ -49,7 +49,46 @@ def reset_residue(n_frac, cycles, fraction_bits=FRACTION_BITS):
     return np.array(residue[:cycles])
 
 
-def model_response(fit, presets, cycles=AGREEMENT_CYCLES):
+class ConverterTransfer:
+    """Converter's code against window length, from single conversions of measured windows.
+
+    Between two measured windows the code is interpolated and rounded to a whole code, so a step of
+    the converter falls midway between the windows that read either side of it.
+    """
+
+    def __init__(self, windows_ps, codes):
+        windows = np.asarray(windows_ps, dtype=float)
+        codes = np.asarray(codes, dtype=float)
+        if windows.ndim != 1 or windows.shape != codes.shape or len(windows) < 2:
+            raise AgreementError(f"transfer has {windows.size} windows and {codes.size} codes")
+        if not (np.all(np.isfinite(windows)) and np.all(np.isfinite(codes))):
+            raise AgreementError("transfer is not finite")
+        if np.any(np.diff(windows) <= 0):
+            raise AgreementError("transfer windows do not rise")
+        if np.any(codes != np.round(codes)):
+            raise AgreementError("transfer codes are not whole")
+        self.windows_ps, self.codes = windows, codes
+
+    def code(self, window_ps):
+        if not self.windows_ps[0] <= window_ps <= self.windows_ps[-1]:
+            raise AgreementError(f"window {window_ps:.2f} ps lies outside the measured "
+                                 f"{self.windows_ps[0]:.2f} to {self.windows_ps[-1]:.2f} ps")
+        return math.floor(float(np.interp(window_ps, self.windows_ps, self.codes)) + 0.5)
+
+
+class OffsetConverter:
+    """Ideal converter that reads every window offset_ps long, and keeps the windows it was given."""
+
+    def __init__(self, stage_ps, offset_ps):
+        self.lsb_ps, self.offset_ps = stage_ps / 4, offset_ps
+        self.windows_ps = []
+
+    def code(self, window_ps):
+        self.windows_ps.append(window_ps)
+        return math.floor((window_ps + self.offset_ps) / self.lsb_ps + 0.5)
+
+
+def model_response(fit, presets, cycles=AGREEMENT_CYCLES, converter=None):
     """Per-cycle phase error in ps, as the converter reads it, after release from preset codes with a phase error.
 
     fit has frequency(band, fine, temp_c). presets holds band, fine, fine_step_hz (as calibrated and
@@ -58,6 +97,11 @@ def model_response(fit, presets, cycles=AGREEMENT_CYCLES):
     (the filter's integral preset in 2^-24 fine code). The filter is the logic's nominal gear with
     its rounding and clamps, two cycles of latency, and the MASH residue from reset cancelled with
     tdc_gain. The preset error is the one the converter reads on the first window.
+
+    With a converter (code(window_ps) in fine LSB), the model follows FB on the waveform and reads it
+    through that converter. presets then holds preset_fb_ps (FB after the target on the first
+    window), target_ps and target_lsb (the logic's phase target), and the readings are rounded to
+    whole LSB as the logic logs them.
     """
     band = int(_preset(presets, "band"))
     fine_preset = int(_preset(presets, "fine"))
@@ -81,6 +125,11 @@ def model_response(fit, presets, cycles=AGREEMENT_CYCLES):
     norm = FREF_HZ / (fine_step * tdc_gain)
     residue = reset_residue(n_frac, cycles + LATENCY_CYCLES + 1)
 
+    if converter is not None:
+        target = _preset(presets, "target_ps") * 1e-12
+        target_lsb = _preset(presets, "target_lsb")
+        error = _preset(presets, "preset_fb_ps") * 1e-12
+
     # Phase error of FB against the lock target in s, with the MASH residue taken out.
     phase = error
     codes = [fine_preset] * LATENCY_CYCLES
@@ -88,9 +137,13 @@ def model_response(fit, presets, cycles=AGREEMENT_CYCLES):
     for cycle in range(cycles):
         period = 1 / fit.frequency(band, codes[-LATENCY_CYCLES], temp_c)
         fb = phase + residue[cycle] * period
-        reading = math.floor(fb / lsb + 0.5)
+        if converter is None:
+            reading = math.floor(fb / lsb + 0.5)
+        else:
+            reading = converter.code((target + fb) * 1e12) - target_lsb
         corrected = reading - residue[cycle] * tdc_gain
-        readings.append(corrected * lsb * 1e12)
+        logged = corrected if converter is None else math.floor(corrected + 0.5)
+        readings.append(logged * lsb * 1e12)
 
         step = corrected * norm
         integral = min(max(integral + NOMINAL.ki * step, -fine_preset), 255 - fine_preset)
