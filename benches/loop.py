@@ -215,6 +215,11 @@ def converter_transfer(run, windows_ps):
     """Single conversions of each window with the tdc_window deck, SWEEP_PROCESSES decks at once."""
     def convert(window_ps):
         deck = deck_from("tdc_window.sp", {"window_ps": f"{window_ps:.2f}"})
+        # Breakpoints closer than 1 ps are merged. Without it a 322.1 ps window cut the step to
+        # 2.5e-24 s at 3.85 ns, and with 10 fs the same window stopped at its last point.
+        deck, found = re.subn(r"(?m)^\.options method=trap klu\s*$", ".options method=trap klu minbreak=1p", deck)
+        if found != 1:
+            raise BenchError("tdc_window.sp has no .options line for trapezoidal integration")
         return window_code(ngspice(run, deck, f"tdc_sweep_{window_ps:.2f}"))
 
     with ThreadPoolExecutor(max_workers=SWEEP_PROCESSES) as pool:

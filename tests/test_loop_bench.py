@@ -1,9 +1,14 @@
+import math
 import os
+import re
 import struct
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -200,6 +205,104 @@ def test_raw_file_that_is_short_or_missing_fails(tmp_path):
         loop.read_raw_last(path)
     with pytest.raises(loop.BenchError):
         loop.read_raw_last(tmp_path / "none.raw")
+
+
+# CONVERTER SWEEP
+
+def window_values(**changes):
+    values = {"sign": 0.0, "ovf": 0.0, "cnt": 0.0, "ph": 1365.0, "fl": 3.0, "stage_ps": 10.39}
+    values.update(changes)
+    return values
+
+
+def test_window_code_decodes_the_printed_word():
+    assert loop.window_code(window_values()) == 102
+    assert loop.window_code(window_values(cnt=1.0)) == 102 + 104
+    assert loop.window_code(window_values(cnt=1.0, ph=5460.0)) == 110
+
+
+@pytest.mark.parametrize("changes", [{"ph": 1365.5}, {"fl": 8.0}, {"cnt": math.nan}])
+def test_garbled_window_word_fails(changes):
+    with pytest.raises((loop.BenchError, loop.tdc.ConverterError)):
+        loop.window_code(window_values(**changes))
+
+
+def test_window_word_with_a_bit_missing_fails():
+    values = window_values()
+    del values["fl"]
+    with pytest.raises(loop.BenchError):
+        loop.window_code(values)
+
+
+def test_sweep_covers_the_visited_windows_a_quarter_stage_apart():
+    windows = loop.sweep_windows([300.0, 320.0, 310.0], 10.0)
+    assert windows[0] == pytest.approx(280.0)
+    assert windows[-1] == pytest.approx(340.0)
+    assert np.diff(windows) == pytest.approx([2.5] * 24)
+
+
+@pytest.mark.parametrize("visited, stage", [([], 10.0), ([300.0], 0.0), ([300.0, 900.0], 10.0)])
+def test_sweep_without_a_sensible_range_fails(visited, stage):
+    with pytest.raises(loop.BenchError):
+        loop.sweep_windows(visited, stage)
+
+
+def test_transfer_keeps_the_window_order_and_runs_three_decks_at_once(tmp_path, monkeypatch):
+    running, most = [], []
+    lock = threading.Lock()
+
+    def fake_ngspice(run, deck, name):
+        window = float(re.search(r"window_ps=([0-9.]+)", deck).group(1))
+        assert "minbreak=1p" in deck
+        with lock:
+            running.append(name)
+            most.append(len(running))
+        time.sleep(0.02 * (window % 3))
+        with lock:
+            running.remove(name)
+        # cnt counts two stages of 4 LSB each 104 LSB, so a 100 ps step moves the code by one cnt
+        return window_values(cnt=float(round((window - 200.0) / 100.0)))
+
+    monkeypatch.setattr(loop, "ngspice", fake_ngspice)
+    windows = [200.0, 300.0, 400.0, 500.0, 600.0]
+    transfer = loop.converter_transfer(tmp_path, windows)
+    assert list(transfer.codes) == [102, 206, 310, 414, 518]
+    assert max(most) <= loop.SWEEP_PROCESSES
+
+
+def test_sweep_with_a_garbled_word_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "ngspice", lambda run, deck, name: window_values(
+        ph=1365.5 if "window_ps=300.00" in deck else 1365.0))
+    with pytest.raises(loop.BenchError):
+        loop.converter_transfer(tmp_path, [200.0, 300.0])
+
+
+# FINISHED RUN
+
+def test_registers_and_logged_figures_of_a_finished_run(tmp_path):
+    (tmp_path / "presets.txt").write_text("BAND 47\nFINE 174\nTDC_GAIN 17753\nPHASE_TARGET 924\nINTEGRAL -7592371\n")
+    (tmp_path / "dco_b47_f128.log").write_text("Note: x\nfreq_hz = 5.5e+09\n")
+    (tmp_path / "dco_b47_f192.log").write_text("freq_hz = 5.6e9\n")
+    (tmp_path / "dco_settled_b47_f174.log").write_text("freq_hz = 5.56e9\nfreq_hz = 5.55e9\n")
+    band, fine, fine_hz, fine_step, registers = loop.finished_presets(tmp_path)
+    assert (band, fine, registers["INTEGRAL"]) == (47, 174, -7592371)
+    assert fine_hz == pytest.approx(5.55e9)
+    assert fine_step == pytest.approx(0.1e9 / 64)
+
+
+@pytest.mark.parametrize("text", ["BAND 47\nFINE x\n", "BAND 47\n", "BAND 47 1\n"])
+def test_garbled_presets_fail(tmp_path, text):
+    (tmp_path / "presets.txt").write_text(text)
+    with pytest.raises(loop.BenchError):
+        loop.read_registers(tmp_path / "presets.txt")
+
+
+def test_missing_figure_fails(tmp_path):
+    (tmp_path / "deck.log").write_text("freq = 5e9\n")
+    with pytest.raises(loop.BenchError):
+        loop.logged_figure(tmp_path / "deck.log", "freq_hz")
+    with pytest.raises(loop.BenchError):
+        loop.logged_figure(tmp_path / "none.log", "freq_hz")
 
 
 # CORNERS

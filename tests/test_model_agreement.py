@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from adpll.model.agreement import AgreementError, model_response, reset_residue, step_error_pct
+from adpll.model.agreement import (AgreementError, ConverterTransfer, OffsetConverter, model_response,
+                                   reset_residue, step_error_pct)
 from adpll.model.linear import NOMINAL
 
 FREF = 250e6
@@ -96,6 +97,72 @@ def test_missing_preset_fails(name):
 def test_garbled_preset_fails():
     with pytest.raises(AgreementError):
         model_response(LinearRing(), presets(fine_step_hz="fast"))
+
+
+# CONVERTER TRANSFER
+
+def test_transfer_steps_midway_between_measured_windows():
+    transfer = ConverterTransfer([100.0, 102.5, 105.0, 107.5], [40, 41, 43, 44])
+    assert [transfer.code(window) for window in (100.0, 101.2, 101.3, 103.6, 104.5, 107.5)] == [40, 40, 41, 42, 43, 44]
+
+
+@pytest.mark.parametrize("windows, codes", [
+    ([100.0, 100.0, 105.0], [40, 41, 42]),
+    ([105.0, 100.0], [42, 40]),
+    ([100.0, 102.5], [40, 40.5]),
+    ([100.0, math.nan], [40, 41]),
+    ([100.0, 102.5, 105.0], [40, 41]),
+    ([100.0], [40]),
+])
+def test_garbled_transfer_fails(windows, codes):
+    with pytest.raises(AgreementError):
+        ConverterTransfer(windows, codes)
+
+
+def test_window_outside_the_transfer_fails():
+    transfer = ConverterTransfer([100.0, 102.5], [40, 41])
+    with pytest.raises(AgreementError):
+        transfer.code(99.9)
+
+
+def transfer_presets(**changes):
+    # 300 ps is exactly 120 LSB of 2.5 ps, so an ideal converter reads the target on a whole code.
+    values = presets(stage_ps=10.0, preset_fb_ps=30.0, target_ps=300.0, target_lsb=120.0)
+    values.update(changes)
+    return values
+
+
+def test_ideal_transfer_gives_the_ideal_model_rounded_as_logged():
+    ideal = model_response(LinearRing(), transfer_presets())
+    windows = np.arange(150.0, 450.01, 0.5)
+    transfer = ConverterTransfer(windows, np.floor(windows / 2.5 + 0.5))
+    through = model_response(LinearRing(), transfer_presets(), converter=transfer)
+    assert through == pytest.approx(np.floor(ideal / 2.5 + 0.5) * 2.5, abs=1e-9)
+
+
+def test_a_converter_reading_short_shifts_the_first_reading_and_the_lock():
+    short = OffsetConverter(10.0, -10.0)
+    response = model_response(LinearRing(), transfer_presets(), cycles=60, converter=short)
+    assert response[0] == pytest.approx(20.0)
+    assert abs(response[-10:]).max() < 4.0
+    # the loop settles where the converter reads the target, so FB ends 10 ps late on the waveform
+    settled = np.array(short.windows_ps[-10:]) - 300.0
+    assert abs(np.median(settled) - 10.0) < 4.0
+
+
+def test_offset_converter_keeps_the_windows_it_reads():
+    converter = OffsetConverter(10.4, -35.0)
+    assert converter.code(300.0) == 102
+    assert converter.code(365.0) == 127
+    assert converter.windows_ps == [300.0, 365.0]
+
+
+@pytest.mark.parametrize("name", ["preset_fb_ps", "target_ps", "target_lsb"])
+def test_transfer_model_without_its_presets_fails(name):
+    values = transfer_presets()
+    del values[name]
+    with pytest.raises(AgreementError):
+        model_response(LinearRing(), values, converter=OffsetConverter(10.0, 0.0))
 
 
 # MEASURE
