@@ -98,7 +98,7 @@ The loop bench at tt runs every block as transistors with the logic in the loop:
 | loop_held_error (own): mean error of the last two 16-cycle halves | within ±2 fine LSB | +1.75 and +0.06 | transistors |
 | agreement: model against the loop, first 25 cycles | at most 20% | 34.8% (missed), model on the converter's swept transfer | model and transistors |
 
-The run took 3,528 CPU-seconds with 1,083 FinFETs in its blocks and 100 in kit cells. That is too long to share CI's 75 minutes, so CI runs the same bench for 14 cycles after release (`loop_cycles` in `signoff/adpll.toml`), which gives the count, the sign, the hold and the saturated readings, and `make sim` runs all 45. `lock_typical`, `loop_held_error` and `agreement` need 25 or 32 cycles, so they stay in `signoff/pending`. The loop read +33.8 ps on its first window, where the plan put FB 65.9 ps after the 300 ps target, because the converter reads a window 35.0 ps short at tt. Before the MASH's start was fixed, FB kept the reset modulus for two windows that the residue did not count, and the loop read a kick of about -72 ps that wound the integrator, which left -3.38 and +3.06 fine LSB held at commit 8c8932a. The agreement figure was recomputed from this run's files with `-D loop_reuse=build/signoff/loop45/spec/loop/tt` at commit f82af0a, which runs no transient. In that mode the bench sweeps single conversions of `tdc_window` over the windows the model visits, a quarter stage apart, and the model reads every window through that transfer and starts from the held loop's open-loop frequency. The model then gives exactly the loop's reading on 19 of the 25 cycles, but two windows that lie within a sweep step of a 7 LSB step of the transfer read 20.8 and 18.2 ps low, so the row still misses (`doc/failures.rst`). `doc/lock_tt.png` shows this run. At ss and ff the bench runs no transistor loop and says so.
+The run took 3,528 CPU-seconds with 1,083 FinFETs in its blocks and 100 in kit cells. That is too long to share CI's 75 minutes, so CI runs the same bench for 14 cycles after release (`loop_cycles` in `signoff/adpll.toml`), which gives the count, the sign, the hold and the saturated readings, and `make sim` runs all 45. `lock_typical`, `loop_held_error` and `agreement` need 25 or 32 cycles, so they stay in `signoff/pending`. The loop read +33.8 ps on its first window, where the plan put FB 65.9 ps after the 300 ps target, because the converter reads a window 35.0 ps short at tt. Before the MASH's start was fixed, FB kept the reset modulus for two windows that the residue did not count, and the loop read a kick of about -72 ps that wound the integrator, which left -3.38 and +3.06 fine LSB held at commit 8c8932a. The agreement figure was recomputed from this run's files with `-D loop_reuse=build/signoff/loop45/spec/loop/tt` at commit f82af0a, which runs no transient. In that mode the bench sweeps single conversions of `tdc_window` over the windows the model visits, a quarter stage apart, and the model reads every window through that transfer and starts from the held loop's open-loop frequency. The model then gives exactly the loop's reading on 19 of the 25 cycles, but two windows that lie within a sweep step of a 7 LSB step of the transfer read 20.8 and 18.2 ps low, so the row still misses (`doc/failures.rst`). Since that commit a full settling run also runs the sweep, so `make sim` takes about 7,100 CPU-seconds. `doc/lock_tt.png` shows this run. At ss and ff the bench runs no transistor loop and says so.
 
 ### Planted faults
 
