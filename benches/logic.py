@@ -42,8 +42,9 @@ def plant_setup(options):
     stage = float(options.pop("stage_delay_ps", 10.4))
     arguments = {"stage_delay_ps": stage}
     frequency = plant.analytic_frequency
-    if "scale" in options:
-        frequency = functools.partial(plant.scaled_frequency, scale=float(options.pop("scale")))
+    if "scale" in options or "temp_coefficient" in options:
+        frequency = functools.partial(plant.scaled_frequency, scale=float(options.pop("scale", 1.0)),
+                                      temp_coefficient=float(options.pop("temp_coefficient", -3.0e-4)))
         arguments["frequency"] = frequency
     edges = plant.uniform_zone_edges(stage)
     if "slow_stage" in options:

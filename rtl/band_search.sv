@@ -100,9 +100,12 @@ module band_search #(
   logic [9:0]          down_steps [16];
   logic [20:0]         n_ratio;
   logic signed [22:0]  difference;
-  logic signed [18:0]  fine_target;          // 8 fraction bits
+  logic signed [20:0]  fine_target;          // 8 fraction bits
   logic [7:0]          fine_reference;
-  logic [1:0]          adjust_count;
+  logic [2:0]          adjust_count;
+  logic                centre;               // wake or retune: aim at mid-bank
+  logic                stepped_up, stepped_down;
+  logic signed [20:0]  high_limit, low_limit;
   logic [3:0]          lookup;
 
   assign n_ratio    = n_target[24:4];
@@ -118,6 +121,14 @@ module band_search #(
   assign step_up   = up_steps[step_index];
   assign step_down = down_steps[step_index];
   assign lookup    = clamp_index(preset_band, base);
+
+  // A wake or retune extrapolates the fine step over several bands, and at ff after 60 C the code
+  // landed up to 34 codes from the channel. Its band is therefore chosen to put the fine code within
+  // half a step of mid-bank, not merely inside the step thresholds.
+  assign high_limit = centre ? $signed(21'(128 * 256)) + $signed({6'd0, up_steps[lookup], 5'd0})
+                             : $signed(21'(FINE_HIGH * 256));
+  assign low_limit  = centre ? $signed(21'(128 * 256)) - $signed({6'd0, down_steps[clamp_index(preset_band - 6'd1, base)], 5'd0})
+                             : $signed(21'(FINE_LOW * 256));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -154,6 +165,9 @@ module band_search #(
       fine_target     <= '0;
       fine_reference  <= '0;
       adjust_count    <= '0;
+      centre          <= 1'b0;
+      stepped_up      <= 1'b0;
+      stepped_down    <= 1'b0;
       divide_start    <= 1'b0;
       dividend        <= '0;
       divisor         <= '0;
@@ -188,6 +202,7 @@ module band_search #(
                 ratio          <= ratio_found;
                 preset_band    <= band_found;
                 fine_reference <= 8'd128;
+                centre         <= 1'b0;
                 state          <= ADJUST;
               end
               default: begin
@@ -195,6 +210,7 @@ module band_search #(
                 measure_fine   <= fine_now;
                 preset_band    <= band_now;
                 fine_reference <= fine_now;
+                centre         <= 1'b1;
                 length         <= 7'd32;
                 resume         <= ADJUST;
                 count          <= '0;
@@ -332,7 +348,9 @@ module band_search #(
 
         // CHANNEL PRESET
         // The fine code that meets the channel from a known count, stepped by the learnt band steps
-        // until it lies between the step thresholds.
+        // until it lies between the step thresholds. A wake after 60 C at ff lands about 290 codes
+        // from its held code, four band steps there, so the correction reaches 1,024 codes and up to
+        // seven steps.
         ADJUST: begin
           dividend     <= 48'(difference[22] ? -difference : difference) << 15;
           divisor      <= 48'(delta == '0 ? 22'd1 : delta);
@@ -343,24 +361,28 @@ module band_search #(
         ADJUST_DIVIDE:
           if (divide_done) begin
             fine_target  <= difference[22]
-                          ? $signed({3'd0, fine_reference, 8'd0}) - $signed(19'(quotient > 48'd65535 ? 48'd65535 : quotient))
-                          : $signed({3'd0, fine_reference, 8'd0}) + $signed(19'(quotient > 48'd65535 ? 48'd65535 : quotient));
+                          ? $signed({5'd0, fine_reference, 8'd0}) - $signed(21'(quotient > 48'h3FFFF ? 48'h3FFFF : quotient))
+                          : $signed({5'd0, fine_reference, 8'd0}) + $signed(21'(quotient > 48'h3FFFF ? 48'h3FFFF : quotient));
             adjust_count <= '0;
+            stepped_up   <= 1'b0;
+            stepped_down <= 1'b0;
             state        <= ADJUST_STEP;
           end
 
         ADJUST_STEP: begin
-          if (fine_target > $signed(19'(FINE_HIGH * 256)) && preset_band != 6'd63 && adjust_count != 2'd3) begin
-            fine_target  <= fine_target - $signed({3'd0, up_steps[lookup], 6'd0});
+          if (fine_target > high_limit && !stepped_down && preset_band != 6'd63 && adjust_count != 3'd7) begin
+            fine_target  <= fine_target - $signed({5'd0, up_steps[lookup], 6'd0});
             preset_band  <= preset_band + 6'd1;
-            adjust_count <= adjust_count + 2'd1;
-          end else if (fine_target < $signed(19'(FINE_LOW * 256)) && preset_band != 6'd0 && adjust_count != 2'd3) begin
-            fine_target  <= fine_target + $signed({3'd0, down_steps[clamp_index(preset_band - 6'd1, base)], 6'd0});
+            adjust_count <= adjust_count + 3'd1;
+            stepped_up   <= 1'b1;
+          end else if (fine_target < low_limit && !stepped_up && preset_band != 6'd0 && adjust_count != 3'd7) begin
+            fine_target  <= fine_target + $signed({5'd0, down_steps[clamp_index(preset_band - 6'd1, base)], 6'd0});
             preset_band  <= preset_band - 6'd1;
-            adjust_count <= adjust_count + 2'd1;
+            adjust_count <= adjust_count + 3'd1;
+            stepped_down <= 1'b1;
           end else begin
-            fail        <= fine_target < 0 || fine_target > $signed(19'(255 * 256));
-            preset_fine <= fine_target < 0 ? 16'd0 : fine_target > $signed(19'(255 * 256)) ? 16'(255 * 256)
+            fail        <= fine_target < 0 || fine_target > $signed(21'(255 * 256));
+            preset_fine <= fine_target < 0 ? 16'd0 : fine_target > $signed(21'(255 * 256)) ? 16'(255 * 256)
                          : 16'(fine_target);
             state       <= FINISH;
           end

@@ -86,12 +86,33 @@ module subzone_fill #(
   logic [5:0]         step, zone_at;
   logic [12:0]        zone_base;               // window_low mod 52, reduced a step a cycle
 
+  // VISITED ZONES
+  // Where half a ring period is longer than the oscillator period (the converter at ss), one sweep
+  // crosses only part of the window. Only zones crossed whole count, that is zones visited with both
+  // neighbours visited, and the others keep their entries. A zone is visited when its time exceeds
+  // 1/256 of the total, about a fifth of a mean zone.
+  logic [5:0]         zone_before_at, zone_after_at;
+  logic               counted;
+  logic [5:0]         zones, rank;             // zones counted, and counted zones passed in the entry walk
+  logic signed [33:0] counted_total;
+
+  function automatic logic visited(input logic signed [27:0] width, input logic signed [33:0] sum);
+    return 34'(width) > (sum >>> 8);
+  endfunction
+
+  assign zone_before_at = zone_at == 6'd0 ? 6'(ZONES - 1) : zone_at - 6'd1;
+  assign zone_after_at  = zone_at == 6'(ZONES - 1) ? 6'd0 : zone_at + 6'd1;
+  assign counted        = visited(widths[zone_before_at], total) && visited(widths[zone_at], total)
+                       && visited(widths[zone_after_at], total);
+
   // ENTRY
-  // entry_i = 8 (i - 25) - (416 prefix_i + 208 width_i - 8 sum of prefixes) / total
+  // Over the C counted zones, with j the rank of a zone among them and sums over counted zones only:
+  // entry_j = 8 (j + 1) - 4 C - (4 C (2 prefix_j + width_j) - 8 sum of prefixes) / total.
+  // With every zone counted this is 8 (i - 25) - (416 prefix_i + 208 width_i - 8 sum of prefixes) / total.
   logic signed [47:0] numerator, partial;     // registered
   logic signed [15:0] ideal, value;
 
-  assign ideal = 16'(32'sd8 * (32'(step) - 32'sd25));
+  assign ideal = 16'(32'sd8 * ($signed({26'd0, rank}) + 32'sd1) - 32'sd4 * $signed({26'd0, zones}));
   assign value = numerator[47] ? ideal + 16'(quotient) : ideal - 16'(quotient);
 
   always_ff @(posedge clk or negedge rst_n)
@@ -124,6 +145,9 @@ module subzone_fill #(
       loop_step    <= '0;
       numerator    <= '0;
       partial      <= '0;
+      zones        <= '0;
+      rank         <= '0;
+      counted_total <= '0;
       zone_before      <= '0;
       before_in_window <= 1'b0;
       for (int k = 0; k < ZONES; k++) widths[k] <= '0;
@@ -192,11 +216,13 @@ module subzone_fill #(
               fine_sum <= '0;
               sweep    <= sweep + 3'd1;
               if (sweep == 3'(SWEEPS - 1)) begin
-                step       <= '0;
-                zone_at    <= 6'(zone_base);
-                prefix     <= '0;
-                prefix_sum <= '0;
-                state      <= PREFIX;
+                step          <= '0;
+                zone_at       <= 6'(zone_base);
+                prefix        <= '0;
+                prefix_sum    <= '0;
+                zones         <= '0;
+                counted_total <= '0;
+                state         <= PREFIX;
               end
             end else begin
               fine_sum <= fine_sum + 18'(fine_used);
@@ -212,23 +238,34 @@ module subzone_fill #(
 
         // SUM OF PREFIXES
         PREFIX: begin
-          prefix_sum <= prefix_sum + 40'(prefix);
-          prefix     <= prefix + 34'(widths[zone_at]);
-          zone_at    <= zone_at == 6'(ZONES - 1) ? 6'd0 : zone_at + 6'd1;
+          if (counted) begin
+            prefix_sum    <= prefix_sum + 40'(prefix);
+            prefix        <= prefix + 34'(widths[zone_at]);
+            counted_total <= counted_total + 34'(widths[zone_at]);
+            zones         <= zones + 6'd1;
+          end
+          zone_at <= zone_after_at;
           if (step == 6'(ZONES - 1)) begin
             step    <= '0;
             zone_at <= 6'(zone_base);
             prefix  <= '0;
+            rank    <= '0;
             state   <= ENTRY;
           end else
             step <= step + 6'd1;
         end
 
-        // The numerator is built over three cycles to keep each path to one adder.
-        ENTRY: begin
-          partial <= 48'sd416 * 48'(prefix) + 48'sd208 * 48'(widths[zone_at]);
-          state   <= ENTRY_SUM;
-        end
+        // The numerator is built over three cycles to keep each path to one adder. A zone that is
+        // not counted is passed over in one cycle and its entry is not written.
+        ENTRY:
+          if (counted) begin
+            partial <= $signed({40'd0, zones, 2'b00}) * (48'sd2 * 48'(prefix) + 48'(widths[zone_at]));
+            state   <= ENTRY_SUM;
+          end else begin
+            zone_at <= zone_after_at;
+            step    <= step + 6'd1;
+            if (step == 6'(ZONES - 1)) state <= GAIN;
+          end
 
         ENTRY_SUM: begin
           numerator <= partial - 48'sd8 * 48'(prefix_sum);
@@ -236,8 +273,8 @@ module subzone_fill #(
         end
 
         ENTRY_START: begin
-          dividend     <= 48'(numerator[47] ? -numerator : numerator) + 48'(total >>> 1);
-          divisor      <= 48'(total <= 0 ? 34'sd1 : total);
+          dividend     <= 48'(numerator[47] ? -numerator : numerator) + 48'(counted_total >>> 1);
+          divisor      <= 48'(counted_total <= 0 ? 34'sd1 : counted_total);
           divide_start <= 1'b1;
           state        <= ENTRY_DIVIDE;
         end
@@ -248,7 +285,8 @@ module subzone_fill #(
             index  <= zone_at;
             entry  <= value > 16'sd127 ? 8'sd127 : value < -16'sd127 ? -8'sd127 : 8'(value);
             prefix  <= prefix + 34'(widths[zone_at]);
-            zone_at <= zone_at == 6'(ZONES - 1) ? 6'd0 : zone_at + 6'd1;
+            rank    <= rank + 6'd1;
+            zone_at <= zone_after_at;
             if (step == 6'(ZONES - 1))
               state <= GAIN;
             else begin
@@ -258,11 +296,11 @@ module subzone_fill #(
           end
 
         // GAIN FROM THE SPAN
-        // The window covers half a ring period, 52 fine LSB, so the gain is 52 * 4 sweeps over the
-        // weights that crossed it, in units of the present gain.
+        // Each counted zone is one fine LSB, so the gain is C * 4 sweeps over the weights that
+        // crossed the counted zones, in units of the present gain.
         GAIN: begin
-          dividend     <= (48'(gain) * 48'(52 * SWEEPS)) << 14;
-          divisor      <= 48'(total >>> 4);
+          dividend     <= (48'(gain) * 48'(zones) * 48'(SWEEPS)) << 14;
+          divisor      <= 48'(counted_total >>> 4);
           divide_start <= 1'b1;
           state        <= GAIN_DIVIDE;
         end

@@ -34,9 +34,9 @@ def analytic_frequency(band, fine, temp_c, top_hz=10.3e9, band_ps=4.36, fine_ps=
     return 1e12 / period_ps * (1.0 + temp_coefficient * (temp_c - 25.0))
 
 
-def scaled_frequency(band, fine, temp_c, scale=1.0):
+def scaled_frequency(band, fine, temp_c, scale=1.0, temp_coefficient=-3.0e-4):
     """The analytic curve scaled by a process factor, for slow and fast rings."""
-    return scale * analytic_frequency(band, fine, temp_c)
+    return scale * analytic_frequency(band, fine, temp_c, temp_coefficient=temp_coefficient)
 
 
 def uniform_zone_edges(stage_delay_ps):

@@ -92,8 +92,8 @@ kind = "wake"
 n_ratio = 22.2
 cycles = 19000
 standby = [[17000, 17500]]
-# This start phase closes the loop about 10 UI from its lock point after the 60 C change.
-wake_fb_ps = [2250.0]
+# This start phase closes the loop about 12 UI from its lock point after the 60 C change.
+wake_fb_ps = [450.0]
 min_wake_error_ui = 9.0
 plant = {temperature = [[17100, 25.0], [17400, 85.0]]}
 
@@ -131,3 +131,24 @@ n_ratio = 22.2
 ramp_start = 17000
 cycles = 45000
 plant = {temperature = [[17000, 25.0], [42000, 105.0]]}
+
+[[case]]
+name = "wake_four_bands"
+kind = "wake"
+n_ratio = 22.2
+cycles = 19000
+standby = [[17000, 17500]]
+wake_fb_ps = [2250.0]
+# A ring that slows by 0.15% a degree wakes 9% below the channel after 60 C, about 550 fine codes
+# and four band steps away.
+plant = {temp_coefficient = -1.5e-3, temperature = [[17100, 25.0], [17400, 85.0]]}
+
+[[case]]
+name = "fill_short_period"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+table_limit = 0.25
+# Half the converter's ring period (13 stages of 15 ps) is longer than the oscillator period on the
+# fill channel (182 ps), so three or four zones are never crossed.
+plant = {stage_delay_ps = 15.0}
