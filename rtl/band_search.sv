@@ -40,9 +40,11 @@ module band_search #(
   localparam logic [1:0] CHECK  = 2'd2;
 
   localparam int SETTLE_CYCLES = 4;
+  localparam int FINE_MID      = (FINE_LOW + FINE_HIGH) / 2;
+  localparam int STEP_CYCLES   = 24;   // each band step count, three a band in the time of two 64-cycle counts
 
   typedef enum logic [4:0] {
-    IDLE, SAR, SAR_LAST, SAR_NEXT, FINE_LOW_CODE, FINE_HIGH_CODE, STEP_LOW, STEP_HIGH, STEP_UP_DIVIDE,
+    IDLE, SAR, SAR_LAST, SAR_NEXT, FINE_LOW_CODE, FINE_HIGH_CODE, STEP_LOW, STEP_MID, STEP_HIGH, STEP_UP_DIVIDE,
     STEP_DOWN_DIVIDE, ADJUST, ADJUST_DIVIDE, ADJUST_STEP, MEASURE_SETTLE, MEASURE_START, MEASURE_RUN,
     MEASURE_PRODUCT, MEASURE_START_DIVIDE, MEASURE_DIVIDE, FINISH
   } state_t;
@@ -95,6 +97,9 @@ module band_search #(
   logic [2:0]          bit_index;
   logic [5:0]          band_found;
   logic [21:0]         ratio_low, ratio_found, ratio_64, ratio_low_prev, ratio_high_prev, ratio_high;
+  logic [21:0]         ratio_mid, ratio_mid_prev;
+  logic                up_lower, down_upper;  // the step lands in the other half of the bank
+  logic signed [9:0]   trim;                 // shared correction of every learnt step, 2 fraction bits
   logic [4:0]          step_count;
   logic [9:0]          up_steps [16];
   logic [9:0]          down_steps [16];
@@ -118,8 +123,18 @@ module band_search #(
     return 4'(band_value - first);
   endfunction
 
-  assign step_up   = up_steps[step_index];
-  assign step_down = down_steps[step_index];
+  // IN-LOCK STEPS
+  // The learnt steps hold each boundary at the cold-start temperature. The band step in fine codes
+  // shrinks by about 6% from -40 to 105 C at tt, and each boundary is crossed once in a ramp, so the
+  // refinement after every in-lock step sets one trim that all boundaries share.
+  logic signed [10:0] trimmed_up, trimmed_down, trim_up, trim_down;
+
+  assign trimmed_up   = $signed({1'b0, up_steps[step_index]}) + 11'(trim);
+  assign trimmed_down = $signed({1'b0, down_steps[step_index]}) + 11'(trim);
+  assign step_up      = trimmed_up < 0 ? 10'd0 : 10'(trimmed_up);
+  assign step_down    = trimmed_down < 0 ? 10'd0 : 10'(trimmed_down);
+  assign trim_up      = $signed({1'b0, refine_value}) - $signed({1'b0, up_steps[refine_index]});
+  assign trim_down    = $signed({1'b0, refine_value}) - $signed({1'b0, down_steps[refine_index]});
   assign lookup    = clamp_index(preset_band, base);
 
   // A wake or retune extrapolates the fine step over several bands, and at ff after 60 C the code
@@ -160,6 +175,11 @@ module band_search #(
       ratio_64        <= '0;
       ratio_low_prev  <= '0;
       ratio_high_prev <= '0;
+      ratio_mid       <= '0;
+      ratio_mid_prev  <= '0;
+      up_lower        <= 1'b0;
+      down_upper      <= 1'b0;
+      trim            <= '0;
       ratio_high      <= '0;
       step_count      <= '0;
       fine_target     <= '0;
@@ -179,8 +199,8 @@ module band_search #(
       done         <= 1'b0;
       divide_start <= 1'b0;
 
-      if (refine_up)   up_steps[refine_index]   <= refine_value;
-      if (refine_down) down_steps[refine_index] <= refine_value;
+      if (refine_up)   trim <= trim_up > 11'sd511 ? 10'sd511 : trim_up < -11'sd512 ? -10'sd512 : 10'(trim_up);
+      if (refine_down) trim <= trim_down > 11'sd511 ? 10'sd511 : trim_down < -11'sd512 ? -10'sd512 : 10'(trim_down);
 
       case (state)
         IDLE:
@@ -282,6 +302,7 @@ module band_search #(
             base         <= band_found < 6'd8 ? 6'd0 : band_found > 6'd55 ? 6'd47 : band_found - 6'd8;
             measure_band <= band_found < 6'd8 ? 6'd0 : band_found > 6'd55 ? 6'd47 : band_found - 6'd8;
             measure_fine <= 8'(FINE_LOW);
+            length       <= 7'(STEP_CYCLES);
             step_count   <= '0;
             resume       <= STEP_LOW;
             count        <= '0;
@@ -290,10 +311,21 @@ module band_search #(
         end
 
         // BAND STEPS
-        // Each band is counted at both step thresholds. The step up from band b at FINE_HIGH lands
-        // where band b+1 reaches the same frequency, and the step down from b+1 at FINE_LOW likewise.
+        // Each band is counted at both step thresholds and at mid-bank. The step up from band b at
+        // FINE_HIGH lands where band b+1 reaches the same frequency, and the step down from b+1 at
+        // FINE_LOW likewise in band b. The landing is placed along the half of the bank that holds it,
+        // because across the whole span from FINE_LOW to FINE_HIGH the varactors' curvature put it
+        // about 3 codes off at tt.
         STEP_LOW: begin
           ratio_low    <= ratio;
+          measure_fine <= 8'(FINE_MID);
+          resume       <= STEP_MID;
+          count        <= '0;
+          state        <= MEASURE_SETTLE;
+        end
+
+        STEP_MID: begin
+          ratio_mid    <= ratio;
           measure_fine <= 8'(FINE_HIGH);
           resume       <= STEP_HIGH;
           count        <= '0;
@@ -304,6 +336,7 @@ module band_search #(
           ratio_high <= ratio;
           if (step_count == 5'd0) begin
             ratio_low_prev  <= ratio_low;
+            ratio_mid_prev  <= ratio_mid;
             ratio_high_prev <= ratio;
             step_count      <= 5'd1;
             measure_band    <= measure_band + 6'd1;
@@ -312,27 +345,48 @@ module band_search #(
             count           <= '0;
             if (measure_band == 6'd63) state <= FINISH;
             else                       state <= MEASURE_SETTLE;
+          end else if (ratio_high_prev >= ratio_mid) begin
+            up_lower     <= 1'b0;
+            dividend     <= 48'(4 * (FINE_HIGH - FINE_MID)) * 48'(ratio > ratio_high_prev ? ratio - ratio_high_prev : 22'd0);
+            divisor      <= 48'(ratio > ratio_mid ? ratio - ratio_mid : 22'd1);
+            divide_start <= 1'b1;
+            state        <= STEP_UP_DIVIDE;
           end else begin
-            dividend     <= 48'(768) * 48'(ratio > ratio_high_prev ? ratio - ratio_high_prev : 22'd0);
-            divisor      <= 48'(ratio > ratio_low ? ratio - ratio_low : 22'd1);
+            up_lower     <= 1'b1;
+            dividend     <= 48'(4 * (FINE_MID - FINE_LOW)) * 48'(ratio_high_prev > ratio_low ? ratio_high_prev - ratio_low : 22'd0);
+            divisor      <= 48'(ratio_mid > ratio_low ? ratio_mid - ratio_low : 22'd1);
             divide_start <= 1'b1;
             state        <= STEP_UP_DIVIDE;
           end
         end
 
+        // The quotient is the distance from FINE_HIGH, or in the lower half from FINE_LOW. The same
+        // holds for the step down from FINE_LOW and FINE_MID.
         STEP_UP_DIVIDE:
           if (divide_done) begin
-            up_steps[4'(step_count - 5'd1)] <= quotient > 48'd1023 ? 10'd1023 : 10'(quotient);
-            dividend     <= 48'(768) * 48'(ratio_low > ratio_low_prev ? ratio_low - ratio_low_prev : 22'd0);
-            divisor      <= 48'(ratio_high_prev > ratio_low_prev ? ratio_high_prev - ratio_low_prev : 22'd1);
+            up_steps[4'(step_count - 5'd1)] <= !up_lower ? (quotient > 48'd1023 ? 10'd1023 : 10'(quotient))
+                                             : quotient > 48'(4 * (FINE_HIGH - FINE_LOW)) ? 10'd0
+                                             : 10'(48'(4 * (FINE_HIGH - FINE_LOW)) - quotient);
             divide_start <= 1'b1;
             state        <= STEP_DOWN_DIVIDE;
+            if (ratio_low <= ratio_mid_prev) begin
+              down_upper <= 1'b0;
+              dividend   <= 48'(4 * (FINE_MID - FINE_LOW)) * 48'(ratio_low > ratio_low_prev ? ratio_low - ratio_low_prev : 22'd0);
+              divisor    <= 48'(ratio_mid_prev > ratio_low_prev ? ratio_mid_prev - ratio_low_prev : 22'd1);
+            end else begin
+              down_upper <= 1'b1;
+              dividend   <= 48'(4 * (FINE_HIGH - FINE_MID)) * 48'(ratio_low - ratio_mid_prev);
+              divisor    <= 48'(ratio_high_prev > ratio_mid_prev ? ratio_high_prev - ratio_mid_prev : 22'd1);
+            end
           end
 
         STEP_DOWN_DIVIDE:
           if (divide_done) begin
-            down_steps[4'(step_count - 5'd1)] <= quotient > 48'd1023 ? 10'd1023 : 10'(quotient);
+            down_steps[4'(step_count - 5'd1)] <= !down_upper ? (quotient > 48'd1023 ? 10'd1023 : 10'(quotient))
+                                               : quotient + 48'(4 * (FINE_MID - FINE_LOW)) > 48'd1023 ? 10'd1023
+                                               : 10'(quotient + 48'(4 * (FINE_MID - FINE_LOW)));
             ratio_low_prev  <= ratio_low;
+            ratio_mid_prev  <= ratio_mid;
             ratio_high_prev <= ratio_high;
             step_count      <= step_count + 5'd1;
             if (step_count == 5'd16 || measure_band == 6'd63)

@@ -210,8 +210,10 @@ module sequencer #(
   assign integral_code   = ($signed({32'd0, fine_preset}) <<< 24) + integral;
   assign step_error      = integral - integral_after;
   assign step_error_code = 12'(step_error >>> 22);
-  assign step_refined    = refining_up ? $signed({3'b000, step_used}) - 13'(step_error_code >>> 1)
-                                       : $signed({3'b000, step_used}) + 13'(step_error_code >>> 1);
+  // The whole correction is taken, because the step drifts with temperature between crossings and a
+  // damped update would lag it by a step's drift.
+  assign step_refined    = refining_up ? $signed({3'b000, step_used}) - 13'(step_error_code)
+                                       : $signed({3'b000, step_used}) + 13'(step_error_code);
 
   // COUNTERS AND FLAGS
   logic [12:0] count;

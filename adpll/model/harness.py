@@ -53,7 +53,8 @@ and, after the last cycle, the logic's learnt state:
     final_norm                NORM in use, fine codes per fine LSB
     final_integral            filter integral in fine codes
     final_step_base           band of the first learnt band step
-    final_step_up, final_step_down   the 16 learnt band steps in fine codes
+    final_step_up, final_step_down   the 16 band steps in use in fine codes, shared trim included
+    final_step_trim           the trim that the in-lock steps share, in fine codes
     final_fail_cause          calibration failure cause, bit 0 no band, 1 gain out of range, 2 overflow
     final_fill_widths         time the last fill's sweeps spent in each zone, in fine LSB at the gain before
     final_fill_gain           converter gain from the last fill, fine LSB per UI
@@ -293,6 +294,7 @@ async def scenario_run(dut):
         await Timer(2000, "ps")
 
     # FINAL STATE
+    trim = _value(dut.core.sequencing.search.trim, signed=True)
     final = {
         "final_table": [_value(dut.core.subzones.entry[k], signed=True) / 128.0
                         for k in range(52)],
@@ -302,8 +304,9 @@ async def scenario_run(dut):
         "final_norm": _value(dut.core.sequencing.norm) / 1024.0,
         "final_integral": _value(dut.core.filter.integral, signed=True) / 2.0**24,
         "final_step_base": _value(dut.core.sequencing.search.base),
-        "final_step_up": [_value(dut.core.sequencing.search.up_steps[k]) / 4.0 for k in range(16)],
-        "final_step_down": [_value(dut.core.sequencing.search.down_steps[k]) / 4.0 for k in range(16)],
+        "final_step_up": [(_value(dut.core.sequencing.search.up_steps[k]) + trim) / 4.0 for k in range(16)],
+        "final_step_down": [(_value(dut.core.sequencing.search.down_steps[k]) + trim) / 4.0 for k in range(16)],
+        "final_step_trim": trim / 4.0,
         "final_fail_cause": _value(dut.core.sequencing.fail_cause),
         "final_fill_widths": [_value(dut.core.sequencing.fill.widths[k], signed=True) / 2.0**22 for k in range(52)],
         "final_fill_gain": _value(dut.core.sequencing.fill.gain_out) / 256.0,
