@@ -59,11 +59,11 @@ Cold start runs after reset and after a START command. The steps are:
 
 The fill channel is N + 2^-10 with N the target's integer part, or 25 + 2^-10 for N = 26. A preset puts the integer part of the fine code in the fine preset and its fraction in the integral.
 
-Standby (STANDBY high while locked) turns off the bias, the oscillator and the converter and holds the band, the fine code, the integral, the gains and the table. When STANDBY falls, the bias and oscillator run for 100 ns, the converter gain is measured again, a 32-cycle frequency check at the held codes gives the fine correction and any band steps, and the loop closes at the acquisition gear with the correction in the integral.
+Standby (STANDBY high while locked) turns off the bias, the oscillator and the converter and holds the band, the fine code, the integral, the gains and the table. When STANDBY falls, the bias and oscillator run for 100 ns, the converter gain is measured again, a 32-cycle frequency check at the held codes gives the fine correction and any band steps, and the loop closes at the acquisition gear with the correction in the integral. The correction may reach 1,024 fine codes and seven band steps. After a wake or a retune the band is chosen so that the fine code lies within half a band step of 128, which leaves room for the loop to pull in where the fine step extrapolated over several bands is off.
 
 A RETUNE command, written after the new N, runs the same frequency check and close on the new channel. If the table was not sweeping before the retune, it is refreshed before LOCK: by a fill when the new channel is N + 2^-10, by 1,024 cycles of background LMS when the new channel sweeps the zones, and not at all on a channel that never sweeps.
 
-In lock, a band step is taken when the fine preset plus the integral reaches 224 or 32. The band moves by one and the integral by the learnt step for that boundary and direction, in the same cycle. The integral's movement over the next 256 cycles refines that step by half of it.
+In lock, a band step is taken when the fine preset plus the integral reaches 224 or 32. The band moves by one and the integral by the learnt step for that boundary and direction plus a shared trim, in the same cycle. The integral's movement over the next 256 cycles gives the step's error, and the trim is set so that the step just taken would have been exact. The trim is shared by every boundary because the band step in fine codes drifts with temperature (about 6% from -40 to 105 °C at tt) and a ramp crosses each boundary only once.
 
 Calibration fails (CAL_FAIL set, loop left open) when no band reaches the channel, when the gain window lies outside 1,024 to 2,560 fine LSB a REF period, or when a gain window overflows. CAL_FAIL holds until the next START.
 
@@ -119,7 +119,7 @@ Band search is a binary search over BAND at fine code 128 that keeps a band when
 
 The converter gain in fine LSB per UI is the gain window over 16 N, and NORM is fref / (fine step × converter gain). Both are recomputed for each channel.
 
-The table fill is a code-density measurement with the loop closed. The MASH runs its first stage alone, so FB sweeps once across one oscillator period every 1,024 cycles with an even density. Only readings in a window of 52 codes centred in the sweep count, so every zone is crossed exactly once a sweep. Each reading advances its sweep by the ramp (gain / 1,024 fine LSB) plus the loop's own phase, which is the fine code's deviation from its mean over the previous sweep divided by NORM. Each advance is shared between the zones of the two readings at its ends. After one sweep that sets the window and the mean, four sweeps are accumulated. The zone widths give the entries, with their mean removed, and their sum gives the converter gain.
+The table fill is a code-density measurement with the loop closed. The MASH runs its first stage alone, so FB sweeps once across one oscillator period every 1,024 cycles with an even density. Only readings in a window of 52 codes centred in the sweep count, so every zone is crossed exactly once a sweep. Each reading advances its sweep by the ramp (gain / 1,024 fine LSB) plus the loop's own phase, which is the fine code's deviation from its mean over the previous sweep divided by NORM. Each advance is shared between the zones of the two readings at its ends. After one sweep that sets the window and the mean, four sweeps are accumulated. A zone counts when it and both its neighbours were visited for more than 1/256 of the total time. The widths of the counted zones give their entries, with their mean removed, and their sum over the number of counted zones gives the converter gain. Zones that do not count keep their entries. This matters where half the converter's ring period is longer than the oscillator period (at ss), because a sweep then crosses only 48 of the 52 zones.
 
 Register map
 ------------

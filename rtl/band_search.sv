@@ -40,11 +40,9 @@ module band_search #(
   localparam logic [1:0] CHECK  = 2'd2;
 
   localparam int SETTLE_CYCLES = 4;
-  localparam int FINE_MID      = (FINE_LOW + FINE_HIGH) / 2;
-  localparam int STEP_CYCLES   = 24;   // each band step count, three a band in the time of two 64-cycle counts
 
   typedef enum logic [4:0] {
-    IDLE, SAR, SAR_LAST, SAR_NEXT, FINE_LOW_CODE, FINE_HIGH_CODE, STEP_LOW, STEP_MID, STEP_HIGH, STEP_UP_DIVIDE,
+    IDLE, SAR, SAR_LAST, SAR_NEXT, FINE_LOW_CODE, FINE_HIGH_CODE, STEP_LOW, STEP_HIGH, STEP_UP_DIVIDE,
     STEP_DOWN_DIVIDE, ADJUST, ADJUST_DIVIDE, ADJUST_STEP, MEASURE_SETTLE, MEASURE_START, MEASURE_RUN,
     MEASURE_PRODUCT, MEASURE_START_DIVIDE, MEASURE_DIVIDE, FINISH
   } state_t;
@@ -97,8 +95,6 @@ module band_search #(
   logic [2:0]          bit_index;
   logic [5:0]          band_found;
   logic [21:0]         ratio_low, ratio_found, ratio_64, ratio_low_prev, ratio_high_prev, ratio_high;
-  logic [21:0]         ratio_mid, ratio_mid_prev;
-  logic                up_lower, down_upper;  // the step lands in the other half of the bank
   logic signed [9:0]   trim;                 // shared correction of every learnt step, 2 fraction bits
   logic [4:0]          step_count;
   logic [9:0]          up_steps [16];
@@ -175,10 +171,6 @@ module band_search #(
       ratio_64        <= '0;
       ratio_low_prev  <= '0;
       ratio_high_prev <= '0;
-      ratio_mid       <= '0;
-      ratio_mid_prev  <= '0;
-      up_lower        <= 1'b0;
-      down_upper      <= 1'b0;
       trim            <= '0;
       ratio_high      <= '0;
       step_count      <= '0;
@@ -302,7 +294,6 @@ module band_search #(
             base         <= band_found < 6'd8 ? 6'd0 : band_found > 6'd55 ? 6'd47 : band_found - 6'd8;
             measure_band <= band_found < 6'd8 ? 6'd0 : band_found > 6'd55 ? 6'd47 : band_found - 6'd8;
             measure_fine <= 8'(FINE_LOW);
-            length       <= 7'(STEP_CYCLES);
             step_count   <= '0;
             resume       <= STEP_LOW;
             count        <= '0;
@@ -311,21 +302,10 @@ module band_search #(
         end
 
         // BAND STEPS
-        // Each band is counted at both step thresholds and at mid-bank. The step up from band b at
-        // FINE_HIGH lands where band b+1 reaches the same frequency, and the step down from b+1 at
-        // FINE_LOW likewise in band b. The landing is placed along the half of the bank that holds it,
-        // because across the whole span from FINE_LOW to FINE_HIGH the varactors' curvature put it
-        // about 3 codes off at tt.
+        // Each band is counted at both step thresholds. The step up from band b at FINE_HIGH lands
+        // where band b+1 reaches the same frequency, and the step down from b+1 at FINE_LOW likewise.
         STEP_LOW: begin
           ratio_low    <= ratio;
-          measure_fine <= 8'(FINE_MID);
-          resume       <= STEP_MID;
-          count        <= '0;
-          state        <= MEASURE_SETTLE;
-        end
-
-        STEP_MID: begin
-          ratio_mid    <= ratio;
           measure_fine <= 8'(FINE_HIGH);
           resume       <= STEP_HIGH;
           count        <= '0;
@@ -336,7 +316,6 @@ module band_search #(
           ratio_high <= ratio;
           if (step_count == 5'd0) begin
             ratio_low_prev  <= ratio_low;
-            ratio_mid_prev  <= ratio_mid;
             ratio_high_prev <= ratio;
             step_count      <= 5'd1;
             measure_band    <= measure_band + 6'd1;
@@ -345,48 +324,27 @@ module band_search #(
             count           <= '0;
             if (measure_band == 6'd63) state <= FINISH;
             else                       state <= MEASURE_SETTLE;
-          end else if (ratio_high_prev >= ratio_mid) begin
-            up_lower     <= 1'b0;
-            dividend     <= 48'(4 * (FINE_HIGH - FINE_MID)) * 48'(ratio > ratio_high_prev ? ratio - ratio_high_prev : 22'd0);
-            divisor      <= 48'(ratio > ratio_mid ? ratio - ratio_mid : 22'd1);
-            divide_start <= 1'b1;
-            state        <= STEP_UP_DIVIDE;
           end else begin
-            up_lower     <= 1'b1;
-            dividend     <= 48'(4 * (FINE_MID - FINE_LOW)) * 48'(ratio_high_prev > ratio_low ? ratio_high_prev - ratio_low : 22'd0);
-            divisor      <= 48'(ratio_mid > ratio_low ? ratio_mid - ratio_low : 22'd1);
+            dividend     <= 48'(768) * 48'(ratio > ratio_high_prev ? ratio - ratio_high_prev : 22'd0);
+            divisor      <= 48'(ratio > ratio_low ? ratio - ratio_low : 22'd1);
             divide_start <= 1'b1;
             state        <= STEP_UP_DIVIDE;
           end
         end
 
-        // The quotient is the distance from FINE_HIGH, or in the lower half from FINE_LOW. The same
-        // holds for the step down from FINE_LOW and FINE_MID.
         STEP_UP_DIVIDE:
           if (divide_done) begin
-            up_steps[4'(step_count - 5'd1)] <= !up_lower ? (quotient > 48'd1023 ? 10'd1023 : 10'(quotient))
-                                             : quotient > 48'(4 * (FINE_HIGH - FINE_LOW)) ? 10'd0
-                                             : 10'(48'(4 * (FINE_HIGH - FINE_LOW)) - quotient);
+            up_steps[4'(step_count - 5'd1)] <= quotient > 48'd1023 ? 10'd1023 : 10'(quotient);
+            dividend     <= 48'(768) * 48'(ratio_low > ratio_low_prev ? ratio_low - ratio_low_prev : 22'd0);
+            divisor      <= 48'(ratio_high_prev > ratio_low_prev ? ratio_high_prev - ratio_low_prev : 22'd1);
             divide_start <= 1'b1;
             state        <= STEP_DOWN_DIVIDE;
-            if (ratio_low <= ratio_mid_prev) begin
-              down_upper <= 1'b0;
-              dividend   <= 48'(4 * (FINE_MID - FINE_LOW)) * 48'(ratio_low > ratio_low_prev ? ratio_low - ratio_low_prev : 22'd0);
-              divisor    <= 48'(ratio_mid_prev > ratio_low_prev ? ratio_mid_prev - ratio_low_prev : 22'd1);
-            end else begin
-              down_upper <= 1'b1;
-              dividend   <= 48'(4 * (FINE_HIGH - FINE_MID)) * 48'(ratio_low - ratio_mid_prev);
-              divisor    <= 48'(ratio_high_prev > ratio_mid_prev ? ratio_high_prev - ratio_mid_prev : 22'd1);
-            end
           end
 
         STEP_DOWN_DIVIDE:
           if (divide_done) begin
-            down_steps[4'(step_count - 5'd1)] <= !down_upper ? (quotient > 48'd1023 ? 10'd1023 : 10'(quotient))
-                                               : quotient + 48'(4 * (FINE_MID - FINE_LOW)) > 48'd1023 ? 10'd1023
-                                               : 10'(quotient + 48'(4 * (FINE_MID - FINE_LOW)));
+            down_steps[4'(step_count - 5'd1)] <= quotient > 48'd1023 ? 10'd1023 : 10'(quotient);
             ratio_low_prev  <= ratio_low;
-            ratio_mid_prev  <= ratio_mid;
             ratio_high_prev <= ratio_high;
             step_count      <= step_count + 5'd1;
             if (step_count == 5'd16 || measure_band == 6'd63)
