@@ -39,7 +39,7 @@ Every figure of the model bench comes from the model, with the fitted inputs abo
 Results
 -------
 
-These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER`` at commit 32e606f with the reworked oscillator, converter and logic. The relock run's cold start at the corner's temperature sets the gains.
+These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER`` at commit 7ac3bc6, where the fill counts only the zones it crosses whole, the wake's band correction reaches seven steps and aims at mid-bank, and the in-lock band steps share a trim. The relock run's cold start at the corner's temperature sets the gains.
 
 .. list-table::
    :header-rows: 1
@@ -48,52 +48,60 @@ These come from the model, run as ``signoff sim signoff/adpll.toml model --corne
      - tt (25 °C)
      - ss (105 °C)
      - ff (-40 °C)
-   * - Channel band and fine code at 5.5 GHz
-     - 48, 43
-     - 58, 166
-     - 27, 95
+   * - Channel band and fine code at 5.5 GHz, after the wakes
+     - 47, 145
+     - 58, 165
+     - 26, 157
    * - Band step near 5.5 GHz (%)
      - 2.89
      - 4.29
      - 1.60
    * - Converter stage (ps), and its drift (ppm a degree)
-     - 10.39, 602
-     - 15.03, 385
-     - 7.35, 817
+     - 10.39, 603
+     - 15.03, 386
+     - 7.35, 818
    * - Loop gain after calibration
-     - 0.994
-     - 1.033
      - 1.011
+     - 1.033
+     - 1.017
    * - ``bandwidth_mhz``
-     - 5.58
-     - 5.86
      - 5.70
+     - 5.86
+     - 5.75
    * - ``peaking_db``
-     - 0.74
+     - 0.73
      - 0.72
      - 0.73
    * - ``relock_us`` (away, back)
-     - 2.76 (2.50, 2.76)
-     - 2.47 (2.47, 2.29)
-     - 4.42 (4.42, 2.80)
+     - 2.91 (2.91, 2.19)
+     - 2.22 (2.22, 2.12)
+     - 2.20 (2.20, 2.15)
+   * - Phase error when the loop closes after the wake (UI, away and back)
+     - 11.3, 7.9
+     - 5.1, 12.0
+     - 6.4, 5.7
    * - ``spur_dbc`` (channel, offset)
-     - -37.5 (22 + 2^-12, 4.27 MHz)
-     - -22.7 (22 + 2^-12, 61 kHz)
-     - -37.0 (22 + 2^-12, 0.656 MHz)
+     - -37.0 (22 + 2^-12, 4.27 MHz)
+     - -39.6 (22 + 2^-10, 11.7 MHz)
+     - -36.7 (22 + 2^-12, 0.671 MHz)
+   * - Table residue (ps), converter gain error (%)
+     - 0.15, 0.04
+     - 0.20, -0.10
+     - 0.11, 0.10
    * - ``jitter_ps``
      - 0.98
      -
      -
    * - ``ramp_phase_ps``, ``ramp_lol``
-     - 128, 0 (four band steps)
+     - 53.6, 0 (four band steps)
      -
      -
    * - CPU time of the bench (s)
-     - 749
-     - 421
-     - 487
+     - 585
+     - 364
+     - 376
 
-The misses at ss (spur), ff (relock) and tt (ramp phase) are in ``doc/failures.rst``. At tt the jitter divides as follows: fine code 0.86 ps, oscillator 0.43 ps, converter 0.19 ps, table 0.04 ps and MASH residue 0.002 ps (converter gain error -0.04%). The free-running oscillator reads -96.9 dBc/Hz at 1 MHz. The plot by source is ``doc/phase_noise_tt.png`` (``make plots`` from the tt run folder).
+The ramp at tt is missed (``doc/failures.rst``). Its first in-lock band step leaves 46 ps and the later three 13 to 20 ps, and the lock point drifts by about 27 ps over the ramp, because PHASE_TARGET is held in fine LSB while the converter's stage grows with temperature. Relock depends on how far the phase has to be pulled in, which is set by where the sequence leaves the phase at the close. The tt figure has 0.09 µs to spare. At tt the jitter divides as follows: fine code 0.86 ps, oscillator 0.42 ps, converter 0.19 ps, table 0.04 ps and MASH residue 0.002 ps (converter gain error 0.04%). The free-running oscillator reads -96.9 dBc/Hz at 1 MHz. The plot by source is ``doc/phase_noise_tt.png`` (``make plots`` from the tt run folder).
 
 Jitter estimate
 ---------------

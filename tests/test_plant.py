@@ -134,6 +134,13 @@ def test_analytic_curve_near_channel():
     assert step[1] < 0.95 * min(step[0], step[2])
 
 
+def test_scaled_curve_temperature_coefficient():
+    # 0.15% a degree slower over 60 C is 9% down, and the scale multiplies the whole curve.
+    ratio = plant.scaled_frequency(44, 128, 85.0, temp_coefficient=-1.5e-3) / plant.analytic_frequency(44, 128, 25.0)
+    assert ratio == pytest.approx(0.91, rel=1e-9)
+    assert plant.scaled_frequency(44, 128, 25.0, scale=0.75) == pytest.approx(0.75 * plant.analytic_frequency(44, 128, 25.0))
+
+
 # HARNESS
 
 def test_scenario_checks():
