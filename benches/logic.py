@@ -42,9 +42,10 @@ def plant_setup(options):
     stage = float(options.pop("stage_delay_ps", 10.4))
     arguments = {"stage_delay_ps": stage}
     frequency = plant.analytic_frequency
-    if "scale" in options or "temp_coefficient" in options:
+    if {"scale", "temp_coefficient", "fine_temp_coefficient"} & set(options):
         frequency = functools.partial(plant.scaled_frequency, scale=float(options.pop("scale", 1.0)),
-                                      temp_coefficient=float(options.pop("temp_coefficient", -3.0e-4)))
+                                      temp_coefficient=float(options.pop("temp_coefficient", -3.0e-4)),
+                                      fine_temp_coefficient=float(options.pop("fine_temp_coefficient", 0.0)))
         arguments["frequency"] = frequency
     edges = plant.uniform_zone_edges(stage)
     if "slow_stage" in options:
@@ -222,10 +223,12 @@ def ramp(records, result, case, frequency):
         before = phase[cycle - 64:cycle].mean()
         worst = max(worst, float(np.max(np.abs(phase[cycle:cycle + 128] - before))))
     result("step_transient", bool(steps) and worst <= STEP_TRANSIENT_PS, worst if steps else -1)
+    # The steps in use after the ramp carry the trim of the last step, so they are judged against the
+    # plant at that step's temperature.
     base = int(records["final_step_base"])
-    if steps and base <= int(band[steps[0] - 1]) < base + 16:
-        index = int(band[steps[0] - 1]) - base
-        up, _ = checks.true_steps(frequency, base + index, 1)
+    if steps and base <= int(band[steps[-1] - 1]) < base + 16:
+        index = int(band[steps[-1] - 1]) - base
+        up, _ = checks.true_steps(frequency, base + index, 1, temp_c=float(records["temp_c"][steps[-1]]))
         error = abs(float(records["final_step_up"][index]) - up[0])
         result("step_refined", error <= STEP_REFINED_CODES, error)
     else:

@@ -192,8 +192,8 @@ module sequencer #(
 
   // IN-LOCK BAND STEPS
   logic signed [39:0] integral_code;           // fine preset plus integral, 2^-24 fine code
-  logic signed [39:0] integral_after;
-  logic [8:0]         refine_count;
+  logic signed [39:0] integral_after, integral_middle;
+  logic [9:0]         refine_count;
   logic               refining, refining_up;
   logic [1:0]         step_phase;
   logic signed [39:0] step_error;              // 2^-24 fine code
@@ -208,10 +208,12 @@ module sequencer #(
   endfunction
 
   assign integral_code   = ($signed({32'd0, fine_preset}) <<< 24) + integral;
-  assign step_error      = integral - integral_after;
+  // The integral's movement over the first REFINE_CYCLES after a step holds the step's error and the
+  // drift of a temperature ramp, and over the next REFINE_CYCLES the drift alone, so their difference
+  // is the error. The whole error is taken, because the step drifts with temperature between
+  // crossings and a damped update would lag it by a step's drift.
+  assign step_error      = (integral_middle - integral_after) - (integral - integral_middle);
   assign step_error_code = 12'(step_error >>> 22);
-  // The whole correction is taken, because the step drifts with temperature between crossings and a
-  // damped update would lag it by a step's drift.
   assign step_refined    = refining_up ? $signed({3'b000, step_used}) - 13'(step_error_code)
                                        : $signed({3'b000, step_used}) + 13'(step_error_code);
 
@@ -273,6 +275,7 @@ module sequencer #(
       refresh_count  <= '0;
       held_fine      <= '0;
       integral_after <= '0;
+      integral_middle <= '0;
       refine_count   <= '0;
       refining       <= 1'b0;
       refining_up    <= 1'b0;
@@ -553,8 +556,10 @@ module sequencer #(
             step_used    <= step_down;
             step_phase   <= 2'd1;
           end else if (refining) begin
-            refine_count <= refine_count + 9'd1;
-            if (refine_count == 9'(REFINE_CYCLES - 1)) begin
+            refine_count <= refine_count + 10'd1;
+            if (refine_count == 10'(REFINE_CYCLES - 1))
+              integral_middle <= integral;
+            if (refine_count == 10'(2 * REFINE_CYCLES - 1)) begin
               refining     <= 1'b0;
               refine_value <= step_refined < 0 ? 10'd0 : step_refined > 13'sd1023 ? 10'd1023 : 10'(step_refined);
               refine_up    <= refining_up;

@@ -141,6 +141,17 @@ def test_scaled_curve_temperature_coefficient():
     assert plant.scaled_frequency(44, 128, 25.0, scale=0.75) == pytest.approx(0.75 * plant.analytic_frequency(44, 128, 25.0))
 
 
+def test_fine_bank_temperature_coefficient():
+    # The coefficient does nothing at 25 C, and at -1.25e-3 a degree it shrinks the bank's span in
+    # period to 0.9 of itself at 105 C.
+    assert plant.analytic_frequency(44, 0, 25.0, fine_temp_coefficient=1e-3) == plant.analytic_frequency(44, 0, 25.0)
+
+    def span_ps(temp_c, coefficient):
+        return 1e12 / plant.analytic_frequency(44, 0, temp_c, temp_coefficient=0.0, fine_temp_coefficient=coefficient) \
+            - 1e12 / plant.analytic_frequency(44, 255, temp_c, temp_coefficient=0.0, fine_temp_coefficient=coefficient)
+    assert span_ps(105.0, -1.25e-3) == pytest.approx(0.9 * span_ps(25.0, 0.0), rel=1e-9)
+
+
 # HARNESS
 
 def test_scenario_checks():

@@ -23,20 +23,24 @@ def band_weight(band, parasitic=0.033):
     return weight * 63.0 / (63.0 + 6 * parasitic)
 
 
-def analytic_frequency(band, fine, temp_c, top_hz=10.3e9, band_ps=4.36, fine_ps=0.0297, temp_coefficient=-3.0e-4):
+def analytic_frequency(band, fine, temp_c, top_hz=10.3e9, band_ps=4.36, fine_ps=0.0297, temp_coefficient=-3.0e-4,
+                       fine_temp_coefficient=0.0):
     """Ring frequency in Hz from a period that is linear in the switched capacitance.
 
     Band 63 at fine 255 gives top_hz at 25 C, and each band and fine code adds band_ps and fine_ps to the
     period. Near 5.5 GHz that is a band step of about 2.4%, a fine LSB of about 0.9 MHz and a fine bank
-    of about 1.7 band steps, and band 0 at fine 0 reads about 2.6 GHz.
+    of about 1.7 band steps, and band 0 at fine 0 reads about 2.6 GHz. fine_temp_coefficient moves the
+    fine bank's capacitance with temperature on its own, so the band step in fine codes drifts.
     """
-    period_ps = 1e12 / top_hz + band_ps * (63.0 - band_weight(band)) + fine_ps * (255.0 - fine)
+    fine_now_ps = fine_ps * (1.0 + fine_temp_coefficient * (temp_c - 25.0))
+    period_ps = 1e12 / top_hz + band_ps * (63.0 - band_weight(band)) + fine_now_ps * (255.0 - fine)
     return 1e12 / period_ps * (1.0 + temp_coefficient * (temp_c - 25.0))
 
 
-def scaled_frequency(band, fine, temp_c, scale=1.0, temp_coefficient=-3.0e-4):
+def scaled_frequency(band, fine, temp_c, scale=1.0, temp_coefficient=-3.0e-4, fine_temp_coefficient=0.0):
     """The analytic curve scaled by a process factor, for slow and fast rings."""
-    return scale * analytic_frequency(band, fine, temp_c, temp_coefficient=temp_coefficient)
+    return scale * analytic_frequency(band, fine, temp_c, temp_coefficient=temp_coefficient,
+                                      fine_temp_coefficient=fine_temp_coefficient)
 
 
 def uniform_zone_edges(stage_delay_ps):

@@ -152,3 +152,13 @@ table_limit = 0.25
 # Half the converter's ring period (13 stages of 15 ps) is longer than the oscillator period on the
 # fill channel (182 ps), so three or four zones are never crossed.
 plant = {stage_delay_ps = 15.0}
+
+[[case]]
+name = "ramp_three_steps"
+kind = "ramp"
+n_ratio = 22.2
+# The ring slows by 7% from 25 to 105 C over 100 us and its fine bank loses 1.6% of its capacitance,
+# so the band step grows by about 2.3 fine codes across three in-lock steps.
+ramp_start = 17000
+cycles = 45000
+plant = {temp_coefficient = -9e-4, fine_temp_coefficient = -2e-4, temperature = [[17000, 25.0], [42000, 105.0]]}
