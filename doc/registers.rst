@@ -63,7 +63,7 @@ Standby (STANDBY high while locked) turns off the bias, the oscillator and the c
 
 A RETUNE command, written after the new N, runs the same frequency check and close on the new channel. If the table was not sweeping before the retune, it is refreshed before LOCK: by a fill when the new channel is N + 2^-10, by 1,024 cycles of background LMS when the new channel sweeps the zones, and not at all on a channel that never sweeps.
 
-In lock, a band step is taken when the fine preset plus the integral reaches 224 or 32. The band moves by one and the integral by the learnt step for that boundary and direction plus a shared trim, in the same cycle. The integral's movement over the next 256 cycles gives the step's error, and the trim is set so that the step just taken would have been exact. The trim is shared by every boundary because the band step in fine codes drifts with temperature (about 6% from -40 to 105 °C at tt) and a ramp crosses each boundary only once.
+In lock, a band step is taken when the fine preset plus the integral reaches 224 or 32. The band moves by one and the integral by the learnt step for that boundary and direction plus a shared trim, in the same cycle. The integral's movement over the 256 cycles after the step, less its movement over the 256 cycles after those, gives the step's error without the drift of a temperature ramp, and the trim is set so that the step just taken would have been exact. The trim is shared by every boundary because the band step in fine codes drifts with temperature (about 6% from -40 to 105 °C at tt) and a ramp crosses each boundary only once.
 
 Calibration fails (CAL_FAIL set, loop left open) when no band reaches the channel, when the gain window lies outside 1,024 to 2,560 fine LSB a REF period, or when a gain window overflows. CAL_FAIL holds until the next START.
 
