@@ -119,19 +119,21 @@ module band_search #(
     return 4'(band_value - first);
   endfunction
 
+  assign lookup = clamp_index(preset_band, base);
+
   // IN-LOCK STEPS
   // The learnt steps hold each boundary at the cold-start temperature. The band step in fine codes
   // shrinks by about 6% from -40 to 105 C at tt, and each boundary is crossed once in a ramp, so the
   // refinement after every in-lock step sets one trim that all boundaries share.
-  logic signed [10:0] trimmed_up, trimmed_down, trim_up, trim_down;
+  logic signed [11:0] trimmed_up, trimmed_down;
+  logic signed [10:0] trim_up, trim_down;
 
-  assign trimmed_up   = $signed({1'b0, up_steps[step_index]}) + 11'(trim);
-  assign trimmed_down = $signed({1'b0, down_steps[step_index]}) + 11'(trim);
-  assign step_up      = trimmed_up < 0 ? 10'd0 : 10'(trimmed_up);
-  assign step_down    = trimmed_down < 0 ? 10'd0 : 10'(trimmed_down);
+  assign trimmed_up   = $signed({2'b00, up_steps[step_index]}) + 12'(trim);
+  assign trimmed_down = $signed({2'b00, down_steps[step_index]}) + 12'(trim);
+  assign step_up      = trimmed_up < 0 ? 10'd0 : trimmed_up > 12'sd1023 ? 10'd1023 : 10'(trimmed_up);
+  assign step_down    = trimmed_down < 0 ? 10'd0 : trimmed_down > 12'sd1023 ? 10'd1023 : 10'(trimmed_down);
   assign trim_up      = $signed({1'b0, refine_value}) - $signed({1'b0, up_steps[refine_index]});
   assign trim_down    = $signed({1'b0, refine_value}) - $signed({1'b0, down_steps[refine_index]});
-  assign lookup    = clamp_index(preset_band, base);
 
   // A wake or retune extrapolates the fine step over several bands, and at ff after 60 C the code
   // landed up to 34 codes from the channel. Its band is therefore chosen to put the fine code within
