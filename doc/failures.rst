@@ -106,8 +106,8 @@ Runs named ``model`` are the model bench (``benches/model.py``) under ``signoff 
 - **Open: at ff the loop gain after calibration is 0.88.** The band search reads the fine step from codes 64 and 192, and at ff the loop runs at code 139 where the step is 12% smaller, because the fine bank's varactors are not linear in code. The bandwidth is still 4.8 MHz, but the plan allows the fine step 5% of the ±10% loop gain error. Run: ``model`` at ff.
 - **Open: the temperature fit misses the bank's ends by up to 12 MHz at ss.** The fine increment's temperature factor comes from codes 64 and 192 only. Relock and the ramp use codes near the middle of the bank, where the fit is exact at its points. Run: ``model`` at ss.
 - **The temperature ramp from -40 to 105 °C kept lock at tt but reached 128 ps of phase error.** With the first logic the in-lock band step at -24 °C stepped twice within the loop's latency (band 41 to 42 one cycle before the fine offset, then 43), the band cycled through 41 to 43 and LOL was raised. With the reworked logic and oscillator the ramp takes four band steps and raises no LOL, but each step leaves a phase excursion of 56, 74, 99 and 128 ps (at -8, 20, 52 and 91 °C). The steps were learnt at cold start at -40 °C, and the fitted ring's band step in fine codes moves with temperature, so the learnt offset is further off at each step. Each boundary is crossed once, so refining a step from the integral after it does not help within one ramp. The offset needs a temperature correction, for example scaling by the fine step measured at the last wake. Attempt 1 of 3. Runs: ``model`` at tt before and after the merge of the reworked logic and oscillator, ramp records.
-- **Open: with a shared trim on the in-lock steps the ramp reaches 53.6 ps, and about 27 ps of it is the lock point's drift.** Against the fitted tt ring, the step from band 45 to 46 is 98.7 codes at -40 °C and 92.5 codes at 91 °C, while the learnt step, placed by a line from fine 32 to 224, was 101.9. Every in-lock step now sets one trim that all boundaries share, from the whole of its error, where each step used to refine only its own boundary by half. The error is the integral's movement over the 256 cycles after the step less its movement over the next 256, which takes out the ramp's own drift. The first step, at -8 °C, still leaves 46 ps, because the trim starts at zero and the learnt step carries the line's 3 codes as well as the drift since -40 °C. The three later steps leave 18, 28 and 24 ps, the step's drift between crossings. Without the drift taken out they left 13, 20 and 17 ps, because there the ramp's drift happened to shorten steps that were shrinking anyway, but in the logic bench's ``ramp_band_step`` it moved a step that was right by 1.3 codes. Between the steps the phase also moves by -27 ps over the ramp. PHASE_TARGET (109 fine LSB, about 280 ps at tt) is held in fine LSB while the converter's stage grows by 603 ppm a degree, and on the integer channel the residue gives the gain's LMS nothing to track, so the lock point drifts by about 25 ps in time. Placing each step within the half of the bank that holds its landing, from a third count at fine 128, brought the first step to 19 ps and the ramp to 40.1 ps in a scratch run, but the extra counts moved the cold start by 63 cycles, and with the same noise draw the logic bench's ``cold_converter_noise`` table then read 0.375 fine LSB against its 0.25. Six other seeds read 0.125 to 0.25 with both timings, so the case sits at its limit, and the placement was taken out. The row needs the lock point held in time (a converter gain measured in lock, for example one REF-period window now and then with the filter held, or a converter stage that drifts less) and the first step's 3 codes removed. The new logic-bench case ``ramp_three_steps`` has a fine bank that drifts on its own, so that the band step grows by about 2.3 codes across three in-lock steps, and judges the step in use against the plant at the last step's temperature (0.07 codes, where the per-boundary refinement left 2.4). Attempt 2 of 3. Runs: ``model`` at tt at commit 407a413 (53.6 ps, no LOL, four band steps), scratch ramp runs with the fits of the CI run, logic bench.
+- **Open: with a shared trim on the in-lock steps the ramp reaches 53.6 ps, and about 27 ps of it is the lock point's drift.** Against the fitted tt ring, the step from band 45 to 46 is 98.7 codes at -40 °C and 92.5 codes at 91 °C, while the learnt step, placed by a line from fine 32 to 224, was 101.9. Every in-lock step now sets one trim that all boundaries share, from the whole of its error, where each step used to refine only its own boundary by half. The error is the integral's movement over the 256 cycles after the step less its movement over the next 256, which takes out the ramp's own drift. The first step, at -8 °C, still leaves 46 ps, because the trim starts at zero and the learnt step carries the line's 3 codes as well as the drift since -40 °C. The three later steps leave 18, 28 and 24 ps, the step's drift between crossings. Without the drift taken out they left 13, 20 and 17 ps, because there the ramp's drift happened to shorten steps that were shrinking anyway, but in the logic bench's ``ramp_band_step`` it moved a step that was right by 1.3 codes. Between the steps the phase also moves by -27 ps over the ramp. PHASE_TARGET (109 fine LSB, about 280 ps at tt) is held in fine LSB while the converter's stage grows by 603 ppm a degree, and on the integer channel the residue gives the gain's LMS nothing to track, so the lock point drifts by about 25 ps in time. Placing each step within the half of the bank that holds its landing, from a third count at fine 128, brought the first step to 19 ps and the ramp to 40.1 ps in a scratch run, but the extra counts moved the cold start by 63 cycles, and with the same noise draw the logic bench's ``cold_converter_noise`` table then read 0.375 fine LSB against its 0.25. Six other seeds read 0.125 to 0.25 with both timings, so the case sits at its limit, and the placement was taken out. The row needs the lock point held in time (a converter gain measured in lock, for example one REF-period window now and then with the filter held, or a converter stage that drifts less) and the first step's 3 codes removed. The new logic-bench case ``ramp_three_steps`` has a fine bank that drifts on its own, so that the band step grows by about 2.3 codes across three in-lock steps, and judges the step in use against the plant at the last step's temperature (0.07 codes, where the per-boundary refinement left 2.4). Attempt 2 of 3. Runs: ``model`` at tt at commits 407a413 and 6b52be4 (53.6 ps, no LOL, four band steps), scratch ramp runs with the fits of the CI run, logic bench.
 - **At ss the worst spur was -22.7 dBc at 61 kHz on 22 + 2^-12.** The converter's stage is 15.0 ps at ss, so half its ring period (13 stages, 195 ps) is longer than the oscillator's period at 5.5 GHz (182 ps). The fill sweeps FB across one oscillator period, so three or four of the 52 zones are never visited, their entries are left wrong, and the fill's converter gain reads 7.6% high (52.1 against 48.4 fine LSB a UI). The table that the fill leaves has an rms of 1.05 fine LSB (4.0 ps) on a converter whose zones are all equal, and it puts a tone at the fractional frequency. At tt the half ring period (135 ps) is shorter than the oscillator period and every zone is visited. Either the converter's stage must stay under 14 ps at ss, as the plan's 10 to 12 ps intends, or the fill must leave unvisited zones alone. Attempt 1 of 3. Runs: ``model`` at ss before and after the converter's rework (15.4 and 15.0 ps stages, -19.5 and -22.7 dBc), fill records of the relock run.
-- **The fill now uses only the zones that it crosses whole, and the worst spur at ss is -39.6 dBc.** A zone counts when it and both its neighbours were visited for more than 1/256 of the fill's total time. Entries and gain come from the counted zones alone (the gain is their number times four sweeps over their time), and the other zones keep their entries. At ss 48 zones are visited and 46 count, the two at the ends of the sweep being crossed only in part. The fill's gain is 48.34 against 48.4 fine LSB a UI, the table's residue 0.20 ps against 5.24 ps, and the converter gain error -0.10%. At tt and ff every zone counts and the fill is as before. The logic bench's new case ``fill_short_period`` (stages of 15 ps against a 182 ps period on the fill channel) read the fill's gain 5.3% high and the table 1.6 fine LSB off before the change, and within 0.01% and 0 after. The planted fault ``fill_phase_sign`` still fails six checks, ``fill_known_widths`` and ``slow_stage`` among them. Attempt 2 of 3, met. Runs: ``model`` at each corner at commits 7ac3bc6 and 407a413 (ss -39.6 dBc on 22 + 2^-10 at 11.7 MHz), logic bench with and without the fault.
+- **The fill now uses only the zones that it crosses whole, and the worst spur at ss is -39.6 dBc.** A zone counts when it and both its neighbours were visited for more than 1/256 of the fill's total time. Entries and gain come from the counted zones alone (the gain is their number times four sweeps over their time), and the other zones keep their entries. At ss 48 zones are visited and 46 count, the two at the ends of the sweep being crossed only in part. The fill's gain is 48.34 against 48.4 fine LSB a UI, the table's residue 0.20 ps against 5.24 ps, and the converter gain error -0.10%. At tt and ff every zone counts and the fill is as before. The logic bench's new case ``fill_short_period`` (stages of 15 ps against a 182 ps period on the fill channel) read the fill's gain 5.3% high and the table 1.6 fine LSB off before the change, and within 0.01% and 0 after. The planted fault ``fill_phase_sign`` still fails six checks, ``fill_known_widths`` and ``slow_stage`` among them. Attempt 2 of 3, met. Runs: ``model`` at each corner at commits 7ac3bc6 and 6b52be4 (ss -39.6 dBc on 22 + 2^-10 at 11.7 MHz), logic bench with and without the fault.
 - **At ff the wake from -40 °C to 20 °C relocked in 4.4 µs.** The ring wakes 7.3% below the channel, and at ff a band step is only 1.4 to 1.6%. With the first oscillator the wake's band correction moved two bands, the fine code railed and the loop did not lock within 10 µs. With the reworked oscillator it moves three bands to band 29, where 5.5 GHz needs fine 255, so the loop closes at the bank's end, pulls the phase in over about 800 cycles with the fine code railed, and locks only after an in-lock band step. The wake back from 20 °C to -40 °C relocks in 2.8 µs. The wake's band correction must leave the fine code inside the bank, with room for the loop to pull in. Attempt 1 of 3. Runs: ``model`` at ff before and after the oscillator's rework, relock records from cycle 18,500.
-- **The wake's correction was cut at 256 fine codes and three band steps.** At ff the ring woke about 290 codes below the channel, so the fine target was clamped to 256 codes above the held 157, and three steps of about 64 codes left it at 218 on band 29, which needs 254. The correction now reaches 1,024 codes and seven steps. With that alone the loop closed inside the bank, but the wake back to -40 °C took 3.02 µs, because over three bands the channel band's fine step placed the code 34 codes low and the integral had to carry them at the slow pole. A wake or retune therefore takes the band that puts the fine code within half a step of 128, in one direction only. A second count at the new codes after two band steps or more was also tried and dropped, because it added about 150 cycles and a count with the ring 1% fast read the frequency 2% off. Relock is now 2.20 and 2.15 µs at ff, 2.91 and 2.19 µs at tt and 2.22 and 2.12 µs at ss (away, back). The tt figure has 0.09 µs to spare. At the close the phase error was 11.3 and 7.9, 5.1 and 12.0, 6.4 and 5.7 UI (tt, ss, ff, away and back), so the ff figure was made with a smaller pull-in than the earlier 11 UI. At tt a pull-in of 11.3 UI took 2.91 µs. In the logic bench the new case ``wake_four_bands`` (a ring 9% slow after the wake, about 550 codes away) relocks in 627 cycles where it did not relock before, and ``wake_10ui`` starts its FB at 450 ps so that it still closes about 12 UI off. Attempt 2 of 3, met. Runs: ``model`` at each corner at commits 7ac3bc6 and 407a413, scratch relock runs with the fits of the CI run, logic bench.
+- **The wake's correction was cut at 256 fine codes and three band steps.** At ff the ring woke about 290 codes below the channel, so the fine target was clamped to 256 codes above the held 157, and three steps of about 64 codes left it at 218 on band 29, which needs 254. The correction now reaches 1,024 codes and seven steps. With that alone the loop closed inside the bank, but the wake back to -40 °C took 3.02 µs, because over three bands the channel band's fine step placed the code 34 codes low and the integral had to carry them at the slow pole. A wake or retune therefore takes the band that puts the fine code within half a step of 128, in one direction only. A second count at the new codes after two band steps or more was also tried and dropped, because it added about 150 cycles and a count with the ring 1% fast read the frequency 2% off. Relock is now 2.20 and 2.15 µs at ff, 2.91 and 2.19 µs at tt and 2.22 and 2.12 µs at ss (away, back). The tt figure has 0.09 µs to spare. At the close the phase error was 11.3 and 7.9, 5.1 and 12.0, 6.4 and 5.7 UI (tt, ss, ff, away and back), so the ff figure was made with a smaller pull-in than the earlier 11 UI. At tt a pull-in of 11.3 UI took 2.91 µs. In the logic bench the new case ``wake_four_bands`` (a ring 9% slow after the wake, about 550 codes away) relocks in 627 cycles where it did not relock before, and ``wake_10ui`` starts its FB at 450 ps so that it still closes about 12 UI off. Attempt 2 of 3, met. Runs: ``model`` at each corner at commits 7ac3bc6 and 6b52be4, scratch relock runs with the fits of the CI run, logic bench.

@@ -39,7 +39,7 @@ Every figure of the model bench comes from the model, with the fitted inputs abo
 Results
 -------
 
-These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER`` at commit 407a413, where the fill counts only the zones it crosses whole, the wake's band correction reaches seven steps and aims at mid-bank, and the in-lock band steps share a trim. The relock run's cold start at the corner's temperature sets the gains.
+These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER`` at commit 6b52be4, where the fill counts only the zones it crosses whole, the wake's band correction reaches seven steps and aims at mid-bank, and the in-lock band steps share a trim. The relock run's cold start at the corner's temperature sets the gains.
 
 .. list-table::
    :header-rows: 1
@@ -97,9 +97,9 @@ These come from the model, run as ``signoff sim signoff/adpll.toml model --corne
      -
      -
    * - CPU time of the bench (s)
-     - 533
-     - 340
+     - 605
      - 367
+     - 364
 
 The ramp at tt is missed (``doc/failures.rst``). Its first in-lock band step leaves 46 ps and the later three 18 to 28 ps, and the lock point drifts by about 27 ps over the ramp, because PHASE_TARGET is held in fine LSB while the converter's stage grows with temperature. Relock depends on how far the phase has to be pulled in, which is set by where the sequence leaves the phase at the close. The tt figure has 0.09 µs to spare. At tt the jitter divides as follows: fine code 0.86 ps, oscillator 0.42 ps, converter 0.19 ps, table 0.04 ps and MASH residue 0.002 ps (converter gain error 0.04%). The free-running oscillator reads -96.9 dBc/Hz at 1 MHz. The plot by source is ``doc/phase_noise_tt.png`` (``make plots`` from the tt run folder).
 

@@ -64,7 +64,7 @@ The `tdc` bench, which runs the real conversions of `tdc.order_errors` and `tdc.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| bandwidth | 3.5 to 7 MHz | 5.70 | 5.86 | 5.75 | `model` at each corner, commit 407a413 |
+| bandwidth | 3.5 to 7 MHz | 5.70 | 5.86 | 5.75 | `model` at each corner, commit 6b52be4 |
 | peaking | at most 2 dB | 0.73 | 0.72 | 0.73 | same |
 | jitter (tt), estimate | at most 5 ps | 0.98 ps | | | same |
 | spur | at most -30 dBc | -37.0 | -39.6 | -36.7 | same |
@@ -81,11 +81,11 @@ The spur at ss and the relock at ff were missed at commit fda0fa3 (-21.0 dBc and
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| logic_bench: failed checks off the listed misses | 0 | 0 | `logic` bench, commit 407a413 |
+| logic_bench: failed checks off the listed misses | 0 | 0 | `logic` bench, commit 6b52be4 |
 | logic_checks: checks in one run | at least 50 | 194 | same |
 | logic_reset: output bits unknown after reset | 0 | 0 | `reset` bench, same commit, 916 checkpoints |
 
-The logic bench closes the RTL around the behavioural plant in 19 cases: cold start on N = 22.2, 17.5, 26 and 17, two with ring noise, CAL_FAIL with no band reaching the channel and with the converter gain out of range, the fill on ±30% zone widths with a 10 °C step while closed, one converter stage 30% slow, a fill whose sweep crosses only part of the zones (15 ps stages), band search at ss from a 40% error, a wake about 12 UI off after 60 °C, a wake four band steps away, FB phase swept at wake, standby with every code kept, an integer channel for 10,000 cycles and a retune to 22 + 2^-10, a ramp through an in-lock band step, and a ramp through three of them with a fine bank that drifts on its own. Two checks of a noisy cold start stay listed as misses in `tests/cases/logic_misses.txt`, because they pass or fail with the noise draw (both passed at commit 407a413). A plain map of the logic to the slow Liberty corner without resizing gives a worst register path of about 5.7 ns against the 4 ns period, and the flow is not built yet.
+The logic bench closes the RTL around the behavioural plant in 19 cases: cold start on N = 22.2, 17.5, 26 and 17, two with ring noise, CAL_FAIL with no band reaching the channel and with the converter gain out of range, the fill on ±30% zone widths with a 10 °C step while closed, one converter stage 30% slow, a fill whose sweep crosses only part of the zones (15 ps stages), band search at ss from a 40% error, a wake about 12 UI off after 60 °C, a wake four band steps away, FB phase swept at wake, standby with every code kept, an integer channel for 10,000 cycles and a retune to 22 + 2^-10, a ramp through an in-lock band step, and a ramp through three of them with a fine bank that drifts on its own. Two checks of a noisy cold start stay listed as misses in `tests/cases/logic_misses.txt`, because they pass or fail with the noise draw (both passed at commit 6b52be4). A plain map of the logic to the slow Liberty corner without resizing gives a worst register path of about 5.7 ns against the 4 ns period, and the flow is not built yet.
 
 ### Closed loop on transistors
 
@@ -116,8 +116,8 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the
 | `power` | tt | 622 s | same |
 | `tdc_gain` | 3 corners × 2 temperatures | 181 to 224 s | same |
 | `tdc` | tt × 2 temperatures | about two hours a run, over its 40-minute time-out; the 52-window train alone 1,176 s | scratch run of its sweep deck |
-| `model` | 3 corners | 533 s (tt), 340 s (ss), 367 s (ff) | `signoff sim` at commit 407a413 |
-| `logic` | one | 196 s | `signoff sim` at commit 407a413 |
+| `model` | 3 corners | 605 s (tt), 367 s (ss), 364 s (ff) | `signoff sim` at commit 6b52be4 |
+| `logic` | one | 191 s | `signoff sim` at commit 6b52be4 |
 | `reset` | one | under 1 s | same |
 
 The clean-clone CI run of commit b6bce52 took about 84 minutes on 8 cores, over the 75 aimed at, because the loop and converter benches run to their 60-minute time-outs and the planted faults run after them.
