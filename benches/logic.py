@@ -32,6 +32,7 @@ FINE_STEP_LIMIT = 0.05
 STEP_TRANSIENT_PS = 10.0
 ROUNDING = 1e-9            # table entries are whole eighths of a fine LSB, the plant's INL is computed
 STEP_REFINED_CODES = 1.5
+LOCK_POINT_LIMIT_PS = 2.0
 
 
 # CASE SETUP
@@ -223,6 +224,12 @@ def ramp(records, result, case, frequency):
         before = phase[cycle - 64:cycle].mean()
         worst = max(worst, float(np.max(np.abs(phase[cycle:cycle + 128] - before))))
     result("step_transient", bool(steps) and worst <= STEP_TRANSIENT_PS, worst if steps else -1)
+
+    # Lock point after the ramp, in time
+    before = float(records["phase_ps"][start - 500:start].mean())
+    after = float(records["phase_ps"][-1000:].mean())
+    result("lock_point_held", abs(after - before) <= LOCK_POINT_LIMIT_PS, after - before)
+
     # The steps in use after the ramp carry the trim of the last step, so they are judged against the
     # plant at that step's temperature.
     base = int(records["final_step_base"])

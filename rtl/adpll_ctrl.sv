@@ -215,7 +215,8 @@ module adpll_ctrl #(
 
   // SEQUENCER
   logic               sequence_bias_en, sequence_dco_en, sequence_tdc_en, sequence_tdc_mode;
-  logic               sequence_run, sequence_hold, sequence_learn;
+  logic               sequence_run, sequence_hold, sequence_learn, window_hold;
+  logic [14:0]        sequence_target;
   logic               first_only, calibrate, use_fill, mash_clear;
   logic [19:0]        mash_start;
   logic [4:0]         fill_n_int;
@@ -237,6 +238,7 @@ module adpll_ctrl #(
     .standby        (standby_now),
     .n_int          (n_int),
     .n_frac         (n_frac),
+    .target         (target),
     .valid          (word_valid),
     .code           (code),
     .zone           (zone),
@@ -256,6 +258,8 @@ module adpll_ctrl #(
     .tdc_mode       (sequence_tdc_mode),
     .run            (sequence_run),
     .hold           (sequence_hold),
+    .window_hold    (window_hold),
+    .target_used    (sequence_target),
     .learn          (sequence_learn),
     .first_only     (first_only),
     .calibrate      (calibrate),
@@ -289,6 +293,7 @@ module adpll_ctrl #(
   logic        run, hold, learn_ok;
   logic [7:0]  fine_preset;
   logic [15:0] norm;
+  logic [14:0] loop_target;
   logic        mash_first_only, mash_calibrate;
   logic [4:0]  mash_n_int;
   logic [19:0] mash_n_frac;
@@ -300,6 +305,7 @@ module adpll_ctrl #(
   assign band            = automatic_mode ? sequence_band     : reg_band;
   assign fine_preset     = automatic_mode ? sequence_fine     : reg_fine;
   assign norm            = automatic_mode ? sequence_norm     : reg_norm;
+  assign loop_target     = automatic_mode ? sequence_target   : target;
   assign run             = automatic_mode ? sequence_run      : close && !reg_tdc_mode;
   assign hold            = !word_valid || (automatic_mode && sequence_hold);
   assign learn_ok        = run && word_valid && !acquisition && !saturated && (!automatic_mode || sequence_learn);
@@ -371,6 +377,9 @@ module adpll_ctrl #(
   );
 
   // LOOP FILTER
+  logic signed [15:0] filter_error, error_kept;
+  logic               window_after;
+
   pi_filter filter (
     .clk            (ref_clk),
     .rst_n          (reset_n),
@@ -383,16 +392,29 @@ module adpll_ctrl #(
     .integral_value (integral_value),
     .adjust         (automatic_mode ? adjust : 40'sd0),
     .corrected      (corrected),
-    .target         (target),
+    .target         (loop_target),
     .norm           (norm),
     .fine_preset    (fine_preset),
     .fine           (fine),
-    .phase_error    (phase_error),
+    .phase_error    (filter_error),
     .error_positive (error_positive),
     .error_negative (error_negative),
     .acquisition    (acquisition),
     .integral       (integral)
   );
+
+  // PHASE ERROR SEEN
+  // The filter's error on the cycle after a gain window is the REF period, so the last error is kept.
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      window_after <= 1'b0;
+      error_kept   <= '0;
+    end else begin
+      window_after <= automatic_mode && window_hold;
+      error_kept   <= phase_error;
+    end
+
+  assign phase_error = window_after ? error_kept : filter_error;
 
   // LOCK
   lock_detect lock_detector (

@@ -108,9 +108,29 @@ module band_search #(
   logic                stepped_up, stepped_down;
   logic signed [20:0]  high_limit, low_limit;
   logic [3:0]          lookup;
+  logic signed [16:0]  bend_ratio;           // bend over delta, 16 fraction bits
+  logic                bend_negative, bend_pending;
+  logic signed [23:0]  bend;
 
   assign n_ratio    = n_target[24:4];
   assign difference = $signed({2'b00, n_ratio}) - $signed({1'b0, ratio});
+
+  // BANK BEND
+  // A step read along the line from FINE_LOW to FINE_HIGH came out about 3 codes long at tt, because
+  // the bank bends and the step lands near mid-bank. The counts at fine 64, 128 and 192 on the
+  // channel band give the bend, and each learnt step is corrected for it as a quadratic.
+  function automatic logic [9:0] unbent(input logic [9:0] step, input logic signed [16:0] bend_scale, input logic up);
+    logic signed [19:0] span;
+    logic signed [39:0] product;
+    logic signed [12:0] correction, result;
+    span       = $signed({10'd0, step}) * ($signed(20'sd768) - $signed({10'd0, step}));
+    product    = 40'(span) * 40'(bend_scale) + 40'sd8388608;
+    correction = 13'(product >>> 24);
+    result     = up ? $signed({3'b000, step}) - correction : $signed({3'b000, step}) + correction;
+    return result < 0 ? 10'd0 : result > 13'sd1023 ? 10'd1023 : 10'(result);
+  endfunction
+
+  assign bend = $signed({2'b00, ratio}) + $signed({2'b00, ratio_64}) - ($signed({2'b00, ratio_found}) <<< 1);
 
   // STEP LOOKUP
   function automatic logic [3:0] clamp_index(input logic [5:0] band_value, input logic [5:0] first);
@@ -174,6 +194,9 @@ module band_search #(
       ratio_low_prev  <= '0;
       ratio_high_prev <= '0;
       trim            <= '0;
+      bend_ratio      <= '0;
+      bend_negative   <= 1'b0;
+      bend_pending    <= 1'b0;
       ratio_high      <= '0;
       step_count      <= '0;
       fine_target     <= '0;
@@ -192,6 +215,14 @@ module band_search #(
     end else begin
       done         <= 1'b0;
       divide_start <= 1'b0;
+
+      // The bend's division runs beside the first step count, which needs the divider only after
+      // its 64 cycles.
+      if (bend_pending && divide_done) begin
+        bend_pending <= 1'b0;
+        bend_ratio   <= quotient > 48'd32767 ? (bend_negative ? -17'sd32767 : 17'sd32767)
+                      : bend_negative ? -$signed({1'b0, quotient[15:0]}) : $signed({1'b0, quotient[15:0]});
+      end
 
       if (refine_up)   trim <= trim_up > 11'sd511 ? 10'sd511 : trim_up < -11'sd512 ? -10'sd512 : 10'(trim_up);
       if (refine_down) trim <= trim_down > 11'sd511 ? 10'sd511 : trim_down < -11'sd512 ? -10'sd512 : 10'(trim_down);
@@ -293,6 +324,11 @@ module band_search #(
             state <= FINISH;
           end else begin
             delta        <= ratio - ratio_64;
+            bend_negative <= bend < 0;
+            bend_pending  <= 1'b1;
+            dividend      <= 48'(bend < 0 ? -bend : bend) << 16;
+            divisor       <= 48'(ratio - ratio_64);
+            divide_start  <= 1'b1;
             base         <= band_found < 6'd8 ? 6'd0 : band_found > 6'd55 ? 6'd47 : band_found - 6'd8;
             measure_band <= band_found < 6'd8 ? 6'd0 : band_found > 6'd55 ? 6'd47 : band_found - 6'd8;
             measure_fine <= 8'(FINE_LOW);
@@ -336,7 +372,7 @@ module band_search #(
 
         STEP_UP_DIVIDE:
           if (divide_done) begin
-            up_steps[4'(step_count - 5'd1)] <= quotient > 48'd1023 ? 10'd1023 : 10'(quotient);
+            up_steps[4'(step_count - 5'd1)] <= unbent(quotient > 48'd1023 ? 10'd1023 : 10'(quotient), bend_ratio, 1'b1);
             dividend     <= 48'(768) * 48'(ratio_low > ratio_low_prev ? ratio_low - ratio_low_prev : 22'd0);
             divisor      <= 48'(ratio_high_prev > ratio_low_prev ? ratio_high_prev - ratio_low_prev : 22'd1);
             divide_start <= 1'b1;
@@ -345,7 +381,7 @@ module band_search #(
 
         STEP_DOWN_DIVIDE:
           if (divide_done) begin
-            down_steps[4'(step_count - 5'd1)] <= quotient > 48'd1023 ? 10'd1023 : 10'(quotient);
+            down_steps[4'(step_count - 5'd1)] <= unbent(quotient > 48'd1023 ? 10'd1023 : 10'(quotient), bend_ratio, 1'b0);
             ratio_low_prev  <= ratio_low;
             ratio_high_prev <= ratio_high;
             step_count      <= step_count + 5'd1;

@@ -3,6 +3,7 @@ module sequencer #(
   parameter int BIAS_CYCLES   = 25,     // 100 ns
   parameter int SETTLE_CYCLES = 512,
   parameter int REFINE_CYCLES = 256,
+  parameter int TRACK_CYCLES  = 256,    // REF cycles between gain windows in lock
   parameter int FINE_LOW      = 32,
   parameter int FINE_HIGH     = 224,
   parameter logic [15:0] WINDOW_MIN = 16'd16384,   // 16 gain windows at 15.6 ps a stage
@@ -16,6 +17,7 @@ module sequencer #(
   input  logic               standby,
   input  logic [4:0]         n_int,
   input  logic [19:0]        n_frac,
+  input  logic [14:0]        target,         // fine LSB, 3 fraction bits
 
   // CONVERTER WORD
   input  logic               valid,
@@ -39,6 +41,8 @@ module sequencer #(
   output logic               tdc_mode,
   output logic               run,
   output logic               hold,
+  output logic               window_hold,    // the filter is held over a gain window
+  output logic [14:0]        target_used,
   output logic               learn,
   output logic               first_only,
   output logic               calibrate,
@@ -217,6 +221,23 @@ module sequencer #(
   assign step_refined    = refining_up ? $signed({3'b000, step_used}) - 13'(step_error_code)
                                        : $signed({3'b000, step_used}) + 13'(step_error_code);
 
+  // TARGET TRACKING
+  // A REF-to-REF window now and then in lock measures the converter's stage, and the target in fine
+  // LSB follows it so that the lock point holds in time. The fine LSB grows by about 600 ppm a degree
+  // at tt, and on an integer channel the residue gives the gain's LMS nothing to track.
+  logic [1:0]         track_phase;
+  logic [7:0]         track_count;
+  logic               track_ready;
+  logic [12:0]        window_reference;
+  logic signed [9:0]  target_offset;            // fine LSB, 3 fraction bits
+  logic [27:0]        track_measured, track_held;
+  logic signed [29:0] track_error;
+
+  assign target_used    = target + {{5{target_offset[9]}}, target_offset};
+  assign track_measured = 28'(target) * 28'(code[11:0]);
+  assign track_held     = 28'(target_used) * 28'(window_reference[11:0]);
+  assign track_error    = $signed({2'b00, track_measured}) - $signed({2'b00, track_held});
+
   // COUNTERS AND FLAGS
   logic [12:0] count;
   logic        refresh_wait, refresh_sweeping;
@@ -241,6 +262,12 @@ module sequencer #(
       tdc_mode       <= 1'b0;
       run            <= 1'b0;
       hold           <= 1'b0;
+      window_hold    <= 1'b0;
+      target_offset  <= '0;
+      track_phase    <= '0;
+      track_count    <= '0;
+      track_ready    <= 1'b0;
+      window_reference <= '0;
       learn          <= 1'b0;
       first_only     <= 1'b0;
       calibrate      <= 1'b0;
@@ -541,14 +568,14 @@ module sequencer #(
             integral_after <= integral;
             refine_count   <= '0;
             step_phase     <= 2'd0;
-          end else if (integral_code >= ($signed(40'(FINE_HIGH)) <<< 24) && band != 6'd63) begin
+          end else if (track_phase != 2'd1 && integral_code >= ($signed(40'(FINE_HIGH)) <<< 24) && band != 6'd63) begin
             adjust       <= -($signed({30'd0, step_up}) <<< 22);
             refining     <= band >= step_base && band - step_base < 6'd16;
             refining_up  <= 1'b1;
             refine_index <= step_index;
             step_used    <= step_up;
             step_phase   <= 2'd1;
-          end else if (integral_code <= ($signed(40'(FINE_LOW)) <<< 24) && band != 6'd0) begin
+          end else if (track_phase != 2'd1 && integral_code <= ($signed(40'(FINE_LOW)) <<< 24) && band != 6'd0) begin
             adjust       <= $signed({30'd0, step_down}) <<< 22;
             refining     <= band - 6'd1 >= step_base && band - 6'd1 - step_base < 6'd16;
             refining_up  <= 1'b0;
@@ -565,6 +592,47 @@ module sequencer #(
               refine_up    <= refining_up;
               refine_down  <= !refining_up;
             end
+          end
+
+          // GAIN WINDOWS
+          // The window's word is registered on the edge after MODE falls and reaches the filter on the
+          // next, so the filter and the learning are held for that one cycle. A band step is not issued
+          // on the edge that raises the hold, because its adjust would be lost.
+          window_hold <= 1'b0;
+          if (track_phase == 2'd1) begin
+            tdc_mode    <= 1'b0;
+            hold        <= 1'b1;
+            learn       <= 1'b0;
+            window_hold <= 1'b1;
+            track_phase <= 2'd2;
+          end else if (track_phase == 2'd2) begin
+            hold        <= 1'b0;
+            track_phase <= 2'd0;
+            if (!saturated && code > 13'sd0) begin
+              if (!track_ready) begin
+                window_reference <= code;
+                track_ready      <= 1'b1;
+              end else if (track_error > $signed({17'd0, window_reference}))
+                target_offset <= target_offset + 10'sd1;
+              else if (track_error < -$signed({17'd0, window_reference}))
+                target_offset <= target_offset - 10'sd1;
+            end
+          end else begin
+            track_count <= track_count + 8'd1;
+            if (track_count == 8'(TRACK_CYCLES - 1) && step_phase == 2'd0) begin
+              tdc_mode    <= 1'b1;
+              track_phase <= 2'd1;
+            end
+          end
+
+          if (standby || command_retune) begin
+            tdc_mode      <= 1'b0;
+            hold          <= 1'b0;
+            window_hold   <= 1'b0;
+            track_phase   <= '0;
+            track_count   <= '0;
+            track_ready   <= 1'b0;
+            target_offset <= '0;
           end
 
           if (standby) begin
@@ -629,6 +697,12 @@ module sequencer #(
         locked     <= 1'b0;
         use_fill   <= 1'b0;
         first_only <= 1'b0;
+        tdc_mode   <= 1'b0;
+        window_hold   <= 1'b0;
+        track_phase   <= '0;
+        track_count   <= '0;
+        track_ready   <= 1'b0;
+        target_offset <= '0;
       end
     end
 
