@@ -39,7 +39,7 @@ Every figure of the model bench comes from the model, with the fitted inputs abo
 Results
 -------
 
-These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER`` at commit 6b52be4, where the fill counts only the zones it crosses whole, the wake's band correction reaches seven steps and aims at mid-bank, and the in-lock band steps share a trim. The relock run's cold start at the corner's temperature sets the gains.
+These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER`` at commit 048211a, where the fill counts only the zones it crosses whole, the wake's band correction reaches seven steps and aims at mid-bank, the in-lock band steps share a trim, the learnt steps are corrected for the fine bank's bend, and the phase target follows the converter's stage in lock. The relock run's cold start at the corner's temperature sets the gains.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ These come from the model, run as ``signoff sim signoff/adpll.toml model --corne
      - ff (-40 °C)
    * - Channel band and fine code at 5.5 GHz, after the wakes
      - 47, 145
-     - 58, 165
+     - 58, 166
      - 26, 157
    * - Band step near 5.5 GHz (%)
      - 2.89
@@ -66,42 +66,38 @@ These come from the model, run as ``signoff sim signoff/adpll.toml model --corne
      - 1.017
    * - ``bandwidth_mhz``
      - 5.70
-     - 5.86
+     - 5.87
      - 5.75
    * - ``peaking_db``
      - 0.73
      - 0.72
      - 0.73
    * - ``relock_us`` (away, back)
-     - 2.91 (2.91, 2.19)
-     - 2.22 (2.22, 2.12)
-     - 2.20 (2.20, 2.15)
-   * - Phase error when the loop closes after the wake (UI, away and back)
-     - 11.3, 7.9
-     - 5.1, 12.0
-     - 6.4, 5.7
+     - 2.55 (2.55, 2.00)
+     - 2.29 (2.29, 2.04)
+     - 1.89 (1.52, 1.89)
    * - ``spur_dbc`` (channel, offset)
-     - -37.0 (22 + 2^-12, 4.27 MHz)
-     - -39.6 (22 + 2^-10, 11.7 MHz)
-     - -36.7 (22 + 2^-12, 0.671 MHz)
+     - -36.9 (22 + 2^-12, 4.27 MHz)
+     - -39.8 (22 + 2^-10, 11.7 MHz)
+     - -37.3 (22 + 2^-12, 0.656 MHz)
    * - Table residue (ps), converter gain error (%)
-     - 0.15, 0.04
-     - 0.20, -0.10
-     - 0.11, 0.10
+     - 0.16, 0.03
+     - 0.21, 0.25
+     - 0.12, -0.01
    * - ``jitter_ps``
      - 0.98
      -
      -
    * - ``ramp_phase_ps``, ``ramp_lol``
-     - 53.6, 0 (four band steps)
+     - 27.3, 0 (four band steps)
      -
      -
    * - CPU time of the bench (s)
-     - 605
-     - 367
-     - 364
+     - 593
+     - 330
+     - 403
 
-The ramp at tt is missed (``doc/failures.rst``). Its first in-lock band step leaves 46 ps and the later three 18 to 28 ps, and the lock point drifts by about 27 ps over the ramp, because PHASE_TARGET is held in fine LSB while the converter's stage grows with temperature. Relock depends on how far the phase has to be pulled in, which is set by where the sequence leaves the phase at the close. The tt figure has 0.09 µs to spare. At tt the jitter divides as follows: fine code 0.86 ps, oscillator 0.42 ps, converter 0.19 ps, table 0.04 ps and MASH residue 0.002 ps (converter gain error 0.04%). The free-running oscillator reads -96.9 dBc/Hz at 1 MHz. The plot by source is ``doc/phase_noise_tt.png`` (``make plots`` from the tt run folder).
+The ramp at tt is missed (``doc/failures.rst``). The lock point now holds in time, because the target follows a REF-period window of the converter taken every 256 cycles in lock, and the bend correction brought the first in-lock step from 46 ps to about 20 ps. The worst excursion, 27.3 ps, comes at the step from band 47 to 48, which is still about 2 codes long when it is crossed. Relock depends on how far the phase has to be pulled in, which is set by where the sequence leaves the phase at the close. At tt the jitter divides as follows: fine code 0.86 ps, oscillator 0.42 ps, converter 0.19 ps, table 0.04 ps and MASH residue 0.001 ps (converter gain error 0.03%). The free-running oscillator reads -96.9 dBc/Hz at 1 MHz. The plot by source is ``doc/phase_noise_tt.png`` (``make plots`` from the tt run folder).
 
 Jitter estimate
 ---------------

@@ -65,6 +65,8 @@ A RETUNE command, written after the new N, runs the same frequency check and clo
 
 In lock, a band step is taken when the fine preset plus the integral reaches 224 or 32. The band moves by one and the integral by the learnt step for that boundary and direction plus a shared trim, in the same cycle. The integral's movement over the 256 cycles after the step, less its movement over the 256 cycles after those, gives the step's error without the drift of a temperature ramp, and the trim is set so that the step just taken would have been exact. The trim is shared by every boundary because the band step in fine codes drifts with temperature (about 6% from -40 to 105 °C at tt) and a ramp crosses each boundary only once.
 
+In lock, TDC_MODE is also raised for one cycle every 256 REF cycles. The filter and the LMS are held for the cycle that carries that REF-to-REF window, and the lock detector keeps the previous error on the cycle after it. The first window after LOCK is the reference, and the target in use is PHASE_TARGET times the window over the reference, moved by one eighth of a fine LSB at a time with a dead band of one eighth. The lock point therefore holds in time while the converter's stage drifts with temperature (603 ppm a degree at tt). The target in use returns to PHASE_TARGET at standby, retune and START.
+
 Calibration fails (CAL_FAIL set, loop left open) when no band reaches the channel, when the gain window lies outside 1,024 to 2,560 fine LSB a REF period, or when a gain window overflows. CAL_FAIL holds until the next START.
 
 LOCK is set after 64 cycles with the phase error within ±8 fine LSB. LOL is set when LOCK was set and the phase error stayed outside ±64 fine LSB for 8 cycles, and it holds until the next START, RETUNE or wake.
@@ -115,7 +117,7 @@ Calibrations
 
 Every frequency count runs with the divider at modulus 31, so an FB period is at least 3 ns up to 10.3 GHz and at most one FB edge lies within 1 ns of a REF edge. A count runs from the first REF edge whose window holds an FB edge to the first such edge at least 64 cycles later (32 for the frequency check). Whole FB periods come from FBCNT and the fraction from the two converter readings. Where the FB edge lies within 1 ns of REF the falling-edge sample of FBCNT is used, and it already counts that edge. Otherwise the rising-edge sample is used, plus one when REF came first (SIGN low).
 
-Band search is a binary search over BAND at fine code 128 that keeps a band when its frequency is not above the channel, followed by a choice between that band and the next one up. The fine step comes from counts at fine codes 64 and 192. Then every band from 8 below the chosen one to 8 above is counted at fine codes 32 and 224. The step up from band b at 224 is the number of codes below 224 at which band b+1 meets the same frequency, and the step down from b+1 at 32 likewise. Both are interpolated within the band that is entered, so each step is learnt at the code where it is applied.
+Band search is a binary search over BAND at fine code 128 that keeps a band when its frequency is not above the channel, followed by a choice between that band and the next one up. The fine step comes from counts at fine codes 64 and 192. Then every band from 8 below the chosen one to 8 above is counted at fine codes 32 and 224. The step up from band b at 224 is the number of codes below 224 at which band b+1 meets the same frequency, and the step down from b+1 at 32 likewise. Both are interpolated within the band that is entered, so each step is learnt at the code where it is applied. The interpolation along the line from 32 to 224 reads a step about 3 codes long at tt, because the fine bank bends and the step lands near mid-bank. Each step is therefore corrected as a quadratic, with the bend taken from the counts at fine 64, 128 and 192 on the chosen band.
 
 The converter gain in fine LSB per UI is the gain window over 16 N, and NORM is fref / (fine step × converter gain). Both are recomputed for each channel.
 

@@ -64,28 +64,28 @@ The `tdc` bench, which runs the real conversions of `tdc.order_errors` and `tdc.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| bandwidth | 3.5 to 7 MHz | 5.70 | 5.86 | 5.75 | `model` at each corner, commit 6b52be4 |
+| bandwidth | 3.5 to 7 MHz | 5.70 | 5.87 | 5.75 | `model` at each corner, commit 048211a |
 | peaking | at most 2 dB | 0.73 | 0.72 | 0.73 | same |
 | jitter (tt), estimate | at most 5 ps | 0.98 ps | | | same |
-| spur | at most -30 dBc | -37.0 | -39.6 | -36.7 | same |
-| relock | at most 3 µs | 2.91 | 2.22 | 2.20 | same |
-| ramp_phase (tt) | at most 25 ps | 53.6 ps (missed) | | | same |
+| spur | at most -30 dBc | -36.9 | -39.8 | -37.3 | same |
+| relock | at most 3 µs | 2.55 | 2.29 | 1.89 | same |
+| ramp_phase (tt) | at most 25 ps | 27.3 ps (missed) | | | same |
 | ramp_lol (tt) | 0 | 0 | | | same |
 | loop_gain | 0.9 to 1.1 | 1.011 | 1.033 | 1.017 | same |
 
-Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated. The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter: at tt the fine-code quantization gives 0.86 ps, the oscillator 0.42 ps (ISF from 20 charge kicks and `.noise` at 12 bias points, -96.9 dBc/Hz at 1 MHz free running), the converter's quantization 0.19 ps, the table residue 0.04 ps and the MASH residue after cancellation 0.002 ps. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
+Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated. The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter: at tt the fine-code quantization gives 0.86 ps, the oscillator 0.42 ps (ISF from 20 charge kicks and `.noise` at 12 bias points, -96.9 dBc/Hz at 1 MHz free running), the converter's quantization 0.19 ps, the table residue 0.04 ps and the MASH residue after cancellation 0.001 ps. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
 
-The spur at ss and the relock at ff were missed at commit fda0fa3 (-21.0 dBc and 4.76 µs). At ss half the converter's ring period exceeds the oscillator period, so a fill sweep crosses only 48 of the 52 zones, and the fill now takes its entries and gain from the zones it crosses whole. At ff the wake's correction was cut at 256 fine codes and three band steps, which left the fine code railed, and it now reaches further and aims at mid-bank. The relock at tt has 0.09 µs to spare, with an 11.3 UI pull-in. The ramp is still missed. Its in-lock band steps now share a trim refined at every step, which brought it from 128 ps, but the first step leaves 46 ps, the later ones 18 to 28 ps, and the lock point drifts by about 27 ps over the ramp, because the phase target is held in fine LSB while the converter's stage grows by 603 ppm a degree (`doc/failures.rst`).
+The spur at ss and the relock at ff were missed at commit fda0fa3 (-21.0 dBc and 4.76 µs). At ss half the converter's ring period exceeds the oscillator period, so a fill sweep crosses only 48 of the 52 zones, and the fill now takes its entries and gain from the zones it crosses whole. At ff the wake's correction was cut at 256 fine codes and three band steps, which left the fine code railed, and it now reaches further and aims at mid-bank. The ramp is still missed after three attempts, at 27.3 ps. In lock the logic now measures one REF period with the converter every 256 cycles and scales the phase target with it, so the lock point holds in time while the converter's stage grows by 603 ppm a degree, and the learnt band steps are corrected for the fine bank's bend. The worst excursion is at the step from band 47 to 48, whose step shrinks with temperature faster than the step that sets the shared trim (`doc/failures.rst`). The relock at tt moved from 2.91 to 2.58 µs with the target tracking alone and to 2.55 µs with the bend correction.
 
 ### Logic (RTL)
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| logic_bench: failed checks off the listed misses | 0 | 0 | `logic` bench, commit 6b52be4 |
-| logic_checks: checks in one run | at least 50 | 194 | same |
+| logic_bench: failed checks off the listed misses | 0 | 0 | `logic` bench, commit 048211a |
+| logic_checks: checks in one run | at least 50 | 196 | same |
 | logic_reset: output bits unknown after reset | 0 | 0 | `reset` bench, same commit, 916 checkpoints |
 
-The logic bench closes the RTL around the behavioural plant in 19 cases: cold start on N = 22.2, 17.5, 26 and 17, two with ring noise, CAL_FAIL with no band reaching the channel and with the converter gain out of range, the fill on ±30% zone widths with a 10 °C step while closed, one converter stage 30% slow, a fill whose sweep crosses only part of the zones (15 ps stages), band search at ss from a 40% error, a wake about 12 UI off after 60 °C, a wake four band steps away, FB phase swept at wake, standby with every code kept, an integer channel for 10,000 cycles and a retune to 22 + 2^-10, a ramp through an in-lock band step, and a ramp through three of them with a fine bank that drifts on its own. Two checks of a noisy cold start stay listed as misses in `tests/cases/logic_misses.txt`, because they pass or fail with the noise draw (both passed at commit 6b52be4). A plain map of the logic to the slow Liberty corner without resizing gives a worst register path of about 5.7 ns against the 4 ns period, and the flow is not built yet.
+The logic bench closes the RTL around the behavioural plant in 19 cases: cold start on N = 22.2, 17.5, 26 and 17, two with ring noise, CAL_FAIL with no band reaching the channel and with the converter gain out of range, the fill on ±30% zone widths with a 10 °C step while closed, one converter stage 30% slow, a fill whose sweep crosses only part of the zones (15 ps stages), band search at ss from a 40% error, a wake about 12 UI off after 60 °C, a wake four band steps away, FB phase swept at wake, standby with every code kept, an integer channel for 10,000 cycles and a retune to 22 + 2^-10, a ramp through an in-lock band step, and a ramp through three of them with a fine bank that drifts on its own. Both ramps check that the lock point after the ramp lies within 2 ps of its place before it. Two checks of a noisy cold start stay listed as misses in `tests/cases/logic_misses.txt`, because they pass or fail with the noise draw (both passed at commit 048211a). A plain map of the logic to the slow Liberty corner without resizing gives a worst register path of about 5.7 ns against the 4 ns period, and the flow is not built yet.
 
 ### Closed loop on transistors
 
@@ -116,8 +116,8 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the
 | `power` | tt | 622 s | same |
 | `tdc_gain` | 3 corners × 2 temperatures | 181 to 224 s | same |
 | `tdc` | tt × 2 temperatures | about two hours a run, over its 40-minute time-out; the 52-window train alone 1,176 s | scratch run of its sweep deck |
-| `model` | 3 corners | 605 s (tt), 367 s (ss), 364 s (ff) | `signoff sim` at commit 6b52be4 |
-| `logic` | one | 191 s | `signoff sim` at commit 6b52be4 |
+| `model` | 3 corners | 593 s (tt), 330 s (ss), 403 s (ff) | `signoff sim` at commit 048211a |
+| `logic` | one | 216 s | `signoff sim` at commit 048211a |
 | `reset` | one | under 1 s | same |
 
 The clean-clone CI run of commit b6bce52 took about 84 minutes on 8 cores, over the 75 aimed at, because the loop and converter benches run to their 60-minute time-outs and the planted faults run after them.
