@@ -39,7 +39,7 @@ Every figure of the model bench comes from the model, with the fitted inputs abo
 Results
 -------
 
-These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER`` at commit 32e606f with the reworked oscillator, converter and logic. The relock run's cold start at the corner's temperature sets the gains.
+These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER`` at commit 048211a, where the fill counts only the zones it crosses whole, the wake's band correction reaches seven steps and aims at mid-bank, the in-lock band steps share a trim, the learnt steps are corrected for the fine bank's bend, and the phase target follows the converter's stage in lock. The relock run's cold start at the corner's temperature sets the gains.
 
 .. list-table::
    :header-rows: 1
@@ -48,52 +48,56 @@ These come from the model, run as ``signoff sim signoff/adpll.toml model --corne
      - tt (25 °C)
      - ss (105 °C)
      - ff (-40 °C)
-   * - Channel band and fine code at 5.5 GHz
-     - 48, 43
+   * - Channel band and fine code at 5.5 GHz, after the wakes
+     - 47, 145
      - 58, 166
-     - 27, 95
+     - 26, 157
    * - Band step near 5.5 GHz (%)
      - 2.89
      - 4.29
      - 1.60
    * - Converter stage (ps), and its drift (ppm a degree)
-     - 10.39, 602
-     - 15.03, 385
-     - 7.35, 817
+     - 10.39, 603
+     - 15.03, 386
+     - 7.35, 818
    * - Loop gain after calibration
-     - 0.994
-     - 1.033
      - 1.011
+     - 1.033
+     - 1.017
    * - ``bandwidth_mhz``
-     - 5.58
-     - 5.86
      - 5.70
+     - 5.87
+     - 5.75
    * - ``peaking_db``
-     - 0.74
+     - 0.73
      - 0.72
      - 0.73
    * - ``relock_us`` (away, back)
-     - 2.76 (2.50, 2.76)
-     - 2.47 (2.47, 2.29)
-     - 4.42 (4.42, 2.80)
+     - 2.55 (2.55, 2.00)
+     - 2.29 (2.29, 2.04)
+     - 1.89 (1.52, 1.89)
    * - ``spur_dbc`` (channel, offset)
-     - -37.5 (22 + 2^-12, 4.27 MHz)
-     - -22.7 (22 + 2^-12, 61 kHz)
-     - -37.0 (22 + 2^-12, 0.656 MHz)
+     - -36.9 (22 + 2^-12, 4.27 MHz)
+     - -39.8 (22 + 2^-10, 11.7 MHz)
+     - -37.3 (22 + 2^-12, 0.656 MHz)
+   * - Table residue (ps), converter gain error (%)
+     - 0.16, 0.03
+     - 0.21, 0.25
+     - 0.12, -0.01
    * - ``jitter_ps``
      - 0.98
      -
      -
    * - ``ramp_phase_ps``, ``ramp_lol``
-     - 128, 0 (four band steps)
+     - 27.3, 0 (four band steps)
      -
      -
    * - CPU time of the bench (s)
-     - 749
-     - 421
-     - 487
+     - 593
+     - 330
+     - 403
 
-The misses at ss (spur), ff (relock) and tt (ramp phase) are in ``doc/failures.rst``. At tt the jitter divides as follows: fine code 0.86 ps, oscillator 0.43 ps, converter 0.19 ps, table 0.04 ps and MASH residue 0.002 ps (converter gain error -0.04%). The free-running oscillator reads -96.9 dBc/Hz at 1 MHz. The plot by source is ``doc/phase_noise_tt.png`` (``make plots`` from the tt run folder).
+The ramp at tt is missed (``doc/failures.rst``). The lock point now holds in time, because the target follows a REF-period window of the converter taken every 256 cycles in lock, and the bend correction brought the first in-lock step from 46 ps to about 20 ps. The worst excursion, 27.3 ps, comes at the step from band 47 to 48, which is still about 2 codes long when it is crossed. Relock depends on how far the phase has to be pulled in, which is set by where the sequence leaves the phase at the close. At tt the jitter divides as follows: fine code 0.86 ps, oscillator 0.42 ps, converter 0.19 ps, table 0.04 ps and MASH residue 0.001 ps (converter gain error 0.03%). The free-running oscillator reads -96.9 dBc/Hz at 1 MHz. The plot by source is ``doc/phase_noise_tt.png`` (``make plots`` from the tt run folder).
 
 Jitter estimate
 ---------------

@@ -95,18 +95,42 @@ module band_search #(
   logic [2:0]          bit_index;
   logic [5:0]          band_found;
   logic [21:0]         ratio_low, ratio_found, ratio_64, ratio_low_prev, ratio_high_prev, ratio_high;
+  logic signed [9:0]   trim;                 // shared correction of every learnt step, 2 fraction bits
   logic [4:0]          step_count;
   logic [9:0]          up_steps [16];
   logic [9:0]          down_steps [16];
   logic [20:0]         n_ratio;
   logic signed [22:0]  difference;
-  logic signed [18:0]  fine_target;          // 8 fraction bits
+  logic signed [20:0]  fine_target;          // 8 fraction bits
   logic [7:0]          fine_reference;
-  logic [1:0]          adjust_count;
+  logic [2:0]          adjust_count;
+  logic                centre;               // wake or retune: aim at mid-bank
+  logic                stepped_up, stepped_down;
+  logic signed [20:0]  high_limit, low_limit;
   logic [3:0]          lookup;
+  logic signed [16:0]  bend_ratio;           // bend over delta, 16 fraction bits
+  logic                bend_negative, bend_pending;
+  logic signed [23:0]  bend;
 
   assign n_ratio    = n_target[24:4];
   assign difference = $signed({2'b00, n_ratio}) - $signed({1'b0, ratio});
+
+  // BANK BEND
+  // A step read along the line from FINE_LOW to FINE_HIGH came out about 3 codes long at tt, because
+  // the bank bends and the step lands near mid-bank. The counts at fine 64, 128 and 192 on the
+  // channel band give the bend, and each learnt step is corrected for it as a quadratic.
+  function automatic logic [9:0] unbent(input logic [9:0] step, input logic signed [16:0] bend_scale, input logic up);
+    logic signed [19:0] span;
+    logic signed [39:0] product;
+    logic signed [12:0] correction, result;
+    span       = $signed({10'd0, step}) * ($signed(20'sd768) - $signed({10'd0, step}));
+    product    = 40'(span) * 40'(bend_scale) + 40'sd8388608;
+    correction = 13'(product >>> 24);
+    result     = up ? $signed({3'b000, step}) - correction : $signed({3'b000, step}) + correction;
+    return result < 0 ? 10'd0 : result > 13'sd1023 ? 10'd1023 : 10'(result);
+  endfunction
+
+  assign bend = $signed({2'b00, ratio}) + $signed({2'b00, ratio_64}) - ($signed({2'b00, ratio_found}) <<< 1);
 
   // STEP LOOKUP
   function automatic logic [3:0] clamp_index(input logic [5:0] band_value, input logic [5:0] first);
@@ -115,9 +139,29 @@ module band_search #(
     return 4'(band_value - first);
   endfunction
 
-  assign step_up   = up_steps[step_index];
-  assign step_down = down_steps[step_index];
-  assign lookup    = clamp_index(preset_band, base);
+  assign lookup = clamp_index(preset_band, base);
+
+  // IN-LOCK STEPS
+  // The learnt steps hold each boundary at the cold-start temperature. The band step in fine codes
+  // shrinks by about 6% from -40 to 105 C at tt, and each boundary is crossed once in a ramp, so the
+  // refinement after every in-lock step sets one trim that all boundaries share.
+  logic signed [11:0] trimmed_up, trimmed_down;
+  logic signed [10:0] trim_up, trim_down;
+
+  assign trimmed_up   = $signed({2'b00, up_steps[step_index]}) + 12'(trim);
+  assign trimmed_down = $signed({2'b00, down_steps[step_index]}) + 12'(trim);
+  assign step_up      = trimmed_up < 0 ? 10'd0 : trimmed_up > 12'sd1023 ? 10'd1023 : 10'(trimmed_up);
+  assign step_down    = trimmed_down < 0 ? 10'd0 : trimmed_down > 12'sd1023 ? 10'd1023 : 10'(trimmed_down);
+  assign trim_up      = $signed({1'b0, refine_value}) - $signed({1'b0, up_steps[refine_index]});
+  assign trim_down    = $signed({1'b0, refine_value}) - $signed({1'b0, down_steps[refine_index]});
+
+  // A wake or retune extrapolates the fine step over several bands, and at ff after 60 C the code
+  // landed up to 34 codes from the channel. Its band is therefore chosen to put the fine code within
+  // half a step of mid-bank, not merely inside the step thresholds.
+  assign high_limit = centre ? $signed(21'(128 * 256)) + $signed({6'd0, up_steps[lookup], 5'd0})
+                             : $signed(21'(FINE_HIGH * 256));
+  assign low_limit  = centre ? $signed(21'(128 * 256)) - $signed({6'd0, down_steps[clamp_index(preset_band - 6'd1, base)], 5'd0})
+                             : $signed(21'(FINE_LOW * 256));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -149,11 +193,18 @@ module band_search #(
       ratio_64        <= '0;
       ratio_low_prev  <= '0;
       ratio_high_prev <= '0;
+      trim            <= '0;
+      bend_ratio      <= '0;
+      bend_negative   <= 1'b0;
+      bend_pending    <= 1'b0;
       ratio_high      <= '0;
       step_count      <= '0;
       fine_target     <= '0;
       fine_reference  <= '0;
       adjust_count    <= '0;
+      centre          <= 1'b0;
+      stepped_up      <= 1'b0;
+      stepped_down    <= 1'b0;
       divide_start    <= 1'b0;
       dividend        <= '0;
       divisor         <= '0;
@@ -165,8 +216,16 @@ module band_search #(
       done         <= 1'b0;
       divide_start <= 1'b0;
 
-      if (refine_up)   up_steps[refine_index]   <= refine_value;
-      if (refine_down) down_steps[refine_index] <= refine_value;
+      // The bend's division runs beside the first step count, which needs the divider only after
+      // its 64 cycles.
+      if (bend_pending && divide_done) begin
+        bend_pending <= 1'b0;
+        bend_ratio   <= quotient > 48'd32767 ? (bend_negative ? -17'sd32767 : 17'sd32767)
+                      : bend_negative ? -$signed({1'b0, quotient[15:0]}) : $signed({1'b0, quotient[15:0]});
+      end
+
+      if (refine_up)   trim <= trim_up > 11'sd511 ? 10'sd511 : trim_up < -11'sd512 ? -10'sd512 : 10'(trim_up);
+      if (refine_down) trim <= trim_down > 11'sd511 ? 10'sd511 : trim_down < -11'sd512 ? -10'sd512 : 10'(trim_down);
 
       case (state)
         IDLE:
@@ -188,6 +247,7 @@ module band_search #(
                 ratio          <= ratio_found;
                 preset_band    <= band_found;
                 fine_reference <= 8'd128;
+                centre         <= 1'b0;
                 state          <= ADJUST;
               end
               default: begin
@@ -195,6 +255,7 @@ module band_search #(
                 measure_fine   <= fine_now;
                 preset_band    <= band_now;
                 fine_reference <= fine_now;
+                centre         <= 1'b1;
                 length         <= 7'd32;
                 resume         <= ADJUST;
                 count          <= '0;
@@ -263,6 +324,11 @@ module band_search #(
             state <= FINISH;
           end else begin
             delta        <= ratio - ratio_64;
+            bend_negative <= bend < 0;
+            bend_pending  <= 1'b1;
+            dividend      <= 48'(bend < 0 ? -bend : bend) << 16;
+            divisor       <= 48'(ratio - ratio_64);
+            divide_start  <= 1'b1;
             base         <= band_found < 6'd8 ? 6'd0 : band_found > 6'd55 ? 6'd47 : band_found - 6'd8;
             measure_band <= band_found < 6'd8 ? 6'd0 : band_found > 6'd55 ? 6'd47 : band_found - 6'd8;
             measure_fine <= 8'(FINE_LOW);
@@ -306,7 +372,7 @@ module band_search #(
 
         STEP_UP_DIVIDE:
           if (divide_done) begin
-            up_steps[4'(step_count - 5'd1)] <= quotient > 48'd1023 ? 10'd1023 : 10'(quotient);
+            up_steps[4'(step_count - 5'd1)] <= unbent(quotient > 48'd1023 ? 10'd1023 : 10'(quotient), bend_ratio, 1'b1);
             dividend     <= 48'(768) * 48'(ratio_low > ratio_low_prev ? ratio_low - ratio_low_prev : 22'd0);
             divisor      <= 48'(ratio_high_prev > ratio_low_prev ? ratio_high_prev - ratio_low_prev : 22'd1);
             divide_start <= 1'b1;
@@ -315,7 +381,7 @@ module band_search #(
 
         STEP_DOWN_DIVIDE:
           if (divide_done) begin
-            down_steps[4'(step_count - 5'd1)] <= quotient > 48'd1023 ? 10'd1023 : 10'(quotient);
+            down_steps[4'(step_count - 5'd1)] <= unbent(quotient > 48'd1023 ? 10'd1023 : 10'(quotient), bend_ratio, 1'b0);
             ratio_low_prev  <= ratio_low;
             ratio_high_prev <= ratio_high;
             step_count      <= step_count + 5'd1;
@@ -332,7 +398,9 @@ module band_search #(
 
         // CHANNEL PRESET
         // The fine code that meets the channel from a known count, stepped by the learnt band steps
-        // until it lies between the step thresholds.
+        // until it lies between the step thresholds. A wake after 60 C at ff lands about 290 codes
+        // from its held code, four band steps there, so the correction reaches 1,024 codes and up to
+        // seven steps.
         ADJUST: begin
           dividend     <= 48'(difference[22] ? -difference : difference) << 15;
           divisor      <= 48'(delta == '0 ? 22'd1 : delta);
@@ -343,24 +411,28 @@ module band_search #(
         ADJUST_DIVIDE:
           if (divide_done) begin
             fine_target  <= difference[22]
-                          ? $signed({3'd0, fine_reference, 8'd0}) - $signed(19'(quotient > 48'd65535 ? 48'd65535 : quotient))
-                          : $signed({3'd0, fine_reference, 8'd0}) + $signed(19'(quotient > 48'd65535 ? 48'd65535 : quotient));
+                          ? $signed({5'd0, fine_reference, 8'd0}) - $signed(21'(quotient > 48'h3FFFF ? 48'h3FFFF : quotient))
+                          : $signed({5'd0, fine_reference, 8'd0}) + $signed(21'(quotient > 48'h3FFFF ? 48'h3FFFF : quotient));
             adjust_count <= '0;
+            stepped_up   <= 1'b0;
+            stepped_down <= 1'b0;
             state        <= ADJUST_STEP;
           end
 
         ADJUST_STEP: begin
-          if (fine_target > $signed(19'(FINE_HIGH * 256)) && preset_band != 6'd63 && adjust_count != 2'd3) begin
-            fine_target  <= fine_target - $signed({3'd0, up_steps[lookup], 6'd0});
+          if (fine_target > high_limit && !stepped_down && preset_band != 6'd63 && adjust_count != 3'd7) begin
+            fine_target  <= fine_target - $signed({5'd0, up_steps[lookup], 6'd0});
             preset_band  <= preset_band + 6'd1;
-            adjust_count <= adjust_count + 2'd1;
-          end else if (fine_target < $signed(19'(FINE_LOW * 256)) && preset_band != 6'd0 && adjust_count != 2'd3) begin
-            fine_target  <= fine_target + $signed({3'd0, down_steps[clamp_index(preset_band - 6'd1, base)], 6'd0});
+            adjust_count <= adjust_count + 3'd1;
+            stepped_up   <= 1'b1;
+          end else if (fine_target < low_limit && !stepped_up && preset_band != 6'd0 && adjust_count != 3'd7) begin
+            fine_target  <= fine_target + $signed({5'd0, down_steps[clamp_index(preset_band - 6'd1, base)], 6'd0});
             preset_band  <= preset_band - 6'd1;
-            adjust_count <= adjust_count + 2'd1;
+            adjust_count <= adjust_count + 3'd1;
+            stepped_down <= 1'b1;
           end else begin
-            fail        <= fine_target < 0 || fine_target > $signed(19'(255 * 256));
-            preset_fine <= fine_target < 0 ? 16'd0 : fine_target > $signed(19'(255 * 256)) ? 16'(255 * 256)
+            fail        <= fine_target < 0 || fine_target > $signed(21'(255 * 256));
+            preset_fine <= fine_target < 0 ? 16'd0 : fine_target > $signed(21'(255 * 256)) ? 16'(255 * 256)
                          : 16'(fine_target);
             state       <= FINISH;
           end
