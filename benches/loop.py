@@ -8,6 +8,7 @@ import struct
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -616,6 +617,38 @@ def agreement(run, response, plan, band, fine, fine_step, stage_ps, converter_of
     print(f"step_error_pct = {step_error_pct(model, [reading * 1e12 for _window, reading, _edge in response]):.2f}")
 
 
+def closed_loop(folder, run_cycles, fine_hz, fine_step, fine_lsb_ps, vdd):
+    """Plan, edges, logic records and first reading of a finished closed-loop run in folder."""
+    try:
+        plan = json.loads((folder / "plan.json").read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"no release plan: {error}") from error
+    waves = measure.read_wrdata(folder / "waves.txt", ["clkout", "fb", "ref"])
+    clock_edges = measure.crossings(*waves["clkout"], vdd / 2)
+    fb_edges = measure.crossings(*waves["fb"], vdd / 2)
+    ref_edges = measure.crossings(*waves["ref"], vdd / 2)
+    cycles, launches = read_log(folder / "logic.log")
+    stop = plan["release"] + run_cycles * REF_PERIOD
+    if waves["clkout"][0][-1] < stop:
+        raise BenchError(f"the run ended at {waves['clkout'][0][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+
+    # HOLD
+    print(f"open_loop_error_codes = {(plan['open_loop_hz'] - fine_hz) / fine_step:.3f}")
+
+    # FIRST READING
+    # The preset error is the one the logic read on the first window, which is where the model starts.
+    first_window = min(ref_edges, key=lambda edge: abs(edge - plan["ref_start"] - plan["ref_delay"] - REF_PERIOD))
+    first_fb = min(fb_edges, key=lambda edge: abs(edge - first_window - TARGET_PS * 1e-12))
+    lines = readings(cycles, ref_edges, first_window, stop)
+    preset_error_ps = lines[0][3] * fine_lsb_ps
+    preset_fb_ps = (first_fb - first_window) * 1e12 - TARGET_PS
+    print(f"preset_error_ps = {preset_error_ps:.2f}")
+    print(f"preset_fb_ps = {preset_fb_ps:.2f}")
+    return SimpleNamespace(plan=plan, clock_edges=clock_edges, fb_edges=fb_edges, launches=launches, stop=stop,
+                           first_window=first_window, first_fb=first_fb, lines=lines,
+                           preset_error_ps=preset_error_ps, preset_fb_ps=preset_fb_ps)
+
+
 def reuse_main(run, source, run_cycles, vdd):
     """The agreement of a finished loop run in source, from its presets, plan, waves and logic log.
 
@@ -628,29 +661,11 @@ def reuse_main(run, source, run_cycles, vdd):
     fine_lsb_ps = stage_ps / 4
     if registers["TDC_GAIN"] != round(1e12 / (FREF_HZ * n_exact()) / fine_lsb_ps * 2**presets.GAIN_FRACTION_BITS):
         raise BenchError(f"{source} was run with another converter gain than this converter's")
-    try:
-        plan = json.loads((source / "plan.json").read_text())
-    except (OSError, ValueError) as error:
-        raise BenchError(f"no release plan: {error}") from error
-    waves = measure.read_wrdata(source / "waves.txt", ["clkout", "fb", "ref"])
-    fb_edges = measure.crossings(*waves["fb"], vdd / 2)
-    ref_edges = measure.crossings(*waves["ref"], vdd / 2)
-    cycles, _launches = read_log(source / "logic.log")
-    stop = plan["release"] + run_cycles * REF_PERIOD
-    if waves["clkout"][0][-1] < stop:
-        raise BenchError(f"the run ended at {waves['clkout'][0][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
-    print(f"open_loop_error_codes = {(plan['open_loop_hz'] - fine_hz) / fine_step:.3f}")
-
-    first_window = min(ref_edges, key=lambda edge: abs(edge - plan["ref_start"] - plan["ref_delay"] - REF_PERIOD))
-    first_fb = min(fb_edges, key=lambda edge: abs(edge - first_window - TARGET_PS * 1e-12))
-    lines = readings(cycles, ref_edges, first_window, stop)
-    preset_error_ps = lines[0][3] * fine_lsb_ps
-    preset_fb_ps = (first_fb - first_window) * 1e12 - TARGET_PS
-    print(f"preset_error_ps = {preset_error_ps:.2f}")
-    print(f"preset_fb_ps = {preset_fb_ps:.2f}")
-    response = measure.phase_response(lines[:RESPONSE_CYCLES], fb_edges, TARGET_PS * 1e-12, fine_lsb_ps * 1e-12)
-    agreement(run, response, plan, band, fine, fine_step, stage_ps, converter_offset_ps, registers,
-              preset_error_ps, preset_fb_ps)
+    loop = closed_loop(source, run_cycles, fine_hz, fine_step, fine_lsb_ps, vdd)
+    response = measure.phase_response(loop.lines[:RESPONSE_CYCLES], loop.fb_edges, TARGET_PS * 1e-12,
+                                      fine_lsb_ps * 1e-12)
+    agreement(run, response, loop.plan, band, fine, fine_step, stage_ps, converter_offset_ps, registers,
+              loop.preset_error_ps, loop.preset_fb_ps)
     print(f"cpu_s = {cpu_seconds():.0f}")
 
 
@@ -739,35 +754,13 @@ def main(run_cycles=RUN_CYCLES, reuse=None):
         (run / name).unlink(missing_ok=True)
     deck = loop_deck(vdd, vvp, state, run_stop(run_cycles), converter_offset_ps=converter_offset_ps)
     ngspice(run, deck, "loop")
-    try:
-        plan = json.loads((run / "plan.json").read_text())
-    except (OSError, ValueError) as error:
-        raise BenchError(f"no release plan: {error}") from error
-    waves = measure.read_wrdata(run / "waves.txt", ["clkout", "fb", "ref"])
-    clock_edges = measure.crossings(*waves["clkout"], vdd / 2)
-    fb_edges = measure.crossings(*waves["fb"], vdd / 2)
-    ref_edges = measure.crossings(*waves["ref"], vdd / 2)
-    cycles, launches = read_log(run / "logic.log")
-    stop = plan["release"] + run_cycles * REF_PERIOD
-    if waves["clkout"][0][-1] < stop:
-        raise BenchError(f"the run ended at {waves['clkout'][0][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
-
-    # HOLD
-    print(f"open_loop_error_codes = {(plan['open_loop_hz'] - fine_hz) / fine_step:.3f}")
-
-    # FIRST READING
-    # The preset error is the one the logic read on the first window, which is where the model starts.
-    first_window = min(ref_edges, key=lambda edge: abs(edge - plan["ref_start"] - plan["ref_delay"] - REF_PERIOD))
-    first_fb = min(fb_edges, key=lambda edge: abs(edge - first_window - TARGET_PS * 1e-12))
-    lines = readings(cycles, ref_edges, first_window, stop)
-    preset_error_ps = lines[0][3] * fine_lsb_ps
-    print(f"preset_error_ps = {preset_error_ps:.2f}")
-    print(f"preset_fb_ps = {(first_fb - first_window) * 1e12 - TARGET_PS:.2f}")
+    loop = closed_loop(run, run_cycles, fine_hz, fine_step, fine_lsb_ps, vdd)
+    stop, lines = loop.stop, loop.lines
 
     # LOCK
     # A run shorter than the settling run gives the count, the sign and the hold, and leaves these out.
     if run_cycles >= max(LOCK_CYCLES, 2 * HELD_CYCLES):
-        rms = measure.phase_error_rms(clock_edges, target_hz, stop - LOCK_CYCLES * REF_PERIOD, stop)
+        rms = measure.phase_error_rms(loop.clock_edges, target_hz, stop - LOCK_CYCLES * REF_PERIOD, stop)
         print(f"phase_error_ps = {rms * 1e12:.3f}")
         for mean in held_errors(lines):
             print(f"held_error_lsb = {mean:.3f}")
@@ -776,33 +769,34 @@ def main(run_cycles=RUN_CYCLES, reuse=None):
               "are not measured", file=sys.stderr)
 
     # DIVIDER COUNTS
-    counted = [edge for edge in fb_edges if edge >= first_fb - 1e-12][:COUNT_CYCLES + 1]
+    counted = [edge for edge in loop.fb_edges if edge >= loop.first_fb - 1e-12][:COUNT_CYCLES + 1]
     moduli = []
     for edge in counted[:COUNT_CYCLES]:
-        loaded = [value for time, value, _saturated in launches if time < edge - 1e-9]
+        loaded = [value for time, value, _saturated in loop.launches if time < edge - 1e-9]
         if not loaded:
             raise BenchError("no P launched before an FB edge")
         moduli.append(16 + loaded[-1])
-    print(f"count_errors = {measure.count_errors(counted, clock_edges, moduli)}")
+    print(f"count_errors = {measure.count_errors(counted, loop.clock_edges, moduli)}")
 
     # CORRECTION SIGN AND RESPONSE
     first = lines[:COUNT_CYCLES]
     errors = [error for _edge, _fine, _band, error in first]
     codes = [code for _edge, code, _band, _error in first]
     print(f"correction_sign = {measure.correction_sign(errors, codes, fine_exact, SIGN_DEADBAND_LSB)}")
-    response = measure.phase_response(lines[:RESPONSE_CYCLES], fb_edges, TARGET_PS * 1e-12, fine_lsb_ps * 1e-12)
+    response = measure.phase_response(lines[:RESPONSE_CYCLES], loop.fb_edges, TARGET_PS * 1e-12,
+                                      fine_lsb_ps * 1e-12)
     (run / "response.txt").write_text("# cycle window_ns reading_ps fb_ps\n" + "".join(
         f"{index} {window * 1e9:.4f} {reading * 1e12:.3f} {edge * 1e12:.3f}\n"
         for index, (window, reading, edge) in enumerate(response)))
 
     # AGREEMENT WITH THE MODEL
     if run_cycles >= RESPONSE_CYCLES:
-        agreement(run, response, plan, band, fine, fine_step, stage_ps, converter_offset_ps, registers,
-                  preset_error_ps, (first_fb - first_window) * 1e12 - TARGET_PS)
+        agreement(run, response, loop.plan, band, fine, fine_step, stage_ps, converter_offset_ps, registers,
+                  loop.preset_error_ps, loop.preset_fb_ps)
     else:
         print(f"loop bench: {run_cycles} cycles after release, so step_error_pct is not measured", file=sys.stderr)
 
-    print(f"saturated_readings = {saturated_readings(launches, first_window, stop)}")
+    print(f"saturated_readings = {saturated_readings(loop.launches, loop.first_window, stop)}")
     blocks, kit = device_count(run, deck)
     print(f"devices = {blocks}")
     print(f"kit_cell_devices = {kit}")
