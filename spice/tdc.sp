@@ -92,11 +92,28 @@ XC5 Q4 QB4 OPENB Q5 QB5 VDD VSS tdc_count
 XCAP Q0 Q1 Q2 MODE CAP VDD VSS tdc_nor4
 XOVF CAP QB5 OVFN VDD VSS tdc_nor2
 
+* RISING SELECTION FLAG
+* RSEL is high while some held pair DBk-1, DBk is low-low, that is while a rising node is selected. It is decoded from the
+* digitizers because the rising buffer's own drain node kept the charge of the last rising selection for nanoseconds.
+XRP0 DB12 DB0 DB0 DB1 RP0 VDD VSS tdc_aoi22
+XRP1 DB1 DB2 DB2 DB3 RP1 VDD VSS tdc_aoi22
+XRP2 DB3 DB4 DB4 DB5 RP2 VDD VSS tdc_aoi22
+XRP3 DB5 DB6 DB6 DB7 RP3 VDD VSS tdc_aoi22
+XRP4 DB7 DB8 DB8 DB9 RP4 VDD VSS tdc_aoi22
+XRP5 DB9 DB10 DB10 DB11 RP5 VDD VSS tdc_aoi22
+XRP6 DB11 DB12 VSS VSS RP6 VDD VSS tdc_aoi22
+XRG0 RP0 RP1 RG0 VDD VSS tdc_nand2
+XRG1 RP2 RP3 RG1 VDD VSS tdc_nand2
+XRG2 RP4 RP5 RG2 VDD VSS tdc_nand2
+XRG3 RP6 RG3 VDD VSS tdc_inv
+XRSB RG0 RG1 RG2 RG3 RSELB VDD VSS tdc_nor4
+XRS RSELB RSEL VDD VSS tdc_inv
+
 * FLASH
 * Each held node drives a unity buffer, rising nodes the PMOS-input one and falling nodes the NMOS-input one.
-* RSEL is high while a rising node is selected and gates the rising comparators, and the falling buffer's output parks
-* low otherwise. FLk is then set when the selected node is above its level k, as the decode reads.
-XBR VBT TR DR HR RSEL VDD VSS tdc_buf_r
+* RSEL gates the rising comparators, whose buffer parks high with no node selected, and the falling buffer's output
+* parks low. FLk is then set when the selected node is above its level k, as the decode reads.
+XBR VBT TR DR HR VDD VSS tdc_buf_r
 XBF VBN TF DF HF VDD VSS tdc_buf_f
 XLAD VBT L1 L2 L3 L5 L6 L7 VBN VDD VSS tdc_ladder
 XKR1 L1 HR VBT R1 VDD VSS tdc_cmp_p
@@ -149,4 +166,138 @@ XOPH12 CK12B CAPT CAPTB PH12 VDD VSS tdc_latch
 XOFL0 F1B CAPT CAPTB FL0 VDD VSS tdc_latch
 XOFL1 F2B CAPT CAPTB FL1 VDD VSS tdc_latch
 XOFL2 F3B CAPT CAPTB FL2 VDD VSS tdc_latch
+
+* WIRE
+CW1 ENB VSS {0.15f*wire*cscale}
+CW2 MODEB VSS {0.15f*wire*cscale}
+CW3 CKRB VSS {0.15f*wire*cscale}
+CW4 CKR VSS {0.15f*wire*cscale}
+CW5 CKFB VSS {0.15f*wire*cscale}
+CW6 CKF VSS {0.15f*wire*cscale}
+CW7 QR VSS {0.15f*wire*cscale}
+CW8 QUALF VSS {0.15f*wire*cscale}
+CW9 QF VSS {0.15f*wire*cscale}
+CW10 QUALD VSS {0.15f*wire*cscale}
+CW11 CAP VSS {0.15f*wire*cscale}
+CW12 RSTB VSS {0.15f*wire*cscale}
+CW13 QRB VSS {0.15f*wire*cscale}
+CW14 QFB VSS {0.15f*wire*cscale}
+CW15 ARR VSS {0.15f*wire*cscale}
+CW16 ARF VSS {0.15f*wire*cscale}
+CW17 OPENB VSS {0.15f*wire*cscale}
+CW18 CLOSEDB VSS {0.15f*wire*cscale}
+CW19 CLOSED VSS {0.15f*wire*cscale}
+CW20 W VSS {0.15f*wire*cscale}
+CW21 SBN VSS {0.15f*wire*cscale}
+CW22 S VSS {0.15f*wire*cscale}
+CW23 SB VSS {0.15f*wire*cscale}
+CW24 G1 VSS {0.15f*wire*cscale}
+CW25 G2 VSS {0.15f*wire*cscale}
+CW26 G3 VSS {0.15f*wire*cscale}
+CW27 WR VSS {0.15f*wire*cscale}
+CW28 G5 VSS {0.15f*wire*cscale}
+CW29 G6 VSS {0.15f*wire*cscale}
+CW30 G7 VSS {0.15f*wire*cscale}
+CW31 G8 VSS {0.15f*wire*cscale}
+CW32 N0 VSS {0.15f*wire*cscale}
+CW33 N1 VSS {0.15f*wire*cscale}
+CW34 N2 VSS {0.15f*wire*cscale}
+CW35 N3 VSS {0.15f*wire*cscale}
+CW36 N4 VSS {0.15f*wire*cscale}
+CW37 N5 VSS {0.15f*wire*cscale}
+CW38 N6 VSS {0.15f*wire*cscale}
+CW39 N7 VSS {0.15f*wire*cscale}
+CW40 N8 VSS {0.15f*wire*cscale}
+CW41 N9 VSS {0.15f*wire*cscale}
+CW42 N10 VSS {0.15f*wire*cscale}
+CW43 N11 VSS {0.15f*wire*cscale}
+CW44 N12 VSS {0.15f*wire*cscale}
+CW45 DB0 VSS {0.15f*wire*cscale}
+CW46 DBB0 VSS {0.15f*wire*cscale}
+CW47 DB1 VSS {0.15f*wire*cscale}
+CW48 DBB1 VSS {0.15f*wire*cscale}
+CW49 DB2 VSS {0.15f*wire*cscale}
+CW50 DBB2 VSS {0.15f*wire*cscale}
+CW51 DB3 VSS {0.15f*wire*cscale}
+CW52 DBB3 VSS {0.15f*wire*cscale}
+CW53 DB4 VSS {0.15f*wire*cscale}
+CW54 DBB4 VSS {0.15f*wire*cscale}
+CW55 DB5 VSS {0.15f*wire*cscale}
+CW56 DBB5 VSS {0.15f*wire*cscale}
+CW57 DB6 VSS {0.15f*wire*cscale}
+CW58 DBB6 VSS {0.15f*wire*cscale}
+CW59 DB7 VSS {0.15f*wire*cscale}
+CW60 DBB7 VSS {0.15f*wire*cscale}
+CW61 DB8 VSS {0.15f*wire*cscale}
+CW62 DBB8 VSS {0.15f*wire*cscale}
+CW63 DB9 VSS {0.15f*wire*cscale}
+CW64 DBB9 VSS {0.15f*wire*cscale}
+CW65 DB10 VSS {0.15f*wire*cscale}
+CW66 DBB10 VSS {0.15f*wire*cscale}
+CW67 DB11 VSS {0.15f*wire*cscale}
+CW68 DBB11 VSS {0.15f*wire*cscale}
+CW69 DB12 VSS {0.15f*wire*cscale}
+CW70 DBB12 VSS {0.15f*wire*cscale}
+CW71 TR VSS {0.15f*wire*cscale}
+CW72 DR VSS {0.15f*wire*cscale}
+CW73 TF VSS {0.15f*wire*cscale}
+CW74 DF VSS {0.15f*wire*cscale}
+CW75 CK12 VSS {0.15f*wire*cscale}
+CW76 CK12B VSS {0.15f*wire*cscale}
+CW77 Q0 VSS {0.15f*wire*cscale}
+CW78 QB0 VSS {0.15f*wire*cscale}
+CW79 Q1 VSS {0.15f*wire*cscale}
+CW80 QB1 VSS {0.15f*wire*cscale}
+CW81 Q2 VSS {0.15f*wire*cscale}
+CW82 QB2 VSS {0.15f*wire*cscale}
+CW83 Q3 VSS {0.15f*wire*cscale}
+CW84 QB3 VSS {0.15f*wire*cscale}
+CW85 Q4 VSS {0.15f*wire*cscale}
+CW86 QB4 VSS {0.15f*wire*cscale}
+CW87 Q5 VSS {0.15f*wire*cscale}
+CW88 QB5 VSS {0.15f*wire*cscale}
+CW89 OVFN VSS {0.15f*wire*cscale}
+CW90 HR VSS {0.15f*wire*cscale}
+CW91 RSEL VSS {0.15f*wire*cscale}
+CW92 RP0 VSS {0.15f*wire*cscale}
+CW93 RP1 VSS {0.15f*wire*cscale}
+CW94 RP2 VSS {0.15f*wire*cscale}
+CW95 RP3 VSS {0.15f*wire*cscale}
+CW96 RP4 VSS {0.15f*wire*cscale}
+CW97 RP5 VSS {0.15f*wire*cscale}
+CW98 RP6 VSS {0.15f*wire*cscale}
+CW99 RG0 VSS {0.15f*wire*cscale}
+CW100 RG1 VSS {0.15f*wire*cscale}
+CW101 RG2 VSS {0.15f*wire*cscale}
+CW102 RG3 VSS {0.15f*wire*cscale}
+CW103 RSELB VSS {0.15f*wire*cscale}
+CW104 VBN VSS {0.15f*wire*cscale}
+CW105 HF VSS {0.15f*wire*cscale}
+CW106 L1 VSS {0.15f*wire*cscale}
+CW107 L2 VSS {0.15f*wire*cscale}
+CW108 L3 VSS {0.15f*wire*cscale}
+CW109 L5 VSS {0.15f*wire*cscale}
+CW110 L6 VSS {0.15f*wire*cscale}
+CW111 L7 VSS {0.15f*wire*cscale}
+CW112 R1 VSS {0.15f*wire*cscale}
+CW113 R2 VSS {0.15f*wire*cscale}
+CW114 R3 VSS {0.15f*wire*cscale}
+CW115 F1 VSS {0.15f*wire*cscale}
+CW116 F2 VSS {0.15f*wire*cscale}
+CW117 F3 VSS {0.15f*wire*cscale}
+CW118 F1B VSS {0.15f*wire*cscale}
+CW119 F2B VSS {0.15f*wire*cscale}
+CW120 F3B VSS {0.15f*wire*cscale}
+CW121 TM VSS {0.15f*wire*cscale}
+CW122 T1B VSS {0.15f*wire*cscale}
+CW123 T1 VSS {0.15f*wire*cscale}
+CW124 D1 VSS {0.15f*wire*cscale}
+CW125 D2 VSS {0.15f*wire*cscale}
+CW126 T2B VSS {0.15f*wire*cscale}
+CW127 CAPTN VSS {0.15f*wire*cscale}
+CW128 CAPT VSS {0.15f*wire*cscale}
+CW129 CAPTB VSS {0.15f*wire*cscale}
+CW130 D4 VSS {0.15f*wire*cscale}
+CW131 D5 VSS {0.15f*wire*cscale}
+CW132 RST VSS {0.15f*wire*cscale}
 .ends

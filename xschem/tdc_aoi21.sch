@@ -21,11 +21,11 @@ C {lab_pin.sym} 380 0 0 0 {name=l11 lab=B}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
 C {asap7/nfet.sym} 600 0 0 0 {name=NN1 model=nmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=Y}
-C {lab_pin.sym} 620 30 0 0 {name=l14 lab=y}
+C {lab_pin.sym} 620 30 0 0 {name=l14 lab=y1}
 C {lab_pin.sym} 580 0 0 0 {name=l15 lab=A1}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
 C {asap7/nfet.sym} 800 0 0 0 {name=NN2 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=y}
+C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=y1}
 C {lab_pin.sym} 820 30 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 780 0 0 0 {name=l19 lab=A2}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
@@ -41,7 +41,7 @@ C {capa.sym} 120 500 0 0 {name=C2 value="\{0.15f*wire*cscale\}" m=1}
 C {lab_pin.sym} 120 470 0 0 {name=l27 lab=x}
 C {lab_pin.sym} 120 530 0 0 {name=l28 lab=VSS}
 C {capa.sym} 240 500 0 0 {name=C3 value="\{0.15f*wire*cscale\}" m=1}
-C {lab_pin.sym} 240 470 0 0 {name=l29 lab=y}
+C {lab_pin.sym} 240 470 0 0 {name=l29 lab=y1}
 C {lab_pin.sym} 240 530 0 0 {name=l30 lab=VSS}
 C {ipin.sym} -300 -280 0 0 {name=p1 lab=A1}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=A2}

@@ -34,31 +34,6 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=OUT}
 C {lab_pin.sym} 1020 30 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 980 0 0 0 {name=l23 lab=DR}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=VSS}
-C {asap7/nfet.sym} 0 200 0 0 {name=NS model=nmos_lvt l=40n nfin=16 m=1}
-C {lab_pin.sym} 20 170 0 0 {name=l25 lab=VBR}
-C {lab_pin.sym} 20 230 0 0 {name=l26 lab=VSS}
-C {lab_pin.sym} -20 200 0 0 {name=l27 lab=DR}
-C {lab_pin.sym} 20 200 0 0 {name=l28 lab=VSS}
-C {asap7/pfet.sym} 200 200 0 0 {name=NSD model=pmos_lvt l=40n nfin=1 m=1}
-C {lab_pin.sym} 220 170 0 0 {name=l29 lab=VDD}
-C {lab_pin.sym} 220 230 0 0 {name=l30 lab=VBR}
-C {lab_pin.sym} 180 200 0 0 {name=l31 lab=VBR}
-C {lab_pin.sym} 220 200 0 0 {name=l32 lab=VDD}
-C {asap7/pfet.sym} 400 200 0 0 {name=NSU model=pmos_lvt l=40n nfin=1 m=1}
-C {lab_pin.sym} 420 170 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 420 230 0 0 {name=l34 lab=VBR}
-C {lab_pin.sym} 380 200 0 0 {name=l35 lab=VBT}
-C {lab_pin.sym} 420 200 0 0 {name=l36 lab=VDD}
-C {asap7/pfet.sym} 600 200 0 0 {name=NX model=pmos_lvt l=40n nfin=8 m=1}
-C {lab_pin.sym} 620 170 0 0 {name=l37 lab=VDD}
-C {lab_pin.sym} 620 230 0 0 {name=l38 lab=X}
-C {lab_pin.sym} 580 200 0 0 {name=l39 lab=VBR}
-C {lab_pin.sym} 620 200 0 0 {name=l40 lab=VDD}
-C {asap7/nfet.sym} 800 200 0 0 {name=NXS model=nmos_lvt l=40n nfin=1 m=1}
-C {lab_pin.sym} 820 170 0 0 {name=l41 lab=X}
-C {lab_pin.sym} 820 230 0 0 {name=l42 lab=VSS}
-C {lab_pin.sym} 780 200 0 0 {name=l43 lab=VBT}
-C {lab_pin.sym} 820 200 0 0 {name=l44 lab=VSS}
 C {capa.sym} 0 700 0 0 {name=C1 value="\{0.15f*wire*cscale\}" m=1}
 C {lab_pin.sym} 0 670 0 0 {name=l45 lab=TR}
 C {lab_pin.sym} 0 730 0 0 {name=l46 lab=VSS}
@@ -74,23 +49,13 @@ C {lab_pin.sym} 360 730 0 0 {name=l52 lab=VSS}
 C {capa.sym} 480 700 0 0 {name=C5 value="\{0.15f*wire*cscale\}" m=1}
 C {lab_pin.sym} 480 670 0 0 {name=l53 lab=OUT}
 C {lab_pin.sym} 480 730 0 0 {name=l54 lab=VSS}
-C {capa.sym} 600 700 0 0 {name=C6 value="\{0.15f*wire*cscale\}" m=1}
-C {lab_pin.sym} 600 670 0 0 {name=l55 lab=VBR}
-C {lab_pin.sym} 600 730 0 0 {name=l56 lab=VSS}
-C {capa.sym} 720 700 0 0 {name=C7 value="\{0.15f*wire*cscale\}" m=1}
-C {lab_pin.sym} 720 670 0 0 {name=l57 lab=X}
-C {lab_pin.sym} 720 730 0 0 {name=l58 lab=VSS}
 C {ipin.sym} -300 -280 0 0 {name=p1 lab=VBT}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=TR}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=DR}
 C {opin.sym} -300 -220 0 0 {name=p4 lab=OUT}
-C {opin.sym} -300 -200 0 0 {name=p5 lab=X}
 C {iopin.sym} -300 -180 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 -160 0 0 {name=p7 lab=VSS}
 T {unity buffer: the selected sampler's NRI is the other input} -300 -600 0 0 0.2 0.2 {}
 T {NFB at half the input's width sets OUT about 25 mV below the held node, which moves taps 1 to 3 of the ladder} -300 -575 0 0 0.2 0.2 {}
 T {onto a rising node's quarter points} -300 -550 0 0 0.2 0.2 {}
 T {NQ1 and NQ2 match the two selection switches in series with each sampler's input} -300 -525 0 0 0.2 0.2 {}
-T {X rises while a rising node is selected and gates the rising comparators' outputs. Pulling OUT down instead} -300 -500 0 0 0.2 0.2 {}
-T {starved the selected input and held X low} -300 -475 0 0 0.2 0.2 {}
-T {NS sinks twice the tail current against NSU, and NSU pulls VBR to VDD when NS carries none} -300 -450 0 0 0.2 0.2 {}
