@@ -20,6 +20,9 @@ XEF CKF QUALF CAP RSTB QF QFB VDD VSS tdc_edge
 XARB QR QF ARR ARF VDD VSS tdc_arbiter
 * OPENB falls on the first edge and CLOSEDB on the second, each through gates that treat QR and QF alike.
 XOPN QR QF OPENB VDD VSS tdc_nor2
+* XOPNS swaps the stack order. With XOPN alone a REF-first window opened 3.3 ps later at ss, 105 C, because QR at the
+* top of the stack also discharged the stack's inner node.
+XOPNS QF QR OPENB VDD VSS tdc_nor2
 XCLS QR QF CLOSEDB VDD VSS tdc_nand2s
 XCLD CLOSEDB CLOSED VDD VSS tdc_inv
 XWIN OPENB CLOSED W VDD VSS tdc_nor2

@@ -25,7 +25,7 @@ C {lab_pin.sym} 0 330 0 0 {name=l14 lab=VSS}
 C {capa.sym} 120 300 0 0 {name=C2 value="\{0.15f*wire*cscale\}" m=1}
 C {lab_pin.sym} 120 270 0 0 {name=l15 lab=hd}
 C {lab_pin.sym} 120 330 0 0 {name=l16 lab=VSS}
-C {capa.sym} 240 300 0 0 {name=CL value="\{0.4f*cscale\}" m=1}
+C {capa.sym} 240 300 0 0 {name=CL value="\{0.25f*cscale\}" m=1}
 C {lab_pin.sym} 240 270 0 0 {name=l17 lab=Y}
 C {lab_pin.sym} 240 330 0 0 {name=l18 lab=VSS}
 C {ipin.sym} -300 -280 0 0 {name=p1 lab=A}
@@ -35,4 +35,4 @@ C {iopin.sym} -300 -220 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -200 0 0 {name=p5 lab=VSS}
 T {NN at 5 fins against the starved pull-up keeps rising and falling stages alike} -300 -600 0 0 0.2 0.2 {}
 T {head nfin 16 starves lightly at the bias VBT} -300 -575 0 0 0.2 0.2 {}
-T {CL sets the stage near 10.5 ps at tt} -300 -550 0 0 0.2 0.2 {}
+T {CL and the 0.15 fF of wire on each ring node set the stage near 10.5 ps at tt} -300 -550 0 0 0.2 0.2 {}

@@ -38,7 +38,7 @@ C {lab_pin.sym} 120 330 0 0 {name=l24 lab=VSS}
 C {capa.sym} 240 300 0 0 {name=C3 value="\{0.15f*wire*cscale\}" m=1}
 C {lab_pin.sym} 240 270 0 0 {name=l25 lab=x}
 C {lab_pin.sym} 240 330 0 0 {name=l26 lab=VSS}
-C {capa.sym} 360 300 0 0 {name=CL value="\{0.4f*cscale\}" m=1}
+C {capa.sym} 360 300 0 0 {name=CL value="\{0.25f*cscale\}" m=1}
 C {lab_pin.sym} 360 270 0 0 {name=l27 lab=Y}
 C {lab_pin.sym} 360 330 0 0 {name=l28 lab=VSS}
 C {ipin.sym} -300 -280 0 0 {name=p1 lab=EN}
@@ -50,4 +50,4 @@ C {iopin.sym} -300 -180 0 0 {name=p6 lab=VSS}
 T {head on VBT sized as the inverter stage heads} -300 -600 0 0 0.2 0.2 {}
 T {series pull-down doubled to match an inverter stage} -300 -575 0 0 0.2 0.2 {}
 T {ring input A next to the output, EN is static while running} -300 -550 0 0 0.2 0.2 {}
-T {CL sets the stage near 10.5 ps at tt} -300 -525 0 0 0.2 0.2 {}
+T {CL and the 0.15 fF of wire on each ring node set the stage near 10.5 ps at tt} -300 -525 0 0 0.2 0.2 {}
