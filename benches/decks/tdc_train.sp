@@ -6,6 +6,7 @@ tdc conversion train
 
 .param vbt_start=0.24
 .param tend=10n
+.param tmax=2p
 
 * SUPPLY AND BIAS
 * The supply ramps over 50 ps, as the ladder's capacitors need, and the bias starts at its operating point.
@@ -56,10 +57,11 @@ XLFL1 0 VDD FL1 LFL1 INVxp33_ASAP7_75t_L
 XLFL2 0 VDD FL2 LFL2 INVxp33_ASAP7_75t_L
 
 * NUMERICS
-* The 2 ps largest step of the window deck. At 8 ps or more the bias block's VREF fails to converge as a window opens.
+* The largest step stays at 2 ps. At 4 ps a seed's train read 5 of its 20 windows one fine LSB short of the 2 ps run,
+* and at 5 and 10 ps the bias block's VREF failed to converge after a window closed.
 * Breakpoints closer than 10 fs are merged. With the default the step collapsed to 2.5e-24 s on a REF edge.
 .options method=trap klu minbreak=10f
-.tran 2p {tend} uic
+.tran 2p {tend} 0 {tmax} uic
 
 .control
 run
