@@ -85,8 +85,8 @@ def main():
     jobs = {"tdc_sweep": (sweep, SWEEP_PERIOD_NS, "spice/tdc.sp")}
     for seed in SEEDS:
         flat, count = tdc.flatten(netlist, "tdc", seed, sigma)
-        (run / f"tdc_seed{seed}.sp").write_text(flat)
-        jobs[f"tdc_seed{seed}"] = (steps, period, f"tdc_seed{seed}.sp")
+        (run / f"tdc_flat_seed{seed}.sp").write_text(flat)
+        jobs[f"tdc_seed{seed}"] = (steps, period, f"tdc_flat_seed{seed}.sp")
     with ThreadPoolExecutor(PROCESSES) as pool:
         futures = {label: pool.submit(train, run, label, *job, vbt) for label, job in jobs.items()}
         results = {label: future.result() for label, future in futures.items()}
