@@ -68,5 +68,5 @@ clean:
 # CONVERTER SWEEP OUTSIDE CI
 # A whole ring period in quarter stages on the nominal devices and on each of the five seeds, at both temperature ends.
 tdc-sweep: all
-	TDC_SWEEP=full signoff sim $(CONFIG) tdc --corner tt > build/tdc_sweep.log 2>&1; \
+	TDC_SWEEP=full signoff sim $(CONFIG) tdc --corner tt -j 1 > build/tdc_sweep.log 2>&1; \
 	  status=$$?; $(PYTHON) benches/tdc_record.py build/tdc_sweep.log build/signoff/adpll.sim.tdc/spec/tdc doc/tdc_sweep.rst; exit $$status

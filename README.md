@@ -45,18 +45,18 @@ Every figure below names the run that made it and says where it comes from. "Sch
 
 The power splits into oscillator 5.76 mW, buffer 0.11 mW, divider 0.02 mW, converter 0.10 mW and bias 0.13 mW, with CLKOUT at 6.495 GHz (BAND 53, FINE 105) and a duty cycle of 52.1%. During a conversion VBP moves by 4.3 µV, about 25 kHz of the oscillator. The tuning curves at tt are plotted in `doc/tuning_tt.png` (`make plots`, from the `bands` bench).
 
-The converter's own gates come from the `tdc_gain` bench (schematic, nominal devices) at every corner and both temperature ends, in the clean-clone CI run of commit b6bce52:
+The converter's own gates come from the `tdc_gain` bench (schematic, nominal devices, 0.15 fF of wire on every internal net) at every corner and both temperature ends, `signoff sim` at commit 2a65cb3:
 
 | Corner, temperature | Stage delay (ps) | MODE-high count of one REF period (fine LSB) | OVF | 300 ps window, REF-first and FB-first (fine LSB) | FB-first error (fine LSB) |
 |---|---|---|---|---|---|
-| tt, -40 °C | 10.12 | 1568 | 0 | 104, -104 | 0 |
-| tt, 105 °C | 10.68 | 1487 | 0 | 96, -96 | 0 |
-| ss, -40 °C | 14.59 | 1088 | 0 | 72, -72 | 0 |
-| ss, 105 °C | 14.55 | 1088 | 0 | 64, -70 | 6 (missed) |
-| ff, -40 °C | 7.47 | 2128 | 0 | 144, -144 | 0 |
-| ff, 105 °C | 8.13 | 1952 | 0 | 128, -135 | 7 (missed) |
+| tt, -40 °C | 10.11 | 1571 | 0 | 106, -106 | 0 |
+| tt, 105 °C | 10.67 | 1489 | 0 | 98, -98 | 0 |
+| ss, -40 °C | 14.58 | 1089 | 0 | 73, -73 | 0 |
+| ss, 105 °C | 14.54 | 1090 | 0 | 67, -66 | 1 |
+| ff, -40 °C | 7.46 | 2135 | 0 | 147, -147 | 0 |
+| ff, 105 °C | 8.12 | 1955 | 0 | 131, -131 | 0 |
 
-The gain window holds OVF low at every corner, ff -40 °C included. FB-first windows read within one fine LSB of REF-first ones at tt and at -40 °C, but 6 and 7 LSB long at ss and ff 105 °C, where the converter's earlier commit 19ac8e4 read 1. That own row (`tdc_fb_first`) stands in `signoff/pending` until the cause is found.
+The gain window holds OVF low at every corner, ff -40 °C included, and FB-first windows read within one fine LSB of REF-first ones everywhere. In the CI run of commit b6bce52 they read 6 and 7 LSB long at ss and ff 105 °C. Two faults lay behind that: the falling stages of the flash read fine 0 throughout, and the window opened about 3 ps later from QR than from QF (`doc/failures.rst`). The wire load alone (commit 1b0d6bb) slowed the stage at tt from 10.12 to 10.68 ps at -40 °C and from 10.68 to 11.24 ps at 105 °C, and it left the ss -40 °C count at 1022, under the 1024 that the sequencer accepts. The ring's trim capacitors were cut to 0.25 fF to give the former delays back.
 
 The `tdc` bench, which runs the real conversions of `tdc.order_errors` and `tdc.fl_missing`, does not complete yet. Its trains of conversions stopped with "timestep too small" on a REF edge, a collision of breakpoints that merging them within 10 fs clears, and the whole bench then takes about two hours a run, over its 40-minute time-out (`doc/failures.rst`). The INL composition and the table refresh through the RTL are not built, and the converter's hand-written level still lacks the wire load of its internal nets. Single conversions in `tdc_window` at tt read 34, 99 and 169 fine LSB for windows of 120, 300 and 480 ps, and a 300 ps window reads fine values 2 and 3 in a rising stage after the flash's last repair. `tdc_inl`, `tdc_order` and `tdc_fl_missing` stay in `signoff/pending`.
 
