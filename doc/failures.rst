@@ -48,7 +48,7 @@ Converter
 - **The trains' stop was a breakpoint collision, not the circuit.** A copy of the stopped 52-window train at tt, -40 C stopped at exactly 23.1 ns, on a REF edge, with the trouble reported at a different node each time (QUALF, VREF, VFBI's branch). It stopped at the same instant with 0.15 fF added on each of the converter's 120 internal nets, with ``rshunt=1e12``, and without KLU. With ``minbreak=10f`` the whole 84.7 ns train ran through in 1,176 CPU-seconds, so ``tdc_train.sp`` merges breakpoints within 10 fs. Note that the converter's hand-written level carries no wire load on its internal nets, which the specification asks for on every local net, and that must be added before its figures are final. Runs: scratch copies of the ``tdc`` bench's sweep deck at tt, -40 C.
 - **The rising half of the flash read 0 in real conversions.** A rising stage read fine 0 throughout and the falling stage after it had no fine 0 (readings 76, 81, 82, 82, 82, 83, 83, 83, 84, 89 fine LSB at -40 C in quarter-stage steps). The rising buffer's output was pulled to ground whenever its selection flag was low, but that pull-down starved the selected input, so the flag never rose. The flag now gates the rising comparators' outputs in an AND-OR-invert instead, and a 300 ps window at tt reads fine 2 and 3 in the rising stage where it read 0. Runs: scratch runs of the bench's sweep at tt, -40 and 105 C, ``tdc_window`` at tt, 299 and 302 ps.
 - **Open: every fine value in every stage is not yet shown.** The levels were placed from the tracked waveform, where the held nodes pass taps 5 to 7 at 0.25, 0.50 and 0.75 of a falling stage and 0.13, 0.20 and 0.28 V at the quarter points of a rising one, and the held values after the samplers close differ from the tracked ones. No sweep has completed since the flag was fixed. Run: none yet.
-- **Falling stages read fine 0 in every real conversion.** Seed 1 at tt, -40 °C read 96 for four quarter-stage steps in a row and 104 for five, so codes 97 to 99 and 105 to 108 never occurred, while the rising stage between them read 100 to 103. A 303 ps window held the falling node 11 at 0.407 V, above tap 5 only, and still latched FL = 111. Two faults kept the rising comparators in the FL gates while a falling node was selected. In ``tdc_aoi21`` the series node ``y`` was the output ``Y`` to SPICE, which ignores case, so R pulled the gate's output to 0.31 V with RSEL at 0. And the rising buffer's flag read its drain node ``DR``, which kept the charge of the last rising selection at 0.21 to 0.29 V after the hold, so RSEL sat at 0.45 to 0.7 V with no rising node selected. The AOI21's node is now ``y1``, and RSEL is decoded from the held digitizers. It is high while some adjacent pair DBk-1, DBk is low-low, which is the rising selection itself. The buffer lost its flag (5 devices) and the decode added 80. The 303 ps window now reads 98 (fine 2) and 310 ps reads 102. Runs: scratch train of seed 1 at tt, -40 °C, ``tdc_window`` at tt, -40 °C, 303 and 310 ps with probes, commit 1b0d6bb.
+- **Falling stages read fine 0 in every real conversion.** Seed 1 at tt, -40 °C read 96 for four quarter-stage steps in a row and 104 for five, so codes 97 to 99 and 105 to 108 never occurred, while the rising stage between them read 100 to 103. A 303 ps window held the falling node 11 at 0.407 V, above tap 5 only, and still latched FL = 111. Two faults kept the rising comparators in the FL gates while a falling node was selected. In ``tdc_aoi21`` the series node ``y`` was the output ``Y`` to SPICE, which ignores case, so R pulled the gate's output to 0.31 V with RSEL at 0. And the rising buffer's flag read its drain node ``DR``, which kept the charge of the last rising selection at 0.21 to 0.29 V after the hold, so RSEL sat at 0.45 to 0.7 V with no rising node selected. The AOI21's node is now ``y1``, and RSEL is decoded from the held digitizers. It is high while some adjacent pair DBk-1, DBk is high-high, which is the rising selection itself. The buffer lost its flag (5 devices) and the decode added 80. The 303 ps window now reads 98 (fine 2) and 310 ps reads 102. Runs: scratch train of seed 1 at tt, -40 °C, ``tdc_window`` at tt, -40 °C, 303 and 310 ps with probes, commit 1b0d6bb.
 - **The wire load slowed the converter's ring by about 6%.** With 0.15 fF on each internal net of ``spice/tdc.sp`` the stage went from 10.12 to 10.68 ps at tt, -40 °C and from 14.59 to 15.48 ps at ss, -40 °C, where the MODE-high count of one reference period fell to 1022 fine LSB, under the 1024 that the sequencer accepts. Each ring node's trim capacitor is now 0.25 fF in place of 0.4 fF, which gives back 10.11 ps at tt, -40 °C and 14.58 ps with a count of 1089 at ss, -40 °C. Runs: ``tdc_gain`` at every corner and both temperature ends at commits 1b0d6bb and 2a65cb3.
 - **FB-first windows read long at ss and ff 105 °C.** In the CI run of commit b6bce52 a 300 ps FB-first window read 6 fine LSB long at ss 105 °C and 7 at ff 105 °C. Most of that was the falling flash above. The REF-first reading fell in a falling stage and read fine 0 (64 and 128), while the FB-first one crossed into the next, rising stage (70 and 135). With the flash repaired and the wire load added, 3 and 4 LSB remained (62 against -65 and 123 against -127). Probes showed W 4.3 ps shorter REF-first than FB-first at ss 105 °C and 3.2 ps at ff 105 °C. W opened 45.8 ps after QR but 42.5 ps after QF at ss, because QR drove the top device of the opening NOR's PMOS stack and also discharged the stack's inner node, while the closing NAND already had both stack orders. A second NOR with its inputs swapped now drives OPENB beside the first. The W widths then differ by 0.75 ps (ss) and 0.34 ps (ff), and FB-first windows read within 1 fine LSB at every corner and both temperature ends. Note that a small timing difference costs several LSB here, because the zones of a stage are not equal and a reading that crosses into the next stage can move by most of a stage. Attempt 1 of 3, met. Runs: ``tdc_gain`` at every corner at commits 1b0d6bb and 2a65cb3, ``tdc_window`` at ss and ff 105 °C, 300 and -300 ps with probes.
 - **In lock the loop settled about 6 fine codes (5.5 MHz) below the fine preset that its probe measured open-loop, and held about -15 to -22 fine LSB of phase error.** Closed by the loop notes below. The probe and the loop both started from ``uic``, whose first step kicks the bias filters for about 30 ns, and the probe read the frequency while VBP was still recovering. Run: ``loop`` at tt in CI.

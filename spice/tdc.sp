@@ -63,19 +63,22 @@ XR11 N10 VBT N11 VDD VSS tdc_ring_inv
 XR12 N11 VBT N12 VDD VSS tdc_ring_inv
 
 * SAMPLERS
-XS0 N0 S SB DBB12 DB0 DBB0 TR DR TF DF VDD VSS tdc_sampler
-XS1 N1 S SB DBB0 DB1 DBB1 TR DR TF DF VDD VSS tdc_sampler
-XS2 N2 S SB DBB1 DB2 DBB2 TR DR TF DF VDD VSS tdc_sampler
-XS3 N3 S SB DBB2 DB3 DBB3 TR DR TF DF VDD VSS tdc_sampler
-XS4 N4 S SB DBB3 DB4 DBB4 TR DR TF DF VDD VSS tdc_sampler
-XS5 N5 S SB DBB4 DB5 DBB5 TR DR TF DF VDD VSS tdc_sampler
-XS6 N6 S SB DBB5 DB6 DBB6 TR DR TF DF VDD VSS tdc_sampler
-XS7 N7 S SB DBB6 DB7 DBB7 TR DR TF DF VDD VSS tdc_sampler
-XS8 N8 S SB DBB7 DB8 DBB8 TR DR TF DF VDD VSS tdc_sampler
-XS9 N9 S SB DBB8 DB9 DBB9 TR DR TF DF VDD VSS tdc_sampler
-XS10 N10 S SB DBB9 DB10 DBB10 TR DR TF DF VDD VSS tdc_sampler
-XS11 N11 S SB DBB10 DB11 DBB11 TR DR TF DF VDD VSS tdc_sampler
-XS12 N12 S SB DBB11 DB12 DBB12 TR DR TF DF VDD VSS tdc_sampler
+* Node 12's selection switches and node 0's predecessor take the regenerated level CK12, not DBB12. A held node 12 at
+* its threshold left DB12 drifting between the rails for the whole readout, and the flash then read another node than
+* the one that PH12 and the counter had settled on.
+XS0 N0 S SB CK12 DB0 DBB0 DBB0 TR DR TF DF VDD VSS tdc_sampler
+XS1 N1 S SB DBB0 DB1 DBB1 DBB1 TR DR TF DF VDD VSS tdc_sampler
+XS2 N2 S SB DBB1 DB2 DBB2 DBB2 TR DR TF DF VDD VSS tdc_sampler
+XS3 N3 S SB DBB2 DB3 DBB3 DBB3 TR DR TF DF VDD VSS tdc_sampler
+XS4 N4 S SB DBB3 DB4 DBB4 DBB4 TR DR TF DF VDD VSS tdc_sampler
+XS5 N5 S SB DBB4 DB5 DBB5 DBB5 TR DR TF DF VDD VSS tdc_sampler
+XS6 N6 S SB DBB5 DB6 DBB6 DBB6 TR DR TF DF VDD VSS tdc_sampler
+XS7 N7 S SB DBB6 DB7 DBB7 DBB7 TR DR TF DF VDD VSS tdc_sampler
+XS8 N8 S SB DBB7 DB8 DBB8 DBB8 TR DR TF DF VDD VSS tdc_sampler
+XS9 N9 S SB DBB8 DB9 DBB9 DBB9 TR DR TF DF VDD VSS tdc_sampler
+XS10 N10 S SB DBB9 DB10 DBB10 DBB10 TR DR TF DF VDD VSS tdc_sampler
+XS11 N11 S SB DBB10 DB11 DBB11 DBB11 TR DR TF DF VDD VSS tdc_sampler
+XS12 N12 S SB DBB11 DB12 DBB12 CK12 TR DR TF DF VDD VSS tdc_sampler
 
 * NODE 12 FOR THE COUNTER
 * The counter and PH12 take node 12 from one regenerated level, so they agree on the last period.
@@ -96,15 +99,15 @@ XCAP Q0 Q1 Q2 MODE CAP VDD VSS tdc_nor4
 XOVF CAP QB5 OVFN VDD VSS tdc_nor2
 
 * RISING SELECTION FLAG
-* RSEL is high while some held pair DBk-1, DBk is low-low, that is while a rising node is selected. It is decoded from the
-* digitizers because the rising buffer's own drain node kept the charge of the last rising selection for nanoseconds.
-XRP0 DB12 DB0 DB0 DB1 RP0 VDD VSS tdc_aoi22
+* RSEL is high while some held pair DBk-1, DBk is high-high, that is while a rising node is selected. It is decoded from
+* the digitizers because the rising buffer's own drain node kept the charge of the last rising selection for nanoseconds.
+XRP0 CK12B DB0 DB0 DB1 RP0 VDD VSS tdc_aoi22
 XRP1 DB1 DB2 DB2 DB3 RP1 VDD VSS tdc_aoi22
 XRP2 DB3 DB4 DB4 DB5 RP2 VDD VSS tdc_aoi22
 XRP3 DB5 DB6 DB6 DB7 RP3 VDD VSS tdc_aoi22
 XRP4 DB7 DB8 DB8 DB9 RP4 VDD VSS tdc_aoi22
 XRP5 DB9 DB10 DB10 DB11 RP5 VDD VSS tdc_aoi22
-XRP6 DB11 DB12 VSS VSS RP6 VDD VSS tdc_aoi22
+XRP6 DB11 CK12B VSS VSS RP6 VDD VSS tdc_aoi22
 XRG0 RP0 RP1 RG0 VDD VSS tdc_nand2
 XRG1 RP2 RP3 RG1 VDD VSS tdc_nand2
 XRG2 RP4 RP5 RG2 VDD VSS tdc_nand2

@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 200 0 0 {name=l28 lab=VDD}
 C {asap7/pfet.sym} 200 200 0 0 {name=NRS2 model=pmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 220 170 0 0 {name=l29 lab=r1}
 C {lab_pin.sym} 220 230 0 0 {name=l30 lab=r2}
-C {lab_pin.sym} 180 200 0 0 {name=l31 lab=DBB}
+C {lab_pin.sym} 180 200 0 0 {name=l31 lab=SEL}
 C {lab_pin.sym} 220 200 0 0 {name=l32 lab=VDD}
 C {asap7/pfet.sym} 400 200 0 0 {name=NRI model=pmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 420 170 0 0 {name=l33 lab=r2}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 620 200 0 0 {name=l40 lab=VSS}
 C {asap7/nfet.sym} 800 200 0 0 {name=NFS2 model=nmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 820 170 0 0 {name=l41 lab=f2}
 C {lab_pin.sym} 820 230 0 0 {name=l42 lab=f1}
-C {lab_pin.sym} 780 200 0 0 {name=l43 lab=DBB}
+C {lab_pin.sym} 780 200 0 0 {name=l43 lab=SEL}
 C {lab_pin.sym} 820 200 0 0 {name=l44 lab=VSS}
 C {asap7/nfet.sym} 1000 200 0 0 {name=NFI model=nmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 1020 170 0 0 {name=l45 lab=DF}
@@ -94,6 +94,7 @@ C {ipin.sym} -300 -240 0 0 {name=p3 lab=SB}
 C {ipin.sym} -300 -220 0 0 {name=p4 lab=PREV}
 C {opin.sym} -300 -200 0 0 {name=p5 lab=DB}
 C {opin.sym} -300 -180 0 0 {name=p6 lab=DBB}
+C {ipin.sym} -300 -170 0 0 {name=p13 lab=SEL}
 C {iopin.sym} -300 -160 0 0 {name=p7 lab=TR}
 C {iopin.sym} -300 -140 0 0 {name=p8 lab=DR}
 C {iopin.sym} -300 -120 0 0 {name=p9 lab=TF}
@@ -103,5 +104,5 @@ C {iopin.sym} -300 -60 0 0 {name=p12 lab=VSS}
 T {track while S is high, hold on H when the window closes} -300 -600 0 0 0.2 0.2 {}
 T {NRI and NFI are this node's inputs to the rising and falling buffers, so H drives gates only} -300 -575 0 0 0.2 0.2 {}
 T {rising buffer when this node and its predecessor both read low, falling buffer when both read high} -300 -550 0 0 0.2 0.2 {}
-T {the switches sit on the tail side, where they see full gate drive, and DBB gives them a second gain stage} -300 -525 0 0 0.2 0.2 {}
+T {the switches sit on the tail side, where they see full gate drive, and SEL is DBB or, for node 12, its regenerated level} -300 -525 0 0 0.2 0.2 {}
 T {because a selected node and its predecessor can both sit near threshold} -300 -500 0 0 0.2 0.2 {}
