@@ -32,7 +32,7 @@ Every figure below names the run that made it and says where it comes from. "Sch
 | band_high: highest frequency | at least 6.5 GHz | 7.165 GHz | ss, 105 °C | 0.67 GHz | same |
 | band_overlap: adjacent bands | at least 10% | 29.9% | ss, -40 °C | 19.9 points | same |
 | power: analog blocks at 6.5 GHz | at most 30 mW | 6.12 mW | tt | 23.9 mW | `power` at tt, commit b9daf77 |
-| tdc_inl | at most 0.25 coarse step | not measured | | | the `tdc` bench does not complete (below) |
+| tdc_inl | at most 0.25 coarse step | not measured | | | the INL composition is not built (below) |
 
 | Corner, temperature | fmin (GHz) | fmax (GHz) | Overlap (%) | Composition error at the carries (%) | Bias settling (ns) |
 |---|---|---|---|---|---|
@@ -56,9 +56,16 @@ The converter's own gates come from the `tdc_gain` bench (schematic, nominal dev
 | ff, -40 °C | 7.46 | 2135 | 0 | 147, -147 | 0 |
 | ff, 105 °C | 8.12 | 1955 | 0 | 131, -131 | 0 |
 
-The gain window holds OVF low at every corner, ff -40 °C included, and FB-first windows read within one fine LSB of REF-first ones everywhere. In the CI run of commit b6bce52 they read 6 and 7 LSB long at ss and ff 105 °C. Two faults lay behind that: the falling stages of the flash read fine 0 throughout, and the window opened about 3 ps later from QR than from QF (`doc/failures.rst`). The wire load alone (commit 1b0d6bb) slowed the stage at tt from 10.12 to 10.68 ps at -40 °C and from 10.68 to 11.24 ps at 105 °C, and it left the ss -40 °C count at 1022, under the 1024 that the sequencer accepts. The ring's trim capacitors were cut to 0.25 fF to give the former delays back.
+The gain window holds OVF low at every corner, ff -40 °C included, and FB-first windows read within one fine LSB of REF-first ones everywhere. In the CI run of commit b6bce52 they read 6 and 7 LSB long at ss and ff 105 °C. Two faults lay behind that. The falling stages of the flash read fine 0 throughout, and the window opened about 3 ps later from QR than from QF (`doc/failures.rst`). The wire load alone (commit 1b0d6bb) slowed the stage at tt from 10.12 to 10.68 ps at -40 °C and from 10.68 to 11.24 ps at 105 °C, and it left the ss -40 °C count at 1022, under the 1024 that the sequencer accepts. The ring's trim capacitors were cut to 0.25 fF to give the former delays back.
 
-The `tdc` bench, which runs the real conversions of `tdc.order_errors` and `tdc.fl_missing`, does not complete yet. Its trains of conversions stopped with "timestep too small" on a REF edge, a collision of breakpoints that merging them within 10 fs clears, and the whole bench then takes about two hours a run, over its 40-minute time-out (`doc/failures.rst`). The INL composition and the table refresh through the RTL are not built, and the converter's hand-written level still lacks the wire load of its internal nets. Single conversions in `tdc_window` at tt read 34, 99 and 169 fine LSB for windows of 120, 300 and 480 ps, and a 300 ps window reads fine values 2 and 3 in a rising stage after the flash's last repair. `tdc_inl`, `tdc_order` and `tdc_fl_missing` stay in `signoff/pending`.
+The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel ngspice processes. One 52-window transient on the nominal devices crosses half a ring period in quarter-stage steps for `tdc.fl_missing`, and one 20-window transient a seed, a reference period apart, crosses the counter's increment for `tdc.order_errors`. The figures below come from `signoff sim signoff/adpll.toml tdc --corner tt` at commit c1db2d9 (schematic, wire load on every internal net, 706 FinFETs in the converter):
+
+| Temperature | Stage delay (ps) | fl_missing (limit 0) | order_errors, seeds 1 to 5 (limit 0) | Order errors of the sweep | CPU (s) | Wall time (min) |
+|---|---|---|---|---|---|---|
+| -40 °C | 10.14 | 12 | 0, 0, 0, 0, 0 | 0 | 5,461 | 34.5 |
+| 105 °C | 10.73 | 11 | 0, 0, 0, 0, 0 | 0 | 5,327 | 32.8 |
+
+Every reading is monotonic with its window on every seed at both temperatures, across the counter's increment included, after node 12's flash selection was given the regenerated level that PH12 and the counter read (at commit a0fffb3, seeds 2, 4 and 5 at -40 °C each fell back once there). FL does not take all four values in most stages. Each falling stage reads for about seven quarter-stage steps and the rising stage after it for about one, so a falling stage never reads fine 0 and a rising one hardly ever reads fine 0 to 2. The likely cause is the samplers' clock, whose NMOS half opens one driver ahead of the PMOS half (`doc/failures.rst`). The INL composition from the ring's gated start and the table refresh through the RTL are not built, so the bench prints neither `tdc.inl_coarse` nor `tdc.zone_min_share`. `tdc_inl` and `tdc_fl_missing` stay in `signoff/pending`.
 
 ### Loop dynamics, jitter, spurs and drift (model)
 
@@ -111,8 +118,8 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the
 | `loop` | tt for 14 cycles (ss and ff print a note) | 4,200 s for the 45-cycle settling run | settling run above |
 | `bands` | 3 corners × 2 temperatures | 200 to 264 s | `signoff sim` runs above |
 | `power` | tt | 622 s | same |
-| `tdc_gain` | 3 corners × 2 temperatures | 181 to 224 s | same |
-| `tdc` | tt × 2 temperatures | about two hours a run, over its 40-minute time-out; the 52-window train alone 1,176 s | scratch run of its sweep deck |
+| `tdc_gain` | 3 corners × 2 temperatures | 164 to 210 s | `signoff sim` at commit 2a65cb3 |
+| `tdc` | tt × 2 temperatures | 5,327 to 5,461 s a temperature, 33 to 34 minutes on three processes | `signoff sim` at commit c1db2d9 |
 | `model` | 3 corners | 718 s (tt), 425 s (ss), 451 s (ff) | `signoff sim` at commit fda0fa3 |
 | `logic` | one | 205 s | same |
 | `reset` | one | under 1 s | same |
