@@ -31,7 +31,7 @@ Every figure below names the run that made it and says where it comes from. "Sch
 | band_low: lowest frequency | at most 4.25 GHz | 3.787 GHz | ff, -40 °C | 0.46 GHz | `bands`, every corner at -40 and 105 °C, commit bca9f4a |
 | band_high: highest frequency | at least 6.5 GHz | 7.165 GHz | ss, 105 °C | 0.67 GHz | same |
 | band_overlap: adjacent bands | at least 10% | 29.9% | ss, -40 °C | 19.9 points | same |
-| power: analog blocks at 6.5 GHz | at most 30 mW | 6.12 mW | tt | 23.9 mW | `power` at tt, commit b9daf77 |
+| power: analog blocks at 6.5 GHz | at most 30 mW | 6.13 mW | tt | 23.9 mW | `power` at tt, commit 3e769b8 |
 | tdc_inl | at most 0.25 coarse step | not measured | | | the INL composition is not built (below) |
 
 | Corner, temperature | fmin (GHz) | fmax (GHz) | Overlap (%) | Composition error at the carries (%) | Bias settling (ns) |
@@ -43,7 +43,7 @@ Every figure below names the run that made it and says where it comes from. "Sch
 | ff, -40 °C | 3.787 | 13.918 | 73.6 | 0.567 | 27.1 |
 | ff, 105 °C | 3.253 | 11.654 | 74.6 | 0.747 | 30.8 |
 
-The power splits into oscillator 5.76 mW, buffer 0.11 mW, divider 0.02 mW, converter 0.10 mW and bias 0.13 mW, with CLKOUT at 6.495 GHz (BAND 53, FINE 105) and a duty cycle of 52.1%. During a conversion VBP moves by 4.3 µV, about 25 kHz of the oscillator. The tuning curves at tt are plotted in `doc/tuning_tt.png` (`make plots`, from the `bands` bench).
+The power splits into oscillator 5.76 mW, buffer 0.11 mW, divider 0.02 mW, converter 0.10 mW and bias 0.13 mW, with CLKOUT at 6.495 GHz (BAND 53, FINE 105) and a duty cycle of 52.1%. During a conversion VBP moves by 4.5 µV, about 26 kHz of the oscillator. The tuning curves at tt are plotted in `doc/tuning_tt.png` (`make plots`, from the `bands` bench).
 
 The converter's own gates come from the `tdc_gain` bench (schematic, nominal devices, 0.15 fF of wire on every internal net) at every corner and both temperature ends, `signoff sim` at commit 2a65cb3:
 
@@ -120,7 +120,7 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the
 |---|---|---|---|
 | `loop` | tt for 14 cycles (ss and ff print a note) | 3,528 s for the 45-cycle settling run at commit 01061df, and 3,582 s to recompute its agreement (3,540 s of it the 82-window converter sweep) | settling run and agreement run above |
 | `bands` | 3 corners × 2 temperatures | 200 to 264 s | `signoff sim` runs above |
-| `power` | tt | 622 s | same |
+| `power` | tt | 549 s | `signoff sim` at commit 3e769b8 |
 | `tdc_gain` | 3 corners × 2 temperatures | 164 to 210 s | `signoff sim` at commit 2a65cb3 |
 | `tdc` | tt × 2 temperatures | 5,327 to 5,461 s a temperature, 33 to 34 minutes on three processes | `signoff sim` at commit c1db2d9 |
 | `model` | 3 corners | 593 s (tt), 330 s (ss), 403 s (ff) | `signoff sim` at commit 048211a |
