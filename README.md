@@ -58,7 +58,7 @@ The converter's own gates come from the `tdc_gain` bench (schematic, nominal dev
 
 The gain window holds OVF low at every corner, ff -40 °C included, and FB-first windows read within one fine LSB of REF-first ones everywhere. In the CI run of commit b6bce52 they read 6 and 7 LSB long at ss and ff 105 °C. Two faults lay behind that. The falling stages of the flash read fine 0 throughout, and the window opened about 3 ps later from QR than from QF (`doc/failures.rst`). The wire load alone (commit 1b0d6bb) slowed the stage at tt from 10.12 to 10.68 ps at -40 °C and from 10.68 to 11.24 ps at 105 °C, and it left the ss -40 °C count at 1022, under the 1024 that the sequencer accepts. The ring's trim capacitors were cut to 0.25 fF to give the former delays back. After node 12's selection change (commit c1db2d9) the ss and ff rows at 105 °C read the same again (`tdc_gain --corner ss,ff --at temp=105`).
 
-The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel ngspice processes. One 52-window transient on the nominal devices crosses half a ring period in quarter-stage steps for `tdc.fl_missing`, and one 20-window transient a seed, a reference period apart, crosses the counter's increment for `tdc.order_errors`. The figures below come from `signoff sim signoff/adpll.toml tdc --corner tt` at commit c1db2d9 (schematic, wire load on every internal net, 706 FinFETs in the converter):
+The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel ngspice processes. One 52-window transient on the nominal devices crosses half a ring period in quarter-stage steps for `tdc.fl_missing`, and one 20-window transient a seed, a reference period apart, crosses the counter's increment for `tdc.order_errors`. The figures below come from `signoff sim signoff/adpll.toml tdc --corner tt` at commit c1db2d9 (schematic, wire load on every internal net, 706 FinFETs in the converter). The clean-clone CI run of commit 41f1d82 read the same figures in 5,573 and 5,511 CPU-seconds, about 42 minutes of wall time a temperature beside the other benches.
 
 | Temperature | Stage delay (ps) | fl_missing (limit 0) | order_errors, seeds 1 to 5 (limit 0) | Order errors of the sweep | CPU (s) | Wall time (min) |
 |---|---|---|---|---|---|---|
@@ -108,26 +108,26 @@ The loop bench at tt runs every block as transistors with the logic in the loop:
 | loop_held_error (own): mean error of the last two 16-cycle halves | within ±2 fine LSB | +1.75 and +0.06 | transistors |
 | agreement: model against the loop, first 25 cycles | at most 20% | 34.8% (missed), model on the converter's swept transfer | model and transistors |
 
-The run took 3,528 CPU-seconds with 1,083 FinFETs in its blocks and 100 in kit cells. That is too long to share CI's 75 minutes, so CI runs the same bench for 14 cycles after release (`loop_cycles` in `signoff/adpll.toml`), which gives the count, the sign, the hold and the saturated readings, and `make sim` runs all 45. `lock_typical`, `loop_held_error` and `agreement` need 25 or 32 cycles, so they stay in `signoff/pending`. The loop read +33.8 ps on its first window, where the plan put FB 65.9 ps after the 300 ps target, because the converter reads a window 35.0 ps short at tt. Before the MASH's start was fixed, FB kept the reset modulus for two windows that the residue did not count, and the loop read a kick of about -72 ps that wound the integrator, which left -3.38 and +3.06 fine LSB held at commit 8c8932a. The agreement figure was recomputed from this run's files with `-D loop_reuse=build/signoff/loop45/spec/loop/tt` at commit f82af0a, which runs no transient. In that mode the bench sweeps single conversions of `tdc_window` over the windows the model visits, a quarter stage apart, and the model reads every window through that transfer and starts from the held loop's open-loop frequency. The model then gives exactly the loop's reading on 19 of the 25 cycles, but two windows that lie within a sweep step of a 7 LSB step of the transfer read 20.8 and 18.2 ps low, so the row still misses (`doc/failures.rst`). Since that commit a full settling run also runs the sweep, so `make sim` takes about 7,100 CPU-seconds. `doc/lock_tt.png` shows this run. At ss and ff the bench runs no transistor loop and says so.
+The run took 3,528 CPU-seconds with 1,083 FinFETs in its blocks and 100 in kit cells. That is too long to share CI's 75 minutes, so CI runs the same bench for 14 cycles after release (`loop_cycles` in `signoff/adpll.toml`), which gives the count, the sign, the hold and the saturated readings, and `make sim` runs all 45. `lock_typical`, `loop_held_error` and `agreement` need 25 or 32 cycles, so they stay in `signoff/pending`. The loop read +33.8 ps on its first window, where the plan put FB 65.9 ps after the 300 ps target, because the converter reads a window 35.0 ps short at tt. Before the MASH's start was fixed, FB kept the reset modulus for two windows that the residue did not count, and the loop read a kick of about -72 ps that wound the integrator, which left -3.38 and +3.06 fine LSB held at commit 8c8932a. The agreement figure was recomputed from this run's files with `-D loop_reuse=build/signoff/loop45/spec/loop/tt` at commit f82af0a, which runs no transient. In that mode the bench sweeps single conversions of `tdc_window` over the windows the model visits, a quarter stage apart, and the model reads every window through that transfer and starts from the held loop's open-loop frequency. The model then gives exactly the loop's reading on 19 of the 25 cycles, but two windows that lie within a sweep step of a 7 LSB step of the transfer read 20.8 and 18.2 ps low, so the row still misses (`doc/failures.rst`). Since that commit a full settling run also runs the sweep, so `make sim` takes about 7,100 CPU-seconds. `doc/lock_tt.png` shows this run. The settling run predates the converter's wire load and flash repairs, which came with its merge at commit 3e769b8 (1,162 FinFETs in the loop's blocks). On that converter CI's 14-cycle run of commit 41f1d82 read 0 count errors, correction sign 1, an open-loop error of -0.182 fine codes and no saturated reading, in 1,667 CPU-seconds, and the converter read the 300 ps target 32.4 ps short. At ss and ff the bench runs no transistor loop and says so.
 
 ### Planted faults
 
-Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the clean-clone CI run of commit b6bce52, `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` and `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed `logic_bench`, as they should. `fine_msb_double` (the fine bank's top bit at twice its width) moved the model's bandwidth to 2.68, 2.84 and 36.7 MHz at tt, ss and ff, but the model bench stopped at tt and ff when a later run of the same bench did not lock, and signoff takes a stopped bench for no catch. It stands in `signoff/pending`.
+Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the clean-clone CI run of commit 41f1d82 all three were caught. `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` at all six corner and temperature points, down to -650% at ss -40 °C. `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed 5 checks of `logic_bench`. `fine_msb_double` (the fine bank's top bit at twice its width) moved the model's bandwidth to between 2.26 and 2.63 MHz at all three corners, under the 3.5 MHz limit.
 
 ### CPU time of each bench
 
 | Bench | Runs in CI | CPU a run | Source |
 |---|---|---|---|
-| `loop` | tt for 14 cycles (ss and ff print a note) | 3,528 s for the 45-cycle settling run at commit 01061df, and 3,582 s to recompute its agreement (3,540 s of it the 82-window converter sweep) | settling run and agreement run above |
+| `loop` | tt for 14 cycles (ss and ff print a note) | 1,667 s for CI's 14-cycle run of commit 41f1d82, 3,528 s for the 45-cycle settling run at commit 01061df, and 3,582 s to recompute its agreement (3,540 s of it the 82-window converter sweep) | settling run and agreement run above |
 | `bands` | 3 corners × 2 temperatures | 200 to 264 s | `signoff sim` runs above |
 | `power` | tt | 549 s | `signoff sim` at commit 3e769b8 |
 | `tdc_gain` | 3 corners × 2 temperatures | 164 to 210 s | `signoff sim` at commit 2a65cb3 |
-| `tdc` | tt × 2 temperatures | 5,327 to 5,461 s a temperature, 33 to 34 minutes on three processes | `signoff sim` at commit c1db2d9 |
+| `tdc` | tt × 2 temperatures | 5,327 to 5,573 s a temperature, 33 to 34 minutes on three processes alone and about 42 in CI | `signoff sim` at commit c1db2d9, CI run of 41f1d82 |
 | `model` | 3 corners | 593 s (tt), 330 s (ss), 403 s (ff) | `signoff sim` at commit 048211a |
 | `logic` | one | 216 s | `signoff sim` at commit 048211a |
 | `reset` | one | under 1 s | same |
 
-The clean-clone CI run of commit b6bce52 took about 84 minutes on 8 cores, over the 75 aimed at, because the loop and converter benches run to their 60-minute time-outs and the planted faults run after them.
+The clean-clone CI run of commit 41f1d82 took 3,757 s (63 minutes) on 8 cores with an empty HOME, and ended with `SIGNOFF OPEN`. The specification's rows took 2,711 s, most of it the converter bench's six trains, and the planted faults 858 s after them.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
