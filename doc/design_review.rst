@@ -21,12 +21,12 @@ First review
      - Kp = 2^-3 and Ki = 2^-8 give a -3 dB bandwidth of 7.8 MHz at one cycle of latency and 10.9 MHz at +10% gain. The planned 5 MHz was Kp·fref/2π, the crossover.
      - Binding row missed
      - Nominal gear Kp = 3/32, Ki = 2^-10 (4.9 MHz at one cycle, 5.6 MHz at two, 0.7 dB). Bandwidth is read from the sampled closed-loop transfer.
-     - ``pi_filter`` gains in ``rtl/pi_filter.sv``. The ``bandwidth`` and ``peaking`` rows and the model's test of the transfer at one and two cycles of latency come with the model (pending).
+     - ``pi_filter`` gains in ``rtl/pi_filter.sv``, the ``bandwidth`` and ``peaking`` rows of the ``model`` bench, and the transfer test at one and two cycles of latency in ``tests/test_model_linear.py``.
    * - R2
      - The acquisition gear (Kp × 4, Ki × 16) puts a pole near the unit circle at two cycles of latency and covered the whole 200 ns lock run. From a wake error of 10.5 UI the integrator winds up and slips cycles.
      - Binding row missed
      - Acquisition gear Kp = 3/16, Ki = 2^-8 for 32 cycles only, integrator clamped at the fine-bank ends, and the preset lock run starts in the nominal gear.
-     - ``lock_typical`` (loop bench, nominal gear). The ``relock`` row and the logic-bench case that wakes 10 UI off come with the model and the logic bench (pending).
+     - ``lock_typical`` (loop bench, nominal gear), the ``relock`` row of the ``model`` bench, and the logic-bench case ``wake_10ui``.
    * - R3
      - On N = 22.2 FB moves -180 to +145 ps about REF while P changed at REF plus a clock-to-Q, so some FB edges took the old P and one modulus was dropped.
      - Binding row missed
@@ -46,17 +46,17 @@ First review
      - 16 ring periods of 26 stages at 10 ps exceed a 4 ns gain window, so a 4-bit counter wraps. At ss, REF-to-FB windows during band search overran the readout.
      - Calibration fails
      - CNT[4:0] with a saturating OVF, windows that pair FB with the nearer REF and stop at 2 ns, and whole FB cycles counted in a Gray-coded FBCNT.
-     - The converter's OVF and 2 ns cap in ``spice/tdc.sp``. The gain-window count at ff -40 °C and the band search at ss from a 40% error come with the converter bench and the logic bench (pending).
+     - The converter's OVF and 2 ns cap in ``spice/tdc.sp``, the gain-window count with OVF low at every corner and both temperature ends (``tdc_gain`` bench), and the logic-bench case ``search_ss``.
    * - R7
      - Holding the table's slope at zero removes real nonlinearity, since the table repeats every half ring period. One stage 30% slow leaves 0.10 to 0.12 coarse step.
      - Binding row degraded
      - Only the entries' mean is held at zero. The gain LMS is frozen while the foreground fill runs.
-     - ``tests/test_logic.py`` (mean held while one entry learns). The ``tdc_inl`` and ``spur`` rows and the slow-stage case come later (pending).
+     - ``tests/test_logic.py`` (mean held while one entry learns), the ``spur`` row of the ``model`` bench and the logic-bench case ``slow_stage``. The ``tdc_inl`` row waits for the converter bench's INL composition (pending).
    * - R8
      - Each switch net carries 0.15 fF that does not scale with the bit's weight, so a band step across a binary carry lands 8 to 13% off its neighbours' learnt step.
      - Binding row missed
      - Every band step within ±8 bands of the channel is learnt at cold start and refined in lock, and the model keeps each step as measured.
-     - The oscillator's bank bits each carry their own wire load. Band-step learning, the ``ramp_phase`` row and the per-band fit come with band search and the model (pending).
+     - The oscillator's bank bits each carry their own wire load. Band-step learning in ``rtl/band_search.sv``, the per-band fit and the ``ramp_phase`` row of the ``model`` bench (missed, pending), and the logic-bench cases ``ramp_band_step`` and ``ramp_three_steps``.
    * - R9
      - A converter of kit flip-flops, a divider of 390 devices and a fine bank of unit copies push the loop to 42 to 76 minutes a corner.
      - CI time
@@ -84,22 +84,22 @@ Second reading
      - In the loop, the filter moves the oscillator to null a converter error within about 1/Kp cycles, so a zone's mean reading keeps only a small part of its error, and background LMS learns from the same nulled error.
      - Binding row missed
      - Each zone's error must add back the phase that the loop's own code changes produced (summed code times the measured fine step) before it is averaged.
-     - Not built. Pending as ``subzone_loop_phase``.
+     - The fill's loop-phase term in ``rtl/subzone_fill.sv``, the logic-bench case ``fill_known_widths`` run with the loop closed, and the planted fault ``fill_phase_sign``.
    * - C3
      - With the loop open at wake, FB can arrive just before REF while the Gray counter still shows the old count, so FBCNT and the converter disagree by one FB cycle (3.1% of a 32-cycle check).
      - Relock fails
      - FBCNT is sampled on both REF edges, the sample farther from FB is used, and SIGN settles the whole count. The model carries the counter delay and sweeps FB phase.
-     - Band search and wake are not built. Pending as ``band_search``.
+     - FBCNT sampled on both REF edges in ``rtl/adpll_ctrl.sv`` with the sample farther from FB taken in ``rtl/band_search.sv``, and the logic-bench case ``wake_phase_sweep``.
    * - C4
      - A target near a half-integer ratio (N = 17.5) is about 125 MHz from the nearest near-integer fill channel, beyond the fine bank's reach, so the fill runs on an unlocked loop.
      - Calibration fails
      - Band and fine codes are preset from the measured steps for the fill channel and again for the target, and the fill waits for settled phase. The logic bench adds N = 17.5.
-     - The cold-start sequencer is not built. Pending as ``sequencer``.
+     - The cold start in ``rtl/sequencer.sv`` and the logic-bench case ``cold_17_5``.
    * - C5
      - On an integer channel the readings sit in one or two zones, and background LMS writes the integrator's long-term error sign into them while the loop nulls the changed reading.
      - Binding row missed
      - The table and gain LMS are frozen unless the residue sweeps the zones. After a retune from a frozen state the table is refreshed before LOCK.
-     - The freeze is in ``rtl/subzone_table.sv`` with its test in ``tests/test_logic.py``. The refresh after a retune is pending with the sequencer.
+     - The freeze is in ``rtl/subzone_table.sv`` with its test in ``tests/test_logic.py``. The refresh after a retune is in ``rtl/sequencer.sv``, and the logic-bench case ``integer_retune`` runs an integer channel for 10,000 cycles and then retunes.
    * - C6
      - When FB leads, the window closes on the REF edge itself and the samplers change tens of picoseconds later, so the logic can read a mixture of old and new words on that edge.
      - Wrong code
