@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from .linear import LATENCY_CYCLES, NOMINAL
+from .noise import mash_residue
 
 FREF_HZ = 250e6
 FRACTION_BITS = 20
@@ -37,16 +38,10 @@ def reset_residue(n_frac, cycles, fraction_bits=FRACTION_BITS):
     modulus = 1 << fraction_bits
     if not 0 <= n_frac < modulus or int(n_frac) != n_frac:
         raise AgreementError(f"n_frac = {n_frac} is not a {fraction_bits}-bit fraction")
-    first, owed = (2 * n_frac) % modulus, (2 * n_frac) // modulus
-    second = carry = 0
-    residue = [0.0, -n_frac / modulus]
-    while len(residue) < cycles:
-        residue.append(carry - first / modulus - owed)
-        first_sum = first + n_frac
-        second_sum = second + first_sum % modulus
-        carry = second_sum // modulus
-        first, second, owed = first_sum % modulus, second_sum % modulus, 0
-    return np.array(residue[:cycles])
+    owed, first = divmod(2 * n_frac, modulus)
+    running = mash_residue(n_frac, max(cycles - 2, 1), fraction_bits, first_start=first)
+    running[0] -= owed
+    return np.concatenate(([0.0, -n_frac / modulus], running))[:cycles]
 
 
 class ConverterTransfer:

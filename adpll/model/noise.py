@@ -153,12 +153,12 @@ def filtered_sequence_jitter(sequence_s, loop, low_hz=BAND_LOW_HZ, high_hz=BAND_
 
 # MASH RESIDUE
 
-def mash_residue(n_frac, cycles, fraction_bits=20):
+def mash_residue(n_frac, cycles, fraction_bits=20, first_start=0):
     """Phase residue of the MASH 1-1 in UI, cycle by cycle, as the logic computes it (second carry, less the first accumulator)."""
     modulus = 1 << fraction_bits
     if not 0 <= n_frac < modulus or int(n_frac) != n_frac:
         raise NoiseError(f"n_frac = {n_frac} is not a {fraction_bits}-bit fraction")
-    first = second = 0
+    first, second = first_start, 0
     carry_delayed = 0
     residue = np.empty(cycles)
     for index in range(cycles):
