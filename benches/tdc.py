@@ -44,10 +44,14 @@ def train(run, label, windows_ps, period_ns, converter, vbt):
                 pulse_train("FBI", fbs, high, end + 1)]
     (run / f"{label}_stimulus.sp").write_text("\n".join(stimulus) + "\n")
     deck = deck_from("tdc_train.sp", {"vbt_start": f"{vbt:.4f}", "tend": f"{end:.3f}n", "tmax": f"{MAX_STEP_PS:g}p"})
-    deck = deck.replace(".include stimulus.sp", f".include {label}_stimulus.sp")
-    deck = deck.replace("wrdata outputs.txt", f"wrdata {label}.txt")
+    # Trains run side by side in one folder, so each has its own stimulus and outputs.
+    edits = [(".include stimulus.sp", f".include {label}_stimulus.sp"), ("wrdata outputs.txt", f"wrdata {label}.txt")]
     if converter != "spice/tdc.sp":
-        deck = deck.replace(".include spice/tdc.sp", f".include {converter}")
+        edits.append((".include spice/tdc.sp", f".include {converter}"))
+    for old, new in edits:
+        if deck.count(old) != 1:
+            raise BenchError(f"tdc_train.sp holds {deck.count(old)} lines '{old}', not one")
+        deck = deck.replace(old, new)
     run_deck(run, deck, label)
     waves = measure.read_wrdata(run / f"{label}.txt", OUTPUTS)
     vdd = float(os.environ["SIGNOFF_VDD"])
