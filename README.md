@@ -71,11 +71,11 @@ Every reading is monotonic with its window on every seed at both temperatures, a
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| bandwidth | 3.5 to 7 MHz | 5.70 | 5.87 | 5.75 | `model` at each corner, commit 048211a |
+| bandwidth | 3.5 to 7 MHz | 5.70 | 5.86 | 5.75 | `model` at each corner, `signoff sim` at commit 3e769b8 (the merged converter and logic) |
 | peaking | at most 2 dB | 0.73 | 0.72 | 0.73 | same |
 | jitter (tt), estimate | at most 5 ps | 0.98 ps | | | same |
-| spur | at most -30 dBc | -36.9 | -39.8 | -37.3 | same |
-| relock | at most 3 µs | 2.55 | 2.29 | 1.89 | same |
+| spur | at most -30 dBc | -37.1 | -38.9 | -38.1 | same |
+| relock | at most 3 µs | 2.55 | 2.12 | 1.93 | same |
 | ramp_phase (tt) | at most 25 ps | 27.3 ps (missed) | | | same |
 | ramp_lol (tt) | 0 | 0 | | | same |
 | loop_gain | 0.9 to 1.1 | 1.011 | 1.033 | 1.017 | same |
@@ -123,7 +123,7 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the
 | `power` | tt | 549 s | `signoff sim` at commit 3e769b8 |
 | `tdc_gain` | 3 corners × 2 temperatures | 164 to 210 s | `signoff sim` at commit 2a65cb3 |
 | `tdc` | tt × 2 temperatures | 5,327 to 5,573 s a temperature, 33 to 34 minutes on three processes alone and about 42 in CI | `signoff sim` at commit c1db2d9, CI run of 41f1d82 |
-| `model` | 3 corners | 593 s (tt), 330 s (ss), 403 s (ff) | `signoff sim` at commit 048211a |
+| `model` | 3 corners | 663 s (tt), 387 s (ss), 415 s (ff) | `signoff sim` at commit 3e769b8 |
 | `logic` | one | 216 s | `signoff sim` at commit 048211a |
 | `reset` | one | under 1 s | same |
 
