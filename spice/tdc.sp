@@ -29,11 +29,8 @@ XWIN OPENB CLOSED W VDD VSS tdc_nor2
 
 * SAMPLE CLOCK
 * The samplers track until the window closes and again after reset, so node 12 never gives the counter a false edge.
-* S falls one driver ahead of SB rising. Otherwise the NMOS half of each switch, which passes falls well, keeps a falling node
-* tracking after the rising ones have stopped, and the two swap their order. Each driver is 12 fins for the 39 switch fins it drives.
-XSB W CLOSEDB SBN VDD VSS tdc_nor2
-XS SBN S VDD VSS tdc_drv m=4
-XSBB S SB VDD VSS tdc_drv m=4
+* S and SB switch together. When S fell one driver ahead, the PMOS halves kept rising nodes tracking for about a stage.
+XSC W CLOSEDB S SB VDD VSS tdc_sclk
 
 * RING GATE
 * Four 40n inverters keep the ring running until the samplers have closed.
@@ -194,7 +191,6 @@ CW17 OPENB VSS {0.15f*wire*cscale}
 CW18 CLOSEDB VSS {0.15f*wire*cscale}
 CW19 CLOSED VSS {0.15f*wire*cscale}
 CW20 W VSS {0.15f*wire*cscale}
-CW21 SBN VSS {0.15f*wire*cscale}
 CW22 S VSS {0.15f*wire*cscale}
 CW23 SB VSS {0.15f*wire*cscale}
 CW24 G1 VSS {0.15f*wire*cscale}
