@@ -45,18 +45,18 @@ Every figure below names the run that made it and says where it comes from. "Sch
 
 The power splits into oscillator 5.76 mW, buffer 0.11 mW, divider 0.02 mW, converter 0.10 mW and bias 0.13 mW, with CLKOUT at 6.495 GHz (BAND 53, FINE 105) and a duty cycle of 52.1%. During a conversion VBP moves by 4.5 µV, about 26 kHz of the oscillator. The tuning curves at tt are plotted in `doc/tuning_tt.png` (`make plots`, from the `bands` bench).
 
-The converter's own gates come from the `tdc_gain` bench (schematic, nominal devices, 0.15 fF of wire on every internal net) at every corner and both temperature ends, `signoff sim` at commit 2a65cb3:
+The converter's own gates come from the `tdc_gain` bench (schematic, nominal devices, 0.15 fF of wire on every internal net) at every corner and both temperature ends, `signoff sim signoff/adpll.toml tdc_gain --corner tt,ss,ff` at commit 22b18a8:
 
 | Corner, temperature | Stage delay (ps) | MODE-high count of one REF period (fine LSB) | OVF | 300 ps window, REF-first and FB-first (fine LSB) | FB-first error (fine LSB) |
 |---|---|---|---|---|---|
-| tt, -40 °C | 10.11 | 1571 | 0 | 106, -106 | 0 |
-| tt, 105 °C | 10.67 | 1489 | 0 | 98, -98 | 0 |
-| ss, -40 °C | 14.58 | 1089 | 0 | 73, -73 | 0 |
-| ss, 105 °C | 14.54 | 1090 | 0 | 67, -66 | 1 |
-| ff, -40 °C | 7.46 | 2135 | 0 | 147, -147 | 0 |
-| ff, 105 °C | 8.12 | 1955 | 0 | 131, -131 | 0 |
+| tt, -40 °C | 10.11 | 1569 | 0 | 103, -103 | 0 |
+| tt, 105 °C | 10.67 | 1483 | 0 | 93, -93 | 0 |
+| ss, -40 °C | 14.58 | 1086 | 0 | 68, -68 | 0 |
+| ss, 105 °C | 14.54 | 1085 | 0 | 64, -65 | 1 |
+| ff, -40 °C | 7.46 | 2131 | 0 | 146, -145 | 1 |
+| ff, 105 °C | 8.12 | 1953 | 0 | 129, -129 | 0 |
 
-The gain window holds OVF low at every corner, ff -40 °C included, and FB-first windows read within one fine LSB of REF-first ones everywhere. In the CI run of commit b6bce52 they read 6 and 7 LSB long at ss and ff 105 °C. Two faults lay behind that. The falling stages of the flash read fine 0 throughout, and the window opened about 3 ps later from QR than from QF (`doc/failures.rst`). The wire load alone (commit 1b0d6bb) slowed the stage at tt from 10.12 to 10.68 ps at -40 °C and from 10.68 to 11.24 ps at 105 °C, and it left the ss -40 °C count at 1022, under the 1024 that the sequencer accepts. The ring's trim capacitors were cut to 0.25 fF to give the former delays back. After node 12's selection change (commit c1db2d9) the ss and ff rows at 105 °C read the same again (`tdc_gain --corner ss,ff --at temp=105`).
+The gain window holds OVF low at every corner, ff -40 °C included, and FB-first windows read within one fine LSB of REF-first ones everywhere. In the CI run of commit b6bce52 they read 6 and 7 LSB long at ss and ff 105 °C. Two faults lay behind that. The falling stages of the flash read fine 0 throughout, and the window opened about 3 ps later from QR than from QF (`doc/failures.rst`). The wire load alone (commit 1b0d6bb) slowed the stage at tt from 10.12 to 10.68 ps at -40 °C and from 10.68 to 11.24 ps at 105 °C, and it left the ss -40 °C count at 1022, under the 1024 that the sequencer accepts. The ring's trim capacitors were cut to 0.25 fF to give the former delays back. After node 12's selection change (commit c1db2d9) the ss and ff rows at 105 °C read the same again (`tdc_gain --corner ss,ff --at temp=105`). Since the samplers' clock was matched and the ladder replaced (commit 22b18a8), the 300 ps window reads 3 to 5 fine LSB lower than before, because the samplers hold the ring sooner after the window ends and the fine levels have moved. The runs took 220 to 250 CPU-seconds a corner and temperature.
 
 The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel ngspice processes. One 52-window transient on the nominal devices crosses half a ring period in quarter-stage steps for `tdc.fl_missing`, and one 20-window transient a seed, a reference period apart, crosses the counter's increment for `tdc.order_errors`. The figures below come from `signoff sim signoff/adpll.toml tdc --corner tt` at commit c1db2d9 (schematic, wire load on every internal net, 706 FinFETs in the converter). The clean-clone CI run of commit 41f1d82 read the same figures in 5,573 and 5,511 CPU-seconds, about 42 minutes of wall time a temperature beside the other benches.
 
