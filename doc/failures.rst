@@ -50,7 +50,7 @@ Converter
 - **The converter bench took about two hours of CPU a run and never printed its figures.** A 20-window seed train at tt, -40 °C took 751 CPU-seconds with a 2 ps largest step, and every one of its 39,955 time points sat at that limit, inside the windows and between them alike, so the CPU follows the simulated time. The bench ran its trains in ten-conversion transients, one after another. Larger steps do not serve. At 4 ps the same train took 408 CPU-seconds but read 5 of its 20 windows one fine LSB short. At 5 ps it also read one LSB short and stopped at 70 ns, and at 10 ps it stopped at 1.9 ns, both with "timestep too small" at the bias block's VREF just after a window closed. The step stays at 2 ps. Each train is now one transient that ends 1.2 ns after its last window, and the sweep and the five seeds run as three parallel ngspice processes. At tt, -40 °C the bench then took 4,701 CPU-seconds and 28.7 minutes. Runs: scratch trains of seed 1 at tt, -40 °C at 2, 4, 5 and 10 ps, ``signoff sim signoff/adpll.toml tdc --corner tt`` at commit a0fffb3 (its 105 °C run was stopped when the repair below landed).
 - **Readings fell back just below the counter's increment.** In the bench at tt, -40 °C (commit a0fffb3) seeds 2, 4 and 5 and the nominal sweep each read one window lower than a shorter one, always in position 25 (103 followed by 101 or 102), so ``tdc.order_errors`` read 0, 1, 0, 1 and 1. A single 300 ps window on seed 2's devices held node 12 at 0.339 V, at its threshold, and DB12 drifted from 0.70 to 0.41 V over the 0.7 ns readout, long after the regenerating latch had settled PH12 and the count. The selection switches of node 12 and node 0 read DB12 through its inverter, so the flash could move to node 0 after the position was fixed. Node 12's selection and node 0's predecessor now take CK12, and the RSEL decode takes CK12B in place of DB12. Attempt 1 of 3. At commit c1db2d9 every seed and the sweep read in order at both temperatures (``tdc.order_errors`` 0 on all five seeds at -40 and 105 °C). Runs: the bench at commits a0fffb3 and c1db2d9, ``tdc_window`` on seed 2's devices at tt, -40 °C, 300 and 302.5 ps with probes (the single windows did not fall back, so the train's history takes part).
 - **A rising stage read for about a quarter of the time of a falling one.** The nominal sweep at tt, -40 °C read each falling stage for about seven quarter-stage steps and the rising stage after it for about one (81, 82, 82, 82, 82, 83, 83, then 87, then 89, 90, 90, 90, 90, 91, 91), so fine 0 never occurs in a falling stage and fine 0 to 2 hardly ever in a rising one. ``tdc.fl_missing`` was 12, every stage inside the sweep, and the seeds show the same pattern. The two kinds of stage should each take four steps. The likely cause is the samplers' clock. S falls one driver ahead of SB, so the PMOS half of each switch keeps a rising node tracking after the falling ones have stopped, and the held pattern shows the rising node further on than the window. That skew is worth about three quarters of a stage here. The flash levels were also placed from the tracked waveform, not from held values. The switch halves must close within a few ps of each other, and the levels must then be placed from held values. At commit c1db2d9 ``tdc.fl_missing`` read 12 at -40 °C and 11 at 105 °C. Attempt 1 of 3. Runs: the bench at commits a0fffb3 and c1db2d9.
-- **The samplers' switch halves closed 12.6 ps apart, and the flash taps did not sit on the held values.** Probes of single windows at tt, -40 °C showed S crossing mid-supply 22.1 ps after W fell and SB 34.7 ps after it. A rising node was held at the level the ring reached about 25 ps after W, a falling node at its level about 16 ps after W, so the held pattern put rising nodes about 9 ps further on than falling ones. Part of the skew was a slow clock. ngspice does not pass an instance's ``m`` on to the kit's FinFETs, so the two ``tdc_drv m=4`` drivers had 3 fins each, not 12, and only their wire load was multiplied by four. The mismatch seeds, which the bench flattens with the multiplier on every device, did have 12-fin drivers. The new cell ``tdc_sclk`` takes W and CLOSEDB and drives S through a pass gate and SB through an inverter, one stage each from one node, each into a 12-fin driver. S and SB now cross within 0.2 ps in the converter, and within 0.7 ps at tt, ss and ff at both temperature ends in a deck of the clock and its load, with edges of about 5 ps. In a nominal train at tt, -40 °C a rising stage then read for 10.6 ps and a falling one for 9.5 ps, where they had read for about 2.5 and 17.7 ps. The eight-diode ladder was the second fault. Its series capacitors set the taps as the supply ramps, and the diodes take microseconds to pull them to their DC values, so in every bench the taps sat 10 to 20 mV below the DC division (0.078 to 0.592 V against 0.0875 to 0.6125 V), and a part in the field would have seen other levels than the benches. The ladder is now a string of 28 equal pass-gate resistors (NMOS gate at VDD, PMOS gate at VSS, 2.8 µA), which settles within 2 ns. Its taps 6, 9, 12, 19, 21 and 23 were chosen from the buffered held values at a quarter, a half and three quarters of a stage in trains at -40 and 105 °C, and lie within 16 mV of them at -40 °C and 21 mV at 105 °C, because the string's taps move with temperature more than the held values do. The converter has 758 FinFETs, 52 more than before. A scratch copy of the nominal train at tt, -40 °C (52 windows from 229 ps in quarter stages, three parallel transients) read ``fl_missing`` 6 with the old ladder and 4 with the new one, with no order error. The bench at commit 22b18a8 read ``tdc.fl_missing`` 4 at -40 °C, in stages 20, 22, 24 and 0 before the counter's increment, where it read 12 (105 °C below). Every stage lost a value for the same reason. A falling stage now reads for 9.5 ps and a rising one for 10.6 ps at -40 °C (10.8 and 10.5 ps at 105 °C), and node 0's falling stage, the NAND's, for 8.7 ps (9.8 ps), while the sweep steps a quarter of the mean stage, so a short stage catches only three steps at some phases of the sweep. The difference is most likely the ring's own. In a 380 ps window its rising crossings came 4.6% later after their predecessor's than its falling ones at -40 °C and 2.4% sooner at 105 °C, the same signs as the held stages, and only the ring's pull-up is starved by VBT while its pull-down moves with temperature on its own. No fixed trim of the clock or the taps can even that out at both temperature ends. The ring's pull-down needs a starved foot of its own, mirrored from VBT, and the NAND's pull-down must then match the inverters'. Attempt 2 of 3. Runs: ``tdc_window`` at tt, -40 °C, 300, 302.5 and 305 ps with probes before and after, clock decks at every corner, scratch trains at tt, -40 and 105 °C, ``signoff sim signoff/adpll.toml tdc --corner tt`` at commit 22b18a8.
+- **The samplers' switch halves closed 12.6 ps apart, and the flash taps did not sit on the held values.** Probes of single windows at tt, -40 °C showed S crossing mid-supply 22.1 ps after W fell and SB 34.7 ps after it. A rising node was held at the level the ring reached about 25 ps after W, a falling node at its level about 16 ps after W, so the held pattern put rising nodes about 9 ps further on than falling ones. Part of the skew was a slow clock. ngspice does not pass an instance's ``m`` on to the kit's FinFETs, so the two ``tdc_drv m=4`` drivers had 3 fins each, not 12, and only their wire load was multiplied by four. The mismatch seeds, which the bench flattens with the multiplier on every device, did have 12-fin drivers. The new cell ``tdc_sclk`` takes W and CLOSEDB and drives S through a pass gate and SB through an inverter, one stage each from one node, each into a 12-fin driver. S and SB now cross within 0.2 ps in the converter, and within 0.7 ps at tt, ss and ff at both temperature ends in a deck of the clock and its load, with edges of about 5 ps. In a nominal train at tt, -40 °C a rising stage then read for 10.6 ps and a falling one for 9.5 ps, where they had read for about 2.5 and 17.7 ps. The eight-diode ladder was the second fault. Its series capacitors set the taps as the supply ramps, and the diodes take microseconds to pull them to their DC values, so in every bench the taps sat 10 to 20 mV below the DC division (0.078 to 0.592 V against 0.0875 to 0.6125 V), and a part in the field would have seen other levels than the benches. The ladder is now a string of 28 equal pass-gate resistors (NMOS gate at VDD, PMOS gate at VSS, 2.8 µA), which settles within 2 ns. Its taps 6, 9, 12, 19, 21 and 23 were chosen from the buffered held values at a quarter, a half and three quarters of a stage in trains at -40 and 105 °C, and lie within 16 mV of them at -40 °C and 21 mV at 105 °C, because the string's taps move with temperature more than the held values do. The converter has 758 FinFETs, 52 more than before. A scratch copy of the nominal train at tt, -40 °C (52 windows from 229 ps in quarter stages, three parallel transients) read ``fl_missing`` 6 with the old ladder and 4 with the new one, with no order error. The bench at commit 22b18a8 read ``tdc.fl_missing`` 4 at -40 °C, in stages 20, 22, 24 and 0 before the counter's increment, where it read 12, and 8 at 105 °C, where it read 11. Every stage lost a value for the same reason. A falling stage now reads for 9.5 ps and a rising one for 10.6 ps at -40 °C (10.8 and 10.5 ps at 105 °C), and node 0's falling stage, the NAND's, for 8.7 ps (9.8 ps), while the sweep steps a quarter of the mean stage, so a short stage catches only three steps at some phases of the sweep. The difference is most likely the ring's own. In a 380 ps window its rising crossings came 4.6% later after their predecessor's than its falling ones at -40 °C and 2.4% sooner at 105 °C, the same signs as the held stages, and only the ring's pull-up is starved by VBT while its pull-down moves with temperature on its own. No fixed trim of the clock or the taps can even that out at both temperature ends. The ring's pull-down needs a starved foot of its own, mirrored from VBT, and the NAND's pull-down must then match the inverters'. Attempt 2 of 3. Runs: ``tdc_window`` at tt, -40 °C, 300, 302.5 and 305 ps with probes before and after, clock decks at every corner, scratch trains at tt, -40 and 105 °C, ``signoff sim signoff/adpll.toml tdc --corner tt`` at commit 22b18a8.
 - **Open: with the matched clock two seeds read backwards in node 0's stage.** In the bench at commit 22b18a8, at tt, -40 °C, seed 2 read 107 at 315.2 ps and 104 at 317.7 ps, and seed 5 read 107 at 312.7 ps and 106 at 315.2 ps, so ``tdc.order_errors`` was 0, 1, 0, 0 and 1 where it had been 0 on every seed at commit c1db2d9. Both steps back lie in node 0's falling stage just after the counter's increment, which is also the shortest stage. In seed 2's 317.7 ps window PH0 latched at 0.66 V, so node 0 was held within a few mV of its digitizer's threshold, and FL = 111 came from the rising comparators, which read the parked rising buffer while DB0 sat between the rails and RSEL was partly on. Node 12 has a regenerating latch for exactly this, and node 0 needs one too (its selection also takes CK12). The seed windows moved with the converter's new increment, so the single windows must be repeated on seeds 2 and 5 with probes before the cause is certain. Run: ``signoff sim signoff/adpll.toml tdc --corner tt`` at commit 22b18a8.
 - **Falling stages read fine 0 in every real conversion.** Seed 1 at tt, -40 °C read 96 for four quarter-stage steps in a row and 104 for five, so codes 97 to 99 and 105 to 108 never occurred, while the rising stage between them read 100 to 103. A 303 ps window held the falling node 11 at 0.407 V, above tap 5 only, and still latched FL = 111. Two faults kept the rising comparators in the FL gates while a falling node was selected. In ``tdc_aoi21`` the series node ``y`` was the output ``Y`` to SPICE, which ignores case, so R pulled the gate's output to 0.31 V with RSEL at 0. And the rising buffer's flag read its drain node ``DR``, which kept the charge of the last rising selection at 0.21 to 0.29 V after the hold, so RSEL sat at 0.45 to 0.7 V with no rising node selected. The AOI21's node is now ``y1``, and RSEL is decoded from the held digitizers. It is high while some adjacent pair DBk-1, DBk is high-high, which is the rising selection itself. The buffer lost its flag (5 devices) and the decode added 80. The 303 ps window now reads 98 (fine 2) and 310 ps reads 102. Runs: scratch train of seed 1 at tt, -40 °C, ``tdc_window`` at tt, -40 °C, 303 and 310 ps with probes, commit 1b0d6bb.
 - **The wire load slowed the converter's ring by about 6%.** With 0.15 fF on each internal net of ``spice/tdc.sp`` the stage went from 10.12 to 10.68 ps at tt, -40 °C and from 14.59 to 15.48 ps at ss, -40 °C, where the MODE-high count of one reference period fell to 1022 fine LSB, under the 1024 that the sequencer accepts. Each ring node's trim capacitor is now 0.25 fF in place of 0.4 fF, which gives back 10.11 ps at tt, -40 °C and 14.58 ps with a count of 1089 at ss, -40 °C. Runs: ``tdc_gain`` at every corner and both temperature ends at commits 1b0d6bb and 2a65cb3.

@@ -392,4 +392,4 @@ T {28 equal pass-gate resistors, NMOS gate at VDD and PMOS gate at VSS, l=40n nf
 T {taps 6, 9 and 12 (L1 to L3) sit on the rising buffer's output at a quarter, a half and three quarters of a rising stage} -300 -575 0 0 0.2 0.2 {}
 T {taps 19, 21 and 23 (L5 to L7) sit on the falling buffer's output at three quarters, a half and a quarter of a falling stage} -300 -550 0 0 0.2 0.2 {}
 T {the taps were placed from held values in conversion trains at -40 and 105 C, within 16 mV at -40 C and 21 mV at 105 C} -300 -525 0 0 0.2 0.2 {}
-T {the string settles within a nanosecond of the supply, where a diode string kept its capacitive division for microseconds} -300 -500 0 0 0.2 0.2 {}
+T {the string settles within about 2 ns of the supply, where a diode string kept its capacitive division for microseconds} -300 -500 0 0 0.2 0.2 {}

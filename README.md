@@ -58,14 +58,14 @@ The converter's own gates come from the `tdc_gain` bench (schematic, nominal dev
 
 The gain window holds OVF low at every corner, ff -40 °C included, and FB-first windows read within one fine LSB of REF-first ones everywhere. In the CI run of commit b6bce52 they read 6 and 7 LSB long at ss and ff 105 °C. Two faults lay behind that. The falling stages of the flash read fine 0 throughout, and the window opened about 3 ps later from QR than from QF (`doc/failures.rst`). The wire load alone (commit 1b0d6bb) slowed the stage at tt from 10.12 to 10.68 ps at -40 °C and from 10.68 to 11.24 ps at 105 °C, and it left the ss -40 °C count at 1022, under the 1024 that the sequencer accepts. The ring's trim capacitors were cut to 0.25 fF to give the former delays back. After node 12's selection change (commit c1db2d9) the ss and ff rows at 105 °C read the same again (`tdc_gain --corner ss,ff --at temp=105`). Since the samplers' clock was matched and the ladder replaced (commit 22b18a8), the 300 ps window reads 3 to 5 fine LSB lower than before, because the samplers hold the ring sooner after the window ends and the fine levels have moved. The runs took 220 to 250 CPU-seconds a corner and temperature.
 
-The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel ngspice processes. One 52-window transient on the nominal devices crosses half a ring period in quarter-stage steps for `tdc.fl_missing`, and one 20-window transient a seed, a reference period apart, crosses the counter's increment for `tdc.order_errors`. The figures below come from `signoff sim signoff/adpll.toml tdc --corner tt` at commit c1db2d9 (schematic, wire load on every internal net, 706 FinFETs in the converter). The clean-clone CI run of commit 41f1d82 read the same figures in 5,573 and 5,511 CPU-seconds, about 42 minutes of wall time a temperature beside the other benches.
+The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel ngspice processes. One 52-window transient on the nominal devices crosses half a ring period in quarter-stage steps for `tdc.fl_missing`, and one 20-window transient a seed, a reference period apart, crosses the counter's increment for `tdc.order_errors`. The figures below come from `signoff sim signoff/adpll.toml tdc --corner tt` at commit 22b18a8 (schematic, wire load on every internal net, 758 FinFETs in the converter). The -40 °C part took 41 minutes beside other workers' simulations. At 105 °C seed 5's train was stopped before it finished, so the bench printed no figures there. They were read from the other trains' outputs with the bench's own decode, and there is no CPU total.
 
-| Temperature | Stage delay (ps) | fl_missing (limit 0) | order_errors, seeds 1 to 5 (limit 0) | Order errors of the sweep | CPU (s) | Wall time (min) |
-|---|---|---|---|---|---|---|
-| -40 °C | 10.14 | 12 | 0, 0, 0, 0, 0 | 0 | 5,461 | 34.5 |
-| 105 °C | 10.73 | 11 | 0, 0, 0, 0, 0 | 0 | 5,327 | 32.8 |
+| Temperature | Stage delay (ps) | fl_missing (limit 0) | order_errors, seeds 1 to 5 (limit 0) | Order errors of the sweep | CPU (s) |
+|---|---|---|---|---|---|
+| -40 °C | 10.14 | 4 | 0, 1, 0, 0, 1 | 0 | 6,058 |
+| 105 °C | 10.73 | 8 | 0, 0, 0, 0, seed 5 stopped | 0 | not printed |
 
-Every reading is monotonic with its window on every seed at both temperatures, across the counter's increment included, after node 12's flash selection was given the regenerated level that PH12 and the counter read (at commit a0fffb3, seeds 2, 4 and 5 at -40 °C each fell back once there). FL does not take all four values in most stages. Each falling stage reads for about seven quarter-stage steps and the rising stage after it for about one, so a falling stage never reads fine 0 and a rising one hardly ever reads fine 0 to 2. The likely cause is the samplers' clock, whose NMOS half opens one driver ahead of the PMOS half (`doc/failures.rst`). The INL composition from the ring's gated start and the table refresh through the RTL are not built, so the bench prints neither `tdc.inl_coarse` nor `tdc.zone_min_share`. `tdc_inl` and `tdc_fl_missing` stay in `signoff/pending`.
+With the samplers' switch halves closing together (the `tdc_sclk` cell) and the ladder's taps placed on held values, FL misses a value in 4 stages at -40 °C and 8 at 105 °C, where at commit c1db2d9 it missed one in 12 and 11. A rising stage now reads for 10.6 ps and a falling one for 9.5 ps at -40 °C, where they read for about 2.5 and 17.7 ps. The stages that still miss a value are falling ones and node 0's, which are shorter than four quarter-stage steps of the mean stage, because the ring's rising and falling delays differ and move apart with temperature (`doc/failures.rst`). At -40 °C seeds 2 and 5 each read one window lower than a shorter one, both in node 0's stage just after the counter's increment, where at commit c1db2d9 every seed read in order at both temperatures. The bench's CPU time grew by 11% at -40 °C with the 52 added devices, and a temperature still fits the bench's 60 minutes. The INL composition from the ring's gated start and the table refresh through the RTL are not built, so the bench prints neither `tdc.inl_coarse` nor `tdc.zone_min_share`. `tdc_inl`, `tdc_fl_missing` and `tdc_order` stay in `signoff/pending`.
 
 ### Loop dynamics, jitter, spurs and drift (model)
 
