@@ -1,3 +1,4 @@
+import bisect
 import math
 import random
 import re
@@ -157,3 +158,415 @@ def flatten(text, top, seed, vt_sigma):
     ports = cells[top][0]
     expand(top, "", ports, 1.0)
     return f".subckt {top} {' '.join(ports)}\n" + "\n".join(lines) + "\n.ends\n", count
+
+
+# FLASH AND SAMPLER CUT-OUTS
+# The flash deck sweeps the ring nodes of a seed's flattened converter in DC. Only the samplers, the
+# selection, buffers, ladder, comparators and node 12's regeneration are kept, because the window and
+# counter flops made every DC point of the whole converter fall back to a transient operating point.
+
+FLASH_PARTS = re.compile(r"^[NC](XS\d+|XBR|XBF|XLAD|XKR\d|XKF\d|XRP\d|XRG\d|XRSB|XRS|XFL\d|XCK12|XS|XSBB)_")
+FLASH_PORTS = "VDD VSS VBT N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 SBN G7 G8"
+
+
+def flash_cut(flat, name="tdc_flash"):
+    """Subcircuit of the flash path of a flattened converter, with its ring nodes, SBN, G7 and G8 as ports."""
+    lines = flat.strip().splitlines()
+    if not lines or not lines[0].lower().startswith(".subckt") or lines[-1].lower() != ".ends":
+        raise ConverterError("not one flattened subcircuit")
+    kept = [line for line in lines[1:-1] if FLASH_PARTS.match(line)]
+    devices = sum(1 for line in kept if line.startswith("N"))
+    if devices < 13 * 12:
+        raise ConverterError(f"only {devices} flash devices in the flattened converter")
+    return f".subckt {name} {FLASH_PORTS}\n" + "\n".join(kept) + "\n.ends\n", devices
+
+
+# FLASH LEVELS
+
+class Levels:
+    """Digitizer threshold and the three flash levels of one ring node in one direction, in volts.
+
+    bits[j] is (level, below, above): FL bit j reads below under the level and above over it. A bit that
+    never changes while the node is selected has level None and reads below throughout.
+    """
+
+    def __init__(self, threshold, bits):
+        if not math.isfinite(threshold):
+            raise ConverterError("threshold is not finite")
+        if len(bits) != 3:
+            raise ConverterError("three flash bits are needed")
+        self.threshold = threshold
+        self.bits = [tuple(bit) for bit in bits]
+
+    def fl(self, held):
+        word = 0
+        for j, (level, below, above) in enumerate(self.bits):
+            value = below if level is None or held < level else above
+            word |= int(value) << j
+        return word
+
+
+def levels_from_sweep(volts, digitizer, flash_bits, vdd, rising, margin=0.03):
+    """Levels of one node from a DC sweep of it: its digitizer output and the three FLk before the latch.
+
+    The output latches invert, so FL bit j is set where F(j+1)B is low. Only the part of the sweep where
+    the node is selected (below its threshold when rising, above when falling) sets the levels.
+    """
+    volts = [float(value) for value in volts]
+    if len(volts) < 10 or any(len(column) != len(volts) for column in [digitizer, *flash_bits]) or len(flash_bits) != 3:
+        raise ConverterError("sweep columns are short or of unequal length")
+    if not all(math.isfinite(value) for column in [volts, digitizer, *flash_bits] for value in column):
+        raise ConverterError("sweep holds values that are not finite")
+    order = sorted(range(len(volts)), key=volts.__getitem__)
+    volts = [volts[i] for i in order]
+    digitizer = [digitizer[i] for i in order]
+    half = vdd / 2
+    flips = [i for i in range(1, len(volts)) if (digitizer[i] < half) != (digitizer[i - 1] < half)]
+    if len(flips) != 1:
+        raise ConverterError(f"the digitizer switches {len(flips)} times over the sweep")
+    i = flips[0]
+    threshold = volts[i - 1] + (half - digitizer[i - 1]) * (volts[i] - volts[i - 1]) / (digitizer[i] - digitizer[i - 1])
+    # The selection hands over to the next node close to the threshold, so the last 30 mV before it are left out.
+    selected = [k for k in range(len(volts))
+                if (volts[k] < threshold - margin if rising else volts[k] > threshold + margin)]
+    if not rising:
+        selected.reverse()
+    if len(selected) < 5:
+        raise ConverterError("the sweep barely reaches the selected side of the threshold")
+    bits = []
+    for column in flash_bits:
+        column = [column[i] for i in order]
+        values = [int(column[k] < half) for k in selected]
+        changes = [n for n in range(1, len(values)) if values[n] != values[n - 1]]
+        if not changes:
+            bits.append((None, values[0], values[0]))
+            continue
+        low, high = selected[changes[0] - 1], selected[changes[0]]
+        first, second = values[changes[0] - 1], values[changes[0]]
+        level = (volts[low] + volts[high]) / 2
+        bits.append((level, first, second) if rising else (level, second, first))
+    return Levels(threshold, bits)
+
+
+# SAMPLER OFFSETS
+
+def sampler_offset(held, ramp_start, ramp_time, vdd, rising, close):
+    """Time from the sample clock's edge to the instant of a linear ramp that the held node kept, in s."""
+    share = held / vdd if rising else 1 - held / vdd
+    if not 0.05 < share < 0.95:
+        raise ConverterError(f"held value {held:.3f} V lies outside the ramp")
+    return ramp_start + share * ramp_time - close
+
+
+# COMPOSITION
+
+class Composition:
+    """Converter transfer composed from a free-running ring transient, flash levels and sampler offsets.
+
+    nodes[k] is node k's (times, volts) from the ring deck, with time zero at the REF edge. close is the
+    delay from the FB edge to the samplers' closing, levels[(k, rising)] is a Levels, and offsets[(k, rising)]
+    the sampler's offset in s.
+    """
+
+    def __init__(self, nodes, close, levels, offsets):
+        if len(nodes) != STAGES:
+            raise ConverterError(f"{len(nodes)} ring nodes, not {STAGES}")
+        self.nodes = []
+        for k, (times, volts) in enumerate(nodes):
+            times, volts = [float(t) for t in times], [float(v) for v in volts]
+            if len(times) < 2 or len(times) != len(volts):
+                raise ConverterError(f"node {k} has no waveform")
+            if any(later <= earlier for earlier, later in zip(times, times[1:])):
+                raise ConverterError(f"node {k}: time does not increase")
+            if not all(math.isfinite(value) for value in times + volts):
+                raise ConverterError(f"node {k}: value not finite")
+            self.nodes.append((times, volts))
+        for k in range(STAGES):
+            for rising in (True, False):
+                if (k, rising) not in levels or (k, rising) not in offsets:
+                    raise ConverterError(f"no levels or sampler offset for node {k}")
+                if not math.isfinite(offsets[(k, rising)]):
+                    raise ConverterError(f"sampler offset of node {k} is not finite")
+        if not math.isfinite(close):
+            raise ConverterError("close delay is not finite")
+        self.close, self.levels, self.offsets = close, levels, offsets
+        self.crossings = [self._crossings(k) for k in range(STAGES)]
+
+    def _value(self, k, at):
+        times, volts = self.nodes[k]
+        if not times[0] <= at <= times[-1]:
+            raise ConverterError(f"node {k} has no value at {at * 1e12:.1f} ps")
+        i = bisect.bisect_right(times, at)
+        if i >= len(times):
+            return volts[-1]
+        return volts[i - 1] + (volts[i] - volts[i - 1]) * (at - times[i - 1]) / (times[i] - times[i - 1])
+
+    def _crossings(self, k):
+        times, volts = self.nodes[k]
+        found = []
+        for rising in (True, False):
+            level = self.levels[(k, rising)].threshold
+            for i in range(1, len(times)):
+                if times[i] <= 0:
+                    continue
+                before, after = volts[i - 1] - level, volts[i] - level
+                if (before < 0 <= after) if rising else (before >= 0 > after):
+                    found.append((times[i - 1] + before * (times[i] - times[i - 1]) / (before - after), rising))
+        return sorted(found)
+
+    def word(self, window):
+        """SIGN, OVF, CNT, PH and FL that the composition gives for a window in s."""
+        at = window + self.close
+        held, high = [], []
+        for k in range(STAGES):
+            rising = self._value(k, at + 1e-13) >= self._value(k, at - 1e-13)
+            value = self._value(k, at + self.offsets[(k, rising)])
+            held.append(value)
+            high.append(value > self.levels[(k, rising)].threshold)
+        ph = sum(int(h) << k for k, h in enumerate(high))
+
+        # FL from the node whose input has switched and which has not
+        fl = 0
+        for k in range(STAGES):
+            if high[k - 1] == high[k]:
+                fl = self.levels[(k, not high[k])].fl(held[k])
+                break
+
+        # whole ring periods from the threshold crossings before the sample
+        passed = sum(1 for k in range(STAGES) for time, rising in self.crossings[k]
+                     if time <= at + self.offsets[(k, rising)])
+        base, _ = decode(0, 0, 0, ph, fl)
+        cnt = max(0, round((4 * passed - base) / 104))
+        if cnt >= 32:
+            raise ConverterError("the composed count passes the counter")
+        return {"sign": 0, "ovf": 0, "cnt": cnt, "ph": ph, "fl": fl}
+
+    def code(self, window):
+        return decode(**self.word(window))[0]
+
+
+# TRANSFER AND ZONES
+
+def transfer(code_of, start, stop, step=0.1e-12, resolution=2e-15):
+    """Steps of a transfer over [start, stop] in s as [(window, code)], each code holding until the next step.
+
+    Codes are found on a grid of step and each change is bisected down to resolution. A zone narrower than
+    the grid can be missed, and then reads as a skipped code.
+    """
+    if not (math.isfinite(start) and math.isfinite(stop) and stop > start and step > 0):
+        raise ConverterError("bad window range")
+    steps = []
+
+    def split(low, low_code, high, high_code):
+        if low_code == high_code:
+            return
+        if high - low <= resolution:
+            steps.append((high, high_code))
+            return
+        middle = (low + high) / 2
+        middle_code = code_of(middle)
+        split(low, low_code, middle, middle_code)
+        split(middle, middle_code, high, high_code)
+
+    count = int(math.ceil((stop - start) / step))
+    windows = [start + (stop - start) * n / count for n in range(count + 1)]
+    codes = [code_of(window) for window in windows]
+    for n in range(count):
+        split(windows[n], codes[n], windows[n + 1], codes[n + 1])
+    return [(start, codes[0])] + steps
+
+
+def code_starts(steps):
+    """First window at which each whole code is reached, for the codes wholly inside the steps.
+
+    Returns (first code, starts) with starts[n] the start of code first + n and one more entry for the
+    end of the last code. A code that is skipped starts where the next one does.
+    """
+    if len(steps) < 2:
+        raise ConverterError("the transfer holds no step")
+    highest, starts = steps[0][1], {}
+    for window, code in steps[1:]:
+        for reached in range(highest + 1, code + 1):
+            starts[reached] = window
+        highest = max(highest, code)
+    first, last = steps[0][1] + 1, highest
+    if last - first < 52:
+        raise ConverterError(f"the transfer covers {last - first} whole codes, less than half a ring period")
+    return first, [starts[code] for code in range(first, last)] + [starts[last]]
+
+
+def zone_widths(first, starts):
+    """Width in s of every whole code, as [(code, zone, width)]."""
+    return [(first + n, (first + n) % 52, starts[n + 1] - starts[n]) for n in range(len(starts) - 1)]
+
+
+def stage_delay(first, starts):
+    """Mean coarse step in s over the whole codes."""
+    return 4 * (starts[-1] - starts[0]) / (len(starts) - 1)
+
+
+def mean_zone_edges(first, starts):
+    """Starts of the 52 zones over half a ring period, from each zone's mean width over its visits, in s."""
+    sums, counts = [0.0] * 52, [0] * 52
+    for code, zone, width in zone_widths(first, starts):
+        sums[zone] += width
+        counts[zone] += 1
+    if min(counts) == 0:
+        raise ConverterError("some zone is never visited")
+    edges, start = [], 0.0
+    for zone in range(52):
+        edges.append(start)
+        start += sums[zone] / counts[zone]
+    return edges
+
+
+def inl(first, starts, table=None):
+    """Worst distance of the corrected readings from their best straight line, in fine LSB.
+
+    Each whole code reads code - table[code % 52] at the centre of its window span, and codes that are
+    never read are left out. The line is the least-squares fit over the readings.
+    """
+    table = table if table is not None else [0.0] * 52
+    if len(table) != 52 or not all(math.isfinite(value) for value in table):
+        raise ConverterError("the table needs 52 finite entries")
+    points = [((starts[n] + starts[n + 1]) / 2, first + n - table[(first + n) % 52])
+              for n in range(len(starts) - 1) if starts[n + 1] > starts[n]]
+    if len(points) < 3:
+        raise ConverterError("too few readings for a line")
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    slope = (sum((x - mean_x) * (y - mean_y) for x, y in points)
+             / sum((x - mean_x) ** 2 for x, _ in points))
+    return max(abs(y - mean_y - slope * (x - mean_x)) for x, y in points)
+
+
+# FLASH DECK
+
+SWEEP_SETTLE = 250e-12
+SWEEP_HALF = 300e-12
+EDGE = 20e-12
+
+
+def _pattern(node, rising, vdd):
+    """Rails of every node while node is the one in transition, its input already switched."""
+    volts = [0.0] * STAGES
+    for j in range(1, STAGES):
+        volts[(node + j) % STAGES] = vdd if (j % 2 == 1) == rising else 0.0
+    volts[node] = 0.0 if rising else vdd
+    return volts
+
+
+def flash_plan(vdd, ramp_time, start=300e-12):
+    """Sweeps of every node in both directions, then two sampler closes, as PWL points and their timing."""
+    points = [[(0.0, volts)] for volts in _pattern(0, False, vdd)]
+    sbn = [(0.0, 0.0)]
+    sweeps, time = [], start
+
+    def move(targets, at):
+        for k in range(STAGES):
+            points[k].append((at, points[k][-1][1]))
+            points[k].append((at + EDGE, targets[k]))
+
+    for node in range(STAGES):
+        for rising in (True, False):
+            move(_pattern(node, rising, vdd), time)
+            begin = time + EDGE + SWEEP_SETTLE
+            far = 0.65 * vdd if rising else 0.35 * vdd
+            rail = points[node][-1][1]
+            points[node] += [(begin, rail), (begin + SWEEP_HALF, far), (begin + 2 * SWEEP_HALF, rail)]
+            sweeps.append((node, rising, begin, begin + SWEEP_HALF, begin + 2 * SWEEP_HALF))
+            time = begin + 2 * SWEEP_HALF
+
+    # SAMPLER CLOSES
+    # Even nodes rise and odd ones fall in the first close, the other way in the second.
+    closes = []
+    for first in (True, False):
+        directions = [(k % 2 == 0) == first for k in range(STAGES)]
+        move([0.0 if rising else vdd for rising in directions], time)
+        command = time + EDGE + SWEEP_SETTLE
+        ramp_start = command + 15e-12 - ramp_time / 2
+        for k, rising in enumerate(directions):
+            points[k].append((ramp_start, points[k][-1][1]))
+            points[k].append((ramp_start + ramp_time, vdd if rising else 0.0))
+        sbn += [(command, 0.0), (command + EDGE, vdd), (command + 600e-12, vdd), (command + 600e-12 + EDGE, 0.0)]
+        closes.append((command, ramp_start, directions))
+        time = command + 700e-12
+    return points, sbn, sweeps, closes, time + 100e-12
+
+
+def flash_stimulus(points, sbn):
+    def pwl(name, node, values):
+        body = " ".join(f"{time * 1e12:.3f}p {value:.5f}" for time, value in values)
+        return f"{name} {node} 0 PWL({body})"
+    return "\n".join([pwl(f"VN{k}", f"N{k}", values) for k, values in enumerate(points)] + [pwl("VSBN", "SBN", sbn)]) + "\n"
+
+
+FLASH_COLUMNS = ([f"n{k}" for k in range(STAGES)] + [f"db{k}" for k in range(STAGES)] + ["f1b", "f2b", "f3b", "s"]
+                 + [f"h{k}" for k in range(STAGES)])
+
+
+def _slice(times, column, start, stop):
+    low, high = bisect.bisect_left(times, start), bisect.bisect_right(times, stop)
+    return column[low:high]
+
+
+def read_flash(waves, sweeps, closes, vdd, ramp_time, hold=500e-12):
+    """Levels and sampler offsets of every node and direction from the waveforms of the flash deck."""
+    times = waves["n0"][0]
+    levels, offsets = {}, {}
+    for node, rising, begin, peak, end in sweeps:
+        halves = []
+        for start, stop in ((begin, peak), (peak, end)):
+            columns = [_slice(times, waves[name][1], start, stop) for name in (f"n{node}", f"db{node}", "f1b", "f2b", "f3b")]
+            halves.append(levels_from_sweep(columns[0], columns[1], columns[2:], vdd, rising))
+        up, down = halves
+        # Comparator delay moves a level up on the way up and down on the way back, so the two are averaged.
+        bits = []
+        for bit_up, bit_down in zip(up.bits, down.bits):
+            found = [bit for bit in (bit_up, bit_down) if bit[0] is not None]
+            if not found:
+                bits.append(bit_up)
+            else:
+                bits.append((sum(bit[0] for bit in found) / len(found), found[0][1], found[0][2]))
+        levels[(node, rising)] = Levels((up.threshold + down.threshold) / 2, bits)
+
+    for command, ramp_start, directions in closes:
+        s_times, s_values = waves["s"]
+        close = None
+        for i in range(bisect.bisect_left(s_times, command), len(s_times)):
+            if s_values[i - 1] >= vdd / 2 > s_values[i]:
+                close = s_times[i - 1] + (s_values[i - 1] - vdd / 2) * (s_times[i] - s_times[i - 1]) / (s_values[i - 1] - s_values[i])
+                break
+        if close is None:
+            raise ConverterError("the sample clock never fell")
+        for k, rising in enumerate(directions):
+            column = waves[f"h{k}"][1]
+            held = column[min(bisect.bisect_left(times, close + hold), len(times) - 1)]
+            offsets[(k, rising)] = sampler_offset(held, ramp_start, ramp_time, vdd, rising, close)
+    return levels, offsets
+
+
+def ramp_time(nodes, vdd):
+    """Full-swing time of a linear ramp with the ring nodes' mean slope between 20 and 80% of the supply."""
+    spans = []
+    for times, volts in nodes:
+        for rising in (True, False):
+            first = _cross(times, volts, (0.2 if rising else 0.8) * vdd, rising)
+            second = _cross(times, volts, (0.8 if rising else 0.2) * vdd, rising)
+            for a in first:
+                later = [b for b in second if b > a]
+                if later and later[0] - a < 50e-12:
+                    spans.append(later[0] - a)
+    if len(spans) < 13:
+        raise ConverterError("the ring nodes hold too few whole transitions")
+    return sum(spans) / len(spans) / 0.6
+
+
+def _cross(times, volts, level, rising):
+    found = []
+    for i in range(1, len(times)):
+        before, after = volts[i - 1] - level, volts[i] - level
+        if (before < 0 <= after) if rising else (before >= 0 > after):
+            found.append(times[i - 1] + before * (times[i] - times[i - 1]) / (before - after))
+    return found
