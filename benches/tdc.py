@@ -1,13 +1,18 @@
 #!/usr/bin/env python3
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from adpll import measure, tdc  # noqa: E402
+from adpll.model import plant  # noqa: E402
+from adpll.model.harness import run_scenario  # noqa: E402
 from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare, run_deck  # noqa: E402
 
 SEEDS = (1, 2, 3, 4, 5)
@@ -17,7 +22,12 @@ SWEEP_PERIOD_NS = 1.6   # the 52-window sweep needs no full reference period bet
 FIRST_REF_NS = 1.5
 TAIL_NS = 1.2           # after the last REF edge, enough for its outputs to latch
 MAX_STEP_PS = float(os.environ.get("TDC_MAX_STEP_PS", "2"))   # other values only to compare against 2 ps
-PROCESSES = 3           # trains run as parallel single-threaded ngspice processes
+PROCESSES = int(os.environ.get("TDC_PROCESSES", "3"))   # parallel single-threaded ngspice processes
+LOCK_RANGE_PS = (120.0, 480.0)
+RING_WINDOW_PS = 500.0  # the ring deck's own window, past the lock range
+RING_REF_NS = 1.5
+CHANNEL = 22.2
+SETTLE_CYCLES = (40000, 60000)   # cold start, fill and lock take 16,000 to 22,000
 OUTPUTS = (["sign", "ovf"] + [f"cnt{k}" for k in range(5)] + [f"ph{k}" for k in range(13)]
            + [f"fl{k}" for k in range(3)])
 
@@ -64,6 +74,80 @@ def train(run, label, windows_ps, period_ns, converter, vbt):
     return list(zip(windows_ps, readings))
 
 
+# COMPOSITION
+
+def compose(run, seed, converter, vbt, vdd):
+    """Composition of one seed from its ring deck and flash deck."""
+    label = f"tdc_ring_seed{seed}"
+    deck = deck_from("tdc_ring.sp", {"vbt_start": f"{vbt:.4f}", "window_ps": f"{RING_WINDOW_PS:g}"})
+    deck = replace_once(deck, "tdc_ring.sp", [(".include spice/tdc.sp", f".include {converter}"),
+                                              ("wrdata ring.txt", f"wrdata {label}.txt")])
+    run_deck(run, deck, label)
+    names = [f"n{k}" for k in range(13)] + ["s", "sb", "hr", "hf"]
+    waves = measure.read_wrdata(run / f"{label}.txt", names)
+    ref = RING_REF_NS * 1e-9
+    nodes = [([time - ref for time in waves[f"n{k}"][0]], waves[f"n{k}"][1]) for k in range(13)]
+    closes = measure.crossings(*waves["s"], vdd / 2, rising=False)
+    fb = ref + RING_WINDOW_PS * 1e-12
+    closes = [time for time in closes if time > fb]
+    if not closes:
+        raise BenchError(f"{label}: the samplers never closed")
+    close = closes[0] - fb
+
+    label = f"tdc_flash_seed{seed}"
+    ramp = tdc.ramp_time(nodes, vdd)
+    cut, _ = tdc.flash_cut((run / converter).read_text())
+    (run / f"{label}_cut.sp").write_text(cut)
+    points, sbn, sweeps, sampler_closes, end = tdc.flash_plan(vdd, ramp)
+    (run / f"{label}_stimulus.sp").write_text(tdc.flash_stimulus(points, sbn))
+    deck = deck_from("tdc_flash.sp", {"vbt_start": f"{vbt:.4f}", "tend": f"{end * 1e9:.3f}n"})
+    deck = replace_once(deck, "tdc_flash.sp", [(".include flash.sp", f".include {label}_cut.sp"),
+                                               (".include flash_stimulus.sp", f".include {label}_stimulus.sp"),
+                                               ("wrdata flash.txt", f"wrdata {label}.txt")])
+    run_deck(run, deck, label)
+    waves = measure.read_wrdata(run / f"{label}.txt", tdc.FLASH_COLUMNS)
+    levels, offsets = tdc.read_flash(waves, sweeps, sampler_closes, vdd, ramp)
+    composition = tdc.Composition(nodes, close, levels, offsets)
+    steps = tdc.transfer(composition.code, LOCK_RANGE_PS[0] * 1e-12, LOCK_RANGE_PS[1] * 1e-12)
+    first, starts = tdc.code_starts(steps)
+    return composition, first, starts, close
+
+
+def replace_once(deck, name, edits):
+    for old, new in edits:
+        if deck.count(old) != 1:
+            raise BenchError(f"{name} holds {deck.count(old)} lines '{old}', not one")
+        deck = deck.replace(old, new)
+    return deck
+
+
+# TABLE REFRESH
+
+def refreshed_table(run, seed, first, starts, temp_c):
+    """Table that the logic learns on N = 22.2 against a plant with the composed zones, and its settling.
+
+    The logic runs its own cold start, fill and background refresh in Icarus. Two runs of different
+    length show whether the entries have settled.
+    """
+    coefficient = plant.STAGE_TEMP_COEFFICIENT
+    scale = 1 + coefficient * (temp_c - 25.0)
+    # A zone that no visit reads gets a width of 1 fs, because the plant needs increasing edges.
+    widths = np.maximum(np.asarray(tdc.mean_zone_widths(first, starts)) * 1e12, 1e-3)
+    edges = np.concatenate([[0.0], np.cumsum(widths)[:-1]])
+    stage_ps = widths.sum() / 13
+    tables = []
+    for cycles in SETTLE_CYCLES:
+        scenario = {"cycles": cycles, "n_ratio": CHANNEL, "temperature": [(0.0, temp_c)],
+                    "plant": {"stage_delay_ps": stage_ps / scale, "zone_edges_ps": list(edges / scale)}}
+        records = run_scenario(scenario, run / f"tdc_table_seed{seed}_{cycles}")
+        if not np.all(records["lock"][-1000:] > 0):
+            raise BenchError(f"seed {seed}: the logic was not locked over the last 1,000 of {cycles} cycles")
+        # The logic corrects by whole eighths of a fine LSB.
+        tables.append([math.floor(8 * value) / 8 for value in records["final_table"]])
+    settling = max(abs(a - b) for a, b in zip(*tables))
+    return tables[-1], settling
+
+
 def main():
     run = prepare(Path(os.environ.get("SIGNOFF_DIR", "build/tdc")))
     sigma = float(os.environ["SIGNOFF_VT_SIGMA"])
@@ -91,9 +175,15 @@ def main():
         flat, count = tdc.flatten(netlist, "tdc", seed, sigma)
         (run / f"tdc_flat_seed{seed}.sp").write_text(flat)
         jobs[f"tdc_seed{seed}"] = (steps, period, f"tdc_flat_seed{seed}.sp")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
     with ThreadPoolExecutor(PROCESSES) as pool:
         futures = {label: pool.submit(train, run, label, *job, vbt) for label, job in jobs.items()}
+        composed = {seed: pool.submit(compose, run, seed, f"tdc_flat_seed{seed}.sp", vbt, vdd) for seed in SEEDS}
         results = {label: future.result() for label, future in futures.items()}
+        compositions = {seed: future.result() for seed, future in composed.items()}
+        tables = {seed: pool.submit(refreshed_table, run, seed, *compositions[seed][1:3], temp_c) for seed in SEEDS}
+        tables = {seed: future.result() for seed, future in tables.items()}
 
     # EVERY FINE VALUE IN EVERY STAGE, NOMINAL DEVICES
     readings = results["tdc_sweep"]
@@ -110,6 +200,36 @@ def main():
         print(f"order_errors = {tdc.order_errors(readings)}")
         if FULL:
             print(f"seed_fl_missing = {len(tdc.missing_fine(readings))}")
+    # COMPOSED TRANSFER AGAINST THE REAL CONVERSIONS
+    for seed in SEEDS:
+        composition, first, starts, close = compositions[seed]
+        differences = [composition.code(window * 1e-12) - code for window, code in results[f"tdc_seed{seed}"]]
+        for (window, code), difference in zip(results[f"tdc_seed{seed}"], differences):
+            print(f"seed {seed} {window:.2f} ps real {code} composed {code + difference}", file=sys.stderr)
+        print(f"composed_exact = {sum(1 for difference in differences if difference == 0)}")
+        print(f"composed_worst_lsb = {max(abs(difference) for difference in differences)}")
+
+    # ZONES AND INL AFTER THE REFRESH
+    worst_inl, worst_share = 0.0, math.inf
+    for seed in SEEDS:
+        composition, first, starts, close = compositions[seed]
+        stage = tdc.stage_delay(first, starts)
+        share = min(width for _, _, width in tdc.zone_widths(first, starts)) / stage
+        table, settling = tables[seed]
+        raw = tdc.inl(first, starts) / 4
+        corrected = tdc.inl(first, starts, table) / 4
+        for code, zone, width in tdc.zone_widths(first, starts):
+            print(f"seed {seed} code {code} zone {zone} width {width * 1e12:.3f} ps", file=sys.stderr)
+        print(f"seed {seed} table {' '.join(f'{value:g}' for value in table)}", file=sys.stderr)
+        print(f"composed_stage_ps = {stage * 1e12:.3f}")
+        print(f"close_ps = {close * 1e12:.2f}")
+        print(f"inl_raw_coarse = {raw:.4f}")
+        print(f"inl_seed_coarse = {corrected:.4f}")
+        print(f"table_settling_lsb = {settling:.4f}")
+        print(f"zone_min_share = {share:.4f}")
+        worst_inl, worst_share = max(worst_inl, corrected), min(worst_share, share)
+    print(f"inl_coarse = {worst_inl:.4f}")
+    print(f"zone_min_share_worst = {worst_share:.4f}")
     print(f"devices = {count}")
     print(f"max_step_ps = {MAX_STEP_PS:g}")
 
