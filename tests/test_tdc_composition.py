@@ -222,3 +222,71 @@ def test_sampler_offset_from_a_held_ramp():
     assert tdc.sampler_offset(0.21, 100e-12, 20e-12, VDD, False, 104e-12) == pytest.approx(10e-12)
     with pytest.raises(tdc.ConverterError):
         tdc.sampler_offset(0.699, 100e-12, 20e-12, VDD, True, 104e-12)
+
+
+# FLASH DECK PLAN AND READING
+
+def synthetic_flash(vdd=VDD, ramp=20e-12, thresholds=None, offset=(-4e-12, -6e-12)):
+    """Waveforms the flash deck would write for an ideal flash with the given thresholds and sampler offsets."""
+    thresholds = thresholds or [0.35 - 0.002 * k for k in range(13)]
+    levels = ideal_levels()
+    points, sbn, sweeps, closes, end = tdc.flash_plan(vdd, ramp)
+    times = np.arange(0.0, end, 1e-12)
+    nodes = [np.interp(times, [t for t, _ in values], [v for _, v in values]) for values in points]
+    falls = [command + 18e-12 for command, _, _ in closes]
+    s = np.full(len(times), vdd)
+    for fall in falls:
+        s = np.minimum(s, np.interp(times, [fall - 5e-12, fall + 5e-12, fall + 600e-12, fall + 610e-12],
+                                    [vdd, 0.0, 0.0, vdd], left=vdd, right=vdd))
+    high = np.array([nodes[k] > thresholds[k] for k in range(13)])
+    fl = np.zeros((3, len(times)), dtype=int)
+    for n in range(len(times)):
+        for k in range(13):
+            if high[k - 1, n] == high[k, n]:
+                word = levels[(k, not high[k, n])].fl(nodes[k][n])
+                fl[:, n] = [(word >> j) & 1 for j in range(3)]
+                break
+    held = [node.copy() for node in nodes]
+    for (command, ramp_start, directions), fall in zip(closes, falls):
+        for k, rising in enumerate(directions):
+            value = np.interp(fall + offset[0 if rising else 1], times, nodes[k])
+            held[k][(times > fall) & (times < fall + 600e-12)] = value
+    waves = {f"n{k}": (list(times), list(nodes[k])) for k in range(13)}
+    waves.update({f"db{k}": (list(times), list(np.where(high[k], 0.0, vdd))) for k in range(13)})
+    waves.update({f"f{j + 1}b": (list(times), list(np.where(fl[j] == 1, 0.0, vdd))) for j in range(3)})
+    waves["s"] = (list(times), list(s))
+    waves.update({f"h{k}": (list(times), list(held[k])) for k in range(13)})
+    return waves, sweeps, closes, thresholds
+
+
+def test_flash_deck_reading_recovers_levels_and_offsets():
+    waves, sweeps, closes, thresholds = synthetic_flash()
+    levels, offsets = tdc.read_flash(waves, sweeps, closes, VDD, 20e-12)
+    for k in range(13):
+        assert levels[(k, True)].threshold == pytest.approx(thresholds[k], abs=2e-3)
+        assert [bit[0] for bit in levels[(k, True)].bits] == pytest.approx([VDD / 8, VDD / 4, 3 * VDD / 8], abs=3e-3)
+        assert [bit[0] for bit in levels[(k, False)].bits] == pytest.approx([5 * VDD / 8, 3 * VDD / 4, 7 * VDD / 8],
+                                                                           abs=3e-3)
+        assert offsets[(k, True)] == pytest.approx(-4e-12, abs=0.3e-12)
+        assert offsets[(k, False)] == pytest.approx(-6e-12, abs=0.3e-12)
+
+
+def test_flash_deck_without_a_sampler_close_fails():
+    waves, sweeps, closes, _ = synthetic_flash()
+    times, _ = waves["s"]
+    waves["s"] = (times, [VDD] * len(times))
+    with pytest.raises(tdc.ConverterError):
+        tdc.read_flash(waves, sweeps, closes, VDD, 20e-12)
+
+
+def test_flash_cut_keeps_the_flash_path_only():
+    lines = [".subckt tdc VDD VSS"]
+    for prefix in ("XS3", "XBR", "XKF2", "XR4", "XC0", "XLAD"):
+        lines += [f"N{prefix}_NA a b c d nmos_lvt nfin=2 m=1"] * 40
+    lines.append(".ends")
+    cut, devices = tdc.flash_cut("\n".join(lines))
+    assert devices == 160
+    assert "XR4" not in cut and "XC0" not in cut
+    assert cut.startswith(".subckt tdc_flash " + tdc.FLASH_PORTS)
+    with pytest.raises(tdc.ConverterError):
+        tdc.flash_cut("N1 a b c d nmos_lvt")
