@@ -165,12 +165,15 @@ def flatten(text, top, seed, vt_sigma):
 # selection, buffers, ladder, comparators and node 12's regeneration are kept, because the window and
 # counter flops made every DC point of the whole converter fall back to a transient operating point.
 
-FLASH_PARTS = re.compile(r"^[NC](XS\d+|XBR|XBF|XLAD|XKR\d|XKF\d|XRP\d|XRG\d|XRSB|XRS|XFL\d|XCK12|XS|XSBB)_")
-FLASH_PORTS = "VDD VSS VBT N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 SBN G7 G8"
+FLASH_PARTS = re.compile(r"^[NC](XS\d+|XBR|XBF|XLAD|XKR\d|XKF\d|XRP\d|XRG\d|XRSB|XRS|XFL\d|XCK12)_")
+FLASH_PORTS = "VDD VSS VBT N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 S SB G7 G8"
 
 
 def flash_cut(flat, name="tdc_flash"):
-    """Subcircuit of the flash path of a flattened converter, with its ring nodes, SBN, G7 and G8 as ports."""
+    """Subcircuit of the flash path of a flattened converter, with its ring nodes, S, SB, G7 and G8 as ports.
+
+    The wire load of the converter's own nets is kept where those nets remain.
+    """
     lines = flat.strip().splitlines()
     if not lines or not lines[0].lower().startswith(".subckt") or lines[-1].lower() != ".ends":
         raise ConverterError("not one flattened subcircuit")
@@ -178,6 +181,8 @@ def flash_cut(flat, name="tdc_flash"):
     devices = sum(1 for line in kept if line.startswith("N"))
     if devices < 13 * 12:
         raise ConverterError(f"only {devices} flash devices in the flattened converter")
+    nets = {word for line in kept if line.startswith("N") for word in line.split()[1:5]}
+    kept += [line for line in lines[1:-1] if line.startswith("CCW") and line.split()[1] in nets]
     return f".subckt {name} {FLASH_PORTS}\n" + "\n".join(kept) + "\n.ends\n", devices
 
 
@@ -405,18 +410,23 @@ def stage_delay(first, starts):
     return 4 * (starts[-1] - starts[0]) / (len(starts) - 1)
 
 
-def mean_zone_edges(first, starts):
-    """Starts of the 52 zones over half a ring period, from each zone's mean width over its visits, in s."""
+def mean_zone_widths(first, starts):
+    """Mean width in s of each of the 52 zones over its visits."""
     sums, counts = [0.0] * 52, [0] * 52
     for code, zone, width in zone_widths(first, starts):
         sums[zone] += width
         counts[zone] += 1
     if min(counts) == 0:
         raise ConverterError("some zone is never visited")
+    return [total / count for total, count in zip(sums, counts)]
+
+
+def mean_zone_edges(first, starts):
+    """Starts of the 52 zones over half a ring period, from each zone's mean width, in s."""
     edges, start = [], 0.0
-    for zone in range(52):
+    for width in mean_zone_widths(first, starts):
         edges.append(start)
-        start += sums[zone] / counts[zone]
+        start += width
     return edges
 
 
@@ -457,10 +467,20 @@ def _pattern(node, rising, vdd):
     return volts
 
 
-def flash_plan(vdd, ramp_time, start=300e-12):
-    """Sweeps of every node in both directions, then two sampler closes, as PWL points and their timing."""
+def default_clock(vdd):
+    """S falling over 10 ps and SB rising 5 ps behind it, as [(time from S at half supply, S, SB)]."""
+    return [(-5e-12, vdd, 0.0), (0.0, vdd / 2, 0.0), (5e-12, 0.0, vdd / 2), (10e-12, 0.0, vdd)]
+
+
+def flash_plan(vdd, ramp_time, clock=None, start=300e-12):
+    """Sweeps of every node in both directions, then two sampler closes, as PWL points and their timing.
+
+    clock is the sample clock's closing edge as [(time from S at half supply, S, SB)], taken from the
+    ring deck, so that the samplers close as they do in a conversion.
+    """
+    clock = clock or default_clock(vdd)
     points = [[(0.0, volts)] for volts in _pattern(0, False, vdd)]
-    sbn = [(0.0, 0.0)]
+    s_points, sb_points = [(0.0, vdd)], [(0.0, 0.0)]
     sweeps, time = [], start
 
     def move(targets, at):
@@ -479,27 +499,48 @@ def flash_plan(vdd, ramp_time, start=300e-12):
             time = begin + 2 * SWEEP_HALF
 
     # SAMPLER CLOSES
-    # Even nodes rise and odd ones fall in the first close, the other way in the second.
+    # Even nodes rise and odd ones fall in the first close, the other way in the second. Each ramp is
+    # at half supply when S is.
     closes = []
     for first in (True, False):
         directions = [(k % 2 == 0) == first for k in range(STAGES)]
         move([0.0 if rising else vdd for rising in directions], time)
-        command = time + EDGE + SWEEP_SETTLE
-        ramp_start = command + 15e-12 - ramp_time / 2
+        close = time + EDGE + SWEEP_SETTLE + ramp_time
+        ramp_start = close - ramp_time / 2
         for k, rising in enumerate(directions):
             points[k].append((ramp_start, points[k][-1][1]))
             points[k].append((ramp_start + ramp_time, vdd if rising else 0.0))
-        sbn += [(command, 0.0), (command + EDGE, vdd), (command + 600e-12, vdd), (command + 600e-12 + EDGE, 0.0)]
-        closes.append((command, ramp_start, directions))
-        time = command + 700e-12
-    return points, sbn, sweeps, closes, time + 100e-12
+        s_points.append((close + clock[0][0] - 1e-13, vdd))
+        sb_points.append((close + clock[0][0] - 1e-13, 0.0))
+        s_points += [(close + offset, s) for offset, s, _ in clock]
+        sb_points += [(close + offset, sb) for offset, _, sb in clock]
+        reopen = close + 600e-12
+        s_points += [(reopen, 0.0), (reopen + EDGE, vdd)]
+        sb_points += [(reopen, vdd), (reopen + EDGE, 0.0)]
+        closes.append((close - 50e-12, ramp_start, directions))
+        time = reopen + 100e-12
+    return points, s_points, sb_points, sweeps, closes, time + 100e-12
 
 
-def flash_stimulus(points, sbn):
+def flash_stimulus(points, s_points, sb_points):
     def pwl(name, node, values):
         body = " ".join(f"{time * 1e12:.3f}p {value:.5f}" for time, value in values)
         return f"{name} {node} 0 PWL({body})"
-    return "\n".join([pwl(f"VN{k}", f"N{k}", values) for k, values in enumerate(points)] + [pwl("VSBN", "SBN", sbn)]) + "\n"
+    lines = [pwl(f"VN{k}", f"N{k}", values) for k, values in enumerate(points)]
+    return "\n".join(lines + [pwl("VS", "S", s_points), pwl("VSB", "SB", sb_points)]) + "\n"
+
+
+def sample_clock(times, s, sb, vdd, after):
+    """Closing edge of S and SB after time after, as [(time from S at half supply, S, SB)] over -40 to 80 ps."""
+    crossings = [time for time in _cross(times, s, vdd / 2, False) if time > after]
+    if not crossings:
+        raise ConverterError("the samplers never closed")
+    close = crossings[0]
+    clock = [(time - close, s_value, sb_value) for time, s_value, sb_value in zip(times, s, sb)
+             if -40e-12 <= time - close <= 80e-12]
+    if len(clock) < 5 or clock[0][1] < 0.9 * vdd or clock[-1][1] > 0.1 * vdd or clock[-1][2] < 0.9 * vdd:
+        raise ConverterError("the sample clock does not close within 80 ps")
+    return close, clock
 
 
 FLASH_COLUMNS = ([f"n{k}" for k in range(STAGES)] + [f"db{k}" for k in range(STAGES)] + ["f1b", "f2b", "f3b", "s"]
@@ -531,10 +572,10 @@ def read_flash(waves, sweeps, closes, vdd, ramp_time, hold=500e-12):
                 bits.append((sum(bit[0] for bit in found) / len(found), found[0][1], found[0][2]))
         levels[(node, rising)] = Levels((up.threshold + down.threshold) / 2, bits)
 
-    for command, ramp_start, directions in closes:
+    for after, ramp_start, directions in closes:
         s_times, s_values = waves["s"]
         close = None
-        for i in range(bisect.bisect_left(s_times, command), len(s_times)):
+        for i in range(max(1, bisect.bisect_left(s_times, after)), len(s_times)):
             if s_values[i - 1] >= vdd / 2 > s_values[i]:
                 close = s_times[i - 1] + (s_values[i - 1] - vdd / 2) * (s_times[i] - s_times[i - 1]) / (s_values[i - 1] - s_values[i])
                 break

@@ -87,19 +87,16 @@ def compose(run, seed, converter, vbt, vdd):
     waves = measure.read_wrdata(run / f"{label}.txt", names)
     ref = RING_REF_NS * 1e-9
     nodes = [([time - ref for time in waves[f"n{k}"][0]], waves[f"n{k}"][1]) for k in range(13)]
-    closes = measure.crossings(*waves["s"], vdd / 2, rising=False)
     fb = ref + RING_WINDOW_PS * 1e-12
-    closes = [time for time in closes if time > fb]
-    if not closes:
-        raise BenchError(f"{label}: the samplers never closed")
-    close = closes[0] - fb
+    close, clock = tdc.sample_clock(waves["s"][0], waves["s"][1], waves["sb"][1], vdd, fb)
+    close -= fb
 
     label = f"tdc_flash_seed{seed}"
     ramp = tdc.ramp_time(nodes, vdd)
     cut, _ = tdc.flash_cut((run / converter).read_text())
     (run / f"{label}_cut.sp").write_text(cut)
-    points, sbn, sweeps, sampler_closes, end = tdc.flash_plan(vdd, ramp)
-    (run / f"{label}_stimulus.sp").write_text(tdc.flash_stimulus(points, sbn))
+    points, s_points, sb_points, sweeps, sampler_closes, end = tdc.flash_plan(vdd, ramp, clock)
+    (run / f"{label}_stimulus.sp").write_text(tdc.flash_stimulus(points, s_points, sb_points))
     deck = deck_from("tdc_flash.sp", {"vbt_start": f"{vbt:.4f}", "tend": f"{end * 1e9:.3f}n"})
     deck = replace_once(deck, "tdc_flash.sp", [(".include flash.sp", f".include {label}_cut.sp"),
                                                (".include flash_stimulus.sp", f".include {label}_stimulus.sp"),

@@ -230,14 +230,11 @@ def synthetic_flash(vdd=VDD, ramp=20e-12, thresholds=None, offset=(-4e-12, -6e-1
     """Waveforms the flash deck would write for an ideal flash with the given thresholds and sampler offsets."""
     thresholds = thresholds or [0.35 - 0.002 * k for k in range(13)]
     levels = ideal_levels()
-    points, sbn, sweeps, closes, end = tdc.flash_plan(vdd, ramp)
+    points, s_points, sb_points, sweeps, closes, end = tdc.flash_plan(vdd, ramp)
     times = np.arange(0.0, end, 1e-12)
     nodes = [np.interp(times, [t for t, _ in values], [v for _, v in values]) for values in points]
-    falls = [command + 18e-12 for command, _, _ in closes]
-    s = np.full(len(times), vdd)
-    for fall in falls:
-        s = np.minimum(s, np.interp(times, [fall - 5e-12, fall + 5e-12, fall + 600e-12, fall + 610e-12],
-                                    [vdd, 0.0, 0.0, vdd], left=vdd, right=vdd))
+    s = np.interp(times, [t for t, _ in s_points], [v for _, v in s_points])
+    falls = [tdc._cross(list(times), list(s), vdd / 2, False)[n] for n in range(2)]
     high = np.array([nodes[k] > thresholds[k] for k in range(13)])
     fl = np.zeros((3, len(times)), dtype=int)
     for n in range(len(times)):
@@ -247,7 +244,7 @@ def synthetic_flash(vdd=VDD, ramp=20e-12, thresholds=None, offset=(-4e-12, -6e-1
                 fl[:, n] = [(word >> j) & 1 for j in range(3)]
                 break
     held = [node.copy() for node in nodes]
-    for (command, ramp_start, directions), fall in zip(closes, falls):
+    for (_, _, directions), fall in zip(closes, falls):
         for k, rising in enumerate(directions):
             value = np.interp(fall + offset[0 if rising else 1], times, nodes[k])
             held[k][(times > fall) & (times < fall + 600e-12)] = value
@@ -284,9 +281,25 @@ def test_flash_cut_keeps_the_flash_path_only():
     for prefix in ("XS3", "XBR", "XKF2", "XR4", "XC0", "XLAD"):
         lines += [f"N{prefix}_NA a b c d nmos_lvt nfin=2 m=1"] * 40
     lines.append(".ends")
+    lines.insert(1, "CCW22 S VSS 0.15f")
+    lines.insert(1, "CCW40 N8 VSS 0.15f")
     cut, devices = tdc.flash_cut("\n".join(lines))
     assert devices == 160
+    assert "CCW22" not in cut
     assert "XR4" not in cut and "XC0" not in cut
     assert cut.startswith(".subckt tdc_flash " + tdc.FLASH_PORTS)
     with pytest.raises(tdc.ConverterError):
         tdc.flash_cut("N1 a b c d nmos_lvt")
+
+
+def test_sample_clock_from_the_ring_deck():
+    times = [n * 1e-12 for n in range(400)]
+    s = [VDD if t < 200e-12 else max(0.0, VDD - VDD * (t - 200e-12) / 10e-12) for t in times]
+    sb = [0.0 if t < 206e-12 else min(VDD, VDD * (t - 206e-12) / 10e-12) for t in times]
+    close, clock = tdc.sample_clock(times, s, sb, VDD, 100e-12)
+    assert close == pytest.approx(205e-12)
+    assert clock[0][0] == pytest.approx(-40e-12) and clock[-1][0] == pytest.approx(80e-12)
+    with pytest.raises(tdc.ConverterError):
+        tdc.sample_clock(times, s, sb, VDD, 300e-12)
+    with pytest.raises(tdc.ConverterError):
+        tdc.sample_clock(times, s, [0.0] * 400, VDD, 100e-12)
