@@ -492,7 +492,7 @@ def flash_plan(vdd, ramp_time, clock=None, start=300e-12):
         for rising in (True, False):
             move(_pattern(node, rising, vdd), time)
             begin = time + EDGE + SWEEP_SETTLE
-            far = 0.65 * vdd if rising else 0.35 * vdd
+            far = 0.8 * vdd if rising else 0.2 * vdd
             rail = points[node][-1][1]
             points[node] += [(begin, rail), (begin + SWEEP_HALF, far), (begin + 2 * SWEEP_HALF, rail)]
             sweeps.append((node, rising, begin, begin + SWEEP_HALF, begin + 2 * SWEEP_HALF))

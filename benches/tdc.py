@@ -179,8 +179,6 @@ def main():
         composed = {seed: pool.submit(compose, run, seed, f"tdc_flat_seed{seed}.sp", vbt, vdd) for seed in SEEDS}
         results = {label: future.result() for label, future in futures.items()}
         compositions = {seed: future.result() for seed, future in composed.items()}
-        tables = {seed: pool.submit(refreshed_table, run, seed, *compositions[seed][1:3], temp_c) for seed in SEEDS}
-        tables = {seed: future.result() for seed, future in tables.items()}
 
     # EVERY FINE VALUE IN EVERY STAGE, NOMINAL DEVICES
     readings = results["tdc_sweep"]
@@ -197,6 +195,7 @@ def main():
         print(f"order_errors = {tdc.order_errors(readings)}")
         if FULL:
             print(f"seed_fl_missing = {len(tdc.missing_fine(readings))}")
+
     # COMPOSED TRANSFER AGAINST THE REAL CONVERSIONS
     for seed in SEEDS:
         composition, first, starts, close = compositions[seed]
@@ -206,29 +205,38 @@ def main():
         print(f"composed_exact = {sum(1 for difference in differences if difference == 0)}")
         print(f"composed_worst_lsb = {max(abs(difference) for difference in differences)}")
 
-    # ZONES AND INL AFTER THE REFRESH
-    worst_inl, worst_share = 0.0, math.inf
+    # ZONES
+    worst_share = math.inf
     for seed in SEEDS:
         composition, first, starts, close = compositions[seed]
         stage = tdc.stage_delay(first, starts)
         share = min(width for _, _, width in tdc.zone_widths(first, starts)) / stage
-        table, settling = tables[seed]
-        raw = tdc.inl(first, starts) / 4
-        corrected = tdc.inl(first, starts, table) / 4
         for code, zone, width in tdc.zone_widths(first, starts):
             print(f"seed {seed} code {code} zone {zone} width {width * 1e12:.3f} ps", file=sys.stderr)
-        print(f"seed {seed} table {' '.join(f'{value:g}' for value in table)}", file=sys.stderr)
         print(f"composed_stage_ps = {stage * 1e12:.3f}")
         print(f"close_ps = {close * 1e12:.2f}")
-        print(f"inl_raw_coarse = {raw:.4f}")
-        print(f"inl_seed_coarse = {corrected:.4f}")
-        print(f"table_settling_lsb = {settling:.4f}")
+        print(f"inl_raw_coarse = {tdc.inl(first, starts) / 4:.4f}")
         print(f"zone_min_share = {share:.4f}")
-        worst_inl, worst_share = max(worst_inl, corrected), min(worst_share, share)
-    print(f"inl_coarse = {worst_inl:.4f}")
+        worst_share = min(worst_share, share)
     print(f"zone_min_share_worst = {worst_share:.4f}")
     print(f"devices = {count}")
     print(f"max_step_ps = {MAX_STEP_PS:g}")
+    sys.stdout.flush()
+
+    # INL AFTER THE REFRESH
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        tables = {seed: pool.submit(refreshed_table, run, seed, *compositions[seed][1:3], temp_c) for seed in SEEDS}
+        tables = {seed: future.result() for seed, future in tables.items()}
+    worst_inl = 0.0
+    for seed in SEEDS:
+        _, first, starts, _ = compositions[seed]
+        table, settling = tables[seed]
+        corrected = tdc.inl(first, starts, table) / 4
+        print(f"seed {seed} table {' '.join(f'{value:g}' for value in table)}", file=sys.stderr)
+        print(f"inl_seed_coarse = {corrected:.4f}")
+        print(f"table_settling_lsb = {settling:.4f}")
+        worst_inl = max(worst_inl, corrected)
+    print(f"inl_coarse = {worst_inl:.4f}")
 
     print(f"cpu_s = {cpu_seconds():.1f}")
 
