@@ -41,7 +41,7 @@ First review
      - Each conversion costs its window plus 1.5 ns of readout, so sweeping 52 zone edges a seed takes 12 to 100 minutes.
      - CI time
      - The converter bench composes the transfer from one free-running ring transient a seed, checked by twenty real conversions and validated once by a full sweep outside CI.
-     - Converter bench and its composition tests (pending).
+     - The ``tdc`` bench's composition (``benches/decks/tdc_ring.sp`` and ``tdc_flash.sp``, ``adpll/tdc.py``), which prints ``tdc.composed_exact`` and ``tdc.composed_worst_lsb`` against each seed's real train, its tests in ``tests/test_tdc_composition.py``, and the ``tdc_inl`` row (pending). The full sweep has not run (``tdc_sweep`` in ``signoff/pending``).
    * - R6
      - 16 ring periods of 26 stages at 10 ps exceed a 4 ns gain window, so a 4-bit counter wraps. At ss, REF-to-FB windows during band search overran the readout.
      - Calibration fails
@@ -124,7 +124,7 @@ The first transistor loop was read as a loop is read at review: its netlists, it
      - FL read 001 in every conversion at tt. With levels at 1/4, 1/2 and 3/4 VDD the selected node sits on one side of the samplers' threshold, and its held charge meets a bus parked at that threshold, so the converter resolves a whole stage.
      - Binding row missed
      - The comparator levels follow the selected node's swing over one stage delay, and the comparators read a held value that neither shares charge nor moves.
-     - ``tdc.zone_min_share`` at every seed (``tdc`` bench), and ``tdc.fl_missing`` from 52 real windows at each temperature (V5).
+     - ``tdc.zone_min_share`` at every seed, from the composed transfer of the ``tdc`` bench (pending, ``tdc_zone_share``), and ``tdc.fl_missing`` from 52 real windows at each temperature (V5).
    * - L2
      - In lock about one reading in seven jumped by half a ring period near the counter's increment and kicked FINE by about 20 codes for a cycle.
      - Binding row missed
@@ -173,5 +173,5 @@ The first transistor loop was read as a loop is read at review: its netlists, it
    * - V5
      - A composition from level crossings of a free-running ring and a check that asks only for monotonic readings both pass a converter that resolves a whole stage.
      - Wrong code
-     - The real conversions also require every FL value in every stage, and the comparators read a held, buffered or frozen node.
-     - ``tdc.fl_missing`` from 52 real windows at each temperature.
+     - The real conversions also require every FL value in every stage, and the comparators read a held, buffered or frozen node. The composition takes FL from the flash's own levels and the samplers' held values, not from level crossings alone.
+     - ``tdc.fl_missing`` from 52 real windows at each temperature, and ``tdc.zone_min_share``, which reads 0 wherever the composed transfer skips a fine value.

@@ -65,7 +65,17 @@ The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel n
 | -40 °C | 10.14 | 12 | 0, 0, 0, 0, 0 | 0 | 5,461 | 34.5 |
 | 105 °C | 10.73 | 11 | 0, 0, 0, 0, 0 | 0 | 5,327 | 32.8 |
 
-Every reading is monotonic with its window on every seed at both temperatures, across the counter's increment included, after node 12's flash selection was given the regenerated level that PH12 and the counter read (at commit a0fffb3, seeds 2, 4 and 5 at -40 °C each fell back once there). FL does not take all four values in most stages. Each falling stage reads for about seven quarter-stage steps and the rising stage after it for about one, so a falling stage never reads fine 0 and a rising one hardly ever reads fine 0 to 2. The likely cause is the samplers' clock, whose NMOS half opens one driver ahead of the PMOS half (`doc/failures.rst`). The INL composition from the ring's gated start and the table refresh through the RTL are not built, so the bench prints neither `tdc.inl_coarse` nor `tdc.zone_min_share`. `tdc_inl` and `tdc_fl_missing` stay in `signoff/pending`.
+Every reading is monotonic with its window on every seed at both temperatures, across the counter's increment included, after node 12's flash selection was given the regenerated level that PH12 and the counter read (at commit a0fffb3, seeds 2, 4 and 5 at -40 °C each fell back once there). FL does not take all four values in most stages. Each falling stage reads for about seven quarter-stage steps and the rising stage after it for about one, so a falling stage never reads fine 0 and a rising one hardly ever reads fine 0 to 2. The likely cause is the samplers' clock, whose NMOS half opens one driver ahead of the PMOS half (`doc/failures.rst`). The bench also composes each seed's transfer over the lock range (120 to 480 ps). One ring deck a seed (`benches/decks/tdc_ring.sp`) runs a window from the converter's gated start past 480 ps, and one flash deck (`tdc_flash.sp`) sweeps every node of the seed's flash path in both directions for its digitizer threshold and flash levels and holds ramps with the ring deck's own closing edge for the samplers' offsets. `adpll/tdc.py` turns these into the code of any window, the 52 zone edges and the INL against the best straight line. The logic's own cold start, fill and background refresh then run in Icarus on N = 22.2 against the plant with the composed zones, and the INL is read again with the learnt table. The figures below come from `signoff sim signoff/adpll.toml tdc --corner tt --at temp=105` at commit 0819b40 (schematic, two processes, 6,551 CPU-seconds). The -40 °C point has not run through signoff with the composition.
+
+| Seed | Real readings predicted exactly (of 20) | Worst difference (fine LSB) | INL before the table (coarse steps) | INL after 60,000 cycles (limit 0.25) | Table change from 40,000 cycles (fine LSB) | zone_min_share (at least 0.125) |
+|---|---|---|---|---|---|---|
+| 1 | 9 | 4 | 0.42 | 0.43 | 0.375 | 0 |
+| 2 | 9 | 2 | 0.29 | 0.46 | 1.375 | 0 |
+| 3 | 8 | 2 | 0.38 | 0.57 | 1.25 | 0 |
+| 4 | 10 | 2 | 0.36 | 1.47 | 2.5 | 0 |
+| 5 | 5 | 2 | 0.33 | 0.28 | 0 | 0 |
+
+The composed transfer never reads fine 0, as the real sweep does not, so some zones are empty, the fill leaves most entries at zero and the sign-sign refresh does not settle. The composition also misses real readings by up to a stage near stage boundaries, and the samplers' offsets (-4.9 to -6.3 ps in both directions) do not explain that (`doc/failures.rst`). `tdc_inl`, `tdc_zone_share` and `tdc_fl_missing` stay in `signoff/pending`.
 
 ### Loop dynamics, jitter, spurs and drift (model)
 
@@ -122,7 +132,7 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the
 | `bands` | 3 corners × 2 temperatures | 200 to 264 s | `signoff sim` runs above |
 | `power` | tt | 549 s | `signoff sim` at commit 3e769b8 |
 | `tdc_gain` | 3 corners × 2 temperatures | 164 to 210 s | `signoff sim` at commit 2a65cb3 |
-| `tdc` | tt × 2 temperatures | 5,327 to 5,573 s a temperature, 33 to 34 minutes on three processes alone and about 42 in CI | `signoff sim` at commit c1db2d9, CI run of 41f1d82 |
+| `tdc` | tt × 2 temperatures | 5,327 to 5,573 s a temperature without the composition, 33 to 34 minutes on three processes alone and about 42 in CI; 6,551 s at 105 °C with the composition and the table refresh, on two processes | `signoff sim` at commit c1db2d9, CI run of 41f1d82, `signoff sim --at temp=105` at commit 0819b40 |
 | `model` | 3 corners | 663 s (tt), 387 s (ss), 415 s (ff) | `signoff sim` at commit 3e769b8 |
 | `logic` | one | 216 s | `signoff sim` at commit 048211a |
 | `reset` | one | under 1 s | same |
