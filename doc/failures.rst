@@ -54,7 +54,7 @@ Converter
 - **The wire load slowed the converter's ring by about 6%.** With 0.15 fF on each internal net of ``spice/tdc.sp`` the stage went from 10.12 to 10.68 ps at tt, -40 °C and from 14.59 to 15.48 ps at ss, -40 °C, where the MODE-high count of one reference period fell to 1022 fine LSB, under the 1024 that the sequencer accepts. Each ring node's trim capacitor is now 0.25 fF in place of 0.4 fF, which gives back 10.11 ps at tt, -40 °C and 14.58 ps with a count of 1089 at ss, -40 °C. Runs: ``tdc_gain`` at every corner and both temperature ends at commits 1b0d6bb and 2a65cb3.
 - **FB-first windows read long at ss and ff 105 °C.** In the CI run of commit b6bce52 a 300 ps FB-first window read 6 fine LSB long at ss 105 °C and 7 at ff 105 °C. Most of that was the falling flash above. The REF-first reading fell in a falling stage and read fine 0 (64 and 128), while the FB-first one crossed into the next, rising stage (70 and 135). With the flash repaired and the wire load added, 3 and 4 LSB remained (62 against -65 and 123 against -127). Probes showed W 4.3 ps shorter REF-first than FB-first at ss 105 °C and 3.2 ps at ff 105 °C. W opened 45.8 ps after QR but 42.5 ps after QF at ss, because QR drove the top device of the opening NOR's PMOS stack and also discharged the stack's inner node, while the closing NAND already had both stack orders. A second NOR with its inputs swapped now drives OPENB beside the first. The W widths then differ by 0.75 ps (ss) and 0.34 ps (ff), and FB-first windows read within 1 fine LSB at every corner and both temperature ends. Note that a small timing difference costs several LSB here, because the zones of a stage are not equal and a reading that crosses into the next stage can move by most of a stage. Attempt 1 of 3, met. Runs: ``tdc_gain`` at every corner at commits 1b0d6bb and 2a65cb3, ``tdc_window`` at ss and ff 105 °C, 300 and -300 ps with probes.
 - **In lock the loop settled about 6 fine codes (5.5 MHz) below the fine preset that its probe measured open-loop, and held about -15 to -22 fine LSB of phase error.** Closed by the loop notes below. The probe and the loop both started from ``uic``, whose first step kicks the bias filters for about 30 ns, and the probe read the frequency while VBP was still recovering. Run: ``loop`` at tt in CI.
-- **Open: the composed INL after the logic's table refresh is 1.47 coarse steps at 105 °C, and the composition misses real readings by up to a stage.** The bench composes each seed's transfer over 120 to 480 ps from one ring transient from the gated start, the flash levels and digitizer thresholds of every node in both directions from slow ramps on a cut of the seed's flash path, and each sampler's offset from ramps held by a real closing edge. It then runs the logic's cold start, fill and background refresh on N = 22.2 against the plant with the composed zones. At 105 °C the transfer before the table reads 0.29 to 0.42 coarse steps, and after 60,000 cycles 0.28, 0.43, 0.46, 0.57 and 1.47 (seeds 5, 1, 2, 3 and 4). The composed transfer never reads fine 0 (``tdc.zone_min_share`` 0 on every seed), so some zones are empty, the fill leaves most entries at zero, and the sign-sign refresh wanders (up to 2.5 fine LSB between 40,000 and 60,000 cycles on seed 4) where it should settle. The composition predicted 9, 9, 8, 10 and 5 of the 20 real readings of each seed exactly and missed the rest by up to 4 fine LSB, mostly near a stage boundary, where the real converter stays in a falling stage one or two quarter-stage steps longer than the composition. No single time shift of the composition fits the readings. The samplers' offsets are -4.9 to -6.3 ps for every node and both directions, so they do not explain it. Closing the samplers with the ring deck's own S and SB edge in place of a driver copy gave 4, 12, 5, 9 and 4 exact and at most 4 LSB off, no better. The composition is blind to what happens after the close (the ring runs on for four gate delays, node 12 regenerates and the flash settles for 0.7 ns) and to each train's history, and one of these is the likely cause. Note also that the 52-window sweep at 1.6 ns spacing reads 97 at 292.0 ps where every seed's train at 4 ns spacing reads 93, so the sweep's seven-step falling stages may come in part from its shorter recovery. The flash repair of ``tdc_fl_missing`` comes first, and the composition must then be checked against real readings again. Attempt 1 of 3. Runs: ``signoff sim signoff/adpll.toml tdc --corner tt --at temp=105`` at commit 0819b40 (6,551 CPU-seconds on two processes, against 5,327 for the trains alone at commit c1db2d9), the same ring decks with the flash decks of commit daf0a5b.
+- **Open: the composed INL after the logic's table refresh is 1.47 coarse steps at 105 °C, and the composition misses real readings by up to a stage.** The bench composes each seed's transfer over 120 to 480 ps from one ring transient from the gated start, the flash levels and digitizer thresholds of every node in both directions from slow ramps on a cut of the seed's flash path, and each sampler's offset from ramps held by a real closing edge. It then runs the logic's cold start, fill and background refresh on N = 22.2 against the plant with the composed zones. At 105 °C the transfer before the table reads 0.29 to 0.42 coarse steps, and after 60,000 cycles 0.28, 0.43, 0.46, 0.57 and 1.47 (seeds 5, 1, 2, 3 and 4). The composed transfer never reads fine 0 (``tdc.zone_min_share`` 0 on every seed), so some zones are empty, the fill leaves most entries at zero, and the sign-sign refresh wanders (up to 2.5 fine LSB between 40,000 and 60,000 cycles on seed 4) where it should settle. The composition predicted 9, 9, 8, 10 and 5 of the 20 real readings of each seed exactly and missed the rest by up to 4 fine LSB, mostly near a stage boundary, where the real converter stays in a falling stage one or two quarter-stage steps longer than the composition. No single time shift of the composition fits the readings. The samplers' offsets are -4.9 to -6.3 ps for every node and both directions, so they do not explain it. Closing the samplers with the ring deck's own S and SB edge in place of a driver copy gave 4, 12, 5, 9 and 4 exact and at most 4 LSB off, no better. The composition is blind to what happens after the close (the ring runs on for four gate delays, node 12 regenerates and the flash settles for 0.7 ns) and to each train's history, and one of these is the likely cause. Note also that the 52-window sweep at 1.6 ns spacing reads 97 at 292.0 ps where every seed's train at 4 ns spacing reads 93, so the sweep's seven-step falling stages may come in part from its shorter recovery. At -40 °C the composition alone (no trains) reads 0.29 to 0.73 coarse steps before the table and no fine 0 either, and the logic did not lock within 40,000 cycles on any seed's zones, while it locked after 16,434 cycles on equal zones at the same temperature. With the flash decks of commit daf0a5b seed 2 did not lock at 105 °C either. So the logic's cold start itself fails on a converter with empty zones. The flash repair of ``tdc_fl_missing`` comes first, and the composition must then be checked against real readings again. Attempt 1 of 3. Runs: ``signoff sim signoff/adpll.toml tdc --corner tt --at temp=105`` at commit 0819b40 (6,551 CPU-seconds on two processes, against 5,327 for the trains alone at commit c1db2d9), the same ring decks with the flash decks of commit daf0a5b, and a scratch run of the bench's composition and refresh at tt, -40 °C with the code of commit daf0a5b (693 CPU-seconds).
 
 Logic and its entry into ngspice
 --------------------------------

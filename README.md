@@ -65,7 +65,7 @@ The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel n
 | -40 °C | 10.14 | 12 | 0, 0, 0, 0, 0 | 0 | 5,461 | 34.5 |
 | 105 °C | 10.73 | 11 | 0, 0, 0, 0, 0 | 0 | 5,327 | 32.8 |
 
-Every reading is monotonic with its window on every seed at both temperatures, across the counter's increment included, after node 12's flash selection was given the regenerated level that PH12 and the counter read (at commit a0fffb3, seeds 2, 4 and 5 at -40 °C each fell back once there). FL does not take all four values in most stages. Each falling stage reads for about seven quarter-stage steps and the rising stage after it for about one, so a falling stage never reads fine 0 and a rising one hardly ever reads fine 0 to 2. The likely cause is the samplers' clock, whose NMOS half opens one driver ahead of the PMOS half (`doc/failures.rst`). The bench also composes each seed's transfer over the lock range (120 to 480 ps). One ring deck a seed (`benches/decks/tdc_ring.sp`) runs a window from the converter's gated start past 480 ps, and one flash deck (`tdc_flash.sp`) sweeps every node of the seed's flash path in both directions for its digitizer threshold and flash levels and holds ramps with the ring deck's own closing edge for the samplers' offsets. `adpll/tdc.py` turns these into the code of any window, the 52 zone edges and the INL against the best straight line. The logic's own cold start, fill and background refresh then run in Icarus on N = 22.2 against the plant with the composed zones, and the INL is read again with the learnt table. The figures below come from `signoff sim signoff/adpll.toml tdc --corner tt --at temp=105` at commit 0819b40 (schematic, two processes, 6,551 CPU-seconds). The -40 °C point has not run through signoff with the composition.
+Every reading is monotonic with its window on every seed at both temperatures, across the counter's increment included, after node 12's flash selection was given the regenerated level that PH12 and the counter read (at commit a0fffb3, seeds 2, 4 and 5 at -40 °C each fell back once there). FL does not take all four values in most stages. Each falling stage reads for about seven quarter-stage steps and the rising stage after it for about one, so a falling stage never reads fine 0 and a rising one hardly ever reads fine 0 to 2. The likely cause is the samplers' clock, whose NMOS half opens one driver ahead of the PMOS half (`doc/failures.rst`). The bench also composes each seed's transfer over the lock range (120 to 480 ps). One ring deck a seed (`benches/decks/tdc_ring.sp`) runs a window from the converter's gated start past 480 ps, and one flash deck (`tdc_flash.sp`) sweeps every node of the seed's flash path in both directions for its digitizer threshold and flash levels and holds ramps with the ring deck's own closing edge for the samplers' offsets. `adpll/tdc.py` turns these into the code of any window, the 52 zone edges and the INL against the best straight line. The logic's own cold start, fill and background refresh then run in Icarus on N = 22.2 against the plant with the composed zones, and the INL is read again with the learnt table. The figures below come from `signoff sim signoff/adpll.toml tdc --corner tt --at temp=105` at commit 0819b40 (schematic, two processes, 6,551 CPU-seconds). The -40 °C point has not run through signoff with the composition. A scratch run of the composition and the refresh alone at -40 °C (code of commit daf0a5b, 693 CPU-seconds) read 0.29 to 0.73 coarse steps before the table and no fine 0, and the logic did not lock on any seed's zones within 40,000 cycles.
 
 | Seed | Real readings predicted exactly (of 20) | Worst difference (fine LSB) | INL before the table (coarse steps) | INL after 60,000 cycles (limit 0.25) | Table change from 40,000 cycles (fine LSB) | zone_min_share (at least 0.125) |
 |---|---|---|---|---|---|---|
