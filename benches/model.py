@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from adpll.model import noise, oscillator, scenarios, sensitivity  # noqa: E402
+from adpll.model import divider, noise, oscillator, scenarios, sensitivity  # noqa: E402
+from adpll.model.divider import DividerError  # noqa: E402
 from adpll.model.linear import NOMINAL, Loop, LoopError  # noqa: E402
 from adpll.model.noise import NoiseError  # noqa: E402
 from adpll.model.oscillator import OscillatorError, OscillatorFit  # noqa: E402
@@ -21,6 +22,7 @@ from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare, r
 
 FREF_HZ = 250e6
 CHANNEL_HZ = 22 * FREF_HZ                 # bandwidth, peaking, relock and ramp
+CHANNEL_P = round(CHANNEL_HZ / FREF_HZ) - 16  # P that the divider loads on the channel
 JITTER_N = 22 + 209715 / 2**20            # 22.2 on the 20-bit MASH
 FIT_TEMPS_C = (-40.0, 25.0, 105.0)
 COARSE_BANDS = (16, 32, 48, 63)
@@ -32,7 +34,6 @@ KICKS = 20
 BIAS_POINTS = 12
 RING_NODES = 6
 TABLE_STEP = 1 / 8                        # table entries in 1/8 fine LSB
-DIVIDER_DELAY_PS = 23.0                   # CLKIN to FB at tt from mmd_count.sp; it only offsets the lock point
 
 
 # OSCILLATOR
@@ -91,6 +92,16 @@ def converter_stage_s(run, temp_c):
         raise BenchError("tdc_window.sp has no cells include to place .temp after")
     values = run_deck(run, deck, f"tdc_window{temp_c:+.0f}")
     return figure(values, "stage_ps", "tdc_window.sp") * 1e-12
+
+
+# DIVIDER
+
+def divider_delay_ps(run, vdd):
+    deck = deck_from("mmd_delay.sp", {"fclk": f"{CHANNEL_HZ / 1e9:.4f}g", "p_code": CHANNEL_P})
+    run_deck(run, deck, "mmd_delay")
+    times, clkin, fb = divider.read_waves(run / "divider.txt")
+    delay, _ = divider.clkin_to_fb(times, clkin, fb, vdd / 2, 16 + CHANNEL_P)
+    return delay * 1e12
 
 
 # PHASE NOISE
@@ -159,13 +170,15 @@ def main():
     stage_far_s = converter_stage_s(run, far_temp)
     stage_coefficient = (stage_far_s / stage_s - 1) / (far_temp - corner_temp)
     zone_widths = np.full(52, stage_s / 4)
+    divider_ps = divider_delay_ps(run, vdd)
 
     print(f"channel_band_fit = {fit.channel_band}")
     print(f"band_step_pct = {band_step_percent(fit, corner_temp):.3f}")
     print(f"osc_fit_error_mhz = {fit_error / 1e6:.3f}")
     print(f"converter_stage_ps = {stage_s * 1e12:.3f}")
     print(f"converter_stage_tc_ppm = {stage_coefficient * 1e6:.0f}")
-    plant = (fit, stage_s * 1e12, corner_temp, stage_coefficient, DIVIDER_DELAY_PS)
+    print(f"divider_delay_ps = {divider_ps:.2f}")
+    plant = (fit, stage_s * 1e12, corner_temp, stage_coefficient, divider_ps)
 
     # COLD START, AND WAKES ACROSS 60 C BOTH WAYS
     records, wakes = scenarios.relock_run(*plant, run / "harness")
@@ -220,7 +233,7 @@ def main():
 
         # TEMPERATURE RAMP
         try:
-            phase, events, steps = scenarios.ramp_run(fit, stage_s * 1e12, stage_coefficient, DIVIDER_DELAY_PS,
+            phase, events, steps = scenarios.ramp_run(fit, stage_s * 1e12, stage_coefficient, divider_ps,
                                                       run / "harness")
             print(f"ramp_band_steps = {steps}")
             print(f"ramp_phase_ps = {phase:.3f}")
@@ -234,7 +247,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OscillatorError, SensitivityError, NoiseError, LoopError, SpurError, ScenarioError,
+    except (BenchError, DividerError, OscillatorError, SensitivityError, NoiseError, LoopError, SpurError, ScenarioError,
             RuntimeError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
