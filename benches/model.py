@@ -10,9 +10,10 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from adpll.model import divider, noise, oscillator, scenarios, sensitivity  # noqa: E402
+from adpll.model import divider, netlist, noise, oscillator, scenarios, sensitivity  # noqa: E402
 from adpll.model.divider import DividerError  # noqa: E402
 from adpll.model.linear import NOMINAL, Loop, LoopError  # noqa: E402
+from adpll.model.netlist import NetlistError  # noqa: E402
 from adpll.model.noise import NoiseError  # noqa: E402
 from adpll.model.oscillator import OscillatorError, OscillatorFit  # noqa: E402
 from adpll.model.scenarios import ScenarioError  # noqa: E402
@@ -33,6 +34,12 @@ KICK_STEP_PS = 1.0
 KICKS = 20
 BIAS_POINTS = 12
 RING_NODES = 6
+SUPPLY_NODES = ("TOP", "BOT")             # head and foot, kicked in turn
+BUFFER_NODES = ("XP", "XN", "Y1", "Y2", "Z1", "CLKOUT", "DIVCLK")
+BUFFER_KICKS = 98
+BUFFER_SPACING_PERIODS = 3                # the buffer keeps no memory, and two clean edges a kick give the baseline
+BUFFER_KICK_C = 0.1e-15                   # the buffer's nodes hold a few fF, so the ring's 5 fC would swing them by volts
+GRID = (np.arange(96) + 0.5) / 96
 TABLE_STEP = 1 / 8                        # table entries in 1/8 fine LSB
 
 
@@ -106,6 +113,116 @@ def divider_delay_ps(run, vdd):
 
 # PHASE NOISE
 
+def on_grid(phases, values, harmonics=sensitivity.HARMONICS):
+    return sensitivity.fourier_eval(sensitivity.fourier_fit(phases, values, harmonics), GRID)
+
+
+def write_probes(run):
+    dco = (ROOT / "spice" / "dco.sp").read_text()
+    cells = (run / "cells.sp").read_text()
+    (run / "probe.sp").write_text(netlist.exposed(dco, "dco", ["TOP", "BOT"], "dco_probe")
+                                  + netlist.exposed(cells, "clkbuf", ["XP", "XN", "Y1", "Y2", "Z1"], "clkbuf_probe"))
+    (run / "supply.sp").write_text(netlist.device_cell(dco, "dco", "NHEAD", "dco_head", ["VDD", "VBP", "TOP"])
+                                   + netlist.device_cell(dco, "dco", "NFOOT", "dco_foot", ["VSS", "EN", "BOT"]))
+
+
+def probe_kicks(run, band, fine, temp_c, period, kicks, spacing_periods, name, charge_c=sensitivity.KICK_CHARGE_C):
+    """One dco_probe_kicks.sp transient with kicks (times by node), and its node voltages."""
+    (run / "kicks.sp").write_text("".join(sensitivity.kick_source(times, charge_c=charge_c, node=node)
+                                          for node, times in kicks.items()))
+    last = max(max(times) for times in kicks.values())
+    stop = last + (spacing_periods + 1) * period
+    deck = deck_from("dco_probe_kicks.sp", {"band_code": band, "fine_code": fine, "temp_c": temp_c,
+                                             "tstop": f"{stop * 1e9:.4f}n", "max_step": f"{KICK_STEP_PS}p"})
+    run_deck(run, deck, name)
+    saved = run / f"{name}.txt"
+    (run / "probe_kicks.txt").replace(saved)
+    return sensitivity.read_probe(saved)
+
+
+def settled_period(edges, first_kick):
+    settled = edges[(edges > oscillator.SETTLE_S) & (edges < first_kick)]
+    if len(settled) < 2:
+        raise SensitivityError("no settled cycle before the first kick")
+    return float(np.mean(np.diff(settled)))
+
+
+def supply_noise(run, band, fine, temp_c, period):
+    """Head, foot and bias, each as an OscillatorNoise, from kicks into TOP and BOT and .noise on each part."""
+    times = sensitivity.kick_times(len(SUPPLY_NODES) * KICKS, period, oscillator.SETTLE_S + 2.5 * period)
+    kicks = sensitivity.interleaved(times, SUPPLY_NODES)
+    waves, nodes = probe_kicks(run, band, fine, temp_c, period, kicks, sensitivity.KICK_SPACING_PERIODS, "dco_supply_kicks")
+    edges = sensitivity.differential_edges(waves, nodes)
+    phases, shifts = sensitivity.kick_shifts(edges, times, settled_period(edges, times[0]))
+    count = len(SUPPLY_NODES)
+    top = on_grid(phases[0::count], shifts[0::count] / sensitivity.KICK_CHARGE_C)
+    bottom = on_grid(phases[1::count], shifts[1::count] / sensitivity.KICK_CHARGE_C)
+
+    bias_phases, points = sensitivity.bias_points(waves, nodes, edges, BIAS_POINTS, oscillator.SETTLE_S)
+    head, foot, transconductance = [], [], []
+    for index, point in enumerate(points):
+        deck = deck_from("dco_supply_noise.sp", {"temp_c": temp_c, "v_vbp": f"{point['vbp']:.5f}",
+                                                  "v_top": f"{point['top']:.5f}", "v_bot": f"{point['bot']:.5f}"})
+        run_deck(run, deck, f"dco_supply_noise{index}")
+        frequency, density, gain = sensitivity.read_gain(run / "head_noise.txt")
+        head.append(sensitivity.white_and_flicker(frequency, density))
+        transconductance.append(math.sqrt(float(np.median(sensitivity.within(frequency, gain, noise.BAND_LOW_HZ, noise.BAND_HIGH_HZ)[1]))))
+        foot.append(sensitivity.white_and_flicker(*sensitivity.read_noise(run / "foot_noise.txt")))
+    harmonics = (BIAS_POINTS - 1) // 2
+
+    def fitted(pairs, slot):
+        return np.clip(on_grid(bias_phases, [pair[slot] for pair in pairs], harmonics), 0, None)
+
+    deck = deck_from("bias_noise.sp", {"temp_c": temp_c, "v_top": f"{np.mean([point['top'] for point in points]):.5f}"})
+    run_deck(run, deck, "bias_noise")
+    frequency, density = sensitivity.read_noise(run / "bias_noise.txt")
+    bias_white, bias_flicker = sensitivity.white_and_flicker(*sensitivity.within(frequency, density, 1e3, noise.BAND_HIGH_HZ))
+    gm = on_grid(bias_phases, transconductance, harmonics)
+
+    sources = {"head": noise.oscillator_noise(top, fitted(head, 0), fitted(head, 1), 1),
+               "foot": noise.oscillator_noise(bottom, fitted(foot, 0), fitted(foot, 1), 1),
+               "bias": noise.baseband_noise(top, gm, bias_white, bias_flicker)}
+    record = {"supply_phases": phases.tolist(), "supply_sensitivity_s_per_c": (shifts / sensitivity.KICK_CHARGE_C).tolist(),
+              "head_white_a2_hz": [pair[0] for pair in head], "foot_white_a2_hz": [pair[0] for pair in foot],
+              "head_gm_s": transconductance, "vbp_white_v2_hz": bias_white, "vbp_flicker_v2": bias_flicker}
+    return sources, record
+
+
+def buffer_noise(run, band, fine, temp_c, vdd, period):
+    """Edge noise that clkbuf adds to CLKOUT and to the divider's clock, from kicks and .noise on its nodes."""
+    times = sensitivity.kick_times(BUFFER_KICKS, period, oscillator.SETTLE_S + 2.5 * period, BUFFER_SPACING_PERIODS)
+    kicks = sensitivity.interleaved(times, BUFFER_NODES)
+    waves, nodes = probe_kicks(run, band, fine, temp_c, period, kicks, BUFFER_SPACING_PERIODS, "clkbuf_kicks", BUFFER_KICK_C)
+    ring_edges = sensitivity.differential_edges(waves, nodes)
+    measured_period = settled_period(ring_edges, times[0])
+    count = len(BUFFER_NODES)
+    sensitivities = {}
+    for output in ("clkout", "divclk"):
+        output_edges = oscillator.rising_crossings(waves, nodes[output], vdd / 2)
+        phases, shifts = sensitivity.output_shifts(ring_edges, output_edges, times, measured_period)
+        sensitivities[output] = [on_grid(phases[index::count], shifts[index::count] / BUFFER_KICK_C)
+                                 for index in range(count)]
+
+    bias_phases, points = sensitivity.bias_points(waves, nodes, ring_edges, BIAS_POINTS, oscillator.SETTLE_S)
+    levels = {node: [] for node in BUFFER_NODES}
+    for index, point in enumerate(points):
+        values = {"temp_c": temp_c, "v_inp": f"{point['outp']:.5f}", "v_inn": f"{point['outn']:.5f}"}
+        values |= {f"v_{node.lower()}": f"{point[node.lower()]:.5f}" for node in BUFFER_NODES}
+        run_deck(run, deck_from("clkbuf_noise.sp", values), f"clkbuf_noise{index}")
+        for node in BUFFER_NODES:
+            levels[node].append(sensitivity.white_and_flicker(*sensitivity.read_noise(run / f"noise_{node.lower()}.txt")))
+    harmonics = (BIAS_POINTS - 1) // 2
+    whites = [np.clip(on_grid(bias_phases, [pair[0] for pair in levels[node]], harmonics), 0, None) for node in BUFFER_NODES]
+    flickers = [np.clip(on_grid(bias_phases, [pair[1] for pair in levels[node]], harmonics), 0, None) for node in BUFFER_NODES]
+    output = noise.driven_noise(sensitivities["clkout"], whites, flickers, measured_period)
+    at_divider = noise.at_divider(noise.driven_noise(sensitivities["divclk"], whites, flickers, measured_period),
+                                  measured_period, FREF_HZ)
+    record = {"buffer_nodes": list(BUFFER_NODES),
+              "buffer_sensitivity_s_per_c": {output: [values.tolist() for values in curves] for output, curves in sensitivities.items()},
+              "buffer_white_a2_hz": {node: [pair[0] for pair in levels[node]] for node in BUFFER_NODES}}
+    return (output, at_divider), record
+
+
 def oscillator_noise(run, fit, vdd, temp_c, target_hz):
     band, fine = fit.codes_for(target_hz, temp_c)
     period = 1 / fit.frequency(band, fine, temp_c)
@@ -138,10 +255,9 @@ def oscillator_noise(run, fit, vdd, temp_c, target_hz):
         flicker.append(corner)
     white_fit = sensitivity.fourier_fit(bias_phases, white, harmonics=(BIAS_POINTS - 1) // 2)
     flicker_fit = sensitivity.fourier_fit(bias_phases, flicker, harmonics=(BIAS_POINTS - 1) // 2)
-    grid = (np.arange(96) + 0.5) / 96
-    result = noise.oscillator_noise(sensitivity.fourier_eval(coefficients, grid),
-                                    np.clip(sensitivity.fourier_eval(white_fit, grid), 0, None),
-                                    np.clip(sensitivity.fourier_eval(flicker_fit, grid), 0, None), RING_NODES)
+    result = noise.oscillator_noise(sensitivity.fourier_eval(coefficients, GRID),
+                                    np.clip(sensitivity.fourier_eval(white_fit, GRID), 0, None),
+                                    np.clip(sensitivity.fourier_eval(flicker_fit, GRID), 0, None), RING_NODES)
     record = {"band": band, "fine": fine, "period_s": measured_period, "phases": phases.tolist(),
               "sensitivity_s_per_c": (shifts / sensitivity.KICK_CHARGE_C).tolist(),
               "bias_phases": bias_phases.tolist(), "white_a2_hz": white, "flicker_a2": flicker}
@@ -216,14 +332,23 @@ def main():
     if corner == "tt":
         # JITTER ON THE FRACTIONAL CHANNEL
         carrier = JITTER_N * FREF_HZ
-        free_running, record = oscillator_noise(run, fit, vdd, corner_temp, carrier)
+        ring, record = oscillator_noise(run, fit, vdd, corner_temp, carrier)
         jitter_band, jitter_fine = fit.codes_for(carrier, corner_temp)
+        write_probes(run)
+        sources, supply_record = supply_noise(run, jitter_band, jitter_fine, corner_temp, record["period_s"])
+        buffer, buffer_record = buffer_noise(run, jitter_band, jitter_fine, corner_temp, vdd, record["period_s"])
+        sources = {"ring": ring} | sources
+        free_running = noise.combined(sources.values())
         budget, grid, densities = noise.jitter_budget(
-            free_running, loop, carrier, fit.local_fine_step(jitter_band, jitter_fine, corner_temp),
-            zone_widths, gains["table_residue_ps"] * 1e-12, gains["gain_error"], round((JITTER_N - 22) * 2**20))
+            sources, loop, carrier, fit.local_fine_step(jitter_band, jitter_fine, corner_temp),
+            zone_widths, gains["table_residue_ps"] * 1e-12, gains["gain_error"], round((JITTER_N - 22) * 2**20),
+            buffers={"buffer": buffer})
         for name, value in budget.sources.items():
             print(f"jitter_{name.replace(' ', '_').lower()}_ps = {value * 1e12:.4f}")
+        for name, source in sources.items():
+            print(f"phase_noise_1mhz_{name}_dbc = {float(source.phase_noise_dbc(1e6, carrier)):.2f}")
         print(f"phase_noise_1mhz_dbc = {float(free_running.phase_noise_dbc(1e6, carrier)):.2f}")
+        record |= supply_record | buffer_record
         print(f"jitter_ps = {budget.total * 1e12:.4f}")
         record.update({"carrier_hz": carrier, "frequency_hz": grid.tolist(), "loop_gain": gains["loop_gain"],
                        "gain_error": gains["gain_error"], "n_frac": round((JITTER_N - 22) * 2**20),
@@ -247,7 +372,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, DividerError, OscillatorError, SensitivityError, NoiseError, LoopError, SpurError, ScenarioError,
+    except (BenchError, DividerError, NetlistError, OscillatorError, SensitivityError, NoiseError, LoopError, SpurError, ScenarioError,
             RuntimeError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -116,3 +116,67 @@ def test_perfect_cancellation_leaves_no_residue():
                                        np.full(52, 2.6e-12), 0.0, 0.0, 209715, cycles=1 << 12)
     assert budget.sources["MASH residue"] == 0
     assert budget.sources["converter"] > 0
+
+
+# SUPPLY, BIAS AND BUFFER
+
+def test_baseband_source_uses_the_mean_sensitivity_alone():
+    phases = np.arange(24) / 24
+    sensitivity = 2e-3 + 1e-3 * np.cos(2 * np.pi * phases)   # s/C
+    result = noise.baseband_noise(sensitivity, np.full(24, 4e-3), 1e-16, 0.0)  # 4 mS on 1e-16 V^2/Hz
+    effective = 2e-3 * 4e-3
+    assert result.diffusion == pytest.approx(effective**2 * 1e-16 / 2, rel=1e-9)
+    assert result.flicker == 0
+
+
+def test_baseband_source_with_a_negative_density_fails():
+    with pytest.raises(NoiseError):
+        noise.baseband_noise(np.ones(24), np.ones(24), -1e-16, 0.0)
+
+
+def test_combined_sources_add():
+    total = noise.combined([noise.OscillatorNoise(1e-20, 2e-30), noise.OscillatorNoise(3e-20, 0.0)])
+    assert total.diffusion == pytest.approx(4e-20)
+    assert total.flicker == pytest.approx(2e-30)
+
+
+def test_driven_stage_white_noise_gives_the_per_edge_variance():
+    period = 180e-12
+    sensitivity = np.zeros(96)
+    sensitivity[:12] = 1e3          # 1 ps a fC over an eighth of the period
+    white = np.full(96, 1e-22)      # A^2/Hz
+    edge = noise.driven_noise([sensitivity], [white], [np.zeros(96)], period)
+    variance = period / 8 * 1e3**2 * 1e-22 / 2
+    assert edge.white == pytest.approx(2 * variance * period, rel=1e-9)
+    assert edge.density(1e6) == pytest.approx(edge.white)
+
+
+def test_driven_stage_flicker_follows_the_sensitivity_integral():
+    period = 180e-12
+    sensitivity = np.full(96, 2e3)
+    edge = noise.driven_noise([sensitivity], [np.zeros(96)], [np.full(96, 1e-18)], period)
+    assert edge.flicker == pytest.approx((period * 2e3 * 1e-9) ** 2, rel=1e-9)
+    assert edge.density(1e4) == pytest.approx(edge.flicker / 1e4)
+
+
+def test_driven_stage_with_unequal_arrays_fails():
+    with pytest.raises(NoiseError):
+        noise.driven_noise([np.ones(96)], [np.ones(48)], [np.ones(96)], 180e-12)
+
+
+def test_divider_reads_the_white_part_denser():
+    edge = noise.EdgeNoise(white=1e-30, flicker=1e-27)
+    divider = noise.at_divider(edge, 1 / 5.5e9, 250e6)
+    assert divider.white == pytest.approx(22e-30)
+    assert divider.flicker == edge.flicker
+
+
+def test_budget_shows_each_oscillator_source_and_the_buffer():
+    loop = Loop(NOMINAL)
+    sources = {"ring": noise.OscillatorNoise(2e-20, 0.0), "head": noise.OscillatorNoise(2e-20, 0.0)}
+    buffer = (noise.EdgeNoise(1e-34, 0.0), noise.EdgeNoise(0.0, 0.0))
+    budget, _, densities = noise.jitter_budget(sources, loop, 5.55e9, 0.9e6, np.full(52, 2.6e-12), 0.0, 0.0,
+                                               209715, cycles=1 << 12, buffers={"buffer": buffer})
+    assert budget.sources["ring"] == pytest.approx(budget.sources["head"])
+    assert budget.sources["buffer"] == pytest.approx(math.sqrt(1e-34 * (100e6 - 10e3)), rel=1e-3)
+    assert {"ring", "head", "buffer", "converter"} <= set(densities)

@@ -110,6 +110,70 @@ def oscillator_noise(sensitivity, white, flicker, nodes):
     return OscillatorNoise(diffusion=diffusion, flicker=flicker_coefficient)
 
 
+def baseband_noise(sensitivity, transfer, white, flicker):
+    """Oscillator noise from a source that is filtered above the band and enters through a transfer.
+
+    The source (white in units^2/Hz, flicker so that S = flicker / f) is the same at every phase, and
+    transfer turns it into a current at the kicked node, phase by phase. Only the sensitivity's mean
+    then counts, because the source has no power near the harmonics of the ring.
+    """
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    transfer = np.asarray(transfer, dtype=float)
+    if sensitivity.shape != transfer.shape or sensitivity.ndim != 1 or len(sensitivity) < 4:
+        raise NoiseError("sensitivity and transfer must be equal arrays of four or more phases")
+    if not (np.all(np.isfinite(sensitivity)) and np.all(np.isfinite(transfer))):
+        raise NoiseError("sensitivity or transfer is not finite")
+    if not (math.isfinite(white) and math.isfinite(flicker)) or white < 0 or flicker < 0:
+        raise NoiseError("a noise density is negative or not finite")
+    effective = float(np.mean(sensitivity * transfer))
+    return OscillatorNoise(diffusion=effective**2 * white / 2, flicker=effective**2 * flicker / (4 * math.pi**2))
+
+
+def combined(sources):
+    """One free-running oscillator from independent sources."""
+    return OscillatorNoise(diffusion=sum(source.diffusion for source in sources),
+                           flicker=sum(source.flicker for source in sources))
+
+
+# DRIVEN STAGES
+
+@dataclass(frozen=True)
+class EdgeNoise:
+    """Time error that a driven stage adds to each edge it passes: S_x(f) = white + flicker / f (s^2/Hz)."""
+
+    white: float
+    flicker: float
+
+    def density(self, frequency_hz):
+        frequency_hz = np.asarray(frequency_hz, dtype=float)
+        return self.white + self.flicker / frequency_hz
+
+
+def driven_noise(sensitivities, whites, flickers, period_s):
+    """Edge noise of a stage with no memory, from each node's sensitivity and device noise over one period.
+
+    A kick moves only the next edge, so white noise gives independent edges with variance
+    T * mean(h^2 S) / 2 each, spread over half the edge rate, and slow noise moves every edge by
+    T * mean(h sqrt(flicker)) times its current. Nodes are taken as independent.
+    """
+    _finite_positive("period_s", period_s)
+    white = flicker = 0.0
+    for sensitivity, level, corner in zip(sensitivities, whites, flickers, strict=True):
+        arrays = [np.asarray(values, dtype=float) for values in (sensitivity, level, corner)]
+        if len({array.shape for array in arrays}) != 1 or arrays[0].ndim != 1 or len(arrays[0]) < 4:
+            raise NoiseError("sensitivity and noise must be equal arrays of four or more phases")
+        if not all(np.all(np.isfinite(array)) for array in arrays) or np.any(arrays[1] < 0) or np.any(arrays[2] < 0):
+            raise NoiseError("sensitivity or noise is not finite and positive")
+        white += period_s**2 * float(np.mean(arrays[0] ** 2 * arrays[1]))
+        flicker += period_s**2 * float(np.mean(arrays[0] * np.sqrt(arrays[2]))) ** 2
+    return EdgeNoise(white=white, flicker=flicker)
+
+
+def at_divider(edge_noise, period_s, fref_hz):
+    """The same stage read once a reference cycle by the divider: its white part folds into fref / 2."""
+    return EdgeNoise(white=edge_noise.white / (fref_hz * period_s), flicker=edge_noise.flicker)
+
+
 # SOURCES IN THE CLOSED LOOP
 
 def white_at_detector(variance_s2, loop, frequency_hz):
@@ -184,14 +248,21 @@ class JitterBudget:
 
 
 def jitter_budget(oscillator, loop, carrier_hz, fine_step_hz, zone_widths_s, table_residue_s, gain_error,
-                  n_frac, cycles=1 << 16, points_per_decade=200):
-    """Jitter by source on a fractional channel, and the output densities by source for plotting."""
+                  n_frac, cycles=1 << 16, points_per_decade=200, buffers=None):
+    """Jitter by source on a fractional channel, and the output densities by source for plotting.
+
+    oscillator is one OscillatorNoise or a dict of them by source. buffers maps a name to the edge noise
+    that a driven stage adds at the output and the edge noise it adds at the divider.
+    """
     _finite_positive("carrier_hz", carrier_hz)
     if not math.isfinite(gain_error) or not math.isfinite(table_residue_s) or table_residue_s < 0:
         raise NoiseError("gain error and table residue must be finite")
     grid = log_grid(points_per_decade)
-    densities = {
-        "oscillator": np.abs(loop.error_transfer(grid)) ** 2 * oscillator.density(grid),
+    oscillators = oscillator if isinstance(oscillator, dict) else {"oscillator": oscillator}
+    densities = {name: np.abs(loop.error_transfer(grid)) ** 2 * source.density(grid) for name, source in oscillators.items()}
+    for name, (output, divider) in (buffers or {}).items():
+        densities[name] = output.density(grid) + np.abs(loop.closed_loop(grid)) ** 2 * divider.density(grid)
+    densities |= {
         "converter": white_at_detector(zone_quantization_variance(zone_widths_s), loop, grid),
         "fine code": code_quantization(fine_step_hz, carrier_hz, loop, grid),
         "table": white_at_detector(table_residue_s**2, loop, grid),

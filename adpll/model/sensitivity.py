@@ -17,21 +17,29 @@ class SensitivityError(ValueError):
 
 # KICKS
 
-def kick_times(count, period_s, start_s):
-    """Kicks KICK_SPACING_PERIODS apart, each 1/count of a period later in phase than the last."""
-    if not 20 <= count <= 50:
-        raise SensitivityError(f"{count} kicks; 20 to 50 are used")
-    spacing = (KICK_SPACING_PERIODS + 1 / count) * period_s
+def kick_times(count, period_s, start_s, spacing_periods=KICK_SPACING_PERIODS):
+    """Kicks spacing_periods apart, each 1/count of a period later in phase than the last."""
+    if not 20 <= count <= 100:
+        raise SensitivityError(f"{count} kicks; 20 to 100 are used")
+    spacing = (spacing_periods + 1 / count) * period_s
     return [start_s + index * spacing for index in range(count)]
 
 
-def kick_source(times, charge_c=KICK_CHARGE_C, width_s=KICK_WIDTH_S):
-    """kicks.sp: triangular current pulses into OUTP, each carrying charge_c."""
+def kick_source(times, charge_c=KICK_CHARGE_C, width_s=KICK_WIDTH_S, node="OUTP"):
+    """A line of kicks.sp: triangular current pulses into node, each carrying charge_c."""
     peak = 2 * charge_c / width_s
     corners = ["0 0"]
     for time in times:
         corners.append(f"{time * 1e9:.5f}n 0 {(time + width_s / 2) * 1e9:.5f}n {peak:.6g} {(time + width_s) * 1e9:.5f}n 0")
-    return f"IKICK 0 OUTP PWL({' '.join(corners)})\n"
+    name = "IKICK" if node == "OUTP" else f"IKICK{node}"
+    return f"{name} 0 {node} PWL({' '.join(corners)})\n"
+
+
+def interleaved(times, nodes):
+    """Kick times of each node when the nodes take turns, so each node's kicks still walk one period."""
+    if len(times) % len(nodes):
+        raise SensitivityError(f"{len(times)} kicks do not share evenly over {len(nodes)} nodes")
+    return {node: list(times[index::len(nodes)]) for index, node in enumerate(nodes)}
 
 
 def kick_shifts(edges, times, period_s, width_s=KICK_WIDTH_S):
@@ -54,6 +62,40 @@ def kick_shifts(edges, times, period_s, width_s=KICK_WIDTH_S):
         design = np.c_[np.ones_like(step), chosen - chosen[0], step]
         solution, *_ = np.linalg.lstsq(design, edges[chosen], rcond=None)
         shifts.append(solution[2])
+    return np.array(phases), np.array(shifts)
+
+
+def output_shifts(ring_edges, output_edges, times, period_s, settled=4, neighbours=5):
+    """Phase of each kick in the ring's cycle and the delay it added to the output edges that follow it.
+
+    The kicked circuit is driven by the ring and has no memory of its own, so a kick moves only the output
+    edges before the next kick. Each output edge is read against the ring edge before it. The baseline is
+    the median delay over the kicks around it, because the delay still drifts by some 10 fs while the ring
+    settles, and most kicks move no edge at all.
+    """
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    delays = []
+    for edge in output_edges:
+        before = ring_edges[ring_edges < edge]
+        delays.append(edge - before[-1] if len(before) else np.nan)
+    delays = np.array(delays)
+    quiet = delays[(output_edges < times[0]) & np.isfinite(delays)][-settled:]
+    if len(quiet) < settled:
+        raise SensitivityError("too few output edges before the first kick")
+    if np.ptp(quiet) > 0.05 * period_s:
+        raise SensitivityError(f"output delay before the kicks wanders over {np.ptp(quiet) * 1e12:.2f} ps")
+    bounds = list(times[1:]) + [times[-1] + (times[-1] - times[-2])]
+    phases, shifts = [], []
+    for index, (time, bound) in enumerate(zip(times, bounds)):
+        ring_before = ring_edges[ring_edges < time]
+        inside = (output_edges > time) & (output_edges < bound)
+        if len(ring_before) == 0 or not np.any(inside) or not np.all(np.isfinite(delays[inside])):
+            raise SensitivityError(f"kick {index} at {time * 1e9:.3f} ns has no output edge after it")
+        around = (output_edges > times[max(0, index - neighbours)]) & (output_edges < bounds[min(len(times) - 1, index + neighbours)])
+        baseline = float(np.median(delays[around]))
+        phases.append(((time - ring_before[-1]) / period_s) % 1.0)
+        shifts.append(float(np.sum(delays[inside] - baseline)))
     return np.array(phases), np.array(shifts)
 
 
@@ -93,6 +135,20 @@ def read_kicks(path):
     return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
+PROBE_NODES = ("outp", "outn", "top", "bot", "vbp", "clkout", "divclk", "xp", "xn", "y1", "y2", "z1")
+
+
+def read_probe(path):
+    """Time and the node voltages of dco_probe_kicks.sp."""
+    try:
+        data = np.loadtxt(Path(path))
+    except (OSError, ValueError) as error:
+        raise SensitivityError(f"cannot read {path}: {error}") from error
+    if data.ndim != 2 or data.shape[1] != 2 * len(PROBE_NODES) or len(data) < 100 or not np.all(np.isfinite(data)):
+        raise SensitivityError(f"{path} is empty or garbled")
+    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(PROBE_NODES)}
+
+
 def differential_edges(times, nodes):
     return rising_crossings(times, nodes["outp"] - nodes["outn"], 0.0)
 
@@ -119,6 +175,26 @@ def read_noise(path):
     if data.ndim != 2 or data.shape[1] != 2 or len(data) < 8 or not np.all(np.isfinite(data)):
         raise SensitivityError(f"{path} is empty or garbled")
     return data[:, 0], data[:, 1] ** 2
+
+
+def read_gain(path):
+    """Frequency, output noise and the squared gain from the input source (onoise over inoise)."""
+    try:
+        data = np.loadtxt(Path(path))
+    except (OSError, ValueError) as error:
+        raise SensitivityError(f"cannot read {path}: {error}") from error
+    if data.ndim != 2 or data.shape[1] != 4 or len(data) < 8 or not np.all(np.isfinite(data)) or np.any(data[:, 3] <= 0):
+        raise SensitivityError(f"{path} is empty or garbled")
+    return data[:, 0], data[:, 1] ** 2, (data[:, 1] / data[:, 3]) ** 2
+
+
+def within(frequency_hz, density, low_hz, high_hz):
+    """The points of a spectrum inside [low, high], for a source that is filtered above the band."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    inside = (frequency_hz >= low_hz) & (frequency_hz <= high_hz)
+    if np.count_nonzero(inside) < 4:
+        raise SensitivityError(f"fewer than four noise points from {low_hz:.3g} to {high_hz:.3g} Hz")
+    return frequency_hz[inside], np.asarray(density, dtype=float)[inside]
 
 
 def white_and_flicker(frequency_hz, density):
