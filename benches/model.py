@@ -10,13 +10,16 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from adpll.model import divider, netlist, noise, oscillator, scenarios, sensitivity  # noqa: E402
+from adpll import tdc  # noqa: E402
+from adpll.model import divider, netlist, noise, oscillator, scenarios, sensitivity, zones  # noqa: E402
 from adpll.model.divider import DividerError  # noqa: E402
 from adpll.model.linear import NOMINAL, Loop, LoopError  # noqa: E402
 from adpll.model.netlist import NetlistError  # noqa: E402
 from adpll.model.noise import NoiseError  # noqa: E402
 from adpll.model.oscillator import OscillatorError, OscillatorFit  # noqa: E402
 from adpll.model.scenarios import ScenarioError  # noqa: E402
+from adpll.model.zones import ZoneError  # noqa: E402
+from adpll.tdc import ConverterError  # noqa: E402
 from adpll.model.sensitivity import SensitivityError  # noqa: E402
 from adpll.model.spur import SpurError  # noqa: E402
 from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare, run_deck  # noqa: E402
@@ -41,6 +44,8 @@ BUFFER_SPACING_PERIODS = 3                # the buffer keeps no memory, and two 
 BUFFER_KICK_C = 0.1e-15                   # the buffer's nodes hold a few fF, so the ring's 5 fC would swing them by volts
 GRID = (np.arange(96) + 0.5) / 96
 TABLE_STEP = 1 / 8                        # table entries in 1/8 fine LSB
+RING_WINDOW_S = 500e-12
+COMPOSED_FROM_S, COMPOSED_TO_S = 120e-12, 480e-12
 
 
 # OSCILLATOR
@@ -99,6 +104,35 @@ def converter_stage_s(run, temp_c):
         raise BenchError("tdc_window.sp has no cells include to place .temp after")
     values = run_deck(run, deck, f"tdc_window{temp_c:+.0f}")
     return figure(values, "stage_ps", "tdc_window.sp") * 1e-12
+
+
+def composed_zones(run, vdd):
+    """Zone edges and stage delay of the nominal converter, composed from its ring, flash and samplers."""
+    deck = deck_from("tdc_ring.sp", {"window_ps": round(RING_WINDOW_S * 1e12)})
+    if deck.count("wrdata ring.txt ") != 1:
+        raise BenchError("tdc_ring.sp has no single wrdata of ring.txt")
+    deck = deck.replace("wrdata ring.txt ", "wrdata ring.txt v(ref) v(fb) ")
+    run_deck(run, deck, "tdc_ring")
+    waves = zones.read_waves(run / "ring.txt", zones.RING_COLUMNS)
+    ref, _, close = zones.ring_timing(waves, vdd, RING_WINDOW_S)
+    nodes = zones.ring_nodes(waves, ref)
+
+    text = (run / "cells.sp").read_text() + "\n" + (ROOT / "spice" / "tdc.sp").read_text()
+    flat, _ = tdc.flatten(text, "tdc", seed=0, vt_sigma=0.0)
+    (run / "flash.sp").write_text(tdc.flash_cut(flat)[0])
+    ramp = tdc.ramp_time(nodes, vdd)
+    points, sbn, sweeps, closes, stop = tdc.flash_plan(vdd, ramp)
+    (run / "flash_stimulus.sp").write_text(tdc.flash_stimulus(points, sbn))
+    run_deck(run, deck_from("tdc_flash.sp", {"tend": f"{stop * 1e9:.4f}n"}), "tdc_flash")
+    levels, offsets = tdc.read_flash(zones.read_waves(run / "flash.txt", tdc.FLASH_COLUMNS), sweeps, closes, vdd, ramp)
+
+    composition = tdc.Composition(nodes, close, levels, offsets)
+    first, starts = tdc.code_starts(tdc.transfer(composition.code, COMPOSED_FROM_S, COMPOSED_TO_S))
+    widths = tdc.zone_widths(first, starts)
+    edges, stage = zones.zone_edges(widths)
+    record = {"close_s": close, "ramp_s": ramp, "first_code": first, "starts_s": list(starts),
+              "inl_lsb": tdc.inl(first, starts)}
+    return edges, stage, record
 
 
 # DIVIDER
@@ -285,7 +319,10 @@ def main():
     far_temp = max(FIT_TEMPS_C, key=lambda temp: abs(temp - corner_temp))
     stage_far_s = converter_stage_s(run, far_temp)
     stage_coefficient = (stage_far_s / stage_s - 1) / (far_temp - corner_temp)
-    zone_widths = np.full(52, stage_s / 4)
+    edges_s, composed_s, composition = composed_zones(run, vdd)
+    (run / "converter_zones.json").write_text(json.dumps(composition | {"zone_edges_s": edges_s.tolist()}))
+    zone_widths = np.diff(np.r_[edges_s, zones.STAGES * composed_s])
+    edges_ps = edges_s * 1e12
     divider_ps = divider_delay_ps(run, vdd)
 
     print(f"channel_band_fit = {fit.channel_band}")
@@ -293,11 +330,16 @@ def main():
     print(f"osc_fit_error_mhz = {fit_error / 1e6:.3f}")
     print(f"converter_stage_ps = {stage_s * 1e12:.3f}")
     print(f"converter_stage_tc_ppm = {stage_coefficient * 1e6:.0f}")
+    print(f"converter_stage_composed_ps = {composed_s * 1e12:.3f}")
+    print(f"converter_zone_widest_ps = {zone_widths.max() * 1e12:.3f}")
+    print(f"converter_zones_unread = {int(np.count_nonzero(zone_widths == 0))}")
+    print(f"converter_inl_lsb = {composition['inl_lsb']:.3f}")
     print(f"divider_delay_ps = {divider_ps:.2f}")
-    plant = (fit, stage_s * 1e12, corner_temp, stage_coefficient, divider_ps)
+    stage_ps = composed_s * 1e12
+    plant = (fit, stage_ps, corner_temp, stage_coefficient, divider_ps)
 
     # COLD START, AND WAKES ACROSS 60 C BOTH WAYS
-    records, wakes = scenarios.relock_run(*plant, run / "harness")
+    records, wakes = scenarios.relock_run(*plant, run / "harness", zone_edges_ps=edges_ps)
     np.savez(run / "relock_records.npz", **records)
     direction, relock, locked = scenarios.worst_relock(wakes)
     if not locked:
@@ -307,7 +349,7 @@ def main():
     print(f"relock_us = {relock:.3f}")
 
     # LINEAR LOOP WITH THE GAINS THAT THE LOGIC CALIBRATED
-    gains = scenarios.calibrated_gains(records, fit, stage_s * 1e12, corner_temp)
+    gains = scenarios.calibrated_gains(records, fit, stage_ps, corner_temp, zone_edges_ps=edges_ps)
     loop = Loop(NOMINAL, gain=gains["loop_gain"])
     print(f"channel_band = {gains['band']}")
     print(f"channel_fine = {gains['fine']}")
@@ -322,7 +364,7 @@ def main():
     # SPURS ON THE NEAR-INTEGER CHANNELS
     # A loop that does not lock leaves its row unmeasured, and so failed, while the rows above stand.
     try:
-        (channel, level, offset), _ = scenarios.worst_spur(*plant, run / "harness")
+        (channel, level, offset), _ = scenarios.worst_spur(*plant, run / "harness", zone_edges_ps=edges_ps)
         print(f"spur_channel_n = {scenarios.SPUR_CHANNELS[channel]:.6f}")
         print(f"spur_offset_mhz = {offset / 1e6:.4f}")
         print(f"spur_dbc = {level:.2f}")
@@ -358,8 +400,8 @@ def main():
 
         # TEMPERATURE RAMP
         try:
-            phase, events, steps = scenarios.ramp_run(fit, stage_s * 1e12, stage_coefficient, divider_ps,
-                                                      run / "harness")
+            phase, events, steps = scenarios.ramp_run(fit, stage_ps, stage_coefficient, divider_ps, run / "harness",
+                                                      zone_edges_ps=edges_ps)
             print(f"ramp_band_steps = {steps}")
             print(f"ramp_phase_ps = {phase:.3f}")
             print(f"ramp_lol = {events}")
@@ -372,7 +414,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, DividerError, NetlistError, OscillatorError, SensitivityError, NoiseError, LoopError, SpurError, ScenarioError,
+    except (BenchError, ConverterError, ZoneError, DividerError, NetlistError, OscillatorError, SensitivityError, NoiseError, LoopError, SpurError, ScenarioError,
             RuntimeError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -193,8 +193,8 @@ def code_quantization(fine_step_hz, carrier_hz, loop, frequency_hz):
 def zone_quantization_variance(zone_widths_s):
     """Time-error variance of a converter whose zones are visited in proportion to their widths."""
     widths = np.asarray(zone_widths_s, dtype=float)
-    if widths.ndim != 1 or len(widths) < 2 or not np.all(np.isfinite(widths)) or np.any(widths <= 0):
-        raise NoiseError("zone widths must be positive and finite")
+    if widths.ndim != 1 or len(widths) < 2 or not np.all(np.isfinite(widths)) or np.any(widths < 0) or widths.sum() <= 0:
+        raise NoiseError("zone widths must be finite, none negative, and not all zero")
     return float(np.sum(widths * widths**2 / 12) / widths.sum())
 
 

@@ -98,12 +98,13 @@ def converter_word(window_ps, stage_delay_ps, zone_edges_ps, overflow=False):
     zone_edges_ps are the starts of the 52 sub-zones over half a ring period (13 stage delays), and
     sub-zone k lies in stage k // 4 at fine step k % 4.
     """
-    if len(zone_edges_ps) != ZONES or any(b <= a for a, b in zip(zone_edges_ps, zone_edges_ps[1:])):
-        raise ValueError("zone edges must be 52 increasing values")
+    # A zone that the converter never reads has zero width, so equal edges are allowed.
+    if len(zone_edges_ps) != ZONES or any(b < a for a, b in zip(zone_edges_ps, zone_edges_ps[1:])):
+        raise ValueError("zone edges must be 52 values that never fall")
     if not (math.isfinite(window_ps) and stage_delay_ps > 0):
         raise ValueError("window and stage delay must be finite, the stage delay positive")
     half_ps = STAGES * stage_delay_ps
-    if zone_edges_ps[0] < 0 or zone_edges_ps[-1] >= half_ps:
+    if zone_edges_ps[0] < 0 or zone_edges_ps[-1] > half_ps * (1 + 1e-9):
         raise ValueError("zone edges must lie within half a ring period")
     sign = 1 if window_ps < 0 else 0
     width = abs(window_ps)

@@ -4,7 +4,7 @@ import numpy as np
 
 from adpll import presets as registers
 
-from . import spur
+from . import plant, spur
 from .harness import run_scenario
 
 FREF_HZ = 250e6
@@ -53,17 +53,24 @@ def lock_presets(fit, stage_ps, n_ratio, temp_c):
     return values, band, fine
 
 
-def plant_arguments(fit, stage_ps, temp_c, coefficient, divider_delay_ps):
-    """Plant keywords: the fitted curve, uniform zones over the measured stage, and the divider delay."""
-    return {"frequency": fit.frequency, "stage_delay_ps": stage_at_25(stage_ps, temp_c, coefficient),
-            "stage_temp_coefficient": coefficient, "divider_delay_ps": divider_delay_ps}
+def plant_arguments(fit, stage_ps, temp_c, coefficient, divider_delay_ps, zone_edges_ps=None):
+    """Plant keywords: the fitted curve, the converter's zones (uniform without edges), and the divider delay.
+
+    Zone edges measured at temp_c are referred back to 25 C with the stage delay.
+    """
+    arguments = {"frequency": fit.frequency, "stage_delay_ps": stage_at_25(stage_ps, temp_c, coefficient),
+                 "stage_temp_coefficient": coefficient, "divider_delay_ps": divider_delay_ps}
+    if zone_edges_ps is not None:
+        scale = arguments["stage_delay_ps"] / stage_ps
+        arguments["zone_edges_ps"] = [float(edge) * scale for edge in zone_edges_ps]
+    return arguments
 
 
-def spur_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, n_ratio, workdir):
+def spur_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, n_ratio, workdir, zone_edges_ps=None):
     """Worst tone of the settled phase on one channel after a cold start and its fill, as (dBc, offset Hz)."""
     start = COLD_START_CYCLES + SPUR_SETTLE_CYCLES
     scenario = {"cycles": start + SPUR_RECORD_CYCLES, "n_ratio": n_ratio,
-                "plant": plant_arguments(fit, stage_ps, temp_c, coefficient, divider_delay_ps),
+                "plant": plant_arguments(fit, stage_ps, temp_c, coefficient, divider_delay_ps, zone_edges_ps),
                 "temperature": [(0.0, temp_c)]}
     records = run_scenario(scenario, workdir)
     phase = np.asarray(records["phase_ps"][start:], dtype=float)
@@ -129,7 +136,7 @@ def wake_temperatures(temp_c):
     return up if up <= TEMP_RANGE_C[1] else down
 
 
-def relock_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, workdir):
+def relock_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, workdir, zone_edges_ps=None):
     """Cold start at temp_c, then standby across a 60 C change and back, each followed by a wake.
 
     Returns the records, the relock of each direction and the wake cycles.
@@ -144,7 +151,7 @@ def relock_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, workdir):
     temperature = [(0.0, temp_c), ((first_down + 100) * CYCLE_S, temp_c), ((first_down + 100 + ramp) * CYCLE_S, other),
                    ((second_down + 100) * CYCLE_S, other), ((second_down + 100 + ramp) * CYCLE_S, temp_c)]
     scenario = {"cycles": cycles, "n_ratio": CHANNEL_N,
-                "plant": plant_arguments(fit, stage_ps, temp_c, coefficient, divider_delay_ps),
+                "plant": plant_arguments(fit, stage_ps, temp_c, coefficient, divider_delay_ps, zone_edges_ps),
                 "temperature": temperature,
                 "pins": [(first_down, "standby", 1), (first_up, "standby", 0),
                          (second_down, "standby", 1), (second_up, "standby", 0)],
@@ -157,12 +164,12 @@ def relock_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, workdir):
     return records, results
 
 
-def ramp_run(fit, stage_ps, coefficient, divider_delay_ps, workdir):
+def ramp_run(fit, stage_ps, coefficient, divider_delay_ps, workdir, zone_edges_ps=None):
     """Cold start at the cold end, then the whole temperature range in 1 ms. Returns phase excursion and LOL events."""
     start, stop = RAMP_START_CYCLE, RAMP_START_CYCLE + RAMP_CYCLES
     low, high = TEMP_RANGE_C
     scenario = {"cycles": stop + 200, "n_ratio": CHANNEL_N,
-                "plant": plant_arguments(fit, stage_ps, low, coefficient, divider_delay_ps),
+                "plant": plant_arguments(fit, stage_ps, low, coefficient, divider_delay_ps, zone_edges_ps),
                 "temperature": [(0.0, low), (start * CYCLE_S, low), (stop * CYCLE_S, high)]}
     records = run_scenario(scenario, workdir)
     if first_lock(records["lock"], 0, start - 1000) is None:
@@ -173,19 +180,20 @@ def ramp_run(fit, stage_ps, coefficient, divider_delay_ps, workdir):
     return phase, events, bands
 
 
-def worst_spur(fit, stage_ps, temp_c, coefficient, divider_delay_ps, workdir):
-    results = {name: spur_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, ratio, workdir)
+def worst_spur(fit, stage_ps, temp_c, coefficient, divider_delay_ps, workdir, zone_edges_ps=None):
+    results = {name: spur_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, ratio, workdir, zone_edges_ps)
                for name, ratio in SPUR_CHANNELS.items()}
     return spur.worst_of(results), results
 
 
 # GAINS AS THE LOGIC CALIBRATED THEM
 
-def calibrated_gains(records, fit, stage_ps, temp_c, n_ratio=CHANNEL_N):
+def calibrated_gains(records, fit, stage_ps, temp_c, n_ratio=CHANNEL_N, zone_edges_ps=None):
     """Loop gain over nominal, converter gain error and table residue, from a run's final state.
 
     The filter scales the converter's fine LSB by NORM, so the loop gain is NORM times the true
     converter gain (fine LSB per UI) times the true fine step near the loop's code, over fref.
+    The table residue is the table's distance from the zones' own INL (none for uniform zones).
     """
     for name in ("final_norm", "final_gain", "final_table", "band", "fine"):
         if name not in records:
@@ -200,6 +208,8 @@ def calibrated_gains(records, fit, stage_ps, temp_c, n_ratio=CHANNEL_N):
     loop_gain = norm * true_gain * local_step / FREF_HZ
     gain_error = float(records["final_gain"]) / true_gain - 1
     table = np.asarray(records["final_table"], dtype=float)
+    if zone_edges_ps is not None:
+        table = table - np.asarray(plant.zone_inl(list(zone_edges_ps), stage_ps))
     table_residue_ps = float(np.sqrt(np.mean((table - table.mean()) ** 2))) * stage_ps / 4
     return {"loop_gain": loop_gain, "gain_error": gain_error, "table_residue_ps": table_residue_ps,
             "band": band, "fine": fine, "local_step_hz": local_step}
