@@ -46,6 +46,10 @@ GRID = (np.arange(96) + 0.5) / 96
 TABLE_STEP = 1 / 8                        # table entries in 1/8 fine LSB
 RING_WINDOW_S = 500e-12
 COMPOSED_FROM_S, COMPOSED_TO_S = 120e-12, 480e-12
+# At ff the flash deck's step collapsed at xbias.vref just after SBN fell at the end of the first close, with
+# trapezoidal or Gear steps and with or without KLU. Every level and hold is read before that fall, so the
+# fall takes 100 ps instead of 20, and the deck runs on the sparse solver.
+SBN_FALL_STRETCH_S = 80e-12
 
 
 # OSCILLATOR
@@ -106,6 +110,16 @@ def converter_stage_s(run, temp_c):
     return figure(values, "stage_ps", "tdc_window.sp") * 1e-12
 
 
+def slow_falls(points, stretch_s):
+    """A PWL of (time, value) with each falling edge stretched by stretch_s."""
+    stretched = [points[0]]
+    for (_, before), (time, value) in zip(points, points[1:]):
+        stretched.append((time + stretch_s, value) if value < before else (time, value))
+    if any(later[0] <= earlier[0] for earlier, later in zip(stretched, stretched[1:])):
+        raise BenchError("a stretched fall runs into the next point")
+    return stretched
+
+
 def composed_zones(run, vdd):
     """Zone edges and stage delay of the nominal converter, composed from its ring, flash and samplers."""
     deck = deck_from("tdc_ring.sp", {"window_ps": round(RING_WINDOW_S * 1e12)})
@@ -122,8 +136,11 @@ def composed_zones(run, vdd):
     (run / "flash.sp").write_text(tdc.flash_cut(flat)[0])
     ramp = tdc.ramp_time(nodes, vdd)
     points, sbn, sweeps, closes, stop = tdc.flash_plan(vdd, ramp)
-    (run / "flash_stimulus.sp").write_text(tdc.flash_stimulus(points, sbn))
-    run_deck(run, deck_from("tdc_flash.sp", {"tend": f"{stop * 1e9:.4f}n"}), "tdc_flash")
+    (run / "flash_stimulus.sp").write_text(tdc.flash_stimulus(points, slow_falls(sbn, SBN_FALL_STRETCH_S)))
+    deck = deck_from("tdc_flash.sp", {"tend": f"{stop * 1e9:.4f}n"})
+    if deck.count("method=trap klu ") != 1:
+        raise BenchError("tdc_flash.sp has no single trapezoidal KLU options line")
+    run_deck(run, deck.replace("method=trap klu ", "method=trap "), "tdc_flash")
     levels, offsets = tdc.read_flash(zones.read_waves(run / "flash.txt", tdc.FLASH_COLUMNS), sweeps, closes, vdd, ramp)
 
     composition = tdc.Composition(nodes, close, levels, offsets)
