@@ -1,7 +1,7 @@
 Loop model
 ==========
 
-The loop model is sampled once a reference cycle. It runs the RTL of ``adpll_ctrl`` in Icarus through cocotb against a behavioural plant (``adpll/model/plant.py``), and the plant takes its oscillator curve, converter stage delay and temperature behaviour from block simulations that the model bench (``benches/model.py``) makes at the same corner in the same run. Nothing is carried between corners or between benches.
+The loop model is sampled once a reference cycle. It runs the RTL of ``adpll_ctrl`` in Icarus through cocotb against a behavioural plant (``adpll/model/plant.py``), and the plant takes its oscillator curve, converter zones, divider delay and temperature behaviour from block simulations that the model bench (``benches/model.py``) makes at the same corner in the same run. Nothing is carried between corners or between benches.
 
 Fits at each corner
 -------------------
@@ -10,8 +10,9 @@ We fit the blocks from sparse points, with one transient for each set of points:
 
 - The oscillator (``dco_sweep.sp``) steps its codes inside one transient and reads the frequency of each segment. Four coarse bands place the channel band, then every band within ±8 of it and eight fine codes on it are measured at the corner's temperature, and a few bands and fine codes at the other two of -40, 25 and 105 °C.
 - The ring's period is the band's period plus the fine bank's increment, with a temperature factor for each and a quadratic in temperature through the three points. Each band step near the channel is kept as measured, so the binary carries of the band bank stay in the model.
-- The converter's stage delay comes from ``tdc_window.sp`` at the corner's temperature and at the farthest of the three, which gives its temperature coefficient. The 52 zones are a quarter stage each.
-- The divider delay is a fixed 23 ps. In the model it only moves the lock point.
+- The converter's zones are composed for the nominal converter (no mismatch) with ``adpll/tdc.py``. One window of ``tdc_ring.sp`` lets the ring run from its gated start to 500 ps and gives every ring node's waveform, REF, FB and the samplers' close after FB. ``tdc_flash.sp`` sweeps each node of the flash path up and down for its digitizer threshold and flash levels, and closes the samplers on ramps for their offsets. The composed code of any window then follows from these. Its steps from 120 to 480 ps are found to 2 fs, and each zone's width is its mean over the times the range crosses it (two or three at tt). A zone that the converter never reads has no width, and the plant never reads it either. The plant's stage is the composed half period over 13, and its zones keep their widths from the start of zone 0, so the converter's own offset is not carried (it only moves the lock point).
+- The converter's temperature coefficient comes from the stage delay of ``tdc_window.sp`` at the corner's temperature and at the farthest of the three. The plant scales every zone with it.
+- The divider delay comes from ``mmd_delay.sp``, where the divider counts 22 (P = 6) from a 5.5 GHz clock through two inverters, with FB loaded as in the loop. It is the delay from the CLKIN rising edge that ends a count to the FB rising edge, on every FB edge after the first, which the start from zero volts leaves arbitrary (``adpll/model/divider.py``). In the model it moves the lock point and the first FB edge after a wake.
 
 The fit is checked against the fine bank's ends at the other two temperatures, which take no part in it (``osc_fit_error_mhz``).
 
@@ -39,7 +40,7 @@ Every figure of the model bench comes from the model, with the fitted inputs abo
 Results
 -------
 
-These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER`` at commit 048211a, where the fill counts only the zones it crosses whole, the wake's band correction reaches seven steps and aims at mid-bank, the in-lock band steps share a trim, the learnt steps are corrected for the fine bank's bend, and the phase target follows the converter's stage in lock. The relock run's cold start at the corner's temperature sets the gains.
+These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER``, at commit cbfab1b at tt and at commit 42aa11a at ss and ff. The later commit changes only the flash deck's solver and its last SBN falls (see the bench), after every reading. The plant reads through the nominal converter's composed zones and takes the divider delay measured at the corner. The relock run's cold start at the corner's temperature sets the gains.
 
 .. list-table::
    :header-rows: 1
@@ -50,67 +51,148 @@ These come from the model, run as ``signoff sim signoff/adpll.toml model --corne
      - ff (-40 °C)
    * - Channel band and fine code at 5.5 GHz, after the wakes
      - 47, 145
-     - 58, 166
-     - 26, 157
+     - not measured
+     - not measured
+   * - Channel band of the fit
+     - 47
+     - 58
+     - 26
    * - Band step near 5.5 GHz (%)
      - 2.89
      - 4.29
      - 1.60
-   * - Converter stage (ps), and its drift (ppm a degree)
-     - 10.39, 603
-     - 15.03, 386
-     - 7.35, 818
+   * - Converter stage from ``tdc_window.sp`` (ps), and its drift (ppm a degree)
+     - 10.39, 599
+     - 15.03, 385
+     - 7.35, 817
+   * - Composed stage (ps), widest zone (ps), zones never read
+     - 10.33, 8.25, 0
+     - 15.05, 13.36, 25
+     - 7.33, 4.33, 0
+   * - Composed INL against the best line, without a table (LSB)
+     - 0.97
+     - 1.71
+     - 0.97
+   * - Divider delay (ps)
+     - 22.70
+     - 32.57
+     - 16.26
    * - Loop gain after calibration
      - 1.011
-     - 1.033
-     - 1.017
+     - not measured
+     - not measured
    * - ``bandwidth_mhz``
      - 5.70
-     - 5.87
-     - 5.75
+     - not measured
+     - not measured
    * - ``peaking_db``
      - 0.73
-     - 0.72
-     - 0.73
+     - not measured
+     - not measured
    * - ``relock_us`` (away, back)
-     - 2.55 (2.55, 2.00)
-     - 2.29 (2.29, 2.04)
-     - 1.89 (1.52, 1.89)
+     - 2.82 (2.23, 2.82)
+     - not measured
+     - not measured
    * - ``spur_dbc`` (channel, offset)
-     - -36.9 (22 + 2^-12, 4.27 MHz)
-     - -39.8 (22 + 2^-10, 11.7 MHz)
-     - -37.3 (22 + 2^-12, 0.656 MHz)
-   * - Table residue (ps), converter gain error (%)
-     - 0.16, 0.03
-     - 0.21, 0.25
-     - 0.12, -0.01
+     - -39.3 (22 + 2^-12, 3.23 MHz)
+     - not measured
+     - not measured
+   * - Table residue against the zones' INL (ps), converter gain error (%)
+     - 0.52, -0.18
+     - not measured
+     - not measured
    * - ``jitter_ps``
-     - 0.98
+     - 1.59
      -
      -
    * - ``ramp_phase_ps``, ``ramp_lol``
-     - 27.3, 0 (four band steps)
+     - 28.7, 0 (four band steps)
      -
      -
    * - CPU time of the bench (s)
-     - 593
-     - 330
-     - 403
+     - 1,310
+     - not printed (stops at the cold start)
+     - not printed (stops at the cold start)
 
-The ramp at tt is missed (``doc/failures.rst``). The lock point now holds in time, because the target follows a REF-period window of the converter taken every 256 cycles in lock, and the bend correction brought the first in-lock step from 46 ps to about 20 ps. The worst excursion, 27.3 ps, comes at the step from band 47 to 48, which is still about 2 codes long when it is crossed. Relock depends on how far the phase has to be pulled in, which is set by where the sequence leaves the phase at the close. At tt the jitter divides as follows: fine code 0.86 ps, oscillator 0.42 ps, converter 0.19 ps, table 0.04 ps and MASH residue 0.001 ps (converter gain error 0.03%). The free-running oscillator reads -96.9 dBc/Hz at 1 MHz. The plot by source is ``doc/phase_noise_tt.png`` (``make plots`` from the tt run folder).
+At ss the composed converter reads only two of the four fine codes in each stage, the same defect that the converter bench reports as ``tdc_fl_missing``. At ff every zone is read, but two in each stage are only 0.2 to 0.5 ps wide, under the fill's threshold. At both corners the fill reads the converter gain wrong (56% high at ss, 26% low at ff) and leaves the table nearly empty, and the cold start never asserts LOCK, so no ss or ff row is measured (``doc/failures.rst``). At tt every zone is read, but the zones of each stage are about 4.5, 2.8, 1.4 and 1.6 ps wide, so the table has more to correct than on equal zones (residue 0.52 ps against 0.16 ps), and relock takes 2.82 µs against 2.55 µs before. The ramp is still missed, at 28.7 ps against 27.3 ps on equal zones.
+
+At tt the jitter divides as follows, all from the tt run above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Jitter in the loop (ps)
+     - Free running at 1 MHz (dBc/Hz)
+   * - Bias (VBP through the head)
+     - 1.21
+     - -86.8
+   * - Fine code quantization
+     - 0.86
+     -
+   * - Ring stages
+     - 0.42
+     - -96.9
+   * - Converter quantization (composed zones)
+     - 0.29
+     -
+   * - Table residue
+     - 0.14
+     -
+   * - Head
+     - 0.11
+     - -107.7
+   * - Foot
+     - 0.08
+     - -110.4
+   * - Buffer (CLKOUT and DIVCLK)
+     - 0.02
+     -
+   * - MASH residue (converter gain error -0.18%)
+     - 0.007
+     -
+   * - Total (root sum)
+     - 1.59
+     - -86.3
+
+The bias sets the oscillator's noise. Its VBP carries about 9.6 nV/√Hz of white noise, and the head mirrors the bias branch about 125 times, so its 44 mS turn that into about 0.4 nA/√Hz into TOP, ten times the head's own noise. A larger filter on VBP or a smaller mirror ratio would lower it. The plot by source is ``doc/phase_noise_tt.png`` (``make plots`` from the tt run folder).
 
 Jitter estimate
 ---------------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from simulated sensitivities and device noise:
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from simulated sensitivities and device noise. Each source of the oscillator has its own sensitivity and its own ``.noise`` run. The sensitivities come from charge kicks, each a walk across the cycle in one transient, and the noise from ``.noise`` on the source's own devices, held at the transient's node voltages at twelve points of the cycle. A source that enters the ring through another node takes its transfer to that node.
 
-- Oscillator. Twenty charge kicks of 5 fC into OUTP, one every four periods, walk across the cycle in one transient and give the impulse sensitivity. ``.noise`` on the last stage with its banks, opened at twelve bias points of the cycle, gives the white and flicker noise current at the output. The six nodes of the ring are taken as equal, shifted in phase. The head, the foot, the bias and the buffer are not among the sources.
-- Converter quantization, from the zone widths, at the detector.
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Sensitivity
+     - Noise
+   * - Ring stages
+     - 20 kicks of 5 fC into OUTP (``dco_kicks.sp``). The six nodes of the ring are taken as equal, shifted in phase
+     - ``dco_noise.sp``, the last stage with its banks, current into its outputs
+   * - Head and foot
+     - 40 kicks of 5 fC into TOP and BOT in turn (``dco_probe_kicks.sp``)
+     - ``dco_supply_noise.sp``, the head and the foot alone, each between held nodes, current into TOP and BOT
+   * - Bias
+     - The head's transconductance from VBP (the same ``.noise`` run) times the mean sensitivity of TOP
+     - ``bias_noise.sp``, the bias cell with its 1 pF on VBP, the head's gate and the converter heads on VBT, voltage on VBP, fitted up to 100 MHz
+   * - Buffer
+     - 98 kicks of 0.1 fC, taking turns over XP, XN, Y1, Y2, Z1, CLKOUT and DIVCLK, each read as the shift of the next CLKOUT and DIVCLK rising edges against the ring
+     - ``clkbuf_noise.sp``, the buffer with those seven nodes held, current into each
+
+The decks reach TOP, BOT and the buffer's inner nodes through copies of ``dco`` and ``clkbuf`` with those nodes brought out as ports, which the bench writes from ``spice/dco.sp`` and the corner's netlist (``adpll/model/netlist.py``). The head and the foot are cut from the same file, so no device is typed twice.
+
+The bias has no power near the ring's harmonics, because its filter takes it out, so only the mean of TOP's sensitivity counts for it. The buffer keeps no memory of a kick. Its white noise gives each edge a time error of its own, and its slow noise moves every edge alike. The CLKOUT part is added at the output, outside the loop. The DIVCLK part is read by the divider once a reference cycle, so its white part folds into 125 MHz, and it reaches the output through the closed loop. The two parts are taken as independent, which overstates the in-band share of the stage they have in common. The kicks of 0.1 fC read each edge to about 40 fs, so nodes that move no edge still show a small sensitivity and the buffer's figure is an upper estimate. A larger kick is not linear on these nodes of a few fF, and 5 fC read up to seventy times the sensitivity in a scratch run at tt.
+
+The other sources are:
+
+- Converter quantization, from the composed zone widths, at the detector.
 - Oscillator quantization, the fine code's rounding held for a cycle.
 - MASH residue after cancellation, with the converter gain error that the logic's calibration left.
-- Table residue, the rms of the table that the fill left on a converter with equal zones.
+- Table residue, the rms of the difference between the table that the fill left and the composed zones' own INL.
 
 Planted fault
 -------------
 
-``tests/faults/fine_msb_double.patch`` sizes the fine bank's top bit at twice its weight, a slip in ``xschem/dco_fine.sch``. The band search then reads the fine step across the top bit, 2.84 MHz a code at tt where one code moves the ring by about 1.5 MHz, so the normalised loop gain falls to 0.52 and the bandwidth to 2.68 MHz, and the ``bandwidth`` row fails. Where the loop settles across the top bit's carry instead, the gain there is several times nominal and the row fails high. This was run at tt on a patched copy of commit 0c215a8 plus the resized patch, with the cold start and wakes only.
+``tests/faults/fine_msb_double.patch`` sizes the fine bank's top bit at twice its weight, a slip in ``xschem/dco_fine.sch``. The band search then reads the fine step across the top bit, 2.84 MHz a code at tt where one code moves the ring by about 1.5 MHz, so the normalised loop gain falls to 0.52 and the bandwidth to 2.68 MHz, and the ``bandwidth`` row fails. Where the loop settles across the top bit's carry instead, the gain there is several times nominal and the row fails high. This was run at tt on a patched copy of commit 0c215a8 plus the resized patch, with the cold start and wakes only. The patch still applies at commit 42aa11a. The composed zones, the measured divider delay and the new noise sources take no part in the band search's reading of the fine step, so the fault still moves the bandwidth out.
