@@ -40,7 +40,7 @@ Every figure of the model bench comes from the model, with the fitted inputs abo
 Results
 -------
 
-These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER``, at commit cbfab1b at tt and at commit 42aa11a at ss and ff. The later commit changes only the flash deck's solver and its last SBN falls (see the bench), after every reading. The plant reads through the nominal converter's composed zones and takes the divider delay measured at the corner. The relock run's cold start at the corner's temperature sets the gains.
+These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER``, at commit cbfab1b at tt and at commit 42aa11a at ss and ff. The later commit changes only the flash deck's solver and its SBN falls (``benches/model.py``), which come after every reading. The plant reads through the nominal converter's composed zones and takes the divider delay measured at the corner. The relock run's cold start at the corner's temperature sets the gains.
 
 .. list-table::
    :header-rows: 1
