@@ -40,7 +40,7 @@ Every figure of the model bench comes from the model, with the fitted inputs abo
 Results
 -------
 
-These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER``, at commit cbfab1b at tt and at commit 42aa11a at ss and ff. The later commit changes only the flash deck's solver and its SBN falls (``benches/model.py``), which come after every reading. The plant reads through the nominal converter's composed zones and takes the divider delay measured at the corner. The relock run's cold start at the corner's temperature sets the gains.
+These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER``, at commit 42aa11a. The plant reads through the nominal converter's composed zones and takes the divider delay measured at the corner. The relock run's cold start at the corner's temperature sets the gains.
 
 .. list-table::
    :header-rows: 1
@@ -90,15 +90,15 @@ These come from the model, run as ``signoff sim signoff/adpll.toml model --corne
      - not measured
      - not measured
    * - ``relock_us`` (away, back)
-     - 2.82 (2.23, 2.82)
+     - 2.54 (2.23, 2.54)
      - not measured
      - not measured
    * - ``spur_dbc`` (channel, offset)
-     - -39.3 (22 + 2^-12, 3.23 MHz)
+     - -36.4 (22 + 2^-6, 3.91 MHz)
      - not measured
      - not measured
    * - Table residue against the zones' INL (ps), converter gain error (%)
-     - 0.52, -0.18
+     - 0.57, -0.09
      - not measured
      - not measured
    * - ``jitter_ps``
@@ -106,15 +106,15 @@ These come from the model, run as ``signoff sim signoff/adpll.toml model --corne
      -
      -
    * - ``ramp_phase_ps``, ``ramp_lol``
-     - 28.7, 0 (four band steps)
+     - 29.3, 0 (four band steps)
      -
      -
    * - CPU time of the bench (s)
-     - 1,310
+     - 1,359
      - not printed (stops at the cold start)
      - not printed (stops at the cold start)
 
-At ss the composed converter reads only two of the four fine codes in each stage, the same defect that the converter bench reports as ``tdc_fl_missing``. At ff every zone is read, but two in each stage are only 0.2 to 0.5 ps wide, under the fill's threshold. At both corners the fill reads the converter gain wrong (56% high at ss, 26% low at ff) and leaves the table nearly empty, and the cold start never asserts LOCK, so no ss or ff row is measured (``doc/failures.rst``). At tt every zone is read, but the zones of each stage are about 4.5, 2.8, 1.4 and 1.6 ps wide, so the table has more to correct than on equal zones (residue 0.52 ps against 0.16 ps), and relock takes 2.82 µs against 2.55 µs before. The ramp is still missed, at 28.7 ps against 27.3 ps on equal zones.
+At ss the composed converter reads only two of the four fine codes in each stage, the same defect that the converter bench reports as ``tdc_fl_missing``. At ff every zone is read, but two in each stage are only 0.2 to 0.5 ps wide, under the fill's threshold. At both corners the fill reads the converter gain wrong (56% high at ss, 26% low at ff) and leaves the table nearly empty, and the cold start never asserts LOCK, so no ss or ff row is measured (``doc/failures.rst``). At tt every zone is read, but the zones of each stage are about 4.5, 2.8, 1.4 and 1.6 ps wide, so the table has more to correct than on equal zones (residue 0.57 ps against 0.16 ps), and relock takes 2.54 µs against 2.55 µs before. The ramp is still missed, at 29.3 ps against 27.3 ps on equal zones. The same tt run at commit cbfab1b, whose composed zones differ by about 1 fs, gave relock 2.82 µs, the spur -39.3 dBc and the ramp 28.7 ps, so these three figures move by that much with the start of the cold start's fill.
 
 At tt the jitter divides as follows, all from the tt run above:
 
@@ -132,12 +132,12 @@ At tt the jitter divides as follows, all from the tt run above:
      -
    * - Ring stages
      - 0.42
-     - -96.9
+     - -96.8
    * - Converter quantization (composed zones)
      - 0.29
      -
    * - Table residue
-     - 0.14
+     - 0.15
      -
    * - Head
      - 0.11
@@ -148,8 +148,8 @@ At tt the jitter divides as follows, all from the tt run above:
    * - Buffer (CLKOUT and DIVCLK)
      - 0.02
      -
-   * - MASH residue (converter gain error -0.18%)
-     - 0.007
+   * - MASH residue (converter gain error -0.09%)
+     - 0.004
      -
    * - Total (root sum)
      - 1.59
