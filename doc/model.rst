@@ -114,7 +114,7 @@ These come from the model, run as ``signoff sim signoff/adpll.toml model --corne
      - not printed (stops at the cold start)
      - not printed (stops at the cold start)
 
-At ss the composed converter reads only two of the four fine codes in each stage, the same defect that the converter bench reports as ``tdc_fl_missing``. At ff every zone is read, but two in each stage are only 0.2 to 0.5 ps wide, under the fill's threshold. At both corners the fill reads the converter gain wrong (56% high at ss, 26% low at ff) and leaves the table nearly empty, and the cold start never asserts LOCK, so no ss or ff row is measured (``doc/failures.rst``). At tt every zone is read, but the zones of each stage are about 4.5, 2.8, 1.4 and 1.6 ps wide, so the table has more to correct than on equal zones (residue 0.57 ps against 0.16 ps), and relock takes 2.54 µs against 2.55 µs before. The ramp is still missed, at 29.3 ps against 27.3 ps on equal zones. The same tt run at commit cbfab1b, whose composed zones differ by about 1 fs, gave relock 2.82 µs, the spur -39.3 dBc and the ramp 28.7 ps, so these three figures move by that much with the start of the cold start's fill.
+At ss the composed converter reads only two of the four fine codes in each stage, the same defect that the converter bench reports as ``tdc_fl_missing``. At ff every zone is read, but two in each stage are only 0.2 to 0.5 ps wide, under the fill's threshold. At both corners the fill reads the converter gain wrong (56% high at ss, 26% low at ff) and leaves the table nearly empty, and the cold start never asserts LOCK, so no ss or ff row is measured (``doc/failures.rst``). At tt every zone is read, but the zones of each stage are about 4.5, 2.8, 1.4 and 1.6 ps wide, so the table has more to correct than on equal zones (residue 0.57 ps against 0.16 ps), and relock takes 2.54 µs against 2.55 µs before. The ramp is still missed, at 29.3 ps against 27.3 ps on equal zones. The same tt run at commit cbfab1b, whose composed zones differ by about 1 fs, gave relock 2.82 µs, the spur -39.3 dBc and the ramp 28.7 ps, so these three figures are sensitive to very small changes of the zones.
 
 At tt the jitter divides as follows, all from the tt run above:
 
