@@ -10,17 +10,23 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from adpll.model import noise, oscillator, scenarios, sensitivity  # noqa: E402
+from adpll import tdc  # noqa: E402
+from adpll.model import divider, netlist, noise, oscillator, scenarios, sensitivity, zones  # noqa: E402
+from adpll.model.divider import DividerError  # noqa: E402
 from adpll.model.linear import NOMINAL, Loop, LoopError  # noqa: E402
+from adpll.model.netlist import NetlistError  # noqa: E402
 from adpll.model.noise import NoiseError  # noqa: E402
 from adpll.model.oscillator import OscillatorError, OscillatorFit  # noqa: E402
 from adpll.model.scenarios import ScenarioError  # noqa: E402
+from adpll.model.zones import ZoneError  # noqa: E402
+from adpll.tdc import ConverterError  # noqa: E402
 from adpll.model.sensitivity import SensitivityError  # noqa: E402
 from adpll.model.spur import SpurError  # noqa: E402
 from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare, run_deck  # noqa: E402
 
 FREF_HZ = 250e6
 CHANNEL_HZ = 22 * FREF_HZ                 # bandwidth, peaking, relock and ramp
+CHANNEL_P = round(CHANNEL_HZ / FREF_HZ) - 16  # P that the divider loads on the channel
 JITTER_N = 22 + 209715 / 2**20            # 22.2 on the 20-bit MASH
 FIT_TEMPS_C = (-40.0, 25.0, 105.0)
 COARSE_BANDS = (16, 32, 48, 63)
@@ -31,8 +37,19 @@ KICK_STEP_PS = 1.0
 KICKS = 20
 BIAS_POINTS = 12
 RING_NODES = 6
+SUPPLY_NODES = ("TOP", "BOT")             # head and foot, kicked in turn
+BUFFER_NODES = ("XP", "XN", "Y1", "Y2", "Z1", "CLKOUT", "DIVCLK")
+BUFFER_KICKS = 98
+BUFFER_SPACING_PERIODS = 3                # the buffer keeps no memory, and two clean edges a kick give the baseline
+BUFFER_KICK_C = 0.1e-15                   # the buffer's nodes hold a few fF, so the ring's 5 fC would swing them by volts
+GRID = (np.arange(96) + 0.5) / 96
 TABLE_STEP = 1 / 8                        # table entries in 1/8 fine LSB
-DIVIDER_DELAY_PS = 23.0                   # CLKIN to FB at tt from mmd_count.sp; it only offsets the lock point
+RING_WINDOW_S = 500e-12
+COMPOSED_FROM_S, COMPOSED_TO_S = 120e-12, 480e-12
+# At ff the flash deck's step collapsed at xbias.vref just after SBN fell at the end of the first close, with
+# trapezoidal or Gear steps and with or without KLU. Every level and hold is read before that fall, so the
+# fall takes 100 ps instead of 20, and the deck runs on the sparse solver.
+SBN_FALL_STRETCH_S = 80e-12
 
 
 # OSCILLATOR
@@ -93,7 +110,169 @@ def converter_stage_s(run, temp_c):
     return figure(values, "stage_ps", "tdc_window.sp") * 1e-12
 
 
+def slow_falls(points, stretch_s):
+    """A PWL of (time, value) with each falling edge stretched by stretch_s."""
+    stretched = [points[0]]
+    for (_, before), (time, value) in zip(points, points[1:]):
+        stretched.append((time + stretch_s, value) if value < before else (time, value))
+    if any(later[0] <= earlier[0] for earlier, later in zip(stretched, stretched[1:])):
+        raise BenchError("a stretched fall runs into the next point")
+    return stretched
+
+
+def composed_zones(run, vdd):
+    """Zone edges and stage delay of the nominal converter, composed from its ring, flash and samplers."""
+    deck = deck_from("tdc_ring.sp", {"window_ps": round(RING_WINDOW_S * 1e12)})
+    if deck.count("wrdata ring.txt ") != 1:
+        raise BenchError("tdc_ring.sp has no single wrdata of ring.txt")
+    deck = deck.replace("wrdata ring.txt ", "wrdata ring.txt v(ref) v(fb) ")
+    run_deck(run, deck, "tdc_ring")
+    waves = zones.read_waves(run / "ring.txt", zones.RING_COLUMNS)
+    ref, _, close = zones.ring_timing(waves, vdd, RING_WINDOW_S)
+    nodes = zones.ring_nodes(waves, ref)
+
+    text = (run / "cells.sp").read_text() + "\n" + (ROOT / "spice" / "tdc.sp").read_text()
+    flat, _ = tdc.flatten(text, "tdc", seed=0, vt_sigma=0.0)
+    (run / "flash.sp").write_text(tdc.flash_cut(flat)[0])
+    ramp = tdc.ramp_time(nodes, vdd)
+    points, sbn, sweeps, closes, stop = tdc.flash_plan(vdd, ramp)
+    (run / "flash_stimulus.sp").write_text(tdc.flash_stimulus(points, slow_falls(sbn, SBN_FALL_STRETCH_S)))
+    deck = deck_from("tdc_flash.sp", {"tend": f"{stop * 1e9:.4f}n"})
+    if deck.count("method=trap klu ") != 1:
+        raise BenchError("tdc_flash.sp has no single trapezoidal KLU options line")
+    run_deck(run, deck.replace("method=trap klu ", "method=trap "), "tdc_flash")
+    levels, offsets = tdc.read_flash(zones.read_waves(run / "flash.txt", tdc.FLASH_COLUMNS), sweeps, closes, vdd, ramp)
+
+    composition = tdc.Composition(nodes, close, levels, offsets)
+    first, starts = tdc.code_starts(tdc.transfer(composition.code, COMPOSED_FROM_S, COMPOSED_TO_S))
+    widths = tdc.zone_widths(first, starts)
+    edges, stage = zones.zone_edges(widths)
+    record = {"close_s": close, "ramp_s": ramp, "first_code": first, "starts_s": list(starts),
+              "inl_lsb": tdc.inl(first, starts)}
+    return edges, stage, record
+
+
+# DIVIDER
+
+def divider_delay_ps(run, vdd):
+    deck = deck_from("mmd_delay.sp", {"fclk": f"{CHANNEL_HZ / 1e9:.4f}g", "p_code": CHANNEL_P})
+    run_deck(run, deck, "mmd_delay")
+    times, clkin, fb = divider.read_waves(run / "divider.txt")
+    delay, _ = divider.clkin_to_fb(times, clkin, fb, vdd / 2, 16 + CHANNEL_P)
+    return delay * 1e12
+
+
 # PHASE NOISE
+
+def on_grid(phases, values, harmonics=sensitivity.HARMONICS):
+    return sensitivity.fourier_eval(sensitivity.fourier_fit(phases, values, harmonics), GRID)
+
+
+def write_probes(run):
+    dco = (ROOT / "spice" / "dco.sp").read_text()
+    cells = (run / "cells.sp").read_text()
+    (run / "probe.sp").write_text(netlist.exposed(dco, "dco", ["TOP", "BOT"], "dco_probe")
+                                  + netlist.exposed(cells, "clkbuf", ["XP", "XN", "Y1", "Y2", "Z1"], "clkbuf_probe"))
+    (run / "supply.sp").write_text(netlist.device_cell(dco, "dco", "NHEAD", "dco_head", ["VDD", "VBP", "TOP"])
+                                   + netlist.device_cell(dco, "dco", "NFOOT", "dco_foot", ["VSS", "EN", "BOT"]))
+
+
+def probe_kicks(run, band, fine, temp_c, period, kicks, spacing_periods, name, charge_c=sensitivity.KICK_CHARGE_C):
+    """One dco_probe_kicks.sp transient with kicks (times by node), and its node voltages."""
+    (run / "kicks.sp").write_text("".join(sensitivity.kick_source(times, charge_c=charge_c, node=node)
+                                          for node, times in kicks.items()))
+    last = max(max(times) for times in kicks.values())
+    stop = last + (spacing_periods + 1) * period
+    deck = deck_from("dco_probe_kicks.sp", {"band_code": band, "fine_code": fine, "temp_c": temp_c,
+                                             "tstop": f"{stop * 1e9:.4f}n", "max_step": f"{KICK_STEP_PS}p"})
+    run_deck(run, deck, name)
+    saved = run / f"{name}.txt"
+    (run / "probe_kicks.txt").replace(saved)
+    return sensitivity.read_probe(saved)
+
+
+def settled_period(edges, first_kick):
+    settled = edges[(edges > oscillator.SETTLE_S) & (edges < first_kick)]
+    if len(settled) < 2:
+        raise SensitivityError("no settled cycle before the first kick")
+    return float(np.mean(np.diff(settled)))
+
+
+def supply_noise(run, band, fine, temp_c, period):
+    """Head, foot and bias, each as an OscillatorNoise, from kicks into TOP and BOT and .noise on each part."""
+    times = sensitivity.kick_times(len(SUPPLY_NODES) * KICKS, period, oscillator.SETTLE_S + 2.5 * period)
+    kicks = sensitivity.interleaved(times, SUPPLY_NODES)
+    waves, nodes = probe_kicks(run, band, fine, temp_c, period, kicks, sensitivity.KICK_SPACING_PERIODS, "dco_supply_kicks")
+    edges = sensitivity.differential_edges(waves, nodes)
+    phases, shifts = sensitivity.kick_shifts(edges, times, settled_period(edges, times[0]))
+    count = len(SUPPLY_NODES)
+    top = on_grid(phases[0::count], shifts[0::count] / sensitivity.KICK_CHARGE_C)
+    bottom = on_grid(phases[1::count], shifts[1::count] / sensitivity.KICK_CHARGE_C)
+
+    bias_phases, points = sensitivity.bias_points(waves, nodes, edges, BIAS_POINTS, oscillator.SETTLE_S)
+    head, foot, transconductance = [], [], []
+    for index, point in enumerate(points):
+        deck = deck_from("dco_supply_noise.sp", {"temp_c": temp_c, "v_vbp": f"{point['vbp']:.5f}",
+                                                  "v_top": f"{point['top']:.5f}", "v_bot": f"{point['bot']:.5f}"})
+        run_deck(run, deck, f"dco_supply_noise{index}")
+        frequency, density, gain = sensitivity.read_gain(run / "head_noise.txt")
+        head.append(sensitivity.white_and_flicker(frequency, density))
+        transconductance.append(math.sqrt(float(np.median(sensitivity.within(frequency, gain, noise.BAND_LOW_HZ, noise.BAND_HIGH_HZ)[1]))))
+        foot.append(sensitivity.white_and_flicker(*sensitivity.read_noise(run / "foot_noise.txt")))
+    harmonics = (BIAS_POINTS - 1) // 2
+
+    def fitted(pairs, slot):
+        return np.clip(on_grid(bias_phases, [pair[slot] for pair in pairs], harmonics), 0, None)
+
+    deck = deck_from("bias_noise.sp", {"temp_c": temp_c, "v_top": f"{np.mean([point['top'] for point in points]):.5f}"})
+    run_deck(run, deck, "bias_noise")
+    frequency, density = sensitivity.read_noise(run / "bias_noise.txt")
+    bias_white, bias_flicker = sensitivity.white_and_flicker(*sensitivity.within(frequency, density, 1e3, noise.BAND_HIGH_HZ))
+    gm = on_grid(bias_phases, transconductance, harmonics)
+
+    sources = {"head": noise.oscillator_noise(top, fitted(head, 0), fitted(head, 1), 1),
+               "foot": noise.oscillator_noise(bottom, fitted(foot, 0), fitted(foot, 1), 1),
+               "bias": noise.baseband_noise(top, gm, bias_white, bias_flicker)}
+    record = {"supply_phases": phases.tolist(), "supply_sensitivity_s_per_c": (shifts / sensitivity.KICK_CHARGE_C).tolist(),
+              "head_white_a2_hz": [pair[0] for pair in head], "foot_white_a2_hz": [pair[0] for pair in foot],
+              "head_gm_s": transconductance, "vbp_white_v2_hz": bias_white, "vbp_flicker_v2": bias_flicker}
+    return sources, record
+
+
+def buffer_noise(run, band, fine, temp_c, vdd, period):
+    """Edge noise that clkbuf adds to CLKOUT and to the divider's clock, from kicks and .noise on its nodes."""
+    times = sensitivity.kick_times(BUFFER_KICKS, period, oscillator.SETTLE_S + 2.5 * period, BUFFER_SPACING_PERIODS)
+    kicks = sensitivity.interleaved(times, BUFFER_NODES)
+    waves, nodes = probe_kicks(run, band, fine, temp_c, period, kicks, BUFFER_SPACING_PERIODS, "clkbuf_kicks", BUFFER_KICK_C)
+    ring_edges = sensitivity.differential_edges(waves, nodes)
+    measured_period = settled_period(ring_edges, times[0])
+    count = len(BUFFER_NODES)
+    sensitivities = {}
+    for output in ("clkout", "divclk"):
+        output_edges = oscillator.rising_crossings(waves, nodes[output], vdd / 2)
+        phases, shifts = sensitivity.output_shifts(ring_edges, output_edges, times, measured_period)
+        sensitivities[output] = [on_grid(phases[index::count], shifts[index::count] / BUFFER_KICK_C)
+                                 for index in range(count)]
+
+    bias_phases, points = sensitivity.bias_points(waves, nodes, ring_edges, BIAS_POINTS, oscillator.SETTLE_S)
+    levels = {node: [] for node in BUFFER_NODES}
+    for index, point in enumerate(points):
+        values = {"temp_c": temp_c, "v_inp": f"{point['outp']:.5f}", "v_inn": f"{point['outn']:.5f}"}
+        values |= {f"v_{node.lower()}": f"{point[node.lower()]:.5f}" for node in BUFFER_NODES}
+        run_deck(run, deck_from("clkbuf_noise.sp", values), f"clkbuf_noise{index}")
+        for node in BUFFER_NODES:
+            levels[node].append(sensitivity.white_and_flicker(*sensitivity.read_noise(run / f"noise_{node.lower()}.txt")))
+    harmonics = (BIAS_POINTS - 1) // 2
+    whites = [np.clip(on_grid(bias_phases, [pair[0] for pair in levels[node]], harmonics), 0, None) for node in BUFFER_NODES]
+    flickers = [np.clip(on_grid(bias_phases, [pair[1] for pair in levels[node]], harmonics), 0, None) for node in BUFFER_NODES]
+    output = noise.driven_noise(sensitivities["clkout"], whites, flickers, measured_period)
+    at_divider = noise.at_divider(noise.driven_noise(sensitivities["divclk"], whites, flickers, measured_period),
+                                  measured_period, FREF_HZ)
+    record = {"buffer_nodes": list(BUFFER_NODES),
+              "buffer_sensitivity_s_per_c": {output: [values.tolist() for values in curves] for output, curves in sensitivities.items()},
+              "buffer_white_a2_hz": {node: [pair[0] for pair in levels[node]] for node in BUFFER_NODES}}
+    return (output, at_divider), record
+
 
 def oscillator_noise(run, fit, vdd, temp_c, target_hz):
     band, fine = fit.codes_for(target_hz, temp_c)
@@ -127,10 +306,9 @@ def oscillator_noise(run, fit, vdd, temp_c, target_hz):
         flicker.append(corner)
     white_fit = sensitivity.fourier_fit(bias_phases, white, harmonics=(BIAS_POINTS - 1) // 2)
     flicker_fit = sensitivity.fourier_fit(bias_phases, flicker, harmonics=(BIAS_POINTS - 1) // 2)
-    grid = (np.arange(96) + 0.5) / 96
-    result = noise.oscillator_noise(sensitivity.fourier_eval(coefficients, grid),
-                                    np.clip(sensitivity.fourier_eval(white_fit, grid), 0, None),
-                                    np.clip(sensitivity.fourier_eval(flicker_fit, grid), 0, None), RING_NODES)
+    result = noise.oscillator_noise(sensitivity.fourier_eval(coefficients, GRID),
+                                    np.clip(sensitivity.fourier_eval(white_fit, GRID), 0, None),
+                                    np.clip(sensitivity.fourier_eval(flicker_fit, GRID), 0, None), RING_NODES)
     record = {"band": band, "fine": fine, "period_s": measured_period, "phases": phases.tolist(),
               "sensitivity_s_per_c": (shifts / sensitivity.KICK_CHARGE_C).tolist(),
               "bias_phases": bias_phases.tolist(), "white_a2_hz": white, "flicker_a2": flicker}
@@ -158,17 +336,27 @@ def main():
     far_temp = max(FIT_TEMPS_C, key=lambda temp: abs(temp - corner_temp))
     stage_far_s = converter_stage_s(run, far_temp)
     stage_coefficient = (stage_far_s / stage_s - 1) / (far_temp - corner_temp)
-    zone_widths = np.full(52, stage_s / 4)
+    edges_s, composed_s, composition = composed_zones(run, vdd)
+    (run / "converter_zones.json").write_text(json.dumps(composition | {"zone_edges_s": edges_s.tolist()}))
+    zone_widths = np.diff(np.r_[edges_s, zones.STAGES * composed_s])
+    edges_ps = edges_s * 1e12
+    divider_ps = divider_delay_ps(run, vdd)
 
     print(f"channel_band_fit = {fit.channel_band}")
     print(f"band_step_pct = {band_step_percent(fit, corner_temp):.3f}")
     print(f"osc_fit_error_mhz = {fit_error / 1e6:.3f}")
     print(f"converter_stage_ps = {stage_s * 1e12:.3f}")
     print(f"converter_stage_tc_ppm = {stage_coefficient * 1e6:.0f}")
-    plant = (fit, stage_s * 1e12, corner_temp, stage_coefficient, DIVIDER_DELAY_PS)
+    print(f"converter_stage_composed_ps = {composed_s * 1e12:.3f}")
+    print(f"converter_zone_widest_ps = {zone_widths.max() * 1e12:.3f}")
+    print(f"converter_zones_unread = {int(np.count_nonzero(zone_widths == 0))}")
+    print(f"converter_inl_lsb = {composition['inl_lsb']:.3f}")
+    print(f"divider_delay_ps = {divider_ps:.2f}")
+    stage_ps = composed_s * 1e12
+    plant = (fit, stage_ps, corner_temp, stage_coefficient, divider_ps)
 
     # COLD START, AND WAKES ACROSS 60 C BOTH WAYS
-    records, wakes = scenarios.relock_run(*plant, run / "harness")
+    records, wakes = scenarios.relock_run(*plant, run / "harness", zone_edges_ps=edges_ps)
     np.savez(run / "relock_records.npz", **records)
     direction, relock, locked = scenarios.worst_relock(wakes)
     if not locked:
@@ -178,7 +366,7 @@ def main():
     print(f"relock_us = {relock:.3f}")
 
     # LINEAR LOOP WITH THE GAINS THAT THE LOGIC CALIBRATED
-    gains = scenarios.calibrated_gains(records, fit, stage_s * 1e12, corner_temp)
+    gains = scenarios.calibrated_gains(records, fit, stage_ps, corner_temp, zone_edges_ps=edges_ps)
     loop = Loop(NOMINAL, gain=gains["loop_gain"])
     print(f"channel_band = {gains['band']}")
     print(f"channel_fine = {gains['fine']}")
@@ -193,7 +381,7 @@ def main():
     # SPURS ON THE NEAR-INTEGER CHANNELS
     # A loop that does not lock leaves its row unmeasured, and so failed, while the rows above stand.
     try:
-        (channel, level, offset), _ = scenarios.worst_spur(*plant, run / "harness")
+        (channel, level, offset), _ = scenarios.worst_spur(*plant, run / "harness", zone_edges_ps=edges_ps)
         print(f"spur_channel_n = {scenarios.SPUR_CHANNELS[channel]:.6f}")
         print(f"spur_offset_mhz = {offset / 1e6:.4f}")
         print(f"spur_dbc = {level:.2f}")
@@ -203,14 +391,23 @@ def main():
     if corner == "tt":
         # JITTER ON THE FRACTIONAL CHANNEL
         carrier = JITTER_N * FREF_HZ
-        free_running, record = oscillator_noise(run, fit, vdd, corner_temp, carrier)
+        ring, record = oscillator_noise(run, fit, vdd, corner_temp, carrier)
         jitter_band, jitter_fine = fit.codes_for(carrier, corner_temp)
+        write_probes(run)
+        sources, supply_record = supply_noise(run, jitter_band, jitter_fine, corner_temp, record["period_s"])
+        buffer, buffer_record = buffer_noise(run, jitter_band, jitter_fine, corner_temp, vdd, record["period_s"])
+        sources = {"ring": ring} | sources
+        free_running = noise.combined(sources.values())
         budget, grid, densities = noise.jitter_budget(
-            free_running, loop, carrier, fit.local_fine_step(jitter_band, jitter_fine, corner_temp),
-            zone_widths, gains["table_residue_ps"] * 1e-12, gains["gain_error"], round((JITTER_N - 22) * 2**20))
+            sources, loop, carrier, fit.local_fine_step(jitter_band, jitter_fine, corner_temp),
+            zone_widths, gains["table_residue_ps"] * 1e-12, gains["gain_error"], round((JITTER_N - 22) * 2**20),
+            buffers={"buffer": buffer})
         for name, value in budget.sources.items():
             print(f"jitter_{name.replace(' ', '_').lower()}_ps = {value * 1e12:.4f}")
+        for name, source in sources.items():
+            print(f"phase_noise_1mhz_{name}_dbc = {float(source.phase_noise_dbc(1e6, carrier)):.2f}")
         print(f"phase_noise_1mhz_dbc = {float(free_running.phase_noise_dbc(1e6, carrier)):.2f}")
+        record |= supply_record | buffer_record
         print(f"jitter_ps = {budget.total * 1e12:.4f}")
         record.update({"carrier_hz": carrier, "frequency_hz": grid.tolist(), "loop_gain": gains["loop_gain"],
                        "gain_error": gains["gain_error"], "n_frac": round((JITTER_N - 22) * 2**20),
@@ -220,8 +417,8 @@ def main():
 
         # TEMPERATURE RAMP
         try:
-            phase, events, steps = scenarios.ramp_run(fit, stage_s * 1e12, stage_coefficient, DIVIDER_DELAY_PS,
-                                                      run / "harness")
+            phase, events, steps = scenarios.ramp_run(fit, stage_ps, stage_coefficient, divider_ps, run / "harness",
+                                                      zone_edges_ps=edges_ps)
             print(f"ramp_band_steps = {steps}")
             print(f"ramp_phase_ps = {phase:.3f}")
             print(f"ramp_lol = {events}")
@@ -234,7 +431,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OscillatorError, SensitivityError, NoiseError, LoopError, SpurError, ScenarioError,
+    except (BenchError, ConverterError, ZoneError, DividerError, NetlistError, OscillatorError, SensitivityError, NoiseError, LoopError, SpurError, ScenarioError,
             RuntimeError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
