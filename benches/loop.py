@@ -56,8 +56,8 @@ SIGN_DEADBAND_LSB = 2      # a reading this small moves the code by under half a
 SWEEP_STEPS_PER_STAGE = 4
 SWEEP_MARGIN_STAGES = 2    # beyond the windows an ideal converter with the measured offset visits
 SWEEP_TRAINS = 2           # each on its own process
-# At 1.6 ns, the period of the converter bench's own sweep, the flash read three of eight windows 2 or 3 LSB
-# short of the same window converted alone. At 2.4 ns those three read as alone.
+# At 1.6 ns, the period of the converter bench's own sweep, six of ten windows read up to 3 LSB off the
+# same window converted alone. At 2.4 ns five of those six read as alone, and one on a step 1 LSB short.
 SWEEP_PERIOD_NS = 2.4
 SWEEP_VBT_V = 0.24         # tdc_window.sp's start, as converter_window uses it
 SWEEP_CHECKS = 3           # windows converted alone as well, to check the trains
