@@ -12,14 +12,12 @@ from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(1, str(ROOT / "benches"))   # the tdc bench, whose trains the sweep runs
 
 from adpll import measure, presets, tdc, tuning  # noqa: E402
 from adpll.model.agreement import (AgreementError, ConverterTransfer, OffsetConverter,  # noqa: E402
                                    model_response, step_error_pct)
 from adpll.ngspice import FIGURE_LINE, BenchError, cpu_seconds, deck_from, figure, prepare  # noqa: E402
 from adpll.ngspice import run_deck as ngspice  # noqa: E402
-import tdc as converter_bench  # noqa: E402
 
 FREF_HZ = 250e6
 REF_PERIOD = 1 / FREF_HZ
@@ -55,12 +53,9 @@ SIGN_DEADBAND_LSB = 2      # a reading this small moves the code by under half a
 # CONVERTER SWEEP
 SWEEP_STEPS_PER_STAGE = 4
 SWEEP_MARGIN_STAGES = 2    # beyond the windows an ideal converter with the measured offset visits
-SWEEP_TRAINS = 2           # each on its own process
-# At 1.6 ns, the period of the converter bench's own sweep, six of ten windows read up to 3 LSB off the
-# same window converted alone. At 2.4 ns five of those six read as alone, and one on a step 1 LSB short.
-SWEEP_PERIOD_NS = 2.4
-SWEEP_VBT_V = 0.24         # tdc_window.sp's start, as converter_window uses it
-SWEEP_CHECKS = 3           # windows converted alone as well, to check the trains
+SWEEP_PROCESSES = 3
+# Trains of tdc_train.sp cost about half as much, but at 2.4 ns a conversion they read 15 of 82 windows
+# up to 4 LSB off the same windows converted alone, so every window is its own deck.
 
 BUFFER = "HB1xp67_ASAP7_75t_L"   # kit buffer from logic to block
 LOGIC_PIN_FF = 0.28              # input of the logic's kit cells (INVxp33, Liberty at tt)
@@ -208,10 +203,7 @@ def converter_window(run):
 
 
 def sweep_windows(visited_ps, stage_ps):
-    """Windows in ps for the converter sweep, a quarter stage apart, covering the visited ones with a margin.
-
-    Each is rounded to 0.1 ps, the resolution of the train's edges.
-    """
+    """Windows in ps for the converter sweep, a quarter stage apart, covering the visited ones with a margin."""
     if not visited_ps or stage_ps <= 0:
         raise BenchError("no windows to sweep")
     step = stage_ps / SWEEP_STEPS_PER_STAGE
@@ -219,60 +211,23 @@ def sweep_windows(visited_ps, stage_ps):
     count = math.ceil((max(visited_ps) + SWEEP_MARGIN_STAGES * stage_ps - low) / step) + 1
     if low <= 0 or count > 200:
         raise BenchError(f"{count} windows from {low:.1f} ps is no sweep for this converter")
-    return [round(low + index * step, 1) for index in range(count)]
+    return [round(low + index * step, 2) for index in range(count)]
 
 
 def converter_transfer(run, windows_ps):
-    """Codes of the windows from conversion trains of tdc_train.sp, as the converter bench drives it.
-
-    The windows are split into SWEEP_TRAINS trains of consecutive windows, one process each.
-    """
-    size = math.ceil(len(windows_ps) / SWEEP_TRAINS)
-    parts = [windows_ps[index:index + size] for index in range(0, len(windows_ps), size)]
-
-    def convert(item):
-        index, windows = item
-        return converter_bench.train(run, f"tdc_sweep{index}", windows, SWEEP_PERIOD_NS, "spice/tdc.sp", SWEEP_VBT_V)
-
-    with ThreadPoolExecutor(max_workers=SWEEP_TRAINS) as pool:
-        read = [pair for train in pool.map(convert, enumerate(parts)) for pair in train]
-    if [window for window, _code in read] != list(windows_ps):
-        raise BenchError(f"the trains read {len(read)} windows, not the {len(windows_ps)} of the sweep")
-    try:
-        return ConverterTransfer(windows_ps, [code for _window, code in read])
-    except AgreementError as error:
-        raise BenchError(f"converter sweep: {error}") from error
-
-
-def check_windows(transfer, count=SWEEP_CHECKS):
-    """Windows that the trains read below a shorter window, and count windows spread over the sweep.
-
-    The spread windows are taken where both neighbours read the same code, because a window a hair
-    from a step can read either code under other numerics and is no check of the trains.
-    """
-    codes = transfer.codes
-    behind = [index for index in range(1, len(codes)) if codes[index] < max(codes[:index])]
-    flat = [index for index in range(1, len(codes) - 1) if codes[index - 1] == codes[index] == codes[index + 1]]
-    if len(flat) < count:
-        raise BenchError(f"{len(flat)} windows of the sweep lie away from a step, {count} needed for the check")
-    spread = [flat[round(share * (len(flat) - 1) / (count - 1))] for share in range(count)]
-    return [(float(transfer.windows_ps[index]), int(codes[index])) for index in sorted(set(behind + spread))]
-
-
-def single_window_check(run, checks):
-    """Single conversions of tdc_window.sp on the check windows, which must read what the trains read."""
+    """Single conversions of each window with the tdc_window deck, SWEEP_PROCESSES decks at once."""
     def convert(window_ps):
         # Breakpoints closer than 1 ps are merged. Without it a 322.1 ps window cut the step to
         # 2.5e-24 s at 3.85 ns, and with 10 fs the same window stopped at its last point.
         deck = deck_from("tdc_window.sp", {"window_ps": f"{window_ps:.2f}", "minbreak_ps": 1})
-        return window_code(ngspice(run, deck, f"tdc_check_{window_ps:.2f}"))
+        return window_code(ngspice(run, deck, f"tdc_sweep_{window_ps:.2f}"))
 
-    with ThreadPoolExecutor(max_workers=SWEEP_TRAINS) as pool:
-        singles = list(pool.map(convert, [window for window, _code in checks]))
-    for (window, train_code), single_code in zip(checks, singles):
-        print(f"sweep_check {window:.2f} ps train {train_code} single {single_code}", file=sys.stderr)
-        if single_code != train_code:
-            raise BenchError(f"the {window:.2f} ps window reads {train_code} in a train and {single_code} alone")
+    with ThreadPoolExecutor(max_workers=SWEEP_PROCESSES) as pool:
+        codes = list(pool.map(convert, windows_ps))
+    try:
+        return ConverterTransfer(windows_ps, codes)
+    except AgreementError as error:
+        raise BenchError(f"converter sweep: {error}") from error
 
 
 def logged_figure(path, name):
@@ -630,7 +585,7 @@ def agreement(run, response, plan, band, fine, fine_step, stage_ps, converter_of
     """step_error_pct of the model against the loop's response, with the converter as its own sweep reads it.
 
     The model starts from the open-loop frequency of the hold and from the first FB edge, and reads
-    every window through the transfer that conversion trains read at this corner. The sweep covers the
+    every window through the transfer of single conversions at this corner. The sweep covers the
     windows that the same model visits with an ideal converter offset as the 300 ps window reads.
     """
     oscillator = LocalOscillator(band, fine, plan["open_loop_hz"], fine_step)
@@ -653,11 +608,6 @@ def agreement(run, response, plan, band, fine, fine_step, stage_ps, converter_of
     (run / "transfer.txt").write_text("# window_ps code reading_error_ps\n" + "".join(
         f"{window:.2f} {code:.0f} {code * stage_ps / 4 - window:.2f}\n"
         for window, code in zip(transfer.windows_ps, transfer.codes)))
-    start = cpu_seconds()
-    checks = check_windows(transfer)
-    single_window_check(run, checks)
-    print(f"sweep_check_windows = {len(checks)}")
-    print(f"sweep_check_cpu_s = {cpu_seconds() - start:.0f}")
 
     model = model_response(oscillator, model_presets, converter=transfer)
     (run / "model.txt").write_text("# cycle model_ps loop_ps\n" + "".join(

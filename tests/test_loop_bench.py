@@ -247,87 +247,34 @@ def test_sweep_without_a_sensible_range_fails(visited, stage):
         loop.sweep_windows(visited, stage)
 
 
-def test_sweep_windows_sit_on_the_trains_tenth_of_a_picosecond():
-    windows = loop.sweep_windows([300.0, 330.0], 10.37)
-    assert all(abs(window * 10 - round(window * 10)) < 1e-9 for window in windows)
-    assert np.diff(windows) == pytest.approx([2.59] * (len(windows) - 1), abs=0.11)
-
-
-def fake_train(record):
+def test_transfer_keeps_the_window_order_and_runs_three_decks_at_once(tmp_path, monkeypatch):
+    running, most = [], []
     lock = threading.Lock()
-    running = []
-
-    def train(run, label, windows_ps, period_ns, converter, vbt):
-        with lock:
-            running.append(label)
-            record.append((label, list(windows_ps), period_ns, converter, vbt, len(running)))
-        time.sleep(0.05)
-        with lock:
-            running.remove(label)
-        # one code every 2.5 ps from 200 ps
-        return [(window, round((window - 200.0) / 2.5)) for window in windows_ps]
-    return train
-
-
-def test_trains_read_consecutive_windows_in_order(tmp_path, monkeypatch):
-    record = []
-    monkeypatch.setattr(loop.converter_bench, "train", fake_train(record))
-    windows = [200.0 + 2.5 * index for index in range(9)]
-    transfer = loop.converter_transfer(tmp_path, windows)
-    assert list(transfer.codes) == list(range(9))
-    assert sorted(label for label, *_rest in record) == ["tdc_sweep0", "tdc_sweep1"]
-    assert sorted(windows for _label, windows, *_rest in record) == [windows[:5], windows[5:]]
-    assert {(period, converter, vbt) for _label, _windows, period, converter, vbt, _running in record} == {
-        (loop.SWEEP_PERIOD_NS, "spice/tdc.sp", loop.SWEEP_VBT_V)}
-    assert max(running for *_rest, running in record) <= loop.SWEEP_TRAINS
-
-
-def test_train_that_drops_a_window_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop.converter_bench, "train", lambda run, label, windows, *rest: [
-        (window, 100) for window in windows[:-1]])
-    with pytest.raises(loop.BenchError):
-        loop.converter_transfer(tmp_path, [200.0, 202.5, 205.0, 207.5])
-
-
-def test_train_with_a_garbled_word_fails(tmp_path, monkeypatch):
-    def train(run, label, windows, *rest):
-        raise loop.tdc.ConverterError("ph = 9000 is not a 13-bit value")
-    monkeypatch.setattr(loop.converter_bench, "train", train)
-    with pytest.raises(loop.tdc.ConverterError):
-        loop.converter_transfer(tmp_path, [200.0, 202.5])
-
-
-# TRAIN AGAINST SINGLE WINDOWS
-
-def test_check_windows_lie_away_from_the_steps():
-    windows = [200.0 + 2.5 * index for index in range(12)]
-    codes = [80, 80, 80, 81, 88, 88, 88, 88, 89, 96, 96, 96]
-    checks = loop.check_windows(loop.ConverterTransfer(windows, codes), 3)
-    assert checks == [(202.5, 80), (215.0, 88), (225.0, 96)]
-    with pytest.raises(loop.BenchError):
-        loop.check_windows(loop.ConverterTransfer(windows[:4], codes[:4]), 3)
-
-
-def test_check_takes_every_window_read_below_a_shorter_one():
-    windows = [200.0 + 2.5 * index for index in range(12)]
-    codes = [80, 80, 80, 83, 80, 88, 88, 88, 89, 87, 96, 96]
-    checks = loop.check_windows(loop.ConverterTransfer(windows, codes), 2)
-    assert checks == [(202.5, 80), (210.0, 80), (215.0, 88), (222.5, 87)]
-
-
-def test_single_windows_run_with_merged_breakpoints_and_must_match(tmp_path, monkeypatch):
-    decks = []
 
     def fake_ngspice(run, deck, name):
-        decks.append(deck)
         window = float(re.search(r"window_ps=([0-9.]+)", deck).group(1))
-        return window_values(cnt=1.0) if window > 250 else window_values()
+        assert re.search(r"(?m)^\.param minbreak_ps=1$", deck)
+        with lock:
+            running.append(name)
+            most.append(len(running))
+        time.sleep(0.02 * (window % 3))
+        with lock:
+            running.remove(name)
+        # cnt counts two stages of 4 LSB each 104 LSB, so a 100 ps step moves the code by one cnt
+        return window_values(cnt=float(round((window - 200.0) / 100.0)))
 
     monkeypatch.setattr(loop, "ngspice", fake_ngspice)
-    loop.single_window_check(tmp_path, [(202.5, 102), (300.0, 206)])
-    assert all(re.search(r"(?m)^\.param minbreak_ps=1$", deck) for deck in decks)
+    windows = [200.0, 300.0, 400.0, 500.0, 600.0]
+    transfer = loop.converter_transfer(tmp_path, windows)
+    assert list(transfer.codes) == [102, 206, 310, 414, 518]
+    assert max(most) <= loop.SWEEP_PROCESSES
+
+
+def test_sweep_with_a_garbled_word_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "ngspice", lambda run, deck, name: window_values(
+        ph=1365.5 if "window_ps=300.00" in deck else 1365.0))
     with pytest.raises(loop.BenchError):
-        loop.single_window_check(tmp_path, [(202.5, 102), (300.0, 207)])
+        loop.converter_transfer(tmp_path, [200.0, 300.0])
 
 
 def test_window_deck_sets_no_minbreak_unless_asked():
