@@ -96,19 +96,23 @@ The logic bench closes the RTL around the behavioural plant in 19 cases: cold st
 
 ### Closed loop on transistors
 
-The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step, and releases it with a 30 ps phase error as the converter reads it. The settling run lasts 45 cycles after release. Its figures come from `signoff sim signoff/adpll.toml loop --corner tt -D loop_cycles=45` at commit 01061df, the first run with the MASH's start after reset matched to the divider:
+The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step, and releases it with a 30 ps phase error as the converter reads it. The settling run lasts 45 cycles after release. Its figures come from `signoff sim signoff/adpll.toml loop --corner tt -D loop_cycles=45` at commit 9f5c3bc, the first settling run on the repaired converter (706 FinFETs in the converter, 1,162 in the loop's blocks):
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| lock_typical: rms phase error, last 32 cycles | at most 10 ps | 3.19 ps (margin 6.8 ps) | transistors |
+| lock_typical: rms phase error, last 32 cycles | at most 10 ps | 2.44 ps (margin 7.6 ps) | transistors |
 | lock_count: divider counts against commanded moduli, first 10 cycles | 0 | 0 | transistors |
 | lock_sign: correction sign after the preset error | 1 | 1 | transistors |
 | loop_open_loop_error (own): held loop against the oscillator's deck | within ±1 fine code | -0.18 | transistors |
 | loop_saturated (own): saturated readings after release | 0 | 0 | transistors |
-| loop_held_error (own): mean error of the last two 16-cycle halves | within ±2 fine LSB | +1.75 and +0.06 | transistors |
-| agreement: model against the loop, first 25 cycles | at most 20% | 34.8% (missed), model on the converter's swept transfer | model and transistors |
+| loop_held_error (own): mean error of the last two 16-cycle halves | within ±2 fine LSB | +2.12 (missed) and +0.31 | transistors |
+| agreement: model against the loop, first 25 cycles | at most 20% | 22.1% (missed), model on the converter's transfer swept by single windows | model and transistors |
 
-The run took 3,528 CPU-seconds with 1,083 FinFETs in its blocks and 100 in kit cells. That is too long to share CI's 75 minutes, so CI runs the same bench for 14 cycles after release (`loop_cycles` in `signoff/adpll.toml`), which gives the count, the sign, the hold and the saturated readings, and `make sim` runs all 45. `lock_typical`, `loop_held_error` and `agreement` need 25 or 32 cycles, so they stay in `signoff/pending`. The loop read +33.8 ps on its first window, where the plan put FB 65.9 ps after the 300 ps target, because the converter reads a window 35.0 ps short at tt. Before the MASH's start was fixed, FB kept the reset modulus for two windows that the residue did not count, and the loop read a kick of about -72 ps that wound the integrator, which left -3.38 and +3.06 fine LSB held at commit 8c8932a. The agreement figure was recomputed from this run's files with `-D loop_reuse=build/signoff/loop45/spec/loop/tt` at commit f82af0a, which runs no transient. In that mode the bench sweeps single conversions of `tdc_window` over the windows the model visits, a quarter stage apart, and the model reads every window through that transfer and starts from the held loop's open-loop frequency. The model then gives exactly the loop's reading on 19 of the 25 cycles, but two windows that lie within a sweep step of a 7 LSB step of the transfer read 20.8 and 18.2 ps low, so the row still misses (`doc/failures.rst`). Since that commit a full settling run also runs the sweep, so `make sim` takes about 7,100 CPU-seconds. `doc/lock_tt.png` shows this run. The settling run predates the converter's wire load and flash repairs, which came with its merge at commit 3e769b8 (1,162 FinFETs in the loop's blocks). On that converter CI's 14-cycle run of commit 41f1d82 read 0 count errors, correction sign 1, an open-loop error of -0.182 fine codes and no saturated reading, in 1,667 CPU-seconds, and the converter read the 300 ps target 32.4 ps short. At ss and ff the bench runs no transistor loop and says so.
+The run took 8,693 CPU-seconds, 4,305 of them the sweep of 82 single conversions that the bench then ran for the agreement, with 1,162 FinFETs in its blocks and 100 in kit cells. That is too long to share CI's 75 minutes, so CI runs the same bench for 14 cycles after release (`loop_cycles` in `signoff/adpll.toml`), which gives the count, the sign, the hold and the saturated readings, and `make sim` runs all 45. `lock_typical`, `loop_held_error` and `agreement` need 25 or 32 cycles, so they stay in `signoff/pending`. The loop read +36.4 ps on its first window, where the plan put FB 63.4 ps after the 300 ps target, because the converter reads the 300 ps window 32.4 ps short at tt.
+
+The first of the last two halves held +2.12 fine LSB, so `loop_held_error` misses. The model, started the same way, gives +1.94 through the run's own swept transfer and +1.56 with an ideal converter. The first half still carries the slow pole's share of the step and of the preset's -0.18 codes, and the converter's staircase transfer (each stage's code jumps by 4 to 7 LSB and then creeps, `tdc_fl_missing`) adds the rest (`doc/failures.rst`). The settling run at commit 01061df, on the converter before its wire load and flash repairs, gave 3.19 ps and +1.75 and +0.06 fine LSB.
+
+The agreement comes from the run's own sweep, which converts each window that the model visits, a quarter stage apart, in its own `tdc_window` deck (82 windows). The model, reading every window through that transfer and starting from the held loop's open-loop frequency, gives the loop's reading on 16 of the first 25 cycles, and most of the 22.1% comes from cycles 7 to 10, where it reads 2 to 4 LSB low. Conversion trains of `tdc_train.sp` would cost about half as much, but they do not read the same codes. Two trains at 2.4 ns a conversion took 2,435 CPU-seconds on the same windows and read 15 of the 82 differently, by up to 4 LSB, and at 1.6 ns six of ten checked windows differed, so the sweep keeps one deck a window (`doc/failures.rst`). `doc/lock_tt.png` shows the settling run. At ss and ff the bench runs no transistor loop and says so.
 
 ### Planted faults
 
@@ -118,7 +122,7 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the
 
 | Bench | Runs in CI | CPU a run | Source |
 |---|---|---|---|
-| `loop` | tt for 14 cycles (ss and ff print a note) | 1,667 s for CI's 14-cycle run of commit 41f1d82, 3,528 s for the 45-cycle settling run at commit 01061df, and 3,582 s to recompute its agreement (3,540 s of it the 82-window converter sweep) | settling run and agreement run above |
+| `loop` | tt for 14 cycles (ss and ff print a note) | 1,667 s for CI's 14-cycle run of commit 41f1d82, 8,693 s for the 45-cycle settling run at commit 9f5c3bc (4,305 s of it the 82 single windows of its converter sweep), and 2,435 s for the two 2.4 ns conversion trains that were tried in place of that sweep and rejected | settling run and agreement run above |
 | `bands` | 3 corners × 2 temperatures | 200 to 264 s | `signoff sim` runs above |
 | `power` | tt | 549 s | `signoff sim` at commit 3e769b8 |
 | `tdc_gain` | 3 corners × 2 temperatures | 164 to 210 s | `signoff sim` at commit 2a65cb3 |
