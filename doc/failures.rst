@@ -100,7 +100,7 @@ Loop
 - **With the starts alike, the model's response still differed from the loop's by 42.7%.** The model started as the old logic and divider did, from the loop's first reading, agrees with the recorded response of commit 8c8932a within 16.7%, so the 136.7% came from the unlike starts and the converter's offset. In the run at commit 01061df both start the same way, from +33.8 ps, and the loop's readings fall faster than the model's over cycles 1 to 4 and lie above them over most of cycles 5 to 16. The converter's reading, less the waveform's FB offset with the residue taken out, moves between -47.3 and -27.3 ps from window to window (5.5 ps rms), while the model's converter has equal quarter stages and no offset. With those per-window errors added to its readings the model agrees within 19.4%, and within 10.8% with the held loop's open-loop error as well. The model needs the converter's own zone edges (the ``model`` and ``tdc_inl`` rows in ``signoff/pending``) before it can agree. Attempt 2 of 3. Runs: the settling run at commit 01061df, scratch model on its ``response.txt``.
 - **A window of the converter sweep stopped with "timestep too small".** The 322.10 ps window cut the step to 2.5e-24 s at 3.85 ns, at node ``x1.qr``, about where FB's source returns. With ``minbreak=10f`` the same deck stopped at its last point (4.32 ns, at ``xbias.vref``). With ``minbreak=1p`` it ran through, and the 319.50 ps window gave the same word with and without it, so the sweep's decks merge breakpoints within 1 ps. Runs: first agreement run at commit 3acd0c1, scratch copies of the two windows' decks.
 - **Read through the converter's own transfer, the model differed from the loop by 34.8%.** The loop bench now sweeps single conversions of the ``tdc_window`` deck at tt over the windows that the model visits with two stages to spare, 82 windows a quarter stage (2.60 ps) apart from 233.76 to 444.22 ps, three decks at a time. The model reads every window through that transfer, and starts from the held loop's open-loop frequency (-0.18 fine code) and from the first FB edge (65.86 ps after the target). The sweep shows the code held over up to seven windows and then stepping by 6 or 7 LSB, so the reading error is a sawtooth between -31.1 and -49.3 ps (5.6 ps rms) that repeats about every 18 ps of window. Over the first 25 cycles the model gives exactly the loop's reading on 19 cycles and is one LSB off on four more. On cycles 5 and 14 it is 20.8 and 18.2 ps low, and these two carry nearly all of the figure (6.7% without them). Their windows (358.5 and 379.7 ps) lie between two swept windows that straddle a 7 LSB step, the loop read the upper code, and the transfer puts the step midway, 1.3 and 0.9 ps later. The steps of the transfer must be placed to a fraction of a ps (for example by bisection between the swept windows), and the deck's window must be checked against the window at the converter's pins in the loop, before the model can agree. The sweep costs 3,540 CPU-seconds, about as much as the loop's own transient. Attempt 3 of 3. Run: ``signoff sim signoff/adpll.toml loop --corner tt -D loop_cycles=45 -D loop_reuse=build/signoff/loop45/spec/loop/tt`` at commit f82af0a, which recomputes the agreement of the settling run of commit 01061df from its presets, plan, waves and logic log (3,582 CPU-seconds).
-- **Conversion trains read up to 4 LSB off the same windows converted alone, so the sweep keeps its single windows.** The agreement sweep converts one ``tdc_window`` deck a window, 82 of them in 4,305 CPU-seconds in the settling run at commit 9f5c3bc. To cut that, the 82 windows of the run at commit 01061df were read in one train of ``tdc_train.sp`` with a conversion every 1.6 ns, as the converter bench's own sweep runs it, in 1,985 CPU-seconds. Of ten windows then converted alone, four read the same code in the train and six did not, by up to 3 LSB either way. 257.1, 400.1 and 420.8 ps read 80, 136 and 145 in the train against 83, 139 and 147 alone, each below a shorter window of the train. At 257.1 ps both read the same PH, but the train's flash gave FL = 111 and the single window's 000, so the flash probably keeps part of the previous conversion. A 12-window train at 2.4 ns read five of the six as alone, so the bench was changed to two trains at 2.4 ns, with every window that a train reads below a shorter one converted alone as a check. On the settling run's 82 windows those trains took 2,435 CPU-seconds and differed from the run's own single windows on 15, by up to 4 LSB (257.3 ps read 80 against 83 and 421.0 ps 144 against 147 once more, 278.0 ps 95 against 91, and twelve windows on a step by 1 LSB), and the check stopped the bench at 257.3 ps. The history of the previous conversion reaches further than 2.4 ns, and a train at the loop's own 4 ns would cost about as much as the single windows, so the sweep keeps one deck a window. Its decks now ask for ``minbreak_ps=1`` in the deck's own parameters, where the bench used to edit the deck's ``.options`` line, and every other caller runs the deck as before (through ``tdc_gain``'s conversion at 300 ps the log is the same line for line). Runs: a scratch 82-window train at 1.6 ns, ten single windows and a 12-window scratch train at 2.4 ns, at tt on the converter of commit 9f5c3bc, and ``signoff sim signoff/adpll.toml loop --corner tt -D loop_cycles=45 -D loop_reuse=build/signoff/loop45c/spec/loop/tt`` at commit 731132b.
+- **Conversion trains read up to 4 LSB off the same windows converted alone, so the sweep keeps its single windows.** The agreement sweep converts one ``tdc_window`` deck a window, 82 of them in 4,305 CPU-seconds in the settling run at commit 9f5c3bc. To cut that, the 82 windows of the run at commit 01061df were read in one train of ``tdc_train.sp`` with a conversion every 1.6 ns, as the converter bench's own sweep runs it, in 1,985 CPU-seconds. Of ten windows then converted alone, four read the same code in the train and six did not, by up to 3 LSB either way. 257.1, 400.1 and 420.8 ps read 80, 136 and 145 in the train against 83, 139 and 147 alone, each below a shorter window of the train. At 257.1 ps both read the same PH, but the train's flash gave FL = 111 and the single window's 000, so the flash probably keeps part of the previous conversion. A 12-window train at 2.4 ns read five of the six as alone, so the bench was changed to two trains at 2.4 ns, with every window that a train reads below a shorter one converted alone as a check. On the settling run's 82 windows those trains took 2,435 CPU-seconds and differed from the run's own single windows on 15, by up to 4 LSB (257.3 ps read 80 against 83 and 421.0 ps 144 against 147 once more, 278.0 ps 95 against 91, and twelve more by 1 LSB), and the check stopped the bench at 257.3 ps. The previous conversion probably still reaches a window 2.4 ns later, and a train at the loop's own 4 ns would cost about as much as the single windows, so the sweep keeps one deck a window. Its decks now ask for ``minbreak_ps=1`` in the deck's own parameters, where the bench used to edit the deck's ``.options`` line, and every other caller runs the deck as before (through ``tdc_gain``'s conversion at 300 ps the log is the same line for line). Runs: a scratch 82-window train at 1.6 ns, ten single windows and a 12-window scratch train at 2.4 ns, at tt on the converter of commit 9f5c3bc, and ``signoff sim signoff/adpll.toml loop --corner tt -D loop_cycles=45 -D loop_reuse=build/signoff/loop45c/spec/loop/tt`` at commit 731132b.
 - **Open: on the repaired converter the model differs from the loop by 22.1%.** In the settling run at commit 9f5c3bc the model, reading every window through the run's own sweep of single windows, gives the loop's reading on 16 of the first 25 cycles, and most of the figure comes from cycles 7 to 10, where it reads 2 to 4 LSB (5 to 10 ps) low. The agreement row was missed three times before (attempt 3 of 3 above), and this figure is the same method on the repaired converter. Run: ``signoff sim signoff/adpll.toml loop --corner tt -D loop_cycles=45`` at commit 9f5c3bc.
 - **On the repaired converter the settling run held +2.12 fine LSB over the first of its last two 16-cycle halves.** The 45-cycle run at tt gave 2.44 ps rms over the last 32 cycles, 0 count errors, correction sign 1, no saturated reading and an open-loop error of -0.18 fine codes, but a held error of +2.125 and +0.312 fine LSB against ±2. The loop read +36.4 ps on its first window, where the plan aimed at +30 ps with the 300 ps window's offset (-32.4 ps). The model, started the same way and reading every window through the run's own swept transfer, gives +1.94 and 0.00 over the same halves. With an ideal converter it gives +1.56 and -1.07, and +0.88 and -1.57 when the oscillator also runs at the deck's frequency instead of the held loop's, 0.18 codes lower. First readings of 30, 33.8 and 36.4 ps through the ideal converter all leave 1.56 to 1.63 in the first half, so the size of the step hardly matters. The first half carries the slow pole's share of the step and of the preset's 0.18 codes, about 1.6 fine LSB, and the converter's staircase adds the rest. Each stage's code jumps by 4 to 7 LSB and then creeps (the open ``tdc_fl_missing`` row), and moving FB on the first window from 52 to 63.4 ps after the target moves the model's first half between +1.06 and +1.94 as the first reading steps along the staircase. The fix is in the converter, whose samplers must close both switch halves within a few ps so that every stage reads four even quarters, and it is not done yet. The run at commit 01061df, before the converter's wire load and flash repairs, gave +1.75 and +0.06. Attempt 3 of 3. Runs: ``signoff sim signoff/adpll.toml loop --corner tt -D loop_cycles=45`` at commit 9f5c3bc (``build/signoff/loop45c``, 8,693 CPU-seconds), scratch model on its presets, plan, logic log and transfer.
 - **Open: the loop bench takes far more than the 40 CPU-minutes planned at tt.** The loop has 1,078 FinFETs in its blocks (converter 634, divider 309, oscillator 102, buffer 21, bias 12) and 100 in kit cells. A 4 ns profile of the held loop took 5,187 Newton iterations (about 4.5 a time point at the 3.5 ps largest step) at 15.3 ms each, 89% of it in matrix load, which is 21 CPU-seconds a ns. After release, when the fine bank's bits switch every cycle, the run took about 30 CPU-seconds a ns, so the 197 ns transient alone takes 90 to 100 CPU-minutes, and the bench sets CI's wall time. The bench lost its probes (about 55 ns of transient), its hold is 11.5 ns, the divider lost 32 devices, and the logic's 29 input cells became their 0.28 fF pin capacitance (58 FinFETs), but the converter's repair added 179 FinFETs and about 45% to the time per iteration. A leaner converter, or the two-run form at tt as well (which V3 of the design review rejected to keep ``lock_typical`` on transistors), would be needed to reach 40 minutes. Runs: 4 ns ``loop`` profiles with ``acct`` before and after the converter's repair, ``loop`` at tt.
