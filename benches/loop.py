@@ -54,6 +54,8 @@ SIGN_DEADBAND_LSB = 2      # a reading this small moves the code by under half a
 SWEEP_STEPS_PER_STAGE = 4
 SWEEP_MARGIN_STAGES = 2    # beyond the windows an ideal converter with the measured offset visits
 SWEEP_PROCESSES = 3
+# Trains of tdc_train.sp cost about half as much, but at 2.4 ns a conversion they read 15 of 82 windows
+# up to 4 LSB off the same windows converted alone, so every window is its own deck.
 
 BUFFER = "HB1xp67_ASAP7_75t_L"   # kit buffer from logic to block
 LOGIC_PIN_FF = 0.28              # input of the logic's kit cells (INVxp33, Liberty at tt)
@@ -215,12 +217,9 @@ def sweep_windows(visited_ps, stage_ps):
 def converter_transfer(run, windows_ps):
     """Single conversions of each window with the tdc_window deck, SWEEP_PROCESSES decks at once."""
     def convert(window_ps):
-        deck = deck_from("tdc_window.sp", {"window_ps": f"{window_ps:.2f}"})
         # Breakpoints closer than 1 ps are merged. Without it a 322.1 ps window cut the step to
         # 2.5e-24 s at 3.85 ns, and with 10 fs the same window stopped at its last point.
-        deck, found = re.subn(r"(?m)^\.options method=trap klu\s*$", ".options method=trap klu minbreak=1p", deck)
-        if found != 1:
-            raise BenchError("tdc_window.sp has no .options line for trapezoidal integration")
+        deck = deck_from("tdc_window.sp", {"window_ps": f"{window_ps:.2f}", "minbreak_ps": 1})
         return window_code(ngspice(run, deck, f"tdc_sweep_{window_ps:.2f}"))
 
     with ThreadPoolExecutor(max_workers=SWEEP_PROCESSES) as pool:

@@ -253,7 +253,7 @@ def test_transfer_keeps_the_window_order_and_runs_three_decks_at_once(tmp_path, 
 
     def fake_ngspice(run, deck, name):
         window = float(re.search(r"window_ps=([0-9.]+)", deck).group(1))
-        assert "minbreak=1p" in deck
+        assert re.search(r"(?m)^\.param minbreak_ps=1$", deck)
         with lock:
             running.append(name)
             most.append(len(running))
@@ -275,6 +275,15 @@ def test_sweep_with_a_garbled_word_fails(tmp_path, monkeypatch):
         ph=1365.5 if "window_ps=300.00" in deck else 1365.0))
     with pytest.raises(loop.BenchError):
         loop.converter_transfer(tmp_path, [200.0, 300.0])
+
+
+def test_window_deck_sets_no_minbreak_unless_asked():
+    deck = loop.deck_from("tdc_window.sp", {"window_ps": 300})
+    assert re.search(r"(?m)^\.param minbreak_ps=0$", deck)
+    assert re.search(r"(?m)^\.options method=trap klu$", deck)
+    asked = loop.deck_from("tdc_window.sp", {"window_ps": 300, "minbreak_ps": 1})
+    assert re.search(r"(?m)^\.param minbreak_ps=1$", asked)
+    assert asked.replace("minbreak_ps=1\n", "minbreak_ps=0\n", 1) == deck
 
 
 # FINISHED RUN
