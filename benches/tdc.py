@@ -138,7 +138,7 @@ def refreshed_table(run, seed, first, starts, temp_c):
                     "plant": {"stage_delay_ps": stage_ps / scale, "zone_edges_ps": list(edges / scale)}}
         records = run_scenario(scenario, run / f"tdc_table_seed{seed}_{cycles}")
         if not np.all(records["lock"][-1000:] > 0):
-            raise BenchError(f"seed {seed}: the logic was not locked over the last 1,000 of {cycles} cycles")
+            return None, f"the logic was not locked over the last 1,000 of {cycles} cycles"
         # The logic corrects by whole eighths of a fine LSB.
         tables.append([math.floor(8 * value) / 8 for value in records["final_table"]])
     settling = max(abs(a - b) for a, b in zip(*tables))
@@ -227,16 +227,24 @@ def main():
     with ThreadPoolExecutor(PROCESSES) as pool:
         tables = {seed: pool.submit(refreshed_table, run, seed, *compositions[seed][1:3], temp_c) for seed in SEEDS}
         tables = {seed: future.result() for seed, future in tables.items()}
-    worst_inl = 0.0
+    worst_inl, unlocked = 0.0, []
     for seed in SEEDS:
         _, first, starts, _ = compositions[seed]
         table, settling = tables[seed]
+        if table is None:
+            print(f"tdc: seed {seed}: {settling}, so its table and INL are not read", file=sys.stderr)
+            unlocked.append(seed)
+            continue
         corrected = tdc.inl(first, starts, table) / 4
         print(f"seed {seed} table {' '.join(f'{value:g}' for value in table)}", file=sys.stderr)
         print(f"inl_seed_coarse = {corrected:.4f}")
         print(f"table_settling_lsb = {settling:.4f}")
         worst_inl = max(worst_inl, corrected)
-    print(f"inl_coarse = {worst_inl:.4f}")
+
+    # A seed whose table was never learnt has no INL, so the worst over seeds is not printed.
+    print(f"unlocked_seeds = {len(unlocked)}")
+    if not unlocked:
+        print(f"inl_coarse = {worst_inl:.4f}")
 
     print(f"cpu_s = {cpu_seconds():.1f}")
 
