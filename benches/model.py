@@ -46,10 +46,10 @@ GRID = (np.arange(96) + 0.5) / 96
 TABLE_STEP = 1 / 8                        # table entries in 1/8 fine LSB
 RING_WINDOW_S = 500e-12
 COMPOSED_FROM_S, COMPOSED_TO_S = 120e-12, 480e-12
-# At ff the flash deck's step collapsed at xbias.vref just after SBN fell at the end of the first close, with
-# trapezoidal or Gear steps and with or without KLU. Every level and hold is read before that fall, so the
-# fall takes 100 ps instead of 20, and the deck runs on the sparse solver.
-SBN_FALL_STRETCH_S = 80e-12
+# At ff the flash deck's step collapsed at xbias.vref just after the samplers reopened at the end of the first
+# close, with trapezoidal or Gear steps and with or without KLU. Every level and hold is read before the
+# reopening, so its edges take 100 ps instead of 20, and the deck runs on the sparse solver.
+REOPEN_STRETCH_S = 80e-12
 
 
 # OSCILLATOR
@@ -110,13 +110,13 @@ def converter_stage_s(run, temp_c):
     return figure(values, "stage_ps", "tdc_window.sp") * 1e-12
 
 
-def slow_falls(points, stretch_s):
-    """A PWL of (time, value) with each falling edge stretched by stretch_s."""
+def slow_edges(points, before, after, stretch_s):
+    """A PWL of (time, value) with each step from exactly before to exactly after stretched by stretch_s."""
     stretched = [points[0]]
-    for (_, before), (time, value) in zip(points, points[1:]):
-        stretched.append((time + stretch_s, value) if value < before else (time, value))
+    for (_, earlier), (time, value) in zip(points, points[1:]):
+        stretched.append((time + stretch_s, value) if (earlier, value) == (before, after) else (time, value))
     if any(later[0] <= earlier[0] for earlier, later in zip(stretched, stretched[1:])):
-        raise BenchError("a stretched fall runs into the next point")
+        raise BenchError("a stretched edge runs into the next point")
     return stretched
 
 
@@ -135,8 +135,11 @@ def composed_zones(run, vdd):
     flat, _ = tdc.flatten(text, "tdc", seed=0, vt_sigma=0.0)
     (run / "flash.sp").write_text(tdc.flash_cut(flat)[0])
     ramp = tdc.ramp_time(nodes, vdd)
-    points, sbn, sweeps, closes, stop = tdc.flash_plan(vdd, ramp)
-    (run / "flash_stimulus.sp").write_text(tdc.flash_stimulus(points, slow_falls(sbn, SBN_FALL_STRETCH_S)))
+    _, clock = tdc.sample_clock(waves["s"][0], waves["s"][1], waves["sb"][1], vdd, ref + RING_WINDOW_S)
+    points, s_points, sb_points, sweeps, closes, stop = tdc.flash_plan(vdd, ramp, clock)
+    s_points = slow_edges(s_points, 0.0, vdd, REOPEN_STRETCH_S)
+    sb_points = slow_edges(sb_points, vdd, 0.0, REOPEN_STRETCH_S)
+    (run / "flash_stimulus.sp").write_text(tdc.flash_stimulus(points, s_points, sb_points))
     deck = deck_from("tdc_flash.sp", {"tend": f"{stop * 1e9:.4f}n"})
     if deck.count("method=trap klu ") != 1:
         raise BenchError("tdc_flash.sp has no single trapezoidal KLU options line")
