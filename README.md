@@ -83,18 +83,20 @@ The composed transfer never reads fine 0, as the real sweep does not, so some zo
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| bandwidth | 3.5 to 7 MHz | 5.70 | not measured | not measured | `model` at each corner, `signoff sim` at commit 42aa11a, on the converter's composed zones |
-| peaking | at most 2 dB | 0.73 | not measured | not measured | same |
-| jitter (tt), estimate | at most 5 ps | 1.59 ps | | | same |
-| spur | at most -30 dBc | -36.4 | not measured | not measured | same |
-| relock | at most 3 µs | 2.54 | not measured | not measured | same |
-| ramp_phase (tt) | at most 25 ps | 29.3 ps (missed) | | | same |
-| ramp_lol (tt) | 0 | 0 | | | same |
-| loop_gain | 0.9 to 1.1 | 1.011 | not measured | not measured | same |
+| bandwidth | 3.5 to 7 MHz | not measured (5.70 before) | not measured | 5.744 | `model`, `signoff sim` at commit 1b80c42 on the converter of commit 22b18a8; "before" is commit 42aa11a on the converter before it |
+| peaking | at most 2 dB | not measured (0.73 before) | not measured | 0.729 | same |
+| jitter (tt), estimate | at most 5 ps | not measured (1.59 ps before) | | | same |
+| spur | at most -30 dBc | not measured (-36.4 before) | not measured | -41.9 | same |
+| relock | at most 3 µs | not measured (2.54 before) | not measured | 1.88 | same |
+| ramp_phase (tt) | at most 25 ps | not measured (29.3 ps before, missed) | | | same |
+| ramp_lol (tt) | 0 | not measured (0 before) | | | same |
+| loop_gain | 0.9 to 1.1 | not measured (1.011 before) | not measured | 1.017 | same |
 
-Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated. The plant reads through the nominal converter's zones, composed at the corner from its free-running ring, flash levels and sampler offsets, and takes the divider delay measured at the corner (22.7 ps at tt). The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter. At tt the bias gives 1.21 ps (VBP's noise through the head into TOP), the fine-code quantization 0.86 ps, the ring stages 0.42 ps, the converter's quantization on its composed zones 0.29 ps, the table residue 0.15 ps, the head 0.11 ps, the foot 0.08 ps, the buffer 0.02 ps and the MASH residue after cancellation 0.004 ps. Each oscillator source has its own kicks and `.noise` run (`doc/model.rst`), and the oscillator reads -86.3 dBc/Hz at 1 MHz free running. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
+On the converter with the matched sampling clock (commit 22b18a8) the model's cold start locks at ff and not at tt or ss. The model bench composes the nominal converter at the corner, and at tt (25 °C) 12 of the 52 zones are never read, at ss (105 °C) 29. The fill then counts too few zones and reads the converter gain wrong, and LOCK is never asserted within 18,000 cycles. At ff every zone is read and every model row there is met, in 578 CPU-seconds. The figures marked "before" come from the same model on the converter before commit 22b18a8, where tt locked and ss and ff did not. The composition itself predicts only part of the converter's real readings (see the converter section), so some unread zones may be its own (`doc/failures.rst`).
 
-At ss the composed converter reads only two of the four fine codes in each stage (the converter's `tdc_fl_missing`), and at ff two of the four zones of each stage are only 0.2 to 0.5 ps wide. At both corners the fill then reads the converter gain wrong (56% high at ss, 26% low at ff) and leaves the table nearly empty, the loop limit-cycles, and the cold start never asserts LOCK, so no ss or ff row of the model is measured (`doc/failures.rst`). The fix is in the converter or in the fill, not in the model. Before the zones were composed, at commit 3e769b8, equal zones gave 5.86 and 5.75 MHz, 0.72 and 0.73 dB, -38.9 and -38.1 dBc, 2.12 and 1.93 µs and loop gains of 1.033 and 1.017 (ss, ff). At tt relock moved from 2.55 to 2.54 µs, the spur from -37.1 to -36.4 dBc and the ramp from 27.3 to 29.3 ps.
+Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated. The plant reads through the nominal converter's zones, composed at the corner from its free-running ring, flash levels and sampler offsets, and takes the divider delay measured at the corner (22.7 ps at tt). The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter. At tt, on the converter before commit 22b18a8 (commit 42aa11a), the bias gave 1.21 ps (VBP's noise through the head into TOP), the fine-code quantization 0.86 ps, the ring stages 0.42 ps, the converter's quantization on its composed zones 0.29 ps, the table residue 0.15 ps, the head 0.11 ps, the foot 0.08 ps, the buffer 0.02 ps and the MASH residue after cancellation 0.004 ps. Each oscillator source has its own kicks and `.noise` run (`doc/model.rst`), and the oscillator reads -86.3 dBc/Hz at 1 MHz free running. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
+
+On the converter before commit 22b18a8 the composed converter read only two of the four fine codes in each stage (the converter's `tdc_fl_missing`), and at ff two of the four zones of each stage were only 0.2 to 0.5 ps wide. At both corners the fill then read the converter gain wrong (56% high at ss, 26% low at ff) and left the table nearly empty, the loop limit-cycled, and the cold start never asserted LOCK, so no ss or ff row of the model was measured (`doc/failures.rst`). The fix is in the converter or in the fill, not in the model. Before the zones were composed, at commit 3e769b8, equal zones gave 5.86 and 5.75 MHz, 0.72 and 0.73 dB, -38.9 and -38.1 dBc, 2.12 and 1.93 µs and loop gains of 1.033 and 1.017 (ss, ff). At tt relock moved from 2.55 to 2.54 µs, the spur from -37.1 to -36.4 dBc and the ramp from 27.3 to 29.3 ps.
 
 The spur at ss and the relock at ff were missed at commit fda0fa3 (-21.0 dBc and 4.76 µs). At ss half the converter's ring period exceeds the oscillator period, so a fill sweep crosses only 48 of the 52 zones, and the fill now takes its entries and gain from the zones it crosses whole. At ff the wake's correction was cut at 256 fine codes and three band steps, which left the fine code railed, and it now reaches further and aims at mid-bank. The ramp is still missed after three attempts, at 27.3 ps on equal zones at commit 048211a and 29.3 ps on the composed zones. In lock the logic now measures one REF period with the converter every 256 cycles and scales the phase target with it, so the lock point holds in time while the converter's stage grows by 603 ppm a degree, and the learnt band steps are corrected for the fine bank's bend. The worst excursion is at the step from band 47 to 48, whose step shrinks with temperature faster than the step that sets the shared trim (`doc/failures.rst`). The relock at tt moved from 2.91 to 2.58 µs with the target tracking alone and to 2.55 µs with the bend correction.
 
@@ -141,7 +143,7 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the
 | `power` | tt | 549 s | `signoff sim` at commit 3e769b8 |
 | `tdc_gain` | 3 corners × 2 temperatures | 164 to 210 s | `signoff sim` at commit 2a65cb3 |
 | `tdc` | tt × 2 temperatures | 5,327 to 5,573 s a temperature without the composition, 33 to 34 minutes on three processes alone and about 42 in CI; 6,551 s at 105 °C with the composition and the table refresh, on two processes | `signoff sim` at commit c1db2d9, CI run of 41f1d82, `signoff sim --at temp=105` at commit 0819b40 |
-| `model` | 3 corners | 1,359 s (tt); at ss and ff the bench stops at the failed cold start, about 9 minutes of wall time in, before it prints its CPU time | `signoff sim` at commit 42aa11a |
+| `model` | 3 corners | 578 s (ff); at tt and ss the bench stops at the failed cold start, about 9 minutes of wall time in, before it prints its CPU time; 1,359 s at tt on the converter before commit 22b18a8 | `signoff sim` at commits 1b80c42 and 42aa11a |
 | `logic` | one | 216 s | `signoff sim` at commit 048211a |
 | `reset` | one | under 1 s | same |
 
