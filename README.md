@@ -58,16 +58,18 @@ The converter's own gates come from the `tdc_gain` bench (schematic, nominal dev
 
 The gain window holds OVF low at every corner, ff -40 °C included, and FB-first windows read within one fine LSB of REF-first ones everywhere. In the CI run of commit b6bce52 they read 6 and 7 LSB long at ss and ff 105 °C. Two faults lay behind that. The falling stages of the flash read fine 0 throughout, and the window opened about 3 ps later from QR than from QF (`doc/failures.rst`). The wire load alone (commit 1b0d6bb) slowed the stage at tt from 10.12 to 10.68 ps at -40 °C and from 10.68 to 11.24 ps at 105 °C, and it left the ss -40 °C count at 1022, under the 1024 that the sequencer accepts. The ring's trim capacitors were cut to 0.25 fF to give the former delays back. After node 12's selection change (commit c1db2d9) the ss and ff rows at 105 °C read the same again (`tdc_gain --corner ss,ff --at temp=105`). Since the samplers' clock was matched and the ladder replaced (commit 22b18a8), the 300 ps window reads 3 to 5 fine LSB lower than before, because the samplers hold the ring sooner after the window ends and the fine levels have moved. The runs took 220 to 250 CPU-seconds a corner and temperature.
 
-The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel ngspice processes. One 52-window transient on the nominal devices crosses half a ring period in quarter-stage steps for `tdc.fl_missing`, and one 20-window transient a seed, a reference period apart, crosses the counter's increment for `tdc.order_errors`. The figures below come from `signoff sim signoff/adpll.toml tdc --corner tt` at commit 22b18a8 (schematic, wire load on every internal net, 758 FinFETs in the converter). The -40 °C part took 41 minutes beside other workers' simulations. At 105 °C seed 5's train was stopped before it finished, so the bench printed no figures there. They were read from the other trains' outputs with the bench's own decode, and there is no CPU total.
+The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel ngspice processes. One 52-window transient on the nominal devices crosses half a ring period in quarter-stage steps for `tdc.fl_missing`, and one 20-window transient a seed, a reference period apart, crosses the counter's increment for `tdc.order_errors`. The figures below come from the clean-clone CI run of commit 3fa12f7 (schematic, wire load on every internal net, 758 FinFETs in the converter, the sampling clock and ladder of commit 22b18a8). Each temperature took about 6,900 CPU-seconds with the composition and the table refresh, and about 50 minutes of wall time beside the other benches.
 
 | Temperature | Stage delay (ps) | fl_missing (limit 0) | order_errors, seeds 1 to 5 (limit 0) | Order errors of the sweep | CPU (s) |
 |---|---|---|---|---|---|
-| -40 °C | 10.14 | 4 | 0, 1, 0, 0, 1 | 0 | 6,058 |
-| 105 °C | 10.73 | 8 | 0, 0, 0, 0, seed 5 stopped | 0 | not printed |
+| -40 °C | 10.14 | 4 | 0, 1, 0, 0, 1 | 0 | 6,948 |
+| 105 °C | 10.73 | 8 | 0, 0, 0, 0, 0 | 0 | 6,910 |
 
 With the samplers' switch halves closing together (the `tdc_sclk` cell) and the ladder's taps placed on held values, FL misses a value in 4 stages at -40 °C and 8 at 105 °C, where at commit c1db2d9 it missed one in 12 and 11. A rising stage now reads for 10.6 ps and a falling one for 9.5 ps at -40 °C, where they read for about 2.5 and 17.7 ps. The stages that still miss a value are falling ones and node 0's, which are shorter than four quarter-stage steps of the mean stage, because the ring's rising and falling delays differ and move apart with temperature (`doc/failures.rst`). At -40 °C seeds 2 and 5 each read one window lower than a shorter one, both in node 0's stage just after the counter's increment, where at commit c1db2d9 every seed read in order at both temperatures. The bench's CPU time grew by 11% at -40 °C with the 52 added devices, and a temperature still fits the bench's 60 minutes. `tdc_fl_missing` and `tdc_order` stay in `signoff/pending`.
 
 The bench also composes each seed's transfer over the lock range (120 to 480 ps). One ring deck a seed (`benches/decks/tdc_ring.sp`) runs a window from the converter's gated start past 480 ps, and one flash deck (`tdc_flash.sp`) sweeps every node of the seed's flash path in both directions for its digitizer threshold and flash levels and holds ramps with the ring deck's own closing edge for the samplers' offsets. `adpll/tdc.py` turns these into the code of any window, the 52 zone edges and the INL against the best straight line. The logic's own cold start, fill and background refresh then run in Icarus on N = 22.2 against the plant with the composed zones, and the INL is read again with the learnt table. The figures below come from `signoff sim signoff/adpll.toml tdc --corner tt --at temp=105` at commit 0819b40, on the converter before the matched sampling clock and the new ladder of commit 22b18a8 (schematic, two processes, 6,551 CPU-seconds). The composition has not yet run on the converter of commit 22b18a8. The -40 °C point has not run through signoff with the composition. A scratch run of the composition and the refresh alone at -40 °C (code of commit daf0a5b, 693 CPU-seconds) read 0.29 to 0.73 coarse steps before the table and no fine 0, and the logic did not lock on any seed's zones within 40,000 cycles.
+
+On the current converter, in the same CI run, the composition predicted 3 to 6 of each seed's 20 real readings exactly at -40 °C (worst 2 to 5 fine LSB) and 4 to 12 at 105 °C (worst 1 to 3). Its INL before the table was 0.39 to 0.73 coarse steps at -40 °C and 0.33 to 0.72 at 105 °C, and `zone_min_share` was 0 on every seed at both temperatures. The logic's cold start locked on the composed zones of seeds 3 and 4 at -40 °C (INL after the table 2.19 and 0.44 coarse steps) and of seed 4 at 105 °C (1.50), and not on the others within 40,000 cycles, so the bench printed no `inl_coarse`. The table below is from the converter before commit 22b18a8.
 
 | Seed | Real readings predicted exactly (of 20) | Worst difference (fine LSB) | INL before the table (coarse steps) | INL after 60,000 cycles (limit 0.25) | Table change from 40,000 cycles (fine LSB) | zone_min_share (at least 0.125) |
 |---|---|---|---|---|---|---|
@@ -126,28 +128,30 @@ The loop bench at tt runs every block as transistors with the logic in the loop:
 
 The run took 8,693 CPU-seconds, 4,305 of them the sweep of 82 single conversions that the bench then ran for the agreement, with 1,162 FinFETs in its blocks and 100 in kit cells. That is too long to share CI's 75 minutes, so CI runs the same bench for 14 cycles after release (`loop_cycles` in `signoff/adpll.toml`), which gives the count, the sign, the hold and the saturated readings, and `make sim` runs all 45. `lock_typical`, `loop_held_error` and `agreement` need 25 or 32 cycles, so they stay in `signoff/pending`. The loop read +36.4 ps on its first window, where the plan put FB 63.4 ps after the 300 ps target, because the converter reads the 300 ps window 32.4 ps short at tt.
 
+The converter has changed since that run (commit 22b18a8, 758 FinFETs, 1,202 in the loop's blocks). In the clean-clone CI run of commit 3fa12f7 the 14-cycle run on it read count 0, sign 1, an open-loop error of -0.181 fine codes and no saturated reading, in 1,803 CPU-seconds. No settling run has been made on that converter yet.
+
 The first of the last two halves held +2.12 fine LSB, so `loop_held_error` misses. The model, started the same way, gives +1.94 through the run's own swept transfer and +1.56 with an ideal converter. The first half still carries the slow pole's share of the step and of the preset's -0.18 codes, and the converter's staircase transfer (each stage's code jumps by 4 to 7 LSB and then creeps, `tdc_fl_missing`) adds the rest (`doc/failures.rst`). The settling run at commit 01061df, on the converter before its wire load and flash repairs, gave 3.19 ps and +1.75 and +0.06 fine LSB.
 
 The agreement comes from the run's own sweep, which converts each window that the model visits, a quarter stage apart, in its own `tdc_window` deck (82 windows). The model, reading every window through that transfer and starting from the held loop's open-loop frequency, gives the loop's reading on 16 of the first 25 cycles, and most of the 22.1% comes from cycles 7 to 10, where it reads 2 to 4 LSB low. Conversion trains of `tdc_train.sp` would cost about half as much, but they do not read the same codes. Two trains at 2.4 ns a conversion took 2,435 CPU-seconds on the same windows and read 15 of the 82 differently, by up to 4 LSB, and at 1.6 ns six of ten checked windows differed, so the sweep keeps one deck a window (`doc/failures.rst`). `doc/lock_tt.png` shows the settling run. At ss and ff the bench runs no transistor loop and says so.
 
 ### Planted faults
 
-Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the clean-clone CI run of commit 41f1d82 all three were caught. `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` at all six corner and temperature points, down to -650% at ss -40 °C. `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed 5 checks of `logic_bench`. `fine_msb_double` (the fine bank's top bit at twice its width) moved the model's bandwidth to between 2.26 and 2.63 MHz at all three corners, under the 3.5 MHz limit.
+Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the clean-clone CI run of commit 41f1d82 all three were caught. In the run of commit 3fa12f7 `band_bit_weight` and `fill_phase_sign` were caught again, and `fine_msb_double` could not be judged, because its row, `bandwidth`, fails without it at tt and ss on the current converter (it stays in `signoff/pending`). `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` at all six corner and temperature points, down to -650% at ss -40 °C. `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed 5 checks of `logic_bench`. `fine_msb_double` (the fine bank's top bit at twice its width) moved the model's bandwidth to between 2.26 and 2.63 MHz at all three corners, under the 3.5 MHz limit.
 
 ### CPU time of each bench
 
 | Bench | Runs in CI | CPU a run | Source |
 |---|---|---|---|
-| `loop` | tt for 14 cycles (ss and ff print a note) | 1,667 s for CI's 14-cycle run of commit 41f1d82, 8,693 s for the 45-cycle settling run at commit 9f5c3bc (4,305 s of it the 82 single windows of its converter sweep), and 2,435 s for the two 2.4 ns conversion trains that were tried in place of that sweep and rejected | settling run and agreement run above |
-| `bands` | 3 corners × 2 temperatures | 200 to 264 s | `signoff sim` runs above |
-| `power` | tt | 549 s | `signoff sim` at commit 3e769b8 |
-| `tdc_gain` | 3 corners × 2 temperatures | 164 to 210 s | `signoff sim` at commit 2a65cb3 |
-| `tdc` | tt × 2 temperatures | 5,327 to 5,573 s a temperature without the composition, 33 to 34 minutes on three processes alone and about 42 in CI; 6,551 s at 105 °C with the composition and the table refresh, on two processes | `signoff sim` at commit c1db2d9, CI run of 41f1d82, `signoff sim --at temp=105` at commit 0819b40 |
-| `model` | 3 corners | 578 s (ff); at tt and ss the bench stops at the failed cold start, about 9 minutes of wall time in, before it prints its CPU time; 1,359 s at tt on the converter before commit 22b18a8 | `signoff sim` at commits 1b80c42 and 42aa11a |
-| `logic` | one | 216 s | `signoff sim` at commit 048211a |
+| `loop` | tt for 14 cycles (ss and ff print a note) | 1,803 s for CI's 14-cycle run; 8,693 s for the 45-cycle settling run at commit 9f5c3bc (4,305 s of it the 82 single windows of its converter sweep), and 2,435 s for the two 2.4 ns conversion trains that were tried in place of that sweep and rejected | CI run of 3fa12f7, settling and agreement runs above |
+| `bands` | 3 corners × 2 temperatures | 159 to 196 s | CI run of 3fa12f7 |
+| `power` | tt | 609 s | same |
+| `tdc_gain` | 3 corners × 2 temperatures | 230 to 250 s | same |
+| `tdc` | tt × 2 temperatures | 6,910 and 6,948 s a temperature with the composition and the table refresh, about 50 minutes of wall time in CI | same |
+| `model` | 3 corners | 719 s (ff); at tt and ss the bench stops at the failed cold start, about 9 minutes of wall time in, before it prints its CPU time; 1,359 s at tt on the converter before commit 22b18a8 | same, and `signoff sim` at commit 42aa11a |
+| `logic` | one | 252 s | same |
 | `reset` | one | under 1 s | same |
 
-The clean-clone CI run of commit 41f1d82 took 3,757 s (63 minutes) on 8 cores with an empty HOME, and ended with `SIGNOFF OPEN`. The specification's rows took 2,711 s, most of it the converter bench's six trains, and the planted faults 858 s after them.
+The clean-clone CI run of commit 3fa12f7 took 4,373 s (73 minutes) on 8 cores with an empty HOME, and ended with `SIGNOFF OPEN`. The specification's rows took 3,011 s, most of it the converter bench's trains, compositions and table refreshes, and the planted faults 1,179 s after them. Its 25 failing items are exactly the 25 rows with a colon in `signoff/pending`. The run is within the 75 minutes by only 2 minutes, because the converter bench grew by about 1,400 CPU-seconds a temperature.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
