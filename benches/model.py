@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from adpll import tdc  # noqa: E402
+from adpll import measure, tdc  # noqa: E402
 from adpll.model import divider, netlist, noise, oscillator, scenarios, sensitivity, zones  # noqa: E402
 from adpll.model.divider import DividerError  # noqa: E402
 from adpll.model.linear import NOMINAL, Loop, LoopError  # noqa: E402
@@ -127,7 +127,7 @@ def composed_zones(run, vdd):
         raise BenchError("tdc_ring.sp has no single wrdata of ring.txt")
     deck = deck.replace("wrdata ring.txt ", "wrdata ring.txt v(ref) v(fb) ")
     run_deck(run, deck, "tdc_ring")
-    waves = zones.read_waves(run / "ring.txt", zones.RING_COLUMNS)
+    waves = measure.read_wrdata(run / "ring.txt", zones.RING_COLUMNS)
     ref, _, close = zones.ring_timing(waves, vdd, RING_WINDOW_S)
     nodes = zones.ring_nodes(waves, ref)
 
@@ -144,7 +144,7 @@ def composed_zones(run, vdd):
     if deck.count("method=trap klu ") != 1:
         raise BenchError("tdc_flash.sp has no single trapezoidal KLU options line")
     run_deck(run, deck.replace("method=trap klu ", "method=trap "), "tdc_flash")
-    levels, offsets = tdc.read_flash(zones.read_waves(run / "flash.txt", tdc.FLASH_COLUMNS), sweeps, closes, vdd, ramp)
+    levels, offsets = tdc.read_flash(measure.read_wrdata(run / "flash.txt", tdc.FLASH_COLUMNS), sweeps, closes, vdd, ramp)
 
     composition = tdc.Composition(nodes, close, levels, offsets)
     first, starts = tdc.code_starts(tdc.transfer(composition.code, COMPOSED_FROM_S, COMPOSED_TO_S))
@@ -434,7 +434,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ConverterError, ZoneError, DividerError, NetlistError, OscillatorError, SensitivityError, NoiseError, LoopError, SpurError, ScenarioError,
+    except (BenchError, ConverterError, measure.MeasureError, ZoneError, DividerError, NetlistError, OscillatorError, SensitivityError, NoiseError, LoopError, SpurError, ScenarioError,
             RuntimeError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from adpll import measure
 from adpll.model import noise, plant, zones
 from adpll.model.zones import ZoneError
 
@@ -21,7 +22,7 @@ def ring_file(path, ref=1.5e-9, window=500e-12, close=40e-12, rows=2000):
 def test_ring_timing_reads_ref_fb_and_the_close(tmp_path):
     path = tmp_path / "ring.txt"
     ring_file(path)
-    waves = zones.read_waves(path, zones.RING_COLUMNS)
+    waves = measure.read_wrdata(path, zones.RING_COLUMNS)
     ref, fb, close = zones.ring_timing(waves, VDD, 500e-12)
     step = 2.3e-9 / 1999
     assert ref == pytest.approx(1.5e-9, abs=step)
@@ -35,21 +36,21 @@ def test_a_window_unlike_the_deck_fails(tmp_path):
     path = tmp_path / "ring.txt"
     ring_file(path, window=300e-12)
     with pytest.raises(ZoneError):
-        zones.ring_timing(zones.read_waves(path, zones.RING_COLUMNS), VDD, 500e-12)
+        zones.ring_timing(measure.read_wrdata(path, zones.RING_COLUMNS), VDD, 500e-12)
 
 
 def test_samplers_that_never_close_fail(tmp_path):
     path = tmp_path / "ring.txt"
     ring_file(path, close=1e-9)
     with pytest.raises(ZoneError):
-        zones.ring_timing(zones.read_waves(path, zones.RING_COLUMNS), VDD, 500e-12)
+        zones.ring_timing(measure.read_wrdata(path, zones.RING_COLUMNS), VDD, 500e-12)
 
 
 def test_garbled_ring_file_fails(tmp_path):
     path = tmp_path / "ring.txt"
     np.savetxt(path, np.ones((200, 10)))
-    with pytest.raises(ZoneError):
-        zones.read_waves(path, zones.RING_COLUMNS)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, zones.RING_COLUMNS)
 
 
 def test_zone_edges_average_each_zone_over_its_visits():

@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import numpy as np
 
 from .oscillator import rising_crossings
@@ -11,17 +9,6 @@ RING_COLUMNS = ["ref", "fb"] + [f"n{k}" for k in range(STAGES)] + ["s", "sb", "h
 
 class ZoneError(ValueError):
     pass
-
-
-def read_waves(path, names):
-    """Each named vector of a wrdata file as (times, values) lists."""
-    try:
-        data = np.loadtxt(Path(path))
-    except (OSError, ValueError) as error:
-        raise ZoneError(f"cannot read {path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != 2 * len(names) or len(data) < 100 or not np.all(np.isfinite(data)):
-        raise ZoneError(f"{path} is empty or garbled")
-    return {name: (data[:, 2 * index].tolist(), data[:, 2 * index + 1].tolist()) for index, name in enumerate(names)}
 
 
 def falling_crossings(times, values, level):
