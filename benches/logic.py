@@ -54,9 +54,13 @@ def plant_setup(options):
         edges, _ = plant.slow_stage_edges(stage, int(stage_index), float(factor))
     if "zone_spread" in options:
         edges = plant.random_zone_edges(stage, float(options.pop("zone_spread")), int(options.pop("zone_seed")))
+    if {"zone_widths", "empty_zones"} & set(options):
+        widths = {int(zone): float(width) for zone, width in options.pop("zone_widths", [])}
+        widths |= {int(zone): 0.0 for zone in options.pop("empty_zones", [])}
+        edges = plant.set_zone_edges(stage, widths)
     arguments["zone_edges_ps"] = edges
     temperature = [(cycle * CYCLE_S, temp) for cycle, temp in options.pop("temperature", [])]
-    for name in ("jitter_ps", "window_noise_ps", "seed"):
+    for name in ("jitter_ps", "window_noise_ps", "seed", "gain_window_error"):
         if name in options:
             arguments[name] = options.pop(name)
     if options:
@@ -121,8 +125,23 @@ def calibration_checks(records, result, case, frequency, edges, stage):
                 checks.worst_difference(records["final_step_down"][:count], down))
     result("band_steps", worst <= STEP_LIMIT_CODES, worst)
 
-    table_error = checks.worst_difference(records["final_fill_table"], plant.zone_inl(edges, stage))
+    table_error = fill_table_error(records, edges, stage)
     result("table", table_error <= float(case.get("table_limit", 0.25)) + ROUNDING, table_error)
+
+
+def fill_table_error(records, edges, stage):
+    """Worst entry that the last fill wrote against the plant's INL, both taken from their mean over those zones.
+
+    Where a sweep is shorter than half the ring period the fill writes an arc of zones and leaves the
+    rest, and a constant over the arc only moves the lock point.
+    """
+    start, count = int(records["final_fill_arc_start"]), int(records["final_fill_arc_zones"])
+    if not 0 < count <= plant.ZONES:
+        raise ValueError(f"the last fill wrote {count} entries")
+    written = [(start + rank) % plant.ZONES for rank in range(count)]
+    table = np.asarray(records["final_fill_table"], dtype=float)[written]
+    expected = np.asarray(plant.zone_inl(edges, stage))[written]
+    return checks.worst_difference(table - table.mean(), expected - expected.mean())
 
 
 def cold_start(records, result, case, frequency, edges, stage):
@@ -202,7 +221,7 @@ def retune(records, result, case, edges, stage):
     result("refresh_fill", bool(np.any(records["state"][at:stop] == FILL)), float(np.sum(records["state"][at:stop] == FILL)))
     if relock is not None:
         locked_checks(records, result, cycles - 1000, cycles, "after_")
-    table_error = checks.worst_difference(records["final_fill_table"], plant.zone_inl(edges, stage))
+    table_error = fill_table_error(records, edges, stage)
     result("table", table_error <= 0.25 + ROUNDING, table_error)
     result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
 

@@ -152,7 +152,7 @@ module sequencer #(
   );
 
   // TABLE FILL
-  logic        fill_start, fill_busy, fill_done;
+  logic        fill_start, fill_busy, fill_done, fill_gain_fail;
   logic [15:0] fill_gain;
 
   subzone_fill fill (
@@ -161,6 +161,7 @@ module sequencer #(
     .start     (fill_start),
     .busy      (fill_busy),
     .done      (fill_done),
+    .gain_fail (fill_gain_fail),
     .valid     (valid && run),
     .code      (code),
     .zone      (zone),
@@ -505,8 +506,13 @@ module sequencer #(
           end
         end
 
+        // A fill whose gain disagrees with the window's opens the loop with the codes held.
         FILL:
-          if (fill_done) begin
+          if (fill_done && fill_gain_fail) begin
+            fail_cause[1] <= 1'b1;
+            hold          <= 1'b1;
+            state         <= FAIL;
+          end else if (fill_done) begin
             // The fill's gain gives the window that the gains of every channel follow.
             window_sum <= fill_window;
             first_only <= 1'b0;

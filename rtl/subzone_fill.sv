@@ -7,6 +7,7 @@ module subzone_fill #(
   input  logic               start,
   output logic               busy,
   output logic               done,
+  output logic               gain_fail,  // with done: the fill's gain and the window's differ by over 5%
   input  logic               valid,      // converter word of a closed-loop REF edge this cycle
   input  logic signed [12:0] code,
   input  logic [5:0]         zone,
@@ -22,19 +23,21 @@ module subzone_fill #(
 );
 
   localparam int ZONES = 52;
+  localparam int GUARD = 2;          // codes left out at each end of a sweep
+  localparam int SLOTS = 8;
 
-  typedef enum logic [3:0] {
-    IDLE, RECIPROCAL, WAIT_SWEEP, REFERENCE, ACCUMULATE, PREFIX, ENTRY, ENTRY_SUM, ENTRY_START, ENTRY_DIVIDE, GAIN,
-    GAIN_DIVIDE, FINISH
+  typedef enum logic [4:0] {
+    IDLE, RECIPROCAL, WAIT_SWEEP, REFERENCE, ACCUMULATE, AVERAGE, ARC, SUM, SCALE, SCALE_DIVIDE, OFFSET,
+    OFFSET_DIVIDE, ENTRY, GAIN, GAIN_DIVIDE, FINISH
   } state_t;
 
   state_t state;
 
   // DIVIDER
   logic        divide_start, divide_busy, divide_done;
-  logic [47:0] dividend, divisor, quotient;
+  logic [63:0] dividend, divisor, quotient;
 
-  divider #(.WIDTH(48)) divide (
+  divider #(.WIDTH(64)) divide (
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (divide_start),
@@ -61,96 +64,178 @@ module subzone_fill #(
   assign deviation = $signed({2'b00, fine_delay, 10'd0}) - $signed({2'b00, mean});
   assign weight    = 28'($signed({8'd0, gain}) + (loop_step >>> 10));
 
-  // CODE WINDOW
-  // Only codes in [window_low, window_low + 52) count, so every zone is crossed exactly once a sweep
-  // and the rest of the oscillator period beyond half a ring period drops out.
-  logic signed [12:0] code_low, code_high, window_low;
-  logic               in_window;
+  // SWEEP IN THE UNWRAPPED CODE
+  // On N + f the FB edge gains f of a period every cycle, so the code falls along a sweep. The sweep
+  // runs from one carry to the next, and its place is the negated code, which rises. Codes are
+  // never folded into zones before a sweep is cut, so a sweep that crosses the zone boundary is
+  // still one run.
+  logic signed [13:0] place, first_place, reach, previous_place, commit_place;
+  logic               started, previous_ok;
+  logic [2:0]         sweep_count;
+  logic [5:0]         commit_zone;
+  logic signed [31:0] tau, tau_next;           // loop-corrected time since the sweep's first reading
+  logic               sweep_start, reading;
 
-  assign in_window = valid && !saturated && !carry && code >= window_low && code < window_low + 13'sd52;
+  assign place       = -$signed({code[12], code});
+  assign sweep_start = valid && carry && (state == REFERENCE || state == ACCUMULATE);
+  assign reading     = valid && !carry && !saturated && started;
+  assign tau_next    = tau + 32'(weight);
 
-  // ACCUMULATORS
-  // Each step is shared equally between the zones of the readings at its two ends. The loop's own
-  // dither moves a reading back and forth across a zone edge, and a step booked whole to the later
-  // reading would move time from one zone to the other on every swing.
-  logic signed [27:0] widths [ZONES];
+  // CODE WIDTHS
+  // Each step is shared equally between the codes of the readings at its two ends, because the
+  // loop's own dither moves a reading back and forth across an edge. A code's time is kept in a slot
+  // until the sweep is GUARD codes past it and then added to its zone. The first GUARD codes of a
+  // sweep and the codes within GUARD of its end are crossed only in part and are left out. A code
+  // inside the run that never occurs adds a visit of zero width.
+  logic signed [27:0] slot [SLOTS];
   logic signed [27:0] half;
-  logic [5:0]         zone_before;
-  logic               before_in_window;
+  logic               committing;
+  logic [2:0]         commit_slot;
 
-  assign half = weight >>> 1;
+  assign half        = weight >>> 1;
+  assign committing  = state == ACCUMULATE && started && reach >= commit_place + 14'sd2;
+  assign commit_slot = commit_place[2:0];
 
-  logic signed [33:0] total, prefix;
-  logic signed [39:0] prefix_sum;
-  logic [2:0]         sweep;
-  logic [5:0]         step, zone_at;
-  logic [12:0]        zone_base;               // window_low mod 52, reduced a step a cycle
-
-  // VISITED ZONES
-  // Where half a ring period is longer than the oscillator period (the converter at ss), one sweep
-  // crosses only part of the window. Only zones crossed whole count, that is zones visited with both
-  // neighbours visited, and the others keep their entries. A zone is visited when its time exceeds
-  // 1/256 of the total, about a fifth of a mean zone.
-  logic [5:0]         zone_before_at, zone_after_at;
-  logic               counted;
-  logic [5:0]         zones, rank;             // zones counted, and counted zones passed in the entry walk
-  logic signed [33:0] counted_total;
-
-  function automatic logic visited(input logic signed [27:0] width, input logic signed [33:0] sum);
-    return 34'(width) > (sum >>> 8);
+  function automatic logic kept(input logic signed [13:0] at, input logic signed [13:0] low, input logic now);
+    return at >= low && at < low + 14'(SLOTS) && !(now && at == low);
   endfunction
 
-  assign zone_before_at = zone_at == 6'd0 ? 6'(ZONES - 1) : zone_at - 6'd1;
-  assign zone_after_at  = zone_at == 6'(ZONES - 1) ? 6'd0 : zone_at + 6'd1;
-  assign counted        = visited(widths[zone_before_at], total) && visited(widths[zone_at], total)
-                       && visited(widths[zone_after_at], total);
+  // ZONE WIDTHS
+  // Time summed over the code visits of each zone, then divided by the visits.
+  logic signed [31:0] widths [ZONES];
+  logic [3:0]         visits [ZONES];
+  logic [ZONES-1:0]   covered;
 
-  // ENTRY
-  // Over the C counted zones, with j the rank of a zone among them and sums over counted zones only:
-  // entry_j = 8 (j + 1) - 4 C - (4 C (2 prefix_j + width_j) - 8 sum of prefixes) / total.
-  // With every zone counted this is 8 (i - 25) - (416 prefix_i + 208 width_i - 8 sum of prefixes) / total.
-  logic signed [47:0] numerator, partial;     // registered
-  logic signed [15:0] ideal, value;
+  function automatic logic [16:0] reciprocal(input logic [3:0] count);   // 2^16 / count
+    case (count)
+      4'd1:    return 17'd65536;
+      4'd2:    return 17'd32768;
+      4'd3:    return 17'd21845;
+      4'd4:    return 17'd16384;
+      4'd5:    return 17'd13107;
+      4'd6:    return 17'd10923;
+      4'd7:    return 17'd9362;
+      4'd8:    return 17'd8192;
+      4'd9:    return 17'd7282;
+      4'd10:   return 17'd6554;
+      4'd11:   return 17'd5958;
+      4'd12:   return 17'd5461;
+      4'd13:   return 17'd5041;
+      4'd14:   return 17'd4681;
+      4'd15:   return 17'd4369;
+      default: return 17'd0;
+    endcase
+  endfunction
 
-  assign ideal = 16'(32'sd8 * ($signed({26'd0, rank}) + 32'sd1) - 32'sd4 * $signed({26'd0, zones}));
-  assign value = numerator[47] ? ideal + 16'(quotient) : ideal - 16'(quotient);
+  // GAIN BY LEAST SQUARES
+  // The slope of the negated code against the loop-corrected time, over whole sweeps, each with its
+  // own intercept. x is in 1/16 fine LSB at the present gain, y in codes from the sweep's first.
+  // Both sums carry a factor of the sweep's reading count, which only weights the sweeps.
+  logic signed [14:0] x;
+  logic signed [13:0] y;
+  logic [11:0]        count_n, latched_n;
+  logic signed [25:0] sum_x, latched_x;
+  logic signed [23:0] sum_y, latched_y;
+  logic signed [39:0] sum_xx, latched_xx;
+  logic signed [39:0] sum_xy, latched_xy;
+  logic               latched;
+  logic signed [63:0] total_xx, total_xy;
+  logic signed [51:0] scaled_xx, scaled_xy;
+  logic signed [39:0] x_wide, y_wide;
+  logic signed [63:0] n_wide, latched_x_wide, latched_y_wide;
+
+  assign x              = 15'(tau_next >>> 18);
+  assign y              = place - first_place;
+  assign x_wide         = x;
+  assign y_wide         = y;
+  assign n_wide         = $signed({52'd0, latched_n});
+  assign latched_x_wide = latched_x;
+  assign latched_y_wide = latched_y;
+  assign scaled_xx = 52'(total_xx >>> 12);
+  assign scaled_xy = 52'(total_xy >>> 12);
+
+  // ENTRIES
+  // Over the L zones of the arc from its first zone, with j the rank and c_j = prefix_j + width_j / 2:
+  // entry_j = 8 (j + 1/2) - 8 S c_j, less its mean over the arc, in 1/8 fine LSB with 8 more fraction
+  // bits. S is fine LSB per unit of time times 2^40: 52 / (sum of widths) where every zone was
+  // swept, else 2^-22, the present gain from the window. The least-squares slope is not used there,
+  // because over a sweep of about half a ring period it carries the INL's own slope (up to 2% on
+  // zones spread by 20%), which the window's 16 reference periods do not. Zones off the arc keep
+  // their entries.
+  logic [5:0]         walk, rank, arc_start, arc_zones;
+  logic               full, found;
+  logic signed [33:0] prefix, centre, total;
+  logic signed [39:0] centre_sum;
+  logic [63:0]        scale;
+  logic signed [31:0] offset;
+  logic signed [31:0] raw, value;
+  logic signed [63:0] scale_product;
+  logic [5:0]         walk_before;
+
+  assign walk_before   = walk == 6'd0 ? 6'(ZONES - 1) : walk - 6'd1;
+  assign centre        = prefix + 34'(widths[walk] >>> 1);
+  assign scale_product = $signed({13'd0, scale[50:0]}) * 64'(centre);
+  assign raw           = $signed({15'd0, rank, 3'b100, 8'd0}) - 32'(scale_product >>> 29);
+  assign value         = raw + offset + 32'sd128;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state        <= IDLE;
-      busy         <= 1'b0;
-      done         <= 1'b0;
-      write        <= 1'b0;
-      index        <= '0;
-      entry        <= '0;
-      gain_out     <= '0;
-      divide_start <= 1'b0;
-      dividend     <= '0;
-      divisor      <= '0;
-      fine_delay   <= '0;
-      fine_used    <= '0;
-      per_code     <= '0;
-      fine_sum     <= '0;
-      mean         <= '0;
-      code_low     <= '0;
-      code_high    <= '0;
-      window_low   <= '0;
-      total        <= '0;
-      prefix       <= '0;
-      prefix_sum   <= '0;
-      sweep        <= '0;
-      step         <= '0;
-      zone_at      <= '0;
-      zone_base    <= '0;
-      loop_step    <= '0;
-      numerator    <= '0;
-      partial      <= '0;
-      zones        <= '0;
-      rank         <= '0;
-      counted_total <= '0;
-      zone_before      <= '0;
-      before_in_window <= 1'b0;
-      for (int k = 0; k < ZONES; k++) widths[k] <= '0;
+      state          <= IDLE;
+      busy           <= 1'b0;
+      done           <= 1'b0;
+      gain_fail      <= 1'b0;
+      write          <= 1'b0;
+      index          <= '0;
+      entry          <= '0;
+      gain_out       <= '0;
+      divide_start   <= 1'b0;
+      dividend       <= '0;
+      divisor        <= '0;
+      fine_delay     <= '0;
+      fine_used      <= '0;
+      per_code       <= '0;
+      fine_sum       <= '0;
+      mean           <= '0;
+      loop_step      <= '0;
+      first_place    <= '0;
+      reach          <= '0;
+      previous_place <= '0;
+      commit_place   <= '0;
+      commit_zone    <= '0;
+      started        <= 1'b0;
+      previous_ok    <= 1'b0;
+      tau            <= '0;
+      count_n        <= '0;
+      sum_x          <= '0;
+      sum_y          <= '0;
+      sum_xx         <= '0;
+      sum_xy         <= '0;
+      latched        <= 1'b0;
+      latched_n      <= '0;
+      latched_x      <= '0;
+      latched_y      <= '0;
+      latched_xx     <= '0;
+      latched_xy     <= '0;
+      total_xx       <= '0;
+      total_xy       <= '0;
+      sweep_count    <= '0;
+      covered        <= '0;
+      walk           <= '0;
+      rank           <= '0;
+      arc_start      <= '0;
+      arc_zones      <= '0;
+      full           <= 1'b0;
+      found          <= 1'b0;
+      prefix         <= '0;
+      total          <= '0;
+      centre_sum     <= '0;
+      scale          <= '0;
+      offset         <= '0;
+      for (int k = 0; k < SLOTS; k++) slot[k] <= '0;
+      for (int k = 0; k < ZONES; k++) begin
+        widths[k] <= '0;
+        visits[k] <= '0;
+      end
     end else begin
       done         <= 1'b0;
       write        <= 1'b0;
@@ -158,53 +243,113 @@ module subzone_fill #(
       fine_delay   <= fine;
       fine_used    <= fine_delay;
       loop_step    <= $signed({1'b0, per_code}) * deviation;
-      if (zone_base >= 13'(ZONES)) zone_base <= zone_base - 13'(ZONES);
-      if (valid) begin
-        zone_before      <= zone;
-        before_in_window <= in_window;
+
+      // SWEEP TRACKING
+      if (sweep_start) begin
+        tau            <= '0;
+        first_place    <= place;
+        reach          <= place;
+        previous_place <= place;
+        commit_place   <= place + 14'(GUARD);
+        commit_zone    <= zone >= 6'(GUARD) ? zone - 6'(GUARD) : zone + 6'(ZONES - GUARD);
+        started        <= !saturated;
+        previous_ok    <= !saturated;
+        count_n        <= '0;
+        sum_x          <= '0;
+        sum_y          <= '0;
+        sum_xx         <= '0;
+        sum_xy         <= '0;
+        for (int k = 0; k < SLOTS; k++) slot[k] <= '0;
+      end else if (valid && started) begin
+        tau <= tau_next;
+        if (reading) begin
+          if (place > reach) reach <= place;
+          previous_place <= place;
+          previous_ok    <= 1'b1;
+          count_n <= count_n + 12'd1;
+          sum_x   <= sum_x + 26'(x);
+          sum_y   <= sum_y + 24'(y);
+          sum_xx  <= sum_xx + x_wide * x_wide;
+          sum_xy  <= sum_xy + x_wide * y_wide;
+        end else
+          previous_ok <= 1'b0;
+        for (int k = 0; k < SLOTS; k++) begin : credit
+          logic signed [27:0] added;
+          added = '0;
+          if (reading && previous_ok && previous_place == place) begin
+            if (place[2:0] == 3'(k) && kept(place, commit_place, committing)) added = weight;
+          end else if (reading) begin
+            if (place[2:0] == 3'(k) && kept(place, commit_place, committing)) added = added + half;
+            if (previous_ok && previous_place[2:0] == 3'(k) && kept(previous_place, commit_place, committing))
+              added = added + half;
+          end
+          if (committing && commit_slot == 3'(k)) slot[k] <= '0;
+          else                                    slot[k] <= slot[k] + added;
+        end
+      end
+
+      if (committing) begin
+        if (visits[commit_zone] != 4'd15) begin
+          widths[commit_zone] <= widths[commit_zone] + 32'(slot[commit_slot]);
+          visits[commit_zone] <= visits[commit_zone] + 4'd1;
+        end
+        commit_place <= commit_place + 14'sd1;
+        commit_zone  <= commit_zone == 6'd0 ? 6'(ZONES - 1) : commit_zone - 6'd1;
+      end
+
+      // SWEEP SUMS FOR THE GAIN
+      if (sweep_start && state == ACCUMULATE && started) begin
+        latched    <= 1'b1;
+        latched_n  <= count_n;
+        latched_x  <= sum_x;
+        latched_y  <= sum_y;
+        latched_xx <= sum_xx;
+        latched_xy <= sum_xy;
+      end else if (latched) begin
+        latched  <= 1'b0;
+        total_xx <= total_xx + n_wide * 64'(latched_xx) - latched_x_wide * latched_x_wide;
+        total_xy <= total_xy + n_wide * 64'(latched_xy) - latched_x_wide * latched_y_wide;
       end
 
       case (state)
         IDLE:
           if (start) begin
             busy         <= 1'b1;
-            dividend     <= 48'd1 << 32;
-            divisor      <= 48'(norm == '0 ? 16'd1 : norm);
+            dividend     <= 64'd1 << 32;
+            divisor      <= 64'(norm == '0 ? 16'd1 : norm);
             divide_start <= 1'b1;
             state        <= RECIPROCAL;
           end
 
         RECIPROCAL:
           if (divide_done) begin
-            per_code <= quotient > 48'h1FFFFF ? 21'h1FFFFF : 21'(quotient);
+            per_code <= quotient > 64'h1FFFFF ? 21'h1FFFFF : 21'(quotient);
             state    <= WAIT_SWEEP;
           end
 
         WAIT_SWEEP:
           if (valid && carry) begin
-            fine_sum  <= '0;
-            code_low  <= 13'sd4095;
-            code_high <= -13'sd4095;
-            state     <= REFERENCE;
+            fine_sum <= '0;
+            state    <= REFERENCE;
           end
 
         // REFERENCE SWEEP
+        // It sets the mean fine code that the first accumulated sweep refers to.
         REFERENCE:
           if (valid) begin
             if (carry) begin
-              mean       <= fine_sum + 18'(fine_used);
-              fine_sum   <= '0;
-              window_low <= 13'((14'(code_low) + 14'(code_high)) >>> 1) - 13'sd26;
-              zone_base  <= 13'((14'(code_low) + 14'(code_high)) >>> 1) - 13'sd26;
-              sweep      <= '0;
-              total      <= '0;
-              for (int k = 0; k < ZONES; k++) widths[k] <= '0;
-              state      <= ACCUMULATE;
-            end else begin
+              mean        <= fine_sum + 18'(fine_used);
+              fine_sum    <= '0;
+              sweep_count <= '0;
+              total_xx    <= '0;
+              total_xy    <= '0;
+              for (int k = 0; k < ZONES; k++) begin
+                widths[k] <= '0;
+                visits[k] <= '0;
+              end
+              state       <= ACCUMULATE;
+            end else
               fine_sum <= fine_sum + 18'(fine_used);
-              if (!saturated && code < code_low)  code_low  <= code;
-              if (!saturated && code > code_high) code_high <= code;
-            end
           end
 
         // ACCUMULATED SWEEPS
@@ -212,109 +357,138 @@ module subzone_fill #(
         ACCUMULATE:
           if (valid) begin
             if (carry) begin
-              mean     <= fine_sum + 18'(fine_used);
-              fine_sum <= '0;
-              sweep    <= sweep + 3'd1;
-              if (sweep == 3'(SWEEPS - 1)) begin
-                step          <= '0;
-                zone_at       <= 6'(zone_base);
-                prefix        <= '0;
-                prefix_sum    <= '0;
-                zones         <= '0;
-                counted_total <= '0;
-                state         <= PREFIX;
+              mean        <= fine_sum + 18'(fine_used);
+              fine_sum    <= '0;
+              sweep_count <= sweep_count + 3'd1;
+              if (sweep_count == 3'(SWEEPS - 1)) begin
+                started <= 1'b0;
+                walk    <= '0;
+                total   <= '0;
+                state   <= AVERAGE;
               end
-            end else begin
+            end else
               fine_sum <= fine_sum + 18'(fine_used);
-              if (in_window && before_in_window && zone == zone_before)
-                widths[zone] <= widths[zone] + weight;
-              else begin
-                if (in_window)        widths[zone]        <= widths[zone] + half;
-                if (before_in_window) widths[zone_before] <= widths[zone_before] + half;
-              end
-              total <= total + (in_window ? 34'(half) : 34'sd0) + (before_in_window ? 34'(half) : 34'sd0);
-            end
           end
 
-        // SUM OF PREFIXES
-        PREFIX: begin
-          if (counted) begin
-            prefix_sum    <= prefix_sum + 40'(prefix);
-            prefix        <= prefix + 34'(widths[zone_at]);
-            counted_total <= counted_total + 34'(widths[zone_at]);
-            zones         <= zones + 6'd1;
+        // MEAN WIDTH A VISIT
+        AVERAGE: begin
+          covered[walk] <= visits[walk] != 4'd0;
+          widths[walk]  <= 32'((64'(widths[walk]) * $signed({47'd0, reciprocal(visits[walk])})) >>> 16);
+          walk          <= walk == 6'(ZONES - 1) ? 6'd0 : walk + 6'd1;
+          if (walk == 6'(ZONES - 1)) begin
+            found <= 1'b0;
+            state <= ARC;
           end
-          zone_at <= zone_after_at;
-          if (step == 6'(ZONES - 1)) begin
-            step    <= '0;
-            zone_at <= 6'(zone_base);
-            prefix  <= '0;
-            rank    <= '0;
-            state   <= ENTRY;
+        end
+
+        // FIRST ZONE OF THE ARC
+        // Where every zone was swept the arc is whole and starts at zone 0. Otherwise it starts at a
+        // covered zone whose neighbour below is not.
+        ARC:
+          if (&covered) begin
+            full      <= 1'b1;
+            arc_start <= '0;
+            walk      <= '0;
+            prefix    <= '0;
+            rank      <= '0;
+            centre_sum <= '0;
+            state     <= SUM;
+          end else if (covered[walk] && !covered[walk_before]) begin
+            full      <= 1'b0;
+            arc_start <= walk;
+            prefix    <= '0;
+            rank      <= '0;
+            centre_sum <= '0;
+            state     <= SUM;
+          end else if (walk == 6'(ZONES - 1)) begin
+            // nothing swept: no entry is written
+            arc_zones <= '0;
+            state     <= GAIN;
           end else
-            step <= step + 6'd1;
-        end
+            walk <= walk + 6'd1;
 
-        // The numerator is built over three cycles to keep each path to one adder. A zone that is
-        // not counted is passed over in one cycle and its entry is not written.
-        ENTRY:
-          if (counted) begin
-            partial <= $signed({40'd0, zones, 2'b00}) * (48'sd2 * 48'(prefix) + 48'(widths[zone_at]));
-            state   <= ENTRY_SUM;
+        // SUM OF CENTRES OVER THE ARC
+        SUM:
+          if (covered[walk] && rank != 6'(ZONES)) begin
+            centre_sum <= centre_sum + 40'(centre);
+            prefix     <= prefix + 34'(widths[walk]);
+            rank       <= rank + 6'd1;
+            walk       <= walk == 6'(ZONES - 1) ? 6'd0 : walk + 6'd1;
           end else begin
-            zone_at <= zone_after_at;
-            step    <= step + 6'd1;
-            if (step == 6'(ZONES - 1)) state <= GAIN;
+            arc_zones <= rank;
+            total     <= prefix;
+            state     <= SCALE;
           end
 
-        ENTRY_SUM: begin
-          numerator <= partial - 48'sd8 * 48'(prefix_sum);
-          state     <= ENTRY_START;
-        end
-
-        ENTRY_START: begin
-          dividend     <= 48'(numerator[47] ? -numerator : numerator) + 48'(counted_total >>> 1);
-          divisor      <= 48'(counted_total <= 0 ? 34'sd1 : counted_total);
+        SCALE: begin
+          dividend     <= full ? 64'(ZONES) << 40 : 64'd1 << 18;
+          divisor      <= !full ? 64'd1 : total > 0 ? 64'(total) : 64'd1;
           divide_start <= 1'b1;
-          state        <= ENTRY_DIVIDE;
+          state        <= SCALE_DIVIDE;
         end
 
-        ENTRY_DIVIDE:
+        SCALE_DIVIDE:
           if (divide_done) begin
-            write  <= 1'b1;
-            index  <= zone_at;
-            entry  <= value > 16'sd127 ? 8'sd127 : value < -16'sd127 ? -8'sd127 : 8'(value);
-            prefix  <= prefix + 34'(widths[zone_at]);
-            rank    <= rank + 6'd1;
-            zone_at <= zone_after_at;
-            if (step == 6'(ZONES - 1))
-              state <= GAIN;
-            else begin
-              step  <= step + 6'd1;
-              state <= ENTRY;
-            end
+            scale <= quotient;
+            state <= OFFSET;
           end
 
-        // GAIN FROM THE SPAN
-        // Each counted zone is one fine LSB, so the gain is C * 4 sweeps over the weights that
-        // crossed the counted zones, in units of the present gain.
+        // Mean of the raw entries: (4 L^2 * 256 - S * sum of centres / 2^29) / L.
+        OFFSET: begin : mean_of_raw
+          logic signed [63:0] raw_sum, square, scaled_sum;
+          square     = $signed({52'd0, arc_zones, 6'd0}) * $signed({58'd0, arc_zones}) * 64'sd16;
+          scaled_sum = ($signed({13'd0, scale[50:0]}) * 64'(centre_sum)) >>> 29;
+          raw_sum    = square - scaled_sum;
+          offset       <= raw_sum[63] ? 32'sd1 : -32'sd1;      // sign, the magnitude follows
+          dividend     <= raw_sum[63] ? 64'(-raw_sum) : 64'(raw_sum);
+          divisor      <= 64'(arc_zones);
+          divide_start <= 1'b1;
+          state        <= OFFSET_DIVIDE;
+        end
+
+        OFFSET_DIVIDE:
+          if (divide_done) begin
+            offset <= offset[31] ? -32'(quotient) : 32'(quotient);
+            walk   <= arc_start;
+            prefix <= '0;
+            rank   <= '0;
+            state  <= ENTRY;
+          end
+
+        ENTRY:
+          if (rank == arc_zones) state <= GAIN;
+          else begin
+            write  <= 1'b1;
+            index  <= walk;
+            entry  <= (value >>> 8) > 32'sd127 ? 8'sd127 : (value >>> 8) < -32'sd127 ? -8'sd127 : 8'(value >>> 8);
+            prefix <= prefix + 34'(widths[walk]);
+            rank   <= rank + 6'd1;
+            walk   <= walk == 6'(ZONES - 1) ? 6'd0 : walk + 6'd1;
+          end
+
+        // GAIN FROM THE SLOPE
+        // gain_out = gain * (x per 1/16 LSB against y) / 16, with 8 fraction bits against 12.
         GAIN: begin
-          dividend     <= (48'(gain) * 48'(zones) * 48'(SWEEPS)) << 14;
-          divisor      <= 48'(counted_total >>> 4);
+          dividend     <= scaled_xy > 0 ? 64'(scaled_xy) * 64'(gain) : 64'd0;
+          divisor      <= scaled_xx > 0 ? 64'(scaled_xx) : 64'd1;
           divide_start <= 1'b1;
           state        <= GAIN_DIVIDE;
         end
 
         GAIN_DIVIDE:
           if (divide_done) begin
-            gain_out <= quotient > 48'hFFFF ? 16'hFFFF : 16'(quotient);
+            gain_out <= quotient > 64'hFFFF ? 16'hFFFF : 16'(quotient);
             state    <= FINISH;
           end
 
-        FINISH: begin
-          busy  <= 1'b0;
-          done  <= 1'b1;
-          state <= IDLE;
+        // The window's count over N.f gave the present gain, and the two must agree within 5%.
+        FINISH: begin : agreement
+          logic [23:0] difference;
+          difference = {gain_out, 4'd0} > gain ? 24'({gain_out, 4'd0}) - 24'(gain) : 24'(gain) - 24'({gain_out, 4'd0});
+          gain_fail <= 32'(difference) * 32'd20 > 32'(gain) || scaled_xy <= 0;
+          busy      <= 1'b0;
+          done      <= 1'b1;
+          state     <= IDLE;
         end
 
         default: state <= IDLE;

@@ -15,7 +15,8 @@ Scenario keys (a dict; only `cycles` is required):
                   ideal clock
     plant         keyword arguments of Plant: frequency (callable f(band, fine, temp_c) in Hz),
                   stage_delay_ps, zone_edges_ps, divider_delay_ps, stage_temp_coefficient, jitter_ps,
-                  window_noise_ps, aperture_ps, seed, start_phase
+                  window_noise_ps, aperture_ps, seed, start_phase, gain_window_error (relative error of
+                  the REF-to-REF window that the gain window reads)
     temperature   [(seconds, temp_c), ...], linear between points and held beyond them (default 25 C)
     presets       reset values by register name, as in presets.txt: CTRL, BAND, FINE, N_INT, N_FRAC,
                   TDC_GAIN, NORM, PHASE_TARGET, INTEGRAL, TABLE0 to TABLE51
@@ -56,9 +57,10 @@ and, after the last cycle, the logic's learnt state:
     final_step_up, final_step_down   the 16 band steps in use in fine codes, shared trim included
     final_step_trim           the trim that the in-lock steps share, in fine codes
     final_fail_cause          calibration failure cause, bit 0 no band, 1 gain out of range, 2 overflow
-    final_fill_widths         time the last fill's sweeps spent in each zone, in fine LSB at the gain before
+    final_fill_widths         mean time of a visit to each zone in the last fill, in fine LSB at the gain before
     final_fill_gain           converter gain from the last fill, fine LSB per UI
-    final_fill_window         lowest code of the last fill's window of 52 codes
+    final_fill_arc_start      first zone of the arc of zones that the last fill wrote
+    final_fill_arc_zones      zones on that arc (52 where every zone was swept)
     final_fill_table          the table entries in fine LSB as the last fill left them
 """
 import functools
@@ -310,7 +312,8 @@ async def scenario_run(dut):
         "final_fail_cause": _value(dut.core.sequencing.fail_cause),
         "final_fill_widths": [_value(dut.core.sequencing.fill.widths[k], signed=True) / 2.0**22 for k in range(52)],
         "final_fill_gain": _value(dut.core.sequencing.fill.gain_out) / 256.0,
-        "final_fill_window": _value(dut.core.sequencing.fill.window_low, signed=True),
+        "final_fill_arc_start": _value(dut.core.sequencing.fill.arc_start),
+        "final_fill_arc_zones": _value(dut.core.sequencing.fill.arc_zones),
         "final_fill_table": fill_table,
     }
     records.update({name: np.asarray(value) for name, value in final.items()})

@@ -75,6 +75,29 @@ def random_zone_edges(stage_delay_ps, spread, seed):
     return edges
 
 
+def set_zone_edges(stage_delay_ps, widths_ps):
+    """Zone starts of an even converter with some zones set to a width of their own.
+
+    widths_ps maps a zone to its width in ps. The rest of that zone's quarter stage goes to the zone
+    below it, as where a fine value that never occurs leaves its time to its neighbour.
+    """
+    widths = [stage_delay_ps / 4.0] * ZONES
+    # From the top down, so that a run of set zones hands its time to the zone below the run.
+    for zone, width in sorted(widths_ps.items(), reverse=True):
+        if not 0 <= zone < ZONES or not 0.0 <= width <= stage_delay_ps / 4.0:
+            raise ValueError(f"zone {zone} cannot take a width of {width} ps")
+        below = (zone - 1) % ZONES
+        if below in widths_ps and below > zone:
+            raise ValueError(f"zone {zone} would hand its time to zone {below}, which is already set")
+        widths[below] += widths[zone] - width
+        widths[zone] = width
+    edges, start = [], 0.0
+    for width in widths:
+        edges.append(start)
+        start += width
+    return edges
+
+
 def zone_inl(zone_edges_ps, stage_delay_ps):
     """Mean-free INL of each zone centre in fine LSB (a quarter stage), positive where a zone reads late."""
     half_ps = STAGES * stage_delay_ps
@@ -146,7 +169,7 @@ class Plant:
 
     def __init__(self, frequency=analytic_frequency, n_ratio=22.2, fref_hz=FREF_HZ, stage_delay_ps=10.4,
                  zone_edges_ps=None, divider_delay_ps=40.0, temperature=None, stage_temp_coefficient=STAGE_TEMP_COEFFICIENT,
-                 jitter_ps=0.0, window_noise_ps=0.0, aperture_ps=5.0, seed=1, start_phase=0.0):
+                 jitter_ps=0.0, window_noise_ps=0.0, aperture_ps=5.0, seed=1, start_phase=0.0, gain_window_error=0.0):
         self.frequency = frequency
         self.n_ratio = n_ratio
         self.tref_ps = 1e12 / fref_hz
@@ -160,6 +183,7 @@ class Plant:
         self.jitter_ps = jitter_ps
         self.window_noise_ps = window_noise_ps
         self.aperture_ps = aperture_ps
+        self.gain_window_error = gain_window_error
         self.random = random.Random(seed)
 
         self.cycle = 0
@@ -249,7 +273,7 @@ class Plant:
         stage = self.stage_delay_ps * scale
         edges = [edge * scale for edge in self.zone_edges_ps]
         if mode:
-            word = converter_word(self.tref_ps, stage, edges)
+            word = converter_word(self.tref_ps * (1.0 + self.gain_window_error), stage, edges)
         else:
             window = self.window_ps()
             if window is None:

@@ -1,7 +1,9 @@
 # Cases of the logic bench (benches/logic.py). Cycles count REF cycles after reset.
 # Plant keys: scale (process factor on the analytic oscillator curve), stage_delay_ps,
-# slow_stage = [stage, factor], zone_spread with zone_seed, temperature = [[cycle, C], ...], and the
-# plant's window_noise_ps, jitter_ps and seed.
+# slow_stage = [stage, factor], zone_spread with zone_seed, zone_widths = [[zone, ps], ...] and
+# empty_zones = [zone, ...] (each hands the rest of its quarter stage to the zone below),
+# temperature = [[cycle, C], ...], and the plant's window_noise_ps, jitter_ps, seed and
+# gain_window_error.
 
 [[case]]
 name = "cold_22_2"
@@ -152,6 +154,110 @@ table_limit = 0.25
 # Half the converter's ring period (13 stages of 15 ps) is longer than the oscillator period on the
 # fill channel (182 ps), so three or four zones are never crossed.
 plant = {stage_delay_ps = 15.0}
+
+# FILL ON CONVERTERS WITH EMPTY AND NARROW ZONES
+[[case]]
+name = "fill_empty_1"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+table_limit = 0.25
+plant = {empty_zones = [17]}
+
+[[case]]
+name = "fill_empty_4"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+table_limit = 0.25
+plant = {empty_zones = [5, 18, 30, 44]}
+
+[[case]]
+name = "fill_empty_12"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+table_limit = 0.25
+# The fourth fine value of stages 1 to 12, as the converter's composition reads it at tt.
+plant = {empty_zones = [7, 11, 15, 19, 23, 27, 31, 35, 39, 43, 47, 51]}
+
+[[case]]
+name = "fill_narrow_zones"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+table_limit = 0.25
+plant = {zone_widths = [[3, 0.2], [16, 0.2], [29, 0.2], [42, 0.2]]}
+
+[[case]]
+name = "fill_empty_ends"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+table_limit = 0.25
+# The fill's sweeps start near zone 6 and end near zone 39 on this plant.
+plant = {empty_zones = [5, 6, 39, 40]}
+
+# Half the ring period (13 stages) passes the oscillator period of the fill channel (181.8 ps) at a
+# stage of 13.98 ps, and fill_short_period takes the stage to 15 ps.
+[[case]]
+name = "fill_stage_13_6"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+table_limit = 0.25
+plant = {stage_delay_ps = 13.6}
+
+[[case]]
+name = "fill_stage_13_9"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+table_limit = 0.25
+plant = {stage_delay_ps = 13.9}
+
+[[case]]
+name = "fill_stage_14_1"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+table_limit = 0.25
+plant = {stage_delay_ps = 14.1}
+
+[[case]]
+name = "fill_stage_14_5"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+table_limit = 0.25
+plant = {stage_delay_ps = 14.5}
+
+[[case]]
+name = "fill_stage_15_0"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+table_limit = 0.25
+plant = {stage_delay_ps = 15.0, empty_zones = [9, 22, 35, 48]}
+
+# The same region on zones spread by 20%, where a sweep of about half a ring period sees the
+# INL's own slope.
+[[case]]
+name = "fill_stage_14_1_spread"
+kind = "cold_start"
+n_ratio = 22.2
+cycles = 19000
+table_limit = 0.25
+plant = {stage_delay_ps = 14.1, zone_spread = 0.2, zone_seed = 13}
+
+[[case]]
+name = "fill_gain_disagrees"
+kind = "cal_fail"
+n_ratio = 22.2
+cycles = 19000
+cause = 2
+# The REF-to-REF window reads 8% long, so the gains that follow it are 8% off the fill's.
+plant = {gain_window_error = 0.08}
 
 [[case]]
 name = "ramp_three_steps"
