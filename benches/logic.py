@@ -3,6 +3,7 @@ import os
 import resource
 import sys
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,7 @@ from adpll.model.harness import run_scenario  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "logic_cases.toml"
 MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 CYCLE_S = 4e-9
+WORKERS = 4
 
 RUN = 11
 FILL = 9
@@ -289,10 +291,15 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     outcomes = []
 
-    for case in cases:
-        arguments, frequency, edges, temperature = plant_setup(case.get("plant", {}))
+    # Each case is its own Icarus run, so the cases run WORKERS at a time and are judged in order.
+    setups = [plant_setup(case.get("plant", {})) for case in cases]
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        runs = [pool.submit(run_scenario, scenario_for(case, arguments, temperature), workdir / case["name"])
+                for case, (arguments, _, _, temperature) in zip(cases, setups)]
+
+    for case, (arguments, frequency, edges, temperature), run in zip(cases, setups, runs):
         stage = arguments["stage_delay_ps"]
-        records = run_scenario(scenario_for(case, arguments, temperature), workdir / case["name"])
+        records = run.result()
 
         def result(check, passed, value, case_name=case["name"]):
             name = f"{case_name}.{check}"
