@@ -175,3 +175,31 @@ The first transistor loop was read as a loop is read at review: its netlists, it
      - Wrong code
      - The real conversions also require every FL value in every stage, and the comparators read a held, buffered or frozen node. The composition takes FL from the flash's own levels and the samplers' held values, not from level crossings alone.
      - ``tdc.fl_missing`` from 52 real windows at each temperature, and ``tdc.zone_min_share``, which reads 0 wherever the composed transfer skips a fine value.
+
+Review of the model and the repaired converter
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Bandwidth, peaking, spur and relock at every corner, jitter and ramp_lol at tt and the loop gain, all met in the clean-clone CI run of commit 41f1d82, stood in ``signoff/pending`` after the model read the converter's composed zones. ``lock_typical`` stood there because CI ran 14 transistor cycles.
+     - Process
+     - A change that misses a row once met is mended before it lands, never listed as pending.
+     - CI, with the model rows judged at tt, ss and ff on the composed zones.
+   * - M2
+     - On the composed zones 12 of 52 zones were never read at tt and 29 at ss. The fill counted a zone only when it and both neighbours were visited and took each counted zone as one fine LSB, so it read the gain wrong and the cold start never asserted LOCK.
+     - Calibration fails
+     - The fill takes the codes that each sweep crosses whole, a code that never occurs inside the run as a zone of zero width, and each zone's width as its mean over its visits.
+     - The logic-bench cases ``fill_empty_1``, ``fill_empty_4``, ``fill_empty_12`` (the empty zones of the composition at tt), ``fill_narrow_zones`` and ``fill_empty_ends``, and the model rows at tt, ss and ff.
+   * - W1
+     - At a 15 ps stage a sweep reads 48.5 of 52 codes. Folded into zones before it was cut, a sweep that started above zone 3 read zones 0 and 51 as its ends, wrote the unswept zones as empty and read the gain 7.2% high.
+     - Calibration fails
+     - Each sweep is cut at the first-stage carry and read in the unwrapped code, two codes are left out at each end, and the gain is the least-squares slope of the code against the loop-corrected time over whole sweeps, checked against the gain window's count over N.f (CAL_FAIL beyond 5%). Where the sweep does not cross every zone, the entries on the swept arc are scaled from the gain window and the other entries are kept.
+     - The logic-bench cases ``fill_stage_13_6`` to ``fill_stage_15_0`` and ``fill_short_period`` across the 13.98 ps stage at which half the ring period passes the oscillator period, ``fill_stage_14_1_spread`` (its fill gain a listed miss), and ``fill_gain_disagrees`` for the CAL_FAIL.

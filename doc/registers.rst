@@ -53,7 +53,7 @@ Cold start runs after reset and after a START command. The steps are:
 - the converter gain from 16 REF-to-REF windows (TDC_MODE high), summed into the gain window;
 - band search, the fine step and the band steps (below), with the divider held at modulus 31;
 - band and fine preset for the fill channel, then the loop closed at the acquisition gear and left 512 cycles to settle, with the MASH accumulator preset so that its first sweep starts just after that;
-- the table fill on that channel (five sweeps of 1,024 cycles and about 2,600 cycles of arithmetic), whose gain replaces the gain window;
+- the table fill on that channel (five sweeps of 1,024 cycles and about 400 cycles of arithmetic), whose gain replaces the gain window;
 - band and fine preset for the target channel, the converter gain and NORM for it, the loop closed at the acquisition gear;
 - LOCK, after which the background LMS of the table and the gain run.
 
@@ -67,7 +67,7 @@ In lock, a band step is taken when the fine preset plus the integral reaches 224
 
 In lock, TDC_MODE is also raised for one cycle every 256 REF cycles. The filter and the LMS are held for the cycle that carries that REF-to-REF window, and the lock detector keeps the previous error on the cycle after it. The first window after LOCK is the reference, and the target in use is PHASE_TARGET times the window over the reference, moved by one eighth of a fine LSB at a time with a dead band of one eighth. The lock point therefore holds in time while the converter's stage drifts with temperature (603 ppm a degree at tt). The target in use returns to PHASE_TARGET at standby, retune and START.
 
-Calibration fails (CAL_FAIL set, loop left open) when no band reaches the channel, when the gain window lies outside 1,024 to 2,560 fine LSB a REF period, or when a gain window overflows. CAL_FAIL holds until the next START.
+Calibration fails (CAL_FAIL set, loop left open) when no band reaches the channel, when the gain window lies outside 1,024 to 2,560 fine LSB a REF period, when a gain window overflows, or when the fill's converter gain differs from the gain window's by more than 5%. CAL_FAIL holds until the next START.
 
 LOCK is set after 64 cycles with the phase error within ±8 fine LSB. LOL is set when LOCK was set and the phase error stayed outside ±64 fine LSB for 8 cycles, and it holds until the next START, RETUNE or wake.
 
@@ -121,7 +121,11 @@ Band search is a binary search over BAND at fine code 128 that keeps a band when
 
 The converter gain in fine LSB per UI is the gain window over 16 N, and NORM is fref / (fine step × converter gain). Both are recomputed for each channel.
 
-The table fill is a code-density measurement with the loop closed. The MASH runs its first stage alone, so FB sweeps once across one oscillator period every 1,024 cycles with an even density. Only readings in a window of 52 codes centred in the sweep count, so every zone is crossed exactly once a sweep. Each reading advances its sweep by the ramp (gain / 1,024 fine LSB) plus the loop's own phase, which is the fine code's deviation from its mean over the previous sweep divided by NORM. Each advance is shared between the zones of the two readings at its ends. After one sweep that sets the window and the mean, four sweeps are accumulated. A zone counts when it and both its neighbours were visited for more than 1/256 of the total time. The widths of the counted zones give their entries, with their mean removed, and their sum over the number of counted zones gives the converter gain. Zones that do not count keep their entries. This matters where half the converter's ring period is longer than the oscillator period (at ss), because a sweep then crosses only 48 of the 52 zones.
+The table fill is a code-density measurement with the loop closed. The MASH runs its first stage alone, so FB sweeps once across one oscillator period every 1,024 cycles with an even density, and the code falls along each sweep. Each sweep is cut at the first-stage carry and read in the unwrapped code, so a sweep that crosses the zone boundary is still one run. Each reading advances its sweep by the ramp (gain / 1,024 fine LSB) plus the loop's own phase, which is the fine code's deviation from its mean over the previous sweep divided by NORM. Each advance is shared between the codes of the two readings at its ends. The two codes at each end of a sweep are crossed only in part and are left out. Every other code of the run adds its time to its zone as one visit, and a code that never occurs adds a visit of zero width. After one sweep that sets the mean, four sweeps are accumulated, and each zone's width is its time over its visits.
+
+Where every zone was swept, the entries follow from the widths scaled to 52 fine LSB over their sum, with their mean removed. Where half the converter's ring period is longer than the oscillator period (a stage over 13.98 ps on 22 + 2^-10), the sweep crosses only an arc of zones. The entries on the arc are then scaled from the present gain, which the gain window gave, and the other entries are kept.
+
+The fill's converter gain is the least-squares slope of the code against the loop-corrected time over the four sweeps, each with its own intercept, so a missing or narrow code at either end of a sweep moves it very little. It must agree with the gain from the gain window within 5%, or the fill raises CAL_FAIL (cause bit 6) and the loop opens with its codes held.
 
 Register map
 ------------
@@ -273,7 +277,7 @@ Register map
    * - 2, 3, 4
      - LOCK, LOL, CAL_FAIL
    * - 7:5
-     - Failure cause: bit 5 no band reaches the channel, bit 6 gain window out of range, bit 7 gain window overflow
+     - Failure cause: bit 5 no band reaches the channel, bit 6 converter gain out of range (the gain window, or the fill's gain against it), bit 7 gain window overflow
    * - 11:8
      - Sequencer state
 
