@@ -100,6 +100,20 @@ module subzone_fill #(
     return at >= low && at < low + 14'(SLOTS) && !(now && at == low);
   endfunction
 
+  logic signed [27:0] added [SLOTS];
+
+  always_comb
+    for (int k = 0; k < SLOTS; k++) begin
+      added[k] = '0;
+      if (reading && previous_ok && previous_place == place) begin
+        if (place[2:0] == 3'(k) && kept(place, commit_place, committing)) added[k] = weight;
+      end else if (reading) begin
+        if (place[2:0] == 3'(k) && kept(place, commit_place, committing)) added[k] = added[k] + half;
+        if (previous_ok && previous_place[2:0] == 3'(k) && kept(previous_place, commit_place, committing))
+          added[k] = added[k] + half;
+      end
+    end
+
   // ZONE WIDTHS
   // Time summed over the code visits of each zone, then divided by the visits.
   logic signed [31:0] widths [ZONES];
@@ -146,11 +160,11 @@ module subzone_fill #(
 
   assign x              = 15'(tau_next >>> 18);
   assign y              = place - first_place;
-  assign x_wide         = x;
-  assign y_wide         = y;
+  assign x_wide         = 40'(x);
+  assign y_wide         = 40'(y);
   assign n_wide         = $signed({52'd0, latched_n});
-  assign latched_x_wide = latched_x;
-  assign latched_y_wide = latched_y;
+  assign latched_x_wide = 64'(latched_x);
+  assign latched_y_wide = 64'(latched_y);
   assign scaled_xx = 52'(total_xx >>> 12);
   assign scaled_xy = 52'(total_xy >>> 12);
 
@@ -177,6 +191,18 @@ module subzone_fill #(
   assign scale_product = $signed({13'd0, scale[50:0]}) * 64'(centre);
   assign raw           = $signed({15'd0, rank, 3'b100, 8'd0}) - 32'(scale_product >>> 29);
   assign value         = raw + offset + 32'sd128;
+
+  // Mean of the raw entries over the arc: (4 L^2 * 256 - S * sum of centres / 2^29) / L.
+  logic signed [63:0] raw_sum, square, scaled_sum;
+
+  assign square     = $signed({52'd0, arc_zones, 6'd0}) * $signed({58'd0, arc_zones}) * 64'sd16;
+  assign scaled_sum = ($signed({13'd0, scale[50:0]}) * 64'(centre_sum)) >>> 29;
+  assign raw_sum    = square - scaled_sum;
+
+  // The window's count over N.f gave the present gain, and the two must agree within 5%.
+  logic [23:0] difference;
+
+  assign difference = {gain_out, 4'd0} > gain ? 24'({gain_out, 4'd0}) - 24'(gain) : 24'(gain) - 24'({gain_out, 4'd0});
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -273,19 +299,9 @@ module subzone_fill #(
           sum_xy  <= sum_xy + x_wide * y_wide;
         end else
           previous_ok <= 1'b0;
-        for (int k = 0; k < SLOTS; k++) begin : credit
-          logic signed [27:0] added;
-          added = '0;
-          if (reading && previous_ok && previous_place == place) begin
-            if (place[2:0] == 3'(k) && kept(place, commit_place, committing)) added = weight;
-          end else if (reading) begin
-            if (place[2:0] == 3'(k) && kept(place, commit_place, committing)) added = added + half;
-            if (previous_ok && previous_place[2:0] == 3'(k) && kept(previous_place, commit_place, committing))
-              added = added + half;
-          end
+        for (int k = 0; k < SLOTS; k++)
           if (committing && commit_slot == 3'(k)) slot[k] <= '0;
-          else                                    slot[k] <= slot[k] + added;
-        end
+          else                                    slot[k] <= slot[k] + added[k];
       end
 
       if (committing) begin
@@ -433,12 +449,7 @@ module subzone_fill #(
             state <= OFFSET;
           end
 
-        // Mean of the raw entries: (4 L^2 * 256 - S * sum of centres / 2^29) / L.
-        OFFSET: begin : mean_of_raw
-          logic signed [63:0] raw_sum, square, scaled_sum;
-          square     = $signed({52'd0, arc_zones, 6'd0}) * $signed({58'd0, arc_zones}) * 64'sd16;
-          scaled_sum = ($signed({13'd0, scale[50:0]}) * 64'(centre_sum)) >>> 29;
-          raw_sum    = square - scaled_sum;
+        OFFSET: begin
           offset       <= raw_sum[63] ? 32'sd1 : -32'sd1;      // sign, the magnitude follows
           dividend     <= raw_sum[63] ? 64'(-raw_sum) : 64'(raw_sum);
           divisor      <= 64'(arc_zones);
@@ -481,10 +492,7 @@ module subzone_fill #(
             state    <= FINISH;
           end
 
-        // The window's count over N.f gave the present gain, and the two must agree within 5%.
-        FINISH: begin : agreement
-          logic [23:0] difference;
-          difference = {gain_out, 4'd0} > gain ? 24'({gain_out, 4'd0}) - 24'(gain) : 24'(gain) - 24'({gain_out, 4'd0});
+        FINISH: begin
           gain_fail <= 32'(difference) * 32'd20 > 32'(gain) || scaled_xy <= 0;
           busy      <= 1'b0;
           done      <= 1'b1;
