@@ -332,6 +332,8 @@ module adpll_ctrl #(
     .valid          (run && word_valid),
     .zone           (zone),
     .correction     (correction),
+    .carry          (word_carry),
+    .fraction       (mash_n_frac),
     .learn          (learn_ok && !table_freeze),
     .error_positive (error_positive),
     .error_negative (error_negative),

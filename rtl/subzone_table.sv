@@ -1,7 +1,7 @@
-// Sub-zone correction table of the converter with background sign-sign LMS.
+// Sub-zone correction table of the converter with background sign-sign LMS over whole MASH sweeps.
 module subzone_table #(
-  parameter int WINDOW    = 64,   // cycles per sweep check
-  parameter int MIN_ZONES = 16    // zones a window must visit to allow learning
+  parameter int SUM_WIDTH = 10,   // readings of a zone counted in one sweep, and their error-sign sum
+  parameter int DEAD_BAND = 3     // a zone steps when its sum exceeds 2^-DEAD_BAND of its readings
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -9,6 +9,8 @@ module subzone_table #(
   input  logic                   valid,
   input  logic [5:0]             zone,
   output logic signed [7:0]      correction,   // 1/8 fine LSB
+  input  logic                   carry,        // first-stage MASH carry of this reading
+  input  logic [19:0]            fraction,     // MASH fraction in use
   input  logic                   learn,
   input  logic                   error_positive,
   input  logic                   error_negative,
@@ -26,73 +28,123 @@ module subzone_table #(
   logic signed [WIDTH-1:0] entry [ZONES];
 
   // LOOKUP
-  logic                    zone_valid;
-  logic signed [WIDTH-1:0] zone_entry, balance_entry;
-  logic [5:0]              balance;
+  logic zone_valid;
 
-  assign zone_valid    = zone < 6'(ZONES);
-  assign zone_entry    = zone_valid ? entry[zone] : '0;
-  assign balance_entry = entry[balance];
-  assign correction    = zone_entry[WIDTH-1:FRACTION];
-  assign read_data     = index < 6'(ZONES) ? entry[index][WIDTH-1:FRACTION] : 8'd0;
+  assign zone_valid = zone < 6'(ZONES);
+  assign correction = zone_valid ? entry[zone][WIDTH-1:FRACTION] : 8'sd0;
+  assign read_data  = index < 6'(ZONES) ? entry[index][WIDTH-1:FRACTION] : 8'd0;
 
-  // SWEEP CHECK
-  // Learning is allowed only in the window after one that visited enough zones. On an integer
-  // channel the readings sit in one or two zones, and an entry would learn the loop's own phase.
-  logic [ZONES-1:0] visited;
-  logic [6:0]       window_count;
-  logic [5:0]       new_zones;
-  logic             first_visit;
+  // SWEEPS
+  // The table learns only on a channel within 2^-6 of an integer. There the first-stage accumulator
+  // moves slowly through every phase, so the readings sweep the zones and a zone's error is measured
+  // against every other zone in the same sweep. On other channels the readings sit in clusters of
+  // zones, and an entry would take up the loop's own error. A sweep ends on a carry, or, just below
+  // an integer, on the one cycle without a carry.
+  logic near_integer, sweep_end, whole_sweep;
 
-  assign first_visit = zone_valid && !visited[zone];
+  assign near_integer = fraction != 20'd0 && (fraction <= 20'd16384 || fraction >= 20'd1032192);
+  assign sweep_end    = fraction[19] ? !carry : carry;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                 sweeping <= 1'b0;
+    else if (!valid || write)   sweeping <= 1'b0;
+    else if (sweep_end)         sweeping <= near_integer;
+
+  assign whole_sweep = sweeping && sweep_end && near_integer;
+
+  // ERROR SUMS
+  // A zone stops counting after 2^SUM_WIDTH - 1 readings in a sweep, which only a channel nearer than
+  // about 2^-15 to an integer reaches.
+  logic signed [SUM_WIDTH:0]  sum [ZONES];
+  logic [SUM_WIDTH-1:0]       readings [ZONES];
+  logic                       counted;
+  logic signed [SUM_WIDTH:0]  sign;
+
+  assign counted = valid && learn && zone_valid && (error_positive ^ error_negative);
+  assign sign    = error_positive ? (SUM_WIDTH+1)'(1) : -(SUM_WIDTH+1)'(1);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      visited      <= '0;
-      window_count <= '0;
-      new_zones    <= '0;
-      sweeping     <= 1'b0;
-    end else if (!valid) begin
-      visited      <= '0;
-      window_count <= '0;
-      new_zones    <= '0;
-      sweeping     <= 1'b0;
-    end else if (window_count == 7'(WINDOW - 1)) begin
-      visited      <= '0;
-      window_count <= '0;
-      new_zones    <= '0;
-      sweeping     <= 7'(new_zones) + 7'(first_visit) >= 7'(MIN_ZONES);
-    end else begin
-      window_count <= window_count + 7'd1;
-      if (first_visit) begin
-        visited[zone] <= 1'b1;
-        new_zones     <= new_zones + 6'd1;
+      for (int k = 0; k < ZONES; k++) begin
+        sum[k]      <= '0;
+        readings[k] <= '0;
       end
+    end else if (!valid || write) begin
+      for (int k = 0; k < ZONES; k++) begin
+        sum[k]      <= '0;
+        readings[k] <= '0;
+      end
+    end else if (sweep_end) begin
+      for (int k = 0; k < ZONES; k++) begin
+        sum[k]      <= counted && zone == 6'(k) ? sign : '0;
+        readings[k] <= SUM_WIDTH'(counted && zone == 6'(k));
+      end
+    end else if (counted && ~&readings[zone]) begin
+      sum[zone]      <= sum[zone] + sign;
+      readings[zone] <= readings[zone] + 1'b1;
     end
 
-  // BALANCED UPDATE
-  // Each step of the zone's entry is matched by the opposite step of the entry at a rotating
-  // pointer. The sum of the entries never changes, so the mean stays where the presets put it
-  // and no slope is imposed.
-  logic                    update;
-  logic signed [WIDTH-1:0] step;
-  logic                    at_limit;
-  logic signed [WIDTH-1:0] zone_next, balance_next;
+  // STEPS DUE
+  // After a whole sweep each zone read in it is due one step of the sign of its sum, when the sum
+  // exceeds an eighth of the zone's readings. Without that dead band the entries wander along table
+  // shapes that the loop nulls before the error is seen, by 0.4 fine LSB in 400,000 cycles on
+  // 22 + 2^-10 with one slow stage, where with it they stay within 0.22 of the INL. The steps are
+  // made in the cycles that follow, two entries at a time, one up and one down, so the sum of the
+  // entries never changes and only the mean is pinned. An up step is paired with a down step where
+  // one is left, otherwise with a down step on the next zone read in that sweep, taken in turn from
+  // a pointer that runs on from sweep to sweep. A step on a zone paired with itself cancels.
+  logic [ZONES-1:0] due_up, due_down, read;
+  logic [5:0]       balance;
 
-  assign step     = error_positive ? WIDTH'(1) : -WIDTH'(1);
-  assign at_limit = error_positive
-                  ? (zone_entry == {1'b0, {(WIDTH-1){1'b1}}} || balance_entry == {1'b1, {(WIDTH-1){1'b0}}})
-                  : (zone_entry == {1'b1, {(WIDTH-1){1'b0}}} || balance_entry == {1'b0, {(WIDTH-1){1'b1}}});
-  assign zone_next    = zone_entry + step;
-  assign balance_next = balance_entry - step;
-  assign update   = valid && learn && sweeping && zone_valid && !write
-                  && (error_positive ^ error_negative) && balance != zone && !at_limit;
+  function automatic logic [6:0] first_from(logic [ZONES-1:0] flags, logic [5:0] start);
+    logic [6:0] found;
+    found = '0;
+    for (int k = ZONES - 1; k >= 0; k--)
+      if (flags[k]) found = {1'b1, 6'(k)};
+    for (int k = ZONES - 1; k >= 0; k--)
+      if (flags[k] && 6'(k) >= start) found = {1'b1, 6'(k)};
+    return found;
+  endfunction
+
+  logic [6:0]              up_first, down_first, balance_first;
+  logic                    up_found, down_found, stepping, at_limit;
+  logic [5:0]              raise, lower;
+  logic signed [WIDTH-1:0] raise_entry, lower_entry;
+
+  assign up_first      = first_from(due_up, 6'd0);
+  assign down_first    = first_from(due_down, 6'd0);
+  assign balance_first = first_from(read, balance);
+  assign up_found      = up_first[6];
+  assign down_found    = down_first[6];
+  assign raise         = up_found ? up_first[5:0] : balance_first[5:0];
+  assign lower         = down_found ? down_first[5:0] : balance_first[5:0];
+  assign raise_entry   = entry[raise];
+  assign lower_entry   = entry[lower];
+  assign at_limit      = raise_entry == {1'b0, {(WIDTH-1){1'b1}}} || lower_entry == {1'b1, {(WIDTH-1){1'b0}}};
+  assign stepping      = valid && learn && !write && (up_found || down_found);
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      balance <= '0;
-    else if (valid && learn && sweeping && zone_valid && (error_positive ^ error_negative))
-      balance <= balance == 6'(ZONES - 1) ? 6'd0 : balance + 6'd1;
+    if (!rst_n) begin
+      due_up   <= '0;
+      due_down <= '0;
+      read     <= '0;
+      balance  <= '0;
+    end else if (!valid || write) begin
+      due_up   <= '0;
+      due_down <= '0;
+      read     <= '0;
+    end else if (whole_sweep) begin
+      for (int k = 0; k < ZONES; k++) begin
+        due_up[k]   <= sum[k] > $signed({1'b0, readings[k] >> DEAD_BAND});
+        due_down[k] <= -sum[k] > $signed({1'b0, readings[k] >> DEAD_BAND});
+        read[k]     <= readings[k] != '0;
+      end
+    end else if (stepping) begin
+      if (up_found)   due_up[raise]   <= 1'b0;
+      if (down_found) due_down[lower] <= 1'b0;
+      if (!(up_found && down_found))
+        balance <= balance_first[5:0] == 6'(ZONES - 1) ? 6'd0 : balance_first[5:0] + 6'd1;
+    end
 
   // ENTRIES
   always_ff @(posedge clk or negedge rst_n)
@@ -100,9 +152,9 @@ module subzone_table #(
       for (int k = 0; k < ZONES; k++) entry[k] <= {entry_reset[k], {FRACTION{1'b0}}};
     else if (write && index < 6'(ZONES))
       entry[index] <= {write_data, {FRACTION{1'b0}}};
-    else if (update) begin
-      entry[zone]    <= zone_next;
-      entry[balance] <= balance_next;
+    else if (stepping && raise != lower && !at_limit) begin
+      entry[raise] <= raise_entry + WIDTH'(1);
+      entry[lower] <= lower_entry - WIDTH'(1);
     end
 
 endmodule

@@ -160,16 +160,44 @@ def test_table_mean_held_while_one_entry_learns(table_figures):
     assert values["preset_sum"] == 0
     assert values["learn_sum"] == 0
     assert values["learn_sum_violations"] == 0
-    assert values["learn_windows"] > 150
-    assert values["learn_entry5"] - values["learn_entry5_preset"] > 200
-    assert -10 < values["learn_entry0"] - values["learn_entry0_preset"] < 0
+    assert values["learn_sweeping_cycles"] > 64 * 190
+    # One step of 1/128 fine LSB a sweep, less the down steps that balance it when they fall on zone 5.
+    assert 180 < values["learn_entry5"] - values["learn_entry5_preset"] <= 199
+    assert values["learn_others_worst"] < 48
 
 
-def test_table_frozen_on_integer_channel(table_figures):
-    assert table_figures["integer_sweeping_cycles"] == 0
-    assert table_figures["integer_changed"] == 0
-    assert table_figures["sweep_changed"] > 0
-    assert table_figures["sweep_sum"] == 0
+def test_table_learns_below_an_integer(table_figures):
+    assert table_figures["below_sum_violations"] == 0
+    assert -99 <= table_figures["below_entry40_change"] < -90
+
+
+def test_table_dead_band(table_figures):
+    # 19 whole sweeps, the last one's steps made after the run stops.
+    assert table_figures["band_entry5_change"] == 0
+    assert table_figures["band_entry6_change"] == 18
+    assert table_figures["band_entry7_change"] == -18
+    assert table_figures["band_changed"] == 2
+
+
+def test_table_leaves_zones_never_read(table_figures):
+    assert table_figures["unread_changed"] == 0
+    assert table_figures["unread_read_changed"] > 40
+    assert table_figures["unread_sum_violations"] == 0
+
+
+def test_table_ignores_an_error_that_does_not_follow_the_zone(table_figures):
+    assert table_figures["loop_error_sweeping_cycles"] > 64 * 95
+    assert table_figures["loop_error_changed"] == 0
+
+
+@pytest.mark.parametrize("channel", ["integer", "cluster"])
+def test_table_frozen_where_readings_do_not_sweep(table_figures, channel):
+    assert table_figures[f"{channel}_sweeping_cycles"] == 0
+    assert table_figures[f"{channel}_changed"] == 0
+
+
+def test_table_frozen_with_loop_open(table_figures):
+    assert table_figures["open_changed"] == 0
 
 
 def test_table_register_port(table_figures):
