@@ -242,6 +242,38 @@ def ramp(records, result, case, frequency):
         result("step_refined", False, -1)
 
 
+def background(records, result, case, edges, stage):
+    """Background LMS of the table in lock: LOCK held, entries moved from the fill's values, and the lock point."""
+    cycles = len(records["lock"])
+    result("no_cal_fail", checks.first_cycle(records, "cal_fail") is None, records["cal_fail"].max())
+    locked = checks.first_cycle(records, "lock")
+    result("lock", locked is not None and locked <= cycles - 2000, -1 if locked is None else locked)
+    result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
+    if locked is not None:
+        result("lock_held", bool(np.all(records["lock"][locked:] > 0)), float(np.mean(records["lock"][locked:])))
+
+    # The zones scale with the stage, so the INL in fine LSB is judged at the stage of the last cycle.
+    scale = checks.stage_at(stage, float(records["temp_c"][-1]), plant.STAGE_TEMP_COEFFICIENT) / stage
+    inl = np.asarray(plant.zone_inl([edge * scale for edge in edges], stage * scale))
+    fill = np.asarray(records["final_fill_table"], dtype=float)
+    final = np.asarray(records["final_table"], dtype=float)
+    moved = np.flatnonzero(final != fill)
+    changes = " ".join(f"{k}:{final[k] - fill[k]:+.4g}" for k in moved)
+    print(f"table {case['name']}: {len(moved)} entries moved from the fill, in fine LSB {changes}".rstrip())
+    result("fill_table", checks.worst_difference(fill, inl) <= 0.25 + ROUNDING, checks.worst_difference(fill, inl))
+    learns = bool(case["table_learns"])
+    result("table_moves", (len(moved) > 0) == learns, len(moved))
+    worst = float(np.max(np.abs(final[moved] - inl[moved]))) if len(moved) else 0.0
+    result("moved_entries", worst <= 0.25 + ROUNDING, worst)
+
+    # Lock point in time, the last 1,000 cycles against the first 1,000 after LOCK
+    if locked is not None and cycles - locked >= 2000:
+        drift = float(records["phase_ps"][-1000:].mean() - records["phase_ps"][locked:locked + 1000].mean())
+        result("lock_point_held", abs(drift) <= LOCK_POINT_LIMIT_PS, drift)
+    else:
+        result("lock_point_held", False, -1)
+
+
 # BENCH
 
 def read_misses():
@@ -294,6 +326,8 @@ def main():
             retune(records, result, case, edges, stage)
         elif kind == "ramp":
             ramp(records, result, case, frequency)
+        elif kind == "background":
+            background(records, result, case, edges, stage)
         else:
             raise ValueError(f"unknown case kind {kind}")
 

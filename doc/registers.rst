@@ -279,7 +279,13 @@ Register map
 
 While the loop is open the fine code follows the fine preset and the integral is cleared. A write to a TABLE register replaces the learnt entry.
 
-The sub-zone table must be written with entries that sum to zero. Its background LMS moves each entry in steps of 1/128 fine LSB and makes the opposite step on the entry at a rotating pointer, so the sum never changes and only the mean is pinned. The LMS learns only in the 64-cycle window after one whose readings visited at least 16 of the 52 zones, which keeps it frozen on integer and slow near-integer channels.
+The sub-zone table must be written with entries that sum to zero. Its background LMS learns only on a channel within 2^-6 of an integer, but not on the integer itself. There the MASH's first-stage accumulator moves slowly through every phase, so the readings sweep the zones, and each zone's error is measured against the others over the same sweep. On other fractional channels the readings fall in a few clusters of zones (eight clusters of about three zones on N = 25.75), and an entry would take up the loop's own error, so the table holds still there.
+
+The LMS counts the readings of each zone and sums their error signs over a whole sweep of the accumulator, from one carry to the next. Just below an integer the carry is set on every cycle but one, and the sweep runs from one cycle without a carry to the next. After the sweep, each zone whose sum exceeds an eighth of its readings is due one step of 1/128 fine LSB in the sign of its sum. The steps are made in the following cycles, one up and one down together. An up step with no down step left to match it is paired with a down step on a zone read in that sweep, taken in turn from a pointer that runs on from sweep to sweep, and likewise the other way. The sum of the entries therefore never changes, only the mean is pinned, and an entry whose zone is never read is never moved. A zone stops counting after 1,023 readings in a sweep, which only a channel nearer than about 2^-15 to an integer reaches.
+
+Without the dead band, the entries wander along table shapes that the loop nulls before the error is seen (0.41 fine LSB from the INL after 400,000 cycles on 22 + 2^-10 with one slow stage, against 0.21 with it). On a channel 2^-6 from an integer each zone is read only once or twice a sweep, always at the same places within the zone, so the table also takes up the converter's rounding at those places (0.49 fine LSB from the INL after 100,000 cycles with one slow stage).
+
+The sweeping bit of STATUS is set at the first sweep end after the loop closes on such a channel, and cleared when the loop opens or a table entry is written.
 
 Loop timing
 -----------

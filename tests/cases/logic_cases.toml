@@ -162,3 +162,49 @@ n_ratio = 22.2
 ramp_start = 17000
 cycles = 45000
 plant = {temp_coefficient = -9e-4, fine_temp_coefficient = -2e-4, temperature = [[17000, 25.0], [42000, 105.0]]}
+
+# BACKGROUND LMS OF THE TABLE
+# On N = 25.75 the first-stage accumulator takes four phases, so the readings fall in eight clusters
+# of about three zones and the table must hold still. Each run starts cold, so the fill's table is
+# the reference for every entry that moves.
+
+[[case]]
+name = "lms_clusters"
+kind = "background"
+n_ratio = 25.75
+cycles = 200000
+table_learns = false
+
+[[case]]
+name = "lms_clusters_known_widths"
+kind = "background"
+n_ratio = 25.75
+cycles = 200000
+table_learns = false
+plant = {zone_spread = 0.3, zone_seed = 5}
+
+[[case]]
+name = "lms_clusters_ramp"
+kind = "background"
+n_ratio = 25.75
+# 25 to 105 C over 1 ms in lock.
+cycles = 270000
+table_learns = false
+plant = {temperature = [[18000, 25.0], [268000, 105.0]]}
+
+[[case]]
+name = "lms_clusters_ramp_known_widths"
+kind = "background"
+n_ratio = 25.75
+cycles = 270000
+table_learns = false
+plant = {zone_spread = 0.3, zone_seed = 5, temperature = [[18000, 25.0], [268000, 105.0]]}
+
+[[case]]
+name = "lms_near_integer"
+kind = "background"
+# The readings sweep every zone once each 1,024 cycles, so the table learns.
+n_ratio = 22.0009765625
+cycles = 200000
+table_learns = true
+plant = {slow_stage = [5, 1.3]}
