@@ -99,7 +99,7 @@ Second reading
      - On an integer channel the readings sit in one or two zones, and background LMS writes the integrator's long-term error sign into them while the loop nulls the changed reading.
      - Binding row missed
      - The table learns only on channels within 2^-6 of an integer, from error signs summed over whole sweeps of the MASH's first stage, so clusters of zones on other fractional channels teach it nothing. The gain LMS stands still where the residue is zero. After a retune from a frozen state the table is refreshed before LOCK.
-     - The freeze is in ``rtl/subzone_table.sv`` with its tests in ``tests/test_logic.py``. The refresh after a retune is in ``rtl/sequencer.sv``, and the logic-bench case ``integer_retune`` runs an integer channel for 10,000 cycles and then retunes. The ``lms_clusters`` cases hold N = 25.75 for 200,000 cycles and through a 1 ms ramp, and ``lms_near_integer`` learns on 22 + 2^-10.
+     - The freeze is in ``rtl/subzone_table.sv`` with its tests in ``tests/test_logic.py``. The refresh after a retune is in ``rtl/sequencer.sv``, and the logic-bench case ``integer_retune`` runs an integer channel for 10,000 cycles and then retunes. The ``lms_clusters`` cases hold N = 25.75 for 200,000 cycles and through a 1 ms ramp, and ``lms_near_integer`` and ``lms_below_integer`` learn on 22 + 2^-10 and 23 - 2^-10.
    * - C6
      - When FB leads, the window closes on the REF edge itself and the samplers change tens of picoseconds later, so the logic can read a mixture of old and new words on that edge.
      - Wrong code

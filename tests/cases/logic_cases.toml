@@ -208,3 +208,12 @@ n_ratio = 22.0009765625
 cycles = 200000
 table_learns = true
 plant = {slow_stage = [5, 1.3]}
+
+[[case]]
+name = "lms_below_integer"
+kind = "background"
+# 23 - 2^-10: the carry is set on every cycle but one, and the readings sweep the other way.
+n_ratio = 22.9990234375
+cycles = 200000
+table_learns = true
+plant = {zone_spread = 0.3, zone_seed = 5}

@@ -110,7 +110,7 @@ The spur at ss and the relock at ff were missed at commit fda0fa3 (-21.0 dBc and
 | logic_checks: checks in one run | at least 50 | 196 | same |
 | logic_reset: output bits unknown after reset | 0 | 0 | `reset` bench, same commit, 916 checkpoints |
 
-The logic bench closes the RTL around the behavioural plant in 24 cases: cold start on N = 22.2, 17.5, 26 and 17, two with ring noise, CAL_FAIL with no band reaching the channel and with the converter gain out of range, the fill on ±30% zone widths with a 10 °C step while closed, one converter stage 30% slow, a fill whose sweep crosses only part of the zones (15 ps stages), band search at ss from a 40% error, a wake about 12 UI off after 60 °C, a wake four band steps away, FB phase swept at wake, standby with every code kept, an integer channel for 10,000 cycles and a retune to 22 + 2^-10, a ramp through an in-lock band step, a ramp through three of them with a fine bank that drifts on its own, and five runs of the table's background LMS. On N = 25.75, whose readings fall in eight clusters of zones, the table must hold still for 200,000 cycles and through a 1 ms ramp from 25 to 105 °C, on equal zones and on ±30% zone widths, with the lock point within 2 ps of its place just after LOCK. On 22 + 2^-10 with one slow stage it must learn, with every entry it moves within 0.25 fine LSB of the INL. Both band-step ramps check that the lock point after the ramp lies within 2 ps of its place before it. Two checks of a noisy cold start stay listed as misses in `tests/cases/logic_misses.txt`, because they pass or fail with the noise draw (both passed at commit 048211a). A plain map of the logic to the slow Liberty corner without resizing gives a worst register path of about 5.7 ns against the 4 ns period, and the flow is not built yet.
+The logic bench closes the RTL around the behavioural plant in 25 cases: cold start on N = 22.2, 17.5, 26 and 17, two with ring noise, CAL_FAIL with no band reaching the channel and with the converter gain out of range, the fill on ±30% zone widths with a 10 °C step while closed, one converter stage 30% slow, a fill whose sweep crosses only part of the zones (15 ps stages), band search at ss from a 40% error, a wake about 12 UI off after 60 °C, a wake four band steps away, FB phase swept at wake, standby with every code kept, an integer channel for 10,000 cycles and a retune to 22 + 2^-10, a ramp through an in-lock band step, a ramp through three of them with a fine bank that drifts on its own, and six runs of the table's background LMS. On N = 25.75, whose readings fall in eight clusters of zones, the table must hold still for 200,000 cycles and through a 1 ms ramp from 25 to 105 °C, on equal zones and on ±30% zone widths, with the lock point within 2 ps of its place just after LOCK. On 22 + 2^-10 with one slow stage and on 23 - 2^-10 with ±30% zone widths it must learn, with every entry it moves within 0.25 fine LSB of the INL. Both band-step ramps check that the lock point after the ramp lies within 2 ps of its place before it. Two checks of a noisy cold start stay listed as misses in `tests/cases/logic_misses.txt`, because they pass or fail with the noise draw (both passed at commit 048211a). A plain map of the logic to the slow Liberty corner without resizing gives a worst register path of about 5.7 ns against the 4 ns period, and the flow is not built yet.
 
 ### Closed loop on transistors
 
