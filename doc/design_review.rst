@@ -201,5 +201,5 @@ Review of the model and the repaired converter
    * - W1
      - At a 15 ps stage a sweep reads 48.5 of 52 codes. Folded into zones before it was cut, a sweep that started above zone 3 read zones 0 and 51 as its ends, wrote the unswept zones as empty and read the gain 7.2% high.
      - Calibration fails
-     - Each sweep is cut at the first-stage carry and read in the unwrapped code, two codes are left out at each end, and the gain is the least-squares slope of the code against the loop-corrected time over whole sweeps, checked against the gain window's count over N.f (CAL_FAIL beyond 5%). Where the sweep does not cross every zone, the entries on the swept arc are scaled from the gain window and the other entries are kept.
+     - Each sweep is cut at the first-stage carry and read in the unwrapped code, the two codes at its start and the three at its end are left out, and the gain is the least-squares slope of the code against the loop-corrected time over whole sweeps, checked against the gain window's count over N.f (CAL_FAIL beyond 5%). Where the sweep does not cross every zone, the entries on the swept arc are scaled from the gain window and the other entries are kept.
      - The logic-bench cases ``fill_stage_13_6`` to ``fill_stage_15_0`` and ``fill_short_period`` across the 13.98 ps stage at which half the ring period passes the oscillator period, ``fill_stage_14_1_spread`` (its fill gain a listed miss), and ``fill_gain_disagrees`` for the CAL_FAIL.

@@ -23,7 +23,8 @@ module subzone_fill #(
 );
 
   localparam int ZONES = 52;
-  localparam int GUARD = 2;          // codes left out at each end of a sweep
+  localparam int GUARD = 2;          // codes left out at the start of a sweep
+  localparam int LAG   = 3;          // codes that a sweep must pass a code by before it is added
   localparam int SLOTS = 8;
 
   typedef enum logic [4:0] {
@@ -84,16 +85,18 @@ module subzone_fill #(
   // CODE WIDTHS
   // Each step is shared equally between the codes of the readings at its two ends, because the
   // loop's own dither moves a reading back and forth across an edge. A code's time is kept in a slot
-  // until the sweep is GUARD codes past it and then added to its zone. The first GUARD codes of a
-  // sweep and the codes within GUARD of its end are crossed only in part and are left out. A code
-  // inside the run that never occurs adds a visit of zero width.
+  // until a reading LAG codes past it and then added to its zone. With two codes of lag, converter
+  // noise of 1 ps rms sent a reading ahead often enough to close codes still being crossed, and put
+  // 0.25 fine LSB into the table. The first GUARD codes of a sweep and the codes within LAG of its
+  // end are crossed only in part and are left out. A code inside the run that never occurs adds a
+  // visit of zero width.
   logic signed [27:0] slot [SLOTS];
   logic signed [27:0] half;
   logic               committing;
   logic [2:0]         commit_slot;
 
   assign half        = weight >>> 1;
-  assign committing  = state == ACCUMULATE && started && reach >= commit_place + 14'sd2;
+  assign committing  = state == ACCUMULATE && started && reach >= commit_place + 14'(LAG);
   assign commit_slot = commit_place[2:0];
 
   function automatic logic kept(input logic signed [13:0] at, input logic signed [13:0] low, input logic now);
