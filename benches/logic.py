@@ -56,6 +56,11 @@ def plant_setup(options):
         edges, _ = plant.slow_stage_edges(stage, int(stage_index), float(factor))
     if "zone_spread" in options:
         edges = plant.random_zone_edges(stage, float(options.pop("zone_spread")), int(options.pop("zone_seed")))
+    if "slow_stage_drift" in options:
+        stage_index, per_degree = options.pop("slow_stage_drift")
+        arguments["zone_edges_at"] = functools.partial(plant.drifting_stage_edges, stage, int(stage_index),
+                                                       float(per_degree))
+        edges = arguments["zone_edges_at"](25.0)
     if {"zone_widths", "empty_zones"} & set(options):
         widths = {int(zone): float(width) for zone, width in options.pop("zone_widths", [])}
         widths |= {int(zone): 0.0 for zone in options.pop("empty_zones", [])}
@@ -273,15 +278,35 @@ def background(records, result, case, edges, stage):
     if locked is not None:
         result("lock_held", bool(np.all(records["lock"][locked:] > 0)), float(np.mean(records["lock"][locked:])))
 
-    # The zones scale with the stage, so the INL in fine LSB is judged at the stage of the last cycle.
-    scale = checks.stage_at(stage, float(records["temp_c"][-1]), plant.STAGE_TEMP_COEFFICIENT) / stage
+    # The zones scale with the stage, so the INL in fine LSB is judged at the stage of the last cycle,
+    # and on a converter whose INL drifts, with the zones of that temperature.
+    end_temp = float(records["temp_c"][-1])
+    if "slow_stage_drift" in case.get("plant", {}):
+        stage_index, per_degree = case["plant"]["slow_stage_drift"]
+        edges = plant.drifting_stage_edges(stage, int(stage_index), float(per_degree), end_temp)
+    scale = checks.stage_at(stage, end_temp, plant.STAGE_TEMP_COEFFICIENT) / stage
     inl = np.asarray(plant.zone_inl([edge * scale for edge in edges], stage * scale))
     fill = np.asarray(records["final_fill_table"], dtype=float)
     final = np.asarray(records["final_table"], dtype=float)
     moved = np.flatnonzero(final != fill)
     changes = " ".join(f"{k}:{final[k] - fill[k]:+.4g}" for k in moved)
     print(f"table {case['name']}: {len(moved)} entries moved from the fill, in fine LSB {changes}".rstrip())
-    result("fill_table", checks.worst_difference(fill, inl) <= 0.25 + ROUNDING, checks.worst_difference(fill, inl))
+    if case.get("table_tracks"):
+        # The fill is judged at its own temperature, and the whole table after the drift at the last.
+        filling = np.flatnonzero(records["state"] == FILL)
+        fill_temp = float(records["temp_c"][filling].mean())
+        stage_index, per_degree = case["plant"]["slow_stage_drift"]
+        fill_scale = checks.stage_at(stage, fill_temp, plant.STAGE_TEMP_COEFFICIENT) / stage
+        fill_edges = plant.drifting_stage_edges(stage, int(stage_index), float(per_degree), fill_temp)
+        fill_inl = np.asarray(plant.zone_inl([edge * fill_scale for edge in fill_edges], stage * fill_scale))
+        result("fill_table", checks.worst_difference(fill, fill_inl) <= 0.25 + ROUNDING,
+               checks.worst_difference(fill, fill_inl))
+        stale = checks.worst_difference(fill, inl)
+        result("fill_stale_at_end", stale > 0.25 + ROUNDING, stale)
+        result("tracked_table", checks.worst_difference(final, inl) <= 0.25 + ROUNDING,
+               checks.worst_difference(final, inl))
+    else:
+        result("fill_table", checks.worst_difference(fill, inl) <= 0.25 + ROUNDING, checks.worst_difference(fill, inl))
     learns = bool(case["table_learns"])
     result("table_moves", (len(moved) > 0) == learns, len(moved))
     worst = float(np.max(np.abs(final[moved] - inl[moved]))) if len(moved) else 0.0

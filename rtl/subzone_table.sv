@@ -1,7 +1,7 @@
 // Sub-zone correction table of the converter with background sign-sign LMS over whole MASH sweeps.
 module subzone_table #(
   parameter int SUM_WIDTH = 10,   // readings of a zone counted in one sweep, and their error-sign sum
-  parameter int DEAD_BAND = 3     // a zone steps when its sum exceeds 2^-DEAD_BAND of its readings
+  parameter int DEAD_BAND = 1     // a zone steps when its sum exceeds 2^-DEAD_BAND of its readings
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -86,11 +86,13 @@ module subzone_table #(
 
   // STEPS DUE
   // After a whole sweep each zone read in it is due one step of the sign of its sum, when the sum
-  // exceeds an eighth of the zone's readings. Without that dead band the entries wander along table
-  // shapes that the loop nulls before the error is seen, by 0.4 fine LSB in 400,000 cycles on
-  // 22 + 2^-10 with one slow stage, where with it they stay within 0.22 of the INL. The steps are
-  // made in the cycles that follow, two entries at a time, one up and one down, so the sum of the
-  // entries never changes and only the mean is pinned. An up step is paired with a down step where
+  // exceeds half the zone's readings, that is when three readings in four share a sign. Without a
+  // dead band the entries wander along table shapes that the loop nulls before the error is seen,
+  // by 0.4 fine LSB in 400,000 cycles on 22 + 2^-10 with one slow stage. With a band of an eighth
+  // the loop's own response to a converter of two codes a stage (the composed converter at ss)
+  // still passed, and the worst spur there fell from -31.6 to -29.5 dBc against -32.0 with half.
+  // The steps are made in the cycles that follow, two entries at a time, one up and one down, so the
+  // sum of the entries never changes and only the mean is pinned. An up step is paired with a down step where
   // one is left, otherwise with a down step on the next zone read in that sweep, taken in turn from
   // a pointer that runs on from sweep to sweep. A step on a zone paired with itself cancels.
   logic [ZONES-1:0] due_up, due_down, read;

@@ -16,7 +16,8 @@ Scenario keys (a dict; only `cycles` is required):
     plant         keyword arguments of Plant: frequency (callable f(band, fine, temp_c) in Hz),
                   stage_delay_ps, zone_edges_ps, divider_delay_ps, stage_temp_coefficient, jitter_ps,
                   window_noise_ps, aperture_ps, seed, start_phase, gain_window_error (relative error of
-                  the REF-to-REF window that the gain window reads)
+                  the REF-to-REF window that the gain window reads), zone_edges_at (callable temp_c to
+                  the zone starts at 25 C, for a converter whose INL moves with temperature)
     temperature   [(seconds, temp_c), ...], linear between points and held beyond them (default 25 C)
     presets       reset values by register name, as in presets.txt: CTRL, BAND, FINE, N_INT, N_FRAC,
                   TDC_GAIN, NORM, PHASE_TARGET, INTEGRAL, TABLE0 to TABLE51

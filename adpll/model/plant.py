@@ -63,6 +63,11 @@ def slow_stage_edges(stage_delay_ps, stage, factor):
     return edges, stage_delay_ps
 
 
+def drifting_stage_edges(stage_delay_ps, stage, per_degree, temp_c):
+    """Zone starts at temp_c, for a ring whose one stage slows by per_degree against the others from 25 C."""
+    return slow_stage_edges(stage_delay_ps, stage, 1.0 + per_degree * (temp_c - 25.0))[0]
+
+
 def random_zone_edges(stage_delay_ps, spread, seed):
     """Zone starts with widths drawn uniformly within +-spread of a quarter stage, scaled to 13 stages."""
     draw = random.Random(seed)
@@ -169,7 +174,8 @@ class Plant:
 
     def __init__(self, frequency=analytic_frequency, n_ratio=22.2, fref_hz=FREF_HZ, stage_delay_ps=10.4,
                  zone_edges_ps=None, divider_delay_ps=40.0, temperature=None, stage_temp_coefficient=STAGE_TEMP_COEFFICIENT,
-                 jitter_ps=0.0, window_noise_ps=0.0, aperture_ps=5.0, seed=1, start_phase=0.0, gain_window_error=0.0):
+                 jitter_ps=0.0, window_noise_ps=0.0, aperture_ps=5.0, seed=1, start_phase=0.0, gain_window_error=0.0,
+                 zone_edges_at=None):
         self.frequency = frequency
         self.n_ratio = n_ratio
         self.tref_ps = 1e12 / fref_hz
@@ -184,6 +190,7 @@ class Plant:
         self.window_noise_ps = window_noise_ps
         self.aperture_ps = aperture_ps
         self.gain_window_error = gain_window_error
+        self.zone_edges_at = zone_edges_at
         self.random = random.Random(seed)
 
         self.cycle = 0
@@ -271,7 +278,9 @@ class Plant:
             return dict(self.held_word)
         scale = self.stage_delay_now() / self.stage_delay_ps
         stage = self.stage_delay_ps * scale
-        edges = [edge * scale for edge in self.zone_edges_ps]
+        # A converter whose INL moves with temperature gives its zones at 25 C for each temperature.
+        at_25 = self.zone_edges_at(self.temp_c) if self.zone_edges_at is not None else self.zone_edges_ps
+        edges = [edge * scale for edge in at_25]
         if mode:
             word = converter_word(self.tref_ps * (1.0 + self.gain_window_error), stage, edges)
         else:

@@ -1,6 +1,7 @@
 # Cases of the logic bench (benches/logic.py). Cycles count REF cycles after reset.
 # Plant keys: scale (process factor on the analytic oscillator curve), stage_delay_ps,
-# slow_stage = [stage, factor], zone_spread with zone_seed, zone_widths = [[zone, ps], ...] and
+# slow_stage = [stage, factor], slow_stage_drift = [stage, factor a degree from 25 C],
+# zone_spread with zone_seed, zone_widths = [[zone, ps], ...] and
 # empty_zones = [zone, ...] (each hands the rest of its quarter stage to the zone below),
 # temperature = [[cycle, C], ...], and the plant's window_noise_ps, jitter_ps, seed and
 # gain_window_error.
@@ -314,6 +315,27 @@ n_ratio = 22.0009765625
 cycles = 200000
 table_learns = true
 plant = {slow_stage = [5, 1.3]}
+
+[[case]]
+name = "lms_tracks_ramp"
+kind = "background"
+# Stage 5 slows by 0.4% a degree against the others, so its zones are 32% wider at 105 C than at 25 C,
+# and the table must follow that INL through a 1 ms ramp on the fill channel.
+n_ratio = 22.0009765625
+cycles = 270000
+table_learns = true
+table_tracks = true
+plant = {slow_stage_drift = [5, 4e-3], temperature = [[17000, 25.0], [267000, 105.0]]}
+
+[[case]]
+name = "lms_tracks_and_holds"
+kind = "background"
+# The same drift, and then 200 us at 105 C for the table to settle.
+n_ratio = 22.0009765625
+cycles = 320000
+table_learns = true
+table_tracks = true
+plant = {slow_stage_drift = [5, 4e-3], temperature = [[17000, 25.0], [267000, 105.0]]}
 
 [[case]]
 name = "lms_below_integer"

@@ -147,16 +147,16 @@ module tb_subzone_table;
     $display("below_entry40_change = %0d", int'(dut.entry[40]) - 16 * int'($signed(entry_reset[40])));
 
     // DEAD BAND
-    // On a 2^-10 channel each zone is read in runs of 16 cycles. Zone 5 reads high on 9 of every 16,
-    // within the dead band of one eighth, zone 6 on 10 and zone 7 on 6, and the others on 8.
+    // On a 2^-10 channel each zone is read in runs of 16 cycles. Zone 5 reads high on 11 of every 16,
+    // within the dead band of one half, zone 6 on 13 and zone 7 on 3, and the others on 8.
     restart(20'd1024);
     for (int n = 0; n < 1024 * 20; n++) begin
       next_reading();
       zone = 6'(phase % 52);
       case (zone)
-        6'd5:    error_positive = accumulator[13:10] < 4'd9;
-        6'd6:    error_positive = accumulator[13:10] < 4'd10;
-        6'd7:    error_positive = accumulator[13:10] < 4'd6;
+        6'd5:    error_positive = accumulator[13:10] < 4'd11;
+        6'd6:    error_positive = accumulator[13:10] < 4'd13;
+        6'd7:    error_positive = accumulator[13:10] < 4'd3;
         default: error_positive = !accumulator[10];
       endcase
       error_negative = !error_positive;
