@@ -99,6 +99,43 @@ def test_zone_inl_of_one_wide_zone():
     assert inl[0] > inl[1]
 
 
+# FILL TABLE ON AN ARC
+
+_logic_spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic_bench = importlib.util.module_from_spec(_logic_spec)
+_logic_spec.loader.exec_module(logic_bench)
+
+
+def fill_records(table, start, count):
+    return {"final_fill_table": np.asarray(table, dtype=float), "final_fill_arc_start": np.asarray(start),
+            "final_fill_arc_zones": np.asarray(count)}
+
+
+def test_fill_table_error_on_an_arc_that_wraps():
+    # Equal zones have no INL. Entries on the arc 50, 51, 0, 1 read 0.5, 0.5, 0.5 and 1.25 (a constant
+    # of 0.6875 over the arc is free), and entry 10 off the arc is ignored.
+    edges = plant.uniform_zone_edges(10.0)
+    table = [0.0] * 52
+    table[50], table[51], table[0], table[1], table[10] = 0.5, 0.5, 0.5, 1.25, 9.0
+    assert logic_bench.fill_table_error(fill_records(table, 50, 4), edges, 10.0) == pytest.approx(0.5625)
+    table[50], table[1] = 1.25, 0.5
+    assert logic_bench.fill_table_error(fill_records(table, 50, 4), edges, 10.0) == pytest.approx(0.5625)
+
+
+def test_fill_table_error_whole_table_matches_worst_difference():
+    edges = plant.random_zone_edges(10.0, 0.3, 5)
+    table = [value + 0.125 * (k % 3) for k, value in enumerate(plant.zone_inl(edges, 10.0))]
+    table = [value - sum(table) / 52 for value in table]
+    expected = checks.worst_difference(table, plant.zone_inl(edges, 10.0))
+    assert logic_bench.fill_table_error(fill_records(table, 17, 52), edges, 10.0) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("count", [0, 53])
+def test_fill_table_error_rejects_a_garbled_arc(count):
+    with pytest.raises(ValueError):
+        logic_bench.fill_table_error(fill_records([0.0] * 52, 0, count), plant.uniform_zone_edges(10.0), 10.0)
+
+
 # RESET TEST
 
 def test_reset_test_passes_on_the_design(tmp_path):

@@ -168,3 +168,31 @@ def test_harness_holds_preset_lock(tmp_path):
     settled = records["phase_error"][400:]
     assert np.abs(settled).max() <= 3
     assert np.ptp(records["phase_ps"][400:]) < 10.0
+
+
+# ZONES SET BY WIDTH
+
+def test_set_zone_edges_hands_the_rest_below():
+    edges = plant.set_zone_edges(10.4, {5: 0.0, 20: 0.5})
+    widths = np.diff(np.r_[edges, 13 * 10.4])
+    assert widths[5] == 0.0 and widths[4] == pytest.approx(5.2)
+    assert widths[20] == pytest.approx(0.5) and widths[19] == pytest.approx(2.6 + 2.1)
+    assert widths.sum() == pytest.approx(13 * 10.4)
+
+
+def test_set_zone_edges_run_of_empty_zones():
+    widths = np.diff(np.r_[plant.set_zone_edges(10.4, {6: 0.0, 5: 0.0}), 13 * 10.4])
+    assert widths[4] == pytest.approx(7.8) and widths[5] == 0.0 and widths[6] == 0.0
+
+
+@pytest.mark.parametrize("widths", [{52: 0.0}, {3: -0.1}, {3: 2.7}])
+def test_set_zone_edges_rejects_garbled(widths):
+    with pytest.raises(ValueError):
+        plant.set_zone_edges(10.4, widths)
+
+
+def test_drifting_stage_widens_with_temperature():
+    hot = np.diff(np.r_[plant.drifting_stage_edges(10.4, 5, 4e-3, 105.0), 13 * 10.4])
+    even = np.diff(np.r_[plant.drifting_stage_edges(10.4, 5, 4e-3, 25.0), 13 * 10.4])
+    assert np.allclose(even, 2.6)
+    assert hot[20] / hot[0] == pytest.approx(1.32)
