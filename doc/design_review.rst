@@ -198,6 +198,11 @@ Review of the model and the repaired converter
      - Calibration fails
      - The fill takes the codes that each sweep crosses whole, a code that never occurs inside the run as a zone of zero width, and each zone's width as its mean over its visits.
      - The logic-bench cases ``fill_empty_1``, ``fill_empty_4``, ``fill_empty_12`` (the empty zones of the composition at tt), ``fill_narrow_zones`` and ``fill_empty_ends``, and the model rows at tt, ss and ff.
+   * - M9
+     - On a fractional channel whose readings fall in a few clusters of zones, on a converter with no INL, the background LMS took the loop's own error for INL: 1.59 fine LSB after 100,000 cycles and 7.6 LSB through a 1 ms ramp, with the lock point drifting 20 ps while LOCK stayed high. Clusters passed the gate of 16 zones in 64 cycles.
+     - Technique fails
+     - The table learns only on a channel within 2^-6 of an integer, where the first-stage accumulator moves through every phase. Error signs are summed for each zone over a whole sweep of that accumulator, a zone steps only when three of its readings in four share a sign, steps are made in up and down pairs so only the mean is pinned, and a zone never read is never moved.
+     - The logic-bench cases ``lms_clusters``, ``lms_clusters_known_widths``, ``lms_clusters_ramp`` and ``lms_clusters_ramp_known_widths`` on N = 25.75 (200,000 cycles and a 1 ms ramp, no entry moves), ``lms_near_integer`` and ``lms_below_integer`` where the table may learn, ``lms_tracks_ramp`` and ``lms_tracks_and_holds`` with an INL that drifts with temperature (listed misses at 0.39 and 0.35 fine LSB), the unit tests of ``rtl/subzone_table.sv`` in ``tests/test_logic.py``, and the ``spur`` row at every corner.
    * - W1
      - At a 15 ps stage a sweep reads 48.5 of 52 codes. Folded into zones before it was cut, a sweep that started above zone 3 read zones 0 and 51 as its ends, wrote the unswept zones as empty and read the gain 7.2% high.
      - Calibration fails

@@ -77,6 +77,11 @@ Logic sequences and calibrations
 - **The cold start locked up to 1,000 cycles later after small changes to the search.** The fill waited for the next sweep of the MASH, whose phase depended on everything before it, and three cases that go to standby at cycle 17,000 lost their lock before it. The MASH accumulator is now preset when the loop closes on the fill channel, so that its first sweep starts 80 cycles after the settling time, and the cold start on N = 22.2 locks at cycle 16,422. Run: logic bench, cases ``wake_10ui``, ``wake_phase_sweep``, ``standby_codes_kept`` and ``ramp_band_step``.
 - **The logic bench took 341 CPU-seconds of its 360.** Two thirds of the Icarus time went to the 52 separate processes of the table entries, which all woke on every REF edge. The entries are now written from one process, and the bench with four more cases takes about 210 CPU-seconds. Run: ``signoff sim ... logic``.
 - **The reset test found 49 unknown output bits before the first REF edge.** The testbench held RST_N low from time zero, and with no falling edge no asynchronous reset ran in simulation. RST_N now starts unknown and is driven low, as at power-up. Run: ``reset``.
+- **On the converter's composed zones the fill read the gain wrong and the cold start never locked at tt and ss.** The composition left 12 of 52 zones unread at tt and 29 at ss. The fill counted a zone only when it and both its neighbours had been visited, and took the gain as the counted zones over their time, each as if it were one fine LSB, so an empty zone removed three zones from the count. A sweep was also folded into zones before it was cut, so a sweep shorter than half a ring period that crossed the zone boundary read zones 0 and 51 as its ends and wrote the zones it never crossed as empty (7.2% on the gain at a 15 ps stage). The fill now cuts each sweep at the first-stage carry and reads it in the unwrapped code. A code's time goes to its zone as one visit once the sweep has passed it, a code that never occurs inside the run is a visit of zero width, each zone's width is its time over its visits, and the codes at both ends of a sweep are left out. Where every zone is swept the entries are scaled to 52 fine LSB over the summed widths, and otherwise the entries on the swept arc are scaled from the gain window and the rest are kept. The fill's gain is the least-squares slope of the code against the loop-corrected time over whole sweeps, and the fill raises CAL_FAIL where it differs from the gain window's by more than 5%. The new logic-bench cases with 1, 4 and 12 empty zones, four zones of 0.2 ps, empty zones at both ends of the sweep and stages from 13.6 to 15 ps all lock with the fill's gain within 0.5% and the table within 0.14 fine LSB. On the composed zones the model's cold start locks at tt, ss and ff again. Runs: logic bench at commit f8a6a70, and ``signoff sim signoff/adpll.toml model`` at tt, ss and ff at commit c2239e1.
+- **With two codes of lag, converter noise put 0.25 fine LSB into the fill's table.** At 1 ps rms of converter noise a reading ran two codes ahead of the sweep often enough that a code was added to its zone while it was still being crossed, and the readings that followed in it were lost. ``cold_converter_noise`` read 0.252 fine LSB against its limit of 0.25, where it had read 0.125 before the fill was rewritten. A code now waits for a reading three codes past it, and the case reads 0.127 (``cold_noisy``, with ten times the ring's jitter, 0.38 against 0.50). Run: logic bench at commits 60f9f75 and 9959624.
+- **Listed miss: the fill's least-squares gain carries the INL's own slope where a sweep lasts about half a ring period.** On zones spread by ±20% at a 14.1 ps stage the fill's gain read 1.58% off. Over the plant's transfer alone, 160 such converters give a median of 0.4% and up to 2% near a 14 ps stage, against under 0.3% at 10.4 ps, where a sweep covers 1.35 half periods and the INL's slope averages out. The gain window is exact to about 0.1%, so the entries on a partial arc are scaled from it and the table of that case meets its limit (0.10 fine LSB), while the fill's gain stays a listed miss. Runs: logic bench, case ``fill_stage_14_1_spread``, and a scratch fit of the plant's transfer.
+- **The background LMS learnt the loop's own error on channels whose readings fall in clusters of zones.** On N = 25.75 the readings fall in eight clusters of about three zones, which passed the old gate of 16 zones in 64 cycles, and the entries of a converter with no INL walked to 3.25 fine LSB in 200,000 cycles and to 2.4 LSB through a 1 ms ramp, with excursions of the lock point to 5.2 ps through the ramp. The table now learns only on a channel within 2^-6 of an integer, from error signs summed over whole sweeps of the first-stage accumulator, in up and down pairs, and never moves a zone that is not read. No entry moves on 25.75 at constant temperature or through the ramp, on a converter with no INL and on one with zones spread by ±30%. Runs: logic bench, the ``lms_clusters`` cases, at commits 51ed6a9 and 05e9d40.
+- **With a dead band of an eighth, the LMS moved the spur at ss from -31.6 to -29.5 dBc.** The converter composed at ss reads two codes a stage, each about 7.5 ps wide, and the loop follows part of that coarse staircase on 22 + 2^-8, so the error signs of a zone lean one way without any error in its entry. Over the four spur channels, with the table held, the worst spur was -31.6 dBc at ss, -36.0 at tt and -42.5 at ff, with a band of an eighth -29.5, -36.0 and -38.7, with a quarter -30.8 at ss, and with a half -32.0, -35.9 and -42.9. A zone now steps only when three of its readings in four share a sign. The price is tracking: with one stage that slows by 0.4% a degree, the table follows the INL from 0.62 fine LSB to 0.39 over a 1 ms ramp to 105 °C and to 0.35 after a further 200 µs, against 0.27 with a band of an eighth, and ``lms_near_integer`` no longer moves any entry. Those checks stay listed misses. The ss converter is the cause, and its repair should let the band come back to an eighth. Attempt 1 of 3 for the table's tracking. Runs: scratch spur runs of the model's scenarios with the fits and zones of ``signoff sim ... model`` at commit 60f9f75 at each corner, and the logic bench at commit 1518f6d.
 
 Loop
 ----
@@ -124,8 +129,8 @@ Runs named ``model`` are the model bench (``benches/model.py``) under ``signoff 
 - **The temperature ramp from -40 to 105 °C kept lock at tt but reached 128 ps of phase error.** With the first logic the in-lock band step at -24 °C stepped twice within the loop's latency (band 41 to 42 one cycle before the fine offset, then 43), the band cycled through 41 to 43 and LOL was raised. With the reworked logic and oscillator the ramp takes four band steps and raises no LOL, but each step leaves a phase excursion of 56, 74, 99 and 128 ps (at -8, 20, 52 and 91 °C). The steps were learnt at cold start at -40 °C, and the fitted ring's band step in fine codes moves with temperature, so the learnt offset is further off at each step. Each boundary is crossed once, so refining a step from the integral after it does not help within one ramp. The offset needs a temperature correction, for example scaling by the fine step measured at the last wake. Attempt 1 of 3. Runs: ``model`` at tt before and after the merge of the reworked logic and oscillator, ramp records.
 - **With a shared trim on the in-lock steps the ramp reached 53.6 ps, and about 27 ps of it was the lock point's drift.** Against the fitted tt ring, the step from band 45 to 46 is 98.7 codes at -40 °C and 92.5 codes at 91 °C, while the learnt step, placed by a line from fine 32 to 224, was 101.9. Every in-lock step now sets one trim that all boundaries share, from the whole of its error, where each step used to refine only its own boundary by half. The error is the integral's movement over the 256 cycles after the step less its movement over the next 256, which takes out the ramp's own drift. The first step, at -8 °C, still leaves 46 ps, because the trim starts at zero and the learnt step carries the line's 3 codes as well as the drift since -40 °C. The three later steps leave 18, 28 and 24 ps, the step's drift between crossings. Without the drift taken out they left 13, 20 and 17 ps, because there the ramp's drift happened to shorten steps that were shrinking anyway, but in the logic bench's ``ramp_band_step`` it moved a step that was right by 1.3 codes. Between the steps the phase also moves by -27 ps over the ramp. PHASE_TARGET (109 fine LSB, about 280 ps at tt) is held in fine LSB while the converter's stage grows by 603 ppm a degree, and on the integer channel the residue gives the gain's LMS nothing to track, so the lock point drifts by about 25 ps in time. Placing each step within the half of the bank that holds its landing, from a third count at fine 128, brought the first step to 19 ps and the ramp to 40.1 ps in a scratch run, but the extra counts moved the cold start by 63 cycles, and with the same noise draw the logic bench's ``cold_converter_noise`` table then read 0.375 fine LSB against its 0.25. Six other seeds read 0.125 to 0.25 with both timings, so the case sits at its limit, and the placement was taken out. The row needs the lock point held in time (a converter gain measured in lock, for example one REF-period window now and then with the filter held, or a converter stage that drifts less) and the first step's 3 codes removed. The new logic-bench case ``ramp_three_steps`` has a fine bank that drifts on its own, so that the band step grows by about 2.3 codes across three in-lock steps, and judges the step in use against the plant at the last step's temperature (0.07 codes, where the per-boundary refinement left 2.4). Attempt 2 of 3. Runs: ``model`` at tt at commits 407a413 and 6b52be4 (53.6 ps, no LOL, four band steps), scratch ramp runs with the fits of the CI run, logic bench.
 - **Open: with the lock point held in time and the bank's bend taken out of the learnt steps, the ramp reaches 27.3 ps.** Two causes of attempt 2 were removed in the logic. In lock the sequencer now raises MODE for one cycle every 256 REF cycles, so that the converter measures one REF period, and the filter and the learning are held for the cycle that carries that word. The lock detector sees the previous error on the cycle after it. The first such window after LOCK is kept as the reference, and the target in use follows PHASE_TARGET times the window over the reference, in steps of one eighth of a fine LSB with a dead band of one step. The learnt steps are corrected for the bank's bend as a quadratic. The bend comes from the counts at fine 64, 128 and 192 on the channel band, which the search already makes, and its division runs beside the first step count, so the cold start takes exactly as many cycles as before. Against the fitted tt ring at -40 °C the step from band 45 to 46 is now learnt as 99.0 codes, where the line gave 101.9 and the ring needs 98.7. With the target tracking alone the ramp read 49.5 ps, and the lock point between steps stayed within about 5 ps of its place before the ramp, where it had moved by 27 ps. With the bend as well, a scratch ramp with the fits of the tt run (27.9 ps) put the phase 19.9, 16.2, 27.9 and 22.0 ps from its place before the ramp at the four steps (at -8, 20, 52 and 91 °C), where attempt 2 left 46 ps at the first. The worst is the step from band 47 to 48, where the band bank carries into its bit 4. That step shrinks by 4.5 codes from -40 to 52 °C while the step from 46 to 47, whose refinement sets the shared trim, shrinks by 2.7, so it is still about 2 codes long when it is crossed. Restarting the acquisition gear at every in-lock step was also tried and brought the ramp to 14.7 ps at tt, but it was taken out. The gear change with a standing phase error kicks the fine code by about two codes, and in the logic bench's ``ramp_three_steps`` the step transients grew from 4.6 to 5.3 ps to 10.4 to 11.7 ps, against the bench's 10 ps. The row needs each boundary's own drift of its step with temperature, or a gear change that carries the proportional term over into the integral. Both ramp cases of the logic bench now check that the lock point after the ramp is within 2 ps of its place before it (``lock_point_held``). Without the tracking the plant's converter stage, 1,000 ppm a degree, would move it by about 22 ps. The other model rows stay met at every corner, with relock at 2.55, 2.29 and 1.89 µs (tt, ss, ff). Attempt 3 of 3. Runs: ``model`` at tt, ss and ff at commit 048211a (tt 27.3 ps, no LOL, four band steps), ``model`` at tt with the gear restart (14.7 ps) and with the tracking alone (49.5 ps), scratch ramp runs with the fits of the tt run, logic bench.
-- **Open (ss and ff): on the converter's composed zones the cold start does not lock within 18,000 cycles.** The model bench now composes the nominal converter's zones at the corner, and the plant reads through them. At ss (105 °C) the composition reads only two of the four fine codes in every stage, so 25 of the 52 zones are never read and the others are up to 13.4 ps wide against a quarter stage of 3.8 ps (INL 1.71 LSB against the best line). This is the defect that the converter bench reports as ``tdc_fl_missing`` at 105 °C. The fill counts a zone only when it and both its neighbours were visited, so it counts none, leaves the table at zero and reads the converter gain as 75.6 fine LSB a UI against a true 48.3. At ff (-40 °C) every zone is read, but in every stage two of the four zones are 0.2 to 0.5 ps wide against a quarter stage of 1.8 ps, under the fill's threshold of 1/256 of its time. The fill then writes 12 of the 52 entries and reads the gain as 73.8 against a true 99.3. At both corners the loop closes with the wrong gain and an uncorrected table, limit-cycles between about +6 and -20 fine LSB, and never asserts LOCK, so every model row there (bandwidth, peaking, spur, relock and loop gain) is unmeasured. At tt every zone is read (0.07 to 8.2 ps wide, INL 0.97 LSB), and every row but the ramp stays met. The fix is in the converter, whose four fine codes must be read with comparable widths at both ends of the range, or in the fill (``rtl/subzone_fill.sv``), which would have to take its gain from all the visited time and leave a zone whose neighbours are never read alone instead of dropping it. Both lie outside the model and are not changed here. Runs: ``model`` at ss at commits cbfab1b and 42aa11a and at ff at commit 42aa11a, and scratch cold starts with each run's fit and zones that saved the records.
-- **Open (tt and ss): on the converter with the matched sampling clock the model's cold start does not lock at tt.** After the converter of commit 22b18a8 was merged, the model bench composed the nominal converter at each corner again. At tt (25 °C) 12 of the 52 zones are never read and the composed INL is 3.04 fine LSB, at ss (105 °C) 29 zones are never read (2.29 LSB), and at ff (-40 °C) every zone is read (0.72 LSB, widest zone 3.26 ps against a 1.83 ps quarter stage). At tt and ss the fill counts too few zones and the cold start does not assert LOCK within 18,000 cycles, so no model row is measured there. At ff the rows are met (bandwidth 5.744 MHz, peaking 0.729 dB, spur -41.9 dBc, relock 1.88 µs, loop gain 1.017, 578 CPU-seconds), where the converter before it gave zones of 0.2 to 0.5 ps there. The real conversions of the converter bench miss fine values in 4 stages at -40 °C and 8 at 105 °C on the same converter, fewer than the composition suggests, and the composition predicts only 5 to 10 of each seed's 20 real readings (see Converter), so part of the unread zones may be the composition's own. The merge also needed the model's flash deck to close the samplers with the ring deck's recorded S and SB edge, as the converter bench does, and the old stretched SBN falls became stretched reopening edges of S and SB (commit 1b80c42). Runs: ``signoff sim signoff/adpll.toml model`` at tt, ss and ff at commit 1b80c42.
+- **On the converter's composed zones the cold start did not lock within 18,000 cycles at ss and ff.** The model bench now composes the nominal converter's zones at the corner, and the plant reads through them. At ss (105 °C) the composition reads only two of the four fine codes in every stage, so 25 of the 52 zones are never read and the others are up to 13.4 ps wide against a quarter stage of 3.8 ps (INL 1.71 LSB against the best line). This is the defect that the converter bench reports as ``tdc_fl_missing`` at 105 °C. The fill counts a zone only when it and both its neighbours were visited, so it counts none, leaves the table at zero and reads the converter gain as 75.6 fine LSB a UI against a true 48.3. At ff (-40 °C) every zone is read, but in every stage two of the four zones are 0.2 to 0.5 ps wide against a quarter stage of 1.8 ps, under the fill's threshold of 1/256 of its time. The fill then writes 12 of the 52 entries and reads the gain as 73.8 against a true 99.3. At both corners the loop closes with the wrong gain and an uncorrected table, limit-cycles between about +6 and -20 fine LSB, and never asserts LOCK, so every model row there (bandwidth, peaking, spur, relock and loop gain) is unmeasured. At tt every zone is read (0.07 to 8.2 ps wide, INL 0.97 LSB), and every row but the ramp stays met. The fix is in the converter, whose four fine codes must be read with comparable widths at both ends of the range, or in the fill (``rtl/subzone_fill.sv``), which would have to take its gain from all the visited time and leave a zone whose neighbours are never read alone instead of dropping it. Both lie outside the model and are not changed here. Runs: ``model`` at ss at commits cbfab1b and 42aa11a and at ff at commit 42aa11a, and scratch cold starts with each run's fit and zones that saved the records. The fill has since been rewritten (see the note on empty zones under Logic sequences and calibrations), and the cold start on the composed zones locks at tt, ss and ff.
+- **On the converter with the matched sampling clock the model's cold start did not lock at tt and ss.** After the converter of commit 22b18a8 was merged, the model bench composed the nominal converter at each corner again. At tt (25 °C) 12 of the 52 zones are never read and the composed INL is 3.04 fine LSB, at ss (105 °C) 29 zones are never read (2.29 LSB), and at ff (-40 °C) every zone is read (0.72 LSB, widest zone 3.26 ps against a 1.83 ps quarter stage). At tt and ss the fill counts too few zones and the cold start does not assert LOCK within 18,000 cycles, so no model row is measured there. At ff the rows are met (bandwidth 5.744 MHz, peaking 0.729 dB, spur -41.9 dBc, relock 1.88 µs, loop gain 1.017, 578 CPU-seconds), where the converter before it gave zones of 0.2 to 0.5 ps there. The real conversions of the converter bench miss fine values in 4 stages at -40 °C and 8 at 105 °C on the same converter, fewer than the composition suggests, and the composition predicts only 5 to 10 of each seed's 20 real readings (see Converter), so part of the unread zones may be the composition's own. The merge also needed the model's flash deck to close the samplers with the ring deck's recorded S and SB edge, as the converter bench does, and the old stretched SBN falls became stretched reopening edges of S and SB (commit 1b80c42). Runs: ``signoff sim signoff/adpll.toml model`` at tt, ss and ff at commit 1b80c42. The fill has since been rewritten (see the note on empty zones under Logic sequences and calibrations), and the cold start on the composed zones locks at tt, ss and ff.
 - **The flash deck stopped at ff with "timestep too small".** In the model's composition at ff the step collapsed at ``xbias.vref`` at 23.82 ns, just after SBN fell at the end of the first sampler close. It did so with ``minbreak=1p``, with Gear integration (at 13.4 ns) and without KLU. With SBN's falls stretched from 20 to 100 ps on the sparse solver the deck ran through. Every level and held value is read before those falls, so the model bench now stretches them. Runs: ``model`` at ff at commit cbfab1b, scratch copies of its ``tdc_flash`` deck.
 - **At ss the worst spur was -22.7 dBc at 61 kHz on 22 + 2^-12.** The converter's stage is 15.0 ps at ss, so half its ring period (13 stages, 195 ps) is longer than the oscillator's period at 5.5 GHz (182 ps). The fill sweeps FB across one oscillator period, so three or four of the 52 zones are never visited, their entries are left wrong, and the fill's converter gain reads 7.6% high (52.1 against 48.4 fine LSB a UI). The table that the fill leaves has an rms of 1.05 fine LSB (4.0 ps) on a converter whose zones are all equal, and it puts a tone at the fractional frequency. At tt the half ring period (135 ps) is shorter than the oscillator period and every zone is visited. Either the converter's stage must stay under 14 ps at ss, as the plan's 10 to 12 ps intends, or the fill must leave unvisited zones alone. Attempt 1 of 3. Runs: ``model`` at ss before and after the converter's rework (15.4 and 15.0 ps stages, -19.5 and -22.7 dBc), fill records of the relock run.
 - **The fill now uses only the zones that it crosses whole, and the worst spur at ss is -39.6 dBc.** A zone counts when it and both its neighbours were visited for more than 1/256 of the fill's total time. Entries and gain come from the counted zones alone (the gain is their number times four sweeps over their time), and the other zones keep their entries. At ss 48 zones are visited and 46 count, the two at the ends of the sweep being crossed only in part. The fill's gain is 48.34 against 48.4 fine LSB a UI, the table's residue 0.20 ps against 5.24 ps, and the converter gain error -0.10%. At tt and ff every zone counts and the fill is as before. The logic bench's new case ``fill_short_period`` (stages of 15 ps against a 182 ps period on the fill channel) read the fill's gain 5.3% high and the table 1.6 fine LSB off before the change, and within 0.01% and 0 after. The planted fault ``fill_phase_sign`` still fails six checks, ``fill_known_widths`` and ``slow_stage`` among them. Attempt 2 of 3, met. Runs: ``model`` at each corner at commits 7ac3bc6 and 6b52be4 (ss -39.6 dBc on 22 + 2^-10 at 11.7 MHz), logic bench with and without the fault.

@@ -40,7 +40,7 @@ Every figure of the model bench comes from the model, with the fitted inputs abo
 Results
 -------
 
-These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER``, at commit 42aa11a. The plant reads through the nominal converter's composed zones and takes the divider delay measured at the corner. The relock run's cold start at the corner's temperature sets the gains.
+These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER``, at commit 90cace0, on the converter of commit 22b18a8. The plant reads through the nominal converter's composed zones and takes the divider delay measured at the corner. The relock run's cold start at the corner's temperature sets the gains.
 
 .. list-table::
    :header-rows: 1
@@ -51,70 +51,66 @@ These come from the model, run as ``signoff sim signoff/adpll.toml model --corne
      - ff (-40 °C)
    * - Channel band and fine code at 5.5 GHz, after the wakes
      - 47, 145
-     - not measured
-     - not measured
-   * - Channel band of the fit
-     - 47
-     - 58
-     - 26
+     - 58, 166
+     - 26, 157
    * - Band step near 5.5 GHz (%)
      - 2.89
      - 4.29
      - 1.60
    * - Converter stage from ``tdc_window.sp`` (ps), and its drift (ppm a degree)
-     - 10.39, 599
+     - 10.39, 597
      - 15.03, 385
-     - 7.35, 817
+     - 7.35, 814
    * - Composed stage (ps), widest zone (ps), zones never read
-     - 10.33, 8.25, 0
-     - 15.05, 13.36, 25
-     - 7.33, 4.33, 0
+     - 10.41, 8.98, 12
+     - 14.38, 15.00, 29
+     - 7.33, 3.26, 0
    * - Composed INL against the best line, without a table (LSB)
-     - 0.97
-     - 1.71
-     - 0.97
+     - 3.04
+     - 2.29
+     - 0.72
    * - Divider delay (ps)
      - 22.70
      - 32.57
      - 16.26
    * - Loop gain after calibration
-     - 1.011
-     - not measured
-     - not measured
+     - 1.012
+     - 1.033
+     - 1.017
    * - ``bandwidth_mhz``
      - 5.70
-     - not measured
-     - not measured
+     - 5.86
+     - 5.74
    * - ``peaking_db``
      - 0.73
-     - not measured
-     - not measured
+     - 0.72
+     - 0.73
    * - ``relock_us`` (away, back)
-     - 2.54 (2.23, 2.54)
-     - not measured
-     - not measured
+     - 2.68 (1.96, 2.68)
+     - 2.18 (2.18, 1.93)
+     - 1.78 (1.78, 1.53)
    * - ``spur_dbc`` (channel, offset)
-     - -36.4 (22 + 2^-6, 3.91 MHz)
-     - not measured
-     - not measured
+     - -35.7 (22 + 2^-12, 2.14 MHz)
+     - -31.0 (22 + 2^-8, 0.98 MHz)
+     - -42.4 (22 + 2^-12, 0.49 MHz)
    * - Table residue against the zones' INL (ps), converter gain error (%)
-     - 0.57, -0.09
-     - not measured
-     - not measured
+     - 0.42, -0.38
+     - 0.99, 0.14
+     - 0.14, -0.05
    * - ``jitter_ps``
-     - 1.59
+     - 1.65
      -
      -
    * - ``ramp_phase_ps``, ``ramp_lol``
-     - 29.3, 0 (four band steps)
+     - 27.8, 0 (four band steps)
      -
      -
    * - CPU time of the bench (s)
-     - 1,359
-     - not printed (stops at the cold start)
-     - not printed (stops at the cold start)
+     - 1,092
+     - 544
+     - 577
 
-At ss the composed converter reads only two of the four fine codes in each stage, the same defect that the converter bench reports as ``tdc_fl_missing``. At ff every zone is read, but two in each stage are only 0.2 to 0.5 ps wide, under the fill's threshold. At both corners the fill reads the converter gain wrong (56% high at ss, 26% low at ff) and leaves the table nearly empty, and the cold start never asserts LOCK, so no ss or ff row is measured (``doc/failures.rst``). At tt every zone is read, but the zones of each stage are about 4.5, 2.8, 1.4 and 1.6 ps wide, so the table has more to correct than on equal zones (residue 0.57 ps against 0.16 ps), and relock takes 2.54 µs against 2.55 µs before. The ramp is still missed, at 29.3 ps against 27.3 ps on equal zones. The same tt run at commit cbfab1b, whose composed zones differ by about 1 fs, gave relock 2.82 µs, the spur -39.3 dBc and the ramp 28.7 ps, so these three figures are sensitive to very small changes of the zones.
+The composed converter is coarse at two corners. At tt every stage has one zone of about 8.5 ps and one that is never read, so 12 zones are empty and the INL is 3.0 LSB before the table. At ss it reads two codes a stage of about 7.5 ps each, so 29 zones are empty, and half its ring period (187 ps) is longer than the oscillator's period on the fill channel (182 ps), so the fill writes an arc of 48 zones and keeps the others. The fill takes a code that never occurs inside a sweep as a zone of zero width, so these converters calibrate, and the cold start asserts LOCK at every corner. The spur at ss is the smallest margin, 1.0 dB, because a zone of 7.5 ps leaves a quantization error that no table removes. The background table there learns only where three readings of a zone in four share a sign, which keeps it from following the loop's own response to that staircase (``doc/failures.rst``). The ramp is missed, at 27.8 ps, after three attempts.
 
 At tt the jitter divides as follows, all from the tt run above:
 
@@ -134,10 +130,10 @@ At tt the jitter divides as follows, all from the tt run above:
      - 0.42
      - -96.8
    * - Converter quantization (composed zones)
-     - 0.29
+     - 0.56
      -
    * - Table residue
-     - 0.15
+     - 0.11
      -
    * - Head
      - 0.11
@@ -148,11 +144,11 @@ At tt the jitter divides as follows, all from the tt run above:
    * - Buffer (CLKOUT and DIVCLK)
      - 0.02
      -
-   * - MASH residue (converter gain error -0.09%)
-     - 0.004
+   * - MASH residue (converter gain error -0.38%)
+     - 0.016
      -
    * - Total (root sum)
-     - 1.59
+     - 1.65
      - -86.3
 
 The bias sets the oscillator's noise. Its VBP carries about 9.6 nV/√Hz of white noise, and the head mirrors the bias branch about 125 times, so its 44 mS turn that into about 0.4 nA/√Hz into TOP, ten times the head's own noise. A larger filter on VBP or a smaller mirror ratio would lower it. The plot by source is ``doc/phase_noise_tt.png`` (``make plots`` from the tt run folder).

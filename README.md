@@ -83,24 +83,24 @@ The composed transfer never reads fine 0, as the real sweep does not, so some zo
 
 ### Loop dynamics, jitter, spurs and drift (model)
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Margin (worst corner) |
 |---|---|---|---|---|---|
-| bandwidth | 3.5 to 7 MHz | not measured (5.70 before) | not measured | 5.744 | `model`, `signoff sim` at commit 1b80c42 on the converter of commit 22b18a8; "before" is commit 42aa11a on the converter before it |
-| peaking | at most 2 dB | not measured (0.73 before) | not measured | 0.729 | same |
-| jitter (tt), estimate | at most 5 ps | not measured (1.59 ps before) | | | same |
-| spur | at most -30 dBc | not measured (-36.4 before) | not measured | -41.9 | same |
-| relock | at most 3 µs | not measured (2.54 before) | not measured | 1.88 | same |
-| ramp_phase (tt) | at most 25 ps | not measured (29.3 ps before, missed) | | | same |
-| ramp_lol (tt) | 0 | not measured (0 before) | | | same |
-| loop_gain | 0.9 to 1.1 | not measured (1.011 before) | not measured | 1.017 | same |
+| bandwidth | 3.5 to 7 MHz | 5.704 | 5.861 | 5.744 | 1.14 MHz (ss) |
+| peaking | at most 2 dB | 0.732 | 0.721 | 0.729 | 1.27 dB (tt) |
+| jitter (tt), estimate | at most 5 ps | 1.654 ps | | | 3.35 ps |
+| spur | at most -30 dBc | -35.71 | -31.03 | -42.37 | 1.03 dB (ss) |
+| relock | at most 3 µs | 2.68 | 2.18 | 1.78 | 0.32 µs (tt) |
+| ramp_phase (tt) | at most 25 ps | 27.76 ps (missed) | | | |
+| ramp_lol (tt) | 0 | 0 | | | |
+| loop_gain | 0.9 to 1.1 | 1.012 | 1.033 | 1.017 | 0.067 (ss) |
 
-On the converter with the matched sampling clock (commit 22b18a8) the model's cold start locks at ff and not at tt or ss. The model bench composes the nominal converter at the corner, and at tt (25 °C) 12 of the 52 zones are never read, at ss (105 °C) 29. The fill then counts too few zones and reads the converter gain wrong, and LOCK is never asserted within 18,000 cycles. At ff every zone is read and every model row there is met, in 578 CPU-seconds. The figures marked "before" come from the same model on the converter before commit 22b18a8, where tt locked and ss and ff did not. The composition itself predicts only part of the converter's real readings (see the converter section), so some unread zones may be its own (`doc/failures.rst`).
+Every figure is from the model, `signoff sim signoff/adpll.toml model --corner CORNER` at commit 90cace0, on the converter of commit 22b18a8 composed at each corner. The bench took 1,092, 544 and 577 CPU-seconds at tt, ss and ff.
 
-Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated. The plant reads through the nominal converter's zones, composed at the corner from its free-running ring, flash levels and sampler offsets, and takes the divider delay measured at the corner (22.7 ps at tt). The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter. At tt, on the converter before commit 22b18a8 (commit 42aa11a), the bias gave 1.21 ps (VBP's noise through the head into TOP), the fine-code quantization 0.86 ps, the ring stages 0.42 ps, the converter's quantization on its composed zones 0.29 ps, the table residue 0.15 ps, the head 0.11 ps, the foot 0.08 ps, the buffer 0.02 ps and the MASH residue after cancellation 0.004 ps. Each oscillator source has its own kicks and `.noise` run (`doc/model.rst`), and the oscillator reads -86.3 dBc/Hz at 1 MHz free running. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
+The composed converter is coarse at tt and ss. At tt 12 of its 52 zones are never read and its INL before the table is 3.0 fine LSB, and at ss it reads two codes a stage (29 zones empty, 2.3 LSB), with half its ring period longer than the oscillator's period on the fill channel. The fill cuts each sweep at the first-stage carry and reads it in the unwrapped code, takes a code that never occurs inside a sweep as a zone of zero width, and takes the gain as the least-squares slope of the code against the loop-corrected time, checked against the gain window. On these zones the cold start asserts LOCK at every corner, and the rows that the clean-clone CI run of commit 41f1d82 had met are met again. The background table learns only on a channel within 2^-6 of an integer, from error signs summed over whole sweeps of the MASH's first stage, and a zone steps only where three of its readings in four share a sign. With a looser band the table followed the loop's own response to the ss converter's 7.5 ps zones and the spur there read -29.5 dBc. The spur at ss keeps only 1.0 dB, because no table removes the quantization of zones that wide (`doc/failures.rst`).
 
-On the converter before commit 22b18a8 the composed converter read only two of the four fine codes in each stage (the converter's `tdc_fl_missing`), and at ff two of the four zones of each stage were only 0.2 to 0.5 ps wide. At both corners the fill then read the converter gain wrong (56% high at ss, 26% low at ff) and left the table nearly empty, the loop limit-cycled, and the cold start never asserted LOCK, so no ss or ff row of the model was measured (`doc/failures.rst`). The fix is in the converter or in the fill, not in the model. Before the zones were composed, at commit 3e769b8, equal zones gave 5.86 and 5.75 MHz, 0.72 and 0.73 dB, -38.9 and -38.1 dBc, 2.12 and 1.93 µs and loop gains of 1.033 and 1.017 (ss, ff). At tt relock moved from 2.55 to 2.54 µs, the spur from -37.1 to -36.4 dBc and the ramp from 27.3 to 29.3 ps.
+Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated. The plant takes the divider delay measured at the corner (22.7 ps at tt). The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter. At tt the bias gives 1.21 ps (VBP's noise through the head into TOP), the fine-code quantization 0.86 ps, the converter's quantization on its composed zones 0.56 ps, the ring stages 0.42 ps, the head 0.11 ps, the table residue 0.11 ps, the foot 0.08 ps, the buffer 0.02 ps and the MASH residue after cancellation 0.016 ps. Each oscillator source has its own kicks and `.noise` run (`doc/model.rst`), and the oscillator reads -86.3 dBc/Hz at 1 MHz free running. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
 
-The spur at ss and the relock at ff were missed at commit fda0fa3 (-21.0 dBc and 4.76 µs). At ss half the converter's ring period exceeds the oscillator period, so a fill sweep crosses only 48 of the 52 zones, and the fill now takes its entries and gain from the zones it crosses whole. At ff the wake's correction was cut at 256 fine codes and three band steps, which left the fine code railed, and it now reaches further and aims at mid-bank. The ramp is still missed after three attempts, at 27.3 ps on equal zones at commit 048211a and 29.3 ps on the composed zones. In lock the logic now measures one REF period with the converter every 256 cycles and scales the phase target with it, so the lock point holds in time while the converter's stage grows by 603 ppm a degree, and the learnt band steps are corrected for the fine bank's bend. The worst excursion is at the step from band 47 to 48, whose step shrinks with temperature faster than the step that sets the shared trim (`doc/failures.rst`). The relock at tt moved from 2.91 to 2.58 µs with the target tracking alone and to 2.55 µs with the bend correction.
+The ramp is missed after three attempts, at 27.76 ps. In lock the logic measures one REF period with the converter every 256 cycles and scales the phase target with it, so the lock point holds in time while the converter's stage grows by about 600 ppm a degree, and the learnt band steps are corrected for the fine bank's bend. The worst excursion is at the step from band 47 to 48, whose step shrinks with temperature faster than the step that sets the shared trim (`doc/failures.rst`).
 
 ### Logic (RTL)
 
