@@ -225,7 +225,12 @@ def retune(records, result, case, edges, stage):
     relock = checks.first_cycle(records, "lock", at + int(dropped[0])) if len(dropped) else None
     result("relock", relock is not None and relock <= cycles - 1000, -1 if relock is None else relock - at)
     stop = relock if relock is not None else cycles
-    result("refresh_fill", bool(np.any(records["state"][at:stop] == FILL)), float(np.sum(records["state"][at:stop] == FILL)))
+    # A retune to 2^-10 refreshes the table by a fill, and any other retune runs none.
+    filled = float(np.sum(records["state"][at:stop] == FILL))
+    if case.get("refresh", "fill") == "fill":
+        result("refresh_fill", filled > 0, filled)
+    else:
+        result("no_refresh_fill", filled == 0, filled)
     if relock is not None:
         locked_checks(records, result, cycles - 1000, cycles, "after_")
     table_error = fill_table_error(records, edges, stage)

@@ -61,7 +61,7 @@ The fill channel is N + 2^-10 with N the target's integer part, or 25 + 2^-10 fo
 
 Standby (STANDBY high while locked) turns off the bias, the oscillator and the converter and holds the band, the fine code, the integral, the gains and the table. When STANDBY falls, the bias and oscillator run for 100 ns, the converter gain is measured again, a 32-cycle frequency check at the held codes gives the fine correction and any band steps, and the loop closes at the acquisition gear with the correction in the integral. The correction may reach 1,024 fine codes and seven band steps. After a wake or a retune the band is chosen so that the fine code lies within half a band step of 128, which leaves room for the loop to pull in where the fine step extrapolated over several bands is off.
 
-A RETUNE command, written after the new N, runs the same frequency check and close on the new channel. If the table was not sweeping before the retune, it is refreshed before LOCK: by a fill when the new channel is N + 2^-10, by 1,024 cycles of background LMS when the new channel sweeps the zones, and not at all on a channel that never sweeps.
+A RETUNE command, written after the new N, runs the same frequency check and close on the new channel. If the table was not sweeping before the retune, it is refreshed before LOCK where it can be: by a fill when the new channel is N + 2^-10, by 1,024 cycles of background LMS from the table's first whole sweep when the new channel lies within 2^-6 of an integer, and not at all on other channels, where the table holds still.
 
 In lock, a band step is taken when the fine preset plus the integral reaches 224 or 32. The band moves by one and the integral by the learnt step for that boundary and direction plus a shared trim, in the same cycle. The integral's movement over the 256 cycles after the step, less its movement over the 256 cycles after those, gives the step's error without the drift of a temperature ramp, and the trim is set so that the step just taken would have been exact. The trim is shared by every boundary because the band step in fine codes drifts with temperature (about 6% from -40 to 105 °C at tt) and a ramp crosses each boundary only once.
 

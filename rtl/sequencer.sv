@@ -239,6 +239,11 @@ module sequencer #(
   assign track_held     = 28'(target_used) * 28'(window_reference[11:0]);
   assign track_error    = $signed({2'b00, track_measured}) - $signed({2'b00, track_held});
 
+  // The table learns only within 2^-6 of an integer, so only there is a refresh worth waiting for.
+  logic table_learns;
+
+  assign table_learns = n_frac != '0 && (n_frac <= 20'd16384 || n_frac >= 20'd1032192);
+
   // COUNTERS AND FLAGS
   logic [12:0] count;
   logic        refresh_wait, refresh_sweeping;
@@ -535,12 +540,16 @@ module sequencer #(
 
         // LOCK
         // After a retune from a table that did not sweep, the table is refreshed first: by a fill
-        // on a 2^-10 channel, else by the background LMS over 16 sweeping windows, else not at all
-        // on a channel that never sweeps.
+        // on a 2^-10 channel, else by 1,024 cycles of background LMS from the first sweep, else not
+        // at all on a channel that never sweeps. The count restarts at that first sweep, because on
+        // a channel near 2^-12 the table's first whole sweep can come after 2,048 cycles.
         LOCKING: begin
           learn         <= 1'b1;
           refresh_count <= refresh_count + 13'd1;
-          if (sweeping && !refresh_sweeping) refresh_sweeping <= 1'b1;
+          if (sweeping && !refresh_sweeping) begin
+            refresh_sweeping <= 1'b1;
+            refresh_count    <= '0;
+          end
           if (refresh_wait && purpose == RETUNE && n_frac == FILL_FRACTION && n_int < 5'd26) begin
             refresh_wait <= 1'b0;
             purpose      <= REFRESH;
@@ -549,7 +558,7 @@ module sequencer #(
             lock_enable  <= 1'b0;
             count        <= '0;
             state        <= SETTLE;
-          end else if (refresh_wait && (refresh_sweeping ? refresh_count[12:10] == 3'd1 : &refresh_count))
+          end else if (refresh_wait && (refresh_sweeping ? refresh_count == 13'd1023 : &refresh_count))
             refresh_wait <= 1'b0;
           else if (lock_raw && !refresh_wait) begin
             locked <= 1'b1;
@@ -647,7 +656,7 @@ module sequencer #(
             state     <= STANDBY;
           end else if (command_retune) begin
             purpose        <= RETUNE;
-            refresh_wait   <= !sweeping;
+            refresh_wait   <= !sweeping && table_learns;
             locked         <= 1'b0;
             lock_enable    <= 1'b0;
             lock_clear     <= 1'b1;

@@ -127,6 +127,26 @@ retune_ratio = 22.0009765625
 cycles = 38000
 
 [[case]]
+name = "retune_lms_refresh"
+kind = "retune"
+# From 22.2, where the table holds still, to 22 + 2^-8, where it refreshes by the background LMS.
+n_ratio = 22.2
+retune_cycle = 17000
+retune_ratio = 22.00390625
+refresh = "lms"
+cycles = 24000
+
+[[case]]
+name = "retune_no_refresh"
+kind = "retune"
+# From 22.2 to 22.5, where the table cannot learn, so LOCK waits for no refresh.
+n_ratio = 22.2
+retune_cycle = 17000
+retune_ratio = 22.5
+refresh = "none"
+cycles = 24000
+
+[[case]]
 name = "ramp_band_step"
 kind = "ramp"
 n_ratio = 22.2

@@ -32,7 +32,7 @@ Every figure below names the run that made it and says where it comes from. "Sch
 | band_high: highest frequency | at least 6.5 GHz | 7.165 GHz | ss, 105 °C | 0.67 GHz | same |
 | band_overlap: adjacent bands | at least 10% | 29.9% | ss, -40 °C | 19.9 points | same |
 | power: analog blocks at 6.5 GHz | at most 30 mW | 6.13 mW | tt | 23.9 mW | `power` at tt, commit 3e769b8 |
-| tdc_inl | at most 0.25 coarse step | not measured | | | the INL composition is not built (below) |
+| tdc_inl | at most 0.25 coarse step | not measured | | | the composition does not yet read what the converter reads (below) |
 
 | Corner, temperature | fmin (GHz) | fmax (GHz) | Overlap (%) | Composition error at the carries (%) | Bias settling (ns) |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ On the current converter, in the same CI run, the composition predicted 3 to 6 o
 | 4 | 10 | 2 | 0.36 | 1.47 | 2.5 | 0 |
 | 5 | 5 | 2 | 0.33 | 0.28 | 0 | 0 |
 
-The composed transfer never reads fine 0, as the real sweep does not, so some zones are empty, the fill leaves most entries at zero and the sign-sign refresh does not settle. The composition also misses real readings by up to a stage near stage boundaries, and the samplers' offsets (-4.9 to -6.3 ps in both directions) do not explain that (`doc/failures.rst`). `tdc_inl`, `tdc_zone_share` and `tdc_fl_missing` stay in `signoff/pending`.
+The composed transfer never reads fine 0, as the real sweep does not, so some zones are empty. On those zones the fill before commit c2239e1 left most entries at zero and the sign-sign refresh did not settle. The rewritten fill takes an empty zone as a zone of zero width, and the converter bench's refresh has not run on it outside CI. The composition also misses real readings by up to a stage near stage boundaries, and the samplers' offsets (-4.9 to -6.3 ps in both directions) do not explain that (`doc/failures.rst`). `tdc_inl`, `tdc_zone_share` and `tdc_fl_missing` stay in `signoff/pending`.
 
 ### Loop dynamics, jitter, spurs and drift (model)
 
@@ -106,11 +106,19 @@ The ramp is missed after three attempts, at 27.76 ps. In lock the logic measures
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| logic_bench: failed checks off the listed misses | 0 | 0 | `logic` bench, commit 048211a |
-| logic_checks: checks in one run | at least 50 | 196 | same |
-| logic_reset: output bits unknown after reset | 0 | 0 | `reset` bench, same commit, 916 checkpoints |
+| logic_bench: failed checks off the listed misses | 0 | 0 | `signoff sim signoff/adpll.toml logic` at commit c8becff, 1,089 CPU-seconds |
+| logic_checks: checks in one run | at least 50 | 400 | same |
+| logic_reset: output bits unknown after reset | 0 | 0 | `signoff sim signoff/adpll.toml reset`, same commit, 916 checkpoints |
 
-The logic bench closes the RTL around the behavioural plant in 25 cases: cold start on N = 22.2, 17.5, 26 and 17, two with ring noise, CAL_FAIL with no band reaching the channel and with the converter gain out of range, the fill on ±30% zone widths with a 10 °C step while closed, one converter stage 30% slow, a fill whose sweep crosses only part of the zones (15 ps stages), band search at ss from a 40% error, a wake about 12 UI off after 60 °C, a wake four band steps away, FB phase swept at wake, standby with every code kept, an integer channel for 10,000 cycles and a retune to 22 + 2^-10, a ramp through an in-lock band step, a ramp through three of them with a fine bank that drifts on its own, and six runs of the table's background LMS. On N = 25.75, whose readings fall in eight clusters of zones, the table must hold still for 200,000 cycles and through a 1 ms ramp from 25 to 105 °C, on equal zones and on ±30% zone widths, with the lock point within 2 ps of its place just after LOCK. On 22 + 2^-10 with one slow stage and on 23 - 2^-10 with ±30% zone widths it must learn, with every entry it moves within 0.25 fine LSB of the INL. Both band-step ramps check that the lock point after the ramp lies within 2 ps of its place before it. Two checks of a noisy cold start stay listed as misses in `tests/cases/logic_misses.txt`, because they pass or fail with the noise draw (both passed at commit 048211a). A plain map of the logic to the slow Liberty corner without resizing gives a worst register path of about 5.7 ns against the 4 ns period, and the flow is not built yet.
+The logic bench closes the RTL around the behavioural plant in 39 cases, four at a time:
+- cold start on N = 22.2, 17.5, 26 and 17, two with ring or converter noise, and band search at ss from a 40% error;
+- CAL_FAIL with no band reaching the channel, with the gain window out of range, and with a fill whose gain differs from the gain window's by 8%;
+- the fill on ±30% zone widths with a 10 °C step while closed, on one stage 30% slow, on converters with 1, 4 and 12 empty zones (the 12 where the composition at tt leaves them), four zones of 0.2 ps and empty zones at both ends of a sweep, and on stages from 13.6 to 15 ps, across the 13.98 ps at which half the ring period passes the oscillator period on the fill channel;
+- a wake about 12 UI off after 60 °C, a wake four band steps away, FB phase swept at wake, and standby with every code kept;
+- an integer channel for 10,000 cycles and a retune to 22 + 2^-10, a ramp through an in-lock band step, and a ramp through three of them with a fine bank that drifts on its own;
+- the background table on N = 25.75, whose readings fall in eight clusters of zones, which must hold still for 200,000 cycles and through a 1 ms ramp, on equal zones and on ±30% widths; on 22 + 2^-10 and 23 - 2^-10, where it may learn; and on a converter whose one stage slows by 0.4% a degree through a 1 ms ramp to 105 °C, where it must follow the INL.
+
+Each fill case must calibrate to LOCK with the fill's gain within 1% of the plant's and every entry that the fill writes within 0.25 fine LSB of the plant's INL. Seven checks stay listed as misses in `tests/cases/logic_misses.txt`, each with its reason: the table of a cold start with ten times the ring's jitter (0.38 fine LSB), the fill's least-squares gain on zones spread by 20% at a 14.1 ps stage (1.58%), where the INL's own slope enters it, and four checks of the drifting-stage cases together with one of 22 + 2^-10, because with the dead band at half a zone's readings the table follows the INL only to 0.39 fine LSB through the ramp and 0.35 after it (`doc/failures.rst`). A plain map of the logic to the slow Liberty corner without resizing gave a worst register path of about 5.7 ns against the 4 ns period before the fill and the table were rewritten, and the flow is not built yet.
 
 ### Closed loop on transistors
 
@@ -136,7 +144,7 @@ The agreement comes from the run's own sweep, which converts each window that th
 
 ### Planted faults
 
-Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the clean-clone CI run of commit 41f1d82 all three were caught. In the run of commit 3fa12f7 `band_bit_weight` and `fill_phase_sign` were caught again, and `fine_msb_double` could not be judged, because its row, `bandwidth`, fails without it at tt and ss on the current converter (it stays in `signoff/pending`). `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` at all six corner and temperature points, down to -650% at ss -40 °C. `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed 5 checks of `logic_bench`. `fine_msb_double` (the fine bank's top bit at twice its width) moved the model's bandwidth to between 2.26 and 2.63 MHz at all three corners, under the 3.5 MHz limit.
+Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the clean-clone CI run of commit 41f1d82 all three were caught. In the run of commit 3fa12f7 `band_bit_weight` and `fill_phase_sign` were caught again, and `fine_msb_double` could not be judged, because its row, `bandwidth`, failed without it at tt and ss. `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` at all six corner and temperature points, down to -650% at ss -40 °C. `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed 5 checks of `logic_bench` at commit 3fa12f7, and on the rewritten fill (a copy with the patch at commit c2239e1) `fill_known_widths` read the fill's gain 1.44% off and its table 1.45 fine LSB off. `fine_msb_double` (the fine bank's top bit at twice its width) is judged again now that bandwidth is met at every corner. In a copy with the patch at commit c2239e1 it moved the model's bandwidth to 2.144, 2.836 and 2.462 MHz at tt, ss and ff, under the 3.5 MHz limit (`signoff sim signoff/adpll.toml model` at each corner).
 
 ### CPU time of each bench
 
@@ -147,8 +155,8 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the
 | `power` | tt | 609 s | same |
 | `tdc_gain` | 3 corners × 2 temperatures | 230 to 250 s | same |
 | `tdc` | tt × 2 temperatures | 6,910 and 6,948 s a temperature with the composition and the table refresh, about 50 minutes of wall time in CI | same |
-| `model` | 3 corners | 719 s (ff); at tt and ss the bench stops at the failed cold start, about 9 minutes of wall time in, before it prints its CPU time; 1,359 s at tt on the converter before commit 22b18a8 | same, and `signoff sim` at commit 42aa11a |
-| `logic` | one | 252 s | same |
+| `model` | 3 corners | 1,092 s (tt), 544 s (ss), 577 s (ff), about 18 and 9 minutes of wall time | `signoff sim` at commit 90cace0 |
+| `logic` | one | 1,089 s on four processes, about 5.5 minutes of wall time | `signoff sim` at commit c8becff |
 | `reset` | one | under 1 s | same |
 
 The clean-clone CI run of commit 3fa12f7 took 4,373 s (73 minutes) on 8 cores with an empty HOME, and ended with `SIGNOFF OPEN`. The specification's rows took 3,011 s, most of it the converter bench's trains, compositions and table refreshes, and the planted faults 1,179 s after them. Its 25 failing items are exactly the 25 rows with a colon in `signoff/pending`. The run is within the 75 minutes by only 2 minutes, because the converter bench grew by about 1,400 CPU-seconds a temperature.
