@@ -273,6 +273,15 @@ def ramp(records, result, case, frequency):
         result("step_refined", False, -1)
 
 
+def inl_at(case, edges, stage, temp_c):
+    """The plant's zone INL in fine LSB at temp_c, where the zones scale with the stage and may drift."""
+    if "slow_stage_drift" in case.get("plant", {}):
+        stage_index, per_degree = case["plant"]["slow_stage_drift"]
+        edges = plant.drifting_stage_edges(stage, int(stage_index), float(per_degree), temp_c)
+    scale = checks.stage_at(stage, temp_c, plant.STAGE_TEMP_COEFFICIENT) / stage
+    return np.asarray(plant.zone_inl([edge * scale for edge in edges], stage * scale))
+
+
 def background(records, result, case, edges, stage):
     """Background LMS of the table in lock: LOCK held, entries moved from the fill's values, and the lock point."""
     cycles = len(records["lock"])
@@ -283,14 +292,7 @@ def background(records, result, case, edges, stage):
     if locked is not None:
         result("lock_held", bool(np.all(records["lock"][locked:] > 0)), float(np.mean(records["lock"][locked:])))
 
-    # The zones scale with the stage, so the INL in fine LSB is judged at the stage of the last cycle,
-    # and on a converter whose INL drifts, with the zones of that temperature.
-    end_temp = float(records["temp_c"][-1])
-    if "slow_stage_drift" in case.get("plant", {}):
-        stage_index, per_degree = case["plant"]["slow_stage_drift"]
-        edges = plant.drifting_stage_edges(stage, int(stage_index), float(per_degree), end_temp)
-    scale = checks.stage_at(stage, end_temp, plant.STAGE_TEMP_COEFFICIENT) / stage
-    inl = np.asarray(plant.zone_inl([edge * scale for edge in edges], stage * scale))
+    inl = inl_at(case, edges, stage, float(records["temp_c"][-1]))
     fill = np.asarray(records["final_fill_table"], dtype=float)
     final = np.asarray(records["final_table"], dtype=float)
     moved = np.flatnonzero(final != fill)
@@ -299,11 +301,7 @@ def background(records, result, case, edges, stage):
     if case.get("table_tracks"):
         # The fill is judged at its own temperature, and the whole table after the drift at the last.
         filling = np.flatnonzero(records["state"] == FILL)
-        fill_temp = float(records["temp_c"][filling].mean())
-        stage_index, per_degree = case["plant"]["slow_stage_drift"]
-        fill_scale = checks.stage_at(stage, fill_temp, plant.STAGE_TEMP_COEFFICIENT) / stage
-        fill_edges = plant.drifting_stage_edges(stage, int(stage_index), float(per_degree), fill_temp)
-        fill_inl = np.asarray(plant.zone_inl([edge * fill_scale for edge in fill_edges], stage * fill_scale))
+        fill_inl = inl_at(case, edges, stage, float(records["temp_c"][filling].mean()))
         result("fill_table", checks.worst_difference(fill, fill_inl) <= 0.25 + ROUNDING,
                checks.worst_difference(fill, fill_inl))
         stale = checks.worst_difference(fill, inl)
