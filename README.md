@@ -32,7 +32,7 @@ Every figure below names the run that made it and says where it comes from. "Sch
 | band_high: highest frequency | at least 6.5 GHz | 7.165 GHz | ss, 105 °C | 0.67 GHz | same |
 | band_overlap: adjacent bands | at least 10% | 29.9% | ss, -40 °C | 19.9 points | same |
 | power: analog blocks at 6.5 GHz | at most 30 mW | 6.13 mW | tt | 23.9 mW | `power` at tt, commit 3e769b8 |
-| tdc_inl | at most 0.25 coarse step | not measured | | | the composition does not yet read what the converter reads (below) |
+| tdc_inl | at most 0.25 coarse step | 0.672 (missed) | tt, 105 °C, worst of five seeds | | `tdc` in the clean-clone CI run of commit 46efaf5, through a composition that does not yet read what the converter reads (below) |
 
 | Corner, temperature | fmin (GHz) | fmax (GHz) | Overlap (%) | Composition error at the carries (%) | Bias settling (ns) |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ On the current converter, in the same CI run, the composition predicted 3 to 6 o
 | 4 | 10 | 2 | 0.36 | 1.47 | 2.5 | 0 |
 | 5 | 5 | 2 | 0.33 | 0.28 | 0 | 0 |
 
-The composed transfer never reads fine 0, as the real sweep does not, so some zones are empty. On those zones the fill before commit c2239e1 left most entries at zero and the sign-sign refresh did not settle. The rewritten fill takes an empty zone as a zone of zero width, and the converter bench's refresh has not run on it outside CI. The composition also misses real readings by up to a stage near stage boundaries, and the samplers' offsets (-4.9 to -6.3 ps in both directions) do not explain that (`doc/failures.rst`). `tdc_inl`, `tdc_zone_share` and `tdc_fl_missing` stay in `signoff/pending`.
+The composed transfer never reads fine 0, as the real sweep does not, so some zones are empty. On those zones the fill before commit c2239e1 left most entries at zero and the sign-sign refresh did not settle. The rewritten fill takes an empty zone as a zone of zero width, and in the clean-clone CI run of commit 46efaf5 the logic locked on every seed's composed zones at both temperatures. The INL after the table was 0.31 to 0.58 coarse steps at -40 °C and 0.20 to 0.67 at 105 °C, against 0.33 to 0.73 before it, so `tdc_inl` is printed and missed. The composition also misses real readings by up to a stage near stage boundaries, and the samplers' offsets (-4.9 to -6.3 ps in both directions) do not explain that (`doc/failures.rst`). `tdc_inl`, `tdc_zone_share` and `tdc_fl_missing` stay in `signoff/pending`.
 
 ### Loop dynamics, jitter, spurs and drift (model)
 
@@ -144,22 +144,22 @@ The agreement comes from the run's own sweep, which converts each window that th
 
 ### Planted faults
 
-Each fault is a patch that signoff applies to a copy, in `tests/faults/`. In the clean-clone CI run of commit 41f1d82 all three were caught. In the run of commit 3fa12f7 `band_bit_weight` and `fill_phase_sign` were caught again, and `fine_msb_double` could not be judged, because its row, `bandwidth`, failed without it at tt and ss. `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` at all six corner and temperature points, down to -650% at ss -40 °C. `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed 5 checks of `logic_bench` at commit 3fa12f7, and on the rewritten fill (a copy with the patch at commit c2239e1) `fill_known_widths` read the fill's gain 1.44% off and its table 1.45 fine LSB off. `fine_msb_double` (the fine bank's top bit at twice its width) is judged again now that bandwidth is met at every corner. In a copy with the patch at commit c2239e1 it moved the model's bandwidth to 2.144, 2.836 and 2.462 MHz at tt, ss and ff, under the 3.5 MHz limit (`signoff sim signoff/adpll.toml model` at each corner).
+Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All three were caught in the clean-clone CI run of commit 46efaf5, as in the run of commit 41f1d82. `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` at all six corner and temperature points, down to -650% at ss -40 °C. `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed 18 checks of `logic_bench`. `fine_msb_double` (the fine bank's top bit at twice its width) moved the model's bandwidth to 2.27, 37.0 and 2.46 MHz at tt, ss and ff, outside 3.5 to 7 MHz at every corner. It is judged again because bandwidth is met at every corner without it.
 
 ### CPU time of each bench
 
 | Bench | Runs in CI | CPU a run | Source |
 |---|---|---|---|
-| `loop` | tt for 14 cycles (ss and ff print a note) | 1,803 s for CI's 14-cycle run; 8,693 s for the 45-cycle settling run at commit 9f5c3bc (4,305 s of it the 82 single windows of its converter sweep), and 2,435 s for the two 2.4 ns conversion trains that were tried in place of that sweep and rejected | CI run of 3fa12f7, settling and agreement runs above |
-| `bands` | 3 corners × 2 temperatures | 159 to 196 s | CI run of 3fa12f7 |
-| `power` | tt | 609 s | same |
-| `tdc_gain` | 3 corners × 2 temperatures | 230 to 250 s | same |
-| `tdc` | tt × 2 temperatures | 6,910 and 6,948 s a temperature with the composition and the table refresh, about 50 minutes of wall time in CI | same |
-| `model` | 3 corners | 1,092 s (tt), 544 s (ss), 577 s (ff), about 18 and 9 minutes of wall time | `signoff sim` at commit 90cace0 |
-| `logic` | one | 1,111 s on four processes, about 5.5 minutes of wall time | `signoff sim` at commit 808606b |
+| `loop` | tt for 14 cycles (ss and ff print a note) | 1,990 s for CI's 14-cycle run (CI run of 46efaf5); 8,693 s for the 45-cycle settling run at commit 9f5c3bc (4,305 s of it the 82 single windows of its converter sweep), and 2,435 s for the two 2.4 ns conversion trains that were tried in place of that sweep and rejected | CI run of 3fa12f7, settling and agreement runs above |
+| `bands` | 3 corners × 2 temperatures | 155 to 223 s | CI run of 46efaf5 |
+| `power` | tt | 727 s | same |
+| `tdc_gain` | 3 corners × 2 temperatures | 249 to 270 s | same |
+| `tdc` | tt × 2 temperatures | 7,358 and 7,332 s a temperature with the composition and the table refresh, about 60 minutes of wall time in CI | same |
+| `model` | 3 corners | 1,255 s (tt), 634 s (ss), 717 s (ff), about 30 minutes of wall time at tt beside the converter bench | same |
+| `logic` | one | 1,446 s on four processes | same |
 | `reset` | one | under 1 s | same |
 
-The clean-clone CI run of commit 3fa12f7 took 4,373 s (73 minutes) on 8 cores with an empty HOME, and ended with `SIGNOFF OPEN`. The specification's rows took 3,011 s, most of it the converter bench's trains, compositions and table refreshes, and the planted faults 1,179 s after them. Its 25 failing items are exactly the 25 rows with a colon in `signoff/pending`. The run is within the 75 minutes by only 2 minutes, because the converter bench grew by about 1,400 CPU-seconds a temperature.
+The clean-clone CI run of commit 46efaf5 took 4,833 s (81 minutes) on 8 cores with an empty HOME, and ended with `SIGNOFF OPEN`. The specification's rows took 3,371 s, most of it the converter bench, and the planted faults 1,186 s after them, most of that the model bench at tt with `fine_msb_double`. Its 17 failing items are exactly the 17 rows with a colon in `signoff/pending`. The run is inside the 95 minutes that CI may take and over the 75 it aims at.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
