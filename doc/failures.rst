@@ -82,7 +82,7 @@ Logic sequences and calibrations
 - **Listed miss: the fill's least-squares gain carries the INL's own slope where a sweep lasts about half a ring period.** On zones spread by ±20% at a 14.1 ps stage the fill's gain read 1.58% off. Over the plant's transfer alone, 160 such converters give a median of 0.4% and up to 2% near a 14 ps stage, against under 0.3% at 10.4 ps, where a sweep covers 1.35 half periods and the INL's slope averages out. The gain window is exact to about 0.1%, so the entries on a partial arc are scaled from it and the table of that case meets its limit (0.10 fine LSB), while the fill's gain stays a listed miss. Runs: logic bench, case ``fill_stage_14_1_spread``, and a scratch fit of the plant's transfer.
 - **The background LMS learnt the loop's own error on channels whose readings fall in clusters of zones.** On N = 25.75 the readings fall in eight clusters of about three zones, which passed the old gate of 16 zones in 64 cycles, and the entries of a converter with no INL walked to 3.25 fine LSB in 200,000 cycles and to 2.4 LSB through a 1 ms ramp, with excursions of the lock point to 5.2 ps through the ramp. The table now learns only on a channel within 2^-6 of an integer, from error signs summed over whole sweeps of the first-stage accumulator, in up and down pairs, and never moves a zone that is not read. No entry moves on 25.75 at constant temperature or through the ramp, on a converter with no INL and on one with zones spread by ±30%. Runs: logic bench, the ``lms_clusters`` cases, at commits 51ed6a9 and 05e9d40.
 - **With a dead band of an eighth, the LMS moved the spur at ss from -31.6 to -29.5 dBc.** The converter composed at ss reads two codes a stage, each about 7.5 ps wide, and the loop follows part of that coarse staircase on 22 + 2^-8, so the error signs of a zone lean one way without any error in its entry. Over the four spur channels, with the table held, the worst spur was -31.6 dBc at ss, -36.0 at tt and -42.5 at ff, with a band of an eighth -29.5, -36.0 and -38.7, with a quarter -30.8 at ss, and with a half -32.0, -35.9 and -42.9. A zone now steps only when three of its readings in four share a sign. The price is tracking: with one stage that slows by 0.4% a degree, the table follows the INL from 0.62 fine LSB to 0.39 over a 1 ms ramp to 105 °C and to 0.35 after a further 200 µs, against 0.27 with a band of an eighth, and ``lms_near_integer`` no longer moves any entry. Those checks stay listed misses. The ss converter is the cause, and its repair should let the band come back to an eighth. Attempt 1 of 3 for the table's tracking. Runs: scratch spur runs of the model's scenarios with the fits and zones of ``signoff sim ... model`` at commit 60f9f75 at each corner, and the logic bench at commit 1518f6d.
-- **The first clean-clone CI run of the rewritten fill stopped the logic bench and the model bench at tt at their time-outs.** The logic bench, then 39 cases on four processes, did not finish within its 10 minutes beside the converter bench, and the model bench at tt, which now runs past the cold start through the jitter and the ramp, did not finish within its 30. Both printed nothing that a row could judge. Their time-outs are now 30 and 60 minutes, and in the next clean-clone CI run both finished (1,446 and 1,255 CPU-seconds) within a CI time of 81 minutes. Runs: clean-clone CI of commits a89e7a3 (stopped) and 46efaf5.
+- **The first clean-clone CI run of the rewritten fill stopped the logic bench and the model bench at tt at their time-outs.** The logic bench, 41 cases on four processes, did not finish within its 10 minutes beside the converter bench, and the model bench at tt, which now runs past the cold start through the jitter and the ramp, did not finish within its 30. Both printed nothing that a row could judge. Their time-outs are now 30 and 60 minutes, and in the next clean-clone CI run both finished (1,446 and 1,255 CPU-seconds) within a CI time of 81 minutes. Runs: clean-clone CI of commits a89e7a3 (stopped) and 46efaf5.
 
 Loop
 ----
