@@ -91,7 +91,7 @@ module adpll_ctrl #(
   logic [5:0]  reg_table_index;
   logic [7:0]  reg_table_data, table_read_data;
   logic [19:0] gain;
-  logic        acquisition, sweeping;
+  logic        acquisition, sweeping, table_learns;
   logic        lock_raw, lock_enable, lock_clear, locked;
   logic        sequence_cal_fail;
   logic [2:0]  fail_cause;
@@ -252,6 +252,7 @@ module adpll_ctrl #(
     .gain           (gain),
     .lock_raw       (lock_raw),
     .sweeping       (sweeping),
+    .table_learns   (table_learns),
     .bias_en        (sequence_bias_en),
     .dco_en         (sequence_dco_en),
     .tdc_en         (sequence_tdc_en),
@@ -338,6 +339,7 @@ module adpll_ctrl #(
     .error_positive (error_positive),
     .error_negative (error_negative),
     .sweeping       (sweeping),
+    .near_integer   (table_learns),
     .write          (table_write),
     .index          (table_index),
     .write_data     (table_data),

@@ -35,6 +35,7 @@ module sequencer #(
   input  logic [19:0]        gain,
   input  logic               lock_raw,
   input  logic               sweeping,
+  input  logic               table_learns,   // the table learns on the channel in use
   output logic               bias_en,
   output logic               dco_en,
   output logic               tdc_en,
@@ -238,11 +239,6 @@ module sequencer #(
   assign track_measured = 28'(target) * 28'(code[11:0]);
   assign track_held     = 28'(target_used) * 28'(window_reference[11:0]);
   assign track_error    = $signed({2'b00, track_measured}) - $signed({2'b00, track_held});
-
-  // The table learns only within 2^-6 of an integer, so only there is a refresh worth waiting for.
-  logic table_learns;
-
-  assign table_learns = n_frac != '0 && (n_frac <= 20'd16384 || n_frac >= 20'd1032192);
 
   // COUNTERS AND FLAGS
   logic [12:0] count;
@@ -656,6 +652,7 @@ module sequencer #(
             state     <= STANDBY;
           end else if (command_retune) begin
             purpose        <= RETUNE;
+            // Only where the table learns is a refresh worth waiting for.
             refresh_wait   <= !sweeping && table_learns;
             locked         <= 1'b0;
             lock_enable    <= 1'b0;

@@ -15,6 +15,7 @@ module subzone_table #(
   input  logic                   error_positive,
   input  logic                   error_negative,
   output logic                   sweeping,
+  output logic                   near_integer, // the fraction in use lets the table learn
   input  logic                   write,
   input  logic [5:0]             index,
   input  logic [7:0]             write_data,
@@ -40,7 +41,7 @@ module subzone_table #(
   // against every other zone in the same sweep. On other channels the readings sit in clusters of
   // zones, and an entry would take up the loop's own error. A sweep ends on a carry, or, just below
   // an integer, on the one cycle without a carry.
-  logic near_integer, sweep_end, whole_sweep;
+  logic sweep_end, whole_sweep;
 
   assign near_integer = fraction != 20'd0 && (fraction <= 20'd16384 || fraction >= 20'd1032192);
   assign sweep_end    = fraction[19] ? !carry : carry;
