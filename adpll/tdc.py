@@ -611,3 +611,290 @@ def _cross(times, volts, level, rising):
         if (before < 0 <= after) if rising else (before >= 0 > after):
             found.append(times[i - 1] + before * (times[i] - times[i - 1]) / (before - after))
     return found
+
+
+# HELD COMPOSITION
+# The transfer read through what the converter holds after its own close. Each node is held at its ring
+# waveform a fixed delay after the FB edge (one delay for rising nodes, one for falling), each digitizer
+# switches at its own DC threshold, and FL bit j is set where the selected node's held value lies above
+# that direction's level j. The delays and levels are fitted to real conversions.
+
+def digitizer_devices(flat, k):
+    """Device lines, as matches, of the inverter that drives DBk from its supplies."""
+    return [found for found in map(DEVICE.match, flat.splitlines())
+            if found and found.group(2) == f"DB{k}" and found.group(4) in ("VDD", "VSS")
+            and found.group(4) == found.group(5)]
+
+
+def held_nets(flat):
+    """Hold node of each sampler of a flattened converter: the gate of the inverter that drives DBk."""
+    nets = []
+    for k in range(STAGES):
+        gates = {found.group(3) for found in digitizer_devices(flat, k)}
+        if len(gates) != 1:
+            raise ConverterError(f"DB{k} is driven from {len(gates)} gate nets, not one")
+        nets.append(gates.pop())
+    return nets
+
+
+def selected_node(ph):
+    """Node whose input has switched while it has not, and whether it is rising, from the held pattern."""
+    if not isinstance(ph, int) or not 0 <= ph < 2**STAGES:
+        raise ConverterError(f"ph = {ph!r} is not a {STAGES}-bit value")
+    high = [(ph >> k) & 1 for k in range(STAGES)]
+    for k in range(STAGES):
+        if high[k - 1] == high[k]:
+            return k, not high[k]
+    raise ConverterError(f"ph = {ph:013b} holds no node in transition")
+
+
+def _crossing(times, volts, level, start, stop):
+    """Time of the first crossing of level inside [start, stop], in either direction."""
+    low = max(1, bisect.bisect_left(times, start))
+    for i in range(low, len(times)):
+        if times[i - 1] > stop:
+            break
+        before, after = volts[i - 1] - level, volts[i] - level
+        if before == 0:
+            return times[i - 1]
+        if before * after < 0:
+            return times[i - 1] + before * (times[i] - times[i - 1]) / (before - after)
+    return None
+
+
+def fit_sampling(nodes, samples, close, vdd, span=40e-12):
+    """Delay from the FB edge at which each direction's held value was taken, as a function of that value.
+
+    samples are (window, node, held) in s and V, nodes the ring waveforms with time zero at REF, and close
+    the delay from the FB edge to the sample clock's edge. Each held value between 10% and 90% of the supply
+    is solved on its node's waveform within span of the close. Returns {rising: (c0, c1, c2, low, high)}, a
+    quadratic in the held value that holds between low and high and is flat beyond them.
+    """
+    found = {True: [], False: []}
+    for window, k, held in samples:
+        if not 0.1 * vdd < held < 0.9 * vdd:
+            continue
+        times, volts = nodes[k]
+        at = _crossing(times, volts, held, window + close - span, window + close + span / 2)
+        if at is None:
+            continue
+        rising = _value(times, volts, at + 1e-13) > _value(times, volts, at - 1e-13)
+        found[rising].append((held, at - window))
+    delays = {}
+    for rising, points in found.items():
+        if not points:
+            raise ConverterError(f"no held {'rising' if rising else 'falling'} node to fit the sampling delay")
+        delays[rising] = _quadratic(points)
+    return delays
+
+
+def _quadratic(points):
+    """Least-squares quadratic through (x, y) points, fewer terms where the points are few or close."""
+    xs = [x for x, _ in points]
+    low, high = min(xs), max(xs)
+    order = 2 if len(points) >= 5 and high - low > 0.05 else 1 if len(points) >= 3 and high - low > 0.02 else 0
+    size = order + 1
+    matrix = [[sum(x ** (i + j) for x, _ in points) for j in range(size)] for i in range(size)]
+    vector = [sum(y * x ** i for x, y in points) for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        vector[column], vector[pivot] = vector[pivot], vector[column]
+        for row in range(size):
+            if row != column:
+                share = matrix[row][column] / matrix[column][column]
+                matrix[row] = [a - share * b for a, b in zip(matrix[row], matrix[column])]
+                vector[row] -= share * vector[column]
+    coefficients = [vector[i] / matrix[i][i] for i in range(size)] + [0.0] * (2 - order)
+    return (*coefficients, low, high)
+
+
+def sampling_delay(fit, held):
+    c0, c1, c2, low, high = fit
+    x = min(max(held, low), high)
+    return c0 + c1 * x + c2 * x * x
+
+
+def fit_levels(selections, thresholds=None):
+    """Flash levels of each direction, as {rising: [level of FL bit 0, 1, 2]}, from (rising, held, fl) of
+    real conversions.
+
+    Each level is the cut between readings with the bit clear and set, placed midway between the nearest
+    pair and chosen to leave the fewest readings on the wrong side. A bit that is set in every reading of a
+    direction gets a level of minus infinity, and one that is never set plus infinity.
+    """
+    levels = {}
+    for rising in (True, False):
+        points = [(held, fl) for direction, held, fl in selections if direction == rising]
+        if len(points) < 2:
+            raise ConverterError(f"{len(points)} {'rising' if rising else 'falling'} selections, too few to place levels")
+        points.sort()
+        bits = []
+        for j in range(3):
+            marks = [(held, (fl >> j) & 1) for held, fl in points]
+            best = (sum(mark == 0 for _, mark in marks), -math.inf)
+            for n in range(1, len(marks) + 1):
+                wrong = sum(mark == 1 for _, mark in marks[:n]) + sum(mark == 0 for _, mark in marks[n:])
+                cut = math.inf if n == len(marks) else (marks[n - 1][0] + marks[n][0]) / 2
+                if wrong < best[0]:
+                    best = (wrong, cut)
+            bits.append(best[1])
+        levels[rising] = bits
+    return levels
+
+
+def _value(times, volts, at):
+    if not times[0] <= at <= times[-1]:
+        raise ConverterError(f"no ring value at {at * 1e12:.1f} ps")
+    i = bisect.bisect_right(times, at)
+    if i >= len(times):
+        return volts[-1]
+    return volts[i - 1] + (volts[i] - volts[i - 1]) * (at - times[i - 1]) / (times[i] - times[i - 1])
+
+
+class HeldComposition:
+    """Converter transfer from ring waveforms (time zero at REF), the sampling delay after the FB edge of
+    each direction, each node's digitizer threshold and each direction's three flash levels."""
+
+    def __init__(self, nodes, delays, thresholds, levels):
+        if len(nodes) != STAGES or len(thresholds) != STAGES:
+            raise ConverterError(f"{len(nodes)} ring nodes and {len(thresholds)} thresholds, not {STAGES}")
+        self.nodes = []
+        for k, (times, volts) in enumerate(nodes):
+            times, volts = [float(t) for t in times], [float(v) for v in volts]
+            if len(times) < 2 or len(times) != len(volts):
+                raise ConverterError(f"node {k} has no waveform")
+            if any(later <= earlier for earlier, later in zip(times, times[1:])):
+                raise ConverterError(f"node {k}: time does not increase")
+            if not all(math.isfinite(value) for value in times + volts):
+                raise ConverterError(f"node {k}: value not finite")
+            self.nodes.append((times, volts))
+        for rising in (True, False):
+            if rising not in delays or len(delays[rising]) != 5 or not all(map(math.isfinite, delays[rising])):
+                raise ConverterError("a sampling delay is missing or not finite")
+            if rising not in levels or len(levels[rising]) != 3 or any(math.isnan(level) for level in levels[rising]):
+                raise ConverterError("three flash levels are needed in each direction")
+        if not all(math.isfinite(value) for value in thresholds):
+            raise ConverterError("a digitizer threshold is not finite")
+        self.delays, self.thresholds = {rising: tuple(fit) for rising, fit in delays.items()}, list(thresholds)
+        self.levels = {rising: list(values) for rising, values in levels.items()}
+        self.crossings = []
+        for k, (times, volts) in enumerate(self.nodes):
+            found = []
+            for i in range(1, len(times)):
+                if times[i] <= 0:
+                    continue
+                before, after = volts[i - 1] - self.thresholds[k], volts[i] - self.thresholds[k]
+                if (before < 0 <= after) or (before >= 0 > after):
+                    found.append((times[i - 1] + before * (times[i] - times[i - 1]) / (before - after), after > before))
+            self.crossings.append(found)
+
+    def held(self, window):
+        """Held value of every node for a window in s, each taken at its own direction's delay."""
+        values = []
+        for times, volts in self.nodes:
+            at = window + sampling_delay(self.delays[True], 0.0)
+            rising = _value(times, volts, at + 1e-13) >= _value(times, volts, at - 1e-13)
+            fit = self.delays[rising]
+            value = _value(times, volts, window + sampling_delay(fit, (fit[3] + fit[4]) / 2))
+            for _ in range(4):
+                value = _value(times, volts, window + sampling_delay(fit, value))
+            values.append(value)
+        return values
+
+    def word(self, window):
+        held = self.held(window)
+        ph = sum(int(value > self.thresholds[k]) << k for k, value in enumerate(held))
+        k, rising = selected_node(ph)
+        fl = sum(int(held[k] > level) << j for j, level in enumerate(self.levels[rising]))
+        passed = 0
+        for node, found in enumerate(self.crossings):
+            for time, direction in found:
+                if time <= window + sampling_delay(self.delays[direction], self.thresholds[node]):
+                    passed += 1
+        base, _ = decode(0, 0, 0, ph, fl)
+        cnt = max(0, round((4 * passed - base) / 104))
+        if cnt >= 32:
+            raise ConverterError("the composed count passes the counter")
+        return {"sign": 0, "ovf": 0, "cnt": cnt, "ph": ph, "fl": fl}
+
+    def code(self, window):
+        return decode(**self.word(window))[0]
+
+
+# CHECKS AGAINST REAL CONVERSIONS
+
+def composition_misses(code_of, readings, step):
+    """Real readings (window, code) in s that the composition does not explain, and the largest edge offset.
+
+    A reading that differs from the composition is forgiven where the composition reads that same code
+    somewhere within one window step of the window, and the distance to the nearest such window is its edge
+    offset. Returns (misses, largest offset in s, [(window, real, composed)] of the misses).
+    """
+    if not readings:
+        raise ConverterError("no real readings to check")
+    if not (math.isfinite(step) and step > 0):
+        raise ConverterError("the window step must be positive")
+    misses, offset, missed = 0, 0.0, []
+    for window, real in readings:
+        composed = code_of(window)
+        if composed == real:
+            continue
+        steps = transfer(code_of, window - step, window + step, step=step / 50, resolution=step / 2000)
+        bounds = [start for start, _ in steps[1:]] + [window + step]
+        nearest = math.inf
+        for (start, code), stop in zip(steps, bounds):
+            if code == real:
+                nearest = min(nearest, 0.0 if start <= window <= stop else min(abs(window - start), abs(window - stop)))
+        if math.isinf(nearest):
+            misses += 1
+            missed.append((window, real, composed))
+        else:
+            offset = max(offset, nearest)
+    return misses, offset, missed
+
+
+def inl_residuals(first, starts, table=None):
+    """(window centre, code, distance from the best line in fine LSB) of every whole code that is read."""
+    table = table if table is not None else [0.0] * 52
+    if len(table) != 52 or not all(math.isfinite(value) for value in table):
+        raise ConverterError("the table needs 52 finite entries")
+    points = [((starts[n] + starts[n + 1]) / 2, first + n, first + n - table[(first + n) % 52])
+              for n in range(len(starts) - 1) if starts[n + 1] > starts[n]]
+    if len(points) < 3:
+        raise ConverterError("too few readings for a line")
+    count = len(points)
+    mean_x = sum(x for x, _, _ in points) / count
+    mean_y = sum(y for _, _, y in points) / count
+    slope = (sum((x - mean_x) * (y - mean_y) for x, _, y in points)
+             / sum((x - mean_x) ** 2 for x, _, _ in points))
+    return [(x, code, y - mean_y - slope * (x - mean_x)) for x, code, y in points]
+
+
+def zone_summary(first, starts):
+    """Starts and widths of the 52 zones in s, from each zone's mean width, and the mean stage delay."""
+    widths = mean_zone_widths(first, starts)
+    return mean_zone_edges(first, starts), widths, stage_delay(first, starts)
+
+
+def stage_delays(nodes, vdd):
+    """Mean delay of rising stages, falling stages and node 0's stage in s, from the ring's mid-supply crossings.
+
+    A stage's delay is the time from its input's crossing to its own. Node 0's input is node 12.
+    """
+    crossings = [[(time, rising) for rising in (True, False)
+                  for time in _cross(times, volts, vdd / 2, rising) if time > 0] for times, volts in nodes]
+    rise, fall, node0 = [], [], []
+    for k in range(STAGES):
+        before = crossings[k - 1]
+        for time, rising in crossings[k]:
+            earlier = [t for t, direction in before if t < time and direction != rising]
+            if not earlier:
+                continue
+            delay = time - max(earlier)
+            if delay > 40e-12:
+                continue
+            (node0 if k == 0 else rise if rising else fall).append(delay)
+    if not rise or not fall or not node0:
+        raise ConverterError("the ring holds too few whole stages for its stage delays")
+    return sum(rise) / len(rise), sum(fall) / len(fall), sum(node0) / len(node0)

@@ -10,112 +10,22 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from adpll import measure, tdc  # noqa: E402
+from adpll import measure, tdc, tdc_runs  # noqa: E402
 from adpll.model import plant  # noqa: E402
 from adpll.model.harness import run_scenario  # noqa: E402
 from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare, run_deck  # noqa: E402
 
 SEEDS = (1, 2, 3, 4, 5)
-FULL = os.environ.get("TDC_SWEEP") == "full"   # make tdc-sweep: a whole ring period on every seed
-REF_PERIOD_NS = 4.0
-SWEEP_PERIOD_NS = 1.6   # the 52-window sweep needs no full reference period between conversions
-FIRST_REF_NS = 1.5
-TAIL_NS = 1.2           # after the last REF edge, enough for its outputs to latch
-MAX_STEP_PS = float(os.environ.get("TDC_MAX_STEP_PS", "2"))   # other values only to compare against 2 ps
+FULL = os.environ.get("TDC_SWEEP") == "full"   # make tdc-sweep: the 104-window sweep on every seed as well
+PERIOD_NS = 1.6
+HISTORY_PERIOD_NS = 4.0
+HISTORY_BOUNDARIES = (-4, -2, 0, 2)   # stage boundaries from the counter's increment
 PROCESSES = int(os.environ.get("TDC_PROCESSES", "3"))   # parallel single-threaded ngspice processes
 LOCK_RANGE_PS = (120.0, 480.0)
-RING_WINDOW_PS = 500.0  # the ring deck's own window, past the lock range
-RING_REF_NS = 1.5
 CHANNEL = 22.2
-SETTLE_CYCLES = (40000, 60000)   # cold start, fill and lock take 16,000 to 22,000
-OUTPUTS = (["sign", "ovf"] + [f"cnt{k}" for k in range(5)] + [f"ph{k}" for k in range(13)]
-           + [f"fl{k}" for k in range(3)])
-
-
-# STIMULUS
-
-def pulse_train(name, edges_ns, high_ns, end_ns):
-    """Active-low PWL source with a 15 ps edge at each start and high_ns later."""
-    points = [(0.0, "vdd")]
-    for start in edges_ns:
-        points += [(start, "vdd"), (start + 0.015, "0"), (start + high_ns, "0"), (start + high_ns + 0.015, "vdd")]
-    points.append((end_ns, "vdd"))
-    body = " ".join(f"{time:.4f}n {{{level}}}" for time, level in points)
-    return f"V{name} {name} 0 PWL({body})"
-
-
-def train(run, label, windows_ps, period_ns, converter, vbt):
-    """Readings (window, code) of one transient with a conversion every period_ns."""
-    refs = [FIRST_REF_NS + k * period_ns for k in range(len(windows_ps))]
-    fbs = [ref + window / 1000 for ref, window in zip(refs, windows_ps)]
-    end = refs[-1] + max(windows_ps) / 1000 + TAIL_NS
-    high = min(period_ns / 2, 1.0)
-    stimulus = [pulse_train("ENBI", [0.2], end, end + 1), pulse_train("REFI", refs, high, end + 1),
-                pulse_train("FBI", fbs, high, end + 1)]
-    (run / f"{label}_stimulus.sp").write_text("\n".join(stimulus) + "\n")
-    deck = deck_from("tdc_train.sp", {"vbt_start": f"{vbt:.4f}", "tend": f"{end:.3f}n", "tmax": f"{MAX_STEP_PS:g}p"})
-    # Trains run side by side in one folder, so each has its own stimulus and outputs.
-    edits = [(".include stimulus.sp", f".include {label}_stimulus.sp"), ("wrdata outputs.txt", f"wrdata {label}.txt")]
-    if converter != "spice/tdc.sp":
-        edits.append((".include spice/tdc.sp", f".include {converter}"))
-    for old, new in edits:
-        if deck.count(old) != 1:
-            raise BenchError(f"tdc_train.sp holds {deck.count(old)} lines '{old}', not one")
-        deck = deck.replace(old, new)
-    run_deck(run, deck, label)
-    waves = measure.read_wrdata(run / f"{label}.txt", OUTPUTS)
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    readings = []
-    for next_ref in refs[1:] + [end + 0.05]:
-        at = (next_ref - 0.1) * 1e-9
-        levels = {name: measure.sample(*waves[name], at) for name in OUTPUTS}
-        code, _ = tdc.decode(**tdc.bits_from_levels(levels, vdd))
-        readings.append(code)
-    return list(zip(windows_ps, readings))
-
-
-# COMPOSITION
-
-def compose(run, seed, converter, vbt, vdd):
-    """Composition of one seed from its ring deck and flash deck."""
-    label = f"tdc_ring_seed{seed}"
-    deck = deck_from("tdc_ring.sp", {"vbt_start": f"{vbt:.4f}", "window_ps": f"{RING_WINDOW_PS:g}"})
-    deck = replace_once(deck, "tdc_ring.sp", [(".include spice/tdc.sp", f".include {converter}"),
-                                              ("wrdata ring.txt", f"wrdata {label}.txt")])
-    run_deck(run, deck, label)
-    names = [f"n{k}" for k in range(13)] + ["s", "sb", "hr", "hf"]
-    waves = measure.read_wrdata(run / f"{label}.txt", names)
-    ref = RING_REF_NS * 1e-9
-    nodes = [([time - ref for time in waves[f"n{k}"][0]], waves[f"n{k}"][1]) for k in range(13)]
-    fb = ref + RING_WINDOW_PS * 1e-12
-    close, clock = tdc.sample_clock(waves["s"][0], waves["s"][1], waves["sb"][1], vdd, fb)
-    close -= fb
-
-    label = f"tdc_flash_seed{seed}"
-    ramp = tdc.ramp_time(nodes, vdd)
-    cut, _ = tdc.flash_cut((run / converter).read_text())
-    (run / f"{label}_cut.sp").write_text(cut)
-    points, s_points, sb_points, sweeps, sampler_closes, end = tdc.flash_plan(vdd, ramp, clock)
-    (run / f"{label}_stimulus.sp").write_text(tdc.flash_stimulus(points, s_points, sb_points))
-    deck = deck_from("tdc_flash.sp", {"vbt_start": f"{vbt:.4f}", "tend": f"{end * 1e9:.3f}n"})
-    deck = replace_once(deck, "tdc_flash.sp", [(".include flash.sp", f".include {label}_cut.sp"),
-                                               (".include flash_stimulus.sp", f".include {label}_stimulus.sp"),
-                                               ("wrdata flash.txt", f"wrdata {label}.txt")])
-    run_deck(run, deck, label)
-    waves = measure.read_wrdata(run / f"{label}.txt", tdc.FLASH_COLUMNS)
-    levels, offsets = tdc.read_flash(waves, sweeps, sampler_closes, vdd, ramp)
-    composition = tdc.Composition(nodes, close, levels, offsets)
-    steps = tdc.transfer(composition.code, LOCK_RANGE_PS[0] * 1e-12, LOCK_RANGE_PS[1] * 1e-12)
-    first, starts = tdc.code_starts(steps)
-    return composition, first, starts, close
-
-
-def replace_once(deck, name, edits):
-    for old, new in edits:
-        if deck.count(old) != 1:
-            raise BenchError(f"{name} holds {deck.count(old)} lines '{old}', not one")
-        deck = deck.replace(old, new)
-    return deck
+# Cold start, fill and lock take 16,000 to 22,000 cycles. On 22.2 the background table holds still, so two
+# lengths past the fill show that the table has settled.
+SETTLE_CYCLES = (24000, 30000)
 
 
 # TABLE REFRESH
@@ -145,9 +55,41 @@ def refreshed_table(run, seed, first, starts, temp_c):
     return tables[-1], settling
 
 
+# ONE SEED
+
+def seed_run(run, seed, converter, vbt, vdd, temp_c, increment_ps, stage_ps, sweep_ps):
+    """Composition, table, INL and the checking train of one mismatch seed."""
+    label = f"tdc_seed{seed}"
+    increment = tdc_runs.calibration_windows(increment_ps, stage_ps)
+    composition, calibration, _ = tdc_runs.compose(run, f"{label}_compose", converter, vbt, vdd, increment, PERIOD_NS)
+    first, starts = tdc_runs.transfer_of(composition, *LOCK_RANGE_PS)
+    result = {"composition": composition, "first": first, "starts": starts,
+              "increment": [(conversion.window * 1e12, conversion.code) for conversion in calibration]}
+
+    table, settling = refreshed_table(run, seed, first, starts, temp_c)
+    result["table"], result["settling"] = table, settling
+    residuals = tdc.inl_residuals(first, starts, table)
+    centre, _, _ = max(residuals, key=lambda point: abs(point[2]))
+    low, high = LOCK_RANGE_PS[0] + stage_ps, LOCK_RANGE_PS[1] - stage_ps
+    worst = [min(max(window, low), high) for window in tdc_runs.calibration_windows(centre * 1e12, stage_ps)]
+    conversions = tdc_runs.train(run, f"{label}_worst", converter, vbt, vdd, worst, PERIOD_NS)
+    result["worst"] = [(conversion.window * 1e12, conversion.code) for conversion in conversions]
+    if FULL:
+        conversions = tdc_runs.train(run, f"{label}_sweep", converter, vbt, vdd, sweep_ps, PERIOD_NS)
+        result["sweep"] = [(conversion.window * 1e12, conversion.code) for conversion in conversions]
+    return result
+
+
+def history_window(run, window_ps, converter, vbt, vdd):
+    conversions = tdc_runs.train(run, f"tdc_alone_{window_ps:.2f}", converter, vbt, vdd, [window_ps], PERIOD_NS)
+    return conversions[0].code
+
+
 def main():
     run = prepare(Path(os.environ.get("SIGNOFF_DIR", "build/tdc")))
     sigma = float(os.environ["SIGNOFF_VT_SIGMA"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
     values = run_deck(run, (ROOT / "benches" / "decks" / "tdc_bias.sp").read_text(), "tdc_bias")
     vbt = figure(values, "vbt_v", "tdc_bias.sp")
 
@@ -159,99 +101,108 @@ def main():
     increment_ps = 300 + (104 - code) * stage / 4
     print(f"stage_ps = {stage:.3f}")
 
-    # TRAINS
-    # The nominal sweep crosses every fine value of half a ring period, and each seed steps across the increment.
+    # JOBS
+    # The nominal sweep crosses every fine value of half a ring period in eighth stages, after one long window
+    # whose ring gives the stage delays. The history windows sit on the sweep's grid next to stage boundaries.
+    sweep = [increment_ps - 6.5 * stage + k * stage / 8 for k in range(104)]
+    history = sorted({min(sweep, key=lambda window: abs(window - increment_ps - m * stage)) for m in HISTORY_BOUNDARIES})
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + (ROOT / "spice" / "tdc.sp").read_text()
-    if FULL:
-        steps, period = [increment_ps - 13 * stage + k * stage / 4 for k in range(104)], SWEEP_PERIOD_NS
-    else:
-        steps, period = [increment_ps - 2.5 * stage + k * stage / 4 for k in range(20)], REF_PERIOD_NS
-    sweep = [increment_ps - 6.5 * stage + k * stage / 4 for k in range(52)]
-    jobs = {"tdc_sweep": (sweep, SWEEP_PERIOD_NS, "spice/tdc.sp")}
+    converters = {}
     for seed in SEEDS:
-        flat, count = tdc.flatten(netlist, "tdc", seed, sigma)
-        (run / f"tdc_flat_seed{seed}.sp").write_text(flat)
-        jobs[f"tdc_seed{seed}"] = (steps, period, f"tdc_flat_seed{seed}.sp")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
+        converters[seed], count = tdc_runs.flat_converter(run, netlist, seed, sigma, f"tdc_flat_seed{seed}.sp")
     with ThreadPoolExecutor(PROCESSES) as pool:
-        futures = {label: pool.submit(train, run, label, *job, vbt) for label, job in jobs.items()}
-        composed = {seed: pool.submit(compose, run, seed, f"tdc_flat_seed{seed}.sp", vbt, vdd) for seed in SEEDS}
-        results = {label: future.result() for label, future in futures.items()}
-        compositions = {seed: future.result() for seed, future in composed.items()}
+        nominal = pool.submit(tdc_runs.train, run, "tdc_sweep", "spice/tdc.sp", vbt, vdd,
+                              [tdc_runs.CAPTURE_PS] + sweep, PERIOD_NS, None, True,
+                              [tdc_runs.CAPTURE_SLOT_NS] + [PERIOD_NS] * (len(sweep) - 1))
+        seeds = {seed: pool.submit(seed_run, run, seed, converters[seed], vbt, vdd, temp_c, increment_ps, stage, sweep)
+                 for seed in SEEDS}
+        slow = pool.submit(tdc_runs.train, run, "tdc_history", "spice/tdc.sp", vbt, vdd, history, HISTORY_PERIOD_NS)
+        alone = {window: pool.submit(history_window, run, window, "spice/tdc.sp", vbt, vdd) for window in history}
+        sweep_conversions, ring = nominal.result()
+        results = {seed: future.result() for seed, future in seeds.items()}
+        slow = {round(conversion.window * 1e12, 3): conversion.code for conversion in slow.result()}
+        alone = {round(window, 3): future.result() for window, future in alone.items()}
+
+    # STAGE DELAYS, NOMINAL DEVICES
+    rise, fall, node0 = tdc.stage_delays(ring, vdd)
+    print(f"stage_rise_ps = {rise * 1e12:.3f}")
+    print(f"stage_fall_ps = {fall * 1e12:.3f}")
+    print(f"stage_node0_ps = {node0 * 1e12:.3f}")
 
     # EVERY FINE VALUE IN EVERY STAGE, NOMINAL DEVICES
-    readings = results["tdc_sweep"]
+    readings = [(conversion.window * 1e12, conversion.code) for conversion in sweep_conversions[1:]]
     for window, code in readings:
-        print(f"sweep {window:.2f} ps {code}", file=sys.stderr)
+        print(f"sweep nominal {window:.2f} ps {code}", file=sys.stderr)
     print(f"fl_missing = {len(tdc.missing_fine(readings))}")
     print(f"sweep_order_errors = {tdc.order_errors(readings)}")
 
-    # ORDER ACROSS THE INCREMENT, EACH SEED
+    # THE SAME WINDOWS IN A 1.6 NS TRAIN, A 4 NS TRAIN AND ALONE
+    in_sweep = {round(window, 3): code for window, code in readings}
+    spread = 0
+    for window in history:
+        key = round(window, 3)
+        if key not in in_sweep or key not in slow or key not in alone:
+            raise BenchError(f"the history window of {window:.2f} ps has no reading in every train")
+        codes = (in_sweep[key], slow[key], alone[key])
+        print(f"history {window:.2f} ps {codes[0]} {codes[1]} {codes[2]}", file=sys.stderr)
+        spread = max(spread, max(codes) - min(codes))
+    print(f"history_lsb = {spread}")
+
+    # EACH SEED: ORDER, COMPOSITION AGAINST ITS REAL CONVERSIONS, ZONES AND INL
+    misses, offset, worst_share, worst_inl, unlocked = 0, 0.0, math.inf, 0.0, []
     for seed in SEEDS:
-        readings = results[f"tdc_seed{seed}"]
+        result = results[seed]
+        composition, first, starts = result["composition"], result["first"], result["starts"]
+        readings = result["increment"] + result["worst"]
         for window, code in readings:
-            print(f"seed {seed} {window:.2f} ps {code}", file=sys.stderr)
+            print(f"train seed{seed} {window:.2f} ps {code} composed {composition.code(window * 1e-12)}", file=sys.stderr)
         print(f"order_errors = {tdc.order_errors(readings)}")
+        seed_misses, seed_offset, missed = tdc_runs.check(composition, readings, stage / 4)
+        for window, real, composed in missed:
+            print(f"tdc: seed {seed}: {window:.2f} ps read {real}, composed {composed}", file=sys.stderr)
+        misses += seed_misses
+        offset = max(offset, seed_offset)
         if FULL:
-            print(f"seed_fl_missing = {len(tdc.missing_fine(readings))}")
+            print(f"seed_fl_missing = {len(tdc.missing_fine(result['sweep']))}")
+            print(f"seed_sweep_order_errors = {tdc.order_errors(result['sweep'])}")
+            sweep_misses, sweep_offset, _ = tdc_runs.check(composition, result["sweep"], stage / 8)
+            print(f"seed_sweep_misses = {sweep_misses}")
+            print(f"seed_sweep_edge_offset_ps = {sweep_offset:.3f}")
+            for window, code in result["sweep"]:
+                print(f"sweep seed{seed} {window:.2f} ps {code}", file=sys.stderr)
 
-    # COMPOSED TRANSFER AGAINST THE REAL CONVERSIONS
-    for seed in SEEDS:
-        composition, first, starts, close = compositions[seed]
-        differences = [composition.code(window * 1e-12) - code for window, code in results[f"tdc_seed{seed}"]]
-        for (window, code), difference in zip(results[f"tdc_seed{seed}"], differences):
-            print(f"seed {seed} {window:.2f} ps real {code} composed {code + difference}", file=sys.stderr)
-        print(f"composed_exact = {sum(1 for difference in differences if difference == 0)}")
-        print(f"composed_worst_lsb = {max(abs(difference) for difference in differences)}")
-
-    # ZONES
-    worst_share = math.inf
-    for seed in SEEDS:
-        composition, first, starts, close = compositions[seed]
-        stage = tdc.stage_delay(first, starts)
-        share = min(width for _, _, width in tdc.zone_widths(first, starts)) / stage
-        for code, zone, width in tdc.zone_widths(first, starts):
-            print(f"seed {seed} code {code} zone {zone} width {width * 1e12:.3f} ps", file=sys.stderr)
-        print(f"composed_stage_ps = {stage * 1e12:.3f}")
-        print(f"close_ps = {close * 1e12:.2f}")
-        print(f"inl_raw_coarse = {tdc.inl(first, starts) / 4:.4f}")
-        print(f"zone_min_share = {share:.4f}")
+        edges, widths, seed_stage = tdc.zone_summary(first, starts)
+        share = min(width for _, _, width in tdc.zone_widths(first, starts)) / seed_stage
         worst_share = min(worst_share, share)
-    print(f"zone_min_share_worst = {worst_share:.4f}")
-    print(f"devices = {count}")
-    print(f"max_step_ps = {MAX_STEP_PS:g}")
-    sys.stdout.flush()
-
-    # INL AFTER THE REFRESH
-    with ThreadPoolExecutor(PROCESSES) as pool:
-        tables = {seed: pool.submit(refreshed_table, run, seed, *compositions[seed][1:3], temp_c) for seed in SEEDS}
-        tables = {seed: future.result() for seed, future in tables.items()}
-    worst_inl, unlocked = 0.0, []
-    for seed in SEEDS:
-        _, first, starts, _ = compositions[seed]
-        table, settling = tables[seed]
-        if table is None:
-            print(f"tdc: seed {seed}: {settling}, so its table and INL are not read", file=sys.stderr)
+        for zone, width in enumerate(widths):
+            print(f"seed {seed} zone {zone} width {width * 1e12:.3f} ps", file=sys.stderr)
+        print(f"seed_stage_ps = {seed_stage * 1e12:.3f}")
+        print(f"seed_inl_raw_coarse = {tdc.inl(first, starts) / 4:.4f}")
+        print(f"seed_zone_share = {share:.4f}")
+        if result["table"] is None:
+            print(f"tdc: seed {seed}: {result['settling']}, so its table and INL are not read", file=sys.stderr)
             unlocked.append(seed)
             continue
-        corrected = tdc.inl(first, starts, table) / 4
-        print(f"seed {seed} table {' '.join(f'{value:g}' for value in table)}", file=sys.stderr)
-        print(f"inl_seed_coarse = {corrected:.4f}")
-        print(f"table_settling_lsb = {settling:.4f}")
+        corrected = tdc.inl(first, starts, result["table"]) / 4
+        print(f"seed {seed} table {' '.join(f'{value:g}' for value in result['table'])}", file=sys.stderr)
+        print(f"seed_inl_coarse = {corrected:.4f}")
+        print(f"table_settling_lsb = {result['settling']:.4f}")
         worst_inl = max(worst_inl, corrected)
 
+    print(f"composition_misses = {misses}")
+    print(f"edge_offset_ps = {offset:.3f}")
+    print(f"zone_min_share = {worst_share:.4f}")
     # A seed whose table was never learnt has no INL, so the worst over seeds is not printed.
     print(f"unlocked_seeds = {len(unlocked)}")
     if not unlocked:
         print(f"inl_coarse = {worst_inl:.4f}")
-
+    print(f"devices = {count}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, tdc.ConverterError, measure.MeasureError) as error:
+    except (BenchError, RuntimeError, tdc.ConverterError, measure.MeasureError) as error:
         print(f"tdc: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,200 @@
+import math
+from pathlib import Path
+
+from adpll import measure, tdc
+from adpll.ngspice import BenchError, deck_from, run_deck
+
+OUTPUTS = (["sign", "ovf"] + [f"cnt{k}" for k in range(5)] + [f"ph{k}" for k in range(13)]
+           + [f"fl{k}" for k in range(3)])
+FIRST_REF_NS = 1.5
+TAIL_NS = 1.2            # after the last FB edge, enough for its outputs to latch
+CAPTURE_PS = 500.0       # the ring's own window, past the lock range
+CAPTURE_SLOT_NS = 2.4    # the capture reads out after 1.5 ns, so its slot is longer than a train's period
+HELD_AFTER_NS = 0.5      # held values are read this long after the FB edge, once the buffers have settled
+READ_AFTER_NS = 0.1      # outputs are read this long after the next REF edge, before its capture
+MAX_STEP_PS = 2.0
+
+
+class Conversion:
+    """One real conversion: its window in s, its code and word, and what the converter held."""
+
+    def __init__(self, window, code, word, held, close):
+        self.window, self.code, self.word, self.held, self.close = window, code, word, held, close
+
+
+# CONVERTER FILES
+
+def flat_converter(run, netlist_text, seed, vt_sigma, name):
+    """A flattened copy of the converter with its own threshold offsets, written to the run folder."""
+    flat, count = tdc.flatten(netlist_text, "tdc", seed, vt_sigma)
+    (Path(run) / name).write_text(flat)
+    return name, count
+
+
+# STIMULUS
+
+def pulse_train(name, edges_ns, high_ns, end_ns):
+    """Active-low PWL source with a 15 ps edge at each start and high_ns later."""
+    points = [(0.0, "vdd")]
+    for start in edges_ns:
+        points += [(start, "vdd"), (start + 0.015, "0"), (start + high_ns, "0"), (start + high_ns + 0.015, "vdd")]
+    points.append((end_ns, "vdd"))
+    body = " ".join(f"{time:.4f}n {{{level}}}" for time, level in points)
+    return f"V{name} {name} 0 PWL({body})"
+
+
+def _replace_once(deck, name, edits):
+    for old, new in edits:
+        if deck.count(old) != 1:
+            raise BenchError(f"{name} holds {deck.count(old)} lines '{old}', not one")
+        deck = deck.replace(old, new)
+    return deck
+
+
+# TRAINS
+
+def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None, ring=False, gaps_ns=None):
+    """Real conversions of one transient, one every period_ns (or after each of gaps_ns), as Conversions.
+
+    With held_nets the held value of every node is read from those nets of the converter. With ring the
+    ring nodes are kept as well, and returned from the first REF edge on as [(times, volts)] of each node.
+    """
+    run = Path(run)
+    if not windows_ps:
+        raise BenchError(f"{label}: no windows")
+    gaps = list(gaps_ns) if gaps_ns is not None else [period_ns] * (len(windows_ps) - 1)
+    if len(gaps) != len(windows_ps) - 1:
+        raise BenchError(f"{label}: {len(gaps)} gaps for {len(windows_ps)} windows")
+    refs = [FIRST_REF_NS]
+    for gap in gaps:
+        refs.append(refs[-1] + gap)
+    fbs = [ref + window / 1000 for ref, window in zip(refs, windows_ps)]
+    end = max(fbs) + TAIL_NS
+    high = min(min(gaps + [period_ns]) / 2, 1.0)
+    stimulus = [pulse_train("ENBI", [0.2], end, end + 1), pulse_train("REFI", refs, high, end + 1),
+                pulse_train("FBI", fbs, high, end + 1)]
+    (run / f"{label}_stimulus.sp").write_text("\n".join(stimulus) + "\n")
+
+    probes = ["x1.s"]
+    if held_nets:
+        probes += [f"x1.{net.lower()}" for net in held_nets]
+    if ring:
+        probes += [f"x1.n{k}" for k in range(tdc.STAGES)]
+    saved = " ".join(f"v({name})" for name in probes)
+    deck = deck_from("tdc_train.sp", {"vbt_start": f"{vbt:.4f}", "tend": f"{end:.3f}n", "tmax": f"{MAX_STEP_PS:g}p"})
+    edits = [(".include stimulus.sp", f".include {label}_stimulus.sp"),
+             ("wrdata outputs.txt ", f"wrdata {label}.txt {saved} ")]
+    if converter != "spice/tdc.sp":
+        edits.append((".include spice/tdc.sp", f".include {converter}"))
+    run_deck(run, _replace_once(deck, "tdc_train.sp", edits), label)
+
+    waves = measure.read_wrdata(run / f"{label}.txt", probes + OUTPUTS)
+    times, s = waves["x1.s"]
+    conversions = []
+    for n, (ref, fb, window) in enumerate(zip(refs, fbs, windows_ps)):
+        read = (refs[n + 1] + READ_AFTER_NS) if n + 1 < len(refs) else end - 0.05
+        levels = {name: measure.sample(*waves[name], read * 1e-9) for name in OUTPUTS}
+        word = tdc.bits_from_levels(levels, vdd)
+        code, _ = tdc.decode(**word)
+        closes = [time for time in measure.crossings(times, s, vdd / 2, rising=False) if time > fb * 1e-9]
+        if not closes:
+            raise BenchError(f"{label}: the samplers never closed after the window of {window:.2f} ps")
+        held = None
+        if held_nets:
+            at = (fb + HELD_AFTER_NS) * 1e-9
+            held = [measure.sample(*waves[f"x1.{net.lower()}"], at) for net in held_nets]
+        conversions.append(Conversion(window * 1e-12, code, word, held, closes[0] - fb * 1e-9))
+    if not ring:
+        return conversions
+    start, stop = refs[0] * 1e-9, (refs[1] if len(refs) > 1 else end) * 1e-9
+    nodes = []
+    for k in range(tdc.STAGES):
+        node_times, volts = waves[f"x1.n{k}"]
+        kept = [(time - start, volt) for time, volt in zip(node_times, volts) if start - 0.2e-9 <= time <= stop]
+        # ngspice can repeat a time point at a breakpoint, and the composition needs time to increase.
+        unique = [kept[0]] + [point for before, point in zip(kept, kept[1:]) if point[0] > before[0]]
+        nodes.append(([time for time, _ in unique], [volt for _, volt in unique]))
+    return conversions, nodes
+
+
+# DIGITIZER THRESHOLDS
+
+def digitizer_thresholds(run, label, converter, vdd):
+    """DC switching threshold of each node's digitizer in V, from its own devices in the flattened converter."""
+    run = Path(run)
+    flat = (run / converter).read_text()
+    nets = tdc.held_nets(flat)
+    lines = []
+    for k in range(tdc.STAGES):
+        for found in tdc.digitizer_devices(flat, k):
+            supply = "VDD" if found.group(4) == "VDD" else "0"
+            lines.append(f"{found.group(1)} DB{k} IN {supply} {supply} {found.group(6)} {found.group(7)}")
+    saved = " ".join(f"v(db{k})" for k in range(tdc.STAGES))
+    deck = _replace_once(deck_from("tdc_digitizer.sp", {}), "tdc_digitizer.sp",
+                         [("* DIGITIZERS\n", "* DIGITIZERS\n" + "\n".join(lines) + "\n"),
+                          (".dc VIN 0 0.7 ", f".dc VIN 0 {vdd:g} "),
+                          ("wrdata digitizers.txt v(db0)", f"wrdata {label}.txt {saved}")])
+    run_deck(run, deck, label)
+    waves = measure.read_wrdata(run / f"{label}.txt", [f"db{k}" for k in range(tdc.STAGES)])
+    thresholds = []
+    for k in range(tdc.STAGES):
+        volts, out = waves[f"db{k}"]
+        found = measure.crossings(volts, out, vdd / 2, rising=False)
+        if len(found) != 1:
+            raise BenchError(f"the digitizer of node {k} crosses half the supply {len(found)} times")
+        thresholds.append(found[0])
+    return thresholds, nets
+
+
+# COMPOSITION
+
+def calibration_windows(center_ps, stage_ps, count=10):
+    """count windows a quarter stage apart, centred on center_ps."""
+    return [center_ps + (n - (count - 1) / 2) * stage_ps / 4 for n in range(count)]
+
+
+def compose(run, label, converter, vbt, vdd, windows_ps, period_ns=1.6):
+    """Composition of a converter from one real train: the ring's own long window first, then windows_ps.
+
+    Returns (composition, conversions of windows_ps, ring nodes). The ring's waveforms come from the first
+    window, the sampling delays from every node held in transition, and the flash levels from the selected
+    node of every conversion with its real FL.
+    """
+    thresholds, nets = digitizer_thresholds(run, f"{label}_digitizers", converter, vdd)
+    windows = [CAPTURE_PS] + list(windows_ps)
+    gaps = [CAPTURE_SLOT_NS] + [period_ns] * (len(windows_ps) - 1)
+    conversions, nodes = train(run, label, converter, vbt, vdd, windows, period_ns, nets, ring=True, gaps_ns=gaps)
+    close = sorted(conversion.close for conversion in conversions)[len(conversions) // 2]
+    samples = [(conversion.window, k, value) for conversion in conversions for k, value in enumerate(conversion.held)]
+    delays = tdc.fit_sampling(nodes, samples, close, vdd)
+    selections = []
+    for conversion in conversions:
+        if conversion.word["ovf"] or conversion.word["sign"]:
+            continue
+        k, rising = tdc.selected_node(conversion.word["ph"])
+        selections.append((rising, conversion.held[k], conversion.word["fl"]))
+    levels = tdc.fit_levels(selections)
+    composition = tdc.HeldComposition(nodes, delays, thresholds, levels)
+    composition.close = close
+    return composition, conversions[1:], nodes
+
+
+def transfer_of(composition, start_ps=120.0, stop_ps=480.0):
+    """(first code, code starts in s) of a composition over the lock range."""
+    return tdc.code_starts(tdc.transfer(composition.code, start_ps * 1e-12, stop_ps * 1e-12))
+
+
+def check(composition, readings, step_ps):
+    """W3 check of real (window in ps, code) readings: (misses, largest edge offset in ps, missed readings)."""
+    misses, offset, missed = tdc.composition_misses(composition.code, [(window * 1e-12, code) for window, code in readings],
+                                                    step_ps * 1e-12)
+    return misses, offset * 1e12, [(window * 1e12, real, composed) for window, real, composed in missed]
+
+
+def zones(composition, start_ps=120.0, stop_ps=480.0):
+    """Zone starts and widths in ps (52 each) and the stage delay in ps of a composition over the lock range."""
+    first, starts = transfer_of(composition, start_ps, stop_ps)
+    edges, widths, stage = tdc.zone_summary(first, starts)
+    if not all(math.isfinite(value) for value in edges + widths):
+        raise tdc.ConverterError("a zone edge is not finite")
+    return [edge * 1e12 for edge in edges], [width * 1e12 for width in widths], stage * 1e12
