@@ -898,3 +898,23 @@ def stage_delays(nodes, vdd):
     if not rise or not fall or not node0:
         raise ConverterError("the ring holds too few whole stages for its stage delays")
     return sum(rise) / len(rise), sum(fall) / len(fall), sum(node0) / len(node0)
+
+
+def history_spread(windows, readings):
+    """Largest difference in fine LSB between the readings of the same window in several trains.
+
+    readings holds one {window: code} a train, each window rounded to 1 fs. A window that a train did not
+    read fails.
+    """
+    if not windows or len(readings) < 2:
+        raise ConverterError("history needs windows and at least two trains")
+    spread = 0
+    for window in windows:
+        key = round(window, 3)
+        codes = []
+        for train in readings:
+            if key not in train:
+                raise ConverterError(f"the window of {window:.3f} ps was not read in every train")
+            codes.append(train[key])
+        spread = max(spread, max(codes) - min(codes))
+    return spread

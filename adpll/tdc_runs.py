@@ -89,21 +89,7 @@ def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None
     run_deck(run, _replace_once(deck, "tdc_train.sp", edits), label)
 
     waves = measure.read_wrdata(run / f"{label}.txt", probes + OUTPUTS)
-    times, s = waves["x1.s"]
-    conversions = []
-    for n, (ref, fb, window) in enumerate(zip(refs, fbs, windows_ps)):
-        read = (refs[n + 1] + READ_AFTER_NS) if n + 1 < len(refs) else end - 0.05
-        levels = {name: measure.sample(*waves[name], read * 1e-9) for name in OUTPUTS}
-        word = tdc.bits_from_levels(levels, vdd)
-        code, _ = tdc.decode(**word)
-        closes = [time for time in measure.crossings(times, s, vdd / 2, rising=False) if time > fb * 1e-9]
-        if not closes:
-            raise BenchError(f"{label}: the samplers never closed after the window of {window:.2f} ps")
-        held = None
-        if held_nets:
-            at = (fb + HELD_AFTER_NS) * 1e-9
-            held = [measure.sample(*waves[f"x1.{net.lower()}"], at) for net in held_nets]
-        conversions.append(Conversion(window * 1e-12, code, word, held, closes[0] - fb * 1e-9))
+    conversions = read_conversions(waves, refs, windows_ps, end, vdd, held_nets)
     if not ring:
         return conversions
     start, stop = refs[0] * 1e-9, (refs[1] if len(refs) > 1 else end) * 1e-9
@@ -115,6 +101,32 @@ def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None
         unique = [kept[0]] + [point for before, point in zip(kept, kept[1:]) if point[0] > before[0]]
         nodes.append(([time for time, _ in unique], [volt for _, volt in unique]))
     return conversions, nodes
+
+
+def read_conversions(waves, refs_ns, windows_ps, end_ns, vdd, held_nets=None):
+    """Conversions of a train from its waveforms: the word after each capture, the held values and the close.
+
+    A word is read just after the next REF edge, before that conversion's own capture, and the last one just
+    before the end. Held values are read HELD_AFTER_NS after the FB edge, and the close is the delay from the
+    FB edge to the sample clock's falling edge.
+    """
+    times, s = waves["x1.s"]
+    conversions = []
+    for n, (ref, window) in enumerate(zip(refs_ns, windows_ps)):
+        fb = ref + window / 1000
+        read = (refs_ns[n + 1] + READ_AFTER_NS) if n + 1 < len(refs_ns) else end_ns - 0.05
+        levels = {name: measure.sample(*waves[name], read * 1e-9) for name in OUTPUTS}
+        word = tdc.bits_from_levels(levels, vdd)
+        code, _ = tdc.decode(**word)
+        closes = [time for time in measure.crossings(times, s, vdd / 2, rising=False) if time > fb * 1e-9]
+        if not closes or closes[0] > (fb + HELD_AFTER_NS) * 1e-9:
+            raise BenchError(f"the samplers did not close after the window of {window:.2f} ps")
+        held = None
+        if held_nets:
+            at = (fb + HELD_AFTER_NS) * 1e-9
+            held = [measure.sample(*waves[f"x1.{net.lower()}"], at) for net in held_nets]
+        conversions.append(Conversion(window * 1e-12, code, word, held, closes[0] - fb * 1e-9))
+    return conversions
 
 
 # DIGITIZER THRESHOLDS
@@ -136,14 +148,21 @@ def digitizer_thresholds(run, label, converter, vdd):
                           ("wrdata digitizers.txt v(db0)", f"wrdata {label}.txt {saved}")])
     run_deck(run, deck, label)
     waves = measure.read_wrdata(run / f"{label}.txt", [f"db{k}" for k in range(tdc.STAGES)])
+    return thresholds_from_sweep(waves, vdd), nets
+
+
+def thresholds_from_sweep(waves, vdd):
+    """Input at which each digitizer's output falls through half the supply, from a DC sweep of its input."""
     thresholds = []
     for k in range(tdc.STAGES):
+        if f"db{k}" not in waves:
+            raise BenchError(f"the digitizer sweep holds no DB{k}")
         volts, out = waves[f"db{k}"]
         found = measure.crossings(volts, out, vdd / 2, rising=False)
         if len(found) != 1:
             raise BenchError(f"the digitizer of node {k} crosses half the supply {len(found)} times")
         thresholds.append(found[0])
-    return thresholds, nets
+    return thresholds
 
 
 # COMPOSITION

@@ -138,14 +138,10 @@ def main():
 
     # THE SAME WINDOWS IN A 1.6 NS TRAIN, A 4 NS TRAIN AND ALONE
     in_sweep = {round(window, 3): code for window, code in readings}
-    spread = 0
     for window in history:
         key = round(window, 3)
-        if key not in in_sweep or key not in slow or key not in alone:
-            raise BenchError(f"the history window of {window:.2f} ps has no reading in every train")
-        codes = (in_sweep[key], slow[key], alone[key])
-        print(f"history {window:.2f} ps {codes[0]} {codes[1]} {codes[2]}", file=sys.stderr)
-        spread = max(spread, max(codes) - min(codes))
+        print(f"history {window:.2f} ps {in_sweep.get(key)} {slow.get(key)} {alone.get(key)}", file=sys.stderr)
+    spread = tdc.history_spread(history, [in_sweep, slow, alone])
     print(f"history_lsb = {spread}")
 
     # EACH SEED: ORDER, COMPOSITION AGAINST ITS REAL CONVERSIONS, ZONES AND INL

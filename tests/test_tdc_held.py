@@ -257,3 +257,19 @@ def test_worst_residual_lies_at_the_slow_stage():
     _, code, worst = max(residuals, key=lambda point: abs(point[2]))
     assert abs(worst) == pytest.approx(tdc.inl(first, starts))
     assert code % 52 in range(16, 28)
+
+
+# HISTORY
+
+def test_history_spread_is_the_largest_difference_of_a_window():
+    trains = [{300.0: 103, 310.0: 107}, {300.0: 103, 310.0: 109}, {300.0: 101, 310.0: 108}]
+    assert tdc.history_spread([300.0, 310.0], trains) == 2
+    assert tdc.history_spread([300.0, 310.0], list(reversed(trains))) == 2
+    assert tdc.history_spread([300.0], trains[:2]) == 0
+
+
+def test_history_with_a_window_missing_fails():
+    with pytest.raises(tdc.ConverterError):
+        tdc.history_spread([300.0, 310.0], [{300.0: 103, 310.0: 107}, {300.0: 103}])
+    with pytest.raises(tdc.ConverterError):
+        tdc.history_spread([300.0], [{300.0: 103}])

@@ -1,0 +1,93 @@
+import pytest
+
+from adpll import tdc, tdc_runs
+from adpll.ngspice import BenchError
+
+VDD = 0.7
+
+
+def word_levels(code):
+    """Output levels of a REF-first word of code fine LSB below the counter's first increment."""
+    position, fine = divmod(code, 4)
+    ones = fine if position % 2 else 3 - fine
+    if position <= 13:
+        at_rest = (2**13 - 1) & ~(2**position - 1)
+    else:
+        at_rest = 2**(position - 13) - 1
+    ph = at_rest ^ tdc.ODD_NODES
+    levels = {"sign": 0.0, "ovf": 0.0}
+    levels.update({f"cnt{k}": 0.0 for k in range(5)})
+    levels.update({f"ph{k}": VDD * ((ph >> k) & 1) for k in range(13)})
+    levels.update({f"fl{k}": VDD * (k < ones) for k in range(3)})
+    return levels
+
+
+def train_waves(refs_ns, windows_ps, codes, end_ns, close_ps=120.0, capture_ns=1.0, held=None):
+    """Waveforms of a train: S falls close_ps after each FB edge and each word appears capture_ns after it."""
+    times = [n * 1e-12 for n in range(int(end_ns * 1000) + 1)]
+    fbs = [ref + window / 1000 for ref, window in zip(refs_ns, windows_ps)]
+    waves = {}
+    s = []
+    for time in times:
+        closed = any(fb + close_ps / 1000 <= time * 1e9 < fb + 1.2 for fb in fbs)
+        s.append(0.0 if closed else VDD)
+    waves["x1.s"] = (times, s)
+    for name in tdc_runs.OUTPUTS:
+        column = []
+        for time in times:
+            done = [n for n, fb in enumerate(fbs) if time * 1e9 >= fb + capture_ns]
+            column.append(word_levels(codes[done[-1]])[name] if done else 0.0)
+        waves[name] = (times, column)
+    for net, values in (held or {}).items():
+        column = []
+        for time in times:
+            started = [n for n, fb in enumerate(fbs) if time * 1e9 >= fb + close_ps / 1000]
+            column.append(values[started[-1]] if started else 0.0)
+        waves[f"x1.{net.lower()}"] = (times, column)
+    return waves
+
+
+def test_each_word_belongs_to_its_own_window():
+    refs, windows, codes = [1.5, 3.1, 4.7], [300.0, 310.0, 320.0], [20, 33, 46]
+    held = {f"XS{k}_H": [0.1 * k / 13, 0.2, 0.3 + k / 100] for k in range(13)}
+    waves = train_waves(refs, windows, codes, 6.3, held=held)
+    conversions = tdc_runs.read_conversions(waves, refs, windows, 6.3, VDD, list(held))
+    assert [conversion.code for conversion in conversions] == codes
+    assert [conversion.window for conversion in conversions] == pytest.approx([300e-12, 310e-12, 320e-12])
+    assert [conversion.close for conversion in conversions] == pytest.approx([120e-12] * 3, abs=1.5e-12)
+    assert conversions[2].held[5] == pytest.approx(0.35)
+    assert conversions[0].held[13 - 1] == pytest.approx(0.1 * 12 / 13)
+
+
+def test_a_sampler_that_never_closes_fails():
+    refs, windows, codes = [1.5, 3.1], [300.0, 310.0], [20, 33]
+    waves = train_waves(refs, windows, codes, 4.7)
+    times, s = waves["x1.s"]
+    waves["x1.s"] = (times, [VDD] * len(s))
+    with pytest.raises(BenchError):
+        tdc_runs.read_conversions(waves, refs, windows, 4.7, VDD)
+
+
+def test_digitizer_thresholds_from_a_sweep():
+    volts = [n * 0.001 for n in range(701)]
+    waves = {f"db{k}": (volts, [VDD if v < 0.30 + k * 0.005 else 0.0 for v in volts]) for k in range(13)}
+    thresholds = tdc_runs.thresholds_from_sweep(waves, VDD)
+    assert thresholds == pytest.approx([0.30 + k * 0.005 for k in range(13)], abs=0.0011)
+
+
+def test_digitizer_that_never_switches_fails():
+    volts = [n * 0.001 for n in range(701)]
+    waves = {f"db{k}": (volts, [VDD if v < 0.33 else 0.0 for v in volts]) for k in range(13)}
+    waves["db7"] = (volts, [VDD] * len(volts))
+    with pytest.raises(BenchError):
+        tdc_runs.thresholds_from_sweep(waves, VDD)
+    del waves["db7"]
+    with pytest.raises(BenchError):
+        tdc_runs.thresholds_from_sweep(waves, VDD)
+
+
+def test_calibration_windows_step_a_quarter_stage_about_the_centre():
+    windows = tdc_runs.calibration_windows(300.0, 10.0)
+    assert len(windows) == 10
+    assert windows[1] - windows[0] == pytest.approx(2.5)
+    assert sum(windows) / 10 == pytest.approx(300.0)
