@@ -66,7 +66,11 @@ clean:
 	rm -rf build
 
 # CONVERTER SWEEP OUTSIDE CI
-# A whole ring period in quarter stages on the nominal devices and on each of the five seeds, at both temperature ends.
+# 104 windows in eighth stages on the nominal devices and on each of the five seeds, at both temperature ends.
+# One temperature runs at a time, alone on the machine, so that each fits the bench's time-out.
 tdc-sweep: all
-	TDC_SWEEP=full signoff sim $(CONFIG) tdc --corner tt -j 1 > build/tdc_sweep.log 2>&1; \
-	  status=$$?; $(PYTHON) benches/tdc_record.py build/tdc_sweep.log build/signoff/adpll.sim.tdc/spec/tdc doc/tdc_sweep.rst; exit $$status
+	@mkdir -p build
+	TDC_SWEEP=full signoff sim $(CONFIG) tdc --corner tt -j 1 --out build/signoff/tdc_sweep \
+	  > build/tdc_sweep.log 2>&1; \
+	  status=$$?; $(PYTHON) benches/tdc_record.py build/tdc_sweep.log build/signoff/tdc_sweep/spec/tdc doc/tdc_sweep.rst; \
+	  exit $$status

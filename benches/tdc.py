@@ -28,6 +28,19 @@ CHANNEL = 22.2
 SETTLE_CYCLES = (24000, 30000)
 
 
+# READINGS LOG
+# Every reading also goes to tdc_readings.txt in the run folder, which benches/tdc_record.py reads.
+
+READINGS = None
+
+
+def log(line):
+    print(line, file=sys.stderr)
+    if READINGS is not None:
+        with open(READINGS, "a") as handle:
+            handle.write(line + "\n")
+
+
 # TABLE REFRESH
 
 def refreshed_table(run, seed, first, starts, temp_c):
@@ -86,7 +99,10 @@ def history_window(run, window_ps, converter, vbt, vdd):
 
 
 def main():
+    global READINGS
     run = prepare(Path(os.environ.get("SIGNOFF_DIR", "build/tdc")))
+    READINGS = run / "tdc_readings.txt"
+    READINGS.write_text("")
     sigma = float(os.environ["SIGNOFF_VT_SIGMA"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
@@ -132,7 +148,7 @@ def main():
     # EVERY FINE VALUE IN EVERY STAGE, NOMINAL DEVICES
     readings = [(conversion.window * 1e12, conversion.code) for conversion in sweep_conversions[1:]]
     for window, code in readings:
-        print(f"sweep nominal {window:.2f} ps {code}", file=sys.stderr)
+        log(f"sweep nominal {window:.2f} ps {code}")
     print(f"fl_missing = {len(tdc.missing_fine(readings))}")
     print(f"sweep_order_errors = {tdc.order_errors(readings)}")
 
@@ -140,7 +156,7 @@ def main():
     in_sweep = {round(window, 3): code for window, code in readings}
     for window in history:
         key = round(window, 3)
-        print(f"history {window:.2f} ps {in_sweep.get(key)} {slow.get(key)} {alone.get(key)}", file=sys.stderr)
+        log(f"history {window:.2f} ps {in_sweep.get(key)} {slow.get(key)} {alone.get(key)}")
     spread = tdc.history_spread(history, [in_sweep, slow, alone])
     print(f"history_lsb = {spread}")
 
@@ -151,11 +167,11 @@ def main():
         composition, first, starts = result["composition"], result["first"], result["starts"]
         readings = result["increment"] + result["worst"]
         for window, code in readings:
-            print(f"train seed{seed} {window:.2f} ps {code} composed {composition.code(window * 1e-12)}", file=sys.stderr)
+            log(f"train seed{seed} {window:.2f} ps {code} composed {composition.code(window * 1e-12)}")
         print(f"order_errors = {tdc.order_errors(readings)}")
         seed_misses, seed_offset, missed = tdc_runs.check(composition, readings, stage / 4)
         for window, real, composed in missed:
-            print(f"tdc: seed {seed}: {window:.2f} ps read {real}, composed {composed}", file=sys.stderr)
+            log(f"tdc: seed {seed}: {window:.2f} ps read {real}, composed {composed}")
         misses += seed_misses
         offset = max(offset, seed_offset)
         if FULL:
@@ -165,22 +181,22 @@ def main():
             print(f"seed_sweep_misses = {sweep_misses}")
             print(f"seed_sweep_edge_offset_ps = {sweep_offset:.3f}")
             for window, code in result["sweep"]:
-                print(f"sweep seed{seed} {window:.2f} ps {code}", file=sys.stderr)
+                log(f"sweep seed{seed} {window:.2f} ps {code}")
 
         edges, widths, seed_stage = tdc.zone_summary(first, starts)
         share = min(width for _, _, width in tdc.zone_widths(first, starts)) / seed_stage
         worst_share = min(worst_share, share)
         for zone, width in enumerate(widths):
-            print(f"seed {seed} zone {zone} width {width * 1e12:.3f} ps", file=sys.stderr)
+            log(f"seed {seed} zone {zone} width {width * 1e12:.3f} ps")
         print(f"seed_stage_ps = {seed_stage * 1e12:.3f}")
         print(f"seed_inl_raw_coarse = {tdc.inl(first, starts) / 4:.4f}")
         print(f"seed_zone_share = {share:.4f}")
         if result["table"] is None:
-            print(f"tdc: seed {seed}: {result['settling']}, so its table and INL are not read", file=sys.stderr)
+            log(f"tdc: seed {seed}: {result['settling']}, so its table and INL are not read")
             unlocked.append(seed)
             continue
         corrected = tdc.inl(first, starts, result["table"]) / 4
-        print(f"seed {seed} table {' '.join(f'{value:g}' for value in result['table'])}", file=sys.stderr)
+        log(f"seed {seed} table {' '.join(f'{value:g}' for value in result['table'])}")
         print(f"seed_inl_coarse = {corrected:.4f}")
         print(f"table_settling_lsb = {result['settling']:.4f}")
         worst_inl = max(worst_inl, corrected)
@@ -200,5 +216,5 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, RuntimeError, tdc.ConverterError, measure.MeasureError) as error:
-        print(f"tdc: {error}", file=sys.stderr)
+        log(f"tdc: {error}")
         sys.exit(1)
