@@ -8,8 +8,8 @@ OUTPUTS = (["sign", "ovf"] + [f"cnt{k}" for k in range(5)] + [f"ph{k}" for k in 
            + [f"fl{k}" for k in range(3)])
 FIRST_REF_NS = 1.5
 TAIL_NS = 1.2            # after the last FB edge, enough for its outputs to latch
+READOUT_NS = 1.1         # FB edge to the end of the converter's reset, before which no REF edge may come
 CAPTURE_PS = 500.0       # the ring's own window, past the lock range
-CAPTURE_SLOT_NS = 2.4    # the capture reads out after 1.5 ns, so its slot is longer than a train's period
 HELD_AFTER_NS = 0.5      # held values are read this long after the FB edge, once the buffers have settled
 READ_AFTER_NS = 0.1      # outputs are read this long after the next REF edge, before its capture
 MAX_STEP_PS = 2.0
@@ -53,24 +53,22 @@ def _replace_once(deck, name, edits):
 
 # TRAINS
 
-def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None, ring=False, gaps_ns=None):
-    """Real conversions of one transient, one every period_ns (or after each of gaps_ns), as Conversions.
+def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None, ring=None):
+    """Real conversions of one transient, one every period_ns, as Conversions.
 
-    With held_nets the held value of every node is read from those nets of the converter. With ring the
-    ring nodes are kept as well, and returned from the first REF edge on as [(times, volts)] of each node.
+    With held_nets the held value of every node is read from those nets of the converter. With ring, the
+    index of a conversion, the ring nodes are kept as well, and that conversion's are returned with time
+    zero at its REF edge as [(times, volts)] of each node.
     """
     run = Path(run)
     if not windows_ps:
         raise BenchError(f"{label}: no windows")
-    gaps = list(gaps_ns) if gaps_ns is not None else [period_ns] * (len(windows_ps) - 1)
-    if len(gaps) != len(windows_ps) - 1:
-        raise BenchError(f"{label}: {len(gaps)} gaps for {len(windows_ps)} windows")
-    refs = [FIRST_REF_NS]
-    for gap in gaps:
-        refs.append(refs[-1] + gap)
+    refs = [FIRST_REF_NS + n * period_ns for n in range(len(windows_ps))]
     fbs = [ref + window / 1000 for ref, window in zip(refs, windows_ps)]
-    end = max(fbs) + TAIL_NS
-    high = min(min(gaps + [period_ns]) / 2, 1.0)
+    end = fbs[-1] + TAIL_NS
+    if any(fb + READOUT_NS > ref for fb, ref in zip(fbs, refs[1:])):
+        raise BenchError(f"{label}: a window does not read out before the next REF edge")
+    high = min(period_ns / 2, 1.0)
     stimulus = [pulse_train("ENBI", [0.2], end, end + 1), pulse_train("REFI", refs, high, end + 1),
                 pulse_train("FBI", fbs, high, end + 1)]
     (run / f"{label}_stimulus.sp").write_text("\n".join(stimulus) + "\n")
@@ -78,7 +76,7 @@ def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None
     probes = ["x1.s"]
     if held_nets:
         probes += [f"x1.{net.lower()}" for net in held_nets]
-    if ring:
+    if ring is not None:
         probes += [f"x1.n{k}" for k in range(tdc.STAGES)]
     saved = " ".join(f"v({name})" for name in probes)
     deck = deck_from("tdc_train.sp", {"vbt_start": f"{vbt:.4f}", "tend": f"{end:.3f}n", "tmax": f"{MAX_STEP_PS:g}p"})
@@ -90,9 +88,10 @@ def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None
 
     waves = measure.read_wrdata(run / f"{label}.txt", probes + OUTPUTS)
     conversions = read_conversions(waves, refs, windows_ps, end, vdd, held_nets)
-    if not ring:
+    if ring is None:
         return conversions
-    start, stop = refs[0] * 1e-9, (refs[1] if len(refs) > 1 else end) * 1e-9
+    start = refs[ring] * 1e-9
+    stop = (refs[ring + 1] if ring + 1 < len(refs) else end) * 1e-9
     nodes = []
     for k in range(tdc.STAGES):
         node_times, volts = waves[f"x1.n{k}"]
@@ -173,16 +172,15 @@ def calibration_windows(center_ps, stage_ps, count=10):
 
 
 def compose(run, label, converter, vbt, vdd, windows_ps, period_ns=1.6):
-    """Composition of a converter from one real train: the ring's own long window first, then windows_ps.
+    """Composition of a converter from one real train: windows_ps, then the ring's own long window.
 
-    Returns (composition, conversions of windows_ps, ring nodes). The ring's waveforms come from the first
+    Returns (composition, conversions of windows_ps, ring nodes). The ring's waveforms come from the last
     window, the sampling delays from every node held in transition, and the flash levels from the selected
     node of every conversion with its real FL.
     """
     thresholds, nets = digitizer_thresholds(run, f"{label}_digitizers", converter, vdd)
-    windows = [CAPTURE_PS] + list(windows_ps)
-    gaps = [CAPTURE_SLOT_NS] + [period_ns] * (len(windows_ps) - 1)
-    conversions, nodes = train(run, label, converter, vbt, vdd, windows, period_ns, nets, ring=True, gaps_ns=gaps)
+    windows = list(windows_ps) + [CAPTURE_PS]
+    conversions, nodes = train(run, label, converter, vbt, vdd, windows, period_ns, nets, ring=len(windows) - 1)
     close = sorted(conversion.close for conversion in conversions)[len(conversions) // 2]
     samples = [(conversion.window, k, value) for conversion in conversions for k, value in enumerate(conversion.held)]
     delays = tdc.fit_sampling(nodes, samples, close, vdd)
@@ -195,7 +193,7 @@ def compose(run, label, converter, vbt, vdd, windows_ps, period_ns=1.6):
     levels = tdc.fit_levels(selections)
     composition = tdc.HeldComposition(nodes, delays, thresholds, levels)
     composition.close = close
-    return composition, conversions[1:], nodes
+    return composition, conversions[:-1], nodes
 
 
 def transfer_of(composition, start_ps=120.0, stop_ps=480.0):
@@ -203,8 +201,20 @@ def transfer_of(composition, start_ps=120.0, stop_ps=480.0):
     return tdc.code_starts(tdc.transfer(composition.code, start_ps * 1e-12, stop_ps * 1e-12))
 
 
+def readings(run, label, converter, vbt, vdd, windows_ps, period_ns=1.6):
+    """One train of real conversions as [(window in ps, code)]."""
+    conversions = train(run, label, converter, vbt, vdd, windows_ps, period_ns)
+    return [(conversion.window * 1e12, conversion.code) for conversion in conversions]
+
+
 def check(composition, readings, step_ps):
-    """W3 check of real (window in ps, code) readings: (misses, largest edge offset in ps, missed readings)."""
+    """W3 check of real (window in ps, code) readings: (misses, largest edge offset in ps)."""
+    misses, offset, _ = check_details(composition, readings, step_ps)
+    return misses, offset
+
+
+def check_details(composition, readings, step_ps):
+    """As check, with the missed readings as [(window in ps, real code, composed code)]."""
     misses, offset, missed = tdc.composition_misses(composition.code, [(window * 1e-12, code) for window, code in readings],
                                                     step_ps * 1e-12)
     return misses, offset * 1e12, [(window * 1e12, real, composed) for window, real, composed in missed]
@@ -217,3 +227,9 @@ def zones(composition, start_ps=120.0, stop_ps=480.0):
     if not all(math.isfinite(value) for value in edges + widths):
         raise tdc.ConverterError("a zone edge is not finite")
     return [edge * 1e12 for edge in edges], [width * 1e12 for width in widths], stage * 1e12
+
+
+def empty_zones(composition, start_ps=120.0, stop_ps=480.0):
+    """Zones (0 to 51) of which some visit over the lock range is never read."""
+    first, starts = transfer_of(composition, start_ps, stop_ps)
+    return sorted({zone for _, zone, width in tdc.zone_widths(first, starts) if width <= 0})

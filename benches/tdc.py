@@ -118,8 +118,8 @@ def main():
     print(f"stage_ps = {stage:.3f}")
 
     # JOBS
-    # The nominal sweep crosses every fine value of half a ring period in eighth stages, after one long window
-    # whose ring gives the stage delays. The history windows sit on the sweep's grid next to stage boundaries.
+    # The nominal sweep crosses every fine value of half a ring period in eighth stages, and its first window
+    # gives the stage delays. The history windows sit on the sweep's grid next to stage boundaries.
     sweep = [increment_ps - 6.5 * stage + k * stage / 8 for k in range(104)]
     history = sorted({min(sweep, key=lambda window: abs(window - increment_ps - m * stage)) for m in HISTORY_BOUNDARIES})
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + (ROOT / "spice" / "tdc.sp").read_text()
@@ -127,9 +127,7 @@ def main():
     for seed in SEEDS:
         converters[seed], count = tdc_runs.flat_converter(run, netlist, seed, sigma, f"tdc_flat_seed{seed}.sp")
     with ThreadPoolExecutor(PROCESSES) as pool:
-        nominal = pool.submit(tdc_runs.train, run, "tdc_sweep", "spice/tdc.sp", vbt, vdd,
-                              [tdc_runs.CAPTURE_PS] + sweep, PERIOD_NS, None, True,
-                              [tdc_runs.CAPTURE_SLOT_NS] + [PERIOD_NS] * (len(sweep) - 1))
+        nominal = pool.submit(tdc_runs.train, run, "tdc_sweep", "spice/tdc.sp", vbt, vdd, sweep, PERIOD_NS, None, 0)
         seeds = {seed: pool.submit(seed_run, run, seed, converters[seed], vbt, vdd, temp_c, increment_ps, stage, sweep)
                  for seed in SEEDS}
         slow = pool.submit(tdc_runs.train, run, "tdc_history", "spice/tdc.sp", vbt, vdd, history, HISTORY_PERIOD_NS)
@@ -146,7 +144,7 @@ def main():
     print(f"stage_node0_ps = {node0 * 1e12:.3f}")
 
     # EVERY FINE VALUE IN EVERY STAGE, NOMINAL DEVICES
-    readings = [(conversion.window * 1e12, conversion.code) for conversion in sweep_conversions[1:]]
+    readings = [(conversion.window * 1e12, conversion.code) for conversion in sweep_conversions]
     for window, code in readings:
         log(f"sweep nominal {window:.2f} ps {code}")
     print(f"fl_missing = {len(tdc.missing_fine(readings))}")
@@ -169,7 +167,7 @@ def main():
         for window, code in readings:
             log(f"train seed{seed} {window:.2f} ps {code} composed {composition.code(window * 1e-12)}")
         print(f"order_errors = {tdc.order_errors(readings)}")
-        seed_misses, seed_offset, missed = tdc_runs.check(composition, readings, stage / 4)
+        seed_misses, seed_offset, missed = tdc_runs.check_details(composition, readings, stage / 4)
         for window, real, composed in missed:
             log(f"tdc: seed {seed}: {window:.2f} ps read {real}, composed {composed}")
         misses += seed_misses
@@ -177,7 +175,7 @@ def main():
         if FULL:
             print(f"seed_fl_missing = {len(tdc.missing_fine(result['sweep']))}")
             print(f"seed_sweep_order_errors = {tdc.order_errors(result['sweep'])}")
-            sweep_misses, sweep_offset, _ = tdc_runs.check(composition, result["sweep"], stage / 8)
+            sweep_misses, sweep_offset = tdc_runs.check(composition, result["sweep"], stage / 8)
             print(f"seed_sweep_misses = {sweep_misses}")
             print(f"seed_sweep_edge_offset_ps = {sweep_offset:.3f}")
             for window, code in result["sweep"]:

@@ -91,3 +91,15 @@ def test_calibration_windows_step_a_quarter_stage_about_the_centre():
     assert len(windows) == 10
     assert windows[1] - windows[0] == pytest.approx(2.5)
     assert sum(windows) / 10 == pytest.approx(300.0)
+
+
+class Staircase:
+    def code(self, window):
+        return int(window // 2.5e-12)
+
+
+def test_check_works_in_picoseconds():
+    assert tdc_runs.check(Staircase(), [(101.0, 40), (99.5, 40)], 2.5) == (0, pytest.approx(0.5, abs=0.01))
+    misses, _, missed = tdc_runs.check_details(Staircase(), [(101.0, 42)], 2.5)
+    assert misses == 1
+    assert missed[0] == (pytest.approx(101.0), 42, 40)
