@@ -877,13 +877,14 @@ def zone_summary(first, starts):
     return mean_zone_edges(first, starts), widths, stage_delay(first, starts)
 
 
-def stage_delays(nodes, vdd):
+def stage_delays(nodes, vdd, stop=math.inf):
     """Mean delay of rising stages, falling stages and node 0's stage in s, from the ring's mid-supply crossings.
 
-    A stage's delay is the time from its input's crossing to its own. Node 0's input is node 12.
+    A stage's delay is the time from its input's crossing to its own, counted between time zero and stop
+    (the close, after which the ring is gated). Node 0's input is node 12.
     """
     crossings = [[(time, rising) for rising in (True, False)
-                  for time in _cross(times, volts, vdd / 2, rising) if time > 0] for times, volts in nodes]
+                  for time in _cross(times, volts, vdd / 2, rising) if 0 < time < stop] for times, volts in nodes]
     rise, fall, node0 = [], [], []
     for k in range(STAGES):
         before = crossings[k - 1]

@@ -65,7 +65,9 @@ def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None
         raise BenchError(f"{label}: no windows")
     refs = [FIRST_REF_NS + n * period_ns for n in range(len(windows_ps))]
     fbs = [ref + window / 1000 for ref, window in zip(refs, windows_ps)]
-    end = fbs[-1] + TAIL_NS
+    # A transient that ended on the 2 ps grid (19.2 ns after a 500 ps window) stopped at its last point with
+    # "timestep too small", so the end is kept 0.7 ps off the grid.
+    end = math.floor((fbs[-1] + TAIL_NS) * 1000) / 1000 + 0.0007
     if any(fb + READOUT_NS > ref for fb, ref in zip(fbs, refs[1:])):
         raise BenchError(f"{label}: a window does not read out before the next REF edge")
     high = min(period_ns / 2, 1.0)
@@ -79,7 +81,7 @@ def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None
     if ring is not None:
         probes += [f"x1.n{k}" for k in range(tdc.STAGES)]
     saved = " ".join(f"v({name})" for name in probes)
-    deck = deck_from("tdc_train.sp", {"vbt_start": f"{vbt:.4f}", "tend": f"{end:.3f}n", "tmax": f"{MAX_STEP_PS:g}p"})
+    deck = deck_from("tdc_train.sp", {"vbt_start": f"{vbt:.4f}", "tend": f"{end:.4f}n", "tmax": f"{MAX_STEP_PS:g}p"})
     edits = [(".include stimulus.sp", f".include {label}_stimulus.sp"),
              ("wrdata outputs.txt ", f"wrdata {label}.txt {saved} ")]
     if converter != "spice/tdc.sp":
@@ -181,6 +183,11 @@ def compose(run, label, converter, vbt, vdd, windows_ps, period_ns=1.6):
     thresholds, nets = digitizer_thresholds(run, f"{label}_digitizers", converter, vdd)
     windows = list(windows_ps) + [CAPTURE_PS]
     conversions, nodes = train(run, label, converter, vbt, vdd, windows, period_ns, nets, ring=len(windows) - 1)
+    return composition_from(nodes, conversions, thresholds, vdd), conversions[:-1], nodes
+
+
+def composition_from(nodes, conversions, thresholds, vdd):
+    """Composition from ring waveforms, the held values and words of real conversions, and DC thresholds."""
     close = sorted(conversion.close for conversion in conversions)[len(conversions) // 2]
     samples = [(conversion.window, k, value) for conversion in conversions for k, value in enumerate(conversion.held)]
     delays = tdc.fit_sampling(nodes, samples, close, vdd)
@@ -190,10 +197,9 @@ def compose(run, label, converter, vbt, vdd, windows_ps, period_ns=1.6):
             continue
         k, rising = tdc.selected_node(conversion.word["ph"])
         selections.append((rising, conversion.held[k], conversion.word["fl"]))
-    levels = tdc.fit_levels(selections)
-    composition = tdc.HeldComposition(nodes, delays, thresholds, levels)
+    composition = tdc.HeldComposition(nodes, delays, thresholds, tdc.fit_levels(selections))
     composition.close = close
-    return composition, conversions[:-1], nodes
+    return composition
 
 
 def transfer_of(composition, start_ps=120.0, stop_ps=480.0):

@@ -20,6 +20,7 @@ FULL = os.environ.get("TDC_SWEEP") == "full"   # make tdc-sweep: the 104-window 
 PERIOD_NS = 1.6
 HISTORY_PERIOD_NS = 4.0
 HISTORY_BOUNDARIES = (-4, -2, 0, 2)   # stage boundaries from the counter's increment
+CALIBRATION = 16                      # sweep windows that place the nominal composition's levels
 PROCESSES = int(os.environ.get("TDC_PROCESSES", "3"))   # parallel single-threaded ngspice processes
 LOCK_RANGE_PS = (120.0, 480.0)
 CHANNEL = 22.2
@@ -126,25 +127,28 @@ def main():
     converters = {}
     for seed in SEEDS:
         converters[seed], count = tdc_runs.flat_converter(run, netlist, seed, sigma, f"tdc_flat_seed{seed}.sp")
+    nominal, _ = tdc_runs.flat_converter(run, netlist, 0, 0.0, "tdc_flat_nominal.sp")
+    thresholds, nets = tdc_runs.digitizer_thresholds(run, "tdc_nominal_digitizers", nominal, vdd)
     with ThreadPoolExecutor(PROCESSES) as pool:
-        nominal = pool.submit(tdc_runs.train, run, "tdc_sweep", "spice/tdc.sp", vbt, vdd, sweep, PERIOD_NS, None, 0)
+        swept = pool.submit(tdc_runs.train, run, "tdc_sweep", nominal, vbt, vdd, sweep + [tdc_runs.CAPTURE_PS],
+                            PERIOD_NS, nets, len(sweep))
         seeds = {seed: pool.submit(seed_run, run, seed, converters[seed], vbt, vdd, temp_c, increment_ps, stage, sweep)
                  for seed in SEEDS}
-        slow = pool.submit(tdc_runs.train, run, "tdc_history", "spice/tdc.sp", vbt, vdd, history, HISTORY_PERIOD_NS)
-        alone = {window: pool.submit(history_window, run, window, "spice/tdc.sp", vbt, vdd) for window in history}
-        sweep_conversions, ring = nominal.result()
+        slow = pool.submit(tdc_runs.train, run, "tdc_history", nominal, vbt, vdd, history, HISTORY_PERIOD_NS)
+        alone = {window: pool.submit(history_window, run, window, nominal, vbt, vdd) for window in history}
+        sweep_conversions, ring = swept.result()
         results = {seed: future.result() for seed, future in seeds.items()}
         slow = {round(conversion.window * 1e12, 3): conversion.code for conversion in slow.result()}
         alone = {round(window, 3): future.result() for window, future in alone.items()}
 
     # STAGE DELAYS, NOMINAL DEVICES
-    rise, fall, node0 = tdc.stage_delays(ring, vdd)
+    rise, fall, node0 = tdc.stage_delays(ring, vdd, tdc_runs.CAPTURE_PS * 1e-12 + sweep_conversions[-1].close)
     print(f"stage_rise_ps = {rise * 1e12:.3f}")
     print(f"stage_fall_ps = {fall * 1e12:.3f}")
     print(f"stage_node0_ps = {node0 * 1e12:.3f}")
 
     # EVERY FINE VALUE IN EVERY STAGE, NOMINAL DEVICES
-    readings = [(conversion.window * 1e12, conversion.code) for conversion in sweep_conversions]
+    readings = [(conversion.window * 1e12, conversion.code) for conversion in sweep_conversions[:-1]]
     for window, code in readings:
         log(f"sweep nominal {window:.2f} ps {code}")
     print(f"fl_missing = {len(tdc.missing_fine(readings))}")
@@ -158,8 +162,22 @@ def main():
     spread = tdc.history_spread(history, [in_sweep, slow, alone])
     print(f"history_lsb = {spread}")
 
+    # NOMINAL COMPOSITION
+    # Composed from the sweep's first two stages and its closing long window, and read against every nominal
+    # conversion.
+    composition = tdc_runs.composition_from(ring, sweep_conversions[:CALIBRATION] + sweep_conversions[-1:],
+                                            thresholds, vdd)
+    checked = readings + [(window, train[round(window, 3)]) for train in (slow, alone) for window in history]
+    for window, code in checked:
+        log(f"nominal {window:.2f} ps {code} composed {composition.code(window * 1e-12)}")
+    misses, offset, missed = tdc_runs.check_details(composition, checked, stage / 8)
+    for window, real, composed in missed:
+        log(f"tdc: nominal: {window:.2f} ps read {real}, composed {composed}")
+    print(f"sweep_composition_misses = {misses}")
+    print(f"sweep_edge_offset_ps = {offset:.3f}")
+
     # EACH SEED: ORDER, COMPOSITION AGAINST ITS REAL CONVERSIONS, ZONES AND INL
-    misses, offset, worst_share, worst_inl, unlocked = 0, 0.0, math.inf, 0.0, []
+    worst_share, worst_inl, unlocked = math.inf, 0.0, []
     for seed in SEEDS:
         result = results[seed]
         composition, first, starts = result["composition"], result["first"], result["starts"]
@@ -178,10 +196,12 @@ def main():
             sweep_misses, sweep_offset = tdc_runs.check(composition, result["sweep"], stage / 8)
             print(f"seed_sweep_misses = {sweep_misses}")
             print(f"seed_sweep_edge_offset_ps = {sweep_offset:.3f}")
+            misses += sweep_misses
+            offset = max(offset, sweep_offset)
             for window, code in result["sweep"]:
                 log(f"sweep seed{seed} {window:.2f} ps {code}")
 
-        edges, widths, seed_stage = tdc.zone_summary(first, starts)
+        _, widths, seed_stage = tdc.zone_summary(first, starts)
         share = min(width for _, _, width in tdc.zone_widths(first, starts)) / seed_stage
         worst_share = min(worst_share, share)
         for zone, width in enumerate(widths):

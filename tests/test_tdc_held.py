@@ -244,6 +244,16 @@ def test_stage_delays_by_polarity():
     assert (rise, fall) == pytest.approx((9e-12, 11e-12), abs=0.01e-12)
 
 
+def test_stage_delays_stop_at_the_close():
+    nodes = polarity_ring(11e-12, 9e-12, 7e-12)
+    # After 300 ps every node crosses within 1 ps of the one before, as a gated ring does.
+    gated = [([t if t < 300e-12 else 300e-12 + (t - 300e-12) / 20 for t in times], volts) for times, volts in nodes]
+    rise, _, _ = tdc.stage_delays(gated, VDD, stop=295e-12)
+    assert rise == pytest.approx(11e-12, abs=0.01e-12)
+    rise, _, _ = tdc.stage_delays(gated, VDD)
+    assert rise < 10e-12
+
+
 def test_stage_delays_of_a_stopped_ring_fail():
     flat = [([0.0, 1e-9], [0.0, 0.0])] * 13
     with pytest.raises(tdc.ConverterError):
