@@ -715,13 +715,14 @@ def sampling_delay(fit, held):
     return c0 + c1 * x + c2 * x * x
 
 
-def fit_levels(selections, thresholds=None):
+def fit_levels(selections):
     """Flash levels of each direction, as {rising: [level of FL bit 0, 1, 2]}, from (rising, held, fl) of
     real conversions.
 
-    Each level is the cut between readings with the bit clear and set, placed midway between the nearest
-    pair and chosen to leave the fewest readings on the wrong side. A bit that is set in every reading of a
-    direction gets a level of minus infinity, and one that is never set plus infinity.
+    Each level is the cut between readings with the bit clear and set that leaves the fewest readings on the
+    wrong side, placed between the nearest pair. Bits whose cuts fall between the same pair of readings are
+    spread evenly across that gap in bit order, because the flash's levels are distinct. A bit that is set
+    in every reading of a direction gets a level of minus infinity, and one that is never set plus infinity.
     """
     levels = {}
     for rising in (True, False):
@@ -729,18 +730,45 @@ def fit_levels(selections, thresholds=None):
         if len(points) < 2:
             raise ConverterError(f"{len(points)} {'rising' if rising else 'falling'} selections, too few to place levels")
         points.sort()
-        bits = []
+        cuts = []
         for j in range(3):
             marks = [(held, (fl >> j) & 1) for held, fl in points]
-            best = (sum(mark == 0 for _, mark in marks), -math.inf)
+            best = (sum(mark == 0 for _, mark in marks), 0)
             for n in range(1, len(marks) + 1):
                 wrong = sum(mark == 1 for _, mark in marks[:n]) + sum(mark == 0 for _, mark in marks[n:])
-                cut = math.inf if n == len(marks) else (marks[n - 1][0] + marks[n][0]) / 2
                 if wrong < best[0]:
-                    best = (wrong, cut)
-            bits.append(best[1])
+                    best = (wrong, n)
+            cuts.append(best[1])
+        bits = []
+        for j, n in enumerate(cuts):
+            if n == 0:
+                bits.append(-math.inf)
+            elif n == len(points):
+                bits.append(math.inf)
+            else:
+                sharing = [i for i, other in enumerate(cuts) if other == n]
+                share = (sharing.index(j) + 1) / (len(sharing) + 1)
+                bits.append(points[n - 1][0] + share * (points[n][0] - points[n - 1][0]))
         levels[rising] = bits
     return levels
+
+
+def fit_thresholds(samples, thresholds):
+    """Digitizer thresholds checked against real conversions, from (node, held, PH bit) samples.
+
+    A DC threshold that lies between the highest held value read low and the lowest read high is kept. One
+    outside that gap, as a regenerating latch can leave, moves to the middle of the gap.
+    """
+    fitted = list(thresholds)
+    for k in range(STAGES):
+        below = [held for node, held, bit in samples if node == k and not bit]
+        above = [held for node, held, bit in samples if node == k and bit]
+        if not below or not above:
+            continue
+        low, high = max(below), min(above)
+        if low < high and not low < thresholds[k] < high:
+            fitted[k] = (low + high) / 2
+    return fitted
 
 
 def _value(times, volts, at):

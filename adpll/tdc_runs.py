@@ -187,7 +187,11 @@ def compose(run, label, converter, vbt, vdd, windows_ps, period_ns=1.6):
 
 
 def composition_from(nodes, conversions, thresholds, vdd):
-    """Composition from ring waveforms, the held values and words of real conversions, and DC thresholds."""
+    """Composition from ring waveforms, the held values and words of real conversions, and DC thresholds.
+
+    Where a real conversion read a node on the other side of its DC threshold, the threshold moves into the
+    gap that the readings leave.
+    """
     close = sorted(conversion.close for conversion in conversions)[len(conversions) // 2]
     samples = [(conversion.window, k, value) for conversion in conversions for k, value in enumerate(conversion.held)]
     delays = tdc.fit_sampling(nodes, samples, close, vdd)
@@ -197,6 +201,9 @@ def composition_from(nodes, conversions, thresholds, vdd):
             continue
         k, rising = tdc.selected_node(conversion.word["ph"])
         selections.append((rising, conversion.held[k], conversion.word["fl"]))
+    bits = [(k, value, (conversion.word["ph"] >> k) & 1) for conversion in conversions
+            if not conversion.word["ovf"] and not conversion.word["sign"] for k, value in enumerate(conversion.held)]
+    thresholds = tdc.fit_thresholds(bits, thresholds)
     composition = tdc.HeldComposition(nodes, delays, thresholds, tdc.fit_levels(selections))
     composition.close = close
     return composition

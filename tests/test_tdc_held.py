@@ -283,3 +283,24 @@ def test_history_with_a_window_missing_fails():
         tdc.history_spread([300.0, 310.0], [{300.0: 103, 310.0: 107}, {300.0: 103}])
     with pytest.raises(tdc.ConverterError):
         tdc.history_spread([300.0], [{300.0: 103}])
+
+
+def test_levels_in_one_gap_are_spread_in_bit_order():
+    selections = [(True, 0.10, 0b000), (True, 0.16, 0b011), (True, 0.30, 0b111),
+                  (False, 0.36, 0b000), (False, 0.45, 0b001), (False, 0.60, 0b011)]
+    levels = tdc.fit_levels(selections)
+    assert levels[True][:2] == pytest.approx([0.12, 0.14])
+    assert levels[True][2] == pytest.approx(0.23)
+    assert levels[False] == pytest.approx([0.405, 0.525, math.inf])
+
+
+def test_thresholds_move_only_where_readings_disagree():
+    dc = [0.33] * 13
+    samples = [(12, 0.342, 0), (12, 0.414, 1), (12, 0.05, 0), (5, 0.30, 0), (5, 0.36, 1), (0, 0.2, 0)]
+    fitted = tdc.fit_thresholds(samples, dc)
+    assert fitted[12] == pytest.approx(0.378)
+    assert fitted[5] == pytest.approx(0.33)
+    assert fitted[0] == pytest.approx(0.33)
+    assert fitted[:5] + fitted[6:12] == [0.33] * 11
+    # readings that contradict each other leave the DC threshold
+    assert tdc.fit_thresholds([(3, 0.40, 0), (3, 0.30, 1)], dc)[3] == pytest.approx(0.33)
