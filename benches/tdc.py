@@ -72,13 +72,25 @@ def refreshed_table(run, seed, first, starts, temp_c):
 # ONE SEED
 
 def seed_run(run, seed, converter, vbt, vdd, temp_c, increment_ps, stage_ps, sweep_ps):
-    """Composition, table, INL and the checking train of one mismatch seed."""
+    """Composition, table, INL and the checking train of one mismatch seed.
+
+    A composition that can't be made from the seed's readings is a result of the converter, so the seed's
+    increment readings are still returned for its order, with the reason.
+    """
     label = f"tdc_seed{seed}"
-    increment = tdc_runs.calibration_windows(increment_ps, stage_ps)
-    composition, calibration, _ = tdc_runs.compose(run, f"{label}_compose", converter, vbt, vdd, increment, PERIOD_NS)
-    first, starts = tdc_runs.transfer_of(composition, *LOCK_RANGE_PS)
-    result = {"composition": composition, "first": first, "starts": starts,
-              "increment": [(conversion.window * 1e12, conversion.code) for conversion in calibration]}
+    thresholds, nets = tdc_runs.digitizer_thresholds(run, f"{label}_digitizers", converter, vdd)
+    windows = tdc_runs.calibration_windows(increment_ps, stage_ps) + [tdc_runs.CAPTURE_PS]
+    conversions, nodes = tdc_runs.train(run, f"{label}_compose", converter, vbt, vdd, windows, PERIOD_NS, nets,
+                                        len(windows) - 1)
+    result = {"increment": [(conversion.window * 1e12, conversion.code) for conversion in conversions[:-1]],
+              "worst": []}
+    try:
+        composition = tdc_runs.composition_from(nodes, conversions, thresholds, vdd)
+        first, starts = tdc_runs.transfer_of(composition, *LOCK_RANGE_PS)
+    except tdc.ConverterError as error:
+        result["error"] = f"no composition ({error})"
+        return result
+    result.update({"composition": composition, "first": first, "starts": starts})
 
     table, settling = refreshed_table(run, seed, first, starts, temp_c)
     result["table"], result["settling"] = table, settling
@@ -86,11 +98,9 @@ def seed_run(run, seed, converter, vbt, vdd, temp_c, increment_ps, stage_ps, swe
     centre, _, _ = max(residuals, key=lambda point: abs(point[2]))
     low, high = LOCK_RANGE_PS[0] + stage_ps, LOCK_RANGE_PS[1] - stage_ps
     worst = [min(max(window, low), high) for window in tdc_runs.calibration_windows(centre * 1e12, stage_ps)]
-    conversions = tdc_runs.train(run, f"{label}_worst", converter, vbt, vdd, worst, PERIOD_NS)
-    result["worst"] = [(conversion.window * 1e12, conversion.code) for conversion in conversions]
+    result["worst"] = tdc_runs.readings(run, f"{label}_worst", converter, vbt, vdd, worst, PERIOD_NS)
     if FULL:
-        conversions = tdc_runs.train(run, f"{label}_sweep", converter, vbt, vdd, sweep_ps, PERIOD_NS)
-        result["sweep"] = [(conversion.window * 1e12, conversion.code) for conversion in conversions]
+        result["sweep"] = tdc_runs.readings(run, f"{label}_sweep", converter, vbt, vdd, sweep_ps, PERIOD_NS)
     return result
 
 
@@ -165,26 +175,38 @@ def main():
     # NOMINAL COMPOSITION
     # Composed from the sweep's first two stages and its closing long window, and read against every nominal
     # conversion.
-    composition = tdc_runs.composition_from(ring, sweep_conversions[:CALIBRATION] + sweep_conversions[-1:],
-                                            thresholds, vdd)
     checked = readings + [(window, train[round(window, 3)]) for train in (slow, alone) for window in history]
-    for window, code in checked:
-        log(f"nominal {window:.2f} ps {code} composed {composition.code(window * 1e-12)}")
-    misses, offset, missed = tdc_runs.check_details(composition, checked, stage / 8)
-    for window, real, composed in missed:
-        log(f"tdc: nominal: {window:.2f} ps read {real}, composed {composed}")
-    print(f"sweep_composition_misses = {misses}")
-    print(f"sweep_edge_offset_ps = {offset:.3f}")
+    uncomposed = []
+    try:
+        composition = tdc_runs.composition_from(ring, sweep_conversions[:CALIBRATION] + sweep_conversions[-1:],
+                                                thresholds, vdd)
+        for window, code in checked:
+            log(f"nominal {window:.2f} ps {code} composed {composition.code(window * 1e-12)}")
+        misses, offset, missed = tdc_runs.check_details(composition, checked, stage / 8)
+        for window, real, composed in missed:
+            log(f"tdc: nominal: {window:.2f} ps read {real}, composed {composed}")
+        print(f"sweep_composition_misses = {misses}")
+        print(f"sweep_edge_offset_ps = {offset:.3f}")
+    except tdc.ConverterError as error:
+        log(f"tdc: nominal: no composition ({error}), so its misses are not read")
+        uncomposed.append("nominal")
+        misses, offset = 0, 0.0
 
     # EACH SEED: ORDER, COMPOSITION AGAINST ITS REAL CONVERSIONS, ZONES AND INL
     worst_share, worst_inl, unlocked = math.inf, 0.0, []
     for seed in SEEDS:
         result = results[seed]
-        composition, first, starts = result["composition"], result["first"], result["starts"]
         readings = result["increment"] + result["worst"]
+        print(f"order_errors = {tdc.order_errors(readings)}")
+        if "error" in result:
+            for window, code in readings:
+                log(f"train seed{seed} {window:.2f} ps {code}")
+            log(f"tdc: seed {seed}: {result['error']}, so its misses, zones and INL are not read")
+            uncomposed.append(seed)
+            continue
+        composition, first, starts = result["composition"], result["first"], result["starts"]
         for window, code in readings:
             log(f"train seed{seed} {window:.2f} ps {code} composed {composition.code(window * 1e-12)}")
-        print(f"order_errors = {tdc.order_errors(readings)}")
         seed_misses, seed_offset, missed = tdc_runs.check_details(composition, readings, stage / 4)
         for window, real, composed in missed:
             log(f"tdc: seed {seed}: {window:.2f} ps read {real}, composed {composed}")
@@ -219,13 +241,15 @@ def main():
         print(f"table_settling_lsb = {result['settling']:.4f}")
         worst_inl = max(worst_inl, corrected)
 
-    print(f"composition_misses = {misses}")
-    print(f"edge_offset_ps = {offset:.3f}")
-    print(f"zone_min_share = {worst_share:.4f}")
-    # A seed whose table was never learnt has no INL, so the worst over seeds is not printed.
+    # A seed without a composition or a learnt table has no INL, so the worst over seeds is not printed.
+    print(f"uncomposed = {len(uncomposed)}")
     print(f"unlocked_seeds = {len(unlocked)}")
-    if not unlocked:
-        print(f"inl_coarse = {worst_inl:.4f}")
+    if not uncomposed:
+        print(f"composition_misses = {misses}")
+        print(f"edge_offset_ps = {offset:.3f}")
+        print(f"zone_min_share = {worst_share:.4f}")
+        if not unlocked:
+            print(f"inl_coarse = {worst_inl:.4f}")
     print(f"devices = {count}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
