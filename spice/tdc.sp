@@ -45,19 +45,22 @@ XG7 G6 G7 VDD VSS tdc_dly
 XG8 G7 G8 VDD VSS tdc_dly
 
 * RING
-XR0 WR N12 VBT N0 VDD VSS tdc_ring_nand
-XR1 N0 VBT N1 VDD VSS tdc_ring_inv
-XR2 N1 VBT N2 VDD VSS tdc_ring_inv
-XR3 N2 VBT N3 VDD VSS tdc_ring_inv
-XR4 N3 VBT N4 VDD VSS tdc_ring_inv
-XR5 N4 VBT N5 VDD VSS tdc_ring_inv
-XR6 N5 VBT N6 VDD VSS tdc_ring_inv
-XR7 N6 VBT N7 VDD VSS tdc_ring_inv
-XR8 N7 VBT N8 VDD VSS tdc_ring_inv
-XR9 N8 VBT N9 VDD VSS tdc_ring_inv
-XR10 N9 VBT N10 VDD VSS tdc_ring_inv
-XR11 N10 VBT N11 VDD VSS tdc_ring_inv
-XR12 N11 VBT N12 VDD VSS tdc_ring_inv
+* The feet take their bias from a branch of their own, not from the ladder's VBN, so that 13 switching feet do not
+* move the comparators' tails.
+XFB VBT VFOOT VDD VSS tdc_foot_bias
+XR0 WR N12 VBT VFOOT N0 VDD VSS tdc_ring_nand
+XR1 N0 VBT VFOOT N1 VDD VSS tdc_ring_inv
+XR2 N1 VBT VFOOT N2 VDD VSS tdc_ring_inv
+XR3 N2 VBT VFOOT N3 VDD VSS tdc_ring_inv
+XR4 N3 VBT VFOOT N4 VDD VSS tdc_ring_inv
+XR5 N4 VBT VFOOT N5 VDD VSS tdc_ring_inv
+XR6 N5 VBT VFOOT N6 VDD VSS tdc_ring_inv
+XR7 N6 VBT VFOOT N7 VDD VSS tdc_ring_inv
+XR8 N7 VBT VFOOT N8 VDD VSS tdc_ring_inv
+XR9 N8 VBT VFOOT N9 VDD VSS tdc_ring_inv
+XR10 N9 VBT VFOOT N10 VDD VSS tdc_ring_inv
+XR11 N10 VBT VFOOT N11 VDD VSS tdc_ring_inv
+XR12 N11 VBT VFOOT N12 VDD VSS tdc_ring_inv
 
 * SAMPLERS
 * Node 12's selection switches and node 0's predecessor take the regenerated level CK12, not DBB12. A held node 12 at
@@ -302,4 +305,5 @@ CW129 CAPTB VSS {0.15f*wire*cscale}
 CW130 D4 VSS {0.15f*wire*cscale}
 CW131 D5 VSS {0.15f*wire*cscale}
 CW132 RST VSS {0.15f*wire*cscale}
+CW133 VFOOT VSS {0.15f*wire*cscale}
 .ends
