@@ -83,7 +83,8 @@ def seed_run(run, seed, converter, vbt, vdd, temp_c, increment_ps, stage_ps, swe
     conversions, nodes = tdc_runs.train(run, f"{label}_compose", converter, vbt, vdd, windows, PERIOD_NS, nets,
                                         len(windows) - 1)
     result = {"increment": [(conversion.window * 1e12, conversion.code) for conversion in conversions[:-1]],
-              "worst": []}
+              "worst": [], "held": {round(conversion.window * 1e12, 3): selected_held(conversion)
+                                    for conversion in conversions[:-1]}}
     try:
         composition = tdc_runs.composition_from(nodes, conversions, thresholds, vdd)
         first, starts = tdc_runs.transfer_of(composition, *LOCK_RANGE_PS)
@@ -98,10 +99,22 @@ def seed_run(run, seed, converter, vbt, vdd, temp_c, increment_ps, stage_ps, swe
     centre, _, _ = max(residuals, key=lambda point: abs(point[2]))
     low, high = LOCK_RANGE_PS[0] + stage_ps, LOCK_RANGE_PS[1] - stage_ps
     worst = [min(max(window, low), high) for window in tdc_runs.calibration_windows(centre * 1e12, stage_ps)]
-    result["worst"] = tdc_runs.readings(run, f"{label}_worst", converter, vbt, vdd, worst, PERIOD_NS)
+    # The held values are kept for the log only. The composition never sees them.
+    conversions = tdc_runs.train(run, f"{label}_worst", converter, vbt, vdd, worst, PERIOD_NS, nets)
+    result["worst"] = [(conversion.window * 1e12, conversion.code) for conversion in conversions]
+    result["held"] = {round(conversion.window * 1e12, 3): selected_held(conversion) for conversion in conversions}
     if FULL:
         result["sweep"] = tdc_runs.readings(run, f"{label}_sweep", converter, vbt, vdd, sweep_ps, PERIOD_NS)
     return result
+
+
+def selected_held(conversion):
+    """Selected node, its direction and its held value in a real conversion, as text for the log."""
+    try:
+        k, rising = tdc.selected_node(conversion.word["ph"])
+    except tdc.ConverterError:
+        return "no node in transition"
+    return f"node {k} {'rising' if rising else 'falling'} held {conversion.held[k]:.3f} V fl {conversion.word['fl']:03b}"
 
 
 def history_window(run, window_ps, converter, vbt, vdd):
@@ -206,7 +219,8 @@ def main():
             continue
         composition, first, starts = result["composition"], result["first"], result["starts"]
         for window, code in readings:
-            log(f"train seed{seed} {window:.2f} ps {code} composed {composition.code(window * 1e-12)}")
+            log(f"train seed{seed} {window:.2f} ps {code} composed {composition.code(window * 1e-12)}, "
+                f"{result['held'][round(window, 3)]}")
         seed_misses, seed_offset, missed = tdc_runs.check_details(composition, readings, stage / 4)
         for window, real, composed in missed:
             log(f"tdc: seed {seed}: {window:.2f} ps read {real}, composed {composed}")
