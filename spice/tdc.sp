@@ -63,11 +63,11 @@ XR11 N10 VBT VFOOT N11 VDD VSS tdc_ring_inv
 XR12 N11 VBT VFOOT N12 VDD VSS tdc_ring_inv
 
 * SAMPLERS
-* Node 12's selection switches and node 0's predecessor take the regenerated level CK12, not DBB12. A held node 12 at
-* its threshold left DB12 drifting between the rails for the whole readout, and the flash then read another node than
-* the one that PH12 and the counter had settled on.
-XS0 N0 S SB CK12 DB0 DBB0 DBB0 TR DR TF DF VDD VSS tdc_sampler
-XS1 N1 S SB DBB0 DB1 DBB1 DBB1 TR DR TF DF VDD VSS tdc_sampler
+* Nodes 0 and 12 and their successors select with the regenerated levels CK0 and CK12, not DBB0 and DBB12. A node held
+* at its threshold left its DB drifting between the rails for the whole readout, and the flash then read another node
+* than the one that PH and the counter had settled on.
+XS0 N0 S SB CK12 DB0 DBB0 CK0 TR DR TF DF VDD VSS tdc_sampler
+XS1 N1 S SB CK0 DB1 DBB1 DBB1 TR DR TF DF VDD VSS tdc_sampler
 XS2 N2 S SB DBB1 DB2 DBB2 DBB2 TR DR TF DF VDD VSS tdc_sampler
 XS3 N3 S SB DBB2 DB3 DBB3 DBB3 TR DR TF DF VDD VSS tdc_sampler
 XS4 N4 S SB DBB3 DB4 DBB4 DBB4 TR DR TF DF VDD VSS tdc_sampler
@@ -80,9 +80,11 @@ XS10 N10 S SB DBB9 DB10 DBB10 DBB10 TR DR TF DF VDD VSS tdc_sampler
 XS11 N11 S SB DBB10 DB11 DBB11 DBB11 TR DR TF DF VDD VSS tdc_sampler
 XS12 N12 S SB DBB11 DB12 DBB12 CK12 TR DR TF DF VDD VSS tdc_sampler
 
-* NODE 12 FOR THE COUNTER
-* The counter and PH12 take node 12 from one regenerated level, so they agree on the last period.
+* NODES 0 AND 12 REGENERATED
+* Either side of the NAND can be held at its digitizer's threshold. Each passes a latch that regenerates once the
+* samplers hold and the ring gate has shut, and the counter, PH, the selection and RSEL take that one level.
 XCK12 DB12 S SB G8 G7 CK12 CK12B VDD VSS tdc_regen
+XCK0 DB0 S SB G8 G7 CK0 CK0B VDD VSS tdc_regen
 
 * COUNTER
 * Q is the inverted count bit. The counter is held at zero until the window opens, and the sixth stage marks 32 periods.
@@ -101,7 +103,7 @@ XOVF CAP QB5 OVFN VDD VSS tdc_nor2
 * RISING SELECTION FLAG
 * RSEL is high while some held pair DBk-1, DBk is high-high, that is while a rising node is selected. It is decoded from
 * the digitizers because the rising buffer's own drain node kept the charge of the last rising selection for nanoseconds.
-XRP0 CK12B DB0 DB0 DB1 RP0 VDD VSS tdc_aoi22
+XRP0 CK12B CK0B CK0B DB1 RP0 VDD VSS tdc_aoi22
 XRP1 DB1 DB2 DB2 DB3 RP1 VDD VSS tdc_aoi22
 XRP2 DB3 DB4 DB4 DB5 RP2 VDD VSS tdc_aoi22
 XRP3 DB5 DB6 DB6 DB7 RP3 VDD VSS tdc_aoi22
@@ -156,7 +158,7 @@ XOCNT1 Q1 CAPT CAPTB CNT1 VDD VSS tdc_latch
 XOCNT2 Q2 CAPT CAPTB CNT2 VDD VSS tdc_latch
 XOCNT3 Q3 CAPT CAPTB CNT3 VDD VSS tdc_latch
 XOCNT4 Q4 CAPT CAPTB CNT4 VDD VSS tdc_latch
-XOPH0 DB0 CAPT CAPTB PH0 VDD VSS tdc_latch
+XOPH0 CK0B CAPT CAPTB PH0 VDD VSS tdc_latch
 XOPH1 DB1 CAPT CAPTB PH1 VDD VSS tdc_latch
 XOPH2 DB2 CAPT CAPTB PH2 VDD VSS tdc_latch
 XOPH3 DB3 CAPT CAPTB PH3 VDD VSS tdc_latch
@@ -306,4 +308,6 @@ CW130 D4 VSS {0.15f*wire*cscale}
 CW131 D5 VSS {0.15f*wire*cscale}
 CW132 RST VSS {0.15f*wire*cscale}
 CW133 VFOOT VSS {0.15f*wire*cscale}
+CW134 CK0 VSS {0.15f*wire*cscale}
+CW135 CK0B VSS {0.15f*wire*cscale}
 .ends
