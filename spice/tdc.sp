@@ -45,22 +45,22 @@ XG7 G6 G7 VDD VSS tdc_dly
 XG8 G7 G8 VDD VSS tdc_dly
 
 * RING
-* The feet take their bias from a branch of their own, not from the ladder's VBN, so that 13 switching feet do not
-* move the comparators' tails.
-XFB VBT VFOOT VDD VSS tdc_foot_bias
-XR0 WR N12 VBT VFOOT N0 VDD VSS tdc_ring_nand
-XR1 N0 VBT VFOOT N1 VDD VSS tdc_ring_inv
-XR2 N1 VBT VFOOT N2 VDD VSS tdc_ring_inv
-XR3 N2 VBT VFOOT N3 VDD VSS tdc_ring_inv
-XR4 N3 VBT VFOOT N4 VDD VSS tdc_ring_inv
-XR5 N4 VBT VFOOT N5 VDD VSS tdc_ring_inv
-XR6 N5 VBT VFOOT N6 VDD VSS tdc_ring_inv
-XR7 N6 VBT VFOOT N7 VDD VSS tdc_ring_inv
-XR8 N7 VBT VFOOT N8 VDD VSS tdc_ring_inv
-XR9 N8 VBT VFOOT N9 VDD VSS tdc_ring_inv
-XR10 N9 VBT VFOOT N10 VDD VSS tdc_ring_inv
-XR11 N10 VBT VFOOT N11 VDD VSS tdc_ring_inv
-XR12 N11 VBT VFOOT N12 VDD VSS tdc_ring_inv
+* The heads and feet take their bias from branches of their own, not from VBT and the ladder's VBN, so that the
+* ring's switching moves neither the bias filter nor the comparators' tails.
+XRB VBT VFOOT VHEAD VDD VSS tdc_ring_bias
+XR0 WR N12 VHEAD VFOOT N0 VDD VSS tdc_ring_nand
+XR1 N0 VHEAD VFOOT N1 VDD VSS tdc_ring_inv
+XR2 N1 VHEAD VFOOT N2 VDD VSS tdc_ring_inv
+XR3 N2 VHEAD VFOOT N3 VDD VSS tdc_ring_inv
+XR4 N3 VHEAD VFOOT N4 VDD VSS tdc_ring_inv
+XR5 N4 VHEAD VFOOT N5 VDD VSS tdc_ring_inv
+XR6 N5 VHEAD VFOOT N6 VDD VSS tdc_ring_inv
+XR7 N6 VHEAD VFOOT N7 VDD VSS tdc_ring_inv
+XR8 N7 VHEAD VFOOT N8 VDD VSS tdc_ring_inv
+XR9 N8 VHEAD VFOOT N9 VDD VSS tdc_ring_inv
+XR10 N9 VHEAD VFOOT N10 VDD VSS tdc_ring_inv
+XR11 N10 VHEAD VFOOT N11 VDD VSS tdc_ring_inv
+XR12 N11 VHEAD VFOOT N12 VDD VSS tdc_ring_inv
 
 * SAMPLERS
 * Nodes 0 and 12 and their successors select with the regenerated levels CK0 and CK12, not DBB0 and DBB12. A node held
@@ -310,4 +310,5 @@ CW132 RST VSS {0.15f*wire*cscale}
 CW133 VFOOT VSS {0.15f*wire*cscale}
 CW134 CK0 VSS {0.15f*wire*cscale}
 CW135 CK0B VSS {0.15f*wire*cscale}
+CW136 VHEAD VSS {0.15f*wire*cscale}
 .ends

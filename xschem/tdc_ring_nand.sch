@@ -7,7 +7,7 @@ E {}
 C {asap7/pfet.sym} 0 0 0 0 {name=NH model=pmos_lvt l=20n nfin=96 m=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=hd}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VBT}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VBP}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 C {asap7/pfet.sym} 200 0 0 0 {name=NPE model=pmos_lvt l=40n nfin=8 m=1}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=hd}
@@ -19,7 +19,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=hd}
 C {lab_pin.sym} 420 30 0 0 {name=l10 lab=Y}
 C {lab_pin.sym} 380 0 0 0 {name=l11 lab=A}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
-C {asap7/nfet.sym} 600 0 0 0 {name=NNA model=nmos_lvt l=40n nfin=19 m=1}
+C {asap7/nfet.sym} 600 0 0 0 {name=NNA model=nmos_lvt l=40n nfin=22 m=1}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=Y}
 C {lab_pin.sym} 620 30 0 0 {name=l14 lab=x}
 C {lab_pin.sym} 580 0 0 0 {name=l15 lab=A}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=x}
 C {lab_pin.sym} 820 30 0 0 {name=l18 lab=ft}
 C {lab_pin.sym} 780 0 0 0 {name=l19 lab=EN}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
-C {asap7/nfet.sym} 1000 0 0 0 {name=NF model=nmos_lvt l=20n nfin=40 m=1}
+C {asap7/nfet.sym} 1000 0 0 0 {name=NF model=nmos_lvt l=20n nfin=32 m=1}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=ft}
 C {lab_pin.sym} 1020 30 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 980 0 0 0 {name=l23 lab=VBN}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 360 470 0 0 {name=l31 lab=ft}
 C {lab_pin.sym} 360 530 0 0 {name=l32 lab=VSS}
 C {ipin.sym} -300 -280 0 0 {name=p1 lab=EN}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=A}
-C {ipin.sym} -300 -240 0 0 {name=p3 lab=VBT}
+C {ipin.sym} -300 -240 0 0 {name=p3 lab=VBP}
 C {ipin.sym} -300 -220 0 0 {name=p4 lab=VBN}
 C {opin.sym} -300 -200 0 0 {name=p5 lab=Y}
 C {iopin.sym} -300 -180 0 0 {name=p6 lab=VDD}
@@ -56,4 +56,4 @@ C {iopin.sym} -300 -160 0 0 {name=p7 lab=VSS}
 T {head, NPA and NNA as in the inverter stage, so node 12 sees the same load} -300 -600 0 0 0.2 0.2 {}
 T {NPE at 8 fins only parks node 0 high, and adds little drain to node 0} -300 -575 0 0 0.2 0.2 {}
 T {NNE at 80 fins keeps the enable's share of the pull-down small, so the stage follows the inverters over temperature} -300 -550 0 0 0.2 0.2 {}
-T {foot at 40 fins against 37 makes up for the third device in the stack} -300 -525 0 0 0.2 0.2 {}
+T {foot at 32 fins against 32 makes up for the third device in the stack} -300 -525 0 0 0.2 0.2 {}
