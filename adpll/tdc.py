@@ -162,10 +162,10 @@ def flatten(text, top, seed, vt_sigma):
 
 # FLASH AND SAMPLER CUT-OUTS
 # The flash deck sweeps the ring nodes of a seed's flattened converter in DC. Only the samplers, the
-# selection, buffers, ladder, comparators and node 12's regeneration are kept, because the window and
+# selection, buffers, ladder, comparators and the regeneration of nodes 0 and 12 are kept, because the window and
 # counter flops made every DC point of the whole converter fall back to a transient operating point.
 
-FLASH_PARTS = re.compile(r"^[NC](XS\d+|XBR|XBF|XLAD|XKR\d|XKF\d|XRP\d|XRG\d|XRSB|XRS|XFL\d|XCK12)_")
+FLASH_PARTS = re.compile(r"^[NC](XS\d+|XBR|XBF|XLAD|XKR\d|XKF\d|XRP\d|XRG\d|XRSB|XRS|XFL\d|XCK12|XCK0)_")
 FLASH_PORTS = "VDD VSS VBT N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 S SB G7 G8"
 
 
