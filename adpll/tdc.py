@@ -715,14 +715,16 @@ def sampling_delay(fit, held):
     return c0 + c1 * x + c2 * x * x
 
 
-def fit_levels(selections):
+def fit_levels(selections, threshold, vdd):
     """Flash levels of each direction, as {rising: [level of FL bit 0, 1, 2]}, from (rising, held, fl) of
     real conversions.
 
     Each level is the cut between readings with the bit clear and set that leaves the fewest readings on the
-    wrong side, placed between the nearest pair. Bits whose cuts fall between the same pair of readings are
-    spread evenly across that gap in bit order, because the flash's levels are distinct. A bit that is set
-    in every reading of a direction gets a level of minus infinity, and one that is never set plus infinity.
+    wrong side, placed between the nearest pair. Bits whose cuts fall in the same gap are spread evenly across
+    it in bit order, because the flash's levels are distinct. A bit that is set in every reading, or in none,
+    is placed in the gap between the outermost reading and the end of the selected node's swing, which runs
+    from ground to the digitizer threshold for a rising node and from there to the supply for a falling one.
+    A narrow zone that the readings stepped over then stays in the transfer instead of vanishing.
     """
     levels = {}
     for rising in (True, False):
@@ -730,6 +732,7 @@ def fit_levels(selections):
         if len(points) < 2:
             raise ConverterError(f"{len(points)} {'rising' if rising else 'falling'} selections, too few to place levels")
         points.sort()
+        swing = (0.0, threshold) if rising else (threshold, vdd)
         cuts = []
         for j in range(3):
             marks = [(held, (fl >> j) & 1) for held, fl in points]
@@ -741,14 +744,10 @@ def fit_levels(selections):
             cuts.append(best[1])
         bits = []
         for j, n in enumerate(cuts):
-            if n == 0:
-                bits.append(-math.inf)
-            elif n == len(points):
-                bits.append(math.inf)
-            else:
-                sharing = [i for i, other in enumerate(cuts) if other == n]
-                share = (sharing.index(j) + 1) / (len(sharing) + 1)
-                bits.append(points[n - 1][0] + share * (points[n][0] - points[n - 1][0]))
+            low = points[n - 1][0] if n > 0 else min(swing[0], points[0][0])
+            high = points[n][0] if n < len(points) else max(swing[1], points[-1][0])
+            sharing = [i for i, other in enumerate(cuts) if other == n]
+            bits.append(low + (sharing.index(j) + 1) / (len(sharing) + 1) * (high - low))
         levels[rising] = bits
     return levels
 

@@ -204,7 +204,8 @@ def composition_from(nodes, conversions, thresholds, vdd):
     bits = [(k, value, (conversion.word["ph"] >> k) & 1) for conversion in conversions
             if not conversion.word["ovf"] and not conversion.word["sign"] for k, value in enumerate(conversion.held)]
     thresholds = tdc.fit_thresholds(bits, thresholds)
-    composition = tdc.HeldComposition(nodes, delays, thresholds, tdc.fit_levels(selections))
+    levels = tdc.fit_levels(selections, sum(thresholds) / len(thresholds), vdd)
+    composition = tdc.HeldComposition(nodes, delays, thresholds, levels)
     composition.close = close
     return composition
 

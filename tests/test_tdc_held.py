@@ -136,7 +136,7 @@ def test_sampling_without_a_node_in_transition_fails():
 def test_levels_sit_midway_between_readings():
     selections = [(True, 0.05, 0b000), (True, 0.12, 0b001), (True, 0.20, 0b011), (True, 0.30, 0b111),
                   (False, 0.60, 0b111), (False, 0.50, 0b011), (False, 0.45, 0b001), (False, 0.36, 0b000)]
-    levels = tdc.fit_levels(selections)
+    levels = tdc.fit_levels(selections, 0.35, VDD)
     assert levels[True] == pytest.approx([0.085, 0.16, 0.25])
     assert levels[False] == pytest.approx([0.405, 0.475, 0.55])
 
@@ -144,20 +144,22 @@ def test_levels_sit_midway_between_readings():
 def test_levels_do_not_depend_on_reading_order():
     selections = [(True, 0.30, 0b111), (True, 0.05, 0b000), (True, 0.20, 0b011), (True, 0.12, 0b001),
                   (False, 0.36, 0b000), (False, 0.60, 0b111), (False, 0.45, 0b001), (False, 0.50, 0b011)]
-    assert tdc.fit_levels(selections) == tdc.fit_levels(sorted(selections))
+    assert tdc.fit_levels(selections, 0.35, VDD) == tdc.fit_levels(sorted(selections), 0.35, VDD)
 
 
-def test_a_bit_set_or_clear_throughout_gets_an_open_level():
+def test_a_bit_set_or_clear_throughout_sits_between_the_readings_and_the_swing_end():
     selections = [(True, 0.05, 0b001), (True, 0.20, 0b011), (False, 0.6, 0b001), (False, 0.4, 0b001)]
-    levels = tdc.fit_levels(selections)
-    assert levels[True][0] == -math.inf
-    assert levels[True][2] == math.inf
-    assert levels[False][1] == math.inf
+    levels = tdc.fit_levels(selections, 0.35, VDD)
+    assert levels[True][0] == pytest.approx(0.025)
+    assert levels[True][1] == pytest.approx(0.125)
+    assert levels[True][2] == pytest.approx(0.275)
+    assert levels[False][0] == pytest.approx(0.375)
+    assert levels[False][1:] == pytest.approx([0.6 + 0.1 / 3, 0.6 + 0.2 / 3])
 
 
 def test_levels_need_readings_in_both_directions():
     with pytest.raises(tdc.ConverterError):
-        tdc.fit_levels([(True, 0.05, 0), (True, 0.2, 3)])
+        tdc.fit_levels([(True, 0.05, 0), (True, 0.2, 3)], 0.35, VDD)
 
 
 def test_selected_node():
@@ -288,10 +290,10 @@ def test_history_with_a_window_missing_fails():
 def test_levels_in_one_gap_are_spread_in_bit_order():
     selections = [(True, 0.10, 0b000), (True, 0.16, 0b011), (True, 0.30, 0b111),
                   (False, 0.36, 0b000), (False, 0.45, 0b001), (False, 0.60, 0b011)]
-    levels = tdc.fit_levels(selections)
+    levels = tdc.fit_levels(selections, 0.35, VDD)
     assert levels[True][:2] == pytest.approx([0.12, 0.14])
     assert levels[True][2] == pytest.approx(0.23)
-    assert levels[False] == pytest.approx([0.405, 0.525, math.inf])
+    assert levels[False] == pytest.approx([0.405, 0.525, 0.65])
 
 
 def test_thresholds_move_only_where_readings_disagree():
