@@ -931,18 +931,18 @@ def stage_delays(nodes, vdd, stop=math.inf):
 def history_spread(windows, readings):
     """Largest difference in fine LSB between the readings of the same window in several trains.
 
-    readings holds one {window: code} a train, each window rounded to 1 fs. A window that a train did not
-    read fails.
+    readings holds one {window: code} a train. A train's window matches within 1 fs, because windows pass
+    through seconds and back. A window that a train did not read fails.
     """
     if not windows or len(readings) < 2:
         raise ConverterError("history needs windows and at least two trains")
     spread = 0
     for window in windows:
-        key = round(window, 3)
         codes = []
         for train in readings:
-            if key not in train:
-                raise ConverterError(f"the window of {window:.3f} ps was not read in every train")
-            codes.append(train[key])
+            found = [code for key, code in train.items() if abs(key - window) < 1e-3]
+            if len(found) != 1:
+                raise ConverterError(f"the window of {window:.3f} ps was not read once in every train")
+            codes.append(found[0])
         spread = max(spread, max(codes) - min(codes))
     return spread

@@ -161,8 +161,8 @@ def main():
         alone = {window: pool.submit(history_window, run, window, nominal, vbt, vdd) for window in history}
         sweep_conversions, ring = swept.result()
         results = {seed: future.result() for seed, future in seeds.items()}
-        slow = {round(conversion.window * 1e12, 3): conversion.code for conversion in slow.result()}
-        alone = {round(window, 3): future.result() for window, future in alone.items()}
+        slow = {conversion.window * 1e12: conversion.code for conversion in slow.result()}
+        alone = {window: future.result() for window, future in alone.items()}
 
     # STAGE DELAYS, NOMINAL DEVICES
     rise, fall, node0 = tdc.stage_delays(ring, vdd, tdc_runs.CAPTURE_PS * 1e-12 + sweep_conversions[-1].close)
@@ -178,17 +178,17 @@ def main():
     print(f"sweep_order_errors = {tdc.order_errors(readings)}")
 
     # THE SAME WINDOWS IN A 1.6 NS TRAIN, A 4 NS TRAIN AND ALONE
-    in_sweep = {round(window, 3): code for window, code in readings}
+    in_sweep = dict(readings)
     for window in history:
-        key = round(window, 3)
-        log(f"history {window:.2f} ps {in_sweep.get(key)} {slow.get(key)} {alone.get(key)}")
+        codes = [code for train in (in_sweep, slow, alone) for key, code in train.items() if abs(key - window) < 1e-3]
+        log(f"history {window:.2f} ps {' '.join(str(code) for code in codes)}")
     spread = tdc.history_spread(history, [in_sweep, slow, alone])
     print(f"history_lsb = {spread}")
 
     # NOMINAL COMPOSITION
     # Composed from the sweep's first two stages and its closing long window, and read against every nominal
     # conversion.
-    checked = readings + [(window, train[round(window, 3)]) for train in (slow, alone) for window in history]
+    checked = readings + list(slow.items()) + list(alone.items())
     uncomposed = []
     try:
         composition = tdc_runs.composition_from(ring, sweep_conversions[:CALIBRATION] + sweep_conversions[-1:],

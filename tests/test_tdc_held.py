@@ -278,6 +278,8 @@ def test_history_spread_is_the_largest_difference_of_a_window():
     assert tdc.history_spread([300.0, 310.0], trains) == 2
     assert tdc.history_spread([300.0, 310.0], list(reversed(trains))) == 2
     assert tdc.history_spread([300.0], trains[:2]) == 0
+    # a window that went through seconds and back still matches
+    assert tdc.history_spread([314.2275], [{314.2275: 110}, {314.2275e-12 * 1e12: 111}]) == 1
 
 
 def test_history_with_a_window_missing_fails():
