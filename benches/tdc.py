@@ -102,7 +102,7 @@ def seed_run(run, seed, converter, vbt, vdd, temp_c, increment_ps, stage_ps, swe
     # The held values are kept for the log only. The composition never sees them.
     conversions = tdc_runs.train(run, f"{label}_worst", converter, vbt, vdd, worst, PERIOD_NS, nets)
     result["worst"] = [(conversion.window * 1e12, conversion.code) for conversion in conversions]
-    result["held"] = {round(conversion.window * 1e12, 3): selected_held(conversion) for conversion in conversions}
+    result["held"].update({round(conversion.window * 1e12, 3): selected_held(conversion) for conversion in conversions})
     if FULL:
         result["sweep"] = tdc_runs.readings(run, f"{label}_sweep", converter, vbt, vdd, sweep_ps, PERIOD_NS)
     return result
