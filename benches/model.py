@@ -3,6 +3,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -10,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from adpll import measure, tdc  # noqa: E402
+from adpll import measure, tdc, tdc_runs  # noqa: E402
 from adpll.model import divider, netlist, noise, oscillator, scenarios, sensitivity, zones  # noqa: E402
 from adpll.model.divider import DividerError  # noqa: E402
 from adpll.model.linear import NOMINAL, Loop, LoopError  # noqa: E402
@@ -44,12 +45,12 @@ BUFFER_SPACING_PERIODS = 3                # the buffer keeps no memory, and two 
 BUFFER_KICK_C = 0.1e-15                   # the buffer's nodes hold a few fF, so the ring's 5 fC would swing them by volts
 GRID = (np.arange(96) + 0.5) / 96
 TABLE_STEP = 1 / 8                        # table entries in 1/8 fine LSB
-RING_WINDOW_S = 500e-12
-COMPOSED_FROM_S, COMPOSED_TO_S = 120e-12, 480e-12
-# At ff the flash deck's step collapsed at xbias.vref just after the samplers reopened at the end of the first
-# close, with trapezoidal or Gear steps and with or without KLU. Every level and hold is read before the
-# reopening, so its edges take 100 ps instead of 20, and the deck runs on the sparse solver.
-REOPEN_STRETCH_S = 80e-12
+COMPOSED_FROM_PS, COMPOSED_TO_PS = 120.0, 480.0
+CALIBRATION_WINDOWS = 16                  # eighth stages across the counter's increment
+CHECK_WINDOWS = 20
+CHECK_MARGIN_PS = 20.0
+CHECK_STEP_ZONES = 4.37
+CONVERSION_PERIOD_NS = 1.6
 
 
 # OSCILLATOR
@@ -110,49 +111,55 @@ def converter_stage_s(run, temp_c):
     return figure(values, "stage_ps", "tdc_window.sp") * 1e-12
 
 
-def slow_edges(points, before, after, stretch_s):
-    """A PWL of (time, value) with each step from exactly before to exactly after stretched by stretch_s."""
-    stretched = [points[0]]
-    for (_, earlier), (time, value) in zip(points, points[1:]):
-        stretched.append((time + stretch_s, value) if (earlier, value) == (before, after) else (time, value))
-    if any(later[0] <= earlier[0] for earlier, later in zip(stretched, stretched[1:])):
-        raise BenchError("a stretched edge runs into the next point")
-    return stretched
+def converter_bias(run):
+    values = run_deck(run, (ROOT / "benches" / "decks" / "tdc_bias.sp").read_text(), "tdc_bias")
+    return figure(values, "vbt_v", "tdc_bias.sp")
 
 
-def composed_zones(run, vdd):
-    """Zone edges and stage delay of the nominal converter, composed from its ring, flash and samplers."""
-    deck = deck_from("tdc_ring.sp", {"window_ps": round(RING_WINDOW_S * 1e12)})
-    if deck.count("wrdata ring.txt ") != 1:
-        raise BenchError("tdc_ring.sp has no single wrdata of ring.txt")
-    deck = deck.replace("wrdata ring.txt ", "wrdata ring.txt v(ref) v(fb) ")
-    run_deck(run, deck, "tdc_ring")
-    waves = measure.read_wrdata(run / "ring.txt", zones.RING_COLUMNS)
-    ref, _, close = zones.ring_timing(waves, vdd, RING_WINDOW_S)
-    nodes = zones.ring_nodes(waves, ref)
+def composed_zones(run, vdd, vbt, stage_s):
+    """Zone edges and stage delay of the nominal converter, composed from its own real conversions.
 
-    text = (run / "cells.sp").read_text() + "\n" + (ROOT / "spice" / "tdc.sp").read_text()
-    flat, _ = tdc.flatten(text, "tdc", seed=0, vt_sigma=0.0)
-    (run / "flash.sp").write_text(tdc.flash_cut(flat)[0])
-    ramp = tdc.ramp_time(nodes, vdd)
-    _, clock = tdc.sample_clock(waves["s"][0], waves["s"][1], waves["sb"][1], vdd, ref + RING_WINDOW_S)
-    points, s_points, sb_points, sweeps, closes, stop = tdc.flash_plan(vdd, ramp, clock)
-    s_points = slow_edges(s_points, 0.0, vdd, REOPEN_STRETCH_S)
-    sb_points = slow_edges(sb_points, vdd, 0.0, REOPEN_STRETCH_S)
-    (run / "flash_stimulus.sp").write_text(tdc.flash_stimulus(points, s_points, sb_points))
-    deck = deck_from("tdc_flash.sp", {"tend": f"{stop * 1e9:.4f}n"})
-    if deck.count("method=trap klu ") != 1:
-        raise BenchError("tdc_flash.sp has no single trapezoidal KLU options line")
-    run_deck(run, deck.replace("method=trap klu ", "method=trap "), "tdc_flash")
-    levels, offsets = tdc.read_flash(measure.read_wrdata(run / "flash.txt", tdc.FLASH_COLUMNS), sweeps, closes, vdd, ramp)
-
-    composition = tdc.Composition(nodes, close, levels, offsets)
-    first, starts = tdc.code_starts(tdc.transfer(composition.code, COMPOSED_FROM_S, COMPOSED_TO_S))
+    The composition reads what the converter held in a train of windows in eighth stages across the
+    counter's increment and in the ring's own long window, as the converter bench composes each seed.
+    """
+    netlist = (run / "cells.sp").read_text() + "\n" + (ROOT / "spice" / "tdc.sp").read_text()
+    converter, _ = tdc_runs.flat_converter(run, netlist, 0, 0.0, "tdc_flat_nominal.sp")
+    stage_ps = stage_s * 1e12
+    increment_ps = converter_increment_ps(run, vbt, stage_ps)
+    windows = [increment_ps - stage_ps + k * stage_ps / 8 for k in range(CALIBRATION_WINDOWS)]
+    composition, _, _ = tdc_runs.compose(run, "tdc_compose", converter, vbt, vdd, windows, CONVERSION_PERIOD_NS)
+    first, starts = tdc_runs.transfer_of(composition, COMPOSED_FROM_PS, COMPOSED_TO_PS)
     widths = tdc.zone_widths(first, starts)
     edges, stage = zones.zone_edges(widths)
-    record = {"close_s": close, "ramp_s": ramp, "first_code": first, "starts_s": list(starts),
-              "inl_lsb": tdc.inl(first, starts)}
-    return edges, stage, record
+    empty = sorted({zone for _, zone, width in widths if width <= 0})
+    record = {"close_s": composition.close, "first_code": first, "starts_s": list(starts),
+              "inl_lsb": tdc.inl(first, starts), "calibration_windows_ps": windows, "empty_zones": empty}
+    return edges, stage, record, composition, converter
+
+
+def converter_increment_ps(run, vbt, stage_ps):
+    """Window at which the counter increments, from one 300 ps conversion."""
+    values = run_deck(run, deck_from("tdc_window.sp", {"window_ps": 300, "vbt_start": f"{vbt:.4f}"}), "tdc_increment")
+    word = {key: int(figure(values, key, "tdc_window.sp")) for key in ("sign", "ovf", "cnt", "ph", "fl")}
+    code, _ = tdc.decode(**word)
+    return 300 + (104 - code) * stage_ps / 4
+
+
+def check_windows(stage_ps):
+    """Windows over the lock range, 4.37 zones apart, so that each falls at another phase of its zone."""
+    step = CHECK_STEP_ZONES * stage_ps / 4
+    return [COMPOSED_FROM_PS + CHECK_MARGIN_PS + step * k for k in range(CHECK_WINDOWS)]
+
+
+def composition_check(run, composition, converter, vbt, vdd, stage_s):
+    """Real conversions across the lock range against the composition: (misses, largest edge offset in ps)."""
+    readings = tdc_runs.readings(run, "tdc_check", converter, vbt, vdd, check_windows(stage_s * 1e12), CONVERSION_PERIOD_NS)
+    misses, offset, missed = tdc_runs.check_details(composition, readings, stage_s * 1e12 / 8)
+    for window, code in readings:
+        print(f"model bench: {window:.2f} ps read {code}, composed {composition.code(window * 1e-12)}", file=sys.stderr)
+    for window, real, composed in missed:
+        print(f"model bench: composition miss at {window:.2f} ps, real {real}, composed {composed}", file=sys.stderr)
+    return misses, offset
 
 
 # DIVIDER
@@ -333,14 +340,19 @@ def main():
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     prepare(run)
     # BLOCK FITS
-    fit, fit_error = fit_oscillator(run, vdd, corner_temp)
-    (run / "oscillator_fit.json").write_text(json.dumps(fit.points()))
+    # The converter's composition and its check run beside the oscillator's fits and the scenarios.
+    pool = ThreadPoolExecutor(1)
+    fitted = pool.submit(fit_oscillator, run, vdd, corner_temp)
+    vbt = converter_bias(run)
     stage_s = converter_stage_s(run, corner_temp)
     far_temp = max(FIT_TEMPS_C, key=lambda temp: abs(temp - corner_temp))
     stage_far_s = converter_stage_s(run, far_temp)
     stage_coefficient = (stage_far_s / stage_s - 1) / (far_temp - corner_temp)
-    edges_s, composed_s, composition = composed_zones(run, vdd)
-    (run / "converter_zones.json").write_text(json.dumps(composition | {"zone_edges_s": edges_s.tolist()}))
+    edges_s, composed_s, record, composition, converter = composed_zones(run, vdd, vbt, stage_s)
+    (run / "converter_zones.json").write_text(json.dumps(record | {"zone_edges_s": edges_s.tolist()}))
+    fit, fit_error = fitted.result()
+    checked = pool.submit(composition_check, run, composition, converter, vbt, vdd, stage_s)
+    (run / "oscillator_fit.json").write_text(json.dumps(fit.points()))
     zone_widths = np.diff(np.r_[edges_s, zones.STAGES * composed_s])
     edges_ps = edges_s * 1e12
     divider_ps = divider_delay_ps(run, vdd)
@@ -352,8 +364,8 @@ def main():
     print(f"converter_stage_tc_ppm = {stage_coefficient * 1e6:.0f}")
     print(f"converter_stage_composed_ps = {composed_s * 1e12:.3f}")
     print(f"converter_zone_widest_ps = {zone_widths.max() * 1e12:.3f}")
-    print(f"converter_zones_unread = {int(np.count_nonzero(zone_widths == 0))}")
-    print(f"converter_inl_lsb = {composition['inl_lsb']:.3f}")
+    print(f"empty_zones = {len(record['empty_zones'])}")
+    print(f"converter_inl_lsb = {record['inl_lsb']:.3f}")
     print(f"divider_delay_ps = {divider_ps:.2f}")
     stage_ps = composed_s * 1e12
     plant = (fit, stage_ps, corner_temp, stage_coefficient, divider_ps)
@@ -428,6 +440,11 @@ def main():
         except scenarios.NotLocked as error:
             print(f"model bench: {error}, so ramp_phase_ps and ramp_lol are not measured", file=sys.stderr)
 
+    # COMPOSITION AGAINST REAL CONVERSIONS
+    misses, offset = checked.result()
+    pool.shutdown()
+    print(f"composition_misses = {misses}")
+    print(f"composition_edge_offset_ps = {offset:.3f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
 
 

@@ -1,25 +1,17 @@
 import sys
 from pathlib import Path
 
-import pytest
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import model as bench  # noqa: E402
-from adpll.ngspice import BenchError  # noqa: E402
 
 
-def test_slow_edges_stretch_only_the_named_step():
-    points = [(0.0, 0.0), (1e-9, 0.0), (1.02e-9, 0.7), (1.6e-9, 0.7), (1.62e-9, 0.0), (2e-9, 0.0)]
-    stretched = bench.slow_edges(points, 0.7, 0.0, 80e-12)
-    assert stretched[2] == points[2]
-    assert stretched[4] == pytest.approx((1.70e-9, 0.0))
-    assert [value for _, value in stretched] == [value for _, value in points]
-    rises = bench.slow_edges(points, 0.0, 0.7, 80e-12)
-    assert rises[2] == pytest.approx((1.10e-9, 0.7))
-    assert rises[4] == points[4]
-
-
-def test_a_step_stretched_past_the_next_point_fails():
-    with pytest.raises(BenchError):
-        bench.slow_edges([(0.0, 0.7), (1e-9, 0.7), (1.02e-9, 0.0), (1.05e-9, 0.7)], 0.7, 0.0, 80e-12)
+def test_check_windows_stay_in_the_lock_range_at_many_zone_phases():
+    for stage_ps in (7.0, 10.0, 12.0, 13.5, 14.5):
+        windows = bench.check_windows(stage_ps)
+        assert len(windows) == 20
+        assert windows == sorted(windows)
+        assert bench.COMPOSED_FROM_PS < windows[0] and windows[-1] < bench.COMPOSED_TO_PS
+        zone = stage_ps / 4
+        phases = {int(4 * (window % zone) / zone) for window in windows}
+        assert phases == {0, 1, 2, 3}
