@@ -50,7 +50,9 @@ CALIBRATION_WINDOWS = 16                  # eighth stages across the counter's i
 CHECK_WINDOWS = 20
 CHECK_MARGIN_PS = 20.0
 CHECK_STEP_ZONES = 4.37
-CONVERSION_PERIOD_NS = 1.6
+# At ss the readout and reset take about 1.5 ns after FB, so a 420 ps window 1.6 ns after the one before found the
+# converter still in reset and never closed.
+CONVERSION_PERIOD_NS = {"ss": 2.2}
 
 
 # OSCILLATOR
@@ -116,6 +118,10 @@ def converter_bias(run):
     return figure(values, "vbt_v", "tdc_bias.sp")
 
 
+def conversion_period_ns():
+    return CONVERSION_PERIOD_NS.get(os.environ.get("SIGNOFF_CORNER", ""), 1.6)
+
+
 def composed_zones(run, vdd, vbt, stage_s):
     """Zone edges and stage delay of the nominal converter, composed from its own real conversions.
 
@@ -127,7 +133,7 @@ def composed_zones(run, vdd, vbt, stage_s):
     stage_ps = stage_s * 1e12
     increment_ps = converter_increment_ps(run, vbt, stage_ps)
     windows = [increment_ps - stage_ps + k * stage_ps / 8 for k in range(CALIBRATION_WINDOWS)]
-    composition, _, _ = tdc_runs.compose(run, "tdc_compose", converter, vbt, vdd, windows, CONVERSION_PERIOD_NS)
+    composition, _, _ = tdc_runs.compose(run, "tdc_compose", converter, vbt, vdd, windows, conversion_period_ns())
     first, starts = tdc_runs.transfer_of(composition, COMPOSED_FROM_PS, COMPOSED_TO_PS)
     widths = tdc.zone_widths(first, starts)
     edges, stage = zones.zone_edges(widths)
@@ -153,7 +159,8 @@ def check_windows(stage_ps):
 
 def composition_check(run, composition, converter, vbt, vdd, stage_s):
     """Real conversions across the lock range against the composition: (misses, largest edge offset in ps)."""
-    readings = tdc_runs.readings(run, "tdc_check", converter, vbt, vdd, check_windows(stage_s * 1e12), CONVERSION_PERIOD_NS)
+    readings = tdc_runs.readings(run, "tdc_check", converter, vbt, vdd, check_windows(stage_s * 1e12),
+                                  conversion_period_ns())
     misses, offset, missed = tdc_runs.check_details(composition, readings, stage_s * 1e12 / 8)
     for window, code in readings:
         print(f"model bench: {window:.2f} ps read {code}, composed {composition.code(window * 1e-12)}", file=sys.stderr)
