@@ -50,8 +50,7 @@ CALIBRATION_WINDOWS = 16                  # eighth stages across the counter's i
 CHECK_WINDOWS = 20
 CHECK_MARGIN_PS = 20.0
 CHECK_STEP_ZONES = 4.37
-# At ss the readout and reset take about 1.5 ns after FB, so a 420 ps window 1.6 ns after the one before found the
-# converter still in reset and never closed.
+# At ss the samplers never closed on a 422.8 ps window 1.6 ns after the one before, so trains there run further apart.
 CONVERSION_PERIOD_NS = {"ss": 2.2}
 
 
