@@ -7,7 +7,7 @@ from adpll.ngspice import BenchError, deck_from, run_deck
 OUTPUTS = (["sign", "ovf"] + [f"cnt{k}" for k in range(5)] + [f"ph{k}" for k in range(13)]
            + [f"fl{k}" for k in range(3)])
 FIRST_REF_NS = 1.5
-TAIL_NS = 1.2            # after the last FB edge, enough for its outputs to latch
+TAIL_NS = 2.0            # after the last FB edge; at ss the outputs latch 1.16 ns after it
 READOUT_NS = 1.1         # FB edge to the end of the converter's reset, before which no REF edge may come
 CAPTURE_PS = 500.0       # the ring's own window, past the lock range
 HELD_AFTER_NS = 0.5      # held values are read this long after the FB edge, once the buffers have settled
