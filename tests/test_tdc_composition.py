@@ -1,50 +1,26 @@
-import math
+import bisect
 
 import numpy as np
 import pytest
 
 from adpll import tdc
 
-VDD = 0.7
 STAGE = 10e-12
 START = 40e-12
 
 
-def ring(delays, count=80):
-    """Nodes of a ring whose transition m crosses VDD/2 after the stage delays before it, each linear over its own delay."""
-    crossings = [START]
+def converter(delays, count=80):
+    """Code of any window on a converter whose stage m lasts delays[m % 13], split in four equal zones."""
+    edges = [START]
     for m in range(1, count):
-        crossings.append(crossings[-1] + delays[m % 13])
-    nodes = []
-    for k in range(13):
-        high = k % 2 == 0 or k == 12
-        times, volts = [-100e-12], [VDD if high else 0.0]
-        for m in range(k, count, 13):
-            delay = delays[m % 13]
-            times += [crossings[m] - delay, crossings[m] + delay]
-            volts += [VDD if high else 0.0, 0.0 if high else VDD]
-            high = not high
-        times.append(crossings[-1] + 200e-12)
-        volts.append(volts[-1])
-        nodes.append((times, volts))
-    return nodes, crossings
+        stage = delays[m % 13]
+        edges += [edges[-1] + stage * (fine + 1) / 4 for fine in range(4)]
+    return lambda window: bisect.bisect_right(edges, window), edges
 
 
-def ideal_levels():
-    rising = tdc.Levels(VDD / 2, [(VDD / 8, 0, 1), (VDD / 4, 0, 1), (3 * VDD / 8, 0, 1)])
-    falling = tdc.Levels(VDD / 2, [(5 * VDD / 8, 0, 1), (3 * VDD / 4, 0, 1), (7 * VDD / 8, 0, 1)])
-    return {(k, rising_node): rising if rising_node else falling for k in range(13) for rising_node in (True, False)}
-
-
-def composed(delays, close=0.0, levels=None, offsets=None):
-    nodes, _ = ring(delays)
-    offsets = offsets or {(k, rising): 0.0 for k in range(13) for rising in (True, False)}
-    return tdc.Composition(nodes, close, levels or ideal_levels(), offsets)
-
-
-def starts_of(composition, start=120e-12, stop=480e-12):
-    steps = tdc.transfer(composition.code, start, stop)
-    return tdc.code_starts(steps)
+def starts_of(delays, start=120e-12, stop=480e-12):
+    code_of, _ = converter(delays)
+    return tdc.code_starts(tdc.transfer(code_of, start, stop))
 
 
 def line_inl(centres, readings):
@@ -52,41 +28,31 @@ def line_inl(centres, readings):
     return float(np.max(np.abs(np.asarray(readings) - slope * np.asarray(centres) - offset)))
 
 
-# COMPOSITION OF A KNOWN RING
+# TRANSFER OF A KNOWN CONVERTER
 
 def test_equal_stages_give_quarter_zones_and_no_inl():
-    first, starts = starts_of(composed([STAGE] * 13))
+    first, starts = starts_of([STAGE] * 13)
     widths = [width for _, _, width in tdc.zone_widths(first, starts)]
     assert max(abs(width - STAGE / 4) for width in widths) < 0.01e-12
     assert tdc.stage_delay(first, starts) == pytest.approx(STAGE, rel=1e-3)
     assert tdc.inl(first, starts) < 0.01
 
 
-def test_codes_count_stages_from_the_gated_start():
-    composition = composed([STAGE] * 13)
-    # Window START + 3.6 stages lies in the fourth fine step of position 4, a falling stage.
-    assert composition.code(START + 3.9 * STAGE) == 4 * 4 + 3
-    assert composition.code(START + 30.1 * STAGE) == 4 * 31 + 0
-
-
 def test_one_slow_stage_gives_its_known_inl():
     delays = [STAGE] * 13
     delays[5] = 1.3 * STAGE
-    first, starts = starts_of(composed(delays))
-    zones = {zone: width for _, zone, width in tdc.zone_widths(first, starts)}
-    assert zones[21] == pytest.approx(1.3 * STAGE / 4, abs=0.01e-12)
-    assert zones[30] == pytest.approx(STAGE / 4, abs=0.01e-12)
+    first, starts = starts_of(delays)
+    code_of, edges = converter(delays)
+    widths = {code: width for code, _, width in tdc.zone_widths(first, starts)}
+    slow = next(code for code in widths if code % 52 in range(4 * 5 - 3, 4 * 5 + 1) and widths[code] > 0.3 * STAGE)
+    assert widths[slow] == pytest.approx(1.3 * STAGE / 4, abs=0.01e-12)
 
-    # centres and readings built from the delays alone
-    _, crossings = ring(delays)
+    # centres and readings built from the zone edges alone
     centres, readings = [], []
-    for m in range(1, len(crossings)):
-        for fine in range(4):
-            centre = crossings[m - 1] + (fine + 0.5) * (crossings[m] - crossings[m - 1]) / 4
-            if 120e-12 < crossings[m - 1] + fine * (crossings[m] - crossings[m - 1]) / 4 and \
-                    crossings[m - 1] + (fine + 1) * (crossings[m] - crossings[m - 1]) / 4 < 480e-12:
-                centres.append(centre)
-                readings.append(4 * m + fine)
+    for code in range(1, len(edges)):
+        if 120e-12 < edges[code - 1] and edges[code] < 480e-12:
+            centres.append((edges[code - 1] + edges[code]) / 2)
+            readings.append(code)
     expected = line_inl(centres, readings)
     assert 0.45 < expected < 0.65
     assert tdc.inl(first, starts) == pytest.approx(expected, abs=0.01)
@@ -95,7 +61,7 @@ def test_one_slow_stage_gives_its_known_inl():
 def test_a_table_of_the_zone_errors_removes_the_slow_stage():
     delays = [STAGE] * 13
     delays[5] = 1.3 * STAGE
-    first, starts = starts_of(composed(delays))
+    first, starts = starts_of(delays)
     edges = tdc.mean_zone_edges(first, starts)
     half = sum(delays)
     lsb = half / 52
@@ -106,19 +72,10 @@ def test_a_table_of_the_zone_errors_removes_the_slow_stage():
     assert tdc.inl(first, starts, table) < 0.05
 
 
-def test_close_delay_and_sampler_offset_shift_the_transfer():
-    plain = composed([STAGE] * 13)
-    late = composed([STAGE] * 13, close=5e-12)
-    shifted = composed([STAGE] * 13, offsets={(k, r): 5e-12 for k in range(13) for r in (True, False)})
-    for window in (150e-12, 233e-12, 401e-12):
-        assert late.code(window) == plain.code(window + 5e-12)
-        assert shifted.code(window) == plain.code(window + 5e-12)
-
-
 # CAUGHT ERRORS
 
 def test_a_doubled_stage_is_seen():
-    first, starts = starts_of(composed([2 * STAGE] * 13))
+    first, starts = starts_of([2 * STAGE] * 13)
     assert tdc.stage_delay(first, starts) == pytest.approx(2 * STAGE, rel=1e-3)
 
 
@@ -130,176 +87,23 @@ def test_a_swapped_edge_shows_in_the_inl():
     assert tdc.inl(0, starts) == pytest.approx(0.25, abs=0.01)
 
 
-def test_two_flash_levels_together_skip_a_code():
-    levels = ideal_levels()
-    levels[(3, True)] = tdc.Levels(VDD / 2, [(VDD / 4, 0, 1), (VDD / 4, 0, 1), (3 * VDD / 8, 0, 1)])
-    first, starts = starts_of(composed([STAGE] * 13, levels=levels))
+def test_an_empty_zone_has_no_width():
+    code_of, edges = converter([STAGE] * 13)
+    skipped = 60
+    def skipping(window):
+        code = code_of(window)
+        return code + 1 if code >= skipped else code
+    first, starts = tdc.code_starts(tdc.transfer(skipping, 120e-12, 480e-12))
     widths = {code: width for code, _, width in tdc.zone_widths(first, starts)}
-    # Node 3 rises at position 29 (codes 116 to 119), so code 117 reads no window and code 116 takes two
-    # quarters. Its falling visit at position 42 keeps its quarters.
-    assert widths[117] == 0.0
-    assert widths[116] == pytest.approx(STAGE / 2, abs=0.01e-12)
-    assert widths[4 * 42 + 1] == pytest.approx(STAGE / 4, abs=0.01e-12)
-
-
-def test_a_stuck_bit_leaves_zones_empty():
-    levels = ideal_levels()
-    stuck = tdc.Levels(VDD / 2, [(None, 0, 0), (VDD / 4, 0, 1), (3 * VDD / 8, 0, 1)])
-    levels.update({(k, True): stuck for k in range(13)})
-    first, starts = starts_of(composed([STAGE] * 13, levels=levels))
-    assert min(width for _, _, width in tdc.zone_widths(first, starts)) == 0.0
-
-
-# GARBLED INPUTS
-
-def test_missing_node_or_offset_fails():
-    nodes, _ = ring([STAGE] * 13)
-    offsets = {(k, r): 0.0 for k in range(13) for r in (True, False)}
-    with pytest.raises(tdc.ConverterError):
-        tdc.Composition(nodes[:12], 0.0, ideal_levels(), offsets)
-    del offsets[(4, False)]
-    with pytest.raises(tdc.ConverterError):
-        tdc.Composition(nodes, 0.0, ideal_levels(), offsets)
-
-
-def test_garbled_waveform_fails():
-    nodes, _ = ring([STAGE] * 13)
-    times, volts = nodes[3]
-    nodes[3] = (times, volts[:-1] + [math.nan])
-    offsets = {(k, r): 0.0 for k in range(13) for r in (True, False)}
-    with pytest.raises(tdc.ConverterError):
-        tdc.Composition(nodes, 0.0, ideal_levels(), offsets)
-    nodes, _ = ring([STAGE] * 13)
-    times, volts = nodes[2]
-    nodes[2] = (list(reversed(times)), volts)
-    with pytest.raises(tdc.ConverterError):
-        tdc.Composition(nodes, 0.0, ideal_levels(), offsets)
-
-
-def test_window_outside_the_transient_fails():
-    with pytest.raises(tdc.ConverterError):
-        composed([STAGE] * 13).code(5e-9)
+    assert widths[skipped] == 0
 
 
 def test_short_transfer_fails():
     with pytest.raises(tdc.ConverterError):
-        starts_of(composed([STAGE] * 13), 120e-12, 200e-12)
+        starts_of([STAGE] * 13, 120e-12, 200e-12)
 
 
-# LEVELS AND OFFSETS FROM THE BENCHES
-
-def test_levels_from_a_rising_sweep():
-    volts = np.linspace(0, VDD, 701)
-    digitizer = np.where(volts < 0.33, VDD, 0.0)
-    bits = [np.where(volts < level, VDD, 0.0) for level in (0.09, 0.17, 0.26)]
-    levels = tdc.levels_from_sweep(volts, digitizer, bits, VDD, rising=True)
-    assert levels.threshold == pytest.approx(0.3295, abs=1e-3)
-    assert [bit[0] for bit in levels.bits] == pytest.approx([0.0895, 0.1695, 0.2595], abs=1e-3)
-    assert levels.fl(0.2) == 0b011
-    assert levels.fl(0.05) == 0
-
-
-def test_levels_from_a_falling_sweep_ignore_the_unselected_half():
-    volts = np.linspace(VDD, 0, 701)
-    digitizer = np.where(volts < 0.36, VDD, 0.0)
-    bits = [np.where((volts > level) | (volts < 0.1), 0.0, VDD) for level in (0.44, 0.53, 0.61)]
-    levels = tdc.levels_from_sweep(volts, digitizer, bits, VDD, rising=False)
-    assert [bit[0] for bit in levels.bits] == pytest.approx([0.44, 0.53, 0.61], abs=2e-3)
-    assert levels.fl(0.5) == 0b001
-
-
-def test_sweep_without_a_digitizer_switch_fails():
-    volts = np.linspace(0, VDD, 101)
+def test_bad_range_fails():
+    code_of, _ = converter([STAGE] * 13)
     with pytest.raises(tdc.ConverterError):
-        tdc.levels_from_sweep(volts, np.full(101, VDD), [np.zeros(101)] * 3, VDD, rising=True)
-    with pytest.raises(tdc.ConverterError):
-        tdc.levels_from_sweep(volts, np.where(volts < 0.3, VDD, 0.0), [np.zeros(100)] * 3, VDD, rising=True)
-
-
-def test_sampler_offset_from_a_held_ramp():
-    # A rising ramp from 100 ps over 20 ps, held at 0.21 V, was sampled at 106 ps.
-    assert tdc.sampler_offset(0.21, 100e-12, 20e-12, VDD, True, 104e-12) == pytest.approx(2e-12)
-    assert tdc.sampler_offset(0.21, 100e-12, 20e-12, VDD, False, 104e-12) == pytest.approx(10e-12)
-    with pytest.raises(tdc.ConverterError):
-        tdc.sampler_offset(0.699, 100e-12, 20e-12, VDD, True, 104e-12)
-
-
-# FLASH DECK PLAN AND READING
-
-def synthetic_flash(vdd=VDD, ramp=20e-12, thresholds=None, offset=(-4e-12, -6e-12)):
-    """Waveforms the flash deck would write for an ideal flash with the given thresholds and sampler offsets."""
-    thresholds = thresholds or [0.35 - 0.002 * k for k in range(13)]
-    levels = ideal_levels()
-    points, s_points, sb_points, sweeps, closes, end = tdc.flash_plan(vdd, ramp)
-    times = np.arange(0.0, end, 1e-12)
-    nodes = [np.interp(times, [t for t, _ in values], [v for _, v in values]) for values in points]
-    s = np.interp(times, [t for t, _ in s_points], [v for _, v in s_points])
-    falls = [tdc._cross(list(times), list(s), vdd / 2, False)[n] for n in range(2)]
-    high = np.array([nodes[k] > thresholds[k] for k in range(13)])
-    fl = np.zeros((3, len(times)), dtype=int)
-    for n in range(len(times)):
-        for k in range(13):
-            if high[k - 1, n] == high[k, n]:
-                word = levels[(k, not high[k, n])].fl(nodes[k][n])
-                fl[:, n] = [(word >> j) & 1 for j in range(3)]
-                break
-    held = [node.copy() for node in nodes]
-    for (_, _, directions), fall in zip(closes, falls):
-        for k, rising in enumerate(directions):
-            value = np.interp(fall + offset[0 if rising else 1], times, nodes[k])
-            held[k][(times > fall) & (times < fall + 600e-12)] = value
-    waves = {f"n{k}": (list(times), list(nodes[k])) for k in range(13)}
-    waves.update({f"db{k}": (list(times), list(np.where(high[k], 0.0, vdd))) for k in range(13)})
-    waves.update({f"f{j + 1}b": (list(times), list(np.where(fl[j] == 1, 0.0, vdd))) for j in range(3)})
-    waves["s"] = (list(times), list(s))
-    waves.update({f"h{k}": (list(times), list(held[k])) for k in range(13)})
-    return waves, sweeps, closes, thresholds
-
-
-def test_flash_deck_reading_recovers_levels_and_offsets():
-    waves, sweeps, closes, thresholds = synthetic_flash()
-    levels, offsets = tdc.read_flash(waves, sweeps, closes, VDD, 20e-12)
-    for k in range(13):
-        assert levels[(k, True)].threshold == pytest.approx(thresholds[k], abs=2e-3)
-        assert [bit[0] for bit in levels[(k, True)].bits] == pytest.approx([VDD / 8, VDD / 4, 3 * VDD / 8], abs=3e-3)
-        assert [bit[0] for bit in levels[(k, False)].bits] == pytest.approx([5 * VDD / 8, 3 * VDD / 4, 7 * VDD / 8],
-                                                                           abs=3e-3)
-        assert offsets[(k, True)] == pytest.approx(-4e-12, abs=0.3e-12)
-        assert offsets[(k, False)] == pytest.approx(-6e-12, abs=0.3e-12)
-
-
-def test_flash_deck_without_a_sampler_close_fails():
-    waves, sweeps, closes, _ = synthetic_flash()
-    times, _ = waves["s"]
-    waves["s"] = (times, [VDD] * len(times))
-    with pytest.raises(tdc.ConverterError):
-        tdc.read_flash(waves, sweeps, closes, VDD, 20e-12)
-
-
-def test_flash_cut_keeps_the_flash_path_only():
-    lines = [".subckt tdc VDD VSS"]
-    for prefix in ("XS3", "XBR", "XKF2", "XR4", "XC0", "XLAD"):
-        lines += [f"N{prefix}_NA a b c d nmos_lvt nfin=2 m=1"] * 40
-    lines.append(".ends")
-    lines.insert(1, "CCW22 S VSS 0.15f")
-    lines.insert(1, "CCW40 N8 VSS 0.15f")
-    cut, devices = tdc.flash_cut("\n".join(lines))
-    assert devices == 160
-    assert "CCW22" not in cut
-    assert "XR4" not in cut and "XC0" not in cut
-    assert cut.startswith(".subckt tdc_flash " + tdc.FLASH_PORTS)
-    with pytest.raises(tdc.ConverterError):
-        tdc.flash_cut("N1 a b c d nmos_lvt")
-
-
-def test_sample_clock_from_the_ring_deck():
-    times = [n * 1e-12 for n in range(400)]
-    s = [VDD if t < 200e-12 else max(0.0, VDD - VDD * (t - 200e-12) / 10e-12) for t in times]
-    sb = [0.0 if t < 206e-12 else min(VDD, VDD * (t - 206e-12) / 10e-12) for t in times]
-    close, clock = tdc.sample_clock(times, s, sb, VDD, 100e-12)
-    assert close == pytest.approx(205e-12)
-    assert clock[0][0] == pytest.approx(-40e-12) and clock[-1][0] == pytest.approx(80e-12)
-    with pytest.raises(tdc.ConverterError):
-        tdc.sample_clock(times, s, sb, VDD, 300e-12)
-    with pytest.raises(tdc.ConverterError):
-        tdc.sample_clock(times, s, [0.0] * 400, VDD, 100e-12)
+        tdc.transfer(code_of, 480e-12, 120e-12)

@@ -3,7 +3,31 @@ import math
 import pytest
 
 from adpll import tdc
-from test_tdc_composition import START, STAGE, VDD, ring
+
+VDD = 0.7
+STAGE = 10e-12
+START = 40e-12
+
+
+def ring(delays, count=80):
+    """Nodes of a ring whose transition m crosses VDD/2 after the stage delays before it, each linear over its own delay."""
+    crossings = [START]
+    for m in range(1, count):
+        crossings.append(crossings[-1] + delays[m % 13])
+    nodes = []
+    for k in range(13):
+        high = k % 2 == 0 or k == 12
+        times, volts = [-100e-12], [VDD if high else 0.0]
+        for m in range(k, count, 13):
+            delay = delays[m % 13]
+            times += [crossings[m] - delay, crossings[m] + delay]
+            volts += [VDD if high else 0.0, 0.0 if high else VDD]
+            high = not high
+        times.append(crossings[-1] + 200e-12)
+        volts.append(volts[-1])
+        nodes.append((times, volts))
+    return nodes, crossings
+
 
 LEVELS = {True: [VDD / 8, VDD / 4, 3 * VDD / 8], False: [5 * VDD / 8, 3 * VDD / 4, 7 * VDD / 8]}
 

@@ -9,7 +9,7 @@ tdc conversion train
 .param tmax=2p
 
 * SUPPLY AND BIAS
-* The supply ramps over 50 ps, as the ladder's capacitors need, and the bias starts at its operating point.
+* The supply ramps over 50 ps, and the bias starts at its operating point.
 VDD VDD 0 PWL(0 0 50p {vdd})
 XBIAS VDD 0 VDD VBP VBT bias
 .ic v(vbt)={vbt_start} v(vbp)={vbt_start} v(xbias.vref)={vbt_start}

@@ -13,7 +13,7 @@ tdc window conversion
 .csparam minbreak_ps={minbreak_ps}
 
 * SUPPLY AND BIAS
-* The supply ramps over 50 ps, as the ladder's capacitors need. The bias is enabled throughout, as in the start-up
+* The supply ramps over 50 ps. The bias is enabled throughout, as in the start-up
 * sequence, and VBT starts at its operating point (vbt_start), because its 1 pF filter takes about 10 ns from zero.
 VDD VDD 0 PWL(0 0 50p {vdd})
 XBIAS VDD 0 VDD VBP VBT bias
