@@ -41,7 +41,7 @@ First review
      - Each conversion costs its window plus 1.5 ns of readout, so sweeping 52 zone edges a seed takes 12 to 100 minutes.
      - CI time
      - The converter bench composes the transfer from one free-running ring transient a seed, checked by twenty real conversions and validated once by a full sweep outside CI.
-     - The ``tdc`` bench's composition (``benches/decks/tdc_ring.sp`` and ``tdc_flash.sp``, ``adpll/tdc.py``), which prints ``tdc.composed_exact`` and ``tdc.composed_worst_lsb`` against each seed's real train, its tests in ``tests/test_tdc_composition.py``, and the ``tdc_inl`` row (pending). The full sweep has not run (``tdc_sweep`` in ``signoff/pending``).
+     - The ``tdc`` bench's composition from one train of real conversions a seed (``adpll/tdc_runs.py`` and ``adpll/tdc.py``, see M6 below), which prints ``tdc.composition_misses`` and ``tdc.edge_offset_ps`` against each seed's real windows, its tests in ``tests/test_tdc_held.py`` and ``tests/test_tdc_runs.py``, and the ``tdc_inl`` row (pending). The full sweep, ``make tdc-sweep``, has not run (``tdc_sweep`` in ``signoff/pending``).
    * - R6
      - 16 ring periods of 26 stages at 10 ps exceed a 4 ns gain window, so a 4-bit counter wraps. At ss, REF-to-FB windows during band search overran the readout.
      - Calibration fails
@@ -208,3 +208,43 @@ Review of the model and the repaired converter
      - Calibration fails
      - Each sweep is cut at the first-stage carry and read in the unwrapped code, the two codes at its start and the three at its end are left out, and the gain is the least-squares slope of the code against the loop-corrected time over whole sweeps, checked against the gain window's count over N.f (CAL_FAIL beyond 5%). Where the sweep does not cross every zone, the entries on the swept arc are scaled from the gain window and the other entries are kept.
      - The logic-bench cases ``fill_stage_13_6`` to ``fill_stage_15_0`` and ``fill_short_period`` across the 13.98 ps stage at which half the ring period passes the oscillator period, ``fill_stage_14_1_spread`` (its fill gain a listed miss), and ``fill_gain_disagrees`` for the CAL_FAIL.
+   * - M3
+     - Only the ring's pull-up was starved, so a rising stage read 10.6 ps and a falling one 9.5 ps at -40 °C, 10.5 and 10.8 ps at 105 °C, and node 0's NAND 8.7 ps. Some fine values never occurred (``tdc.fl_missing`` 4 and 8).
+     - Binding row missed
+     - Every stage has an NMOS foot as well as its PMOS head, both biased from VBT through a branch of their own (``tdc_ring_bias``), and node 0's NAND is sized like the inverters.
+     - The rising, falling and node 0 stage delays that the ``tdc`` bench prints at -40 and 105 °C, and ``tdc_fl_missing`` on its 104-window sweep.
+   * - M4
+     - The flash kept part of the conversion before: 257.1 ps read 80 in a 1.6 ns train and 83 alone.
+     - Wrong code
+     - Not yet repaired. Clamps on the buffers' nodes held until the window closed made the history worse and were not kept, and part of the history lies in the ring or its bias (``doc/failures.rst``).
+     - ``tdc.history_lsb`` (row ``tdc_history``, pending), four windows next to stage boundaries in the 1.6 ns sweep, a 4 ns train and alone.
+   * - M5
+     - Node 0 held at its digitizer's threshold was read two ways, and seeds 2 and 5 read backwards in node 0's stage at -40 °C.
+     - Wrong code
+     - Node 0 passes a regenerating latch like node 12's, and its selection, its successor's selection, the RSEL decode and PH0 take the regenerated level.
+     - ``tdc_order`` on five seeds at -40 and 105 °C.
+   * - M6
+     - The composition from a free-running ring, DC flash levels and fixed sampler offsets predicted 3 to 12 of each seed's 20 real readings. Probes showed the DC flash levels out of order and the sampling instant moving with the held value.
+     - Binding row unmeasured
+     - The composition is built from a train of real conversions: the ring's waveform from the train's own long window, a sampling delay fitted to every node held in transition, each digitizer's own threshold, and flash levels fitted to the real FL. The model bench composes the nominal converter the same way.
+     - ``tdc.composition_misses`` (row ``tdc_composition``) with its largest edge offset beside ``tdc.inl_coarse``, and ``model.composition_misses`` at tt, ss and ff.
+   * - M7
+     - A quarter-stage sweep skips a zone slightly narrower than the step at some phases.
+     - Own gate
+     - The nominal sweep runs 104 windows in eighth-stage steps across half a ring period, 1.6 ns apart.
+     - ``tdc_fl_missing`` at -40 and 105 °C.
+   * - W2
+     - The model read a composition at ss and ff that no real conversion checked.
+     - Every model row at ss and ff
+     - The model bench composes the nominal converter from its own conversions at each corner and reads twenty real windows over the lock range against it, at 4.37 zones a step so that each falls at another phase of its zone.
+     - ``model.composition_misses`` and ``model.empty_zones`` (rows ``model_composition_misses`` and ``model_empty_zones``) at tt, ss and ff.
+   * - W3
+     - A one-LSB tolerance could not bound an INL whose limit is one fine LSB.
+     - Binding row unmeasured
+     - A reading that differs from the composition is a miss unless the composition reads that code within one window step of the window, the largest such offset is printed, and half of each seed's twenty windows lie across the zones of its worst INL after the table.
+     - ``tdc.composition_misses`` and ``tdc.edge_offset_ps``.
+   * - W5
+     - The gain window read 1,067 at ss 105 °C against the 1,024 that the sequencer accepts, and the doubled wire load adds more than 4%.
+     - Calibration fails
+     - With 40 nm switches and the foot the stage is 12.4 ps at ss 105 °C and 12.7 ps at ss -40 °C. The sequencer's range is unchanged.
+     - ``tdc_gain_window`` at every corner, and ``signoff sim signoff/adpll.toml tdc_gain --corner ss --at wire=2`` at commit 3745d55 (1,147 at -40 °C and 1,171 at 105 °C).

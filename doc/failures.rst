@@ -57,6 +57,15 @@ Converter
 - **FB-first windows read long at ss and ff 105 °C.** In the CI run of commit b6bce52 a 300 ps FB-first window read 6 fine LSB long at ss 105 °C and 7 at ff 105 °C. Most of that was the falling flash above. The REF-first reading fell in a falling stage and read fine 0 (64 and 128), while the FB-first one crossed into the next, rising stage (70 and 135). With the flash repaired and the wire load added, 3 and 4 LSB remained (62 against -65 and 123 against -127). Probes showed W 4.3 ps shorter REF-first than FB-first at ss 105 °C and 3.2 ps at ff 105 °C. W opened 45.8 ps after QR but 42.5 ps after QF at ss, because QR drove the top device of the opening NOR's PMOS stack and also discharged the stack's inner node, while the closing NAND already had both stack orders. A second NOR with its inputs swapped now drives OPENB beside the first. The W widths then differ by 0.75 ps (ss) and 0.34 ps (ff), and FB-first windows read within 1 fine LSB at every corner and both temperature ends. Note that a small timing difference costs several LSB here, because the zones of a stage are not equal and a reading that crosses into the next stage can move by most of a stage. Attempt 1 of 3, met. Runs: ``tdc_gain`` at every corner at commits 1b0d6bb and 2a65cb3, ``tdc_window`` at ss and ff 105 °C, 300 and -300 ps with probes.
 - **In lock the loop settled about 6 fine codes (5.5 MHz) below the fine preset that its probe measured open-loop, and held about -15 to -22 fine LSB of phase error.** Closed by the loop notes below. The probe and the loop both started from ``uic``, whose first step kicks the bias filters for about 30 ns, and the probe read the frequency while VBP was still recovering. Run: ``loop`` at tt in CI.
 - **Open: the composed INL after the logic's table refresh is 1.47 coarse steps at 105 °C, and the composition misses real readings by up to a stage.** The bench composes each seed's transfer over 120 to 480 ps from one ring transient from the gated start, the flash levels and digitizer thresholds of every node in both directions from slow ramps on a cut of the seed's flash path, and each sampler's offset from ramps held by a real closing edge. It then runs the logic's cold start, fill and background refresh on N = 22.2 against the plant with the composed zones. At 105 °C the transfer before the table reads 0.29 to 0.42 coarse steps, and after 60,000 cycles 0.28, 0.43, 0.46, 0.57 and 1.47 (seeds 5, 1, 2, 3 and 4). The composed transfer never reads fine 0 (``tdc.zone_min_share`` 0 on every seed), so some zones are empty, the fill leaves most entries at zero, and the sign-sign refresh wanders (up to 2.5 fine LSB between 40,000 and 60,000 cycles on seed 4) where it should settle. The composition predicted 9, 9, 8, 10 and 5 of the 20 real readings of each seed exactly and missed the rest by up to 4 fine LSB, mostly near a stage boundary, where the real converter stays in a falling stage one or two quarter-stage steps longer than the composition. No single time shift of the composition fits the readings. The samplers' offsets are -4.9 to -6.3 ps for every node and both directions, so they do not explain it. Closing the samplers with the ring deck's own S and SB edge in place of a driver copy gave 4, 12, 5, 9 and 4 exact and at most 4 LSB off, no better. The composition is blind to what happens after the close (the ring runs on for four gate delays, node 12 regenerates and the flash settles for 0.7 ns) and to each train's history, and one of these is the likely cause. Note also that the 52-window sweep at 1.6 ns spacing reads 97 at 292.0 ps where every seed's train at 4 ns spacing reads 93, so the sweep's seven-step falling stages may come in part from its shorter recovery. At -40 °C the composition alone (no trains) reads 0.29 to 0.73 coarse steps before the table and no fine 0 either, and the logic did not lock within 40,000 cycles on any seed's zones, while it locked after 16,434 cycles on equal zones at the same temperature. With the flash decks of commit daf0a5b seed 2 did not lock at 105 °C either. So the logic's cold start itself fails on a converter with empty zones. The flash repair of ``tdc_fl_missing`` comes first, and the composition must then be checked against real readings again. Attempt 1 of 3. Runs: ``signoff sim signoff/adpll.toml tdc --corner tt --at temp=105`` at commit 0819b40 (6,551 CPU-seconds on two processes, against 5,327 for the trains alone at commit c1db2d9), the same ring decks with the flash decks of commit daf0a5b, and a scratch run of the bench's composition and refresh at tt, -40 °C with the code of commit daf0a5b (693 CPU-seconds).
+- **Rising and falling stages took different times that moved apart with temperature (M3, attempt 3 on ``tdc_fl_missing``).** Before this change a rising stage took 11.17 ps and a falling one 9.03 ps at tt, -40 °C (11.41 and 9.95 ps at 105 °C), and node 0's NAND 12.13 and 8.13 ps by direction, in the ring deck's node crossings at half supply. Only the pull-up was starved. Every stage now has an NMOS foot on VFOOT beside its PMOS head, node 0's NAND is sized like the inverters, and the rise and fall stages read 9.46 and 9.41 ps at -40 °C and 10.06 and 10.04 ps at 105 °C (node 0 9.41 and 10.20 ps). The drift of the rise-to-fall difference over temperature follows the ratio of foot to switch: a foot three times the switch drifted by -3.2%, and about 1.45 times by about 0%. Runs: scratch ring decks at tt, -40 and 105 °C, commits 6bb394b and 3745d55.
+- **The starved ring was slowest at ss -40 °C, not at ss 105 °C.** With feet and 20 nm switches the stage at ss -40 °C with the wire load doubled was 2.0 to 2.3 times the stage at ff -40 °C, so the gain window could not read at least 1,126 at the one end and at most 2,560 at the other. VBT's current at ss -40 °C is 0.58 of its value at tt -40 °C. The switches are now 40 nm with wide heads and feet, which brings that ratio to 1.76. The stage at tt is then 9.44 ps at -40 °C and 9.99 ps at 105 °C, under the plan's 10 to 12 ps, because a count of at least 1,126 at ss -40 °C with wire 2 needs a stage of at most 14.2 ps there. Runs: scratch ring decks at tt, ss and ff at both temperatures, ``signoff sim signoff/adpll.toml tdc_gain --corner ss --at wire=2`` at commit 3745d55 (1,147 at -40 °C and 1,171 at 105 °C).
+- **The ring's heads kicked VBT.** With 96-fin heads on VBT the ring's start from ``uic`` lifted VBT from 0.2571 to 0.2716 V, which recovered over about 3.8 ns, so in a 1.6 ns train a 460 ps window read 177 where it read 171 alone. The heads and feet now take VHEAD and VFOOT from a branch of their own (``tdc_ring_bias``), and VBT only drives that branch's gates. Runs: probes of scratch trains at tt, -40 °C, commit 3745d55.
+- **Node 0 regenerates (M5).** Node 0 now passes a latch of its own like node 12's, and its selection, its successor's selection, the RSEL decode and PH0 take the regenerated level. On the converter of commit 3745d55 all five seeds read their twenty windows across the counter's increment in order at tt, -40 °C, and seed 2 at 105 °C, in scratch trains (the others were not run there). Runs: scratch seed trains, commit 07c0a00 and 3745d55.
+- **Open: trains still read one LSB away from single windows (M4, attempt 1 of 3 on ``tdc_history``).** In scratch trains at tt, -40 °C on the converter of commit 3745d55, 7 of 12 windows read one LSB lower in a 1.6 ns train than alone. Clamps on DR, HR, DF and HF, driven from CLOSEDB and CLOSED and held until the window closed, moved every code up by 1 to 2 LSB and left the trains 2 LSB from single windows, so they were not kept. Long windows differ too, so part of the history is likely in the ring or its bias. A deck of one 300 ps window repeated read 98 at 1.5 ns and 97 later, while VHEAD and VFOOT, which the decks do not start at their operating points, settled by 2 to 3 mV over about 10 ns. Runs: scratch trains and single windows at tt, -40 °C.
+- **The composition read flash levels that the real readout does not have (M6).** Probes of 20 windows in a 1.6 ns train and three single windows on seed 1 at tt, -40 °C showed the close and the ring right (S fell 118.5 to 118.65 ps after FB, against 118.69 ps in the ring deck, and the nodes matched within 6 mV), and the held values still within 4 mV from 5 ps after the close to the capture, so neither the ring running on, nor the regeneration, nor the readout moved them. The flash deck's levels were wrong. Its rising levels came out at 0.019, 0.327 and 0.047 V, out of order, and in its node 12 sweep it read FL = 000 for held values of 0.07 to 0.29 V where real conversions read 011 and 111. A fixed sampler offset of -6 ps also put held values 30 to 70 mV off, because the real sampling instant moves with the held value (113.7 ps after FB at 0.11 V, 110.6 ps at 0.5 V). The composition is now built from a train of real conversions. The ring's waveform comes from the train's own 500 ps window, the sampling delay is a quadratic in the held value fitted to every node held in transition, each digitizer threshold is the DC threshold of its own devices moved into the gap that real readings leave, and the flash levels are fitted to the real FL of the selected node. Fitted on 10 windows of the probe run, it read 9 of the other 10 exactly and the tenth one LSB off with its edge 0.85 ps away. Runs: scratch probe trains, seed 1, tt, -40 °C, main's converter.
+- **Two flash levels between the same pair of readings left a zone empty.** Seed 1 read 101 at 294.02 ps, which the composition never gave. Such levels are now spread across the gap, and a bit never seen to change sits between the outermost reading and the end of the node's swing. On main's converter this moved seed 2's INL from 0.32 to 0.21 coarse steps, so the INL still depends on where these levels are placed. Run: the bench at tt, -40 °C on main's converter (``signoff sim ... tdc --at temp=-40``).
+- **A train that ended on the 2 ps grid stopped at its last point.** "Timestep too small" at 19.2 ns at ``x1.ckr`` after a 500 ps window, while the same window alone and the same deck ending at 19.2007 ns ran through. Every train now ends 0.7 ps off the grid. Run: the bench's seed trains at tt, -40 °C.
+- **The bench's replay read the worst-INL trains against windows they did not hold.** A replay of a stopped run recomputed each seed's worst-INL windows from its own table refresh and read the saved waveforms against them, so seeds 4 and 5 seemed to read 14 to 16 codes above their compositions and out of order. The saved stimuli held other windows (291 to 312 ps, not 254 to 275 ps), and the samplers closed 114 to 118 ps after FB on every seed in both trains. Those figures are not used. Runs: replay of the bench at tt, -40 °C, and a rerun of seed 5's trains with probes.
 
 Logic and its entry into ngspice
 --------------------------------
@@ -137,3 +146,4 @@ Runs named ``model`` are the model bench (``benches/model.py``) under ``signoff 
 - **The fill now uses only the zones that it crosses whole, and the worst spur at ss is -39.6 dBc.** A zone counts when it and both its neighbours were visited for more than 1/256 of the fill's total time. Entries and gain come from the counted zones alone (the gain is their number times four sweeps over their time), and the other zones keep their entries. At ss 48 zones are visited and 46 count, the two at the ends of the sweep being crossed only in part. The fill's gain is 48.34 against 48.4 fine LSB a UI, the table's residue 0.20 ps against 5.24 ps, and the converter gain error -0.10%. At tt and ff every zone counts and the fill is as before. The logic bench's new case ``fill_short_period`` (stages of 15 ps against a 182 ps period on the fill channel) read the fill's gain 5.3% high and the table 1.6 fine LSB off before the change, and within 0.01% and 0 after. The planted fault ``fill_phase_sign`` still fails six checks, ``fill_known_widths`` and ``slow_stage`` among them. Attempt 2 of 3, met. Runs: ``model`` at each corner at commits 7ac3bc6 and 6b52be4 (ss -39.6 dBc on 22 + 2^-10 at 11.7 MHz), logic bench with and without the fault.
 - **At ff the wake from -40 °C to 20 °C relocked in 4.4 µs.** The ring wakes 7.3% below the channel, and at ff a band step is only 1.4 to 1.6%. With the first oscillator the wake's band correction moved two bands, the fine code railed and the loop did not lock within 10 µs. With the reworked oscillator it moves three bands to band 29, where 5.5 GHz needs fine 255, so the loop closes at the bank's end, pulls the phase in over about 800 cycles with the fine code railed, and locks only after an in-lock band step. The wake back from 20 °C to -40 °C relocks in 2.8 µs. The wake's band correction must leave the fine code inside the bank, with room for the loop to pull in. Attempt 1 of 3. Runs: ``model`` at ff before and after the oscillator's rework, relock records from cycle 18,500.
 - **The wake's correction was cut at 256 fine codes and three band steps.** At ff the ring woke about 290 codes below the channel, so the fine target was clamped to 256 codes above the held 157, and three steps of about 64 codes left it at 218 on band 29, which needs 254. The correction now reaches 1,024 codes and seven steps. With that alone the loop closed inside the bank, but the wake back to -40 °C took 3.02 µs, because over three bands the channel band's fine step placed the code 34 codes low and the integral had to carry them at the slow pole. A wake or retune therefore takes the band that puts the fine code within half a step of 128, in one direction only. A second count at the new codes after two band steps or more was also tried and dropped, because it added about 150 cycles and a count with the ring 1% fast read the frequency 2% off. Relock is now 2.20 and 2.15 µs at ff, 2.91 and 2.19 µs at tt and 2.22 and 2.12 µs at ss (away, back). The tt figure has 0.09 µs to spare. At the close the phase error was 11.3 and 7.9, 5.1 and 12.0, 6.4 and 5.7 UI (tt, ss, ff, away and back), so the ff figure was made with a smaller pull-in than the earlier 11 UI. At tt a pull-in of 11.3 UI took 2.91 µs. In the logic bench the new case ``wake_four_bands`` (a ring 9% slow after the wake, about 550 codes away) relocks in 627 cycles where it did not relock before, and ``wake_10ui`` starts its FB at 450 ps so that it still closes about 12 UI off. Attempt 2 of 3, met. Runs: ``model`` at each corner at commits 7ac3bc6 and 6b52be4, scratch relock runs with the fits of the CI run, logic bench.
+- **At ss the model's check train stopped on its last window.** With conversions 1.6 ns apart the samplers never closed on a 422.8 ps window, and with 2.2 ns the last reading repeated the one before (94 at 390.8 and 404.8 ps), because at ss the outputs latch 1.156 ns after FB and the train read them at 1.15 ns. The model's trains at ss now run 2.2 ns apart, and every train ends 2 ns after its last FB. With that, and the composition from real conversions, ``model.composition_misses`` reads 0 at tt, ss and ff (largest edge offset 1.3 ps at ss) and ``model.empty_zones`` 0. Runs: ``model`` at ss on the converter of commit 07c0a00, and at tt, ss and ff on a scratch merge of the converter of commit 3745d55 with the model bench of commit ff12e9b and the 2 ns tail.
