@@ -61,11 +61,12 @@ Converter
 - **The starved ring was slowest at ss -40 °C, not at ss 105 °C.** With feet and 20 nm switches the stage at ss -40 °C with the wire load doubled was 2.0 to 2.3 times the stage at ff -40 °C, so the gain window could not read at least 1,126 at the one end and at most 2,560 at the other. VBT's current at ss -40 °C is 0.58 of its value at tt -40 °C. The switches are now 40 nm with wide heads and feet, which brings that ratio to 1.76. The stage at tt is then 9.44 ps at -40 °C and 9.99 ps at 105 °C, under the plan's 10 to 12 ps, because a count of at least 1,126 at ss -40 °C with wire 2 needs a stage of at most 14.2 ps there. Runs: scratch ring decks at tt, ss and ff at both temperatures, ``signoff sim signoff/adpll.toml tdc_gain --corner ss --at wire=2`` at commit 3745d55 (1,147 at -40 °C and 1,171 at 105 °C).
 - **The ring's heads kicked VBT.** With 96-fin heads on VBT the ring's start from ``uic`` lifted VBT from 0.2571 to 0.2716 V, which recovered over about 3.8 ns, so in a 1.6 ns train a 460 ps window read 177 where it read 171 alone. The heads and feet now take VHEAD and VFOOT from a branch of their own (``tdc_ring_bias``), and VBT only drives that branch's gates. Runs: probes of scratch trains at tt, -40 °C, commit 3745d55.
 - **Node 0 regenerates (M5).** Node 0 now passes a latch of its own like node 12's, and its selection, its successor's selection, the RSEL decode and PH0 take the regenerated level. On the converter of commit 3745d55 all five seeds read their twenty windows across the counter's increment in order at tt, -40 °C, and seed 2 at 105 °C, in scratch trains (the others were not run there). Runs: scratch seed trains, commit 07c0a00 and 3745d55.
-- **Open: trains still read one LSB away from single windows (M4, attempt 1 of 3 on ``tdc_history``).** In scratch trains at tt, -40 °C on the converter of commit 3745d55, 7 of 12 windows read one LSB lower in a 1.6 ns train than alone. Clamps on DR, HR, DF and HF, driven from CLOSEDB and CLOSED and held until the window closed, moved every code up by 1 to 2 LSB and left the trains 2 LSB from single windows, so they were not kept. Long windows differ too, so part of the history is likely in the ring or its bias. A deck of one 300 ps window repeated read 98 at 1.5 ns and 97 later, while VHEAD and VFOOT, which the decks do not start at their operating points, settled by 2 to 3 mV over about 10 ns. Runs: scratch trains and single windows at tt, -40 °C.
+- **Open: trains still read one LSB away from single windows (M4, attempt 1 of 3 on ``tdc_history``).** In scratch trains at tt, -40 °C on the converter of commit 3745d55, 7 of 12 windows read one LSB lower in a 1.6 ns train than alone. Clamps on DR, HR, DF and HF, driven from CLOSEDB and CLOSED and held until the window closed, moved every code up by 1 to 2 LSB and left the trains 2 LSB from single windows, so they were not kept. Long windows differ too, so part of the history is likely in the ring or its bias. A train of one 300 ps window repeated every 1.6 ns on the nominal devices read 98, 98, 98 and then 97 five times, while VBT rose from 0.2542 V at the first window to 0.2569 V at the last, against the 0.2571 V at which the deck starts it. The same train with VHEAD and VFOOT started at their operating points, and again with the supply stepped instead of ramped, read the same codes, and VBT still fell to 0.2537 V within the first 50 ps. So most of the difference between single windows (at 1.5 ns) and trains is the bias block settling from the deck's start, not the converter's memory. A likely cause is that the bias's tail nodes start at 0 V and the wide NMOS over them takes about 3 fC from VBT's 1 pF. Starting those nodes at their operating points, or starting every compared window after VBT has settled, is the next attempt. Runs: scratch trains and single windows at tt, -40 °C, and scratch trains of the repeated 300 ps window at commit 2a1377c.
 - **The composition read flash levels that the real readout does not have (M6).** Probes of 20 windows in a 1.6 ns train and three single windows on seed 1 at tt, -40 °C showed the close and the ring right (S fell 118.5 to 118.65 ps after FB, against 118.69 ps in the ring deck, and the nodes matched within 6 mV), and the held values still within 4 mV from 5 ps after the close to the capture, so neither the ring running on, nor the regeneration, nor the readout moved them. The flash deck's levels were wrong. Its rising levels came out at 0.019, 0.327 and 0.047 V, out of order, and in its node 12 sweep it read FL = 000 for held values of 0.07 to 0.29 V where real conversions read 011 and 111. A fixed sampler offset of -6 ps also put held values 30 to 70 mV off, because the real sampling instant moves with the held value (113.7 ps after FB at 0.11 V, 110.6 ps at 0.5 V). The composition is now built from a train of real conversions. The ring's waveform comes from the train's own 500 ps window, the sampling delay is a quadratic in the held value fitted to every node held in transition, each digitizer threshold is the DC threshold of its own devices moved into the gap that real readings leave, and the flash levels are fitted to the real FL of the selected node. Fitted on 10 windows of the probe run, it read 9 of the other 10 exactly and the tenth one LSB off with its edge 0.85 ps away. Runs: scratch probe trains, seed 1, tt, -40 °C, main's converter.
 - **Two flash levels between the same pair of readings left a zone empty.** Seed 1 read 101 at 294.02 ps, which the composition never gave. Such levels are now spread across the gap, and a bit never seen to change sits between the outermost reading and the end of the node's swing. On main's converter this moved seed 2's INL from 0.32 to 0.21 coarse steps, so the INL still depends on where these levels are placed. Run: the bench at tt, -40 °C on main's converter (``signoff sim ... tdc --at temp=-40``).
 - **A train that ended on the 2 ps grid stopped at its last point.** "Timestep too small" at 19.2 ns at ``x1.ckr`` after a 500 ps window, while the same window alone and the same deck ending at 19.2007 ns ran through. Every train now ends 0.7 ps off the grid. Run: the bench's seed trains at tt, -40 °C.
 - **The bench's replay read the worst-INL trains against windows they did not hold.** A replay of a stopped run recomputed each seed's worst-INL windows from its own table refresh and read the saved waveforms against them, so seeds 4 and 5 seemed to read 14 to 16 codes above their compositions and out of order. The saved stimuli held other windows (291 to 312 ps, not 254 to 275 ps), and the samplers closed 114 to 118 ps after FB on every seed in both trains. Those figures are not used. Runs: replay of the bench at tt, -40 °C, and a rerun of seed 5's trains with probes.
+- **Open: on the repaired converter one seed still reads one step back, and the composition places every second stage's first code late (attempt 2 of 3 on ``tdc_order`` and ``tdc_inl``, attempt 1 on ``tdc_composition`` and ``tdc_zone_share``).** In the clean-clone CI run of commit 6ea5035 every fine value occurred in every stage at both ends (``tdc.fl_missing`` 0 and 0), and no seed read back in node 0's stage. Seed 2 at -40 °C read 80 at 272.13 ps after 83 at 269.75 ps, with node 7 held at 0.299 V and FL = 111 latched for it, as node 0 did before it had a regenerating latch. So a node other than 0 and 12 held near its digitizer's threshold is the likely cause, and a latch on every node, or a selection that can't take a half-switched digitizer, is the next attempt. The nominal sweep read 7 of its 104 windows one LSB above the composition at each temperature, always the first code of every second stage (81, 89, 97 and so on), and seeds 1 and 2 one reading each at -40 °C, with edges up to 2.2 ps (-40 °C) and 2.3 ps (105 °C) off. The INL after the table was 0.16 to 0.32 coarse steps at -40 °C and 0.14 to 0.32 at 105 °C (seed 4 the worst at both), and before it 0.16 to 0.28 and 0.18 to 0.29, so the fill's table barely moves it. The narrowest codes were 0.036 of a stage at -40 °C and 0 at 105 °C, where the fitted flash levels of some nodes bunch inside a stage. Run: the clean-clone CI run of commit 6ea5035 (4,149 and 4,185 CPU-seconds).
 
 Logic and its entry into ngspice
 --------------------------------

@@ -32,7 +32,7 @@ Every figure below names the run that made it and says where it comes from. "Sch
 | band_high: highest frequency | at least 6.5 GHz | 7.165 GHz | ss, 105 °C | 0.67 GHz | same |
 | band_overlap: adjacent bands | at least 10% | 29.9% | ss, -40 °C | 19.9 points | same |
 | power: analog blocks at 6.5 GHz | at most 30 mW | 6.13 mW | tt | 23.9 mW | `power` at tt, commit 3e769b8 |
-| tdc_inl | at most 0.25 coarse step | 0.672 (missed) | tt, 105 °C, worst of five seeds | | `tdc` in the clean-clone CI run of commit 46efaf5, through a composition that does not yet read what the converter reads (below) |
+| tdc_inl | at most 0.25 coarse step | 0.322 (missed) | tt, 105 °C, worst of five seeds | | `tdc` in the clean-clone CI run of commit 6ea5035, through a composition from the converter's own conversions (below) |
 
 | Corner, temperature | fmin (GHz) | fmax (GHz) | Overlap (%) | Composition error at the carries (%) | Bias settling (ns) |
 |---|---|---|---|---|---|
@@ -45,62 +45,60 @@ Every figure below names the run that made it and says where it comes from. "Sch
 
 The power splits into oscillator 5.76 mW, buffer 0.11 mW, divider 0.02 mW, converter 0.10 mW and bias 0.13 mW, with CLKOUT at 6.495 GHz (BAND 53, FINE 105) and a duty cycle of 52.1%. During a conversion VBP moves by 4.5 µV, about 26 kHz of the oscillator. The tuning curves at tt are plotted in `doc/tuning_tt.png` (`make plots`, from the `bands` bench).
 
-The converter's own gates come from the `tdc_gain` bench (schematic, nominal devices, 0.15 fF of wire on every internal net) at every corner and both temperature ends, `signoff sim signoff/adpll.toml tdc_gain --corner tt,ss,ff` at commit 22b18a8:
+The converter's own gates come from the `tdc_gain` bench (schematic, nominal devices, 0.15 fF of wire on every internal net) at every corner and both temperature ends, `signoff sim signoff/adpll.toml tdc_gain --corner CORNER` at commit 3745d55, and at ss with the wire load doubled (`--at wire=2`):
 
 | Corner, temperature | Stage delay (ps) | MODE-high count of one REF period (fine LSB) | OVF | 300 ps window, REF-first and FB-first (fine LSB) | FB-first error (fine LSB) |
 |---|---|---|---|---|---|
-| tt, -40 °C | 10.11 | 1569 | 0 | 103, -103 | 0 |
-| tt, 105 °C | 10.67 | 1483 | 0 | 93, -93 | 0 |
-| ss, -40 °C | 14.58 | 1086 | 0 | 68, -68 | 0 |
-| ss, 105 °C | 14.54 | 1085 | 0 | 64, -65 | 1 |
-| ff, -40 °C | 7.46 | 2131 | 0 | 146, -145 | 1 |
-| ff, 105 °C | 8.12 | 1953 | 0 | 129, -129 | 0 |
+| tt, -40 °C | 9.44 | 1666 | 0 | 98, -98 | 0 |
+| tt, 105 °C | 9.99 | 1570 | 0 | 86, -86 | 0 |
+| ss, -40 °C | 12.66 | 1235 | 0 | 66, -66 | 0 |
+| ss, 105 °C | 12.36 | 1260 | 0 | 60, -60 | 0 |
+| ff, -40 °C | 7.69 | 2054 | 0 | 129, -129 | 0 |
+| ff, 105 °C | 8.50 | 1854 | 0 | 110, -110 | 0 |
+| ss, -40 °C, wire 2 | 13.55 | 1147 | 0 | 54, -54 | 0 |
+| ss, 105 °C, wire 2 | 13.20 | 1171 | 0 | 47, -47 | 0 |
 
-The gain window holds OVF low at every corner, ff -40 °C included, and FB-first windows read within one fine LSB of REF-first ones everywhere. In the CI run of commit b6bce52 they read 6 and 7 LSB long at ss and ff 105 °C. Two faults lay behind that. The falling stages of the flash read fine 0 throughout, and the window opened about 3 ps later from QR than from QF (`doc/failures.rst`). The wire load alone (commit 1b0d6bb) slowed the stage at tt from 10.12 to 10.68 ps at -40 °C and from 10.68 to 11.24 ps at 105 °C, and it left the ss -40 °C count at 1022, under the 1024 that the sequencer accepts. The ring's trim capacitors were cut to 0.25 fF to give the former delays back. After node 12's selection change (commit c1db2d9) the ss and ff rows at 105 °C read the same again (`tdc_gain --corner ss,ff --at temp=105`). Since the samplers' clock was matched and the ladder replaced (commit 22b18a8), the 300 ps window reads 3 to 5 fine LSB lower than before, because the samplers hold the ring sooner after the window ends and the fine levels have moved. The runs took 220 to 250 CPU-seconds a corner and temperature.
+Every ring stage is starved at its head and at its foot, both from a branch of their own on VBT (`tdc_ring_bias`), with 40 nm switches, and node 0's NAND is sized like the inverters. The slow end is ss -40 °C, where VBT's current is 0.58 of its value at tt. The gain window must still read at least 1,126 there with the wire load doubled (10% over the 1,024 that the sequencer accepts), which holds the stage at tt to 9.4 to 10.0 ps, under the plan's 10 to 12 ps. The window holds OVF low at every corner, and FB-first windows read exactly as REF-first ones. The runs took 380 to 430 CPU-seconds a corner. Node 0 now regenerates like node 12, and its selection, its successor's selection, the RSEL decode and PH0 take the regenerated level. The converter has 785 FinFETs, 27 more than before (13 feet, 4 in the ring's bias branch and 10 in node 0's latch).
 
-The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel ngspice processes. One 52-window transient on the nominal devices crosses half a ring period in quarter-stage steps for `tdc.fl_missing`, and one 20-window transient a seed, a reference period apart, crosses the counter's increment for `tdc.order_errors`. The figures below come from the clean-clone CI run of commit 3fa12f7 (schematic, wire load on every internal net, 758 FinFETs in the converter, the sampling clock and ladder of commit 22b18a8). Each temperature took about 6,900 CPU-seconds with the composition and the table refresh, and about 50 minutes of wall time beside the other benches.
+The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel ngspice processes, every train converting once every 1.6 ns at the 2 ps largest step. On the nominal devices one train of 104 windows crosses half a ring period in eighth-stage steps (`tdc.fl_missing`), and its closing 500 ps window gives the stage delays by direction. Four of its windows next to stage boundaries are read again in a 4 ns train and alone (`tdc.history_lsb`). Each of five mismatch seeds runs ten windows across the counter's increment, which also compose the seed's transfer, and after the logic's own fill and background refresh ten windows across the zones of its worst INL. The figures below come from the clean-clone CI run of commit 6ea5035 (schematic, 785 FinFETs, the converter of commit 3745d55):
 
-| Temperature | Stage delay (ps) | fl_missing (limit 0) | order_errors, seeds 1 to 5 (limit 0) | Order errors of the sweep | CPU (s) |
-|---|---|---|---|---|---|
-| -40 °C | 10.14 | 4 | 0, 1, 0, 0, 1 | 0 | 6,948 |
-| 105 °C | 10.73 | 8 | 0, 0, 0, 0, 0 | 0 | 6,910 |
+| Row | Limit | -40 °C | 105 °C |
+|---|---|---|---|
+| stage delay, rising, falling and node 0 (ps) | within 2% | 9.51, 9.53, 9.53 | 10.01, 10.07, 10.16 |
+| tdc_fl_missing | 0 | 0 | 0 |
+| tdc_order, seeds 1 to 5 | 0 | 0, 1, 0, 0, 0 (missed) | 0, 0, 0, 0, 0 |
+| tdc_history (own row) | 0 | 1 (missed) | 0 |
+| tdc_composition (own row), largest edge offset | 0 | 9 (missed), 2.20 ps | 7 (missed), 2.29 ps |
+| tdc_zone_share (own row) | at least 0.125 | 0.036 (missed) | 0 (missed) |
+| tdc_inl, worst of five seeds after the table | at most 0.25 coarse step | 0.319 (missed, seed 4) | 0.322 (missed, seed 4) |
+| CPU (s) | | 4,149 | 4,185 |
 
-With the samplers' switch halves closing together (the `tdc_sclk` cell) and the ladder's taps placed on held values, FL misses a value in 4 stages at -40 °C and 8 at 105 °C, where at commit c1db2d9 it missed one in 12 and 11. A rising stage now reads for 10.6 ps and a falling one for 9.5 ps at -40 °C, where they read for about 2.5 and 17.7 ps. The stages that still miss a value are falling ones and node 0's, which are shorter than four quarter-stage steps of the mean stage, because the ring's rising and falling delays differ and move apart with temperature (`doc/failures.rst`). At -40 °C seeds 2 and 5 each read one window lower than a shorter one, both in node 0's stage just after the counter's increment, where at commit c1db2d9 every seed read in order at both temperatures. The bench's CPU time grew by 11% at -40 °C with the 52 added devices, and a temperature still fits the bench's 60 minutes. `tdc_fl_missing` and `tdc_order` stay in `signoff/pending`.
+The ring's stages are now even. Rising, falling and node 0's stages lie within 1.5% of each other at both ends, where before the foot they read 11.17 and 9.03 ps at -40 °C, and every fine value occurs in every stage of the nominal sweep. Node 0's latch removed the steps back that seeds 2 and 5 read in node 0's stage. At -40 °C seed 2 still reads 80 at 272.13 ps after 83 at 269.75 ps, with node 7 held at 0.299 V and FL = 111 latched for it, the way node 0 was read two ways before it had its own latch, so `tdc_order` stays in `signoff/pending`.
 
-The bench also composes each seed's transfer over the lock range (120 to 480 ps). One ring deck a seed (`benches/decks/tdc_ring.sp`) runs a window from the converter's gated start past 480 ps, and one flash deck (`tdc_flash.sp`) sweeps every node of the seed's flash path in both directions for its digitizer threshold and flash levels and holds ramps with the ring deck's own closing edge for the samplers' offsets. `adpll/tdc.py` turns these into the code of any window, the 52 zone edges and the INL against the best straight line. The logic's own cold start, fill and background refresh then run in Icarus on N = 22.2 against the plant with the composed zones, and the INL is read again with the learnt table. The figures below come from `signoff sim signoff/adpll.toml tdc --corner tt --at temp=105` at commit 0819b40, on the converter before the matched sampling clock and the new ladder of commit 22b18a8 (schematic, two processes, 6,551 CPU-seconds). The composition has not yet run on the converter of commit 22b18a8. The -40 °C point has not run through signoff with the composition. A scratch run of the composition and the refresh alone at -40 °C (code of commit daf0a5b, 693 CPU-seconds) read 0.29 to 0.73 coarse steps before the table and no fine 0, and the logic did not lock on any seed's zones within 40,000 cycles.
-
-On the current converter, in the same CI run, the composition predicted 3 to 6 of each seed's 20 real readings exactly at -40 °C (worst 2 to 5 fine LSB) and 4 to 12 at 105 °C (worst 1 to 3). Its INL before the table was 0.39 to 0.73 coarse steps at -40 °C and 0.33 to 0.72 at 105 °C, and `zone_min_share` was 0 on every seed at both temperatures. The logic's cold start locked on the composed zones of seeds 3 and 4 at -40 °C (INL after the table 2.19 and 0.44 coarse steps) and of seed 4 at 105 °C (1.50), and not on the others within 40,000 cycles, so the bench printed no `inl_coarse`. The table below is from the converter before commit 22b18a8.
-
-| Seed | Real readings predicted exactly (of 20) | Worst difference (fine LSB) | INL before the table (coarse steps) | INL after 60,000 cycles (limit 0.25) | Table change from 40,000 cycles (fine LSB) | zone_min_share (at least 0.125) |
-|---|---|---|---|---|---|---|
-| 1 | 9 | 4 | 0.42 | 0.43 | 0.375 | 0 |
-| 2 | 9 | 2 | 0.29 | 0.46 | 1.375 | 0 |
-| 3 | 8 | 2 | 0.38 | 0.57 | 1.25 | 0 |
-| 4 | 10 | 2 | 0.36 | 1.47 | 2.5 | 0 |
-| 5 | 5 | 2 | 0.33 | 0.28 | 0 | 0 |
-
-The composed transfer never reads fine 0, as the real sweep does not, so some zones are empty. On those zones the fill before commit c2239e1 left most entries at zero and the sign-sign refresh did not settle. The rewritten fill takes an empty zone as a zone of zero width, and in the clean-clone CI run of commit 46efaf5 the logic locked on every seed's composed zones at both temperatures. The INL after the table was 0.31 to 0.58 coarse steps at -40 °C and 0.20 to 0.67 at 105 °C, against 0.33 to 0.73 before it, so `tdc_inl` is printed and missed. The composition also misses real readings by up to a stage near stage boundaries, and the samplers' offsets (-4.9 to -6.3 ps in both directions) do not explain that (`doc/failures.rst`). `tdc_inl`, `tdc_zone_share` and `tdc_fl_missing` stay in `signoff/pending`.
+The composition is built from what the converter holds after its own close. Probes of real conversions showed the ring, the close and the held values as the old composition took them, but the flash deck's DC levels out of order and the sampling instant moving with the held value (`doc/failures.rst`). Each seed's composition now takes the ring's waveform from its train's own 500 ps window, a sampling delay fitted to every node held in transition, each digitizer's own threshold and flash levels fitted to the real FL. It reads every seed reading but two, and the nominal sweep's other 97 readings at each temperature, as the converter does. Those 7 are the first code of every second stage, which the composition places about an eighth of a stage late. The INL before the table is 0.16 to 0.28 coarse steps at -40 °C and 0.18 to 0.29 at 105 °C, and after the table 0.16 to 0.32 and 0.14 to 0.32, against 0.58 and 0.67 through the old composition (clean-clone CI run of commit 46efaf5). The table does not remove what remains, because some seeds' fitted flash levels bunch inside a stage and leave narrow codes (`tdc_zone_share`). The history at -40 °C is one LSB in the 4 ns train, and a window repeated every 1.6 ns reads one LSB lower after VBT has settled by 2.7 mV from the deck's start, so part of it is the bench's own start. The two temperatures take about 140 CPU-minutes against the 120 planned, 4,149 and 4,185 CPU-seconds. `make tdc-sweep` runs 104 windows on every seed at both ends, about 8,300 CPU-seconds a temperature, and has not run yet.
 
 ### Loop dynamics, jitter, spurs and drift (model)
 
 | Row | Limit | tt | ss | ff | Margin (worst corner) |
 |---|---|---|---|---|---|
-| bandwidth | 3.5 to 7 MHz | 5.704 | 5.861 | 5.744 | 1.14 MHz (ss) |
-| peaking | at most 2 dB | 0.732 | 0.721 | 0.729 | 1.27 dB (tt) |
-| jitter (tt), estimate | at most 5 ps | 1.654 ps | | | 3.35 ps |
-| spur | at most -30 dBc | -35.71 | -31.03 | -42.37 | 1.03 dB (ss) |
-| relock | at most 3 µs | 2.68 | 2.18 | 1.78 | 0.32 µs (tt) |
-| ramp_phase (tt) | at most 25 ps | 27.76 ps (missed) | | | |
+| bandwidth | 3.5 to 7 MHz | 5.692 | 5.863 | 5.746 | 1.14 MHz (ss) |
+| peaking | at most 2 dB | 0.733 | 0.721 | 0.729 | 1.27 dB (tt) |
+| jitter (tt), estimate | at most 5 ps | 1.569 ps | | | 3.43 ps |
+| spur | at most -30 dBc | -38.87 | -37.00 | -40.13 | 7.00 dB (ss) |
+| relock | at most 3 µs | 2.708 | 2.248 | 1.556 | 0.29 µs (tt) |
+| ramp_phase (tt) | at most 25 ps | 27.31 ps (missed) | | | |
 | ramp_lol (tt) | 0 | 0 | | | |
-| loop_gain | 0.9 to 1.1 | 1.012 | 1.033 | 1.017 | 0.067 (ss) |
+| loop_gain | 0.9 to 1.1 | 1.010 | 1.033 | 1.017 | 0.067 (ss) |
+| model_empty_zones (own row) | 0 | 0 | 0 | 0 | |
+| model_composition_misses (own row) | 0 | 0 (0.51 ps) | 0 (1.32 ps) | 0 (0.58 ps) | |
 
-Every figure is from the model, `signoff sim signoff/adpll.toml model --corner CORNER` at commit 90cace0, on the converter of commit 22b18a8 composed at each corner. The bench took 1,092, 544 and 577 CPU-seconds at tt, ss and ff.
+Every figure is from the model, in the clean-clone CI run of commit 6ea5035, on the converter of commit 3745d55 composed at each corner. The bench took 1,508, 1,225 and 1,027 CPU-seconds at tt, ss and ff.
 
-The composed converter is coarse at tt and ss. At tt 12 of its 52 zones are never read and its INL before the table is 3.0 fine LSB, and at ss it reads two codes a stage (29 zones empty, 2.3 LSB), with half its ring period longer than the oscillator's period on the fill channel. The fill cuts each sweep at the first-stage carry and reads it in the unwrapped code, takes a code that never occurs inside a sweep as a zone of zero width, and takes the gain as the least-squares slope of the code against the loop-corrected time, checked against the gain window. On these zones the cold start asserts LOCK at every corner, and the rows that the clean-clone CI run of commit 41f1d82 had met are met again. The background table learns only on a channel within 2^-6 of an integer, from error signs summed over whole sweeps of the MASH's first stage, and a zone steps only where three of its readings in four share a sign. With a looser band the table followed the loop's own response to the ss converter's 7.5 ps zones and the spur there read -29.5 dBc. The spur at ss keeps only 1.0 dB, because no table removes the quantization of zones that wide (`doc/failures.rst`).
+The model composes the nominal converter at its corner from the converter's own conversions: a train of sixteen windows in eighth stages across the counter's increment and a 500 ps window that records the ring give the sampling delays, the digitizer thresholds and the flash levels (`doc/model.rst`). A second train of twenty windows over the lock range, 4.37 zones apart, reads every window as the composition does, or within an eighth of a stage of it (the largest such offset is in brackets above), and every zone is read at every corner. With rising and falling stages even, the widest zone is 4.3 ps at tt (stage 9.55 ps) and 6.6 ps at ss (stage 12.35 ps), and the INL before the table is 0.73, 0.95 and 0.48 fine LSB at tt, ss and ff. On these zones the spur at ss improves from -31.0 to -37.0 dBc. The fill cuts each sweep at the first-stage carry and reads it in the unwrapped code, takes a code that never occurs inside a sweep as a zone of zero width, and takes the gain as the least-squares slope of the code against the loop-corrected time, checked against the gain window. The background table learns only on a channel within 2^-6 of an integer, from error signs summed over whole sweeps of the MASH's first stage, and a zone steps only where three of its readings in four share a sign.
 
-Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated. The plant takes the divider delay measured at the corner (22.7 ps at tt). The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter. At tt the bias gives 1.21 ps (VBP's noise through the head into TOP), the fine-code quantization 0.86 ps, the converter's quantization on its composed zones 0.56 ps, the ring stages 0.42 ps, the head 0.11 ps, the table residue 0.11 ps, the foot 0.08 ps, the buffer 0.02 ps and the MASH residue after cancellation 0.016 ps. Each oscillator source has its own kicks and `.noise` run (`doc/model.rst`), and the oscillator reads -86.3 dBc/Hz at 1 MHz free running. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
+Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated. The plant takes the divider delay measured at the corner (22.7 ps at tt). The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter. At tt the bias gives 1.21 ps (VBP's noise through the head into TOP), the fine-code quantization 0.86 ps, the ring stages 0.42 ps, the converter's quantization on its composed zones 0.22 ps, the head 0.11 ps, the foot 0.08 ps, the table residue 0.03 ps, the buffer 0.02 ps and the MASH residue after cancellation 0.004 ps. Each oscillator source has its own kicks and `.noise` run (`doc/model.rst`), and the oscillator reads -86.3 dBc/Hz at 1 MHz free running. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
 
-The ramp is missed after three attempts, at 27.76 ps. In lock the logic measures one REF period with the converter every 256 cycles and scales the phase target with it, so the lock point holds in time while the converter's stage grows by about 600 ppm a degree, and the learnt band steps are corrected for the fine bank's bend. The worst excursion is at the step from band 47 to 48, whose step shrinks with temperature faster than the step that sets the shared trim (`doc/failures.rst`).
+The ramp is missed after three attempts, at 27.31 ps. In lock the logic measures one REF period with the converter every 256 cycles and scales the phase target with it, so the lock point holds in time while the converter's stage grows by about 600 ppm a degree, and the learnt band steps are corrected for the fine bank's bend. The worst excursion is at the step from band 47 to 48, whose step shrinks with temperature faster than the step that sets the shared trim (`doc/failures.rst`).
 
 ### Logic (RTL)
 
@@ -136,7 +134,7 @@ The loop bench at tt runs every block as transistors with the logic in the loop:
 
 The run took 8,693 CPU-seconds, 4,305 of them the sweep of 82 single conversions that the bench then ran for the agreement, with 1,162 FinFETs in its blocks and 100 in kit cells. That is too long to share CI's 75 minutes, so CI runs the same bench for 14 cycles after release (`loop_cycles` in `signoff/adpll.toml`), which gives the count, the sign, the hold and the saturated readings, and `make sim` runs all 45. `lock_typical`, `loop_held_error` and `agreement` need 25 or 32 cycles, so they stay in `signoff/pending`. The loop read +36.4 ps on its first window, where the plan put FB 63.4 ps after the 300 ps target, because the converter reads the 300 ps window 32.4 ps short at tt.
 
-The converter has changed since that run (commit 22b18a8, 758 FinFETs, 1,202 in the loop's blocks). In the clean-clone CI run of commit 3fa12f7 the 14-cycle run on it read count 0, sign 1, an open-loop error of -0.181 fine codes and no saturated reading, in 1,803 CPU-seconds. No settling run has been made on that converter yet.
+The converter has changed since that run (commit 3745d55, 785 FinFETs, 1,229 in the loop's blocks). In the clean-clone CI run of commit 6ea5035 the 14-cycle run on it read count 0, sign 1, an open-loop error of -0.181 fine codes and no saturated reading, in 1,219 CPU-seconds. No settling run has been made on that converter yet.
 
 The first of the last two halves held +2.12 fine LSB, so `loop_held_error` misses. The model, started the same way, gives +1.94 through the run's own swept transfer and +1.56 with an ideal converter. The first half still carries the slow pole's share of the step and of the preset's -0.18 codes, and the converter's staircase transfer (each stage's code jumps by 4 to 7 LSB and then creeps, `tdc_fl_missing`) adds the rest (`doc/failures.rst`). The settling run at commit 01061df, on the converter before its wire load and flash repairs, gave 3.19 ps and +1.75 and +0.06 fine LSB.
 
@@ -144,22 +142,22 @@ The agreement comes from the run's own sweep, which converts each window that th
 
 ### Planted faults
 
-Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All three were caught in the clean-clone CI run of commit 46efaf5, as in the run of commit 41f1d82. `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` at all six corner and temperature points, down to -650% at ss -40 °C. `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed 18 checks of `logic_bench`. `fine_msb_double` (the fine bank's top bit at twice its width) moved the model's bandwidth to 2.27, 37.0 and 2.46 MHz at tt, ss and ff, outside 3.5 to 7 MHz at every corner. It is judged again because bandwidth is met at every corner without it.
+Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All three were caught in the clean-clone CI run of commit 6ea5035, as in the runs of commits 46efaf5 and 41f1d82. `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` at all six corner and temperature points, down to -650% at ss -40 °C. `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed 18 checks of `logic_bench`. `fine_msb_double` (the fine bank's top bit at twice its width) moved the model's bandwidth to 2.27, 2.84 and 2.44 MHz at tt, ss and ff, outside 3.5 to 7 MHz at every corner. It is judged again because bandwidth is met at every corner without it.
 
 ### CPU time of each bench
 
 | Bench | Runs in CI | CPU a run | Source |
 |---|---|---|---|
-| `loop` | tt for 14 cycles (ss and ff print a note) | 1,990 s for CI's 14-cycle run (CI run of 46efaf5); 8,693 s for the 45-cycle settling run at commit 9f5c3bc (4,305 s of it the 82 single windows of its converter sweep), and 2,435 s for the two 2.4 ns conversion trains that were tried in place of that sweep and rejected | CI run of 3fa12f7, settling and agreement runs above |
-| `bands` | 3 corners × 2 temperatures | 155 to 223 s | CI run of 46efaf5 |
-| `power` | tt | 727 s | same |
-| `tdc_gain` | 3 corners × 2 temperatures | 249 to 270 s | same |
-| `tdc` | tt × 2 temperatures | 7,358 and 7,332 s a temperature with the composition and the table refresh, about 60 minutes of wall time in CI | same |
-| `model` | 3 corners | 1,255 s (tt), 634 s (ss), 717 s (ff), about 30 minutes of wall time at tt beside the converter bench | same |
-| `logic` | one | 1,446 s on four processes | same |
+| `loop` | tt for 14 cycles (ss and ff print a note) | 1,219 s for CI's 14-cycle run (CI run of 6ea5035); 8,693 s for the 45-cycle settling run at commit 9f5c3bc (4,305 s of it the 82 single windows of its converter sweep), and 2,435 s for the two 2.4 ns conversion trains that were tried in place of that sweep and rejected | CI run of 6ea5035, settling and agreement runs above |
+| `bands` | 3 corners × 2 temperatures | 140 to 162 s | CI run of 6ea5035 |
+| `power` | tt | 397 s | same |
+| `tdc_gain` | 3 corners × 2 temperatures | 151 to 178 s | same |
+| `tdc` | tt × 2 temperatures | 4,149 and 4,185 s a temperature with the compositions and the table refresh, against 60 minutes a temperature planned | same |
+| `model` | 3 corners | 1,508 s (tt), 1,225 s (ss), 1,027 s (ff), each with its converter composition and its twenty checked windows | same |
+| `logic` | one | 988 s on four processes | same |
 | `reset` | one | under 1 s | same |
 
-The clean-clone CI run of commit 46efaf5 took 4,833 s (81 minutes) on 8 cores with an empty HOME, and ended with `SIGNOFF OPEN`. The specification's rows took 3,371 s, most of it the converter bench, and the planted faults 1,186 s after them, most of that the model bench at tt with `fine_msb_double`. Its 17 failing items are exactly the 17 rows with a colon in `signoff/pending`. The run is inside the 95 minutes that CI may take and over the 75 it aims at.
+The clean-clone CI run of commit 6ea5035 took 4,348 s (72 minutes) on 8 cores with an empty HOME. The specification's rows took 2,716 s, most of it the converter bench, and the planted faults 1,365 s after them, most of that the model bench at tt with `fine_msb_double`. It ended with `SIGNOFF FAIL`, because one of its 19 failing items, `tdc_order`, was not in `signoff/pending`: seed 2 at -40 °C read one step back in a stage that node 0's latch does not reach (above). The row is now listed with that figure, so the 19 failing items are exactly the 19 rows with a colon in `signoff/pending`, and the run has not been repeated with that list. The run is inside the 95 minutes that CI may take and the 75 it aims at.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
