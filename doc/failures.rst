@@ -66,7 +66,7 @@ Converter
 - **Two flash levels between the same pair of readings left a zone empty.** Seed 1 read 101 at 294.02 ps, which the composition never gave. Such levels are now spread across the gap, and a bit never seen to change sits between the outermost reading and the end of the node's swing. On main's converter this moved seed 2's INL from 0.32 to 0.21 coarse steps, so the INL still depends on where these levels are placed. Run: the bench at tt, -40 °C on main's converter (``signoff sim ... tdc --at temp=-40``).
 - **A train that ended on the 2 ps grid stopped at its last point.** "Timestep too small" at 19.2 ns at ``x1.ckr`` after a 500 ps window, while the same window alone and the same deck ending at 19.2007 ns ran through. Every train now ends 0.7 ps off the grid. Run: the bench's seed trains at tt, -40 °C.
 - **The bench's replay read the worst-INL trains against windows they did not hold.** A replay of a stopped run recomputed each seed's worst-INL windows from its own table refresh and read the saved waveforms against them, so seeds 4 and 5 seemed to read 14 to 16 codes above their compositions and out of order. The saved stimuli held other windows (291 to 312 ps, not 254 to 275 ps), and the samplers closed 114 to 118 ps after FB on every seed in both trains. Those figures are not used. Runs: replay of the bench at tt, -40 °C, and a rerun of seed 5's trains with probes.
-- **Open: on the repaired converter one seed still reads one step back, and the composition places every second stage's first code late (attempt 2 of 3 on ``tdc_order`` and ``tdc_inl``, attempt 1 on ``tdc_composition`` and ``tdc_zone_share``).** In the clean-clone CI run of commit 6ea5035 every fine value occurred in every stage at both ends (``tdc.fl_missing`` 0 and 0), and no seed read back in node 0's stage. Seed 2 at -40 °C read 80 at 272.13 ps after 83 at 269.75 ps, with node 7 held at 0.299 V and FL = 111 latched for it, as node 0 did before it had a regenerating latch. So a node other than 0 and 12 held near its digitizer's threshold is the likely cause, and a latch on every node, or a selection that can't take a half-switched digitizer, is the next attempt. The nominal sweep read 7 of its 104 windows one LSB above the composition at each temperature, always the first code of every second stage (81, 89, 97 and so on), and seeds 1 and 2 one reading each at -40 °C, with edges up to 2.2 ps (-40 °C) and 2.3 ps (105 °C) off. The INL after the table was 0.16 to 0.32 coarse steps at -40 °C and 0.14 to 0.32 at 105 °C (seed 4 the worst at both), and before it 0.16 to 0.28 and 0.18 to 0.29, so the fill's table barely moves it. The narrowest codes were 0.036 of a stage at -40 °C and 0 at 105 °C, where the fitted flash levels of some nodes bunch inside a stage. Run: the clean-clone CI run of commit 6ea5035 (4,149 and 4,185 CPU-seconds).
+- **Open: on the repaired converter one seed still reads one step back, and the composition places every second stage's first code late (attempt 2 of 3 on ``tdc_order`` and ``tdc_inl``, attempt 1 on ``tdc_composition`` and ``tdc_zone_share``).** In the clean-clone CI run of commit 6ea5035 every fine value occurred in every stage at both ends (``tdc.fl_missing`` 0 and 0), and no seed read back in node 0's stage. Seed 2 at -40 °C read 80 at 272.13 ps after 83 at 269.75 ps, with node 7 held at 0.299 V and FL = 111 latched for it, as node 0 did before it had a regenerating latch. A rerun of that conversion with probes showed node 7 held at 0.300 V, DB7 drifting from 0.06 to 0.35 V and DBB7 from 0.70 to 0.31 V during the readout, and RSEL rising to 0.70 V before the capture, so the rising comparators set FL = 111 for a falling node. It is node 0's fault at node 7. Every digitizer must regenerate once the samplers hold, for example by closing each DB and DBB pair into a latch after the hold as node 0's and node 12's are, and the devices that costs must come out of the loop's budget. The nominal sweep read 7 of its 104 windows one LSB above the composition at each temperature, always the first code of every second stage (81, 89, 97 and so on), and seeds 1 and 2 one reading each at -40 °C, with edges up to 2.2 ps (-40 °C) and 2.3 ps (105 °C) off. The INL after the table was 0.16 to 0.32 coarse steps at -40 °C and 0.14 to 0.32 at 105 °C (seed 4 the worst at both), and before it 0.16 to 0.28 and 0.18 to 0.29, so the fill's table barely moves it. The narrowest codes were 0.036 of a stage at -40 °C and 0 at 105 °C, where the fitted flash levels of some nodes bunch inside a stage. Runs: the clean-clone CI run of commit 6ea5035 (4,149 and 4,185 CPU-seconds), and seed 2's worst-INL train from that run rerun to its fifth window with probes.
 
 Logic and its entry into ngspice
 --------------------------------

@@ -73,7 +73,7 @@ The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel n
 | tdc_inl, worst of five seeds after the table | at most 0.25 coarse step | 0.319 (missed, seed 4) | 0.322 (missed, seed 4) |
 | CPU (s) | | 4,149 | 4,185 |
 
-The ring's stages are now even. Rising, falling and node 0's stages lie within 1.5% of each other at both ends, where before the foot they read 11.17 and 9.03 ps at -40 °C, and every fine value occurs in every stage of the nominal sweep. Node 0's latch removed the steps back that seeds 2 and 5 read in node 0's stage. At -40 °C seed 2 still reads 80 at 272.13 ps after 83 at 269.75 ps, with node 7 held at 0.299 V and FL = 111 latched for it, the way node 0 was read two ways before it had its own latch, so `tdc_order` stays in `signoff/pending`.
+The ring's stages are now even. Rising, falling and node 0's stages lie within 1.5% of each other at both ends, where before the foot they read 11.17 and 9.03 ps at -40 °C, and every fine value occurs in every stage of the nominal sweep. Node 0's latch removed the steps back that seeds 2 and 5 read in node 0's stage. At -40 °C seed 2 still reads 80 at 272.13 ps after 83 at 269.75 ps, with node 7 held at its digitizer's threshold (0.300 V) and FL = 111 latched for it, the way node 0 was read two ways before it had its own latch. Every digitizer must regenerate once the samplers hold, so `tdc_order` stays in `signoff/pending`.
 
 The composition is built from what the converter holds after its own close. Probes of real conversions showed the ring, the close and the held values as the old composition took them, but the flash deck's DC levels out of order and the sampling instant moving with the held value (`doc/failures.rst`). Each seed's composition now takes the ring's waveform from its train's own 500 ps window, a sampling delay fitted to every node held in transition, each digitizer's own threshold and flash levels fitted to the real FL. It reads every seed reading but two, and the nominal sweep's other 97 readings at each temperature, as the converter does. Those 7 are the first code of every second stage, which the composition places about an eighth of a stage late. The INL before the table is 0.16 to 0.28 coarse steps at -40 °C and 0.18 to 0.29 at 105 °C, and after the table 0.16 to 0.32 and 0.14 to 0.32, against 0.58 and 0.67 through the old composition (clean-clone CI run of commit 46efaf5). The fill's table barely moves the INL, and on seed 4 it rises from 0.28 to 0.32 at -40 °C, so the fill on these zones is the next thing to read. Some seeds' fitted flash levels also bunch inside a stage and leave narrow codes (`tdc_zone_share`). The history at -40 °C is one LSB in the 4 ns train, and a window repeated every 1.6 ns reads one LSB lower after VBT has settled by 2.7 mV from the deck's start, so part of it is the bench's own start. The two temperatures take about 140 CPU-minutes against the 120 planned, 4,149 and 4,185 CPU-seconds. `make tdc-sweep` runs 104 windows on every seed at both ends, about 8,300 CPU-seconds a temperature, and has not run yet.
 
