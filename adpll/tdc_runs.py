@@ -2,7 +2,7 @@ import math
 from pathlib import Path
 
 from adpll import measure, tdc
-from adpll.ngspice import BenchError, deck_from, run_deck
+from adpll.ngspice import ROOT, BenchError, deck_from, figure, run_deck
 
 OUTPUTS = (["sign", "ovf"] + [f"cnt{k}" for k in range(5)] + [f"ph{k}" for k in range(13)]
            + [f"fl{k}" for k in range(3)])
@@ -29,6 +29,26 @@ def flat_converter(run, netlist_text, seed, vt_sigma, name):
     flat, count = tdc.flatten(netlist_text, "tdc", seed, vt_sigma)
     (Path(run) / name).write_text(flat)
     return name, count
+
+
+# BIAS AND INCREMENT
+
+def converter_bias(run):
+    """VBT at the bias block's operating point, in V."""
+    values = run_deck(run, (ROOT / "benches" / "decks" / "tdc_bias.sp").read_text(), "tdc_bias")
+    return figure(values, "vbt_v", "tdc_bias.sp")
+
+
+def counter_increment(run, vbt, label, stage_ps=None):
+    """Stage delay and the window at which the counter increments, in ps, from one 300 ps conversion.
+
+    The increment is placed with stage_ps where given, else with the conversion's own stage delay.
+    """
+    values = run_deck(run, deck_from("tdc_window.sp", {"window_ps": 300, "vbt_start": f"{vbt:.4f}"}), label)
+    stage = figure(values, "stage_ps", "tdc_window.sp")
+    word = {key: int(figure(values, key, "tdc_window.sp")) for key in ("sign", "ovf", "cnt", "ph", "fl")}
+    code, _ = tdc.decode(**word)
+    return stage, 300 + (104 - code) * (stage if stage_ps is None else stage_ps) / 4
 
 
 # STIMULUS

@@ -112,11 +112,6 @@ def converter_stage_s(run, temp_c):
     return figure(values, "stage_ps", "tdc_window.sp") * 1e-12
 
 
-def converter_bias(run):
-    values = run_deck(run, (ROOT / "benches" / "decks" / "tdc_bias.sp").read_text(), "tdc_bias")
-    return figure(values, "vbt_v", "tdc_bias.sp")
-
-
 def conversion_period_ns():
     return CONVERSION_PERIOD_NS.get(os.environ.get("SIGNOFF_CORNER", ""), 1.6)
 
@@ -130,7 +125,7 @@ def composed_zones(run, vdd, vbt, stage_s):
     netlist = (run / "cells.sp").read_text() + "\n" + (ROOT / "spice" / "tdc.sp").read_text()
     converter, _ = tdc_runs.flat_converter(run, netlist, 0, 0.0, "tdc_flat_nominal.sp")
     stage_ps = stage_s * 1e12
-    increment_ps = converter_increment_ps(run, vbt, stage_ps)
+    _, increment_ps = tdc_runs.counter_increment(run, vbt, "tdc_increment", stage_ps)
     windows = [increment_ps - stage_ps + k * stage_ps / 8 for k in range(CALIBRATION_WINDOWS)]
     composition, _, _ = tdc_runs.compose(run, "tdc_compose", converter, vbt, vdd, windows, conversion_period_ns())
     first, starts = tdc_runs.transfer_of(composition, COMPOSED_FROM_PS, COMPOSED_TO_PS)
@@ -140,14 +135,6 @@ def composed_zones(run, vdd, vbt, stage_s):
     record = {"close_s": composition.close, "first_code": first, "starts_s": list(starts),
               "inl_lsb": tdc.inl(first, starts), "calibration_windows_ps": windows, "empty_zones": empty}
     return edges, stage, record, composition, converter
-
-
-def converter_increment_ps(run, vbt, stage_ps):
-    """Window at which the counter increments, from one 300 ps conversion."""
-    values = run_deck(run, deck_from("tdc_window.sp", {"window_ps": 300, "vbt_start": f"{vbt:.4f}"}), "tdc_increment")
-    word = {key: int(figure(values, key, "tdc_window.sp")) for key in ("sign", "ovf", "cnt", "ph", "fl")}
-    code, _ = tdc.decode(**word)
-    return 300 + (104 - code) * stage_ps / 4
 
 
 def check_windows(stage_ps):
@@ -349,7 +336,7 @@ def main():
     # The converter's composition and its check run beside the oscillator's fits and the scenarios.
     pool = ThreadPoolExecutor(1)
     fitted = pool.submit(fit_oscillator, run, vdd, corner_temp)
-    vbt = converter_bias(run)
+    vbt = tdc_runs.converter_bias(run)
     stage_s = converter_stage_s(run, corner_temp)
     far_temp = max(FIT_TEMPS_C, key=lambda temp: abs(temp - corner_temp))
     stage_far_s = converter_stage_s(run, far_temp)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from adpll import measure, tdc, tdc_runs  # noqa: E402
 from adpll.model import plant  # noqa: E402
 from adpll.model.harness import run_scenario  # noqa: E402
-from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare, run_deck  # noqa: E402
+from adpll.ngspice import BenchError, cpu_seconds, prepare  # noqa: E402
 
 SEEDS = (1, 2, 3, 4, 5)
 FULL = os.environ.get("TDC_SWEEP") == "full"   # make tdc-sweep: the 104-window sweep on every seed as well
@@ -130,15 +130,10 @@ def main():
     sigma = float(os.environ["SIGNOFF_VT_SIGMA"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
-    values = run_deck(run, (ROOT / "benches" / "decks" / "tdc_bias.sp").read_text(), "tdc_bias")
-    vbt = figure(values, "vbt_v", "tdc_bias.sp")
+    vbt = tdc_runs.converter_bias(run)
 
     # WHERE THE COUNTER INCREMENTS
-    values = run_deck(run, deck_from("tdc_window.sp", {"window_ps": 300, "vbt_start": f"{vbt:.4f}"}), "tdc_window")
-    stage = figure(values, "stage_ps", "tdc_window.sp")
-    word = {key: int(figure(values, key, "tdc_window.sp")) for key in ("sign", "ovf", "cnt", "ph", "fl")}
-    code, _ = tdc.decode(**word)
-    increment_ps = 300 + (104 - code) * stage / 4
+    stage, increment_ps = tdc_runs.counter_increment(run, vbt, "tdc_window")
     print(f"stage_ps = {stage:.3f}")
 
     # JOBS
