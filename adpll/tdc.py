@@ -372,6 +372,30 @@ def sampling_delay(fit, held):
     return c0 + c1 * x + c2 * x * x
 
 
+def held_value(times, volts, window, fit, tolerance=1e-6):
+    """Value v that a node holds when sampled at window + sampling_delay(fit, v), in V.
+
+    The value is bisected between the lowest and highest value that the node passes over the delay's range.
+    Plain iteration of v = V(window + delay(v)) is not used. Near the top of a falling edge the fitted delay
+    grows by about 20 ps/V where the node falls by 50 mV/ps or more, and the iteration then swings between two
+    values about 70 mV apart instead of settling.
+    """
+    c0, c1, c2, low, high = fit
+    candidates = [low, high] + ([-c1 / (2 * c2)] if c2 and low < -c1 / (2 * c2) < high else [])
+    delays = [sampling_delay(fit, value) for value in candidates]
+    earliest, latest = window + min(delays), window + max(delays)
+    inside = volts[bisect.bisect_right(times, earliest):bisect.bisect_left(times, latest)]
+    passed = [_value(times, volts, earliest), _value(times, volts, latest), *inside]
+    below, above = min(passed), max(passed)
+    while above - below > tolerance:
+        middle = (below + above) / 2
+        if _value(times, volts, window + sampling_delay(fit, middle)) > middle:
+            below = middle
+        else:
+            above = middle
+    return (below + above) / 2
+
+
 def fit_levels(selections, threshold, vdd):
     """Flash levels of each direction, as {rising: [level of FL bit 0, 1, 2]}, from (rising, held, fl) of
     real conversions.
@@ -479,11 +503,7 @@ class HeldComposition:
         for times, volts in self.nodes:
             at = window + sampling_delay(self.delays[True], 0.0)
             rising = _value(times, volts, at + 1e-13) >= _value(times, volts, at - 1e-13)
-            fit = self.delays[rising]
-            value = _value(times, volts, window + sampling_delay(fit, (fit[3] + fit[4]) / 2))
-            for _ in range(4):
-                value = _value(times, volts, window + sampling_delay(fit, value))
-            values.append(value)
+            values.append(held_value(times, volts, window, self.delays[rising]))
         return values
 
     def word(self, window):

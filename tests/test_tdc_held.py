@@ -150,6 +150,60 @@ def test_sampling_delay_that_follows_the_held_value_is_fitted():
         assert tdc.sampling_delay(fits[rising], 0.8 * VDD) == pytest.approx(8.2e-12, abs=0.1e-12)
 
 
+def steep_fit(slope):
+    """Sampling delay of 10 ps at mid-supply that moves by slope in s/V with the held value."""
+    return (10e-12 - slope * VDD / 2, slope, 0.0, 0.0, VDD)
+
+
+def linear_held(crossing, window, slope, rising):
+    """Held value on a linear edge through VDD/2 at crossing, sampled 10 ps + slope * (v - VDD/2) after window."""
+    edge = (1 if rising else -1) * VDD / (2 * STAGE)
+    return VDD / 2 + edge * (window + 10e-12 - crossing) / (1 - edge * slope)
+
+
+def test_held_value_solves_a_delay_that_moves_faster_than_the_edge():
+    nodes, crossings = ring([STAGE] * 13)
+    # Node 2 falls at 35 mV/ps, so a delay of 60 ps/V moves the sample twice as far as the edge.
+    times, volts = nodes[2]
+    fit = steep_fit(60e-12)
+    for offset in (-4e-12, -1e-12, 2e-12):
+        window = crossings[2] - 10e-12 + offset
+        value = tdc.held_value(times, volts, window, fit)
+        assert value == pytest.approx(linear_held(crossings[2], window, 60e-12, False), abs=1e-5)
+        assert tdc._value(times, volts, window + tdc.sampling_delay(fit, value)) == pytest.approx(value, abs=1e-5)
+
+    # plain iteration swings between two values here
+    window = crossings[2] - 11e-12
+    value = tdc._value(times, volts, window + 10e-12)
+    swing = []
+    for _ in range(40):
+        value = tdc._value(times, volts, window + tdc.sampling_delay(fit, value))
+        swing.append(value)
+    assert abs(swing[-1] - swing[-2]) > 0.1
+    assert tdc.held_value(times, volts, window, fit) == pytest.approx(linear_held(crossings[2], window, 60e-12, False),
+                                                                       abs=1e-5)
+    composition = tdc.HeldComposition(nodes, {True: constant(10e-12), False: fit}, [VDD / 2] * 13, LEVELS)
+    assert composition.held(window)[2] == pytest.approx(linear_held(crossings[2], window, 60e-12, False), abs=1e-5)
+
+
+def test_held_value_follows_a_rising_and_a_falling_edge():
+    nodes, crossings = ring([STAGE] * 13)
+    fit = steep_fit(-20e-12)
+    for k, rising in ((1, True), (2, False)):
+        times, volts = nodes[k]
+        for offset in (-3e-12, 0.0, 3e-12):
+            window = crossings[k] - 10e-12 + offset
+            value = tdc.held_value(times, volts, window, fit)
+            assert value == pytest.approx(linear_held(crossings[k], window, -20e-12, rising), abs=1e-5)
+        assert (tdc.held_value(times, volts, window, fit) > VDD / 2) == rising
+
+
+def test_held_value_outside_the_ring_fails():
+    nodes, _ = ring([STAGE] * 13)
+    with pytest.raises(tdc.ConverterError):
+        tdc.held_value(*nodes[3], 5e-9, steep_fit(60e-12))
+
+
 def test_sampling_without_a_node_in_transition_fails():
     nodes, _ = ring([STAGE] * 13)
     samples = [(200e-12, k, 0.0 if k % 2 else VDD) for k in range(13)]
