@@ -575,6 +575,23 @@ def inl_residuals(first, starts, table=None):
     return [(x, code, y - mean_y - slope * (x - mean_x)) for x, code, y in points]
 
 
+def table_floor(first, starts):
+    """About the least INL in fine LSB that a table of one entry a zone can leave.
+
+    This is half the largest spread of one zone's residuals over its visits. The ring has an odd number
+    of stages, so every node is selected rising in one half of the ring period and falling in the other,
+    and both visits read through the same zone. An error that follows the node's direction is therefore
+    out of the table's reach.
+    """
+    visits = {}
+    for _, code, residual in inl_residuals(first, starts):
+        visits.setdefault(code % 52, []).append(residual)
+    spreads = [max(values) - min(values) for values in visits.values() if len(values) > 1]
+    if not spreads:
+        raise ConverterError("no zone is read twice, so the table's reach is not known")
+    return max(spreads) / 2
+
+
 def zone_summary(first, starts):
     """Starts and widths of the 52 zones in s, from each zone's mean width, and the mean stage delay."""
     widths = mean_zone_widths(first, starts)

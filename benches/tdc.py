@@ -239,6 +239,7 @@ def main():
             log(f"seed {seed} zone {zone} width {width * 1e12:.3f} ps")
         print(f"seed_stage_ps = {seed_stage * 1e12:.3f}")
         print(f"seed_inl_raw_coarse = {tdc.inl(first, starts) / 4:.4f}")
+        print(f"seed_inl_floor_coarse = {tdc.table_floor(first, starts) / 4:.4f}")
         print(f"seed_zone_share = {share:.4f}")
         if result["table"] is None:
             log(f"tdc: seed {seed}: {result['settling']}, so its table and INL are not read")

@@ -72,6 +72,57 @@ def test_a_table_of_the_zone_errors_removes_the_slow_stage():
     assert tdc.inl(first, starts, table) < 0.05
 
 
+def alternating_starts(share, start=120e-12, stop=480e-12):
+    """Code starts of a converter whose stages alternate between (1 + share) and (1 - share) stage delays."""
+    edges, time, stage = [], START, 0
+    while time < stop + STAGE:
+        delay = STAGE * (1 + share * (-1) ** stage)
+        edges += [time + delay * fine / 4 for fine in range(4)]
+        time += delay
+        stage += 1
+    return tdc.code_starts(tdc.transfer(lambda window: bisect.bisect_right(edges, window), start, stop))
+
+
+def zone_table(first, starts):
+    """Table of each zone's mean error from its mean width, as the logic learns it."""
+    edges = tdc.mean_zone_edges(first, starts)
+    half = sum(tdc.mean_zone_widths(first, starts))
+    lsb = half / 52
+    ends = edges[1:] + [half]
+    errors = [(k + 0.5) - (a + b) / 2 / lsb for k, (a, b) in enumerate(zip(edges, ends))]
+    return [error - sum(errors) / 52 for error in errors]
+
+
+def test_a_table_cannot_reach_an_error_that_follows_the_node_direction():
+    # Stages of 1.2 and 0.8 delays put zone centres up to 1.5 * 0.2 LSB off the line, with the sign
+    # flipping between the two halves of the ring period.
+    first, starts = alternating_starts(0.2)
+    assert tdc.inl(first, starts) == pytest.approx(0.3, abs=0.02)
+    assert tdc.table_floor(first, starts) == pytest.approx(0.3, abs=0.02)
+    assert tdc.inl(first, starts, zone_table(first, starts)) > 0.28
+
+
+def test_a_table_reaches_a_slow_stage():
+    delays = [STAGE] * 13
+    delays[5] = 1.3 * STAGE
+    first, starts = starts_of(delays)
+    assert tdc.inl(first, starts) > 0.45
+    assert tdc.table_floor(first, starts) < 0.1
+    assert tdc.inl(first, starts, zone_table(first, starts)) < 0.05
+
+
+def test_table_floor_of_a_stronger_alternation_doubles():
+    assert tdc.table_floor(*alternating_starts(0.2)) < 0.32
+    assert tdc.table_floor(*alternating_starts(0.4)) == pytest.approx(0.6, abs=0.03)
+
+
+def test_table_floor_needs_a_zone_read_twice():
+    starts = [n * STAGE / 4 for n in range(53)]
+    assert tdc.table_floor(0, starts + [53 * STAGE / 4]) < 1e-9
+    with pytest.raises(tdc.ConverterError):
+        tdc.table_floor(0, starts)
+
+
 # CAUGHT ERRORS
 
 def test_a_doubled_stage_is_seen():
