@@ -86,6 +86,24 @@ XS12 N12 S SB DBB11 DB12 DBB12 CK12 TR DR TF DF VDD VSS tdc_sampler
 XCK12 DB12 S SB G8 G7 CK12 CK12B VDD VSS tdc_regen
 XCK0 DB0 S SB G8 G7 CK0 CK0B VDD VSS tdc_regen
 
+* NODES 1 TO 11 KEPT
+* A node held at its digitizer's threshold left DB drifting to mid-supply during the readout, and RSEL and the
+* flash then read a rising node where the selection held a falling one. Each digitizer closes into a latch under
+* the same condition as node 0's and node 12's (samplers holding, ring gate shut), from one enable for all.
+XKE S G8 KE VDD VSS tdc_nor2
+XKEB KE KEB VDD VSS tdc_inv
+XK1 DB1 DBB1 KE KEB VDD VSS tdc_keep
+XK2 DB2 DBB2 KE KEB VDD VSS tdc_keep
+XK3 DB3 DBB3 KE KEB VDD VSS tdc_keep
+XK4 DB4 DBB4 KE KEB VDD VSS tdc_keep
+XK5 DB5 DBB5 KE KEB VDD VSS tdc_keep
+XK6 DB6 DBB6 KE KEB VDD VSS tdc_keep
+XK7 DB7 DBB7 KE KEB VDD VSS tdc_keep
+XK8 DB8 DBB8 KE KEB VDD VSS tdc_keep
+XK9 DB9 DBB9 KE KEB VDD VSS tdc_keep
+XK10 DB10 DBB10 KE KEB VDD VSS tdc_keep
+XK11 DB11 DBB11 KE KEB VDD VSS tdc_keep
+
 * COUNTER
 * Q is the inverted count bit. The counter is held at zero until the window opens, and the sixth stage marks 32 periods.
 XC0 CK12 CK12B OPENB Q0 QB0 VDD VSS tdc_count
@@ -121,8 +139,8 @@ XRS RSELB RSEL VDD VSS tdc_inv
 * Each held node drives a unity buffer, rising nodes the PMOS-input one and falling nodes the NMOS-input one.
 * RSEL gates the rising comparators, whose buffer parks high with no node selected, and the falling buffer's output
 * parks low. FLk is then set when the selected node is above its level k, as the decode reads.
-XBR VBT TR DR HR VDD VSS tdc_buf_r
-XBF VBN TF DF HF VDD VSS tdc_buf_f
+XBR VBT TR DR HR RST RSTB VDD VSS tdc_buf_r
+XBF VBN TF DF HF RSTB VDD VSS tdc_buf_f
 XLAD VBT L1 L2 L3 L5 L6 L7 VBN VDD VSS tdc_ladder
 XKR1 L1 HR VBT R1 VDD VSS tdc_cmp_p
 XKR2 L2 HR VBT R2 VDD VSS tdc_cmp_p
@@ -311,4 +329,6 @@ CW133 VFOOT VSS {0.15f*wire*cscale}
 CW134 CK0 VSS {0.15f*wire*cscale}
 CW135 CK0B VSS {0.15f*wire*cscale}
 CW136 VHEAD VSS {0.15f*wire*cscale}
+CW137 KE VSS {0.15f*wire*cscale}
+CW138 KEB VSS {0.15f*wire*cscale}
 .ends

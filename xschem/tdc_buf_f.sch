@@ -49,11 +49,18 @@ C {lab_pin.sym} 360 530 0 0 {name=l32 lab=VSS}
 C {capa.sym} 480 500 0 0 {name=C5 value="\{0.15f*wire*cscale\}" m=1}
 C {lab_pin.sym} 480 470 0 0 {name=l33 lab=OUT}
 C {lab_pin.sym} 480 530 0 0 {name=l34 lab=VSS}
+C {asap7/pfet.sym} 1400 0 0 0 {name=NCD model=pmos_lvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 1420 -30 0 0 {name=l64 lab=VDD}
+C {lab_pin.sym} 1420 30 0 0 {name=l65 lab=DF}
+C {lab_pin.sym} 1380 0 0 0 {name=l66 lab=CLRB}
+C {lab_pin.sym} 1420 0 0 0 {name=l67 lab=VDD}
 C {ipin.sym} -300 -280 0 0 {name=p1 lab=VBN}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=TF}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=DF}
 C {opin.sym} -300 -220 0 0 {name=p4 lab=OUT}
+C {ipin.sym} -300 -210 0 0 {name=p7 lab=CLRB}
 C {iopin.sym} -300 -200 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -180 0 0 {name=p6 lab=VSS}
 T {unity buffer: the selected sampler's NFI is the other input, OUT parks low when none is selected} -300 -600 0 0 0.2 0.2 {}
+T {NCD empties the diode DF while the converter resets, as the rising buffer's NCD does DR} -300 -550 0 0 0.2 0.2 {}
 T {NQ1 and NQ2 match the two selection switches in series with each sampler's input} -300 -575 0 0 0.2 0.2 {}

@@ -49,13 +49,27 @@ C {lab_pin.sym} 360 730 0 0 {name=l52 lab=VSS}
 C {capa.sym} 480 700 0 0 {name=C5 value="\{0.15f*wire*cscale\}" m=1}
 C {lab_pin.sym} 480 670 0 0 {name=l53 lab=OUT}
 C {lab_pin.sym} 480 730 0 0 {name=l54 lab=VSS}
+C {asap7/pfet.sym} 1200 0 0 0 {name=NCL model=pmos_lvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 1220 -30 0 0 {name=l60 lab=VDD}
+C {lab_pin.sym} 1220 30 0 0 {name=l61 lab=OUT}
+C {lab_pin.sym} 1180 0 0 0 {name=l62 lab=CLRB}
+C {lab_pin.sym} 1220 0 0 0 {name=l63 lab=VDD}
+C {asap7/nfet.sym} 1400 0 0 0 {name=NCD model=nmos_lvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 1420 -30 0 0 {name=l64 lab=DR}
+C {lab_pin.sym} 1420 30 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 1380 0 0 0 {name=l66 lab=CLR}
+C {lab_pin.sym} 1420 0 0 0 {name=l67 lab=VSS}
 C {ipin.sym} -300 -280 0 0 {name=p1 lab=VBT}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=TR}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=DR}
 C {opin.sym} -300 -220 0 0 {name=p4 lab=OUT}
+C {ipin.sym} -300 -210 0 0 {name=p8 lab=CLR}
+C {ipin.sym} -300 -200 0 0 {name=p5 lab=CLRB}
 C {iopin.sym} -300 -180 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 -160 0 0 {name=p7 lab=VSS}
 T {unity buffer: the selected sampler's NRI is the other input} -300 -600 0 0 0.2 0.2 {}
 T {NFB at half the input's width sets OUT about 25 mV below the held node, which moves taps 1 to 3 of the ladder} -300 -575 0 0 0.2 0.2 {}
 T {onto a rising node's quarter points} -300 -550 0 0 0.2 0.2 {}
+T {while the converter resets, NCD empties the diode DR and NCL parks OUT at VDD, because DR otherwise decays for} -300 -500 0 0 0.2 0.2 {}
+T {nanoseconds after a rising selection and the next readout starts from a level that depends on the conversion before} -300 -475 0 0 0.2 0.2 {}
 T {NQ1 and NQ2 match the two selection switches in series with each sampler's input} -300 -525 0 0 0.2 0.2 {}
