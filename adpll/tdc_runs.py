@@ -1,4 +1,5 @@
 import math
+import threading
 from pathlib import Path
 
 from adpll import measure, tdc
@@ -6,7 +7,7 @@ from adpll.ngspice import ROOT, BenchError, deck_from, figure, run_deck
 
 OUTPUTS = (["sign", "ovf"] + [f"cnt{k}" for k in range(5)] + [f"ph{k}" for k in range(13)]
            + [f"fl{k}" for k in range(3)])
-FIRST_REF_NS = 1.5
+FIRST_REF_NS = 0.8       # the converter starts enabled and idle, its bias settled
 TAIL_NS = 2.0            # after the last FB edge; at ss the outputs latch 1.16 ns after it
 READOUT_NS = 1.1         # FB edge to the end of the converter's reset, before which no REF edge may come
 CAPTURE_PS = 500.0       # the ring's own window, past the lock range
@@ -51,6 +52,68 @@ def counter_increment(run, vbt, label, stage_ps=None):
     return stage, 300 + (104 - code) * (stage if stage_ps is None else stage_ps) / 4
 
 
+# IDLE STATE
+# Every train starts from the idle converter with its bias settled. Started from the supply's ramp, a train read up to
+# one LSB differently in its first 10 ns, while VBT recovered from the ramp's kick.
+
+_idle_states = {}
+_idle_lock = threading.Lock()
+
+
+def idle_state(run, converter, vbt, vdd):
+    """Node voltages of the enabled, idle converter after 20 ns, as {node: V}, run once a run folder and converter."""
+    key = (str(Path(run).resolve()), converter, round(vbt, 6), vdd)
+    with _idle_lock:
+        if key not in _idle_states:
+            _idle_states[key] = _idle_run(Path(run), converter, vbt, vdd)
+        return _idle_states[key]
+
+
+def _idle_run(run, converter, vbt, vdd):
+    label = Path(converter).stem + "_idle"
+    stimulus = [pulse_train("ENBI", [0.2], 30.0, 31.0), pulse_train("REFI", [], 1.0, 31.0),
+                pulse_train("FBI", [], 1.0, 31.0)]
+    (run / f"{label}_stimulus.sp").write_text("\n".join(stimulus) + "\n")
+    deck = deck_from("tdc_idle.sp", {"vbt_start": f"{vbt:.4f}"})
+    edits = [(".include stimulus.sp", f".include {label}_stimulus.sp"), ("write idle.raw", f"write {label}.raw")]
+    if converter != "spice/tdc.sp":
+        edits.append((".include spice/tdc.sp", f".include {converter}"))
+    run_deck(run, _replace_once(deck, "tdc_idle.sp", edits), label)
+    return last_point(run / f"{label}.raw")
+
+
+def last_point(path):
+    """Node voltages at the last point of an ASCII rawfile, without internal device nodes."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise BenchError(f"{path} is not an ASCII rawfile") from error
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise BenchError(f"{path}: unread variable line '{line}'")
+        name = fields[1]
+        if name.lower().startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        names.append((name, fields[2]))
+    body = [line for line in lines[values:] if line.strip()]
+    if len(body) < count or len(body) % count:
+        raise BenchError(f"{path} holds {len(body)} value lines, not whole points of {count}")
+    last = [float(line.split()[-1]) for line in body[-count:]]
+    return {name: value for (name, kind), value in zip(names, last)
+            if kind == "voltage" and "#" not in name and math.isfinite(value)}
+
+
+def initial_conditions(state, driven=("vdd", "enbi", "refi", "fbi", "mode")):
+    """Lines of .ic statements that start every node but the driven ones at state."""
+    items = [f"v({name})={value:.6g}" for name, value in sorted(state.items()) if name.lower() not in driven]
+    return [".ic " + " ".join(items[n:n + 8]) for n in range(0, len(items), 8)]
+
+
 # STIMULUS
 
 def pulse_train(name, edges_ns, high_ns, end_ns):
@@ -73,12 +136,14 @@ def _replace_once(deck, name, edits):
 
 # TRAINS
 
-def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None, ring=None):
+def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None, ring=None, start=None):
     """Real conversions of one transient, one every period_ns, as Conversions.
 
     With held_nets the held value of every node is read from those nets of the converter. With ring, the
     index of a conversion, the ring nodes are kept as well, and that conversion's are returned with time
-    zero at its REF edge as [(times, volts)] of each node.
+    zero at its REF edge as [(times, volts)] of each node. The train starts from start, an idle state from
+    idle_state(), or from this converter's own idle state. Mismatch seeds may share the nominal one, because
+    the slow nodes (VBT and the bias block) are nominal devices.
     """
     run = Path(run)
     if not windows_ps:
@@ -93,6 +158,7 @@ def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None
     high = min(period_ns / 2, 1.0)
     stimulus = [pulse_train("ENBI", [0.2], end, end + 1), pulse_train("REFI", refs, high, end + 1),
                 pulse_train("FBI", fbs, high, end + 1)]
+    stimulus += initial_conditions(start if start is not None else idle_state(run, converter, vbt, vdd))
     (run / f"{label}_stimulus.sp").write_text("\n".join(stimulus) + "\n")
 
     probes = ["x1.s"]
@@ -101,7 +167,7 @@ def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None
     if ring is not None:
         probes += [f"x1.n{k}" for k in range(tdc.STAGES)]
     saved = " ".join(f"v({name})" for name in probes)
-    deck = deck_from("tdc_train.sp", {"vbt_start": f"{vbt:.4f}", "tend": f"{end:.4f}n", "tmax": f"{MAX_STEP_PS:g}p"})
+    deck = deck_from("tdc_train.sp", {"tend": f"{end:.4f}n", "tmax": f"{MAX_STEP_PS:g}p"})
     edits = [(".include stimulus.sp", f".include {label}_stimulus.sp"),
              ("wrdata outputs.txt ", f"wrdata {label}.txt {saved} ")]
     if converter != "spice/tdc.sp":
@@ -235,9 +301,9 @@ def transfer_of(composition, start_ps=120.0, stop_ps=480.0):
     return tdc.code_starts(tdc.transfer(composition.code, start_ps * 1e-12, stop_ps * 1e-12))
 
 
-def readings(run, label, converter, vbt, vdd, windows_ps, period_ns=1.6):
+def readings(run, label, converter, vbt, vdd, windows_ps, period_ns=1.6, start=None):
     """One train of real conversions as [(window in ps, code)]."""
-    conversions = train(run, label, converter, vbt, vdd, windows_ps, period_ns)
+    conversions = train(run, label, converter, vbt, vdd, windows_ps, period_ns, start=start)
     return [(conversion.window * 1e12, conversion.code) for conversion in conversions]
 
 

@@ -71,7 +71,7 @@ def refreshed_table(run, seed, first, starts, temp_c):
 
 # ONE SEED
 
-def seed_run(run, seed, converter, vbt, vdd, temp_c, increment_ps, stage_ps, sweep_ps):
+def seed_run(run, seed, converter, vbt, vdd, temp_c, increment_ps, stage_ps, sweep_ps, idle):
     """Composition, table, INL and the checking train of one mismatch seed.
 
     A composition that can't be made from the seed's readings is a result of the converter, so the seed's
@@ -81,7 +81,7 @@ def seed_run(run, seed, converter, vbt, vdd, temp_c, increment_ps, stage_ps, swe
     thresholds, nets = tdc_runs.digitizer_thresholds(run, f"{label}_digitizers", converter, vdd)
     windows = tdc_runs.calibration_windows(increment_ps, stage_ps) + [tdc_runs.CAPTURE_PS]
     conversions, nodes = tdc_runs.train(run, f"{label}_compose", converter, vbt, vdd, windows, PERIOD_NS, nets,
-                                        len(windows) - 1)
+                                        len(windows) - 1, idle)
     result = {"increment": [(conversion.window * 1e12, conversion.code) for conversion in conversions[:-1]],
               "worst": [], "held": {round(conversion.window * 1e12, 3): selected_held(conversion)
                                     for conversion in conversions[:-1]}}
@@ -100,11 +100,11 @@ def seed_run(run, seed, converter, vbt, vdd, temp_c, increment_ps, stage_ps, swe
     low, high = LOCK_RANGE_PS[0] + stage_ps, LOCK_RANGE_PS[1] - stage_ps
     worst = [min(max(window, low), high) for window in tdc_runs.calibration_windows(centre * 1e12, stage_ps)]
     # The held values are kept for the log only. The composition never sees them.
-    conversions = tdc_runs.train(run, f"{label}_worst", converter, vbt, vdd, worst, PERIOD_NS, nets)
+    conversions = tdc_runs.train(run, f"{label}_worst", converter, vbt, vdd, worst, PERIOD_NS, nets, start=idle)
     result["worst"] = [(conversion.window * 1e12, conversion.code) for conversion in conversions]
     result["held"].update({round(conversion.window * 1e12, 3): selected_held(conversion) for conversion in conversions})
     if FULL:
-        result["sweep"] = tdc_runs.readings(run, f"{label}_sweep", converter, vbt, vdd, sweep_ps, PERIOD_NS)
+        result["sweep"] = tdc_runs.readings(run, f"{label}_sweep", converter, vbt, vdd, sweep_ps, PERIOD_NS, idle)
     return result
 
 
@@ -117,8 +117,9 @@ def selected_held(conversion):
     return f"node {k} {'rising' if rising else 'falling'} held {conversion.held[k]:.3f} V fl {conversion.word['fl']:03b}"
 
 
-def history_window(run, window_ps, converter, vbt, vdd):
-    conversions = tdc_runs.train(run, f"tdc_alone_{window_ps:.2f}", converter, vbt, vdd, [window_ps], PERIOD_NS)
+def history_window(run, window_ps, converter, vbt, vdd, idle):
+    conversions = tdc_runs.train(run, f"tdc_alone_{window_ps:.2f}", converter, vbt, vdd, [window_ps], PERIOD_NS,
+                                 start=idle)
     return conversions[0].code
 
 
@@ -147,13 +148,15 @@ def main():
         converters[seed], count = tdc_runs.flat_converter(run, netlist, seed, sigma, f"tdc_flat_seed{seed}.sp")
     nominal, _ = tdc_runs.flat_converter(run, netlist, 0, 0.0, "tdc_flat_nominal.sp")
     thresholds, nets = tdc_runs.digitizer_thresholds(run, "tdc_nominal_digitizers", nominal, vdd)
+    idle = tdc_runs.idle_state(run, nominal, vbt, vdd)
     with ThreadPoolExecutor(PROCESSES) as pool:
         swept = pool.submit(tdc_runs.train, run, "tdc_sweep", nominal, vbt, vdd, sweep + [tdc_runs.CAPTURE_PS],
-                            PERIOD_NS, nets, len(sweep))
-        seeds = {seed: pool.submit(seed_run, run, seed, converters[seed], vbt, vdd, temp_c, increment_ps, stage, sweep)
-                 for seed in SEEDS}
-        slow = pool.submit(tdc_runs.train, run, "tdc_history", nominal, vbt, vdd, history, HISTORY_PERIOD_NS)
-        alone = {window: pool.submit(history_window, run, window, nominal, vbt, vdd) for window in history}
+                            PERIOD_NS, nets, len(sweep), idle)
+        seeds = {seed: pool.submit(seed_run, run, seed, converters[seed], vbt, vdd, temp_c, increment_ps, stage, sweep,
+                                   idle) for seed in SEEDS}
+        slow = pool.submit(tdc_runs.train, run, "tdc_history", nominal, vbt, vdd, history, HISTORY_PERIOD_NS,
+                           start=idle)
+        alone = {window: pool.submit(history_window, run, window, nominal, vbt, vdd, idle) for window in history}
         sweep_conversions, ring = swept.result()
         results = {seed: future.result() for seed, future in seeds.items()}
         slow = {conversion.window * 1e12: conversion.code for conversion in slow.result()}

@@ -103,3 +103,60 @@ def test_check_works_in_picoseconds():
     misses, _, missed = tdc_runs.check_details(Staircase(), [(101.0, 42)], 2.5)
     assert misses == 1
     assert missed[0] == (pytest.approx(101.0), 42, 40)
+
+
+# IDLE STATE
+
+RAW = """Title: tdc idle operating point
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vbt)\tvoltage
+\t2\tv(x1.hr)\tvoltage
+\t3\tn.x1.nxbr_nt#t\tvoltage
+\t4\tvdd#branch\tcurrent
+Values:
+ 0\t1.99e-08
+\t0.2571
+\t0.6950
+\t0.1
+\t-1e-06
+
+ 1\t2.0e-08
+\t0.2570
+\t0.6951
+\t0.1
+\t-1e-06
+
+"""
+
+
+def test_last_point_reads_the_last_voltages_alone(tmp_path):
+    path = tmp_path / "idle.raw"
+    path.write_text(RAW)
+    assert tdc_runs.last_point(path) == {"vbt": 0.2570, "x1.hr": 0.6951}
+
+
+def test_a_cut_rawfile_fails(tmp_path):
+    path = tmp_path / "idle.raw"
+    path.write_text(RAW[:RAW.rindex("0.1")])
+    with pytest.raises(BenchError):
+        tdc_runs.last_point(path)
+    path.write_text("Title: tdc idle operating point\n")
+    with pytest.raises(BenchError):
+        tdc_runs.last_point(path)
+
+
+def test_initial_conditions_leave_the_sources_alone():
+    state = {f"x1.n{k}": 0.7 * (k % 2) for k in range(10)}
+    state.update({"vdd": 0.7, "ENBI": 0.0, "vbt": 0.257})
+    lines = tdc_runs.initial_conditions(state)
+    text = " ".join(lines)
+    assert all(line.startswith(".ic ") for line in lines)
+    assert "v(vbt)=0.257" in text and "v(x1.n1)=0.7" in text and "v(x1.n0)=0" in text
+    assert "v(vdd)" not in text and "v(ENBI)" not in text
+    assert text.count("v(") == 11

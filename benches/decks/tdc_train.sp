@@ -4,18 +4,16 @@ tdc conversion train
 .include spice/tdc.sp
 .include stimulus.sp
 
-.param vbt_start=0.24
 .param tend=10n
 .param tmax=2p
 
 * SUPPLY AND BIAS
-* The supply ramps over 50 ps, and the bias starts at its operating point.
-VDD VDD 0 PWL(0 0 50p {vdd})
+VDD VDD 0 {vdd}
 XBIAS VDD 0 VDD VBP VBT bias
-.ic v(vbt)={vbt_start} v(vbp)={vbt_start} v(xbias.vref)={vbt_start}
 
 * STIMULUS
-* stimulus.sp holds the active-low sources ENBI, REFI and FBI, each driving the block through an inverter.
+* stimulus.sp holds the active-low sources ENBI, REFI and FBI, each driving the block through an inverter, and the
+* initial conditions of every node from the idle deck, tdc_idle.sp.
 VMODE MODE 0 0
 NENP EN ENBI VDD VDD pmos_lvt l=20n nfin=2
 NENN EN ENBI 0 0 nmos_lvt l=20n nfin=2
