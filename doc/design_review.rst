@@ -216,12 +216,12 @@ Review of the model and the repaired converter
    * - M4
      - The flash kept part of the conversion before: 257.1 ps read 80 in a 1.6 ns train and 83 alone.
      - Wrong code
-     - Not yet repaired. Clamps on the buffers' nodes held until the window closed made the history worse and were not kept, and part of the history lies in the ring or its bias (``doc/failures.rst``).
+     - In part. While the converter resets, the rising buffer's diode DR is emptied and its output parked at VDD, and the falling buffer's diode DF is emptied, because DR otherwise decayed for nanoseconds and the next readout started from a level that depended on the conversion before. Every train starts from the idle converter with its bias settled. VBT still droops with the conversion rate, and some inner stack nodes in the timing path sit at levels that leakage sets (``doc/failures.rst``).
      - ``tdc.history_lsb`` (row ``tdc_history``, pending), four windows next to stage boundaries in the 1.6 ns sweep, a 4 ns train and alone.
    * - M5
      - Node 0 held at its digitizer's threshold was read two ways, and seeds 2 and 5 read backwards in node 0's stage at -40 °C.
      - Wrong code
-     - Node 0 passes a regenerating latch like node 12's, and its selection, its successor's selection, the RSEL decode and PH0 take the regenerated level.
+     - Node 0 passes a regenerating latch like node 12's, and its selection, its successor's selection, the RSEL decode and PH0 take the regenerated level. Nodes 1 to 11 each close their digitizer into a latch (``tdc_keep``) under one enable once the samplers hold and the ring gate has shut, after node 7 held at its threshold was read two ways.
      - ``tdc_order`` on five seeds at -40 and 105 °C.
    * - M6
      - The composition from a free-running ring, DC flash levels and fixed sampler offsets predicted 3 to 12 of each seed's 20 real readings. Probes showed the DC flash levels out of order and the sampling instant moving with the held value.
