@@ -70,7 +70,8 @@ clean:
 # One temperature runs at a time, alone on the machine, so that each fits the bench's time-out.
 tdc-sweep: all
 	@mkdir -p build
-	TDC_SWEEP=full TDC_PROCESSES=4 signoff sim $(CONFIG) tdc --corner tt -j 2 --out build/signoff/tdc_sweep \
+	commit=$$(git rev-parse --short HEAD); \
+	  TDC_SWEEP=full TDC_PROCESSES=4 signoff sim $(CONFIG) tdc --corner tt -j 2 --out build/signoff/tdc_sweep \
 	  > build/tdc_sweep.log 2>&1; \
-	  status=$$?; $(PYTHON) benches/tdc_record.py build/tdc_sweep.log build/signoff/tdc_sweep/spec/tdc doc/tdc_sweep.rst; \
-	  exit $$status
+	  status=$$?; $(PYTHON) benches/tdc_record.py build/tdc_sweep.log build/signoff/tdc_sweep/spec/tdc doc/tdc_sweep.rst \
+	  $$commit; exit $$status

@@ -41,11 +41,12 @@ def run_section(folder):
     return lines
 
 
-def main(summary, runs, record):
+def main(summary, runs, record, commit):
     lines = ["Converter sweep", "===============", "",
-             "Made by ``make tdc-sweep``, which runs ``TDC_SWEEP=full signoff sim signoff/adpll.toml tdc --corner tt``.",
-             "Every seed and the nominal devices read 104 windows in eighth-stage steps across half a ring period,",
-             "one transient each with a conversion every 1.6 ns, on the schematic at both temperature ends.", ""]
+             "Made by ``make tdc-sweep``, which runs ``TDC_SWEEP=full signoff sim signoff/adpll.toml tdc --corner tt``",
+             f"at commit {commit}. Every seed and the nominal devices read 104 windows in eighth-stage steps across half",
+             "a ring period, one transient each with a conversion every 1.6 ns, on the schematic at both temperature ends.",
+             ""]
     text = Path(summary).read_text() if Path(summary).exists() else "no summary log"
     lines += ["Summary", "-------", "", "::", ""] + [f"   {line}" for line in text.splitlines()] + [""]
     folders = sorted(path for path in Path(runs).glob("*") if path.is_dir()) if Path(runs).exists() else []
@@ -58,6 +59,6 @@ def main(summary, runs, record):
 
 if __name__ == "__main__":
     sys.path.insert(0, str(Path.cwd()))
-    if len(sys.argv) != 4:
-        sys.exit("usage: tdc_record.py SUMMARY_LOG RUNS_FOLDER RECORD")
-    main(*sys.argv[1:4])
+    if len(sys.argv) != 5:
+        sys.exit("usage: tdc_record.py SUMMARY_LOG RUNS_FOLDER RECORD COMMIT")
+    main(*sys.argv[1:5])

@@ -19,7 +19,7 @@ def test_record_counts_each_sweep_and_lists_failures(tmp_path):
     (folder / "command.log").write_text("fl_missing = 1\ncpu_s = 10.0\n")
     (tmp_path / "spec" / "tdc" / "tt_temp_105.0").mkdir()
     record = tmp_path / "record.rst"
-    tdc_record.main(str(tmp_path / "missing.log"), str(tmp_path / "spec" / "tdc"), str(record))
+    tdc_record.main(str(tmp_path / "missing.log"), str(tmp_path / "spec" / "tdc"), str(record), "1234abc")
     text = record.read_text()
     rows = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith(("nominal", "seed1"))}
     assert rows["nominal"][1:4] == ["8", "0", "0"]
@@ -27,9 +27,10 @@ def test_record_counts_each_sweep_and_lists_failures(tmp_path):
     assert "- tdc: seed 1: 301.00 ps read 103, composed 104" in text
     assert "fl_missing = 1" in text
     assert "The bench left no readings" in text
+    assert "at commit 1234abc" in text
 
 
 def test_record_without_runs_says_so(tmp_path):
     record = tmp_path / "record.rst"
-    tdc_record.main(str(tmp_path / "none.log"), str(tmp_path / "none"), str(record))
+    tdc_record.main(str(tmp_path / "none.log"), str(tmp_path / "none"), str(record), "1234abc")
     assert "did not run" in record.read_text()
