@@ -31,8 +31,8 @@ Every figure below names the run that made it and says where it comes from. "Sch
 | band_low: lowest frequency | at most 4.25 GHz | 3.787 GHz | ff, -40 °C | 0.46 GHz | `bands`, every corner at -40 and 105 °C, commit bca9f4a |
 | band_high: highest frequency | at least 6.5 GHz | 7.165 GHz | ss, 105 °C | 0.67 GHz | same |
 | band_overlap: adjacent bands | at least 10% | 29.9% | ss, -40 °C | 19.9 points | same |
-| power: analog blocks at 6.5 GHz | at most 30 mW | 6.13 mW | tt | 23.9 mW | `power` at tt, commit 3e769b8 |
-| tdc_inl | at most 0.25 coarse step | 0.322 (missed) | tt, 105 °C, worst of five seeds | | `tdc` in the clean-clone CI run of commit 6ea5035, through a composition from the converter's own conversions (below) |
+| power: analog blocks at 6.5 GHz | at most 30 mW | 6.27 mW | tt | 23.7 mW | `power` in the clean-clone CI run of commit 8317058 |
+| tdc_inl | at most 0.25 coarse step | 0.252 (missed) | tt, 105 °C, worst of five seeds | | `tdc` in the clean-clone CI run of commit 8317058, through a composition from the converter's own conversions (below) |
 
 | Corner, temperature | fmin (GHz) | fmax (GHz) | Overlap (%) | Composition error at the carries (%) | Bias settling (ns) |
 |---|---|---|---|---|---|
@@ -43,62 +43,63 @@ Every figure below names the run that made it and says where it comes from. "Sch
 | ff, -40 °C | 3.787 | 13.918 | 73.6 | 0.567 | 27.1 |
 | ff, 105 °C | 3.253 | 11.654 | 74.6 | 0.747 | 30.8 |
 
-The power splits into oscillator 5.76 mW, buffer 0.11 mW, divider 0.02 mW, converter 0.10 mW and bias 0.13 mW, with CLKOUT at 6.495 GHz (BAND 53, FINE 105) and a duty cycle of 52.1%. During a conversion VBP moves by 4.5 µV, about 26 kHz of the oscillator. The tuning curves at tt are plotted in `doc/tuning_tt.png` (`make plots`, from the `bands` bench).
+The power splits into oscillator 5.76 mW, buffer 0.11 mW, divider 0.02 mW, converter 0.24 mW and bias 0.13 mW, with CLKOUT at 6.495 GHz (BAND 53, FINE 105) and a duty cycle of 52.1%. The converter's share was 0.10 mW before its digitizer latches and buffer clearing (commit 3e769b8), and the rise has not been broken down by device yet. During a conversion VBP moves by 4.2 µV, about 24 kHz of the oscillator. The tuning curves at tt are plotted in `doc/tuning_tt.png` (`make plots`, from the `bands` bench).
 
-The converter's own gates come from the `tdc_gain` bench (schematic, nominal devices, 0.15 fF of wire on every internal net) at every corner and both temperature ends, `signoff sim signoff/adpll.toml tdc_gain --corner CORNER` at commit 3745d55, and at ss with the wire load doubled (`--at wire=2`):
+The converter's own gates come from the `tdc_gain` bench (schematic, nominal devices, 0.15 fF of wire on every internal net) at every corner and both temperature ends, in the clean-clone CI run of commit 8317058, and at ss with the wire load doubled (`signoff sim signoff/adpll.toml tdc_gain --corner ss --at wire=2` at commit 3745d55, on the same ring):
 
 | Corner, temperature | Stage delay (ps) | MODE-high count of one REF period (fine LSB) | OVF | 300 ps window, REF-first and FB-first (fine LSB) | FB-first error (fine LSB) |
 |---|---|---|---|---|---|
 | tt, -40 °C | 9.44 | 1666 | 0 | 98, -98 | 0 |
-| tt, 105 °C | 9.99 | 1570 | 0 | 86, -86 | 0 |
+| tt, 105 °C | 9.99 | 1569 | 0 | 86, -86 | 0 |
 | ss, -40 °C | 12.66 | 1235 | 0 | 66, -66 | 0 |
-| ss, 105 °C | 12.36 | 1260 | 0 | 60, -60 | 0 |
+| ss, 105 °C | 12.36 | 1260 | 0 | 60, -59 | 1 |
 | ff, -40 °C | 7.69 | 2054 | 0 | 129, -129 | 0 |
 | ff, 105 °C | 8.50 | 1854 | 0 | 110, -110 | 0 |
 | ss, -40 °C, wire 2 | 13.55 | 1147 | 0 | 54, -54 | 0 |
 | ss, 105 °C, wire 2 | 13.20 | 1171 | 0 | 47, -47 | 0 |
 
-Every ring stage is starved at its head and at its foot, both from a branch of their own on VBT (`tdc_ring_bias`), with 40 nm switches, and node 0's NAND is sized like the inverters. The slow end is ss -40 °C, where VBT's current is 0.58 of its value at tt. The gain window must still read at least 1,126 there with the wire load doubled (10% over the 1,024 that the sequencer accepts), which holds the stage at tt to 9.4 to 10.0 ps, under the plan's 10 to 12 ps. The window holds OVF low at every corner, and FB-first windows read exactly as REF-first ones. The runs took 380 to 430 CPU-seconds a corner. Node 0 now regenerates like node 12, and its selection, its successor's selection, the RSEL decode and PH0 take the regenerated level. The converter has 785 FinFETs, 27 more than before (13 feet, 4 in the ring's bias branch and 10 in node 0's latch).
+Every ring stage is starved at its head and at its foot, both from a branch of their own on VBT (`tdc_ring_bias`), with 40 nm switches, and node 0's NAND is sized like the inverters. The slow end is ss -40 °C, where VBT's current is 0.58 of its value at tt. The gain window must still read at least 1,126 there with the wire load doubled (10% over the 1,024 that the sequencer accepts), which holds the stage at tt to 9.4 to 10.0 ps, under the plan's 10 to 12 ps. The window holds OVF low at every corner, and FB-first windows read within one LSB of REF-first ones. The runs took 113 to 132 CPU-seconds a corner. Nodes 0 and 12 pass regenerating latches, and nodes 1 to 11 close their digitizers into latches under one enable once the samplers hold and the ring gate has shut, so a node held at its threshold is read one way by the counter, PH, the selection and RSEL. While the converter resets, the flash buffers' diodes are emptied and the rising buffer's output is parked at VDD. The converter has 838 FinFETs, 53 more than before (44 in the latches, 6 in their enable and 3 in the buffers' clearing).
 
-The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel ngspice processes, every train converting once every 1.6 ns at the 2 ps largest step. On the nominal devices one train of 104 windows crosses half a ring period in eighth-stage steps (`tdc.fl_missing`), and its closing 500 ps window gives the stage delays by direction. Four of its windows next to stage boundaries are read again in a 4 ns train and alone (`tdc.history_lsb`). Each of five mismatch seeds runs ten windows across the counter's increment, which also compose the seed's transfer, and after the logic's own fill and background refresh ten windows across the zones of its worst INL. The figures below come from the clean-clone CI run of commit 6ea5035 (schematic, 785 FinFETs, the converter of commit 3745d55):
+The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel ngspice processes, every train converting once every 1.6 ns at the 2 ps largest step. Every train starts from the idle converter with its bias settled, which `tdc_idle.sp` runs for 20 ns once a temperature. On the nominal devices one train of 104 windows crosses half a ring period in eighth-stage steps (`tdc.fl_missing`), and its closing 500 ps window gives the stage delays by direction. Four of its windows next to stage boundaries are read again in a 4 ns train and alone (`tdc.history_lsb`). Each of five mismatch seeds runs ten windows across the counter's increment, which also compose the seed's transfer, and after the logic's own fill and background refresh ten windows across the zones of its worst INL. The figures below come from the clean-clone CI run of commit 8317058 (schematic, 838 FinFETs):
 
 | Row | Limit | -40 °C | 105 °C |
 |---|---|---|---|
 | stage delay, rising, falling and node 0 (ps) | within 2% | 9.51, 9.53, 9.53 | 10.01, 10.07, 10.16 |
 | tdc_fl_missing | 0 | 0 | 0 |
-| tdc_order, seeds 1 to 5 | 0 | 0, 1, 0, 0, 0 (missed) | 0, 0, 0, 0, 0 |
+| tdc_order, seeds 1 to 5 | 0 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 |
 | tdc_history (own row) | 0 | 1 (missed) | 0 |
-| tdc_composition (own row), largest edge offset | 0 | 9 (missed), 2.20 ps | 7 (missed), 2.29 ps |
-| tdc_zone_share (own row) | at least 0.125 | 0.036 (missed) | 0 (missed) |
-| tdc_inl, worst of five seeds after the table | at most 0.25 coarse step | 0.319 (missed, seed 4) | 0.322 (missed, seed 4) |
-| CPU (s) | | 4,149 | 4,185 |
+| tdc_composition (own row), largest edge offset | 0 | 2 (missed), 1.91 ps | 0, 0.92 ps |
+| tdc_zone_share (own row) | at least 0.125 | 0 (missed, seed 3) | 0 (missed, seeds 1 to 3) |
+| tdc_inl, worst of five seeds after the table | at most 0.25 coarse step | 0.249 (seed 4) | 0.252 (missed, seed 1) |
+| least INL that a table of one entry a zone can leave, worst seed | | 0.200 (seed 1) | 0.189 (seed 1) |
+| CPU (s) | 7,200 for both | 2,936 | 2,957 |
 
-The ring's stages are now even. Rising, falling and node 0's stages lie within 1.5% of each other at both ends, where before the foot they read 11.17 and 9.03 ps at -40 °C, and every fine value occurs in every stage of the nominal sweep. Node 0's latch removed the steps back that seeds 2 and 5 read in node 0's stage. At -40 °C seed 2 still reads 80 at 272.13 ps after 83 at 269.75 ps, with node 7 held at its digitizer's threshold (0.300 V) and FL = 111 latched for it, the way node 0 was read two ways before it had its own latch. Every digitizer must regenerate once the samplers hold, so `tdc_order` stays in `signoff/pending`.
+No seed reads a step back at either end, on its twenty windows in CI or on its 104-window sweep (`doc/tdc_sweep.rst`, `make tdc-sweep` at commit b022fc7). Nodes 1 to 11 now regenerate as nodes 0 and 12 do, after node 7 held at its digitizer's threshold was read as a rising node by RSEL and the flash while the selection held it falling.
 
-The composition is built from what the converter holds after its own close. Probes of real conversions showed the ring, the close and the held values as the old composition took them, but the flash deck's DC levels out of order and the sampling instant moving with the held value (`doc/failures.rst`). Each seed's composition now takes the ring's waveform from its train's own 500 ps window, a sampling delay fitted to every node held in transition, each digitizer's own threshold and flash levels fitted to the real FL. It reads every seed reading but two, and the nominal sweep's other 97 readings at each temperature, as the converter does. Those 7 are the first code of every second stage, which the composition places about an eighth of a stage late. The INL before the table is 0.16 to 0.28 coarse steps at -40 °C and 0.18 to 0.29 at 105 °C, and after the table 0.16 to 0.32 and 0.14 to 0.32, against 0.58 and 0.67 through the old composition (clean-clone CI run of commit 46efaf5). The fill's table barely moves the INL, and on seed 4 it rises from 0.28 to 0.32 at -40 °C, so the fill on these zones is the next thing to read. Some seeds' fitted flash levels also bunch inside a stage and leave narrow codes (`tdc_zone_share`). The history at -40 °C is one LSB in the 4 ns train, and a window repeated every 1.6 ns reads one LSB lower after VBT has settled by 2.7 mV from the deck's start, so part of it is the bench's own start. The two temperatures take about 140 CPU-minutes against the 120 planned, 4,149 and 4,185 CPU-seconds. `make tdc-sweep` runs 104 windows on every seed at both ends, about 8,300 CPU-seconds a temperature, and has not run yet.
+The composition reads every seed reading and every reading of the nominal sweep as the converter does. Its held value is now solved by bisection, because the iteration swung between two values near the top of a falling edge and placed every falling node's FL2 step late. The two misses at -40 °C are the 4 ns train's readings of the history windows, 314.23 and 333.20 ps, one LSB under the sweep and single windows. The trains now start with the bias settled, and the buffers are cleared while the converter resets, after which the 1.6 ns train and single windows agree on every history window. VBT still droops with the conversion rate, and some inner stack nodes in the timing path sit where leakage sets them (`doc/failures.rst`). The INL after the table is 0.15 to 0.25 coarse steps at -40 °C and 0.14 to 0.25 at 105 °C. It is set by stages whose selected node falls being wider than those whose node rises, because the sampler holds a rising node 1.3 to 1.7 ps later than a falling one. Every node rises in one half of the ring period and falls in the other, so one table entry a zone can't take it out, and `tdc.seed_inl_floor_coarse` prints the least INL that such a table can leave. With mismatch, some seeds never read some fine values (seed 3 in 12 stages of its sweep), so `tdc_zone_share` reads 0. The two temperatures took 98 CPU-minutes, within the 120 planned.
 
 ### Loop dynamics, jitter, spurs and drift (model)
 
 | Row | Limit | tt | ss | ff | Margin (worst corner) |
 |---|---|---|---|---|---|
-| bandwidth | 3.5 to 7 MHz | 5.692 | 5.863 | 5.746 | 1.14 MHz (ss) |
+| bandwidth | 3.5 to 7 MHz | 5.694 | 5.864 | 5.742 | 1.14 MHz (ss) |
 | peaking | at most 2 dB | 0.733 | 0.721 | 0.729 | 1.27 dB (tt) |
 | jitter (tt), estimate | at most 5 ps | 1.569 ps | | | 3.43 ps |
-| spur | at most -30 dBc | -38.87 | -37.00 | -40.13 | 7.00 dB (ss) |
-| relock | at most 3 µs | 2.708 | 2.248 | 1.556 | 0.29 µs (tt) |
-| ramp_phase (tt) | at most 25 ps | 27.31 ps (missed) | | | |
+| spur | at most -30 dBc | -40.47 | -37.57 | -42.84 | 7.57 dB (ss) |
+| relock | at most 3 µs | 2.660 | 2.092 | 1.552 | 0.34 µs (tt) |
+| ramp_phase (tt) | at most 25 ps | 31.66 ps (missed) | | | |
 | ramp_lol (tt) | 0 | 0 | | | |
 | loop_gain | 0.9 to 1.1 | 1.010 | 1.033 | 1.017 | 0.067 (ss) |
 | model_empty_zones (own row) | 0 | 0 | 0 | 0 | |
-| model_composition_misses (own row) | 0 | 0 (0.51 ps) | 0 (1.32 ps) | 0 (0.58 ps) | |
+| model_composition_misses (own row) | 0 | 0 (0.62 ps) | 2 (1.29 ps, missed) | 1 (0.88 ps, missed) | |
 
-Every figure is from the model, in the clean-clone CI run of commit 6ea5035, on the converter of commit 3745d55 composed at each corner. The bench took 1,508, 1,225 and 1,027 CPU-seconds at tt, ss and ff.
+Every figure is from the model, in the clean-clone CI run of commit 8317058, on the converter with every digitizer regenerating, composed at each corner. The bench took 1,084, 928 and 786 CPU-seconds at tt, ss and ff.
 
-The model composes the nominal converter at its corner from the converter's own conversions: a train of sixteen windows in eighth stages across the counter's increment and a 500 ps window that records the ring give the sampling delays, the digitizer thresholds and the flash levels (`doc/model.rst`). A second train of twenty windows over the lock range, 4.37 zones apart, reads every window as the composition does, or within an eighth of a stage of it (the largest such offset is in brackets above), and every zone is read at every corner. With rising and falling stages even, the widest zone is 4.3 ps at tt (stage 9.55 ps) and 6.6 ps at ss (stage 12.35 ps), and the INL before the table is 0.73, 0.95 and 0.48 fine LSB at tt, ss and ff. On these zones the spur at ss improves from -31.0 to -37.0 dBc. The fill cuts each sweep at the first-stage carry and reads it in the unwrapped code, takes a code that never occurs inside a sweep as a zone of zero width, and takes the gain as the least-squares slope of the code against the loop-corrected time, checked against the gain window. The background table learns only on a channel within 2^-6 of an integer, from error signs summed over whole sweeps of the MASH's first stage, and a zone steps only where three of its readings in four share a sign.
+The model composes the nominal converter at its corner from the converter's own conversions: a train of sixteen windows in eighth stages across the counter's increment and a 500 ps window that records the ring give the sampling delays, the digitizer thresholds and the flash levels (`doc/model.rst`). A second train of twenty windows over the lock range, 4.37 zones apart, reads every window as the composition does, or within an eighth of a stage of it (the largest such offset is in brackets above), at tt. At ss it reads its first two windows one LSB under the composition, and at ff one window just over an eighth of a stage from the composed edge (`doc/failures.rst`). Every zone is read at every corner. In the CI run of commit 6ea5035, on the converter of commit 3745d55, the widest zone was 4.3 ps at tt (stage 9.55 ps) and 6.6 ps at ss (stage 12.35 ps), the INL before the table 0.73, 0.95 and 0.48 fine LSB at tt, ss and ff, and the spur at ss improved from -31.0 to -37.0 dBc on those zones. The fill cuts each sweep at the first-stage carry and reads it in the unwrapped code, takes a code that never occurs inside a sweep as a zone of zero width, and takes the gain as the least-squares slope of the code against the loop-corrected time, checked against the gain window. The background table learns only on a channel within 2^-6 of an integer, from error signs summed over whole sweeps of the MASH's first stage, and a zone steps only where three of its readings in four share a sign.
 
-Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated. The plant takes the divider delay measured at the corner (22.7 ps at tt). The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter. At tt the bias gives 1.21 ps (VBP's noise through the head into TOP), the fine-code quantization 0.86 ps, the ring stages 0.42 ps, the converter's quantization on its composed zones 0.22 ps, the head 0.11 ps, the foot 0.08 ps, the table residue 0.03 ps, the buffer 0.02 ps and the MASH residue after cancellation 0.004 ps. Each oscillator source has its own kicks and `.noise` run (`doc/model.rst`), and the oscillator reads -86.3 dBc/Hz at 1 MHz free running. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
+Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated. The plant takes the divider delay measured at the corner (22.7 ps at tt). The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter. At tt the bias gives 1.21 ps (VBP's noise through the head into TOP), the fine-code quantization 0.86 ps, the ring stages 0.42 ps, the converter's quantization on its composed zones 0.20 ps, the head 0.11 ps, the foot 0.08 ps, the table residue 0.04 ps, the buffer 0.02 ps and the MASH residue after cancellation 0.004 ps. Each oscillator source has its own kicks and `.noise` run (`doc/model.rst`), and the oscillator reads -86.3 dBc/Hz at 1 MHz free running. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
 
-The ramp is missed after three attempts, at 27.31 ps. In lock the logic measures one REF period with the converter every 256 cycles and scales the phase target with it, so the lock point holds in time while the converter's stage grows by about 600 ppm a degree, and the learnt band steps are corrected for the fine bank's bend. The worst excursion is at the step from band 47 to 48, whose step shrinks with temperature faster than the step that sets the shared trim (`doc/failures.rst`).
+The ramp is missed after three attempts, at 31.66 ps on this converter (27.31 ps on the converter of commit 3745d55). In lock the logic measures one REF period with the converter every 256 cycles and scales the phase target with it, so the lock point holds in time while the converter's stage grows by about 600 ppm a degree, and the learnt band steps are corrected for the fine bank's bend. The worst excursion is at the step from band 47 to 48, whose step shrinks with temperature faster than the step that sets the shared trim (`doc/failures.rst`).
 
 ### Logic (RTL)
 
@@ -134,7 +135,7 @@ The loop bench at tt runs every block as transistors with the logic in the loop:
 
 The run took 8,693 CPU-seconds, 4,305 of them the sweep of 82 single conversions that the bench then ran for the agreement, with 1,162 FinFETs in its blocks and 100 in kit cells. That is too long to share CI's 75 minutes, so CI runs the same bench for 14 cycles after release (`loop_cycles` in `signoff/adpll.toml`), which gives the count, the sign, the hold and the saturated readings, and `make sim` runs all 45. `lock_typical`, `loop_held_error` and `agreement` need 25 or 32 cycles, so they stay in `signoff/pending`. The loop read +36.4 ps on its first window, where the plan put FB 63.4 ps after the 300 ps target, because the converter reads the 300 ps window 32.4 ps short at tt.
 
-The converter has changed since that run (commit 3745d55, 785 FinFETs, 1,229 in the loop's blocks). In the clean-clone CI run of commit 6ea5035 the 14-cycle run on it read count 0, sign 1, an open-loop error of -0.181 fine codes and no saturated reading, in 1,219 CPU-seconds. No settling run has been made on that converter yet.
+The converter has changed since that run (838 FinFETs, 1,282 in the loop's blocks). In the clean-clone CI run of commit 8317058 the 14-cycle run on it read count 0, sign 1, an open-loop error of -0.182 fine codes and no saturated reading, in 894 CPU-seconds. No settling run has been made on that converter yet.
 
 The first of the last two halves held +2.12 fine LSB, so `loop_held_error` misses. The model, started the same way, gives +1.94 through the run's own swept transfer and +1.56 with an ideal converter. The first half still carries the slow pole's share of the step and of the preset's -0.18 codes, and the converter's staircase transfer (each stage's code jumps by 4 to 7 LSB and then creeps, `tdc_fl_missing`) adds the rest (`doc/failures.rst`). The settling run at commit 01061df, on the converter before its wire load and flash repairs, gave 3.19 ps and +1.75 and +0.06 fine LSB.
 
@@ -142,22 +143,22 @@ The agreement comes from the run's own sweep, which converts each window that th
 
 ### Planted faults
 
-Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All three were caught in the clean-clone CI run of commit 6ea5035, as in the runs of commits 46efaf5 and 41f1d82. `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` at all six corner and temperature points, down to -650% at ss -40 °C. `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed 18 checks of `logic_bench`. `fine_msb_double` (the fine bank's top bit at twice its width) moved the model's bandwidth to 2.27, 2.84 and 2.44 MHz at tt, ss and ff, outside 3.5 to 7 MHz at every corner. It is judged again because bandwidth is met at every corner without it.
+Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All three were caught in the clean-clone CI run of commit 8317058, as in the runs of commits 6ea5035, 46efaf5 and 41f1d82. `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` at all six corner and temperature points, down to -650% at ss -40 °C. `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed 18 checks of `logic_bench`. `fine_msb_double` (the fine bank's top bit at twice its width) moved the model's bandwidth to 2.27, 37.06 and 2.44 MHz at tt, ss and ff, outside 3.5 to 7 MHz at every corner (at ss with 11.7 dB of peaking). It is judged again because bandwidth is met at every corner without it.
 
 ### CPU time of each bench
 
 | Bench | Runs in CI | CPU a run | Source |
 |---|---|---|---|
-| `loop` | tt for 14 cycles (ss and ff print a note) | 1,219 s for CI's 14-cycle run (CI run of 6ea5035); 8,693 s for the 45-cycle settling run at commit 9f5c3bc (4,305 s of it the 82 single windows of its converter sweep), and 2,435 s for the two 2.4 ns conversion trains that were tried in place of that sweep and rejected | CI run of 6ea5035, settling and agreement runs above |
-| `bands` | 3 corners × 2 temperatures | 140 to 162 s | CI run of 6ea5035 |
-| `power` | tt | 397 s | same |
-| `tdc_gain` | 3 corners × 2 temperatures | 151 to 178 s | same |
-| `tdc` | tt × 2 temperatures | 4,149 and 4,185 s a temperature with the compositions and the table refresh, against 60 minutes a temperature planned | same |
-| `model` | 3 corners | 1,508 s (tt), 1,225 s (ss), 1,027 s (ff), each with its converter composition and its twenty checked windows | same |
-| `logic` | one | 988 s on four processes | same |
+| `loop` | tt for 14 cycles (ss and ff print a note) | 894 s for CI's 14-cycle run; 8,693 s for the 45-cycle settling run at commit 9f5c3bc (4,305 s of it the 82 single windows of its converter sweep), and 2,435 s for the two 2.4 ns conversion trains that were tried in place of that sweep and rejected | CI run of 8317058, settling and agreement runs above |
+| `bands` | 3 corners × 2 temperatures | 81 to 95 s | CI run of 8317058 |
+| `power` | tt | 272 s | same |
+| `tdc_gain` | 3 corners × 2 temperatures | 113 to 132 s | same |
+| `tdc` | tt × 2 temperatures | 2,936 and 2,957 s a temperature with the compositions and the table refresh, against 60 minutes a temperature planned | same |
+| `model` | 3 corners | 1,084 s (tt), 928 s (ss), 786 s (ff), each with its converter composition and its twenty checked windows | same |
+| `logic` | one | 690 s on four processes | same |
 | `reset` | one | under 1 s | same |
 
-The clean-clone CI run of commit 6ea5035 took 4,348 s (72 minutes) on 8 cores with an empty HOME. The specification's rows took 2,716 s, most of it the converter bench, and the planted faults 1,365 s after them, most of that the model bench at tt with `fine_msb_double`. It ended with `SIGNOFF FAIL`, because one of its 19 failing items, `tdc_order`, was not in `signoff/pending`: seed 2 at -40 °C read one step back in a stage that node 0's latch does not reach (above). The row is now listed with that figure, so the 19 failing items are exactly the 19 rows with a colon in `signoff/pending`, and the run has not been repeated with that list. The run is inside the 95 minutes that CI may take and the 75 it aims at.
+The clean-clone CI run of commit 8317058 took 3,311 s (55 minutes) on 8 cores with an empty HOME. The specification's rows took 1,836 s, set by the converter bench, and the planted faults 1,272 s after them, set by the model bench at tt with `fine_msb_double`. It ended with `SIGNOFF FAIL`, and its 18 failing rows and the open goal are exactly the rows with a colon in `signoff/pending`, once `model_composition_misses` is added there (it was met in the run of commit 6ea5035, and this run read 2 at ss and 1 at ff). `tdc_order`, met in this run, is out of the list. The run is inside the 95 minutes that CI may take and the 75 it aims at. The same machine ran the CI of commit 6ea5035 in 72 minutes with every bench slower, so the CPU figures of the two runs differ by more than their changes.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
