@@ -43,7 +43,7 @@ Every figure below names the run that made it and says where it comes from. "Sch
 | ff, -40 °C | 3.787 | 13.918 | 73.6 | 0.567 | 27.1 |
 | ff, 105 °C | 3.253 | 11.654 | 74.6 | 0.747 | 30.8 |
 
-The power splits into oscillator 5.76 mW, buffer 0.11 mW, divider 0.02 mW, converter 0.24 mW and bias 0.13 mW, with CLKOUT at 6.495 GHz (BAND 53, FINE 105) and a duty cycle of 52.1%. The converter's share was 0.10 mW before its digitizer latches and buffer clearing (commit 3e769b8), and the rise has not been broken down by device yet. During a conversion VBP moves by 4.2 µV, about 24 kHz of the oscillator. The tuning curves at tt are plotted in `doc/tuning_tt.png` (`make plots`, from the `bands` bench).
+The power splits into oscillator 5.76 mW, buffer 0.11 mW, divider 0.02 mW, converter 0.24 mW and bias 0.13 mW, with CLKOUT at 6.495 GHz (BAND 53, FINE 105) and a duty cycle of 52.1%. The converter's share was 0.10 mW at commit 3e769b8, before the ring's repair and the digitizer latches. The converter's train deck at tt, -40 °C (converter, bias block and input inverters on one supply, a 300 ps window every 4 ns) draws 351 µA idle and 401 µA on average, and 399.7 µA without the digitizer latches and 401.3 µA without the buffers' clearing, so these devices add under 0.4% and most of the current is static. The rise has not been broken down by device yet (scratch runs of that deck at commit b022fc7). During a conversion VBP moves by 4.2 µV, about 24 kHz of the oscillator. The tuning curves at tt are plotted in `doc/tuning_tt.png` (`make plots`, from the `bands` bench).
 
 The converter's own gates come from the `tdc_gain` bench (schematic, nominal devices, 0.15 fF of wire on every internal net) at every corner and both temperature ends, in the clean-clone CI run of commit 8317058, and at ss with the wire load doubled (`signoff sim signoff/adpll.toml tdc_gain --corner ss --at wire=2` at commit 3745d55, on the same ring):
 
