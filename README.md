@@ -184,4 +184,4 @@ Both README commands build what they need from source and install NumPy, SciPy, 
 | `adpll/` | Measurement code, the loop model (`adpll/model/`) and preset conversion, with tests in `tests/` |
 | `tests/` | Unit tests, logic-bench cases in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Design review, failures, registers, the model and plots |
+| `doc/` | Design review, failures, registers, the model, the converter sweep record (`make tdc-sweep`) and plots |
