@@ -76,7 +76,7 @@ The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel n
 
 No seed reads a step back at either end, on its twenty windows in CI or on its 104-window sweep (`doc/tdc_sweep.rst`, `make tdc-sweep` at commit b022fc7). Nodes 1 to 11 now regenerate as nodes 0 and 12 do, after node 7 held at its digitizer's threshold was read as a rising node by RSEL and the flash while the selection held it falling.
 
-The composition reads every seed reading and every reading of the nominal sweep as the converter does. Its held value is now solved by bisection, because the iteration swung between two values near the top of a falling edge and placed every falling node's FL2 step late. The two misses at -40 °C are the 4 ns train's readings of the history windows, 314.23 and 333.20 ps, one LSB under the sweep and single windows. The trains now start with the bias settled, and the buffers are cleared while the converter resets, after which the 1.6 ns train and single windows agree on every history window. VBT still droops with the conversion rate, and some inner stack nodes in the timing path sit where leakage sets them (`doc/failures.rst`). The INL after the table is 0.15 to 0.25 coarse steps at -40 °C and 0.14 to 0.25 at 105 °C. It is set by stages whose selected node falls being wider than those whose node rises, because the sampler holds a rising node 1.3 to 1.7 ps later than a falling one. Every node rises in one half of the ring period and falls in the other, so one table entry a zone can't take it out, and `tdc.seed_inl_floor_coarse` prints the least INL that such a table can leave. With mismatch, some seeds never read some fine values (seed 3 in 12 stages of its sweep), so `tdc_zone_share` reads 0. The two temperatures took 98 CPU-minutes, within the 120 planned.
+The composition reads every seed reading and every reading of the nominal sweep as the converter does. Its held value is now solved by bisection, because the iteration swung between two values near the top of a falling edge and placed every falling node's FL2 step late. The two misses at -40 °C are the 4 ns train's readings of the history windows, 314.23 and 333.20 ps, one LSB under the sweep and single windows. The trains now start with the bias settled, and the buffers are cleared while the converter resets, after which the 1.6 ns train and single windows agree on every history window. VBT still droops with the conversion rate, and some inner stack nodes in the timing path sit where leakage sets them (`doc/failures.rst`). The INL after the table is 0.15 to 0.25 coarse steps at -40 °C and 0.14 to 0.25 at 105 °C. It is set by stages whose selected node falls being wider than those whose node rises, because the sampler holds a rising node 1.3 to 1.7 ps later than a falling one. Every node rises in one half of the ring period and falls in the other, so one table entry a zone can't take it out, and `tdc.seed_inl_floor_coarse` prints the least INL that such a table can leave. With mismatch, some seeds never read some fine values (seed 3 in 12 stages of its sweep), so `tdc_zone_share` reads 0. The two temperatures took 98 CPU-minutes, within the 120 planned, and 116 in the clean-clone CI run of commit d04b93b on a busier machine (3,448 and 3,510 s), with every figure the same.
 
 ### Loop dynamics, jitter, spurs and drift (model)
 
@@ -158,7 +158,7 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All th
 | `logic` | one | 690 s on four processes | same |
 | `reset` | one | under 1 s | same |
 
-The clean-clone CI run of commit 8317058 took 3,311 s (55 minutes) on 8 cores with an empty HOME. The specification's rows took 1,836 s, set by the converter bench, and the planted faults 1,272 s after them, set by the model bench at tt with `fine_msb_double`. It ended with `SIGNOFF FAIL`, and its 18 failing rows and the open goal are exactly the rows with a colon in `signoff/pending`, once `model_composition_misses` is added there (it was met in the run of commit 6ea5035, and this run read 2 at ss and 1 at ff). `tdc_order`, met in this run, is out of the list. The run is inside the 95 minutes that CI may take and the 75 it aims at. The same machine ran the CI of commit 6ea5035 in 72 minutes with every bench slower, so the CPU figures of the two runs differ by more than their changes.
+The clean-clone CI run of commit 8317058 took 3,311 s (55 minutes) on 8 cores with an empty HOME. The specification's rows took 1,836 s, set by the converter bench, and the planted faults 1,272 s after them, set by the model bench at tt with `fine_msb_double`. It ended with `SIGNOFF FAIL`, and its 18 failing rows and the open goal are exactly the rows with a colon in `signoff/pending`, once `model_composition_misses` is added there (it was met in the run of commit 6ea5035, and this run read 2 at ss and 1 at ff). `tdc_order`, met in this run, is out of the list. The run is inside the 95 minutes that CI may take and the 75 it aims at. The same machine ran the CI of commit 6ea5035 in 72 minutes with every bench slower, so the CPU figures of the two runs differ by more than their changes. The clean-clone CI run of commit d04b93b, with that pending list, took 3,741 s (62 minutes, rows 2,210 s and faults 1,325 s), read the same figures and ended `SIGNOFF OPEN`, every one of its 18 failing rows and its open goal listed in `signoff/pending`.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
