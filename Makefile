@@ -67,7 +67,7 @@ clean:
 
 # CONVERTER SWEEP OUTSIDE CI
 # 104 windows in eighth stages on the nominal devices and on each of the five seeds, at both temperature ends.
-# One temperature runs at a time, alone on the machine, so that each fits the bench's time-out.
+# Both temperatures run at once on four processes each, alone on the machine, in about 65 minutes.
 tdc-sweep: all
 	@mkdir -p build
 	commit=$$(git rev-parse --short HEAD); \

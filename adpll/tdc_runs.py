@@ -70,15 +70,29 @@ def idle_state(run, converter, vbt, vdd):
 
 
 def _idle_run(run, converter, vbt, vdd):
+    """The train deck with no REF or FB edge, run from the supply's ramp for 20 ns, keeping its last points.
+
+    ngspice finds no DC operating point for the whole converter. VBT recovers from the ramp's kick with a time
+    constant of about 4 ns. Nothing switches after the enable, but with a 10 or 20 ps largest step VREF stopped
+    with "timestep too small" during the ramp, slow ramps too, so the step is 5 ps.
+    """
     label = Path(converter).stem + "_idle"
     stimulus = [pulse_train("ENBI", [0.2], 30.0, 31.0), pulse_train("REFI", [], 1.0, 31.0),
                 pulse_train("FBI", [], 1.0, 31.0)]
     (run / f"{label}_stimulus.sp").write_text("\n".join(stimulus) + "\n")
-    deck = deck_from("tdc_idle.sp", {"vbt_start": f"{vbt:.4f}"})
-    edits = [(".include stimulus.sp", f".include {label}_stimulus.sp"), ("write idle.raw", f"write {label}.raw")]
+    deck = deck_from("tdc_train.sp", {"tend": "20n", "tmax": "5p"})
+    start = f"{vbt:.4f}"
+    outputs = " ".join(f"v({name})" for name in OUTPUTS)
+    edits = [("tdc conversion train\n", "tdc idle operating point\n"),
+             (".include stimulus.sp", f".include {label}_stimulus.sp"),
+             ("VDD VDD 0 {vdd}\n", "VDD VDD 0 PWL(0 0 50p {vdd})\n"),
+             ("XBIAS VDD 0 VDD VBP VBT bias\n",
+              f"XBIAS VDD 0 VDD VBP VBT bias\n.ic v(vbt)={start} v(vbp)={start} v(xbias.vref)={start}\n"),
+             (".tran 2p {tend} 0 {tmax} uic", ".tran 20p {tend} 19.9n {tmax} uic"),
+             (f"wrdata outputs.txt {outputs}", f"set filetype=ascii\nwrite {label}.raw")]
     if converter != "spice/tdc.sp":
         edits.append((".include spice/tdc.sp", f".include {converter}"))
-    run_deck(run, _replace_once(deck, "tdc_idle.sp", edits), label)
+    run_deck(run, _replace_once(deck, "tdc_train.sp", edits), label)
     return last_point(run / f"{label}.raw")
 
 

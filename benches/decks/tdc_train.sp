@@ -13,7 +13,7 @@ XBIAS VDD 0 VDD VBP VBT bias
 
 * STIMULUS
 * stimulus.sp holds the active-low sources ENBI, REFI and FBI, each driving the block through an inverter, and the
-* initial conditions of every node from the idle deck, tdc_idle.sp.
+* initial conditions of every node from the idle converter (idle_state in adpll/tdc_runs.py).
 VMODE MODE 0 0
 NENP EN ENBI VDD VDD pmos_lvt l=20n nfin=2
 NENN EN ENBI 0 0 nmos_lvt l=20n nfin=2

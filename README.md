@@ -60,7 +60,7 @@ The converter's own gates come from the `tdc_gain` bench (schematic, nominal dev
 
 Every ring stage is starved at its head and at its foot, both from a branch of their own on VBT (`tdc_ring_bias`), with 40 nm switches, and node 0's NAND is sized like the inverters. The slow end is ss -40 °C, where VBT's current is 0.58 of its value at tt. The gain window must still read at least 1,126 there with the wire load doubled (10% over the 1,024 that the sequencer accepts), which holds the stage at tt to 9.4 to 10.0 ps, under the plan's 10 to 12 ps. The window holds OVF low at every corner, and FB-first windows read within one LSB of REF-first ones. The runs took 113 to 132 CPU-seconds a corner. Nodes 0 and 12 pass regenerating latches, and nodes 1 to 11 close their digitizers into latches under one enable once the samplers hold and the ring gate has shut, so a node held at its threshold is read one way by the counter, PH, the selection and RSEL. While the converter resets, the flash buffers' diodes are emptied and the rising buffer's output is parked at VDD. The converter has 838 FinFETs, 53 more than before (44 in the latches, 6 in their enable and 3 in the buffers' clearing).
 
-The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel ngspice processes, every train converting once every 1.6 ns at the 2 ps largest step. Every train starts from the idle converter with its bias settled, which `tdc_idle.sp` runs for 20 ns once a temperature. On the nominal devices one train of 104 windows crosses half a ring period in eighth-stage steps (`tdc.fl_missing`), and its closing 500 ps window gives the stage delays by direction. Four of its windows next to stage boundaries are read again in a 4 ns train and alone (`tdc.history_lsb`). Each of five mismatch seeds runs ten windows across the counter's increment, which also compose the seed's transfer, and after the logic's own fill and background refresh ten windows across the zones of its worst INL. The figures below come from the clean-clone CI run of commit 8317058 (schematic, 838 FinFETs):
+The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel ngspice processes, every train converting once every 1.6 ns at the 2 ps largest step. Every train starts from the idle converter with its bias settled, which the train deck with no window runs for 20 ns once a temperature. On the nominal devices one train of 104 windows crosses half a ring period in eighth-stage steps (`tdc.fl_missing`), and its closing 500 ps window gives the stage delays by direction. Four of its windows next to stage boundaries are read again in a 4 ns train and alone (`tdc.history_lsb`). Each of five mismatch seeds runs ten windows across the counter's increment, which also compose the seed's transfer, and after the logic's own fill and background refresh ten windows across the zones of its worst INL. The figures below come from the clean-clone CI run of commit 8317058 (schematic, 838 FinFETs):
 
 | Row | Limit | -40 °C | 105 °C |
 |---|---|---|---|
