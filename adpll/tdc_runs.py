@@ -273,16 +273,17 @@ def calibration_windows(center_ps, stage_ps, count=10):
     return [center_ps + (n - (count - 1) / 2) * stage_ps / 4 for n in range(count)]
 
 
-def compose(run, label, converter, vbt, vdd, windows_ps, period_ns=1.6):
+def compose(run, label, converter, vbt, vdd, windows_ps, period_ns=1.6, start=None):
     """Composition of a converter from one real train: windows_ps, then the ring's own long window.
 
     Returns (composition, conversions of windows_ps, ring nodes). The ring's waveforms come from the last
     window, the sampling delays from every node held in transition, and the flash levels from the selected
-    node of every conversion with its real FL.
+    node of every conversion with its real FL. The train starts from start as in train().
     """
     thresholds, nets = digitizer_thresholds(run, f"{label}_digitizers", converter, vdd)
     windows = list(windows_ps) + [CAPTURE_PS]
-    conversions, nodes = train(run, label, converter, vbt, vdd, windows, period_ns, nets, ring=len(windows) - 1)
+    conversions, nodes = train(run, label, converter, vbt, vdd, windows, period_ns, nets, ring=len(windows) - 1,
+                               start=start)
     return composition_from(nodes, conversions, thresholds, vdd), conversions[:-1], nodes
 
 

@@ -3,7 +3,8 @@ import json
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -52,6 +53,8 @@ CHECK_MARGIN_PS = 20.0
 CHECK_STEP_ZONES = 4.37
 # At ss the samplers never closed on a 422.8 ps window 1.6 ns after the one before, so trains there run further apart.
 CONVERSION_PERIOD_NS = {"ss": 2.2}
+WORKERS = 3                               # simulations of one corner at once
+CONVERTER = "tdc_flat_nominal.sp"
 
 
 # OSCILLATOR
@@ -112,29 +115,42 @@ def converter_stage_s(run, temp_c):
     return figure(values, "stage_ps", "tdc_window.sp") * 1e-12
 
 
+def converter_timing(run, vbt, temp_c):
+    """Stage delay in s at temp_c, and the window in ps at which the counter increments."""
+    stage_s = converter_stage_s(run, temp_c)
+    _, increment_ps = tdc_runs.counter_increment(run, vbt, "tdc_increment", stage_s * 1e12)
+    return stage_s, increment_ps
+
+
+def nominal_converter(run):
+    """The flattened nominal converter, written to the run folder."""
+    netlist = (run / "cells.sp").read_text() + "\n" + (ROOT / "spice" / "tdc.sp").read_text()
+    converter, _ = tdc_runs.flat_converter(run, netlist, 0, 0.0, CONVERTER)
+    return converter
+
+
 def conversion_period_ns():
     return CONVERSION_PERIOD_NS.get(os.environ.get("SIGNOFF_CORNER", ""), 1.6)
 
 
-def composed_zones(run, vdd, vbt, stage_s):
+def composed_zones(run, vdd, vbt, stage_s, increment_ps, idle):
     """Zone edges and stage delay of the nominal converter, composed from its own real conversions.
 
     The composition reads what the converter held in a train of windows in eighth stages across the
     counter's increment and in the ring's own long window, as the converter bench composes each seed.
+    The train starts from the idle converter's state idle.
     """
-    netlist = (run / "cells.sp").read_text() + "\n" + (ROOT / "spice" / "tdc.sp").read_text()
-    converter, _ = tdc_runs.flat_converter(run, netlist, 0, 0.0, "tdc_flat_nominal.sp")
     stage_ps = stage_s * 1e12
-    _, increment_ps = tdc_runs.counter_increment(run, vbt, "tdc_increment", stage_ps)
     windows = [increment_ps - stage_ps + k * stage_ps / 8 for k in range(CALIBRATION_WINDOWS)]
-    composition, _, _ = tdc_runs.compose(run, "tdc_compose", converter, vbt, vdd, windows, conversion_period_ns())
+    composition, _, _ = tdc_runs.compose(run, "tdc_compose", CONVERTER, vbt, vdd, windows, conversion_period_ns(),
+                                         start=idle)
     first, starts = tdc_runs.transfer_of(composition, COMPOSED_FROM_PS, COMPOSED_TO_PS)
     widths = tdc.zone_widths(first, starts)
     edges, stage = zones.zone_edges(widths)
     empty = sorted({zone for _, zone, width in widths if width <= 0})
     record = {"close_s": composition.close, "first_code": first, "starts_s": list(starts),
               "inl_lsb": tdc.inl(first, starts), "calibration_windows_ps": windows, "empty_zones": empty}
-    return edges, stage, record, composition, converter
+    return edges, stage, record, composition
 
 
 def check_windows(stage_ps):
@@ -143,10 +159,14 @@ def check_windows(stage_ps):
     return [COMPOSED_FROM_PS + CHECK_MARGIN_PS + step * k for k in range(CHECK_WINDOWS)]
 
 
-def composition_check(run, composition, converter, vbt, vdd, stage_s):
+def check_readings(run, vdd, vbt, stage_s, idle):
+    """Real conversions across the lock range as [(window in ps, code)], from the idle converter's state idle."""
+    return tdc_runs.readings(run, "tdc_check", CONVERTER, vbt, vdd, check_windows(stage_s * 1e12),
+                             conversion_period_ns(), start=idle)
+
+
+def composition_check(composition, readings, stage_s):
     """Real conversions across the lock range against the composition: (misses, largest edge offset in ps)."""
-    readings = tdc_runs.readings(run, "tdc_check", converter, vbt, vdd, check_windows(stage_s * 1e12),
-                                  conversion_period_ns())
     misses, offset, missed = tdc_runs.check_details(composition, readings, stage_s * 1e12 / 8)
     for window, code in readings:
         print(f"model bench: {window:.2f} ps read {code}, composed {composition.code(window * 1e-12)}", file=sys.stderr)
@@ -203,6 +223,7 @@ def settled_period(edges, first_kick):
 
 def supply_noise(run, band, fine, temp_c, period):
     """Head, foot and bias, each as an OscillatorNoise, from kicks into TOP and BOT and .noise on each part."""
+    write_probes(run)
     times = sensitivity.kick_times(len(SUPPLY_NODES) * KICKS, period, oscillator.SETTLE_S + 2.5 * period)
     kicks = sensitivity.interleaved(times, SUPPLY_NODES)
     waves, nodes = probe_kicks(run, band, fine, temp_c, period, kicks, sensitivity.KICK_SPACING_PERIODS, "dco_supply_kicks")
@@ -244,6 +265,7 @@ def supply_noise(run, band, fine, temp_c, period):
 
 def buffer_noise(run, band, fine, temp_c, vdd, period):
     """Edge noise that clkbuf adds to CLKOUT and to the divider's clock, from kicks and .noise on its nodes."""
+    write_probes(run)
     times = sensitivity.kick_times(BUFFER_KICKS, period, oscillator.SETTLE_S + 2.5 * period, BUFFER_SPACING_PERIODS)
     kicks = sensitivity.interleaved(times, BUFFER_NODES)
     waves, nodes = probe_kicks(run, band, fine, temp_c, period, kicks, BUFFER_SPACING_PERIODS, "clkbuf_kicks", BUFFER_KICK_C)
@@ -318,6 +340,59 @@ def oscillator_noise(run, fit, vdd, temp_c, target_hz):
     return result, record
 
 
+# PARALLEL PARTS
+
+def timed(function, arguments):
+    """function(*arguments) as (result, wall s, CPU s of the worker and of every simulation it ran)."""
+    wall, cpu = time.monotonic(), cpu_seconds()
+    result = function(*arguments)
+    return result, time.monotonic() - wall, cpu_seconds() - cpu
+
+
+def unless_unlocked(function, *arguments):
+    """function(*arguments), or the NotLocked that it raised, for a run whose loop may fail to lock by design."""
+    try:
+        return function(*arguments)
+    except scenarios.NotLocked as error:
+        return error
+
+
+def run_parts(parts, workers=WORKERS):
+    """Results {name: result} of parts [(name, needs, function, arguments)], run on worker processes.
+
+    A part starts once every part that it needs has finished, the earliest listed first, with the arguments
+    that arguments(results) gives, and at most workers run at once. A part that raises, a worker that dies
+    and a part that can never start end the run with an error.
+    """
+    names = [name for name, *_ in parts]
+    if len(set(names)) != len(names):
+        raise BenchError("two parts share a name")
+    for name, needs, _, _ in parts:
+        unknown = sorted(set(needs) - set(names))
+        if unknown:
+            raise BenchError(f"part {name} needs {unknown}, which no part makes")
+    waiting, running, done = list(parts), {}, {}
+    with ProcessPoolExecutor(workers) as pool:
+        while waiting or running:
+            for part in list(waiting):
+                name, needs, function, arguments = part
+                if len(running) == workers or not all(need in done for need in needs):
+                    continue
+                failed = [need for need in needs if isinstance(done[need], Exception)]
+                if failed:
+                    raise ScenarioError(f"part {name} needs {failed}, which gave no result")
+                running[pool.submit(timed, function, arguments(done))] = name
+                waiting.remove(part)
+            if not running:
+                raise BenchError(f"parts {[part[0] for part in waiting]} can never start")
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in finished:
+                name = running.pop(future)
+                done[name], wall, cpu = future.result()
+                print(f"model bench: {name} took {wall:.0f} s, {cpu:.0f} CPU-s", file=sys.stderr)
+    return done
+
+
 # LOOP
 
 def band_step_percent(fit, temp_c):
@@ -332,23 +407,81 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     prepare(run)
-    # BLOCK FITS
-    # The converter's composition and its check run beside the oscillator's fits and the scenarios.
-    pool = ThreadPoolExecutor(1)
-    fitted = pool.submit(fit_oscillator, run, vdd, corner_temp)
     vbt = tdc_runs.converter_bias(run)
-    stage_s = converter_stage_s(run, corner_temp)
     far_temp = max(FIT_TEMPS_C, key=lambda temp: abs(temp - corner_temp))
-    stage_far_s = converter_stage_s(run, far_temp)
-    stage_coefficient = (stage_far_s / stage_s - 1) / (far_temp - corner_temp)
-    edges_s, composed_s, record, composition, converter = composed_zones(run, vdd, vbt, stage_s)
+    carrier = JITTER_N * FREF_HZ
+
+    def folder(name):
+        return prepare(run / name)
+
+    def converter_folder(name):
+        nominal_converter(folder(name))
+        return run / name
+
+    def plant(done):
+        fit, _ = done["oscillator"]
+        stage_s, _ = done["converter timing"]
+        stage_far_s = done["far stage"]
+        coefficient = (stage_far_s / stage_s - 1) / (far_temp - corner_temp)
+        _, composed_s, _, _ = done["composition"]
+        return fit, composed_s * 1e12, corner_temp, coefficient, done["divider"]
+
+    def edges_ps(done):
+        return done["composition"][0] * 1e12
+
+    def ramp_arguments(done):
+        fit, stage_ps, _, coefficient, divider_ps = plant(done)
+        return scenarios.ramp_run, fit, stage_ps, coefficient, divider_ps, run / "harness" / "ramp", edges_ps(done)
+
+    def jitter_codes(done):
+        fit, _ = done["oscillator"]
+        return fit.codes_for(carrier, corner_temp)
+
+    # PARTS IN ORDER OF PREFERENCE
+    # The composition and then the ramp are the longest chain, and the checking train runs beside the composition.
+    composition_run = converter_folder("converter")
+    parts = [
+        ("converter timing", (), converter_timing, lambda done: (folder("converter_timing"), vbt, corner_temp)),
+        ("idle converter", (), tdc_runs.idle_state, lambda done: (composition_run, CONVERTER, vbt, vdd)),
+        ("composition", ("converter timing", "idle converter"), composed_zones,
+         lambda done: (composition_run, vdd, vbt, *done["converter timing"], done["idle converter"])),
+        ("composition check", ("converter timing", "idle converter"), check_readings,
+         lambda done: (converter_folder("check"), vdd, vbt, done["converter timing"][0], done["idle converter"])),
+        ("oscillator", (), fit_oscillator, lambda done: (folder("oscillator"), vdd, corner_temp)),
+        ("far stage", (), converter_stage_s, lambda done: (folder("far_stage"), far_temp)),
+        ("divider", (), divider_delay_ps, lambda done: (folder("divider"), vdd)),
+    ]
+    plant_parts = ("oscillator", "converter timing", "far stage", "composition", "divider")
+    if corner == "tt":
+        parts.append(("ramp", plant_parts, unless_unlocked, ramp_arguments))
+    parts.append(("relock", plant_parts, scenarios.relock_run,
+                  lambda done: (*plant(done), run / "harness" / "relock", edges_ps(done))))
+    for name, ratio in scenarios.SPUR_CHANNELS.items():
+        workdir = run / "harness" / f"spur_{name.replace('+', '_').replace('^', '')}"
+        parts.append((f"spur {name}", plant_parts, unless_unlocked,
+                      lambda done, ratio=ratio, workdir=workdir: (scenarios.spur_run, *plant(done), ratio, workdir,
+                                                                  edges_ps(done))))
+    if corner == "tt":
+        parts += [
+            ("ring noise", ("oscillator",), oscillator_noise,
+             lambda done: (folder("ring_noise"), done["oscillator"][0], vdd, corner_temp, carrier)),
+            ("supply noise", ("ring noise",), supply_noise,
+             lambda done: (folder("supply_noise"), *jitter_codes(done), corner_temp, done["ring noise"][1]["period_s"])),
+            ("buffer noise", ("ring noise",), buffer_noise,
+             lambda done: (folder("buffer_noise"), *jitter_codes(done), corner_temp, vdd,
+                           done["ring noise"][1]["period_s"])),
+        ]
+    done = run_parts(parts)
+
+    # BLOCK FITS
+    fit, fit_error = done["oscillator"]
+    stage_s, _ = done["converter timing"]
+    edges_s, composed_s, record, composition = done["composition"]
+    _, stage_ps, _, stage_coefficient, divider_ps = plant(done)
     (run / "converter_zones.json").write_text(json.dumps(record | {"zone_edges_s": edges_s.tolist()}))
-    fit, fit_error = fitted.result()
-    checked = pool.submit(composition_check, run, composition, converter, vbt, vdd, stage_s)
     (run / "oscillator_fit.json").write_text(json.dumps(fit.points()))
     zone_widths = np.diff(np.r_[edges_s, zones.STAGES * composed_s])
-    edges_ps = edges_s * 1e12
-    divider_ps = divider_delay_ps(run, vdd)
+    edges = edges_ps(done)
 
     print(f"channel_band_fit = {fit.channel_band}")
     print(f"band_step_pct = {band_step_percent(fit, corner_temp):.3f}")
@@ -360,11 +493,9 @@ def main():
     print(f"empty_zones = {len(record['empty_zones'])}")
     print(f"converter_inl_lsb = {record['inl_lsb']:.3f}")
     print(f"divider_delay_ps = {divider_ps:.2f}")
-    stage_ps = composed_s * 1e12
-    plant = (fit, stage_ps, corner_temp, stage_coefficient, divider_ps)
 
     # COLD START, AND WAKES ACROSS 60 C BOTH WAYS
-    records, wakes = scenarios.relock_run(*plant, run / "harness", zone_edges_ps=edges_ps)
+    records, wakes = done["relock"]
     np.savez(run / "relock_records.npz", **records)
     direction, relock, locked = scenarios.worst_relock(wakes)
     if not locked:
@@ -374,7 +505,7 @@ def main():
     print(f"relock_us = {relock:.3f}")
 
     # LINEAR LOOP WITH THE GAINS THAT THE LOGIC CALIBRATED
-    gains = scenarios.calibrated_gains(records, fit, stage_ps, corner_temp, zone_edges_ps=edges_ps)
+    gains = scenarios.calibrated_gains(records, fit, stage_ps, corner_temp, zone_edges_ps=edges)
     loop = Loop(NOMINAL, gain=gains["loop_gain"])
     print(f"channel_band = {gains['band']}")
     print(f"channel_fine = {gains['fine']}")
@@ -389,7 +520,7 @@ def main():
     # SPURS ON THE NEAR-INTEGER CHANNELS
     # A loop that does not lock leaves its row unmeasured, and so failed, while the rows above stand.
     try:
-        (channel, level, offset), _ = scenarios.worst_spur(*plant, run / "harness", zone_edges_ps=edges_ps)
+        channel, level, offset = scenarios.worst_spur({name: done[f"spur {name}"] for name in scenarios.SPUR_CHANNELS})
         print(f"spur_channel_n = {scenarios.SPUR_CHANNELS[channel]:.6f}")
         print(f"spur_offset_mhz = {offset / 1e6:.4f}")
         print(f"spur_dbc = {level:.2f}")
@@ -398,12 +529,10 @@ def main():
 
     if corner == "tt":
         # JITTER ON THE FRACTIONAL CHANNEL
-        carrier = JITTER_N * FREF_HZ
-        ring, record = oscillator_noise(run, fit, vdd, corner_temp, carrier)
-        jitter_band, jitter_fine = fit.codes_for(carrier, corner_temp)
-        write_probes(run)
-        sources, supply_record = supply_noise(run, jitter_band, jitter_fine, corner_temp, record["period_s"])
-        buffer, buffer_record = buffer_noise(run, jitter_band, jitter_fine, corner_temp, vdd, record["period_s"])
+        ring, record = done["ring noise"]
+        sources, supply_record = done["supply noise"]
+        buffer, buffer_record = done["buffer noise"]
+        jitter_band, jitter_fine = jitter_codes(done)
         sources = {"ring": ring} | sources
         free_running = noise.combined(sources.values())
         budget, grid, densities = noise.jitter_budget(
@@ -424,18 +553,17 @@ def main():
         (run / "phase_noise.json").write_text(json.dumps(record))
 
         # TEMPERATURE RAMP
-        try:
-            phase, events, steps = scenarios.ramp_run(fit, stage_ps, stage_coefficient, divider_ps, run / "harness",
-                                                      zone_edges_ps=edges_ps)
+        ramp = done["ramp"]
+        if isinstance(ramp, scenarios.NotLocked):
+            print(f"model bench: {ramp}, so ramp_phase_ps and ramp_lol are not measured", file=sys.stderr)
+        else:
+            phase, events, steps = ramp
             print(f"ramp_band_steps = {steps}")
             print(f"ramp_phase_ps = {phase:.3f}")
             print(f"ramp_lol = {events}")
-        except scenarios.NotLocked as error:
-            print(f"model bench: {error}, so ramp_phase_ps and ramp_lol are not measured", file=sys.stderr)
 
     # COMPOSITION AGAINST REAL CONVERSIONS
-    misses, offset = checked.result()
-    pool.shutdown()
+    misses, offset = composition_check(composition, done["composition check"], stage_s)
     print(f"composition_misses = {misses}")
     print(f"composition_edge_offset_ps = {offset:.3f}")
     print(f"cpu_s = {cpu_seconds():.0f}")

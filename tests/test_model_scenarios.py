@@ -3,6 +3,7 @@ import pytest
 
 from adpll.model import scenarios
 from adpll.model.scenarios import ScenarioError
+from adpll.model.spur import SpurError
 
 
 # RELOCK
@@ -116,3 +117,35 @@ def test_short_spur_record_is_a_failed_run(monkeypatch):
     with pytest.raises(ScenarioError) as caught:
         scenarios.spur_run(None, 10.0, 25.0, 0.0, 23.0, 22 + 2**-10, None)
     assert not isinstance(caught.value, scenarios.NotLocked)
+
+
+# SPUR OVER THE CHANNELS
+
+def spur_outcomes(levels):
+    return {name: (level, 1e6 * (k + 1)) for k, (name, level) in enumerate(zip(scenarios.SPUR_CHANNELS, levels))}
+
+
+@pytest.mark.parametrize("levels", [(-45.0, -38.5, -41.0, -50.0), (-50.0, -41.0, -38.5, -45.0)])
+def test_worst_spur_in_either_order(levels):
+    channel, level, _ = scenarios.worst_spur(spur_outcomes(levels))
+    assert level == -38.5
+    assert channel == list(scenarios.SPUR_CHANNELS)[levels.index(-38.5)]
+
+
+def test_first_channel_out_of_lock_leaves_the_spur_unmeasured():
+    outcomes = spur_outcomes((-45.0, -38.5, -41.0, -50.0))
+    names = list(scenarios.SPUR_CHANNELS)
+    outcomes[names[3]] = scenarios.NotLocked("last")
+    outcomes[names[1]] = scenarios.NotLocked("second")
+    with pytest.raises(scenarios.NotLocked, match="second"):
+        scenarios.worst_spur(outcomes)
+
+
+def test_missing_or_garbled_spur_fails():
+    outcomes = spur_outcomes((-45.0, -38.5, -41.0, -50.0))
+    del outcomes[list(scenarios.SPUR_CHANNELS)[2]]
+    with pytest.raises(ScenarioError) as caught:
+        scenarios.worst_spur(outcomes)
+    assert not isinstance(caught.value, scenarios.NotLocked)
+    with pytest.raises(SpurError):
+        scenarios.worst_spur(spur_outcomes((-45.0, float("nan"), -41.0, -50.0)))

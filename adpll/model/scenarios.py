@@ -180,10 +180,18 @@ def ramp_run(fit, stage_ps, coefficient, divider_delay_ps, workdir, zone_edges_p
     return phase, events, bands
 
 
-def worst_spur(fit, stage_ps, temp_c, coefficient, divider_delay_ps, workdir, zone_edges_ps=None):
-    results = {name: spur_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, ratio, workdir, zone_edges_ps)
-               for name, ratio in SPUR_CHANNELS.items()}
-    return spur.worst_of(results), results
+def worst_spur(outcomes):
+    """Worst tone of {channel: (dBc, offset Hz) or NotLocked} over SPUR_CHANNELS, as (channel, dBc, offset Hz).
+
+    The first channel that did not lock is raised, because the spur is then not measured.
+    """
+    missing = [name for name in SPUR_CHANNELS if name not in outcomes]
+    if missing:
+        raise ScenarioError(f"no spur run on {', '.join(missing)}")
+    for name in SPUR_CHANNELS:
+        if isinstance(outcomes[name], NotLocked):
+            raise outcomes[name]
+    return spur.worst_of({name: outcomes[name] for name in SPUR_CHANNELS})
 
 
 # GAINS AS THE LOGIC CALIBRATED THEM
