@@ -188,6 +188,50 @@ The other sources are:
 - MASH residue after cancellation, with the converter gain error that the logic's calibration left.
 - Table residue, the rms of the difference between the table that the fill left and the composed zones' own INL.
 
+Run time
+--------
+
+The bench runs its parts on three worker processes (``WORKERS`` in ``benches/model.py``), each part in its own folder of the run and every ngspice run on one thread. A part starts once the parts it needs have finished, in the order of the table below, so the composition's train starts as soon as the stage delay, the counter's increment and the idle state are known, and the checking train runs beside it. The scenarios wait for every fit, and each has its own cocotb and Icarus folder under ``harness/``. The printed figures are the same as when every part ran in turn on one process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Needs
+     - Wall time at tt, ss (s)
+   * - ``converter timing``: ``tdc_window.sp`` at the corner's temperature, then the counter's increment
+     -
+     - 137, 135
+   * - ``idle converter``: the train deck with no window for 20 ns
+     -
+     - 93, 97
+   * - ``composition``: the train of sixteen windows and the ring's window
+     - converter timing, idle converter
+     - 468, 600
+   * - ``composition check``: the train of twenty windows over the lock range
+     - converter timing, idle converter
+     - 531, 636
+   * - ``oscillator``: the four ``dco_sweep.sp`` transients
+     -
+     - 233, 210
+   * - ``far stage``: ``tdc_window.sp`` at the farthest temperature
+     -
+     - 77, 65
+   * - ``divider``: ``mmd_delay.sp``
+     -
+     - 107, 136
+   * - ``ramp`` (tt)
+     - the fits above
+     - 176
+   * - ``relock``, and ``spur`` on each of the four channels
+     - the fits above
+     - 19 and 24 to 33, 12 and 20 to 24
+   * - ``ring noise``, ``supply noise``, ``buffer noise`` (tt)
+     - oscillator, and ring noise for the other two
+     - 97, 136, 228
+
+These times come from ``signoff sim signoff/adpll.toml model --corner tt`` and ``--corner ss`` at commit df55d3d, on a machine with a load of about nine on its eight cores. The bench took 13.7 minutes (2,348 CPU-seconds) at tt and 13.4 minutes (1,922) at ss. On the same machine the bench of commit 4713dd6, which ran its parts in turn beside one thread for the fits and the check, took 22.1 minutes and 1,922 CPU-seconds at tt. At tt the three workers are busy to the end, so the wall time is about a third of the CPU time. At ss the composition and its check set it, because they are the longest part and they start together.
+
 Planted fault
 -------------
 

@@ -93,7 +93,7 @@ The composition reads every seed reading and every reading of the nominal sweep 
 | model_empty_zones (own row) | 0 | 0 | 0 | 0 | |
 | model_composition_misses (own row) | 0 | 0 (0.62 ps) | 2 (1.29 ps, missed) | 1 (0.88 ps, missed) | |
 
-Every figure is from the model, in the clean-clone CI run of commit 8317058, on the converter with every digitizer regenerating, composed at each corner. The bench took 1,084, 928 and 786 CPU-seconds at tt, ss and ff.
+Every figure is from the model, in the clean-clone CI run of commit 8317058, on the converter with every digitizer regenerating, composed at each corner. The bench took 1,084, 928 and 786 CPU-seconds at tt, ss and ff on one process. It now runs its parts on three worker processes, and `signoff sim` at tt and ss took 13.7 and 13.4 minutes of wall time on a busy machine with every figure the same, where the bench before took 22.1 minutes at tt (`doc/model.rst`).
 
 The model composes the nominal converter at its corner from the converter's own conversions: a train of sixteen windows in eighth stages across the counter's increment and a 500 ps window that records the ring give the sampling delays, the digitizer thresholds and the flash levels (`doc/model.rst`). A second train of twenty windows over the lock range, 4.37 zones apart, reads every window as the composition does, or within an eighth of a stage of it (the largest such offset is in brackets above), at tt. At ss it reads its first two windows one LSB under the composition, and at ff one window just over an eighth of a stage from the composed edge (`doc/failures.rst`). Every zone is read at every corner. In the CI run of commit 6ea5035, on the converter of commit 3745d55, the widest zone was 4.3 ps at tt (stage 9.55 ps) and 6.6 ps at ss (stage 12.35 ps), the INL before the table 0.73, 0.95 and 0.48 fine LSB at tt, ss and ff, and the spur at ss improved from -31.0 to -37.0 dBc on those zones. The fill cuts each sweep at the first-stage carry and reads it in the unwrapped code, takes a code that never occurs inside a sweep as a zone of zero width, and takes the gain as the least-squares slope of the code against the loop-corrected time, checked against the gain window. The background table learns only on a channel within 2^-6 of an integer, from error signs summed over whole sweeps of the MASH's first stage, and a zone steps only where three of its readings in four share a sign.
 
@@ -154,7 +154,7 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All th
 | `power` | tt | 272 s | same |
 | `tdc_gain` | 3 corners × 2 temperatures | 113 to 132 s | same |
 | `tdc` | tt × 2 temperatures | 2,936 and 2,957 s a temperature with the compositions and the table refresh, against 60 minutes a temperature planned | same |
-| `model` | 3 corners | 1,084 s (tt), 928 s (ss), 786 s (ff), each with its converter composition and its twenty checked windows | same |
+| `model` | 3 corners | 1,084 s (tt), 928 s (ss), 786 s (ff) on one process, each with its converter composition and its twenty checked windows; on three worker processes 2,348 s (tt) and 1,922 s (ss) in 13.7 and 13.4 minutes of wall time on a machine with a load of about nine | same; `signoff sim` at commit df55d3d |
 | `logic` | one | 690 s on four processes | same |
 | `reset` | one | under 1 s | same |
 
