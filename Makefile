@@ -37,7 +37,7 @@ build/rtl/loop_cosim.vvp: $(RTL) rtl/cosim/adpll_cosim.sv benches/behavioural/lo
 
 # MAIN JOB: THE LOOP AT TYPICAL
 sim: all
-	signoff sim $(CONFIG) loop --corner tt -D loop_cycles=45
+	signoff sim $(CONFIG) loop --corner tt
 
 # LOCK TRANSIENT PLOT OF THE LAST `make sim`, TUNING CURVES OF THE BANDS BENCH AT TT
 plots:

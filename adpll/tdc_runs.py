@@ -14,6 +14,7 @@ CAPTURE_PS = 500.0       # the ring's own window, past the lock range
 HELD_AFTER_NS = 0.5      # held values are read this long after the FB edge, once the buffers have settled
 READ_AFTER_NS = 0.1      # outputs are read this long after the next REF edge, before its capture
 MAX_STEP_PS = 2.0
+INCREMENT_WINDOWS = 16   # eighth stages across the counter's increment
 
 
 class Conversion:
@@ -309,6 +310,18 @@ def composition_from(nodes, conversions, thresholds, vdd):
     composition = tdc.HeldComposition(nodes, delays, thresholds, levels)
     composition.close = close
     return composition
+
+
+def nominal_converter(run, name):
+    """The flattened converter with nominal devices, written to the run folder under name."""
+    netlist = (Path(run) / "cells.sp").read_text() + "\n" + (ROOT / "spice" / "tdc.sp").read_text()
+    converter, _ = flat_converter(run, netlist, 0, 0.0, name)
+    return converter
+
+
+def increment_windows(increment_ps, stage_ps):
+    """Windows in ps, an eighth stage apart, from a stage before the counter's increment."""
+    return [increment_ps - stage_ps + k * stage_ps / 8 for k in range(INCREMENT_WINDOWS)]
 
 
 def transfer_of(composition, start_ps=120.0, stop_ps=480.0):

@@ -6,16 +6,15 @@ import os
 import re
 import struct
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from adpll import measure, presets, tdc, tuning  # noqa: E402
-from adpll.model.agreement import (AgreementError, ConverterTransfer, OffsetConverter,  # noqa: E402
-                                   model_response, step_error_pct)
+from adpll import measure, presets, tdc, tdc_runs, tuning  # noqa: E402
+from adpll.model.agreement import AgreementError, ComposedConverter, model_response, step_error_pct  # noqa: E402
 from adpll.ngspice import FIGURE_LINE, BenchError, cpu_seconds, deck_from, figure, prepare  # noqa: E402
 from adpll.ngspice import run_deck as ngspice  # noqa: E402
 
@@ -50,17 +49,11 @@ COUNT_CYCLES = 10
 RESPONSE_CYCLES = 25
 SIGN_DEADBAND_LSB = 2      # a reading this small moves the code by under half a step
 
-# CONVERTER SWEEP
-SWEEP_STEPS_PER_STAGE = 4
-SWEEP_MARGIN_STAGES = 2    # beyond the windows an ideal converter with the measured offset visits
-SWEEP_PROCESSES = 3
-# Trains of tdc_train.sp cost about half as much, but at 2.4 ns a conversion they read 15 of 82 windows
-# up to 4 LSB off the same windows converted alone, so every window is its own deck.
 
 BUFFER = "HB1xp67_ASAP7_75t_L"   # kit buffer from logic to block
 LOGIC_PIN_FF = 0.28              # input of the logic's kit cells (INVxp33, Liberty at tt)
 LOGIC_IN = (["ref", "rst_n", "sign", "ovf"] + [f"cnt{bit}" for bit in range(5)]
-            + [f"ph{bit}" for bit in range(13)] + [f"fl{bit}" for bit in range(3)])
+            + [f"ph{bit}" for bit in range(13)] + [f"fl{bit}" for bit in range(3)] + ["fb"])
 LOGIC_OUT = ([f"band{bit}" for bit in range(6)] + [f"fine{bit}" for bit in range(8)] + [f"p{bit}" for bit in range(4)]
              + ["tdc_en", "tdc_mode", "dco_en", "bias_en"] + [f"perr{bit}" for bit in range(16)])
 DRIVES = LOGIC_OUT[:22]
@@ -202,34 +195,6 @@ def converter_window(run):
     return stage_ps, window_code(values) * stage_ps / 4 - CONVERTER_WINDOW_PS
 
 
-def sweep_windows(visited_ps, stage_ps):
-    """Windows in ps for the converter sweep, a quarter stage apart, covering the visited ones with a margin."""
-    if not visited_ps or stage_ps <= 0:
-        raise BenchError("no windows to sweep")
-    step = stage_ps / SWEEP_STEPS_PER_STAGE
-    low = min(visited_ps) - SWEEP_MARGIN_STAGES * stage_ps
-    count = math.ceil((max(visited_ps) + SWEEP_MARGIN_STAGES * stage_ps - low) / step) + 1
-    if low <= 0 or count > 200:
-        raise BenchError(f"{count} windows from {low:.1f} ps is no sweep for this converter")
-    return [round(low + index * step, 2) for index in range(count)]
-
-
-def converter_transfer(run, windows_ps):
-    """Single conversions of each window with the tdc_window deck, SWEEP_PROCESSES decks at once."""
-    def convert(window_ps):
-        # Breakpoints closer than 1 ps are merged. Without it a 322.1 ps window cut the step to
-        # 2.5e-24 s at 3.85 ns, and with 10 fs the same window stopped at its last point.
-        deck = deck_from("tdc_window.sp", {"window_ps": f"{window_ps:.2f}", "minbreak_ps": 1})
-        return window_code(ngspice(run, deck, f"tdc_sweep_{window_ps:.2f}"))
-
-    with ThreadPoolExecutor(max_workers=SWEEP_PROCESSES) as pool:
-        codes = list(pool.map(convert, windows_ps))
-    try:
-        return ConverterTransfer(windows_ps, codes)
-    except AgreementError as error:
-        raise BenchError(f"converter sweep: {error}") from error
-
-
 def logged_figure(path, name):
     """Last figure printed under name in a deck's log."""
     try:
@@ -320,7 +285,7 @@ def loop_deck(vdd, vvp, state, stop, start=False, converter_offset_ps=0.0):
         f".model logic_in adc_bridge(in_low={low:.4f} in_high={high:.4f} rise_delay=1p fall_delay=1p)",
         f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise=15p t_fall=15p)",
         f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
-        "AREF [ref rst_source] [d_ref d_rst_n] logic_in",
+        "AREF [ref rst_source fb] [d_ref d_rst_n d_fb] logic_in",
         "ACONV [" + " ".join(CONVERTER_OUT) + "] [" + " ".join(f"d_{name.lower()}" for name in CONVERTER_OUT) + "] logic_in",
         "* the first node of a d_cosim list is the top bit of its port",
         "ALOGIC [" + " ".join(f"d_{name}" for name in reversed(LOGIC_IN)) + "] ["
@@ -332,11 +297,10 @@ def loop_deck(vdd, vvp, state, stop, start=False, converter_offset_ps=0.0):
     ]
     lines += [f"XB_{name} vss vdd drive_{name} {name.upper()} {BUFFER}" for name in DRIVES]
     lines += [
-        "* The logic's input pins load the converter and FBCNT as capacitors, because a kit cell for",
+        "* The logic's input pins load the converter and FB as capacitors, because a kit cell for",
         "* each pin costs about a twentieth of the run and draws nothing from the blocks but its charge.",
     ]
-    lines += [f"CL_{name.lower()} {name} vss {LOGIC_PIN_FF}f" for name in CONVERTER_OUT]
-    lines += [f"CL_fbcnt{bit} fbcnt{bit} vss {LOGIC_PIN_FF}f" for bit in range(8)]
+    lines += [f"CL_{name.lower()} {name} vss {LOGIC_PIN_FF}f" for name in CONVERTER_OUT + ["fb"]]
     lines += [
         "",
         "* ANALOG BLOCKS",
@@ -345,8 +309,7 @@ def loop_deck(vdd, vvp, state, stop, start=False, converter_offset_ps=0.0):
         + " ".join(f"FINE{bit}" for bit in range(8)) + " outp outn dco",
         "XCLKBUF vdd vss DCO_EN outp outn clkout divclk clkbuf",
         "CLOAD clkout vss {20f*cscale}",
-        "XMMD vdd vss divclk " + " ".join(f"P{bit}" for bit in range(4)) + " fb "
-        + " ".join(f"fbcnt{bit}" for bit in range(8)) + " mmd",
+        "XMMD vdd vss divclk " + " ".join(f"P{bit}" for bit in range(4)) + " fb mmd",
         "XTDC vdd vss vbt TDC_EN TDC_MODE ref fb " + " ".join(CONVERTER_OUT) + " tdc",
         "",
         "* WIRE LOAD OF THE LEVEL ABOVE",
@@ -580,13 +543,21 @@ def device_count(run, deck_text):
 
 # AGREEMENT
 
-def agreement(run, response, plan, band, fine, fine_step, stage_ps, converter_offset_ps, registers,
-              preset_error_ps, preset_fb_ps):
-    """step_error_pct of the model against the loop's response, with the converter as its own sweep reads it.
+def composed_converter(run, vdd, stage_ps):
+    """The loop's converter composed from its own real conversions, one a REF period apart as the loop converts."""
+    vbt = tdc_runs.converter_bias(run)
+    converter = tdc_runs.nominal_converter(run, "tdc_flat_nominal.sp")
+    _, increment_ps = tdc_runs.counter_increment(run, vbt, "tdc_increment", stage_ps)
+    windows = tdc_runs.increment_windows(increment_ps, stage_ps)
+    composition, _, _ = tdc_runs.compose(run, "tdc_compose", converter, vbt, vdd, windows, REF_PERIOD * 1e9)
+    return composition, len(windows)
 
-    The model starts from the open-loop frequency of the hold and from the first FB edge, and reads
-    every window through the transfer of single conversions at this corner. The sweep covers the
-    windows that the same model visits with an ideal converter offset as the 300 ps window reads.
+
+def agreement(run, response, plan, band, fine, fine_step, stage_ps, composition, registers, preset_error_ps,
+              preset_fb_ps):
+    """step_error_pct of the model against the loop's response, the model reading through the converter's composition.
+
+    The model starts from the open-loop frequency of the hold and from the first FB edge.
     """
     oscillator = LocalOscillator(band, fine, plan["open_loop_hz"], fine_step)
     model_presets = {
@@ -595,21 +566,7 @@ def agreement(run, response, plan, band, fine, fine_step, stage_ps, converter_of
         "target_lsb": registers["PHASE_TARGET"] / 2**presets.TARGET_FRACTION_BITS,
         "temp_c": float(os.environ["SIGNOFF_TEMP"]),
         "tdc_gain": registers["TDC_GAIN"] / 2**presets.GAIN_FRACTION_BITS, "integral": registers["INTEGRAL"]}
-    guide = OffsetConverter(stage_ps, converter_offset_ps)
-    model_response(oscillator, model_presets, converter=guide)
-    windows = sweep_windows(guide.windows_ps, stage_ps)
-
-    start = cpu_seconds()
-    transfer = converter_transfer(run, windows)
-    print(f"sweep_windows = {len(windows)}")
-    print(f"sweep_first_ps = {windows[0]:.2f}")
-    print(f"sweep_last_ps = {windows[-1]:.2f}")
-    print(f"sweep_cpu_s = {cpu_seconds() - start:.0f}")
-    (run / "transfer.txt").write_text("# window_ps code reading_error_ps\n" + "".join(
-        f"{window:.2f} {code:.0f} {code * stage_ps / 4 - window:.2f}\n"
-        for window, code in zip(transfer.windows_ps, transfer.codes)))
-
-    model = model_response(oscillator, model_presets, converter=transfer)
+    model = model_response(oscillator, model_presets, converter=ComposedConverter(composition))
     (run / "model.txt").write_text("# cycle model_ps loop_ps\n" + "".join(
         f"{index} {value:.3f} {reading * 1e12:.3f}\n"
         for index, (value, (_window, reading, _edge)) in enumerate(zip(model, response))))
@@ -651,19 +608,21 @@ def closed_loop(folder, run_cycles, fine_hz, fine_step, fine_lsb_ps, vdd):
 def reuse_main(run, source, run_cycles, vdd):
     """The agreement of a finished loop run in source, from its presets, plan, waves and logic log.
 
-    Only the converter runs here, so the figure costs the sweep and not another loop transient.
+    Only the converter runs here, so the figure costs the composition and not another loop transient.
     """
     if run_cycles < RESPONSE_CYCLES:
         raise BenchError(f"{run_cycles} cycles after release give no agreement to recompute")
     band, fine, fine_hz, fine_step, registers = finished_presets(source)
-    stage_ps, converter_offset_ps = converter_window(run)
+    stage_ps, _offset_ps = converter_window(run)
     fine_lsb_ps = stage_ps / 4
     if registers["TDC_GAIN"] != round(1e12 / (FREF_HZ * n_exact()) / fine_lsb_ps * 2**presets.GAIN_FRACTION_BITS):
         raise BenchError(f"{source} was run with another converter gain than this converter's")
     loop = closed_loop(source, run_cycles, fine_hz, fine_step, fine_lsb_ps, vdd)
     response = measure.phase_response(loop.lines[:RESPONSE_CYCLES], loop.fb_edges, TARGET_PS * 1e-12,
                                       fine_lsb_ps * 1e-12)
-    agreement(run, response, loop.plan, band, fine, fine_step, stage_ps, converter_offset_ps, registers,
+    composition, windows = composed_converter(run, vdd, stage_ps)
+    print(f"composition_windows = {windows}")
+    agreement(run, response, loop.plan, band, fine, fine_step, stage_ps, composition, registers,
               loop.preset_error_ps, loop.preset_fb_ps)
     print(f"cpu_s = {cpu_seconds():.0f}")
 
@@ -720,6 +679,7 @@ def main(run_cycles=RUN_CYCLES, reuse=None):
     stage_ps, converter_offset_ps = converter_window(run)
     fine_lsb_ps = stage_ps / 4
     period_ps = 1e12 / target_hz
+    print(f"max_step_ps = {MAX_STEP_PS:g}")
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
     print(f"preset_fine_exact = {fine_exact:.3f}")
@@ -752,7 +712,13 @@ def main(run_cycles=RUN_CYCLES, reuse=None):
     for name in ("plan.json", "hold.txt", "waves.txt", "logic.log"):
         (run / name).unlink(missing_ok=True)
     deck = loop_deck(vdd, vvp, state, run_stop(run_cycles), converter_offset_ps=converter_offset_ps)
+    # The composition runs in a process of its own beside the transient, which is reaped only after the
+    # transient, so that each one's CPU time can be read apart.
+    composing = ProcessPoolExecutor(1)
+    composed = composing.submit(composed_converter, run, vdd, stage_ps)
+    start = cpu_seconds()
     ngspice(run, deck, "loop")
+    print(f"transient_cpu_s = {cpu_seconds() - start:.0f}")
     loop = closed_loop(run, run_cycles, fine_hz, fine_step, fine_lsb_ps, vdd)
     stop, lines = loop.stop, loop.lines
 
@@ -789,8 +755,13 @@ def main(run_cycles=RUN_CYCLES, reuse=None):
         for index, (window, reading, edge) in enumerate(response)))
 
     # AGREEMENT WITH THE MODEL
+    start = cpu_seconds()
+    composition, windows = composed.result()
+    composing.shutdown()
+    print(f"composition_windows = {windows}")
+    print(f"composition_cpu_s = {cpu_seconds() - start:.0f}")
     if run_cycles >= RESPONSE_CYCLES:
-        agreement(run, response, loop.plan, band, fine, fine_step, stage_ps, converter_offset_ps, registers,
+        agreement(run, response, loop.plan, band, fine, fine_step, stage_ps, composition, registers,
                   loop.preset_error_ps, loop.preset_fb_ps)
     else:
         print(f"loop bench: {run_cycles} cycles after release, so step_error_pct is not measured", file=sys.stderr)
@@ -809,7 +780,9 @@ if __name__ == "__main__":
     parser.add_argument("--converter-offset", type=float, default=0.0, help="converter's reading less the window, ps")
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles run after release")
     parser.add_argument("--reuse", default="", help="folder of a finished loop run whose agreement is recomputed")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP_PS, help="largest time step of every loop deck, ps")
     arguments = parser.parse_args()
+    MAX_STEP_PS = arguments.max_step
     if arguments.plan:
         plan_main(arguments)
         sys.exit(0)

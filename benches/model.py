@@ -47,7 +47,6 @@ BUFFER_KICK_C = 0.1e-15                   # the buffer's nodes hold a few fF, so
 GRID = (np.arange(96) + 0.5) / 96
 TABLE_STEP = 1 / 8                        # table entries in 1/8 fine LSB
 COMPOSED_FROM_PS, COMPOSED_TO_PS = 120.0, 480.0
-CALIBRATION_WINDOWS = 16                  # eighth stages across the counter's increment
 CHECK_WINDOWS = 20
 CHECK_MARGIN_PS = 20.0
 CHECK_STEP_ZONES = 4.37
@@ -122,13 +121,6 @@ def converter_timing(run, vbt, temp_c):
     return stage_s, increment_ps
 
 
-def nominal_converter(run):
-    """The flattened nominal converter, written to the run folder."""
-    netlist = (run / "cells.sp").read_text() + "\n" + (ROOT / "spice" / "tdc.sp").read_text()
-    converter, _ = tdc_runs.flat_converter(run, netlist, 0, 0.0, CONVERTER)
-    return converter
-
-
 def conversion_period_ns():
     return CONVERSION_PERIOD_NS.get(os.environ.get("SIGNOFF_CORNER", ""), 1.6)
 
@@ -141,7 +133,7 @@ def composed_zones(run, vdd, vbt, stage_s, increment_ps, idle):
     The train starts from the idle converter's state idle.
     """
     stage_ps = stage_s * 1e12
-    windows = [increment_ps - stage_ps + k * stage_ps / 8 for k in range(CALIBRATION_WINDOWS)]
+    windows = tdc_runs.increment_windows(increment_ps, stage_ps)
     composition, _, _ = tdc_runs.compose(run, "tdc_compose", CONVERTER, vbt, vdd, windows, conversion_period_ns(),
                                          start=idle)
     first, starts = tdc_runs.transfer_of(composition, COMPOSED_FROM_PS, COMPOSED_TO_PS)
@@ -415,7 +407,7 @@ def main():
         return prepare(run / name)
 
     def converter_folder(name):
-        nominal_converter(folder(name))
+        tdc_runs.nominal_converter(folder(name), CONVERTER)
         return run / name
 
     def plant(done):

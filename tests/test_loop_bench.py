@@ -4,11 +4,8 @@ import re
 import struct
 import subprocess
 import sys
-import threading
-import time
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -207,7 +204,7 @@ def test_raw_file_that_is_short_or_missing_fails(tmp_path):
         loop.read_raw_last(tmp_path / "none.raw")
 
 
-# CONVERTER SWEEP
+# CONVERTER WINDOW
 
 def window_values(**changes):
     values = {"sign": 0.0, "ovf": 0.0, "cnt": 0.0, "ph": 1365.0, "fl": 3.0, "stage_ps": 10.39}
@@ -234,56 +231,10 @@ def test_window_word_with_a_bit_missing_fails():
         loop.window_code(values)
 
 
-def test_sweep_covers_the_visited_windows_a_quarter_stage_apart():
-    windows = loop.sweep_windows([300.0, 320.0, 310.0], 10.0)
-    assert windows[0] == pytest.approx(280.0)
-    assert windows[-1] == pytest.approx(340.0)
-    assert np.diff(windows) == pytest.approx([2.5] * 24)
-
-
-@pytest.mark.parametrize("visited, stage", [([], 10.0), ([300.0], 0.0), ([300.0, 900.0], 10.0)])
-def test_sweep_without_a_sensible_range_fails(visited, stage):
-    with pytest.raises(loop.BenchError):
-        loop.sweep_windows(visited, stage)
-
-
-def test_transfer_keeps_the_window_order_and_runs_three_decks_at_once(tmp_path, monkeypatch):
-    running, most = [], []
-    lock = threading.Lock()
-
-    def fake_ngspice(run, deck, name):
-        window = float(re.search(r"window_ps=([0-9.]+)", deck).group(1))
-        assert re.search(r"(?m)^\.param minbreak_ps=1$", deck)
-        with lock:
-            running.append(name)
-            most.append(len(running))
-        time.sleep(0.02 * (window % 3))
-        with lock:
-            running.remove(name)
-        # cnt counts two stages of 4 LSB each 104 LSB, so a 100 ps step moves the code by one cnt
-        return window_values(cnt=float(round((window - 200.0) / 100.0)))
-
-    monkeypatch.setattr(loop, "ngspice", fake_ngspice)
-    windows = [200.0, 300.0, 400.0, 500.0, 600.0]
-    transfer = loop.converter_transfer(tmp_path, windows)
-    assert list(transfer.codes) == [102, 206, 310, 414, 518]
-    assert max(most) <= loop.SWEEP_PROCESSES
-
-
-def test_sweep_with_a_garbled_word_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop, "ngspice", lambda run, deck, name: window_values(
-        ph=1365.5 if "window_ps=300.00" in deck else 1365.0))
-    with pytest.raises(loop.BenchError):
-        loop.converter_transfer(tmp_path, [200.0, 300.0])
-
-
-def test_window_deck_sets_no_minbreak_unless_asked():
+def test_window_deck_runs_with_its_own_numerics():
     deck = loop.deck_from("tdc_window.sp", {"window_ps": 300})
-    assert re.search(r"(?m)^\.param minbreak_ps=0$", deck)
     assert re.search(r"(?m)^\.options method=trap klu$", deck)
-    asked = loop.deck_from("tdc_window.sp", {"window_ps": 300, "minbreak_ps": 1})
-    assert re.search(r"(?m)^\.param minbreak_ps=1$", asked)
-    assert asked.replace("minbreak_ps=1\n", "minbreak_ps=0\n", 1) == deck
+    assert "minbreak" not in deck
 
 
 # FINISHED RUN

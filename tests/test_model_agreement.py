@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from adpll.model.agreement import (AgreementError, ConverterTransfer, OffsetConverter, model_response,
+from adpll.model.agreement import (AgreementError, ComposedConverter, model_response,
                                    reset_residue, step_error_pct)
 from adpll.model.linear import NOMINAL
 
@@ -99,30 +99,29 @@ def test_garbled_preset_fails():
         model_response(LinearRing(), presets(fine_step_hz="fast"))
 
 
-# CONVERTER TRANSFER
+# CONVERTER COMPOSITION
 
-def test_transfer_steps_midway_between_measured_windows():
-    transfer = ConverterTransfer([100.0, 102.5, 105.0, 107.5], [40, 41, 43, 44])
-    assert [transfer.code(window) for window in (100.0, 101.2, 101.3, 103.6, 104.5, 107.5)] == [40, 40, 41, 42, 43, 44]
+class StubComposition:
+    """Reads every window offset_s long in LSB of lsb_s, with windows in s, and keeps them."""
+
+    def __init__(self, lsb_s=2.5e-12, offset_s=0.0):
+        self.lsb_s, self.offset_s, self.windows_s = lsb_s, offset_s, []
+
+    def code(self, window):
+        self.windows_s.append(window)
+        return math.floor((window + self.offset_s) / self.lsb_s + 0.5)
 
 
-@pytest.mark.parametrize("windows, codes", [
-    ([100.0, 100.0, 105.0], [40, 41, 42]),
-    ([105.0, 100.0], [42, 40]),
-    ([100.0, 102.5], [40, 40.5]),
-    ([100.0, math.nan], [40, 41]),
-    ([100.0, 102.5, 105.0], [40, 41]),
-    ([100.0], [40]),
-])
-def test_garbled_transfer_fails(windows, codes):
+def test_composition_is_read_with_windows_in_ps():
+    converter = ComposedConverter(StubComposition(lsb_s=2.6e-12, offset_s=-35e-12))
+    assert converter.code(300.0) == 102
+    assert converter.code(365.0) == 127
+    assert converter.composition.windows_s == pytest.approx([300e-12, 365e-12])
+
+
+def test_window_that_is_not_finite_fails():
     with pytest.raises(AgreementError):
-        ConverterTransfer(windows, codes)
-
-
-def test_window_outside_the_transfer_fails():
-    transfer = ConverterTransfer([100.0, 102.5], [40, 41])
-    with pytest.raises(AgreementError):
-        transfer.code(99.9)
+        ComposedConverter(StubComposition()).code(math.nan)
 
 
 def transfer_presets(**changes):
@@ -132,37 +131,28 @@ def transfer_presets(**changes):
     return values
 
 
-def test_ideal_transfer_gives_the_ideal_model_rounded_as_logged():
+def test_ideal_composition_gives_the_ideal_model_rounded_as_logged():
     ideal = model_response(LinearRing(), transfer_presets())
-    windows = np.arange(150.0, 450.01, 0.5)
-    transfer = ConverterTransfer(windows, np.floor(windows / 2.5 + 0.5))
-    through = model_response(LinearRing(), transfer_presets(), converter=transfer)
+    through = model_response(LinearRing(), transfer_presets(), converter=ComposedConverter(StubComposition()))
     assert through == pytest.approx(np.floor(ideal / 2.5 + 0.5) * 2.5, abs=1e-9)
 
 
 def test_a_converter_reading_short_shifts_the_first_reading_and_the_lock():
-    short = OffsetConverter(10.0, -10.0)
-    response = model_response(LinearRing(), transfer_presets(), cycles=60, converter=short)
+    short = StubComposition(offset_s=-10e-12)
+    response = model_response(LinearRing(), transfer_presets(), cycles=60, converter=ComposedConverter(short))
     assert response[0] == pytest.approx(20.0)
     assert abs(response[-10:]).max() < 4.0
     # the loop settles where the converter reads the target, so FB ends 10 ps late on the waveform
-    settled = np.array(short.windows_ps[-10:]) - 300.0
+    settled = np.array(short.windows_s[-10:]) * 1e12 - 300.0
     assert abs(np.median(settled) - 10.0) < 4.0
 
 
-def test_offset_converter_keeps_the_windows_it_reads():
-    converter = OffsetConverter(10.4, -35.0)
-    assert converter.code(300.0) == 102
-    assert converter.code(365.0) == 127
-    assert converter.windows_ps == [300.0, 365.0]
-
-
 @pytest.mark.parametrize("name", ["preset_fb_ps", "target_ps", "target_lsb"])
-def test_transfer_model_without_its_presets_fails(name):
+def test_composed_model_without_its_presets_fails(name):
     values = transfer_presets()
     del values[name]
     with pytest.raises(AgreementError):
-        model_response(LinearRing(), values, converter=OffsetConverter(10.0, 0.0))
+        model_response(LinearRing(), values, converter=ComposedConverter(StubComposition()))
 
 
 # MEASURE

@@ -44,43 +44,16 @@ def reset_residue(n_frac, cycles, fraction_bits=FRACTION_BITS):
     return np.concatenate(([0.0, -n_frac / modulus], running))[:cycles]
 
 
-class ConverterTransfer:
-    """Converter's code against window length, from single conversions of measured windows.
+class ComposedConverter:
+    """A converter composition, whose code() takes a window in s, read with windows in ps."""
 
-    Between two measured windows the code is interpolated and rounded to a whole code, so a step of
-    the converter falls midway between the windows that read either side of it.
-    """
-
-    def __init__(self, windows_ps, codes):
-        windows = np.asarray(windows_ps, dtype=float)
-        codes = np.asarray(codes, dtype=float)
-        if windows.ndim != 1 or windows.shape != codes.shape or len(windows) < 2:
-            raise AgreementError(f"transfer has {windows.size} windows and {codes.size} codes")
-        if not (np.all(np.isfinite(windows)) and np.all(np.isfinite(codes))):
-            raise AgreementError("transfer is not finite")
-        if np.any(np.diff(windows) <= 0):
-            raise AgreementError("transfer windows do not rise")
-        if np.any(codes != np.round(codes)):
-            raise AgreementError("transfer codes are not whole")
-        self.windows_ps, self.codes = windows, codes
+    def __init__(self, composition):
+        self.composition = composition
 
     def code(self, window_ps):
-        if not self.windows_ps[0] <= window_ps <= self.windows_ps[-1]:
-            raise AgreementError(f"window {window_ps:.2f} ps lies outside the measured "
-                                 f"{self.windows_ps[0]:.2f} to {self.windows_ps[-1]:.2f} ps")
-        return math.floor(float(np.interp(window_ps, self.windows_ps, self.codes)) + 0.5)
-
-
-class OffsetConverter:
-    """Ideal converter that reads every window offset_ps long, and keeps the windows it was given."""
-
-    def __init__(self, stage_ps, offset_ps):
-        self.lsb_ps, self.offset_ps = stage_ps / 4, offset_ps
-        self.windows_ps = []
-
-    def code(self, window_ps):
-        self.windows_ps.append(window_ps)
-        return math.floor((window_ps + self.offset_ps) / self.lsb_ps + 0.5)
+        if not math.isfinite(window_ps):
+            raise AgreementError(f"window {window_ps} ps is not finite")
+        return self.composition.code(window_ps * 1e-12)
 
 
 def model_response(fit, presets, cycles=AGREEMENT_CYCLES, converter=None):

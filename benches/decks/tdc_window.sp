@@ -9,8 +9,6 @@ tdc window conversion
 .param tfb={tref+window_ps*1p}
 .param tend={max(tref,tfb)+2.5n+mode*4n}
 .param vbt_start=0.24
-.param minbreak_ps=0
-.csparam minbreak_ps={minbreak_ps}
 
 * SUPPLY AND BIAS
 * The supply ramps over 50 ps. The bias is enabled throughout, as in the start-up
@@ -69,13 +67,6 @@ XLFL2 0 VDD FL2 LFL2 INVxp33_ASAP7_75t_L
 .tran 2p {tend} uic
 
 .control
-* NUMERICS
-* Breakpoints closer than minbreak_ps are merged. At 0 the option is left unset, because even
-* minbreak=0 moves the time points that every other caller of this deck relies on.
-if minbreak_ps > 0
-  let minbreak = minbreak_ps*1e-12
-  option minbreak=$&minbreak
-end
 run
 let tread = time[length(time)-1] - 5p
 meas tran vsupply avg v(vdd) from=0.5n to=$&tread
