@@ -17,7 +17,7 @@ module adpll_ctrl #(
   input  logic [4:0]         tdc_cnt,
   input  logic [12:0]        tdc_ph,
   input  logic [2:0]         tdc_fl,
-  input  logic [7:0]         fbcnt,             // Gray count of FB edges
+  input  logic               fb,                // FB from the divider, a second clock
   input  logic               standby,
   output logic [5:0]         band,
   output logic [7:0]         fine,
@@ -195,23 +195,15 @@ module adpll_ctrl #(
   );
 
   // FB COUNT
-  // FBCNT is sampled on both REF edges and handed on with the word of the same REF edge.
-  logic [7:0] fbcnt_rise, fbcnt_fall, count_rise, count_fall;
+  logic [7:0] count_rise, count_fall;
 
-  always_ff @(posedge ref_clk or negedge reset_n)
-    if (!reset_n) begin
-      fbcnt_rise <= '0;
-      count_rise <= '0;
-      count_fall <= '0;
-    end else begin
-      fbcnt_rise <= fbcnt;
-      count_rise <= fbcnt_rise;
-      count_fall <= fbcnt_fall;
-    end
-
-  always_ff @(negedge ref_clk or negedge reset_n)
-    if (!reset_n) fbcnt_fall <= '0;
-    else          fbcnt_fall <= fbcnt;
+  fb_counter fb_count (
+    .fb         (fb),
+    .ref_clk    (ref_clk),
+    .rst_n      (reset_n),
+    .count_rise (count_rise),
+    .count_fall (count_fall)
+  );
 
   // SEQUENCER
   logic               sequence_bias_en, sequence_dco_en, sequence_tdc_en, sequence_tdc_mode;

@@ -13,8 +13,8 @@ module band_search #(
   input  logic signed [12:0] code,
   input  logic               saturated,
   input  logic               sign,
-  input  logic [7:0]         count_rise,    // FBCNT at that REF edge, Gray
-  input  logic [7:0]         count_fall,    // FBCNT half a cycle later, Gray
+  input  logic [7:0]         count_rise,    // FB count at that REF edge, Gray
+  input  logic [7:0]         count_fall,    // FB count half a cycle later, Gray
   input  logic [5:0]         band_now,
   input  logic [7:0]         fine_now,
   output logic               busy,
@@ -65,7 +65,7 @@ module band_search #(
   );
 
   // FB EDGE INDEX
-  // The FBCNT sample farther from the FB edge is used. Near REF it is the falling-edge sample, which
+  // The FB count sample farther from the FB edge is used. Near REF it is the falling-edge sample, which
   // already holds the paired edge. Otherwise the rising-edge sample holds it only when FB came first.
   function automatic logic [7:0] binary(input logic [7:0] gray);
     logic [7:0] value;

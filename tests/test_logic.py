@@ -213,6 +213,44 @@ def test_cancellation_and_gain_refinement(tmp_path):
     assert abs(values["gain_end_milli"] - 70000) < 300
 
 
+# FB COUNT
+
+def gray(value):
+    value %= 256
+    return value ^ (value >> 1)
+
+
+def fb_count_log(text):
+    """Reset release, FB edge times and (REF rise, count_rise, count_fall) rows of tb_fb_counter."""
+    released, edges, rows = None, [], []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["released"]:
+            released = int(fields[1])
+        elif fields[:1] == ["F"]:
+            edges.append(int(fields[1]))
+        elif fields[:1] == ["R"]:
+            rows.append(tuple(int(field) for field in fields[1:]))
+    return released, edges, rows
+
+
+@pytest.mark.parametrize("period", [3100, 1150, 4130])
+def test_fb_counter_counts_rising_edges(tmp_path, period):
+    # Counts with FB running through reset, against the FB rising edges after the release. With 3,100 ps
+    # one FB edge comes 63 ps before a REF edge, where its falling edge would come after it.
+    text = simulate(tmp_path, "tb_fb_counter", [TB / "tb_fb_counter.sv", RTL / "fb_counter.sv"],
+                    f"+fb_period={period}")
+    released, edges, rows = fb_count_log(text)
+    assert released is not None and len(rows) == 300
+    assert sum(edge > released for edge in edges) > 256
+
+    def count(time):
+        return gray(sum(released < edge < time for edge in edges))
+
+    for (time, rise, fall), (previous, _, _) in zip(rows[1:], rows):
+        assert (rise, fall) == (count(previous), count(previous + 2000)), f"REF edge at {time} ps"
+
+
 # TOP
 
 def test_top_reset_latency_and_registers(tmp_path):

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from adpll.model import plant  # noqa: E402
+from adpll.model import harness, plant  # noqa: E402
 from adpll.model.harness import check_scenario, run_scenario  # noqa: E402
 
 EDGES = plant.uniform_zone_edges(10.0)
@@ -71,11 +71,6 @@ def test_words_decode_in_rtl(tmp_path):
     assert decoded == [(word["code"], word["zone"]) for word in words]
 
 
-def test_gray_count():
-    assert [plant.gray(n) for n in range(5)] == [0, 1, 3, 2, 6]
-    assert plant.gray(256) == 0
-
-
 # OSCILLATOR AND DIVIDER
 
 def constant(hz):
@@ -113,14 +108,57 @@ def test_phase_error_follows_frequency_error():
     assert fast.phase_error_ps() == pytest.approx(40.0, rel=1e-3)
 
 
-def test_fbcnt_counts_edges():
-    test_plant = plant.Plant(frequency=constant(5.5e9), n_ratio=22.0, divider_delay_ps=40.0)
-    counts = []
-    for _ in range(5):
+def pin_edges(test_plant, p_values, cycles):
+    """FB pin edges of each call, after begin_cycle and after end_cycle."""
+    calls = []
+    for n in range(cycles):
         test_plant.begin_cycle(0, 0)
-        counts.append(test_plant.fbcnt_fall())
-        test_plant.end_cycle(6)
-    assert counts == [plant.gray(n) for n in range(5)]
+        calls.append(test_plant.fb_pin_edges())
+        test_plant.end_cycle(p_values[n % len(p_values)])
+        calls.append(test_plant.fb_pin_edges())
+    return calls
+
+
+def test_fb_pin_edges_of_a_known_period():
+    # 7.0968 GHz and modulus 22 give FB every 3,100 ps, one or two edges a REF cycle.
+    test_plant = plant.Plant(frequency=constant(22 / 3100e-12), n_ratio=22.0, divider_delay_ps=40.0)
+    edges = [edge for call in pin_edges(test_plant, [6], 40) for edge in call]
+    assert len(edges) == 51
+    assert np.diff(edges) == pytest.approx([3100.0] * 50, abs=1e-6)
+    assert edges[0] == pytest.approx(3140.0, abs=1e-6)
+
+
+def test_fb_pin_edges_near_the_fall_come_before_it():
+    # FB 3 ps after each falling REF edge, within the 5 ps aperture: the edge is handed over before the
+    # fall, lands 1 ps to either side of it, and still loads the P launched at that fall.
+    sides = set()
+    for seed in range(1, 9):
+        test_plant = plant.Plant(frequency=constant(5.5e9), n_ratio=22.0, divider_delay_ps=40.0, seed=seed,
+                                 start_phase=-11.2035)
+        calls = pin_edges(test_plant, [6], 4)
+        for cycle in range(4):
+            fall = cycle * 4000.0 + 2000.0
+            assert len(calls[2 * cycle]) == 1 and abs(calls[2 * cycle][0] - fall) == pytest.approx(1.0)
+            sides.add(calls[2 * cycle][0] > fall)
+    assert sides == {False, True}
+
+    # P = 7 from the first fall makes the period after the edge at 2,003 ps 23 oscillator periods.
+    test_plant = plant.Plant(frequency=constant(5.5e9), n_ratio=22.0, divider_delay_ps=40.0, start_phase=-11.2035)
+    pin_edges(test_plant, [7, 6, 6], 3)
+    assert test_plant.fb_times[0] == pytest.approx(2003.0, abs=1e-3)
+    assert np.diff(test_plant.fb_times) == pytest.approx([4000.0 * 23 / 22, 4000.0], abs=1e-3)
+
+
+def test_fb_pin_edges_outside_the_aperture_are_kept():
+    test_plant = plant.Plant(frequency=constant(5.5e9), n_ratio=22.0, divider_delay_ps=40.0)
+    edges = [edge for call in pin_edges(test_plant, [6], 5) for edge in call]
+    assert edges == pytest.approx([4040.0, 8040.0, 12040.0, 16040.0], abs=1e-6)
+
+
+@pytest.mark.parametrize("aperture", [-1.0, 41.0])
+def test_plant_rejects_an_aperture_past_the_divider_delay(aperture):
+    with pytest.raises(ValueError):
+        plant.Plant(divider_delay_ps=40.0, aperture_ps=aperture)
 
 
 def test_analytic_curve_near_channel():
@@ -168,6 +206,43 @@ def test_harness_holds_preset_lock(tmp_path):
     settled = records["phase_error"][400:]
     assert np.abs(settled).max() <= 3
     assert np.ptp(records["phase_ps"][400:]) < 10.0
+
+
+def test_fb_schedule_known_delays():
+    # Written at 3,000 ps: an edge at 3,540 ps waits 540 ps, and the next may start 400 ps after it.
+    assert harness.fb_schedule([3540.2], 3000, 0) == ([540], 3940)
+    assert harness.fb_schedule([4100.0, 5400.0], 3000, 0) == ([1100, 2400], 5800)
+
+
+def test_fb_schedule_raises_past_edges_at_once():
+    # Edges at 2,500 and 2,700 ps, learnt at 3,000 ps, still come before the REF fall at 4,000 ps.
+    assert harness.fb_schedule([2500.0, 2700.0], 3000, 0) == ([1, 401], 3801)
+    # The pulse before ends at 3,200 ps, so the next one waits for it.
+    assert harness.fb_schedule([2900.0], 3000, 3200) == ([200], 3600)
+
+
+@pytest.mark.parametrize("edges, free", [([float("nan")], 0), ([1900.0], 0), ([3500.0], 4100),
+                                         ([3100.0, 3500.0, 3900.0], 0), ([36000.0], 0)])
+def test_fb_schedule_rejects_garbled_edges(edges, free):
+    # Not a number, an edge from before the REF rise at 2,000 ps, an edge pushed past the fall, three
+    # edges for two slots, and a delay beyond 15 bits.
+    with pytest.raises(ValueError):
+        harness.fb_schedule(edges, 3000, free)
+
+
+def test_gray_to_binary():
+    values = np.arange(256)
+    assert np.array_equal(harness.gray_to_binary(values ^ (values >> 1)), values)
+
+
+def test_harness_counts_fb_edges(tmp_path):
+    # Loop open at band 54, fine 128 and modulus 22: FB every 22 oscillator periods, about 3.09 ns.
+    presets = {"CTRL": 0x38, "BAND": 54, "FINE": 128}
+    records = run_scenario({"cycles": 300, "n_ratio": 22.0, "presets": presets}, tmp_path)
+    period_ps = 22 / plant.analytic_frequency(54, 128, 25.0) * 1e12
+    steps = np.diff(records["fb_count"][50:]) % 256
+    assert set(steps) == {1, 2}
+    assert abs(steps.sum() - 249 * 4000.0 / period_ps) <= 1.0
 
 
 # ZONES SET BY WIDTH

@@ -3,10 +3,11 @@
     records = run_scenario(scenario, workdir)
 
 The RTL (rtl/*.sv under adpll/model/harness_top.sv) runs cycle by cycle against adpll.model.plant.Plant.
-The bench top runs REF. Each cycle, 1 ns after the rising edge, the harness reads the codes, lets the
-plant place the FB edges and read the converter, and drives FBCNT for the falling edge. 1 ns after the
-falling edge it reads P and drives the converter word and the FBCNT of the next rising edge. The
-converter word of REF edge n is therefore registered on edge n+1.
+The bench top runs REF. Each cycle, 1 ns after the rising edge, the harness reads the codes and lets the
+plant place the FB edges up to the falling edge and read the converter. 1 ns after the falling edge it
+reads P, lets the plant place the FB edges up to the next rising edge and drives the converter word. The
+converter word of REF edge n is therefore registered on edge n+1. Each time the plant places FB edges,
+the harness hands their times to the bench top, which raises the logic's FB pin at each of them.
 
 Scenario keys (a dict; only `cycles` is required):
 
@@ -45,6 +46,8 @@ Records are a dict of NumPy arrays with one entry per recorded REF cycle, sample
     state                     sequencer state
     integral, gain            filter integral in fine codes and converter gain in fine LSB per UI
     bias_en, dco_en, tdc_en, tdc_mode, standby
+    fb_count                  the logic's count of FB edges as band search reads it in this cycle (taken
+                              on the previous rising REF edge), 0 to 255
 
 and, after the last cycle, the logic's learnt state:
 
@@ -65,6 +68,7 @@ and, after the last cycle, the logic's learnt state:
     final_fill_table          the table entries in fine LSB as the last fill left them
 """
 import functools
+import math
 import os
 import pickle
 from pathlib import Path
@@ -92,7 +96,18 @@ PRESET_NETS = {"CTRL": "ctrl_preset", "BAND": "band_preset", "FINE": "fine_prese
 
 FIELDS = ["cycle", "time_s", "temp_c", "phase_ps", "window_ps", "frequency_hz", "band", "fine", "p", "lock", "lol",
           "cal_fail", "code", "zone", "saturated", "phase_error", "state", "bias_en", "dco_en", "tdc_en",
-          "tdc_mode", "standby", "integral", "gain"]
+          "tdc_mode", "standby", "integral", "gain", "fb_count"]
+
+# FB PIN
+# harness_top.sv holds FB_SLOTS delays of FB_DELAY_BITS each and a toggle bit above them, and raises FB
+# for 150 ps at each delay. A pulse starts at least FB_SPACING_PS after the one before, so none merge.
+# Two slots cover an FB period down to about 1 ns, and the whole word stays within the 32 bits that
+# cocotb writes as an integer.
+REF_START_PS = 2000          # simulator time of the plant's REF edge 0
+REF_PERIOD_PS = 4000
+FB_SLOTS = 2
+FB_DELAY_BITS = 15
+FB_SPACING_PS = 400
 
 
 def rtl_sources():
@@ -135,6 +150,34 @@ def check_scenario(scenario):
     for _, name, _ in scenario.get("pins", []):
         if name not in ("standby", "rst_n"):
             raise ValueError(f"unknown pin {name}")
+
+
+def fb_schedule(edges_ps, now_ps, free_ps):
+    """Delays from now_ps of the FB pulses for edges at edges_ps, and the earliest start of the next pulse.
+
+    Times are in simulator ps. An edge that is already past when the harness learns it is raised at
+    once, which the logic's count can't tell apart as long as no REF edge lies between the two times.
+    """
+    delays = []
+    for edge in edges_ps:
+        if not math.isfinite(edge):
+            raise ValueError(f"FB edge at {edge} ps")
+        wanted = round(edge)
+        start = max(wanted, now_ps + 1, free_ps)
+        if (start - REF_START_PS) // (REF_PERIOD_PS // 2) != (wanted - REF_START_PS) // (REF_PERIOD_PS // 2):
+            raise ValueError(f"FB edge at {wanted} ps would reach the logic at {start} ps, past a REF edge")
+        delays.append(start - now_ps)
+        free_ps = start + FB_SPACING_PS
+    if len(delays) > FB_SLOTS or any(delay >= 1 << FB_DELAY_BITS for delay in delays):
+        raise ValueError(f"FB delays {delays} do not fit the bench top's {FB_SLOTS} slots")
+    return delays, free_ps
+
+
+def gray_to_binary(values):
+    values = np.asarray(values).astype(np.int64)
+    for shift in (1, 2, 4):
+        values = values ^ (values >> shift)
+    return values
 
 
 # RUNNER
@@ -183,7 +226,7 @@ BUS = {"band": (0, 6, False), "fine": (6, 8, False), "p": (14, 4, False), "bias_
        "dco_en": (19, 1, False), "tdc_en": (20, 1, False), "tdc_mode": (21, 1, False), "lock": (22, 1, False),
        "lol": (23, 1, False), "cal_fail": (24, 1, False), "phase_error": (25, 16, True), "code": (41, 13, True),
        "zone": (54, 6, False), "saturated": (60, 1, False), "standby": (61, 1, False), "state": (62, 4, False),
-       "integral": (66, 40, True), "gain": (106, 20, False)}
+       "integral": (66, 40, True), "gain": (106, 20, False), "fb_count": (126, 8, False)}
 
 
 def _field(bus, low, width, signed):
@@ -239,9 +282,19 @@ async def scenario_run(dut):
     reset_cycles = scenario.get("reset_cycles", 4)
     fill_table = [0.0] * 52
     state_before = -1
+    fb_free, fb_toggle = 0, 0
+
+    def drive_fb(now_ps):
+        nonlocal fb_free, fb_toggle
+        delays, fb_free = fb_schedule([REF_START_PS + edge for edge in plant.fb_pin_edges()], now_ps, fb_free)
+        if delays:
+            fb_toggle ^= 1
+            dut.fb_schedule.value = (fb_toggle << FB_SLOTS * FB_DELAY_BITS
+                                     | sum(delay << FB_DELAY_BITS * slot for slot, delay in enumerate(delays)))
 
     await Timer(2999, "ps")
     for step in range(-reset_cycles, cycles):
+        rise_ps = REF_START_PS + REF_PERIOD_PS * plant.cycle
         # AFTER THE RISING EDGE
         bus = dut.observed.value.to_unsigned()
         seen = {name: _field(bus, low, width, signed) for name, (low, width, signed) in BUS.items()}
@@ -249,7 +302,7 @@ async def scenario_run(dut):
         phase_ps = plant.phase_error_ps()
         plant.begin_cycle(band, fine, dco_en)
         word = plant.reading(seen["tdc_en"], seen["tdc_mode"])
-        dut.fbcnt.value = plant.fbcnt_fall()
+        drive_fb(rise_ps + 1000)
 
         if step >= 0:
             window = plant.window_ps()
@@ -270,9 +323,9 @@ async def scenario_run(dut):
         if step >= 0:
             records["p"][step] = p
         plant.end_cycle(p)
+        drive_fb(rise_ps + 3000)
         dut.converter_word.value = (word["fl"] << 20 | word["ph"] << 7 | word["cnt"] << 2 | word["ovf"] << 1
                                     | word["sign"])
-        dut.fbcnt.value = plant.fbcnt_rise()
 
         # EVENTS FOR THE NEXT EDGE
         upcoming = step + 1
@@ -295,6 +348,8 @@ async def scenario_run(dut):
         else:
             dut.reg_write.value = 0
         await Timer(2000, "ps")
+
+    records["fb_count"] = gray_to_binary(records["fb_count"])
 
     # FINAL STATE
     trim = _value(dut.core.sequencing.search.trim, signed=True)

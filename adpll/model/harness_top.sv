@@ -22,10 +22,29 @@ module adpll_harness_top;
   logic [2:0]  tdc_fl;
 
   assign {tdc_fl, tdc_ph, tdc_cnt, tdc_ovf, tdc_sign} = converter_word;
-  logic [7:0]  fbcnt = '0;
   logic [7:0]  reg_address = '0;
   logic [15:0] reg_write_data = '0;
   logic        reg_write = 1'b0;
+
+  // FB
+  // The harness writes the delays of the FB edges that the plant has just placed, with a toggle bit on
+  // top so that every write is seen, and FB rises at each delay for about one oscillator period.
+  // Scheduling here costs the harness no timer of its own for each edge.
+  localparam int FB_HIGH_PS = 150;
+
+  logic        fb = 1'b0;
+  logic [30:0] fb_schedule = '0;   // toggle, then two delays in ps from the write, 0 for none
+
+  always @(fb_schedule) begin
+    if (fb_schedule[14:0] != 15'd0) begin
+      fb <= #(fb_schedule[14:0]) 1'b1;
+      fb <= #(fb_schedule[14:0] + FB_HIGH_PS) 1'b0;
+    end
+    if (fb_schedule[29:15] != 15'd0) begin
+      fb <= #(fb_schedule[29:15]) 1'b1;
+      fb <= #(fb_schedule[29:15] + FB_HIGH_PS) 1'b0;
+    end
+  end
 
   // OUTPUTS
   logic [5:0]         band;
@@ -44,7 +63,7 @@ module adpll_harness_top;
     .tdc_cnt        (tdc_cnt),
     .tdc_ph         (tdc_ph),
     .tdc_fl         (tdc_fl),
-    .fbcnt          (fbcnt),
+    .fb             (fb),
     .standby        (standby),
     .band           (band),
     .fine           (fine),
@@ -65,11 +84,11 @@ module adpll_harness_top;
 
   // OBSERVATION BUS
   // One vector for the harness to read each cycle, because every handle read costs Python time.
-  logic [125:0] observed;
+  logic [133:0] observed;
 
-  assign observed = {core.cancel.gain, core.filter.integral, core.sequencing.state, standby, core.saturated,
-                     core.zone, core.code, phase_error, cal_fail, lol, lock, tdc_mode, tdc_en, dco_en, bias_en, p,
-                     fine, band};
+  assign observed = {core.count_rise, core.cancel.gain, core.filter.integral, core.sequencing.state, standby,
+                     core.saturated, core.zone, core.code, phase_error, cal_fail, lol, lock, tdc_mode, tdc_en, dco_en,
+                     bias_en, p, fine, band};
 
   // PRESETS
   // The reset values follow these nets, which the harness may overwrite before it releases RST_N.

@@ -113,11 +113,6 @@ def zone_inl(zone_edges_ps, stage_delay_ps):
     return [error - mean for error in errors]
 
 
-def gray(value):
-    value &= 0xFF
-    return value ^ (value >> 1)
-
-
 # CONVERTER WORD
 
 def converter_word(window_ps, stage_delay_ps, zone_edges_ps, overflow=False):
@@ -168,8 +163,8 @@ class Plant:
     with the codes set at its rising edge, and its phase is kept in oscillator periods. FB edge j+1 comes
     16 + P oscillator periods after FB edge j plus the divider delay, with P as launched on the last REF
     fall before FB edge j. The converter pairs each REF edge with the nearest FB edge within 2 ns (MODE
-    high: REF to the next REF). The harness calls begin_cycle, reading, fbcnt_fall, end_cycle and
-    fbcnt_rise in that order once a cycle.
+    high: REF to the next REF). The harness calls begin_cycle, reading, fb_pin_edges, end_cycle and
+    fb_pin_edges in that order once a cycle, and drives the logic's FB pin with the edges it gets.
     """
 
     def __init__(self, frequency=analytic_frequency, n_ratio=22.2, fref_hz=FREF_HZ, stage_delay_ps=10.4,
@@ -189,9 +184,14 @@ class Plant:
         self.jitter_ps = jitter_ps
         self.window_noise_ps = window_noise_ps
         self.aperture_ps = aperture_ps
+        if not 0.0 <= aperture_ps <= divider_delay_ps:
+            # Edges within the aperture after a REF rise must be placed before that rise.
+            raise ValueError(f"aperture_ps = {aperture_ps} must lie within 0 to divider_delay_ps")
         self.gain_window_error = gain_window_error
         self.zone_edges_at = zone_edges_at
         self.random = random.Random(seed)
+        # The aperture draws from a stream of its own, so the noise draws do not depend on FB phase.
+        self.aperture_random = random.Random(f"aperture {seed}")
 
         self.cycle = 0
         self.phase = 0.0                 # oscillator periods at the current REF edge
@@ -201,7 +201,7 @@ class Plant:
         self.p_previous = math.floor(n_ratio) - 16
         self.p_now = self.p_previous
         self.fb_times = []               # FB edge times in ps, recent ones only
-        self.fb_count = 0                # FB edges before the first kept time
+        self.fb_new = []                 # FB edge times not yet handed to the logic
         self.next_edge = math.floor(n_ratio) + start_phase
         self.wake_fb_ps = None           # first FB after the oscillator restarts, from its REF edge
         self.held_word = converter_word(0.0, stage_delay_ps, self.zone_edges_ps)
@@ -235,6 +235,7 @@ class Plant:
             if fb_time is None or fb_time >= until_ps:
                 return
             self.fb_times.append(fb_time)
+            self.fb_new.append(fb_time)
             self.next_edge += 16 + (self.p_previous if fb_time < fall else self.p_now)
 
     # CYCLE STEPS
@@ -255,8 +256,10 @@ class Plant:
                 raise ValueError(f"wake_fb_ps = {self.wake_fb_ps} must lie within one REF period")
             self.next_edge = math.ceil(self.phase) + math.floor(self.n_ratio)
             self.phase = self.next_edge - max(0.0, self.wake_fb_ps - self.divider_delay_ps) * self.frequency_hz * 1e-12
+        # Edges up to the aperture past the fall are placed now, while the logic's fall sample can
+        # still see them on either side of it. end_cycle gives such an edge the P launched at the fall.
         fall = self._edge_ps(self.cycle) + self.tref_ps / 2
-        self._place_edges(fall)
+        self._place_edges(fall + self.aperture_ps)
 
     def stage_delay_now(self):
         return self.stage_delay_ps * (1.0 + self.stage_temp_coefficient * (self.temp_c - 25.0))
@@ -294,24 +297,27 @@ class Plant:
         self.held_word = word
         return dict(word)
 
-    def _count_at(self, time_ps):
-        """FB edges up to time_ps. An edge within the aperture is counted or not at random."""
-        times = list(self.fb_times)
-        upcoming = self._next_fb_ps()
-        if upcoming is not None:
-            times.append(upcoming)
-        before = self.fb_count + bisect.bisect_right(times, time_ps - self.aperture_ps)
-        after = self.fb_count + bisect.bisect_right(times, time_ps + self.aperture_ps)
-        if before != after and self.random.random() < 0.5:
-            return gray(after)
-        return gray(before if before != after else after)
+    def fb_pin_edges(self):
+        """FB edges placed since the last call, in ps, as the logic's FB count sees them.
 
-    def fbcnt_fall(self):
-        """Gray count of FB edges sampled on the falling REF edge."""
-        return self._count_at(self._edge_ps(self.cycle) + self.tref_ps / 2)
+        An edge within aperture_ps of a REF edge, rising or falling, is moved 1 ps before or after it at
+        random, because the count's sampling flip-flops may resolve it either way.
+        """
+        half_ps = self.tref_ps / 2
+        edges = []
+        for time in self.fb_new:
+            nearest = round(time / half_ps) * half_ps
+            if abs(time - nearest) < self.aperture_ps:
+                time = nearest + (1.0 if self.aperture_random.random() < 0.5 else -1.0)
+            edges.append(time)
+        self.fb_new = []
+        return edges
 
     def end_cycle(self, p):
         """The falling edge launched p. Advances the oscillator to the next REF edge."""
+        fall = self._edge_ps(self.cycle) + self.tref_ps / 2
+        if self.fb_times and self.fb_times[-1] >= fall:
+            self.next_edge += int(p) - self.p_now
         self.p_now = int(p)
         self._place_edges(self._edge_ps(self.cycle + 1) + self.divider_delay_ps)
         self.p_previous = self.p_now
@@ -325,12 +331,7 @@ class Plant:
         keep = self._edge_ps(self.cycle) - 3 * self.tref_ps
         drop = bisect.bisect_left(self.fb_times, keep)
         if drop:
-            self.fb_count += drop
             del self.fb_times[:drop]
-
-    def fbcnt_rise(self):
-        """Gray count of FB edges sampled on the next rising REF edge."""
-        return self._count_at(self._edge_ps(self.cycle))
 
     def phase_error_ps(self):
         """Oscillator phase against the ideal fractional clock at the current REF edge, in ps."""

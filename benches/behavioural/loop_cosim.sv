@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 // Bench-only loop top: the logic inside ngspice, with a cycle log for the loop bench.
 module loop_cosim (
-  input  wire [24:0] din,
+  input  wire [25:0] din,
   output wire [15:0] dout_high,
   output wire [21:0] dout_low
 );

@@ -1,7 +1,7 @@
 // Bench-only wrapper that runs the loop logic inside ngspice through d_cosim.
 `timescale 1ps/1fs
 module adpll_cosim (
-  input  logic [24:0] din,
+  input  logic [25:0] din,
   output logic [15:0] dout_high,   // dout[37:22]
   output logic [21:0] dout_low     // dout[21:0]
 );
@@ -84,13 +84,14 @@ module adpll_cosim (
     loaded = 1'b1;
   end
 
-  // CLOCK AND RESET
+  // CLOCKS AND RESET
   // An adc_bridge reports an unknown level while its input is between in_low and in_high, and both
-  // 0 to X and X to 1 are rising edges. REF and RST_N count as 1 only when known to be 1, to avoid
-  // clocking the logic twice on each REF edge.
-  logic ref_clk, reset_n;
+  // 0 to X and X to 1 are rising edges. REF, FB and RST_N count as 1 only when known to be 1, to
+  // avoid clocking the logic twice on each edge.
+  logic ref_clk, fb, reset_n;
 
   assign ref_clk = din[0] === 1'b1 || load_pulse;
+  assign fb      = din[25] === 1'b1;
   assign reset_n = din[1] === 1'b1 && loaded;
 
   // LOGIC
@@ -109,7 +110,7 @@ module adpll_cosim (
     .tdc_cnt        (din[8:4]),
     .tdc_ph         (din[21:9]),
     .tdc_fl         (din[24:22]),
-    .fbcnt          (8'd0),
+    .fb             (fb),
     .standby        (1'b0),
     .band           (band),
     .fine           (fine),

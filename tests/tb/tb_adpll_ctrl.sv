@@ -26,7 +26,7 @@ module tb_adpll_ctrl;
     .tdc_cnt        (tdc_cnt),
     .tdc_ph         (tdc_ph),
     .tdc_fl         (tdc_fl),
-    .fbcnt          (8'd0),
+    .fb             (1'b0),
     .standby        (1'b0),
     .band           (band),
     .fine           (fine),

@@ -2,7 +2,7 @@
 `timescale 1ps/1fs
 module tb_cosim_presets;
 
-  logic [24:0] din = '0;
+  logic [25:0] din = '0;
   logic [15:0] dout_high;
   logic [21:0] dout_low;
 
