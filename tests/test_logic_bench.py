@@ -138,10 +138,18 @@ def test_fill_table_error_rejects_a_garbled_arc(count):
 
 # RESET TEST
 
-def test_reset_test_passes_on_the_design(tmp_path):
-    unknown, points = reset.run_case(tmp_path, 0x80)
+@pytest.mark.parametrize("fb_period_ps", [0, 4130])
+def test_reset_test_passes_on_the_design(tmp_path, fb_period_ps):
+    unknown, points = reset.run_case(tmp_path, 0x80, fb_period_ps)
     assert unknown == 0
     assert points > 400
+
+
+def test_reset_cases_known_and_garbled():
+    assert reset.read_cases("# note\n80 0 stopped\n39 4130 running\n") == [(0x80, 0), (0x39, 4130)]
+    for garbled in ["80 stopped\n", "80 4130\n", "x0 0 bad hex\n", "80 500 period below 1 ns\n", "# only a note\n"]:
+        with pytest.raises(RuntimeError):
+            reset.read_cases(garbled)
 
 
 def test_reset_test_catches_a_register_without_reset(tmp_path):
@@ -151,5 +159,5 @@ def test_reset_test_catches_a_register_without_reset(tmp_path):
     text = source.read_text()
     assert "      band           <= 6'd32;\n" in text
     source.write_text(text.replace("      band           <= 6'd32;\n", "", 1))
-    unknown, _ = reset.run_case(tmp_path, 0x80, sorted(folder.glob("*.sv")))
+    unknown, _ = reset.run_case(tmp_path, 0x80, sources=sorted(folder.glob("*.sv")))
     assert unknown > 0

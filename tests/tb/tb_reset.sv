@@ -1,12 +1,14 @@
 // Reset test of the loop logic: every register starts unknown, and every output must be known after reset.
 `timescale 1ps/1ps
 module tb_reset #(
-  parameter logic [7:0] CTRL = 8'h80
+  parameter logic [7:0] CTRL = 8'h80,
+  parameter int         FB_PERIOD = 0    // ps from power-up, 0 holds FB low
 );
 
   logic               ref_clk = 1'b0;
   logic               rst_n = 1'bx;     // unknown at power-up until RST_N is driven low
   logic               running = 1'b0;
+  logic               fb = 1'b0;
   logic [7:0]         reg_address = 8'h00;
   logic [5:0]         band;
   logic [7:0]         fine;
@@ -23,7 +25,7 @@ module tb_reset #(
     .tdc_cnt        (5'd1),
     .tdc_ph         (13'h1555),
     .tdc_fl         (3'b111),
-    .fbcnt          (8'd0),
+    .fb             (fb),
     .standby        (1'b0),
     .band           (band),
     .fine           (fine),
@@ -43,6 +45,10 @@ module tb_reset #(
   );
 
   always #2000 if (running) ref_clk = ~ref_clk;
+
+  if (FB_PERIOD > 0) begin : fb_clock
+    always #(FB_PERIOD / 2) fb = ~fb;
+  end
 
   // OUTPUT CHECK
   logic [59:0] outputs;
