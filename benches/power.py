@@ -60,13 +60,13 @@ def power_deck(vdd, band, fine, bias_state):
         "XDCO vdd_dco 0 vbp DCO_EN " + " ".join(bands.CODE_PINS) + " outp outn dco",
         "XCLKBUF vdd_clkbuf 0 DCO_EN outp outn clkout divclk clkbuf",
         "CLOAD clkout 0 {20f*cscale}",
-        "XMMD vdd_mmd 0 divclk P0 P1 P2 P3 fb " + " ".join(f"fbcnt{bit}" for bit in range(8)) + " mmd",
+        "XMMD vdd_mmd 0 divclk P0 P1 P2 P3 fb mmd",
         "XTDC vdd_tdc 0 vbt TDC_EN TDC_MODE ref fb " + " ".join(CONVERTER_OUT) + " tdc",
         "",
         "* LOGIC INPUTS ON THE BLOCK OUTPUTS",
     ]
     lines += [f"XL_{name.lower()} 0 vdd_logic {name} load_{name.lower()} {LOAD}" for name in CONVERTER_OUT]
-    lines += [f"XL_fbcnt{bit} 0 vdd_logic fbcnt{bit} load_fbcnt{bit} {LOAD}" for bit in range(8)]
+    lines.append(f"XL_fb 0 vdd_logic fb load_fb {LOAD}")
     lines += ["", "* WIRE LOAD OF THE LEVEL ABOVE"]
     nets = ["ref", "fb", "clkout", "divclk", "vbp", "vbt", "outp", "outn", "DCO_EN"] + list(levels) + CONVERTER_OUT
     lines += [f"CW{index} {net} 0 {{0.15f*wire*cscale}}" for index, net in enumerate(nets)]

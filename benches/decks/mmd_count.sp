@@ -24,7 +24,7 @@ ND3 CLKIN CKM VDD VDD pmos_lvt l=20n nfin=4 m=1
 ND4 CLKIN CKM 0 0 nmos_lvt l=20n nfin=4 m=1
 
 * DIVIDER
-XMMD VDDM 0 CLKIN P0 P1 P2 P3 FB G0 G1 G2 G3 G4 G5 G6 G7 mmd
+XMMD VDDM 0 CLKIN P0 P1 P2 P3 FB mmd
 CFB FB 0 {4f*cscale} $ converter input and one kit cell
 
 * P SEQUENCE
@@ -135,11 +135,9 @@ end
 * PERIOD CHECK
 * The first FB edge leaves an arbitrary start-up state, so its period is skipped.
 let count_errors = 0
-let gray_errors = 0
 let seen = vector(16)*0
 let periods = 0
 let fb_period_ps = -1
-let count_last = -1
 let k = 1
 let last = nfb - 1
 while k < last
@@ -169,29 +167,6 @@ while k < last
     end
   end
 
-  * Gray to binary, MSB first
-  let t_mid = 0.5*(t_open + t_close)
-  let count_now = 0
-  let binary = 0
-  let weight = 128
-  let i = 7
-  while i >= 0
-    let level = -1
-    meas tran level find v(g$&i) at=$&t_mid
-    let gray = floor(level/(2*vhalf) + 0.5)
-    let binary = binary + gray - 2*binary*gray
-    let count_now = count_now + weight*binary
-    let weight = weight/2
-    let i = i - 1
-  end
-  if count_last >= 0
-    let step = count_now - count_last
-    if step - 256*floor(step/256) <> 1
-      let gray_errors = gray_errors + 1
-    end
-  end
-  let count_last = count_now
-
   let periods = periods + 1
   let k = k + 1
 end
@@ -214,7 +189,6 @@ let moduli_seen = 16*mean(seen)
 echo fb_periods = $&periods
 echo moduli_seen = $&moduli_seen
 echo count_errors = $&count_errors
-echo gray_errors = $&gray_errors
 echo fb_period_ps = $&fb_period_ps
 echo clkin_to_fb_ps = $&clkin_to_fb_ps
 echo supply_ua = $&supply_ua

@@ -19,7 +19,7 @@ ND3 CLKIN CKM VDD VDD pmos_lvt l=20n nfin=4 m=1
 ND4 CLKIN CKM 0 0 nmos_lvt l=20n nfin=4 m=1
 
 * DIVIDER
-XMMD VDDM 0 CLKIN P0 P1 P2 P3 FB G0 G1 G2 G3 G4 G5 G6 G7 mmd
+XMMD VDDM 0 CLKIN P0 P1 P2 P3 FB mmd
 CFB FB 0 {4f*cscale} $ converter input and one kit cell
 
 * P BITS THROUGH LOGIC BUFFERS
