@@ -45,7 +45,7 @@ First review
    * - R6
      - 16 ring periods of 26 stages at 10 ps exceed a 4 ns gain window, so a 4-bit counter wraps. At ss, REF-to-FB windows during band search overran the readout.
      - Calibration fails
-     - CNT[4:0] with a saturating OVF, windows that pair FB with the nearer REF and stop at 2 ns, and whole FB cycles counted in a Gray-coded FBCNT.
+     - CNT[4:0] with a saturating OVF, windows that pair FB with the nearer REF and stop at 2 ns, and whole FB cycles counted in Gray code by the logic, clocked by FB.
      - The converter's OVF and 2 ns cap in ``spice/tdc.sp``, the gain-window count with OVF low at every corner and both temperature ends (``tdc_gain`` bench), and the logic-bench case ``search_ss``.
    * - R7
      - Holding the table's slope at zero removes real nonlinearity, since the table repeats every half ring period. One stage 30% slow leaves 0.10 to 0.12 coarse step.
@@ -86,10 +86,10 @@ Second reading
      - Each zone's error must add back the phase that the loop's own code changes produced (summed code times the measured fine step) before it is averaged.
      - The fill's loop-phase term in ``rtl/subzone_fill.sv``, the logic-bench case ``fill_known_widths`` run with the loop closed, and the planted fault ``fill_phase_sign``.
    * - C3
-     - With the loop open at wake, FB can arrive just before REF while the Gray counter still shows the old count, so FBCNT and the converter disagree by one FB cycle (3.1% of a 32-cycle check).
+     - With the loop open at wake, FB can arrive just before REF while the Gray count still shows the old value, so the count and the converter disagree by one FB cycle (3.1% of a 32-cycle check).
      - Relock fails
-     - FBCNT is sampled on both REF edges, the sample farther from FB is used, and SIGN settles the whole count. The model carries the counter delay and sweeps FB phase.
-     - FBCNT sampled on both REF edges in ``rtl/adpll_ctrl.sv`` with the sample farther from FB taken in ``rtl/band_search.sv``, and the logic-bench case ``wake_phase_sweep``.
+     - The FB count is sampled on both REF edges, the sample farther from FB is used, and SIGN settles the whole count. In the model an FB edge within 5 ps of a REF edge reaches the count on either side of it at random, and the logic bench sweeps FB phase.
+     - The count and its samples in ``rtl/fb_counter.sv`` with its test in ``tests/test_logic.py``, the sample farther from FB taken in ``rtl/band_search.sv``, and the logic-bench case ``wake_phase_sweep``.
    * - C4
      - A target near a half-integer ratio (N = 17.5) is about 125 MHz from the nearest near-integer fill channel, beyond the fine bank's reach, so the fill runs on an unlocked loop.
      - Calibration fails

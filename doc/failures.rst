@@ -25,7 +25,7 @@ Divider
 - **Every modulus came out as 31 and FBCNT never moved.** The first P register and counter used ratioed latches with always-on keepers of 40 nm length, which still carry 68 to 81% of the current of a 20 nm device, so the keeper beat the clocked stack and the latch never wrote. Static master-slave flip-flops with clocked feedback replaced them. Run: second ``mmd_count`` at tt, P = 6.
 - **The deck stopped at 7.7 ns at 10 GHz and ngspice exited 0.** The time step collided with the corners of the CLKIN pulse. ``minbreak`` is set, and the deck exits 1 when the run stops short. Run: ``mmd_count`` at 10 GHz.
 - **The divider took 341 devices.** The P register (64) and the Gray counter (128) were static master-slave stages, which was 43% of the 800 devices planned for the whole loop. The P register is now four static latches that are open while FB is high (32 devices), since P is held for 2 ns either side of that pulse and no cell reads PQ during it. The divider has 309 devices. With a sequence that visits every P from 0 to 15 after a large jump, ``mmd_count`` at 7 GHz, ss and -40 °C counted 20 FB periods with all 16 moduli seen, no count error and no Gray error. Runs: device count of ``spice/mmd.sp``, ``mmd_count`` at ss -40 °C and 7 GHz before and after the change.
-- **Open: the Gray counter takes 128 of the divider's 309 devices.** Its eight stages are static master-slave toggles, because the upper stages hold their state for up to 512 ns and a dynamic stage would leak. A counter of seven bits would still cover band search (at most 90 FB cycles in 64 reference cycles), but FBCNT[7:0] is the logic's interface, so it stays. Run: device count of ``spice/mmd.sp``.
+- **The Gray counter took 128 of the divider's 309 devices.** Its eight stages were static master-slave toggles, because the upper stages hold their state for up to 512 ns and a dynamic stage would leak, and they toggled in every transistor run for a count that only the cold start and the wake read. The count is now in the logic (``rtl/fb_counter.sv``), clocked by FB, and the divider has 181 devices. Run: device count of ``spice/mmd.sp``.
 
 Converter
 ---------

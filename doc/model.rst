@@ -3,6 +3,8 @@ Loop model
 
 The loop model is sampled once a reference cycle. It runs the RTL of ``adpll_ctrl`` in Icarus through cocotb against a behavioural plant (``adpll/model/plant.py``), and the plant takes its oscillator curve, converter zones, divider delay and temperature behaviour from block simulations that the model bench (``benches/model.py``) makes at the same corner in the same run. Nothing is carried between corners or between benches.
 
+The plant places every FB edge in time, and the bench top (``adpll/model/harness_top.sv``) raises the logic's FB pin at those times, so the RTL counts the edges itself. An edge that the harness learns of only after its time is raised at once. The count can't tell the two apart, because no REF edge lies between them. An FB edge within 5 ps of a REF edge reaches the count on either side of it at random.
+
 Fits at each corner
 -------------------
 

@@ -1,7 +1,7 @@
 Loop logic
 ==========
 
-The loop logic ``adpll_ctrl`` runs on REF, with an active-low asynchronous reset that is released on the second rising REF edge after RST_N goes high. It holds the converter decode, the sub-zone table, the residue cancellation, the MASH, the loop filter, lock detection, the register block and a sequencer that runs the calibrations, standby and wake. With CTRL bit 7 (AUTO) set, which is its reset value, the sequencer drives the block enables, the codes and the loop. With AUTO clear the registers drive them directly, which is how the loop bench presets a closed loop.
+The loop logic ``adpll_ctrl`` runs on REF, with an active-low asynchronous reset that is released on the second rising REF edge after RST_N goes high. FB from the divider is its second clock and only drives the count of FB edges (``fb_counter``). It holds the converter decode, the sub-zone table, the residue cancellation, the MASH, the loop filter, lock detection, the register block and a sequencer that runs the calibrations, standby and wake. With CTRL bit 7 (AUTO) set, which is its reset value, the sequencer drives the block enables, the codes and the loop. With AUTO clear the registers drive them directly, which is how the loop bench presets a closed loop.
 
 Ports
 -----
@@ -19,9 +19,9 @@ Ports
    * - TDC_SIGN, TDC_OVF, TDC_CNT[4:0], TDC_PH[12:0], TDC_FL[2:0]
      - in
      - Converter word, registered on the REF edge after its conversion
-   * - FBCNT[7:0]
+   * - FB
      - in
-     - Gray count of FB edges from the divider, sampled on both REF edges
+     - Divider output, whose rising edges the logic counts
    * - STANDBY
      - in
      - Standby request, synchronised to REF
@@ -115,7 +115,9 @@ LOCK is set after 64 cycles with the phase error within ±8 fine LSB. LOL is set
 Calibrations
 ------------
 
-Every frequency count runs with the divider at modulus 31, so an FB period is at least 3 ns up to 10.3 GHz and at most one FB edge lies within 1 ns of a REF edge. A count runs from the first REF edge whose window holds an FB edge to the first such edge at least 64 cycles later (32 for the frequency check). Whole FB periods come from FBCNT and the fraction from the two converter readings. Where the FB edge lies within 1 ns of REF the falling-edge sample of FBCNT is used, and it already counts that edge. Otherwise the rising-edge sample is used, plus one when REF came first (SIGN low).
+Every frequency count runs with the divider at modulus 31, so an FB period is at least 3 ns up to 10.3 GHz and at most one FB edge lies within 1 ns of a REF edge. A count runs from the first REF edge whose window holds an FB edge to the first such edge at least 64 cycles later (32 for the frequency check). Whole FB periods come from the FB count and the fraction from the two converter readings. Where the FB edge lies within 1 ns of REF the falling-edge sample of the count is used, and it already counts that edge. Otherwise the rising-edge sample is used, plus one when REF came first (SIGN low).
+
+The FB count (``fb_counter``) holds its 8-bit count of FB rising edges in Gray code. It is clocked by FB and reset asynchronously by the logic's reset. Only one flip-flop changes on each FB edge, and a sample taken as it changes, or a reset released near an FB edge, is off by at most one edge. Both REF edges sample it, and the two samples are handed on with the converter word of the rising edge.
 
 Band search is a binary search over BAND at fine code 128 that keeps a band when its frequency is not above the channel, followed by a choice between that band and the next one up. The fine step comes from counts at fine codes 64 and 192. Then every band from 8 below the chosen one to 8 above is counted at fine codes 32 and 224. The step up from band b at 224 is the number of codes below 224 at which band b+1 meets the same frequency, and the step down from b+1 at 32 likewise. Both are interpolated within the band that is entered, so each step is learnt at the code where it is applied. The interpolation along the line from 32 to 224 reads a step about 3 codes long at tt, because the fine bank bends and the step lands near mid-bank. Each step is therefore corrected as a quadratic, with the bend taken from the counts at fine 64, 128 and 192 on the chosen band.
 
@@ -344,6 +346,8 @@ The model card names the compiled file relative to the working folder of ngspice
      - PH[12:0]
    * - din[24:22]
      - FL[2:0]
+   * - din[25]
+     - FB
    * - dout[5:0], dout[13:6]
      - BAND[5:0], FINE[7:0]
    * - dout[17:14]
@@ -357,11 +361,11 @@ The wrapper reads ``presets.txt`` from the working folder of ngspice when the si
 
 We met four properties of d_cosim with Icarus that a bench deck has to respect:
 
-- The first node of an XSPICE list drives the most significant bit, so the lists run from din[24] down to din[0] and from dout[37] down to dout[0].
+- The first node of an XSPICE list drives the most significant bit, so the lists run from din[25] down to din[0] and from dout[37] down to dout[0].
 - The Icarus shim passes at most 32 bits a port. A wider port gives wrong bits or hangs ngspice, so the output is declared as ``dout_high`` (dout[37:22]) followed by ``dout_low`` (dout[21:0]), which the node list sees as one 38-bit vector.
-- An adc_bridge reports an unknown level while its input lies between in_low and in_high, and 0 to X is already a rising edge in Verilog. The wrapper takes REF and RST_N as high only when they are known to be high, so each REF edge clocks the logic once.
+- An adc_bridge reports an unknown level while its input lies between in_low and in_high, and 0 to X is already a rising edge in Verilog. The wrapper takes REF, FB and RST_N as high only when they are known to be high, so each edge clocks the logic once.
 - d_cosim, adc_bridge and dac_bridge each default to 1 ns of delay, and every bridge in a loop deck sets 1 ps.
 
-The wrapper ties FBCNT and STANDBY low and leaves LOCK, LOL and CAL_FAIL open. A preset CTRL without bit 7 (0x39 from ``adpll.presets``) keeps the sequencer out of the loop, so the loop runs closed in the nominal gear from the second REF edge after reset.
+The wrapper ties STANDBY low and leaves LOCK, LOL and CAL_FAIL open. A preset CTRL without bit 7 (0x39 from ``adpll.presets``) keeps the sequencer out of the loop, so the loop runs closed in the nominal gear from the second REF edge after reset.
 
-``benches/decks/cosim_smoke.sp`` is a working example. It drives REF at 250 MHz, releases RST_N at 10 ns, ties the converter to CNT = 1 with the other inputs low and prints ``fine_code`` at 40 ns.
+``benches/decks/cosim_smoke.sp`` is a working example. It drives REF at 250 MHz, releases RST_N at 10 ns, ties the converter to CNT = 1 with the other inputs and FB low and prints ``fine_code`` at 40 ns.
