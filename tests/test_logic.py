@@ -332,6 +332,8 @@ def test_cosim_integral_preset(tmp_path):
     assert values["reset_integral"] == values["hold_integral"] == values["first_integral"] == -12582912
     assert (values["reset_fine"], values["hold_fine"], values["first_fine"]) == (124, 124, 123)
     assert values["reset_gear"] == values["first_gear"] == 0
+    # Five FB pulses on din[25], one of them through X, are five edges: Gray 7.
+    assert values["fb_count"] == 7
 
 
 def test_cosim_rejects_unknown_preset(tmp_path):

@@ -30,6 +30,18 @@ module tb_cosim_presets;
     #100 $display("first_fine = %0d", dout_low[13:6]);
     $display("first_integral = %0d", $signed(wrapper.logic_core.filter.integral));
     $display("first_gear = %0d", wrapper.logic_core.filter.acquisition);
+
+    // FB ON DIN[25]
+    // Four clean pulses and one through X, as an adc_bridge hands over a slow edge.
+    repeat (4) begin
+      #300 din[25] = 1'b1;
+      #150 din[25] = 1'b0;
+    end
+    #300 din[25] = 1'bx;
+    #20  din[25] = 1'b1;
+    #150 din[25] = 1'b0;
+    repeat (2) @(posedge din[0]);
+    #100 $display("fb_count = %0d", wrapper.logic_core.count_rise);
     $finish;
   end
 
