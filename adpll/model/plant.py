@@ -190,8 +190,6 @@ class Plant:
         self.gain_window_error = gain_window_error
         self.zone_edges_at = zone_edges_at
         self.random = random.Random(seed)
-        # The aperture draws from a stream of its own, so the noise draws do not depend on FB phase.
-        self.aperture_random = random.Random(f"aperture {seed}")
 
         self.cycle = 0
         self.phase = 0.0                 # oscillator periods at the current REF edge
@@ -308,7 +306,7 @@ class Plant:
         for time in self.fb_new:
             nearest = round(time / half_ps) * half_ps
             if abs(time - nearest) < self.aperture_ps:
-                time = nearest + (1.0 if self.aperture_random.random() < 0.5 else -1.0)
+                time = nearest + (-1.0 if self.random.random() < 0.5 else 1.0)
             edges.append(time)
         self.fb_new = []
         return edges
