@@ -17,6 +17,17 @@ class BenchError(RuntimeError):
     pass
 
 
+# PRIORITY
+# The loop's one-thread transient sets the wall time of the whole sign-off run, so every other bench runs
+# below it and takes the cores that the loop leaves.
+BACKGROUND_NICENESS = 10
+
+
+def run_in_background():
+    """Lowers the priority of this process and of every process that it starts afterwards."""
+    os.nice(BACKGROUND_NICENESS)
+
+
 # RUN FOLDER
 
 def prepare(run):

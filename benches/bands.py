@@ -7,7 +7,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from adpll import measure, tuning  # noqa: E402
-from adpll.ngspice import BenchError, cpu_seconds, prepare, run_deck  # noqa: E402
+from adpll.ngspice import BenchError, cpu_seconds, prepare, run_deck, run_in_background  # noqa: E402
 
 BUFFER = "HB1xp67_ASAP7_75t_L"   # kit buffer from logic to block
 MAX_STEP_PS = 3.0                 # 51 steps a cycle at 6.5 GHz
@@ -210,6 +210,7 @@ def main():
 
 
 if __name__ == "__main__":
+    run_in_background()
     try:
         main()
     except (BenchError, measure.MeasureError, tuning.TuningError, KeyError) as error:

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from adpll import logic_checks as checks  # noqa: E402
 from adpll.model import plant  # noqa: E402
 from adpll.model.harness import run_scenario  # noqa: E402
+from adpll.ngspice import run_in_background  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "logic_cases.toml"
 MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
@@ -408,4 +409,5 @@ def main():
 
 
 if __name__ == "__main__":
+    run_in_background()
     main()

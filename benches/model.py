@@ -24,7 +24,7 @@ from adpll.model.zones import ZoneError  # noqa: E402
 from adpll.tdc import ConverterError  # noqa: E402
 from adpll.model.sensitivity import SensitivityError  # noqa: E402
 from adpll.model.spur import SpurError  # noqa: E402
-from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare, run_deck  # noqa: E402
+from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare, run_deck, run_in_background  # noqa: E402
 
 FREF_HZ = 250e6
 CHANNEL_HZ = 22 * FREF_HZ                 # bandwidth, peaking, relock and ramp
@@ -562,6 +562,7 @@ def main():
 
 
 if __name__ == "__main__":
+    run_in_background()
     try:
         main()
     except (BenchError, ConverterError, measure.MeasureError, ZoneError, DividerError, NetlistError, OscillatorError, SensitivityError, NoiseError, LoopError, SpurError, ScenarioError,

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import bands  # noqa: E402
 from adpll import measure, tuning  # noqa: E402
-from adpll.ngspice import BenchError, cpu_seconds, prepare, run_deck  # noqa: E402
+from adpll.ngspice import BenchError, cpu_seconds, prepare, run_deck, run_in_background  # noqa: E402
 
 TARGET_HZ = 6.5e9
 FREF_HZ = 250e6
@@ -148,6 +148,7 @@ def main():
 
 
 if __name__ == "__main__":
+    run_in_background()
     try:
         main()
     except (BenchError, measure.MeasureError, tuning.TuningError, KeyError) as error:

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from adpll import measure, tdc, tdc_runs  # noqa: E402
 from adpll.model import plant  # noqa: E402
 from adpll.model.harness import run_scenario  # noqa: E402
-from adpll.ngspice import BenchError, cpu_seconds, prepare  # noqa: E402
+from adpll.ngspice import BenchError, cpu_seconds, prepare, run_in_background  # noqa: E402
 
 SEEDS = (1, 2, 3, 4, 5)
 FULL = os.environ.get("TDC_SWEEP") == "full"   # make tdc-sweep: the 104-window sweep on every seed as well
@@ -268,6 +268,7 @@ def main():
 
 
 if __name__ == "__main__":
+    run_in_background()
     try:
         main()
     except (BenchError, RuntimeError, tdc.ConverterError, measure.MeasureError) as error:

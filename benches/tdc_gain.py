@@ -7,7 +7,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from adpll import tdc  # noqa: E402
-from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare, run_deck  # noqa: E402
+from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare, run_deck, run_in_background  # noqa: E402
 
 WINDOW_PS = 300
 OUTPUTS = (["sign", "ovf", "cnt", "ph", "fl"])
@@ -45,6 +45,7 @@ def main():
 
 
 if __name__ == "__main__":
+    run_in_background()
     try:
         main()
     except (BenchError, tdc.ConverterError) as error:
