@@ -74,6 +74,7 @@ Converter
 - **Seeds read codes that never occur (attempt 2 of 3 on ``tdc_zone_share``).** With the held value solved by bisection, each seed's composition reads its own 104-window sweep with 0 to 7 misses, and the sweeps themselves never read some fine value in 1 to 12 stages (seed 3 in 12 stages at both ends, seeds 1 and 5 in four to six). The narrowest composed code is then 0 of a stage at both ends. The empty codes are the converter's under mismatch, where the flash levels of some nodes bunch inside a stage, not the composition's. Run: ``make tdc-sweep`` at commit b022fc7 (``doc/tdc_sweep.rst``), and the clean-clone CI run of commit 8317058.
 - **Open: the model's check reads two windows at ss one LSB under the composition (attempt 1 of 3 on ``model_composition_misses``).** On the converter with every digitizer regenerating and the buffers cleared, the model bench's checking train at ss read 140.00 and 154.17 ps as 7 and 11 where the composition reads 8 and 12, and at ff 172.90 ps one LSB under it, just over an eighth of a stage from the composed edge. Both ss misses are the first two windows of their train, which start from the idle converter. Rebuilt from the saved waveforms, the composition code before the bisection gives the same two misses, so they come from the converter's readings. The first conversions after the idle run had not had their rising buffer's diode emptied by a reset, but clearing the buffers whenever the samplers track, so that every readout starts from the same state, still read those two windows under the composition at ss (7 against 8 and 11 against 13) and left none at ff. The run of commit 6ea5035 missed none. Runs: the clean-clone CI run of commit 8317058 and its replay, and ``signoff sim signoff/adpll.toml model`` at ss and ff with the clearing driven from S and SB.
 - **No table of one entry a zone can remove most of the INL (attempt 3 of 3 on ``tdc_inl``).** The logic's table is learnt and applied correctly. On the plant that it is given it lies within 0.03 to 0.04 fine LSB rms (at most 0.09) of the exact table of that plant and cuts the plant's INL from 0.30 to 0.51 fine LSB to 0.07 to 0.09. Its sign agrees with ``qe_cancel.sv``, its zone index with the decode (code mod 52), and its temperature scaling and eighth-LSB steps are exact. The INL comes from stages whose selected node falls being wide and stages whose selected node rises being narrow. Seed 4 reads 12.0 against 6.4 ps at -40 °C and 12.3 against 7.5 ps at 105 °C, with a mean of 9.2 and 9.9 ps, and the nominal sweep reads 10 windows on falling node 7 and 6 on rising node 8. The sampler holds a rising node about 1.3 to 1.7 ps later than a falling one (111.5 to 111.9 ps against 110.1 to 110.3 ps after FB), and the digitizers' threshold (0.335 V) lies below mid-supply. With 13 stages every node rises in one half of the ring period and falls in the other, and both halves read through the same zone. The part of each seed's error that changes sign between the halves reaches 0.94 fine LSB, and the part that a table of 52 entries can correct is at most 0.13 to 0.41 LSB. The plant's zone widths average the visits of both halves, which the lock range splits unevenly, so the learnt table leans to the more visited half, and seed 4 rises from 0.24 to 0.35 coarse steps with it where a table weighing both halves alike leaves 0.24. The bench now prints ``tdc.seed_inl_floor_coarse``, about the least INL that a table of one entry a zone can leave. Taking out each code's mean over a whole ring period (104 codes) instead of half leaves at most 0.018 coarse steps, so the row needs a table over the whole ring period in the logic and the plant, or a sampler that holds rising and falling nodes at the same time. Runs: replay of the saved conversions of the CI run of commit 6ea5035 with fresh Icarus runs of the table refresh, and the tests in ``tests/test_tdc_composition.py``.
+- **A ladder of seven sized gates moved ``tdc_order``.** To cut devices for the loop, the flash ladder's 28 equal 40 nm pass gates were replaced by seven long ones (308, 128, 121, 276, 63, 65 and 213 nm, 58 devices down to 16), whose taps stayed within 3.4 mV of the old ones at tt and 10.7 mV at ff -40 °C. One seed then read a step back at -40 °C (``tdc_order`` 1, a met row) and the INL after the table rose to 0.228 and 0.263 coarse steps, so the ladder keeps its 28 gates. Run: ``signoff sim signoff/adpll.toml tdc --corner tt`` on the cut ladder (5,799 and 5,930 CPU-seconds).
 
 Logic and its entry into ngspice
 --------------------------------
@@ -129,9 +130,11 @@ Loop
 - **Conversion trains read up to 4 LSB off the same windows converted alone, so the sweep keeps its single windows.** The agreement sweep converts one ``tdc_window`` deck a window, 82 of them in 4,305 CPU-seconds in the settling run at commit 9f5c3bc. To cut that, the 82 windows of the run at commit 01061df were read in one train of ``tdc_train.sp`` with a conversion every 1.6 ns, as the converter bench's own sweep runs it, in 1,985 CPU-seconds. Of ten windows then converted alone, four read the same code in the train and six did not, by up to 3 LSB either way. 257.1, 400.1 and 420.8 ps read 80, 136 and 145 in the train against 83, 139 and 147 alone, each below a shorter window of the train. At 257.1 ps both read the same PH, but the train's flash gave FL = 111 and the single window's 000, so the flash probably keeps part of the previous conversion. A 12-window train at 2.4 ns read five of the six as alone, so the bench was changed to two trains at 2.4 ns, with every window that a train reads below a shorter one converted alone as a check. On the settling run's 82 windows those trains took 2,435 CPU-seconds and differed from the run's own single windows on 15, by up to 4 LSB (257.3 ps read 80 against 83 and 421.0 ps 144 against 147 once more, 278.0 ps 95 against 91, and twelve more by 1 LSB), and the check stopped the bench at 257.3 ps. The previous conversion probably still reaches a window 2.4 ns later, and a train at the loop's own 4 ns would cost about as much as the single windows, so the sweep keeps one deck a window. Its decks now ask for ``minbreak_ps=1`` in the deck's own parameters, where the bench used to edit the deck's ``.options`` line, and every other caller runs the deck as before (through ``tdc_gain``'s conversion at 300 ps the log is the same line for line). Runs: a scratch 82-window train at 1.6 ns, ten single windows and a 12-window scratch train at 2.4 ns, at tt on the converter of commit 9f5c3bc, and ``signoff sim signoff/adpll.toml loop --corner tt -D loop_cycles=45 -D loop_reuse=build/signoff/loop45c/spec/loop/tt`` at commit 731132b.
 - **Open: on the repaired converter the model differs from the loop by 22.1%.** In the settling run at commit 9f5c3bc the model, reading every window through the run's own sweep of single windows, gives the loop's reading on 16 of the first 25 cycles, and most of the figure comes from cycles 7 to 10, where it reads 2 to 4 LSB (5 to 10 ps) low. The agreement row was missed three times before (attempt 3 of 3 above), and this figure is the same method on the repaired converter. Run: ``signoff sim signoff/adpll.toml loop --corner tt -D loop_cycles=45`` at commit 9f5c3bc.
 - **On the repaired converter the settling run held +2.12 fine LSB over the first of its last two 16-cycle halves.** The 45-cycle run at tt gave 2.44 ps rms over the last 32 cycles, 0 count errors, correction sign 1, no saturated reading and an open-loop error of -0.18 fine codes, but a held error of +2.125 and +0.312 fine LSB against ±2. The loop read +36.4 ps on its first window, where the plan aimed at +30 ps with the 300 ps window's offset (-32.4 ps). The model, started the same way and reading every window through the run's own swept transfer, gives +1.94 and 0.00 over the same halves. With an ideal converter it gives +1.56 and -1.07, and +0.88 and -1.57 when the oscillator also runs at the deck's frequency instead of the held loop's, 0.18 codes lower. First readings of 30, 33.8 and 36.4 ps through the ideal converter all leave 1.56 to 1.63 in the first half, so the size of the step hardly matters. The first half carries the slow pole's share of the step and of the preset's 0.18 codes, about 1.6 fine LSB, and the converter's staircase adds the rest. Each stage's code jumps by 4 to 7 LSB and then creeps (the open ``tdc_fl_missing`` row), and moving FB on the first window from 52 to 63.4 ps after the target moves the model's first half between +1.06 and +1.94 as the first reading steps along the staircase. The fix is in the converter, whose samplers must close both switch halves within a few ps so that every stage reads four even quarters, and it is not done yet. The run at commit 01061df, before the converter's wire load and flash repairs, gave +1.75 and +0.06. Attempt 3 of 3. Runs: ``signoff sim signoff/adpll.toml loop --corner tt -D loop_cycles=45`` at commit 9f5c3bc (``build/signoff/loop45c``, 8,693 CPU-seconds), scratch model on its presets, plan, logic log and transfer.
-- **Open: the loop bench takes far more than the 40 CPU-minutes planned at tt.** The loop has 1,078 FinFETs in its blocks (converter 634, divider 309, oscillator 102, buffer 21, bias 12) and 100 in kit cells. A 4 ns profile of the held loop took 5,187 Newton iterations (about 4.5 a time point at the 3.5 ps largest step) at 15.3 ms each, 89% of it in matrix load, which is 21 CPU-seconds a ns. After release, when the fine bank's bits switch every cycle, the run took about 30 CPU-seconds a ns, so the 197 ns transient alone takes 90 to 100 CPU-minutes, and the bench sets CI's wall time. The bench lost its probes (about 55 ns of transient), its hold is 11.5 ns, the divider lost 32 devices, and the logic's 29 input cells became their 0.28 fF pin capacitance (58 FinFETs), but the converter's repair added 179 FinFETs and about 45% to the time per iteration. A leaner converter, or the two-run form at tt as well (which V3 of the design review rejected to keep ``lock_typical`` on transistors), would be needed to reach 40 minutes. Runs: 4 ns ``loop`` profiles with ``acct`` before and after the converter's repair, ``loop`` at tt.
+- **The loop bench took far more than the 40 CPU-minutes planned at tt.** The loop has 1,078 FinFETs in its blocks (converter 634, divider 309, oscillator 102, buffer 21, bias 12) and 100 in kit cells. A 4 ns profile of the held loop took 5,187 Newton iterations (about 4.5 a time point at the 3.5 ps largest step) at 15.3 ms each, 89% of it in matrix load, which is 21 CPU-seconds a ns. After release, when the fine bank's bits switch every cycle, the run took about 30 CPU-seconds a ns, so the 197 ns transient alone takes 90 to 100 CPU-minutes, and the bench sets CI's wall time. The bench lost its probes (about 55 ns of transient), its hold is 11.5 ns, the divider lost 32 devices, and the logic's 29 input cells became their 0.28 fF pin capacitance (58 FinFETs), but the converter's repair added 179 FinFETs and about 45% to the time per iteration. A leaner converter, or the two-run form at tt as well (which V3 of the design review rejected to keep ``lock_typical`` on transistors), would be needed to reach 40 minutes. Runs: 4 ns ``loop`` profiles with ``acct`` before and after the converter's repair, ``loop`` at tt. The settling run now takes 30 CPU-minutes (the note on CI below).
 - **Open (ss): about one reading in four saturates (700 to 1,800 fine LSB) and throws the fine code to 255 for one cycle.** The ss presets needed FINE 245 of 255, and the converter's stage is 15.4 ps there. The loop still met 5.16 ps, with no count error. The transistor loop no longer runs at ss (see the CPU note below), so ``loop.saturated_readings`` is measured at tt alone. Runs: ``loop`` at ss, scratch and in CI.
 - **Open: the loop at ff stops within 4 ns with "timestep too small".** ngspice reports a singular matrix at a thermal node of the first divider cell and at a node of a kit buffer's parasitic network, at -40 °C. Gear integration or a charge tolerance 100 times tighter passes, the latter at five times the CPU time. The ff corner is not closed, and the transistor loop no longer runs there. Run: ``loop`` probe at ff, 6 ns variants.
+- **The settling run did not fit CI.** The 45-cycle run took 8,693 CPU-seconds at commit 9f5c3bc, 4,305 of them its sweep of 82 single conversions for the agreement, so CI ran 14 cycles and ``lock_typical`` went unmeasured. The divider's Gray counter moved into the logic (128 FinFETs), the sweep gave way to the converter's composition from sixteen conversions a REF period apart, and every other bench now runs below the loop in priority. The run takes 1,796 CPU-seconds of transient and 2,409 in all with 1,154 FinFETs in its blocks. Run: the clean-clone CI run of commit 19c5242 (3.324 ps, agreement 11.66%).
+- **At a 2 ps largest step the loop bench's oscillator deck stopped at its last point.** The oscillator's settled-state deck, with 4 ns of 24 ns left to measure, stopped with "timestep too small" at exactly its stop time at the kit buffer on ENB, also with ``minbreak=1p``, a stop time of 24.01 ns and a 0.5 ps print step, while every measure had been read. At 1.999 ps and at 2.5 ps it ran through. The settling run outside CI therefore uses 1.999 ps. Runs: ``signoff sim signoff/adpll.toml loop --corner tt -D loop_step_ps=2`` at commit 19c5242, scratch copies of its ``dco_settled`` deck.
 
 Model
 -----

@@ -29,7 +29,7 @@ Every figure of the model bench comes from the model, with the fitted inputs abo
    * - Figure
      - How it is made
    * - ``bandwidth_mhz``, ``peaking_db``
-     - |H(z)| of the sampled loop with two cycles of latency, at the loop gain that the logic's own cold start calibrated (NORM after the run, times the true converter gain and the fitted fine step near the loop's code)
+     - ``|H(z)|`` of the sampled loop with two cycles of latency, at the loop gain that the logic's own cold start calibrated (NORM after the run, times the true converter gain and the fitted fine step near the loop's code)
    * - ``relock_us``
      - Cold start at the corner's temperature on 5.5 GHz, standby across a 60 °C change, wake, then standby back to the corner's temperature and wake again. Time from the wake to LOCK, worst of the two
    * - ``spur_dbc``

@@ -7,7 +7,7 @@ This is a fractional-N all-digital PLL that serves as the general clock generato
               │                                      ▼
               │   ┌─────────┐ SIGN CNT PH FL ┌─────────────────────────────┐ BAND[5:0] ┌─────────┐  ┌────────┐
               └──►│   tdc   ├───────────────►│ adpll_ctrl (SystemVerilog)  ├──────────►│   dco   ├─►│ clkbuf ├─► CLKOUT
-          FB ────►│ 13-stage│      FBCNT     │ decode, table, fill, QE     │ FINE[7:0] │ 3-stage │  └───┬────┘
+          FB ────►│ 13-stage│   FB (count)   │ decode, table, fill, QE     │ FINE[7:0] │ 3-stage │  └───┬────┘
               ▲   │ gated   │                │ cancel, MASH, PI, search,   │           │  ring   │      │ DIVCLK
               │   └────▲────┘                │ lock, sequencer, registers  │           └────▲────┘      │
               │        │ VBT                 └──────────────┬──────────────┘                │ VBP       │
@@ -82,24 +82,24 @@ The composition reads every seed reading and every reading of the nominal sweep 
 
 | Row | Limit | tt | ss | ff | Margin (worst corner) |
 |---|---|---|---|---|---|
-| bandwidth | 3.5 to 7 MHz | 5.694 | 5.864 | 5.742 | 1.14 MHz (ss) |
-| peaking | at most 2 dB | 0.733 | 0.721 | 0.729 | 1.27 dB (tt) |
-| jitter (tt), estimate | at most 5 ps | 1.569 ps | | | 3.43 ps |
-| spur | at most -30 dBc | -40.47 | -37.57 | -42.84 | 7.57 dB (ss) |
-| relock | at most 3 µs | 2.660 | 2.092 | 1.552 | 0.34 µs (tt) |
-| ramp_phase (tt) | at most 25 ps | 31.66 ps (missed) | | | |
+| bandwidth | 3.5 to 7 MHz | 5.706 | 5.864 | 5.742 | 1.14 MHz (ss) |
+| peaking | at most 2 dB | 0.732 | 0.721 | 0.729 | 1.27 dB (tt) |
+| jitter (tt), estimate | at most 5 ps | 1.566 ps | | | 3.43 ps |
+| spur | at most -30 dBc | -40.19 | -37.92 | -42.65 | 7.92 dB (ss) |
+| relock | at most 3 µs | 2.148 | 2.272 | 2.192 | 0.73 µs (ss) |
+| ramp_phase (tt) | at most 25 ps | 30.64 ps (missed) | | | |
 | ramp_lol (tt) | 0 | 0 | | | |
-| loop_gain | 0.9 to 1.1 | 1.010 | 1.033 | 1.017 | 0.067 (ss) |
+| loop_gain | 0.9 to 1.1 | 1.012 | 1.033 | 1.017 | 0.067 (ss) |
 | model_empty_zones (own row) | 0 | 0 | 0 | 0 | |
 | model_composition_misses (own row) | 0 | 0 (0.62 ps) | 2 (1.29 ps, missed) | 1 (0.88 ps, missed) | |
 
-Every figure is from the model, in the clean-clone CI run of commit 8317058, on the converter with every digitizer regenerating, composed at each corner. The bench took 1,084, 928 and 786 CPU-seconds at tt, ss and ff on one process. It now runs its parts on three worker processes, and `signoff sim` at tt and ss took 13.7 and 13.4 minutes of wall time on a busy machine with every figure the same, where the bench before took 22.1 minutes at tt (`doc/model.rst`).
+Every figure is from the model, in the clean-clone CI run of commit 19c5242, on the converter with every digitizer regenerating, composed at each corner. The bench took 1,167, 961 and 841 CPU-seconds at tt, ss and ff on three worker processes, and about 6 minutes of wall time a corner with the machine to itself (`signoff sim` at commit c4cfd88, `doc/model.rst`). The FB count in the logic draws the plant's aperture from the plant's own random stream, which moved the noisy scenarios' figures slightly against the CI run of commit 8317058 (relock 2.660 to 2.148 µs at tt, ramp 31.66 to 30.64 ps).
 
 The model composes the nominal converter at its corner from the converter's own conversions: a train of sixteen windows in eighth stages across the counter's increment and a 500 ps window that records the ring give the sampling delays, the digitizer thresholds and the flash levels (`doc/model.rst`). A second train of twenty windows over the lock range, 4.37 zones apart, reads every window as the composition does, or within an eighth of a stage of it (the largest such offset is in brackets above), at tt. At ss it reads its first two windows one LSB under the composition, and at ff one window just over an eighth of a stage from the composed edge (`doc/failures.rst`). Every zone is read at every corner. In the CI run of commit 6ea5035, on the converter of commit 3745d55, the widest zone was 4.3 ps at tt (stage 9.55 ps) and 6.6 ps at ss (stage 12.35 ps), the INL before the table 0.73, 0.95 and 0.48 fine LSB at tt, ss and ff, and the spur at ss improved from -31.0 to -37.0 dBc on those zones. The fill cuts each sweep at the first-stage carry and reads it in the unwrapped code, takes a code that never occurs inside a sweep as a zone of zero width, and takes the gain as the least-squares slope of the code against the loop-corrected time, checked against the gain window. The background table learns only on a channel within 2^-6 of an integer, from error signs summed over whole sweeps of the MASH's first stage, and a zone steps only where three of its readings in four share a sign.
 
-Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated. The plant takes the divider delay measured at the corner (22.7 ps at tt). The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter. At tt the bias gives 1.21 ps (VBP's noise through the head into TOP), the fine-code quantization 0.86 ps, the ring stages 0.42 ps, the converter's quantization on its composed zones 0.20 ps, the head 0.11 ps, the foot 0.08 ps, the table residue 0.04 ps, the buffer 0.02 ps and the MASH residue after cancellation 0.004 ps. Each oscillator source has its own kicks and `.noise` run (`doc/model.rst`), and the oscillator reads -86.3 dBc/Hz at 1 MHz free running. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
+Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated. The plant takes the divider delay measured at the corner (22.4 ps at tt). The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter. At tt the bias gives 1.21 ps (VBP's noise through the head into TOP), the fine-code quantization 0.86 ps, the ring stages 0.42 ps, the converter's quantization on its composed zones 0.20 ps, the head 0.11 ps, the foot 0.08 ps, the table residue 0.04 ps, the buffer 0.02 ps and the MASH residue after cancellation 0.004 ps. Each oscillator source has its own kicks and `.noise` run (`doc/model.rst`), and the oscillator reads -86.3 dBc/Hz at 1 MHz free running. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
 
-The ramp is missed after three attempts, at 31.66 ps on this converter (27.31 ps on the converter of commit 3745d55). In lock the logic measures one REF period with the converter every 256 cycles and scales the phase target with it, so the lock point holds in time while the converter's stage grows by about 600 ppm a degree, and the learnt band steps are corrected for the fine bank's bend. The worst excursion is at the step from band 47 to 48, whose step shrinks with temperature faster than the step that sets the shared trim (`doc/failures.rst`).
+The ramp is missed after three attempts, at 30.64 ps on this converter (27.31 ps on the converter of commit 3745d55). In lock the logic measures one REF period with the converter every 256 cycles and scales the phase target with it, so the lock point holds in time while the converter's stage grows by about 600 ppm a degree, and the learnt band steps are corrected for the fine bank's bend. The worst excursion is at the step from band 47 to 48, whose step shrinks with temperature faster than the step that sets the shared trim (`doc/failures.rst`).
 
 ### Logic (RTL)
 
@@ -121,44 +121,40 @@ Each fill case must calibrate to LOCK with the fill's gain within 1% of the plan
 
 ### Closed loop on transistors
 
-The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step, and releases it with a 30 ps phase error as the converter reads it. The settling run lasts 45 cycles after release. Its figures come from `signoff sim signoff/adpll.toml loop --corner tt -D loop_cycles=45` at commit 9f5c3bc, the first settling run on the repaired converter (706 FinFETs in the converter, 1,162 in the loop's blocks):
+The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step (3.5 ps), and releases it with a 30 ps phase error as the converter reads it. The settling run lasts 45 cycles after release and runs in CI. Its blocks have 1,154 FinFETs (converter 838, divider 181, oscillator 102, buffer 21, bias 12) and the kit cells 100 more. The figures below come from the clean-clone CI run of commit 19c5242:
 
-| Row | Limit | Figure | Source |
-|---|---|---|---|
-| lock_typical: rms phase error, last 32 cycles | at most 10 ps | 2.44 ps (margin 7.6 ps) | transistors |
-| lock_count: divider counts against commanded moduli, first 10 cycles | 0 | 0 | transistors |
-| lock_sign: correction sign after the preset error | 1 | 1 | transistors |
-| loop_open_loop_error (own): held loop against the oscillator's deck | within ±1 fine code | -0.18 | transistors |
-| loop_saturated (own): saturated readings after release | 0 | 0 | transistors |
-| loop_held_error (own): mean error of the last two 16-cycle halves | within ±2 fine LSB | +2.12 (missed) and +0.31 | transistors |
-| agreement: model against the loop, first 25 cycles | at most 20% | 22.1% (missed), model on the converter's transfer swept by single windows | model and transistors |
+| Row | Limit | Figure | Margin | Source |
+|---|---|---|---|---|
+| lock_typical: rms phase error, last 32 cycles | at most 10 ps | 3.324 ps | 6.68 ps | transistors |
+| lock_count: divider counts against commanded moduli, first 10 cycles | 0 | 0 | | transistors |
+| lock_sign: correction sign after the preset error | 1 | 1 | | transistors |
+| agreement: model against the loop, first 25 cycles | at most 20% | 11.66% | 8.34 points | model and transistors |
+| loop_open_loop_error (own): held loop against the oscillator's deck | within ±1 fine code | -0.182 | 0.82 codes | transistors |
+| loop_saturated (own): saturated readings after release | 0 | 0 | | transistors |
+| loop_held_error (own): mean error of the last two 16-cycle halves | within ±2 fine LSB | +2.188 (missed) and -0.375 | -0.19 and 1.63 LSB | transistors |
 
-The run took 8,693 CPU-seconds, 4,305 of them the sweep of 82 single conversions that the bench then ran for the agreement, with 1,162 FinFETs in its blocks and 100 in kit cells. That is too long to share CI's 75 minutes, so CI runs the same bench for 14 cycles after release (`loop_cycles` in `signoff/adpll.toml`), which gives the count, the sign, the hold and the saturated readings, and `make sim` runs all 45. `lock_typical`, `loop_held_error` and `agreement` need 25 or 32 cycles, so they stay in `signoff/pending`. The loop read +36.4 ps on its first window, where the plan put FB 63.4 ps after the 300 ps target, because the converter reads the 300 ps window 32.4 ps short at tt.
+The transient took 1,796 CPU-seconds and the whole bench 2,409, with the presets and the converter's composition (484 CPU-seconds) in a process of its own beside the transient. The loop read +29.1 ps on its first window. The first of the last two halves still holds +2.19 fine LSB, so `loop_held_error` stays in `signoff/pending` after its three attempts. It carries the slow pole's share of the step and of the preset's -0.18 codes, and the converter's staircase transfer adds the rest (`doc/failures.rst`).
 
-The converter has changed since that run (838 FinFETs, 1,282 in the loop's blocks). In the clean-clone CI run of commit 8317058 the 14-cycle run on it read count 0, sign 1, an open-loop error of -0.182 fine codes and no saturated reading, in 894 CPU-seconds. No settling run has been made on that converter yet.
-
-The first of the last two halves held +2.12 fine LSB, so `loop_held_error` misses. The model, started the same way, gives +1.94 through the run's own swept transfer and +1.56 with an ideal converter. The first half still carries the slow pole's share of the step and of the preset's -0.18 codes, and the converter's staircase transfer (each stage's code jumps by 4 to 7 LSB and then creeps, `tdc_fl_missing`) adds the rest (`doc/failures.rst`). The settling run at commit 01061df, on the converter before its wire load and flash repairs, gave 3.19 ps and +1.75 and +0.06 fine LSB.
-
-The agreement comes from the run's own sweep, which converts each window that the model visits, a quarter stage apart, in its own `tdc_window` deck (82 windows). The model, reading every window through that transfer and starting from the held loop's open-loop frequency, gives the loop's reading on 16 of the first 25 cycles, and most of the 22.1% comes from cycles 7 to 10, where it reads 2 to 4 LSB low. Conversion trains of `tdc_train.sp` would cost about half as much, but they do not read the same codes. Two trains at 2.4 ns a conversion took 2,435 CPU-seconds on the same windows and read 15 of the 82 differently, by up to 4 LSB, and at 1.6 ns six of ten checked windows differed, so the sweep keeps one deck a window (`doc/failures.rst`). `doc/lock_tt.png` shows the settling run. At ss and ff the bench runs no transistor loop and says so.
+The model's side of the agreement reads every window through the converter's composition from its own conversions, sixteen windows a REF period apart across the counter's increment, as the loop converts. That composition replaced a sweep of 82 single conversions, which cost 4,305 CPU-seconds at commit 9f5c3bc and gave 22.1%. Outside CI the same settling run with a largest step of 1.999 ps (`signoff sim signoff/adpll.toml loop --corner tt -D loop_step_ps=1.999` at commit 19c5242) gave 2.694 ps, held errors of +3.062 and +1.000 fine LSB, no count error, sign 1, an open-loop error of -0.547 fine codes, no saturated reading and 7.02% agreement, in 2,529 CPU-seconds of transient and 3,169 in all. At exactly 2 ps the oscillator deck of the presets stops at its last time point with "timestep too small" (`doc/failures.rst`). The oscillator runs about 3.1 fine codes faster at the smaller step (the preset's exact fine code is 170.40 against 173.55), the presets follow it, and the first half's held error grows by 0.87 fine LSB. `doc/lock_tt.png` shows the settling run (`make plots` after `make sim`). At ss and ff the bench runs no transistor loop and says so, so `lock_corners`, `lock_count`, `lock_sign` and `agreement` stay in `signoff/pending` there.
 
 ### Planted faults
 
-Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All three were caught in the clean-clone CI run of commit 8317058, as in the runs of commits 6ea5035, 46efaf5 and 41f1d82. `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` at all six corner and temperature points, down to -650% at ss -40 °C. `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed 18 checks of `logic_bench`. `fine_msb_double` (the fine bank's top bit at twice its width) moved the model's bandwidth to 2.27, 37.06 and 2.44 MHz at tt, ss and ff, outside 3.5 to 7 MHz at every corner (at ss with 11.7 dB of peaking). It is judged again because bandwidth is met at every corner without it.
+Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All three were caught in the clean-clone CI run of commit 19c5242, as in the runs of commits 8317058, 6ea5035, 46efaf5 and 41f1d82. `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` at all six corner and temperature points, down to -650% at ss -40 °C. `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed 18 checks of `logic_bench`. `fine_msb_double` (the fine bank's top bit at twice its width) moved the model's bandwidth to 2.27, 37.00 and 2.44 MHz at tt, ss and ff, outside 3.5 to 7 MHz at every corner (at ss with 11.6 dB of peaking). It is judged again because bandwidth is met at every corner without it.
 
 ### CPU time of each bench
 
-| Bench | Runs in CI | CPU a run | Source |
+| Bench | Runs in CI | CPU a run (s) | Wall time in CI |
 |---|---|---|---|
-| `loop` | tt for 14 cycles (ss and ff print a note) | 894 s for CI's 14-cycle run; 8,693 s for the 45-cycle settling run at commit 9f5c3bc (4,305 s of it the 82 single windows of its converter sweep), and 2,435 s for the two 2.4 ns conversion trains that were tried in place of that sweep and rejected | CI run of 8317058, settling and agreement runs above |
-| `bands` | 3 corners × 2 temperatures | 81 to 95 s | CI run of 8317058 |
-| `power` | tt | 272 s | same |
-| `tdc_gain` | 3 corners × 2 temperatures | 113 to 132 s | same |
-| `tdc` | tt × 2 temperatures | 2,936 and 2,957 s a temperature with the compositions and the table refresh, against 60 minutes a temperature planned | same |
-| `model` | 3 corners | 1,084 s (tt), 928 s (ss), 786 s (ff) on one process, each with its converter composition and its twenty checked windows; on three worker processes 2,348 s (tt) and 1,922 s (ss) in 13.7 and 13.4 minutes of wall time on a machine with a load of about nine | same; `signoff sim` at commit df55d3d |
-| `logic` | one | 690 s on four processes | same |
-| `reset` | one | under 1 s | same |
+| `loop` | tt, the 45-cycle settling run (ss and ff print a note) | 2,409, of which the transient 1,796 and the converter's composition 484 | 38 minutes |
+| `tdc` | tt × 2 temperatures | 3,078 and 3,138 with the compositions and the table refresh, on three processes each | 53 minutes |
+| `model` | 3 corners | 1,167 (tt), 961 (ss), 841 (ff), on three worker processes each | 26 to 28 minutes |
+| `logic` | one | 818 on four processes | 21 minutes |
+| `power` | tt | 283 | 23 minutes |
+| `tdc_gain` | 3 corners × 2 temperatures | 119 to 127 | 4 to 9 minutes |
+| `bands` | 3 corners × 2 temperatures | 92 to 111 | 2 to 3 minutes |
+| `reset` | one | under 1 | under 1 second |
 
-The clean-clone CI run of commit 8317058 took 3,311 s (55 minutes) on 8 cores with an empty HOME. The specification's rows took 1,836 s, set by the converter bench, and the planted faults 1,272 s after them, set by the model bench at tt with `fine_msb_double`. It ended with `SIGNOFF FAIL`, and its 18 failing rows and the open goal are exactly the rows with a colon in `signoff/pending`, once `model_composition_misses` is added there (it was met in the run of commit 6ea5035, and this run read 2 at ss and 1 at ff). `tdc_order`, met in this run, is out of the list. The run is inside the 95 minutes that CI may take and the 75 it aims at. The same machine ran the CI of commit 6ea5035 in 72 minutes with every bench slower, so the CPU figures of the two runs differ by more than their changes. The clean-clone CI run of commit d04b93b, with that pending list, took 3,741 s (62 minutes, rows 2,210 s and faults 1,325 s), read the same figures and ended `SIGNOFF OPEN`, every one of its 18 failing rows and its open goal listed in `signoff/pending`.
+Every figure above is from the clean-clone CI run of commit 19c5242. The loop's one-thread transient is the longest single run, so every other bench runs at a lower priority (`adpll/ngspice.py`), and the wall times of the other benches are those of a machine shared with it. The run took 4,292 s (72 minutes) on 8 cores with an empty HOME: 2 minutes of set-up and unit tests, 56 minutes for the specification's rows, set by the converter bench, and 14 minutes for the planted faults after them, set by `fine_msb_double`, which runs the model bench at tt and ss together and then at ff. The same machine also ran a second settling run and three RTL and model jobs at a low priority during it, so a machine that runs CI alone should take less. It ended `SIGNOFF OPEN`, with every failing row and the open goal listed in `signoff/pending`. The clean-clone run of commit c4cfd88, the first with the 45-cycle loop and every bench at one priority, did not finish within the 120 minutes at which CI is cut.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
