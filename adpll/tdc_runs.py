@@ -361,3 +361,75 @@ def empty_zones(composition, start_ps=120.0, stop_ps=480.0):
     """Zones (0 to 51) of which some visit over the lock range is never read."""
     first, starts = transfer_of(composition, start_ps, stop_ps)
     return sorted({zone for _, zone, width in tdc.zone_widths(first, starts) if width <= 0})
+
+
+# PERIOD WINDOW IN LOCK
+
+PERIOD_NS = 4.0
+PERIOD_RISES = 5         # REF rises of the in-lock sequence, from the last window before MODE rises
+FB_HIGH_NS = 0.18        # one oscillator period, as the divider's retiming flop gives it
+SETUP_NS = 0.05          # the logic registers the pins this long before a REF rise
+PERIOD_LOW = 1024        # one REF period in fine LSB, as the sequencer's gain window range takes it
+PERIOD_HIGH = 2560
+
+
+def period_sequence(run, label, converter, vbt, vdd, window_ps=300.0):
+    """Real conversions of the in-lock period window, MODE changing on REF falls.
+
+    FB comes window_ps after every REF rise. MODE rises on the REF fall after rise 0 and falls on the REF fall
+    after rise 2, exactly with REF, so that the margins below are those of the earliest launch. Returns the
+    codes that the logic registers at rises 1 to 4 and, for the rise and the fall of MODE, the time from the
+    end of the converter's reset before it to the REF fall, in ps.
+    """
+    run = Path(run)
+    refs = [FIRST_REF_NS + n * PERIOD_NS for n in range(PERIOD_RISES)]
+    changes = [refs[0] + PERIOD_NS / 2, refs[2] + PERIOD_NS / 2]
+    end = refs[-1] + 0.0007
+    stimulus = [pulse_train("ENBI", [0.2], end, end + 1), pulse_train("REFI", refs, PERIOD_NS / 2, end + 1),
+                pulse_train("FBI", [ref + window_ps / 1000 for ref in refs], FB_HIGH_NS, end + 1),
+                pulse_train("MODEI", changes[:1], changes[1] - changes[0], end + 1)]
+    stimulus += initial_conditions(idle_state(run, converter, vbt, vdd))
+    (run / f"{label}_stimulus.sp").write_text("\n".join(stimulus) + "\n")
+
+    # MODE is driven like REF and FB, through an inverter of kit devices from an active-low source.
+    mode = ("NMODEP MODE MODEI VDD VDD pmos_lvt l=20n nfin=2\nNMODEN MODE MODEI 0 0 nmos_lvt l=20n nfin=2\n"
+            "CMODE MODE 0 {0.15f*wire*cscale}\n")
+    probes = ["x1.rstb", "mode"]
+    saved = " ".join(f"v({name})" for name in probes)
+    deck = deck_from("tdc_train.sp", {"tend": f"{end:.4f}n", "tmax": f"{MAX_STEP_PS:g}p"})
+    edits = [(".include stimulus.sp", f".include {label}_stimulus.sp"), ("VMODE MODE 0 0\n", mode),
+             ("wrdata outputs.txt ", f"wrdata {label}.txt {saved} ")]
+    if converter != "spice/tdc.sp":
+        edits.append((".include spice/tdc.sp", f".include {converter}"))
+    run_deck(run, _replace_once(deck, "tdc_train.sp", edits), label)
+    waves = measure.read_wrdata(run / f"{label}.txt", probes + OUTPUTS)
+    return period_readings(waves, refs, changes, window_ps, vdd)
+
+
+def period_readings(waves, refs_ns, changes_ns, window_ps, vdd):
+    """Codes at rises 1 to len(refs_ns) - 1 and the reset margins in ps of a period sequence's waveforms."""
+    codes = []
+    for ref in refs_ns[1:]:
+        levels = {name: measure.sample(*waves[name], (ref - SETUP_NS) * 1e-9) for name in OUTPUTS}
+        codes.append(tdc.decode(**tdc.bits_from_levels(levels, vdd))[0])
+
+    mode_times, mode = waves["mode"]
+    if len(measure.crossings(mode_times, mode, vdd / 2)) != 1 or \
+            len(measure.crossings(mode_times, mode, vdd / 2, rising=False)) != 1:
+        raise BenchError("MODE does not rise and fall once")
+    ready = measure.crossings(*waves["x1.rstb"], vdd / 2)
+    margins = []
+    for closed, change in ((refs_ns[0] + window_ps / 1000, changes_ns[0]), (refs_ns[2], changes_ns[1])):
+        after = [time for time in ready if time > closed * 1e-9]
+        if not after:
+            raise BenchError(f"the converter did not reset after the window that closed at {closed:.3f} ns")
+        margins.append((change * 1e-9 - after[0]) * 1e12)
+    return codes, margins
+
+
+def period_edge(codes):
+    """REF rise after MODE rises (1 for the first) at which the logic registers a period word, or 0 for none."""
+    for rise, code in enumerate(codes, 1):
+        if PERIOD_LOW <= code <= PERIOD_HIGH:
+            return rise
+    return 0

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from adpll import tdc  # noqa: E402
+from adpll import tdc, tdc_runs  # noqa: E402
 from adpll.ngspice import BenchError, cpu_seconds, deck_from, figure, prepare, run_deck, run_in_background  # noqa: E402
 
 WINDOW_PS = 300
@@ -34,6 +34,11 @@ def main():
     if not fb_word["sign"]:
         raise BenchError("an FB-first window read without SIGN")
 
+    # PERIOD WINDOW IN LOCK
+    # MODE changes on REF falls, so the converter must have reset after the window before each change.
+    codes, margins = tdc_runs.period_sequence(run, "tdc_period", "spice/tdc.sp", vbt, float(os.environ["SIGNOFF_VDD"]),
+                                              WINDOW_PS)
+
     print(f"stage_ps = {stage:.3f}")
     print(f"window_code = {gain_code}")
     print(f"periods = {gain['cnt']}")
@@ -41,6 +46,12 @@ def main():
     print(f"ref_first_code = {ref_first}")
     print(f"fb_first_code = {fb_first}")
     print(f"fb_first_error_lsb = {abs(-fb_first - ref_first)}")
+    for rise, code in enumerate(codes, 1):
+        print(f"period_rise{rise}_code = {code}")
+    print(f"period_edge = {tdc_runs.period_edge(codes)}")
+    print(f"mode_rise_margin_ps = {margins[0]:.1f}")
+    print(f"mode_fall_margin_ps = {margins[1]:.1f}")
+    print(f"mode_margin_ps = {min(margins):.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

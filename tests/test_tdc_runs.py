@@ -160,3 +160,64 @@ def test_initial_conditions_leave_the_sources_alone():
     assert "v(vbt)=0.257" in text and "v(x1.n1)=0.7" in text and "v(x1.n0)=0" in text
     assert "v(vdd)" not in text and "v(ENBI)" not in text
     assert text.count("v(") == 11
+
+
+# PERIOD SEQUENCE
+
+def counted_levels(code):
+    """Output levels of a REF-first word of any code, with the counter's periods."""
+    levels = word_levels(code % 104)
+    levels.update({f"cnt{k}": VDD * ((code // 104 >> k) & 1) for k in range(5)})
+    return levels
+
+
+def period_waves(words, resets_ns, mode_ns, end_ns=17.0):
+    """Waveforms of a period sequence: each (time, code) word from its time on, RSTB low for 0.3 ns before each
+    reset end, and MODE high between the two times of mode_ns."""
+    times = [n * 1e-11 for n in range(int(end_ns * 100) + 1)]
+    waves = {}
+    for name in tdc_runs.OUTPUTS:
+        column = []
+        for time in times:
+            shown = [code for start, code in words if time * 1e9 >= start]
+            column.append(counted_levels(shown[-1])[name] if shown else 0.0)
+        waves[name] = (times, column)
+    waves["x1.rstb"] = (times, [0.0 if any(end - 0.3 <= time * 1e9 < end for end in resets_ns) else VDD
+                                for time in times])
+    waves["mode"] = (times, [VDD if mode_ns[0] <= time * 1e9 < mode_ns[1] else 0.0 for time in times])
+    return waves
+
+
+def test_period_readings_codes_and_margins():
+    refs, changes = [0.8, 4.8, 8.8, 12.8, 16.8], [2.8, 10.8]
+    # the window of rise 0 is read from 2.0 ns, the period from 9.9 ns, the next window from 14.0 ns
+    words = [(2.0, 110), (9.9, 1600), (14.0, 112)]
+    waves = period_waves(words, [2.5, 10.4, 14.5], changes)
+    codes, margins = tdc_runs.period_readings(waves, refs, changes, 300.0, VDD)
+    assert codes == [110, 110, 1600, 112]
+    assert margins == pytest.approx([300.0, 400.0], abs=15.0)
+    assert tdc_runs.period_edge(codes) == 3
+
+
+def test_period_readings_reset_after_the_fall_is_negative():
+    refs, changes = [0.8, 4.8, 8.8, 12.8, 16.8], [2.8, 10.8]
+    waves = period_waves([(2.0, 110), (9.9, 1600)], [2.9, 10.4], changes)
+    _, margins = tdc_runs.period_readings(waves, refs, changes, 300.0, VDD)
+    assert margins[0] == pytest.approx(-100.0, abs=15.0)
+    assert margins[1] > 0
+
+
+def test_period_edge_late_or_missing():
+    assert tdc_runs.period_edge([110, 110, 110, 1600]) == 4
+    assert tdc_runs.period_edge([110, 110, 0, 110]) == 0
+    assert tdc_runs.period_edge([110, 4000, 110, 110]) == 0
+
+
+def test_period_readings_without_a_reset_or_mode_fail():
+    refs, changes = [0.8, 4.8, 8.8, 12.8, 16.8], [2.8, 10.8]
+    waves = period_waves([(2.0, 110), (9.9, 1600)], [2.5], changes)
+    with pytest.raises(BenchError):
+        tdc_runs.period_readings(waves, refs, changes, 300.0, VDD)
+    waves = period_waves([(2.0, 110), (9.9, 1600)], [2.5, 10.4], [2.8, 30.0])
+    with pytest.raises(BenchError):
+        tdc_runs.period_readings(waves, refs, changes, 300.0, VDD)
