@@ -64,7 +64,7 @@ def true_fine_step(frequency, band, temp_c=25.0):
     return (frequency(band, 192, temp_c) - frequency(band, 64, temp_c)) / 128.0
 
 
-def _fine_for(frequency, band, target_hz, temp_c):
+def fine_for(frequency, band, target_hz, temp_c=25.0):
     """Continuous fine code at which band reaches target_hz, by bisection over -256 to 512."""
     low, high = -256.0, 512.0
     if not frequency(band, low, temp_c) <= target_hz <= frequency(band, high, temp_c):
@@ -82,8 +82,8 @@ def true_steps(frequency, base, count=16, temp_c=25.0):
     """Band steps in fine codes where they are applied: up from band b at FINE_HIGH, down from b+1 at FINE_LOW."""
     up, down = [], []
     for band in range(base, base + count):
-        up.append(FINE_HIGH - _fine_for(frequency, band + 1, frequency(band, FINE_HIGH, temp_c), temp_c))
-        down.append(_fine_for(frequency, band, frequency(band + 1, FINE_LOW, temp_c), temp_c) - FINE_LOW)
+        up.append(FINE_HIGH - fine_for(frequency, band + 1, frequency(band, FINE_HIGH, temp_c), temp_c))
+        down.append(fine_for(frequency, band, frequency(band + 1, FINE_LOW, temp_c), temp_c) - FINE_LOW)
     return up, down
 
 
@@ -126,3 +126,29 @@ def best_band(frequency, n_ratio, temp_c=25.0, fref_hz=FREF_HZ):
     """Band whose frequency at fine code 128 is nearest the channel."""
     target = n_ratio * fref_hz
     return min(range(64), key=lambda band: abs(frequency(band, 128, temp_c) - target))
+
+
+# PERIOD WINDOWS
+
+PERIOD_READ = 4     # the sequencer's period window step in the cycle whose word it reads as the period
+
+
+def period_reads(records):
+    """Cycles whose converter word the sequencer reads as a period."""
+    return [int(cycle) for cycle in np.flatnonzero(_column(records, "track_phase") == PERIOD_READ)]
+
+
+def period_code(stage_delay_ps, temp_c, coefficient, fref_hz=FREF_HZ):
+    """Code in fine LSB (a quarter stage) of one REF period, for a stage of stage_delay_ps at 25 C."""
+    stage = stage_at(stage_delay_ps, temp_c, coefficient)
+    if stage <= 0 or fref_hz <= 0:
+        raise ValueError("stage delay and fref must be positive")
+    return 1e12 / fref_hz / (stage / 4.0)
+
+
+def held_around(records, name, cycle):
+    """Whether records[name] is the same at cycle - 1, cycle and cycle + 1."""
+    values = _column(records, name)
+    if not 1 <= cycle < len(values) - 1:
+        raise ValueError(f"cycle {cycle} has no neighbours in {len(values)} cycles")
+    return bool(values[cycle - 1] == values[cycle] == values[cycle + 1])

@@ -10,6 +10,9 @@ TABLE_ZONES = 52
 
 # Closed loop, bias, oscillator and converter enabled, both LMS loops free.
 CTRL_RUN = 0x39
+# Sequencer in charge, both LMS loops free.
+CTRL_AUTO = 0x80
+REF_PERIODS_IN_WINDOW = 16
 
 
 def _to_register(name, value, low, high):
@@ -43,8 +46,13 @@ def table_codes(table):
     return codes
 
 
-def register_values(band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_target, table=None, integral=0.0):
-    """Register values, by preset name, for the given loop presets."""
+def register_values(band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_target, table=None, integral=0.0,
+                    start_locked=False, track_count=0):
+    """Register values, by preset name, for the given loop presets.
+
+    With start_locked the sequencer leaves reset locked in its RUN state, track_count cycles into the count
+    before its next period window, with the gain window of tdc_gain.
+    """
     for name, value in (("tdc_gain", tdc_gain), ("fine_step_hz", fine_step_hz), ("fref_hz", fref_hz),
                         ("n_ratio", n_ratio), ("phase_target", phase_target)):
         if not math.isfinite(value) or value <= 0:
@@ -61,7 +69,7 @@ def register_values(band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_
     norm = fref_hz / (fine_step_hz * tdc_gain)
 
     values = {
-        "CTRL": CTRL_RUN,
+        "CTRL": CTRL_AUTO if start_locked else CTRL_RUN,
         "BAND": _to_register("band", int(band), 0, 63),
         "FINE": _to_register("fine", int(fine), 0, 255),
         "N_INT": n_int,
@@ -71,19 +79,26 @@ def register_values(band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_
         "PHASE_TARGET": _to_register("PHASE_TARGET", round(phase_target * 2**TARGET_FRACTION_BITS), 0, 2**15 - 1),
         "INTEGRAL": _to_register("INTEGRAL", round(integral), -2**31, 2**31 - 1),
     }
+    if start_locked:
+        values["LOCK"] = 1
+        values["TRACK_COUNT"] = _to_register("track_count", int(track_count), 0, 255)
+        window = round(REF_PERIODS_IN_WINDOW * tdc_gain * (n_int + n_frac / 2**FRACTION_BITS))
+        values["GAIN_WINDOW"] = _to_register("GAIN_WINDOW", window, 1, 2**16 - 1)
     codes = table_codes(table) if table is not None else [0] * TABLE_ZONES
     for k, code in enumerate(codes):
         values[f"TABLE{k}"] = code
     return values
 
 
-def write_presets(path, band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_target, table=None, integral=0.0):
+def write_presets(path, band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_target, table=None, integral=0.0,
+                  start_locked=False, track_count=0):
     """Write presets.txt for the d_cosim wrapper, one `name value` line each.
 
     tdc_gain is in fine LSB per oscillator period, fine_step_hz in Hz per fine code, phase_target in
     fine LSB, table in fine LSB per zone and integral in 2^-24 fine code.
     """
-    values = register_values(band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_target, table, integral)
+    values = register_values(band, fine, tdc_gain, fine_step_hz, fref_hz, n_ratio, phase_target, table, integral,
+                             start_locked, track_count)
     with open(path, "w") as handle:
         for name, value in values.items():
             handle.write(f"{name} {value}\n")

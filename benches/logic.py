@@ -36,6 +36,8 @@ STEP_TRANSIENT_PS = 10.0
 ROUNDING = 1e-9            # table entries are whole eighths of a fine LSB, the plant's INL is computed
 STEP_REFINED_CODES = 1.5
 LOCK_POINT_LIMIT_PS = 2.0
+PERIOD_LIMIT_LSB = 1.0
+TARGET_LIMIT_LSB = 0.25
 
 
 # CASE SETUP
@@ -68,7 +70,7 @@ def plant_setup(options):
         edges = plant.set_zone_edges(stage, widths)
     arguments["zone_edges_ps"] = edges
     temperature = [(cycle * CYCLE_S, temp) for cycle, temp in options.pop("temperature", [])]
-    for name in ("jitter_ps", "window_noise_ps", "seed", "gain_window_error"):
+    for name in ("jitter_ps", "window_noise_ps", "seed", "gain_window_error", "period_word", "start_phase"):
         if name in options:
             arguments[name] = options.pop(name)
     if options:
@@ -76,8 +78,24 @@ def plant_setup(options):
     return arguments, frequency, edges, temperature
 
 
-def scenario_for(case, arguments, temperature):
+def locked_presets(frequency, n_ratio, stage, track_count):
+    """Presets that start the logic locked on n_ratio at 25 C, track_count cycles into its period window count."""
+    band = checks.best_band(frequency, n_ratio)
+    fine_exact = checks.fine_for(frequency, band, n_ratio * checks.FREF_HZ)
+    fine = round(fine_exact)
+    fine_step = (frequency(band, fine + 1, 25.0) - frequency(band, fine - 1, 25.0)) / 2
+    gain = checks.true_gain(stage, n_ratio)
+    return {"CTRL": 0x80, "LOCK": 1, "TRACK_COUNT": track_count, "BAND": band, "FINE": fine,
+            "INTEGRAL": round((fine_exact - fine) * 2**24), "TDC_GAIN": round(gain * 2**8),
+            "NORM": round(checks.FREF_HZ / (fine_step * gain) * 2**10),
+            "GAIN_WINDOW": round(16 * checks.period_code(stage, 25.0, 0.0))}
+
+
+def scenario_for(case, arguments, temperature, frequency=None):
     scenario = {"cycles": int(case["cycles"]), "n_ratio": float(case["n_ratio"]), "plant": arguments}
+    if case.get("start_locked"):
+        scenario["presets"] = locked_presets(frequency, float(case["n_ratio"]), arguments["stage_delay_ps"],
+                                             int(case.get("track_count", 0)))
     if temperature:
         scenario["temperature"] = [(0.0, temperature[0][1])] + temperature
     pins, wakes = [], []
@@ -324,6 +342,45 @@ def background(records, result, case, edges, stage):
         result("lock_point_held", False, -1)
 
 
+def period(records, result, case, stage):
+    """Period windows in lock: the word the sequencer reads, the hold around it, the misses and the lock point."""
+    cycles = len(records["lock"])
+    settle = int(case.get("settle", 1000))
+    result("lock_held", bool(np.all(records["lock"] > 0)), float(np.mean(records["lock"])))
+    result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
+    reads = checks.period_reads(records)
+    expected = (cycles - int(case.get("track_count", 0))) // 260
+    result("periods_read", len(reads) >= expected > 0, len(reads))
+    held = [cycle for cycle in reads if cycle + 1 < cycles]
+    unheld = sum(not checks.held_around(records, "integral", cycle) for cycle in held)
+    result("filter_held", bool(held) and unheld == 0, unheld)
+    misses = int(records["final_period_misses"])
+
+    if case.get("plant", {}).get("period_word"):
+        # Every period window is a miss, and the target stays where it was.
+        result("misses_counted", misses == len(reads), misses - len(reads))
+        result("target_kept", float(records["final_target_offset"]) == 0.0, float(records["final_target_offset"]))
+        rms = checks.rms_phase_ps(records, settle, cycles)
+        result("rms_phase", rms <= RMS_LIMIT_PS, rms)
+        return
+
+    worst = max((abs(records["code"][cycle] - checks.period_code(stage, records["temp_c"][cycle],
+                                                                  plant.STAGE_TEMP_COEFFICIENT)) for cycle in reads),
+                default=-1.0)
+    result("period_words", 0 <= worst <= PERIOD_LIMIT_LSB, worst)
+    result("no_misses", misses == 0, misses)
+
+    # The target follows the period from the first window read, within the dead band and one step.
+    first = reads[0] if reads else 0
+    target = float(case.get("target_lsb", 109.0))
+    scale = checks.period_code(stage, records["temp_c"][-1], plant.STAGE_TEMP_COEFFICIENT) / \
+        checks.period_code(stage, records["temp_c"][first], plant.STAGE_TEMP_COEFFICIENT)
+    error = float(records["final_target_offset"]) - target * (scale - 1.0)
+    result("target_followed", abs(error) <= TARGET_LIMIT_LSB, error)
+    drift = float(records["phase_ps"][-1000:].mean() - records["phase_ps"][settle:settle + 1000].mean())
+    result("lock_point_held", abs(drift) <= LOCK_POINT_LIMIT_PS, drift)
+
+
 # BENCH
 
 def read_misses():
@@ -355,8 +412,8 @@ def main():
     # Each case is its own Icarus run, so the cases run WORKERS at a time and are judged in order.
     setups = [plant_setup(case.get("plant", {})) for case in cases]
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        runs = [pool.submit(run_scenario, scenario_for(case, arguments, temperature), workdir / case["name"])
-                for case, (arguments, _, _, temperature) in zip(cases, setups)]
+        runs = [pool.submit(run_scenario, scenario_for(case, arguments, temperature, frequency), workdir / case["name"])
+                for case, (arguments, frequency, _, temperature) in zip(cases, setups)]
 
     for case, (arguments, frequency, edges, temperature), run in zip(cases, setups, runs):
         stage = arguments["stage_delay_ps"]
@@ -383,6 +440,8 @@ def main():
             ramp(records, result, case, frequency)
         elif kind == "background":
             background(records, result, case, edges, stage)
+        elif kind == "period":
+            period(records, result, case, stage)
         else:
             raise ValueError(f"unknown case kind {kind}")
 

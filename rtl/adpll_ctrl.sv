@@ -8,7 +8,10 @@ module adpll_ctrl #(
   parameter logic [15:0] GAIN_RESET   = 16'd16640,   // 65 fine LSB per UI
   parameter logic [15:0] NORM_RESET   = 16'd5251,    // 0.75 MHz fine step
   parameter logic [14:0] TARGET_RESET = 15'd872,     // 109 fine LSB
-  parameter logic [39:0] INTEGRAL_RESET = '0         // 2^-24 fine code
+  parameter logic [39:0] INTEGRAL_RESET = '0,        // 2^-24 fine code
+  parameter logic        LOCK_RESET   = 1'b0,       // with AUTO, leave reset locked in RUN
+  parameter logic [7:0]  TRACK_RESET  = 8'd0,       // cycles of the period window count
+  parameter logic [15:0] WINDOW_RESET = 16'd0       // gain window, 16 REF periods in fine LSB
 ) (
   input  logic               ref_clk,
   input  logic               rst_n,
@@ -64,6 +67,9 @@ module adpll_ctrl #(
   logic [14:0]      target_reset;
   logic [39:0]      integral_reset;
   logic [51:0][7:0] table_reset;
+  logic             lock_reset;
+  logic [7:0]       track_reset;
+  logic [15:0]      window_reset;
 
   assign ctrl_reset   = CTRL_RESET;
   assign band_reset   = BAND_RESET;
@@ -75,6 +81,13 @@ module adpll_ctrl #(
   assign target_reset   = TARGET_RESET;
   assign integral_reset = INTEGRAL_RESET;
   assign table_reset    = '0;
+  assign lock_reset     = LOCK_RESET;
+  assign track_reset    = TRACK_RESET;
+  assign window_reset   = WINDOW_RESET;
+
+  logic start_locked;
+
+  assign start_locked = lock_reset && ctrl_reset[7];
 
   // REGISTERS
   logic        automatic_mode, command_start, command_retune;
@@ -98,6 +111,7 @@ module adpll_ctrl #(
   logic [3:0]  sequence_state;
   logic [21:0] fine_step;
   logic [15:0] window_sum;
+  logic [7:0]  period_misses;
 
   regs registers (
     .clk              (ref_clk),
@@ -145,7 +159,8 @@ module adpll_ctrl #(
     .fail_cause       (fail_cause),
     .state            (sequence_state),
     .fine_step        (fine_step),
-    .window_sum       (window_sum)
+    .window_sum       (window_sum),
+    .period_misses    (period_misses)
   );
 
   // CONVERTER WORD
@@ -224,6 +239,12 @@ module adpll_ctrl #(
   sequencer sequencing (
     .clk            (ref_clk),
     .rst_n          (reset_n),
+    .start_locked   (start_locked),
+    .band_reset     (band_reset),
+    .fine_reset     (fine_reset),
+    .norm_reset     (norm_reset),
+    .track_reset    (track_reset),
+    .window_reset   (window_reset),
     .automatic_mode (automatic_mode),
     .command_start  (command_start),
     .command_retune (command_retune),
@@ -276,6 +297,7 @@ module adpll_ctrl #(
     .state          (sequence_state),
     .fine_step      (fine_step),
     .window_sum     (window_sum),
+    .period_misses  (period_misses),
     .table_write    (fill_write),
     .table_index    (fill_index),
     .table_entry    (fill_entry)
@@ -293,8 +315,6 @@ module adpll_ctrl #(
 
   assign bias_en         = automatic_mode ? sequence_bias_en  : reg_bias_en;
   assign dco_en          = automatic_mode ? sequence_dco_en   : reg_dco_en;
-  assign tdc_en          = automatic_mode ? sequence_tdc_en   : reg_tdc_en;
-  assign tdc_mode        = automatic_mode ? sequence_tdc_mode : reg_tdc_mode;
   assign band            = automatic_mode ? sequence_band     : reg_band;
   assign fine_preset     = automatic_mode ? sequence_fine     : reg_fine;
   assign norm            = automatic_mode ? sequence_norm     : reg_norm;
@@ -306,6 +326,32 @@ module adpll_ctrl #(
   assign mash_calibrate  = automatic_mode && calibrate;
   assign mash_n_int      = automatic_mode && use_fill ? fill_n_int : n_int;
   assign mash_n_frac     = automatic_mode && use_fill ? 20'd1024 : n_frac;
+
+  // CONVERTER ENABLE AND MODE
+  // Both change on the falling edge of REF, where the window of the rising edge has closed and the
+  // converter has reset. A MODE-high window opens on one rising edge and closes on the next, so MODE
+  // falls only after an even number of rising edges with it high, or together with the enable.
+  logic tdc_en_next, tdc_mode_next, mode_window_open;
+
+  assign tdc_en_next   = automatic_mode ? sequence_tdc_en   : reg_tdc_en;
+  assign tdc_mode_next = automatic_mode ? sequence_tdc_mode : reg_tdc_mode;
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n)                mode_window_open <= 1'b0;
+    else if (tdc_en && tdc_mode) mode_window_open <= !mode_window_open;
+    else                         mode_window_open <= 1'b0;
+
+  // The reset values are those of the registers and the sequencer, so that the converter of a loop held
+  // in reset keeps converting.
+  always_ff @(negedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      tdc_en   <= ctrl_reset[7] ? start_locked : ctrl_reset[5];
+      tdc_mode <= !ctrl_reset[7] && ctrl_reset[6];
+    end else begin
+      tdc_en <= tdc_en_next;
+      if (!mode_window_open || !tdc_en_next)
+        tdc_mode <= tdc_mode_next;
+    end
 
   // SUB-ZONE TABLE
   logic signed [7:0] correction;
@@ -401,7 +447,8 @@ module adpll_ctrl #(
   );
 
   // PHASE ERROR SEEN
-  // The filter's error on the cycle after a gain window is the REF period, so the last error is kept.
+  // The filter's errors of the cycles that carry a period window's stale word and its period are not
+  // phase errors, so the last error before them is kept.
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
       window_after <= 1'b0;
@@ -417,6 +464,7 @@ module adpll_ctrl #(
   lock_detect lock_detector (
     .clk         (ref_clk),
     .rst_n       (reset_n),
+    .lock_reset  (start_locked),
     .enable      (automatic_mode ? lock_enable : run),
     .clear       (lock_clear),
     .phase_error (phase_error),

@@ -7,6 +7,7 @@ module lock_detect #(
 ) (
   input  logic               clk,
   input  logic               rst_n,
+  input  logic               lock_reset,     // leave reset locked, for a bench that starts in lock
   input  logic               enable,
   input  logic               clear,          // clears a latched loss of lock
   input  logic signed [15:0] phase_error,    // fine LSB
@@ -23,9 +24,9 @@ module lock_detect #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      near_count  <= '0;
+      near_count  <= lock_reset ? 7'(LOCK_CYCLES) : '0;
       far_count <= '0;
-      lock          <= 1'b0;
+      lock          <= lock_reset;
       lol           <= 1'b0;
     end else if (!enable) begin
       near_count  <= '0;

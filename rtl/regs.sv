@@ -51,7 +51,8 @@ module regs (
   input  logic [2:0]  fail_cause,
   input  logic [3:0]  state,
   input  logic [21:0] fine_step,
-  input  logic [15:0] window_sum
+  input  logic [15:0] window_sum,
+  input  logic [7:0]  period_misses
 );
 
   localparam logic [7:0] CTRL         = 8'h00;
@@ -68,6 +69,7 @@ module regs (
   localparam logic [7:0] COMMAND      = 8'h0b;
   localparam logic [7:0] FINE_STEP    = 8'h0c;
   localparam logic [7:0] GAIN_WINDOW  = 8'h0d;
+  localparam logic [7:0] PERIOD_MISSES = 8'h0e;
   localparam logic [1:0] TABLE_PAGE   = 2'b01;    // 0x40 to 0x73
 
   logic [7:0] ctrl;
@@ -131,6 +133,7 @@ module regs (
       GAIN_LEARNT:  read_data = gain_learnt_high;
       FINE_STEP:    read_data = fine_step[21:6];
       GAIN_WINDOW:  read_data = window_sum;
+      PERIOD_MISSES: read_data = {8'd0, period_misses};
       default:      read_data = table_page ? table_entry : 16'd0;
     endcase
 

@@ -3,7 +3,7 @@ module sequencer #(
   parameter int BIAS_CYCLES   = 25,     // 100 ns
   parameter int SETTLE_CYCLES = 512,
   parameter int REFINE_CYCLES = 256,
-  parameter int TRACK_CYCLES  = 256,    // REF cycles between gain windows in lock
+  parameter int TRACK_CYCLES  = 256,    // REF cycles between period windows in lock
   parameter int FINE_LOW      = 32,
   parameter int FINE_HIGH     = 224,
   parameter logic [15:0] WINDOW_MIN = 16'd16384,   // 16 gain windows at 15.6 ps a stage
@@ -11,6 +11,12 @@ module sequencer #(
 ) (
   input  logic               clk,
   input  logic               rst_n,
+  input  logic               start_locked,   // leave reset locked in RUN, for a bench that starts in lock
+  input  logic [5:0]         band_reset,
+  input  logic [7:0]         fine_reset,
+  input  logic [15:0]        norm_reset,
+  input  logic [7:0]         track_reset,
+  input  logic [15:0]        window_reset,
   input  logic               automatic_mode,
   input  logic               command_start,
   input  logic               command_retune,
@@ -67,6 +73,7 @@ module sequencer #(
   output logic [3:0]         state,
   output logic [21:0]        fine_step,
   output logic [15:0]        window_sum,
+  output logic [7:0]         period_misses,  // period windows in lock that gave no period
 
   // TABLE FILL
   output logic               table_write,
@@ -227,7 +234,7 @@ module sequencer #(
   // A REF-to-REF window now and then in lock measures the converter's stage, and the target in fine
   // LSB follows it so that the lock point holds in time. The fine LSB grows by about 600 ppm a degree
   // at tt, and on an integer channel the residue gives the gain's LMS nothing to track.
-  logic [1:0]         track_phase;
+  logic [2:0]         track_phase;
   logic [7:0]         track_count;
   logic               track_ready;
   logic [12:0]        window_reference;
@@ -239,6 +246,15 @@ module sequencer #(
   assign track_measured = 28'(target) * 28'(code[11:0]);
   assign track_held     = 28'(target_used) * 28'(window_reference[11:0]);
   assign track_error    = $signed({2'b00, track_measured}) - $signed({2'b00, track_held});
+
+  // A period word lies within half a period of the gain window's period. A 0, a saturated word or the
+  // word of an ordinary window is counted as a miss and leaves the target alone.
+  logic [15:0] period_low, period_high;
+  logic        period_valid;
+
+  assign period_low   = window_sum >> 5;
+  assign period_high  = (window_sum >> 4) + (window_sum >> 5);
+  assign period_valid = !saturated && !code[12] && 16'(code) >= period_low && 16'(code) <= period_high;
 
   // COUNTERS AND FLAGS
   logic [12:0] count;
@@ -256,39 +272,40 @@ module sequencer #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state          <= MANUAL;
+      state          <= start_locked ? RUN : MANUAL;
       purpose        <= COLD_FILL;
-      bias_en        <= 1'b0;
-      dco_en         <= 1'b0;
-      tdc_en         <= 1'b0;
+      bias_en        <= start_locked;
+      dco_en         <= start_locked;
+      tdc_en         <= start_locked;
       tdc_mode       <= 1'b0;
-      run            <= 1'b0;
+      run            <= start_locked;
       hold           <= 1'b0;
       window_hold    <= 1'b0;
       target_offset  <= '0;
       track_phase    <= '0;
-      track_count    <= '0;
+      track_count    <= track_reset;
       track_ready    <= 1'b0;
       window_reference <= '0;
-      learn          <= 1'b0;
+      period_misses  <= '0;
+      learn          <= start_locked;
       first_only     <= 1'b0;
       calibrate      <= 1'b0;
       mash_clear     <= 1'b0;
       use_fill       <= 1'b0;
-      band           <= 6'd32;
-      fine_preset    <= 8'd128;
-      norm           <= 16'd5251;
+      band           <= band_reset;
+      fine_preset    <= fine_reset;
+      norm           <= norm_reset;
       gain_load      <= 1'b0;
       gain_value     <= 16'd16640;
       integral_load  <= 1'b0;
       integral_value <= '0;
       adjust         <= '0;
-      lock_enable    <= 1'b0;
+      lock_enable    <= start_locked;
       lock_clear     <= 1'b0;
-      locked         <= 1'b0;
+      locked         <= start_locked;
       cal_fail       <= 1'b0;
       fail_cause     <= '0;
-      window_sum     <= '0;
+      window_sum     <= window_reset;
       search_start   <= 1'b0;
       search_command <= '0;
       fill_start     <= 1'b0;
@@ -579,14 +596,14 @@ module sequencer #(
             integral_after <= integral;
             refine_count   <= '0;
             step_phase     <= 2'd0;
-          end else if (track_phase != 2'd1 && integral_code >= ($signed(40'(FINE_HIGH)) <<< 24) && band != 6'd63) begin
+          end else if (track_phase == '0 && integral_code >= ($signed(40'(FINE_HIGH)) <<< 24) && band != 6'd63) begin
             adjust       <= -($signed({30'd0, step_up}) <<< 22);
             refining     <= band >= step_base && band - step_base < 6'd16;
             refining_up  <= 1'b1;
             refine_index <= step_index;
             step_used    <= step_up;
             step_phase   <= 2'd1;
-          end else if (track_phase != 2'd1 && integral_code <= ($signed(40'(FINE_LOW)) <<< 24) && band != 6'd0) begin
+          end else if (track_phase == '0 && integral_code <= ($signed(40'(FINE_LOW)) <<< 24) && band != 6'd0) begin
             adjust       <= $signed({30'd0, step_down}) <<< 22;
             refining     <= band - 6'd1 >= step_base && band - 6'd1 - step_base < 6'd16;
             refining_up  <= 1'b0;
@@ -605,22 +622,33 @@ module sequencer #(
             end
           end
 
-          // GAIN WINDOWS
-          // The window's word is registered on the edge after MODE falls and reaches the filter on the
-          // next, so the filter and the learning are held for that one cycle. A band step is not issued
-          // on the edge that raises the hold, because its adjust would be lost.
+          // PERIOD WINDOWS
+          // MODE follows the request on the next REF fall, so the window runs from the rising edge after
+          // the request to the one after that. The word registered on the closing edge is still that of
+          // the window before, and the period is registered on the edge after it. The filter and the
+          // learning are held on the two cycles that carry those words, and no band step is issued during
+          // the window, because the hold would lose its adjust.
           window_hold <= 1'b0;
-          if (track_phase == 2'd1) begin
-            tdc_mode    <= 1'b0;
-            hold        <= 1'b1;
-            learn       <= 1'b0;
-            window_hold <= 1'b1;
-            track_phase <= 2'd2;
-          end else if (track_phase == 2'd2) begin
-            hold        <= 1'b0;
-            track_phase <= 2'd0;
-            if (!saturated && code > 13'sd0) begin
-              if (!track_ready) begin
+          case (track_phase)
+            3'd1: track_phase <= 3'd2;
+            3'd2: begin
+              tdc_mode    <= 1'b0;
+              hold        <= 1'b1;
+              learn       <= 1'b0;
+              window_hold <= 1'b1;
+              track_phase <= 3'd3;
+            end
+            3'd3: begin
+              learn       <= 1'b0;
+              window_hold <= 1'b1;
+              track_phase <= 3'd4;
+            end
+            3'd4: begin
+              hold        <= 1'b0;
+              track_phase <= '0;
+              if (!period_valid)
+                period_misses <= &period_misses ? period_misses : period_misses + 8'd1;
+              else if (!track_ready) begin
                 window_reference <= code;
                 track_ready      <= 1'b1;
               end else if (track_error > $signed({17'd0, window_reference}))
@@ -628,13 +656,14 @@ module sequencer #(
               else if (track_error < -$signed({17'd0, window_reference}))
                 target_offset <= target_offset - 10'sd1;
             end
-          end else begin
-            track_count <= track_count + 8'd1;
-            if (track_count == 8'(TRACK_CYCLES - 1) && step_phase == 2'd0) begin
-              tdc_mode    <= 1'b1;
-              track_phase <= 2'd1;
+            default: begin
+              track_count <= track_count + 8'd1;
+              if (track_count == 8'(TRACK_CYCLES - 1) && step_phase == 2'd0) begin
+                tdc_mode    <= 1'b1;
+                track_phase <= 3'd1;
+              end
             end
-          end
+          endcase
 
           if (standby || command_retune) begin
             tdc_mode      <= 1'b0;
@@ -715,6 +744,7 @@ module sequencer #(
         track_count   <= '0;
         track_ready   <= 1'b0;
         target_offset <= '0;
+        period_misses <= '0;
       end
     end
 

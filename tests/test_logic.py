@@ -360,6 +360,18 @@ def test_presets_register_formats(tmp_path):
     assert max(abs(code - (entry - sum(table) / 52) * 8) for code, entry in zip(codes, table)) <= 1
 
 
+def test_presets_started_in_lock(tmp_path):
+    values = presets.write_presets(tmp_path / "presets.txt", band=21, fine=140, tdc_gain=66.3, fine_step_hz=0.8e6,
+                                   fref_hz=250e6, n_ratio=22.2, phase_target=108.6, start_locked=True, track_count=249)
+    assert (values["CTRL"], values["LOCK"], values["TRACK_COUNT"]) == (0x80, 1, 249)
+    # 16 REF periods of 22.2 oscillator periods of 66.3 fine LSB
+    assert values["GAIN_WINDOW"] == round(16 * 66.3 * (22 + 209715 / 2**20))
+    plain = presets.register_values(21, 140, 66.3, 0.8e6, 250e6, 22.2, 108.6)
+    assert plain["CTRL"] == 0x39 and "LOCK" not in plain
+    with pytest.raises(ValueError):
+        presets.register_values(21, 140, 66.3, 0.8e6, 250e6, 22.2, 108.6, start_locked=True, track_count=256)
+
+
 @pytest.mark.parametrize("field,value", [("n_ratio", 16.5), ("n_ratio", 26.5), ("band", 64), ("fine", -1),
                                          ("tdc_gain", 0.0)])
 def test_presets_reject_out_of_range(tmp_path, field, value):

@@ -64,6 +64,25 @@ def test_missing_or_garbled_columns():
         checks.rms_phase_ps(records_with(phase_ps=[1.0, 2.0, 3.0]), 2, 9)
 
 
+def test_period_reads_and_hold():
+    records = records_with(track_phase=[0, 1, 2, 3, 4, 0, 0, 4, 0], integral=[1, 2, 3, 3, 3, 4, 5, 5, 6])
+    assert checks.period_reads(records) == [4, 7]
+    assert checks.held_around(records, "integral", 3)
+    assert not checks.held_around(records, "integral", 7)
+    with pytest.raises(ValueError):
+        checks.held_around(records, "integral", 8)
+    with pytest.raises(KeyError):
+        checks.period_reads(records_with(integral=[1, 2]))
+
+
+def test_period_code_known_answer():
+    # 4 ns over a quarter of 10 ps, and 6% fewer codes with the stage 6% slower at 85 C
+    assert checks.period_code(10.0, 25.0, 1e-3) == pytest.approx(1600.0)
+    assert checks.period_code(10.0, 85.0, 1e-3) == pytest.approx(1600.0 / 1.06)
+    with pytest.raises(ValueError):
+        checks.period_code(-10.0, 25.0, 1e-3)
+
+
 def test_true_gain_known_answer():
     # 10 ps a stage is 2.5 ps a fine LSB, so 4 ns holds 1600 of them, 80 a period at N = 20.
     assert checks.true_gain(10.0, 20.0) == pytest.approx(80.0)
@@ -157,7 +176,7 @@ def test_reset_test_catches_a_register_without_reset(tmp_path):
     shutil.copytree(ROOT / "rtl", folder)
     source = folder / "sequencer.sv"
     text = source.read_text()
-    assert "      band           <= 6'd32;\n" in text
-    source.write_text(text.replace("      band           <= 6'd32;\n", "", 1))
+    assert "      band           <= band_reset;\n" in text
+    source.write_text(text.replace("      band           <= band_reset;\n", "", 1))
     unknown, _ = reset.run_case(tmp_path, 0x80, sources=sorted(folder.glob("*.sv")))
     assert unknown > 0

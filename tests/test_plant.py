@@ -271,3 +271,39 @@ def test_drifting_stage_widens_with_temperature():
     even = np.diff(np.r_[plant.drifting_stage_edges(10.4, 5, 4e-3, 25.0), 13 * 10.4])
     assert np.allclose(even, 2.6)
     assert hot[20] / hot[0] == pytest.approx(1.32)
+
+
+# PERIOD WINDOWS
+
+def test_period_word_on_the_third_rise_after_mode_rises():
+    model = plant.Plant(stage_delay_ps=10.0)
+    model.begin_cycle(47, 128)
+    normal = model.reading(True, False)
+    # MODE rose on the fall before: the rise opens the window and the word is still the one before
+    assert model.reading(True, True) == normal
+    period = model.reading(True, True)
+    assert period["code"] == 1600
+    # the rise after MODE fell reads an ordinary window again
+    assert model.reading(True, False)["code"] != 1600
+
+
+@pytest.mark.parametrize("kind, code, ovf", [("zero", 0, 0), ("saturated", None, 1)])
+def test_period_word_that_never_comes(kind, code, ovf):
+    model = plant.Plant(stage_delay_ps=10.0, period_word=kind)
+    model.reading(True, True)
+    word = model.reading(True, True)
+    assert word["ovf"] == ovf
+    if code is not None:
+        assert word["code"] == code
+
+
+def test_mode_falling_with_a_window_open_fails():
+    model = plant.Plant(stage_delay_ps=10.0)
+    model.reading(True, True)
+    with pytest.raises(ValueError):
+        model.reading(True, False)
+
+
+def test_unknown_period_word_fails():
+    with pytest.raises(ValueError):
+        plant.Plant(period_word="late")

@@ -6,8 +6,10 @@ The RTL (rtl/*.sv under adpll/model/harness_top.sv) runs cycle by cycle against 
 The bench top runs REF. Each cycle, 1 ns after the rising edge, the harness reads the codes and lets the
 plant place the FB edges up to the falling edge and read the converter. 1 ns after the falling edge it
 reads P, lets the plant place the FB edges up to the next rising edge and drives the converter word. The
-converter word of REF edge n is therefore registered on edge n+1. Each time the plant places FB edges,
-the harness hands their times to the bench top, which raises the logic's FB pin at each of them.
+converter word of REF edge n is therefore registered on edge n+1. TDC_EN and TDC_MODE change on falling
+edges, so the values read 1 ns after edge n are those that the converter sees at edge n. Each time the
+plant places FB edges, the harness hands their times to the bench top, which raises the logic's FB pin at
+each of them.
 
 Scenario keys (a dict; only `cycles` is required):
 
@@ -21,7 +23,7 @@ Scenario keys (a dict; only `cycles` is required):
                   the zone starts at 25 C, for a converter whose INL moves with temperature)
     temperature   [(seconds, temp_c), ...], linear between points and held beyond them (default 25 C)
     presets       reset values by register name, as in presets.txt: CTRL, BAND, FINE, N_INT, N_FRAC,
-                  TDC_GAIN, NORM, PHASE_TARGET, INTEGRAL, TABLE0 to TABLE51
+                  TDC_GAIN, NORM, PHASE_TARGET, INTEGRAL, LOCK, TRACK_COUNT, GAIN_WINDOW, TABLE0 to TABLE51
     writes        [(cycle, address, data), ...] register writes, one a cycle, queued in order
     pins          [(cycle, name, value), ...] for "standby" or "rst_n"
     retune        [(cycle, n_ratio), ...] writes N and the RETUNE command, and moves the ideal clock
@@ -48,6 +50,8 @@ Records are a dict of NumPy arrays with one entry per recorded REF cycle, sample
     bias_en, dco_en, tdc_en, tdc_mode, standby
     fb_count                  the logic's count of FB edges as band search reads it in this cycle (taken
                               on the previous rising REF edge), 0 to 255
+    track_phase, period_misses   the sequencer's period window step (4 where it reads the period word in
+                              this cycle) and its count of period windows that gave no period
 
 and, after the last cycle, the logic's learnt state:
 
@@ -66,6 +70,8 @@ and, after the last cycle, the logic's learnt state:
     final_fill_arc_start      first zone of the arc of zones that the last fill wrote
     final_fill_arc_zones      zones on that arc (52 where every zone was swept)
     final_fill_table          the table entries in fine LSB as the last fill left them
+    final_target_offset       the lock target's offset from PHASE_TARGET in fine LSB
+    final_period_misses       period windows in lock that gave no period
 """
 import functools
 import math
@@ -92,11 +98,12 @@ FILL_STATE = 9
 
 PRESET_NETS = {"CTRL": "ctrl_preset", "BAND": "band_preset", "FINE": "fine_preset", "N_INT": "n_int_preset",
                "N_FRAC": "n_frac_preset", "TDC_GAIN": "gain_preset", "NORM": "norm_preset",
-               "PHASE_TARGET": "target_preset", "INTEGRAL": "integral_preset"}
+               "PHASE_TARGET": "target_preset", "INTEGRAL": "integral_preset", "LOCK": "lock_preset",
+               "TRACK_COUNT": "track_preset", "GAIN_WINDOW": "window_preset"}
 
 FIELDS = ["cycle", "time_s", "temp_c", "phase_ps", "window_ps", "frequency_hz", "band", "fine", "p", "lock", "lol",
           "cal_fail", "code", "zone", "saturated", "phase_error", "state", "bias_en", "dco_en", "tdc_en",
-          "tdc_mode", "standby", "integral", "gain", "fb_count"]
+          "tdc_mode", "standby", "integral", "gain", "fb_count", "track_phase", "period_misses"]
 
 # FB PIN
 # harness_top.sv holds FB_SLOTS delays of FB_DELAY_BITS each and a toggle bit above them, and raises FB
@@ -226,7 +233,8 @@ BUS = {"band": (0, 6, False), "fine": (6, 8, False), "p": (14, 4, False), "bias_
        "dco_en": (19, 1, False), "tdc_en": (20, 1, False), "tdc_mode": (21, 1, False), "lock": (22, 1, False),
        "lol": (23, 1, False), "cal_fail": (24, 1, False), "phase_error": (25, 16, True), "code": (41, 13, True),
        "zone": (54, 6, False), "saturated": (60, 1, False), "standby": (61, 1, False), "state": (62, 4, False),
-       "integral": (66, 40, True), "gain": (106, 20, False), "fb_count": (126, 8, False)}
+       "integral": (66, 40, True), "gain": (106, 20, False), "fb_count": (126, 8, False),
+       "track_phase": (134, 3, False), "period_misses": (137, 8, False)}
 
 
 def _field(bus, low, width, signed):
@@ -371,6 +379,8 @@ async def scenario_run(dut):
         "final_fill_arc_start": _value(dut.core.sequencing.fill.arc_start),
         "final_fill_arc_zones": _value(dut.core.sequencing.fill.arc_zones),
         "final_fill_table": fill_table,
+        "final_target_offset": _value(dut.core.sequencing.target_offset, signed=True) / 8.0,
+        "final_period_misses": _value(dut.core.sequencing.period_misses),
     }
     records.update({name: np.asarray(value) for name, value in final.items()})
     np.savez(os.environ["ADPLL_RECORDS"], **records)

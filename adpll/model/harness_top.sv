@@ -84,9 +84,9 @@ module adpll_harness_top;
 
   // OBSERVATION BUS
   // One vector for the harness to read each cycle, because every handle read costs Python time.
-  logic [133:0] observed;
+  logic [144:0] observed;
 
-  assign observed = {core.count_rise, core.cancel.gain, core.filter.integral, core.sequencing.state, standby,
+  assign observed = {core.sequencing.period_misses, core.sequencing.track_phase, core.count_rise, core.cancel.gain, core.filter.integral, core.sequencing.state, standby,
                      core.saturated, core.zone, core.code, phase_error, cal_fail, lol, lock, tdc_mode, tdc_en, dco_en,
                      bias_en, p, fine, band};
 
@@ -102,6 +102,9 @@ module adpll_harness_top;
   logic [14:0]      target_preset;
   logic [39:0]      integral_preset;
   logic [51:0][7:0] table_preset;
+  logic             lock_preset;
+  logic [7:0]       track_preset;
+  logic [15:0]      window_preset;
 
   initial begin
     ctrl_preset     = core.CTRL_RESET;
@@ -114,6 +117,9 @@ module adpll_harness_top;
     target_preset   = core.TARGET_RESET;
     integral_preset = core.INTEGRAL_RESET;
     table_preset    = '0;
+    lock_preset     = core.LOCK_RESET;
+    track_preset    = core.TRACK_RESET;
+    window_preset   = core.WINDOW_RESET;
     force core.ctrl_reset     = ctrl_preset;
     force core.band_reset     = band_preset;
     force core.fine_reset     = fine_preset;
@@ -124,6 +130,9 @@ module adpll_harness_top;
     force core.target_reset   = target_preset;
     force core.integral_reset = integral_preset;
     force core.table_reset    = table_preset;
+    force core.lock_reset     = lock_preset;
+    force core.track_reset    = track_preset;
+    force core.window_reset   = window_preset;
   end
 
 endmodule

@@ -162,15 +162,19 @@ class Plant:
     REF edge n is at n * Tref. The oscillator runs at frequency(band, fine, temp_c) over each REF cycle
     with the codes set at its rising edge, and its phase is kept in oscillator periods. FB edge j+1 comes
     16 + P oscillator periods after FB edge j plus the divider delay, with P as launched on the last REF
-    fall before FB edge j. The converter pairs each REF edge with the nearest FB edge within 2 ns (MODE
-    high: REF to the next REF). The harness calls begin_cycle, reading, fb_pin_edges, end_cycle and
+    fall before FB edge j. The converter pairs each REF edge with the nearest FB edge within 2 ns. With
+    MODE high a window opens on one REF edge and closes on the next, and the word of the edge that opens
+    it is still the one before. The harness calls begin_cycle, reading, fb_pin_edges, end_cycle and
     fb_pin_edges in that order once a cycle, and drives the logic's FB pin with the edges it gets.
+
+    period_word replaces the word of every closing MODE-high window: "zero" for a window closed at once,
+    "saturated" for one that never closes.
     """
 
     def __init__(self, frequency=analytic_frequency, n_ratio=22.2, fref_hz=FREF_HZ, stage_delay_ps=10.4,
                  zone_edges_ps=None, divider_delay_ps=40.0, temperature=None, stage_temp_coefficient=STAGE_TEMP_COEFFICIENT,
                  jitter_ps=0.0, window_noise_ps=0.0, aperture_ps=5.0, seed=1, start_phase=0.0, gain_window_error=0.0,
-                 zone_edges_at=None):
+                 zone_edges_at=None, period_word=None):
         self.frequency = frequency
         self.n_ratio = n_ratio
         self.tref_ps = 1e12 / fref_hz
@@ -188,6 +192,10 @@ class Plant:
             # Edges within the aperture after a REF rise must be placed before that rise.
             raise ValueError(f"aperture_ps = {aperture_ps} must lie within 0 to divider_delay_ps")
         self.gain_window_error = gain_window_error
+        if period_word not in (None, "zero", "saturated"):
+            raise ValueError(f"period_word = {period_word!r} is none of None, 'zero' and 'saturated'")
+        self.period_word = period_word
+        self.period_open = False         # a MODE-high window opened on the last REF edge
         self.zone_edges_at = zone_edges_at
         self.random = random.Random(seed)
 
@@ -274,16 +282,34 @@ class Plant:
         return None if best is None else best - edge
 
     def reading(self, tdc_en=True, mode=False):
-        """Converter word of the current REF edge, held when the converter is off."""
+        """Converter word of the current REF edge, held when the converter is off.
+
+        tdc_en and mode are the levels at this edge. The tdc_gain bench's period sequence (the converter
+        driven with MODE rising on the REF fall after a 300 ps window and falling on the fall two REF rises
+        later, signoff sim signoff/adpll.toml tdc_gain at tt and ss) registers that window's word at the first
+        rise after MODE rises, the same word at the second, and the period at the third.
+        """
         if not tdc_en:
+            self.period_open = False
             return dict(self.held_word)
+        if mode and not self.period_open:
+            self.period_open = True
+            return dict(self.held_word)
+        if self.period_open and not mode:
+            raise ValueError("MODE fell with a period window open")
         scale = self.stage_delay_now() / self.stage_delay_ps
         stage = self.stage_delay_ps * scale
         # A converter whose INL moves with temperature gives its zones at 25 C for each temperature.
         at_25 = self.zone_edges_at(self.temp_c) if self.zone_edges_at is not None else self.zone_edges_ps
         edges = [edge * scale for edge in at_25]
         if mode:
-            word = converter_word(self.tref_ps * (1.0 + self.gain_window_error), stage, edges)
+            self.period_open = False
+            if self.period_word == "zero":
+                word = converter_word(0.0, stage, edges)
+            elif self.period_word == "saturated":
+                word = converter_word(self.tref_ps, stage, edges, overflow=True)
+            else:
+                word = converter_word(self.tref_ps * (1.0 + self.gain_window_error), stage, edges)
         else:
             window = self.window_ps()
             if window is None:

@@ -13,7 +13,9 @@ module adpll_cosim (
   // PRESETS
   // Presets from presets.txt become the reset values of the registers. After they are forced,
   // one clock pulse under reset loads them, so the outputs show them from 2 ps on. INTEGRAL is the
-  // filter's integral in 2^-24 fine code, a signed 32-bit value that is sign-extended.
+  // filter's integral in 2^-24 fine code, a signed 32-bit value that is sign-extended. LOCK 1 with AUTO set
+  // starts the sequencer locked in RUN, with TRACK_COUNT cycles of its period window count gone and
+  // GAIN_WINDOW as the gain window.
   string            name, suffix;
   integer           file, status, value, index;
   logic [7:0]       ctrl_value;
@@ -26,6 +28,9 @@ module adpll_cosim (
   logic [14:0]      target_value;
   logic [39:0]      integral_value;
   logic [51:0][7:0] table_value;
+  logic             lock_value;
+  logic [7:0]       track_value;
+  logic [15:0]      window_value;
   logic             loaded = 1'b0;
   logic             load_pulse = 1'b0;
 
@@ -40,6 +45,9 @@ module adpll_cosim (
     target_value = logic_core.TARGET_RESET;
     integral_value = logic_core.INTEGRAL_RESET;
     table_value  = '0;
+    lock_value   = logic_core.LOCK_RESET;
+    track_value  = logic_core.TRACK_RESET;
+    window_value = logic_core.WINDOW_RESET;
 
     file = $fopen("presets.txt", "r");
     if (file == 0)
@@ -63,6 +71,9 @@ module adpll_cosim (
       else if (name == "NORM")         norm_value   = 16'(value);
       else if (name == "PHASE_TARGET") target_value = 15'(value);
       else if (name == "INTEGRAL")     integral_value = 40'(value);
+      else if (name == "LOCK")         lock_value   = 1'(value);
+      else if (name == "TRACK_COUNT")  track_value  = 8'(value);
+      else if (name == "GAIN_WINDOW")  window_value = 16'(value);
       else
         $fatal(1, "adpll_cosim: unknown preset %s", name);
     end
@@ -78,6 +89,9 @@ module adpll_cosim (
     force logic_core.target_reset = target_value;
     force logic_core.integral_reset = integral_value;
     force logic_core.table_reset  = table_value;
+    force logic_core.lock_reset   = lock_value;
+    force logic_core.track_reset  = track_value;
+    force logic_core.window_reset = window_value;
 
     #1 load_pulse = 1'b1;
     #1 load_pulse = 1'b0;

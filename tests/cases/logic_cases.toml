@@ -3,8 +3,10 @@
 # slow_stage = [stage, factor], slow_stage_drift = [stage, factor a degree from 25 C],
 # zone_spread with zone_seed, zone_widths = [[zone, ps], ...] and
 # empty_zones = [zone, ...] (each hands the rest of its quarter stage to the zone below),
-# temperature = [[cycle, C], ...], and the plant's window_noise_ps, jitter_ps, seed and
-# gain_window_error.
+# temperature = [[cycle, C], ...], and the plant's window_noise_ps, jitter_ps, seed,
+# gain_window_error, start_phase and period_word ("zero" or "saturated" for every period window).
+# start_locked = true starts the logic locked through its presets, track_count cycles into the
+# count before its next period window.
 
 [[case]]
 name = "cold_22_2"
@@ -365,3 +367,38 @@ n_ratio = 22.9990234375
 cycles = 200000
 table_learns = true
 plant = {zone_spread = 0.3, zone_seed = 5}
+
+# PERIOD WINDOWS IN LOCK
+# Each starts locked through the presets, 56 cycles before its first period window, with FB on its
+# target (start_phase). The oscillator is held still in temperature, so that only the converter's stage
+# drifts and no band step is due.
+[[case]]
+name = "period_tracks_stage"
+kind = "period"
+n_ratio = 22.2
+cycles = 20000
+start_locked = true
+track_count = 200
+# 25 to 85 C from cycle 1,000 to 6,000, so the period word falls by about 6% and the target follows it
+# one eighth of a fine LSB a window.
+plant = {temp_coefficient = 0.0, start_phase = 2.13, temperature = [[1000, 25.0], [6000, 85.0]]}
+
+[[case]]
+name = "period_word_zero"
+kind = "period"
+n_ratio = 22.2
+cycles = 4000
+start_locked = true
+track_count = 200
+# Every period window reads 0, as when MODE rose with a window open.
+plant = {temp_coefficient = 0.0, start_phase = 2.13, period_word = "zero"}
+
+[[case]]
+name = "period_word_saturated"
+kind = "period"
+n_ratio = 22.2
+cycles = 4000
+start_locked = true
+track_count = 200
+# Every period window saturates, as when it never closes.
+plant = {temp_coefficient = 0.0, start_phase = 2.13, period_word = "saturated"}

@@ -27,6 +27,7 @@ module tb_divider_lock;
   lock_detect detector (
     .clk         (clk),
     .rst_n       (rst_n),
+    .lock_reset  (1'b0),
     .enable      (enable),
     .clear       (clear),
     .phase_error (phase_error),
