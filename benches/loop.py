@@ -49,6 +49,15 @@ COUNT_CYCLES = 10
 RESPONSE_CYCLES = 25
 SIGN_DEADBAND_LSB = 2      # a reading this small moves the code by under half a step
 
+# PERIOD WINDOW IN LOCK
+# A second run starts locked and asks for its period window three cycles after the logic leaves reset, so
+# that five readings come before the window and four after it. It runs beside the settling run, with FB
+# on its target at release, so the phase error before the window is the lock's.
+PERIOD_CYCLES = 14
+PERIOD_TRACK_COUNT = 252
+PERIOD_LOW, PERIOD_HIGH = 1024, 2560   # one REF period in fine LSB, as the sequencer's gain window takes it
+PERIOD_READINGS = 3                    # readings needed on each side of the window
+
 
 BUFFER = "HB1xp67_ASAP7_75t_L"   # kit buffer from logic to block
 LOGIC_PIN_FF = 0.28              # input of the logic's kit cells (INVxp33, Liberty at tt)
@@ -253,7 +262,7 @@ class LocalOscillator:
 
 # LOOP DECK
 
-def loop_deck(vdd, vvp, state, stop, start=False, converter_offset_ps=0.0):
+def loop_deck(vdd, vvp, state, stop, start=False, converter_offset_ps=0.0, preset_error_ps=PRESET_ERROR_PS):
     """The closed loop with every block as transistors, held in reset until the plan releases it.
 
     With start set, the deck only runs from zero volts long enough for every latch and counter to
@@ -261,7 +270,7 @@ def loop_deck(vdd, vvp, state, stop, start=False, converter_offset_ps=0.0):
     """
     high, low = 0.6 * vdd, 0.4 * vdd
     plan = [sys.executable, str(Path(__file__).resolve()), "--plan", "--vdd", f"{vdd}",
-            "--converter-offset", f"{converter_offset_ps:.3f}"]
+            "--converter-offset", f"{converter_offset_ps:.3f}", "--preset-error", f"{preset_error_ps:.3f}"]
     lines = [
         "* adpll closed loop",
         ".include header.sp",
@@ -370,7 +379,7 @@ def start_state(run, vdd, vvp, state):
 # PLAN
 
 
-def plan_release(fb_edges, fb_period, earliest, ref_delay, converter_offset_ps=0.0):
+def plan_release(fb_edges, fb_period, earliest, ref_delay, converter_offset_ps=0.0, preset_error_ps=PRESET_ERROR_PS):
     """Start of the restarted REF train and the release, so an FB edge lands the preset error late.
 
     While the logic is held, FB keeps one modulus, so its edges go on at fb_period. The first
@@ -380,13 +389,13 @@ def plan_release(fb_edges, fb_period, earliest, ref_delay, converter_offset_ps=0
     """
     if fb_period <= 0 or not fb_edges:
         raise BenchError("no FB period to plan from")
-    offset = REF_PERIOD + (TARGET_PS + PRESET_ERROR_PS - converter_offset_ps) * 1e-12 + ref_delay
+    offset = REF_PERIOD + (TARGET_PS + preset_error_ps - converter_offset_ps) * 1e-12 + ref_delay
     count = math.ceil((earliest + offset - fb_edges[-1]) / fb_period)
     ref_start = fb_edges[-1] + count * fb_period - offset
     return ref_start, ref_start - RELEASE_LEAD
 
 
-def write_plan(run, vdd, converter_offset_ps):
+def write_plan(run, vdd, converter_offset_ps, preset_error_ps=PRESET_ERROR_PS):
     """Plan mode, run by ngspice at the end of the hold: reads hold.txt, writes plan.txt and plan.json."""
     waves = measure.read_wrdata(run / "hold.txt", ["clkout", "fb", "ref"])
     ref_edges = [edge for edge in measure.crossings(*waves["ref"], vdd / 2) if edge > REF_START - REF_PERIOD / 4]
@@ -403,7 +412,8 @@ def write_plan(run, vdd, converter_offset_ps):
     fb_period = (fb_edges[-1] - fb_edges[0]) / (len(fb_edges) - 1)
     if abs(fb_period * open_loop_hz / N_HELD - 1) > 0.01:
         raise BenchError(f"FB period {fb_period * 1e12:.1f} ps does not hold {N_HELD} oscillator cycles")
-    ref_start, release = plan_release(fb_edges, fb_period, HOLD_STOP + RESTART_MARGIN, ref_delay, converter_offset_ps)
+    ref_start, release = plan_release(fb_edges, fb_period, HOLD_STOP + RESTART_MARGIN, ref_delay, converter_offset_ps,
+                                      preset_error_ps)
     (run / "plan.txt").write_text(
         "*ng_script\n"
         f"alter @vref[pulse] = [ 0 {vdd} {ref_start:.6e} 2e-11 2e-11 1.98e-09 4e-09 ]\n"
@@ -417,8 +427,9 @@ def write_plan(run, vdd, converter_offset_ps):
 # LOGIC LOG
 
 def read_log(path):
-    """Cycle lines (time of the REF fall, fine, band, phase error) and launch lines (launch time, P, saturated)."""
-    cycles, launches = [], []
+    """Cycle lines (time of the REF fall, fine, band, phase error), launch lines (launch time, P, saturated) and
+    word lines (REF rise, code that the logic registers there, TDC_MODE there)."""
+    cycles, launches, words = [], [], []
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -428,9 +439,10 @@ def read_log(path):
         try:
             if fields[0] == "C" and len(fields) == 5:
                 cycles.append((float(fields[1]) * 1e-12, int(fields[2]), int(fields[3]), int(fields[4])))
-            elif fields[0] == "P" and len(fields) == 4 and fields[3] in ("0", "1"):
+            elif fields[0] == "P" and len(fields) == 6 and fields[3] in ("0", "1") and fields[5] in ("0", "1"):
                 # logged on the REF rise after its launch on the fall before
                 launches.append((float(fields[1]) * 1e-12 - REF_PERIOD / 2, int(fields[2]), int(fields[3])))
+                words.append((float(fields[1]) * 1e-12, int(fields[4]), int(fields[5])))
             else:
                 raise ValueError(line)
         except (ValueError, IndexError) as error:
@@ -442,7 +454,7 @@ def read_log(path):
         for earlier, later in zip(times, times[1:]):
             if not 0.98 <= (later - earlier) / REF_PERIOD <= 2.02:
                 raise BenchError(f"logic.log: REF edges {earlier * 1e9:.4f} and {later * 1e9:.4f} ns are not one period apart")
-    return cycles, launches
+    return cycles, launches, words
 
 
 def window_edge(ref_edges, time, latency):
@@ -573,7 +585,7 @@ def agreement(run, response, plan, band, fine, fine_step, stage_ps, composition,
     print(f"step_error_pct = {step_error_pct(model, [reading * 1e12 for _window, reading, _edge in response]):.2f}")
 
 
-def closed_loop(folder, run_cycles, fine_hz, fine_step, fine_lsb_ps, vdd):
+def closed_loop(folder, run_cycles, fine_hz, fine_step, fine_lsb_ps, vdd, printing=True):
     """Plan, edges, logic records and first reading of a finished closed-loop run in folder."""
     try:
         plan = json.loads((folder / "plan.json").read_text())
@@ -583,13 +595,12 @@ def closed_loop(folder, run_cycles, fine_hz, fine_step, fine_lsb_ps, vdd):
     clock_edges = measure.crossings(*waves["clkout"], vdd / 2)
     fb_edges = measure.crossings(*waves["fb"], vdd / 2)
     ref_edges = measure.crossings(*waves["ref"], vdd / 2)
-    cycles, launches = read_log(folder / "logic.log")
+    cycles, launches, words = read_log(folder / "logic.log")
     stop = plan["release"] + run_cycles * REF_PERIOD
     if waves["clkout"][0][-1] < stop:
         raise BenchError(f"the run ended at {waves['clkout'][0][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
 
-    # HOLD
-    print(f"open_loop_error_codes = {(plan['open_loop_hz'] - fine_hz) / fine_step:.3f}")
+    open_loop_error = (plan["open_loop_hz"] - fine_hz) / fine_step
 
     # FIRST READING
     # The preset error is the one the logic read on the first window, which is where the model starts.
@@ -598,9 +609,11 @@ def closed_loop(folder, run_cycles, fine_hz, fine_step, fine_lsb_ps, vdd):
     lines = readings(cycles, ref_edges, first_window, stop)
     preset_error_ps = lines[0][3] * fine_lsb_ps
     preset_fb_ps = (first_fb - first_window) * 1e12 - TARGET_PS
-    print(f"preset_error_ps = {preset_error_ps:.2f}")
-    print(f"preset_fb_ps = {preset_fb_ps:.2f}")
-    return SimpleNamespace(plan=plan, clock_edges=clock_edges, fb_edges=fb_edges, launches=launches, stop=stop,
+    if printing:
+        print(f"open_loop_error_codes = {open_loop_error:.3f}")
+        print(f"preset_error_ps = {preset_error_ps:.2f}")
+        print(f"preset_fb_ps = {preset_fb_ps:.2f}")
+    return SimpleNamespace(open_loop_error=open_loop_error, plan=plan, clock_edges=clock_edges, fb_edges=fb_edges, launches=launches, words=words, stop=stop,
                            first_window=first_window, first_fb=first_fb, lines=lines,
                            preset_error_ps=preset_error_ps, preset_fb_ps=preset_fb_ps)
 
@@ -627,17 +640,70 @@ def reuse_main(run, source, run_cycles, vdd):
     print(f"cpu_s = {cpu_seconds():.0f}")
 
 
+# PERIOD WINDOW
+
+def period_window(words, lines):
+    """Arrival, code and phase errors around the first period window of a run.
+
+    words are (REF rise, code registered there, TDC_MODE there) and lines the readings as readings() gives
+    them. MODE rises on a REF fall, so the first rise with it high opens the window and the next closes it.
+    Returns the rise after MODE rose (1 for the first) at which the logic registered a period word, that
+    code, the mean error of the readings before the window, the mean of those after it, and of the
+    readings after it the one farthest from the mean before, less that mean.
+    """
+    opened = next((index for index, (_time, _code, mode) in enumerate(words) if mode), None)
+    if opened is None or opened + 1 >= len(words):
+        raise BenchError("TDC_MODE never rose for a whole window")
+    arrival = next((rise for rise, (_time, code, _mode) in enumerate(words[opened:], 1)
+                    if PERIOD_LOW <= code <= PERIOD_HIGH), None)
+    if arrival is None:
+        raise BenchError("no period word reached the logic after TDC_MODE rose")
+    start, end = words[opened][0], words[opened + 1][0]
+    before = [error for edge, _fine, _band, error in lines if edge < start - REF_PERIOD / 4]
+    after = [error for edge, _fine, _band, error in lines if edge > end + REF_PERIOD / 4]
+    if len(before) < PERIOD_READINGS or len(after) < PERIOD_READINGS:
+        raise BenchError(f"{len(before)} readings before the period window and {len(after)} after it, "
+                         f"{PERIOD_READINGS} needed on each side")
+    mean = sum(before) / len(before)
+    excursion = max((error - mean for error in after), key=abs)
+    return arrival, words[opened + arrival - 1][1], mean, sum(after) / len(after), excursion
+
+
+def period_run(folder, vdd, state, registers, converter_offset_ps, fine_hz, fine_step, fine_lsb_ps):
+    """The loop started locked, in folder, run for PERIOD_CYCLES; its figures by name and its CPU time.
+
+    It runs in a process of its own beside the settling run, from the same presets and start state.
+    """
+    start = cpu_seconds()
+    folder = prepare(folder)
+    vvp = folder / "loop_cosim.vvp"
+    vvp.unlink(missing_ok=True)
+    vvp.symlink_to(ROOT / "build" / "rtl" / "loop_cosim.vvp")
+    presets.write_presets(folder / "presets.txt", **registers)
+    (folder / "plan.txt").write_text("*ng_script\necho loop plan failed, see the log above\nquit 1\n")
+    deck = loop_deck(vdd, vvp.name, state, run_stop(PERIOD_CYCLES), converter_offset_ps=converter_offset_ps,
+                     preset_error_ps=0.0)
+    ngspice(folder, deck, "loop")
+    loop = closed_loop(folder, PERIOD_CYCLES, fine_hz, fine_step, fine_lsb_ps, vdd, printing=False)
+    arrival, code, before, after, excursion = period_window(loop.words, loop.lines)
+    figures = {"period_edge": arrival, "period_code": code, "period_error_before_lsb": round(before, 3),
+               "period_error_after_lsb": round(after, 3), "period_excursion_lsb": round(excursion, 3),
+               "period_open_loop_error_codes": round(loop.open_loop_error, 3),
+               "period_cpu_s": round(cpu_seconds() - start)}
+    return figures
+
+
 # MAIN
 
 def plan_main(arguments):
     try:
-        write_plan(Path.cwd(), arguments.vdd, arguments.converter_offset)
+        write_plan(Path.cwd(), arguments.vdd, arguments.converter_offset, arguments.preset_error)
     except (BenchError, measure.MeasureError, tuning.TuningError) as error:
         print(f"loop plan failed: {error}", file=sys.stderr)
         sys.exit(1)
 
 
-def main(run_cycles=RUN_CYCLES, reuse=None):
+def main(run_cycles=RUN_CYCLES, reuse=None, part=""):
     # The first window opens a cycle after release, and the count needs the FB edge after its last period.
     if run_cycles < COUNT_CYCLES + 2:
         raise BenchError(f"{run_cycles} cycles after release leave no room for the {COUNT_CYCLES} counted cycles")
@@ -694,10 +760,10 @@ def main(run_cycles=RUN_CYCLES, reuse=None):
     vvp.unlink(missing_ok=True)
     vvp.symlink_to(built)
     vvp = vvp.name
-    registers = presets.write_presets(run / "presets.txt", band=band, fine=fine, tdc_gain=period_ps / fine_lsb_ps,
-                          fine_step_hz=fine_step, fref_hz=FREF_HZ, n_ratio=N_TARGET,
-                          phase_target=TARGET_PS / fine_lsb_ps,
-                          integral=(fine_exact - fine) * 2**INTEGRAL_BITS)
+    loop_presets = {"band": band, "fine": fine, "tdc_gain": period_ps / fine_lsb_ps, "fine_step_hz": fine_step,
+                    "fref_hz": FREF_HZ, "n_ratio": N_TARGET, "phase_target": TARGET_PS / fine_lsb_ps,
+                    "integral": (fine_exact - fine) * 2**INTEGRAL_BITS}
+    registers = presets.write_presets(run / "presets.txt", **loop_presets)
 
     levels = {f"band{bit}": band >> bit & 1 for bit in range(6)}
     levels.update({f"fine{bit}": fine >> bit & 1 for bit in range(8)})
@@ -705,6 +771,18 @@ def main(run_cycles=RUN_CYCLES, reuse=None):
     levels.update({"dco_en": 1, "bias_en": 1, "tdc_en": 1, "tdc_mode": 0})
     state.update({name: level * vdd for name, level in levels.items()})
     state = start_state(run, vdd, vvp, state)
+
+    # PERIOD WINDOW
+    # The run started in lock goes in a process of its own beside the settling run, in its own folder.
+    period = (run / "period", vdd, state, dict(loop_presets, start_locked=True, track_count=PERIOD_TRACK_COUNT),
+              converter_offset_ps, fine_hz, fine_step, fine_lsb_ps)
+    if part == "period":
+        for name, value in period_run(*period).items():
+            print(f"{name} = {value}")
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        return
+    periodic = ProcessPoolExecutor(1)
+    period_figures = periodic.submit(period_run, *period)
 
     # CLOSED LOOP
     # A plan that fails leaves this file in place, so the run stops instead of running on held.
@@ -767,6 +845,14 @@ def main(run_cycles=RUN_CYCLES, reuse=None):
         print(f"loop bench: {run_cycles} cycles after release, so step_error_pct is not measured", file=sys.stderr)
 
     print(f"saturated_readings = {saturated_readings(loop.launches, loop.first_window, stop)}")
+
+    # A period run that fails leaves its figures out, and its row fails without them.
+    try:
+        for name, value in period_figures.result().items():
+            print(f"{name} = {value}")
+    except (BenchError, measure.MeasureError, tuning.TuningError) as error:
+        print(f"loop bench: the period window run failed: {error}", file=sys.stderr)
+    periodic.shutdown()
     blocks, kit = device_count(run, deck)
     print(f"devices = {blocks}")
     print(f"kit_cell_devices = {kit}")
@@ -781,13 +867,15 @@ if __name__ == "__main__":
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles run after release")
     parser.add_argument("--reuse", default="", help="folder of a finished loop run whose agreement is recomputed")
     parser.add_argument("--max-step", type=float, default=MAX_STEP_PS, help="largest time step of every loop deck, ps")
+    parser.add_argument("--preset-error", type=float, default=PRESET_ERROR_PS, help="FB after its target at release, ps")
+    parser.add_argument("--part", default="", choices=["", "period"], help="run only the period window run")
     arguments = parser.parse_args()
     MAX_STEP_PS = arguments.max_step
     if arguments.plan:
         plan_main(arguments)
         sys.exit(0)
     try:
-        main(arguments.cycles, arguments.reuse)
+        main(arguments.cycles, arguments.reuse, arguments.part)
     except (BenchError, measure.MeasureError, tuning.TuningError, tdc.ConverterError, AgreementError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

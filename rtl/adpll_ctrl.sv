@@ -328,9 +328,10 @@ module adpll_ctrl #(
   assign mash_n_frac     = automatic_mode && use_fill ? 20'd1024 : n_frac;
 
   // CONVERTER ENABLE AND MODE
-  // Both change on the falling edge of REF, where the window of the rising edge has closed and the
-  // converter has reset. A MODE-high window opens on one rising edge and closes on the next, so MODE
-  // falls only after an even number of rising edges with it high, or together with the enable.
+  // Both change on the falling edge of REF. In lock the window of the rising edge has closed by then,
+  // and with REF and FB low a change of MODE moves neither of the converter's clocks. A MODE-high window
+  // opens on one rising edge and closes on the next, so MODE falls only after an even number of rising
+  // edges with it high, or together with the enable.
   logic tdc_en_next, tdc_mode_next, mode_window_open;
 
   assign tdc_en_next   = automatic_mode ? sequence_tdc_en   : reg_tdc_en;

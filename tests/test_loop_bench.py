@@ -18,7 +18,7 @@ PERIOD_PS = 4000.0
 def write_log(path, cycles, extra="", saturated=()):
     lines = []
     for index in range(cycles):
-        lines.append(f"P {2000 + index * PERIOD_PS:.3f} {6 + index % 2} {int(index in saturated)}")
+        lines.append(f"P {2000 + index * PERIOD_PS:.3f} {6 + index % 2} {int(index in saturated)} {115 + index} 0")
         lines.append(f"C {4000 + index * PERIOD_PS:.3f} {122 + index} 45 {10 - index}")
     path.write_text("\n".join(lines) + "\n" + extra)
 
@@ -28,8 +28,9 @@ def write_log(path, cycles, extra="", saturated=()):
 def test_log_is_read_with_launch_times(tmp_path):
     path = tmp_path / "logic.log"
     write_log(path, 4, saturated=(2,))
-    cycles, launches = loop.read_log(path)
+    cycles, launches, words = loop.read_log(path)
     assert cycles[1] == (pytest.approx(8e-9), 123, 45, 9)
+    assert words[2] == (pytest.approx(10e-9), 117, 0)
     assert launches[0][0] == pytest.approx(0.0)
     assert [value for _time, value, _saturated in launches] == [6, 7, 6, 7]
     assert [saturated for _time, _value, saturated in launches] == [0, 0, 1, 0]
@@ -37,8 +38,8 @@ def test_log_is_read_with_launch_times(tmp_path):
 
 def test_restarted_train_is_accepted(tmp_path):
     path = tmp_path / "logic.log"
-    path.write_text("P 2000.0 6 0\nC 4000.0 122 45 0\nP 9000.0 6 0\nC 11000.0 122 45 0\nP 13000.0 6 0\n")
-    cycles, launches = loop.read_log(path)
+    path.write_text("P 2000.0 6 0 90 0\nC 4000.0 122 45 0\nP 9000.0 6 0 90 0\nC 11000.0 122 45 0\nP 13000.0 6 0 90 0\n")
+    cycles, launches, _words = loop.read_log(path)
     assert len(cycles) == 2 and len(launches) == 3
 
 
@@ -50,7 +51,8 @@ def test_edge_taken_twice_fails(tmp_path):
 
 
 @pytest.mark.parametrize("extra", ["C 16000.0 125 45\n", "X 1 2 3 4\n", "C 16000.0 125 45 seven\n",
-                                   "P 18000.0 7\n", "P 18000.0 7 2\n"])
+                                   "P 18000.0 7\n", "P 18000.0 7 2 90 0\n", "P 18000.0 7 0 90\n",
+                                   "P 18000.0 7 0 x 0\n", "P 18000.0 7 0 90 2\n"])
 def test_garbled_log_fails(tmp_path, extra):
     path = tmp_path / "logic.log"
     write_log(path, 3, extra=extra)
@@ -105,6 +107,53 @@ def test_saturated_readings_count_windows_after_release():
     assert loop.saturated_readings(launches, 18e-9, 30e-9) == 0
     with pytest.raises(loop.BenchError):
         loop.saturated_readings(launches, 60e-9, 80e-9)
+
+
+# PERIOD WINDOW
+
+def period_log(arrival=3, before=(1, 3, 2, 2), after=(2, 4, -1, 1)):
+    """Words and readings of a run whose MODE is high at the rises at 26 and 30 ns."""
+    words = []
+    for index in range(14):
+        rise = 2e-9 + index * 4e-9
+        mode = int(index in (6, 7))
+        code = 1680 if index == 5 + arrival else 110
+        words.append((rise, code, mode))
+    lines = [(2e-9 + (2 + index) * 4e-9, 128, 44, error) for index, error in enumerate(before)]
+    lines += [(2e-9 + (8 + index) * 4e-9, 128, 44, error) for index, error in enumerate(after)]
+    return words, lines
+
+
+def test_period_window_arrival_code_and_errors():
+    words, lines = period_log()
+    arrival, code, before, after, excursion = loop.period_window(words, lines)
+    assert (arrival, code) == (3, 1680)
+    assert before == pytest.approx(2.0)
+    assert after == pytest.approx(1.5)
+    # the farthest reading after the window is -1, 3 below the mean before, against 4, 2 above it
+    assert excursion == pytest.approx(-3.0)
+    _, _, _, _, excursion = loop.period_window(*period_log(after=(2, -1, 6, 1)))
+    assert excursion == pytest.approx(4.0)
+
+
+def test_period_window_one_rise_late_is_seen():
+    arrival, _code, *_ = loop.period_window(*period_log(arrival=4))
+    assert arrival == 4
+
+
+@pytest.mark.parametrize("change", ["no_mode", "no_period", "few_after", "few_before"])
+def test_period_window_without_a_window_fails(change):
+    words, lines = period_log()
+    if change == "no_mode":
+        words = [(rise, code, 0) for rise, code, _mode in words]
+    elif change == "no_period":
+        words = [(rise, 110, mode) for rise, _code, mode in words]
+    elif change == "few_after":
+        lines = lines[:6]
+    else:
+        lines = lines[2:]
+    with pytest.raises(loop.BenchError):
+        loop.period_window(words, lines)
 
 
 # RUN LENGTH

@@ -43,14 +43,16 @@ module loop_cosim (
 
   // No delays here: d_cosim cannot take back a Verilog time step that ngspice rejects later.
   // Fine code and phase error are logged at the falling edge after they settle. P is logged at the
-  // rising edge after its launch, with the converter pins as the logic registers them there.
+  // rising edge after its launch, with the converter pins as the logic registers them there and
+  // TDC_MODE, which changes on falling edges.
   always @(negedge ref_clk) begin
     $fdisplay(log_file, "C %0.3f %0d %0d %0d", $realtime, dout_low[13:6], dout_low[5:0], $signed(dout_high));
     $fflush(log_file);
   end
 
   always @(posedge ref_clk) begin
-    $fdisplay(log_file, "P %0.3f %0d %0d", $realtime, dout_low[17:14], monitor_saturated || din[3] === 1'b1);
+    $fdisplay(log_file, "P %0.3f %0d %0d %0d %0d", $realtime, dout_low[17:14], monitor_saturated || din[3] === 1'b1,
+              monitor_code, dout_low[19]);
     $fflush(log_file);
   end
 
