@@ -336,6 +336,21 @@ def test_cosim_integral_preset(tmp_path):
     assert values["fb_count"] == 7
 
 
+def test_cosim_starts_locked(tmp_path):
+    # With AUTO and LOCK the sequencer leaves reset in RUN (state 11) with the converter on, and its count
+    # runs on from TRACK_COUNT once the logic acts.
+    (tmp_path / "presets.txt").write_text("CTRL 128\nLOCK 1\nTRACK_COUNT 250\nGAIN_WINDOW 26000\nBAND 44\nFINE 124\n"
+                                          "N_INT 22\nN_FRAC 0\nTDC_GAIN 16640\nNORM 4096\nPHASE_TARGET 0\n")
+    sources = [TB / "tb_cosim_presets.sv", RTL / "cosim" / "adpll_cosim.sv", decode_source(tmp_path)]
+    values = figures(simulate(tmp_path, "tb_cosim_presets", sources + [RTL / name for name in LOOP_SOURCES]))
+    assert (values["reset_state"], values["reset_tdc_en"], values["reset_window"]) == (11, 1, 26000)
+    assert values["reset_fine"] == 124
+    assert values["first_track"] == 252
+    (tmp_path / "presets.txt").write_text("CTRL 57\nLOCK 1\n")
+    values = figures(simulate(tmp_path, "tb_cosim_presets", sources + [RTL / name for name in LOOP_SOURCES]))
+    assert values["reset_state"] == 0
+
+
 def test_cosim_rejects_unknown_preset(tmp_path):
     (tmp_path / "presets.txt").write_text("CTRL 57\nINTEGRATOR 5\n")
     sources = [TB / "tb_cosim_presets.sv", RTL / "cosim" / "adpll_cosim.sv", decode_source(tmp_path)]

@@ -22,6 +22,9 @@ module tb_cosim_presets;
     $display("reset_integral = %0d", $signed(wrapper.logic_core.filter.integral));
     $display("reset_fine = %0d", dout_low[13:6]);
     $display("reset_gear = %0d", wrapper.logic_core.filter.acquisition);
+    $display("reset_state = %0d", wrapper.logic_core.sequencing.state);
+    $display("reset_tdc_en = %0d", dout_low[18]);
+    $display("reset_window = %0d", wrapper.logic_core.sequencing.window_sum);
     #9000 din[1] = 1'b1;
     repeat (3) @(posedge din[0]);
     #100 $display("hold_fine = %0d", dout_low[13:6]);
@@ -30,6 +33,7 @@ module tb_cosim_presets;
     #100 $display("first_fine = %0d", dout_low[13:6]);
     $display("first_integral = %0d", $signed(wrapper.logic_core.filter.integral));
     $display("first_gear = %0d", wrapper.logic_core.filter.acquisition);
+    $display("first_track = %0d", wrapper.logic_core.sequencing.track_count);
 
     // FB ON DIN[25]
     // Four clean pulses and one through X, as an adc_bridge hands over a slow edge.
