@@ -413,9 +413,12 @@ def period_readings(waves, refs_ns, changes_ns, window_ps, vdd):
         levels = {name: measure.sample(*waves[name], (ref - SETUP_NS) * 1e-9) for name in OUTPUTS}
         codes.append(tdc.decode(**tdc.bits_from_levels(levels, vdd))[0])
 
+    # MODE has no initial condition and settles from mid-supply in the first picoseconds, so only its
+    # crossings after the first REF rise count.
     mode_times, mode = waves["mode"]
-    if len(measure.crossings(mode_times, mode, vdd / 2)) != 1 or \
-            len(measure.crossings(mode_times, mode, vdd / 2, rising=False)) != 1:
+    crossings = [[time for time in measure.crossings(mode_times, mode, vdd / 2, rising) if time > refs_ns[0] * 1e-9]
+                 for rising in (True, False)]
+    if [len(times) for times in crossings] != [1, 1]:
         raise BenchError("MODE does not rise and fall once")
     ready = measure.crossings(*waves["x1.rstb"], vdd / 2)
     margins = []

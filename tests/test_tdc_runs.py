@@ -207,6 +207,15 @@ def test_period_readings_reset_after_the_fall_is_negative():
     assert margins[1] > 0
 
 
+def test_period_readings_mode_settling_from_mid_supply():
+    refs, changes = [0.8, 4.8, 8.8, 12.8, 16.8], [2.8, 10.8]
+    waves = period_waves([(2.0, 110), (9.9, 1600)], [2.5, 10.4], changes)
+    times, mode = waves["mode"]
+    waves["mode"] = (times, [VDD / 2 + 0.001] + mode[1:])
+    codes, _ = tdc_runs.period_readings(waves, refs, changes, 300.0, VDD)
+    assert tdc_runs.period_edge(codes) == 3
+
+
 def test_period_edge_late_or_missing():
     assert tdc_runs.period_edge([110, 110, 110, 1600]) == 4
     assert tdc_runs.period_edge([110, 110, 0, 110]) == 0
