@@ -248,3 +248,21 @@ Review of the model and the repaired converter
      - Calibration fails
      - With 40 nm switches and the foot the stage is 12.4 ps at ss 105 °C and 12.7 ps at ss -40 °C. The sequencer's range is unchanged.
      - ``tdc_gain_window`` at every corner, and ``signoff sim signoff/adpll.toml tdc_gain --corner ss --at wire=2`` at commit 3745d55 (1,147 at -40 °C and 1,171 at 105 °C).
+
+Review of the regenerating converter
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The in-lock period window existed only in the model. The sequencer raised MODE just after a REF edge, while that edge's window was still open, and the converter's closing multiplexer switched to REF while REF was high. A deck of the converter at tt driven that way (MODE 60 ps after REF, FB 300 ps after it) read the window as 0, which the logic discards, so no period was ever measured on transistors. The plant meanwhile handed over a 4 ns period one edge after MODE rose.
+     - Binding row at risk (``ramp_phase``)
+     - TDC_EN and TDC_MODE are launched on the falling REF edge, and MODE falls only once its window has closed. The filter and both LMS loops are held on the cycles of the stale word and the period, and a word that is no period counts in PERIOD_MISSES. The plant gives the period on the third rising edge after MODE rises, as the converter does, and the loop bench runs a short loop started in lock through one period window.
+     - ``tdc_period_edge`` at every corner and both temperature ends, ``loop_period_window`` at tt, the logic-bench cases ``period_tracks_stage``, ``period_word_zero`` and ``period_word_saturated``, and the model's ``ramp_phase`` and ``spur`` with the corrected plant.

@@ -86,6 +86,7 @@ Logic and its entry into ngspice
 Logic sequences and calibrations
 --------------------------------
 
+- **The in-lock period window read 0 on transistors.** The sequencer raised MODE just after a REF edge with that edge's window still open, so the converter's closing multiplexer switched to REF while REF was high and closed the window at once. The logic discards a word of 0, so on transistors the target never followed the stage, while the plant handed over a period one edge after MODE rose. TDC_EN and TDC_MODE now change on the falling REF edge, the filter and the LMS loops are held on the cycles of the stale word and the period, a word that is no period counts in PERIOD_MISSES, and the plant gives the period on the third rising edge after MODE rises. Runs: a copy of ``tdc_window`` at tt with MODE 60 ps and FB 300 ps after REF, ``tdc_gain`` at tt and ss at commit 63a67bf, logic bench.
 - **The first fill wrote every table entry at -127.** The sum of the prefix sums of the zone widths (about 2.3e10 in 2^-22 fine LSB) overflowed its 34-bit register. It is 40 bits wide now. Run: harness cold start on N = 22.2 with the behavioural plant.
 - **The fill misplaced zone edges by up to 0.23 fine LSB on a converter with zones spread by ±30%.** In lock the fine code dithers by one code, which moves the reading back and forth by about a quarter of a fine LSB each cycle. Booking each step of the sweep to the zone of the later reading moved time from one zone to its neighbour on every swing across their edge. Each step is now shared between the zones of the readings at both its ends, and the table error fell from 0.43 to 0.10 fine LSB. Run: logic bench, case ``fill_known_widths``.
 - **After the fill the background LMS moved entries of a perfect converter by up to ±0.35 fine LSB on N = 17.78.** On the noiseless plant the quantization error of a fractional channel repeats with the modulator's pattern, and the sign-sign LMS learns it. The bench judges the table as the fill left it and the lock by its phase error. Run: logic bench, case ``search_ss``.

@@ -5,6 +5,8 @@ The loop model is sampled once a reference cycle. It runs the RTL of ``adpll_ctr
 
 The plant places every FB edge in time, and the bench top (``adpll/model/harness_top.sv``) raises the logic's FB pin at those times, so the RTL counts the edges itself. An edge that the harness learns of only after its time is raised at once. The count can't tell the two apart, because no REF edge lies between them. An FB edge within 5 ps of a REF edge reaches the count on either side of it at random.
 
+The plant's converter follows the transistor converter's timing in its MODE-high windows. TDC_MODE and TDC_EN change on falling REF edges, so the harness reads them 1 ns after a rising edge as the converter sees them at that edge. A rising edge with TDC_MODE high opens a window and the next one closes it. The word registered on the closing edge is still the one before, and the period is registered on the edge after it, the third rising edge after TDC_MODE rose. This is what the converter's own period sequence gives in the ``tdc_gain`` bench (schematic, ``signoff sim signoff/adpll.toml tdc_gain`` at tt and ss, commit 63a67bf), where the pins held 98, 98, 1659 and 97 at the four rising edges after TDC_MODE rose at tt -40 °C, 86, 86, 1569 and 86 at tt 105 °C, 66, 66, 1230 and 65 at ss -40 °C, and 60, 60, 1259 and 60 at ss 105 °C. A case can replace every period word with a 0 or a saturated word (``period_word``), as a converter whose window closed at once or never closed would give.
+
 Fits at each corner
 -------------------
 
@@ -154,6 +156,48 @@ At tt the jitter divides as follows, all from the tt run above:
      - -86.3
 
 The bias sets the oscillator's noise. Its VBP carries about 9.6 nV/√Hz of white noise, and the head mirrors the bias branch about 125 times, so its 44 mS turn that into about 0.4 nA/√Hz into TOP, ten times the head's own noise. A larger filter on VBP or a smaller mirror ratio would lower it. The plot by source is ``doc/phase_noise_tt.png`` (``make plots`` from the tt run folder).
+
+With the period window on the converter's timing, the rows read as follows (model, ``signoff sim signoff/adpll.toml model --corner CORNER`` at commit be5089c). Every row keeps its verdict against the figures of commit c4cfd88. The spur moved from -40.19 to -40.41 dBc at tt and from -37.92 to -38.11 dBc at ss, relock at ss from 2.272 to 2.092 µs, and the ramp from 30.64 to 27.81 ps, still over the specification's 25 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``bandwidth_mhz``, ``peaking_db``
+     - 5.706, 0.732
+     - 5.864, 0.721
+     - 5.742, 0.729
+   * - ``jitter_ps``
+     - 1.5659
+     -
+     -
+   * - ``spur_dbc``
+     - -40.41
+     - -38.11
+     - -41.14
+   * - ``relock_us`` (away, back)
+     - 2.148 (2.048, 2.148)
+     - 2.092 (2.092, 2.060)
+     - 2.192 (2.192, 1.532)
+   * - ``ramp_phase_ps``, ``ramp_lol``
+     - 27.81 (missed), 0
+     -
+     -
+   * - ``loop_gain``
+     - 1.0118
+     - 1.033
+     - 1.0168
+   * - ``empty_zones``, ``composition_misses``
+     - 0, 0
+     - 0, 2 (missed)
+     - 0, 1 (missed)
+   * - CPU time of the bench (s), wall time (min)
+     - 973, 6.0
+     - 829, 6.2
+     - 770, 5.6
 
 Jitter estimate
 ---------------

@@ -31,9 +31,12 @@ Ports
    * - P[3:0]
      - out
      - Divider modulus minus 16, launched on the falling REF edge
-   * - BIAS_EN, DCO_EN, TDC_EN, TDC_MODE
+   * - BIAS_EN, DCO_EN
      - out
-     - Block enables and the converter's REF-to-REF mode
+     - Block enables
+   * - TDC_EN, TDC_MODE
+     - out
+     - Converter enable and REF-to-REF mode, launched on the falling REF edge
    * - LOCK, LOL, CAL_FAIL
      - out
      - Lock, latched loss of lock, calibration failure
@@ -65,7 +68,15 @@ A RETUNE command, written after the new N, runs the same frequency check and clo
 
 In lock, a band step is taken when the fine preset plus the integral reaches 224 or 32. The band moves by one and the integral by the learnt step for that boundary and direction plus a shared trim, in the same cycle. The integral's movement over the 256 cycles after the step, less its movement over the 256 cycles after those, gives the step's error without the drift of a temperature ramp, and the trim is set so that the step just taken would have been exact. The trim is shared by every boundary because the band step in fine codes drifts with temperature (about 6% from -40 to 105 °C at tt) and a ramp crosses each boundary only once.
 
-In lock, TDC_MODE is also raised for one cycle every 256 REF cycles. The filter and the LMS are held for the cycle that carries that REF-to-REF window, and the lock detector keeps the previous error on the cycle after it. The first window after LOCK is the reference, and the target in use is PHASE_TARGET times the window over the reference, moved by one eighth of a fine LSB at a time with a dead band of one eighth. The lock point therefore holds in time while the converter's stage drifts with temperature (603 ppm a degree at tt). The target in use returns to PHASE_TARGET at standby, retune and START.
+In lock, the converter measures one REF period every 256 REF cycles (the period window), so that the lock point holds in time while the converter's stage drifts with temperature (603 ppm a degree at tt). The window runs as follows, with edge k the rising edge at which the sequencer asks for it:
+
+- TDC_MODE rises on the falling edge after edge k, where the window of edge k has closed;
+- edge k+1 opens the window and edge k+2 closes it, and TDC_MODE falls on the falling edge after edge k+2;
+- the word registered on edge k+2 is still that of edge k, and the period is registered on edge k+3;
+- the filter, the table's LMS and the gain's LMS are held on the cycles after edges k+2 and k+3, and the lock detector sees the error from before the window on both;
+- no in-lock band step is issued while the window runs, because the hold would drop its integral offset.
+
+A period word must lie within half a period of the gain window's (GAIN_WINDOW / 16). The first one after LOCK is the reference, and the target in use is PHASE_TARGET times the period over the reference, moved by one eighth of a fine LSB at a time with a dead band of one eighth. A word of 0, a saturated word, or any other word outside that range leaves the target where it is and counts in PERIOD_MISSES, so a period that never comes can be seen. The target in use returns to PHASE_TARGET at standby, retune and START, and PERIOD_MISSES is cleared at START.
 
 Calibration fails (CAL_FAIL set, loop left open) when no band reaches the channel, when the gain window lies outside 1,024 to 2,560 fine LSB a REF period, when a gain window overflows, or when the fill's converter gain differs from the gain window's by more than 5%. CAL_FAIL holds until the next START.
 
@@ -226,6 +237,12 @@ Register map
      - read only
      - 0
      - 16 REF periods in fine LSB, from the gain windows or the last fill
+   * - PERIOD_MISSES
+     - 0x0e
+     - 8
+     - read only, saturating
+     - 0
+     - Period windows in lock whose word was no period (a 0, a saturated word or out of range)
    * - TABLE0 to TABLE51
      - 0x40 to 0x73
      - 8
@@ -300,6 +317,8 @@ The loop has two cycles of latency. The converter word of the window paired with
 
 P is launched on the falling edge of REF. The modulus computed at rising edge m is loaded by FB one cycle later and first moves the FB edge paired with edge m+2. The MASH residue, the running sum of modulus minus N.f in UI with 20 fraction bits, is therefore delayed by two cycles. The sum up to edge n-2 is presented from edge n, and it is registered on edge n+1 together with the converter word of window n.
 
+TDC_EN and TDC_MODE are launched on the falling edge of REF as well. A change of TDC_MODE while REF is high with a window open switches the converter's closing clock from FB to REF and closes the window at once, so the converter would read 0. On the falling edge REF and FB are both low in lock (FB is high for one oscillator period about 300 ps after REF), so the closing clock does not move. A MODE-high window opens on one rising edge and closes on the next, and TDC_MODE falls only after an even number of rising edges with it high, or together with TDC_EN. The converter's reset after an ordinary window of 300 ps ends 610 ps before the falling edge at tt -40 °C and 114 ps after it at ss -40 °C (``tdc_gain.mode_rise_margin_ps``, schematic, ``signoff sim signoff/adpll.toml tdc_gain`` at commit 63a67bf). At ss -40 °C TDC_MODE therefore rises while the converter's edge flops are still held in reset, with REF and FB low, which moves neither of its clocks. At the end of the gain windows FB runs free, and where FB is high on the falling edge that lowers TDC_MODE (about one edge in twenty) the converter opens an FB-first window there. Its word reaches the logic before the band search's first count, which waits four cycles after each code change.
+
 After reset FB keeps N_INT for the two windows that follow the first one the filter reads, so those windows come f and 2f of a period early. The residue pipeline resets to 0 and -f, and the MASH's first accumulator starts from 2f, with a whole period owed (f of one half or more) added to the first modulus. The residue then counts the moduli that FB really divides by from the first reading on, and the later carries bring FB back to the fractional clock.
 
 The filter works on the phase error e in fine LSB (corrected reading minus PHASE_TARGET) and m = e × NORM. The fine code is the fine preset + Kp·m + integral, and the integral steps by Ki·m and is clamped so that the preset plus the integral stays within 0 to 255.
@@ -357,7 +376,7 @@ The model card names the compiled file relative to the working folder of ngspice
    * - dout[37:22]
      - Phase error entering the filter, two's complement in fine LSB, for observation only
 
-The wrapper reads ``presets.txt`` from the working folder of ngspice when the simulation starts. Each line is a register name and a decimal value, with N_FRAC given whole (20 bits) and the table as TABLE0 to TABLE51. INTEGRAL presets the filter's integral, a signed value in 2^-24 fine code (a quarter code is 4194304), so that a run can start with the integral's fraction already in place. ``adpll.presets.write_presets`` writes this file from the loop presets in physical units. The values become the register reset values, and a clock pulse under reset loads them at 2 ps, so the outputs carry the presets for the whole reset. A missing or unreadable file stops the logic with a ``FATAL`` line in the ngspice log while ngspice itself still exits with 0, so a bench must look for that line.
+The wrapper reads ``presets.txt`` from the working folder of ngspice when the simulation starts. Each line is a register name and a decimal value, with N_FRAC given whole (20 bits) and the table as TABLE0 to TABLE51. INTEGRAL presets the filter's integral, a signed value in 2^-24 fine code (a quarter code is 4194304), so that a run can start with the integral's fraction already in place. With CTRL bit 7 set, LOCK 1 starts the sequencer locked in RUN on the preset BAND, FINE and NORM, TRACK_COUNT sets how many of the 256 cycles before its next period window have passed, and GAIN_WINDOW presets that register, against which the period word is checked. ``adpll.presets.write_presets`` writes this file from the loop presets in physical units. The values become the register reset values, and a clock pulse under reset loads them at 2 ps, so the outputs carry the presets for the whole reset. A missing or unreadable file stops the logic with a ``FATAL`` line in the ngspice log while ngspice itself still exits with 0, so a bench must look for that line.
 
 We met four properties of d_cosim with Icarus that a bench deck has to respect:
 
@@ -366,6 +385,6 @@ We met four properties of d_cosim with Icarus that a bench deck has to respect:
 - An adc_bridge reports an unknown level while its input lies between in_low and in_high, and 0 to X is already a rising edge in Verilog. The wrapper takes REF, FB and RST_N as high only when they are known to be high, so each edge clocks the logic once.
 - d_cosim, adc_bridge and dac_bridge each default to 1 ns of delay, and every bridge in a loop deck sets 1 ps.
 
-The wrapper ties STANDBY low and leaves LOCK, LOL and CAL_FAIL open. A preset CTRL without bit 7 (0x39 from ``adpll.presets``) keeps the sequencer out of the loop, so the loop runs closed in the nominal gear from the second REF edge after reset.
+The wrapper ties STANDBY low and leaves LOCK, LOL and CAL_FAIL open. A preset CTRL without bit 7 (0x39 from ``adpll.presets``) keeps the sequencer out of the loop, so the loop runs closed in the nominal gear from the second REF edge after reset. CTRL 0x80 with LOCK 1 (``write_presets`` with ``start_locked``) runs the same loop under the sequencer, with its period windows.
 
 ``benches/decks/cosim_smoke.sp`` is a working example. It drives REF at 250 MHz, releases RST_N at 10 ns, ties the converter to CNT = 1 with the other inputs and FB low and prints ``fine_code`` at 40 ns.

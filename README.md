@@ -60,6 +60,19 @@ The converter's own gates come from the `tdc_gain` bench (schematic, nominal dev
 
 Every ring stage is starved at its head and at its foot, both from a branch of their own on VBT (`tdc_ring_bias`), with 40 nm switches, and node 0's NAND is sized like the inverters. The slow end is ss -40 °C, where VBT's current is 0.58 of its value at tt. The gain window must still read at least 1,126 there with the wire load doubled (10% over the 1,024 that the sequencer accepts), which holds the stage at tt to 9.4 to 10.0 ps, under the plan's 10 to 12 ps. The window holds OVF low at every corner, and FB-first windows read within one LSB of REF-first ones. The runs took 113 to 132 CPU-seconds a corner. Nodes 0 and 12 pass regenerating latches, and nodes 1 to 11 close their digitizers into latches under one enable once the samplers hold and the ring gate has shut, so a node held at its threshold is read one way by the counter, PH, the selection and RSEL. While the converter resets, the flash buffers' diodes are emptied and the rising buffer's output is parked at VDD. The converter has 838 FinFETs, 53 more than before (44 in the latches, 6 in their enable and 3 in the buffers' clearing).
 
+The same bench drives the converter with the sequence of the in-lock period window: FB 300 ps after every REF rise, TDC_MODE rising on the REF fall after one window and falling on the REF fall two rises later, through an inverter like REF and FB. It prints the codes at the pins just before each of the four rising edges after TDC_MODE rose, the edge that carries the period (`tdc_period_edge`, which must be 3, as the model's plant delivers it), and the time from the end of the converter's reset to each change of TDC_MODE. The figures come from `signoff sim signoff/adpll.toml tdc_gain` at tt and ss at commit 63a67bf and at ff at commit 119490b (schematic):
+
+| Corner, temperature | Codes at rises 1 to 4 | Period edge | Reset end before MODE rises, falls (ps) |
+|---|---|---|---|
+| tt, -40 °C | 98, 98, 1659, 97 | 3 | 610, 885 |
+| tt, 105 °C | 86, 86, 1569, 86 | 3 | 679, 963 |
+| ss, -40 °C | 66, 66, 1230, 65 | 3 | -114, 148 |
+| ss, 105 °C | 60, 60, 1259, 60 | 3 | 169, 447 |
+| ff, -40 °C | 129, 129, 2048, 128 | 3 | 1001, 1284 |
+| ff, 105 °C | 110, 110, 1852, 110 | 3 | 997, 1284 |
+
+At ss -40 °C the readout and reset of a 300 ps window end 114 ps after the REF fall, so TDC_MODE rises while the edge flops are still held in reset. REF and FB are both low then, so neither of the converter's clocks moves, and the period still arrives on the third edge. The period read after an ordinary window is up to 7 LSB (0.4%) under the gain window's reading from the idle converter at -40 °C. The tracking takes its reference from its own first period, so only the ratio of later periods to it counts. The period sequence and its idle run add about 110 CPU-seconds a temperature to the bench.
+
 The `tdc` bench runs real conversions at tt, -40 and 105 °C as three parallel ngspice processes, every train converting once every 1.6 ns at the 2 ps largest step. Every train starts from the idle converter with its bias settled, which the train deck with no window runs for 20 ns once a temperature. On the nominal devices one train of 104 windows crosses half a ring period in eighth-stage steps (`tdc.fl_missing`), and its closing 500 ps window gives the stage delays by direction. Four of its windows next to stage boundaries are read again in a 4 ns train and alone (`tdc.history_lsb`). Each of five mismatch seeds runs ten windows across the counter's increment, which also compose the seed's transfer, and after the logic's own fill and background refresh ten windows across the zones of its worst INL. The figures below come from the clean-clone CI run of commit 8317058 (schematic, 838 FinFETs):
 
 | Row | Limit | -40 °C | 105 °C |
@@ -93,13 +106,13 @@ The composition reads every seed reading and every reading of the nominal sweep 
 | model_empty_zones (own row) | 0 | 0 | 0 | 0 | |
 | model_composition_misses (own row) | 0 | 0 (0.62 ps) | 2 (1.29 ps, missed) | 1 (0.88 ps, missed) | |
 
-Every figure is from the model, in the clean-clone CI run of commit 8317058, on the converter with every digitizer regenerating, composed at each corner. The bench took 1,084, 928 and 786 CPU-seconds at tt, ss and ff on one process. It now runs its parts on three worker processes, and `signoff sim` at tt and ss took 13.7 and 13.4 minutes of wall time on a busy machine with every figure the same, where the bench before took 22.1 minutes at tt (`doc/model.rst`).
+Every figure is from the model, in the clean-clone CI run of commit 8317058, on the converter with every digitizer regenerating, composed at each corner. The bench took 1,084, 928 and 786 CPU-seconds at tt, ss and ff on one process. It now runs its parts on three worker processes, and `signoff sim` at tt and ss took 13.7 and 13.4 minutes of wall time on a busy machine with every figure the same, where the bench before took 22.1 minutes at tt (`doc/model.rst`). With the period window on the converter's timing every row keeps its verdict at every corner (`signoff sim` at commit be5089c, `doc/model.rst`).
 
 The model composes the nominal converter at its corner from the converter's own conversions: a train of sixteen windows in eighth stages across the counter's increment and a 500 ps window that records the ring give the sampling delays, the digitizer thresholds and the flash levels (`doc/model.rst`). A second train of twenty windows over the lock range, 4.37 zones apart, reads every window as the composition does, or within an eighth of a stage of it (the largest such offset is in brackets above), at tt. At ss it reads its first two windows one LSB under the composition, and at ff one window just over an eighth of a stage from the composed edge (`doc/failures.rst`). Every zone is read at every corner. In the CI run of commit 6ea5035, on the converter of commit 3745d55, the widest zone was 4.3 ps at tt (stage 9.55 ps) and 6.6 ps at ss (stage 12.35 ps), the INL before the table 0.73, 0.95 and 0.48 fine LSB at tt, ss and ff, and the spur at ss improved from -31.0 to -37.0 dBc on those zones. The fill cuts each sweep at the first-stage carry and reads it in the unwrapped code, takes a code that never occurs inside a sweep as a zone of zero width, and takes the gain as the least-squares slope of the code against the loop-corrected time, checked against the gain window. The background table learns only on a channel within 2^-6 of an integer, from error signs summed over whole sweeps of the MASH's first stage, and a zone steps only where three of its readings in four share a sign.
 
 Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated. The plant takes the divider delay measured at the corner (22.7 ps at tt). The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter. At tt the bias gives 1.21 ps (VBP's noise through the head into TOP), the fine-code quantization 0.86 ps, the ring stages 0.42 ps, the converter's quantization on its composed zones 0.20 ps, the head 0.11 ps, the foot 0.08 ps, the table residue 0.04 ps, the buffer 0.02 ps and the MASH residue after cancellation 0.004 ps. Each oscillator source has its own kicks and `.noise` run (`doc/model.rst`), and the oscillator reads -86.3 dBc/Hz at 1 MHz free running. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
 
-The ramp is missed after three attempts, at 31.66 ps on this converter (27.31 ps on the converter of commit 3745d55). In lock the logic measures one REF period with the converter every 256 cycles and scales the phase target with it, so the lock point holds in time while the converter's stage grows by about 600 ppm a degree, and the learnt band steps are corrected for the fine bank's bend. The worst excursion is at the step from band 47 to 48, whose step shrinks with temperature faster than the step that sets the shared trim (`doc/failures.rst`).
+The ramp is missed after three attempts, at 31.66 ps on this converter in that CI run and 27.81 ps with the period window on the converter's timing (`signoff sim` at commit be5089c, `doc/model.rst`), and 27.31 ps on the converter of commit 3745d55. In lock the logic measures one REF period with the converter every 256 cycles and scales the phase target with it, so the lock point holds in time while the converter's stage grows by about 600 ppm a degree, and the learnt band steps are corrected for the fine bank's bend. The worst excursion is at the step from band 47 to 48, whose step shrinks with temperature faster than the step that sets the shared trim (`doc/failures.rst`).
 
 ### Logic (RTL)
 
@@ -109,15 +122,16 @@ The ramp is missed after three attempts, at 31.66 ps on this converter (27.31 ps
 | logic_checks: checks in one run | at least 50 | 424 | same |
 | logic_reset: output bits unknown after reset | 0 | 0 | `signoff sim signoff/adpll.toml reset` at commit c8becff, 916 checkpoints |
 
-The logic bench closes the RTL around the behavioural plant in 41 cases, four at a time:
+The logic bench closes the RTL around the behavioural plant in 44 cases, four at a time:
 - cold start on N = 22.2, 17.5, 26 and 17, two with ring or converter noise, and band search at ss from a 40% error;
 - CAL_FAIL with no band reaching the channel, with the gain window out of range, and with a fill whose gain differs from the gain window's by 8%;
 - the fill on ±30% zone widths with a 10 °C step while closed, on one stage 30% slow, on converters with 1, 4 and 12 empty zones (the 12 where the composition at tt leaves them), four zones of 0.2 ps and empty zones at both ends of a sweep, and on stages from 13.6 to 15 ps, across the 13.98 ps at which half the ring period passes the oscillator period on the fill channel;
 - a wake about 12 UI off after 60 °C, a wake four band steps away, FB phase swept at wake, and standby with every code kept;
 - an integer channel for 10,000 cycles and a retune to 22 + 2^-10 with its refresh fill, retunes from 22.2 to 22 + 2^-8 (refresh by the background table) and to 22.5 (no refresh), a ramp through an in-lock band step, and a ramp through three of them with a fine bank that drifts on its own;
-- the background table on N = 25.75, whose readings fall in eight clusters of zones, which must hold still for 200,000 cycles and through a 1 ms ramp, on equal zones and on ±30% widths; on 22 + 2^-10 and 23 - 2^-10, where it may learn; and on a converter whose one stage slows by 0.4% a degree through a 1 ms ramp to 105 °C, where it must follow the INL.
+- the background table on N = 25.75, whose readings fall in eight clusters of zones, which must hold still for 200,000 cycles and through a 1 ms ramp, on equal zones and on ±30% widths; on 22 + 2^-10 and 23 - 2^-10, where it may learn; and on a converter whose one stage slows by 0.4% a degree through a 1 ms ramp to 105 °C, where it must follow the INL;
+- the period window in lock, started locked through the presets: the converter's stage drifting by 6% from 25 to 85 °C, where every period word must be read on the edge it arrives, the filter held around it and the target followed to within a quarter fine LSB, and a period word of 0 and a saturated one on every window, each of which must count in PERIOD_MISSES and leave LOCK and the target alone.
 
-Each fill case must calibrate to LOCK with the fill's gain within 1% of the plant's and every entry that the fill writes within 0.25 fine LSB of the plant's INL. Seven checks stay listed as misses in `tests/cases/logic_misses.txt`, each with its reason: the table of a cold start with ten times the ring's jitter (0.38 fine LSB), the fill's least-squares gain on zones spread by 20% at a 14.1 ps stage (1.58%), where the INL's own slope enters it, and four checks of the drifting-stage cases together with one of 22 + 2^-10, because with the dead band at half a zone's readings the table follows the INL only to 0.39 fine LSB through the ramp and 0.35 after it (`doc/failures.rst`). A plain map of the logic to the slow Liberty corner without resizing gave a worst register path of about 5.7 ns against the 4 ns period before the fill and the table were rewritten, and the flow is not built yet.
+Each fill case must calibrate to LOCK with the fill's gain within 1% of the plant's and every entry that the fill writes within 0.25 fine LSB of the plant's INL. Six checks stay listed as misses in `tests/cases/logic_misses.txt`, each with its reason: the table of a cold start with ten times the ring's jitter (0.38 fine LSB), the fill's least-squares gain on zones spread by 20% at a 14.1 ps stage (1.58%), where the INL's own slope enters it, and four checks of the drifting-stage cases, because with the dead band at half a zone's readings the table follows the INL only to 0.39 fine LSB through the ramp and 0.35 after it (`doc/failures.rst`). On 22 + 2^-10 with one stage 30% slow the table now moves four entries by 1/128 fine LSB (0.10 fine LSB from the INL), where no entry moved before the period window's timing changed, so that check is no longer listed. A plain map of the logic to the slow Liberty corner without resizing gave a worst register path of about 5.7 ns against the 4 ns period before the fill and the table were rewritten, and the flow is not built yet.
 
 ### Closed loop on transistors
 
@@ -137,6 +151,8 @@ The run took 8,693 CPU-seconds, 4,305 of them the sweep of 82 single conversions
 
 The converter has changed since that run (838 FinFETs, 1,282 in the loop's blocks). In the clean-clone CI run of commit 8317058 the 14-cycle run on it read count 0, sign 1, an open-loop error of -0.182 fine codes and no saturated reading, in 894 CPU-seconds. No settling run has been made on that converter yet.
 
+In lock the logic measures one REF period with the converter every 256 cycles (the period window, `doc/registers.rst`). TDC_MODE rises on a falling REF edge, the next two rising edges open and close the window, and the period reaches the logic on the third rising edge after TDC_MODE rose, with the filter held on the two cycles before it reads an ordinary window again. A second run of the loop bench starts locked through the presets (CTRL 0x80 with LOCK 1), with FB on its target and the sequencer three cycles from its period window, and runs 14 cycles in a process of its own beside the settling run, so it adds no wall time. In `signoff sim signoff/adpll.toml loop --corner tt -D loop_part=period` at commit be5089c (transistors, 674 CPU-seconds for its transient) the period word 1,625 reached the logic on the third rising edge after TDC_MODE rose. The phase error read by the logic was -1, -1, 0, 0 and +1 fine LSB on the five windows before the period window (mean -0.2) and 0, 0, 0 and -1 on the four after it (mean -0.25), so it stayed 0.8 fine LSB from its mean before (`loop_period_window`, within ±2).
+
 The first of the last two halves held +2.12 fine LSB, so `loop_held_error` misses. The model, started the same way, gives +1.94 through the run's own swept transfer and +1.56 with an ideal converter. The first half still carries the slow pole's share of the step and of the preset's -0.18 codes, and the converter's staircase transfer (each stage's code jumps by 4 to 7 LSB and then creeps, `tdc_fl_missing`) adds the rest (`doc/failures.rst`). The settling run at commit 01061df, on the converter before its wire load and flash repairs, gave 3.19 ps and +1.75 and +0.06 fine LSB.
 
 The agreement comes from the run's own sweep, which converts each window that the model visits, a quarter stage apart, in its own `tdc_window` deck (82 windows). The model, reading every window through that transfer and starting from the held loop's open-loop frequency, gives the loop's reading on 16 of the first 25 cycles, and most of the 22.1% comes from cycles 7 to 10, where it reads 2 to 4 LSB low. Conversion trains of `tdc_train.sp` would cost about half as much, but they do not read the same codes. Two trains at 2.4 ns a conversion took 2,435 CPU-seconds on the same windows and read 15 of the 82 differently, by up to 4 LSB, and at 1.6 ns six of ten checked windows differed, so the sweep keeps one deck a window (`doc/failures.rst`). `doc/lock_tt.png` shows the settling run. At ss and ff the bench runs no transistor loop and says so.
@@ -149,10 +165,10 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All th
 
 | Bench | Runs in CI | CPU a run | Source |
 |---|---|---|---|
-| `loop` | tt for 14 cycles (ss and ff print a note) | 894 s for CI's 14-cycle run; 8,693 s for the 45-cycle settling run at commit 9f5c3bc (4,305 s of it the 82 single windows of its converter sweep), and 2,435 s for the two 2.4 ns conversion trains that were tried in place of that sweep and rejected | CI run of 8317058, settling and agreement runs above |
+| `loop` | tt for 14 cycles (ss and ff print a note) | 894 s for CI's 14-cycle run; 8,693 s for the 45-cycle settling run at commit 9f5c3bc (4,305 s of it the 82 single windows of its converter sweep), and 2,435 s for the two 2.4 ns conversion trains that were tried in place of that sweep and rejected; 674 s for the period window run's transient, in a process beside the settling run | CI run of 8317058, settling and agreement runs above, `signoff sim` with `-D loop_part=period` at commit be5089c |
 | `bands` | 3 corners × 2 temperatures | 81 to 95 s | CI run of 8317058 |
 | `power` | tt | 272 s | same |
-| `tdc_gain` | 3 corners × 2 temperatures | 113 to 132 s | same |
+| `tdc_gain` | 3 corners × 2 temperatures | 113 to 132 s; 229 to 275 s with the period sequence | CI run of 8317058; `signoff sim` at commits 63a67bf (tt, ss) and 119490b (ff) |
 | `tdc` | tt × 2 temperatures | 2,936 and 2,957 s a temperature with the compositions and the table refresh, against 60 minutes a temperature planned | same |
 | `model` | 3 corners | 1,084 s (tt), 928 s (ss), 786 s (ff) on one process, each with its converter composition and its twenty checked windows; on three worker processes 2,348 s (tt) and 1,922 s (ss) in 13.7 and 13.4 minutes of wall time on a machine with a load of about nine | same; `signoff sim` at commit df55d3d |
 | `logic` | one | 690 s on four processes | same |
