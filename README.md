@@ -118,9 +118,9 @@ The ramp is missed after three attempts, at 31.66 ps on this converter in that C
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| logic_bench: failed checks off the listed misses | 0 | 0 | `signoff sim signoff/adpll.toml logic` at commit 808606b, 1,111 CPU-seconds |
-| logic_checks: checks in one run | at least 50 | 424 | same |
-| logic_reset: output bits unknown after reset | 0 | 0 | `signoff sim signoff/adpll.toml reset` at commit c8becff, 916 checkpoints |
+| logic_bench: failed checks off the listed misses | 0 | 0 | `signoff sim signoff/adpll.toml logic` at commit de7dba4, 732 CPU-seconds |
+| logic_checks: checks in one run | at least 50 | 446 | same |
+| logic_reset: output bits unknown after reset | 0 | 0 | `signoff sim signoff/adpll.toml reset` at commit de7dba4, 1,832 checkpoints |
 
 The logic bench closes the RTL around the behavioural plant in 44 cases, four at a time:
 - cold start on N = 22.2, 17.5, 26 and 17, two with ring or converter noise, and band search at ss from a 40% error;
