@@ -336,6 +336,21 @@ def test_cosim_integral_preset(tmp_path):
     assert values["fb_count"] == 7
 
 
+def test_cosim_starts_locked(tmp_path):
+    # With AUTO and LOCK the sequencer leaves reset in RUN (state 11) with the converter on, and its count
+    # runs on from TRACK_COUNT once the logic acts.
+    (tmp_path / "presets.txt").write_text("CTRL 128\nLOCK 1\nTRACK_COUNT 250\nGAIN_WINDOW 26000\nBAND 44\nFINE 124\n"
+                                          "N_INT 22\nN_FRAC 0\nTDC_GAIN 16640\nNORM 4096\nPHASE_TARGET 0\n")
+    sources = [TB / "tb_cosim_presets.sv", RTL / "cosim" / "adpll_cosim.sv", decode_source(tmp_path)]
+    values = figures(simulate(tmp_path, "tb_cosim_presets", sources + [RTL / name for name in LOOP_SOURCES]))
+    assert (values["reset_state"], values["reset_tdc_en"], values["reset_window"]) == (11, 1, 26000)
+    assert values["reset_fine"] == 124
+    assert values["first_track"] == 252
+    (tmp_path / "presets.txt").write_text("CTRL 57\nLOCK 1\n")
+    values = figures(simulate(tmp_path, "tb_cosim_presets", sources + [RTL / name for name in LOOP_SOURCES]))
+    assert values["reset_state"] == 0
+
+
 def test_cosim_rejects_unknown_preset(tmp_path):
     (tmp_path / "presets.txt").write_text("CTRL 57\nINTEGRATOR 5\n")
     sources = [TB / "tb_cosim_presets.sv", RTL / "cosim" / "adpll_cosim.sv", decode_source(tmp_path)]
@@ -358,6 +373,18 @@ def test_presets_register_formats(tmp_path):
     codes = [values[f"TABLE{k}"] for k in range(52)]
     assert sum(codes) == 0
     assert max(abs(code - (entry - sum(table) / 52) * 8) for code, entry in zip(codes, table)) <= 1
+
+
+def test_presets_started_in_lock(tmp_path):
+    values = presets.write_presets(tmp_path / "presets.txt", band=21, fine=140, tdc_gain=66.3, fine_step_hz=0.8e6,
+                                   fref_hz=250e6, n_ratio=22.2, phase_target=108.6, start_locked=True, track_count=249)
+    assert (values["CTRL"], values["LOCK"], values["TRACK_COUNT"]) == (0x80, 1, 249)
+    # 16 REF periods of 22.2 oscillator periods of 66.3 fine LSB
+    assert values["GAIN_WINDOW"] == round(16 * 66.3 * (22 + 209715 / 2**20))
+    plain = presets.register_values(21, 140, 66.3, 0.8e6, 250e6, 22.2, 108.6)
+    assert plain["CTRL"] == 0x39 and "LOCK" not in plain
+    with pytest.raises(ValueError):
+        presets.register_values(21, 140, 66.3, 0.8e6, 250e6, 22.2, 108.6, start_locked=True, track_count=256)
 
 
 @pytest.mark.parametrize("field,value", [("n_ratio", 16.5), ("n_ratio", 26.5), ("band", 64), ("fine", -1),
