@@ -87,6 +87,39 @@ def true_steps(frequency, base, count=16, temp_c=25.0):
     return up, down
 
 
+def in_lock_steps(records, run_state):
+    """Cycles at which the band changes while the sequencer is in its locked state."""
+    band = _column(records, "band")
+    state = _column(records, "state")
+    if len(state) != len(band):
+        raise ValueError("band and state records differ in length")
+    changes = np.flatnonzero(np.diff(band) != 0) + 1
+    return [int(cycle) for cycle in changes if state[cycle] == run_state]
+
+
+def band_step_landing(records, cycle, frequency):
+    """Band step that the integral took at an in-lock step, less the plant's step there, in fine codes.
+
+    The integral moves by the learnt step in the cycle whose band differs from the one before. The
+    plant's step is taken at the bank end where the step is made and at that cycle's temperature.
+    """
+    band = _column(records, "band")
+    integral = _column(records, "integral")
+    temp_c = _column(records, "temp_c")
+    if not 0 < cycle < len(band) or band[cycle] == band[cycle - 1]:
+        raise ValueError(f"no band step at cycle {cycle}")
+    before, after = int(band[cycle - 1]), int(band[cycle])
+    if abs(after - before) != 1:
+        raise ValueError(f"band moved from {before} to {after} at cycle {cycle}")
+    if after > before:
+        used = integral[cycle - 1] - integral[cycle]
+        plant_step = true_steps(frequency, before, 1, temp_c=float(temp_c[cycle]))[0][0]
+    else:
+        used = integral[cycle] - integral[cycle - 1]
+        plant_step = true_steps(frequency, after, 1, temp_c=float(temp_c[cycle]))[1][0]
+    return float(used - plant_step)
+
+
 def wake_error_ui(records, standby_cycle, close_cycle, n_ratio, readings=4):
     """Largest phase error of the first readings after close_cycle against the lock before standby, in UI."""
     window = _column_with_gaps(records, "window_ps")

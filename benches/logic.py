@@ -24,7 +24,9 @@ WORKERS = 4
 RUN = 11
 FILL = 9
 LOCKING = 10
+STANDBY = 12
 FAIL = 15
+REFINE_CYCLES = 256         # the sequencer's count before and after the middle of a step's refinement
 RELOCK_LIMIT = 750          # 3 us
 RMS_LIMIT_PS = 3.0
 DRIFT_LIMIT_PS = 5.0
@@ -239,6 +241,38 @@ def retune(records, result, case, edges, stage):
     result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
 
 
+def standby_after_step(records, result, case, frequency):
+    """Standby on the edge that issues an in-lock band step or while that step is refined, and a wake far away.
+
+    step_cycle is where the band moves on this plant and warming without standby, so the step is issued
+    on the edge before it.
+    """
+    (down, up), = case["standby"]
+    step = int(case["step_cycle"])
+    result("no_cal_fail", checks.first_cycle(records, "cal_fail") is None, records["cal_fail"].max())
+    locked = checks.first_cycle(records, "lock")
+    result("lock_before_step", locked is not None and locked < step, -1 if locked is None else locked)
+
+    entered = np.flatnonzero(records["state"][down:up] == STANDBY)
+    delay = down + int(entered[0]) - (step - 1) if len(entered) else -1
+    steps = checks.in_lock_steps(records, RUN)
+    taken = delay == 0 or step in steps
+    result("standby_during_step", taken and 0 <= delay <= 2 * REFINE_CYCLES, delay)
+
+    relock = checks.first_cycle(records, "lock", up)
+    result("relocked", relock is not None, -1 if relock is None else relock - up)
+    after = [cycle for cycle in steps if relock is not None and cycle > relock]
+    if after:
+        landing = abs(checks.band_step_landing(records, after[0], frequency))
+        result("next_step_landing", landing <= STEP_LIMIT_CODES, landing)
+        held = records["lock"][relock:]
+        result("lock_held", bool(np.all(held > 0)), float(np.mean(held)))
+    else:
+        result("next_step_landing", False, -1)
+        result("lock_held", False, -1)
+    result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
+
+
 def ramp(records, result, case, frequency):
     """In-lock band steps on a temperature ramp: the step's phase transient, its refinement and the lock."""
     start = int(case["ramp_start"])
@@ -379,6 +413,8 @@ def main():
             wake(records, result, case, stage)
         elif kind == "retune":
             retune(records, result, case, edges, stage)
+        elif kind == "standby_step":
+            standby_after_step(records, result, case, frequency)
         elif kind == "ramp":
             ramp(records, result, case, frequency)
         elif kind == "background":

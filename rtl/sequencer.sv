@@ -331,6 +331,8 @@ module sequencer #(
         state       <= MANUAL;
         lock_enable <= 1'b0;
         locked      <= 1'b0;
+        refining    <= 1'b0;
+        step_phase  <= '0;
       end else case (state)
         MANUAL:
           begin
@@ -646,6 +648,16 @@ module sequencer #(
             target_offset <= '0;
           end
 
+          // BAND STEP ENDED
+          // The wake and the retune reload the integral, which the refinement would read as the step's
+          // error. A step issued on this edge is dropped, and a step whose adjust the filter takes on
+          // this edge still moves the band above.
+          if (standby || command_retune) begin
+            adjust     <= '0;
+            refining   <= 1'b0;
+            step_phase <= '0;
+          end
+
           if (standby) begin
             held_fine <= fine;
             locked    <= 1'b0;
@@ -715,6 +727,9 @@ module sequencer #(
         track_count   <= '0;
         track_ready   <= 1'b0;
         target_offset <= '0;
+        adjust        <= '0;
+        refining      <= 1'b0;
+        step_phase    <= '0;
       end
     end
 

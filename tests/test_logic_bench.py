@@ -88,6 +88,59 @@ def test_wake_error_in_ui():
     assert error == pytest.approx(9.5)
 
 
+# IN-LOCK BAND STEPS
+
+def linear_band(band, fine, temp_c):
+    # 150 fine codes a band, so every step is 150 codes both ways.
+    return 5e9 + 150e6 * band + 1e6 * fine
+
+
+def step_records(bands, integrals, states=None):
+    count = len(bands)
+    return records_with(band=bands, integral=integrals, temp_c=[25.0] * count,
+                        state=states if states is not None else [11] * count)
+
+
+def test_in_lock_steps_only_in_the_locked_state():
+    records = step_records([40, 40, 41, 41, 43, 43, 42], [0.0] * 7, states=[11, 11, 11, 14, 14, 11, 11])
+    assert checks.in_lock_steps(records, 11) == [2, 6]
+    assert checks.in_lock_steps(records, 14) == [4]
+
+
+def test_in_lock_steps_rejects_garbled_records():
+    with pytest.raises(KeyError):
+        checks.in_lock_steps(records_with(band=[1, 2]), 11)
+    with pytest.raises(ValueError):
+        checks.in_lock_steps(records_with(band=[1, 2, 2], state=[11, 11]), 11)
+
+
+def test_band_step_landing_known_answers():
+    # Up: the integral drops by the step used. Exact, half and doubled steps read 0, -75 and +150.
+    for used, expected in ((150.0, 0.0), (75.0, -75.0), (300.0, 150.0)):
+        records = step_records([40, 40, 41, 41], [30.0, 30.0, 30.0 - used, 30.0 - used])
+        assert checks.band_step_landing(records, 2, linear_band) == pytest.approx(expected, abs=1e-6)
+    # Down: the integral rises by the step used.
+    records = step_records([41, 41, 40, 40], [-30.0, -30.0, 90.0, 90.0])
+    assert checks.band_step_landing(records, 2, linear_band) == pytest.approx(-30.0, abs=1e-6)
+
+
+def test_band_step_landing_reads_a_swapped_sign():
+    # A band step up whose integral rose by the step lands two steps off.
+    records = step_records([40, 40, 41, 41], [0.0, 0.0, 150.0, 150.0])
+    assert checks.band_step_landing(records, 2, linear_band) == pytest.approx(-300.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("bands,integrals,cycle", [
+    ([40, 40, 40, 40], [0.0, 0.0, -150.0, -150.0], 2),    # no band step there
+    ([40, 40, 42, 42], [0.0, 0.0, -300.0, -300.0], 2),    # two bands at once
+    ([40, 40, 41, 41], [0.0, float("nan"), -150.0, -150.0], 2),
+    ([40, 41, 41, 41], [0.0, -150.0, -150.0, -150.0], 0),
+])
+def test_band_step_landing_rejects_garbled_input(bands, integrals, cycle):
+    with pytest.raises(ValueError):
+        checks.band_step_landing(step_records(bands, integrals), cycle, linear_band)
+
+
 def test_zone_inl_of_one_wide_zone():
     # Zone 0 twice as wide (5 ps) and the rest squeezed. Its centre reads half an LSB early, and zone 1
     # reads early by its own centre at (5 + 2.45 / 2) ps against 1.5 LSB of 2.5 ps.

@@ -156,6 +156,31 @@ cycles = 45000
 plant = {temperature = [[17000, 25.0], [42000, 105.0]]}
 
 [[case]]
+name = "standby_in_step_refinement"
+kind = "standby_step"
+n_ratio = 22.2
+# A ring that slows by 0.09% a degree warms from -40 C after the cold start and takes an in-lock band
+# step up at step_cycle. Standby comes 250 cycles (1 us) later, while that step is being refined, and
+# the ring wakes 60 C warmer. It then warms on to the next step up, near cycle 26000.
+step_cycle = 19043
+cycles = 29000
+standby = [[19293, 19793]]
+wake_fb_ps = [450.0]
+plant = {temp_coefficient = -9e-4, temperature = [[17000, -40.0], [19393, -32.34], [19693, 27.66], [32293, 67.66]]}
+
+[[case]]
+name = "standby_on_step_edge"
+kind = "standby_step"
+n_ratio = 22.2
+# The same ring and warming, with standby reaching the sequencer on the edge that issues the step, so
+# the step's band move would still be due when the ring wakes 60 C warmer.
+step_cycle = 19043
+cycles = 29000
+standby = [[19040, 19540]]
+wake_fb_ps = [450.0]
+plant = {temp_coefficient = -9e-4, temperature = [[17000, -40.0], [19140, -33.15], [19440, 26.85], [31940, 66.85]]}
+
+[[case]]
 name = "wake_four_bands"
 kind = "wake"
 n_ratio = 22.2
