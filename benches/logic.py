@@ -228,7 +228,8 @@ def retune(records, result, case, edges, stage):
     relock = checks.first_cycle(records, "lock", at + int(dropped[0])) if len(dropped) else None
     result("relock", relock is not None and relock <= cycles - 1000, -1 if relock is None else relock - at)
     stop = relock if relock is not None else cycles
-    # A retune to 2^-10 refreshes the table by a fill, and any other retune runs none.
+    # A retune from a table that held still to a channel where it learns fills it again, and any other
+    # retune runs no fill.
     filled = float(np.sum(records["state"][at:stop] == FILL))
     if case.get("refresh", "fill") == "fill":
         result("refresh_fill", filled > 0, filled)
@@ -236,8 +237,16 @@ def retune(records, result, case, edges, stage):
         result("no_refresh_fill", filled == 0, filled)
     if relock is not None:
         locked_checks(records, result, cycles - 1000, cycles, "after_")
-    table_error = fill_table_error(records, edges, stage)
-    result("table", table_error <= 0.25 + ROUNDING, table_error)
+
+    # The last fill is judged at its own temperature, and the table in use at the end of the run.
+    filling = np.flatnonzero(records["state"] == FILL)
+    if len(filling):
+        table_error = fill_table_error(records, *zones_at(case, edges, stage, float(records["temp_c"][filling[-1]])))
+        result("table", table_error <= 0.25 + ROUNDING, table_error)
+    else:
+        result("table", False, -1)
+    in_use = checks.worst_difference(records["final_table"], inl_at(case, edges, stage, float(records["temp_c"][-1])))
+    result("table_in_use", in_use <= 0.25 + ROUNDING, in_use)
     result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
 
 
@@ -308,13 +317,18 @@ def ramp(records, result, case, frequency):
         result("step_refined", False, -1)
 
 
-def inl_at(case, edges, stage, temp_c):
-    """The plant's zone INL in fine LSB at temp_c, where the zones scale with the stage and may drift."""
+def zones_at(case, edges, stage, temp_c):
+    """The plant's zone starts and stage delay at temp_c, where the zones scale with the stage and may drift."""
     if "slow_stage_drift" in case.get("plant", {}):
         stage_index, per_degree = case["plant"]["slow_stage_drift"]
         edges = plant.drifting_stage_edges(stage, int(stage_index), float(per_degree), temp_c)
     scale = checks.stage_at(stage, temp_c, plant.STAGE_TEMP_COEFFICIENT) / stage
-    return np.asarray(plant.zone_inl([edge * scale for edge in edges], stage * scale))
+    return [edge * scale for edge in edges], stage * scale
+
+
+def inl_at(case, edges, stage, temp_c):
+    """The plant's zone INL in fine LSB at temp_c."""
+    return np.asarray(plant.zone_inl(*zones_at(case, edges, stage, temp_c)))
 
 
 def background(records, result, case, edges, stage):

@@ -242,8 +242,6 @@ module sequencer #(
 
   // COUNTERS AND FLAGS
   logic [12:0] count;
-  logic        refresh_wait, refresh_sweeping;
-  logic [12:0] refresh_count;
   logic [7:0]  held_fine;
 
   always_comb begin
@@ -299,9 +297,6 @@ module sequencer #(
       gains_product  <= 1'b0;
       fill_window    <= '0;
       count          <= '0;
-      refresh_wait   <= 1'b0;
-      refresh_sweeping <= 1'b0;
-      refresh_count  <= '0;
       held_fine      <= '0;
       integral_after <= '0;
       integral_middle <= '0;
@@ -477,22 +472,20 @@ module sequencer #(
         CLOSE: begin
           count <= count + 13'd1;
           if (count == 13'd0) begin
-            refresh_count    <= '0;
-            refresh_sweeping <= 1'b0;
             calibrate      <= 1'b0;
             run            <= 1'b0;
             hold           <= 1'b0;
             band           <= preset_band;
             fine_preset    <= preset_fine[15:8];
             gain_load      <= 1'b1;
-            mash_clear     <= purpose == COLD_FILL;
+            mash_clear     <= purpose == COLD_FILL || purpose == REFRESH;
           end else if (count == 13'd1) begin
             integral_load  <= 1'b1;
             integral_value <= $signed({24'd0, preset_fine[7:0], 8'd0}) <<< 8;
           end else begin
             run   <= 1'b1;
             count <= '0;
-            if (purpose == COLD_FILL) state <= SETTLE;
+            if (purpose == COLD_FILL || purpose == REFRESH) state <= SETTLE;
             else begin
               lock_enable <= 1'b1;
               state       <= LOCKING;
@@ -519,46 +512,34 @@ module sequencer #(
             // The fill's gain gives the window that the gains of every channel follow.
             window_sum <= fill_window;
             first_only <= 1'b0;
-            if (purpose == REFRESH) begin
-              gain_load  <= 1'b1;
-              gain_value <= fill_gain;
-            end
+            use_fill   <= 1'b0;
             if (purpose == COLD_FILL) begin
               purpose        <= COLD_TARGET;
-              use_fill       <= 1'b0;
               search_command <= 2'd1;
               search_start   <= 1'b1;
               run            <= 1'b0;
               state          <= PRESET;
+            end else if (n_target != n_fill) begin
+              // After a retune the band search's counts are stale by any temperature change since the
+              // cold start, so the target's preset comes from a frequency check at the fill's codes.
+              purpose        <= RETUNE;
+              search_command <= 2'd2;
+              search_start   <= 1'b1;
+              calibrate      <= 1'b1;
+              run            <= 1'b0;
+              state          <= CHECK;
             end else begin
+              gain_load   <= 1'b1;
+              gain_value  <= fill_gain;
               lock_enable <= 1'b1;
               state       <= LOCKING;
             end
           end
 
         // LOCK
-        // After a retune from a table that did not sweep, the table is refreshed first: by a fill
-        // on a 2^-10 channel, else by 1,024 cycles of background LMS from the first sweep, else not
-        // at all on a channel that never sweeps. The count restarts at that first sweep, because on
-        // a channel near 2^-12 the table's first whole sweep can come after 2,048 cycles.
         LOCKING: begin
-          learn         <= 1'b1;
-          refresh_count <= refresh_count + 13'd1;
-          if (sweeping && !refresh_sweeping) begin
-            refresh_sweeping <= 1'b1;
-            refresh_count    <= '0;
-          end
-          if (refresh_wait && purpose == RETUNE && n_frac == FILL_FRACTION && n_int < 5'd26) begin
-            refresh_wait <= 1'b0;
-            purpose      <= REFRESH;
-            first_only   <= 1'b1;
-            learn        <= 1'b0;
-            lock_enable  <= 1'b0;
-            count        <= '0;
-            state        <= SETTLE;
-          end else if (refresh_wait && (refresh_sweeping ? refresh_count == 13'd1023 : &refresh_count))
-            refresh_wait <= 1'b0;
-          else if (lock_raw && !refresh_wait) begin
+          learn <= 1'b1;
+          if (lock_raw) begin
             locked <= 1'b1;
             state  <= RUN;
           end
@@ -663,18 +644,28 @@ module sequencer #(
             locked    <= 1'b0;
             state     <= STANDBY;
           end else if (command_retune) begin
-            purpose        <= RETUNE;
-            // Only where the table learns is a refresh worth waiting for.
-            refresh_wait   <= !sweeping && table_learns;
-            locked         <= 1'b0;
-            lock_enable    <= 1'b0;
-            lock_clear     <= 1'b1;
-            learn          <= 1'b0;
-            run            <= 1'b0;
-            calibrate      <= 1'b1;
-            search_command <= 2'd2;
-            search_start   <= 1'b1;
-            state          <= CHECK;
+            locked      <= 1'b0;
+            lock_enable <= 1'b0;
+            lock_clear  <= 1'b1;
+            learn       <= 1'b0;
+            run         <= 1'b0;
+            // A table that held still is filled again where it can learn, through the cold start's
+            // gain windows, fill and preset. The converter gain is measured again first, because the
+            // fill's gain is checked against it and the die may have drifted since it was last taken.
+            if (!sweeping && table_learns) begin
+              purpose    <= REFRESH;
+              use_fill   <= 1'b1;
+              first_only <= 1'b1;
+              tdc_mode   <= 1'b1;
+              count      <= '0;
+              state      <= WINDOW;
+            end else begin
+              purpose        <= RETUNE;
+              calibrate      <= 1'b1;
+              search_command <= 2'd2;
+              search_start   <= 1'b1;
+              state          <= CHECK;
+            end
           end
         end
 

@@ -189,6 +189,31 @@ def test_fill_table_error_rejects_a_garbled_arc(count):
         logic_bench.fill_table_error(fill_records([0.0] * 52, 0, count), plant.uniform_zone_edges(10.0), 10.0)
 
 
+# PLANT ZONES WITH TEMPERATURE
+
+def test_zones_at_scale_with_the_stage():
+    edges = plant.random_zone_edges(10.0, 0.3, 5)
+    same, stage = logic_bench.zones_at({}, edges, 10.0, 25.0)
+    assert stage == pytest.approx(10.0) and same == pytest.approx(edges)
+    hot, stage = logic_bench.zones_at({}, edges, 10.0, 85.0)
+    assert stage == pytest.approx(10.6)
+    assert hot == pytest.approx([edge * 1.06 for edge in edges])
+    assert logic_bench.inl_at({}, edges, 10.0, 85.0) == pytest.approx(plant.zone_inl(edges, 10.0))
+
+
+def test_zones_at_follow_a_drifting_stage():
+    # Stage 5 slows by 0.4% a degree, so at 85 C it is 24% slower than the others.
+    case = {"plant": {"slow_stage_drift": [5, 4e-3]}}
+    edges, stage = logic_bench.zones_at(case, plant.uniform_zone_edges(10.0), 10.0, 85.0)
+    expected = plant.slow_stage_edges(10.0, 5, 1.24)[0]
+    assert stage == pytest.approx(10.6)
+    assert edges == pytest.approx([edge * 1.06 for edge in expected])
+    cold = logic_bench.inl_at(case, plant.uniform_zone_edges(10.0), 10.0, 25.0)
+    hot = logic_bench.inl_at(case, plant.uniform_zone_edges(10.0), 10.0, 85.0)
+    assert np.max(np.abs(cold)) < 1e-9
+    assert np.max(np.abs(hot)) > 0.4
+
+
 # RESET TEST
 
 @pytest.mark.parametrize("fb_period_ps", [0, 4130])

@@ -127,14 +127,26 @@ retune_ratio = 22.0009765625
 cycles = 38000
 
 [[case]]
-name = "retune_lms_refresh"
+name = "retune_near_integer_refill"
 kind = "retune"
-# From 22.2, where the table holds still, to 22 + 2^-8, where it refreshes by the background LMS.
+# From 22.2, where the table holds still, to 22 + 2^-8, where it learns, so it is filled again on
+# 22 + 2^-10 before LOCK.
 n_ratio = 22.2
 retune_cycle = 17000
 retune_ratio = 22.00390625
-refresh = "lms"
-cycles = 24000
+cycles = 26000
+
+[[case]]
+name = "retune_after_drift"
+kind = "retune"
+# The table holds still on 22.2 while the die warms from 25 to 85 C in lock and stage 5 slows by 0.4%
+# a degree against the others, so its zones end 24% wider. The retune to 22 + 2^-12 must fill the
+# table again at 85 C before LOCK.
+n_ratio = 22.2
+retune_cycle = 24000
+retune_ratio = 22.000244140625
+cycles = 34000
+plant = {slow_stage_drift = [5, 4e-3], temperature = [[17000, 25.0], [22000, 85.0]]}
 
 [[case]]
 name = "retune_no_refresh"
