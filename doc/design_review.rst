@@ -248,3 +248,28 @@ Review of the model and the repaired converter
      - Calibration fails
      - With 40 nm switches and the foot the stage is 12.4 ps at ss 105 °C and 12.7 ps at ss -40 °C. The sequencer's range is unchanged.
      - ``tdc_gain_window`` at every corner, and ``signoff sim signoff/adpll.toml tdc_gain --corner ss --at wire=2`` at commit 3745d55 (1,147 at -40 °C and 1,171 at 105 °C).
+
+Review of the regenerating converter
+------------------------------------
+
+The fourth revision was read against the specification, and each failing case was checked against the RTL and the behavioural plant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U3
+     - The flag of an in-lock band step's refinement was cleared only when its count ended, so standby, a retune or START left it set. A step up at the top of the fine bank left -117 codes in the integral. A wake 60 °C away reloads the integral with the preset's fraction, the resumed count read the difference as the step's error and put it into the trim that every boundary shares, and the next in-lock step landed 113 fine codes off and raised LOL. Standby on the edge that issued a step left its band move due until after the wake, where it landed 146 codes off.
+     - Loss of lock
+     - Standby, a retune and START end a refinement under way. A step issued on the edge that takes standby or a retune is dropped, and a step whose offset the filter takes on that edge moves the band on it, so no band move is left due.
+     - The logic-bench cases ``standby_in_step_refinement`` (standby 1 µs after an in-lock step) and ``standby_on_step_edge`` (standby on the edge that issues it), each waking 60 °C warmer, in which the next in-lock step must land within 2.5 fine codes of the plant's step with no LOL. The figures above are from these cases on the RTL of commit 19c5242 (``python3 benches/logic.py`` of commit aca4d2f, RTL around the behavioural plant).
+   * - U4
+     - After a retune to a channel where the table learns, the sequencer waited 1,024 cycles from the table's first whole sweep. On 22 + 2^-12 one sweep is longer than that and an entry moves at most 1/128 fine LSB a sweep, so a table held on 22.2 while the die warmed from 25 to 85 °C reached LOCK 0.43 fine LSB from the converter's INL.
+     - Binding row degraded
+     - A retune from a table that held still to a channel where it learns fills the table again on n + 2^-10 through the cold start's path: new gain windows, a frequency check for the fill channel, the settling time and the fill, then a frequency check at the fill's codes for the target and the close. The gain windows are taken again because the fill's gain is checked against them.
+     - The logic-bench case ``retune_after_drift``, whose table in use after the retune must lie within 0.25 fine LSB of the plant's INL at 85 °C, and ``integer_retune`` and ``retune_near_integer_refill``, whose retunes to 22 + 2^-10 and 22 + 2^-8 must fill. The 0.43 fine LSB is from ``retune_after_drift`` on the RTL of commit 19c5242 (``python3 benches/logic.py`` of commit aca4d2f, RTL around the behavioural plant).

@@ -100,6 +100,9 @@ Logic sequences and calibrations
 - **The background LMS learnt the loop's own error on channels whose readings fall in clusters of zones.** On N = 25.75 the readings fall in eight clusters of about three zones, which passed the old gate of 16 zones in 64 cycles, and the entries of a converter with no INL walked to 3.25 fine LSB in 200,000 cycles and to 2.4 LSB through a 1 ms ramp, with excursions of the lock point to 5.2 ps through the ramp. The table now learns only on a channel within 2^-6 of an integer, from error signs summed over whole sweeps of the first-stage accumulator, in up and down pairs, and never moves a zone that is not read. No entry moves on 25.75 at constant temperature or through the ramp, on a converter with no INL and on one with zones spread by ±30%. Runs: logic bench, the ``lms_clusters`` cases, at commits 51ed6a9 and 05e9d40.
 - **With a dead band of an eighth, the LMS moved the spur at ss from -31.6 to -29.5 dBc.** The converter composed at ss reads two codes a stage, each about 7.5 ps wide, and the loop follows part of that coarse staircase on 22 + 2^-8, so the error signs of a zone lean one way without any error in its entry. Over the four spur channels, with the table held, the worst spur was -31.6 dBc at ss, -36.0 at tt and -42.5 at ff, with a band of an eighth -29.5, -36.0 and -38.7, with a quarter -30.8 at ss, and with a half -32.0, -35.9 and -42.9. A zone now steps only when three of its readings in four share a sign. The price is tracking: with one stage that slows by 0.4% a degree, the table follows the INL from 0.62 fine LSB to 0.39 over a 1 ms ramp to 105 °C and to 0.35 after a further 200 µs, against 0.27 with a band of an eighth, and ``lms_near_integer`` no longer moves any entry. Those checks stay listed misses. The ss converter is the cause, and its repair should let the band come back to an eighth. Attempt 1 of 3 for the table's tracking. Runs: scratch spur runs of the model's scenarios with the fits and zones of ``signoff sim ... model`` at commit 60f9f75 at each corner, and the logic bench at commit 1518f6d.
 - **The first clean-clone CI run of the rewritten fill stopped the logic bench and the model bench at tt at their time-outs.** The logic bench, 41 cases on four processes, did not finish within its 10 minutes beside the converter bench, and the model bench at tt, which now runs past the cold start through the jitter and the ramp, did not finish within its 30. Both printed nothing that a row could judge. Their time-outs are now 30 and 60 minutes, and in the next clean-clone CI run both finished (1,446 and 1,255 CPU-seconds) within a CI time of 81 minutes. Runs: clean-clone CI of commits a89e7a3 (stopped) and 46efaf5.
+- **After standby during an in-lock band step's refinement, the next step landed 113 fine codes off and raised LOL.** The refinement's flag was cleared only when its count ended, so after the wake the count read the integral that the wake reloads as the step's error and put it into the shared trim. Standby on the edge that issued a step also left its band move due until after the wake (146 codes off). Standby, a retune and START now end the refinement, and a step issued on that edge is dropped. Runs: ``standby_in_step_refinement`` and ``standby_on_step_edge`` on the RTL of commit 19c5242 and at commit 8dc2330.
+- **After a retune from 22.2 to 22 + 2^-12 the table reached LOCK 0.43 fine LSB from the INL.** The die had warmed by 60 °C with the table held, and the background LMS moves an entry by 1/128 fine LSB a sweep of 4,096 cycles, while the sequencer waited 1,024 cycles. The table is now filled again on n + 2^-10 before LOCK. Runs: ``retune_after_drift`` on the RTL of commit 19c5242 and at commit aca4d2f.
+- **The first refill after a retune raised CAL_FAIL.** The fill's gain is checked against the gain window, which was last taken at the cold start, and 60 °C later the converter's stage had grown by 6%, past the 5% allowed. The refill now takes 16 new gain windows first, as the cold start does. Run: ``retune_after_drift`` on the RTL of commit aca4d2f without the new gain windows.
 
 Loop
 ----

@@ -61,9 +61,9 @@ The fill channel is N + 2^-10 with N the target's integer part, or 25 + 2^-10 fo
 
 Standby (STANDBY high while locked) turns off the bias, the oscillator and the converter and holds the band, the fine code, the integral, the gains and the table. When STANDBY falls, the bias and oscillator run for 100 ns, the converter gain is measured again, a 32-cycle frequency check at the held codes gives the fine correction and any band steps, and the loop closes at the acquisition gear with the correction in the integral. The correction may reach 1,024 fine codes and seven band steps. After a wake or a retune the band is chosen so that the fine code lies within half a band step of 128, which leaves room for the loop to pull in where the fine step extrapolated over several bands is off.
 
-A RETUNE command, written after the new N, runs the same frequency check and close on the new channel. If the table was not sweeping before the retune, it is refreshed before LOCK where it can be: by a fill when the new channel is N + 2^-10, by 1,024 cycles of background LMS from the table's first whole sweep when the new channel lies within 2^-6 of an integer, and not at all on other channels, where the table holds still.
+A RETUNE command, written after the new N, runs the same frequency check and close on the new channel. Where the new channel lies within 2^-6 of an integer and the table was not sweeping before the retune, the table is filled again before LOCK, because the background LMS would take hundreds of microseconds to follow a temperature change. The refill takes the cold start's path on the fill channel of the new N: 16 new gain windows, a frequency check and preset for the fill channel, the close, the settling time and the fill. A frequency check at the codes that the fill leaves then gives the preset for the target, since the band search's counts are stale after a temperature change. The gain windows are taken again because the fill's gain is checked against them. On other channels the table holds still, and a table that was already sweeping goes on learning. A retune with a refill reached LOCK 6,903 cycles after the command on 22 + 2^-8 and on 22 + 2^-12, and one without a refill 460 cycles after it on 22.5 (logic bench at commit aca4d2f, RTL around the behavioural plant).
 
-In lock, a band step is taken when the fine preset plus the integral reaches 224 or 32. The band moves by one and the integral by the learnt step for that boundary and direction plus a shared trim, in the same cycle. The integral's movement over the 256 cycles after the step, less its movement over the 256 cycles after those, gives the step's error without the drift of a temperature ramp, and the trim is set so that the step just taken would have been exact. The trim is shared by every boundary because the band step in fine codes drifts with temperature (about 6% from -40 to 105 °C at tt) and a ramp crosses each boundary only once.
+In lock, a band step is taken when the fine preset plus the integral reaches 224 or 32. The band moves by one and the integral by the learnt step for that boundary and direction plus a shared trim, in the same cycle. The integral's movement over the 256 cycles after the step, less its movement over the 256 cycles after those, gives the step's error without the drift of a temperature ramp, and the trim is set so that the step just taken would have been exact. The trim is shared by every boundary because the band step in fine codes drifts with temperature (about 6% from -40 to 105 °C at tt) and a ramp crosses each boundary only once. Standby, a retune and START end a refinement under way, because the wake and the close reload the integral that it reads. A step is not issued on the edge that takes standby or a retune, and a step issued on the edge before it moves the band on that edge.
 
 In lock, TDC_MODE is also raised for one cycle every 256 REF cycles. The filter and the LMS are held for the cycle that carries that REF-to-REF window, and the lock detector keeps the previous error on the cycle after it. The first window after LOCK is the reference, and the target in use is PHASE_TARGET times the window over the reference, moved by one eighth of a fine LSB at a time with a dead band of one eighth. The lock point therefore holds in time while the converter's stage drifts with temperature (603 ppm a degree at tt). The target in use returns to PHASE_TARGET at standby, retune and START.
 
@@ -101,13 +101,13 @@ LOCK is set after 64 cycles with the phase error within ±8 fine LSB. LOL is set
      - Settling before the fill, and the fill
    * - 10, 11
      - LOCKING, RUN
-     - Waiting for LOCK (and a table refresh), and locked
+     - Waiting for LOCK, and locked
    * - 12
      - STANDBY
      - Blocks off, codes held
    * - 14
      - CHECK
-     - Frequency check after a wake or retune
+     - Frequency check after a wake, a retune or the fill that follows a retune
    * - 15
      - FAIL
      - Calibration failed, loop open

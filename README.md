@@ -109,12 +109,12 @@ The ramp is missed after three attempts, at 31.66 ps on this converter (27.31 ps
 | logic_checks: checks in one run | at least 50 | 424 | same |
 | logic_reset: output bits unknown after reset | 0 | 0 | `signoff sim signoff/adpll.toml reset` at commit c8becff, 916 checkpoints |
 
-The logic bench closes the RTL around the behavioural plant in 41 cases, four at a time:
+The logic bench closes the RTL around the behavioural plant in 44 cases, four at a time:
 - cold start on N = 22.2, 17.5, 26 and 17, two with ring or converter noise, and band search at ss from a 40% error;
 - CAL_FAIL with no band reaching the channel, with the gain window out of range, and with a fill whose gain differs from the gain window's by 8%;
 - the fill on ±30% zone widths with a 10 °C step while closed, on one stage 30% slow, on converters with 1, 4 and 12 empty zones (the 12 where the composition at tt leaves them), four zones of 0.2 ps and empty zones at both ends of a sweep, and on stages from 13.6 to 15 ps, across the 13.98 ps at which half the ring period passes the oscillator period on the fill channel;
-- a wake about 12 UI off after 60 °C, a wake four band steps away, FB phase swept at wake, and standby with every code kept;
-- an integer channel for 10,000 cycles and a retune to 22 + 2^-10 with its refresh fill, retunes from 22.2 to 22 + 2^-8 (refresh by the background table) and to 22.5 (no refresh), a ramp through an in-lock band step, and a ramp through three of them with a fine bank that drifts on its own;
+- a wake about 12 UI off after 60 °C, a wake four band steps away, FB phase swept at wake, standby with every code kept, and standby 1 µs after an in-lock band step and on the edge that issues it, each waking 60 °C away, after which the next in-lock step must land within 2.5 fine codes of the plant's step;
+- an integer channel for 10,000 cycles and a retune to 22 + 2^-10, retunes from 22.2 to 22 + 2^-8 and, after the die warms from 25 to 85 °C with one stage drifting, to 22 + 2^-12, each of which fills the table again before LOCK, a retune to 22.5 (no fill), a ramp through an in-lock band step, and a ramp through three of them with a fine bank that drifts on its own;
 - the background table on N = 25.75, whose readings fall in eight clusters of zones, which must hold still for 200,000 cycles and through a 1 ms ramp, on equal zones and on ±30% widths; on 22 + 2^-10 and 23 - 2^-10, where it may learn; and on a converter whose one stage slows by 0.4% a degree through a 1 ms ramp to 105 °C, where it must follow the INL.
 
 Each fill case must calibrate to LOCK with the fill's gain within 1% of the plant's and every entry that the fill writes within 0.25 fine LSB of the plant's INL. Seven checks stay listed as misses in `tests/cases/logic_misses.txt`, each with its reason: the table of a cold start with ten times the ring's jitter (0.38 fine LSB), the fill's least-squares gain on zones spread by 20% at a 14.1 ps stage (1.58%), where the INL's own slope enters it, and four checks of the drifting-stage cases together with one of 22 + 2^-10, because with the dead band at half a zone's readings the table follows the INL only to 0.39 fine LSB through the ramp and 0.35 after it (`doc/failures.rst`). A plain map of the logic to the slow Liberty corner without resizing gave a worst register path of about 5.7 ns against the 4 ns period before the fill and the table were rewritten, and the flow is not built yet.
