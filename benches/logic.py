@@ -262,6 +262,8 @@ def standby_after_step(records, result, case, frequency):
     locked = checks.first_cycle(records, "lock")
     result("lock_before_step", locked is not None and locked < step, -1 if locked is None else locked)
 
+    # Standby must reach the sequencer on the edge that issues the step or while the step is refined.
+    # A step issued before standby shows in the records, and one on that edge can't.
     entered = np.flatnonzero(records["state"][down:up] == STANDBY)
     delay = down + int(entered[0]) - (step - 1) if len(entered) else -1
     steps = checks.in_lock_steps(records, RUN)

@@ -520,8 +520,8 @@ module sequencer #(
               run            <= 1'b0;
               state          <= PRESET;
             end else if (n_target != n_fill) begin
-              // After a retune the band search's counts are stale by any temperature change since the
-              // cold start, so the target's preset comes from a frequency check at the fill's codes.
+              // The target's preset comes from a frequency check at the fill's codes, because the band
+              // search's counts are stale after a temperature change since the cold start.
               purpose        <= RETUNE;
               search_command <= 2'd2;
               search_start   <= 1'b1;
