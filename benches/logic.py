@@ -26,6 +26,8 @@ FILL = 9
 LOCKING = 10
 STANDBY = 12
 FAIL = 15
+COMMAND_ADDRESS = 0x0b
+COMMAND_START = 0x1
 REFINE_CYCLES = 256         # the sequencer's count before and after the middle of a step's refinement
 RELOCK_LIMIT = 750          # 3 us
 RMS_LIMIT_PS = 3.0
@@ -91,6 +93,8 @@ def scenario_for(case, arguments, temperature):
         scenario["wake_fb_ps"] = wakes
     if "retune_cycle" in case:
         scenario["retune"] = [(int(case["retune_cycle"]), float(case["retune_ratio"]))]
+    if "start_cycle" in case:
+        scenario["writes"] = [(int(case["start_cycle"]), COMMAND_ADDRESS, COMMAND_START)]
     return scenario
 
 

@@ -103,6 +103,7 @@ Logic sequences and calibrations
 - **After standby during an in-lock band step's refinement, the next step landed 113 fine codes off and raised LOL.** The refinement's flag was cleared only when its count ended, so after the wake the count read the integral that the wake reloads as the step's error and put it into the shared trim. Standby on the edge that issued a step also left its band move due until after the wake (146 codes off). Standby, a retune and START now end the refinement, and a step issued on that edge is dropped. Runs: ``standby_in_step_refinement`` and ``standby_on_step_edge`` on the RTL of commit 19c5242 and at commit 8dc2330.
 - **After a retune from 22.2 to 22 + 2^-12 the table reached LOCK 0.43 fine LSB from the INL.** The die had warmed by 60 °C with the table held, and the background LMS moves an entry by 1/128 fine LSB a sweep of 4,096 cycles, while the sequencer waited 1,024 cycles. The table is now filled again on n + 2^-10 before LOCK. Runs: ``retune_after_drift`` on the RTL of commit 19c5242 and at commit aca4d2f.
 - **The first refill after a retune raised CAL_FAIL.** The fill's gain is checked against the gain window, which was last taken at the cold start, and 60 °C later the converter's stage had grown by 6%, past the 5% allowed. The refill now takes 16 new gain windows first, as the cold start does. Run: ``retune_after_drift`` on the RTL of commit aca4d2f without the new gain windows.
+- **A START during the cold start's fill raised CAL_FAIL.** The fill takes a start only when idle and has no abort, so the fill that START left behind stayed busy with the loop open, ignored the next cold start's fill and then finished on that loop's readings with a gain 100% off. START during band search likewise went on with the old search's result. A START is now held until the search and the fill are idle. Run: ``start_during_fill`` on the RTL of commit 56db812.
 
 Loop
 ----

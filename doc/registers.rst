@@ -57,7 +57,7 @@ Cold start runs after reset and after a START command. The steps are:
 - band and fine preset for the target channel, the converter gain and NORM for it, the loop closed at the acquisition gear;
 - LOCK, after which the background LMS of the table and the gain run.
 
-The fill channel is N + 2^-10 with N the target's integer part, or 25 + 2^-10 for N = 26. A preset puts the integer part of the fine code in the fine preset and its fraction in the integral.
+The fill channel is N + 2^-10 with N the target's integer part, or 25 + 2^-10 for N = 26. A preset puts the integer part of the fine code in the fine preset and its fraction in the integral. A START written while the band search or the fill runs takes effect when both are idle, because neither can be stopped part way and each takes a new start only when idle.
 
 Standby (STANDBY high while locked) turns off the bias, the oscillator and the converter and holds the band, the fine code, the integral, the gains and the table. When STANDBY falls, the bias and oscillator run for 100 ns, the converter gain is measured again, a 32-cycle frequency check at the held codes gives the fine correction and any band steps, and the loop closes at the acquisition gear with the correction in the integral. The correction may reach 1,024 fine codes and seven band steps. After a wake or a retune the band is chosen so that the fine code lies within half a band step of 128, which leaves room for the loop to pull in where the fine step extrapolated over several bands is off.
 

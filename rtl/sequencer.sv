@@ -243,6 +243,7 @@ module sequencer #(
   // COUNTERS AND FLAGS
   logic [12:0] count;
   logic [7:0]  held_fine;
+  logic        start_pending;                 // START waits for the search and the fill to end
 
   always_comb begin
     step_index = 4'd0;
@@ -298,6 +299,7 @@ module sequencer #(
       fill_window    <= '0;
       count          <= '0;
       held_fine      <= '0;
+      start_pending  <= 1'b0;
       integral_after <= '0;
       integral_middle <= '0;
       refine_count   <= '0;
@@ -700,7 +702,18 @@ module sequencer #(
         default: state <= MANUAL;
       endcase
 
-      if (command_start && automatic_mode) begin
+      // START
+      // The band search and the fill take a start only when idle and can't be stopped part way, so a
+      // START that comes while either runs is held until both are idle.
+      if (!automatic_mode)
+        start_pending <= 1'b0;
+      else if (command_start)
+        start_pending <= 1'b1;
+
+      if ((command_start || start_pending) && automatic_mode && !search_busy && !fill_busy) begin
+        start_pending <= 1'b0;
+        search_start  <= 1'b0;
+        fill_start    <= 1'b0;
         state      <= BIAS;
         purpose    <= COLD_FILL;
         count      <= '0;

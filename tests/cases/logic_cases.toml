@@ -48,6 +48,21 @@ cycles = 19000
 plant = {window_noise_ps = 1.0, jitter_ps = 0.01, seed = 3}
 
 [[case]]
+name = "start_during_search"
+kind = "cold_start"
+n_ratio = 22.2
+# START is written while the cold start learns its band steps, and in the next case during its fill.
+start_cycle = 6000
+cycles = 24000
+
+[[case]]
+name = "start_during_fill"
+kind = "cold_start"
+n_ratio = 22.2
+start_cycle = 9000
+cycles = 30000
+
+[[case]]
 name = "no_band"
 kind = "cal_fail"
 n_ratio = 26.0

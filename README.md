@@ -109,8 +109,8 @@ The ramp is missed after three attempts, at 31.66 ps on this converter (27.31 ps
 | logic_checks: checks in one run | at least 50 | 424 | same |
 | logic_reset: output bits unknown after reset | 0 | 0 | `signoff sim signoff/adpll.toml reset` at commit c8becff, 916 checkpoints |
 
-The logic bench closes the RTL around the behavioural plant in 44 cases, four at a time:
-- cold start on N = 22.2, 17.5, 26 and 17, two with ring or converter noise, and band search at ss from a 40% error;
+The logic bench closes the RTL around the behavioural plant in 46 cases, four at a time:
+- cold start on N = 22.2, 17.5, 26 and 17, two with ring or converter noise, band search at ss from a 40% error, and a START written during band search and during the fill;
 - CAL_FAIL with no band reaching the channel, with the gain window out of range, and with a fill whose gain differs from the gain window's by 8%;
 - the fill on ±30% zone widths with a 10 °C step while closed, on one stage 30% slow, on converters with 1, 4 and 12 empty zones (the 12 where the composition at tt leaves them), four zones of 0.2 ps and empty zones at both ends of a sweep, and on stages from 13.6 to 15 ps, across the 13.98 ps at which half the ring period passes the oscillator period on the fill channel;
 - a wake about 12 UI off after 60 °C, a wake four band steps away, FB phase swept at wake, standby with every code kept, and standby 1 µs after an in-lock band step and on the edge that issues it, each waking 60 °C away, after which the next in-lock step must land within 2.5 fine codes of the plant's step;
