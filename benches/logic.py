@@ -24,7 +24,11 @@ WORKERS = 4
 RUN = 11
 FILL = 9
 LOCKING = 10
+STANDBY = 12
 FAIL = 15
+COMMAND_ADDRESS = 0x0b
+COMMAND_START = 0x1
+REFINE_CYCLES = 256         # the sequencer's count before and after the middle of a step's refinement
 RELOCK_LIMIT = 750          # 3 us
 RMS_LIMIT_PS = 3.0
 DRIFT_LIMIT_PS = 5.0
@@ -107,6 +111,8 @@ def scenario_for(case, arguments, temperature, frequency=None):
         scenario["wake_fb_ps"] = wakes
     if "retune_cycle" in case:
         scenario["retune"] = [(int(case["retune_cycle"]), float(case["retune_ratio"]))]
+    if "start_cycle" in case:
+        scenario["writes"] = [(int(case["start_cycle"]), COMMAND_ADDRESS, COMMAND_START)]
     return scenario
 
 
@@ -244,7 +250,8 @@ def retune(records, result, case, edges, stage):
     relock = checks.first_cycle(records, "lock", at + int(dropped[0])) if len(dropped) else None
     result("relock", relock is not None and relock <= cycles - 1000, -1 if relock is None else relock - at)
     stop = relock if relock is not None else cycles
-    # A retune to 2^-10 refreshes the table by a fill, and any other retune runs none.
+    # A retune from a table that held still to a channel where it learns fills it again, and any other
+    # retune runs no fill.
     filled = float(np.sum(records["state"][at:stop] == FILL))
     if case.get("refresh", "fill") == "fill":
         result("refresh_fill", filled > 0, filled)
@@ -252,8 +259,50 @@ def retune(records, result, case, edges, stage):
         result("no_refresh_fill", filled == 0, filled)
     if relock is not None:
         locked_checks(records, result, cycles - 1000, cycles, "after_")
-    table_error = fill_table_error(records, edges, stage)
-    result("table", table_error <= 0.25 + ROUNDING, table_error)
+
+    # The last fill is judged at its own temperature, and the table in use at the end of the run.
+    filling = np.flatnonzero(records["state"] == FILL)
+    if len(filling):
+        table_error = fill_table_error(records, *zones_at(case, edges, stage, float(records["temp_c"][filling[-1]])))
+        result("table", table_error <= 0.25 + ROUNDING, table_error)
+    else:
+        result("table", False, -1)
+    in_use = checks.worst_difference(records["final_table"], inl_at(case, edges, stage, float(records["temp_c"][-1])))
+    result("table_in_use", in_use <= 0.25 + ROUNDING, in_use)
+    result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
+
+
+def standby_after_step(records, result, case, frequency):
+    """Standby on the edge that issues an in-lock band step or while that step is refined, and a wake far away.
+
+    step_cycle is where the band moves on this plant and warming without standby, so the step is issued
+    on the edge before it.
+    """
+    (down, up), = case["standby"]
+    step = int(case["step_cycle"])
+    result("no_cal_fail", checks.first_cycle(records, "cal_fail") is None, records["cal_fail"].max())
+    locked = checks.first_cycle(records, "lock")
+    result("lock_before_step", locked is not None and locked < step, -1 if locked is None else locked)
+
+    # Standby must reach the sequencer on the edge that issues the step or while the step is refined.
+    # A step issued before standby shows in the records, and one on that edge can't.
+    entered = np.flatnonzero(records["state"][down:up] == STANDBY)
+    delay = down + int(entered[0]) - (step - 1) if len(entered) else -1
+    steps = checks.in_lock_steps(records, RUN)
+    taken = delay == 0 or step in steps
+    result("standby_during_step", taken and 0 <= delay <= 2 * REFINE_CYCLES, delay)
+
+    relock = checks.first_cycle(records, "lock", up)
+    result("relocked", relock is not None, -1 if relock is None else relock - up)
+    after = [cycle for cycle in steps if relock is not None and cycle > relock]
+    if after:
+        landing = abs(checks.band_step_landing(records, after[0], frequency))
+        result("next_step_landing", landing <= STEP_LIMIT_CODES, landing)
+        held = records["lock"][relock:]
+        result("lock_held", bool(np.all(held > 0)), float(np.mean(held)))
+    else:
+        result("next_step_landing", False, -1)
+        result("lock_held", False, -1)
     result("no_lol", checks.first_cycle(records, "lol") is None, records["lol"].max())
 
 
@@ -292,13 +341,18 @@ def ramp(records, result, case, frequency):
         result("step_refined", False, -1)
 
 
-def inl_at(case, edges, stage, temp_c):
-    """The plant's zone INL in fine LSB at temp_c, where the zones scale with the stage and may drift."""
+def zones_at(case, edges, stage, temp_c):
+    """The plant's zone starts and stage delay at temp_c, where the zones scale with the stage and may drift."""
     if "slow_stage_drift" in case.get("plant", {}):
         stage_index, per_degree = case["plant"]["slow_stage_drift"]
         edges = plant.drifting_stage_edges(stage, int(stage_index), float(per_degree), temp_c)
     scale = checks.stage_at(stage, temp_c, plant.STAGE_TEMP_COEFFICIENT) / stage
-    return np.asarray(plant.zone_inl([edge * scale for edge in edges], stage * scale))
+    return [edge * scale for edge in edges], stage * scale
+
+
+def inl_at(case, edges, stage, temp_c):
+    """The plant's zone INL in fine LSB at temp_c."""
+    return np.asarray(plant.zone_inl(*zones_at(case, edges, stage, temp_c)))
 
 
 def background(records, result, case, edges, stage):
@@ -436,6 +490,8 @@ def main():
             wake(records, result, case, stage)
         elif kind == "retune":
             retune(records, result, case, edges, stage)
+        elif kind == "standby_step":
+            standby_after_step(records, result, case, frequency)
         elif kind == "ramp":
             ramp(records, result, case, frequency)
         elif kind == "background":

@@ -50,6 +50,21 @@ cycles = 19000
 plant = {window_noise_ps = 1.0, jitter_ps = 0.01, seed = 3}
 
 [[case]]
+name = "start_during_search"
+kind = "cold_start"
+n_ratio = 22.2
+# START is written while the cold start learns its band steps, and in the next case during its fill.
+start_cycle = 6000
+cycles = 24000
+
+[[case]]
+name = "start_during_fill"
+kind = "cold_start"
+n_ratio = 22.2
+start_cycle = 9000
+cycles = 30000
+
+[[case]]
 name = "no_band"
 kind = "cal_fail"
 n_ratio = 26.0
@@ -129,14 +144,26 @@ retune_ratio = 22.0009765625
 cycles = 38000
 
 [[case]]
-name = "retune_lms_refresh"
+name = "retune_near_integer_refill"
 kind = "retune"
-# From 22.2, where the table holds still, to 22 + 2^-8, where it refreshes by the background LMS.
+# From 22.2, where the table holds still, to 22 + 2^-8, where it learns, so it is filled again on
+# 22 + 2^-10 before LOCK.
 n_ratio = 22.2
 retune_cycle = 17000
 retune_ratio = 22.00390625
-refresh = "lms"
-cycles = 24000
+cycles = 26000
+
+[[case]]
+name = "retune_after_drift"
+kind = "retune"
+# The table holds still on 22.2 while the die warms from 25 to 85 C in lock and stage 5 slows by 0.4%
+# a degree against the others, so its zones end 24% wider. The retune to 22 + 2^-12 must fill the
+# table again at 85 C before LOCK.
+n_ratio = 22.2
+retune_cycle = 24000
+retune_ratio = 22.000244140625
+cycles = 34000
+plant = {slow_stage_drift = [5, 4e-3], temperature = [[17000, 25.0], [22000, 85.0]]}
 
 [[case]]
 name = "retune_no_refresh"
@@ -156,6 +183,31 @@ n_ratio = 22.2
 ramp_start = 17000
 cycles = 45000
 plant = {temperature = [[17000, 25.0], [42000, 105.0]]}
+
+[[case]]
+name = "standby_in_step_refinement"
+kind = "standby_step"
+n_ratio = 22.2
+# A ring that slows by 0.09% a degree warms from -40 C after the cold start and takes an in-lock band
+# step up at step_cycle. Standby comes 250 cycles (1 us) later, while that step is being refined, and
+# the ring wakes 60 C warmer. It then warms on to the next step up, near cycle 26000.
+step_cycle = 19043
+cycles = 29000
+standby = [[19293, 19793]]
+wake_fb_ps = [450.0]
+plant = {temp_coefficient = -9e-4, temperature = [[17000, -40.0], [19393, -32.34], [19693, 27.66], [32293, 67.66]]}
+
+[[case]]
+name = "standby_on_step_edge"
+kind = "standby_step"
+n_ratio = 22.2
+# The same ring and warming, with standby reaching the sequencer on the edge that issues the step, so
+# the step's band move would still be due when the ring wakes 60 C warmer.
+step_cycle = 19043
+cycles = 29000
+standby = [[19040, 19540]]
+wake_fb_ps = [450.0]
+plant = {temp_coefficient = -9e-4, temperature = [[17000, -40.0], [19140, -33.15], [19440, 26.85], [31940, 66.85]]}
 
 [[case]]
 name = "wake_four_bands"
