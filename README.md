@@ -118,9 +118,9 @@ The ramp is missed after three attempts, at 30.64 ps on this converter in the cl
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| logic_bench: failed checks off the listed misses | 0 | 0 | `signoff sim signoff/adpll.toml logic` at commit 346aa43, 764 CPU-seconds |
-| logic_checks: checks in one run | at least 50 | 478 | same |
-| logic_reset: output bits unknown after reset | 0 | 0 | `signoff sim signoff/adpll.toml reset` at commit 346aa43, 1,832 checkpoints |
+| logic_bench: failed checks off the listed misses | 0 | 0 | `signoff sim signoff/adpll.toml logic` at commit 6d973f3, 810 CPU-seconds |
+| logic_checks: checks in one run | at least 50 | 500 | same |
+| logic_reset: output bits unknown after reset | 0 | 0 | `signoff sim signoff/adpll.toml reset` at commit 6d973f3, 1,832 checkpoints |
 
 The logic bench closes the RTL around the behavioural plant in 49 cases, four at a time:
 - cold start on N = 22.2, 17.5, 26 and 17, two with ring or converter noise, band search at ss from a 40% error, and a START written during band search and during the fill;
