@@ -98,15 +98,15 @@ The composition reads every seed reading and every reading of the nominal sweep 
 | bandwidth | 3.5 to 7 MHz | 5.706 | 5.864 | 5.742 | 1.14 MHz (ss) |
 | peaking | at most 2 dB | 0.732 | 0.721 | 0.729 | 1.27 dB (tt) |
 | jitter (tt), estimate | at most 5 ps | 1.566 ps | | | 3.43 ps |
-| spur | at most -30 dBc | -40.19 | -37.92 | -42.65 | 7.92 dB (ss) |
-| relock | at most 3 µs | 2.148 | 2.272 | 2.192 | 0.73 µs (ss) |
-| ramp_phase (tt) | at most 25 ps | 30.64 ps (missed) | | | |
+| spur | at most -30 dBc | -40.41 | -38.11 | -41.14 | 8.11 dB (ss) |
+| relock | at most 3 µs | 2.148 | 2.092 | 2.192 | 0.81 µs (ff) |
+| ramp_phase (tt) | at most 25 ps | 27.81 ps (missed) | | | |
 | ramp_lol (tt) | 0 | 0 | | | |
 | loop_gain | 0.9 to 1.1 | 1.012 | 1.033 | 1.017 | 0.067 (ss) |
 | model_empty_zones (own row) | 0 | 0 | 0 | 0 | |
 | model_composition_misses (own row) | 0 | 0 (0.62 ps) | 2 (1.29 ps, missed) | 1 (0.88 ps, missed) | |
 
-Every figure is from the model, in the clean-clone CI run of commit 19c5242, on the converter with every digitizer regenerating, composed at each corner. The bench took 1,167, 961 and 841 CPU-seconds at tt, ss and ff on three worker processes, and about 6 minutes of wall time a corner with the machine to itself (`signoff sim` at commit c4cfd88, `doc/model.rst`). With the period window on the converter's timing every row keeps its verdict at every corner (`signoff sim` at commit be5089c). The FB count in the logic draws the plant's aperture from the plant's own random stream, which moved the noisy scenarios' figures slightly against the CI run of commit 8317058 (relock 2.660 to 2.148 µs at tt, ramp 31.66 to 30.64 ps).
+Every figure is from the model, in the clean-clone CI run of commit b218ba7, with the period window on the converter's timing, on the converter with every digitizer regenerating, composed at each corner. The bench took 1,128, 919 and 818 CPU-seconds at tt, ss and ff on three worker processes, and about 6 minutes of wall time a corner with the machine to itself (`signoff sim` at commit c4cfd88, `doc/model.rst`). With the period window on the converter's timing every row keeps its verdict at every corner (`signoff sim` at commit be5089c). The FB count in the logic draws the plant's aperture from the plant's own random stream, which moved the noisy scenarios' figures slightly against the CI run of commit 8317058 (relock 2.660 to 2.148 µs at tt, ramp 31.66 to 30.64 ps).
 
 The model composes the nominal converter at its corner from the converter's own conversions: a train of sixteen windows in eighth stages across the counter's increment and a 500 ps window that records the ring give the sampling delays, the digitizer thresholds and the flash levels (`doc/model.rst`). A second train of twenty windows over the lock range, 4.37 zones apart, reads every window as the composition does, or within an eighth of a stage of it (the largest such offset is in brackets above), at tt. At ss it reads its first two windows one LSB under the composition, and at ff one window just over an eighth of a stage from the composed edge (`doc/failures.rst`). Every zone is read at every corner. In the CI run of commit 6ea5035, on the converter of commit 3745d55, the widest zone was 4.3 ps at tt (stage 9.55 ps) and 6.6 ps at ss (stage 12.35 ps), the INL before the table 0.73, 0.95 and 0.48 fine LSB at tt, ss and ff, and the spur at ss improved from -31.0 to -37.0 dBc on those zones. The fill cuts each sweep at the first-stage carry and reads it in the unwrapped code, takes a code that never occurs inside a sweep as a zone of zero width, and takes the gain as the least-squares slope of the code against the loop-corrected time, checked against the gain window. The background table learns only on a channel within 2^-6 of an integer, from error signs summed over whole sweeps of the MASH's first stage, and a zone steps only where three of its readings in four share a sign.
 
@@ -161,16 +161,16 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All th
 
 | Bench | Runs in CI | CPU a run (s) | Wall time in CI |
 |---|---|---|---|
-| `loop` | tt, the 45-cycle settling run (ss and ff print a note) | 2,409, of which the transient 1,796 and the converter's composition 484 | 38 minutes |
-| `tdc` | tt × 2 temperatures | 3,078 and 3,138 with the compositions and the table refresh, on three processes each | 53 minutes |
-| `model` | 3 corners | 1,167 (tt), 961 (ss), 841 (ff), on three worker processes each | 26 to 28 minutes |
-| `logic` | one | 818 on four processes | 21 minutes |
-| `power` | tt | 283 | 23 minutes |
-| `tdc_gain` | 3 corners × 2 temperatures | 119 to 127 | 4 to 9 minutes |
-| `bands` | 3 corners × 2 temperatures | 92 to 111 | 2 to 3 minutes |
+| `loop` | tt, the 45-cycle settling run and the 14-cycle period run beside it (ss and ff print a note) | 3,253, of which the settling transient 2,039, the period run 671 and the converter's composition 428 | 36 minutes |
+| `tdc` | tt × 2 temperatures | 3,469 and 3,540 with the compositions and the table refresh, on three processes each | 38 and 39 minutes |
+| `model` | 3 corners | 1,128 (tt), 919 (ss), 818 (ff), on three worker processes each | 15 to 17 minutes |
+| `logic` | one | 841 on four processes | 12 minutes |
+| `power` | tt | 282 | 13 minutes |
+| `tdc_gain` | 3 corners × 2 temperatures, with the period sequence | 331 to 373 | 6 to 10 minutes |
+| `bands` | 3 corners × 2 temperatures | 78 to 92 | 1 to 2 minutes |
 | `reset` | one | under 1 | under 1 second |
 
-Every figure above is from the clean-clone CI run of commit 19c5242. The loop's one-thread transient is the longest single run, so every other bench runs at a lower priority (`adpll/ngspice.py`), and the wall times of the other benches are those of a machine shared with it. The run took 4,292 s (72 minutes) on 8 cores with an empty HOME: 2 minutes of set-up and unit tests, 56 minutes for the specification's rows, set by the converter bench, and 14 minutes for the planted faults after them, set by `fine_msb_double`, which runs the model bench at tt and ss together and then at ff. The same machine also ran a second settling run and three RTL and model jobs at a low priority during it, so a machine that runs CI alone should take less. It ended `SIGNOFF OPEN`, with every failing row and the open goal listed in `signoff/pending`. The clean-clone run of commit c4cfd88, the first with the 45-cycle loop and every bench at one priority, did not finish within the 120 minutes at which CI is cut.
+Every figure above is from the clean-clone CI run of commit b218ba7. The loop's one-thread transient is the longest single run, so every other bench runs at a lower priority (`adpll/ngspice.py`), and the wall times of the other benches are those of a machine shared with it. The run took 3,349 s (56 minutes) on 8 cores with an empty HOME: 2 minutes of set-up and unit tests, 41 minutes for the specification's rows, set by the converter bench, and 13 minutes for the planted faults after them, set by `fine_msb_double`, which runs the model bench at tt and ss together and then at ff. It ended `SIGNOFF OPEN`, with every failing row and the open goal listed in `signoff/pending`. The clean-clone run of commit 19c5242, on a machine shared with other jobs, took 72 minutes, and the run of commit c4cfd88, the first with the 45-cycle loop and every bench at one priority, did not finish within the 120 minutes at which CI is cut.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
