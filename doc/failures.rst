@@ -74,7 +74,7 @@ Converter
 - **Seeds read codes that never occur (attempt 2 of 3 on ``tdc_zone_share``).** With the held value solved by bisection, each seed's composition reads its own 104-window sweep with 0 to 7 misses, and the sweeps themselves never read some fine value in 1 to 12 stages (seed 3 in 12 stages at both ends, seeds 1 and 5 in four to six). The narrowest composed code is then 0 of a stage at both ends. The empty codes are the converter's under mismatch, where the flash levels of some nodes bunch inside a stage, not the composition's. Run: ``make tdc-sweep`` at commit b022fc7 (``doc/tdc_sweep.rst``), and the clean-clone CI run of commit 8317058.
 - **Open: the model's check reads two windows at ss one LSB under the composition (attempt 1 of 3 on ``model_composition_misses``).** On the converter with every digitizer regenerating and the buffers cleared, the model bench's checking train at ss read 140.00 and 154.17 ps as 7 and 11 where the composition reads 8 and 12, and at ff 172.90 ps one LSB under it, just over an eighth of a stage from the composed edge. Both ss misses are the first two windows of their train, which start from the idle converter. Rebuilt from the saved waveforms, the composition code before the bisection gives the same two misses, so they come from the converter's readings. The first conversions after the idle run had not had their rising buffer's diode emptied by a reset, but clearing the buffers whenever the samplers track, so that every readout starts from the same state, still read those two windows under the composition at ss (7 against 8 and 11 against 13) and left none at ff. The run of commit 6ea5035 missed none. Runs: the clean-clone CI run of commit 8317058 and its replay, and ``signoff sim signoff/adpll.toml model`` at ss and ff with the clearing driven from S and SB.
 - **No table of one entry a zone can remove most of the INL (attempt 3 of 3 on ``tdc_inl``).** The logic's table is learnt and applied correctly. On the plant that it is given it lies within 0.03 to 0.04 fine LSB rms (at most 0.09) of the exact table of that plant and cuts the plant's INL from 0.30 to 0.51 fine LSB to 0.07 to 0.09. Its sign agrees with ``qe_cancel.sv``, its zone index with the decode (code mod 52), and its temperature scaling and eighth-LSB steps are exact. The INL comes from stages whose selected node falls being wide and stages whose selected node rises being narrow. Seed 4 reads 12.0 against 6.4 ps at -40 °C and 12.3 against 7.5 ps at 105 °C, with a mean of 9.2 and 9.9 ps, and the nominal sweep reads 10 windows on falling node 7 and 6 on rising node 8. The sampler holds a rising node about 1.3 to 1.7 ps later than a falling one (111.5 to 111.9 ps against 110.1 to 110.3 ps after FB), and the digitizers' threshold (0.335 V) lies below mid-supply. With 13 stages every node rises in one half of the ring period and falls in the other, and both halves read through the same zone. The part of each seed's error that changes sign between the halves reaches 0.94 fine LSB, and the part that a table of 52 entries can correct is at most 0.13 to 0.41 LSB. The plant's zone widths average the visits of both halves, which the lock range splits unevenly, so the learnt table leans to the more visited half, and seed 4 rises from 0.24 to 0.35 coarse steps with it where a table weighing both halves alike leaves 0.24. The bench now prints ``tdc.seed_inl_floor_coarse``, about the least INL that a table of one entry a zone can leave. Taking out each code's mean over a whole ring period (104 codes) instead of half leaves at most 0.018 coarse steps, so the row needs a table over the whole ring period in the logic and the plant, or a sampler that holds rising and falling nodes at the same time. Runs: replay of the saved conversions of the CI run of commit 6ea5035 with fresh Icarus runs of the table refresh, and the tests in ``tests/test_tdc_composition.py``.
-- **A ladder of seven sized gates moved ``tdc_order``.** To cut devices for the loop, the flash ladder's 28 equal 40 nm pass gates were replaced by seven long ones (308, 128, 121, 276, 63, 65 and 213 nm, 58 devices down to 16), whose taps stayed within 3.4 mV of the old ones at tt and 10.7 mV at ff -40 °C. One seed then read a step back at -40 °C (``tdc_order`` 1, a met row) and the INL after the table rose to 0.228 and 0.263 coarse steps, so the ladder keeps its 28 gates. Run: ``signoff sim signoff/adpll.toml tdc --corner tt`` on the cut ladder (5,799 and 5,930 CPU-seconds).
+- **A ladder of seven sized gates moved ``tdc_order``.** Seven long pass gates (308 to 63 nm, 16 devices) in place of the ladder's 28 equal ones kept every tap within 3.4 mV at tt and 10.7 mV at ff -40 °C, but one seed read a step back at -40 °C (``tdc_order`` 1, a met row) and the INL rose to 0.228 and 0.263 coarse steps. The ladder keeps its 28 gates. Run: ``signoff sim signoff/adpll.toml tdc --corner tt`` on the cut ladder.
 
 Logic and its entry into ngspice
 --------------------------------
@@ -87,7 +87,7 @@ Logic and its entry into ngspice
 Logic sequences and calibrations
 --------------------------------
 
-- **The in-lock period window read 0 on transistors.** The sequencer raised MODE just after a REF edge with that edge's window still open, so the converter's closing multiplexer switched to REF while REF was high and closed the window at once. The logic discards a word of 0, so on transistors the target never followed the stage, while the plant handed over a period one edge after MODE rose. TDC_EN and TDC_MODE now change on the falling REF edge, the filter and the LMS loops are held on the cycles of the stale word and the period, a word that is no period counts in PERIOD_MISSES, and the plant gives the period on the third rising edge after MODE rises. Runs: a copy of ``tdc_window`` at tt with MODE 60 ps and FB 300 ps after REF, ``tdc_gain`` at tt and ss at commit 63a67bf, logic bench.
+- **The in-lock period window read 0 on transistors.** MODE rose just after a REF edge with that edge's window open, so the close multiplexer switched to REF while REF was high and closed the window at once, and the logic discards a 0. TDC_EN and TDC_MODE now change on the REF fall, the filter and LMS loops are held on the stale and period cycles, a missing period counts in PERIOD_MISSES, and the plant gives the period on the third rise after MODE. Runs: ``tdc_window`` at tt with MODE 60 ps after REF, ``tdc_gain`` at commit 63a67bf, logic bench.
 - **The first fill wrote every table entry at -127.** The sum of the prefix sums of the zone widths (about 2.3e10 in 2^-22 fine LSB) overflowed its 34-bit register. It is 40 bits wide now. Run: harness cold start on N = 22.2 with the behavioural plant.
 - **The fill misplaced zone edges by up to 0.23 fine LSB on a converter with zones spread by ±30%.** In lock the fine code dithers by one code, which moves the reading back and forth by about a quarter of a fine LSB each cycle. Booking each step of the sweep to the zone of the later reading moved time from one zone to its neighbour on every swing across their edge. Each step is now shared between the zones of the readings at both its ends, and the table error fell from 0.43 to 0.10 fine LSB. Run: logic bench, case ``fill_known_widths``.
 - **After the fill the background LMS moved entries of a perfect converter by up to ±0.35 fine LSB on N = 17.78.** On the noiseless plant the quantization error of a fractional channel repeats with the modulator's pattern, and the sign-sign LMS learns it. The bench judges the table as the fill left it and the lock by its phase error. Run: logic bench, case ``search_ss``.
