@@ -669,6 +669,17 @@ def period_window(words, lines):
     return arrival, words[opened + arrival - 1][1], mean, sum(after) / len(after), excursion
 
 
+def link_logic(folder):
+    """Name of the built logic, linked into folder; ngspice lowercases the deck, so a link reaches it."""
+    built = ROOT / "build" / "rtl" / "loop_cosim.vvp"
+    if not built.exists():
+        raise BenchError(f"{built} is not built")
+    link = Path(folder) / built.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(built)
+    return link.name
+
+
 def period_run(folder, vdd, state, registers, converter_offset_ps, fine_hz, fine_step, fine_lsb_ps):
     """The loop started locked, in folder, run for PERIOD_CYCLES; its figures by name and its CPU time.
 
@@ -676,12 +687,10 @@ def period_run(folder, vdd, state, registers, converter_offset_ps, fine_hz, fine
     """
     start = cpu_seconds()
     folder = prepare(folder)
-    vvp = folder / "loop_cosim.vvp"
-    vvp.unlink(missing_ok=True)
-    vvp.symlink_to(ROOT / "build" / "rtl" / "loop_cosim.vvp")
+    vvp = link_logic(folder)
     presets.write_presets(folder / "presets.txt", **registers)
     (folder / "plan.txt").write_text("*ng_script\necho loop plan failed, see the log above\nquit 1\n")
-    deck = loop_deck(vdd, vvp.name, state, run_stop(PERIOD_CYCLES), converter_offset_ps=converter_offset_ps,
+    deck = loop_deck(vdd, vvp, state, run_stop(PERIOD_CYCLES), converter_offset_ps=converter_offset_ps,
                      preset_error_ps=0.0)
     ngspice(folder, deck, "loop")
     loop = closed_loop(folder, PERIOD_CYCLES, fine_hz, fine_step, fine_lsb_ps, vdd, printing=False)
@@ -752,14 +761,7 @@ def main(run_cycles=RUN_CYCLES, reuse=None, part=""):
     print(f"fine_step_mhz = {fine_step / 1e6:.4f}")
     print(f"converter_stage_ps = {stage_ps:.3f}")
     print(f"converter_offset_ps = {converter_offset_ps:.2f}")
-    built = ROOT / "build" / "rtl" / "loop_cosim.vvp"
-    if not built.exists():
-        raise BenchError(f"{built} is not built")
-    # ngspice lowercases the deck, so the logic is reached through a link in the run folder.
-    vvp = run / "loop_cosim.vvp"
-    vvp.unlink(missing_ok=True)
-    vvp.symlink_to(built)
-    vvp = vvp.name
+    vvp = link_logic(run)
     loop_presets = {"band": band, "fine": fine, "tdc_gain": period_ps / fine_lsb_ps, "fine_step_hz": fine_step,
                     "fref_hz": FREF_HZ, "n_ratio": N_TARGET, "phase_target": TARGET_PS / fine_lsb_ps,
                     "integral": (fine_exact - fine) * 2**INTEGRAL_BITS}
