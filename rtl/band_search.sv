@@ -50,14 +50,17 @@ module band_search #(
   state_t state, resume;
 
   // DIVIDER
+  // Every divisor is a count or a difference of two ratios, under 2^26.
   logic        divide_start, divide_busy, divide_done;
-  logic [47:0] dividend, divisor, quotient;
+  logic [45:0] dividend;
+  logic [25:0] divisor;
+  logic [47:0] quotient;
 
-  divider #(.WIDTH(48)) divide (
+  divider #(.WIDTH(48), .DIVISOR_WIDTH(26)) divide (
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (divide_start),
-    .dividend (dividend),
+    .dividend (48'(dividend)),
     .divisor  (divisor),
     .busy     (divide_busy),
     .done     (divide_done),
@@ -88,6 +91,7 @@ module band_search #(
   logic signed [12:0] start_code, end_code;
   logic [7:0]         start_index, periods;
   logic signed [24:0] span;
+  logic [22:0]        cycle_time;            // cycles times the gain window, summed as the count runs
   logic [23:0]        count_time;            // FB periods times the gain window
   logic [21:0]        ratio;                 // last measured frequency over fref, 16 fraction bits
 
@@ -119,17 +123,6 @@ module band_search #(
   // A step read along the line from FINE_LOW to FINE_HIGH came out about 3 codes long at tt, because
   // the bank bends and the step lands near mid-bank. The counts at fine 64, 128 and 192 on the
   // channel band give the bend, and each learnt step is corrected for it as a quadratic.
-  function automatic logic [9:0] unbent(input logic [9:0] step, input logic signed [16:0] bend_scale, input logic up);
-    logic signed [19:0] span;
-    logic signed [39:0] product;
-    logic signed [12:0] correction, result;
-    span       = $signed({10'd0, step}) * ($signed(20'sd768) - $signed({10'd0, step}));
-    product    = 40'(span) * 40'(bend_scale) + 40'sd8388608;
-    correction = 13'(product >>> 24);
-    result     = up ? $signed({3'b000, step}) - correction : $signed({3'b000, step}) + correction;
-    return result < 0 ? 10'd0 : result > 13'sd1023 ? 10'd1023 : 10'(result);
-  endfunction
-
   assign bend = $signed({2'b00, ratio}) + $signed({2'b00, ratio_64}) - ($signed({2'b00, ratio_found}) <<< 1);
 
   // STEP LOOKUP
@@ -140,6 +133,39 @@ module band_search #(
   endfunction
 
   assign lookup = clamp_index(preset_band, base);
+
+  // The correction (step (768 - step) bend + 2^23) / 2^24 is formed on a small multiplier, two
+  // products in about 20 cycles, while the next division or count runs. The step is written when
+  // it is done.
+  logic               unbend_start, unbend_done, unbend_first, unbend_second, unbend_begin;
+  logic signed [20:0] unbend_a;
+  logic signed [17:0] unbend_b;
+  logic signed [38:0] unbend_product;
+  logic [9:0]         step_learnt, step_unbent, pending_step;
+  logic               pending_up;
+  logic [3:0]         pending_index;
+  logic signed [12:0] correction, corrected_step;
+
+  multiplier #(.A_WIDTH(21), .B_WIDTH(18)) unbend (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .start   (unbend_start),
+    .a       (unbend_a),
+    .b       (unbend_b),
+    .busy    (),
+    .done    (unbend_done),
+    .product (unbend_product)
+  );
+
+  assign step_learnt    = quotient > 48'd1023 ? 10'd1023 : 10'(quotient);
+  assign unbend_begin   = (state == STEP_UP_DIVIDE || state == STEP_DOWN_DIVIDE) && divide_done;
+  assign unbend_start   = unbend_begin || (unbend_first && unbend_done);
+  assign unbend_a       = unbend_begin ? $signed(21'sd768) - $signed({11'd0, step_learnt}) : 21'(unbend_product);
+  assign unbend_b       = unbend_begin ? $signed({8'd0, step_learnt}) : 18'(bend_ratio);
+  assign correction     = 13'((unbend_product + 39'sd8388608) >>> 24);
+  assign corrected_step = pending_up ? $signed({3'b000, pending_step}) - correction
+                                     : $signed({3'b000, pending_step}) + correction;
+  assign step_unbent    = corrected_step < 0 ? 10'd0 : corrected_step > 13'sd1023 ? 10'd1023 : 10'(corrected_step);
 
   // IN-LOCK STEPS
   // The learnt steps hold each boundary at the cold-start temperature. The band step in fine codes
@@ -184,6 +210,7 @@ module band_search #(
       end_code        <= '0;
       periods         <= '0;
       span            <= '0;
+      cycle_time      <= '0;
       count_time      <= '0;
       ratio           <= '0;
       bit_index       <= '0;
@@ -197,6 +224,11 @@ module band_search #(
       bend_ratio      <= '0;
       bend_negative   <= 1'b0;
       bend_pending    <= 1'b0;
+      unbend_first    <= 1'b0;
+      unbend_second   <= 1'b0;
+      pending_step    <= '0;
+      pending_up      <= 1'b0;
+      pending_index   <= '0;
       ratio_high      <= '0;
       step_count      <= '0;
       fine_target     <= '0;
@@ -222,6 +254,21 @@ module band_search #(
         bend_pending <= 1'b0;
         bend_ratio   <= quotient > 48'd32767 ? (bend_negative ? -17'sd32767 : 17'sd32767)
                       : bend_negative ? -$signed({1'b0, quotient[15:0]}) : $signed({1'b0, quotient[15:0]});
+      end
+
+      // STEP CORRECTION
+      if (unbend_begin) begin
+        pending_step  <= step_learnt;
+        pending_up    <= state == STEP_UP_DIVIDE;
+        pending_index <= 4'(step_count - 5'd1);
+        unbend_first  <= 1'b1;
+      end else if (unbend_first && unbend_done) begin
+        unbend_first  <= 1'b0;
+        unbend_second <= 1'b1;
+      end else if (unbend_second && unbend_done) begin
+        unbend_second <= 1'b0;
+        if (pending_up) up_steps[pending_index]   <= step_unbent;
+        else            down_steps[pending_index] <= step_unbent;
       end
 
       if (refine_up)   trim <= trim_up > 11'sd511 ? 10'sd511 : trim_up < -11'sd512 ? -10'sd512 : 10'(trim_up);
@@ -326,8 +373,8 @@ module band_search #(
             delta        <= ratio - ratio_64;
             bend_negative <= bend < 0;
             bend_pending  <= 1'b1;
-            dividend      <= 48'(bend < 0 ? -bend : bend) << 16;
-            divisor       <= 48'(ratio - ratio_64);
+            dividend      <= 46'(bend < 0 ? -bend : bend) << 16;
+            divisor       <= 26'(ratio - ratio_64);
             divide_start  <= 1'b1;
             base         <= band_found < 6'd8 ? 6'd0 : band_found > 6'd55 ? 6'd47 : band_found - 6'd8;
             measure_band <= band_found < 6'd8 ? 6'd0 : band_found > 6'd55 ? 6'd47 : band_found - 6'd8;
@@ -363,8 +410,8 @@ module band_search #(
             if (measure_band == 6'd63) state <= FINISH;
             else                       state <= MEASURE_SETTLE;
           end else begin
-            dividend     <= 48'(768) * 48'(ratio > ratio_high_prev ? ratio - ratio_high_prev : 22'd0);
-            divisor      <= 48'(ratio > ratio_low ? ratio - ratio_low : 22'd1);
+            dividend     <= 46'(768) * 46'(ratio > ratio_high_prev ? ratio - ratio_high_prev : 22'd0);
+            divisor      <= 26'(ratio > ratio_low ? ratio - ratio_low : 22'd1);
             divide_start <= 1'b1;
             state        <= STEP_UP_DIVIDE;
           end
@@ -372,16 +419,14 @@ module band_search #(
 
         STEP_UP_DIVIDE:
           if (divide_done) begin
-            up_steps[4'(step_count - 5'd1)] <= unbent(quotient > 48'd1023 ? 10'd1023 : 10'(quotient), bend_ratio, 1'b1);
-            dividend     <= 48'(768) * 48'(ratio_low > ratio_low_prev ? ratio_low - ratio_low_prev : 22'd0);
-            divisor      <= 48'(ratio_high_prev > ratio_low_prev ? ratio_high_prev - ratio_low_prev : 22'd1);
+            dividend     <= 46'(768) * 46'(ratio_low > ratio_low_prev ? ratio_low - ratio_low_prev : 22'd0);
+            divisor      <= 26'(ratio_high_prev > ratio_low_prev ? ratio_high_prev - ratio_low_prev : 22'd1);
             divide_start <= 1'b1;
             state        <= STEP_DOWN_DIVIDE;
           end
 
         STEP_DOWN_DIVIDE:
           if (divide_done) begin
-            down_steps[4'(step_count - 5'd1)] <= unbent(quotient > 48'd1023 ? 10'd1023 : 10'(quotient), bend_ratio, 1'b0);
             ratio_low_prev  <= ratio_low;
             ratio_high_prev <= ratio_high;
             step_count      <= step_count + 5'd1;
@@ -402,8 +447,8 @@ module band_search #(
         // from its held code, four band steps there, so the correction reaches 1,024 codes and up to
         // seven steps.
         ADJUST: begin
-          dividend     <= 48'(difference[22] ? -difference : difference) << 15;
-          divisor      <= 48'(delta == '0 ? 22'd1 : delta);
+          dividend     <= 46'(difference[22] ? -difference : difference) << 15;
+          divisor      <= 26'(delta == '0 ? 22'd1 : delta);
           divide_start <= 1'b1;
           state        <= ADJUST_DIVIDE;
         end
@@ -450,6 +495,7 @@ module band_search #(
             start_code  <= code;
             start_index <= edge_index;
             cycles      <= 7'd1;
+            cycle_time  <= 23'(window_sum);
             state       <= MEASURE_RUN;
           end
 
@@ -458,19 +504,21 @@ module band_search #(
             end_code <= code;
             periods  <= edge_index - start_index;
             state    <= MEASURE_PRODUCT;
-          end else if (cycles != 7'd127)
-            cycles <= cycles + 7'd1;
+          end else if (cycles != 7'd127) begin
+            cycles     <= cycles + 7'd1;
+            cycle_time <= cycle_time + 23'(window_sum);
+          end
 
-        // The products are registered before the division so that each path holds one multiplier.
+        // The product is registered before the division so that each path holds one multiplier.
         MEASURE_PRODUCT: begin
           count_time <= 24'(periods) * 24'(window_sum);
-          span       <= $signed(25'(cycles) * 25'(window_sum)) + ((25'(end_code) - 25'(start_code)) <<< 4);
+          span       <= $signed({2'b00, cycle_time}) + ((25'(end_code) - 25'(start_code)) <<< 4);
           state      <= MEASURE_START_DIVIDE;
         end
 
         MEASURE_START_DIVIDE: begin
-          dividend     <= ((48'(count_time) << 5) - 48'(count_time)) << 16;
-          divisor      <= 48'(span[24] ? 25'd1 : span);
+          dividend     <= ((46'(count_time) << 5) - 46'(count_time)) << 16;
+          divisor      <= 26'(span[24] ? 25'd1 : span);
           divide_start <= 1'b1;
           state        <= MEASURE_DIVIDE;
         end
@@ -481,11 +529,12 @@ module band_search #(
             state <= resume;
           end
 
-        FINISH: begin
-          busy  <= 1'b0;
-          done  <= 1'b1;
-          state <= IDLE;
-        end
+        FINISH:
+          if (!unbend_first && !unbend_second) begin
+            busy  <= 1'b0;
+            done  <= 1'b1;
+            state <= IDLE;
+          end
 
         default: state <= IDLE;
       endcase

@@ -34,36 +34,54 @@ module subzone_fill #(
 
   state_t state;
 
-  // DIVIDER
-  logic        divide_start, divide_busy, divide_done;
-  logic [63:0] dividend, divisor, quotient;
+  // SHARED DIVIDER AND MULTIPLIER
+  // Every product and quotient that the fill forms once a sweep or once a zone goes through these two.
+  // The fill has thousands of cycles to spare, and the multiplier takes 14 cycles a product.
+  logic               divide_start, divide_done;
+  logic [47:0]        dividend, quotient;
+  logic [35:0]        divisor;
+  logic               multiply_start, multiply_done, multiplying, product_ready;
+  logic signed [37:0] multiplicand;
+  logic signed [25:0] multiplier_value;
+  logic signed [63:0] product;
 
-  divider #(.WIDTH(64)) divide (
+  divider #(.WIDTH(48), .DIVISOR_WIDTH(36)) divide (
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (divide_start),
     .dividend (dividend),
     .divisor  (divisor),
-    .busy     (divide_busy),
+    .busy     (),
     .done     (divide_done),
     .quotient (quotient)
+  );
+
+  multiplier #(.A_WIDTH(38), .B_WIDTH(26)) multiply (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .start   (multiply_start),
+    .a       (multiplicand),
+    .b       (multiplier_value),
+    .busy    (),
+    .done    (multiply_done),
+    .product (product)
   );
 
   // LOOP PHASE
   // The fine code set two edges before a word moved the oscillator over the cycle that ends in that
   // word's window. Each reading advances the sweep by the ramp (gain / 1024 fine LSB) plus that
   // code's deviation from the previous sweep's mean times the fine step (1 / NORM fine LSB a cycle).
-  // Weights are in 2^-22 fine LSB.
-  logic [7:0]         fine_delay, fine_used;
+  // Weights are in 2^-22 fine LSB. With per_code = 2^32 / NORM the loop term is
+  // per_code * fine - per_code * mean / 1024, and per_code * mean is summed over the sweep from the
+  // same per-code products, so the deviation needs no multiplier of its own.
+  logic [7:0]         fine_delay;
   logic [20:0]        per_code;                // 2^32 / NORM
-  logic [17:0]        fine_sum, mean;          // mean with 10 fraction bits
-  logic signed [19:0] deviation;
-  logic signed [41:0] loop_step;              // registered
+  logic [28:0]        code_step;               // per_code * fine of the previous edge, registered
+  logic [38:0]        code_sum, mean_sum;      // per_code * the fine codes of this and the last sweep
+  logic signed [29:0] mean_step;               // -mean_sum / 1024, a cycle later
   logic signed [27:0] weight;
 
-  // The product is formed a cycle ahead from the code that becomes fine_used on the next edge.
-  assign deviation = $signed({2'b00, fine_delay, 10'd0}) - $signed({2'b00, mean});
-  assign weight    = 28'($signed({8'd0, gain}) + (loop_step >>> 10));
+  assign weight = 28'($signed({12'd0, gain}) + $signed({3'd0, code_step}) + 32'(mean_step));
 
   // SWEEP IN THE UNWRAPPED CODE
   // On N + f the FB edge gains f of a period every cycle, so the code falls along a sweep. The sweep
@@ -89,39 +107,51 @@ module subzone_fill #(
   // noise of 1 ps rms sent a reading ahead often enough to close codes still being crossed, and put
   // 0.25 fine LSB into the table. The first GUARD codes of a sweep and the codes within LAG of its
   // end are crossed only in part and are left out. A code inside the run that never occurs adds a
-  // visit of zero width.
+  // visit of zero width. At most two slots take time in a cycle, the reading's and the one before.
   logic signed [27:0] slot [SLOTS];
-  logic signed [27:0] half;
-  logic               committing;
-  logic [2:0]         commit_slot;
+  logic signed [27:0] half, here_time, before_time;
+  logic               committing, same_code, here_kept, before_kept;
+  logic [2:0]         commit_slot, here_slot, before_slot;
 
   assign half        = weight >>> 1;
   assign committing  = state == ACCUMULATE && started && reach >= commit_place + 14'(LAG);
   assign commit_slot = commit_place[2:0];
+  assign here_slot   = place[2:0];
+  assign before_slot = previous_place[2:0];
 
   function automatic logic kept(input logic signed [13:0] at, input logic signed [13:0] low, input logic now);
     return at >= low && at < low + 14'(SLOTS) && !(now && at == low);
   endfunction
 
-  logic signed [27:0] added [SLOTS];
-
-  always_comb
-    for (int k = 0; k < SLOTS; k++) begin
-      added[k] = '0;
-      if (reading && previous_ok && previous_place == place) begin
-        if (place[2:0] == 3'(k) && kept(place, commit_place, committing)) added[k] = weight;
-      end else if (reading) begin
-        if (place[2:0] == 3'(k) && kept(place, commit_place, committing)) added[k] = added[k] + half;
-        if (previous_ok && previous_place[2:0] == 3'(k) && kept(previous_place, commit_place, committing))
-          added[k] = added[k] + half;
-      end
-    end
+  assign same_code   = previous_ok && previous_place == place;
+  assign here_kept   = reading && kept(place, commit_place, committing);
+  assign before_kept = reading && !same_code && previous_ok && kept(previous_place, commit_place, committing);
+  assign here_time   = slot[here_slot] + (same_code ? weight : half);
+  assign before_time = slot[before_slot] + half;
 
   // ZONE WIDTHS
-  // Time summed over the code visits of each zone, then divided by the visits.
-  logic signed [31:0] widths [ZONES];
+  // Time summed over the code visits of each zone, then divided by the visits. One zone is read and
+  // written a cycle: the commit while sweeps are accumulated, the walk afterwards. The store keeps
+  // 2^-10 fine LSB, each visit and each mean rounded to it, and is read back in 2^-22.
+  logic signed [19:0] widths [ZONES];
   logic [3:0]         visits [ZONES];
   logic [ZONES-1:0]   covered;
+  logic [5:0]         walk, at;
+  logic signed [19:0] width_stored, width_data, width_next;
+  logic signed [31:0] width_at;
+  logic [3:0]         visits_at, visits_next;
+  logic               width_write, widths_clear;
+
+  always_comb
+    for (int k = 0; k < ZONES; k++) covered[k] = visits[k] != 4'd0;
+
+  assign at           = state == ACCUMULATE ? commit_zone : walk;
+  assign width_stored = widths[at];
+  assign width_at     = {width_stored, 12'd0};
+  assign visits_at    = visits[at];
+  assign width_write  = (committing && visits_at != 4'd15) || (state == AVERAGE && product_ready);
+  assign width_data   = state == ACCUMULATE ? width_stored + 20'((slot[commit_slot] + 28'sd2048) >>> 12)
+                                            : 20'((product + 64'sd134217728) >>> 28);
 
   function automatic logic [16:0] reciprocal(input logic [3:0] count);   // 2^16 / count
     case (count)
@@ -147,29 +177,39 @@ module subzone_fill #(
   // GAIN BY LEAST SQUARES
   // The slope of the negated code against the loop-corrected time, over whole sweeps, each with its
   // own intercept. x is in 1/16 fine LSB at the present gain, y in codes from the sweep's first.
-  // Both sums carry a factor of the sweep's reading count, which only weights the sweeps.
-  logic signed [14:0] x;
-  logic signed [13:0] y;
+  // Both sums carry a factor of the sweep's reading count, which only weights the sweeps. A sweep
+  // spans one oscillator period, at most 150 fine LSB, so x is held to 14 bits and y to 10.
+  logic signed [13:0] x;
+  logic signed [9:0]  y;
   logic [11:0]        count_n, latched_n;
-  logic signed [25:0] sum_x, latched_x;
-  logic signed [23:0] sum_y, latched_y;
-  logic signed [39:0] sum_xx, latched_xx;
-  logic signed [39:0] sum_xy, latched_xy;
+  logic signed [24:0] sum_x, latched_x;
+  logic signed [20:0] sum_y, latched_y;
+  logic signed [37:0] sum_xx, latched_xx;
+  logic signed [33:0] sum_xy, latched_xy;
   logic               latched;
-  logic signed [63:0] total_xx, total_xy;
-  logic signed [51:0] scaled_xx, scaled_xy;
-  logic signed [39:0] x_wide, y_wide;
-  logic signed [63:0] n_wide, latched_x_wide, latched_y_wide;
+  logic [2:0]         sum_step, sum_next;      // product of the sweep sums under way (0 for none), and the next
+  logic               summing;
+  logic signed [47:0] total_xx, total_xy, total_now;
+  logic signed [35:0] scaled_xx, scaled_xy;
 
-  assign x              = 15'(tau_next >>> 18);
-  assign y              = place - first_place;
-  assign x_wide         = 40'(x);
-  assign y_wide         = 40'(y);
-  assign n_wide         = $signed({52'd0, latched_n});
-  assign latched_x_wide = 64'(latched_x);
-  assign latched_y_wide = 64'(latched_y);
-  assign scaled_xx = 52'(total_xx >>> 12);
-  assign scaled_xy = 52'(total_xy >>> 12);
+  assign x         = 14'(tau_next >>> 18);
+  assign y         = 10'(place - first_place);
+  // x squared from rows of its magnitude, about half the partial products of a multiplier
+  function automatic logic [27:0] squared(input logic signed [13:0] value);
+    logic [13:0] magnitude;
+    logic [27:0] result;
+    magnitude = value[13] ? 14'(-value) : 14'(value);
+    result    = '0;
+    for (int i = 0; i < 14; i++)
+      if (magnitude[i]) result = result + ((28'(1) << (2 * i)) | ((28'(magnitude) >> (i + 1)) << (2 * i + 2)));
+    return result;
+  endfunction
+
+  assign summing   = latched || sum_step != 3'd0;
+  assign sum_next  = latched ? 3'd1 : sum_step + 3'd1;
+  assign total_now = sum_step >= 3'd3 ? total_xy : total_xx;
+  assign scaled_xx = 36'(total_xx >>> 12);
+  assign scaled_xy = 36'(total_xy >>> 12);
 
   // ENTRIES
   // Over the L zones of the arc from its first zone, with j the rank and c_j = prefix_j + width_j / 2:
@@ -178,34 +218,84 @@ module subzone_fill #(
   // swept, else 2^-22, the present gain from the window. The least-squares slope is not used there,
   // because over a sweep of about half a ring period it carries the INL's own slope (up to 2% on
   // zones spread by 20%), which the window's 16 reference periods do not. Zones off the arc keep
-  // their entries.
-  logic [5:0]         walk, rank, arc_start, arc_zones;
-  logic               full, found;
-  logic signed [33:0] prefix, centre, total;
-  logic signed [39:0] centre_sum;
-  logic [63:0]        scale;
+  // their entries. S is about 2^18, and is held to 24 bits.
+  logic [5:0]         rank, arc_start, arc_zones;
+  logic               full;
+  logic signed [31:0] prefix, centre, total;
+  logic signed [37:0] centre_sum;
+  logic [23:0]        scale;
+  logic [11:0]        square;                  // L^2
   logic signed [31:0] offset;
   logic signed [31:0] raw, value;
-  logic signed [63:0] scale_product;
+  logic signed [39:0] raw_sum;
   logic [5:0]         walk_before;
 
-  assign walk_before   = walk == 6'd0 ? 6'(ZONES - 1) : walk - 6'd1;
-  assign centre        = prefix + 34'(widths[walk] >>> 1);
-  assign scale_product = $signed({13'd0, scale[50:0]}) * 64'(centre);
-  assign raw           = $signed({15'd0, rank, 3'b100, 8'd0}) - 32'(scale_product >>> 29);
-  assign value         = raw + offset + 32'sd128;
+  assign walk_before = walk == 6'd0 ? 6'(ZONES - 1) : walk - 6'd1;
+  assign centre      = prefix + 32'(width_at >>> 1);
+  assign raw         = $signed({15'd0, rank, 3'b100, 8'd0}) - 32'(product >>> 29);
+  assign value       = raw + offset + 32'sd128;
 
   // Mean of the raw entries over the arc: (4 L^2 * 256 - S * sum of centres / 2^29) / L.
-  logic signed [63:0] raw_sum, square, scaled_sum;
-
-  assign square     = $signed({52'd0, arc_zones, 6'd0}) * $signed({58'd0, arc_zones}) * 64'sd16;
-  assign scaled_sum = ($signed({13'd0, scale[50:0]}) * 64'(centre_sum)) >>> 29;
-  assign raw_sum    = square - scaled_sum;
+  assign raw_sum = $signed({18'd0, square, 10'd0}) - 40'(product >>> 29);
 
   // The window's count over N.f gave the present gain, and the two must agree within 5%.
   logic [23:0] difference;
 
   assign difference = {gain_out, 4'd0} > gain ? 24'({gain_out, 4'd0}) - 24'(gain) : 24'(gain) - 24'({gain_out, 4'd0});
+
+  // OPERANDS
+  always_comb begin
+    divide_start = 1'b0;
+    dividend     = '0;
+    divisor      = 36'd1;
+    case (state)
+      IDLE: begin
+        divide_start = start;
+        dividend     = 48'd1 << 32;
+        divisor      = 36'(norm == '0 ? 16'd1 : norm);
+      end
+      SCALE: begin
+        divide_start = 1'b1;
+        dividend     = full ? 48'(ZONES) << 40 : 48'd1 << 18;
+        divisor      = !full ? 36'd1 : total > 0 ? 36'(total) : 36'd1;
+      end
+      OFFSET: begin
+        divide_start = product_ready;
+        dividend     = raw_sum[39] ? 48'(-raw_sum) : 48'(raw_sum);
+        divisor      = 36'(arc_zones);
+      end
+      GAIN: begin
+        divide_start = product_ready;
+        dividend     = product[47:0];
+        divisor      = scaled_xx > 0 ? scaled_xx : 36'd1;
+      end
+      default: ;
+    endcase
+  end
+
+  always_comb begin
+    multiplicand     = '0;
+    multiplier_value = '0;
+    if (summing)
+      case (sum_next)
+        3'd1: begin multiplicand = 38'(latched_xx); multiplier_value = 26'(latched_n); end
+        3'd2: begin multiplicand = 38'(latched_x);  multiplier_value = 26'(latched_x); end
+        3'd3: begin multiplicand = 38'(latched_xy); multiplier_value = 26'(latched_n); end
+        default: begin multiplicand = 38'(latched_x); multiplier_value = 26'(latched_y); end
+      endcase
+    else
+      case (state)
+        AVERAGE: begin multiplicand = 38'(width_at);   multiplier_value = 26'(reciprocal(visits_at)); end
+        OFFSET:  begin multiplicand = 38'(centre_sum); multiplier_value = 26'(scale); end
+        ENTRY:   begin multiplicand = 38'(centre);     multiplier_value = 26'(scale); end
+        default: begin multiplicand = scaled_xy > 0 ? 38'(scaled_xy) : 38'd0; multiplier_value = 26'(gain); end
+      endcase
+  end
+
+  assign product_ready  = multiplying && multiply_done;
+  assign multiply_start = (latched || (sum_step != 3'd0 && sum_step != 3'd4 && multiply_done))
+                       || (!summing && !multiplying && (state == AVERAGE || state == OFFSET || state == GAIN
+                                                        || (state == ENTRY && rank != arc_zones)));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -217,15 +307,13 @@ module subzone_fill #(
       index          <= '0;
       entry          <= '0;
       gain_out       <= '0;
-      divide_start   <= 1'b0;
-      dividend       <= '0;
-      divisor        <= '0;
+      multiplying    <= 1'b0;
       fine_delay     <= '0;
-      fine_used      <= '0;
       per_code       <= '0;
-      fine_sum       <= '0;
-      mean           <= '0;
-      loop_step      <= '0;
+      code_step      <= '0;
+      code_sum       <= '0;
+      mean_sum       <= '0;
+      mean_step      <= '0;
       first_place    <= '0;
       reach          <= '0;
       previous_place <= '0;
@@ -245,33 +333,28 @@ module subzone_fill #(
       latched_y      <= '0;
       latched_xx     <= '0;
       latched_xy     <= '0;
+      sum_step       <= '0;
       total_xx       <= '0;
       total_xy       <= '0;
       sweep_count    <= '0;
-      covered        <= '0;
       walk           <= '0;
       rank           <= '0;
       arc_start      <= '0;
       arc_zones      <= '0;
       full           <= 1'b0;
-      found          <= 1'b0;
       prefix         <= '0;
       total          <= '0;
       centre_sum     <= '0;
       scale          <= '0;
+      square         <= '0;
       offset         <= '0;
       for (int k = 0; k < SLOTS; k++) slot[k] <= '0;
-      for (int k = 0; k < ZONES; k++) begin
-        widths[k] <= '0;
-        visits[k] <= '0;
-      end
     end else begin
-      done         <= 1'b0;
-      write        <= 1'b0;
-      divide_start <= 1'b0;
-      fine_delay   <= fine;
-      fine_used    <= fine_delay;
-      loop_step    <= $signed({1'b0, per_code}) * deviation;
+      done       <= 1'b0;
+      write      <= 1'b0;
+      fine_delay <= fine;
+      code_step  <= per_code * fine_delay;
+      mean_step  <= 30'(-$signed({1'b0, mean_sum}) >>> 10);
 
       // SWEEP TRACKING
       if (sweep_start) begin
@@ -296,27 +379,26 @@ module subzone_fill #(
           previous_place <= place;
           previous_ok    <= 1'b1;
           count_n <= count_n + 12'd1;
-          sum_x   <= sum_x + 26'(x);
-          sum_y   <= sum_y + 24'(y);
-          sum_xx  <= sum_xx + x_wide * x_wide;
-          sum_xy  <= sum_xy + x_wide * y_wide;
+          sum_x   <= sum_x + 25'(x);
+          sum_y   <= sum_y + 21'(y);
+          sum_xx  <= sum_xx + 38'(squared(x));
+          sum_xy  <= sum_xy + 34'(x * y);
         end else
           previous_ok <= 1'b0;
         for (int k = 0; k < SLOTS; k++)
           if (committing && commit_slot == 3'(k)) slot[k] <= '0;
-          else                                    slot[k] <= slot[k] + added[k];
+          else if (here_kept && here_slot == 3'(k)) slot[k] <= here_time;
+          else if (before_kept && before_slot == 3'(k)) slot[k] <= before_time;
       end
 
       if (committing) begin
-        if (visits[commit_zone] != 4'd15) begin
-          widths[commit_zone] <= widths[commit_zone] + 32'(slot[commit_slot]);
-          visits[commit_zone] <= visits[commit_zone] + 4'd1;
-        end
         commit_place <= commit_place + 14'sd1;
         commit_zone  <= commit_zone == 6'd0 ? 6'(ZONES - 1) : commit_zone - 6'd1;
       end
 
       // SWEEP SUMS FOR THE GAIN
+      // total_xx gains n Sxx - Sx Sx and total_xy gains n Sxy - Sx Sy, one product at a time.
+      latched <= 1'b0;
       if (sweep_start && state == ACCUMULATE && started) begin
         latched    <= 1'b1;
         latched_n  <= count_n;
@@ -324,31 +406,34 @@ module subzone_fill #(
         latched_y  <= sum_y;
         latched_xx <= sum_xx;
         latched_xy <= sum_xy;
-      end else if (latched) begin
-        latched  <= 1'b0;
-        total_xx <= total_xx + n_wide * 64'(latched_xx) - latched_x_wide * latched_x_wide;
-        total_xy <= total_xy + n_wide * 64'(latched_xy) - latched_x_wide * latched_y_wide;
       end
+      if (latched)
+        sum_step <= 3'd1;
+      else if (sum_step != 3'd0 && multiply_done) begin
+        if (sum_step >= 3'd3) total_xy <= sum_step[0] ? total_now + product[47:0] : total_now - product[47:0];
+        else             total_xx <= sum_step[0] ? total_now + product[47:0] : total_now - product[47:0];
+        sum_step <= sum_step == 3'd4 ? 3'd0 : sum_step + 3'd1;
+      end
+
+      if (multiply_start && !summing) multiplying <= 1'b1;
+      else if (multiply_done)         multiplying <= 1'b0;
 
       case (state)
         IDLE:
           if (start) begin
-            busy         <= 1'b1;
-            dividend     <= 64'd1 << 32;
-            divisor      <= 64'(norm == '0 ? 16'd1 : norm);
-            divide_start <= 1'b1;
-            state        <= RECIPROCAL;
+            busy  <= 1'b1;
+            state <= RECIPROCAL;
           end
 
         RECIPROCAL:
           if (divide_done) begin
-            per_code <= quotient > 64'h1FFFFF ? 21'h1FFFFF : 21'(quotient);
+            per_code <= quotient > 48'h1FFFFF ? 21'h1FFFFF : 21'(quotient);
             state    <= WAIT_SWEEP;
           end
 
         WAIT_SWEEP:
           if (valid && carry) begin
-            fine_sum <= '0;
+            code_sum <= '0;
             state    <= REFERENCE;
           end
 
@@ -357,18 +442,14 @@ module subzone_fill #(
         REFERENCE:
           if (valid) begin
             if (carry) begin
-              mean        <= fine_sum + 18'(fine_used);
-              fine_sum    <= '0;
+              mean_sum    <= code_sum + 39'(code_step);
+              code_sum    <= '0;
               sweep_count <= '0;
               total_xx    <= '0;
               total_xy    <= '0;
-              for (int k = 0; k < ZONES; k++) begin
-                widths[k] <= '0;
-                visits[k] <= '0;
-              end
               state       <= ACCUMULATE;
             end else
-              fine_sum <= fine_sum + 18'(fine_used);
+              code_sum <= code_sum + 39'(code_step);
           end
 
         // ACCUMULATED SWEEPS
@@ -376,8 +457,8 @@ module subzone_fill #(
         ACCUMULATE:
           if (valid) begin
             if (carry) begin
-              mean        <= fine_sum + 18'(fine_used);
-              fine_sum    <= '0;
+              mean_sum    <= code_sum + 39'(code_step);
+              code_sum    <= '0;
               sweep_count <= sweep_count + 3'd1;
               if (sweep_count == 3'(SWEEPS - 1)) begin
                 started <= 1'b0;
@@ -386,39 +467,38 @@ module subzone_fill #(
                 state   <= AVERAGE;
               end
             end else
-              fine_sum <= fine_sum + 18'(fine_used);
+              code_sum <= code_sum + 39'(code_step);
           end
 
         // MEAN WIDTH A VISIT
-        AVERAGE: begin
-          covered[walk] <= visits[walk] != 4'd0;
-          widths[walk]  <= 32'((64'(widths[walk]) * $signed({47'd0, reciprocal(visits[walk])})) >>> 16);
-          walk          <= walk == 6'(ZONES - 1) ? 6'd0 : walk + 6'd1;
-          if (walk == 6'(ZONES - 1)) begin
-            found <= 1'b0;
-            state <= ARC;
+        // It waits for the last sweep's sums, which share the multiplier.
+        AVERAGE:
+          if (product_ready) begin
+            walk <= walk == 6'(ZONES - 1) ? 6'd0 : walk + 6'd1;
+            if (walk == 6'(ZONES - 1)) state <= ARC;
           end
-        end
 
         // FIRST ZONE OF THE ARC
         // Where every zone was swept the arc is whole and starts at zone 0. Otherwise it starts at a
         // covered zone whose neighbour below is not.
         ARC:
           if (&covered) begin
-            full      <= 1'b1;
-            arc_start <= '0;
-            walk      <= '0;
-            prefix    <= '0;
-            rank      <= '0;
+            full       <= 1'b1;
+            arc_start  <= '0;
+            walk       <= '0;
+            prefix     <= '0;
+            rank       <= '0;
+            square     <= '0;
             centre_sum <= '0;
-            state     <= SUM;
+            state      <= SUM;
           end else if (covered[walk] && !covered[walk_before]) begin
-            full      <= 1'b0;
-            arc_start <= walk;
-            prefix    <= '0;
-            rank      <= '0;
+            full       <= 1'b0;
+            arc_start  <= walk;
+            prefix     <= '0;
+            rank       <= '0;
+            square     <= '0;
             centre_sum <= '0;
-            state     <= SUM;
+            state      <= SUM;
           end else if (walk == 6'(ZONES - 1)) begin
             // nothing swept: no entry is written
             arc_zones <= '0;
@@ -429,8 +509,9 @@ module subzone_fill #(
         // SUM OF CENTRES OVER THE ARC
         SUM:
           if (covered[walk] && rank != 6'(ZONES)) begin
-            centre_sum <= centre_sum + 40'(centre);
-            prefix     <= prefix + 34'(widths[walk]);
+            centre_sum <= centre_sum + 38'(centre);
+            prefix     <= prefix + 32'(width_at);
+            square     <= square + {5'd0, rank, 1'b1};
             rank       <= rank + 6'd1;
             walk       <= walk == 6'(ZONES - 1) ? 6'd0 : walk + 6'd1;
           end else begin
@@ -439,26 +520,20 @@ module subzone_fill #(
             state     <= SCALE;
           end
 
-        SCALE: begin
-          dividend     <= full ? 64'(ZONES) << 40 : 64'd1 << 18;
-          divisor      <= !full ? 64'd1 : total > 0 ? 64'(total) : 64'd1;
-          divide_start <= 1'b1;
-          state        <= SCALE_DIVIDE;
-        end
+        SCALE:
+          state <= SCALE_DIVIDE;
 
         SCALE_DIVIDE:
           if (divide_done) begin
-            scale <= quotient;
+            scale <= quotient > 48'hFFFFFF ? 24'hFFFFFF : 24'(quotient);
             state <= OFFSET;
           end
 
-        OFFSET: begin
-          offset       <= raw_sum[63] ? 32'sd1 : -32'sd1;      // sign, the magnitude follows
-          dividend     <= raw_sum[63] ? 64'(-raw_sum) : 64'(raw_sum);
-          divisor      <= 64'(arc_zones);
-          divide_start <= 1'b1;
-          state        <= OFFSET_DIVIDE;
-        end
+        OFFSET:
+          if (product_ready) begin
+            offset <= raw_sum[39] ? 32'sd1 : -32'sd1;      // sign, the magnitude follows
+            state  <= OFFSET_DIVIDE;
+          end
 
         OFFSET_DIVIDE:
           if (divide_done) begin
@@ -470,28 +545,24 @@ module subzone_fill #(
           end
 
         ENTRY:
-          if (rank == arc_zones) state <= GAIN;
-          else begin
+          if (rank == arc_zones && !multiplying) state <= GAIN;
+          else if (product_ready) begin
             write  <= 1'b1;
             index  <= walk;
             entry  <= (value >>> 8) > 32'sd127 ? 8'sd127 : (value >>> 8) < -32'sd127 ? -8'sd127 : 8'(value >>> 8);
-            prefix <= prefix + 34'(widths[walk]);
+            prefix <= prefix + 32'(width_at);
             rank   <= rank + 6'd1;
             walk   <= walk == 6'(ZONES - 1) ? 6'd0 : walk + 6'd1;
           end
 
         // GAIN FROM THE SLOPE
         // gain_out = gain * (x per 1/16 LSB against y) / 16, with 8 fraction bits against 12.
-        GAIN: begin
-          dividend     <= scaled_xy > 0 ? 64'(scaled_xy) * 64'(gain) : 64'd0;
-          divisor      <= scaled_xx > 0 ? 64'(scaled_xx) : 64'd1;
-          divide_start <= 1'b1;
-          state        <= GAIN_DIVIDE;
-        end
+        GAIN:
+          if (product_ready) state <= GAIN_DIVIDE;
 
         GAIN_DIVIDE:
           if (divide_done) begin
-            gain_out <= quotient > 64'hFFFF ? 16'hFFFF : 16'(quotient);
+            gain_out <= quotient > 48'hFFFF ? 16'hFFFF : 16'(quotient);
             state    <= FINISH;
           end
 
@@ -505,5 +576,23 @@ module subzone_fill #(
         default: state <= IDLE;
       endcase
     end
+
+  // ZONE STORE
+  // Every zone takes the same next value, so that only the enables are decoded.
+  assign widths_clear = state == REFERENCE && valid && carry;
+  assign width_next   = widths_clear ? '0 : width_data;
+  assign visits_next  = widths_clear ? '0 : visits_at + 4'd1;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      for (int k = 0; k < ZONES; k++) begin
+        widths[k] <= '0;
+        visits[k] <= '0;
+      end
+    else
+      for (int k = 0; k < ZONES; k++) begin
+        if (widths_clear || (width_write && at == 6'(k)))                          widths[k] <= width_next;
+        if (widths_clear || (width_write && state == ACCUMULATE && at == 6'(k))) visits[k] <= visits_next;
+      end
 
 endmodule

@@ -55,35 +55,62 @@ module subzone_table #(
 
   // ERROR SUMS
   // A zone stops counting after 2^SUM_WIDTH - 1 readings in a sweep, which only a channel nearer than
-  // about 2^-15 to an integer reaches.
+  // about 2^-15 to an integer reaches. Whether a zone's sum exceeds half its readings, in either sign,
+  // is kept beside the sum as the zone counts, so that a sweep's end compares nothing.
   logic signed [SUM_WIDTH:0]  sum [ZONES];
   logic [SUM_WIDTH-1:0]       readings [ZONES];
-  logic                       counted;
-  logic signed [SUM_WIDTH:0]  sign;
+  logic [ZONES-1:0]           over_up, over_down, here;
+  logic                       counted, counting, clear;
+  logic signed [SUM_WIDTH:0]  sign, sum_next, sum_bus;
+  logic [SUM_WIDTH-1:0]       readings_next, readings_bus;
+  logic                       up_bus, down_bus;
 
-  assign counted = valid && learn && zone_valid && (error_positive ^ error_negative);
-  assign sign    = error_positive ? (SUM_WIDTH+1)'(1) : -(SUM_WIDTH+1)'(1);
+  assign counted       = valid && learn && zone_valid && (error_positive ^ error_negative);
+  assign sign          = error_positive ? (SUM_WIDTH+1)'(1) : -(SUM_WIDTH+1)'(1);
+  assign clear         = !valid || write;
+  assign counting      = counted && ~&readings[zone];
+  assign sum_next      = sum[zone] + sign;
+  assign readings_next = readings[zone] + 1'b1;
+
+  always_comb
+    for (int k = 0; k < ZONES; k++) here[k] = zone == 6'(k);
+
+  // Every zone takes the same next value, or zero.
+  always_comb begin
+    if (clear || (sweep_end && !counted)) begin
+      sum_bus      = '0;
+      readings_bus = '0;
+      up_bus       = 1'b0;
+      down_bus     = 1'b0;
+    end else if (sweep_end) begin
+      sum_bus      = sign;
+      readings_bus = SUM_WIDTH'(1);
+      up_bus       = sign > $signed({1'b0, SUM_WIDTH'(1) >> DEAD_BAND});
+      down_bus     = -sign > $signed({1'b0, SUM_WIDTH'(1) >> DEAD_BAND});
+    end else begin
+      sum_bus      = sum_next;
+      readings_bus = readings_next;
+      up_bus       = sum_next > $signed({1'b0, readings_next >> DEAD_BAND});
+      down_bus     = -sum_next > $signed({1'b0, readings_next >> DEAD_BAND});
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+    if (!rst_n)
       for (int k = 0; k < ZONES; k++) begin
-        sum[k]      <= '0;
-        readings[k] <= '0;
+        sum[k]       <= '0;
+        readings[k]  <= '0;
+        over_up[k]   <= 1'b0;
+        over_down[k] <= 1'b0;
       end
-    end else if (!valid || write) begin
-      for (int k = 0; k < ZONES; k++) begin
-        sum[k]      <= '0;
-        readings[k] <= '0;
-      end
-    end else if (sweep_end) begin
-      for (int k = 0; k < ZONES; k++) begin
-        sum[k]      <= counted && zone == 6'(k) ? sign : '0;
-        readings[k] <= SUM_WIDTH'(counted && zone == 6'(k));
-      end
-    end else if (counted && ~&readings[zone]) begin
-      sum[zone]      <= sum[zone] + sign;
-      readings[zone] <= readings[zone] + 1'b1;
-    end
+    else
+      for (int k = 0; k < ZONES; k++)
+        if (clear || sweep_end || (counting && here[k])) begin
+          sum[k]       <= here[k] ? sum_bus : '0;
+          readings[k]  <= here[k] ? readings_bus : '0;
+          over_up[k]   <= here[k] && up_bus;
+          over_down[k] <= here[k] && down_bus;
+        end
 
   // STEPS DUE
   // After a whole sweep each zone read in it is due one step of the sign of its sum, when the sum
@@ -96,16 +123,20 @@ module subzone_table #(
   // sum of the entries never changes and only the mean is pinned. An up step is paired with a down step where
   // one is left, otherwise with a down step on the next zone read in that sweep, taken in turn from
   // a pointer that runs on from sweep to sweep. A step on a zone paired with itself cancels.
-  logic [ZONES-1:0] due_up, due_down, read;
+  logic [ZONES-1:0] due_up, due_down, read, read_now, from_balance;
   logic [5:0]       balance;
 
-  function automatic logic [6:0] first_from(logic [ZONES-1:0] flags, logic [5:0] start);
+  always_comb
+    for (int k = 0; k < ZONES; k++) begin
+      read_now[k]     = readings[k] != '0;
+      from_balance[k] = read[k] && 6'(k) >= balance;
+    end
+
+  function automatic logic [6:0] first_set(logic [ZONES-1:0] flags);
     logic [6:0] found;
     found = '0;
     for (int k = ZONES - 1; k >= 0; k--)
       if (flags[k]) found = {1'b1, 6'(k)};
-    for (int k = ZONES - 1; k >= 0; k--)
-      if (flags[k] && 6'(k) >= start) found = {1'b1, 6'(k)};
     return found;
   endfunction
 
@@ -114,9 +145,9 @@ module subzone_table #(
   logic [5:0]              raise, lower;
   logic signed [WIDTH-1:0] raise_entry, lower_entry;
 
-  assign up_first      = first_from(due_up, 6'd0);
-  assign down_first    = first_from(due_down, 6'd0);
-  assign balance_first = first_from(read, balance);
+  assign up_first      = first_set(due_up);
+  assign down_first    = first_set(due_down);
+  assign balance_first = |from_balance ? first_set(from_balance) : first_set(read);
   assign up_found      = up_first[6];
   assign down_found    = down_first[6];
   assign raise         = up_found ? up_first[5:0] : balance_first[5:0];
@@ -137,11 +168,9 @@ module subzone_table #(
       due_down <= '0;
       read     <= '0;
     end else if (whole_sweep) begin
-      for (int k = 0; k < ZONES; k++) begin
-        due_up[k]   <= sum[k] > $signed({1'b0, readings[k] >> DEAD_BAND});
-        due_down[k] <= -sum[k] > $signed({1'b0, readings[k] >> DEAD_BAND});
-        read[k]     <= readings[k] != '0;
-      end
+      due_up   <= over_up;
+      due_down <= over_down;
+      read     <= read_now;
     end else if (stepping) begin
       if (up_found)   due_up[raise]   <= 1'b0;
       if (down_found) due_down[lower] <= 1'b0;
@@ -150,14 +179,21 @@ module subzone_table #(
     end
 
   // ENTRIES
+  // A step and a write never share a cycle, so a written entry and a raised one share one bus.
+  logic                    step_made;
+  logic signed [WIDTH-1:0] entry_bus;
+
+  assign step_made = stepping && raise != lower && !at_limit;
+  assign entry_bus = write ? {write_data, {FRACTION{1'b0}}} : raise_entry + WIDTH'(1);
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       for (int k = 0; k < ZONES; k++) entry[k] <= {entry_reset[k], {FRACTION{1'b0}}};
-    else if (write && index < 6'(ZONES))
-      entry[index] <= {write_data, {FRACTION{1'b0}}};
-    else if (stepping && raise != lower && !at_limit) begin
-      entry[raise] <= raise_entry + WIDTH'(1);
-      entry[lower] <= lower_entry - WIDTH'(1);
-    end
+    else
+      for (int k = 0; k < ZONES; k++)
+        if (step_made && lower == 6'(k))
+          entry[k] <= lower_entry - WIDTH'(1);
+        else if ((write && index == 6'(k)) || (step_made && raise == 6'(k)))
+          entry[k] <= entry_bus;
 
 endmodule

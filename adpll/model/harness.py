@@ -366,7 +366,7 @@ async def scenario_run(dut):
         "final_step_down": [(_value(dut.core.sequencing.search.down_steps[k]) + trim) / 4.0 for k in range(16)],
         "final_step_trim": trim / 4.0,
         "final_fail_cause": _value(dut.core.sequencing.fail_cause),
-        "final_fill_widths": [_value(dut.core.sequencing.fill.widths[k], signed=True) / 2.0**22 for k in range(52)],
+        "final_fill_widths": [_value(dut.core.sequencing.fill.widths[k], signed=True) / 2.0**10 for k in range(52)],
         "final_fill_gain": _value(dut.core.sequencing.fill.gain_out) / 256.0,
         "final_fill_arc_start": _value(dut.core.sequencing.fill.arc_start),
         "final_fill_arc_zones": _value(dut.core.sequencing.fill.arc_zones),
