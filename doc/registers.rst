@@ -53,7 +53,7 @@ Cold start runs after reset and after a START command. The steps are:
 - the converter gain from 16 REF-to-REF windows (TDC_MODE high), summed into the gain window;
 - band search, the fine step and the band steps (below), with the divider held at modulus 31;
 - band and fine preset for the fill channel, then the loop closed at the acquisition gear and left 512 cycles to settle, with the MASH accumulator preset so that its first sweep starts just after that;
-- the table fill on that channel (five sweeps of 1,024 cycles and about 400 cycles of arithmetic), whose gain replaces the gain window;
+- the table fill on that channel (five sweeps of 1,024 cycles and about 1,900 cycles of arithmetic), whose gain replaces the gain window;
 - band and fine preset for the target channel, the converter gain and NORM for it, the loop closed at the acquisition gear;
 - LOCK, after which the background LMS of the table and the gain run.
 
@@ -123,7 +123,7 @@ Band search is a binary search over BAND at fine code 128 that keeps a band when
 
 The converter gain in fine LSB per UI is the gain window over 16 N, and NORM is fref / (fine step × converter gain). Both are recomputed for each channel.
 
-The table fill is a code-density measurement with the loop closed. The MASH runs its first stage alone, so FB sweeps once across one oscillator period every 1,024 cycles with an even density, and the code falls along each sweep. Each sweep is cut at the first-stage carry and read in the unwrapped code, so a sweep that crosses the zone boundary is still one run. Each reading advances its sweep by the ramp (gain / 1,024 fine LSB) plus the loop's own phase, which is the fine code's deviation from its mean over the previous sweep divided by NORM. Each advance is shared between the codes of the two readings at its ends. The two codes at the start of a sweep and the three at its end are crossed only in part and are left out. Every other code of the run adds its time to its zone as one visit, and a code that never occurs adds a visit of zero width. After one sweep that sets the mean, four sweeps are accumulated, and each zone's width is its time over its visits.
+The table fill is a code-density measurement with the loop closed. The MASH runs its first stage alone, so FB sweeps once across one oscillator period every 1,024 cycles with an even density, and the code falls along each sweep. Each sweep is cut at the first-stage carry and read in the unwrapped code, so a sweep that crosses the zone boundary is still one run. Each reading advances its sweep by the ramp (gain / 1,024 fine LSB) plus the loop's own phase, which is the fine code's deviation from its mean over the previous sweep divided by NORM. Each advance is shared between the codes of the two readings at its ends. The two codes at the start of a sweep and the three at its end are crossed only in part and are left out. Every other code of the run adds its time to its zone as one visit, and a code that never occurs adds a visit of zero width. After one sweep that sets the mean, four sweeps are accumulated, and each zone's width is its time over its visits, kept to 2^-10 fine LSB. The products and divisions that follow the sweeps, one or two a zone, go through one shared multiplier (14 cycles a product) and one divider, and take about 1,900 cycles.
 
 Where every zone was swept, the entries follow from the widths scaled to 52 fine LSB over their sum, with their mean removed. Where half the converter's ring period is longer than the oscillator period (a stage over 13.98 ps on 22 + 2^-10), the sweep crosses only an arc of zones. The entries on the arc are then scaled from the present gain, which the gain window gave, and the other entries are kept.
 

@@ -384,3 +384,19 @@ def test_divider_and_lock_detect(tmp_path):
     assert values["loss_cycles"] == 8
     assert values["loss_lol"] == values["held_lol"] == 1
     assert values["cleared_lol"] == 0
+
+
+# SEQUENTIAL MULTIPLIER AND NARROW DIVISOR
+
+def test_multiplier_and_narrow_divider(tmp_path):
+    values = figures(simulate(tmp_path, "tb_multiplier",
+                              [TB / "tb_multiplier.sv", RTL / "multiplier.sv", RTL / "divider.sv"]))
+    assert values["positive"] == 123456789 * 1000
+    assert values["negative_left"] == values["negative_right"] == -123456789 * 1000
+    assert values["negative_both"] == 21
+    assert values["extreme"] == (2**37 - 1) * -(2**25)
+    assert values["product_cycles"] == 14
+    assert values["random_wrong"] == 0
+    assert values["quotient_large"] == 0x7FFFFFFFFFFF // 3
+    assert values["quotient_wide_divisor"] == (52 << 40) // (2**26 - 1)
+    assert values["quotient_by_zero"] == 2**48 - 1
