@@ -589,10 +589,10 @@ module subzone_fill #(
         widths[k] <= '0;
         visits[k] <= '0;
       end
-    else
+    else if (widths_clear || width_write)
       for (int k = 0; k < ZONES; k++) begin
-        if (widths_clear || (width_write && at == 6'(k)))                          widths[k] <= width_next;
-        if (widths_clear || (width_write && state == ACCUMULATE && at == 6'(k))) visits[k] <= visits_next;
+        if (widths_clear || at == 6'(k))                          widths[k] <= width_next;
+        if (widths_clear || (state == ACCUMULATE && at == 6'(k))) visits[k] <= visits_next;
       end
 
 endmodule

@@ -59,11 +59,11 @@ module subzone_table #(
   // is kept beside the sum as the zone counts, so that a sweep's end compares nothing.
   logic signed [SUM_WIDTH:0]  sum [ZONES];
   logic [SUM_WIDTH-1:0]       readings [ZONES];
-  logic [ZONES-1:0]           over_up, over_down, here;
+  logic [ZONES-1:0]           over_up, over_down;
   logic                       counted, counting, clear;
-  logic signed [SUM_WIDTH:0]  sign, sum_next, sum_bus;
-  logic [SUM_WIDTH-1:0]       readings_next, readings_bus;
-  logic                       up_bus, down_bus;
+  logic signed [SUM_WIDTH:0]  sign, sum_next;
+  logic [SUM_WIDTH-1:0]       readings_next;
+  logic                       up_next, down_next;
 
   assign counted       = valid && learn && zone_valid && (error_positive ^ error_negative);
   assign sign          = error_positive ? (SUM_WIDTH+1)'(1) : -(SUM_WIDTH+1)'(1);
@@ -71,29 +71,8 @@ module subzone_table #(
   assign counting      = counted && ~&readings[zone];
   assign sum_next      = sum[zone] + sign;
   assign readings_next = readings[zone] + 1'b1;
-
-  always_comb
-    for (int k = 0; k < ZONES; k++) here[k] = zone == 6'(k);
-
-  // Every zone takes the same next value, or zero.
-  always_comb begin
-    if (clear || (sweep_end && !counted)) begin
-      sum_bus      = '0;
-      readings_bus = '0;
-      up_bus       = 1'b0;
-      down_bus     = 1'b0;
-    end else if (sweep_end) begin
-      sum_bus      = sign;
-      readings_bus = SUM_WIDTH'(1);
-      up_bus       = sign > $signed({1'b0, SUM_WIDTH'(1) >> DEAD_BAND});
-      down_bus     = -sign > $signed({1'b0, SUM_WIDTH'(1) >> DEAD_BAND});
-    end else begin
-      sum_bus      = sum_next;
-      readings_bus = readings_next;
-      up_bus       = sum_next > $signed({1'b0, readings_next >> DEAD_BAND});
-      down_bus     = -sum_next > $signed({1'b0, readings_next >> DEAD_BAND});
-    end
-  end
+  assign up_next   = sum_next > $signed({1'b0, readings_next >> DEAD_BAND});
+  assign down_next = -sum_next > $signed({1'b0, readings_next >> DEAD_BAND});
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
@@ -103,14 +82,25 @@ module subzone_table #(
         over_up[k]   <= 1'b0;
         over_down[k] <= 1'b0;
       end
-    else
-      for (int k = 0; k < ZONES; k++)
-        if (clear || sweep_end || (counting && here[k])) begin
-          sum[k]       <= here[k] ? sum_bus : '0;
-          readings[k]  <= here[k] ? readings_bus : '0;
-          over_up[k]   <= here[k] && up_bus;
-          over_down[k] <= here[k] && down_bus;
-        end
+    else if (clear || sweep_end) begin
+      for (int k = 0; k < ZONES; k++) begin
+        sum[k]       <= '0;
+        readings[k]  <= '0;
+        over_up[k]   <= 1'b0;
+        over_down[k] <= 1'b0;
+      end
+      if (!clear && counted) begin
+        sum[zone]       <= sign;
+        readings[zone]  <= SUM_WIDTH'(1);
+        over_up[zone]   <= sign > $signed({1'b0, SUM_WIDTH'(1) >> DEAD_BAND});
+        over_down[zone] <= -sign > $signed({1'b0, SUM_WIDTH'(1) >> DEAD_BAND});
+      end
+    end else if (counting) begin
+      sum[zone]       <= sum_next;
+      readings[zone]  <= readings_next;
+      over_up[zone]   <= up_next;
+      over_down[zone] <= down_next;
+    end
 
   // STEPS DUE
   // After a whole sweep each zone read in it is due one step of the sign of its sum, when the sum
@@ -123,14 +113,11 @@ module subzone_table #(
   // sum of the entries never changes and only the mean is pinned. An up step is paired with a down step where
   // one is left, otherwise with a down step on the next zone read in that sweep, taken in turn from
   // a pointer that runs on from sweep to sweep. A step on a zone paired with itself cancels.
-  logic [ZONES-1:0] due_up, due_down, read, read_now, from_balance;
+  logic [ZONES-1:0] due_up, due_down, read, from_balance;
   logic [5:0]       balance;
 
   always_comb
-    for (int k = 0; k < ZONES; k++) begin
-      read_now[k]     = readings[k] != '0;
-      from_balance[k] = read[k] && 6'(k) >= balance;
-    end
+    for (int k = 0; k < ZONES; k++) from_balance[k] = read[k] && 6'(k) >= balance;
 
   function automatic logic [6:0] first_set(logic [ZONES-1:0] flags);
     logic [6:0] found;
@@ -170,7 +157,7 @@ module subzone_table #(
     end else if (whole_sweep) begin
       due_up   <= over_up;
       due_down <= over_down;
-      read     <= read_now;
+      for (int k = 0; k < ZONES; k++) read[k] <= readings[k] != '0;
     end else if (stepping) begin
       if (up_found)   due_up[raise]   <= 1'b0;
       if (down_found) due_down[lower] <= 1'b0;
@@ -189,7 +176,7 @@ module subzone_table #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       for (int k = 0; k < ZONES; k++) entry[k] <= {entry_reset[k], {FRACTION{1'b0}}};
-    else
+    else if (write || step_made)
       for (int k = 0; k < ZONES; k++)
         if (step_made && lower == 6'(k))
           entry[k] <= lower_entry - WIDTH'(1);
