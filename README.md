@@ -105,9 +105,9 @@ The ramp is missed after three attempts, at 31.66 ps on this converter (27.31 ps
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| logic_bench: failed checks off the listed misses | 0 | 0 | `signoff sim signoff/adpll.toml logic` at commit f9bdfaf, 1,243 CPU-seconds |
+| logic_bench: failed checks off the listed misses | 0 | 0 | `signoff sim signoff/adpll.toml logic` at commit d8b3897, 755 CPU-seconds |
 | logic_checks: checks in one run | at least 50 | 424 | same |
-| logic_reset: output bits unknown after reset | 0 | 0 | `signoff sim signoff/adpll.toml reset` at commit f9bdfaf, 1,832 checkpoints |
+| logic_reset: output bits unknown after reset | 0 | 0 | `signoff sim signoff/adpll.toml reset` at commit d8b3897, 1,832 checkpoints |
 
 The logic bench closes the RTL around the behavioural plant in 41 cases, four at a time:
 - cold start on N = 22.2, 17.5, 26 and 17, two with ring or converter noise, and band search at ss from a 40% error;
@@ -117,9 +117,9 @@ The logic bench closes the RTL around the behavioural plant in 41 cases, four at
 - an integer channel for 10,000 cycles and a retune to 22 + 2^-10 with its refresh fill, retunes from 22.2 to 22 + 2^-8 (refresh by the background table) and to 22.5 (no refresh), a ramp through an in-lock band step, and a ramp through three of them with a fine bank that drifts on its own;
 - the background table on N = 25.75, whose readings fall in eight clusters of zones, which must hold still for 200,000 cycles and through a 1 ms ramp, on equal zones and on ±30% widths; on 22 + 2^-10 and 23 - 2^-10, where it may learn; and on a converter whose one stage slows by 0.4% a degree through a 1 ms ramp to 105 °C, where it must follow the INL.
 
-Each fill case must calibrate to LOCK with the fill's gain within 1% of the plant's and every entry that the fill writes within 0.25 fine LSB of the plant's INL. Checks that fail stay listed as misses in `tests/cases/logic_misses.txt`, each with its reason: the table of a cold start with ten times the ring's jitter (0.38 fine LSB), the fill's least-squares gain on zones spread by 20% at a 14.1 ps stage (1.68%), where the INL's own slope enters it, and four checks of the drifting-stage cases, because with the dead band at half a zone's readings the table follows the INL only to 0.42 fine LSB through the ramp and 0.35 after it (`doc/failures.rst`). In the run at commit f9bdfaf these six failed. The listed `lms_near_integer.table_moves`, which failed at commit 808606b, passed there (14 entries moved, 0.14 fine LSB from the INL), because the cold start now ends about 1,500 cycles later and the fill's table came out 0.14 fine LSB from the INL instead of 0.19. The listed `cold_noisy.fill_gain` passed in both runs (0.67% and 0.81%).
+Each fill case must calibrate to LOCK with the fill's gain within 1% of the plant's and every entry that the fill writes within 0.25 fine LSB of the plant's INL. Checks that fail stay listed as misses in `tests/cases/logic_misses.txt`, each with its reason: the table of a cold start with ten times the ring's jitter (0.38 fine LSB), the fill's least-squares gain on zones spread by 20% at a 14.1 ps stage (1.68%), where the INL's own slope enters it, and four checks of the drifting-stage cases, because with the dead band at half a zone's readings the table follows the INL only to 0.42 fine LSB through the ramp and 0.35 after it (`doc/failures.rst`). In the run at commit d8b3897 these six failed. The listed `lms_near_integer.table_moves`, which failed at commit 808606b, passed there (14 entries moved, 0.14 fine LSB from the INL), because the cold start now ends about 1,500 cycles later and the fill's table came out 0.14 fine LSB from the INL instead of 0.19. The listed `cold_noisy.fill_gain` passed in both runs (0.67% and 0.81%).
 
-Yosys's generic synthesis of the logic (`yosys -p "read_slang rtl/*.sv --top adpll_ctrl; synth -flatten -top adpll_ctrl; stat"`) gives 55,245 cells and 6,460 flip-flops at commit f9bdfaf, against 127,102 cells and 7,054 flip-flops at commit 19c5242, most of the saving in the fill, whose products and divisions now share one multiplier and one divider. That is still above the 30,000 cells planned for the flow (`doc/design_review.rst`, T4). A plain map of the logic to the slow Liberty corner without resizing gave a worst register path of about 5.7 ns against the 4 ns period before the fill and the table were rewritten, and the flow is not built yet.
+Yosys's generic synthesis of the logic (`yosys -p "read_slang rtl/*.sv --top adpll_ctrl; synth -flatten -top adpll_ctrl; stat"`) gives 55,981 cells and 6,460 flip-flops at commit d8b3897, against 127,102 cells and 7,054 flip-flops at commit 19c5242, most of the saving in the fill, whose products and divisions now share one multiplier and one divider. That is still above the 30,000 cells planned for the flow (`doc/design_review.rst`, T4). A plain map of the logic to the slow Liberty corner without resizing gave a worst register path of about 5.7 ns against the 4 ns period before the fill and the table were rewritten, and the flow is not built yet.
 
 ### Closed loop on transistors
 
