@@ -133,6 +133,9 @@ The logic bench closes the RTL around the behavioural plant in 49 cases, four at
 
 Each fill case must calibrate to LOCK with the fill's gain within 1% of the plant's and every entry that the fill writes within 0.25 fine LSB of the plant's INL. Six checks stay listed as misses in `tests/cases/logic_misses.txt`, each with its reason: the table of a cold start with ten times the ring's jitter (0.38 fine LSB), the fill's least-squares gain on zones spread by 20% at a 14.1 ps stage (1.58%), where the INL's own slope enters it, and four checks of the drifting-stage cases, because with the dead band at half a zone's readings the table follows the INL only to 0.39 fine LSB through the ramp and 0.35 after it (`doc/failures.rst`). On 22 + 2^-10 with one stage 30% slow the table now moves four entries by 1/128 fine LSB (0.10 fine LSB from the INL), where no entry moved before the period window's timing changed, so that check is no longer listed. A plain map of the logic to the slow Liberty corner without resizing gave a worst register path of about 5.7 ns against the 4 ns period before the fill and the table were rewritten, and the flow is not built yet.
 
+Yosys's generic synthesis of the logic (`yosys -p "read_slang rtl/*.sv --top adpll_ctrl; synth -flatten -top adpll_ctrl; stat"`) gives 55,981 cells and 6,460 flip-flops at commit d8b3897, against 127,102 cells and 7,054 flip-flops at commit 19c5242, most of the saving in the fill, whose products and divisions now share one multiplier and one divider. That is still above the 30,000 cells planned for the flow (`doc/design_review.rst`, T4). A plain map of the logic to the slow Liberty corner without resizing gave a worst register path of about 5.7 ns against the 4 ns period before the fill and the table were rewritten, and the flow is not built yet.
+
+
 ### Closed loop on transistors
 
 The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step (3.5 ps), and releases it with a 30 ps phase error as the converter reads it. The settling run lasts 45 cycles after release and runs in CI. Its blocks have 1,154 FinFETs (converter 838, divider 181, oscillator 102, buffer 21, bias 12) and the kit cells 100 more. The figures below come from the clean-clone CI run of commit 19c5242:
