@@ -235,6 +235,9 @@ module adpll_ctrl #(
   logic               fill_write;
   logic [5:0]         fill_index;
   logic signed [7:0]  fill_entry;
+  logic               store_held, fill_store_write, fill_store_clear;
+  logic [5:0]         fill_store_address;
+  logic [23:0]        fill_store_data, store_read;
 
   sequencer sequencing (
     .clk            (ref_clk),
@@ -298,6 +301,12 @@ module adpll_ctrl #(
     .fine_step      (fine_step),
     .window_sum     (window_sum),
     .period_misses  (period_misses),
+    .store_held     (store_held),
+    .store_address  (fill_store_address),
+    .store_read     (store_read),
+    .store_write    (fill_store_write),
+    .store_data     (fill_store_data),
+    .store_clear    (fill_store_clear),
     .table_write    (fill_write),
     .table_index    (fill_index),
     .table_entry    (fill_entry)
@@ -360,6 +369,8 @@ module adpll_ctrl #(
   logic              table_write;
   logic [5:0]        table_index;
   logic [7:0]        table_data;
+  logic              table_store_write, table_store_clear;
+  logic [23:0]       table_store_data;
 
   assign table_write = reg_table_write || fill_write;
   assign table_index = fill_write ? fill_index : reg_table_index;
@@ -382,7 +393,24 @@ module adpll_ctrl #(
     .write          (table_write),
     .index          (table_index),
     .write_data     (table_data),
-    .read_data      (table_read_data)
+    .read_data      (table_read_data),
+    .store_held     (store_held),
+    .store_read     (store_read),
+    .store_write    (table_store_write),
+    .store_data     (table_store_data),
+    .store_clear    (table_store_clear)
+  );
+
+  // ZONE STORE
+  // The fill holds it while it runs; the table's counts use it the rest of the time.
+  zone_store store (
+    .clk        (ref_clk),
+    .rst_n      (reset_n),
+    .address    (store_held ? fill_store_address : zone),
+    .read_data  (store_read),
+    .write      (store_held ? fill_store_write : table_store_write),
+    .write_data (store_held ? fill_store_data : table_store_data),
+    .clear      (store_held ? fill_store_clear : table_store_clear)
   );
 
   // MASH AND RESIDUE CANCELLATION

@@ -78,7 +78,15 @@ module sequencer #(
   // TABLE FILL
   output logic               table_write,
   output logic [5:0]         table_index,
-  output logic signed [7:0]  table_entry
+  output logic signed [7:0]  table_entry,
+
+  // ZONE STORE, held by the fill while it runs
+  output logic               store_held,
+  output logic [5:0]         store_address,
+  input  logic [23:0]        store_read,
+  output logic               store_write,
+  output logic [23:0]        store_data,
+  output logic               store_clear
 );
 
   localparam logic [3:0] MANUAL   = 4'd0;
@@ -181,8 +189,15 @@ module sequencer #(
     .write     (table_write),
     .index     (table_index),
     .entry     (table_entry),
-    .gain_out  (fill_gain)
+    .gain_out      (fill_gain),
+    .store_address (store_address),
+    .store_read    (store_read),
+    .store_write   (store_write),
+    .store_data    (store_data),
+    .store_clear   (store_clear)
   );
+
+  assign store_held = fill_busy;
 
   // GAINS
   // Converter gain (window_sum / 16) / N in fine LSB per UI and NORM = N fref / (fine step * window)

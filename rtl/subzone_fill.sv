@@ -19,7 +19,14 @@ module subzone_fill #(
   output logic               write,
   output logic [5:0]         index,
   output logic signed [7:0]  entry,      // 1/8 fine LSB
-  output logic [15:0]        gain_out    // fine LSB per UI, 8 fraction bits
+  output logic [15:0]        gain_out,   // fine LSB per UI, 8 fraction bits
+
+  // ZONE STORE, held by the fill while it is busy
+  output logic [5:0]         store_address,
+  input  logic [23:0]        store_read,
+  output logic               store_write,
+  output logic [23:0]        store_data,
+  output logic               store_clear
 );
 
   localparam int ZONES = 52;
@@ -131,24 +138,20 @@ module subzone_fill #(
 
   // ZONE WIDTHS
   // Time summed over the code visits of each zone, then divided by the visits. One zone is read and
-  // written a cycle: the commit while sweeps are accumulated, the walk afterwards. The store keeps
-  // 2^-10 fine LSB, each visit and each mean rounded to it, and is read back in 2^-22.
-  logic signed [19:0] widths [ZONES];
-  logic [3:0]         visits [ZONES];
+  // written a cycle: the commit while sweeps are accumulated, the walk afterwards. The zone store
+  // keeps each zone's visits above its width in 2^-10 fine LSB, each visit and each mean rounded to
+  // it, and the width is read back in 2^-22. Which zones were visited is kept beside it.
   logic [ZONES-1:0]   covered;
   logic [5:0]         walk, at;
-  logic signed [19:0] width_stored, width_data, width_next;
+  logic signed [19:0] width_stored, width_data;
   logic signed [31:0] width_at;
-  logic [3:0]         visits_at, visits_next;
+  logic [3:0]         visits_at;
   logic               width_write, widths_clear;
 
-  always_comb
-    for (int k = 0; k < ZONES; k++) covered[k] = visits[k] != 4'd0;
-
   assign at           = state == ACCUMULATE ? commit_zone : walk;
-  assign width_stored = widths[at];
+  assign width_stored = store_read[19:0];
   assign width_at     = {width_stored, 12'd0};
-  assign visits_at    = visits[at];
+  assign visits_at    = store_read[23:20];
   assign width_write  = (committing && visits_at != 4'd15) || (state == AVERAGE && product_ready);
   assign width_data   = state == ACCUMULATE ? width_stored + 20'((slot[commit_slot] + 28'sd2048) >>> 12)
                                             : 20'((product + 64'sd134217728) >>> 28);
@@ -578,21 +581,16 @@ module subzone_fill #(
     end
 
   // ZONE STORE
-  // Every zone takes the same next value, so that only the enables are decoded.
-  assign widths_clear = state == REFERENCE && valid && carry;
-  assign width_next   = widths_clear ? '0 : width_data;
-  assign visits_next  = widths_clear ? '0 : visits_at + 4'd1;
+  // A commit counts a visit; the walk after the sweeps writes the mean width and keeps the visits.
+  assign widths_clear  = state == REFERENCE && valid && carry;
+  assign store_address = at;
+  assign store_clear   = widths_clear;
+  assign store_write   = width_write && !widths_clear;
+  assign store_data    = {state == ACCUMULATE ? visits_at + 4'd1 : visits_at, width_data};
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      for (int k = 0; k < ZONES; k++) begin
-        widths[k] <= '0;
-        visits[k] <= '0;
-      end
-    else if (widths_clear || width_write)
-      for (int k = 0; k < ZONES; k++) begin
-        if (widths_clear || at == 6'(k))                          widths[k] <= width_next;
-        if (widths_clear || (state == ACCUMULATE && at == 6'(k))) visits[k] <= visits_next;
-      end
+    if (!rst_n)                                    covered     <= '0;
+    else if (widths_clear)                         covered     <= '0;
+    else if (width_write && state == ACCUMULATE)   covered[at] <= 1'b1;
 
 endmodule

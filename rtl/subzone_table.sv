@@ -19,7 +19,14 @@ module subzone_table #(
   input  logic                   write,
   input  logic [5:0]             index,
   input  logic [7:0]             write_data,
-  output logic [7:0]             read_data
+  output logic [7:0]             read_data,
+
+  // ZONE STORE, read at zone; held by the fill while it runs
+  input  logic                   store_held,
+  input  logic [23:0]            store_read,
+  output logic                   store_write,
+  output logic [23:0]            store_data,
+  output logic                   store_clear
 );
 
   localparam int ZONES    = 52;
@@ -46,60 +53,60 @@ module subzone_table #(
   assign near_integer = fraction != 20'd0 && (fraction <= 20'd16384 || fraction >= 20'd1032192);
   assign sweep_end    = fraction[19] ? !carry : carry;
 
+  // While the fill holds the zone store the table counts nothing and no sweep is whole.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                 sweeping <= 1'b0;
-    else if (!valid || write)   sweeping <= 1'b0;
-    else if (sweep_end)         sweeping <= near_integer;
+    if (!rst_n)                              sweeping <= 1'b0;
+    else if (!valid || write || store_held)  sweeping <= 1'b0;
+    else if (sweep_end)                      sweeping <= near_integer;
 
   assign whole_sweep = sweeping && sweep_end && near_integer;
 
   // ERROR SUMS
-  // A zone stops counting after 2^SUM_WIDTH - 1 readings in a sweep, which only a channel nearer than
-  // about 2^-15 to an integer reaches. Whether a zone's sum exceeds half its readings, in either sign,
-  // is kept beside the sum as the zone counts, so that a sweep's end compares nothing.
-  logic signed [SUM_WIDTH:0]  sum [ZONES];
-  logic [SUM_WIDTH-1:0]       readings [ZONES];
-  logic [ZONES-1:0]           over_up, over_down;
-  logic                       counted, counting, clear;
-  logic signed [SUM_WIDTH:0]  sign, sum_next;
-  logic [SUM_WIDTH-1:0]       readings_next;
+  // Each zone's error-sign sum and its readings in the sweep are kept in the zone store, read at the
+  // zone of the word. A zone stops counting after 2^SUM_WIDTH - 1 readings in a sweep, which only a
+  // channel nearer than about 2^-15 to an integer reaches. Whether a zone's sum exceeds half its
+  // readings, in either sign, and whether it was read at all, are kept beside the store as the zone
+  // counts, so that a sweep's end compares nothing.
+  logic signed [SUM_WIDTH:0]  sum_at, sign, sum_next;
+  logic [SUM_WIDTH-1:0]       readings_at, readings_next;
+  logic [ZONES-1:0]           over_up, over_down, seen;
+  logic                       counted, counting, clear, restart;
   logic                       up_next, down_next;
 
-  assign counted       = valid && learn && zone_valid && (error_positive ^ error_negative);
+  assign sum_at        = store_read[SUM_WIDTH:0];
+  assign readings_at   = store_read[2*SUM_WIDTH:SUM_WIDTH+1];
+  assign counted       = valid && learn && zone_valid && (error_positive ^ error_negative) && !store_held;
   assign sign          = error_positive ? (SUM_WIDTH+1)'(1) : -(SUM_WIDTH+1)'(1);
   assign clear         = !valid || write;
-  assign counting      = counted && ~&readings[zone];
-  assign sum_next      = sum[zone] + sign;
-  assign readings_next = readings[zone] + 1'b1;
+  assign restart       = clear || sweep_end;          // every count ends; a reading on a sweep's end starts the next
+  assign counting      = counted && ~&readings_at;
+  assign sum_next      = restart ? sign : sum_at + sign;
+  assign readings_next = restart ? SUM_WIDTH'(1) : readings_at + 1'b1;
   assign up_next   = sum_next > $signed({1'b0, readings_next >> DEAD_BAND});
   assign down_next = -sum_next > $signed({1'b0, readings_next >> DEAD_BAND});
 
+  assign store_clear = restart && !store_held;
+  assign store_write = restart ? !clear && counted : counting;
+  assign store_data  = 24'({readings_next, sum_next});
+
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      for (int k = 0; k < ZONES; k++) begin
-        sum[k]       <= '0;
-        readings[k]  <= '0;
-        over_up[k]   <= 1'b0;
-        over_down[k] <= 1'b0;
+    if (!rst_n) begin
+      over_up   <= '0;
+      over_down <= '0;
+      seen      <= '0;
+    end else if (restart) begin
+      over_up   <= '0;
+      over_down <= '0;
+      seen      <= '0;
+      if (store_write) begin
+        over_up[zone]   <= up_next;
+        over_down[zone] <= down_next;
+        seen[zone]      <= 1'b1;
       end
-    else if (clear || sweep_end) begin
-      for (int k = 0; k < ZONES; k++) begin
-        sum[k]       <= '0;
-        readings[k]  <= '0;
-        over_up[k]   <= 1'b0;
-        over_down[k] <= 1'b0;
-      end
-      if (!clear && counted) begin
-        sum[zone]       <= sign;
-        readings[zone]  <= SUM_WIDTH'(1);
-        over_up[zone]   <= sign > $signed({1'b0, SUM_WIDTH'(1) >> DEAD_BAND});
-        over_down[zone] <= -sign > $signed({1'b0, SUM_WIDTH'(1) >> DEAD_BAND});
-      end
-    end else if (counting) begin
-      sum[zone]       <= sum_next;
-      readings[zone]  <= readings_next;
+    end else if (store_write) begin
       over_up[zone]   <= up_next;
       over_down[zone] <= down_next;
+      seen[zone]      <= 1'b1;
     end
 
   // STEPS DUE
@@ -157,7 +164,7 @@ module subzone_table #(
     end else if (whole_sweep) begin
       due_up   <= over_up;
       due_down <= over_down;
-      for (int k = 0; k < ZONES; k++) read[k] <= readings[k] != '0;
+      read     <= seen;
     end else if (stepping) begin
       if (up_found)   due_up[raise]   <= 1'b0;
       if (down_found) due_down[lower] <= 1'b0;

@@ -65,7 +65,6 @@ and, after the last cycle, the logic's learnt state:
     final_step_up, final_step_down   the 16 band steps in use in fine codes, shared trim included
     final_step_trim           the trim that the in-lock steps share, in fine codes
     final_fail_cause          calibration failure cause, bit 0 no band, 1 gain out of range, 2 overflow
-    final_fill_widths         mean time of a visit to each zone in the last fill, in fine LSB at the gain before
     final_fill_gain           converter gain from the last fill, fine LSB per UI
     final_fill_arc_start      first zone of the arc of zones that the last fill wrote
     final_fill_arc_zones      zones on that arc (52 where every zone was swept)
@@ -374,7 +373,6 @@ async def scenario_run(dut):
         "final_step_down": [(_value(dut.core.sequencing.search.down_steps[k]) + trim) / 4.0 for k in range(16)],
         "final_step_trim": trim / 4.0,
         "final_fail_cause": _value(dut.core.sequencing.fail_cause),
-        "final_fill_widths": [_value(dut.core.sequencing.fill.widths[k], signed=True) / 2.0**10 for k in range(52)],
         "final_fill_gain": _value(dut.core.sequencing.fill.gain_out) / 256.0,
         "final_fill_arc_start": _value(dut.core.sequencing.fill.arc_start),
         "final_fill_arc_zones": _value(dut.core.sequencing.fill.arc_zones),
