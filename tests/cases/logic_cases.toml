@@ -60,9 +60,11 @@ cycles = 24000
 [[case]]
 name = "start_during_fill"
 kind = "cold_start"
+# START comes in the fill and is held until it ends, about 14,900 cycles in; the cold start it then
+# makes takes about 15,500 more.
 n_ratio = 22.2
 start_cycle = 9000
-cycles = 30000
+cycles = 34000
 
 [[case]]
 name = "no_band"
@@ -147,11 +149,11 @@ cycles = 38000
 name = "retune_near_integer_refill"
 kind = "retune"
 # From 22.2, where the table holds still, to 22 + 2^-8, where it learns, so it is filled again on
-# 22 + 2^-10 before LOCK.
+# 22 + 2^-10 before LOCK, which takes about 8,500 cycles.
 n_ratio = 22.2
 retune_cycle = 17000
 retune_ratio = 22.00390625
-cycles = 26000
+cycles = 28000
 
 [[case]]
 name = "retune_after_drift"
