@@ -281,5 +281,5 @@ The fourth revision was read against the specification, and each failing case wa
    * - T4
      - ``adpll_ctrl`` mapped by Yosys to generic gates (``synth -flatten``) gave 127,102 cells and 7,054 flip-flops at commit 19c5242, with 35 multiply-accumulate cells. The fill alone took 79,621 cells, because about ten of its products, up to 64 bits wide, finished in one cycle, although it is a foreground calibration with thousands of cycles to spare. At that size the stock flow would take most of CI's time, and the slow corner's 4 ns with a 5% derate is at risk.
      - Flow rows at risk, CI time
-     - The fill's products and divisions, once a sweep and once a zone, share one radix-4 Booth multiplier (14 cycles a product) and one divider, its loop term needs only the fine code times the reciprocal of NORM, and its zone widths are kept to 2^-10 fine LSB. The table keeps, as each zone counts, whether its sum exceeds half its readings, so a sweep's end compares nothing. Band steps are corrected for the bank's bend on a small multiplier while the next division runs. The divisors and sums are as wide as their figures. The same synthesis gives 55,981 cells and 6,460 flip-flops at commit d8b3897, and the cold start locks about 1,500 cycles later (cycle 15,446 on N = 22.2). The 30,000 cells planned for the flow are not reached. The fill (18,083 cells alone, 5,000 of them its zone store), the table with its per-cycle LMS store (14,397), and the sequencer's own products in the gain calculation and the lock-point tracking (about 5,000) remain. Sharing one zone store between the fill and the table's LMS counts, and one divider between the fill, the band search and the sequencer, would save about 3,500 more.
-     - The cell count in the README (the command is given there), ``tests/test_logic.py`` for the multiplier and the narrow divider, the logic bench and the reset test at commit d8b3897, the planted fault ``fill_phase_sign`` rewritten for the new fill, and the flow rows once the flow is built (pending).
+     - The fill's products and divisions, once a sweep and once a zone, share one radix-4 Booth multiplier (14 cycles a product) and one divider, its loop term needs only the fine code times the reciprocal of NORM, and its zone widths are kept to 2^-10 fine LSB. The table keeps, as each zone counts, whether its sum exceeds half its readings, so a sweep's end compares nothing. Band steps are corrected for the bank's bend on a small multiplier while the next division runs. The divisors and sums are as wide as their figures. The same synthesis gives 55,981 cells and 6,460 flip-flops at commit d8b3897, and the cold start locks about 1,500 cycles later (cycle 15,446 on N = 22.2). The fill's zone widths and visits and the table's error sums and readings, which never run together, now share one store of 52 words of 24 bits (``rtl/zone_store.sv``), held by the fill while it runs: 51,681 cells and 5,472 flip-flops at commit f084ce8, with every figure of the logic bench as before. The 30,000 cells aimed at for the flow are not reached. Per block in the same synthesis: the fill 13,778 (its least-squares sums and loop term on every reading about 4,300, its eight code slots about 2,200), the band search 8,516, the table 8,778 (its two step reads about 3,700), the zone store 5,489, the sequencer's own logic about 7,900, the filter 3,848 and the cancellation 2,056. Each remaining part runs every cycle or holds 52 zones, so the next saving changes the fill's or the table's algorithm, not its sharing (``doc/failures.rst``).
+     - The cell count in the README (the command is given there), ``tests/test_logic.py`` for the multiplier and the narrow divider, the logic bench and the reset test at commits d8b3897 and f084ce8, the planted fault ``fill_phase_sign`` rewritten for the new fill, and the flow rows once the flow is built (pending).

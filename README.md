@@ -118,9 +118,9 @@ The ramp is missed after three attempts, at 30.64 ps on this converter in the cl
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| logic_bench: failed checks off the listed misses | 0 | 0 | `signoff sim signoff/adpll.toml logic` at commit 6d973f3, 810 CPU-seconds |
+| logic_bench: failed checks off the listed misses | 0 | 0 | `python3 benches/logic.py` at commit f084ce8, 938 CPU-seconds |
 | logic_checks: checks in one run | at least 50 | 500 | same |
-| logic_reset: output bits unknown after reset | 0 | 0 | `signoff sim signoff/adpll.toml reset` at commit 6d973f3, 1,832 checkpoints |
+| logic_reset: output bits unknown after reset | 0 | 0 | `signoff sim signoff/adpll.toml reset` at commit f084ce8, 1,832 checkpoints |
 
 The logic bench closes the RTL around the behavioural plant in 49 cases, four at a time:
 - cold start on N = 22.2, 17.5, 26 and 17, two with ring or converter noise, band search at ss from a 40% error, and a START written during band search and during the fill;
@@ -131,9 +131,9 @@ The logic bench closes the RTL around the behavioural plant in 49 cases, four at
 - the background table on N = 25.75, whose readings fall in eight clusters of zones, which must hold still for 200,000 cycles and through a 1 ms ramp, on equal zones and on ±30% widths; on 22 + 2^-10 and 23 - 2^-10, where it may learn; and on a converter whose one stage slows by 0.4% a degree through a 1 ms ramp to 105 °C, where it must follow the INL.
 - the period window in lock, started locked through the presets: the converter's stage drifting by 6% from 25 to 85 °C, where every period word must be read on the edge it arrives, the filter held around it and the target followed to within a quarter fine LSB, and a period word of 0 and a saturated one on every window, each of which must count in PERIOD_MISSES and leave LOCK and the target alone.
 
-Each fill case must calibrate to LOCK with the fill's gain within 1% of the plant's and every entry that the fill writes within 0.25 fine LSB of the plant's INL. Six checks stay listed as misses in `tests/cases/logic_misses.txt`, each with its reason: the table of a cold start with ten times the ring's jitter (0.38 fine LSB), the fill's least-squares gain on zones spread by 20% at a 14.1 ps stage (1.58%), where the INL's own slope enters it, and four checks of the drifting-stage cases, because with the dead band at half a zone's readings the table follows the INL only to 0.39 fine LSB through the ramp and 0.35 after it (`doc/failures.rst`). On 22 + 2^-10 with one stage 30% slow the table now moves four entries by 1/128 fine LSB (0.10 fine LSB from the INL), where no entry moved before the period window's timing changed, so that check is no longer listed. A plain map of the logic to the slow Liberty corner without resizing gave a worst register path of about 5.7 ns against the 4 ns period before the fill and the table were rewritten, and the flow is not built yet.
+Each fill case must calibrate to LOCK with the fill's gain within 1% of the plant's and every entry that the fill writes within 0.25 fine LSB of the plant's INL. Six checks stay listed as misses in `tests/cases/logic_misses.txt`, each with its reason: the table of a cold start with ten times the ring's jitter (0.38 fine LSB), the fill's least-squares gain on zones spread by 20% at a 14.1 ps stage (1.68%), where the INL's own slope enters it, and four checks of the drifting-stage cases, because with the dead band at half a zone's readings the table follows the INL only to 0.40 fine LSB through the ramp and 0.37 after it (`doc/failures.rst`). On 22 + 2^-10 with one stage 30% slow the table moves 16 entries by 1/128 fine LSB (0.14 fine LSB from the INL), because the cold start ends about 1,500 cycles later since the fill's products share one multiplier. A plain map of the logic to the slow Liberty corner without resizing gave a worst register path of about 5.7 ns against the 4 ns period before the fill and the table were rewritten, and the flow is not built yet.
 
-Yosys's generic synthesis of the logic (`yosys -p "read_slang rtl/*.sv --top adpll_ctrl; synth -flatten -top adpll_ctrl; stat"`) gives 55,981 cells and 6,460 flip-flops at commit d8b3897, against 127,102 cells and 7,054 flip-flops at commit 19c5242, most of the saving in the fill, whose products and divisions now share one multiplier and one divider. That is still above the 30,000 cells planned for the flow (`doc/design_review.rst`, T4). A plain map of the logic to the slow Liberty corner without resizing gave a worst register path of about 5.7 ns against the 4 ns period before the fill and the table were rewritten, and the flow is not built yet.
+Yosys's generic synthesis of the logic (`yosys -p "read_slang rtl/*.sv --top adpll_ctrl; synth -flatten -top adpll_ctrl; stat"`) gives 51,681 cells and 5,472 flip-flops at commit f084ce8, against 127,102 cells and 7,054 flip-flops at commit 19c5242. The fill's products and divisions share one multiplier and one divider, and the fill and the table share one zone store. That is above the 30,000 cells aimed at for the flow (`doc/design_review.rst`, T4), and the flow is not built yet.
 
 
 ### Closed loop on transistors
