@@ -152,7 +152,7 @@ def test_filter_integrator_clamped_at_bank_end(filter_trace):
 @pytest.fixture(scope="module")
 def table_figures(tmp_path_factory):
     folder = tmp_path_factory.mktemp("subzone_table")
-    return figures(simulate(folder, "tb_subzone_table", [TB / "tb_subzone_table.sv", RTL / "subzone_table.sv"]))
+    return figures(simulate(folder, "tb_subzone_table", [TB / "tb_subzone_table.sv", RTL / "subzone_table.sv", RTL / "zone_store.sv"]))
 
 
 def test_table_mean_held_while_one_entry_learns(table_figures):

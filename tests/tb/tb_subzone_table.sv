@@ -1,4 +1,5 @@
-// Testbench of the sub-zone table: learning over whole sweeps with the mean held, and the freezes.
+// Testbench of the sub-zone table with its zone store: learning over whole sweeps with the mean held,
+// and the freezes.
 `timescale 1ps/1ps
 module tb_subzone_table;
 
@@ -18,6 +19,8 @@ module tb_subzone_table;
   logic signed [7:0]   correction;
   logic [7:0]          read_data;
   logic                sweeping;
+  logic                store_write, store_clear;
+  logic [23:0]         store_read, store_data;
 
   subzone_table dut (
     .clk            (clk),
@@ -35,7 +38,22 @@ module tb_subzone_table;
     .write          (write),
     .index          (index),
     .write_data     (write_data),
-    .read_data      (read_data)
+    .read_data      (read_data),
+    .store_held     (1'b0),
+    .store_read     (store_read),
+    .store_write    (store_write),
+    .store_data     (store_data),
+    .store_clear    (store_clear)
+  );
+
+  zone_store store (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .address    (zone),
+    .read_data  (store_read),
+    .write      (store_write),
+    .write_data (store_data),
+    .clear      (store_clear)
   );
 
   always #2000 clk = ~clk;
