@@ -19,7 +19,14 @@ module subzone_table #(
   input  logic                   write,
   input  logic [5:0]             index,
   input  logic [7:0]             write_data,
-  output logic [7:0]             read_data
+  output logic [7:0]             read_data,
+
+  // ZONE STORE, read at zone; held by the fill while it runs
+  input  logic                   store_held,
+  input  logic [23:0]            store_read,
+  output logic                   store_write,
+  output logic [23:0]            store_data,
+  output logic                   store_clear
 );
 
   localparam int ZONES    = 52;
@@ -46,43 +53,60 @@ module subzone_table #(
   assign near_integer = fraction != 20'd0 && (fraction <= 20'd16384 || fraction >= 20'd1032192);
   assign sweep_end    = fraction[19] ? !carry : carry;
 
+  // While the fill holds the zone store the table counts nothing and no sweep is whole.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                 sweeping <= 1'b0;
-    else if (!valid || write)   sweeping <= 1'b0;
-    else if (sweep_end)         sweeping <= near_integer;
+    if (!rst_n)                              sweeping <= 1'b0;
+    else if (!valid || write || store_held)  sweeping <= 1'b0;
+    else if (sweep_end)                      sweeping <= near_integer;
 
   assign whole_sweep = sweeping && sweep_end && near_integer;
 
   // ERROR SUMS
-  // A zone stops counting after 2^SUM_WIDTH - 1 readings in a sweep, which only a channel nearer than
-  // about 2^-15 to an integer reaches.
-  logic signed [SUM_WIDTH:0]  sum [ZONES];
-  logic [SUM_WIDTH-1:0]       readings [ZONES];
-  logic                       counted;
-  logic signed [SUM_WIDTH:0]  sign;
+  // Each zone's error-sign sum and its readings in the sweep are kept in the zone store, read at the
+  // zone of the word. A zone stops counting after 2^SUM_WIDTH - 1 readings in a sweep, which only a
+  // channel nearer than about 2^-15 to an integer reaches. Whether a zone's sum exceeds half its
+  // readings, in either sign, and whether it was read at all, are kept beside the store as the zone
+  // counts, so that a sweep's end compares nothing.
+  logic signed [SUM_WIDTH:0]  sum_at, sign, sum_next;
+  logic [SUM_WIDTH-1:0]       readings_at, readings_next;
+  logic [ZONES-1:0]           over_up, over_down, seen;
+  logic                       counted, counting, clear, restart;
+  logic                       up_next, down_next;
 
-  assign counted = valid && learn && zone_valid && (error_positive ^ error_negative);
-  assign sign    = error_positive ? (SUM_WIDTH+1)'(1) : -(SUM_WIDTH+1)'(1);
+  assign sum_at        = store_read[SUM_WIDTH:0];
+  assign readings_at   = store_read[2*SUM_WIDTH:SUM_WIDTH+1];
+  assign counted       = valid && learn && zone_valid && (error_positive ^ error_negative) && !store_held;
+  assign sign          = error_positive ? (SUM_WIDTH+1)'(1) : -(SUM_WIDTH+1)'(1);
+  assign clear         = !valid || write;
+  assign restart       = clear || sweep_end;          // every count ends; a reading on a sweep's end starts the next
+  assign counting      = counted && ~&readings_at;
+  assign sum_next      = restart ? sign : sum_at + sign;
+  assign readings_next = restart ? SUM_WIDTH'(1) : readings_at + 1'b1;
+  assign up_next   = sum_next > $signed({1'b0, readings_next >> DEAD_BAND});
+  assign down_next = -sum_next > $signed({1'b0, readings_next >> DEAD_BAND});
+
+  assign store_clear = restart && !store_held;
+  assign store_write = restart ? !clear && counted : counting;
+  assign store_data  = 24'({readings_next, sum_next});
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      for (int k = 0; k < ZONES; k++) begin
-        sum[k]      <= '0;
-        readings[k] <= '0;
+      over_up   <= '0;
+      over_down <= '0;
+      seen      <= '0;
+    end else if (restart) begin
+      over_up   <= '0;
+      over_down <= '0;
+      seen      <= '0;
+      if (store_write) begin
+        over_up[zone]   <= up_next;
+        over_down[zone] <= down_next;
+        seen[zone]      <= 1'b1;
       end
-    end else if (!valid || write) begin
-      for (int k = 0; k < ZONES; k++) begin
-        sum[k]      <= '0;
-        readings[k] <= '0;
-      end
-    end else if (sweep_end) begin
-      for (int k = 0; k < ZONES; k++) begin
-        sum[k]      <= counted && zone == 6'(k) ? sign : '0;
-        readings[k] <= SUM_WIDTH'(counted && zone == 6'(k));
-      end
-    end else if (counted && ~&readings[zone]) begin
-      sum[zone]      <= sum[zone] + sign;
-      readings[zone] <= readings[zone] + 1'b1;
+    end else if (store_write) begin
+      over_up[zone]   <= up_next;
+      over_down[zone] <= down_next;
+      seen[zone]      <= 1'b1;
     end
 
   // STEPS DUE
@@ -96,16 +120,17 @@ module subzone_table #(
   // sum of the entries never changes and only the mean is pinned. An up step is paired with a down step where
   // one is left, otherwise with a down step on the next zone read in that sweep, taken in turn from
   // a pointer that runs on from sweep to sweep. A step on a zone paired with itself cancels.
-  logic [ZONES-1:0] due_up, due_down, read;
+  logic [ZONES-1:0] due_up, due_down, read, from_balance;
   logic [5:0]       balance;
 
-  function automatic logic [6:0] first_from(logic [ZONES-1:0] flags, logic [5:0] start);
+  always_comb
+    for (int k = 0; k < ZONES; k++) from_balance[k] = read[k] && 6'(k) >= balance;
+
+  function automatic logic [6:0] first_set(logic [ZONES-1:0] flags);
     logic [6:0] found;
     found = '0;
     for (int k = ZONES - 1; k >= 0; k--)
       if (flags[k]) found = {1'b1, 6'(k)};
-    for (int k = ZONES - 1; k >= 0; k--)
-      if (flags[k] && 6'(k) >= start) found = {1'b1, 6'(k)};
     return found;
   endfunction
 
@@ -114,9 +139,9 @@ module subzone_table #(
   logic [5:0]              raise, lower;
   logic signed [WIDTH-1:0] raise_entry, lower_entry;
 
-  assign up_first      = first_from(due_up, 6'd0);
-  assign down_first    = first_from(due_down, 6'd0);
-  assign balance_first = first_from(read, balance);
+  assign up_first      = first_set(due_up);
+  assign down_first    = first_set(due_down);
+  assign balance_first = |from_balance ? first_set(from_balance) : first_set(read);
   assign up_found      = up_first[6];
   assign down_found    = down_first[6];
   assign raise         = up_found ? up_first[5:0] : balance_first[5:0];
@@ -137,11 +162,9 @@ module subzone_table #(
       due_down <= '0;
       read     <= '0;
     end else if (whole_sweep) begin
-      for (int k = 0; k < ZONES; k++) begin
-        due_up[k]   <= sum[k] > $signed({1'b0, readings[k] >> DEAD_BAND});
-        due_down[k] <= -sum[k] > $signed({1'b0, readings[k] >> DEAD_BAND});
-        read[k]     <= readings[k] != '0;
-      end
+      due_up   <= over_up;
+      due_down <= over_down;
+      read     <= seen;
     end else if (stepping) begin
       if (up_found)   due_up[raise]   <= 1'b0;
       if (down_found) due_down[lower] <= 1'b0;
@@ -150,14 +173,21 @@ module subzone_table #(
     end
 
   // ENTRIES
+  // A step and a write never share a cycle, so a written entry and a raised one share one bus.
+  logic                    step_made;
+  logic signed [WIDTH-1:0] entry_bus;
+
+  assign step_made = stepping && raise != lower && !at_limit;
+  assign entry_bus = write ? {write_data, {FRACTION{1'b0}}} : raise_entry + WIDTH'(1);
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       for (int k = 0; k < ZONES; k++) entry[k] <= {entry_reset[k], {FRACTION{1'b0}}};
-    else if (write && index < 6'(ZONES))
-      entry[index] <= {write_data, {FRACTION{1'b0}}};
-    else if (stepping && raise != lower && !at_limit) begin
-      entry[raise] <= raise_entry + WIDTH'(1);
-      entry[lower] <= lower_entry - WIDTH'(1);
-    end
+    else if (write || step_made)
+      for (int k = 0; k < ZONES; k++)
+        if (step_made && lower == 6'(k))
+          entry[k] <= lower_entry - WIDTH'(1);
+        else if ((write && index == 6'(k)) || (step_made && raise == 6'(k)))
+          entry[k] <= entry_bus;
 
 endmodule
