@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.sp)
 RTL := $(filter-out rtl/cosim/%,$(wildcard rtl/*.sv))
 
-.PHONY: all deps netlists rtl sim test unit signoff plots clean tdc-sweep
+.PHONY: all deps netlists rtl sim test unit signoff plots clean tdc-sweep crossings
 .DELETE_ON_ERROR:
 
 all: deps netlists rtl
@@ -75,3 +75,9 @@ tdc-sweep: all
 	  > build/tdc_sweep.log 2>&1; \
 	  status=$$?; $(PYTHON) benches/tdc_record.py build/tdc_sweep.log build/signoff/tdc_sweep/spec/tdc doc/tdc_sweep.rst \
 	  $$commit; exit $$status
+
+# CROSSINGS OUTSIDE CI
+# Each block's shortest bench at ss -40 C, ff 105 C at 0.665 V, and cscale against the transistors at ss and ff.
+# Two runs at a time on one ngspice thread each, in about 40 minutes.
+crossings: all
+	$(PYTHON) benches/crossings.py
