@@ -78,6 +78,6 @@ tdc-sweep: all
 
 # CROSSINGS OUTSIDE CI
 # Each block's shortest bench at ss -40 C, ff 105 C at 0.665 V, and cscale against the transistors at ss and ff.
-# Two runs at a time on one ngspice thread each, in about 40 minutes.
+# Two runs at a time on one ngspice thread each, in about 30 minutes.
 crossings: all
 	$(PYTHON) benches/crossings.py

@@ -33,6 +33,7 @@ Every figure below names the run that made it and says where it comes from. "Sch
 | band_overlap: adjacent bands | at least 10% | 29.9% | ss, -40 °C | 19.9 points | same |
 | power: analog blocks at 6.5 GHz | at most 30 mW | 6.27 mW | tt | 23.7 mW | `power` in the clean-clone CI run of commit 8317058 |
 | tdc_inl | at most 0.25 coarse step | 0.252 (missed) | tt, 105 °C, worst of five seeds | | `tdc` in the clean-clone CI run of commit 8317058, through a composition from the converter's own conversions (below) |
+| crossings: the rows of `bands`, `power` and `tdc_gain`, and the divider's 16 moduli at 6.5 GHz | each row's limit, no count error | every row met, no count error | ss -40 °C, ff 105 °C at 0.665 V, cscale 0.9 at ss and 1.1 at ff | | `make crossings` at commit 9e43ceb (`doc/crossings.rst`) |
 
 | Corner, temperature | fmin (GHz) | fmax (GHz) | Overlap (%) | Composition error at the carries (%) | Bias settling (ns) |
 |---|---|---|---|---|---|
