@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.sp)
 RTL := $(filter-out rtl/cosim/%,$(wildcard rtl/*.sv))
 
-.PHONY: all deps netlists rtl sim test unit signoff plots clean tdc-sweep
+.PHONY: all deps netlists rtl sim test unit signoff plots clean tdc-sweep wire2x
 .DELETE_ON_ERROR:
 
 all: deps netlists rtl
@@ -75,3 +75,13 @@ tdc-sweep: all
 	  > build/tdc_sweep.log 2>&1; \
 	  status=$$?; $(PYTHON) benches/tdc_record.py build/tdc_sweep.log build/signoff/tdc_sweep/spec/tdc doc/tdc_sweep.rst \
 	  $$commit; exit $$status
+
+# DOUBLED WIRE LOAD OUTSIDE CI
+# Every bench with corners at wire = 2, set against the whole check at wire = 1 of the same tree (make test first).
+wire2x: all
+	@test -f build/signoff/adpll/report.json || { echo "wire2x: no report of a whole check, run make test first"; exit 1; }
+	commit=$$(git rev-parse --short HEAD); \
+	  signoff sim $(CONFIG) bands tdc_gain tdc power model loop --at wire=2 --out build/signoff/wire2x \
+	  > build/wire2x.log 2>&1; \
+	  status=$$?; $(PYTHON) benches/margins.py build/signoff/adpll/report.json build/wire2x.log doc/margins.rst \
+	  $$commit && exit $$status

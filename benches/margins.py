@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from adpll import margins  # noqa: E402
+
+HEAD = """Margins at doubled wire load
+============================
+
+Nothing analog is drawn on ASAP7, so every local net's wire load stands in for layout. We run every bench that
+has corners again with the wire load doubled (``wire = 2``) and compare each row with the whole check at
+``wire = 1``. A margin is the distance from the figure to its nearer limit, in the row's unit, so a negative
+margin is a missed row. Each figure is the worst over the row's corners, as signoff reports it, and says where
+it was taken.
+
+This file is written by ``make wire2x`` (``benches/margins.py``). Wire 1 is ``signoff run`` of ``make test``,
+wire 2 is ``signoff sim`` of every bench with ``--at wire=2``, both at commit {commit}. The logic bench and the
+reset test run the RTL alone and have no wire load.
+
+"""
+
+
+def main(report, log, output, commit):
+    single = margins.read_report(report)
+    double = margins.read_sim_log(log)
+    Path(output).write_text(HEAD.format(commit=commit) + margins.margin_table(single, double))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5:
+        sys.exit("usage: margins.py REPORT_JSON WIRE2_LOG OUTPUT_RST COMMIT")
+    try:
+        main(*sys.argv[1:])
+    except (OSError, margins.MarginError) as error:
+        sys.exit(f"margins: {error}")

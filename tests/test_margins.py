@@ -1,0 +1,84 @@
+import json
+
+import pytest
+
+from adpll import margins
+
+BAND_ROW = "row bandwidth, met on the schematic: 5.697 MHz (at least 3.5, at most 7) at tt"
+SPUR_ROW = "row spur, met on the schematic: -40.54 dBc (at most -30) at tt"
+
+
+def test_margin_of_each_kind_of_limit():
+    assert margins.parse_figure("5.697 MHz (at least 3.5, at most 7) at tt").margin == pytest.approx(1.303)
+    assert margins.parse_figure("-40.54 dBc (at most -30) at ss; 3 values").margin == pytest.approx(10.54)
+    assert margins.parse_figure("3 (at least 1) at ff temp=-40").margin == pytest.approx(2.0)
+    missed = margins.parse_figure("28.768 ps (at most 25) at tt")
+    assert missed.margin == pytest.approx(-3.768)
+    assert missed.where == "tt"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sim_log_keeps_the_worse_line_in_either_order(tmp_path, order):
+    lines = ["row spur, met on the schematic: -40.54 dBc (at most -30) at tt",
+             "row spur, met on the schematic: -37.14 dBc (at most -30) at ss"][::order]
+    log = tmp_path / "wire2.log"
+    log.write_text("\n".join(["signoff 1.6c", *lines, BAND_ROW]) + "\n")
+    rows = margins.read_sim_log(log)
+    assert rows["spur"].value == pytest.approx(-37.14)
+    assert rows["spur"].where == "ss"
+    assert rows["bandwidth"].margin == pytest.approx(1.303)
+
+
+def test_unmeasured_row_is_worse_than_any_figure(tmp_path):
+    log = tmp_path / "wire2.log"
+    log.write_text(SPUR_ROW + "\nrow spur, not measured: 1 of 1 runs gave no value: at ss\n")
+    assert margins.read_sim_log(log)["spur"].value is None
+
+
+@pytest.mark.parametrize("text", ["row spur, met: fast (at most -30) at tt\n",
+                                  "row spur, met: -40 dBc (below -30) at tt\n",
+                                  "row spur met -40\n",
+                                  "nothing here\n"])
+def test_garbled_or_empty_log_fails(tmp_path, text):
+    log = tmp_path / "wire2.log"
+    log.write_text(text)
+    with pytest.raises(margins.MarginError):
+        margins.read_sim_log(log)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(OSError):
+        margins.read_sim_log(tmp_path / "absent.log")
+
+
+def report(tmp_path, items):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": {"spec": {"status": "open", "items": items}}}))
+    return path
+
+
+def test_report_rows_and_table(tmp_path):
+    single = margins.read_report(report(tmp_path, [
+        {"name": "spur", "status": "pass", "text": "-38.11 dBc (at most -30) at ss; 3 values from -41.14 to -38.11"},
+        {"name": "bandwidth", "status": "pass", "text": "5.864 MHz (at least 3.5, at most 7) at ss"}]))
+    log = tmp_path / "wire2.log"
+    log.write_text(SPUR_ROW.replace("-40.54", "-34.11") + "\n")
+    table = margins.margin_table(single, margins.read_sim_log(log))
+    spur = table.split("* - spur")[1]
+    assert "8.11" in spur and "4.11" in spur and "-4" in spur
+    assert "not run" in table.split("* - bandwidth")[1].split("* -")[0]
+
+
+def test_report_without_a_spec_check_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": {}}))
+    with pytest.raises(margins.MarginError):
+        margins.read_report(path)
+
+
+def test_report_row_without_a_figure(tmp_path):
+    rows = margins.read_report(report(tmp_path, [
+        {"name": "route", "status": "fail", "text": "there is no [[bench]] named flow yet"}]))
+    assert rows["route"].value is None
+    with pytest.raises(margins.MarginError):
+        margins.read_report(report(tmp_path, [{"name": "spur", "status": "pass", "text": "met"}]))
