@@ -84,4 +84,4 @@ wire2x: all
 	  signoff sim $(CONFIG) bands tdc_gain tdc power model loop --at wire=2 --out build/signoff/wire2x \
 	  > build/wire2x.log 2>&1; \
 	  status=$$?; $(PYTHON) benches/margins.py build/signoff/adpll/report.json build/wire2x.log doc/margins.rst \
-	  $$commit && exit $$status
+	  $$commit $$commit && exit $$status

@@ -16,22 +16,23 @@ has corners again with the wire load doubled (``wire = 2``) and compare each row
 margin is a missed row. Each figure is the worst over the row's corners, as signoff reports it, and says where
 it was taken.
 
-This file is written by ``make wire2x`` (``benches/margins.py``). Wire 1 is ``signoff run`` of ``make test``,
-wire 2 is ``signoff sim`` of every bench with ``--at wire=2``, both at commit {commit}. The logic bench and the
-reset test run the RTL alone and have no wire load.
+This file is written by ``make wire2x`` (``benches/margins.py``). Wire 1 is ``signoff run`` of ``make test`` at
+commit {single}, and wire 2 is ``signoff sim`` of every bench with corners, with ``--at wire=2``, at commit
+{double}. The logic bench and the reset test run the RTL alone and have no wire load.
 
 """
 
 
-def main(report, log, output, commit):
+def main(report, log, output, single_commit, double_commit):
     single = margins.read_report(report)
     double = margins.read_sim_log(log)
-    Path(output).write_text(HEAD.format(commit=commit) + margins.margin_table(single, double))
+    Path(output).write_text(HEAD.format(single=single_commit, double=double_commit)
+                            + margins.margin_table(single, double))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        sys.exit("usage: margins.py REPORT_JSON WIRE2_LOG OUTPUT_RST COMMIT")
+    if len(sys.argv) != 6:
+        sys.exit("usage: margins.py REPORT_JSON WIRE2_LOG OUTPUT_RST WIRE1_COMMIT WIRE2_COMMIT")
     try:
         main(*sys.argv[1:])
     except (OSError, margins.MarginError) as error:
