@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.sp)
 RTL := $(filter-out rtl/cosim/%,$(wildcard rtl/*.sv))
 
-.PHONY: all deps netlists rtl sim test unit signoff plots clean tdc-sweep crossings
+.PHONY: all deps netlists rtl sim test unit signoff plots clean tdc-sweep crossings wire2x
 .DELETE_ON_ERROR:
 
 all: deps netlists rtl
@@ -81,3 +81,13 @@ tdc-sweep: all
 # Two runs at a time on one ngspice thread each, in about 30 minutes.
 crossings: all
 	$(PYTHON) benches/crossings.py
+
+# DOUBLED WIRE LOAD OUTSIDE CI
+# Every bench with corners at wire = 2, set against the whole check at wire = 1 of the same tree (make test first).
+wire2x: all
+	@test -f build/signoff/adpll/report.json || { echo "wire2x: no report of a whole check, run make test first"; exit 1; }
+	commit=$$(git rev-parse --short HEAD); \
+	  signoff sim $(CONFIG) bands tdc_gain tdc power model loop --at wire=2 --out build/signoff/wire2x \
+	  > build/wire2x.log 2>&1; \
+	  status=$$?; $(PYTHON) benches/margins.py build/signoff/adpll/report.json build/wire2x.log doc/margins.rst \
+	  $$commit $$commit && exit $$status
