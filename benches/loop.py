@@ -58,6 +58,13 @@ PERIOD_TRACK_COUNT = 252
 PERIOD_LOW, PERIOD_HIGH = 1024, 2560   # one REF period in fine LSB, as the sequencer's gain window takes it
 PERIOD_READINGS = 3                    # readings needed on each side of the window
 
+# TEN CYCLES IN LOCK AT SS AND FF
+# The run released in lock with the preset phase error gives the count and the sign where the whole
+# loop takes too long to settle. Its last reading is logged two rises after its window, so it runs
+# three cycles past the ten it reads, and its period window lies 256 cycles away.
+LOCKED_CYCLES = COUNT_CYCLES + 3
+LOCKED_TRACK_COUNT = 0
+
 
 BUFFER = "HB1xp67_ASAP7_75t_L"   # kit buffer from logic to block
 LOGIC_PIN_FF = 0.28              # input of the logic's kit cells (INVxp33, Liberty at tt)
@@ -640,6 +647,31 @@ def reuse_main(run, source, run_cycles, vdd):
     print(f"cpu_s = {cpu_seconds():.0f}")
 
 
+# COUNT AND SIGN
+
+def divider_count_errors(loop):
+    """FB periods from the first FB edge after release whose clock count differs from the modulus commanded for them.
+
+    Each period takes the last P launched at least 1 ns before the FB edge that starts it.
+    """
+    counted = [edge for edge in loop.fb_edges if edge >= loop.first_fb - 1e-12][:COUNT_CYCLES + 1]
+    moduli = []
+    for edge in counted[:COUNT_CYCLES]:
+        loaded = [value for time, value, _saturated in loop.launches if time < edge - 1e-9]
+        if not loaded:
+            raise BenchError("no P launched before an FB edge")
+        moduli.append(16 + loaded[-1])
+    return measure.count_errors(counted, loop.clock_edges, moduli)
+
+
+def first_correction_sign(lines, fine_exact):
+    """Sign of the code corrections against the preset phase error over the first COUNT_CYCLES readings."""
+    first = lines[:COUNT_CYCLES]
+    errors = [error for _edge, _fine, _band, error in first]
+    codes = [code for _edge, code, _band, _error in first]
+    return measure.correction_sign(errors, codes, fine_exact, SIGN_DEADBAND_LSB)
+
+
 # PERIOD WINDOW
 
 def period_window(words, lines):
@@ -702,33 +734,8 @@ def period_run(folder, vdd, state, registers, converter_offset_ps, fine_hz, fine
     return figures
 
 
-# MAIN
-
-def plan_main(arguments):
-    try:
-        write_plan(Path.cwd(), arguments.vdd, arguments.converter_offset, arguments.preset_error)
-    except (BenchError, measure.MeasureError, tuning.TuningError) as error:
-        print(f"loop plan failed: {error}", file=sys.stderr)
-        sys.exit(1)
-
-
-def main(run_cycles=RUN_CYCLES, reuse=None, part=""):
-    # The first window opens a cycle after release, and the count needs the FB edge after its last period.
-    if run_cycles < COUNT_CYCLES + 2:
-        raise BenchError(f"{run_cycles} cycles after release leave no room for the {COUNT_CYCLES} counted cycles")
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner != "tt":
-        print(f"loop bench: no transistor loop at {corner}. The whole-transistor loop takes about an hour "
-              "of CPU a corner and runs at tt alone; here it waits for the two-run form, so lock_corners, "
-              "lock_count, lock_sign and agreement print nothing", file=sys.stderr)
-        return
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    prepare(run)
-    if reuse:
-        return reuse_main(run, Path(reuse), run_cycles, vdd)
-
-    # PRESETS FROM BLOCK MEASUREMENTS
+def block_presets(run, vdd):
+    """Codes, converter figures, registers and start state of the loop, from its blocks' own decks at this corner."""
     target_hz = FREF_HZ * n_exact()
     band, fine, fine_step = oscillator_codes(run, target_hz)
     settled = {}
@@ -773,6 +780,81 @@ def main(run_cycles=RUN_CYCLES, reuse=None, part=""):
     levels.update({"dco_en": 1, "bias_en": 1, "tdc_en": 1, "tdc_mode": 0})
     state.update({name: level * vdd for name, level in levels.items()})
     state = start_state(run, vdd, vvp, state)
+    return SimpleNamespace(band=band, fine=fine, fine_exact=fine_exact, fine_step=fine_step, fine_hz=fine_hz,
+                           stage_ps=stage_ps, converter_offset_ps=converter_offset_ps, fine_lsb_ps=fine_lsb_ps,
+                           loop_presets=loop_presets, registers=registers, state=state, vvp=vvp)
+
+
+def locked_figures(loop, fine_exact, fine_lsb_ps):
+    """Count, sign and first reading of a run released in lock, which must read COUNT_CYCLES windows."""
+    if len(loop.lines) < COUNT_CYCLES:
+        raise BenchError(f"{len(loop.lines)} readings after release, {COUNT_CYCLES} needed")
+    return {"count_errors": divider_count_errors(loop),
+            "correction_sign": first_correction_sign(loop.lines, fine_exact),
+            "locked_preset_error_ps": round(loop.lines[0][3] * fine_lsb_ps, 2),
+            "locked_preset_fb_ps": round(loop.preset_fb_ps, 2),
+            "locked_open_loop_error_codes": round(loop.open_loop_error, 3)}
+
+
+def locked_run(folder, vdd, found):
+    """The loop released in lock with the preset phase error, in folder, from the presets and start state
+    that block_presets() found; its figures by name with the transient's CPU time."""
+    folder = prepare(folder)
+    vvp = link_logic(folder)
+    presets.write_presets(folder / "presets.txt", **found.loop_presets, start_locked=True,
+                          track_count=LOCKED_TRACK_COUNT)
+    (folder / "plan.txt").write_text("*ng_script\necho loop plan failed, see the log above\nquit 1\n")
+    deck = loop_deck(vdd, vvp, found.state, run_stop(LOCKED_CYCLES), converter_offset_ps=found.converter_offset_ps)
+    start = cpu_seconds()
+    ngspice(folder, deck, "loop")
+    transient_s = cpu_seconds() - start
+    loop = closed_loop(folder, LOCKED_CYCLES, found.fine_hz, found.fine_step, found.fine_lsb_ps, vdd, printing=False)
+    (folder / "readings.txt").write_text("# cycle window_ns error_lsb fine band\n" + "".join(
+        f"{index} {edge * 1e9:.4f} {error} {fine} {band}\n"
+        for index, (edge, fine, band, error) in enumerate(loop.lines)))
+    figures = locked_figures(loop, found.fine_exact, found.fine_lsb_ps)
+    figures["locked_transient_cpu_s"] = round(transient_s)
+    return figures
+
+
+# MAIN
+
+def plan_main(arguments):
+    try:
+        write_plan(Path.cwd(), arguments.vdd, arguments.converter_offset, arguments.preset_error)
+    except (BenchError, measure.MeasureError, tuning.TuningError) as error:
+        print(f"loop plan failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def main(run_cycles=RUN_CYCLES, reuse=None, part=""):
+    # The first window opens a cycle after release, and the count needs the FB edge after its last period.
+    if run_cycles < COUNT_CYCLES + 2:
+        raise BenchError(f"{run_cycles} cycles after release leave no room for the {COUNT_CYCLES} counted cycles")
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if corner != "tt" and (reuse or part):
+        raise BenchError(f"at {corner} the bench runs only the ten cycles in lock, not a reused run or a part")
+    prepare(run)
+    if reuse:
+        return reuse_main(run, Path(reuse), run_cycles, vdd)
+
+    # PRESETS FROM BLOCK MEASUREMENTS
+    found = block_presets(run, vdd)
+    band, fine, fine_exact, fine_step, fine_hz = found.band, found.fine, found.fine_exact, found.fine_step, found.fine_hz
+    stage_ps, converter_offset_ps, fine_lsb_ps = found.stage_ps, found.converter_offset_ps, found.fine_lsb_ps
+    loop_presets, registers, state, vvp = found.loop_presets, found.registers, found.state, found.vvp
+    target_hz = FREF_HZ * n_exact()
+
+    # TEN CYCLES IN LOCK
+    # Away from tt the whole loop takes over an hour of CPU to settle, so only its count and sign are
+    # taken there, from a run that starts in lock.
+    if corner != "tt":
+        for name, value in locked_run(run / "locked", vdd, found).items():
+            print(f"{name} = {value}")
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        return
 
     # PERIOD WINDOW
     # The run started in lock goes in a process of its own beside the settling run, in its own folder.
@@ -814,20 +896,10 @@ def main(run_cycles=RUN_CYCLES, reuse=None, part=""):
               "are not measured", file=sys.stderr)
 
     # DIVIDER COUNTS
-    counted = [edge for edge in loop.fb_edges if edge >= loop.first_fb - 1e-12][:COUNT_CYCLES + 1]
-    moduli = []
-    for edge in counted[:COUNT_CYCLES]:
-        loaded = [value for time, value, _saturated in loop.launches if time < edge - 1e-9]
-        if not loaded:
-            raise BenchError("no P launched before an FB edge")
-        moduli.append(16 + loaded[-1])
-    print(f"count_errors = {measure.count_errors(counted, loop.clock_edges, moduli)}")
+    print(f"count_errors = {divider_count_errors(loop)}")
 
     # CORRECTION SIGN AND RESPONSE
-    first = lines[:COUNT_CYCLES]
-    errors = [error for _edge, _fine, _band, error in first]
-    codes = [code for _edge, code, _band, _error in first]
-    print(f"correction_sign = {measure.correction_sign(errors, codes, fine_exact, SIGN_DEADBAND_LSB)}")
+    print(f"correction_sign = {first_correction_sign(lines, fine_exact)}")
     response = measure.phase_response(lines[:RESPONSE_CYCLES], loop.fb_edges, TARGET_PS * 1e-12,
                                       fine_lsb_ps * 1e-12)
     (run / "response.txt").write_text("# cycle window_ns reading_ps fb_ps\n" + "".join(
