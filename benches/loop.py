@@ -272,11 +272,13 @@ class LocalOscillator:
 
 # LOOP DECK
 
-def loop_deck(vdd, vvp, state, stop, start=False, converter_offset_ps=0.0, preset_error_ps=PRESET_ERROR_PS):
+def loop_deck(vdd, vvp, state, stop, start=False, converter_offset_ps=0.0, preset_error_ps=PRESET_ERROR_PS,
+              exact_hold=True):
     """The closed loop with every block as transistors, held in reset until the plan releases it.
 
     With start set, the deck only runs from zero volts long enough for every latch and counter to
-    take a state, and writes it.
+    take a state, and writes it. With exact_hold cleared the hold ends on the first time point past
+    HOLD_STOP instead of on it.
     """
     high, low = 0.6 * vdd, 0.4 * vdd
     plan = [sys.executable, str(Path(__file__).resolve()), "--plan", "--vdd", f"{vdd}",
@@ -354,7 +356,7 @@ def loop_deck(vdd, vvp, state, stop, start=False, converter_offset_ps=0.0, prese
         "* HOLD",
         "* The loop runs held in reset with the converter converting. The plan then restarts the REF",
         "* train at the phase that puts the preset error on the first reading, and sets the release.",
-        f"stop when time = {HOLD_STOP * 1e9:.3f}n",
+        f"stop when time {'=' if exact_hold else '>'} {HOLD_STOP * 1e9:.3f}n",
         "run",
         "wrdata hold.txt v(clkout) v(fb) v(ref)",
         "shell " + " ".join(plan),
@@ -807,7 +809,11 @@ def locked_run(folder, vdd, found):
     presets.write_presets(folder / "presets.txt", **found.loop_presets, start_locked=True,
                           track_count=LOCKED_TRACK_COUNT)
     (folder / "plan.txt").write_text("*ng_script\necho loop plan failed, see the log above\nquit 1\n")
-    deck = loop_deck(vdd, vvp, found.state, run_stop(LOCKED_CYCLES), converter_offset_ps=found.converter_offset_ps)
+    # An exact stop pauses only on a time point that lands on the hold's end, and at ff none did, so the
+    # loop ran on held to its end. This run pauses on the first point past it instead. The tt runs
+    # keep the exact stop that their figures were taken with.
+    deck = loop_deck(vdd, vvp, found.state, run_stop(LOCKED_CYCLES), converter_offset_ps=found.converter_offset_ps,
+                     exact_hold=False)
     start = cpu_seconds()
     ngspice(folder, deck, "loop")
     transient_s = cpu_seconds() - start

@@ -5,6 +5,7 @@ import struct
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -314,14 +315,142 @@ def test_missing_figure_fails(tmp_path):
         loop.logged_figure(tmp_path / "none.log", "freq_hz")
 
 
+# COUNT AND SIGN
+
+CLOCK_PS = 180.0
+
+
+def divided_run(moduli, clock_ps=CLOCK_PS, launch_shift=0):
+    """Clock and FB edges of a divider that counts moduli, with each P launched 2 ns before its FB edge.
+
+    launch_shift moves every launch that many FB periods later against the edges.
+    """
+    clock_edges = [index * clock_ps * 1e-12 for index in range(sum(moduli) + 40)]
+    fb_edges, position = [clock_edges[5]], 5
+    for modulus in moduli:
+        position += modulus
+        fb_edges.append(clock_edges[position])
+    launch_values = moduli[launch_shift:] + moduli[:launch_shift]
+    launches = [(edge - 2e-9, modulus - 16, 0) for edge, modulus in zip(fb_edges, launch_values)]
+    return SimpleNamespace(fb_edges=fb_edges, clock_edges=clock_edges, launches=launches,
+                           first_fb=fb_edges[0])
+
+
+MODULI = [22, 23, 22, 22, 23, 22, 23, 22, 22, 23]
+
+
+def test_counts_of_commanded_moduli_have_no_error():
+    assert loop.divider_count_errors(divided_run(MODULI)) == 0
+
+
+def test_clock_at_twice_the_rate_fails_every_count():
+    run = divided_run(MODULI)
+    run.clock_edges = [edge / 2 for edge in run.clock_edges]
+    run.clock_edges += [run.clock_edges[-1] + (index + 1) * CLOCK_PS * 0.5e-12 for index in range(len(run.clock_edges))]
+    assert loop.divider_count_errors(run) == 10
+
+
+def test_modulus_of_the_next_period_is_caught():
+    # each period compared with the modulus launched for the period after it
+    assert loop.divider_count_errors(divided_run(MODULI, launch_shift=1)) == 8
+
+
+def test_count_starts_at_the_first_fb_after_release():
+    run = divided_run([30] + MODULI)
+    run.first_fb = run.fb_edges[1]
+    assert loop.divider_count_errors(run) == 0
+
+
+def test_count_without_launches_or_edges_fails():
+    run = divided_run(MODULI)
+    run.launches = []
+    with pytest.raises(loop.BenchError):
+        loop.divider_count_errors(run)
+    run = divided_run(MODULI)
+    run.fb_edges = run.fb_edges[:8]
+    with pytest.raises(loop.measure.MeasureError):
+        loop.divider_count_errors(run)
+
+
+def sign_lines(errors, codes):
+    return [(index * 4e-9, code, 44, error) for index, (error, code) in enumerate(zip(errors, codes))]
+
+
+def test_late_fb_with_rising_code_has_the_right_sign():
+    lines = sign_lines([12, 9, 6, 3, 1, 0, -1, 0, 0, 0], [175, 176, 176, 175, 174, 174, 173, 174, 174, 174])
+    assert loop.first_correction_sign(lines, 173.6) == 1
+    falling = sign_lines([12, 9, 6, 3], [172, 171, 171, 172])
+    assert loop.first_correction_sign(falling, 173.6) == -1
+
+
+def test_early_fb_needs_a_falling_code():
+    lines = sign_lines([-12, -9, -6, -3], [172, 171, 171, 172])
+    assert loop.first_correction_sign(lines, 173.6) == 1
+    assert loop.first_correction_sign(sign_lines([-12, -9, -6], [175, 176, 176]), 173.6) == -1
+
+
+def test_sign_reads_only_the_first_ten_readings():
+    errors = [12] * 10 + [12]
+    codes = [176] * 10 + [170]
+    assert loop.first_correction_sign(sign_lines(errors, codes), 173.6) == 1
+
+
+def test_sign_without_a_preset_error_fails():
+    with pytest.raises(loop.measure.MeasureError):
+        loop.first_correction_sign(sign_lines([1, 0, 0], [174, 174, 174]), 173.6)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.first_correction_sign([], 173.6)
+
+
+def locked_loop(readings=10):
+    run = divided_run(MODULI)
+    errors = [12, 9, 6, 3, 1, 0, -1, 0, 0, 0, 0, 0][:readings]
+    run.lines = sign_lines(errors, [175] * readings)
+    run.preset_fb_ps, run.open_loop_error = 31.5, 0.2
+    return run
+
+
+def test_locked_figures_from_ten_readings():
+    figures = loop.locked_figures(locked_loop(), 173.6, 3.24)
+    assert figures["count_errors"] == 0
+    assert figures["correction_sign"] == 1
+    assert figures["locked_preset_error_ps"] == pytest.approx(12 * 3.24)
+
+
+def test_locked_run_with_nine_readings_fails():
+    with pytest.raises(loop.BenchError):
+        loop.locked_figures(locked_loop(9), 173.6, 3.24)
+
+
+def test_locked_run_pauses_past_the_hold_and_tt_on_it():
+    exact = loop.loop_deck(0.7, "logic.vvp", {"vbp": 0.25}, 60e-9)
+    past = loop.loop_deck(0.7, "logic.vvp", {"vbp": 0.25}, 60e-9, exact_hold=False)
+    assert "\nstop when time = 11.500n\n" in exact and "stop when time >" not in exact
+    assert "\nstop when time > 11.500n\n" in past and "stop when time =" not in past
+
+
 # CORNERS
 
-@pytest.mark.parametrize("corner", ["ss", "ff"])
-def test_no_transistor_loop_away_from_tt(tmp_path, corner):
+def corner_environment(tmp_path, corner):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER=corner, SIGNOFF_VDD="0.7")
-    result = subprocess.run([sys.executable, str(Path(loop.__file__))], env=environment, capture_output=True,
-                            text=True, timeout=60)
-    assert result.returncode == 0
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        environment.pop(name, None)
+    return environment
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_corner_run_without_its_decks_fails_and_prints_nothing(tmp_path, corner):
+    result = subprocess.run([sys.executable, str(Path(loop.__file__))], env=corner_environment(tmp_path, corner),
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
     assert result.stdout == ""
-    assert f"no transistor loop at {corner}" in result.stderr
-    assert not any(tmp_path.iterdir())
+    assert "loop bench failed" in result.stderr
+
+
+@pytest.mark.parametrize("option", ["--part=period", "--reuse=build/signoff/loop45"])
+def test_parts_of_the_settling_run_away_from_tt_fail(tmp_path, option):
+    result = subprocess.run([sys.executable, str(Path(loop.__file__)), option],
+                            env=corner_environment(tmp_path, "ss"), capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "only the ten cycles in lock" in result.stderr
