@@ -28,9 +28,9 @@ TARGET_PS = 300.0       # lock offset of FB after REF, as the converter reads it
 PRESET_ERROR_PS = 30.0  # FB starts this much later than the lock offset
 CONVERTER_WINDOW_PS = 300.0
 MAX_STEP_PS = 3.5       # 51 steps an oscillator cycle at 5.55 GHz
-# The kit's FF card stops the oscillator's deck with "timestep too small" at a 3.5 ps largest step,
-# through its gate tunnelling current. The ff presets and loop therefore run at 2.5 ps.
-FF_MAX_STEP_PS = 2.5
+# With the kit's FF card the oscillator's deck stops with "timestep too small" at a 3.5 ps largest
+# step and the loop in lock at 2.5 ps, so at ff the presets and the cycles in lock run at 1.5 ps.
+FF_MAX_STEP_PS = 1.5
 BAND_GUESS = 47         # 5.55 GHz at tt
 BAND_STEP_GUESS = 0.029  # relative step a band near 5.5 GHz
 SETTLE_NS = 20          # the bias filters recover from the ring's start within about 20 ns
