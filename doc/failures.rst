@@ -142,7 +142,8 @@ Loop
 - **Open: the loop at ff stops within 4 ns with "timestep too small".** ngspice reports a singular matrix at a thermal node of the first divider cell and at a node of a kit buffer's parasitic network, at -40 °C. Gear integration or a charge tolerance 100 times tighter passes, the latter at five times the CPU time. The ff corner is not closed, and the transistor loop no longer runs there. Run: ``loop`` probe at ff, 6 ns variants.
 - **The settling run did not fit CI.** The 45-cycle run took 8,693 CPU-seconds at commit 9f5c3bc, 4,305 of them its sweep of 82 single conversions for the agreement, so CI ran 14 cycles and ``lock_typical`` went unmeasured. The divider's Gray counter moved into the logic (128 FinFETs), the sweep gave way to the converter's composition from sixteen conversions a REF period apart, and every other bench now runs below the loop in priority. The run takes 1,796 CPU-seconds of transient and 2,409 in all with 1,154 FinFETs in its blocks. Run: the clean-clone CI run of commit 19c5242 (3.324 ps, agreement 11.66%).
 - **At a 2 ps largest step the loop bench's oscillator deck stopped at its last point.** The oscillator's settled-state deck, with 4 ns of 24 ns left to measure, stopped with "timestep too small" at exactly its stop time at the kit buffer on ENB, also with ``minbreak=1p``, a stop time of 24.01 ns and a 0.5 ps print step, while every measure had been read. At 1.999 ps and at 2.5 ps it ran through. The settling run outside CI therefore uses 1.999 ps. Runs: ``signoff sim signoff/adpll.toml loop --corner tt -D loop_step_ps=2`` at commit 19c5242, scratch copies of its ``dco_settled`` deck.
-- **At ff the oscillator's deck for the loop's presets stopped with "timestep too small" at the 3.5 ps step.** Bands 23, 31, 39 and 47 all stopped within 2.1 ns at an inner node of the kit buffer on ENB, and the block deck on ideal sources stopped at ``xbias.vref``, also at 0 and 25 °C. It stopped as well without KLU (at the operating point), with 1,000 Newton iterations a step, with the truncation check off and with ``rshunt``, and with the FF card on the bias alone or on the oscillator alone. The TT card at -40 °C ran through, and so did the FF card with its gate tunnelling current off (``igcmod=0``, EOT 0.75 nm against 1 nm at tt), so the cause is the model's gate current at the FF card, not the solver or a circuit node. At 2.5 ps every band runs, so the bench takes its ff presets and cycles in lock at 2.5 ps. Runs: ``signoff sim signoff/adpll.toml loop --corner ff`` at commit 6b6bf4e, scratch copies of its ``dco_b47_f128`` deck.
+- **At ff the oscillator's deck for the loop's presets stopped with "timestep too small" at the 3.5 ps step.** Bands 23, 31, 39 and 47 all stopped within 2.1 ns at an inner node of the kit buffer on ENB, and the block deck on ideal sources stopped at ``xbias.vref``, also at 0 and 25 °C. It stopped as well without KLU (at the operating point), with 1,000 Newton iterations a step, with the truncation check off and with ``rshunt``, and with the FF card on the bias alone or on the oscillator alone. The TT card at -40 °C ran through, and so did the FF card with its gate tunnelling current off (``igcmod=0``, EOT 0.75 nm against 1 nm at tt), so the cause is the model's gate current at the FF card, not the solver or a circuit node. At 2.5 ps every band runs. Runs: ``signoff sim signoff/adpll.toml loop --corner ff`` at commit 6b6bf4e, scratch copies of its ``dco_b47_f128`` deck.
+- **At a 2.5 ps step the ff run in lock stopped at 35.371 ns with "timestep too small" and "cause unrecorded".** It stopped half a nanosecond after a REF rise, where the converter's outputs change, after singular-matrix warnings at an inner node of the kit buffer on FINE5. Copies of the deck stopped at the same instant without KLU (with no singular matrix) and with the FF card's gate current off, and ran to the end with ``minbreak=2p``, so the cause lies in the simulator's breakpoint handling (the logic's bridge events against the merging that ``minbreak`` sets), as at tt before ``minbreak=1p``, not in KLU, the model or a circuit node. At ff the presets and the cycles in lock now run at 1.5 ps, which runs through, and every deck keeps ``minbreak=1p``. Runs: ``signoff sim signoff/adpll.toml loop --corner ff`` at commits cbd45d4 (2.5 ps) and 6476b25 (1.5 ps), scratch copies of the 2.5 ps deck.
 - **At ff the run started in lock never paused at the end of its hold.** The logic log showed the REF train running on past 29 ns without its restart, and no ``hold.txt`` was written, because ``stop when time = 11.5n`` pauses only on a time point that lands on 11.5 ns (a scratch RC deck with a 3.5 ps step never paused on it, and paused at 4.303 ns with ``stop when time > 4.3n``). The run in lock now pauses on the first point past the hold, and the tt runs keep the exact stop. Runs: ``signoff sim signoff/adpll.toml loop --corner ff`` at commit 5e5ecf2, stopped at 29 ns, and at commit cbd45d4.
 
 Model
