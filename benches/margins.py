@@ -10,7 +10,7 @@ from adpll import margins  # noqa: E402
 HEAD = """Margins at doubled wire load
 ============================
 
-Nothing analog is drawn on ASAP7, so every local net's wire load stands in for layout. We run every bench that
+Nothing analog is drawn on ASAP7, so a doubled wire load on every local net stands in for layout. We run every bench that
 has corners again with the wire load doubled (``wire = 2``) and compare each row with the whole check at
 ``wire = 1``. A margin is the distance from the figure to its nearer limit, in the row's unit, so a negative
 margin is a missed row. Each figure is the worst over the row's corners, as signoff reports it, and says where

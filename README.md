@@ -34,6 +34,7 @@ Every figure below names the run that made it and says where it comes from. "Sch
 | power: analog blocks at 6.5 GHz | at most 30 mW | 6.27 mW | tt | 23.7 mW | `power` in the clean-clone CI run of commit 8317058 |
 | tdc_inl | at most 0.25 coarse step | 0.252 (missed) | tt, 105 °C, worst of five seeds | | `tdc` in the clean-clone CI run of commit 8317058, through a composition from the converter's own conversions (below) |
 | crossings: the rows of `bands`, `power` and `tdc_gain`, and the divider's 16 moduli at 6.5 GHz | each row's limit, no count error | every row met, no count error | ss -40 °C, ff 105 °C at 0.665 V, cscale 0.9 at ss and 1.1 at ff | | `make crossings` at commit 9e43ceb (`doc/crossings.rst`) |
+| wire2x: every row with every wire load doubled | each row's limit | missed: relock 3.184 µs at ss, model_empty_zones 52 and model_composition_misses 20 at ss, loop_period_window 2.2 fine LSB at tt; the converter bench stopped at -40 °C | every corner | | `signoff sim` with `--at wire=2` at commit 751c1b9, schematic and transistors in the loop (`doc/margins.rst`, `make wire2x`) |
 
 | Corner, temperature | fmin (GHz) | fmax (GHz) | Overlap (%) | Composition error at the carries (%) | Bias settling (ns) |
 |---|---|---|---|---|---|
