@@ -139,12 +139,12 @@ Loop
 - **On the repaired converter the settling run held +2.12 fine LSB over the first of its last two 16-cycle halves.** The 45-cycle run at tt gave 2.44 ps rms over the last 32 cycles, 0 count errors, correction sign 1, no saturated reading and an open-loop error of -0.18 fine codes, but a held error of +2.125 and +0.312 fine LSB against ±2. The loop read +36.4 ps on its first window, where the plan aimed at +30 ps with the 300 ps window's offset (-32.4 ps). The model, started the same way and reading every window through the run's own swept transfer, gives +1.94 and 0.00 over the same halves. With an ideal converter it gives +1.56 and -1.07, and +0.88 and -1.57 when the oscillator also runs at the deck's frequency instead of the held loop's, 0.18 codes lower. First readings of 30, 33.8 and 36.4 ps through the ideal converter all leave 1.56 to 1.63 in the first half, so the size of the step hardly matters. The first half carries the slow pole's share of the step and of the preset's 0.18 codes, about 1.6 fine LSB, and the converter's staircase adds the rest. Each stage's code jumps by 4 to 7 LSB and then creeps (the open ``tdc_fl_missing`` row), and moving FB on the first window from 52 to 63.4 ps after the target moves the model's first half between +1.06 and +1.94 as the first reading steps along the staircase. The fix is in the converter, whose samplers must close both switch halves within a few ps so that every stage reads four even quarters, and it is not done yet. The run at commit 01061df, before the converter's wire load and flash repairs, gave +1.75 and +0.06. Attempt 3 of 3. Runs: ``signoff sim signoff/adpll.toml loop --corner tt -D loop_cycles=45`` at commit 9f5c3bc (``build/signoff/loop45c``, 8,693 CPU-seconds), scratch model on its presets, plan, logic log and transfer.
 - **The loop bench took far more than the 40 CPU-minutes planned at tt.** The loop has 1,078 FinFETs in its blocks (converter 634, divider 309, oscillator 102, buffer 21, bias 12) and 100 in kit cells. A 4 ns profile of the held loop took 5,187 Newton iterations (about 4.5 a time point at the 3.5 ps largest step) at 15.3 ms each, 89% of it in matrix load, which is 21 CPU-seconds a ns. After release, when the fine bank's bits switch every cycle, the run took about 30 CPU-seconds a ns, so the 197 ns transient alone takes 90 to 100 CPU-minutes, and the bench sets CI's wall time. The bench lost its probes (about 55 ns of transient), its hold is 11.5 ns, the divider lost 32 devices, and the logic's 29 input cells became their 0.28 fF pin capacitance (58 FinFETs), but the converter's repair added 179 FinFETs and about 45% to the time per iteration. A leaner converter, or the two-run form at tt as well (which V3 of the design review rejected to keep ``lock_typical`` on transistors), would be needed to reach 40 minutes. Runs: 4 ns ``loop`` profiles with ``acct`` before and after the converter's repair, ``loop`` at tt. The settling run now takes 30 CPU-minutes (the note on CI below).
 - **Open (ss): about one reading in four saturates (700 to 1,800 fine LSB) and throws the fine code to 255 for one cycle.** The ss presets needed FINE 245 of 255, and the converter's stage is 15.4 ps there. The loop still met 5.16 ps, with no count error. The transistor loop no longer runs at ss (see the CPU note below), so ``loop.saturated_readings`` is measured at tt alone. Runs: ``loop`` at ss, scratch and in CI.
-- **Open: the loop at ff stops within 4 ns with "timestep too small".** ngspice reports a singular matrix at a thermal node of the first divider cell and at a node of a kit buffer's parasitic network, at -40 °C. Gear integration or a charge tolerance 100 times tighter passes, the latter at five times the CPU time. The ff corner is not closed, and the transistor loop no longer runs there. Run: ``loop`` probe at ff, 6 ns variants.
+- **The first loop at ff stopped within 4 ns with "timestep too small".** ngspice reported a singular matrix at a thermal node of the first divider cell and at a kit buffer's parasitic node at -40 °C. The whole loop no longer runs at ff, and the ten cycles in lock that run there stop for the causes in the three notes below, none of them a circuit node. Run: ``loop`` probe at ff, 6 ns variants.
 - **The settling run did not fit CI.** The 45-cycle run took 8,693 CPU-seconds at commit 9f5c3bc, 4,305 of them its sweep of 82 single conversions for the agreement, so CI ran 14 cycles and ``lock_typical`` went unmeasured. The divider's Gray counter moved into the logic (128 FinFETs), the sweep gave way to the converter's composition from sixteen conversions a REF period apart, and every other bench now runs below the loop in priority. The run takes 1,796 CPU-seconds of transient and 2,409 in all with 1,154 FinFETs in its blocks. Run: the clean-clone CI run of commit 19c5242 (3.324 ps, agreement 11.66%).
 - **At a 2 ps largest step the loop bench's oscillator deck stopped at its last point.** The oscillator's settled-state deck, with 4 ns of 24 ns left to measure, stopped with "timestep too small" at exactly its stop time at the kit buffer on ENB, also with ``minbreak=1p``, a stop time of 24.01 ns and a 0.5 ps print step, while every measure had been read. At 1.999 ps and at 2.5 ps it ran through. The settling run outside CI therefore uses 1.999 ps. Runs: ``signoff sim signoff/adpll.toml loop --corner tt -D loop_step_ps=2`` at commit 19c5242, scratch copies of its ``dco_settled`` deck.
-- **At ff the oscillator's deck for the loop's presets stopped with "timestep too small" at the 3.5 ps step.** Bands 23, 31, 39 and 47 all stopped within 2.1 ns at an inner node of the kit buffer on ENB, and the block deck on ideal sources stopped at ``xbias.vref``, also at 0 and 25 °C. It stopped as well without KLU (at the operating point), with 1,000 Newton iterations a step, with the truncation check off and with ``rshunt``, and with the FF card on the bias alone or on the oscillator alone. The TT card at -40 °C ran through, and so did the FF card with its gate tunnelling current off (``igcmod=0``, EOT 0.75 nm against 1 nm at tt), so the cause is the model's gate current at the FF card, not the solver or a circuit node. At 2.5 ps every band runs. Runs: ``signoff sim signoff/adpll.toml loop --corner ff`` at commit 6b6bf4e, scratch copies of its ``dco_b47_f128`` deck.
-- **At a 2.5 ps step the ff run in lock stopped at 35.371 ns with "timestep too small" and "cause unrecorded".** It stopped half a nanosecond after a REF rise, where the converter's outputs change, after singular-matrix warnings at an inner node of the kit buffer on FINE5. Copies of the deck stopped at the same instant without KLU (with no singular matrix) and with the FF card's gate current off, and ran to the end with ``minbreak=2p``, so the cause lies in the simulator's breakpoint handling (the logic's bridge events against the merging that ``minbreak`` sets), as at tt before ``minbreak=1p``, not in KLU, the model or a circuit node. At ff the presets and the cycles in lock now run at 1.5 ps, which runs through, and every deck keeps ``minbreak=1p``. Runs: ``signoff sim signoff/adpll.toml loop --corner ff`` at commits cbd45d4 (2.5 ps) and 6476b25 (1.5 ps), scratch copies of the 2.5 ps deck.
-- **At ff the run started in lock never paused at the end of its hold.** The logic log showed the REF train running on past 29 ns without its restart, and no ``hold.txt`` was written, because ``stop when time = 11.5n`` pauses only on a time point that lands on 11.5 ns (a scratch RC deck with a 3.5 ps step never paused on it, and paused at 4.303 ns with ``stop when time > 4.3n``). The run in lock now pauses on the first point past the hold, and the tt runs keep the exact stop. Runs: ``signoff sim signoff/adpll.toml loop --corner ff`` at commit 5e5ecf2, stopped at 29 ns, and at commit cbd45d4.
+- **At ff the oscillator's deck for the loop's presets stopped with "timestep too small" at a 3.5 ps step.** It stopped at every band, at 0 and 25 °C too, without KLU, with 1,000 Newton iterations and with ``rshunt``, yet ran on the TT card at -40 °C and on the FF card with its gate tunnelling current off (``igcmod=0``, a diagnostic only), so the FF card's gate current sets it, not the solver or a circuit. At 2.5 ps every band runs. Run: ``signoff sim ... loop --corner ff`` at commit 6b6bf4e and copies of its ``dco_b47_f128`` deck.
+- **At a 2.5 ps step the ff run in lock stopped at 35.371 ns with "timestep too small".** It stopped half a nanosecond after a REF rise, as the converter's outputs change, also without KLU and with the gate current off, and ran through with ``minbreak=2p``, so the simulator's breakpoint handling of the logic's bridge events sets it. The ff presets and cycles now run at 1.5 ps, with ``minbreak=1p`` kept. Run: ``signoff sim ... loop --corner ff`` at commits cbd45d4 and 6476b25.
+- **At ff the run started in lock never paused at the end of its hold.** ``stop when time = 11.5n`` pauses only on a time point that lands on 11.5 ns, and none did at ff, so no ``hold.txt`` was written and the REF train ran on without its restart. The run in lock now pauses on the first point past the hold, and the tt runs keep the exact stop that their figures were taken with. Run: ``signoff sim ... loop --corner ff`` at commits 5e5ecf2 and cbd45d4.
 
 Model
 -----

@@ -183,7 +183,7 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All th
 
 | Bench | Runs in CI | CPU a run (s) | Wall time in CI |
 |---|---|---|---|
-| `loop` | tt, the 45-cycle settling run and the 14-cycle period run beside it (ss and ff print a note) | 3,253, of which the settling transient 2,039, the period run 671 and the converter's composition 428 | 36 minutes |
+| `loop` | tt, the 45-cycle settling run and the 14-cycle period run beside it; ss and ff, ten cycles started in lock | 3,253 at tt, of which the settling transient 2,039, the period run 671 and the converter's composition 428; 739 at ss and 1,495 at ff (`signoff sim` at commits cbd45d4 and 6476b25) | 36 minutes at tt |
 | `tdc` | tt × 2 temperatures | 3,469 and 3,540 with the compositions and the table refresh, on three processes each | 38 and 39 minutes |
 | `model` | 3 corners | 1,128 (tt), 919 (ss), 818 (ff), on three worker processes each | 15 to 17 minutes |
 | `logic` | one | 841 on four processes | 12 minutes |
@@ -203,6 +203,8 @@ make sim     # the closed loop at tt, printing its figures
 make test    # the whole check: netlists, RTL, unit tests and signoff run
 make plots   # lock transient, phase noise by source and tuning curves at tt
 make tdc-sweep   # real conversions over every stage and seed, outside CI
+make crossings   # each block's shortest bench at the crossed corners, outside CI
+make wire2x      # every bench at doubled wire load against the last make test, outside CI
 ```
 
 Both README commands build what they need from source and install NumPy, SciPy, cocotb, matplotlib and pytest from PyPI where they are missing. The project needs ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off tool that judges every row against the specification's limits in `signoff/adpll.limits.toml`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/adpll.toml` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
