@@ -8,7 +8,7 @@ margin is a missed row. Each figure is the worst over the row's corners, as sign
 it was taken.
 
 This file is written by ``make wire2x`` (``benches/margins.py``). Wire 1 is ``signoff run`` of ``make test`` at
-commit b218ba7, and wire 2 is ``signoff sim`` of every bench with corners, with ``--at wire=2``, at commit
+commit 1dc81af, and wire 2 is ``signoff sim`` of every bench with corners, with ``--at wire=2``, at commit
 751c1b9. The logic bench and the reset test run the RTL alone and have no wire load.
 
 .. list-table::
@@ -58,11 +58,11 @@ commit b218ba7, and wire 2 is ``signoff sim`` of every bench with corners, with 
      - 0.042
    * - bandwidth
      - at least 3.5, at most 7
-     - 5.864 MHz at ss
+     - 5.859 MHz at ss
      - 5.922 MHz at ss wire=2.0
-     - 1.136
+     - 1.141
      - 1.078
-     - -0.058
+     - -0.063
    * - bias_settling
      - at most 100
      - 76.36 ns at ss temp=-40
@@ -93,11 +93,11 @@ commit b218ba7, and wire 2 is ``signoff sim`` of every bench with corners, with 
      - 
    * - jitter
      - at most 5
-     - 1.5659 ps at tt
+     - 1.5666 ps at tt
      - 1.5321 ps at tt wire=2.0
-     - 3.434
+     - 3.433
      - 3.468
-     - 0.0338
+     - 0.0345
    * - jitter_stretch
      - at most 4
      - not run
@@ -113,17 +113,17 @@ commit b218ba7, and wire 2 is ``signoff sim`` of every bench with corners, with 
      - 
      - 
    * - lock_count
-     - 
+     - at most 0
+     - 0 at tt
      - not measured
-     - not measured
-     - 
+     - 0
      - 
      - 
    * - lock_sign
-     - 
+     - at least 1
+     - 1 at tt
      - not measured
-     - not measured
-     - 
+     - 0
      - 
      - 
    * - lock_typical
@@ -163,11 +163,11 @@ commit b218ba7, and wire 2 is ``signoff sim`` of every bench with corners, with 
      - 
    * - loop_gain
      - at least 0.9, at most 1.1
-     - 1.033 at ss
+     - 1.0323 at ss
      - 1.0407 at ss wire=2.0
-     - 0.067
+     - 0.0677
      - 0.0593
-     - -0.0077
+     - -0.0084
    * - loop_held_error
      - at least -2, at most 2
      - 2.188 fine LSB at tt
@@ -233,18 +233,18 @@ commit b218ba7, and wire 2 is ``signoff sim`` of every bench with corners, with 
      - 0
    * - ramp_phase
      - at most 25
-     - 27.809 ps at tt
+     - 28.768 ps at tt
      - 30.554 ps at tt wire=2.0
-     - -2.809
+     - -3.768
      - -5.554
-     - -2.745
+     - -1.786
    * - relock
      - at most 3
-     - 2.192 us at ff
+     - 2.68 us at tt
      - 3.184 us at ss wire=2.0
-     - 0.808
+     - 0.32
      - -0.184
-     - -0.992
+     - -0.504
    * - route
      - 
      - not measured
@@ -268,11 +268,11 @@ commit b218ba7, and wire 2 is ``signoff sim`` of every bench with corners, with 
      - 
    * - spur
      - at most -30
-     - -38.11 dBc at ss
+     - -37.14 dBc at ss
      - -37.64 dBc at ss wire=2.0
-     - 8.11
+     - 7.14
      - 7.64
-     - -0.47
+     - 0.5
    * - spur_stretch
      - at most -35
      - not run
@@ -324,9 +324,9 @@ commit b218ba7, and wire 2 is ``signoff sim`` of every bench with corners, with 
      - 
    * - tdc_inl
      - at most 0.25
-     - 0.252 coarse steps at tt temp=105
+     - 0.2526 coarse steps at tt temp=105
      - not measured
-     - -0.002
+     - -0.0026
      - 
      - 
    * - tdc_order

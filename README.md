@@ -32,9 +32,9 @@ Every figure below names the run that made it and says where it comes from. "Sch
 | band_high: highest frequency | at least 6.5 GHz | 7.165 GHz | ss, 105 °C | 0.67 GHz | same |
 | band_overlap: adjacent bands | at least 10% | 29.9% | ss, -40 °C | 19.9 points | same |
 | power: analog blocks at 6.5 GHz | at most 30 mW | 6.27 mW | tt | 23.7 mW | `power` in the clean-clone CI run of commit 8317058 |
-| tdc_inl | at most 0.25 coarse step | 0.252 (missed) | tt, 105 °C, worst of five seeds | | `tdc` in the clean-clone CI run of commit 8317058, through a composition from the converter's own conversions (below) |
+| tdc_inl | at most 0.25 coarse step | 0.2526 (missed) | tt, 105 °C, worst of five seeds | | `tdc` in the clean-clone CI run of commit 1dc81af, through a composition from the converter's own conversions (below) |
 | crossings: the rows of `bands`, `power` and `tdc_gain`, and the divider's 16 moduli at 6.5 GHz | each row's limit, no count error | every row met, no count error | ss -40 °C, ff 105 °C at 0.665 V, cscale 0.9 at ss and 1.1 at ff | | `make crossings` at commit 9e43ceb (`doc/crossings.rst`) |
-| wire2x: every row with every wire load doubled | each row's limit | missed: relock 3.184 µs at ss, model_empty_zones 52 and model_composition_misses 20 at ss, loop_period_window 2.2 fine LSB at tt; the converter bench stopped at -40 °C | every corner | | `signoff sim` with `--at wire=2` at commit 751c1b9, schematic and transistors in the loop (`doc/margins.rst`, `make wire2x`) |
+| wire2x: every row with every wire load doubled | each row's limit | missed: relock 3.184 µs at ss, model_empty_zones 52 and model_composition_misses 20 at ss, loop_period_window 2.2 fine LSB at tt; the converter bench stopped at -40 °C | every corner | | `signoff sim` with `--at wire=2` at commit 751c1b9, whose analog benches match those of commit 1dc81af but for the loop at ss and ff; schematic, model and transistors in the loop (`doc/margins.rst`, `make wire2x`) |
 
 | Corner, temperature | fmin (GHz) | fmax (GHz) | Overlap (%) | Composition error at the carries (%) | Bias settling (ns) |
 |---|---|---|---|---|---|
@@ -97,24 +97,24 @@ The composition reads every seed reading and every reading of the nominal sweep 
 
 | Row | Limit | tt | ss | ff | Margin (worst corner) |
 |---|---|---|---|---|---|
-| bandwidth | 3.5 to 7 MHz | 5.706 | 5.864 | 5.742 | 1.14 MHz (ss) |
+| bandwidth | 3.5 to 7 MHz | 5.697 | 5.859 | 5.742 | 1.14 MHz (ss) |
 | peaking | at most 2 dB | 0.732 | 0.721 | 0.729 | 1.27 dB (tt) |
-| jitter (tt), estimate | at most 5 ps | 1.566 ps | | | 3.43 ps |
-| spur | at most -30 dBc | -40.41 | -38.11 | -41.14 | 8.11 dB (ss) |
-| relock | at most 3 µs | 2.148 | 2.092 | 2.192 | 0.81 µs (ff) |
-| ramp_phase (tt) | at most 25 ps | 27.81 ps (missed) | | | |
+| jitter (tt), estimate | at most 5 ps | 1.567 ps | | | 3.43 ps |
+| spur | at most -30 dBc | -40.54 | -37.14 | -39.26 | 7.14 dB (ss) |
+| relock | at most 3 µs | 2.680 | 2.140 | 1.836 | 0.32 µs (tt) |
+| ramp_phase (tt) | at most 25 ps | 28.77 ps (missed) | | | |
 | ramp_lol (tt) | 0 | 0 | | | |
-| loop_gain | 0.9 to 1.1 | 1.012 | 1.033 | 1.017 | 0.067 (ss) |
+| loop_gain | 0.9 to 1.1 | 1.011 | 1.032 | 1.017 | 0.068 (ss) |
 | model_empty_zones (own row) | 0 | 0 | 0 | 0 | |
 | model_composition_misses (own row) | 0 | 0 (0.62 ps) | 2 (1.29 ps, missed) | 1 (0.88 ps, missed) | |
 
-Every figure is from the model, in the clean-clone CI run of commit b218ba7, with the period window on the converter's timing, on the converter with every digitizer regenerating, composed at each corner. The bench took 1,128, 919 and 818 CPU-seconds at tt, ss and ff on three worker processes, and about 6 minutes of wall time a corner with the machine to itself (`signoff sim` at commit c4cfd88, `doc/model.rst`). With the period window on the converter's timing every row keeps its verdict at every corner (`signoff sim` at commit be5089c). The FB count in the logic draws the plant's aperture from the plant's own random stream, which moved the noisy scenarios' figures slightly against the CI run of commit 8317058 (relock 2.660 to 2.148 µs at tt, ramp 31.66 to 30.64 ps).
+Every figure is from the model, in the clean-clone CI run of commit 1dc81af, with the period window on the converter's timing and the resized logic, on the converter with every digitizer regenerating, composed at each corner. The fill's products now share one multiplier, so the cold start ends about 1,500 cycles later and its table and gain round differently, which moved relock at tt from 2.148 to 2.680 µs and the ramp from 27.81 to 28.77 ps against the clean-clone CI run of commit b218ba7. The bench took 1,133, 930 and 818 CPU-seconds at tt, ss and ff on three worker processes, and about 6 minutes of wall time a corner with the machine to itself (`signoff sim` at commit c4cfd88, `doc/model.rst`). With the period window on the converter's timing every row keeps its verdict at every corner (`signoff sim` at commit be5089c). The FB count in the logic draws the plant's aperture from the plant's own random stream, which moved the noisy scenarios' figures slightly against the CI run of commit 8317058 (relock 2.660 to 2.148 µs at tt, ramp 31.66 to 30.64 ps).
 
 The model composes the nominal converter at its corner from the converter's own conversions: a train of sixteen windows in eighth stages across the counter's increment and a 500 ps window that records the ring give the sampling delays, the digitizer thresholds and the flash levels (`doc/model.rst`). A second train of twenty windows over the lock range, 4.37 zones apart, reads every window as the composition does, or within an eighth of a stage of it (the largest such offset is in brackets above), at tt. At ss it reads its first two windows one LSB under the composition, and at ff one window just over an eighth of a stage from the composed edge (`doc/failures.rst`). Every zone is read at every corner. In the CI run of commit 6ea5035, on the converter of commit 3745d55, the widest zone was 4.3 ps at tt (stage 9.55 ps) and 6.6 ps at ss (stage 12.35 ps), the INL before the table 0.73, 0.95 and 0.48 fine LSB at tt, ss and ff, and the spur at ss improved from -31.0 to -37.0 dBc on those zones. The fill cuts each sweep at the first-stage carry and reads it in the unwrapped code, takes a code that never occurs inside a sweep as a zone of zero width, and takes the gain as the least-squares slope of the code against the loop-corrected time, checked against the gain window. The background table learns only on a channel within 2^-6 of an integer, from error signs summed over whole sweeps of the MASH's first stage, and a zone steps only where three of its readings in four share a sign.
 
 Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated. The plant takes the divider delay measured at the corner (22.4 ps at tt). The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter. At tt the bias gives 1.21 ps (VBP's noise through the head into TOP), the fine-code quantization 0.86 ps, the ring stages 0.42 ps, the converter's quantization on its composed zones 0.20 ps, the head 0.11 ps, the foot 0.08 ps, the table residue 0.04 ps, the buffer 0.02 ps and the MASH residue after cancellation 0.004 ps. Each oscillator source has its own kicks and `.noise` run (`doc/model.rst`), and the oscillator reads -86.3 dBc/Hz at 1 MHz free running. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
 
-The ramp is missed after three attempts, at 30.64 ps on this converter in the clean-clone CI run of commit 19c5242, 27.81 ps with the period window on the converter's timing (`signoff sim` at commit be5089c, `doc/model.rst`), and 27.31 ps on the converter of commit 3745d55. In lock the logic measures one REF period with the converter every 256 cycles and scales the phase target with it, so the lock point holds in time while the converter's stage grows by about 600 ppm a degree, and the learnt band steps are corrected for the fine bank's bend. The worst excursion is at the step from band 47 to 48, whose step shrinks with temperature faster than the step that sets the shared trim (`doc/failures.rst`).
+The ramp is missed after three attempts, at 28.77 ps in the clean-clone CI run of commit 1dc81af, 30.64 ps on this converter in the clean-clone CI run of commit 19c5242, 27.81 ps with the period window on the converter's timing (`signoff sim` at commit be5089c, `doc/model.rst`), and 27.31 ps on the converter of commit 3745d55. In lock the logic measures one REF period with the converter every 256 cycles and scales the phase target with it, so the lock point holds in time while the converter's stage grows by about 600 ppm a degree, and the learnt band steps are corrected for the fine bank's bend. The worst excursion is at the step from band 47 to 48, whose step shrinks with temperature faster than the step that sets the shared trim (`doc/failures.rst`).
 
 ### Logic (RTL)
 
@@ -183,16 +183,16 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All th
 
 | Bench | Runs in CI | CPU a run (s) | Wall time in CI |
 |---|---|---|---|
-| `loop` | tt, the 45-cycle settling run and the 14-cycle period run beside it; ss and ff, ten cycles started in lock | 3,253 at tt, of which the settling transient 2,039, the period run 671 and the converter's composition 428; 739 at ss and 1,495 at ff (`signoff sim` at commits cbd45d4 and 6476b25) | 36 minutes at tt |
-| `tdc` | tt × 2 temperatures | 3,469 and 3,540 with the compositions and the table refresh, on three processes each | 38 and 39 minutes |
-| `model` | 3 corners | 1,128 (tt), 919 (ss), 818 (ff), on three worker processes each | 15 to 17 minutes |
-| `logic` | one | 841 on four processes | 12 minutes |
-| `power` | tt | 282 | 13 minutes |
-| `tdc_gain` | 3 corners × 2 temperatures, with the period sequence | 331 to 373 | 6 to 10 minutes |
-| `bands` | 3 corners × 2 temperatures | 78 to 92 | 1 to 2 minutes |
+| `loop` | tt, the 45-cycle settling run and the 14-cycle period run beside it; ss and ff, ten cycles started in lock | 3,170 at tt, of which the settling transient 1,945, the period run 678 and the converter's composition 435; 720 at ss and 1,528 at ff | 39 minutes at tt |
+| `tdc` | tt × 2 temperatures | 3,241 and 3,357 with the compositions and the table refresh, on three processes each | 42 and 43 minutes |
+| `model` | 3 corners | 1,133 (tt), 930 (ss), 818 (ff), on three worker processes each | 15 to 17 minutes |
+| `logic` | one | 984 on four processes | 25 minutes |
+| `power` | tt | 274 | 15 minutes |
+| `tdc_gain` | 3 corners × 2 temperatures, with the period sequence | 303 to 318 | ended 26 to 34 minutes into the rows |
+| `bands` | 3 corners × 2 temperatures | 84 to 98 | 1 to 2 minutes |
 | `reset` | one | under 1 | under 1 second |
 
-Every figure above is from the clean-clone CI run of commit b218ba7. The loop's one-thread transient is the longest single run, so every other bench runs at a lower priority (`adpll/ngspice.py`), and the wall times of the other benches are those of a machine shared with it. The run took 3,349 s (56 minutes) on 8 cores with an empty HOME: 2 minutes of set-up and unit tests, 41 minutes for the specification's rows, set by the converter bench, and 13 minutes for the planted faults after them, set by `fine_msb_double`, which runs the model bench at tt and ss together and then at ff. It ended `SIGNOFF OPEN`, with every failing row and the open goal listed in `signoff/pending`. The clean-clone run of commit 19c5242, on a machine shared with other jobs, took 72 minutes, and the run of commit c4cfd88, the first with the 45-cycle loop and every bench at one priority, did not finish within the 120 minutes at which CI is cut.
+Every figure above is from the clean-clone CI run of commit 1dc81af. The loop's one-thread transient is the longest single run, so every other bench runs at a lower priority (`adpll/ngspice.py`), and the wall times of the other benches are those of a machine shared with it. The run took 3,451 s (58 minutes) on 8 cores with an empty HOME: 2 minutes of set-up and unit tests, 44 minutes for the specification's rows, set by the converter bench, and 12 minutes for the planted faults after them, set by `fine_msb_double`, which runs the model bench at tt and ss together and then at ff. It ended `SIGNOFF OPEN`, with every failing row and the open goal listed in `signoff/pending`. The clean-clone run of commit b218ba7 took 56 minutes, that of commit 19c5242, on a machine shared with other jobs, took 72 minutes, and the run of commit c4cfd88, the first with the 45-cycle loop and every bench at one priority, did not finish within the 120 minutes at which CI is cut.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
