@@ -95,7 +95,7 @@ Logic sequences and calibrations
 - **Listed misses: with ring jitter of 0.1 ps rms a cycle the fill left 0.375 fine LSB in its worst zone and a gain 1.01% off.** The loop corrects the ring's own phase walk with its codes, and the fill books those code changes as phase that the loop added. Eight sweeps instead of four brought the worst zone to 0.25 fine LSB, but they lengthen the cold start by about 4,100 cycles, and at 0.01 ps a cycle, about the jitter of a ring at -85 dBc/Hz at 1 MHz, four sweeps with 1 ps rms of converter noise gave 0.125 fine LSB and 0.09%. The fill stays at four sweeps. With the MASH preset for the fill (below) the same cases read 0.25 fine LSB, at the bench's limit, and about 0.2% in gain, so both checks of ``cold_noisy`` stay listed. Runs: logic bench, cases ``cold_noisy`` and ``cold_converter_noise``.
 - **The cold start locked up to 1,000 cycles later after small changes to the search.** The fill waited for the next sweep of the MASH, whose phase depended on everything before it, and three cases that go to standby at cycle 17,000 lost their lock before it. The MASH accumulator is now preset when the loop closes on the fill channel, so that its first sweep starts 80 cycles after the settling time, and the cold start on N = 22.2 locks at cycle 16,422. Run: logic bench, cases ``wake_10ui``, ``wake_phase_sweep``, ``standby_codes_kept`` and ``ramp_band_step``.
 - **The logic bench took 341 CPU-seconds of its 360.** Two thirds of the Icarus time went to the 52 separate processes of the table entries, which all woke on every REF edge. The entries are now written from one process, and the bench with four more cases takes about 210 CPU-seconds. Run: ``signoff sim ... logic``.
-- **The logic maps to 51,681 generic cells against the 30,000 aimed at for the flow.** Attempt 1 shared one multiplier and one divider in the fill (127,102 to 55,981, commit d8b3897); attempt 2 one zone store between the fill and the table's counts (51,681, commit f084ce8, every logic-bench figure unchanged). Attempt 3 put the sequencer's two one-shot products on a sequential multiplier (49,865) and moved the cold start by 29 cycles, which failed ``standby_codes_kept.codes_entering_0``: it compares the fine code a cycle before the STANDBY pin with the held code, and the code dithers by one over the three edges to the hold. Not kept. What remains runs every cycle or holds 52 zones (``doc/design_review.rst``, T4). Runs: Yosys as in the README, logic bench.
+- **The logic maps to 51,681 generic cells against the 30,000 aimed at for the flow.** Attempt 1 shared one multiplier and one divider in the fill (55,981, commit d8b3897). Attempt 2 shared one zone store between the fill and the table's counts (51,681, commit f084ce8). Attempt 3 put the sequencer's one-shot products on a sequential multiplier (49,865), but the 29 cycles it added failed ``standby_codes_kept.codes_entering_0``, whose fine code dithers by one before the hold, so it was dropped. The rest runs every cycle or holds 52 zones (``doc/design_review.rst``, T4). Runs: Yosys as in the README, logic bench.
 - **The logic bench took 1,243 CPU-seconds after the logic was resized, against 744 before.** The table's sums and entries and the fill's zone store were written from loops over all 52 zones on every REF edge, so that every zone took one shared next value, and Icarus walked those loops every cycle (the table alone simulated 20 times slower, 53 against 2.7 CPU-seconds for 300,000 cycles). The loops now run only on the cycles that write, and the bench takes 755 CPU-seconds with every check as before, for 736 more generic cells. Runs: ``signoff sim signoff/adpll.toml logic`` at commits f9bdfaf and d8b3897, and a scratch testbench of the table.
 - **The reset test found 49 unknown output bits before the first REF edge.** The testbench held RST_N low from time zero, and with no falling edge no asynchronous reset ran in simulation. RST_N now starts unknown and is driven low, as at power-up. Run: ``reset``.
 - **On the converter's composed zones the fill read the gain wrong and the cold start never locked at tt and ss.** The composition left 12 of 52 zones unread at tt and 29 at ss. The fill counted a zone only when it and both its neighbours had been visited, and took the gain as the counted zones over their time, each as if it were one fine LSB, so an empty zone removed three zones from the count. A sweep was also folded into zones before it was cut, so a sweep shorter than half a ring period that crossed the zone boundary read zones 0 and 51 as its ends and wrote the zones it never crossed as empty (7.2% on the gain at a 15 ps stage). The fill now cuts each sweep at the first-stage carry and reads it in the unwrapped code. A code's time goes to its zone as one visit once the sweep has passed it, a code that never occurs inside the run is a visit of zero width, each zone's width is its time over its visits, and the codes at both ends of a sweep are left out. Where every zone is swept the entries are scaled to 52 fine LSB over the summed widths, and otherwise the entries on the swept arc are scaled from the gain window and the rest are kept. The fill's gain is the least-squares slope of the code against the loop-corrected time over whole sweeps, and the fill raises CAL_FAIL where it differs from the gain window's by more than 5%. The new logic-bench cases with 1, 4 and 12 empty zones, four zones of 0.2 ps, empty zones at both ends of the sweep and stages from 13.6 to 15 ps all lock with the fill's gain within 0.5% and the table within 0.14 fine LSB. On the composed zones the model's cold start locks at tt, ss and ff again. Runs: logic bench at commit f8a6a70, and ``signoff sim signoff/adpll.toml model`` at tt, ss and ff at commit c2239e1.
