@@ -270,6 +270,82 @@ class LocalOscillator:
         return self.frequency_hz + (fine - self.fine) * self.fine_step_hz
 
 
+# BEHAVIOURAL OSCILLATOR AND DIVIDER
+# Away from tt the settling run takes the oscillator, its buffer and the divider as ngspice sources fitted
+# at the corner, with the converter as transistors and the logic in d_cosim.
+
+CLOCK_SHARPNESS = 4            # tanh gain on the phase's sine, a rise of about 15 ps at 5.5 GHz
+
+
+class OscillatorFit:
+    """Frequency of the behavioural oscillator against its codes, from the oscillator's own runs at the corner.
+
+    The fine term is the settled frequency at the preset code and the bench's fine step. A band step
+    scales the frequency by the ratio of the two measured bands nearest the preset band at fine 128.
+    """
+
+    def __init__(self, band, fine, frequency_hz, fine_step_hz, band_ratio):
+        if frequency_hz <= 0 or fine_step_hz <= 0 or band_ratio <= 1:
+            raise BenchError(f"no oscillator fit from {frequency_hz:.4g} Hz, a fine step of {fine_step_hz:.4g} Hz "
+                             f"and a band ratio of {band_ratio:.4g}")
+        self.band, self.fine, self.frequency_hz = band, fine, frequency_hz
+        self.fine_step_hz, self.band_ratio = fine_step_hz, band_ratio
+
+    def frequency(self, band, fine):
+        return (self.frequency_hz + (fine - self.fine) * self.fine_step_hz) * self.band_ratio ** (band - self.band)
+
+
+def band_ratio(run, band):
+    """Frequency ratio of one band step, from the two runs at fine 128 nearest band in a run folder."""
+    measured = {}
+    for path in Path(run).glob("dco_b*_f128.log"):
+        found = re.fullmatch(r"dco_b(\d+)_f128\.log", path.name)
+        if found:
+            measured[int(found[1])] = logged_figure(path, "freq_hz")
+    if len(measured) < 2:
+        raise BenchError(f"{len(measured)} bands measured at fine 128, two needed for the band step")
+    low, high = sorted(sorted(measured, key=lambda code: (abs(code - band), code))[:2])
+    ratio = (measured[high] / measured[low]) ** (1 / (high - low))
+    if not ratio > 1:
+        raise BenchError(f"bands {low} and {high} do not rise in frequency")
+    return ratio
+
+
+def code_expression(prefix, bits, vdd):
+    return " + ".join(f"{2**bit}*min(max(v({prefix}{bit})/{vdd:.4f},0),1)" for bit in range(bits))
+
+
+def behavioural_oscillator(fit, vdd):
+    """Deck lines of the oscillator and buffer: a phase accumulator driving CLKOUT, read from the code nets."""
+    fine, band = code_expression("fine", 8, vdd), code_expression("band", 6, vdd)
+    return [
+        "* BEHAVIOURAL OSCILLATOR",
+        "* The phase in cycles integrates the frequency in GHz on 1 nF.",
+        f"BOSC_FREQ osc_freq 0 V = ({fit.frequency_hz / 1e9:.9g} + {fit.fine_step_hz / 1e9:.9g}*({fine} - {fit.fine}))"
+        f"*pow({fit.band_ratio:.9g}, {band} - {fit.band})",
+        "BOSC_PHASE 0 osc_phase I = v(osc_freq)",
+        "COSC_PHASE osc_phase 0 1n",
+        f"BOSC_CLOCK clkout 0 V = {vdd / 2:.4f}*(1 + tanh({CLOCK_SHARPNESS}*sin(2*pi*v(osc_phase))))",
+    ]
+
+
+def oscillator_check_deck(fit, vdd, band, fine):
+    """dco_freq.sp at a code with the behavioural oscillator in place of the oscillator and buffer."""
+    deck = oscillator_deck({"band_code": band, "fine_code": fine, "tsettle": "2n", "tstop": "6n"})
+    deck, found = re.subn(r"(?m)^XDCO .*\n\+ .*\n", "", deck)
+    deck, found_buffer = re.subn(r"(?m)^XBUF .*$", "\n".join(behavioural_oscillator(fit, vdd))
+                                 + "\nBOSC_DIVCLK DIVCLK 0 V = v(clkout)\n.ic v(osc_phase)=0", deck)
+    if found != 1 or found_buffer != 1:
+        raise BenchError("dco_freq.sp has no XDCO or XBUF line to replace")
+    return deck
+
+
+def oscillator_check(run, fit, vdd):
+    """Behavioural frequency at the preset code less the transistor run's, in fine steps."""
+    values = ngspice(run, oscillator_check_deck(fit, vdd, fit.band, fit.fine), "behavioural_dco")
+    return (figure(values, "freq_hz", "behavioural dco_freq.sp") - fit.frequency_hz) / fit.fine_step_hz
+
+
 # LOOP DECK
 
 def loop_deck(vdd, vvp, state, stop, start=False, converter_offset_ps=0.0, preset_error_ps=PRESET_ERROR_PS,

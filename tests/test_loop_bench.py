@@ -454,3 +454,67 @@ def test_parts_of_the_settling_run_away_from_tt_fail(tmp_path, option):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "only the ten cycles in lock" in result.stderr
+
+# BEHAVIOURAL OSCILLATOR
+
+def write_band_logs(folder, frequencies):
+    for band, frequency in frequencies.items():
+        (folder / f"dco_b{band}_f128.log").write_text(f"ngspice\nfreq_hz = {frequency:.6E}\n")
+
+
+def test_band_ratio_is_one_band_step(tmp_path):
+    write_band_logs(tmp_path, {10: 1.0e9, 12: 1.21e9, 20: 3.0e9})
+    assert loop.band_ratio(tmp_path, 11) == pytest.approx(1.1)
+    assert loop.band_ratio(tmp_path, 12) == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("frequencies", [{10: 1.0e9}, {10: 1.0e9, 11: 0.9e9}, {}])
+def test_band_ratio_without_two_rising_bands_fails(tmp_path, frequencies):
+    write_band_logs(tmp_path, frequencies)
+    with pytest.raises(loop.BenchError):
+        loop.band_ratio(tmp_path, 10)
+
+
+def test_band_ratio_from_a_log_without_its_figure_fails(tmp_path):
+    write_band_logs(tmp_path, {10: 1.0e9})
+    (tmp_path / "dco_b11_f128.log").write_text("ngspice\nError: timestep too small\n")
+    with pytest.raises(loop.BenchError):
+        loop.band_ratio(tmp_path, 10)
+
+
+def test_oscillator_fit_follows_fine_and_band():
+    fit = loop.OscillatorFit(58, 191, 5.5e9, 2e6, 1.04)
+    assert fit.frequency(58, 191) == pytest.approx(5.5e9)
+    assert fit.frequency(59, 193) == pytest.approx((5.5e9 + 4e6) * 1.04)
+
+
+@pytest.mark.parametrize("values", [(0, 2e6, 1.04), (5.5e9, -2e6, 1.04), (5.5e9, 2e6, 0.98)])
+def test_oscillator_fit_refuses_a_falling_or_empty_fit(values):
+    with pytest.raises(loop.BenchError):
+        loop.OscillatorFit(58, 191, *values)
+
+
+def source_value(lines, name, voltages):
+    """Value of a B-source expression, its node voltages taken from voltages."""
+    line = next(line for line in lines if line.startswith(name + " "))
+    expression = line.split(" = ", 1)[1]
+    expression = re.sub(r"v\((\w+)\)", lambda match: repr(voltages[match[1]]), expression)
+    return eval(expression, {"min": min, "max": max, "pow": pow, "tanh": math.tanh, "sin": math.sin, "pi": math.pi})
+
+
+@pytest.mark.parametrize("band, fine", [(58, 191), (59, 0b10110101), (57, 12)])
+def test_behavioural_frequency_reads_the_code_nets(band, fine):
+    vdd = 0.665
+    fit = loop.OscillatorFit(58, 191, 5.5e9, 2e6, 1.04)
+    voltages = {f"band{bit}": vdd * (band >> bit & 1) for bit in range(6)}
+    voltages.update({f"fine{bit}": vdd * (fine >> bit & 1) for bit in range(8)})
+    gigahertz = source_value(loop.behavioural_oscillator(fit, vdd), "BOSC_FREQ", voltages)
+    assert gigahertz * 1e9 == pytest.approx(fit.frequency(band, fine), rel=1e-9)
+
+
+def test_behavioural_clock_rises_on_whole_cycles():
+    lines = loop.behavioural_oscillator(loop.OscillatorFit(58, 191, 5.5e9, 2e6, 1.04), 0.7)
+    assert source_value(lines, "BOSC_CLOCK", {"osc_phase": 3.0}) == pytest.approx(0.35)
+    assert source_value(lines, "BOSC_CLOCK", {"osc_phase": 3.25}) > 0.69
+    assert source_value(lines, "BOSC_CLOCK", {"osc_phase": 3.75}) < 0.01
+
