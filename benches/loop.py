@@ -5,6 +5,7 @@ import math
 import os
 import re
 import struct
+import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from adpll import measure, presets, tdc, tdc_runs, tuning  # noqa: E402
+from adpll.model import divider  # noqa: E402
 from adpll.model.agreement import AgreementError, ComposedConverter, model_response, step_error_pct  # noqa: E402
 from adpll.ngspice import FIGURE_LINE, BenchError, cpu_seconds, deck_from, figure, prepare  # noqa: E402
 from adpll.ngspice import run_deck as ngspice  # noqa: E402
@@ -275,6 +277,9 @@ class LocalOscillator:
 # at the corner, with the converter as transistors and the logic in d_cosim.
 
 CLOCK_SHARPNESS = 4            # tanh gain on the phase's sine, a rise of about 15 ps at 5.5 GHz
+DIVIDER_CLOCK_SHARPNESS = 8
+DIVIDER_CHECK_PERIODS = 6
+DIVIDER_DELAY_TOLERANCE_PS = 1.0
 
 
 class OscillatorFit:
@@ -329,6 +334,42 @@ def behavioural_oscillator(fit, vdd):
     ]
 
 
+def behavioural_divider(vdd, delay_s):
+    """Deck lines of the divider's analog side around loop_divider, which gates FB on the delayed phase.
+
+    The count's clock rises a quarter cycle either side of each delayed rise, where the gate and the
+    hold change only while the delayed clock sits at a rail, so FB keeps the phase's own edges.
+    """
+    sharp = DIVIDER_CLOCK_SHARPNESS
+    return [
+        "* BEHAVIOURAL DIVIDER",
+        f"BDIV_PHASE div_fbphase 0 V = v(osc_phase) - {delay_s * 1e9:.6g}*v(osc_freq)",
+        f"BDIV_CLOCK div_clock 0 V = {vdd / 2:.4f}*(1 - tanh({sharp}*sin(4*pi*v(div_fbphase))))",
+        f"BDIV_HIGH div_high 0 V = {vdd / 2:.4f}*(1 + tanh({sharp}*sin(2*pi*v(div_fbphase))))",
+        f"BDIV_FB fb 0 V = {vdd:.4f}*min(1, max(0, v(div_gate)*0.5*(1 + tanh({CLOCK_SHARPNESS}*sin(2*pi*v(div_fbphase))))"
+        " + v(div_hold)))",
+        f".model divider_out dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=10p t_fall=10p)",
+        "ADIV_IN [div_clock div_high] [d_div_clock d_div_high] logic_in",
+        "ADIV_OUT [q_div_gate q_div_hold] [div_gate div_hold] divider_out",
+    ]
+
+
+def compile_divider(folder, top):
+    """The behavioural divider, alone or beside the logic, compiled by Icarus into folder."""
+    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    sources = rtl + [str(ROOT / "rtl" / "cosim" / "adpll_cosim.sv")] + [
+        str(ROOT / "benches" / "behavioural" / name) for name in ("loop_cosim.sv", "loop_divider.sv", "loop_behavioural.sv")]
+    if top == "loop_divider":
+        sources = [str(ROOT / "benches" / "behavioural" / "loop_divider.sv")]
+    target = Path(folder) / f"{top}.vvp"
+    target.unlink(missing_ok=True)
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", top] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise BenchError(f"iverilog failed on {top}: {result.stderr.strip()[:400]}")
+    return target.name
+
+
 def oscillator_check_deck(fit, vdd, band, fine):
     """dco_freq.sp at a code with the behavioural oscillator in place of the oscillator and buffer."""
     deck = oscillator_deck({"band_code": band, "fine_code": fine, "tsettle": "2n", "tstop": "6n"})
@@ -344,6 +385,56 @@ def oscillator_check(run, fit, vdd):
     """Behavioural frequency at the preset code less the transistor run's, in fine steps."""
     values = ngspice(run, oscillator_check_deck(fit, vdd, fit.band, fit.fine), "behavioural_dco")
     return (figure(values, "freq_hz", "behavioural dco_freq.sp") - fit.frequency_hz) / fit.fine_step_hz
+
+
+def divider_delay(run, vdd, frequency_hz):
+    """CLKIN to FB of the divider's own deck at the corner, at the loop's frequency and held modulus, in s."""
+    deck = deck_from("mmd_delay.sp", {"fclk": f"{frequency_hz / 1e9:.4f}g", "p_code": N_HELD - 16})
+    ngspice(run, deck, "mmd_delay")
+    try:
+        times, clkin, fb = divider.read_waves(run / "divider.txt")
+        delay, _ = divider.clkin_to_fb(times, clkin, fb, vdd / 2, N_HELD)
+    except divider.DividerError as error:
+        raise BenchError(f"mmd_delay.sp: {error}") from error
+    return delay
+
+
+def divider_check_deck(fit, vdd, delay_s, p_code, vvp):
+    modulus = 16 + p_code
+    stop = DIVIDER_CHECK_PERIODS * modulus / fit.frequency_hz
+    lines = ["* behavioural oscillator and divider at one modulus", ".include header.sp", ""]
+    lines += [f"VB{bit} band{bit} 0 {vdd * (fit.band >> bit & 1):.4f}" for bit in range(6)]
+    lines += [f"VF{bit} fine{bit} 0 {vdd * (fit.fine >> bit & 1):.4f}" for bit in range(8)]
+    lines += [f"VP{bit} p_source{bit} 0 {vdd * (p_code >> bit & 1):.4f}" for bit in range(4)]
+    lines += [
+        f".model logic_in adc_bridge(in_low={0.4 * vdd:.4f} in_high={0.6 * vdd:.4f} rise_delay=1p fall_delay=1p)",
+        f'.model divider d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
+        "AP [" + " ".join(f"p_source{bit}" for bit in range(4)) + "] [" + " ".join(f"d_p{bit}" for bit in range(4)) + "] logic_in",
+        "ADIV [d_div_clock d_div_high " + " ".join(f"d_p{bit}" for bit in reversed(range(4))) + "] [q_div_gate q_div_hold] divider",
+    ]
+    lines += behavioural_oscillator(fit, vdd) + behavioural_divider(vdd, delay_s)
+    lines += [
+        "CLOAD fb 0 1f",
+        ".ic v(osc_phase)=0",
+        ".options method=trap",
+        f".tran 1p {stop * 1e9:.3f}n 0 {MAX_STEP_PS}p",
+        ".control", "run", "wrdata divider.txt v(clkout) v(fb)", "quit 0", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def divider_check(run, fit, vdd, delay_s, vvp):
+    """Delay of the behavioural FB after CLKOUT at the held and the next modulus, each period's count checked."""
+    delays = []
+    for p_code in (N_HELD - 16, N_HELD - 15):
+        ngspice(run, divider_check_deck(fit, vdd, delay_s, p_code, vvp), f"behavioural_mmd_p{p_code}")
+        try:
+            times, clock, fb = divider.read_waves(run / "divider.txt")
+            delay, _ = divider.clkin_to_fb(times, clock, fb, vdd / 2, 16 + p_code)
+        except divider.DividerError as error:
+            raise BenchError(f"behavioural divider at P = {p_code}: {error}") from error
+        delays.append(delay)
+    return delays
 
 
 # LOOP DECK

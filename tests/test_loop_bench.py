@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import struct
 import subprocess
 import sys
@@ -517,4 +518,65 @@ def test_behavioural_clock_rises_on_whole_cycles():
     assert source_value(lines, "BOSC_CLOCK", {"osc_phase": 3.0}) == pytest.approx(0.35)
     assert source_value(lines, "BOSC_CLOCK", {"osc_phase": 3.25}) > 0.69
     assert source_value(lines, "BOSC_CLOCK", {"osc_phase": 3.75}) < 0.01
+
+
+# BEHAVIOURAL DIVIDER
+
+def test_divider_clock_rises_a_quarter_cycle_around_each_rise():
+    lines = loop.behavioural_divider(0.7, 20e-12)
+    assert source_value(lines, "BDIV_PHASE", {"osc_phase": 10.0, "osc_freq": 5.0}) == pytest.approx(9.9)
+    clock = [source_value(lines, "BDIV_CLOCK", {"div_fbphase": 3.005 + step / 100}) for step in range(100)]
+    rises = [step for step in range(1, 100) if clock[step - 1] < 0.35 <= clock[step]]
+    assert rises == [25, 75]
+    assert source_value(lines, "BDIV_HIGH", {"div_fbphase": 3.75}) < 0.01
+    assert source_value(lines, "BDIV_HIGH", {"div_fbphase": 3.25}) > 0.69
+
+
+def test_fb_follows_the_delayed_phase_only_through_the_gate():
+    lines = loop.behavioural_divider(0.7, 20e-12)
+    fb = {(gate, hold, phase): source_value(lines, "BDIV_FB", {"div_gate": gate, "div_hold": hold, "div_fbphase": phase})
+          for gate in (0, 1) for hold in (0, 1) for phase in (3.0, 3.25, 3.75)}
+    assert fb[(1, 0, 3.0)] == pytest.approx(0.35)
+    assert fb[(0, 0, 3.25)] == 0 and fb[(0, 1, 3.75)] == pytest.approx(0.7)
+    assert fb[(1, 1, 3.25)] == pytest.approx(0.7)
+
+
+DIVIDER_BENCH = """`timescale 1ps/1fs
+module divider_bench;
+  reg clock = 0, high = 0;
+  reg [3:0] p = 4'd6;
+  wire [1:0] out;
+  integer index = 0;
+  loop_divider dut (.div_in({clock, high}), .p(p), .div_out(out));
+  always @(posedge out[1]) $display("G %0d %0d", index, high);
+  initial begin
+    repeat (150) begin
+      high = 0; #10 clock = 1; #10 clock = 0; index = index + 1;
+      high = 1; #10 clock = 1; #10 clock = 0; index = index + 1;
+      if (index == 140) p = 4'd7;
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_divider_counts_the_modulus_it_took_at_the_period_start(tmp_path):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "Icarus is not installed"
+    (tmp_path / "bench.sv").write_text(DIVIDER_BENCH)
+    source = Path(loop.__file__).resolve().parent / "behavioural" / "loop_divider.sv"
+    subprocess.run([iverilog, "-g2012", "-s", "divider_bench", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.sv"),
+                    str(source)], check=True)
+    output = subprocess.run([vvp, "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, check=True).stdout
+    gates = [tuple(map(int, line.split()[1:])) for line in output.splitlines() if line.startswith("G ")]
+    starts = [index for index, high in gates if high == 0]
+    falls = [index for index, high in gates if high == 1]
+    # every count starts on the edge before a rise, and the gate opens again for the fall a cycle and a half later
+    assert len(starts) >= 5 and all(index % 2 == 0 for index in starts)
+    assert [fall - start for start, fall in zip(starts, falls)] == [3] * len(falls)
+    spacings = [later - earlier for earlier, later in zip(starts, starts[1:])]
+    # P moves to 7 within the period that starts at index 132 and sets only the next one
+    assert spacings == [44] * (spacings.index(46)) + [46] * (len(spacings) - spacings.index(46))
+    assert starts[spacings.index(46)] > 140
 
