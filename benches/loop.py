@@ -537,7 +537,36 @@ def loop_deck(vdd, vvp, state, stop, start=False, converter_offset_ps=0.0, prese
     return "\n".join(lines) + "\n"
 
 
-def start_state(run, vdd, vvp, state):
+def behavioural_loop_deck(deck, fit, vdd, delay_s):
+    """A loop deck with the oscillator, its buffer and the divider replaced by their behavioural models.
+
+    The divider counts inside the logic's d_cosim instance, on two more inputs and outputs after the
+    logic's own, so that one Icarus process holds every piece of Verilog in the run.
+    """
+    replaced = 0
+    for pattern, text in (
+            (r"(?m)^\.include spice/(dco|mmd)\.sp\n", ""),
+            (r"(?m)^(ALOGIC \[[^\]]*)\] \[([^\]]*)\] logic$", r"\1 d_div_clock d_div_high] [\2 q_div_gate q_div_hold] logic"),
+            (r"(?m)^XDCO .*$", "\n".join(behavioural_oscillator(fit, vdd))),
+            (r"(?m)^XCLKBUF .*\n", ""),
+            (r"(?m)^XMMD .*$", "\n".join(behavioural_divider(vdd, delay_s))),
+            (r"(?m)^CW\d+ (divclk|outp|outn) .*\n", "")):
+        deck, found = re.subn(pattern, lambda match, text=text: match.expand(text), deck)
+        if not found:
+            raise BenchError(f"the loop deck has no line for {pattern!r}")
+        replaced += found
+    if replaced != 9:
+        raise BenchError(f"{replaced} lines of the loop deck replaced, 9 expected")
+    return deck
+
+
+def behavioural_state(state):
+    """Start state without the transistor oscillator, buffer and divider, and without nodes that sources drive."""
+    dropped = re.compile(r"(xdco|xclkbuf|xmmd)\.|(outp|outn|divclk|clkout|fb|osc_freq|div_\w+)$")
+    return {name: value for name, value in state.items() if not dropped.match(name)}
+
+
+def start_state(run, vdd, vvp, state, transform=None):
     """Every node of the loop at its start, for an operating point pinned to it.
 
     Started from zero volts with uic, the devices' inner nodes jump at the first step and kick the
@@ -545,7 +574,8 @@ def start_state(run, vdd, vvp, state):
     and counters a state, and bias, oscillator and buffer take theirs from the oscillator's deck.
     """
     (run / "start.raw").unlink(missing_ok=True)
-    ngspice(run, loop_deck(vdd, vvp, state, START_TIME, start=True), "loop_start")
+    deck = loop_deck(vdd, vvp, state, START_TIME, start=True)
+    ngspice(run, transform(deck) if transform else deck, "loop_start")
     driven = re.compile(r"(vdd|vss|ref_source|rst_source|drive_\w+)$")
     pinned = {}
     for name, value in read_raw_last(run / "start.raw").items():
@@ -993,6 +1023,74 @@ def locked_run(folder, vdd, found):
     return figures
 
 
+# SETTLING RUN WITH THE BEHAVIOURAL OSCILLATOR AND DIVIDER
+
+def behavioural_run(folder, vdd, found, source, run_cycles):
+    """The settling run at this corner with the behavioural oscillator and divider, in folder.
+
+    The fit comes from the oscillator runs that block_presets() left in source, and the divider's delay
+    from its own deck. Returns the figures as (name, value) pairs and what the agreement needs.
+    """
+    folder = prepare(folder)
+    figures = []
+    fit = OscillatorFit(found.band, found.fine, found.fine_hz, found.fine_step, band_ratio(source, found.band))
+    figures.append(("behavioural_band_ratio", round(fit.band_ratio, 5)))
+
+    # OSCILLATOR AGAINST ITS DECK
+    error_codes = oscillator_check(folder, fit, vdd)
+    figures.append(("behavioural_dco_error_codes", round(error_codes, 3)))
+    if abs(error_codes) >= 1:
+        raise BenchError(f"the behavioural oscillator runs {error_codes:.2f} fine steps off its deck")
+
+    # DIVIDER AGAINST ITS DECK
+    delay_s = divider_delay(folder, vdd, fit.frequency_hz)
+    figures.append(("behavioural_divider_delay_ps", round(delay_s * 1e12, 2)))
+    delays = divider_check(folder, fit, vdd, delay_s, compile_divider(folder, "loop_divider"))
+    worst_ps = max((abs(delay - delay_s) * 1e12 for delay in delays))
+    figures.append(("behavioural_divider_error_ps", round(worst_ps, 3)))
+    if worst_ps > DIVIDER_DELAY_TOLERANCE_PS:
+        raise BenchError(f"the behavioural divider's FB is {worst_ps:.2f} ps off its deck's delay")
+
+    # START AND HOLD
+    vvp = compile_divider(folder, "loop_behavioural")
+    presets.write_presets(folder / "presets.txt", **found.loop_presets)
+    (folder / "plan.txt").write_text("*ng_script\necho loop plan failed, see the log above\nquit 1\n")
+    for name in ("plan.json", "hold.txt", "waves.txt", "logic.log"):
+        (folder / name).unlink(missing_ok=True)
+
+    def transform(deck):
+        return behavioural_loop_deck(deck, fit, vdd, delay_s)
+
+    state = behavioural_state(start_state(folder, vdd, vvp, behavioural_state(found.state), transform))
+    # The hold pauses on the first point past its end, as the run in lock does at these corners.
+    deck = transform(loop_deck(vdd, vvp, state, run_stop(run_cycles), converter_offset_ps=found.converter_offset_ps,
+                               exact_hold=False))
+    start = cpu_seconds()
+    ngspice(folder, deck, "loop")
+    figures.append(("behavioural_transient_cpu_s", round(cpu_seconds() - start)))
+
+    # FIGURES
+    loop = closed_loop(folder, run_cycles, fit.frequency_hz, fit.fine_step_hz, found.fine_lsb_ps, vdd, printing=False)
+    figures.append(("behavioural_open_loop_error_codes", round(loop.open_loop_error, 3)))
+    figures.append(("behavioural_preset_error_ps", round(loop.preset_error_ps, 2)))
+    bands = sorted({band for _edge, _fine, band, _error in loop.lines})
+    if bands != [fit.band]:
+        print(f"loop bench: the behavioural run visited bands {bands}, fitted on band {fit.band}", file=sys.stderr)
+    if run_cycles >= max(LOCK_CYCLES, 2 * HELD_CYCLES):
+        rms = measure.phase_error_rms(loop.clock_edges, FREF_HZ * n_exact(), loop.stop - LOCK_CYCLES * REF_PERIOD, loop.stop)
+        figures.append(("phase_error_ps", round(rms * 1e12, 3)))
+        figures += [("held_error_lsb", round(mean, 3)) for mean in held_errors(loop.lines)]
+    figures.append(("saturated_readings", saturated_readings(loop.launches, loop.first_window, loop.stop)))
+    response = measure.phase_response(loop.lines[:RESPONSE_CYCLES], loop.fb_edges, TARGET_PS * 1e-12,
+                                      found.fine_lsb_ps * 1e-12)
+    (folder / "response.txt").write_text("# cycle window_ns reading_ps fb_ps\n" + "".join(
+        f"{index} {window * 1e9:.4f} {reading * 1e12:.3f} {edge * 1e12:.3f}\n"
+        for index, (window, reading, edge) in enumerate(response)))
+    figures.append(("behavioural_cpu_s", round(cpu_seconds())))
+    return figures, SimpleNamespace(response=response, plan=loop.plan, preset_error_ps=loop.preset_error_ps,
+                                    preset_fb_ps=loop.preset_fb_ps, enough=run_cycles >= RESPONSE_CYCLES)
+
+
 # MAIN
 
 def plan_main(arguments):
@@ -1010,8 +1108,11 @@ def main(run_cycles=RUN_CYCLES, reuse=None, part=""):
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    if corner != "tt" and (reuse or part):
-        raise BenchError(f"at {corner} the bench runs only the ten cycles in lock, not a reused run or a part")
+    if corner != "tt" and (reuse or part == "period"):
+        raise BenchError(f"at {corner} the bench runs the ten cycles in lock and the behavioural settling run, "
+                         "not a reused run or the period run")
+    if corner == "tt" and part == "behavioural":
+        raise BenchError("at tt the settling run is on transistors")
     prepare(run)
     if reuse:
         return reuse_main(run, Path(reuse), run_cycles, vdd)
@@ -1023,12 +1124,32 @@ def main(run_cycles=RUN_CYCLES, reuse=None, part=""):
     loop_presets, registers, state, vvp = found.loop_presets, found.registers, found.state, found.vvp
     target_hz = FREF_HZ * n_exact()
 
-    # TEN CYCLES IN LOCK
-    # Away from tt the whole loop takes over an hour of CPU to settle, so only its count and sign are
-    # taken there, from a run that starts in lock.
+    # TEN CYCLES IN LOCK AND THE BEHAVIOURAL SETTLING RUN
+    # Away from tt the whole loop takes over an hour of CPU to settle, so the count and the sign come from
+    # a run on transistors that starts in lock, and the settling figures from a run with the behavioural
+    # oscillator and divider beside it. Each runs in a process of its own, as does the composition.
     if corner != "tt":
-        for name, value in locked_run(run / "locked", vdd, found).items():
-            print(f"{name} = {value}")
+        composing = ProcessPoolExecutor(1)
+        composed = composing.submit(composed_converter, run, vdd, stage_ps)
+        settling = ProcessPoolExecutor(1)
+        settled = settling.submit(behavioural_run, run / "behavioural", vdd, found, run, run_cycles)
+        if part != "behavioural":
+            for name, value in locked_run(run / "locked", vdd, found).items():
+                print(f"{name} = {value}")
+        composition, windows = composed.result()
+        composing.shutdown()
+        print(f"composition_windows = {windows}")
+        # A behavioural run that fails leaves its figures out, and their rows fail without them.
+        try:
+            figures, settled_loop = settled.result()
+            for name, value in figures:
+                print(f"{name} = {value}")
+            if settled_loop.enough:
+                agreement(run / "behavioural", settled_loop.response, settled_loop.plan, band, fine, fine_step,
+                          stage_ps, composition, registers, settled_loop.preset_error_ps, settled_loop.preset_fb_ps)
+        except (BenchError, measure.MeasureError, tuning.TuningError, AgreementError) as error:
+            print(f"loop bench: the behavioural settling run failed: {error}", file=sys.stderr)
+        settling.shutdown()
         print(f"cpu_s = {cpu_seconds():.0f}")
         return
 
@@ -1118,7 +1239,8 @@ if __name__ == "__main__":
     parser.add_argument("--reuse", default="", help="folder of a finished loop run whose agreement is recomputed")
     parser.add_argument("--max-step", type=float, default=MAX_STEP_PS, help="largest time step of every loop deck, ps")
     parser.add_argument("--preset-error", type=float, default=PRESET_ERROR_PS, help="FB after its target at release, ps")
-    parser.add_argument("--part", default="", choices=["", "period"], help="run only the period window run")
+    parser.add_argument("--part", default="", choices=["", "period", "behavioural"],
+                        help="run only the period window run at tt, or only the behavioural settling run elsewhere")
     arguments = parser.parse_args()
     MAX_STEP_PS = arguments.max_step
     if os.environ.get("SIGNOFF_CORNER") == "ff":

@@ -454,7 +454,16 @@ def test_parts_of_the_settling_run_away_from_tt_fail(tmp_path, option):
                             env=corner_environment(tmp_path, "ss"), capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "only the ten cycles in lock" in result.stderr
+    assert "not a reused run or the period run" in result.stderr
+
+
+def test_behavioural_part_at_tt_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(Path(loop.__file__)), "--part=behavioural"],
+                            env=corner_environment(tmp_path, "tt"), capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "on transistors" in result.stderr
+
 
 # BEHAVIOURAL OSCILLATOR
 
@@ -580,3 +589,35 @@ def test_divider_counts_the_modulus_it_took_at_the_period_start(tmp_path):
     assert spacings == [44] * (spacings.index(46)) + [46] * (len(spacings) - spacings.index(46))
     assert starts[spacings.index(46)] > 140
 
+
+# BEHAVIOURAL LOOP DECK
+
+def behavioural_deck():
+    deck = loop.loop_deck(0.7, "loop_behavioural.vvp", {"vbp": 0.25}, 60e-9)
+    return loop.behavioural_loop_deck(deck, loop.OscillatorFit(58, 191, 5.5e9, 2e6, 1.04), 0.7, 20e-12)
+
+
+def test_behavioural_deck_has_no_transistor_oscillator_or_divider():
+    deck = behavioural_deck()
+    assert not re.search(r"(?m)^(XDCO|XCLKBUF|XMMD) ", deck)
+    assert "XTDC " in deck and "XBIAS " in deck and ".include spice/tdc.sp" in deck
+    assert ".include spice/dco.sp" not in deck and ".include spice/mmd.sp" not in deck
+    logic = next(line for line in deck.splitlines() if line.startswith("ALOGIC "))
+    inputs, outputs = logic.split("] [")
+    assert inputs.startswith("ALOGIC [d_fb ") and inputs.endswith(" d_ref d_div_clock d_div_high")
+    assert outputs.startswith("q_perr15 ") and outputs.endswith(" q_band0 q_div_gate q_div_hold] logic")
+    assert "BDIV_FB fb 0 V" in deck and "BOSC_CLOCK clkout 0 V" in deck
+    assert not re.search(r"(?m)^CW\d+ (divclk|outp|outn) ", deck)
+
+
+def test_behavioural_deck_from_a_deck_without_the_divider_fails():
+    deck = loop.loop_deck(0.7, "loop_behavioural.vvp", {"vbp": 0.25}, 60e-9)
+    deck = re.sub(r"(?m)^XMMD .*\n", "", deck)
+    with pytest.raises(loop.BenchError):
+        loop.behavioural_loop_deck(deck, loop.OscillatorFit(58, 191, 5.5e9, 2e6, 1.04), 0.7, 20e-12)
+
+
+def test_behavioural_state_drops_replaced_and_driven_nodes():
+    state = {"xdco.n1": 0.1, "xclkbuf.a": 0.2, "xmmd.q": 0.3, "outp": 0.4, "clkout": 0.5, "fb": 0.6, "div_gate": 1,
+             "osc_phase": 12.5, "xtdc.fb_in": 0.7, "vbt": 0.3, "fine0": 0.7}
+    assert loop.behavioural_state(state) == {"osc_phase": 12.5, "xtdc.fb_in": 0.7, "vbt": 0.3, "fine0": 0.7}
