@@ -5,6 +5,7 @@ import math
 import os
 import re
 import struct
+import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from adpll import measure, presets, tdc, tdc_runs, tuning  # noqa: E402
+from adpll.model import divider  # noqa: E402
 from adpll.model.agreement import AgreementError, ComposedConverter, model_response, step_error_pct  # noqa: E402
 from adpll.ngspice import FIGURE_LINE, BenchError, cpu_seconds, deck_from, figure, prepare  # noqa: E402
 from adpll.ngspice import run_deck as ngspice  # noqa: E402
@@ -270,6 +272,171 @@ class LocalOscillator:
         return self.frequency_hz + (fine - self.fine) * self.fine_step_hz
 
 
+# BEHAVIOURAL OSCILLATOR AND DIVIDER
+# Away from tt the settling run takes the oscillator, its buffer and the divider as ngspice sources fitted
+# at the corner, with the converter as transistors and the logic in d_cosim.
+
+CLOCK_SHARPNESS = 4            # tanh gain on the phase's sine, a rise of about 15 ps at 5.5 GHz
+DIVIDER_CLOCK_SHARPNESS = 8
+DIVIDER_CHECK_PERIODS = 6
+DIVIDER_DELAY_TOLERANCE_PS = 1.0
+
+
+class OscillatorFit:
+    """Frequency of the behavioural oscillator against its codes, from the oscillator's own runs at the corner.
+
+    The fine term is the settled frequency at the preset code and the bench's fine step. A band step
+    scales the frequency by the ratio of the two measured bands nearest the preset band at fine 128.
+    """
+
+    def __init__(self, band, fine, frequency_hz, fine_step_hz, band_ratio):
+        if frequency_hz <= 0 or fine_step_hz <= 0 or band_ratio <= 1:
+            raise BenchError(f"no oscillator fit from {frequency_hz:.4g} Hz, a fine step of {fine_step_hz:.4g} Hz "
+                             f"and a band ratio of {band_ratio:.4g}")
+        self.band, self.fine, self.frequency_hz = band, fine, frequency_hz
+        self.fine_step_hz, self.band_ratio = fine_step_hz, band_ratio
+
+    def frequency(self, band, fine):
+        return (self.frequency_hz + (fine - self.fine) * self.fine_step_hz) * self.band_ratio ** (band - self.band)
+
+
+def band_ratio(run, band):
+    """Frequency ratio of one band step, from the two runs at fine 128 nearest band in a run folder."""
+    measured = {}
+    for path in Path(run).glob("dco_b*_f128.log"):
+        found = re.fullmatch(r"dco_b(\d+)_f128\.log", path.name)
+        if found:
+            measured[int(found[1])] = logged_figure(path, "freq_hz")
+    if len(measured) < 2:
+        raise BenchError(f"{len(measured)} bands measured at fine 128, two needed for the band step")
+    low, high = sorted(sorted(measured, key=lambda code: (abs(code - band), code))[:2])
+    ratio = (measured[high] / measured[low]) ** (1 / (high - low))
+    if not ratio > 1:
+        raise BenchError(f"bands {low} and {high} do not rise in frequency")
+    return ratio
+
+
+def code_expression(prefix, bits, vdd):
+    return " + ".join(f"{2**bit}*min(max(v({prefix}{bit})/{vdd:.4f},0),1)" for bit in range(bits))
+
+
+def behavioural_oscillator(fit, vdd):
+    """Deck lines of the oscillator and buffer: a phase accumulator driving CLKOUT, read from the code nets."""
+    fine, band = code_expression("fine", 8, vdd), code_expression("band", 6, vdd)
+    return [
+        "* BEHAVIOURAL OSCILLATOR",
+        "* The phase in cycles integrates the frequency in GHz on 1 nF.",
+        f"BOSC_FREQ osc_freq 0 V = ({fit.frequency_hz / 1e9:.9g} + {fit.fine_step_hz / 1e9:.9g}*({fine} - {fit.fine}))"
+        f"*pow({fit.band_ratio:.9g}, {band} - {fit.band})",
+        "BOSC_PHASE 0 osc_phase I = v(osc_freq)",
+        "COSC_PHASE osc_phase 0 1n",
+        f"BOSC_CLOCK clkout 0 V = {vdd / 2:.4f}*(1 + tanh({CLOCK_SHARPNESS}*sin(2*pi*v(osc_phase))))",
+    ]
+
+
+def behavioural_divider(vdd, delay_s):
+    """Deck lines of the divider's analog side around loop_divider, which gates FB on the delayed phase.
+
+    The count's clock rises a quarter cycle either side of each delayed rise, where the gate and the
+    hold change only while the delayed clock sits at a rail, so FB keeps the phase's own edges.
+    """
+    sharp = DIVIDER_CLOCK_SHARPNESS
+    return [
+        "* BEHAVIOURAL DIVIDER",
+        f"BDIV_PHASE div_fbphase 0 V = v(osc_phase) - {delay_s * 1e9:.6g}*v(osc_freq)",
+        f"BDIV_CLOCK div_clock 0 V = {vdd / 2:.4f}*(1 - tanh({sharp}*sin(4*pi*v(div_fbphase))))",
+        f"BDIV_HIGH div_high 0 V = {vdd / 2:.4f}*(1 + tanh({sharp}*sin(2*pi*v(div_fbphase))))",
+        f"BDIV_FB fb 0 V = {vdd:.4f}*min(1, max(0, v(div_gate)*0.5*(1 + tanh({CLOCK_SHARPNESS}*sin(2*pi*v(div_fbphase))))"
+        " + v(div_hold)))",
+        f".model divider_out dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=10p t_fall=10p)",
+        "ADIV_IN [div_clock div_high] [d_div_clock d_div_high] logic_in",
+        "ADIV_OUT [q_div_gate q_div_hold] [div_gate div_hold] divider_out",
+    ]
+
+
+def compile_divider(folder, top):
+    """The behavioural divider, alone or beside the logic, compiled by Icarus into folder."""
+    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    sources = rtl + [str(ROOT / "rtl" / "cosim" / "adpll_cosim.sv")] + [
+        str(ROOT / "benches" / "behavioural" / name) for name in ("loop_cosim.sv", "loop_divider.sv", "loop_behavioural.sv")]
+    if top == "loop_divider":
+        sources = [str(ROOT / "benches" / "behavioural" / "loop_divider.sv")]
+    target = Path(folder) / f"{top}.vvp"
+    target.unlink(missing_ok=True)
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", top] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise BenchError(f"iverilog failed on {top}: {result.stderr.strip()[:400]}")
+    return target.name
+
+
+def oscillator_check_deck(fit, vdd, band, fine):
+    """dco_freq.sp at a code with the behavioural oscillator in place of the oscillator and buffer."""
+    deck = oscillator_deck({"band_code": band, "fine_code": fine, "tsettle": "2n", "tstop": "6n"})
+    deck, found = re.subn(r"(?m)^XDCO .*\n\+ .*\n", "", deck)
+    deck, found_buffer = re.subn(r"(?m)^XBUF .*$", "\n".join(behavioural_oscillator(fit, vdd))
+                                 + "\nBOSC_DIVCLK DIVCLK 0 V = v(clkout)\n.ic v(osc_phase)=0", deck)
+    if found != 1 or found_buffer != 1:
+        raise BenchError("dco_freq.sp has no XDCO or XBUF line to replace")
+    return deck
+
+
+def oscillator_check(run, fit, vdd):
+    """Behavioural frequency at the preset code less the transistor run's, in fine steps."""
+    values = ngspice(run, oscillator_check_deck(fit, vdd, fit.band, fit.fine), "behavioural_dco")
+    return (figure(values, "freq_hz", "behavioural dco_freq.sp") - fit.frequency_hz) / fit.fine_step_hz
+
+
+def divider_delay(run, vdd, frequency_hz):
+    """CLKIN to FB of the divider's own deck at the corner, at the loop's frequency and held modulus, in s."""
+    deck = deck_from("mmd_delay.sp", {"fclk": f"{frequency_hz / 1e9:.4f}g", "p_code": N_HELD - 16})
+    ngspice(run, deck, "mmd_delay")
+    try:
+        times, clkin, fb = divider.read_waves(run / "divider.txt")
+        delay, _ = divider.clkin_to_fb(times, clkin, fb, vdd / 2, N_HELD)
+    except divider.DividerError as error:
+        raise BenchError(f"mmd_delay.sp: {error}") from error
+    return delay
+
+
+def divider_check_deck(fit, vdd, delay_s, p_code, vvp):
+    modulus = 16 + p_code
+    stop = DIVIDER_CHECK_PERIODS * modulus / fit.frequency_hz
+    lines = ["* behavioural oscillator and divider at one modulus", ".include header.sp", ""]
+    lines += [f"VB{bit} band{bit} 0 {vdd * (fit.band >> bit & 1):.4f}" for bit in range(6)]
+    lines += [f"VF{bit} fine{bit} 0 {vdd * (fit.fine >> bit & 1):.4f}" for bit in range(8)]
+    lines += [f"VP{bit} p_source{bit} 0 {vdd * (p_code >> bit & 1):.4f}" for bit in range(4)]
+    lines += [
+        f".model logic_in adc_bridge(in_low={0.4 * vdd:.4f} in_high={0.6 * vdd:.4f} rise_delay=1p fall_delay=1p)",
+        f'.model divider d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
+        "AP [" + " ".join(f"p_source{bit}" for bit in range(4)) + "] [" + " ".join(f"d_p{bit}" for bit in range(4)) + "] logic_in",
+        "ADIV [d_div_clock d_div_high " + " ".join(f"d_p{bit}" for bit in reversed(range(4))) + "] [q_div_gate q_div_hold] divider",
+    ]
+    lines += behavioural_oscillator(fit, vdd) + behavioural_divider(vdd, delay_s)
+    lines += [
+        "CLOAD fb 0 1f",
+        ".ic v(osc_phase)=0",
+        ".options method=trap",
+        f".tran 1p {stop * 1e9:.3f}n 0 {MAX_STEP_PS}p",
+        ".control", "run", "wrdata divider.txt v(clkout) v(fb)", "quit 0", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def divider_check(run, fit, vdd, delay_s, vvp):
+    """Delay of the behavioural FB after CLKOUT at the held and the next modulus, each period's count checked."""
+    delays = []
+    for p_code in (N_HELD - 16, N_HELD - 15):
+        ngspice(run, divider_check_deck(fit, vdd, delay_s, p_code, vvp), f"behavioural_mmd_p{p_code}")
+        try:
+            times, clock, fb = divider.read_waves(run / "divider.txt")
+            delay, _ = divider.clkin_to_fb(times, clock, fb, vdd / 2, 16 + p_code)
+        except divider.DividerError as error:
+            raise BenchError(f"behavioural divider at P = {p_code}: {error}") from error
+        delays.append(delay)
+    return delays
+
+
 # LOOP DECK
 
 def loop_deck(vdd, vvp, state, stop, start=False, converter_offset_ps=0.0, preset_error_ps=PRESET_ERROR_PS,
@@ -370,7 +537,36 @@ def loop_deck(vdd, vvp, state, stop, start=False, converter_offset_ps=0.0, prese
     return "\n".join(lines) + "\n"
 
 
-def start_state(run, vdd, vvp, state):
+def behavioural_loop_deck(deck, fit, vdd, delay_s):
+    """A loop deck with the oscillator, its buffer and the divider replaced by their behavioural models.
+
+    The divider counts inside the logic's d_cosim instance, on two more inputs and outputs after the
+    logic's own, so that one Icarus process holds every piece of Verilog in the run.
+    """
+    replaced = 0
+    for pattern, text in (
+            (r"(?m)^\.include spice/(dco|mmd)\.sp\n", ""),
+            (r"(?m)^(ALOGIC \[[^\]]*)\] \[([^\]]*)\] logic$", r"\1 d_div_clock d_div_high] [\2 q_div_gate q_div_hold] logic"),
+            (r"(?m)^XDCO .*$", "\n".join(behavioural_oscillator(fit, vdd))),
+            (r"(?m)^XCLKBUF .*\n", ""),
+            (r"(?m)^XMMD .*$", "\n".join(behavioural_divider(vdd, delay_s))),
+            (r"(?m)^CW\d+ (divclk|outp|outn) .*\n", "")):
+        deck, found = re.subn(pattern, lambda match, text=text: match.expand(text), deck)
+        if not found:
+            raise BenchError(f"the loop deck has no line for {pattern!r}")
+        replaced += found
+    if replaced != 9:
+        raise BenchError(f"{replaced} lines of the loop deck replaced, 9 expected")
+    return deck
+
+
+def behavioural_state(state):
+    """Start state without the transistor oscillator, buffer and divider, and without nodes that sources drive."""
+    dropped = re.compile(r"(xdco|xclkbuf|xmmd)\.|(outp|outn|divclk|clkout|fb|osc_freq|div_\w+)$")
+    return {name: value for name, value in state.items() if not dropped.match(name)}
+
+
+def start_state(run, vdd, vvp, state, transform=None):
     """Every node of the loop at its start, for an operating point pinned to it.
 
     Started from zero volts with uic, the devices' inner nodes jump at the first step and kick the
@@ -378,7 +574,8 @@ def start_state(run, vdd, vvp, state):
     and counters a state, and bias, oscillator and buffer take theirs from the oscillator's deck.
     """
     (run / "start.raw").unlink(missing_ok=True)
-    ngspice(run, loop_deck(vdd, vvp, state, START_TIME, start=True), "loop_start")
+    deck = loop_deck(vdd, vvp, state, START_TIME, start=True)
+    ngspice(run, transform(deck) if transform else deck, "loop_start")
     driven = re.compile(r"(vdd|vss|ref_source|rst_source|drive_\w+)$")
     pinned = {}
     for name, value in read_raw_last(run / "start.raw").items():
@@ -826,6 +1023,74 @@ def locked_run(folder, vdd, found):
     return figures
 
 
+# SETTLING RUN WITH THE BEHAVIOURAL OSCILLATOR AND DIVIDER
+
+def behavioural_run(folder, vdd, found, source, run_cycles):
+    """The settling run at this corner with the behavioural oscillator and divider, in folder.
+
+    The fit comes from the oscillator runs that block_presets() left in source, and the divider's delay
+    from its own deck. Returns the figures as (name, value) pairs and what the agreement needs.
+    """
+    folder = prepare(folder)
+    figures = []
+    fit = OscillatorFit(found.band, found.fine, found.fine_hz, found.fine_step, band_ratio(source, found.band))
+    figures.append(("behavioural_band_ratio", round(fit.band_ratio, 5)))
+
+    # OSCILLATOR AGAINST ITS DECK
+    error_codes = oscillator_check(folder, fit, vdd)
+    figures.append(("behavioural_dco_error_codes", round(error_codes, 3)))
+    if abs(error_codes) >= 1:
+        raise BenchError(f"the behavioural oscillator runs {error_codes:.2f} fine steps off its deck")
+
+    # DIVIDER AGAINST ITS DECK
+    delay_s = divider_delay(folder, vdd, fit.frequency_hz)
+    figures.append(("behavioural_divider_delay_ps", round(delay_s * 1e12, 2)))
+    delays = divider_check(folder, fit, vdd, delay_s, compile_divider(folder, "loop_divider"))
+    worst_ps = max((abs(delay - delay_s) * 1e12 for delay in delays))
+    figures.append(("behavioural_divider_error_ps", round(worst_ps, 3)))
+    if worst_ps > DIVIDER_DELAY_TOLERANCE_PS:
+        raise BenchError(f"the behavioural divider's FB is {worst_ps:.2f} ps off its deck's delay")
+
+    # START AND HOLD
+    vvp = compile_divider(folder, "loop_behavioural")
+    presets.write_presets(folder / "presets.txt", **found.loop_presets)
+    (folder / "plan.txt").write_text("*ng_script\necho loop plan failed, see the log above\nquit 1\n")
+    for name in ("plan.json", "hold.txt", "waves.txt", "logic.log"):
+        (folder / name).unlink(missing_ok=True)
+
+    def transform(deck):
+        return behavioural_loop_deck(deck, fit, vdd, delay_s)
+
+    state = behavioural_state(start_state(folder, vdd, vvp, behavioural_state(found.state), transform))
+    # The hold pauses on the first point past its end, as the run in lock does at these corners.
+    deck = transform(loop_deck(vdd, vvp, state, run_stop(run_cycles), converter_offset_ps=found.converter_offset_ps,
+                               exact_hold=False))
+    start = cpu_seconds()
+    ngspice(folder, deck, "loop")
+    figures.append(("behavioural_transient_cpu_s", round(cpu_seconds() - start)))
+
+    # FIGURES
+    loop = closed_loop(folder, run_cycles, fit.frequency_hz, fit.fine_step_hz, found.fine_lsb_ps, vdd, printing=False)
+    figures.append(("behavioural_open_loop_error_codes", round(loop.open_loop_error, 3)))
+    figures.append(("behavioural_preset_error_ps", round(loop.preset_error_ps, 2)))
+    bands = sorted({band for _edge, _fine, band, _error in loop.lines})
+    if bands != [fit.band]:
+        print(f"loop bench: the behavioural run visited bands {bands}, fitted on band {fit.band}", file=sys.stderr)
+    if run_cycles >= max(LOCK_CYCLES, 2 * HELD_CYCLES):
+        rms = measure.phase_error_rms(loop.clock_edges, FREF_HZ * n_exact(), loop.stop - LOCK_CYCLES * REF_PERIOD, loop.stop)
+        figures.append(("phase_error_ps", round(rms * 1e12, 3)))
+        figures += [("held_error_lsb", round(mean, 3)) for mean in held_errors(loop.lines)]
+    figures.append(("saturated_readings", saturated_readings(loop.launches, loop.first_window, loop.stop)))
+    response = measure.phase_response(loop.lines[:RESPONSE_CYCLES], loop.fb_edges, TARGET_PS * 1e-12,
+                                      found.fine_lsb_ps * 1e-12)
+    (folder / "response.txt").write_text("# cycle window_ns reading_ps fb_ps\n" + "".join(
+        f"{index} {window * 1e9:.4f} {reading * 1e12:.3f} {edge * 1e12:.3f}\n"
+        for index, (window, reading, edge) in enumerate(response)))
+    figures.append(("behavioural_cpu_s", round(cpu_seconds())))
+    return figures, SimpleNamespace(response=response, plan=loop.plan, preset_error_ps=loop.preset_error_ps,
+                                    preset_fb_ps=loop.preset_fb_ps, enough=run_cycles >= RESPONSE_CYCLES)
+
+
 # MAIN
 
 def plan_main(arguments):
@@ -843,8 +1108,11 @@ def main(run_cycles=RUN_CYCLES, reuse=None, part=""):
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    if corner != "tt" and (reuse or part):
-        raise BenchError(f"at {corner} the bench runs only the ten cycles in lock, not a reused run or a part")
+    if corner != "tt" and (reuse or part == "period"):
+        raise BenchError(f"at {corner} the bench runs the ten cycles in lock and the behavioural settling run, "
+                         "not a reused run or the period run")
+    if corner == "tt" and part == "behavioural":
+        raise BenchError("at tt the settling run is on transistors")
     prepare(run)
     if reuse:
         return reuse_main(run, Path(reuse), run_cycles, vdd)
@@ -856,12 +1124,32 @@ def main(run_cycles=RUN_CYCLES, reuse=None, part=""):
     loop_presets, registers, state, vvp = found.loop_presets, found.registers, found.state, found.vvp
     target_hz = FREF_HZ * n_exact()
 
-    # TEN CYCLES IN LOCK
-    # Away from tt the whole loop takes over an hour of CPU to settle, so only its count and sign are
-    # taken there, from a run that starts in lock.
+    # TEN CYCLES IN LOCK AND THE BEHAVIOURAL SETTLING RUN
+    # Away from tt the whole loop takes over an hour of CPU to settle, so the count and the sign come from
+    # a run on transistors that starts in lock, and the settling figures from a run with the behavioural
+    # oscillator and divider beside it. Each runs in a process of its own, as does the composition.
     if corner != "tt":
-        for name, value in locked_run(run / "locked", vdd, found).items():
-            print(f"{name} = {value}")
+        composing = ProcessPoolExecutor(1)
+        composed = composing.submit(composed_converter, run, vdd, stage_ps)
+        settling = ProcessPoolExecutor(1)
+        settled = settling.submit(behavioural_run, run / "behavioural", vdd, found, run, run_cycles)
+        if part != "behavioural":
+            for name, value in locked_run(run / "locked", vdd, found).items():
+                print(f"{name} = {value}")
+        composition, windows = composed.result()
+        composing.shutdown()
+        print(f"composition_windows = {windows}")
+        # A behavioural run that fails leaves its figures out, and their rows fail without them.
+        try:
+            figures, settled_loop = settled.result()
+            for name, value in figures:
+                print(f"{name} = {value}")
+            if settled_loop.enough:
+                agreement(run / "behavioural", settled_loop.response, settled_loop.plan, band, fine, fine_step,
+                          stage_ps, composition, registers, settled_loop.preset_error_ps, settled_loop.preset_fb_ps)
+        except (BenchError, measure.MeasureError, tuning.TuningError, AgreementError) as error:
+            print(f"loop bench: the behavioural settling run failed: {error}", file=sys.stderr)
+        settling.shutdown()
         print(f"cpu_s = {cpu_seconds():.0f}")
         return
 
@@ -951,7 +1239,8 @@ if __name__ == "__main__":
     parser.add_argument("--reuse", default="", help="folder of a finished loop run whose agreement is recomputed")
     parser.add_argument("--max-step", type=float, default=MAX_STEP_PS, help="largest time step of every loop deck, ps")
     parser.add_argument("--preset-error", type=float, default=PRESET_ERROR_PS, help="FB after its target at release, ps")
-    parser.add_argument("--part", default="", choices=["", "period"], help="run only the period window run")
+    parser.add_argument("--part", default="", choices=["", "period", "behavioural"],
+                        help="run only the period window run at tt, or only the behavioural settling run elsewhere")
     arguments = parser.parse_args()
     MAX_STEP_PS = arguments.max_step
     if os.environ.get("SIGNOFF_CORNER") == "ff":

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import struct
 import subprocess
 import sys
@@ -453,4 +454,170 @@ def test_parts_of_the_settling_run_away_from_tt_fail(tmp_path, option):
                             env=corner_environment(tmp_path, "ss"), capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "only the ten cycles in lock" in result.stderr
+    assert "not a reused run or the period run" in result.stderr
+
+
+def test_behavioural_part_at_tt_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(Path(loop.__file__)), "--part=behavioural"],
+                            env=corner_environment(tmp_path, "tt"), capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "on transistors" in result.stderr
+
+
+# BEHAVIOURAL OSCILLATOR
+
+def write_band_logs(folder, frequencies):
+    for band, frequency in frequencies.items():
+        (folder / f"dco_b{band}_f128.log").write_text(f"ngspice\nfreq_hz = {frequency:.6E}\n")
+
+
+def test_band_ratio_is_one_band_step(tmp_path):
+    write_band_logs(tmp_path, {10: 1.0e9, 12: 1.21e9, 20: 3.0e9})
+    assert loop.band_ratio(tmp_path, 11) == pytest.approx(1.1)
+    assert loop.band_ratio(tmp_path, 12) == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("frequencies", [{10: 1.0e9}, {10: 1.0e9, 11: 0.9e9}, {}])
+def test_band_ratio_without_two_rising_bands_fails(tmp_path, frequencies):
+    write_band_logs(tmp_path, frequencies)
+    with pytest.raises(loop.BenchError):
+        loop.band_ratio(tmp_path, 10)
+
+
+def test_band_ratio_from_a_log_without_its_figure_fails(tmp_path):
+    write_band_logs(tmp_path, {10: 1.0e9})
+    (tmp_path / "dco_b11_f128.log").write_text("ngspice\nError: timestep too small\n")
+    with pytest.raises(loop.BenchError):
+        loop.band_ratio(tmp_path, 10)
+
+
+def test_oscillator_fit_follows_fine_and_band():
+    fit = loop.OscillatorFit(58, 191, 5.5e9, 2e6, 1.04)
+    assert fit.frequency(58, 191) == pytest.approx(5.5e9)
+    assert fit.frequency(59, 193) == pytest.approx((5.5e9 + 4e6) * 1.04)
+
+
+@pytest.mark.parametrize("values", [(0, 2e6, 1.04), (5.5e9, -2e6, 1.04), (5.5e9, 2e6, 0.98)])
+def test_oscillator_fit_refuses_a_falling_or_empty_fit(values):
+    with pytest.raises(loop.BenchError):
+        loop.OscillatorFit(58, 191, *values)
+
+
+def source_value(lines, name, voltages):
+    """Value of a B-source expression, its node voltages taken from voltages."""
+    line = next(line for line in lines if line.startswith(name + " "))
+    expression = line.split(" = ", 1)[1]
+    expression = re.sub(r"v\((\w+)\)", lambda match: repr(voltages[match[1]]), expression)
+    return eval(expression, {"min": min, "max": max, "pow": pow, "tanh": math.tanh, "sin": math.sin, "pi": math.pi})
+
+
+@pytest.mark.parametrize("band, fine", [(58, 191), (59, 0b10110101), (57, 12)])
+def test_behavioural_frequency_reads_the_code_nets(band, fine):
+    vdd = 0.665
+    fit = loop.OscillatorFit(58, 191, 5.5e9, 2e6, 1.04)
+    voltages = {f"band{bit}": vdd * (band >> bit & 1) for bit in range(6)}
+    voltages.update({f"fine{bit}": vdd * (fine >> bit & 1) for bit in range(8)})
+    gigahertz = source_value(loop.behavioural_oscillator(fit, vdd), "BOSC_FREQ", voltages)
+    assert gigahertz * 1e9 == pytest.approx(fit.frequency(band, fine), rel=1e-9)
+
+
+def test_behavioural_clock_rises_on_whole_cycles():
+    lines = loop.behavioural_oscillator(loop.OscillatorFit(58, 191, 5.5e9, 2e6, 1.04), 0.7)
+    assert source_value(lines, "BOSC_CLOCK", {"osc_phase": 3.0}) == pytest.approx(0.35)
+    assert source_value(lines, "BOSC_CLOCK", {"osc_phase": 3.25}) > 0.69
+    assert source_value(lines, "BOSC_CLOCK", {"osc_phase": 3.75}) < 0.01
+
+
+# BEHAVIOURAL DIVIDER
+
+def test_divider_clock_rises_a_quarter_cycle_around_each_rise():
+    lines = loop.behavioural_divider(0.7, 20e-12)
+    assert source_value(lines, "BDIV_PHASE", {"osc_phase": 10.0, "osc_freq": 5.0}) == pytest.approx(9.9)
+    clock = [source_value(lines, "BDIV_CLOCK", {"div_fbphase": 3.005 + step / 100}) for step in range(100)]
+    rises = [step for step in range(1, 100) if clock[step - 1] < 0.35 <= clock[step]]
+    assert rises == [25, 75]
+    assert source_value(lines, "BDIV_HIGH", {"div_fbphase": 3.75}) < 0.01
+    assert source_value(lines, "BDIV_HIGH", {"div_fbphase": 3.25}) > 0.69
+
+
+def test_fb_follows_the_delayed_phase_only_through_the_gate():
+    lines = loop.behavioural_divider(0.7, 20e-12)
+    fb = {(gate, hold, phase): source_value(lines, "BDIV_FB", {"div_gate": gate, "div_hold": hold, "div_fbphase": phase})
+          for gate in (0, 1) for hold in (0, 1) for phase in (3.0, 3.25, 3.75)}
+    assert fb[(1, 0, 3.0)] == pytest.approx(0.35)
+    assert fb[(0, 0, 3.25)] == 0 and fb[(0, 1, 3.75)] == pytest.approx(0.7)
+    assert fb[(1, 1, 3.25)] == pytest.approx(0.7)
+
+
+DIVIDER_BENCH = """`timescale 1ps/1fs
+module divider_bench;
+  reg clock = 0, high = 0;
+  reg [3:0] p = 4'd6;
+  wire [1:0] out;
+  integer index = 0;
+  loop_divider dut (.div_in({clock, high}), .p(p), .div_out(out));
+  always @(posedge out[1]) $display("G %0d %0d", index, high);
+  initial begin
+    repeat (150) begin
+      high = 0; #10 clock = 1; #10 clock = 0; index = index + 1;
+      high = 1; #10 clock = 1; #10 clock = 0; index = index + 1;
+      if (index == 140) p = 4'd7;
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_divider_counts_the_modulus_it_took_at_the_period_start(tmp_path):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "Icarus is not installed"
+    (tmp_path / "bench.sv").write_text(DIVIDER_BENCH)
+    source = Path(loop.__file__).resolve().parent / "behavioural" / "loop_divider.sv"
+    subprocess.run([iverilog, "-g2012", "-s", "divider_bench", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.sv"),
+                    str(source)], check=True)
+    output = subprocess.run([vvp, "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, check=True).stdout
+    gates = [tuple(map(int, line.split()[1:])) for line in output.splitlines() if line.startswith("G ")]
+    starts = [index for index, high in gates if high == 0]
+    falls = [index for index, high in gates if high == 1]
+    # every count starts on the edge before a rise, and the gate opens again for the fall a cycle and a half later
+    assert len(starts) >= 5 and all(index % 2 == 0 for index in starts)
+    assert [fall - start for start, fall in zip(starts, falls)] == [3] * len(falls)
+    spacings = [later - earlier for earlier, later in zip(starts, starts[1:])]
+    # P moves to 7 within the period that starts at index 132 and sets only the next one
+    assert spacings == [44] * (spacings.index(46)) + [46] * (len(spacings) - spacings.index(46))
+    assert starts[spacings.index(46)] > 140
+
+
+# BEHAVIOURAL LOOP DECK
+
+def behavioural_deck():
+    deck = loop.loop_deck(0.7, "loop_behavioural.vvp", {"vbp": 0.25}, 60e-9)
+    return loop.behavioural_loop_deck(deck, loop.OscillatorFit(58, 191, 5.5e9, 2e6, 1.04), 0.7, 20e-12)
+
+
+def test_behavioural_deck_has_no_transistor_oscillator_or_divider():
+    deck = behavioural_deck()
+    assert not re.search(r"(?m)^(XDCO|XCLKBUF|XMMD) ", deck)
+    assert "XTDC " in deck and "XBIAS " in deck and ".include spice/tdc.sp" in deck
+    assert ".include spice/dco.sp" not in deck and ".include spice/mmd.sp" not in deck
+    logic = next(line for line in deck.splitlines() if line.startswith("ALOGIC "))
+    inputs, outputs = logic.split("] [")
+    assert inputs.startswith("ALOGIC [d_fb ") and inputs.endswith(" d_ref d_div_clock d_div_high")
+    assert outputs.startswith("q_perr15 ") and outputs.endswith(" q_band0 q_div_gate q_div_hold] logic")
+    assert "BDIV_FB fb 0 V" in deck and "BOSC_CLOCK clkout 0 V" in deck
+    assert not re.search(r"(?m)^CW\d+ (divclk|outp|outn) ", deck)
+
+
+def test_behavioural_deck_from_a_deck_without_the_divider_fails():
+    deck = loop.loop_deck(0.7, "loop_behavioural.vvp", {"vbp": 0.25}, 60e-9)
+    deck = re.sub(r"(?m)^XMMD .*\n", "", deck)
+    with pytest.raises(loop.BenchError):
+        loop.behavioural_loop_deck(deck, loop.OscillatorFit(58, 191, 5.5e9, 2e6, 1.04), 0.7, 20e-12)
+
+
+def test_behavioural_state_drops_replaced_and_driven_nodes():
+    state = {"xdco.n1": 0.1, "xclkbuf.a": 0.2, "xmmd.q": 0.3, "outp": 0.4, "clkout": 0.5, "fb": 0.6, "div_gate": 1,
+             "osc_phase": 12.5, "xtdc.fb_in": 0.7, "vbt": 0.3, "fine0": 0.7}
+    assert loop.behavioural_state(state) == {"osc_phase": 12.5, "xtdc.fb_in": 0.7, "vbt": 0.3, "fine0": 0.7}
