@@ -9,12 +9,13 @@ OUTPUTS = (["sign", "ovf"] + [f"cnt{k}" for k in range(5)] + [f"ph{k}" for k in 
            + [f"fl{k}" for k in range(3)])
 FIRST_REF_NS = 0.8       # the converter starts enabled and idle, its bias settled
 TAIL_NS = 2.0            # after the last FB edge; at ss the outputs latch 1.16 ns after it
-READOUT_NS = 1.1         # FB edge to the end of the converter's reset, before which no REF edge may come
+READOUT_NS = 1.1         # FB edge to the end of the converter's reset at tt, checked before a train is run
 CAPTURE_PS = 500.0       # the ring's own window, past the lock range
 HELD_AFTER_NS = 0.5      # held values are read this long after the FB edge, once the buffers have settled
 READ_AFTER_NS = 0.1      # outputs are read this long after the next REF edge, before its capture
 MAX_STEP_PS = 2.0
 INCREMENT_WINDOWS = 16   # eighth stages across the counter's increment
+RESET_PROBES = ("x1.rstb", "x1.ckr", "x1.ckf")
 
 
 class Conversion:
@@ -176,7 +177,7 @@ def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None
     stimulus += initial_conditions(start if start is not None else idle_state(run, converter, vbt, vdd))
     (run / f"{label}_stimulus.sp").write_text("\n".join(stimulus) + "\n")
 
-    probes = ["x1.s"]
+    probes = ["x1.s", *RESET_PROBES]
     if held_nets:
         probes += [f"x1.{net.lower()}" for net in held_nets]
     if ring is not None:
@@ -190,6 +191,11 @@ def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None
     run_deck(run, _replace_once(deck, "tdc_train.sp", edits), label)
 
     waves = measure.read_wrdata(run / f"{label}.txt", probes + OUTPUTS)
+    overlaps = reset_overlaps(waves, refs, windows_ps, vdd)
+    if overlaps:
+        window, late_ps = overlaps[0]
+        raise BenchError(f"{label}: the window of {window:.2f} ps was clocked {late_ps:.0f} ps before the reset "
+                         f"of the one before had ended, in {len(overlaps)} of {len(windows_ps)} conversions")
     conversions = read_conversions(waves, refs, windows_ps, end, vdd, held_nets)
     if ring is None:
         return conversions
@@ -203,6 +209,32 @@ def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None
         unique = [kept[0]] + [point for before, point in zip(kept, kept[1:]) if point[0] > before[0]]
         nodes.append(([time for time, _ in unique], [volt for _, volt in unique]))
     return conversions, nodes
+
+
+def reset_overlaps(waves, refs_ns, windows_ps, vdd):
+    """Conversions whose first edge clocked the converter while it was still in reset, as [(window in ps, ps)].
+
+    The reset of a conversion ends where RSTB rises after its later edge. Where that comes after the next
+    conversion's first clock (CKR or CKF) has risen, the edge flop fires on the reset's release instead, and the
+    window opens late, so the conversion reads short with nothing else to show it.
+    """
+    try:
+        ends = measure.crossings(*waves["x1.rstb"], vdd / 2, rising=True)
+        clocks = sorted(measure.crossings(*waves["x1.ckr"], vdd / 2, rising=True)
+                        + measure.crossings(*waves["x1.ckf"], vdd / 2, rising=True))
+    except KeyError as error:
+        raise BenchError(f"the train holds no {error} to check the converter's reset") from error
+    overlaps = []
+    for n in range(1, len(refs_ns)):
+        last = (refs_ns[n - 1] + max(windows_ps[n - 1], 0.0) / 1000) * 1e-9
+        first = (refs_ns[n] + min(windows_ps[n], 0.0) / 1000) * 1e-9
+        clock = next((time for time in clocks if time >= first), None)
+        if clock is None:
+            raise BenchError(f"the window of {windows_ps[n]:.2f} ps has no rising clock")
+        end = next((time for time in ends if time > last), math.inf)
+        if end > clock:
+            overlaps.append((windows_ps[n], (end - clock) * 1e12))
+    return overlaps
 
 
 def read_conversions(waves, refs_ns, windows_ps, end_ns, vdd, held_nets=None):

@@ -50,9 +50,10 @@ COMPOSED_FROM_PS, COMPOSED_TO_PS = 120.0, 480.0
 CHECK_WINDOWS = 20
 CHECK_MARGIN_PS = 20.0
 CHECK_STEP_ZONES = 4.37
-# At ss the samplers never closed on a 422.8 ps window 1.6 ns after the one before, so trains there run further apart.
-CONVERSION_PERIOD_NS = {"ss": 2.2}
-WORKERS = 3                               # simulations of one corner at once
+# At ss the readout and reset outlast 1.6 ns, and with the wire load doubled they outlast 2.2 ns after a 500 ps
+# window, so trains there run further apart.
+CONVERSION_PERIOD_NS = {"ss": 2.6}
+WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))   # simulations of one corner at once
 CONVERTER = "tdc_flat_nominal.sp"
 
 

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from adpll import tdc, tdc_runs
@@ -230,3 +232,57 @@ def test_period_readings_without_a_reset_or_mode_fail():
     waves = period_waves([(2.0, 110), (9.9, 1600)], [2.5, 10.4], [2.8, 30.0])
     with pytest.raises(BenchError):
         tdc_runs.period_readings(waves, refs, changes, 300.0, VDD)
+
+
+def reset_waves(refs_ns, windows_ps, readout_ns, end_ns, clock_ns=0.06, reset_ns=0.45):
+    """RSTB, CKR and CKF of a train: each reset ends readout_ns after the later edge, each clock rises clock_ns
+    after its own edge and stays high for 0.5 ns."""
+    times = [n * 1e-12 for n in range(int(end_ns * 1000) + 1)]
+    lasts = [ref + max(window, 0.0) / 1000 for ref, window in zip(refs_ns, windows_ps)]
+    fbs = [ref + window / 1000 for ref, window in zip(refs_ns, windows_ps)]
+
+    def pulses(starts, width):
+        return [VDD if any(start <= time * 1e9 < start + width for start in starts) else 0.0 for time in times]
+    resets = pulses([last + readout_ns - reset_ns for last in lasts], reset_ns)
+    return {"x1.rstb": (times, [VDD - value for value in resets]),
+            "x1.ckr": (times, pulses([ref + clock_ns for ref in refs_ns], 0.5)),
+            "x1.ckf": (times, pulses([fb + clock_ns for fb in fbs], 0.5))}
+
+
+def test_a_window_clocked_during_the_reset_before_it_is_found():
+    # the reset ends 1.85 ns after a 500 ps window's FB, so 2.2 ns apart the next clock comes 90 ps too soon
+    refs, windows = [0.8, 3.0, 5.2], [500.0, 500.0, 300.0]
+    overlaps = tdc_runs.reset_overlaps(reset_waves(refs, windows, 1.85, 7.5), refs, windows, VDD)
+    assert [window for window, _ in overlaps] == [500.0, 300.0]
+    assert [late for _, late in overlaps] == pytest.approx([90.0, 90.0], abs=1.5)
+
+
+def test_conversions_far_enough_apart_pass():
+    refs, windows = [0.8, 3.4, 6.0], [500.0, 500.0, 300.0]
+    assert tdc_runs.reset_overlaps(reset_waves(refs, windows, 1.85, 8.3), refs, windows, VDD) == []
+    refs = [0.8, 3.0, 5.2]
+    assert tdc_runs.reset_overlaps(reset_waves(refs, [300.0, 300.0, 140.0], 1.85, 7.5), refs,
+                                   [300.0, 300.0, 140.0], VDD) == []
+
+
+def test_an_fb_first_window_is_clocked_by_fb():
+    refs, windows = [0.8, 3.2], [500.0, -200.0]
+    overlaps = tdc_runs.reset_overlaps(reset_waves(refs, windows, 1.85, 5.5), refs, windows, VDD)
+    assert overlaps == [(-200.0, pytest.approx(90.0, abs=1.5))]
+
+
+def test_a_reset_that_never_ends_or_is_missing_fails():
+    refs, windows = [0.8, 3.4], [500.0, 300.0]
+    waves = reset_waves(refs, windows, 1.85, 5.7)
+    times, rstb = waves["x1.rstb"]
+    stuck = next(n for n, value in enumerate(rstb) if value < VDD / 2)
+    waves["x1.rstb"] = (times, rstb[:stuck] + [0.0] * (len(rstb) - stuck))
+    assert tdc_runs.reset_overlaps(waves, refs, windows, VDD) == [(300.0, math.inf)]
+    del waves["x1.rstb"]
+    with pytest.raises(BenchError):
+        tdc_runs.reset_overlaps(waves, refs, windows, VDD)
+    waves = reset_waves(refs, windows, 1.85, 5.7)
+    waves["x1.ckr"] = (waves["x1.ckr"][0], [0.0] * len(waves["x1.ckr"][0]))
+    waves["x1.ckf"] = waves["x1.ckr"]
+    with pytest.raises(BenchError):
+        tdc_runs.reset_overlaps(waves, refs, windows, VDD)
