@@ -361,6 +361,20 @@ def transfer_of(composition, start_ps=120.0, stop_ps=480.0):
     return tdc.code_starts(tdc.transfer(composition.code, start_ps * 1e-12, stop_ps * 1e-12))
 
 
+def running_codes(first, starts, from_code=4):
+    """(first code, code starts) of a transfer without the codes that the ring reads in its first stage.
+
+    Node 0's NAND and the stages after it start from rest, so the codes of the first stage after zero are wider
+    than any later visit of their zones. The zones repeat every half ring period, so these codes would widen
+    zones 1 to 3 wherever the loop reads them. A lock range that starts at zero, as at ss with the wire load
+    doubled, would otherwise bring them in.
+    """
+    skip = max(0, from_code - first)
+    if len(starts) - 1 - skip < 52:
+        raise tdc.ConverterError(f"the transfer from code {first + skip} covers less than half a ring period")
+    return first + skip, starts[skip:]
+
+
 def readings(run, label, converter, vbt, vdd, windows_ps, period_ns=1.6, start=None):
     """One train of real conversions as [(window in ps, code)]."""
     conversions = train(run, label, converter, vbt, vdd, windows_ps, period_ns, start=start)

@@ -137,7 +137,7 @@ def composed_zones(run, vdd, vbt, stage_s, increment_ps, idle):
     windows = tdc_runs.increment_windows(increment_ps, stage_ps)
     composition, _, _ = tdc_runs.compose(run, "tdc_compose", CONVERTER, vbt, vdd, windows, conversion_period_ns(),
                                          start=idle)
-    first, starts = tdc_runs.transfer_of(composition, COMPOSED_FROM_PS, COMPOSED_TO_PS)
+    first, starts = tdc_runs.running_codes(*tdc_runs.transfer_of(composition, COMPOSED_FROM_PS, COMPOSED_TO_PS))
     widths = tdc.zone_widths(first, starts)
     edges, stage = zones.zone_edges(widths)
     empty = sorted({zone for _, zone, width in widths if width <= 0})

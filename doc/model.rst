@@ -14,7 +14,7 @@ We fit the blocks from sparse points, with one transient for each set of points:
 
 - The oscillator (``dco_sweep.sp``) steps its codes inside one transient and reads the frequency of each segment. Four coarse bands place the channel band, then every band within ±8 of it and eight fine codes on it are measured at the corner's temperature, and a few bands and fine codes at the other two of -40, 25 and 105 °C.
 - The ring's period is the band's period plus the fine bank's increment, with a temperature factor for each and a quadratic in temperature through the three points. Each band step near the channel is kept as measured, so the binary carries of the band bank stay in the model.
-- The converter's zones are composed for the nominal converter (no mismatch) from its own real conversions with ``adpll/tdc_runs.py``, as the converter bench composes each seed. One 1.6 ns train (2.6 ns at ss) reads sixteen windows in eighth stages across the counter's increment and one 500 ps window that gives every ring node's waveform. Every train fails where a conversion's first edge clocks the converter before the reset of the one before has ended (RSTB), because the window would then open on the reset's release and read short. Each node's sampling delay is fitted to the held values of the nodes in transition, each digitizer switches at its own DC threshold, and the flash levels are fitted to the real FL of the selected node. The composed code of any window then follows. Its steps from 120 to 480 ps are found to 2 fs, and each zone's width is its mean over the times the range crosses it. A second train reads twenty windows over the lock range, 4.37 zones apart, and ``model.composition_misses`` counts those that read another code than the composition where it reads that code nowhere within an eighth of a stage. ``model.empty_zones`` counts the zones that some visit never reads. The plant's stage is the composed half period over 13, and its zones keep their widths from the start of zone 0, so the converter's own offset is not carried (it only moves the lock point).
+- The converter's zones are composed for the nominal converter (no mismatch) from its own real conversions with ``adpll/tdc_runs.py``, as the converter bench composes each seed. One 1.6 ns train (2.6 ns at ss) reads sixteen windows in eighth stages across the counter's increment and one 500 ps window that gives every ring node's waveform. Every train fails where a conversion's first edge clocks the converter before the reset of the one before has ended (RSTB), because the window would then open on the reset's release and read short. Each node's sampling delay is fitted to the held values of the nodes in transition, each digitizer switches at its own DC threshold, and the flash levels are fitted to the real FL of the selected node. The composed code of any window then follows. Its steps from 120 to 480 ps are found to 2 fs, and each zone's width is its mean over the times the range crosses it. The codes of the ring's first stage after zero (codes 1 to 3) are left out where the range reaches them, because the ring starts from rest and reads them wider than any later visit of their zones. A second train reads twenty windows over the lock range, 4.37 zones apart, and ``model.composition_misses`` counts those that read another code than the composition where it reads that code nowhere within an eighth of a stage. ``model.empty_zones`` counts the zones that some visit never reads. The plant's stage is the composed half period over 13, and its zones keep their widths from the start of zone 0, so the converter's own offset is not carried (it only moves the lock point).
 - The converter's temperature coefficient comes from the stage delay of ``tdc_window.sp`` at the corner's temperature and at the farthest of the three. The plant scales every zone with it.
 - The divider delay comes from ``mmd_delay.sp``, where the divider counts 22 (P = 6) from a 5.5 GHz clock through two inverters, with FB loaded as in the loop. It is the delay from the CLKIN rising edge that ends a count to the FB rising edge, on every FB edge after the first, which the start from zero volts leaves arbitrary (``adpll/model/divider.py``). In the model it moves the lock point and the first FB edge after a wake.
 

@@ -286,3 +286,24 @@ def test_a_reset_that_never_ends_or_is_missing_fails():
     waves["x1.ckf"] = waves["x1.ckr"]
     with pytest.raises(BenchError):
         tdc_runs.reset_overlaps(waves, refs, windows, VDD)
+
+
+def test_the_ring_s_first_stage_is_left_out_of_the_zones():
+    # codes 1 to 3 read while node 0's NAND starts from rest, then 3.4 ps a code
+    widths = [11.5e-12, 7.9e-12, 5.6e-12] + [3.4e-12] * 100
+    starts = [130.4e-12]
+    for width in widths:
+        starts.append(starts[-1] + width)
+    first, kept = tdc_runs.running_codes(1, starts)
+    assert first == 4
+    assert kept[0] == pytest.approx(155.4e-12)
+    assert max(width for _, _, width in tdc.zone_widths(first, kept)) == pytest.approx(3.4e-12)
+    assert tdc_runs.running_codes(4, starts) == (4, starts)
+    assert tdc_runs.running_codes(18, starts) == (18, starts)
+
+
+def test_a_transfer_too_short_after_the_first_stage_fails():
+    starts = [130e-12 + 3.4e-12 * n for n in range(55)]
+    assert tdc_runs.running_codes(4, starts)[0] == 4
+    with pytest.raises(tdc.ConverterError):
+        tdc_runs.running_codes(1, starts)
