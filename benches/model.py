@@ -50,9 +50,10 @@ COMPOSED_FROM_PS, COMPOSED_TO_PS = 120.0, 480.0
 CHECK_WINDOWS = 20
 CHECK_MARGIN_PS = 20.0
 CHECK_STEP_ZONES = 4.37
-# At ss the samplers never closed on a 422.8 ps window 1.6 ns after the one before, so trains there run further apart.
-CONVERSION_PERIOD_NS = {"ss": 2.2}
-WORKERS = 3                               # simulations of one corner at once
+# At ss the readout and reset outlast 1.6 ns, and with the wire load doubled they outlast 2.2 ns after a 500 ps
+# window, so trains there run further apart.
+CONVERSION_PERIOD_NS = {"ss": 2.6}
+WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))   # simulations of one corner at once
 CONVERTER = "tdc_flat_nominal.sp"
 
 
@@ -136,7 +137,7 @@ def composed_zones(run, vdd, vbt, stage_s, increment_ps, idle):
     windows = tdc_runs.increment_windows(increment_ps, stage_ps)
     composition, _, _ = tdc_runs.compose(run, "tdc_compose", CONVERTER, vbt, vdd, windows, conversion_period_ns(),
                                          start=idle)
-    first, starts = tdc_runs.transfer_of(composition, COMPOSED_FROM_PS, COMPOSED_TO_PS)
+    first, starts = tdc_runs.running_codes(*tdc_runs.transfer_of(composition, COMPOSED_FROM_PS, COMPOSED_TO_PS))
     widths = tdc.zone_widths(first, starts)
     edges, stage = zones.zone_edges(widths)
     empty = sorted({zone for _, zone, width in widths if width <= 0})
