@@ -150,6 +150,15 @@ Loop
 - **At ff the oscillator's deck for the loop's presets stopped with "timestep too small" at a 3.5 ps step.** It stopped at every band, at 0 and 25 °C too, without KLU, with 1,000 Newton iterations and with ``rshunt``, yet ran on the TT card at -40 °C and on the FF card with its gate tunnelling current off (``igcmod=0``, a diagnostic only), so the FF card's gate current sets it, not the solver or a circuit. At 2.5 ps every band runs. Run: ``signoff sim ... loop --corner ff`` at commit 6b6bf4e and copies of its ``dco_b47_f128`` deck.
 - **At a 2.5 ps step the ff run in lock stopped at 35.371 ns with "timestep too small".** It stopped half a nanosecond after a REF rise, as the converter's outputs change, also without KLU and with the gate current off, and ran through with ``minbreak=2p``, so the simulator's breakpoint handling of the logic's bridge events sets it. The ff presets and cycles now run at 1.5 ps, with ``minbreak=1p`` kept. Run: ``signoff sim ... loop --corner ff`` at commits cbd45d4 and 6476b25.
 - **At ff the run started in lock never paused at the end of its hold.** ``stop when time = 11.5n`` pauses only on a time point that lands on 11.5 ns, and none did at ff, so no ``hold.txt`` was written and the REF train ran on without its restart. The run in lock now pauses on the first point past the hold, and the tt runs keep the exact stop that their figures were taken with. Run: ``signoff sim ... loop --corner ff`` at commits 5e5ecf2 and cbd45d4.
+- **At ff the model read the behavioural settling run one LSB low, and agreement read 20.68%.** The model read the
+  first window at 20.70 ps where the loop read 22.59 ps, and stayed about one fine LSB (1.88 ps) under the loop over
+  most of the 25 cycles. The behavioural FB rises in 10.8 ps (20 to 80%), as the divider's own deck does, so the
+  offset lies between the converter in the loop and its composition from its own deck. Not mended. Run: ``signoff sim
+  signoff/adpll.toml loop --corner ff -D loop_part=behavioural`` at commit 803a8ca (ss read 9.63% in the same form).
+- **At ff the behavioural settling run stopped at a 3.5 ps step.** It holds no transistor oscillator, so it was tried
+  at the step of tt to halve its 2,541 CPU-seconds, and stopped with "timestep too small" at 13.16 ns, after the plan
+  had restarted REF and the reset. It runs at 1.5 ps, as the rest of the bench at ff. Run: the same command with
+  the step raised for that run alone, on commit 776ab97.
 
 Model
 -----
@@ -174,3 +183,8 @@ Runs named ``model`` are the model bench (``benches/model.py``) under ``signoff 
 - **The wake's correction was cut at 256 fine codes and three band steps.** At ff the ring woke about 290 codes below the channel, so the fine target was clamped to 256 codes above the held 157, and three steps of about 64 codes left it at 218 on band 29, which needs 254. The correction now reaches 1,024 codes and seven steps. With that alone the loop closed inside the bank, but the wake back to -40 °C took 3.02 µs, because over three bands the channel band's fine step placed the code 34 codes low and the integral had to carry them at the slow pole. A wake or retune therefore takes the band that puts the fine code within half a step of 128, in one direction only. A second count at the new codes after two band steps or more was also tried and dropped, because it added about 150 cycles and a count with the ring 1% fast read the frequency 2% off. Relock is now 2.20 and 2.15 µs at ff, 2.91 and 2.19 µs at tt and 2.22 and 2.12 µs at ss (away, back). The tt figure has 0.09 µs to spare. At the close the phase error was 11.3 and 7.9, 5.1 and 12.0, 6.4 and 5.7 UI (tt, ss, ff, away and back), so the ff figure was made with a smaller pull-in than the earlier 11 UI. At tt a pull-in of 11.3 UI took 2.91 µs. In the logic bench the new case ``wake_four_bands`` (a ring 9% slow after the wake, about 550 codes away) relocks in 627 cycles where it did not relock before, and ``wake_10ui`` starts its FB at 450 ps so that it still closes about 12 UI off. Attempt 2 of 3, met. Runs: ``model`` at each corner at commits 7ac3bc6 and 6b52be4, scratch relock runs with the fits of the CI run, logic bench.
 - **At ss the model's check train stopped on its last window.** With conversions 1.6 ns apart the samplers never closed on a 422.8 ps window, and with 2.2 ns the last reading repeated the one before (94 at 390.8 and 404.8 ps), because at ss the outputs latch 1.156 ns after FB and the train read them at 1.15 ns. The model's trains at ss now run 2.2 ns apart, and every train ends 2 ns after its last FB. With that, and the composition from real conversions, ``model.composition_misses`` reads 0 at tt, ss and ff (largest edge offset 1.3 ps at ss) and ``model.empty_zones`` 0. Runs: ``model`` at ss on the converter of commit 07c0a00, and at tt, ss and ff on a scratch merge of the converter of commit 3745d55 with the model bench of commit ff12e9b and the 2 ns tail.
 - **At ss with the wire load doubled the model's composition read about 30 codes low and left every zone empty.** The converter's readout and reset end 1.85 ns after FB there, so in trains 2.2 ns apart a window after one of about 400 ps or more was clocked during the reset and opened about 100 ps late, on its release. Every window of the composition's train, near 500 ps, was read late and most of the check train's were not (composed stage 6.42 against 13.64 ps, 20 misses, ``model`` with ``--at wire=2`` at commit 751c1b9, and scratch trains of 500 ps windows 2.2 and 2.6 ns apart on its converter). Every train now fails where a clock comes before RSTB has risen from the conversion before, the model's trains at ss run 2.6 ns apart (commit 073c416), and the zones leave out codes 1 to 3, which the ring reads 11.5, 7.9 and 5.6 ps wide as it starts from rest and which the lock range now reached (spur -30.88 dBc at commit 073c416, fixed in commit f3d6b7f). At commit f3d6b7f the same run reads a composed stage of 13.09 ps, no empty zone, no miss, relock 2.75 µs and spur -39.54 dBc, while at wire 1 the ss run moves only with the wider spacing (relock 2.14 µs as before, spur -38.76 against -37.14 dBc, 2 misses as before) and the tt run reads every figure of the CI run of commit 1dc81af.
+- **With every conversion's reset checked, the check at ss still reads two windows one LSB low (attempt 2 of 3 on
+  ``model_composition_misses``).** Trains at ss now run 2.6 ns apart and fail where a window is clocked before the
+  reset of the one before has ended. At wire 1 none was, and 140 and 154 ps still read one LSB under the composition,
+  so the misses are not late windows. They are the first two windows after the idle run, whose restart also sets
+  ``tdc_history``. Run: ``model`` at ss, commits 073c416 and f3d6b7f.
