@@ -154,26 +154,33 @@ The loop bench at tt runs every block as transistors with the logic in the loop:
 
 The transient took 1,796 CPU-seconds and the whole bench 2,409, with the presets and the converter's composition (484 CPU-seconds) in a process of its own beside the transient. The loop read +29.1 ps on its first window. The first of the last two halves still holds +2.19 fine LSB, so `loop_held_error` stays in `signoff/pending` after its three attempts. It carries the slow pole's share of the step and of the preset's -0.18 codes, and the converter's staircase transfer adds the rest (`doc/failures.rst`).
 
-The model's side of the agreement reads every window through the converter's composition from its own conversions, sixteen windows a REF period apart across the counter's increment, as the loop converts. That composition replaced a sweep of 82 single conversions, which cost 4,305 CPU-seconds at commit 9f5c3bc and gave 22.1%. Outside CI the same settling run with a largest step of 1.999 ps (`signoff sim signoff/adpll.toml loop --corner tt -D loop_step_ps=1.999` at commit 19c5242) gave 2.694 ps, held errors of +3.062 and +1.000 fine LSB, no count error, sign 1, an open-loop error of -0.547 fine codes, no saturated reading and 7.02% agreement, in 2,529 CPU-seconds of transient and 3,169 in all. At exactly 2 ps the oscillator deck of the presets stops at its last time point with "timestep too small" (`doc/failures.rst`). The oscillator runs about 3.1 fine codes faster at the smaller step (the preset's exact fine code is 170.40 against 173.55), the presets follow it, and the first half's held error grows by 0.87 fine LSB. `doc/lock_tt.png` shows the settling run (`make plots` after `make sim`). At ss and ff the bench runs only the ten cycles in lock described below, so `lock_corners` and `agreement` stay in `signoff/pending` there.
+The model's side of the agreement reads every window through the converter's composition from its own conversions, sixteen windows a REF period apart across the counter's increment, as the loop converts. That composition replaced a sweep of 82 single conversions, which cost 4,305 CPU-seconds at commit 9f5c3bc and gave 22.1%. Outside CI the same settling run with a largest step of 1.999 ps (`signoff sim signoff/adpll.toml loop --corner tt -D loop_step_ps=1.999` at commit 19c5242) gave 2.694 ps, held errors of +3.062 and +1.000 fine LSB, no count error, sign 1, an open-loop error of -0.547 fine codes, no saturated reading and 7.02% agreement, in 2,529 CPU-seconds of transient and 3,169 in all. At exactly 2 ps the oscillator deck of the presets stops at its last time point with "timestep too small" (`doc/failures.rst`). The oscillator runs about 3.1 fine codes faster at the smaller step (the preset's exact fine code is 170.40 against 173.55), the presets follow it, and the first half's held error grows by 0.87 fine LSB. `doc/lock_tt.png` shows the settling run (`make plots` after `make sim`).
 
 In lock the logic measures one REF period with the converter every 256 cycles (the period window, `doc/registers.rst`). TDC_MODE rises on a falling REF edge, the next two rising edges open and close the window, and the period reaches the logic on the third rising edge after TDC_MODE rose, with the filter held on the two cycles before it reads an ordinary window again. A second run of the loop bench starts locked through the presets (CTRL 0x80 with LOCK 1), with FB on its target and the sequencer three cycles from its period window, and runs 14 cycles in a process of its own beside the settling run, so it adds no wall time. In `signoff sim signoff/adpll.toml loop --corner tt -D loop_part=period` at commit be5089c (transistors, 674 CPU-seconds for its transient) the period word 1,625 reached the logic on the third rising edge after TDC_MODE rose. The phase error read by the logic was -1, -1, 0, 0 and +1 fine LSB on the five windows before the period window (mean -0.2) and 0, 0, 0 and -1 on the four after it (mean -0.25), so it stayed 0.8 fine LSB from its mean before (`loop_period_window`, within ±2).
 
-At ss and ff the whole loop would take over 30 CPU-minutes to settle, so the bench runs the second run of the specification's two-run form there. It takes its presets at the corner exactly as at tt, from the oscillator's own deck, the converter's 300 ps window and the same start state, and releases the loop in lock through the presets (CTRL 0x80 with LOCK 1, the period window 256 cycles away) with the settling run's 30 ps phase error. The run lasts 13 cycles after release, so that ten readings reach the logic, and the count and the sign are taken over the first ten FB periods and readings with the settling run's own functions. The settling run with a behavioural oscillator and divider is not built yet. At ff the oscillator's deck stops at the 3.5 ps step through the FF card's gate current, and the run in lock stopped at 2.5 ps on the simulator's breakpoint handling (`doc/failures.rst`), so at ff the presets and the cycles run at 1.5 ps. The figures come from transistors with the logic in the loop:
+At ss and ff the whole loop would take over 30 CPU-minutes to settle, so the bench makes two runs there, each in a process of its own beside the converter's composition. Both take their presets at the corner exactly as at tt, from the oscillator's own deck, the converter's 300 ps window and the same start state.
+
+- The settling run replaces the oscillator, its buffer and the divider by ngspice sources fitted at the corner, while the converter stays as transistors and the logic runs in d_cosim. The oscillator is a phase accumulator on the code nets, with the frequency and fine step of its own deck at the preset code and the band step measured between the two nearest bands at fine 128. The divider gates FB on the delayed phase with the modulus 16 + P that the logic commands, delayed as the divider's own deck at the corner. Before the run each is checked against its deck, the oscillator to within one fine step and FB to within 1 ps at the held and the next modulus. The run then holds, plans and releases the loop with the 30 ps preset error and lasts 45 cycles, as at tt.
+- The run on transistors alone starts in lock through the presets (CTRL 0x80 with LOCK 1, the period window 256 cycles away) with the same 30 ps error and lasts 13 cycles, so that ten readings reach the logic. The count and the sign come from its first ten FB periods and readings, with the settling run's own functions.
+
+At ff the oscillator's deck stops at the 3.5 ps step through the FF card's gate current, and the run in lock stopped at 2.5 ps on the simulator's breakpoint handling, so at ff every run of the bench takes a 1.5 ps step. The behavioural settling run, tried at 3.5 ps, stopped too (`doc/failures.rst`).
 
 | Figure | ss, 0.665 V, 105 °C | ff, 0.735 V, -40 °C |
 |---|---|---|
-| lock_count: FB periods off their commanded modulus, 10 periods | 0 (met) | 0 (met) |
-| lock_sign: correction sign after the preset error | 1 (met) | 1 (met) |
+| lock_corners: rms phase error, last 32 cycles (behavioural oscillator and divider) | 3.241 ps (met) | 2.282 ps (met) |
+| Mean error of the last two 16-cycle halves | +2.125 and +0.125 fine LSB | +1.938 and -0.562 fine LSB |
+| agreement: model against the settling run, first 25 cycles | 9.63% (met) | 20.68% (missed) |
+| Saturated readings after release | 0 | 0 |
+| lock_count: FB periods off their commanded modulus, 10 periods (transistors) | 0 (met) | 0 (met) |
+| lock_sign: correction sign after the preset error (transistors) | 1 (met) | 1 (met) |
 | Largest time step | 3.5 ps | 1.5 ps |
 | Preset band and fine code (exact fine code) | 58 and 192 (191.94) | 27 and 120 (119.57) |
 | Fine step | 1.664 MHz | 1.292 MHz |
 | Converter stage and its offset on a 300 ps window | 12.966 ps and -111.99 ps | 7.529 ps and -51.55 ps |
-| First reading after release | +42.14 ps (13 fine LSB) | +20.70 ps (11 fine LSB) |
-| FB after its target on the first window, from the waveform | 141.86 ps | 81.50 ps |
-| Held loop against the oscillator's deck | -0.739 fine codes | -0.417 fine codes |
-| CPU of the cycles' transient and of the whole bench | 586 s and 739 s | 1,233 s and 1,495 s |
+| Behavioural settling transient and its whole process (CPU) | 1,145 s and 1,191 s | 2,541 s and 2,596 s |
+| Ten cycles in lock (CPU of the transient) | 586 s | 1,233 s |
 
-The runs were `signoff sim signoff/adpll.toml loop --corner ss --out build/signoff/loop_ss` at commit cbd45d4, whose ss path commit 6476b25 keeps as it was (the same figures as at commit 6b6bf4e, in 600 and 787 CPU-seconds), and `signoff sim signoff/adpll.toml loop --corner ff --out build/signoff/loop_ff` at commit 6476b25. Over the ten readings the error fell from 13 to 7 fine LSB at ss with the fine code at 194 to 195, and from 11 to 5 at ff with the code at 121 to 122, so every correction lay above the exact preset while FB was late. FB landed within 0.15 ps of where the plan put it, yet the first reading differs from the planned 30 ps by +12.1 ps at ss and -9.3 ps at ff, so in the loop the converter reads that window with another offset than its window deck gives.
+The settling figures come from `signoff sim signoff/adpll.toml loop --corner ss -D loop_part=behavioural` and the same at ff, at commit 803a8ca, and the count and the sign from the clean-clone CI run of commit 1dc81af. Those runs took 1,761 and 3,320 CPU-seconds in all with the presets and the composition. At ff the model reads the first window 20.70 ps where the loop's converter read 22.59 ps, and it stays about one fine LSB (1.88 ps) under the loop over most of the 25 cycles, so `agreement` stays in `signoff/pending` for ff. The behavioural FB rises as fast as the divider's own, so the offset lies between the converter in the loop and its composition from its own deck. In the runs in lock the first reading differs from the planned 30 ps by +12.1 ps at ss and -9.3 ps at ff, which points the same way.
 
 ### Planted faults
 
