@@ -152,9 +152,10 @@ Loop
 - **At ff the run started in lock never paused at the end of its hold.** ``stop when time = 11.5n`` pauses only on a time point that lands on 11.5 ns, and none did at ff, so no ``hold.txt`` was written and the REF train ran on without its restart. The run in lock now pauses on the first point past the hold, and the tt runs keep the exact stop that their figures were taken with. Run: ``signoff sim ... loop --corner ff`` at commits 5e5ecf2 and cbd45d4.
 - **At ff the model read the behavioural settling run one LSB low, and agreement read 20.68%.** The model read the
   first window at 20.70 ps where the loop read 22.59 ps, and stayed about one fine LSB (1.88 ps) under the loop over
-  most of the 25 cycles. The behavioural FB rises in 10.8 ps (20 to 80%), as the divider's own deck does, so the
-  offset lies between the converter in the loop and its composition from its own deck. Not mended. Run: ``signoff sim
-  signoff/adpll.toml loop --corner ff -D loop_part=behavioural`` at commit 803a8ca (ss read 9.63% in the same form).
+  most of the 25 cycles. In the loop REF rises in 2.8 ps (20 to 80%) through its kit buffer and FB in 10.1 ps, as the
+  divider's own deck gives it, while the composition's deck drives both in 4.9 ps, which likely shifts the window
+  that the converter sees by about one LSB. Not mended. Run: ``signoff sim signoff/adpll.toml loop --corner ff -D
+  loop_part=behavioural`` at commit 803a8ca (ss read 9.63% in the same form), and a copy of its composition deck.
 - **At ff the behavioural settling run stopped at a 3.5 ps step.** It holds no transistor oscillator, so it was tried
   at the step of tt to halve its 2,541 CPU-seconds, and stopped with "timestep too small" at 13.16 ns, after the plan
   had restarted REF and the reset. It runs at 1.5 ps, as the rest of the bench at ff. Run: the same command with

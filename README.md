@@ -180,7 +180,7 @@ At ff the oscillator's deck stops at the 3.5 ps step through the FF card's gate 
 | Behavioural settling transient and its whole process (CPU) | 1,145 s and 1,191 s | 2,541 s and 2,596 s |
 | Ten cycles in lock (CPU of the transient) | 586 s | 1,233 s |
 
-The settling figures come from `signoff sim signoff/adpll.toml loop --corner ss -D loop_part=behavioural` and the same at ff, at commit 803a8ca, and the count and the sign from the clean-clone CI run of commit 1dc81af. Those runs took 1,761 and 3,320 CPU-seconds in all with the presets and the composition. At ff the model reads the first window 20.70 ps where the loop's converter read 22.59 ps, and it stays about one fine LSB (1.88 ps) under the loop over most of the 25 cycles, so `agreement` stays in `signoff/pending` for ff. The behavioural FB rises as fast as the divider's own, so the offset lies between the converter in the loop and its composition from its own deck. In the runs in lock the first reading differs from the planned 30 ps by +12.1 ps at ss and -9.3 ps at ff, which points the same way.
+The settling figures come from `signoff sim signoff/adpll.toml loop --corner ss -D loop_part=behavioural` and the same at ff, at commit 803a8ca, and the count and the sign from the clean-clone CI run of commit 1dc81af. Those runs took 1,761 and 3,320 CPU-seconds in all with the presets and the composition. At ff the model reads the first window 20.70 ps where the loop's converter read 22.59 ps, and it stays about one fine LSB (1.88 ps) under the loop over most of the 25 cycles, so `agreement` stays in `signoff/pending` for ff. In the loop REF rises in 2.8 ps (20 to 80%) through its kit buffer and FB in 10.1 ps, as the divider's own deck gives it, while the composition's deck drives both in 4.9 ps, which likely shifts the window that the converter sees by about one LSB. In the runs in lock the first reading differs from the planned 30 ps by +12.1 ps at ss and -9.3 ps at ff, which points the same way.
 
 ### Planted faults
 
