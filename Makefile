@@ -89,5 +89,5 @@ wire2x: all
 	commit=$$(git rev-parse --short HEAD); \
 	  signoff sim $(CONFIG) bands tdc_gain tdc power model loop --at wire=2 --out build/signoff/wire2x \
 	  > build/wire2x.log 2>&1; \
-	  status=$$?; $(PYTHON) benches/margins.py build/signoff/adpll/report.json build/wire2x.log doc/margins.rst \
-	  $$commit $$commit && exit $$status
+	  status=$$?; $(PYTHON) benches/margins.py build/signoff/adpll/report.json doc/margins.rst \
+	  $$commit "at commit $$commit" build/wire2x.log && exit $$status

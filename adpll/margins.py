@@ -71,10 +71,13 @@ def worse(first, second):
     return first if first.margin <= second.margin else second
 
 
-def read_sim_log(path):
+def read_sim_log(*paths):
     """Rows of one or more `signoff sim` logs, the worst line of each row kept."""
+    if not paths:
+        raise MarginError("no sim log given")
     rows = {}
-    for line in Path(path).read_text().splitlines():
+    lines = [line for path in paths for line in Path(path).read_text().splitlines()]
+    for line in lines:
         if not line.startswith("row "):
             continue
         match = SIM_ROW.match(line)
@@ -87,7 +90,7 @@ def read_sim_log(path):
             row = parse_figure(text)
         rows[name] = worse(rows[name], row) if name in rows else row
     if not rows:
-        raise MarginError(f"{path} holds no row line")
+        raise MarginError(f"{', '.join(str(path) for path in paths)} hold no row line")
     return rows
 
 

@@ -17,22 +17,22 @@ margin is a missed row. Each figure is the worst over the row's corners, as sign
 it was taken.
 
 This file is written by ``make wire2x`` (``benches/margins.py``). Wire 1 is ``signoff run`` of ``make test`` at
-commit {single}, and wire 2 is ``signoff sim`` of every bench with corners, with ``--at wire=2``, at commit
-{double}. The logic bench and the reset test run the RTL alone and have no wire load.
+commit {single}, and wire 2 is ``signoff sim`` of every bench with corners, with ``--at wire=2``, {double}. The
+logic bench and the reset test run the RTL alone and have no wire load.
 
 """
 
 
-def main(report, log, output, single_commit, double_commit):
+def main(report, output, single_commit, double_runs, *logs):
     single = margins.read_report(report)
-    double = margins.read_sim_log(log)
-    Path(output).write_text(HEAD.format(single=single_commit, double=double_commit)
+    double = margins.read_sim_log(*logs)
+    Path(output).write_text(HEAD.format(single=single_commit, double=double_runs)
                             + margins.margin_table(single, double))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 6:
-        sys.exit("usage: margins.py REPORT_JSON WIRE2_LOG OUTPUT_RST WIRE1_COMMIT WIRE2_COMMIT")
+    if len(sys.argv) < 6:
+        sys.exit("usage: margins.py REPORT_JSON OUTPUT_RST WIRE1_COMMIT WIRE2_RUNS WIRE2_LOG [WIRE2_LOG ...]")
     try:
         main(*sys.argv[1:])
     except (OSError, margins.MarginError) as error:

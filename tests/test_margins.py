@@ -29,6 +29,21 @@ def test_sim_log_keeps_the_worse_line_in_either_order(tmp_path, order):
     assert rows["bandwidth"].margin == pytest.approx(1.303)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_sim_logs_keep_the_worse_line_in_either_order(tmp_path, order):
+    first, second = tmp_path / "tt.log", tmp_path / "ss.log"
+    first.write_text(SPUR_ROW + "\n" + BAND_ROW + "\n")
+    second.write_text("row spur, met on the schematic: -37.14 dBc (at most -30) at ss\n")
+    rows = margins.read_sim_log(*[first, second][::order])
+    assert rows["spur"].value == pytest.approx(-37.14)
+    assert rows["bandwidth"].value == pytest.approx(5.697)
+
+
+def test_no_sim_log_fails():
+    with pytest.raises(margins.MarginError):
+        margins.read_sim_log()
+
+
 def test_unmeasured_row_is_worse_than_any_figure(tmp_path):
     log = tmp_path / "wire2.log"
     log.write_text(SPUR_ROW + "\nrow spur, not measured: 1 of 1 runs gave no value: at ss\n")
