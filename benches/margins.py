@@ -20,6 +20,11 @@ This file is written by ``make wire2x`` (``benches/margins.py``). Wire 1 is ``si
 commit {single}, and wire 2 is ``signoff sim`` of every bench with corners, with ``--at wire=2``, {double}. The
 logic bench and the reset test run the RTL alone and have no wire load.
 
+At each wire load the loop's gains follow from the oscillator at that load. The model bench fits the oscillator
+from its own runs at the corner and wire load, and the logic's cold start calibrates the fine step on that fit,
+so loop_gain, bandwidth and peaking use the calibrated step. The loop bench presets its codes and its fine step
+from the oscillator's deck at the same load.
+
 """
 
 
