@@ -1,6 +1,7 @@
 import json
 import math
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -71,8 +72,37 @@ def worse(first, second):
     return first if first.margin <= second.margin else second
 
 
-def read_sim_log(*paths):
-    """Rows of one or more `signoff sim` logs, the worst line of each row kept."""
+def row_corners(*configs):
+    """Corners of each [[spec]] row that names its own, from signoff configuration files."""
+    corners = {}
+    for config in configs:
+        try:
+            rows = tomllib.loads(Path(config).read_text()).get("spec", [])
+        except tomllib.TOMLDecodeError as error:
+            raise MarginError(f"{config}: {error}") from error
+        for row in rows:
+            if "corners" in row:
+                corners[row["name"]] = list(row["corners"])
+    return corners
+
+
+def line_corner(text):
+    """Corner that a row line names first ('... (at most 10) at ss wire=2.0; ...' gives 'ss')."""
+    figure = FIGURE.match(text.split(";")[0].strip())
+    if figure:
+        return figure.group(4).split()[0]
+    match = re.search(r"(?:^|[:;,] )at (\w+)", text)
+    if not match:
+        raise MarginError(f"no corner in row text '{text}'")
+    return match.group(1)
+
+
+def read_sim_log(*paths, corners=None):
+    """Rows of one or more `signoff sim` logs, the worst line of each row kept.
+
+    A sim run at one corner judges every row of its benches there, so with corners (row_corners()) a line
+    from a corner outside the row's own is left out.
+    """
     if not paths:
         raise MarginError("no sim log given")
     rows = {}
@@ -84,6 +114,8 @@ def read_sim_log(*paths):
         if not match:
             raise MarginError(f"unreadable row line '{line}'")
         name, verdict, text = match.groups()
+        if corners and name in corners and line_corner(text) not in corners[name]:
+            continue
         if verdict.startswith("not measured"):
             row = Row(None, "", None, None, text.strip())
         else:

@@ -30,7 +30,8 @@ from the oscillator's deck at the same load.
 
 def main(report, output, single_commit, double_runs, *logs):
     single = margins.read_report(report)
-    double = margins.read_sim_log(*logs)
+    corners = margins.row_corners(ROOT / "signoff" / "adpll.limits.toml", ROOT / "signoff" / "adpll.toml")
+    double = margins.read_sim_log(*logs, corners=corners)
     Path(output).write_text(HEAD.format(single=single_commit, double=double_runs)
                             + margins.margin_table(single, double))
 

@@ -39,6 +39,38 @@ def test_two_sim_logs_keep_the_worse_line_in_either_order(tmp_path, order):
     assert rows["bandwidth"].value == pytest.approx(5.697)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_lines_outside_a_rows_corners_are_left_out(tmp_path, order):
+    tt, ss = tmp_path / "tt.log", tmp_path / "ss.log"
+    tt.write_text("row loop_held_error, missed on the schematic: 2.188 fine LSB (at least -2, at most 2) at tt\n"
+                  "row lock_corners, met on the schematic: 3.324 ps (at most 10) at tt\n")
+    ss.write_text("row loop_held_error, not measured: 1 of 1 runs gave no value: at ss wire=2.0, no line\n"
+                  "row lock_corners, met on the schematic: 4.354 ps (at most 10) at ss wire=2.0\n")
+    corners = {"loop_held_error": ["tt"]}
+    rows = margins.read_sim_log(*[tt, ss][::order], corners=corners)
+    assert rows["loop_held_error"].value == pytest.approx(2.188)
+    assert rows["lock_corners"].value == pytest.approx(4.354)
+    assert margins.read_sim_log(tt, ss)["loop_held_error"].value is None
+
+
+def test_row_corners_from_configs(tmp_path):
+    config = tmp_path / "limits.toml"
+    config.write_text('[[spec]]\nname = "jitter"\ncorners = ["tt"]\n\n[[spec]]\nname = "spur"\n')
+    assert margins.row_corners(config) == {"jitter": ["tt"]}
+    config.write_text("[[spec]\nname = jitter\n")
+    with pytest.raises(margins.MarginError):
+        margins.row_corners(config)
+    with pytest.raises(OSError):
+        margins.row_corners(tmp_path / "absent.toml")
+
+
+def test_row_line_without_a_corner_fails(tmp_path):
+    log = tmp_path / "wire2.log"
+    log.write_text("row jitter, met on the schematic: 1.5 ps (at most 5)\n")
+    with pytest.raises(margins.MarginError):
+        margins.read_sim_log(log, corners={"jitter": ["tt"]})
+
+
 def test_no_sim_log_fails():
     with pytest.raises(margins.MarginError):
         margins.read_sim_log()
