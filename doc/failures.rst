@@ -156,10 +156,10 @@ Loop
   divider's own deck gives it, while the composition's deck drives both in 4.9 ps, which likely shifts the window
   that the converter sees by about one LSB. Not mended. Run: ``signoff sim signoff/adpll.toml loop --corner ff -D
   loop_part=behavioural`` at commit 803a8ca (ss read 9.63% in the same form), and a copy of its composition deck.
-- **At ff the behavioural settling run stopped at a 3.5 ps step.** It holds no transistor oscillator, so it was tried
-  at the step of tt to halve its 2,541 CPU-seconds, and stopped with "timestep too small" at 13.16 ns, after the plan
-  had restarted REF and the reset. It runs at 1.5 ps, as the rest of the bench at ff. Run: the same command with
-  the step raised for that run alone, on commit 776ab97.
+- **At ff the behavioural settling run stopped at 3.5 and 2.5 ps steps.** It holds no transistor oscillator, so it
+  was tried at larger steps to cut its 2,541 CPU-seconds, and stopped with "timestep too small" at 13.16 ns (3.5 ps,
+  after the plan had restarted REF and the reset) and at 131.5 ns (2.5 ps). It runs at 1.5 ps, as the rest of the
+  bench at ff. Runs: the same command with the step raised for that run alone, on commit 776ab97.
 
 Model
 -----

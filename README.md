@@ -163,7 +163,7 @@ At ss and ff the whole loop would take over 30 CPU-minutes to settle, so the ben
 - The settling run replaces the oscillator, its buffer and the divider by ngspice sources fitted at the corner, while the converter stays as transistors and the logic runs in d_cosim. The oscillator is a phase accumulator on the code nets, with the frequency and fine step of its own deck at the preset code and the band step measured between the two nearest bands at fine 128. The divider gates FB on the delayed phase with the modulus 16 + P that the logic commands, delayed as the divider's own deck at the corner. Before the run each is checked against its deck, the oscillator to within one fine step and FB to within 1 ps at the held and the next modulus. The run then holds, plans and releases the loop with the 30 ps preset error and lasts 45 cycles, as at tt.
 - The run on transistors alone starts in lock through the presets (CTRL 0x80 with LOCK 1, the period window 256 cycles away) with the same 30 ps error and lasts 13 cycles, so that ten readings reach the logic. The count and the sign come from its first ten FB periods and readings, with the settling run's own functions.
 
-At ff the oscillator's deck stops at the 3.5 ps step through the FF card's gate current, and the run in lock stopped at 2.5 ps on the simulator's breakpoint handling, so at ff every run of the bench takes a 1.5 ps step. The behavioural settling run, tried at 3.5 ps, stopped too (`doc/failures.rst`).
+At ff the oscillator's deck stops at the 3.5 ps step through the FF card's gate current, and the run in lock stopped at 2.5 ps on the simulator's breakpoint handling, so at ff every run of the bench takes a 1.5 ps step. The behavioural settling run, tried at 3.5 and 2.5 ps, stopped too (`doc/failures.rst`).
 
 | Figure | ss, 0.665 V, 105 °C | ff, 0.735 V, -40 °C |
 |---|---|---|
