@@ -14,6 +14,7 @@ CAPTURE_PS = 500.0       # the ring's own window, past the lock range
 HELD_AFTER_NS = 0.5      # held values are read this long after the FB edge, once the buffers have settled
 READ_AFTER_NS = 0.1      # outputs are read this long after the next REF edge, before its capture
 MAX_STEP_PS = 2.0
+END_CORNER_NS = 0.001    # a stimulus corner this long before the end of a train
 INCREMENT_WINDOWS = 16   # eighth stages across the counter's increment
 
 
@@ -131,11 +132,18 @@ def initial_conditions(state, driven=("vdd", "enbi", "refi", "fbi", "mode")):
 
 # STIMULUS
 
-def pulse_train(name, edges_ns, high_ns, end_ns):
-    """Active-low PWL source with a 15 ps edge at each start and high_ns later."""
+def pulse_train(name, edges_ns, high_ns, end_ns, corner_ns=None):
+    """Active-low PWL source with a 15 ps edge at each start and high_ns later.
+
+    With corner_ns the source also has a corner at that time, where it stays high.
+    """
     points = [(0.0, "vdd")]
     for start in edges_ns:
         points += [(start, "vdd"), (start + 0.015, "0"), (start + high_ns, "0"), (start + high_ns + 0.015, "vdd")]
+    if corner_ns is not None:
+        if not points[-1][0] < corner_ns < end_ns:
+            raise BenchError(f"{name}: the corner at {corner_ns:.4f} ns is not between the last edge and the end")
+        points.append((corner_ns, "vdd"))
     points.append((end_ns, "vdd"))
     body = " ".join(f"{time:.4f}n {{{level}}}" for time, level in points)
     return f"V{name} {name} 0 PWL({body})"
@@ -165,13 +173,15 @@ def train(run, label, converter, vbt, vdd, windows_ps, period_ns, held_nets=None
         raise BenchError(f"{label}: no windows")
     refs = [FIRST_REF_NS + n * period_ns for n in range(len(windows_ps))]
     fbs = [ref + window / 1000 for ref, window in zip(refs, windows_ps)]
-    # A transient that ended on the 2 ps grid (19.2 ns after a 500 ps window) stopped at its last point with
-    # "timestep too small", so the end is kept 0.7 ps off the grid.
-    end = math.floor((fbs[-1] + TAIL_NS) * 1000) / 1000 + 0.0007
+    end = math.floor((fbs[-1] + TAIL_NS) * 1000) / 1000
     if any(fb + READOUT_NS > ref for fb, ref in zip(fbs, refs[1:])):
         raise BenchError(f"{label}: a window does not read out before the next REF edge")
     high = min(period_ns / 2, 1.0)
-    stimulus = [pulse_train("ENBI", [0.2], end, end + 1), pulse_train("REFI", refs, high, end + 1),
+    # REFI has a corner 1 ps before the end, so the last steps restart from 0.1 ps and the final one is about
+    # 0.3 ps. Without it the 2 ps steps after the last edge can stop a few hundred ulps short of the end, where
+    # ngspice does not end the run and a step of 1e-21 s never converges ("timestep too small").
+    stimulus = [pulse_train("ENBI", [0.2], end, end + 1),
+                pulse_train("REFI", refs, high, end + 1, corner_ns=end - END_CORNER_NS),
                 pulse_train("FBI", fbs, high, end + 1)]
     stimulus += initial_conditions(start if start is not None else idle_state(run, converter, vbt, vdd))
     (run / f"{label}_stimulus.sp").write_text("\n".join(stimulus) + "\n")

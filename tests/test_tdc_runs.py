@@ -162,6 +162,40 @@ def test_initial_conditions_leave_the_sources_alone():
     assert text.count("v(") == 11
 
 
+# STIMULUS
+
+def test_pulse_train_corner_sits_after_the_last_edge():
+    assert tdc_runs.pulse_train("REFI", [0.8], 0.8, 3.0, corner_ns=2.999) == (
+        "VREFI REFI 0 PWL(0.0000n {vdd} 0.8000n {vdd} 0.8150n {0} 1.6000n {0} 1.6150n {vdd} "
+        "2.9990n {vdd} 3.0000n {vdd})")
+    assert "2.9990n" not in tdc_runs.pulse_train("REFI", [0.8], 0.8, 3.0)
+    with pytest.raises(BenchError):
+        tdc_runs.pulse_train("REFI", [0.8], 0.8, 3.0, corner_ns=1.6)
+    with pytest.raises(BenchError):
+        tdc_runs.pulse_train("REFI", [0.8], 0.8, 3.0, corner_ns=3.0)
+
+
+class DeckWritten(Exception):
+    pass
+
+
+def test_train_ends_1_ps_after_a_reference_corner(tmp_path, monkeypatch):
+    decks = []
+
+    def keep(run, text, name):
+        decks.append(text)
+        raise DeckWritten
+
+    monkeypatch.setattr(tdc_runs, "run_deck", keep)
+    with pytest.raises(DeckWritten):
+        tdc_runs.train(tmp_path, "t", "spice/tdc.sp", 0.257, VDD, [300.0, 396.7], 1.6, start={"vbt": 0.257})
+    assert ".param tend=4.7960n" in decks[0]
+    sources = {line.split()[0]: line for line in (tmp_path / "t_stimulus.sp").read_text().splitlines()
+               if line.startswith("V")}
+    assert "4.7950n {vdd} 5.7960n {vdd})" in sources["VREFI"]
+    assert "4.7950n" not in sources["VFBI"] and "4.7950n" not in sources["VENBI"]
+
+
 # PERIOD SEQUENCE
 
 def counted_levels(code):
