@@ -166,9 +166,7 @@ XCPB CAPT CAPTB VDD VSS tdc_drv
 XD4 T2B D4 VDD VSS tdc_dly
 XD5 D4 D5 VDD VSS tdc_dly
 XD6 D5 RST VDD VSS tdc_dly
-* The reset ends as soon as the flops have cleared and the timer has discharged (T1 low), not six delays later.
-* Through the delay line the readout took 1.28 ns from FB at wire 2, -40 C, past the 1.1 ns that a 1.6 ns train allows.
-XRSTB RST T1 ENB RSTB VDD VSS tdc_aoi21
+XRSTB RST ENB RSTB VDD VSS tdc_nor2
 
 * OUTPUT REGISTER
 XOSIGN ARF CAPT CAPTB SIGN VDD VSS tdc_latch

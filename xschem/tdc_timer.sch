@@ -25,7 +25,7 @@ C {lab_pin.sym} 0 330 0 0 {name=l14 lab=VSS}
 C {capa.sym} 120 300 0 0 {name=C2 value="\{0.15f*wire*cscale\}" m=1}
 C {lab_pin.sym} 120 270 0 0 {name=l15 lab=t1}
 C {lab_pin.sym} 120 330 0 0 {name=l16 lab=VSS}
-C {capa.sym} 240 300 0 0 {name=CT value="\{9f*cscale\}" m=1}
+C {capa.sym} 240 300 0 0 {name=CT value="\{12f*cscale\}" m=1}
 C {lab_pin.sym} 240 270 0 0 {name=l17 lab=TM}
 C {lab_pin.sym} 240 330 0 0 {name=l18 lab=VSS}
 C {ipin.sym} -300 -280 0 0 {name=p1 lab=CLOSEDB}
@@ -35,4 +35,3 @@ C {iopin.sym} -300 -220 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -200 0 0 {name=p5 lab=VSS}
 T {VBT current ramps TM after the window closes} -300 -600 0 0 0.2 0.2 {}
 T {the ramp sets when the outputs are captured} -300 -575 0 0 0.2 0.2 {}
-T {CT is 9 fF, not 12 fF, so that the reset ends within 1.1 ns of FB with the wire load doubled} -300 -550 0 0 0.2 0.2 {}
