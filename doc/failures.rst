@@ -65,8 +65,16 @@ Converter
 - **The composition read flash levels that the real readout does not have (M6).** Probes of 20 windows in a 1.6 ns train and three single windows on seed 1 at tt, -40 °C showed the close and the ring right (S fell 118.5 to 118.65 ps after FB, against 118.69 ps in the ring deck, and the nodes matched within 6 mV), and the held values still within 4 mV from 5 ps after the close to the capture, so neither the ring running on, nor the regeneration, nor the readout moved them. The flash deck's levels were wrong. Its rising levels came out at 0.019, 0.327 and 0.047 V, out of order, and in its node 12 sweep it read FL = 000 for held values of 0.07 to 0.29 V where real conversions read 011 and 111. A fixed sampler offset of -6 ps also put held values 30 to 70 mV off, because the real sampling instant moves with the held value (113.7 ps after FB at 0.11 V, 110.6 ps at 0.5 V). The composition is now built from a train of real conversions. The ring's waveform comes from the train's own 500 ps window, the sampling delay is a quadratic in the held value fitted to every node held in transition, each digitizer threshold is the DC threshold of its own devices moved into the gap that real readings leave, and the flash levels are fitted to the real FL of the selected node. Fitted on 10 windows of the probe run, it read 9 of the other 10 exactly and the tenth one LSB off with its edge 0.85 ps away. Runs: scratch probe trains, seed 1, tt, -40 °C, main's converter.
 - **Two flash levels between the same pair of readings left a zone empty.** Seed 1 read 101 at 294.02 ps, which the composition never gave. Such levels are now spread across the gap, and a bit never seen to change sits between the outermost reading and the end of the node's swing. On main's converter this moved seed 2's INL from 0.32 to 0.21 coarse steps, so the INL still depends on where these levels are placed. Run: the bench at tt, -40 °C on main's converter (``signoff sim ... tdc --at temp=-40``).
 - **A train that ended on the 2 ps grid stopped at its last point.** "Timestep too small" at 19.2 ns at ``x1.ckr`` after a 500 ps window, while the same window alone and the same deck ending at 19.2007 ns ran through. Every train now ends 0.7 ps off the grid. Run: the bench's seed trains at tt, -40 °C.
-- **With the wire load doubled a seed's worst-INL train stopped at its stop time.** At tt, -40 °C ngspice stopped ``tdc_seed1_worst`` at 17.5967 ns with "timestep too small" at ``x1.enb``, which EN holds low, long after the last readout. The 2 ps steps after the last FB edge reached a point 6.2e-22 s short of the stop time, which ngspice did not take as the end, and Newton failed on every step from there down to a delmin of 2e-23 s (2.5e-24 s is its eighth), so the 0.7 ps offset of the note above had only moved the end off a grid counted from zero. The same deck ran through with its stop 0.4 ps later, every earlier point unchanged, and with a flat REFI corner 1 ps before its stop, where the last steps took 0.1, 0.2, 0.4 and 0.3 ps. Every train now has that corner and ends on a whole picosecond. The bench then ran through at tt, -40 °C at both wire loads, with the wire-1 rows as in the clean-clone CI run of commit 1dc81af (``tdc_inl`` 0.2494). At wire 2 its 1.6 ns trains never read past code 104 (365 ps read 103, against 111 in a 4 ns train). Runs: ``signoff sim signoff/adpll.toml tdc --at wire=2`` at commit 751c1b9, scratch copies of its ``tdc_seed1_worst`` deck, and ``signoff sim signoff/adpll.toml tdc --corner tt --at temp=-40`` with and without ``--at wire=2`` at commit e0bb4fb.
-- **Open: with the wire load doubled, 1.6 ns trains read no code above 104.** At tt, -40 °C the schematic's reset ended 1.28 ns after FB (1.10 ns at wire 1), so after a window longer than about 320 ps the next REF edge came while RSTB was still low, and the next window opened only when the reset ended. The reset ends six delays after the timer has discharged, and the timer's 12 fF puts the capture 0.82 ns after the close. Ending the reset on T1 (RSTB as an AOI of RST, T1 and ENB) with a 9 fF timer ended it 1.05 ns after FB, and the bench at wire 2 met ``tdc_order`` (0) and ``tdc_inl`` (0.2463), but at wire 1 seed 3 read 316.71 ps as 107 with the same held value as before (106), so ``tdc_order`` read 1 and ``tdc_inl`` 0.2573, and the change was reverted. A single 316.71 ps window on seed 3's devices read 106 with the AOI alone and 107 with the 9 fF timer alone, and its F1B changed 591 ps after the close, inside the old capture pulse. With the 12 fF timer the AOI alone ended the reset 1.22 ns after FB at wire 2, and with one delay in place of XD4 to XD6 1.19 ns, so the reset path alone cannot reach 1.1 ns and the flash must settle sooner before the capture can move. Runs: scratch trains of the nominal schematic at commits e0bb4fb and 09018a8 and with those two variants, a scratch window of seed 3 with each half of commit 09018a8, and ``signoff sim signoff/adpll.toml tdc --corner tt`` at -40 °C at both wire loads and at 105 °C at commit 09018a8.
+- **With the wire load doubled a seed's worst-INL train stopped at its stop time.** At tt, -40 °C the 2 ps steps
+  after the last FB edge of ``tdc_seed1_worst`` landed 6.2e-22 s short of the stop time, which ngspice did not take as
+  the end, and Newton failed on every step down to 2e-23 s ("timestep too small" at ``x1.enb``). Every train now has
+  a flat REFI corner 1 ps before its stop and ends on a whole picosecond, and the bench runs through at both wire loads
+  with the wire-1 rows unchanged. Runs: ``tdc`` at tt, -40 °C at commits 751c1b9 and e0bb4fb, and scratch decks.
+- **Open: with the wire load doubled, 1.6 ns trains read no code above 104.** At tt, -40 °C the reset ends 1.28 ns
+  after FB (1.10 ns at wire 1), so after a window over about 320 ps the next window opens late. Ending the reset on
+  the timer's discharge with a 9 fF timer ended it at 1.05 ns and met ``tdc_order`` and ``tdc_inl`` at wire 2, but the
+  earlier capture caught seed 3's flash unsettled at wire 1 (``tdc_order`` 1, ``tdc_inl`` 0.2573), so it was reverted.
+  The flash must settle sooner first. Runs: ``tdc`` at tt at commits e0bb4fb and 09018a8, and scratch trains.
 - **The bench's replay read the worst-INL trains against windows they did not hold.** A replay of a stopped run recomputed each seed's worst-INL windows from its own table refresh and read the saved waveforms against them, so seeds 4 and 5 seemed to read 14 to 16 codes above their compositions and out of order. The saved stimuli held other windows (291 to 312 ps, not 254 to 275 ps), and the samplers closed 114 to 118 ps after FB on every seed in both trains. Those figures are not used. Runs: replay of the bench at tt, -40 °C, and a rerun of seed 5's trains with probes.
 - **Open: on the repaired converter one seed still reads one step back, and the composition places every second stage's first code late (attempt 2 of 3 on ``tdc_order`` and ``tdc_inl``, attempt 1 on ``tdc_composition`` and ``tdc_zone_share``).** In the clean-clone CI run of commit 6ea5035 every fine value occurred in every stage at both ends (``tdc.fl_missing`` 0 and 0), and no seed read back in node 0's stage. Seed 2 at -40 °C read 80 at 272.13 ps after 83 at 269.75 ps, with node 7 held at 0.299 V and FL = 111 latched for it, as node 0 did before it had a regenerating latch. A rerun of that conversion with probes showed node 7 held at 0.300 V, DB7 drifting from 0.06 to 0.35 V and DBB7 from 0.70 to 0.31 V during the readout, and RSEL rising to 0.70 V before the capture, so the rising comparators set FL = 111 for a falling node. It is node 0's fault at node 7. Every digitizer must regenerate once the samplers hold, for example by closing each DB and DBB pair into a latch after the hold as node 0's and node 12's are, and the devices that costs must come out of the loop's budget. The nominal sweep read 7 of its 104 windows one LSB above the composition at each temperature, always the first code of every second stage (81, 89, 97 and so on), and seeds 1 and 2 one reading each at -40 °C, with edges up to 2.2 ps (-40 °C) and 2.3 ps (105 °C) off. The INL after the table was 0.16 to 0.32 coarse steps at -40 °C and 0.14 to 0.32 at 105 °C (seed 4 the worst at both), and before it 0.16 to 0.28 and 0.18 to 0.29, so the fill's table barely moves it. The narrowest codes were 0.036 of a stage at -40 °C and 0 at 105 °C, where the fitted flash levels of some nodes bunch inside a stage. Runs: the clean-clone CI run of commit 6ea5035 (4,149 and 4,185 CPU-seconds), and seed 2's worst-INL train from that run rerun to its fifth window with probes.
 - **Every digitizer regenerates (M5, attempt 3 of 3 on ``tdc_order``).** Nodes 1 to 11 now close their digitizer into a latch once the samplers hold and the ring gate has shut, as nodes 0 and 12 do. Each has a clocked inverter from DBB back to DB (``tdc_keep``, two-device stacks of 2 fins), and one NOR of S and G8 with its inverter enables all eleven. The latch is open while the samplers track, so it adds no hysteresis, unlike the keeper on node 12 that an early converter lost. Seed 2's worst-INL train at tt, -40 °C, rerun on the windows of the CI run of commit 6ea5035, read 81, 81, 82, 83, 83, 85, 86, 88, 88 and 89, in order, and 272.13 ps read 83 with node 7 held at 0.293 V and FL = 000 where it had read 80. The converter has 838 FinFETs, 53 more than before (44 in the latches, 6 in their enable and 3 in the buffers' clearing below). Run: scratch train of seed 2 at tt, -40 °C.
