@@ -34,7 +34,7 @@ Every figure below names the run that made it and says where it comes from. "Sch
 | power: analog blocks at 6.5 GHz | at most 30 mW | 6.27 mW | tt | 23.7 mW | `power` in the clean-clone CI run of commit 8317058 |
 | tdc_inl | at most 0.25 coarse step | 0.2526 (missed) | tt, 105 °C, worst of five seeds | | `tdc` in the clean-clone CI run of commit 1dc81af, through a composition from the converter's own conversions (below) |
 | crossings: the rows of `bands`, `power` and `tdc_gain`, and the divider's 16 moduli at 6.5 GHz | each row's limit, no count error | every row met, no count error | ss -40 °C, ff 105 °C at 0.665 V, cscale 0.9 at ss and 1.1 at ff | | `make crossings` at commit 9e43ceb (`doc/crossings.rst`) |
-| wire2x: every row with every wire load doubled | each row's limit | missed: relock 3.184 µs at ss, model_empty_zones 52 and model_composition_misses 20 at ss, loop_period_window 2.2 fine LSB at tt; the converter bench stopped at -40 °C | every corner | | `signoff sim` with `--at wire=2` at commit 751c1b9, whose analog benches match those of commit 1dc81af but for the loop at ss and ff; schematic, model and transistors in the loop (`doc/margins.rst`, `make wire2x`) |
+| wire2x: every row with every wire load doubled | each row's limit | missed: the converter bench at tt, -40 °C (tdc_order 18, tdc_history 9, tdc_composition 163, tdc_inl not measured), loop_period_window (own row) 2.2 fine LSB at tt, and loop_held_error and ramp_phase, as at wire 1; relock 2.752 µs at ss, met | every corner | | `signoff sim` with `--at wire=2`: bands, tdc_gain, power, model and the loop at tt at commit 52f8540, the loop at ss and ff at commit 803a8ca, the converter bench at -40 °C at commit e0bb4fb; schematic, model, and transistors in the loop (`doc/margins.rst`, `make wire2x`) |
 
 | Corner, temperature | fmin (GHz) | fmax (GHz) | Overlap (%) | Composition error at the carries (%) | Bias settling (ns) |
 |---|---|---|---|---|---|
