@@ -8,8 +8,13 @@ margin is a missed row. Each figure is the worst over the row's corners, as sign
 it was taken.
 
 This file is written by ``make wire2x`` (``benches/margins.py``). Wire 1 is ``signoff run`` of ``make test`` at
-commit 1dc81af, and wire 2 is ``signoff sim`` of every bench with corners, with ``--at wire=2``, at commit
-751c1b9. The logic bench and the reset test run the RTL alone and have no wire load.
+commit 74b8586 (the clean-clone CI run, whose tdc_gain runs at tt timed out on a loaded machine, so its four rows have no figure at wire 1), and wire 2 is ``signoff sim`` of every bench with corners, with ``--at wire=2``, with bands, tdc_gain, power, model and the loop at tt at commit 52f8540, the loop at ss and ff at commit 803a8ca, whose loop bench is that of commit 52f8540, and the converter bench at tt, -40 °C alone at commit e0bb4fb, before its trains checked every reset. The
+logic bench and the reset test run the RTL alone and have no wire load.
+
+At each wire load the loop's gains follow from the oscillator at that load. The model bench fits the oscillator
+from its own runs at the corner and wire load, and the logic's cold start calibrates the fine step on that fit,
+so loop_gain, bandwidth and peaking use the calibrated step. The loop bench presets its codes and its fine step
+from the oscillator's deck at the same load.
 
 .. list-table::
    :header-rows: 1
@@ -22,12 +27,12 @@ commit 1dc81af, and wire 2 is ``signoff sim`` of every bench with corners, with 
      - Margin 2
      - Moved
    * - agreement
-     - 
-     - not measured
-     - not measured
-     - 
-     - 
-     - 
+     - at most 20
+     - 20.68 % at ff
+     - 12.43 % at ss wire=2.0
+     - -0.68
+     - 7.57
+     - 8.25
    * - band_high
      - at least 6.5
      - 7.1653 GHz at ss temp=105
@@ -58,11 +63,11 @@ commit 1dc81af, and wire 2 is ``signoff sim`` of every bench with corners, with 
      - 0.042
    * - bandwidth
      - at least 3.5, at most 7
-     - 5.859 MHz at ss
-     - 5.922 MHz at ss wire=2.0
-     - 1.141
-     - 1.078
-     - -0.063
+     - 5.863 MHz at ss
+     - 5.916 MHz at ss wire=2.0
+     - 1.137
+     - 1.084
+     - -0.053
    * - bias_settling
      - at most 100
      - 76.36 ns at ss temp=-40
@@ -106,26 +111,26 @@ commit 1dc81af, and wire 2 is ``signoff sim`` of every bench with corners, with 
      - 2.468
      - 
    * - lock_corners
-     - 
-     - not measured
-     - not measured
-     - 
-     - 
-     - 
+     - at most 10
+     - 3.324 ps at tt
+     - 4.354 ps at ss wire=2.0
+     - 6.676
+     - 5.646
+     - -1.03
    * - lock_count
      - at most 0
      - 0 at tt
-     - not measured
+     - 0 at tt wire=2.0
      - 0
-     - 
-     - 
+     - 0
+     - 0
    * - lock_sign
      - at least 1
      - 1 at tt
-     - not measured
+     - 1 at tt wire=2.0
      - 0
-     - 
-     - 
+     - 0
+     - 0
    * - lock_typical
      - at most 10
      - 3.324 ps at tt
@@ -163,11 +168,11 @@ commit 1dc81af, and wire 2 is ``signoff sim`` of every bench with corners, with 
      - 
    * - loop_gain
      - at least 0.9, at most 1.1
-     - 1.0323 at ss
-     - 1.0407 at ss wire=2.0
-     - 0.0677
-     - 0.0593
-     - -0.0084
+     - 1.0329 at ss
+     - 1.0399 at ss wire=2.0
+     - 0.0671
+     - 0.0601
+     - -0.007
    * - loop_held_error
      - at least -2, at most 2
      - 2.188 fine LSB at tt
@@ -199,17 +204,17 @@ commit 1dc81af, and wire 2 is ``signoff sim`` of every bench with corners, with 
    * - model_composition_misses
      - at most 0
      - 2 at ss
-     - 20 at ss wire=2.0
+     - 0 at tt wire=2.0
      - -2
-     - -20
-     - -18
+     - 0
+     - 2
    * - model_empty_zones
      - at most 0
      - 0 at tt
-     - 52 at ss wire=2.0
+     - 0 at tt wire=2.0
      - 0
-     - -52
-     - -52
+     - 0
+     - 0
    * - peaking
      - at most 2
      - 0.732 dB at tt
@@ -241,10 +246,10 @@ commit 1dc81af, and wire 2 is ``signoff sim`` of every bench with corners, with 
    * - relock
      - at most 3
      - 2.68 us at tt
-     - 3.184 us at ss wire=2.0
+     - 2.752 us at ss wire=2.0
      - 0.32
-     - -0.184
-     - -0.504
+     - 0.248
+     - -0.072
    * - route
      - 
      - not measured
@@ -268,60 +273,60 @@ commit 1dc81af, and wire 2 is ``signoff sim`` of every bench with corners, with 
      - 
    * - spur
      - at most -30
-     - -37.14 dBc at ss
-     - -37.64 dBc at ss wire=2.0
-     - 7.14
-     - 7.64
-     - 0.5
+     - -38.76 dBc at ss
+     - -39.54 dBc at ss wire=2.0
+     - 8.76
+     - 9.54
+     - 0.78
    * - spur_stretch
      - at most -35
      - not run
-     - -37.64 dBc at ss wire=2.0
+     - -39.54 dBc at ss wire=2.0
      - 
-     - 2.64
+     - 4.54
      - 
    * - tdc_composition
      - at most 0
      - 2 at tt temp=-40
-     - not measured
+     - 163 at tt temp=-40.0 wire=2.0
      - -2
-     - 
-     - 
+     - -163
+     - -161
    * - tdc_fb_first
      - at most 1
-     - 1 fine LSB at ss temp=105
+     - not measured
      - 1 fine LSB at tt temp=105 wire=2.0
+     - 
      - 0
-     - 0
-     - 0
+     - 
    * - tdc_fl_missing
      - at most 0
      - 0 at tt temp=-40
-     - not measured
+     - 0 at tt temp=-40.0 wire=2.0
      - 0
-     - 
-     - 
+     - 0
+     - 0
    * - tdc_gain_ovf
      - at most 0
-     - 0 at tt temp=-40
+     - not measured
      - 0 at tt temp=-40 wire=2.0
+     - 
      - 0
-     - 0
-     - 0
+     - 
    * - tdc_gain_window
      - at least 1024, at most 2560
-     - 1235 fine LSB at ss temp=-40
+     - not measured
      - 1147 fine LSB at ss temp=-40 wire=2.0
-     - 211
+     - 
      - 123
-     - -88
+     - 
    * - tdc_history
      - at most 0
      - 1 fine LSB at tt temp=-40
-     - not measured
+     - 9 fine LSB at tt temp=-40.0 wire=2.0
      - -1
-     - 
-     - 
+     - -9
+     - -8
    * - tdc_inl
      - at most 0.25
      - 0.2526 coarse steps at tt temp=105
@@ -332,21 +337,21 @@ commit 1dc81af, and wire 2 is ``signoff sim`` of every bench with corners, with 
    * - tdc_order
      - at most 0
      - 0 at tt temp=-40
-     - not measured
+     - 18 at tt temp=-40.0 wire=2.0
      - 0
-     - 
-     - 
+     - -18
+     - -18
    * - tdc_period_edge
      - at least 3, at most 3
-     - 3 at tt temp=-40
+     - not measured
      - 3 at tt temp=-40 wire=2.0
+     - 
      - 0
-     - 0
-     - 0
+     - 
    * - tdc_zone_share
      - at least 0.125
      - 0 stage at tt temp=-40
-     - not measured
+     - 0 stage at tt temp=-40.0 wire=2.0
      - -0.125
-     - 
-     - 
+     - -0.125
+     - 0
