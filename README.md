@@ -97,18 +97,18 @@ The composition reads every seed reading and every reading of the nominal sweep 
 
 | Row | Limit | tt | ss | ff | Margin (worst corner) |
 |---|---|---|---|---|---|
-| bandwidth | 3.5 to 7 MHz | 5.697 | 5.859 | 5.742 | 1.14 MHz (ss) |
+| bandwidth | 3.5 to 7 MHz | 5.697 | 5.863 | 5.742 | 1.14 MHz (ss) |
 | peaking | at most 2 dB | 0.732 | 0.721 | 0.729 | 1.27 dB (tt) |
 | jitter (tt), estimate | at most 5 ps | 1.567 ps | | | 3.43 ps |
-| spur | at most -30 dBc | -40.54 | -37.14 | -39.26 | 7.14 dB (ss) |
+| spur | at most -30 dBc | -40.54 | -38.76 | -39.26 | 8.76 dB (ss) |
 | relock | at most 3 µs | 2.680 | 2.140 | 1.836 | 0.32 µs (tt) |
 | ramp_phase (tt) | at most 25 ps | 28.77 ps (missed) | | | |
 | ramp_lol (tt) | 0 | 0 | | | |
-| loop_gain | 0.9 to 1.1 | 1.011 | 1.032 | 1.017 | 0.068 (ss) |
+| loop_gain | 0.9 to 1.1 | 1.011 | 1.033 | 1.017 | 0.067 (ss) |
 | model_empty_zones (own row) | 0 | 0 | 0 | 0 | |
-| model_composition_misses (own row) | 0 | 0 (0.62 ps) | 2 (1.29 ps, missed) | 1 (0.88 ps, missed) | |
+| model_composition_misses (own row) | 0 | 0 (0.62 ps) | 2 (1.24 ps, missed) | 1 (0.88 ps, missed) | |
 
-Every figure is from the model, in the clean-clone CI run of commit 1dc81af, with the period window on the converter's timing and the resized logic, on the converter with every digitizer regenerating, composed at each corner. The fill's products now share one multiplier, so the cold start ends about 1,500 cycles later and its table and gain round differently, which moved relock at tt from 2.148 to 2.680 µs and the ramp from 27.81 to 28.77 ps against the clean-clone CI run of commit b218ba7. The bench took 1,133, 930 and 818 CPU-seconds at tt, ss and ff on three worker processes, and about 6 minutes of wall time a corner with the machine to itself (`signoff sim` at commit c4cfd88, `doc/model.rst`). With the period window on the converter's timing every row keeps its verdict at every corner (`signoff sim` at commit be5089c). The FB count in the logic draws the plant's aperture from the plant's own random stream, which moved the noisy scenarios' figures slightly against the CI run of commit 8317058 (relock 2.660 to 2.148 µs at tt, ramp 31.66 to 30.64 ps).
+Every figure is from the model, in the clean-clone CI run of commit 74b8586, with the period window on the converter's timing and the resized logic, on the converter with every digitizer regenerating, composed at each corner. The model's trains at ss now run 2.6 ns apart, where the converter's reset had outlasted 2.2 ns with the wire load doubled, which moved the worst spur at ss from -37.14 to -38.76 dBc (a different channel) against the CI run of commit 1dc81af, and every other row by under 0.01 of its unit. The fill's products now share one multiplier, so the cold start ends about 1,500 cycles later and its table and gain round differently, which moved relock at tt from 2.148 to 2.680 µs and the ramp from 27.81 to 28.77 ps against the clean-clone CI run of commit b218ba7. The bench took 1,133, 930 and 818 CPU-seconds at tt, ss and ff on three worker processes, and about 6 minutes of wall time a corner with the machine to itself (`signoff sim` at commit c4cfd88, `doc/model.rst`). With the period window on the converter's timing every row keeps its verdict at every corner (`signoff sim` at commit be5089c). The FB count in the logic draws the plant's aperture from the plant's own random stream, which moved the noisy scenarios' figures slightly against the CI run of commit 8317058 (relock 2.660 to 2.148 µs at tt, ramp 31.66 to 30.64 ps).
 
 The model composes the nominal converter at its corner from the converter's own conversions: a train of sixteen windows in eighth stages across the counter's increment and a 500 ps window that records the ring give the sampling delays, the digitizer thresholds and the flash levels (`doc/model.rst`). A second train of twenty windows over the lock range, 4.37 zones apart, reads every window as the composition does, or within an eighth of a stage of it (the largest such offset is in brackets above), at tt. At ss it reads its first two windows one LSB under the composition, and at ff one window just over an eighth of a stage from the composed edge (`doc/failures.rst`). Every zone is read at every corner. In the CI run of commit 6ea5035, on the converter of commit 3745d55, the widest zone was 4.3 ps at tt (stage 9.55 ps) and 6.6 ps at ss (stage 12.35 ps), the INL before the table 0.73, 0.95 and 0.48 fine LSB at tt, ss and ff, and the spur at ss improved from -31.0 to -37.0 dBc on those zones. The fill cuts each sweep at the first-stage carry and reads it in the unwrapped code, takes a code that never occurs inside a sweep as a zone of zero width, and takes the gain as the least-squares slope of the code against the loop-corrected time, checked against the gain window. The background table learns only on a channel within 2^-6 of an integer, from error signs summed over whole sweeps of the MASH's first stage, and a zone steps only where three of its readings in four share a sign.
 
@@ -140,7 +140,7 @@ Yosys's generic synthesis of the logic (`yosys -p "read_slang rtl/*.sv --top adp
 
 ### Closed loop on transistors
 
-The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step (3.5 ps), and releases it with a 30 ps phase error as the converter reads it. The settling run lasts 45 cycles after release and runs in CI. Its blocks have 1,154 FinFETs (converter 838, divider 181, oscillator 102, buffer 21, bias 12) and the kit cells 100 more. The figures below come from the clean-clone CI run of commit 19c5242:
+The loop bench at tt runs every block as transistors with the logic in the loop: it holds the loop in reset with the converter converting, presets the fine code and the integrator's fraction from the oscillator's own deck run with the loop's largest step (3.5 ps), and releases it with a 30 ps phase error as the converter reads it. The settling run lasts 45 cycles after release and runs in CI. Its blocks have 1,154 FinFETs (converter 838, divider 181, oscillator 102, buffer 21, bias 12) and the kit cells 100 more. The figures below come from the clean-clone CI run of commit 19c5242, and that of commit 74b8586 read the same:
 
 | Row | Limit | Figure | Margin | Source |
 |---|---|---|---|---|
@@ -180,7 +180,7 @@ At ff the oscillator's deck stops at the 3.5 ps step through the FF card's gate 
 | Behavioural settling transient and its whole process (CPU) | 1,145 s and 1,191 s | 2,541 s and 2,596 s |
 | Ten cycles in lock (CPU of the transient) | 586 s | 1,233 s |
 
-The settling figures come from `signoff sim signoff/adpll.toml loop --corner ss -D loop_part=behavioural` and the same at ff, at commit 803a8ca, and the count and the sign from the clean-clone CI run of commit 1dc81af. Those runs took 1,761 and 3,320 CPU-seconds in all with the presets and the composition. At ff the model reads the first window 20.70 ps where the loop's converter read 22.59 ps, and it stays about one fine LSB (1.88 ps) under the loop over most of the 25 cycles, so `agreement` stays in `signoff/pending` for ff. In the loop REF rises in 2.8 ps (20 to 80%) through its kit buffer and FB in 10.1 ps, as the divider's own deck gives it, while the composition's deck drives both in 4.9 ps, which likely shifts the window that the converter sees by about one LSB. In the runs in lock the first reading differs from the planned 30 ps by +12.1 ps at ss and -9.3 ps at ff, which points the same way.
+The settling figures come from `signoff sim signoff/adpll.toml loop --corner ss -D loop_part=behavioural` and the same at ff, at commit 803a8ca, and the clean-clone CI run of commit 74b8586 gave the same settling figures, count and sign at both corners. Those runs took 1,761 and 3,320 CPU-seconds in all with the presets and the composition. At ff the model reads the first window 20.70 ps where the loop's converter read 22.59 ps, and it stays about one fine LSB (1.88 ps) under the loop over most of the 25 cycles, so `agreement` stays in `signoff/pending` for ff. In the loop REF rises in 2.8 ps (20 to 80%) through its kit buffer and FB in 10.1 ps, as the divider's own deck gives it, while the composition's deck drives both in 4.9 ps, which likely shifts the window that the converter sees by about one LSB. In the runs in lock the first reading differs from the planned 30 ps by +12.1 ps at ss and -9.3 ps at ff, which points the same way.
 
 ### Planted faults
 
@@ -190,16 +190,16 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All th
 
 | Bench | Runs in CI | CPU a run (s) | Wall time in CI |
 |---|---|---|---|
-| `loop` | tt, the 45-cycle settling run and the 14-cycle period run beside it; ss and ff, ten cycles started in lock | 3,170 at tt, of which the settling transient 1,945, the period run 678 and the converter's composition 435; 720 at ss and 1,528 at ff | 39 minutes at tt |
-| `tdc` | tt × 2 temperatures | 3,241 and 3,357 with the compositions and the table refresh, on three processes each | 42 and 43 minutes |
-| `model` | 3 corners | 1,133 (tt), 930 (ss), 818 (ff), on three worker processes each | 15 to 17 minutes |
-| `logic` | one | 984 on four processes | 25 minutes |
-| `power` | tt | 274 | 15 minutes |
-| `tdc_gain` | 3 corners × 2 temperatures, with the period sequence | 303 to 318 | ended 26 to 34 minutes into the rows |
-| `bands` | 3 corners × 2 temperatures | 84 to 98 | 1 to 2 minutes |
+| `loop` | tt, the 45-cycle settling run and the 14-cycle period run beside it; ss and ff, the settling run with the behavioural oscillator and divider beside ten transistor cycles started in lock | 3,604 at tt, of which the settling transient 2,126, the period run 789 and the converter's composition 547; 2,980 at ss (behavioural transient 1,538, cycles in lock 657) and 4,777 at ff (2,530 and 1,384) | 40, 31 and 50 minutes |
+| `tdc` | tt × 2 temperatures | 3,504 and 3,626 with the compositions and the table refresh, on three processes each | 53 and 55 minutes |
+| `model` | 3 corners | 1,308 (tt), 1,169 (ss), 960 (ff), on three worker processes each | 22 to 26 minutes |
+| `logic` | one | 1,058 on four processes | 15 minutes |
+| `power` | tt | 326 | 19 minutes |
+| `tdc_gain` | 3 corners × 2 temperatures, with the period sequence | 308 to 348 at ss and ff; both runs at tt timed out at 15 minutes | up to 20 minutes at ss and ff |
+| `bands` | 3 corners × 2 temperatures | 91 to 112 | 2 to 3 minutes |
 | `reset` | one | under 1 | under 1 second |
 
-Every figure above is from the clean-clone CI run of commit 1dc81af. The loop's one-thread transient is the longest single run, so every other bench runs at a lower priority (`adpll/ngspice.py`), and the wall times of the other benches are those of a machine shared with it. The run took 3,451 s (58 minutes) on 8 cores with an empty HOME: 2 minutes of set-up and unit tests, 44 minutes for the specification's rows, set by the converter bench, and 12 minutes for the planted faults after them, set by `fine_msb_double`, which runs the model bench at tt and ss together and then at ff. It ended `SIGNOFF OPEN`, with every failing row and the open goal listed in `signoff/pending`. The clean-clone run of commit b218ba7 took 56 minutes, that of commit 19c5242, on a machine shared with other jobs, took 72 minutes, and the run of commit c4cfd88, the first with the 45-cycle loop and every bench at one priority, did not finish within the 120 minutes at which CI is cut.
+Every figure above is from the clean-clone CI run of commit 74b8586, which took 5,228 s (87 minutes) on 8 cores with an empty HOME and ended `SIGNOFF FAIL`: both `tdc_gain` runs at tt passed their 15-minute time-out, so its four rows read no figure. The rows took 76 minutes and the planted faults 810 s after them. signoff starts the benches in the order of the specification's rows, eight at a time, so the loop at ff started 22 minutes into the rows and ran 50 minutes, and the machine ran about 16 processes while the model, converter and loop benches overlapped. The time-outs of the gain-window, model, power and logic benches are now 45 minutes, which no run of this tree has been through yet. The loop's one-thread transients run at normal priority and every other bench lower (`adpll/ngspice.py`). The clean-clone run of commit 1dc81af, before the behavioural settling runs at ss and ff, took 58 minutes and ended `SIGNOFF OPEN`.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
