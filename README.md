@@ -199,7 +199,7 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All th
 | `bands` | 3 corners × 2 temperatures | 91 to 112 | 2 to 3 minutes |
 | `reset` | one | under 1 | under 1 second |
 
-Every figure above is from the clean-clone CI run of commit 74b8586, which took 5,228 s (87 minutes) on 8 cores with an empty HOME and ended `SIGNOFF FAIL`: both `tdc_gain` runs at tt passed their 15-minute time-out, so its four rows read no figure. The rows took 76 minutes and the planted faults 810 s after them. signoff starts the benches in the order of the specification's rows, eight at a time, so the loop at ff started 22 minutes into the rows and ran 50 minutes, and the machine ran about 16 processes while the model, converter and loop benches overlapped. The time-outs of the gain-window, model, power and logic benches are now 45 minutes, which no run of this tree has been through yet. The loop's one-thread transients run at normal priority and every other bench lower (`adpll/ngspice.py`). The clean-clone run of commit 1dc81af, before the behavioural settling runs at ss and ff, took 58 minutes and ended `SIGNOFF OPEN`.
+Every figure above is from the clean-clone CI run of commit 74b8586, which took 5,228 s (87 minutes) on 8 cores with an empty HOME and ended `SIGNOFF FAIL`: both `tdc_gain` runs at tt passed their 15-minute time-out, so its four rows read no figure. The rows took 76 minutes and the planted faults 810 s after them. signoff starts the benches in the order of the specification's rows, eight at a time, so the loop at ff started 22 minutes into the rows and ran 50 minutes, and the machine ran about 16 processes while the model, converter and loop benches overlapped. The time-outs of the gain-window, model, power and logic benches are now 45 minutes, and no whole CI run has been made with them yet. Alone, `signoff sim signoff/adpll.toml tdc_gain --corner tt` at commit 5963aba met all four rows at tt (gain window 1,666 and 1,569 fine LSB at -40 and 105 °C, OVF 0, period edge 3, FB-first error 0) in 261 and 257 CPU-seconds and about 5 minutes of wall time. The loop's one-thread transients run at normal priority and every other bench lower (`adpll/ngspice.py`). The clean-clone run of commit 1dc81af, before the behavioural settling runs at ss and ff, took 58 minutes and ended `SIGNOFF OPEN`.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
