@@ -163,9 +163,9 @@ Loop
 - **At ff the model read the behavioural settling run one LSB low, and agreement read 20.68%.** The model read the
   first window at 20.70 ps where the loop read 22.59 ps, and stayed about one fine LSB (1.88 ps) under the loop over
   most of the 25 cycles. In the loop REF rises in 2.8 ps (20 to 80%) through its kit buffer and FB in 10.1 ps, as the
-  divider's own deck gives it, while the composition's deck drives both in 4.9 ps, which likely shifts the window
-  that the converter sees by about one LSB. Not mended. Run: ``signoff sim signoff/adpll.toml loop --corner ff -D
-  loop_part=behavioural`` at commit 803a8ca (ss read 9.63% in the same form), and a copy of its composition deck.
+  divider's own deck gives it, while the composition's deck drives both in 4.9 ps. With 6 fF more on FB (a 36 ps rise)
+  that deck read its windows 12 to 13 LSB (about 23 ps) higher, so the edges likely account for the LSB. Not mended.
+  Runs: ``loop --corner ff -D loop_part=behavioural`` at commit 803a8ca, and copies of its composition deck.
 - **At ff the behavioural settling run stopped at 3.5 and 2.5 ps steps.** It holds no transistor oscillator, so it
   was tried at larger steps to cut its 2,541 CPU-seconds, and stopped with "timestep too small" at 13.16 ns (3.5 ps,
   after the plan had restarted REF and the reset) and at 131.5 ns (2.5 ps). It runs at 1.5 ps, as the rest of the
