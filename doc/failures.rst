@@ -160,12 +160,11 @@ Loop
 - **At ff the oscillator's deck for the loop's presets stopped with "timestep too small" at a 3.5 ps step.** It stopped at every band, at 0 and 25 °C too, without KLU, with 1,000 Newton iterations and with ``rshunt``, yet ran on the TT card at -40 °C and on the FF card with its gate tunnelling current off (``igcmod=0``, a diagnostic only), so the FF card's gate current sets it, not the solver or a circuit. At 2.5 ps every band runs. Run: ``signoff sim ... loop --corner ff`` at commit 6b6bf4e and copies of its ``dco_b47_f128`` deck.
 - **At a 2.5 ps step the ff run in lock stopped at 35.371 ns with "timestep too small".** It stopped half a nanosecond after a REF rise, as the converter's outputs change, also without KLU and with the gate current off, and ran through with ``minbreak=2p``, so the simulator's breakpoint handling of the logic's bridge events sets it. The ff presets and cycles now run at 1.5 ps, with ``minbreak=1p`` kept. Run: ``signoff sim ... loop --corner ff`` at commits cbd45d4 and 6476b25.
 - **At ff the run started in lock never paused at the end of its hold.** ``stop when time = 11.5n`` pauses only on a time point that lands on 11.5 ns, and none did at ff, so no ``hold.txt`` was written and the REF train ran on without its restart. The run in lock now pauses on the first point past the hold, and the tt runs keep the exact stop that their figures were taken with. Run: ``signoff sim ... loop --corner ff`` at commits 5e5ecf2 and cbd45d4.
-- **At ff the model read the behavioural settling run one LSB low, and agreement read 20.68%.** The model read the
-  first window at 20.70 ps where the loop read 22.59 ps, and stayed about one fine LSB (1.88 ps) under the loop over
-  most of the 25 cycles. In the loop REF rises in 2.8 ps (20 to 80%) through its kit buffer and FB in 10.1 ps, as the
-  divider's own deck gives it, while the composition's deck drives both in 4.9 ps. With 6 fF more on FB (a 36 ps rise)
-  that deck read its windows 12 to 13 LSB (about 23 ps) higher, so the edges likely account for the LSB. Not mended.
-  Runs: ``loop --corner ff -D loop_part=behavioural`` at commit 803a8ca, and copies of its composition deck.
+- **At ff the model read the behavioural settling run one LSB low, and agreement read 20.68%.** It read the first
+  window at 20.70 ps against the loop's 22.59 ps and stayed about one LSB under. In the loop REF rises in 2.8 ps (20 to
+  80%) and FB in 10.1 ps, as the divider's deck gives it, while the composition's deck drives both in 4.9 ps, and with
+  FB slowed to 36 ps that deck read 12 to 13 LSB higher, so the edges likely account for the LSB. Not mended. Runs:
+  ``loop --corner ff -D loop_part=behavioural`` at commit 803a8ca, and copies of its composition deck.
 - **At ff the behavioural settling run stopped at 3.5 and 2.5 ps steps.** It holds no transistor oscillator, so it
   was tried at larger steps to cut its 2,541 CPU-seconds, and stopped with "timestep too small" at 13.16 ns (3.5 ps,
   after the plan had restarted REF and the reset) and at 131.5 ns (2.5 ps). It runs at 1.5 ps, as the rest of the
