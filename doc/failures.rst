@@ -81,10 +81,10 @@ Converter
 - **The bench's trains started before the bias had settled (M4, attempt 2 of 3 on ``tdc_history``).** Trains started from the supply's ramp, and VBT recovered from the ramp's kick with a time constant of about 4 ns. VHEAD was 234.95 mV at the first REF edge (1.5 ns), 236.62 mV at the fourth of a 1.6 ns train, 237.15 mV at the fourth of a 4 ns train and 237.22 mV settled. With the first REF edge at 8 ns a single 314.23 ps window read 103, where it read 104 at 1.5 ns. ngspice finds no DC operating point for the whole converter (singular matrices at internal device nodes, and NaN from the supply's zero start with ``gminsteps`` and ``srcsteps``), so the bench runs the train deck with no window, the converter enabled and idle, for 20 ns at a 5 ps largest step (about 35 CPU-seconds, and 10 or 20 ps steps stopped at VREF during the ramp), and every train starts from its last point with ``.ic`` on every node and its first REF edge at 0.8 ns. The mismatch seeds start from the nominal idle state, because the slow nodes are the bias block's. Runs: scratch trains of four windows at tt, -40 °C with probes, first REF at 1.5 and 8 ns, and the idle run at 5, 10 and 20 ps.
 - **The rising buffer carried the conversion before (M4, attempt 2 of 3 on ``tdc_history``).** With the bias settled, the 1.6 ns train still read 87, 96, 104 and 112 at 276.29, 295.26, 314.23 and 333.20 ps where the 4 ns train read 87, 95, 103 and 111 at tt, -40 °C. At each REF edge of the 1.6 ns train HR sat at 0.41 to 0.46 V against 0.49 V in the 4 ns train. After a rising selection the load's diode DR decays for nanoseconds with no current in it, and the mirror NM pulls HR down until it does. While RST is high, NCD now empties DR and NCL parks HR at VDD, and a third device empties the falling buffer's DF. The 1.6 ns train and single windows then read alike on all four windows at both temperatures, and the 4 ns train read one LSB lower at 314.23 and 333.20 ps at -40 °C (103 and 111) and alike at 105 °C. At the third REF edge VBT was 0.33 mV below its idle value in the 4 ns train and 1.30 mV in the 1.6 ns train, because every conversion draws charge from VBT, which recovers with about 4 ns. Inner stack nodes in the timing path also sat at levels that leakage sets, with no device that defines them between windows. They are the ring NAND's node between NNA and NNE (609 mV idle, 577 mV in the 4 ns train, 552 mV in the 1.6 ns train), the window NOR's (91, 131 and 175 mV) and the REF and FB multiplexers' (619 mV idle, 579 to 581 mV and 544 to 554 mV). Three changes were tried and not kept. A VBT branch four times wider made single windows read 2 LSB above both trains on three windows. A PMOS that holds the NAND's inner node at VDD between windows, with the window NOR's PMOS stack swapped so that CLOSED sits at the supply, made both trains read one LSB below single windows on three windows. Swapping the multiplexers' NMOS stacks as well gave the readings of the unchanged converter. The history windows are the first window of each new code on the sweep's eighth-stage grid, so a shift of 1.2 ps or less flips them. The next attempt must hold VBT against the conversions' charge, for example from a buffered copy, before the stack nodes can be judged. Runs: scratch trains of four windows at tt, -40 and 105 °C in a 1.6 ns train, a 4 ns train and alone, with the end state of each written before its third REF edge.
 - **Holding VBT left ``tdc_history`` at one LSB (M4, attempt 3 of 3).** At tt, -40 °C the 4 ns train read 88, 95, 103
-  and 111 with VBT held, against 88, 96, 103 and 111 unchanged and 88, 96, 104 and 112 in the 1.6 ns train and alone.
-  Series sources on VBT's gates showed under 0.01 fC a conversion, so VBT's 3.2 mV dip at the first REF edge comes from
-  the restart from the idle state. A 7 pF capacitor on VBT and an ideal VBT source both read so, and neither was kept.
-  The difference lies in the inner stack nodes and the restart. Run: scratch trains at -40 and 105 °C, commit 74b9995.
+  and 111 with VBT held, where the 1.6 ns train and single windows read 88, 96, 104 and 112. A conversion moves under
+  0.01 fC through VBT's gates, and its 3.2 mV dip at the first REF edge comes from the restart from the idle state. A
+  7 pF capacitor and an ideal source on VBT were not kept. The difference lies in the stack nodes and the restart.
+  Run: scratch trains at -40 and 105 °C, commit 74b9995.
 - **The composition's held value swung between two values near the top of a falling edge (M6, attempt 2 of 3 on ``tdc_composition``).** ``HeldComposition.held`` iterated v = V(window + delay(v)) four times. Near the top of a falling edge the falling delay fit grows by about 17 to 23 ps/V while the node falls by about 46 to 55 mV/ps, so the product is about -1 and the iteration never settles. At 260.87 ps (-40 °C) it went 0.549, 0.619, 0.549, 0.619 V against a real held 0.580 V, and 0.619 V lies above the falling FL2 level (0.596 V), so the composition read FL = 111 (code 80) where the converter read 011 (code 81). The same happened at every falling node's FL2 step (81, 89, and so on to 129), and at 105 °C. The held value is now found by bisection over the values that the node passes within the delay fit's range. Replayed on the saved waveforms of the CI run of commit 6ea5035, the nominal sweep misses none of its 104 readings at either temperature where it missed 7, the seeds miss one reading at -40 °C (seed 2's step back) and none at 105 °C, and the largest edge offset falls from 2.21 to 1.29 ps (-40 °C) and from 2.28 to 1.92 ps (105 °C). Runs: replay of the saved conversions of that run, and the tests in ``tests/test_tdc_held.py``.
 - **Seeds read codes that never occur (attempt 2 of 3 on ``tdc_zone_share``).** With the held value solved by bisection, each seed's composition reads its own 104-window sweep with 0 to 7 misses, and the sweeps themselves never read some fine value in 1 to 12 stages (seed 3 in 12 stages at both ends, seeds 1 and 5 in four to six). The narrowest composed code is then 0 of a stage at both ends. The empty codes are the converter's under mismatch, where the flash levels of some nodes bunch inside a stage, not the composition's. Run: ``make tdc-sweep`` at commit b022fc7 (``doc/tdc_sweep.rst``), and the clean-clone CI run of commit 8317058.
 - **Open: the model's check reads two windows at ss one LSB under the composition (attempt 1 of 3 on ``model_composition_misses``).** On the converter with every digitizer regenerating and the buffers cleared, the model bench's checking train at ss read 140.00 and 154.17 ps as 7 and 11 where the composition reads 8 and 12, and at ff 172.90 ps one LSB under it, just over an eighth of a stage from the composed edge. Both ss misses are the first two windows of their train, which start from the idle converter. Rebuilt from the saved waveforms, the composition code before the bisection gives the same two misses, so they come from the converter's readings. The first conversions after the idle run had not had their rising buffer's diode emptied by a reset, but clearing the buffers whenever the samplers track, so that every readout starts from the same state, still read those two windows under the composition at ss (7 against 8 and 11 against 13) and left none at ff. The run of commit 6ea5035 missed none. Runs: the clean-clone CI run of commit 8317058 and its replay, and ``signoff sim signoff/adpll.toml model`` at ss and ff with the clearing driven from S and SB.
@@ -192,7 +192,11 @@ Runs named ``model`` are the model bench (``benches/model.py``) under ``signoff 
 - **At ff the wake from -40 °C to 20 °C relocked in 4.4 µs.** The ring wakes 7.3% below the channel, and at ff a band step is only 1.4 to 1.6%. With the first oscillator the wake's band correction moved two bands, the fine code railed and the loop did not lock within 10 µs. With the reworked oscillator it moves three bands to band 29, where 5.5 GHz needs fine 255, so the loop closes at the bank's end, pulls the phase in over about 800 cycles with the fine code railed, and locks only after an in-lock band step. The wake back from 20 °C to -40 °C relocks in 2.8 µs. The wake's band correction must leave the fine code inside the bank, with room for the loop to pull in. Attempt 1 of 3. Runs: ``model`` at ff before and after the oscillator's rework, relock records from cycle 18,500.
 - **The wake's correction was cut at 256 fine codes and three band steps.** At ff the ring woke about 290 codes below the channel, so the fine target was clamped to 256 codes above the held 157, and three steps of about 64 codes left it at 218 on band 29, which needs 254. The correction now reaches 1,024 codes and seven steps. With that alone the loop closed inside the bank, but the wake back to -40 °C took 3.02 µs, because over three bands the channel band's fine step placed the code 34 codes low and the integral had to carry them at the slow pole. A wake or retune therefore takes the band that puts the fine code within half a step of 128, in one direction only. A second count at the new codes after two band steps or more was also tried and dropped, because it added about 150 cycles and a count with the ring 1% fast read the frequency 2% off. Relock is now 2.20 and 2.15 µs at ff, 2.91 and 2.19 µs at tt and 2.22 and 2.12 µs at ss (away, back). The tt figure has 0.09 µs to spare. At the close the phase error was 11.3 and 7.9, 5.1 and 12.0, 6.4 and 5.7 UI (tt, ss, ff, away and back), so the ff figure was made with a smaller pull-in than the earlier 11 UI. At tt a pull-in of 11.3 UI took 2.91 µs. In the logic bench the new case ``wake_four_bands`` (a ring 9% slow after the wake, about 550 codes away) relocks in 627 cycles where it did not relock before, and ``wake_10ui`` starts its FB at 450 ps so that it still closes about 12 UI off. Attempt 2 of 3, met. Runs: ``model`` at each corner at commits 7ac3bc6 and 6b52be4, scratch relock runs with the fits of the CI run, logic bench.
 - **At ss the model's check train stopped on its last window.** With conversions 1.6 ns apart the samplers never closed on a 422.8 ps window, and with 2.2 ns the last reading repeated the one before (94 at 390.8 and 404.8 ps), because at ss the outputs latch 1.156 ns after FB and the train read them at 1.15 ns. The model's trains at ss now run 2.2 ns apart, and every train ends 2 ns after its last FB. With that, and the composition from real conversions, ``model.composition_misses`` reads 0 at tt, ss and ff (largest edge offset 1.3 ps at ss) and ``model.empty_zones`` 0. Runs: ``model`` at ss on the converter of commit 07c0a00, and at tt, ss and ff on a scratch merge of the converter of commit 3745d55 with the model bench of commit ff12e9b and the 2 ns tail.
-- **At ss with the wire load doubled the model's composition read about 30 codes low and left every zone empty.** The converter's readout and reset end 1.85 ns after FB there, so in trains 2.2 ns apart a window after one of about 400 ps or more was clocked during the reset and opened about 100 ps late, on its release. Every window of the composition's train, near 500 ps, was read late and most of the check train's were not (composed stage 6.42 against 13.64 ps, 20 misses, ``model`` with ``--at wire=2`` at commit 751c1b9, and scratch trains of 500 ps windows 2.2 and 2.6 ns apart on its converter). Every train now fails where a clock comes before RSTB has risen from the conversion before, the model's trains at ss run 2.6 ns apart (commit 073c416), and the zones leave out codes 1 to 3, which the ring reads 11.5, 7.9 and 5.6 ps wide as it starts from rest and which the lock range now reached (spur -30.88 dBc at commit 073c416, fixed in commit f3d6b7f). At commit f3d6b7f the same run reads a composed stage of 13.09 ps, no empty zone, no miss, relock 2.75 µs and spur -39.54 dBc, while at wire 1 the ss run moves only with the wider spacing (relock 2.14 µs as before, spur -38.76 against -37.14 dBc, 2 misses as before) and the tt run reads every figure of the CI run of commit 1dc81af.
+- **At ss with the wire load doubled the model's composition read about 30 codes low and left every zone empty.** The
+  reset ends 1.85 ns after FB there, so in trains 2.2 ns apart a window after one of about 400 ps opened about 100 ps
+  late. Trains now fail where a clock comes before the reset of the conversion before has ended, trains at ss run
+  2.6 ns apart, and the zones leave out the ring's first-stage codes, which it reads wide as it starts from rest. Runs:
+  ``model`` at ss with ``--at wire=2``, commits 751c1b9 (stage 6.42 ps, 20 misses) and f3d6b7f (13.09 ps, none).
 - **With every conversion's reset checked, the check at ss still reads two windows one LSB low (attempt 2 of 3 on
   ``model_composition_misses``).** Trains at ss now run 2.6 ns apart and fail where a window is clocked before the
   reset of the one before has ended. At wire 1 none was, and 140 and 154 ps still read one LSB under the composition,
