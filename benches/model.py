@@ -53,7 +53,7 @@ CHECK_STEP_ZONES = 4.37
 # At ss the readout and reset outlast 1.6 ns, and with the wire load doubled they outlast 2.2 ns after a 500 ps
 # window, so trains there run further apart.
 CONVERSION_PERIOD_NS = {"ss": 2.6}
-WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))   # simulations of one corner at once
+WORKERS = 3                               # simulations of one corner at once
 CONVERTER = "tdc_flat_nominal.sp"
 
 
