@@ -25,7 +25,7 @@ build/netlist/%.sp: xschem/%.sch xschem/xschemrc $(wildcard xschem/asap7/*.sym)
 	@grep -q '^\.subckt $*\b' $@ || { cat $@.log; echo "xschem gave no subckt $* in $@"; exit 1; }
 
 # LOGIC FOR D_COSIM
-rtl: build/rtl/adpll_cosim.vvp build/rtl/loop_cosim.vvp
+rtl: build/rtl/adpll_cosim.vvp build/rtl/loop_cosim.vvp build/rtl/loop_behavioural.vvp build/rtl/loop_divider.vvp
 
 build/rtl/adpll_cosim.vvp: $(RTL) rtl/cosim/adpll_cosim.sv
 	@mkdir -p $(@D)
@@ -34,6 +34,16 @@ build/rtl/adpll_cosim.vvp: $(RTL) rtl/cosim/adpll_cosim.sv
 build/rtl/loop_cosim.vvp: $(RTL) rtl/cosim/adpll_cosim.sv benches/behavioural/loop_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s loop_cosim $^
+
+# BEHAVIOURAL DIVIDER OF THE SETTLING RUN AT SS AND FF, ALONE AND BESIDE THE LOGIC
+build/rtl/loop_behavioural.vvp: $(RTL) rtl/cosim/adpll_cosim.sv benches/behavioural/loop_cosim.sv \
+  benches/behavioural/loop_divider.sv benches/behavioural/loop_behavioural.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s loop_behavioural $^
+
+build/rtl/loop_divider.vvp: benches/behavioural/loop_divider.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s loop_divider $^
 
 # MAIN JOB: THE LOOP AT TYPICAL
 sim: all

@@ -5,7 +5,6 @@ import math
 import os
 import re
 import struct
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -352,22 +351,6 @@ def behavioural_divider(vdd, delay_s):
         "ADIV_IN [div_clock div_high] [d_div_clock d_div_high] logic_in",
         "ADIV_OUT [q_div_gate q_div_hold] [div_gate div_hold] divider_out",
     ]
-
-
-def compile_divider(folder, top):
-    """The behavioural divider, alone or beside the logic, compiled by Icarus into folder."""
-    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    sources = rtl + [str(ROOT / "rtl" / "cosim" / "adpll_cosim.sv")] + [
-        str(ROOT / "benches" / "behavioural" / name) for name in ("loop_cosim.sv", "loop_divider.sv", "loop_behavioural.sv")]
-    if top == "loop_divider":
-        sources = [str(ROOT / "benches" / "behavioural" / "loop_divider.sv")]
-    target = Path(folder) / f"{top}.vvp"
-    target.unlink(missing_ok=True)
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", top] + sources,
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not target.exists():
-        raise BenchError(f"iverilog failed on {top}: {result.stderr.strip()[:400]}")
-    return target.name
 
 
 def oscillator_check_deck(fit, vdd, band, fine):
@@ -903,9 +886,9 @@ def period_window(words, lines):
     return arrival, words[opened + arrival - 1][1], mean, sum(after) / len(after), excursion
 
 
-def link_logic(folder):
+def link_logic(folder, top="loop_cosim"):
     """Name of the built logic, linked into folder; ngspice lowercases the deck, so a link reaches it."""
-    built = ROOT / "build" / "rtl" / "loop_cosim.vvp"
+    built = ROOT / "build" / "rtl" / f"{top}.vvp"
     if not built.exists():
         raise BenchError(f"{built} is not built")
     link = Path(folder) / built.name
@@ -1045,14 +1028,14 @@ def behavioural_run(folder, vdd, found, source, run_cycles):
     # DIVIDER AGAINST ITS DECK
     delay_s = divider_delay(folder, vdd, fit.frequency_hz)
     figures.append(("behavioural_divider_delay_ps", round(delay_s * 1e12, 2)))
-    delays = divider_check(folder, fit, vdd, delay_s, compile_divider(folder, "loop_divider"))
+    delays = divider_check(folder, fit, vdd, delay_s, link_logic(folder, "loop_divider"))
     worst_ps = max((abs(delay - delay_s) * 1e12 for delay in delays))
     figures.append(("behavioural_divider_error_ps", round(worst_ps, 3)))
     if worst_ps > DIVIDER_DELAY_TOLERANCE_PS:
         raise BenchError(f"the behavioural divider's FB is {worst_ps:.2f} ps off its deck's delay")
 
     # START AND HOLD
-    vvp = compile_divider(folder, "loop_behavioural")
+    vvp = link_logic(folder, "loop_behavioural")
     presets.write_presets(folder / "presets.txt", **found.loop_presets)
     (folder / "plan.txt").write_text("*ng_script\necho loop plan failed, see the log above\nquit 1\n")
     for name in ("plan.json", "hold.txt", "waves.txt", "logic.log"):
