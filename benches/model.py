@@ -30,6 +30,7 @@ FREF_HZ = 250e6
 CHANNEL_HZ = 22 * FREF_HZ                 # bandwidth, peaking, relock and ramp
 CHANNEL_P = round(CHANNEL_HZ / FREF_HZ) - 16  # P that the divider loads on the channel
 JITTER_N = 22 + 209715 / 2**20            # 22.2 on the 20-bit MASH
+TEMP_ENDS = (-40.0, 105.0)                # wakes from a cold start at one end to the other
 FIT_TEMPS_C = (-40.0, 25.0, 105.0)
 COARSE_BANDS = (16, 32, 48, 63)
 DETAIL_FINES = (128, 0, 64, 112, 127, 144, 192, 255)
@@ -388,6 +389,19 @@ def run_parts(parts, workers=WORKERS):
 
 # LOOP
 
+def relock_only(*arguments):
+    """The relock of each direction of a relock run, without its records."""
+    _, results = scenarios.relock_run(*arguments)
+    return results
+
+
+def wake_loop(records, fit, stage_ps, temp_c, coefficient, end_c, edges):
+    """Gains after the last wake of a run that ends at end_c, and the loop that they give."""
+    stage_end_ps = scenarios.stage_at(stage_ps, temp_c, coefficient, end_c)
+    gains = scenarios.calibrated_gains(records, fit, stage_end_ps, end_c, zone_edges_ps=edges)
+    return gains, Loop(NOMINAL, gain=gains["loop_gain"])
+
+
 def band_step_percent(fit, temp_c):
     band, _ = fit.codes_for(CHANNEL_HZ, temp_c)
     upper = fit.frequency(min(band + 1, 63), oscillator.FINE_REFERENCE, temp_c)
@@ -449,6 +463,15 @@ def main():
         parts.append(("ramp", plant_parts, unless_unlocked, ramp_arguments))
     parts.append(("relock", plant_parts, scenarios.relock_run,
                   lambda done: (*plant(done), run / "harness" / "relock", edges_ps(done))))
+    for phase in scenarios.WAKE_PHASES_PS:
+        if phase != scenarios.WAKE_FB_PS:
+            parts.append((f"relock {phase:.0f} ps", plant_parts, relock_only,
+                          lambda done, phase=phase: (*plant(done), run / "harness" / f"relock_{phase:.0f}ps",
+                                                     edges_ps(done), phase)))
+    for start, end in (TEMP_ENDS, TEMP_ENDS[::-1]):
+        parts.append((f"wakes from {start:.0f} C", plant_parts, scenarios.drift_run,
+                      lambda done, start=start, end=end: (*plant(done), start, scenarios.wake_path(start, end),
+                                                          run / "harness" / f"wakes_from_{start:+.0f}C", edges_ps(done))))
     for name, ratio in scenarios.SPUR_CHANNELS.items():
         workdir = run / "harness" / f"spur_{name.replace('+', '_').replace('^', '')}"
         parts.append((f"spur {name}", plant_parts, unless_unlocked,
@@ -487,14 +510,21 @@ def main():
     print(f"converter_inl_lsb = {record['inl_lsb']:.3f}")
     print(f"divider_delay_ps = {divider_ps:.2f}")
 
-    # COLD START, AND WAKES ACROSS 60 C BOTH WAYS
+    # COLD START, AND WAKES ACROSS 60 C BOTH WAYS OVER THE WAKE PHASE
     records, wakes = done["relock"]
     np.savez(run / "relock_records.npz", **records)
-    direction, relock, locked = scenarios.worst_relock(wakes)
+    by_phase = {scenarios.WAKE_FB_PS: wakes}
+    by_phase |= {phase: done[f"relock {phase:.0f} ps"] for phase in scenarios.WAKE_PHASES_PS if phase != scenarios.WAKE_FB_PS}
+    for label, index in (("away", 0), ("back", 1)):
+        direction = {f"{phase:.0f} ps": list(results.values())[index] for phase, results in by_phase.items()}
+        phase, value, _ = scenarios.worst_relock(direction)
+        print(f"relock_{label}_us = {value:.3f}")
+        print(f"relock_{label}_phase_ps = {phase.split()[0]}")
+    every = {f"{name} at {phase:.0f} ps": result for phase, results in by_phase.items() for name, result in results.items()}
+    direction, relock, locked = scenarios.worst_relock(every)
     if not locked:
         print(f"model bench: no lock within {relock:.2f} us of the wake {direction}", file=sys.stderr)
-    for label, (value, _) in zip(("away", "back"), wakes.values()):
-        print(f"relock_{label}_us = {value:.3f}")
+    print(f"relock_at_{scenarios.WAKE_FB_PS:.0f}ps_us = {scenarios.worst_relock(wakes)[1]:.3f}")
     print(f"relock_us = {relock:.3f}")
 
     # LINEAR LOOP WITH THE GAINS THAT THE LOGIC CALIBRATED
@@ -509,6 +539,26 @@ def main():
     print(f"loop_gain = {gains['loop_gain']:.4f}")
     print(f"bandwidth_mhz = {loop.bandwidth_hz() / 1e6:.3f}")
     print(f"peaking_db = {loop.peaking_db():.3f}")
+
+    # WAKES FROM ONE TEMPERATURE END TO THE OTHER
+    # A cold start at one end, then a wake at most 60 C on at a time, and the gains after the last wake.
+    bandwidths, peakings = [], []
+    for (start, end), label in zip((TEMP_ENDS, TEMP_ENDS[::-1]), ("cold", "hot")):
+        wake_records, wake_relocks = done[f"wakes from {start:.0f} C"]
+        wake_gains, wake = wake_loop(wake_records, fit, stage_ps, corner_temp, stage_coefficient, end, edges)
+        bandwidths.append(wake.bandwidth_hz())
+        peakings.append(wake.peaking_db())
+        print(f"wake_from_{label}_band = {wake_gains['band']}")
+        print(f"wake_from_{label}_fine = {wake_gains['fine']}")
+        print(f"wake_from_{label}_fine_step_cal_mhz = {float(wake_records['final_fine_step']) / 1e6:.4f}")
+        print(f"wake_from_{label}_fine_step_local_mhz = {wake_gains['local_step_hz'] / 1e6:.4f}")
+        print(f"wake_from_{label}_loop_gain = {wake_gains['loop_gain']:.4f}")
+        print(f"wake_from_{label}_bandwidth_mhz = {bandwidths[-1] / 1e6:.3f}")
+        print(f"wake_from_{label}_peaking_db = {peakings[-1]:.3f}")
+        print(f"wake_from_{label}_relock_us = {scenarios.worst_relock(wake_relocks)[1]:.3f}")
+    print(f"wake_bandwidth_high_mhz = {max(bandwidths) / 1e6:.3f}")
+    print(f"wake_bandwidth_low_mhz = {min(bandwidths) / 1e6:.3f}")
+    print(f"wake_peaking_db = {max(peakings):.3f}")
 
     # SPURS ON THE NEAR-INTEGER CHANNELS
     # A loop that does not lock leaves its row unmeasured, and so failed, while the rows above stand.

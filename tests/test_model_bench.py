@@ -107,3 +107,25 @@ def test_cpu_time_counts_the_simulations_of_every_worker():
     before = cpu_seconds()
     bench.run_parts([(f"burn {k}", (), burns, lambda done: (0.3,)) for k in range(2)])
     assert cpu_seconds() - before >= 0.6
+
+
+# WAKES FROM ONE END TO THE OTHER
+
+class FlatRing:
+    def __init__(self, step_hz):
+        self.step_hz = step_hz
+
+    def local_fine_step(self, band, fine, temp_c):
+        return self.step_hz
+
+
+def test_wake_loop_takes_the_stage_and_step_at_the_last_wake():
+    stage_end = scenarios.stage_at(10.0, -40.0, 1e-3, 105.0)
+    true_gain = 1e12 / (22 * 250e6) / (stage_end / 4)
+    records = {"final_norm": 250e6 / (1.5e6 * true_gain), "final_gain": true_gain, "final_table": [0.0] * 52,
+               "band": [30], "fine": [128]}
+    gains, loop = bench.wake_loop(records, FlatRing(1.5e6), 10.0, -40.0, 1e-3, 105.0, None)
+    assert gains["loop_gain"] == pytest.approx(1.0)
+    stale, stale_loop = bench.wake_loop(records, FlatRing(1.8e6), 10.0, -40.0, 1e-3, 105.0, None)
+    assert stale["loop_gain"] == pytest.approx(1.2)
+    assert stale_loop.bandwidth_hz() > loop.bandwidth_hz() * 1.15

@@ -47,6 +47,65 @@ def test_wake_temperature_stays_in_range():
     assert scenarios.wake_temperatures(-40.0) == 20.0
 
 
+# WAKES ACROSS THE RANGE
+
+def test_wake_path_steps_at_most_60_c_either_way():
+    assert scenarios.wake_path(-40.0, 105.0) == [20.0, 80.0, 105.0]
+    assert scenarios.wake_path(105.0, -40.0) == [45.0, -15.0, -40.0]
+    assert scenarios.wake_path(25.0, 85.0) == [85.0]
+    assert scenarios.wake_path(25.0, 25.0) == []
+
+
+def test_wake_path_without_a_step_fails():
+    with pytest.raises(ScenarioError):
+        scenarios.wake_path(-40.0, 105.0, 0.0)
+
+
+def test_stage_at_another_temperature_both_ways():
+    assert scenarios.stage_at(10.0, 25.0, 1e-3, 105.0) == pytest.approx(10.8)
+    assert scenarios.stage_at(10.8, 105.0, 1e-3, 25.0) == pytest.approx(10.0)
+    assert scenarios.stage_at(10.0, 25.0, 1e-3, -40.0) == pytest.approx(9.35)
+
+
+def drift_records(monkeypatch, lock_after):
+    """A drift run whose LOCK rises lock_after[k] cycles after the k-th wake, and the scenario it was given."""
+    seen = {}
+
+    def run(scenario, workdir):
+        seen.update(scenario)
+        lock = np.zeros(scenario["cycles"])
+        lock[1000:scenario["pins"][0][0]] = 1
+        for (up, _, _), delay in zip(scenario["pins"][1::2], lock_after):
+            lock[up + delay:up + scenarios.RELOCK_WINDOW_CYCLES] = 1
+        return {"lock": lock}
+
+    monkeypatch.setattr(scenarios, "plant_arguments", lambda *arguments: {})
+    monkeypatch.setattr(scenarios, "run_scenario", run)
+    records, wakes = scenarios.drift_run(None, 10.0, 25.0, 1e-3, 20.0, -40.0, [20.0, 80.0, 105.0], "unused")
+    return seen, wakes
+
+
+def test_drift_run_times_each_wake(monkeypatch):
+    scenario, wakes = drift_records(monkeypatch, [500, 700, 250])
+    assert list(wakes) == [20.0, 80.0, 105.0]
+    assert [round(us, 3) for us, _ in wakes.values()] == [2.0, 2.8, 1.0]
+    assert all(locked for _, locked in wakes.values())
+    assert [value for _, name, value in scenario["pins"]] == [1, 0] * 3
+    assert [temp for _, temp in scenario["temperature"]] == [-40.0, -40.0, 20.0, 20.0, 80.0, 80.0, 105.0]
+
+
+def test_drift_run_reads_a_missed_wake_as_its_whole_window(monkeypatch):
+    _, wakes = drift_records(monkeypatch, [500, scenarios.RELOCK_WINDOW_CYCLES, 250])
+    assert wakes[80.0] == (pytest.approx(10.0), False)
+
+
+def test_drift_run_without_a_cold_lock_fails(monkeypatch):
+    monkeypatch.setattr(scenarios, "plant_arguments", lambda *arguments: {})
+    monkeypatch.setattr(scenarios, "run_scenario", lambda scenario, workdir: {"lock": np.zeros(scenario["cycles"])})
+    with pytest.raises(ScenarioError):
+        scenarios.drift_run(None, 10.0, 25.0, 1e-3, 20.0, -40.0, [20.0], "unused")
+
+
 # RAMP
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])

@@ -16,7 +16,8 @@ SPUR_RECORD_CYCLES = 1 << 14     # four periods of the slowest channel's MASH pa
 COLD_START_CYCLES = 18000        # cold start, calibration, fill and lock, with about 1,000 cycles to spare
 CYCLE_S = 1 / FREF_HZ
 CHANNEL_N = 22.0
-WAKE_FB_PS = 2250.0              # a start phase that closes the loop about 10 UI off after a 60 C change
+WAKE_FB_PS = 2250.0              # the relock run whose final state gives the calibrated gains
+WAKE_PHASES_PS = tuple(250.0 * k for k in range(16))   # first FB edge after a wake, over one REF period
 STANDBY_CYCLES = 500
 RELOCK_WINDOW_CYCLES = 2500
 TEMP_RANGE_C = (-40.0, 105.0)
@@ -40,6 +41,11 @@ def n_exact(n_ratio):
 def stage_at_25(stage_ps, temp_c, coefficient):
     """The plant scales its stage delay from 25 C, so a delay measured at temp_c is referred back."""
     return stage_ps / (1 + coefficient * (temp_c - 25.0))
+
+
+def stage_at(stage_ps, temp_c, coefficient, other_c):
+    """The plant's stage delay at other_c, from one measured at temp_c."""
+    return stage_at_25(stage_ps, temp_c, coefficient) * (1 + coefficient * (other_c - 25.0))
 
 
 def lock_presets(fit, stage_ps, n_ratio, temp_c):
@@ -136,10 +142,12 @@ def wake_temperatures(temp_c):
     return up if up <= TEMP_RANGE_C[1] else down
 
 
-def relock_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, workdir, zone_edges_ps=None):
+def relock_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, workdir, zone_edges_ps=None,
+               wake_fb_ps=WAKE_FB_PS):
     """Cold start at temp_c, then standby across a 60 C change and back, each followed by a wake.
 
-    Returns the records, the relock of each direction and the wake cycles.
+    The first FB edge after each wake lands wake_fb_ps after its REF edge. Returns the records and the
+    relock of each direction.
     """
     other = wake_temperatures(temp_c)
     first_down = COLD_START_CYCLES
@@ -155,13 +163,51 @@ def relock_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, workdir, zo
                 "temperature": temperature,
                 "pins": [(first_down, "standby", 1), (first_up, "standby", 0),
                          (second_down, "standby", 1), (second_up, "standby", 0)],
-                "wake_fb_ps": [(first_down, WAKE_FB_PS), (second_down, WAKE_FB_PS)]}
+                "wake_fb_ps": [(first_down, wake_fb_ps), (second_down, wake_fb_ps)]}
     records = run_scenario(scenario, workdir)
     if first_lock(records["lock"], 0, first_down) is None:
         raise ScenarioError(f"the cold start at {temp_c:.0f} C did not lock within {first_down} cycles")
     results = {f"{temp_c:.0f}C to {other:.0f}C": relock_us(records["lock"], first_up, second_down),
                f"{other:.0f}C to {temp_c:.0f}C": relock_us(records["lock"], second_up, cycles)}
     return records, results
+
+
+def wake_path(start_c, end_c, step_c=60.0):
+    """Temperatures of the wakes from start_c to end_c, each at most step_c from the one before."""
+    if step_c <= 0:
+        raise ScenarioError(f"temperature step {step_c} is not positive")
+    path, now = [], start_c
+    while now != end_c:
+        now = min(now + step_c, end_c) if end_c > now else max(now - step_c, end_c)
+        path.append(now)
+    return path
+
+
+def drift_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, start_c, path, workdir, zone_edges_ps=None,
+              wake_fb_ps=WAKE_FB_PS):
+    """Cold start at start_c, then standby and a wake at each temperature of path in turn.
+
+    The plant is fitted at temp_c. Returns the records and the relock of each wake in us, by temperature.
+    """
+    temperature, pins, phases = [(0.0, start_c)], [], []
+    down, before = COLD_START_CYCLES, start_c
+    for after in path:
+        up = down + STANDBY_CYCLES
+        temperature += [((down + 100) * CYCLE_S, before), ((down + 200) * CYCLE_S, after)]
+        pins += [(down, "standby", 1), (up, "standby", 0)]
+        phases.append((down, wake_fb_ps))
+        down, before = up + RELOCK_WINDOW_CYCLES, after
+    scenario = {"cycles": down, "n_ratio": CHANNEL_N,
+                "plant": plant_arguments(fit, stage_ps, temp_c, coefficient, divider_delay_ps, zone_edges_ps),
+                "temperature": temperature, "pins": pins, "wake_fb_ps": phases}
+    records = run_scenario(scenario, workdir)
+    if first_lock(records["lock"], 0, COLD_START_CYCLES) is None:
+        raise ScenarioError(f"the cold start at {start_c:.0f} C did not lock within {COLD_START_CYCLES} cycles")
+    wakes = {}
+    for index, after in enumerate(path):
+        up = pins[2 * index + 1][0]
+        wakes[after] = relock_us(records["lock"], up, up + RELOCK_WINDOW_CYCLES)
+    return records, wakes
 
 
 def ramp_run(fit, stage_ps, coefficient, divider_delay_ps, workdir, zone_edges_ps=None):
