@@ -62,7 +62,9 @@ Cold start runs after reset and after a START command. The steps are:
 
 The fill channel is N + 2^-10 with N the target's integer part, or 25 + 2^-10 for N = 26. A preset puts the integer part of the fine code in the fine preset and its fraction in the integral. A START written while the band search or the fill runs takes effect when both are idle, because neither can be stopped part way and each takes a new start only when idle.
 
-Standby (STANDBY high while locked) turns off the bias, the oscillator and the converter and holds the band, the fine code, the integral, the gains and the table. When STANDBY falls, the bias and oscillator run for 100 ns, the converter gain is measured again, a 32-cycle frequency check at the held codes gives the fine correction and any band steps, and the loop closes at the acquisition gear with the correction in the integral. The correction may reach 1,024 fine codes and seven band steps. After a wake or a retune the band is chosen so that the fine code lies within half a band step of 128, which leaves room for the loop to pull in where the fine step extrapolated over several bands is off.
+Standby (STANDBY high while locked) turns off the bias, the oscillator and the converter and holds the band, the fine code, the integral, the gains and the table. When STANDBY falls, the bias and oscillator run for 100 ns, the converter gain is measured again, a frequency check on the held band gives the fine step, the fine correction and any band steps, and the loop closes at the acquisition gear with the correction in the integral. The correction may reach 1,024 fine codes and seven band steps. After a wake or a retune the band is chosen so that the fine code lies within half a band step of 128, which leaves room for the loop to pull in where the fine step extrapolated over several bands is off.
+
+The frequency check makes two counts of 16 cycles on the held band, 32 fine codes below and above the held code (kept 32 codes from the bank's ends). Their mean is the frequency at the held code, and their difference the fine step there. At one temperature the ring's fine step follows f² across bands to about 1% over 20% of frequency (4.76 to 5.80 GHz at ff, 20 °C, oscillator schematic, scratch sweep at commit 78e42cf), so the step is scaled by (N fref / f)² to the channel and replaces FINE_STEP. NORM then follows the fine step at the die's present temperature, where the cold start's step would be about 20% off after a wake from -40 to 105 °C. The fine correction from the held band to the channel divides by the mean of the two steps. The converter gain is divided while the counts run and NORM beside the correction's division, and every division of the check takes 24 quotient bits, so the check with its gains takes about 140 cycles.
 
 A RETUNE command, written after the new N, runs the same frequency check and close on the new channel. Where the new channel lies within 2^-6 of an integer and the table was not sweeping before the retune, the table is filled again before LOCK, because the background LMS would take hundreds of microseconds to follow a temperature change. The refill takes the cold start's path on the fill channel of the new N: 16 new gain windows, a frequency check and preset for the fill channel, the close, the settling time and the fill. A frequency check at the codes that the fill leaves then gives the preset for the target, since the band search's counts are stale after a temperature change. The gain windows are taken again because the fill's gain is checked against them. On other channels the table holds still, and a table that was already sweeping goes on learning. A retune with a refill reached LOCK 6,903 cycles after the command on 22 + 2^-8 and on 22 + 2^-12, and one without a refill 460 cycles after it on 22.5 (logic bench at commit aca4d2f, RTL around the behavioural plant).
 
@@ -118,7 +120,7 @@ LOCK is set after 64 cycles with the phase error within ±8 fine LSB. LOL is set
      - Blocks off, codes held
    * - 14
      - CHECK
-     - Frequency check after a wake, a retune or the fill that follows a retune
+     - Frequency check, fine step, converter gain and NORM after a wake, a retune or the fill that follows a retune
    * - 15
      - FAIL
      - Calibration failed, loop open
@@ -126,13 +128,13 @@ LOCK is set after 64 cycles with the phase error within ±8 fine LSB. LOL is set
 Calibrations
 ------------
 
-Every frequency count runs with the divider at modulus 31, so an FB period is at least 3 ns up to 10.3 GHz and at most one FB edge lies within 1 ns of a REF edge. A count runs from the first REF edge whose window holds an FB edge to the first such edge at least 64 cycles later (32 for the frequency check). Whole FB periods come from the FB count and the fraction from the two converter readings. Where the FB edge lies within 1 ns of REF the falling-edge sample of the count is used, and it already counts that edge. Otherwise the rising-edge sample is used, plus one when REF came first (SIGN low).
+Every frequency count runs with the divider at modulus 31, so an FB period is at least 3 ns up to 10.3 GHz and at most one FB edge lies within 1 ns of a REF edge. A count runs from the first REF edge whose window holds an FB edge to the first such edge at least 64 cycles later (16 for each count of the frequency check). Whole FB periods come from the FB count and the fraction from the two converter readings. Where the FB edge lies within 1 ns of REF the falling-edge sample of the count is used, and it already counts that edge. Otherwise the rising-edge sample is used, plus one when REF came first (SIGN low).
 
 The FB count (``fb_counter``) holds its 8-bit count of FB rising edges in Gray code. It is clocked by FB and reset asynchronously by the logic's reset. Only one flip-flop changes on each FB edge, and a sample taken as it changes, or a reset released near an FB edge, is off by at most one edge. Both REF edges sample it, and the two samples are handed on with the converter word of the rising edge.
 
 Band search is a binary search over BAND at fine code 128 that keeps a band when its frequency is not above the channel, followed by a choice between that band and the next one up. The fine step comes from counts at fine codes 64 and 192. Then every band from 8 below the chosen one to 8 above is counted at fine codes 32 and 224. The step up from band b at 224 is the number of codes below 224 at which band b+1 meets the same frequency, and the step down from b+1 at 32 likewise. Both are interpolated within the band that is entered, so each step is learnt at the code where it is applied. The interpolation along the line from 32 to 224 reads a step about 3 codes long at tt, because the fine bank bends and the step lands near mid-bank. Each step is therefore corrected as a quadratic, with the bend taken from the counts at fine 64, 128 and 192 on the chosen band.
 
-The converter gain in fine LSB per UI is the gain window over 16 N, and NORM is fref / (fine step × converter gain). Both are recomputed for each channel.
+The converter gain in fine LSB per UI is the gain window over 16 N, and NORM is fref / (fine step × converter gain). Both are recomputed for each channel, and after a wake or retune with the fine step of the frequency check.
 
 The table fill is a code-density measurement with the loop closed. The MASH runs its first stage alone, so FB sweeps once across one oscillator period every 1,024 cycles with an even density, and the code falls along each sweep. Each sweep is cut at the first-stage carry and read in the unwrapped code, so a sweep that crosses the zone boundary is still one run. Each reading advances its sweep by the ramp (gain / 1,024 fine LSB) plus the loop's own phase, which is the fine code's deviation from its mean over the previous sweep divided by NORM. Each advance is shared between the codes of the two readings at its ends. The two codes at the start of a sweep and the three at its end are crossed only in part and are left out. Every other code of the run adds its time to its zone as one visit, and a code that never occurs adds a visit of zero width. After one sweep that sets the mean, four sweeps are accumulated, and each zone's width is its time over its visits, kept to 2^-10 fine LSB. The products and divisions that follow the sweeps, one or two a zone, go through one shared multiplier (14 cycles a product) and one divider, and take about 1,900 cycles.
 
@@ -230,7 +232,7 @@ Register map
      - 16
      - read only, 10 fraction bits
      - 0
-     - Frequency of 128 fine codes over fref, from band search
+     - Frequency of 128 fine codes over fref at the channel, from band search and from each frequency check
    * - GAIN_WINDOW
      - 0x0d
      - 16

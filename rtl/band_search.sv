@@ -25,6 +25,7 @@ module band_search #(
   output logic [5:0]         preset_band,
   output logic [15:0]        preset_fine,   // 8 fraction bits
   output logic [21:0]        delta,         // frequency of 128 fine codes over fref, 16 fraction bits
+  output logic               delta_ready,   // first cycle of a frequency check's delta
   output logic [5:0]         base,          // band of the first learnt step
   input  logic [3:0]         step_index,
   output logic [9:0]         step_up,       // fine codes, 2 fraction bits
@@ -40,26 +41,30 @@ module band_search #(
   localparam logic [1:0] CHECK  = 2'd2;
 
   localparam int SETTLE_CYCLES = 4;
+  localparam int CHECK_CYCLES  = 16;   // each of the frequency check's two counts
 
   typedef enum logic [4:0] {
     IDLE, SAR, SAR_LAST, SAR_NEXT, FINE_LOW_CODE, FINE_HIGH_CODE, STEP_LOW, STEP_HIGH, STEP_UP_DIVIDE,
-    STEP_DOWN_DIVIDE, ADJUST, ADJUST_DIVIDE, ADJUST_STEP, MEASURE_SETTLE, MEASURE_START, MEASURE_RUN,
-    MEASURE_PRODUCT, MEASURE_START_DIVIDE, MEASURE_DIVIDE, FINISH
+    STEP_DOWN_DIVIDE, SLOPE_LOW, SLOPE_HIGH, SLOPE_RATIO, SLOPE_SCALE, SLOPE_SCALE_AGAIN, SLOPE_SCALED, ADJUST,
+    ADJUST_DIVIDE, ADJUST_STEP, MEASURE_SETTLE, MEASURE_START, MEASURE_RUN, MEASURE_PRODUCT, MEASURE_START_DIVIDE,
+    MEASURE_DIVIDE, FINISH
   } state_t;
 
   state_t state, resume;
 
   // DIVIDER
-  // Every divisor is a count or a difference of two ratios, under 2^26.
+  // Every divisor is a count, a ratio or a difference of two ratios, under 2^26.
   logic        divide_start, divide_busy, divide_done;
   logic [45:0] dividend;
   logic [25:0] divisor;
   logic [47:0] quotient;
+  logic        checking;          // a frequency check, whose quotients fit half the divider
 
   divider #(.WIDTH(48), .DIVISOR_WIDTH(26)) divide (
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (divide_start),
+    .half     (checking),
     .dividend (48'(dividend)),
     .divisor  (divisor),
     .busy     (divide_busy),
@@ -94,6 +99,9 @@ module band_search #(
   logic [22:0]        cycle_time;            // cycles times the gain window, summed as the count runs
   logic [23:0]        count_time;            // FB periods times the gain window
   logic [21:0]        ratio;                 // last measured frequency over fref, 16 fraction bits
+  logic               overlapped;            // the count's division runs beside the next count
+  logic               ratio_pending;
+  logic [21:0]        ratio_first;           // that division's result
 
   // SEARCH STATE
   logic [2:0]          bit_index;
@@ -115,6 +123,20 @@ module band_search #(
   logic signed [16:0]  bend_ratio;           // bend over delta, 16 fraction bits
   logic                bend_negative, bend_pending;
   logic signed [23:0]  bend;
+
+  // FINE STEP AT A FREQUENCY CHECK
+  // The check counts 64 codes apart on the band in use and takes the fine step at the channel from that
+  // slope. At one temperature the fine step follows f^2 across bands to about 1% over 20% of frequency,
+  // so the slope is scaled twice by N / f on the bend's multiplier, which the check leaves idle.
+  logic [7:0]          check_low;
+  logic [21:0]         slope;
+  logic [21:0]         adjust_step;
+  logic [16:0]         scale_ratio;          // N / f, 16 fraction bits
+  logic signed [20:0]  scale_value;
+  logic                scale_start;
+  logic signed [22:0]  scaled;
+
+  assign check_low = (fine_now < 8'd32 ? 8'd32 : fine_now > 8'd223 ? 8'd223 : fine_now) - 8'd32;
 
   assign n_ratio    = n_target[24:4];
   assign difference = $signed({2'b00, n_ratio}) - $signed({1'b0, ratio});
@@ -159,9 +181,12 @@ module band_search #(
 
   assign step_learnt    = quotient > 48'd1023 ? 10'd1023 : 10'(quotient);
   assign unbend_begin   = (state == STEP_UP_DIVIDE || state == STEP_DOWN_DIVIDE) && divide_done;
-  assign unbend_start   = unbend_begin || (unbend_first && unbend_done);
-  assign unbend_a       = unbend_begin ? $signed(21'sd768) - $signed({11'd0, step_learnt}) : 21'(unbend_product);
-  assign unbend_b       = unbend_begin ? $signed({8'd0, step_learnt}) : 18'(bend_ratio);
+  assign unbend_start   = unbend_begin || (unbend_first && unbend_done) || scale_start;
+  assign unbend_a       = unbend_begin ? $signed(21'sd768) - $signed({11'd0, step_learnt})
+                        : scale_start  ? scale_value : 21'(unbend_product);
+  assign unbend_b       = unbend_begin ? $signed({8'd0, step_learnt})
+                        : scale_start  ? $signed({1'b0, scale_ratio}) : 18'(bend_ratio);
+  assign scaled         = 23'(unbend_product >>> 16);
   assign correction     = 13'((unbend_product + 39'sd8388608) >>> 24);
   assign corrected_step = pending_up ? $signed({3'b000, pending_step}) - correction
                                      : $signed({3'b000, pending_step}) + correction;
@@ -201,6 +226,16 @@ module band_search #(
       preset_band     <= '0;
       preset_fine     <= '0;
       delta           <= '0;
+      delta_ready     <= 1'b0;
+      checking        <= 1'b0;
+      overlapped      <= 1'b0;
+      ratio_pending   <= 1'b0;
+      ratio_first     <= '0;
+      slope           <= '0;
+      adjust_step     <= '0;
+      scale_ratio     <= '0;
+      scale_value     <= '0;
+      scale_start     <= 1'b0;
       base            <= '0;
       count           <= '0;
       length          <= '0;
@@ -247,6 +282,13 @@ module band_search #(
     end else begin
       done         <= 1'b0;
       divide_start <= 1'b0;
+      delta_ready  <= 1'b0;
+      scale_start  <= 1'b0;
+
+      if (ratio_pending && divide_done) begin
+        ratio_pending <= 1'b0;
+        ratio_first   <= quotient > 48'h3FFFFF ? 22'h3FFFFF : 22'(quotient);
+      end
 
       // The bend's division runs beside the first step count, which needs the divider only after
       // its 64 cycles.
@@ -277,8 +319,9 @@ module band_search #(
       case (state)
         IDLE:
           if (start) begin
-            busy <= 1'b1;
-            fail <= 1'b0;
+            busy     <= 1'b1;
+            fail     <= 1'b0;
+            checking <= command != SEARCH && command != PRESET;
             case (command)
               SEARCH: begin
                 bit_index    <= 3'd5;
@@ -299,12 +342,13 @@ module band_search #(
               end
               default: begin
                 measure_band   <= band_now;
-                measure_fine   <= fine_now;
+                measure_fine   <= check_low;
                 preset_band    <= band_now;
-                fine_reference <= fine_now;
+                fine_reference <= check_low + 8'd32;
                 centre         <= 1'b1;
-                length         <= 7'd32;
-                resume         <= ADJUST;
+                length         <= 7'(CHECK_CYCLES);
+                overlapped     <= 1'b1;
+                resume         <= SLOPE_LOW;
                 count          <= '0;
                 state          <= MEASURE_SETTLE;
               end
@@ -441,6 +485,60 @@ module band_search #(
             end
           end
 
+        // FREQUENCY CHECK
+        // Counts 32 codes either side of the reference code. The mean gives the frequency there, and
+        // the fine step at the channel replaces the cold start's, which is stale after a temperature
+        // change.
+        SLOPE_LOW: begin
+          overlapped   <= 1'b0;
+          measure_fine <= fine_reference + 8'd32;
+          resume       <= SLOPE_HIGH;
+          count        <= '0;
+          state        <= MEASURE_SETTLE;
+        end
+
+        SLOPE_HIGH:
+          if (ratio <= ratio_first) begin
+            fail  <= 1'b1;
+            state <= FINISH;
+          end else begin
+            slope <= (ratio - ratio_first) << 1;
+            ratio <= 22'((23'(ratio) + 23'(ratio_first)) >> 1);
+            state <= SLOPE_RATIO;
+          end
+
+        SLOPE_RATIO: begin
+          dividend     <= 46'(n_ratio) << 16;
+          divisor      <= 26'(ratio);
+          divide_start <= 1'b1;
+          state        <= SLOPE_SCALE;
+        end
+
+        SLOPE_SCALE:
+          if (divide_done) begin
+            scale_ratio <= quotient > 48'h1FFFF ? 17'h1FFFF : 17'(quotient);
+            scale_value <= 21'(slope);
+            scale_start <= 1'b1;
+            state       <= SLOPE_SCALE_AGAIN;
+          end
+
+        SLOPE_SCALE_AGAIN:
+          if (unbend_done) begin
+            scale_value <= 21'(scaled);
+            scale_start <= 1'b1;
+            state       <= SLOPE_SCALED;
+          end
+
+        // The correction from the band in use to the channel divides by the mean of the two steps, the
+        // step at about the geometric mean of the two frequencies.
+        SLOPE_SCALED:
+          if (unbend_done) begin
+            delta       <= scaled < 0 ? 22'd0 : 22'(scaled);
+            adjust_step <= 22'((23'(slope) + (scaled < 0 ? 23'd0 : scaled)) >> 1);
+            delta_ready <= 1'b1;
+            state       <= ADJUST;
+          end
+
         // CHANNEL PRESET
         // The fine code that meets the channel from a known count, stepped by the learnt band steps
         // until it lies between the step thresholds. A wake after 60 C at ff lands about 290 codes
@@ -448,7 +546,7 @@ module band_search #(
         // seven steps.
         ADJUST: begin
           dividend     <= 46'(difference[22] ? -difference : difference) << 15;
-          divisor      <= 26'(delta == '0 ? 22'd1 : delta);
+          divisor      <= 26'(checking ? adjust_step : delta == '0 ? 22'd1 : delta);
           divide_start <= 1'b1;
           state        <= ADJUST_DIVIDE;
         end
@@ -516,12 +614,15 @@ module band_search #(
           state      <= MEASURE_START_DIVIDE;
         end
 
-        MEASURE_START_DIVIDE: begin
-          dividend     <= ((46'(count_time) << 5) - 46'(count_time)) << 16;
-          divisor      <= 26'(span[24] ? 25'd1 : span);
-          divide_start <= 1'b1;
-          state        <= MEASURE_DIVIDE;
-        end
+        MEASURE_START_DIVIDE:
+          if (!divide_busy && !ratio_pending) begin
+            dividend      <= ((46'(count_time) << 5) - 46'(count_time)) << 16;
+            divisor       <= 26'(span[24] ? 25'd1 : span);
+            divide_start  <= 1'b1;
+            ratio_pending <= overlapped;
+            if (overlapped) state <= resume;
+            else            state <= MEASURE_DIVIDE;
+          end
 
         MEASURE_DIVIDE:
           if (divide_done) begin

@@ -6,6 +6,7 @@ module divider #(
   input  logic                     clk,
   input  logic                     rst_n,
   input  logic                     start,
+  input  logic                     half,       // with start: the quotient needs only its low half
   input  logic [WIDTH-1:0]         dividend,
   input  logic [DIVISOR_WIDTH-1:0] divisor,
   output logic                     busy,
@@ -13,15 +14,22 @@ module divider #(
   output logic [WIDTH-1:0]         quotient    // all ones for a zero divisor
 );
 
+  localparam int HALF       = WIDTH / 2;
   localparam int COUNT_BITS = $clog2(WIDTH + 1);
 
   // The remainder stays below the divisor, so it needs only the divisor's width.
   logic [DIVISOR_WIDTH-1:0] remainder, divisor_q;
   logic [COUNT_BITS-1:0]    count;
   logic [DIVISOR_WIDTH:0]   trial;
+  logic                     high_fits;
 
-  assign trial = {remainder, quotient[WIDTH-1]} - {1'b0, divisor_q};
+  assign trial     = {remainder, quotient[WIDTH-1]} - {1'b0, divisor_q};
+  assign high_fits = (WIDTH - HALF)'(dividend >> HALF) < divisor;
 
+  // HALF DIVISION
+  // Where the high half of the dividend lies below the divisor, the high half of the quotient is zero
+  // and that half is the remainder after HALF steps, so the division starts there. A quotient that
+  // would not fit reads all ones at once, as a zero divisor does.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       remainder <= '0;
@@ -32,7 +40,17 @@ module divider #(
       done      <= 1'b0;
     end else begin
       done <= 1'b0;
-      if (start) begin
+      if (start && half && !high_fits) begin
+        quotient <= '1;
+        busy     <= 1'b0;
+        done     <= 1'b1;
+      end else if (start && half) begin
+        remainder <= DIVISOR_WIDTH'(dividend >> HALF);
+        divisor_q <= divisor;
+        quotient  <= dividend << (WIDTH - HALF);
+        count     <= COUNT_BITS'(HALF);
+        busy      <= 1'b1;
+      end else if (start) begin
         remainder <= '0;
         divisor_q <= divisor;
         quotient  <= dividend;

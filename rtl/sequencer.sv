@@ -125,7 +125,7 @@ module sequencer #(
   assign n_used     = use_fill ? n_fill : n_target;
 
   // BAND SEARCH
-  logic        search_start, search_busy, search_done, search_fail;
+  logic        search_start, search_busy, search_done, search_fail, fine_step_ready;
   logic [1:0]  search_command;
   logic [5:0]  measure_band, preset_band, step_base;
   logic [7:0]  measure_fine;
@@ -157,6 +157,7 @@ module sequencer #(
     .preset_band  (preset_band),
     .preset_fine  (preset_fine),
     .delta        (fine_step),
+    .delta_ready  (fine_step_ready),
     .base         (step_base),
     .step_index   (step_index),
     .step_up      (step_up),
@@ -205,12 +206,14 @@ module sequencer #(
   logic        divide_start, divide_busy, divide_done;
   logic [47:0] dividend, divisor, quotient;
   logic        gains_second, gains_product;
+  logic        norm_pending, norm_ready, check_done;
   logic [15:0] fill_window;                    // gain window that the fill's gain gives, registered
 
   divider #(.WIDTH(48)) divide (
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (divide_start),
+    .half     (state == CHECK),
     .dividend (dividend),
     .divisor  (divisor),
     .busy     (divide_busy),
@@ -328,6 +331,9 @@ module sequencer #(
       divisor        <= '0;
       gains_second   <= 1'b0;
       gains_product  <= 1'b0;
+      norm_pending   <= 1'b0;
+      norm_ready     <= 1'b0;
+      check_done     <= 1'b0;
       fill_window    <= '0;
       count          <= '0;
       held_fine      <= '0;
@@ -422,6 +428,9 @@ module sequencer #(
                 search_start   <= 1'b1;
                 state          <= SEARCH;
               end else begin
+                // The check's counts set the fine code, which a wake holds until here.
+                run            <= 1'b0;
+                hold           <= 1'b0;
                 search_command <= 2'd2;
                 search_start   <= 1'b1;
                 state          <= CHECK;
@@ -449,20 +458,48 @@ module sequencer #(
         end
 
         // FREQUENCY CHECK AFTER A WAKE OR RETUNE
+        // The converter gain is divided while the check counts, and NORM as soon as the check has its
+        // fine step, beside the check's own preset division.
         CHECK: begin
           band        <= measure_band;
           fine_preset <= measure_fine;
-          if (search_done) begin
-            if (search_fail) begin
+          count       <= count + 13'd1;
+          if (count == 13'd0) begin
+            dividend     <= {8'd0, window_sum, 24'd0};
+            divisor      <= 48'(n_used);
+            divide_start <= 1'b1;
+            gains_second <= 1'b0;
+            norm_pending <= 1'b0;
+            norm_ready   <= 1'b0;
+            check_done   <= 1'b0;
+          end else begin
+            if (fine_step_ready) norm_pending <= 1'b1;
+            if (divide_done && !gains_second) begin
+              gain_value   <= quotient > 48'hFFFF ? 16'hFFFF : 16'(quotient);
+              gains_second <= 1'b1;
+            end else if (divide_done) begin
+              norm       <= quotient > 48'hFFFF ? 16'hFFFF : 16'(quotient);
+              norm_ready <= 1'b1;
+            end
+            if (gains_second && (norm_pending || fine_step_ready) && !gains_product && !divide_busy && !norm_ready) begin
+              dividend      <= 48'(n_used) << 17;
+              divisor       <= 48'(fine_step) * 48'(window_sum);
+              gains_product <= 1'b1;
+              norm_pending  <= 1'b0;
+            end
+            if (gains_product) begin
+              divide_start  <= 1'b1;
+              gains_product <= 1'b0;
+            end
+
+            if (search_done && search_fail) begin
               fail_cause[0] <= 1'b1;
               state         <= FAIL;
-            end else begin
-              dividend     <= {8'd0, window_sum, 24'd0};
-              divisor      <= 48'(n_used);
-              divide_start <= 1'b1;
-              gains_second <= 1'b0;
-              state        <= GAINS;
-            end
+            end else if ((search_done || check_done) && norm_ready) begin
+              state <= CLOSE;
+              count <= '0;
+            end else if (search_done)
+              check_done <= 1'b1;
           end
         end
 
@@ -561,6 +598,7 @@ module sequencer #(
               search_start   <= 1'b1;
               calibrate      <= 1'b1;
               run            <= 1'b0;
+              count          <= '0;
               state          <= CHECK;
             end else begin
               gain_load   <= 1'b1;
@@ -710,6 +748,7 @@ module sequencer #(
               calibrate      <= 1'b1;
               search_command <= 2'd2;
               search_start   <= 1'b1;
+              count          <= '0;
               state          <= CHECK;
             end
           end

@@ -55,6 +55,7 @@ module subzone_fill #(
   divider #(.WIDTH(48), .DIVISOR_WIDTH(36)) divide (
     .clk      (clk),
     .rst_n    (rst_n),
+    .half     (1'b0),
     .start    (divide_start),
     .dividend (dividend),
     .divisor  (divisor),

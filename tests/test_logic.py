@@ -406,6 +406,12 @@ def test_divider_and_lock_detect(tmp_path):
     assert values["quotient_large"] == 0x7FFFFFFFFFFF // 3
     assert values["quotient_zero"] == 0
     assert values["quotient_by_zero"] == 2**48 - 1
+    assert values["quotient_small_cycles"] == 49
+    assert values["half_small"] == 1000000 // 7
+    assert values["half_small_cycles"] == 25
+    assert values["half_top"] == 0xFFFFFF
+    assert values["half_over"] == values["half_by_zero"] == 2**48 - 1
+    assert values["half_over_cycles"] == 1
     assert values["lock_cycles"] == 64
     assert (values["short_lock"], values["short_lol"]) == (1, 0)
     assert values["loss_cycles"] == 8

@@ -5,6 +5,7 @@ module tb_divider_lock;
   logic        clk = 1'b0;
   logic        rst_n = 1'bx;
   logic        start = 1'b0;
+  logic        half = 1'b0;
   logic [47:0] dividend, divisor, quotient;
   logic        busy, done;
 
@@ -12,6 +13,7 @@ module tb_divider_lock;
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (start),
+    .half     (half),
     .dividend (dividend),
     .divisor  (divisor),
     .busy     (busy),
@@ -38,14 +40,20 @@ module tb_divider_lock;
   always #2000 clk = ~clk;
 
   task automatic divide_once(input logic [47:0] top, input logic [47:0] bottom, input string name);
+    int taken;
     @(negedge clk);
     dividend = top;
     divisor  = bottom;
     start    = 1'b1;
     @(negedge clk);
     start = 1'b0;
-    @(posedge done);
-    #100 $display("%s = %0d", name, quotient);
+    taken = 1;
+    while (!done) begin
+      @(negedge clk);
+      taken++;
+    end
+    $display("%s = %0d", name, quotient);
+    $display("%s_cycles = %0d", name, taken);
   endtask
 
   int cycles;
@@ -59,6 +67,12 @@ module tb_divider_lock;
     divide_once(48'h7FFF_FFFF_FFFF, 48'd3, "quotient_large");
     divide_once(48'd5, 48'd9, "quotient_zero");
     divide_once(48'd12345, 48'd0, "quotient_by_zero");
+    half = 1'b1;
+    divide_once(48'd1000000, 48'd7, "half_small");
+    divide_once(48'h0000_FFFF_FFFF, 48'h100, "half_top");
+    divide_once(48'h0001_0000_0000, 48'h100, "half_over");
+    divide_once(48'd12345, 48'd0, "half_by_zero");
+    half = 1'b0;
 
     // LOCK AFTER 64 CYCLES WITHIN 8
     @(negedge clk);

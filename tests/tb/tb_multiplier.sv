@@ -30,6 +30,7 @@ module tb_multiplier;
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (divide_start),
+    .half     (1'b0),
     .dividend (dividend),
     .divisor  (divisor),
     .busy     (),
