@@ -469,8 +469,9 @@ def main():
                           lambda done, phase=phase: (*plant(done), run / "harness" / f"relock_{phase:.0f}ps",
                                                      edges_ps(done), phase)))
     for start, end in (TEMP_ENDS, TEMP_ENDS[::-1]):
-        parts.append((f"wakes from {start:.0f} C", plant_parts, scenarios.drift_run,
-                      lambda done, start=start, end=end: (*plant(done), start, scenarios.wake_path(start, end),
+        parts.append((f"wakes from {start:.0f} C", plant_parts, unless_unlocked,
+                      lambda done, start=start, end=end: (scenarios.drift_run, *plant(done), start,
+                                                          scenarios.wake_path(start, end),
                                                           run / "harness" / f"wakes_from_{start:+.0f}C", edges_ps(done))))
     for name, ratio in scenarios.SPUR_CHANNELS.items():
         workdir = run / "harness" / f"spur_{name.replace('+', '_').replace('^', '')}"
@@ -542,9 +543,15 @@ def main():
 
     # WAKES FROM ONE TEMPERATURE END TO THE OTHER
     # A cold start at one end, then a wake at most 60 C on at a time, and the gains after the last wake.
+    # A cold start that does not lock leaves the three wake rows unmeasured, while the rows above stand.
     bandwidths, peakings = [], []
     for (start, end), label in zip((TEMP_ENDS, TEMP_ENDS[::-1]), ("cold", "hot")):
-        wake_records, wake_relocks = done[f"wakes from {start:.0f} C"]
+        outcome = done[f"wakes from {start:.0f} C"]
+        if isinstance(outcome, scenarios.NotLocked):
+            print(f"model bench: {outcome}, so the wake rows are not measured", file=sys.stderr)
+            bandwidths, peakings = None, None
+            break
+        wake_records, wake_relocks = outcome
         wake_gains, wake = wake_loop(wake_records, fit, stage_ps, corner_temp, stage_coefficient, end, edges)
         bandwidths.append(wake.bandwidth_hz())
         peakings.append(wake.peaking_db())
@@ -556,9 +563,10 @@ def main():
         print(f"wake_from_{label}_bandwidth_mhz = {bandwidths[-1] / 1e6:.3f}")
         print(f"wake_from_{label}_peaking_db = {peakings[-1]:.3f}")
         print(f"wake_from_{label}_relock_us = {scenarios.worst_relock(wake_relocks)[1]:.3f}")
-    print(f"wake_bandwidth_high_mhz = {max(bandwidths) / 1e6:.3f}")
-    print(f"wake_bandwidth_low_mhz = {min(bandwidths) / 1e6:.3f}")
-    print(f"wake_peaking_db = {max(peakings):.3f}")
+    if bandwidths is not None:
+        print(f"wake_bandwidth_high_mhz = {max(bandwidths) / 1e6:.3f}")
+        print(f"wake_bandwidth_low_mhz = {min(bandwidths) / 1e6:.3f}")
+        print(f"wake_peaking_db = {max(peakings):.3f}")
 
     # SPURS ON THE NEAR-INTEGER CHANNELS
     # A loop that does not lock leaves its row unmeasured, and so failed, while the rows above stand.

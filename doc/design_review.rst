@@ -26,7 +26,7 @@ First review
      - The acquisition gear (Kp × 4, Ki × 16) puts a pole near the unit circle at two cycles of latency and covered the whole 200 ns lock run. From a wake error of 10.5 UI the integrator winds up and slips cycles.
      - Binding row missed
      - Acquisition gear Kp = 3/16, Ki = 2^-8 for 32 cycles only, integrator clamped at the fine-bank ends, and the preset lock run starts in the nominal gear.
-     - ``lock_typical`` (loop bench, nominal gear), the ``relock`` row of the ``model`` bench, and the logic-bench case ``wake_10ui``.
+     - ``lock_typical`` (loop bench, nominal gear), the ``relock`` row of the ``model`` bench, and the logic-bench case ``wake_10ui_cooling``.
    * - R3
      - On N = 22.2 FB moves -180 to +145 ps about REF while P changed at REF plus a clock-to-Q, so some FB edges took the old P and one modulus was dropped.
      - Binding row missed
@@ -278,6 +278,11 @@ The fourth revision was read against the specification, and each failing case wa
      - Binding row degraded
      - A retune from a table that held still to a channel where it learns fills the table again on n + 2^-10 through the cold start's path: new gain windows, a frequency check for the fill channel, the settling time and the fill, then a frequency check at the fill's codes for the target and the close. The gain windows are taken again because the fill's gain is checked against them.
      - The logic-bench case ``retune_after_drift``, whose table in use after the retune must lie within 0.25 fine LSB of the plant's INL at 85 °C, and ``integer_retune`` and ``retune_near_integer_refill``, whose retunes to 22 + 2^-10 and 22 + 2^-8 must fill. The 0.43 fine LSB is from ``retune_after_drift`` on the RTL of commit 19c5242 (``python3 benches/logic.py`` of commit aca4d2f, RTL around the behavioural plant).
+   * - U5
+     - Wakes from -40 to 105 °C kept the cold start's fine step (7.3 MHz at ss).
+     - Binding row missed
+     - Each check measures the fine step and scales it to the channel.
+     - ``model`` rows ``wake_bandwidth_high`` and ``wake_bandwidth_low``.
    * - T4
      - ``adpll_ctrl`` mapped by Yosys to generic gates (``synth -flatten``) gave 127,102 cells and 7,054 flip-flops at commit 19c5242, with 35 multiply-accumulate cells. The fill alone took 79,621 cells, because about ten of its products, up to 64 bits wide, finished in one cycle, although it is a foreground calibration with thousands of cycles to spare. At that size the stock flow would take most of CI's time, and the slow corner's 4 ns with a 5% derate is at risk.
      - Flow rows at risk, CI time

@@ -123,6 +123,11 @@ Logic sequences and calibrations
 - **After a retune from 22.2 to 22 + 2^-12 the table reached LOCK 0.43 fine LSB from the INL.** The die had warmed by 60 °C with the table held, and the background LMS moves an entry by 1/128 fine LSB a sweep of 4,096 cycles, while the sequencer waited 1,024 cycles. The table is now filled again on n + 2^-10 before LOCK. Runs: ``retune_after_drift`` on the RTL of commit 19c5242 and at commit aca4d2f.
 - **The first refill after a retune raised CAL_FAIL.** The fill's gain is checked against the gain window, which was last taken at the cold start, and 60 °C later the converter's stage had grown by 6%, past the 5% allowed. The refill now takes 16 new gain windows first, as the cold start does. Run: ``retune_after_drift`` on the RTL of commit aca4d2f without the new gain windows.
 - **A START during the cold start's fill raised CAL_FAIL.** The fill takes a start only when idle and has no abort, so the fill that START left behind stayed busy with the loop open, ignored the next cold start's fill and then finished on that loop's readings with a gain 100% off. START during band search likewise went on with the old search's result. A START is now held until the search and the fill are idle. Run: ``start_during_fill`` on the RTL of commit 56db812.
+- **After wakes from -40 to 105 °C the model's bandwidth was 7.03 to 7.30 MHz.** NORM kept the cold start's fine
+  step, which grows by about 20% at 5.5 GHz over the range (loop gain 1.18 to 1.21). Each frequency check now counts
+  32 codes either side of the held code and scales that slope by (N / f)^2 to the channel (5.58 to 5.81 MHz). Its
+  divisions take 24 quotient bits, so relock did not grow. Runs: ``model`` at each corner on commit 78e42cf with the
+  wake rows (commit abe78f4) and at commit 0e4ec8a.
 
 Loop
 ----
@@ -197,6 +202,10 @@ Runs named ``model`` are the model bench (``benches/model.py``) under ``signoff 
   late. Trains now fail where a clock comes before the reset of the conversion before has ended, trains at ss run
   2.6 ns apart, and the zones leave out the ring's first-stage codes, which it reads wide as it starts from rest. Runs:
   ``model`` at ss with ``--at wire=2``, commits 751c1b9 (stage 6.42 ps, 20 misses) and f3d6b7f (13.09 ps, none).
+- **Relock over the wake phase reached 3.04 µs, where one phase gave 2.68 µs.** The bench placed the first FB edge at
+  2,250 ps only, and the pull-in of the closing phase sets most of the relock. The relock run now sweeps sixteen phases,
+  and the faster check brings the worst of 288 scratch wakes to 2.67 µs. Runs: scratch sweeps with the model fits of
+  commit 78e42cf on its logic and on that of commit 0e4ec8a, ``model`` at each corner at both commits.
 - **With every conversion's reset checked, the check at ss still reads two windows one LSB low (attempt 2 of 3 on
   ``model_composition_misses``).** Trains at ss now run 2.6 ns apart and fail where a window is clocked before the
   reset of the one before has ended. At wire 1 none was, and 140 and 154 ps still read one LSB under the composition,

@@ -31,9 +31,11 @@ Every figure of the model bench comes from the model, with the fitted inputs abo
    * - Figure
      - How it is made
    * - ``bandwidth_mhz``, ``peaking_db``
-     - ``|H(z)|`` of the sampled loop with two cycles of latency, at the loop gain that the logic's own cold start calibrated (NORM after the run, times the true converter gain and the fitted fine step near the loop's code)
+     - ``|H(z)|`` of the sampled loop with two cycles of latency, at the loop gain that the logic calibrated in the relock run with the first FB edge at 2,250 ps (NORM after its last wake, times the true converter gain and the fitted fine step near the loop's code)
    * - ``relock_us``
-     - Cold start at the corner's temperature on 5.5 GHz, standby across a 60 °C change, wake, then standby back to the corner's temperature and wake again. Time from the wake to LOCK, worst of the two
+     - Cold start at the corner's temperature on 5.5 GHz, standby across a 60 °C change, wake, then standby back to the corner's temperature and wake again, with the first FB edge after each wake at 0 to 3,750 ps after its REF edge in 250 ps steps (16 runs). Time from the wake to LOCK, worst of the 32 wakes
+   * - ``wake_bandwidth_high_mhz``, ``wake_bandwidth_low_mhz``, ``wake_peaking_db``
+     - Cold start at -40 °C and wakes at 20, 80 and 105 °C, and cold start at 105 °C and wakes at 45, -15 and -40 °C, first FB edge at 2,250 ps. ``|H(z)|`` at the loop gain after the last wake, with the converter's stage and the fitted fine step at the last wake's temperature. The higher and the lower bandwidth of the two runs, and the higher peaking
    * - ``spur_dbc``
      - Cold start with its foreground fill on each near-integer channel (22 + 2^-12, 2^-10, 2^-8 and 2^-6), then 16,384 cycles of the oscillator's phase against the ideal clock. The strongest tone, summed over its Hann main lobe, worst of the four channels. The plant is noiseless, so limit cycles are not dithered away
    * - ``ramp_phase_ps``, ``ramp_lol`` (tt)
@@ -43,6 +45,40 @@ Every figure of the model bench comes from the model, with the fitted inputs abo
 
 Results
 -------
+
+At commit 0e4ec8a the frequency check of every wake measures the fine step again (``signoff sim signoff/adpll.toml model --corner CORNER``, model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (25 °C)
+     - ss (105 °C)
+     - ff (-40 °C)
+   * - ``bandwidth_mhz``, ``peaking_db``, loop gain
+     - 5.665, 0.735, 1.006
+     - 5.596, 0.740, 0.997
+     - 5.579, 0.741, 0.995
+   * - ``relock_us`` (away, back) and the worst phases (ps)
+     - 2.560 (2.356, 2.560), 750 and 0
+     - 2.584 (2.008, 2.584), 1,750 and 2,250
+     - 2.620 (2.472, 2.620), 3,250 and 3,000
+   * - Wakes from -40 °C: band, fine code, loop gain, bandwidth (MHz)
+     - 49, 164, 1.010, 5.695
+     - 58, 166, 1.007, 5.667
+     - 35, 159, 1.002, 5.635
+   * - Wakes from 105 °C: band, fine code, loop gain, bandwidth (MHz)
+     - 45, 94, 0.996, 5.588
+     - 56, 160, 1.026, 5.813
+     - 26, 157, 1.000, 5.617
+   * - CPU time of the bench (s), beside other benches
+     - 1,539
+     - 1,390
+     - 1,178
+
+On the logic of commit 78e42cf, whose NORM kept the cold start's fine step, the same bench read the higher wake bandwidth as 7.031, 7.297 and 7.238 MHz (loop gain 1.18 to 1.21) and relock over the wake phases as 2.856, 2.824 and 2.784 µs.
+
+The tables below are from earlier commits.
 
 These come from the model, run as ``signoff sim signoff/adpll.toml model --corner CORNER``, at commit 90cace0, on the converter of commit 22b18a8. The plant reads through the nominal converter's composed zones and takes the divider delay measured at the corner. The relock run's cold start at the corner's temperature sets the gains.
 

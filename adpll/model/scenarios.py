@@ -202,7 +202,7 @@ def drift_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, start_c, pat
                 "temperature": temperature, "pins": pins, "wake_fb_ps": phases}
     records = run_scenario(scenario, workdir)
     if first_lock(records["lock"], 0, COLD_START_CYCLES) is None:
-        raise ScenarioError(f"the cold start at {start_c:.0f} C did not lock within {COLD_START_CYCLES} cycles")
+        raise NotLocked(f"the cold start at {start_c:.0f} C did not lock within {COLD_START_CYCLES} cycles")
     wakes = {}
     for index, after in enumerate(path):
         up = pins[2 * index + 1][0]

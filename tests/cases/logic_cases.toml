@@ -120,6 +120,17 @@ min_wake_error_ui = 9.0
 plant = {temperature = [[17100, 25.0], [17400, 85.0]]}
 
 [[case]]
+name = "wake_10ui_cooling"
+kind = "wake"
+n_ratio = 22.2
+cycles = 19000
+standby = [[17000, 17500]]
+# A cold start at 85 C and a wake at 25 C. This start phase closes the loop about 11.6 UI from its lock point.
+wake_fb_ps = [2000.0]
+min_wake_error_ui = 9.0
+plant = {temperature = [[17100, 85.0], [17400, 25.0]]}
+
+[[case]]
 name = "wake_phase_sweep"
 kind = "wake"
 n_ratio = 22.2

@@ -97,22 +97,27 @@ The composition reads every seed reading and every reading of the nominal sweep 
 
 | Row | Limit | tt | ss | ff | Margin (worst corner) |
 |---|---|---|---|---|---|
-| bandwidth | 3.5 to 7 MHz | 5.697 | 5.863 | 5.742 | 1.14 MHz (ss) |
-| peaking | at most 2 dB | 0.732 | 0.721 | 0.729 | 1.27 dB (tt) |
-| jitter (tt), estimate | at most 5 ps | 1.567 ps | | | 3.43 ps |
+| bandwidth | 3.5 to 7 MHz | 5.665 | 5.596 | 5.579 | 1.34 MHz (tt) |
+| peaking | at most 2 dB | 0.735 | 0.740 | 0.741 | 1.26 dB (ff) |
+| wake_bandwidth_high (own row), after wakes from one temperature end to the other | 3.5 to 7 MHz | 5.695 | 5.813 | 5.635 | 1.19 MHz (ss) |
+| wake_bandwidth_low (own row), the same wakes | 3.5 to 7 MHz | 5.588 | 5.667 | 5.617 | 2.09 MHz (tt) |
+| wake_peaking (own row), the same wakes | at most 2 dB | 0.741 | 0.735 | 0.738 | 1.26 dB (tt) |
+| jitter (tt), estimate | at most 5 ps | 1.569 ps | | | 3.43 ps |
 | spur | at most -30 dBc | -40.54 | -38.76 | -39.26 | 8.76 dB (ss) |
-| relock | at most 3 µs | 2.680 | 2.140 | 1.836 | 0.32 µs (tt) |
+| relock, worst of 16 wake phases and both directions | at most 3 µs | 2.560 | 2.584 | 2.620 | 0.38 µs (ff) |
 | ramp_phase (tt) | at most 25 ps | 28.77 ps (missed) | | | |
 | ramp_lol (tt) | 0 | 0 | | | |
-| loop_gain | 0.9 to 1.1 | 1.011 | 1.033 | 1.017 | 0.067 (ss) |
+| loop_gain | 0.9 to 1.1 | 1.006 | 0.997 | 0.995 | 0.094 (tt) |
 | model_empty_zones (own row) | 0 | 0 | 0 | 0 | |
 | model_composition_misses (own row) | 0 | 0 (0.62 ps) | 2 (1.24 ps, missed) | 1 (0.88 ps, missed) | |
 
-Every figure is from the model, in the clean-clone CI run of commit 74b8586, with the period window on the converter's timing and the resized logic, on the converter with every digitizer regenerating, composed at each corner. The model's trains at ss now run 2.6 ns apart, where the converter's reset had outlasted 2.2 ns with the wire load doubled, which moved the worst spur at ss from -37.14 to -38.76 dBc (a different channel) against the CI run of commit 1dc81af, and every other row by under 0.01 of its unit. The fill's products now share one multiplier, so the cold start ends about 1,500 cycles later and its table and gain round differently, which moved relock at tt from 2.148 to 2.680 µs and the ramp from 27.81 to 28.77 ps against the clean-clone CI run of commit b218ba7. The bench took 1,133, 930 and 818 CPU-seconds at tt, ss and ff on three worker processes, and about 6 minutes of wall time a corner with the machine to itself (`signoff sim` at commit c4cfd88, `doc/model.rst`). With the period window on the converter's timing every row keeps its verdict at every corner (`signoff sim` at commit be5089c). The FB count in the logic draws the plant's aperture from the plant's own random stream, which moved the noisy scenarios' figures slightly against the CI run of commit 8317058 (relock 2.660 to 2.148 µs at tt, ramp 31.66 to 30.64 ps).
+Bandwidth, peaking, the wake rows, jitter, relock and loop gain are from the model, `signoff sim signoff/adpll.toml model --corner CORNER` at commit 0e4ec8a, and the other figures from the clean-clone CI run of commit 74b8586, which the cold start's unchanged logic reproduces to the digit (spur, ramp and the converter rows in the same runs). Every figure is on the converter with every digitizer regenerating, composed at each corner.
+
+Relock is measured at each corner's own temperature (tt 25, ss 105, ff -40 °C): a cold start there, standby across a 60 °C change and a wake, then standby back and a wake, with the first FB edge after each wake placed at 0 to 3,750 ps after its REF edge in 250 ps steps. The row takes the worst of those 32 wakes. The worst phase differs by corner and direction (750 and 0 ps at tt, 1,750 and 2,250 ps at ss, 3,250 and 3,000 ps at ff, away and back), and at the 2,250 ps of earlier runs relock reads 2.248, 2.584 and 2.276 µs. Scratch sweeps of the same kind with cold starts at -40, 25 and 105 °C at every corner, a wake 60 °C away and one back (288 wakes, model fits of commit 78e42cf, logic of commit 0e4ec8a) read 1.14 to 2.67 µs, where the logic before it read up to 3.04 µs (tt, cold start at 25 °C). The wake rows take a cold start at -40 °C followed by wakes at 20, 80 and 105 °C, and one at 105 °C followed by wakes at 45, -15 and -40 °C, and read the loop gain after the last wake, 0.996 to 1.026 at the three corners. Each wake measures the fine step again in its frequency check (`doc/registers.rst`), where NORM used to keep the cold start's step and the higher bandwidth read 7.031, 7.297 and 7.238 MHz on the logic of commit 78e42cf. The model's trains at ss now run 2.6 ns apart, where the converter's reset had outlasted 2.2 ns with the wire load doubled, which moved the worst spur at ss from -37.14 to -38.76 dBc (a different channel) against the CI run of commit 1dc81af, and every other row by under 0.01 of its unit. The fill's products now share one multiplier, so the cold start ends about 1,500 cycles later and its table and gain round differently, which moved relock at tt from 2.148 to 2.680 µs and the ramp from 27.81 to 28.77 ps against the clean-clone CI run of commit b218ba7. The bench took 1,133, 930 and 818 CPU-seconds at tt, ss and ff on three worker processes, and about 6 minutes of wall time a corner with the machine to itself (`signoff sim` at commit c4cfd88, `doc/model.rst`). With the period window on the converter's timing every row keeps its verdict at every corner (`signoff sim` at commit be5089c). The FB count in the logic draws the plant's aperture from the plant's own random stream, which moved the noisy scenarios' figures slightly against the CI run of commit 8317058 (relock 2.660 to 2.148 µs at tt, ramp 31.66 to 30.64 ps).
 
 The model composes the nominal converter at its corner from the converter's own conversions: a train of sixteen windows in eighth stages across the counter's increment and a 500 ps window that records the ring give the sampling delays, the digitizer thresholds and the flash levels (`doc/model.rst`). A second train of twenty windows over the lock range, 4.37 zones apart, reads every window as the composition does, or within an eighth of a stage of it (the largest such offset is in brackets above), at tt. At ss it reads its first two windows one LSB under the composition, and at ff one window just over an eighth of a stage from the composed edge (`doc/failures.rst`). Every zone is read at every corner. In the CI run of commit 6ea5035, on the converter of commit 3745d55, the widest zone was 4.3 ps at tt (stage 9.55 ps) and 6.6 ps at ss (stage 12.35 ps), the INL before the table 0.73, 0.95 and 0.48 fine LSB at tt, ss and ff, and the spur at ss improved from -31.0 to -37.0 dBc on those zones. The fill cuts each sweep at the first-stage carry and reads it in the unwrapped code, takes a code that never occurs inside a sweep as a zone of zero width, and takes the gain as the least-squares slope of the code against the loop-corrected time, checked against the gain window. The background table learns only on a channel within 2^-6 of an integer, from error signs summed over whole sweeps of the MASH's first stage, and a zone steps only where three of its readings in four share a sign.
 
-Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic's own cold start calibrated. The plant takes the divider delay measured at the corner (22.4 ps at tt). The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter. At tt the bias gives 1.21 ps (VBP's noise through the head into TOP), the fine-code quantization 0.86 ps, the ring stages 0.42 ps, the converter's quantization on its composed zones 0.20 ps, the head 0.11 ps, the foot 0.08 ps, the table residue 0.04 ps, the buffer 0.02 ps and the MASH residue after cancellation 0.004 ps. Each oscillator source has its own kicks and `.noise` run (`doc/model.rst`), and the oscillator reads -86.3 dBc/Hz at 1 MHz free running. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
+Bandwidth and peaking are read from |H(z)| of the sampled loop at two cycles of latency, with the loop gain that the logic itself calibrated, after the cold start and the two wakes of the relock run at 2,250 ps. The plant takes the divider delay measured at the corner (22.4 ps at tt). The jitter is an estimate from simulated sensitivities and device noise, not a measurement of random jitter. At tt the bias gives 1.21 ps (VBP's noise through the head into TOP), the fine-code quantization 0.86 ps, the ring stages 0.42 ps, the converter's quantization on its composed zones 0.20 ps, the head 0.11 ps, the foot 0.08 ps, the table residue 0.04 ps, the buffer 0.02 ps and the MASH residue after cancellation 0.004 ps. Each oscillator source has its own kicks and `.noise` run (`doc/model.rst`), and the oscillator reads -86.3 dBc/Hz at 1 MHz free running. The plot by source is `doc/phase_noise_tt.png` (`make plots`).
 
 The ramp is missed after three attempts, at 28.77 ps in the clean-clone CI run of commit 1dc81af, 30.64 ps on this converter in the clean-clone CI run of commit 19c5242, 27.81 ps with the period window on the converter's timing (`signoff sim` at commit be5089c, `doc/model.rst`), and 27.31 ps on the converter of commit 3745d55. In lock the logic measures one REF period with the converter every 256 cycles and scales the phase target with it, so the lock point holds in time while the converter's stage grows by about 600 ppm a degree, and the learnt band steps are corrected for the fine bank's bend. The worst excursion is at the step from band 47 to 48, whose step shrinks with temperature faster than the step that sets the shared trim (`doc/failures.rst`).
 
@@ -124,18 +129,18 @@ The ramp is missed after three attempts, at 28.77 ps in the clean-clone CI run o
 | logic_checks: checks in one run | at least 50 | 500 | same |
 | logic_reset: output bits unknown after reset | 0 | 0 | `signoff sim signoff/adpll.toml reset` at commit f084ce8, 1,832 checkpoints |
 
-The logic bench closes the RTL around the behavioural plant in 49 cases, four at a time:
+The logic bench closes the RTL around the behavioural plant in 50 cases, four at a time:
 - cold start on N = 22.2, 17.5, 26 and 17, two with ring or converter noise, band search at ss from a 40% error, and a START written during band search and during the fill;
 - CAL_FAIL with no band reaching the channel, with the gain window out of range, and with a fill whose gain differs from the gain window's by 8%;
 - the fill on ±30% zone widths with a 10 °C step while closed, on one stage 30% slow, on converters with 1, 4 and 12 empty zones (the 12 where the composition at tt leaves them), four zones of 0.2 ps and empty zones at both ends of a sweep, and on stages from 13.6 to 15 ps, across the 13.98 ps at which half the ring period passes the oscillator period on the fill channel;
-- a wake about 12 UI off after 60 °C, a wake four band steps away, FB phase swept at wake, standby with every code kept, and standby 1 µs after an in-lock band step and on the edge that issues it, each waking 60 °C away, after which the next in-lock step must land within 2.5 fine codes of the plant's step;
+- wakes after 60 °C, one of them closing about 11.6 UI off (85 to 25 °C), a wake four band steps away, FB phase swept at wake, standby with every code kept, and standby 1 µs after an in-lock band step and on the edge that issues it, each waking 60 °C away, after which the next in-lock step must land within 2.5 fine codes of the plant's step;
 - an integer channel for 10,000 cycles and a retune to 22 + 2^-10, retunes from 22.2 to 22 + 2^-8 and, after the die warms from 25 to 85 °C with one stage drifting, to 22 + 2^-12, each of which fills the table again before LOCK, a retune to 22.5 (no fill), a ramp through an in-lock band step, and a ramp through three of them with a fine bank that drifts on its own;
 - the background table on N = 25.75, whose readings fall in eight clusters of zones, which must hold still for 200,000 cycles and through a 1 ms ramp, on equal zones and on ±30% widths; on 22 + 2^-10 and 23 - 2^-10, where it may learn; and on a converter whose one stage slows by 0.4% a degree through a 1 ms ramp to 105 °C, where it must follow the INL.
 - the period window in lock, started locked through the presets: the converter's stage drifting by 6% from 25 to 85 °C, where every period word must be read on the edge it arrives, the filter held around it and the target followed to within a quarter fine LSB, and a period word of 0 and a saturated one on every window, each of which must count in PERIOD_MISSES and leave LOCK and the target alone.
 
-Each fill case must calibrate to LOCK with the fill's gain within 1% of the plant's and every entry that the fill writes within 0.25 fine LSB of the plant's INL. Six checks stay listed as misses in `tests/cases/logic_misses.txt`, each with its reason: the table of a cold start with ten times the ring's jitter (0.38 fine LSB), the fill's least-squares gain on zones spread by 20% at a 14.1 ps stage (1.68%), where the INL's own slope enters it, and four checks of the drifting-stage cases, because with the dead band at half a zone's readings the table follows the INL only to 0.40 fine LSB through the ramp and 0.37 after it (`doc/failures.rst`). On 22 + 2^-10 with one stage 30% slow the table moves 16 entries by 1/128 fine LSB (0.14 fine LSB from the INL), because the cold start ends about 1,500 cycles later since the fill's products share one multiplier. A plain map of the logic to the slow Liberty corner without resizing gave a worst register path of about 5.7 ns against the 4 ns period before the fill and the table were rewritten, and the flow is not built yet.
+Each fill case must calibrate to LOCK with the fill's gain within 1% of the plant's and every entry that the fill writes within 0.25 fine LSB of the plant's INL. Eight checks stay listed as misses in `tests/cases/logic_misses.txt`, each with its reason: the table of a cold start with ten times the ring's jitter (0.38 fine LSB), the fill's least-squares gain on zones spread by 20% at a 14.1 ps stage (1.68%), where the INL's own slope enters it, four checks of the drifting-stage cases, because with the dead band at half a zone's readings the table follows the INL only to 0.40 fine LSB through the ramp and 0.37 after it (`doc/failures.rst`), and the closing error of `wake_10ui` and `wake_phase_sweep`, which must reach 9 UI. The frequency check now closes the loop a fixed time after its last count, which ends on an FB edge inside the converter's range, so those cases close 4.24 and 8.40 UI off (`signoff sim signoff/adpll.toml logic` at commit 0e4ec8a, whose 500 checks failed only these two). On 22 + 2^-10 with one stage 30% slow the table moves 16 entries by 1/128 fine LSB (0.14 fine LSB from the INL), because the cold start ends about 1,500 cycles later since the fill's products share one multiplier. A plain map of the logic to the slow Liberty corner without resizing gave a worst register path of about 5.7 ns against the 4 ns period before the fill and the table were rewritten, and the flow is not built yet.
 
-Yosys's generic synthesis of the logic (`yosys -p "read_slang rtl/*.sv --top adpll_ctrl; synth -flatten -top adpll_ctrl; stat"`) gives 51,681 cells and 5,472 flip-flops at commit f084ce8, against 127,102 cells and 7,054 flip-flops at commit 19c5242. The fill's products and divisions share one multiplier and one divider, and the fill and the table share one zone store. That is above the 30,000 cells aimed at for the flow (`doc/design_review.rst`, T4), and the flow is not built yet.
+Yosys's generic synthesis of the logic (`yosys -p "read_slang rtl/*.sv --top adpll_ctrl; synth -flatten -top adpll_ctrl; stat"`) gives 53,185 cells and 5,583 flip-flops at commit 0e4ec8a, where the frequency check's second count and fine step added 1,109 cells to the band search, 51,681 cells and 5,472 flip-flops at commit f084ce8, and 127,102 cells and 7,054 flip-flops at commit 19c5242. The fill's products and divisions share one multiplier and one divider, and the fill and the table share one zone store. That is above the 30,000 cells aimed at for the flow (`doc/design_review.rst`, T4), and the flow is not built yet.
 
 
 ### Closed loop on transistors
@@ -184,7 +189,7 @@ The settling figures come from `signoff sim signoff/adpll.toml loop --corner ss 
 
 ### Planted faults
 
-Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All three were caught in the clean-clone CI run of commit 19c5242, as in the runs of commits 8317058, 6ea5035, 46efaf5 and 41f1d82. `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` at all six corner and temperature points, down to -650% at ss -40 °C. `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed 18 checks of `logic_bench`. `fine_msb_double` (the fine bank's top bit at twice its width) moved the model's bandwidth to 2.27, 37.00 and 2.44 MHz at tt, ss and ff, outside 3.5 to 7 MHz at every corner (at ss with 11.6 dB of peaking). It is judged again because bandwidth is met at every corner without it.
+Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All three were caught in the clean-clone CI run of commit 19c5242, as in the runs of commits 8317058, 6ea5035, 46efaf5 and 41f1d82. `band_bit_weight` (band bit 3 given the capacitor of bit 4) failed `band_overlap` at all six corner and temperature points, down to -650% at ss -40 °C. `fill_phase_sign` (the fill's loop-phase term with the wrong sign) failed 18 checks of `logic_bench`. `fine_msb_double` (the fine bank's top bit at twice its width) moved the model's bandwidth to 2.27, 37.00 and 2.44 MHz at tt, ss and ff in those runs. Since every wake measures the fine step again, the bandwidth after the relock run's wakes reads 1.506, 5.542 and 4.811 MHz with the fault, so it fails at tt only, with `loop_gain` at tt and ff (0.274 and 0.884) and the wake rows at ss and ff (1.81 and 1.64 MHz), where a check's slope across the top bit's carry sets NORM; at tt the cold start at -40 °C of the wake rows did not lock (`signoff sim` of the model bench at each corner on a patched copy of commit 0e4ec8a with the bench of the next commit). It is judged again because bandwidth is met at every corner without it.
 
 ### CPU time of each bench
 
@@ -192,7 +197,7 @@ Each fault is a patch that signoff applies to a copy, in `tests/faults/`. All th
 |---|---|---|---|
 | `loop` | tt, the 45-cycle settling run and the 14-cycle period run beside it; ss and ff, the settling run with the behavioural oscillator and divider beside ten transistor cycles started in lock | 3,604 at tt, of which the settling transient 2,126, the period run 789 and the converter's composition 547; 2,980 at ss (behavioural transient 1,538, cycles in lock 657) and 4,777 at ff (2,530 and 1,384) | 40, 31 and 50 minutes |
 | `tdc` | tt × 2 temperatures | 3,504 and 3,626 with the compositions and the table refresh, on three processes each | 53 and 55 minutes |
-| `model` | 3 corners | 1,308 (tt), 1,169 (ss), 960 (ff), on three worker processes each | 22 to 26 minutes |
+| `model` | 3 corners | 1,308 (tt), 1,169 (ss), 960 (ff), on three worker processes each, before the relock phases and wake rows; 1,539, 1,390 and 1,178 with them (`signoff sim` at commit 0e4ec8a beside other benches, each harness run about 10 CPU-seconds) | 22 to 26 minutes |
 | `logic` | one | 1,058 on four processes | 15 minutes |
 | `power` | tt | 326 | 19 minutes |
 | `tdc_gain` | 3 corners × 2 temperatures, with the period sequence | 308 to 348 at ss and ff; both runs at tt timed out at 15 minutes | up to 20 minutes at ss and ff |
