@@ -150,25 +150,9 @@ def relock_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, workdir, zo
     relock of each direction.
     """
     other = wake_temperatures(temp_c)
-    first_down = COLD_START_CYCLES
-    first_up = first_down + STANDBY_CYCLES
-    second_down = first_up + RELOCK_WINDOW_CYCLES
-    second_up = second_down + STANDBY_CYCLES
-    cycles = second_up + RELOCK_WINDOW_CYCLES
-    ramp = 100
-    temperature = [(0.0, temp_c), ((first_down + 100) * CYCLE_S, temp_c), ((first_down + 100 + ramp) * CYCLE_S, other),
-                   ((second_down + 100) * CYCLE_S, other), ((second_down + 100 + ramp) * CYCLE_S, temp_c)]
-    scenario = {"cycles": cycles, "n_ratio": CHANNEL_N,
-                "plant": plant_arguments(fit, stage_ps, temp_c, coefficient, divider_delay_ps, zone_edges_ps),
-                "temperature": temperature,
-                "pins": [(first_down, "standby", 1), (first_up, "standby", 0),
-                         (second_down, "standby", 1), (second_up, "standby", 0)],
-                "wake_fb_ps": [(first_down, wake_fb_ps), (second_down, wake_fb_ps)]}
-    records = run_scenario(scenario, workdir)
-    if first_lock(records["lock"], 0, first_down) is None:
-        raise ScenarioError(f"the cold start at {temp_c:.0f} C did not lock within {first_down} cycles")
-    results = {f"{temp_c:.0f}C to {other:.0f}C": relock_us(records["lock"], first_up, second_down),
-               f"{other:.0f}C to {temp_c:.0f}C": relock_us(records["lock"], second_up, cycles)}
+    records, wakes = drift_run(fit, stage_ps, temp_c, coefficient, divider_delay_ps, temp_c, [other, temp_c], workdir,
+                               zone_edges_ps, wake_fb_ps)
+    results = {f"{temp_c:.0f}C to {other:.0f}C": wakes[other], f"{other:.0f}C to {temp_c:.0f}C": wakes[temp_c]}
     return records, results
 
 
