@@ -128,6 +128,11 @@ Logic sequences and calibrations
   32 codes either side of the held code and scales that slope by (N / f)^2 to the channel (5.58 to 5.81 MHz). Its
   divisions take 24 quotient bits, so relock did not grow. Runs: ``model`` at each corner on commit 78e42cf with the
   wake rows (commit abe78f4) and at commit 0e4ec8a.
+- **The documents let RETUNE reach any N from 17 to 26, and it reaches seven band steps.** Retunes from 22.2 to 17
+  set CAL_FAIL with the cause "no band reaches the channel", and one to 26 at ff -40 °C closed with the fine code at
+  255 and neither locked nor failed, since the check's correction stops at seven band steps and 5.55 to 4.25 GHz is
+  about 11 bands at tt 25 °C. ``doc/registers.rst`` now gives that reach and sends farther channels to START.
+  Runs: scratch retunes at tt and ff on the RTL of commit 7f4725a around the behavioural plant.
 
 Loop
 ----
