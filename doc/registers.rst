@@ -66,7 +66,7 @@ Standby (STANDBY high while locked) turns off the bias, the oscillator and the c
 
 The frequency check makes two counts of 16 cycles on the held band, 32 fine codes below and above the held code (kept 32 codes from the bank's ends). Their mean is the frequency at the held code, and their difference the fine step there. At one temperature the ring's fine step follows f² across bands to about 1% over 20% of frequency (4.76 to 5.80 GHz at ff, 20 °C, oscillator schematic, scratch sweep at commit 78e42cf), so the step is scaled by (N fref / f)² to the channel and replaces FINE_STEP. NORM then follows the fine step at the die's present temperature, where the cold start's step would be about 20% off after a wake from -40 to 105 °C. The fine correction from the held band to the channel divides by the mean of the two steps. The converter gain is divided while the counts run and NORM beside the correction's division, and every division of the check takes 24 quotient bits, so the check with its gains takes about 140 cycles.
 
-A RETUNE command, written after the new N, runs the same frequency check and close on the new channel. It reaches only a channel within seven band steps of the band in use, since the check's correction stops there, and a farther channel needs START. A RETUNE beyond that reach fails: where seven steps leave the fine target outside the bank, CAL_FAIL is set with the cause "no band reaches the channel", and where they leave it inside the bank but the loop drives the fine code to an end, the loop stays unlocked without CAL_FAIL, because in-lock band steps begin only after LOCK. Where the new channel lies within 2^-6 of an integer and the table was not sweeping before the retune, the table is filled again before LOCK, because the background LMS would take hundreds of microseconds to follow a temperature change. The refill takes the cold start's path on the fill channel of the new N: 16 new gain windows, a frequency check and preset for the fill channel, the close, the settling time and the fill. A frequency check at the codes that the fill leaves then gives the preset for the target, since the band search's counts are stale after a temperature change. The gain windows are taken again because the fill's gain is checked against them. On other channels the table holds still, and a table that was already sweeping goes on learning. A retune with a refill reached LOCK 6,903 cycles after the command on 22 + 2^-8 and on 22 + 2^-12, and one without a refill 460 cycles after it on 22.5 (logic bench at commit aca4d2f, RTL around the behavioural plant).
+A RETUNE command, written after the new N, runs the same frequency check and close on the new channel. It reaches only a channel within the correction's reach given above, 1,024 fine codes and seven band steps from the band in use, and a farther channel needs START. A RETUNE beyond that reach fails: where the steps leave the fine target outside the bank, CAL_FAIL is set with the cause "no band reaches the channel", and where they leave it inside the bank but the loop drives the fine code to an end, the loop stays unlocked without CAL_FAIL, because in-lock band steps begin only after LOCK. Where the new channel lies within 2^-6 of an integer and the table was not sweeping before the retune, the table is filled again before LOCK, because the background LMS would take hundreds of microseconds to follow a temperature change. The refill takes the cold start's path on the fill channel of the new N: 16 new gain windows, a frequency check and preset for the fill channel, the close, the settling time and the fill. A frequency check at the codes that the fill leaves then gives the preset for the target, since the band search's counts are stale after a temperature change. The gain windows are taken again because the fill's gain is checked against them. On other channels the table holds still, and a table that was already sweeping goes on learning. A retune with a refill reached LOCK 6,903 cycles after the command on 22 + 2^-8 and on 22 + 2^-12, and one without a refill 460 cycles after it on 22.5 (logic bench at commit aca4d2f, RTL around the behavioural plant).
 
 In lock, a band step is taken when the fine preset plus the integral reaches 224 or 32. The band moves by one and the integral by the learnt step for that boundary and direction plus a shared trim, in the same cycle. The integral's movement over the 256 cycles after the step, less its movement over the 256 cycles after those, gives the step's error without the drift of a temperature ramp, and the trim is set so that the step just taken would have been exact. The trim is shared by every boundary because the band step in fine codes drifts with temperature (about 6% from -40 to 105 °C at tt) and a ramp crosses each boundary only once. Standby, a retune and START end a refinement under way, because the wake and the close reload the integral that it reads. A step is not issued on the edge that takes standby or a retune, and a step issued on the edge before it moves the band on that edge.
 
@@ -226,7 +226,7 @@ Register map
      - 2
      - write only
      - none
-     - Bit 0 START (cold start), bit 1 RETUNE (after writing N; reaches only a channel within seven band steps of the band in use, a farther one needs START)
+     - Bit 0 START (cold start), bit 1 RETUNE (after writing N; reaches only a channel within 1,024 fine codes and seven band steps of the band in use, a farther one needs START)
    * - FINE_STEP
      - 0x0c
      - 16
@@ -298,7 +298,7 @@ Register map
    * - 2, 3, 4
      - LOCK, LOL, CAL_FAIL
    * - 7:5
-     - Failure cause: bit 5 no band reaches the channel (after a RETUNE, also a channel beyond the retune's reach of seven band steps), bit 6 converter gain out of range (the gain window, or the fill's gain against it), bit 7 gain window overflow
+     - Failure cause: bit 5 no band reaches the channel (after a RETUNE, also a channel beyond the retune's reach), bit 6 converter gain out of range (the gain window, or the fill's gain against it), bit 7 gain window overflow
    * - 11:8
      - Sequencer state
 
